@@ -1,0 +1,55 @@
+.subckt rx_la inp inn outp outn midp midn nbias pd vdd vss
+
+* POWER DOWN
+xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic unit
+xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic unit
+xsbn nbias pdb ng vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate line only, no DC current
+xsbp nbias pd ng vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes nbias near 0.85 V
+xoff ng pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tails off in power-down
+
+* STAGE 1
+xr1p vdd midp vss sky130_fd_pr__res_high_po w=2.85 l=5.3 $ gain against the common-mode window
+xr1n vdd midn vss sky130_fd_pr__res_high_po w=2.85 l=5.3 $ gain against the common-mode window
+xm1p midn inp t1 vss sky130_fd_pr__nfet_01v8 w=32 l=0.18 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ gm for gain, L = 0.18 for output resistance
+xm1n midp inn t1 vss sky130_fd_pr__nfet_01v8 w=32 l=0.18 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ gm for gain, L = 0.18 for output resistance
+xt1 t1 ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=17 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit tail, the stage keeps 20 with the offset pair
+
+* OFFSET INJECTION
+xa1p midp fp ta vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sets the loop gain
+xa1n midn fn ta vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sets the loop gain
+xta ta ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit tail, the rest of stage 1
+
+* STAGE 2
+xr2p vdd s2p vss sky130_fd_pr__res_high_po w=2.85 l=5.3 $ gain against the common-mode window
+xr2n vdd s2n vss sky130_fd_pr__res_high_po w=2.85 l=5.3 $ gain against the common-mode window
+xm2p s2n midp t2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.18 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ half width, light load on the mid tap
+xm2n s2p midn t2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.18 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ half width, light load on the mid tap
+xt2 t2 ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit tail, 1.0 mA
+xc2p vss s2p vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ data delay toward the gating latency, chain at 618 MHz at ss_hot
+xc2n vss s2n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ data delay toward the gating latency, chain at 618 MHz at ss_hot
+
+* STAGE 3
+xr3p vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=5.3 $ gain against the common-mode window
+xr3n vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=5.3 $ gain against the common-mode window
+xm3p outn s2p t3 vss sky130_fd_pr__nfet_01v8 w=32 l=0.18 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ gm for gain, L = 0.18 for output resistance
+xm3n outp s2n t3 vss sky130_fd_pr__nfet_01v8 w=32 l=0.18 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ gm for gain, L = 0.18 for output resistance
+xt3 t3 ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit tail, 1.0 mA
+xc3p vss outp vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ data delay toward the gating latency, chain at 618 MHz at ss_hot
+xc3n vss outn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ data delay toward the gating latency, chain at 618 MHz at ss_hot
+
+* OFFSET LOW-PASS
+xrf0p outp fp0 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ short head, keeps the long body off the output
+xrf0n outn fn0 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ short head, keeps the long body off the output
+xrf1p fp0 fp vss sky130_fd_pr__res_high_po w=0.35 l=430 $ loop time constant
+xrf1n fn0 fn vss sky130_fd_pr__res_high_po w=0.35 l=430 $ loop time constant
+xcfp vss fp vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ loop time constant, inverted at the output common mode
+xcfn vss fn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ loop time constant, inverted at the output common mode
+
+* WIRES
+cw_midp midp vss 8f
+cw_midn midn vss 8f
+cw_s2p s2p vss 3f
+cw_s2n s2n vss 3f
+cw_outp outp vss 6f
+cw_outn outn vss 6f
+.ends rx_la

@@ -1,0 +1,179 @@
+Design review
+=============
+
+The plan was reviewed twice before design work by reviewers who had no part
+in it, working concrete cases by reading and arithmetic. Each finding below
+keeps its failing case, its severity, the fix (or the reason for none) and the
+test or run that covers it. A finding whose part is not built yet points to
+its row in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The replica inverts, so a gate that is low "while d and dly differ"
+       stayed low through runs of equal bits, and 15 bits of PRBS7 got 4 clock
+       edges.
+     - Breaks PRBS on every corner.
+     - gate_n = NAND(en, d XNOR dly): low for UI/2 after each edge, high
+       through runs.
+     - ``make stretch`` (doc/recovery.rst): one gate pulse of 0.50 to
+       0.54 UI per edge and one ck edge per bit at tt, ss_hot and ss_cold.
+       The lane counts every bit.
+   * - 2
+     - An isolated bit of 0.65 UI at ss got its second gate pulse 240 ps after
+       the release, inside the NAND's 267 ps, so it got no clock and the demux
+       slipped.
+     - Breaks PRBS at ss and the BER estimate.
+     - A fast unstarved NAND, a short least clock-high time in the sampler,
+       and at least 0.86 UI of isolated-pulse width at the slicer at every
+       corner.
+     - ``make pulse-sweep`` at ss_hot and ss_cold (doc/recovery.rst). It
+       fails: the sampling edge lands about 0.77 UI after the crossing at
+       ss_hot, so isolated bits of 0.75 UI and less are decided wrong. Still
+       open (``isolated_pulse`` in ``signoff/pending``). The lane's
+       ``slicer_pulse_min_ui`` is 0.96 UI or more at every corner.
+   * - 3
+     - After a late edge x1 had already risen on its own phase, so a tap
+       before the release timed the first bit from the previous edge, 0.03 UI
+       short at ±0.5% over a 7-bit run.
+     - Breaks PRBS at ss and the BER estimate.
+     - ck is x1 inverted, after every release, and the slicer takes the LA's
+       first stage so stages 2 and 3 delay the sampler's data by about the
+       gating latency.
+     - The lane's ``sampling_phase_min_ui``, ``_mean_ui`` and ``_max_ui`` at
+       every corner (0.61 UI at ff_cold to 0.77 UI at ss_hot), and
+       ``make lane DAC_STEP=3`` at tt (2.2% fast, 0.651 to 0.674 UI, no
+       error), both in doc/recovery.rst.
+   * - 4
+     - DJ was counted on one edge only and the margin was taken from the
+       wrong point, so the right-side sum of 0.355 UI exceeded the half eye
+       and the BER estimate fell to between 4e-11 and 5e-8.
+     - Breaks the BER row.
+     - A per-bit budget from each bit's own crossings for every run length,
+       with DJ on both edges.
+     - Pending: the model is not built (``model`` in ``signoff/pending``).
+   * - 5
+     - A 7-step binary search keeps the floor code, so it ended at -0.54% and a
+       range ending at 620 MHz reported trained at -0.8%.
+     - Breaks the frequency row and the time-out.
+     - Keep every trial's count, end on the nearer of c and c + 1, and require
+       a final window within ±0.45% or time out in FAIL.
+     - The lane's own code search ends on the nearer code
+       (``tests/test_osc.py``). The logic's search is pending (``logic``).
+   * - 6
+     - A constant-gm current falls to about 0.6x at ss and -40 °C, so f(127)
+       reached only 553 to 643 MHz, while three corners hid it.
+     - Breaks the frequency row and PRBS on a slow cold part.
+     - Five corners, and rx_dac fed from a VDD/R reference in res_high_po.
+     - ``make osc-sweep`` (doc/osc.rst): the 625 MHz code lies between 48
+       (ff_cold) and 101 (ss_hot), at least 26 codes from either end of the
+       range, with steps of at most 0.79%. The lane finds its code at all five
+       corners.
+   * - 7
+     - With no data the slicer chatters and an early/late flag read "slow" on
+       most pulses, walking the code to 127.
+     - Breaks wake and the frequency after any loss of data.
+     - No early flag. A tracking ring with its gate tied high is counted
+       against ref_clk, and a clk4 count off by more than 1% only sets lost.
+     - The tracking ring is built (rx_tring). The logic-bench cases are
+       pending (``logic``).
+   * - 8
+     - The ring moves 0.18 to 0.27%/K at a fixed code, so 15 K of drift in a
+       long idle woke the ring 4 to 6 steps off.
+     - Breaks wake.
+     - rx_bias, rx_dac and the tracking ring stay on in idle and tracking
+       goes on.
+     - Pending (``logic``): a 2 ms idle with the model's f(code) rising 4%.
+   * - 9
+     - A source that held its first bit before t = 0 stored the half swing in
+       the coupling capacitors and the LA loop, and 0.70 to 0.93 of it was
+       left after 48 bits.
+     - Breaks PRBS at tt, or the CI time.
+     - The transmitter holds differential zero before the first bit, the LA
+       loop's time constant is at least 0.22 µs, and the model has both
+       high-pass corners.
+     - The lane fails when the mean differential input over the preamble is
+       more than 2 mV from zero (0.4 mV or less at every corner), and
+       ``make -j2 preamble`` at tt agrees within 0.2% between 48 and 400-bit
+       preambles (doc/recovery.rst).
+   * - 10
+     - The offset moves the threshold, so the least input is
+       2(Qσ + |Vos|)/((1 - A)(1 - B)), 98 mV at the 10 mV limit, and an
+       800 mVppd source read as open-circuit launches only 400 mVppd.
+     - Costs about 4 dB, and breaks the BER row at ss under the loose
+       reading.
+     - The formula with the offset on both sides, a 5 mV offset design, and
+       the bench defined as 800 mVppd launched into 100 Ω.
+     - The lane prints ``launched_swing_mvpp`` and ``nyquist_pad_mvpp``. The
+       model's BER at ±10 mV offset is pending (``model``).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - With DJ and RJ an isolated bit at the 0.86 UI limit leaves ck high for
+       0.11 UI (176 ps), and the model's least gap came from a run without the
+       demux, whose flip-flops need more.
+     - A missed clock drops a bit and shifts every later word.
+     - The least release gap comes from a run that includes the demux and
+       its dividers.
+     - The combined sampler and demux bench in doc/sampler_demux.rst. The
+       model's use of it is pending (``model``).
+   * - 12
+     - Tracking limited to ±4 codes corrects 2.5%, while the ring can move by
+       more than that from -40 to 105 °C, and the lost flag stays clear.
+     - Bits fail after the chip warms.
+     - Track over the whole DAC range one code at a time, and flag either
+       end.
+     - Pending (``logic``).
+   * - 13
+     - The tracking target keeps the acquisition error, so a further drift of
+       less than half a step leaves the ring up to 0.9% off.
+     - Breaks the ±0.5% frequency requirement after drift.
+     - Scale the stored trk count to 625 MHz by the ideal over the measured
+       clk4 count.
+     - Pending (``logic``).
+   * - 14
+     - A self-synchronising checker predicts zeros from zeros, so a silent
+       line passes every CTLE code and trains.
+     - Trains on a silent line, and the wake count can take zeros from an
+       unpowered front end.
+     - Count a word as an error when it and the seven bits before it are
+       all zero, and add a silent-line case that must time out.
+     - Pending (``logic``).
+   * - 15
+     - Idle powers the LA down and its offset loop loses the correction. With
+       a 224 ns time constant, nulling 30 mV to 3 mV takes 515 ns, so wake
+       needs about 66 word clocks against 64.
+     - Breaks the wake row in silicon while the model passes.
+     - Speed the loop up during WAKE, and start the model's wake case from
+       the un-nulled offset measured with mismatch.
+     - Pending (``model``, ``logic``).
+   * - 16
+     - The offset loop nulls the output, not the mid tap or the slicer, so a
+       10 mV offset there narrows isolated bits of one polarity by 0.032 UI.
+     - Jitter then removes clocks on such a chip while every row passes.
+     - Put the mid-tap and slicer offsets in the pulse-width budget, measure
+       them in the mismatch run, and apply the worst to the model's gate
+       timing.
+     - Pending (``offset``, ``model``). The systematic slicer offset is in
+       doc/la_edge.rst.

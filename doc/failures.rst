@@ -1,0 +1,181 @@
+Design failures
+===============
+
+Each failure met while designing the slice, with the run that showed it, its
+cause and its fix. All runs are schematic simulations or the model, as noted.
+
+Channels (model)
+----------------
+
+Fit of a constant-tan δ line
+  The fitted 1-UI pulse missed the IFFT of the RLGC S21 by 26% (short) and
+  22% (long) of its peak. A constant tan δ with a constant C is not causal,
+  so the response starts before the lossless delay that the fit takes out.
+  Fixed by a wideband Debye dielectric that gives εr 4.2 and tan δ 0.02 at
+  312.5 MHz. The error is now 0.22% and 0.04%.
+
+Fitted channel not passive near DC
+  σmax reached 1.0012 from DC to about 750 kHz, and scikit-rf's passivity
+  enforcement samples linearly to the top of the fit, so it missed the band
+  and returned a non-passive model. The line has unit gain at DC for equal
+  end voltages, so the fit grazes it. Fixed by scaling the whole model by
+  1/σmax (2.9e-5 short, 2.0e-4 long).
+
+Output reflection 2τ late
+  With the fitted network ahead of the delay line, the realised S22 was
+  delayed by 2τ and off by up to 0.38 below 50 MHz on the long channel.
+  Fixed by putting the lossless line on the input side, where the matched
+  source absorbs the late reflection. S22 now matches to 0.009.
+
+CTLE (schematic)
+----------------
+
+Top-code peaking low at ff
+  ``frontend_ctle_codes`` gave 10.4 dB at ff_hot and 10.5 dB at ff_cold with
+  a 50 µA stand-in bias, because R·C of the degeneration is about 25% low at
+  ff. Fixed by a 12 x 12 µm unit capacitor in place of 10 x 10 µm. The top
+  code now gives 13.7 dB at ff and 16.4 dB at tt.
+
+Input noise high
+  ``frontend_ctle_noise`` gave 0.49 mVrms at code 000 at tt. Both stages had
+  a DC gain near 0 dB, so stage 2 and the load resistors counted in full at
+  the input. Fixed by raising the stage 1 load from 550 to 750 Ω
+  (0.42 mVrms).
+
+Tail margin thin at high bias current
+  With 65 µA a unit at ss_hot the tail had 0.07 V over Vdsat, because the
+  800 Ω stage 1 load lowered the stage 2 input common mode and Vdsat grows
+  when hot. Fixed by 90 µm input devices in place of 60 µm and a 750 Ω
+  stage 1 load (0.10 V).
+
+Pads (schematic)
+----------------
+
+vcm pulled to 0.26 V by the pad diodes
+  The first whole front-end run at tt (long channel) gave 27 mVpp at the
+  CTLE output, because vcm sat at 0.26 V and the CTLE inputs were off. The
+  kit's ``diode_pd2nw_05v5`` model returned tens of microamps at reverse bias
+  in ngspice, in steps of exact powers of two that grow with area, which is a
+  cancellation error in the evaluation. The upper clamp is now the drain
+  junction of an off PMOS, and vcm is 1.114 V at tt.
+
+Bias and oscillator (schematic)
+-------------------------------
+
+Bias did not start at ss_cold and ff_cold
+  The start-up device tied the PMOS gate to the NMOS gate, and the release
+  device stayed off at 0.6 V. The start-up now pulls the PMOS gate to vss and
+  an lvt device releases it.
+
+Bias mirrors carried almost no current
+  ``pfet_01v8`` at L ≥ 0.35 µm has a threshold near 1 V at tt. The analog PMOS
+  devices are ``pfet_01v8_lvt``.
+
+Small-swing mode of bare starved inverters
+  With two starved inverters and the fast NAND the ring settled at 0.3 to
+  1.1 GHz with x2 and x3 swinging a few hundred millivolts, and the frequency
+  fell as the current rose. Later, with both edges starved and larger
+  readers, it ran in a third-harmonic mode at ff_hot. Each stage now starves
+  only its falling ramp, resets the ramp fully, and reads it with two
+  inverters.
+
+DAC steps too large at the fast corners
+  ``make osc-sweep`` gave 1.65% steps at ff_cold and ff_hot and 0.911% at tt,
+  where the limit is 0.9%. A current linear in the code gives a concave
+  frequency curve, because the NAND and the readers add delay that does not
+  scale, and the fast corners tune near code 17. The DAC now has a 4-bit
+  mantissa and a 3-bit exponent (steps 0.44 to 0.80% over the corners).
+
+DAC carries wrong without cascodes
+  The carry into code6 was 6.1% against about 1.1% for its neighbours. Each
+  unit now has its own switch and cascode, and the cascode bias diode is
+  longer so the PMOS units stay saturated.
+
+Rings pulling each other
+  The gated ring and the tracking ring shared the DAC's bias line, and steps
+  alternated 0.53% and 0.79% at tt. The tracking ring now has its own DAC
+  output.
+
+Replica 3% slow with a real ``d`` driver
+  The replica now takes ``d`` on the top of the NAND stack, has no ck buffer,
+  and one timing unit is trimmed (W = 0.76 µm).
+
+Floating nodes in power-down
+  r3 and the divider outputs of the tracking ring floated and rx_osc drew
+  189 µW at ff_hot. Both are now held.
+
+Frequency and gating benches
+  A 10 ps step and a 6 ns wait read the frequency up to 0.16% off, which is a
+  quarter of a DAC step. The gating bench used one code at every corner, so
+  at ss_cold the ring ran at 436 MHz and the release waited for the ring's
+  own edge. Both are fixed.
+
+LA and slicer (schematic)
+-------------------------
+
+LA gain at ff_hot
+  With L = 0.15 µm pairs and a fixed 40 µA bench bias the gain fell to 18 dB
+  at ff_hot. The pairs are now L = 0.18 µm and the tails come from rx_bias,
+  whose current tracks the res_high_po loads (30.9 to 32.4 dB).
+
+Slicer edge skew
+  Without a restorer the rise and fall of ``d`` differed by 78 ps at ff_hot.
+  A weak cross-coupled pair between the two comparator outputs brings it to
+  37 ps.
+
+Slicer input pair in triode
+  2/0.25 µm PMOS diodes put the pair's drains at 0.65 V, giving 450 to
+  515 ps. Wider, shorter diodes fixed it.
+
+Gating latency longer than the data delay
+  The first transistor lane at tt sampled 0.90 UI after the data crossing
+  and made 2 errors in 260 bits, and a second run with the exponential DAC
+  made 22. A clock-recovery run at tt (rx_la, rx_edge, rx_osc, rx_sampler
+  and rx_demux, code 69) split the excess as 355 ps from the mid tap to
+  ``d``, a gate pulse 120 ps longer than UI/2, 211 ps from gate_n to ck, and
+  only 93 ps of data delay in LA stages 2 and 3. Three changes brought the tt
+  lane to 0.73 to 0.76 UI with no errors: the replica trimmed so the pulse is
+  UI/2, a ck buffer skewed for its rising edge (169 ps), and 4 x 4 µm
+  capacitors on the stage 2 and 3 outputs (193 ps). The slow corners are
+  still late (doc/recovery.rst).
+
+Faster slicer withdrawn
+  A slicer with a resistive-feedback inverter on each comparator node took
+  254 ps at tt against 355 ps, and the ss_hot lane made one error against
+  16 with the present slicer. At ss_cold its DC operating point did not
+  converge (gmin and source stepping failed), a 25 ns clock-recovery run
+  took more than twice as long, and the lane and stretch runs had not
+  finished after 30 and 48 minutes. It was withdrawn. The six entries below
+  are the failures met while designing it.
+
+Slicer feedback inverter sized like logic
+  The first inverter with a feedback resistor on each comparator node could
+  not carry the 150 µA comparator current, so ``xp`` still swung 0.8 V and
+  ``d`` took about 300 ps. The feedback inverter was then sized for the current
+  (4/3 µm), with a restoring inverter after it.
+
+Shared common-mode reference in the slicer
+  A self-biased replica inverter that set the level of both comparator nodes
+  conducted only 12 µA at its trip point at tt and 1 µA at ss_cold, and the
+  comparator currents pulled it 0.1 to 0.3 V low, giving up to 380 ps of
+  skew. Each node was then centred on its own feedback inverter.
+
+Small swing into plain inverters at ss_cold
+  An inverter fed ±0.3 to 0.4 V barely conducts at ss_cold, so a slicer of
+  about 250 ps at tt took about 500 ps there. A wider feedback NMOS and a
+  6 kΩ resistor recover part of it (460 ps). Larger resistors split the rise
+  and fall by 30 to 105 ps.
+
+Rail-to-rail comparator with short sinks
+  At ss_cold the diode needed more than 1.2 V at full current, the pair and
+  tail left saturation, and the falling edge came up to 1 ns late. The
+  topology was dropped.
+
+Latch between the feedback inverters
+  A half-strength latch between the two feedback-inverter outputs added
+  hysteresis and about 150 ps. Only the weak keeper on ``dt`` and ``dc``
+  was kept.
+
+Slow falling edge of the slicer
+  With a 1.7 µm feedback NMOS near threshold at the trip point, the falling
+  edge was 30 ps behind the rising one. A 3.0 µm NMOS left 27 ps at ss_hot.

@@ -1,0 +1,304 @@
+Front end: pads, termination and CTLE
+=====================================
+
+The front end takes the AC-coupled line at the two pads, terminates it in
+100 Ω differential with a centre tap at vcm, and equalizes it in a two-stage
+CTLE whose peaking is set by a 3-bit code. Every figure in this note is a
+schematic simulation.
+
+Pads
+----
+
+Each pad (rx_pad) has an N+/P-well diode to vss (a 30 x 2 µm stripe, 56 fF
+at tt), the drain junction of a 60/0.5 µm PMOS with its gate tied to vdd as
+the clamp to vdd (24 fF), and a 120 fF estimate for the pad metal, 200 fF in
+all. The kit's P+/N-well diode was the first choice for the upper clamp, but
+its ngspice model leaks at reverse bias (see doc/failures.rst).
+
+Termination
+-----------
+
+The res_high_po heads add about 346 Ω·µm divided by the strip width whatever
+the strip length, so a 5.73 µm strip carries 59 Ω of heads on its own. Each
+leg of rx_term is therefore four 5.73 x 2.24 µm strips in parallel, 59 Ω of
+heads and 141 Ω of body each, which gives 49.9 Ω at tt. The legs are not
+trimmed and move from 42.1 Ω (ff_cold) to 58.4 Ω (ss_hot). A 3.6 pF MIM
+capacitor holds the centre tap, which carries no DC current.
+
+The return loss is set by the leg resistance, because the pads, the CTLE
+gates and the resistor parasitics together stay near 100 fF differential. It
+is worst at 469 MHz at every corner and worst overall at ff_cold (21.1 dB).
+
+CTLE
+----
+
+rx_ctle is two identical source-degenerated CML stages. Each side of a stage
+has its own tail of 12 unit devices (W = 4 µm, L = 0.5 µm) on nbias, so no DC
+current flows in the 800 Ω degeneration resistor between the sources. The
+input pairs are 90/0.15 µm low-Vt devices, which keeps the stage 1 tail in
+saturation with vcm at 0.62·VDD on a slow cold part.
+
+The code switches a binary bank of MIM capacitors (1, 2 and 4 units of
+12 x 12 µm, about 0.3 pF a unit) across the degeneration resistor of both
+stages. Each capacitor is connected at both plates through low-Vt NMOS
+switches scaled with it (8 µm a unit), so the bank is symmetric and code 000
+leaves only the switch junctions on the source nodes.
+
+- Stage 1 has a 750 Ω load and stage 2 a 550 Ω load. The larger first load
+  raises the first gain by about 3 dB against the noise of stage 2 and its
+  loads, and the lower mid common mode costs stage 2 nothing because its tail
+  has 0.3 V or more of headroom.
+- The output common mode is VDD - 0.33 V at tt.
+- pd high opens the pass device from nbias and grounds the tail gates.
+- The top-code response keeps rising above Nyquist to a maximum of 18 to 20 dB
+  over DC between 0.5 and 1 GHz. The LA bandwidth limits it further along the
+  chain.
+
+.. list-table:: Peaking at 312.5 MHz over 100 kHz against code, in dB
+   :header-rows: 1
+
+   * - Corner
+     - 000
+     - 001
+     - 010
+     - 011
+     - 100
+     - 101
+     - 110
+     - 111
+   * - tt
+     - -0.18
+     - 2.46
+     - 5.86
+     - 8.94
+     - 11.47
+     - 13.50
+     - 15.12
+     - 16.43
+   * - ss_hot
+     - -0.25
+     - 3.76
+     - 7.85
+     - 11.07
+     - 13.49
+     - 15.32
+     - 16.71
+     - 17.80
+   * - ss_cold
+     - -0.22
+     - 3.43
+     - 7.59
+     - 10.98
+     - 13.57
+     - 15.52
+     - 17.02
+     - 18.19
+   * - ff_cold
+     - -0.13
+     - 1.40
+     - 3.80
+     - 6.32
+     - 8.62
+     - 10.61
+     - 12.30
+     - 13.71
+   * - ff_hot
+     - -0.14
+     - 1.62
+     - 4.13
+     - 6.66
+     - 8.90
+     - 10.81
+     - 12.41
+     - 13.74
+
+The steps are between 1.3 and 4 dB. The short channel (4 dB) lands near code
+010 and the long channel (14 dB) between 101 and 111, depending on the corner.
+The spread between the slow and fast corners comes from the R·C of the
+degeneration, which is 25 to 30% high at ss and low at ff.
+
+Benches
+-------
+
+The benches instantiate rx_bias for nbias_ctle, nbias_la and vcm, with iref
+sunk by a diode-connected nfet_01v8 (4/1 µm). Each CTLE output drives rx_la
+through a 10 fF wire estimate, and the LA taps carry 10 fF (slicer) and
+15 fF (sampler) stand-ins.
+
+- ``benches/ctle.sp`` runs CTLEs at 000 and 111 side by side, each driven
+  through 50 Ω a side from a source floating on vcm.
+- ``benches/rl.sp`` puts a 100 Ω differential port across the two pads with
+  rx_pad, rx_term and the CTLE (code 000, 0.1 dB worse than 111) in place, and
+  takes the least return loss over a 1 MHz grid from 10 to 469 MHz.
+- The design decks under ``benches/design/`` with the ``frontend_`` prefix
+  cover the code sweep with bias margins, the input-referred noise, the
+  supply current, the pad capacitance with the leg resistance, and the edges
+  of the unit current range.
+
+Every run was made from the project root as::
+
+  build/venv/bin/python -m lumir.spice DECK --corner CORNER --dir build/work/frontend/RUN
+
+with all cells included, and RUN is ``final_`` followed by the deck name
+without its prefix and the corner (for example ``final_ctle_ss_cold``).
+
+.. list-table:: Figures (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Deck
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - peaking_top_db
+     - ctle
+     - 16.43
+     - 17.80
+     - 18.19
+     - 13.71
+     - 13.74
+   * - peaking_low_db
+     - ctle
+     - -0.18
+     - -0.25
+     - -0.22
+     - -0.13
+     - -0.14
+   * - return_loss_db
+     - rl
+     - 33.09
+     - 21.87
+     - 25.15
+     - 21.08
+     - 23.93
+   * - DC gain (dB)
+     - frontend_ctle_codes
+     - 1.78
+     - 1.98
+     - 1.83
+     - 1.13
+     - 1.01
+   * - VDD - output common mode (V)
+     - frontend_ctle_codes
+     - 0.327
+     - 0.358
+     - 0.235
+     - 0.294
+     - 0.450
+   * - Stage 1 tail Vds - Vdsat (V)
+     - frontend_ctle_codes
+     - 0.269
+     - 0.151
+     - 0.218
+     - 0.408
+     - 0.296
+   * - Unit tail current (µA)
+     - frontend_ctle_codes
+     - 48.2
+     - 45.7
+     - 30.8
+     - 50.5
+     - 75.4
+   * - Input noise, 1 MHz to 1 GHz, 000 (mVrms)
+     - frontend_ctle_noise
+     - 0.42
+     - 0.50
+     - 0.39
+     - 0.37
+     - 0.47
+   * - Input noise, 1 MHz to 1 GHz, 111 (mVrms)
+     - frontend_ctle_noise
+     - 0.18
+     - 0.19
+     - 0.16
+     - 0.17
+     - 0.21
+   * - CTLE supply (mA)
+     - frontend_ctle_power
+     - 2.35
+     - 2.22
+     - 1.51
+     - 2.46
+     - 3.64
+   * - CTLE supply, pd high (µA)
+     - frontend_ctle_power
+     - 0.0005
+     - 0.0067
+     - 0.0001
+     - 0.0002
+     - 0.095
+   * - Pad capacitance (fF)
+     - frontend_pad_term
+     - 196
+     - 211
+     - 204
+     - 180
+     - 185
+   * - Termination leg (Ω)
+     - frontend_pad_term
+     - 49.9
+     - 58.4
+     - 55.4
+     - 42.1
+     - 44.4
+
+The CTLE takes 4.22 mW at tt. The noise figures leave out the 50 Ω source
+resistors.
+
+Bias range
+----------
+
+The unit current from rx_bias falls outside the 40 to 65 µA design range at
+ss_cold (31 µA) and ff_hot (75 µA). The CTLE still holds its output common
+mode range at both, as the table above shows. The range edges are checked by
+``frontend_ctle_range``, which replaces rx_bias with a bench current of 40 µA
+or 65 µA into a diode-connected unit device on each tail line and a resistive
+divider for vcm (runs ``final_ctle_range_CORNER``).
+
+.. list-table:: Range edges (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Unit current
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - VDD - output common mode (V)
+     - 40 µA
+     - 0.263
+     - 0.299
+     - 0.284
+     - 0.228
+     - 0.240
+   * - VDD - output common mode (V)
+     - 65 µA
+     - 0.415
+     - 0.464
+     - 0.444
+     - 0.362
+     - 0.380
+   * - Least tail Vds - Vdsat (V)
+     - 65 µA
+     - 0.232
+     - 0.101
+     - 0.142
+     - 0.381
+     - 0.335
+   * - peaking_top_db
+     - 40 µA
+     - 15.7
+     - 17.1
+     - 18.9
+     - 13.2
+     - 12.3
+   * - peaking_low_db
+     - 65 µA
+     - -0.19
+     - -0.26
+     - -0.24
+     - -0.13
+     - -0.14

@@ -1,0 +1,442 @@
+Gated oscillator and bias
+=========================
+
+rx_bias
+-------
+
+A constant-gm core (K = 4, res_high_po source resistor) sets 25 µA in half-size
+devices and copies 50 µA into two unit diodes (``nfet_01v8`` W = 4 µm,
+L = 0.5 µm) whose gates are ``nbias_ctle`` and ``nbias_la``. A weak start-up
+pull-up turns the mirror on while the core is off, and an lvt device releases it
+once the core runs. The PMOS mirrors are ``pfet_01v8_lvt``, because the standard
+pfet at L ≥ 0.35 µm has a threshold near 1 V and leaves no headroom.
+
+``iref`` is VDD/2 across one 45 kΩ res_high_po, forced by a small amplifier.
+A PMOS mirror copies half of the resistor current out, so ``iref`` is about
+10 µA at tt and follows VDD/R. ``vcm`` is the 5/8 tap of an eight-unit
+res_high_po ladder (about 360 kΩ) with 3.2 pF of MIM decoupling. ``pd`` high
+opens the ladder, holds every mirror off and pulls both tail gates low.
+
+Ring
+----
+
+The ring is x1 = NAND(gate_n, x3) and two stages, x1 -> x2 -> x3. Each stage
+is an unstarved pfet that resets its ramp node high and an nfet leg (switch,
+enable and four starving units) that discharges it with the DAC current. A
+low-Vt inverter reads the ramp and a second inverter squares the edge, so every
+stage inverts and x2 and x3 are sharp logic edges.
+
+Only the falling ramp is starved. In one half period stage 2 ramps while
+stage 3 resets, and in the other half the roles swap, so each half holds one
+ramp and one reset and the two halves match. Because every ramp starts from a
+full reset, a pulse shorter than a ramp dies in the stage that receives it.
+With both edges starved, as in the first design, a ring with larger readers
+settled at ff_hot and 15 µA in a third-harmonic mode (646 MHz, ramps swinging
+only 0.6 to 1.3 V). The reset also removes any memory of where a gated ramp was
+interrupted.
+
+The reader is a low-Vt pair (pfet L = 0.35 µm). With standard devices the read
+of a slow ramp took 200 ps at ss_cold, because the inverter has almost no
+overdrive at its trip point at 1.71 V and -40 °C, and that alone put the
+ss_cold 625 MHz code near the top of the range. The reader gates are about half
+of the ramp capacitance, and the rest is three nfet units in inversion over the
+whole ramp (VDD down to VDD/2).
+
+ck is x1 through three inverters skewed for the rising edge of ck, which is
+the release and the sampling edge. Each inverter on that path has the strong
+device (pfet, nfet, pfet), and the others are near minimum. This took 56 ps
+off gate_n to ck at tt and 74 ps at ss_hot against a balanced chain, and it
+keeps ck high for about 0.6 of the period.
+
+The NAND has two inputs, and power-down breaks the loop in the stages
+instead. ``en`` opens the ramp leg of stage 2 and a pfet holds r2 high, while an
+nfet holds r3 low, so x1 settles high and ck low with no static current. r3
+needs its own hold because the DAC pulls ``nstv`` low when ``pdr`` is high, and a
+floating ramp left a reader conducting. Each stage carries the other stage's
+devices tied off, so the two ramps see the same load.
+
+The fixed part of the half period (NAND, the slow read, the reset and the fast
+read) is still about 300 ps at tt and 400 ps at the slow corners, so f rises as
+I^0.5 to I^0.7. The DAC makes up for it.
+
+The replica is the same NAND with the gate input tied high and the same two
+stages, with about 1.1 timing units fewer in each. ``d`` drives the top of the
+NAND stack and the ck buffer is left out. The gate pulse is what must last
+UI/2, not the replica. gate_n falls from the slicer's internal nodes, ahead
+of ``d``, and rises from ``dly`` through the phase splitter and the PMOS stack
+of the gate, which makes the pulse about 120 ps longer than d to dly at tt. A
+pulse longer than UI/2 holds an on-frequency ring at every edge and delays
+the release by the excess, so the replica is trimmed to 675 ps at tt (-15.6%
+of the half period). The logic part of that excess grows at the slow corners,
+where the replica comes out 13% short, against 17% at ff_cold.
+
+The tracking ring instantiates rx_ring with its gate tied high, loads ck with
+MOS gates standing for the sampler and demux, and divides by 4 with two TSPC
+toggles. It has its own starving line (``nstt``). In power-down its ck stops low,
+which leaves the TSPC outputs floating, so both are held low. Before these holds
+and the one on r3, rx_osc drew 189 µW at ff_hot with ``pd`` and ``pdr`` high. It
+settles to 0.1 µW at tt and 24 µW at ff_hot (DC operating point), the
+leakage of the low-Vt readers.
+
+DAC
+---
+
+The DAC sets I(c) = u (88 + c mod 16) (13/11)^(c div 16), so the current grows
+by the same ratio per code on average and the frequency steps come out nearly
+the same in percent at every code. A linear DAC put the fast corners' 625 MHz
+code at 17, where steps reached 1.66%.
+
+- ``iref`` feeds 50 nfet units (W = 1 µm, L = 4 µm), which set u (0.2 µA at
+  tt).
+- The mantissa is 88 always-on units plus 1, 2, 4 and 8 units on code0 to
+  code3. It sums into a pfet diode of 11 units.
+- Three mirror stages then multiply by 13/11 (11 units plus 2 on code4),
+  67/48 (48 units plus 19 on code5) and 39/20 (20 units plus 19 on code6). The
+  last two ratios stand for (13/11)^2 and (13/11)^4 within 0.06%.
+- The last stage has two outputs, one into ``nstv`` for the ring and replica
+  and one into ``nstt`` for the tracking ring. Each output diode is four
+  starving units with 1.7 pF of MOS decoupling.
+
+With 88 always-on units the step at a carry, for example from 15 to 16, is one
+LSB of the lower segment, so the DAC is monotonic with steps that only change by
+13/11 from one segment to the next. The carries need the stage gains to better
+than 0.15%. Every unit therefore has its own switch and its own cascode (nfet
+W = 2 µm, L = 2 µm, pfet W = 4 µm, L = 2 µm) from two bias lines, so on and off
+units always see the same drain voltage. Without the cascodes the carry into
+code6 came out at 6.1% against 1.1% for its neighbours, because the diode
+voltages move by up to 100 mV across a carry.
+
+.. list-table:: DAC current into ``nstv`` (``benches/design/osc_dac.sp``, DC, all 128 codes)
+   :header-rows: 1
+
+   * - Corner
+     - I(0), µA
+     - I(127), µA
+     - Ratio
+     - Steps, %
+     - Carry 63 to 64, %
+   * - tt
+     - 18.0
+     - 67.7
+     - 3.76
+     - 0.90 to 1.14
+     - 0.97
+   * - ss_hot
+     - 14.7
+     - 55.1
+     - 3.76
+     - 0.91 to 1.14
+     - 0.97
+   * - ss_cold
+     - 15.6
+     - 58.8
+     - 3.76
+     - 0.93 to 1.13
+     - 1.08
+   * - ff_cold
+     - 22.3
+     - 84.0
+     - 3.77
+     - 0.90 to 1.14
+     - 0.96
+   * - ff_hot
+     - 21.0
+     - 78.8
+     - 3.74
+     - 0.82 to 1.14
+     - 0.82
+
+Steps are in percent of the lower current. Within a segment they fall from
+1/88 to 1/102, and each carry lands near the last step of the segment below.
+At ff_hot the carry into code6 is 0.82%, a shorter step that keeps the DAC
+monotonic.
+
+.. list-table:: Internal ports
+   :header-rows: 1
+
+   * - Cell
+     - Ports
+   * - rx_dac
+     - code0 .. code6 iref nstv nstt pd vdd vss
+   * - rx_ring
+     - gate_n ck nstv pd vdd vss
+   * - rx_replica
+     - d dly nstv pd vdd vss
+   * - rx_tring
+     - trk nstt pd vdd vss
+
+rx_osc ties the ring's and the replica's ``pd`` to ``pd``, and the DAC's and
+the tracking ring's to ``pdr``.
+
+Loads
+-----
+
+ck carries 5 fF of route (``cw_ck`` in rx_ring). The benches add 35 fF for the
+sampler and demux clock inputs and 4 fF on ``dly`` for rx_edge. The replica's
+trim assumes the ``d`` driver and the gate of rx_edge (pfet 1.68 µm, nfet
+0.7 µm, 6 fF of route), and ``benches/design/osc_gate.sp`` drives ``d`` and ``gate_n`` through
+inverters of that strength. A change to that driver moves the replica delay by
+about 0.4 ps per ps of ``d`` rise time.
+
+Frequency bench
+---------------
+
+``lumir.osc.frequency`` holds gate_n high and counts four ck periods after
+12 ns. The wait covers the settling of ``nstv`` through its decoupling (time
+constant about 5 ns). The run uses a 7 ps step and stops 5.5 periods of a floor
+frequency after the wait (280 MHz at code 0 rising to 650 MHz at code 127). A
+ring below the floor gets one run three times as long. Against a 2 ps run with
+12 counted periods after 25 ns the frequency is 0.03% low and the steps agree
+within 0.005% (tt, codes 66 to 72). A run takes 13 to 22 s.
+
+Results
+-------
+
+All figures are schematic simulations.
+
+.. list-table:: DAC range (``make osc-sweep``)
+   :header-rows: 1
+
+   * - Corner
+     - f(0), MHz
+     - f(127), MHz
+     - Code at 625 MHz
+     - Spare above 16, below 119
+     - Steps within ±8 codes, %
+   * - tt
+     - 377.3
+     - 868.8
+     - 70
+     - 54, 49
+     - 0.59 to 0.71
+   * - ss_hot
+     - 331.6
+     - 702.7
+     - 101
+     - 85, 18
+     - 0.44 to 0.56
+   * - ss_cold
+     - 344.1
+     - 726.9
+     - 95
+     - 79, 24
+     - 0.46 to 0.56
+   * - ff_cold
+     - 431.1
+     - 1045.0
+     - 48
+     - 32, 71
+     - 0.68 to 0.79
+   * - ff_hot
+     - 399.0
+     - 965.3
+     - 58
+     - 42, 61
+     - 0.55 to 0.78
+
+Steps are in percent of the lower frequency. The sweep runs two ngspice at a
+time and took 22 minutes for the five corners. Its output::
+
+  corner     f0 MHz  f127 MHz  code    f MHz spare lo spare hi max step % min step %
+  tt          377.3     868.8    70   626.47       54       49      0.713      0.591
+  ss_hot      331.6     702.7   101   623.93       85       18      0.557      0.443
+  ss_cold     344.1     726.9    95   624.76       79       24      0.558      0.458
+  ff_cold     431.1    1045.0    48   626.42       32       71      0.793      0.678
+  ff_hot      399.0     965.3    58   624.89       42       61      0.775      0.547
+
+.. list-table:: Gating at the 625 MHz code (``benches/design/osc_gate.sp``)
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Free run, MHz
+     - Half period, ps
+     - Replica, ps
+     - gate_n to ck rise, ps
+     - NAND, ps
+     - rx_osc power, µW
+   * - tt
+     - 70
+     - 625.7
+     - 799.1
+     - 674.7 (-15.6%)
+     - 169
+     - 59
+     - 1163
+   * - ss_hot
+     - 101
+     - 622.6
+     - 803.1
+     - 698.2 (-13.1%)
+     - 230
+     - 87
+     - 1012
+   * - ss_cold
+     - 95
+     - 623.3
+     - 802.2
+     - 692.3 (-13.7%)
+     - 228
+     - 79
+     - 949
+   * - ff_cold
+     - 48
+     - 626.1
+     - 798.6
+     - 665.0 (-16.7%)
+     - 128
+     - 40
+     - 1428
+   * - ff_hot
+     - 58
+     - 624.7
+     - 800.4
+     - 676.9 (-15.4%)
+     - 136
+     - 49
+     - 1654
+
+The half period is measured from 18 to 28 ns, before the first gating event at
+30 ns. The replica delay is the mean of both ``d`` edges, and it is short of
+the half period by design (see the replica above). The NAND is at most 10.9%
+of the half period (ss_hot). Power is the rx_osc supply over the same window,
+with the tracking ring, DAC and ck buffer.
+
+.. list-table:: Least ck high time against the gap from a release to the next gate pulse, ps
+   :header-rows: 1
+
+   * - Gap (tt)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - 0.10 UI
+     - 297
+     - 321
+     - 45 (884 mV)
+     - 267
+     - 289
+   * - 0.15 UI
+     - 385
+     - 434
+     - 394
+     - 352
+     - 372
+   * - 0.20 UI
+     - 466
+     - 519
+     - 480
+     - 432
+     - 453
+   * - 0.25 UI
+     - 546
+     - 600
+     - 561
+     - 513
+     - 533
+   * - 0.30 UI
+     - 626
+     - 681
+     - 641
+     - 593
+     - 613
+   * - 0.35 UI
+     - 706
+     - 760
+     - 720
+     - 673
+     - 694
+   * - 0.40 UI
+     - 786
+     - 839
+     - 799
+     - 753
+     - 774
+
+The gap is measured at gate_n, and it differs from the tt column by up to
+35 ps at the other corners because the stand-in gate driver changes speed. The
+ck buffer is skewed for the rising edge, so ck stays high for the gap plus
+110 to 190 ps. At ss_cold a gap of 0.10 UI (129 ps) is shorter than the x1
+pulse the buffer passes, and ck peaks at 0.88 V only. The front end keeps the
+gap above 0.36 UI, and at 0.35 UI ck is high for at least 673 ps at every
+corner.
+
+The first design's ss_cold runs used code 41 at every corner. At ss_cold that
+code runs at 436 MHz, so the half period (1147 ps) outlasted the UI/2 gate
+pulse and the release waited for the ring's own x3 edge (1.4 ns after gate_n).
+With a 320 ps gap the second pulse came before that late release and ck never
+rose (0.014 V). The bench was at fault, not the circuit, and the bench now
+takes each corner's 625 MHz code.
+
+Commands, from the project root (the code is each corner's 625 MHz code)::
+
+  make osc-sweep
+  sed 's/^.param code=69 /.param code=101 /' benches/design/osc_gate.sp > build/work/osc2/osc_gate_ss_hot.sp
+  build/venv/bin/python -m lumir.spice build/work/osc2/osc_gate_ss_hot.sp --corner ss_hot \
+      --dir build/work/osc2/gate_ss_hot --cells rx_osc,rx_bias
+  build/venv/bin/python -m lumir.spice benches/design/osc_dac.sp --corner ss_hot \
+      --dir build/work/osc2/dac_ss_hot --cells rx_osc,rx_bias
+
+.. list-table:: rx_bias (``benches/design/bias_startup.sp``, 10 µs supply ramp)
+   :header-rows: 1
+
+   * - Corner
+     - Tail unit, µA
+     - iref, µA
+     - vcm, V
+     - Power, µW
+     - Power with pd high, µW
+   * - tt
+     - 48.5
+     - 10.1
+     - 1.114
+     - 377
+     - 0.002
+   * - ss_hot
+     - 46.7
+     - 8.2
+     - 1.058
+     - 331
+     - 0.016
+   * - ss_cold
+     - 31.6
+     - 8.8
+     - 1.057
+     - 246
+     - 0.000
+   * - ff_cold
+     - 50.1
+     - 12.6
+     - 1.169
+     - 426
+     - 0.000
+   * - ff_hot
+     - 74.6
+     - 11.7
+     - 1.170
+     - 584
+     - 0.59
+
+The tail unit is measured on a copy at 0.5 V drain, so it reads 48.5 µA where
+the diode itself carries 50 µA. The bias restarts after 10 µs of power-down at
+every corner, and it also starts from a 100 ns ramp and from a step. The bench
+loads ``iref`` with a stand-in diode in place of rx_dac. Command::
+
+  build/venv/bin/python -m lumir.spice benches/design/bias_startup.sp --corner tt \
+      --dir build/work/osc2/bias_tt --cells rx_bias
+
+Open points
+-----------
+
+- The carries depend on the ratio of a few tens of units in each gain stage,
+  like the MSB of any binary DAC. A unit of W = 1 µm, L = 4 µm at 0.2 µA
+  mismatches by a few percent, which can move the carries into code5 and code6
+  by several tenths of an LSB. The mismatch run should include rx_dac.
+- The DAC holds about 400 unit devices and as many cascodes, roughly
+  4100 µm² of gate and 400 µm² of decoupling. Shorter units would do for the
+  gain, since the cascodes fix the drain voltage, but matching wants the area.
+- ff_cold has the largest steps, 0.80% near code 47. The spread of ``iref``
+  over the corners (0.82 to 1.24 of tt) moves the 625 MHz code from 47 to 101,
+  and the smaller fixed delay at the fast corners makes their curve steeper in
+  percent.

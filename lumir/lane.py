@@ -1,0 +1,244 @@
+"""Transistor lane: PRBS7 from the bench transmitter through a channel to the demux."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lumir import measure, osc, prbs, spice, transmitter
+
+ROOT = spice.ROOT
+UI = 1.6e-9
+BIT_RATE = 1 / UI
+TARGET_HZ = 625e6
+TOP_CTLE_CODE = 7
+PRBS_SEED = 0x5A
+LEAD_IN = 4e-9  # differential zero before the first bit
+DEMUX_LATENCY_BITS = 12  # sampler, shift register and word load, counted generously
+BLOCKS = ["bias", "ctle", "la", "edge", "osc", "smp", "dmx"]
+PREAMBLE_MEAN_LIMIT = 2e-3
+MEAN_SKIP_BITS = 8
+
+PROBES = {
+    "tx": "v(txp,txn)",
+    "pad": "v(padp,padn)",
+    "smp": "v(xlane.lap,xlane.lan)",
+    "d": "v(xlane.d)",
+    "ck": "v(xlane.ck)",
+    "q0": "v(q0)",
+    "q1": "v(q1)",
+    "q2": "v(q2)",
+    "q3": "v(q3)",
+    "clk4": "v(clk4)",
+}
+PROBES.update({f"i_{block}": f"i(v{block})" for block in BLOCKS})
+
+
+class LaneError(RuntimeError):
+    pass
+
+
+def preamble_bits(count):
+    """Alternating bits: zero mean, and the pad shows the Nyquist amplitude."""
+    return [1 - (i % 2) for i in range(count)]
+
+
+def level(bit, vdd):
+    return f"{vdd}" if bit else "0"
+
+
+def deck(channel, header, netlist, vdd, dac_code, ctle_code, bits, tstop):
+    codes = [(dac_code >> i) & 1 for i in range(7)]
+    ctle = [(ctle_code >> i) & 1 for i in range(3)]
+    positive, negative = transmitter.pwl(bits, t0=LEAD_IN)
+    lines = [
+        f"lumir lane, {channel} channel",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'circuits' / 'rx_lane.sp'}",
+        f".include {ROOT / 'channels' / f'ch_{channel}.sp'}",
+        "",
+        "* SUPPLIES",
+    ]
+    lines += [f"v{block} vdd_{block} 0 {vdd}" for block in BLOCKS]
+    lines += [
+        "",
+        "* CONTROLS",
+        f"ven en 0 {vdd}",
+        "vpd pd 0 0",
+        "vpdr pdr 0 0",
+        f"vrst rst 0 pwl(0 {vdd} 2n {vdd} 2.2n 0)",
+    ]
+    lines += [f"vctle{i} ctle{i} 0 {level(b, vdd)}" for i, b in enumerate(ctle)]
+    lines += [f"vdac{i} dac{i} 0 {level(b, vdd)}" for i, b in enumerate(codes)]
+    lines += [
+        "",
+        "* TRANSMITTER AND BOARD",
+        f"vtxp txop 0 {positive}",
+        f"vtxn txon 0 {negative}",
+        "rtxp txop txp 50",
+        "rtxn txon txn 50",
+        f"xch txp txn chp chn ch_{channel}",
+        "cacp chp padp 100n",
+        "cacn chn padn 100n",
+        "",
+        "* LANE AND LOGIC LOADS",
+        "xlane padp padn en rst pd pdr ctle0 ctle1 ctle2 dac0 dac1 dac2 dac3 dac4 dac5 dac6",
+        "+ q0 q1 q2 q3 clk4 clk10 trk vdd_bias vdd_ctle vdd_la vdd_edge vdd_osc vdd_smp vdd_dmx 0 rx_lane",
+    ]
+    lines += [f"cl_{net} {net} 0 5f" for net in ("q0", "q1", "q2", "q3", "clk4", "clk10", "trk")]
+    lines += [
+        "",
+        "* The time step collapsed at the channel output at 112 to 114 ns at ff_cold and ss_cold, with",
+        "* gear integration, reltol 5e-4, a 40 ps step, minbreak 1 ps, rshunt or gmin alone. 1 Tohm",
+        "* from every node to ground and a gmin of 100 pS together clear it at both corners.",
+        ".option rshunt=1e12 gmin=1e-10",
+        "",
+        ".control",
+        f"tran 50p {tstop:.4g}",
+        "wrdata lane.dat " + " ".join(PROBES.values()),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def preamble_start(time, wave):
+    """Start of the first preamble bit: one UI before the first falling zero crossing after +20 mV."""
+    high = np.nonzero(wave > 0.02)[0]
+    if not len(high):
+        raise LaneError("the preamble never reached +20 mV")
+    falls = measure.crossings(time[high[0]:], wave[high[0]:], 0.0, -1)
+    if not len(falls):
+        raise LaneError("the preamble has no falling edge")
+    return falls[0] - UI
+
+
+def pad_delay(time, waves):
+    """Delay from launch to pad, timed on the first preamble bit at each node."""
+    return preamble_start(time, waves["pad"]) - preamble_start(time, waves["tx"])
+
+
+def measure_lane(time, waves, vdd, preamble, compared_from, tstop, reference):
+    """Every figure of the lane from its waveforms."""
+    figures = {}
+
+    # the pad and the launch point see the preamble one channel delay apart
+    # the first bits carry the long channel's own start from zero and are left out of the mean
+    pad_start = preamble_start(time, waves["pad"])
+    pad_stop = pad_start + preamble * UI
+    figures["preamble_mean_mv"] = 1e3 * measure.mean_value(time, waves["pad"], pad_start + MEAN_SKIP_BITS * UI,
+                                                           pad_stop)
+    # bits 2 to 6, before the line's input reflection returns to the launch point
+    figures["launched_swing_mvpp"] = 1e3 * measure.peak_to_peak(time, waves["tx"], LEAD_IN + 2 * UI,
+                                                                LEAD_IN + 6 * UI)
+    figures["nyquist_pad_mvpp"] = 1e3 * measure.peak_to_peak(time, waves["pad"], pad_stop - 8 * UI, pad_stop)
+
+    data_start = pad_stop + DEMUX_LATENCY_BITS * UI / 2
+    eye = measure.eye(time, waves["smp"], UI, data_start, tstop)
+    figures["eye_height_mv"] = 1e3 * eye.height
+    figures["eye_width_ui"] = eye.width_ui
+
+    phases = measure.sampling_phase(time, waves["smp"], time, waves["ck"], UI, data_start, tstop, vdd / 2)
+    figures["sampling_phase_min_ui"] = float(np.min(phases))
+    figures["sampling_phase_mean_ui"] = float(np.mean(phases))
+    figures["sampling_phase_max_ui"] = float(np.max(phases))
+    figures["slicer_pulse_min_ui"] = measure.narrowest_pulse(time, waves["d"], vdd / 2, UI, data_start, tstop)[0]
+
+    currents = {block: -waves[f"i_{block}"] for block in BLOCKS}
+    energy = measure.energy_per_bit(time, currents, vdd, BIT_RATE, data_start, tstop)
+    for block in BLOCKS:
+        figures[f"energy_{block}_pj_per_bit"] = energy[block]
+    figures["energy_pj_per_bit"] = energy["total"]
+
+    times = measure.word_sample_times(time, waves["clk4"], vdd / 2, compared_from, tstop)
+    received = measure.sample_bits(time, [waves[f"q{i}"] for i in range(4)], times, vdd / 2)
+    errors, compared, _ = measure.compare_bits(received, reference)
+    figures["bit_errors"] = errors
+    figures["bits_compared"] = compared
+    return figures
+
+
+def run(channel, folder, header, netlist, vdd, preamble=48, bits=254, ctle_code=TOP_CTLE_CODE,
+        dac_code=None, dac_step=0):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    figures = {}
+
+    # DAC CODE FROM THE TRANSISTOR RING
+    if dac_code is None:
+        found = {}
+
+        def frequency(code):
+            if code not in found:
+                found[code] = osc.frequency(code, folder / f"osc_{code}", header=header, netlist=netlist)
+            return found[code]
+        dac_code = osc.nearest_code(TARGET_HZ, frequency) + dac_step
+        if not 0 <= dac_code <= 127:
+            raise LaneError(f"DAC code {dac_code} is outside the range")
+        figures["dac_freq_mhz"] = frequency(dac_code) / 1e6
+    figures["dac_code"] = dac_code
+    figures["ctle_code"] = ctle_code
+
+    # PATTERN
+    reference = prbs.prbs7(PRBS_SEED)
+    tail = 2 * DEMUX_LATENCY_BITS + 16
+    payload = [reference[i % 127] for i in range(bits + tail)]
+    pattern = preamble_bits(preamble) + payload
+    tstop = LEAD_IN + len(pattern) * UI
+
+    text = deck(channel, header, netlist, vdd, dac_code, ctle_code, pattern, tstop)
+    spice.run(text, folder, "lane")
+    time, waves = spice.read_wrdata(folder / "lane.dat", list(PROBES))
+
+    # the first compared word starts well after the preamble has passed the demux
+    compared_from = LEAD_IN + pad_delay(time, waves) + (preamble + DEMUX_LATENCY_BITS) * UI
+    compared_to = compared_from + (bits + 8) * UI
+    figures.update(measure_lane(time, waves, vdd, preamble, compared_from, min(compared_to, tstop), reference))
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="transistor lane over a channel")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--channel", default="long", choices=["long", "short"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--preamble", type=int, default=48)
+    parser.add_argument("--bits", type=int, default=254)
+    parser.add_argument("--ctle-code", type=int, default=TOP_CTLE_CODE)
+    parser.add_argument("--dac-code", type=int)
+    parser.add_argument("--dac-step", type=int, default=0, help="codes added to the nearest code")
+    args = parser.parse_args(argv)
+
+    folder = Path(args.dir or ROOT / "build" / "lane" / f"{args.corner}_{args.channel}").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if os.environ.get("SIGNOFF_HEADER"):
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    else:
+        header = folder / "header.spice"
+        header.write_text(spice.header(args.corner))
+        netlist = folder / "cells.spice"
+        netlist.write_text(spice.circuit_includes())
+        vdd = spice.corners()[args.corner]["vdd"]
+
+    try:
+        figures = run(args.channel, folder, header, netlist, vdd, args.preamble, args.bits,
+                      args.ctle_code, args.dac_code, args.dac_step)
+    except (spice.SimulationError, ValueError, LaneError) as error:
+        print(f"lane failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if abs(figures["preamble_mean_mv"]) > PREAMBLE_MEAN_LIMIT * 1e3:
+        print(f"lane failed: mean differential input over the preamble is "
+              f"{figures['preamble_mean_mv']:.2f} mV, more than 2 mV from zero", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,131 @@
+"""Free-running frequency of the gated oscillator and the search for a DAC code."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from lumir import spice
+
+BITS = 7
+TOP_CODE = 2 ** BITS - 1
+CK_LOAD_FF = 35
+DLY_LOAD_FF = 4
+
+# TIMING OF THE RUN
+# nstv settles with the DAC decoupling (about 5 ns) after the ring starts, so the count waits
+# 12 ns. A 7 ps step keeps the period within 0.1% of a 1 ps run, at 875 MHz as well.
+SETTLE_NS = 12
+CYCLES = 4
+STEP_PS = 7
+FLOOR_AT_0_HZ = 280e6
+FLOOR_AT_TOP_HZ = 650e6
+
+DECK = """oscillator frequency at code {code}
+vdd vdd 0 {{vdd}}
+vpd pd 0 0
+vpdr pdr 0 0
+xbias pdr nbias_ctle nbias_la iref vcm vdd 0 rx_bias
+
+* static inputs through the drivers' output resistance
+vgate gate_src 0 {{vdd}}
+rgate gate_src gate_n 1k
+vd d_src 0 0
+rd d_src d 1k
+{code_sources}
+xosc gate_n d dly ck trk {code_nodes} iref pd pdr vdd 0 rx_osc
+
+* sampler and demux clock inputs, rx_edge input on dly
+cck ck 0 {ck_load}f
+cdly dly 0 {dly_load}f
+
+.tran {step}p {stop:.1f}n
+.meas tran span trig v(ck) val={{vdd/2}} td={settle}n rise=1 targ v(ck) val={{vdd/2}} td={settle}n rise={last}
+.meas tran freq param='{cycles}/span'
+.end
+"""
+
+
+def floor_hz(code):
+    """A frequency below the ring's at this code at every corner, geometric between the ends."""
+    return FLOOR_AT_0_HZ * (FLOOR_AT_TOP_HZ / FLOOR_AT_0_HZ) ** (code / TOP_CODE)
+
+
+def stop_ns(code, stretch=1):
+    return SETTLE_NS + stretch * (CYCLES + 1.5) / floor_hz(code) * 1e9
+
+
+def deck(code, stretch=1):
+    if not 0 <= code <= TOP_CODE:
+        raise ValueError(f"code {code} is outside 0..{TOP_CODE}")
+    sources = []
+    for bit in range(BITS):
+        level = "{vdd}" if code >> bit & 1 else "0"
+        sources.append(f"vc{bit} c{bit}_src 0 {level}")
+        sources.append(f"rc{bit} c{bit}_src code{bit} 1k")
+    return DECK.format(code=code, code_sources="\n".join(sources),
+                       code_nodes=" ".join(f"code{bit}" for bit in range(BITS)),
+                       ck_load=CK_LOAD_FF, dly_load=DLY_LOAD_FF, step=STEP_PS,
+                       stop=stop_ns(code, stretch), settle=SETTLE_NS, cycles=CYCLES,
+                       last=CYCLES + 1)
+
+
+def frequency(code, folder, corner=None, header=None, netlist=None):
+    """ck frequency in Hz with gate_n held high, d held and the code on static inputs."""
+    if header is None and corner is None:
+        raise ValueError("give a corner, or the signoff header and netlist")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = None if netlist else ["rx_osc", "rx_bias"]
+
+    # A ring slower than the floor misses the window, so it gets one run three times as long.
+    for stretch in (1, 3):
+        source = folder / f"osc_code{code}.sp"
+        source.write_text(deck(code, stretch))
+        text = spice.assemble(source, corner_name=corner, header_path=header,
+                              netlist_path=netlist, cells=cells)
+        try:
+            log = spice.run(text, folder, f"osc_code{code}_run")
+        except spice.SimulationError:
+            continue
+        value = spice.figures(log).get("freq")
+        if value is not None and value > 0:
+            return value
+    raise spice.SimulationError(f"no ck frequency for code {code} in {folder}")
+
+
+def nearest_code(target_hz, frequency_of_code):
+    """Code whose frequency is nearest the target, for a frequency rising with the code."""
+    low, high = 0, TOP_CODE
+    f_low, f_high = frequency_of_code(low), frequency_of_code(high)
+    if not f_low <= target_hz <= f_high:
+        raise ValueError(f"{target_hz / 1e6:.3f} MHz is outside {f_low / 1e6:.3f} to "
+                         f"{f_high / 1e6:.3f} MHz")
+
+    # keep f(low) <= target <= f(high) until the two codes are adjacent
+    while high - low > 1:
+        middle = (low + high) // 2
+        f_middle = frequency_of_code(middle)
+        if f_middle <= target_hz:
+            low, f_low = middle, f_middle
+        else:
+            high, f_high = middle, f_middle
+    return low if target_hz - f_low <= f_high - target_hz else high
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="ck frequency of rx_osc at one code")
+    parser.add_argument("code", type=int)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", required=True)
+    args = parser.parse_args(argv)
+    try:
+        value = frequency(args.code, args.dir, corner=args.corner)
+    except spice.SimulationError as error:
+        print(error, file=sys.stderr)
+        return 1
+    print(f"freq_mhz = {value / 1e6:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,319 @@
+import numpy as np
+import pytest
+
+from lumir import measure
+
+UI = 1.6e-9
+
+
+# SIGNAL BUILDERS
+
+def nrz(levels, phase=0.0, shift=None, ramp=0.3):
+    """Corners of a piecewise-linear NRZ wave holding one level a bit.
+
+    Boundary k (between bits k-1 and k) lies at phase + (k + shift[k]) UI, and
+    where the level changes sign the ramp crosses zero exactly there.
+    """
+    levels = np.asarray(levels, dtype=float)
+    shift = np.zeros(levels.size) if shift is None else shift
+    times, values = [phase], [levels[0]]
+    for k in range(1, levels.size):
+        edge = phase + (k + shift[k]) * UI
+        before, after = levels[k - 1], levels[k]
+        if before * after < 0:
+            lead = ramp * UI * abs(before) / (abs(before) + abs(after))
+        else:
+            lead = ramp * UI / 2
+        times += [edge - lead, edge - lead + ramp * UI]
+        values += [before, after]
+    times.append(phase + levels.size * UI)
+    values.append(levels[-1])
+    return np.array(times), np.array(values)
+
+
+def sampled(corners, points=3000, seed=1, uniform=False):
+    """The corner wave on a grid, either uniform or random with the corners added."""
+    times, values = corners
+    if uniform:
+        grid = np.linspace(times[0], times[-1], points)
+    else:
+        rng = np.random.default_rng(seed)
+        grid = np.union1d(rng.uniform(times[0], times[-1], points), times)
+    return grid, np.interp(grid, times, values)
+
+
+def prbs7():
+    state, bits = 0x7F, []
+    for _ in range(127):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits.append(bit)
+    return bits
+
+
+def transitions(bits):
+    return [k for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
+
+
+BITS = list(np.random.default_rng(3).integers(0, 2, 80))
+CHANGES = transitions(BITS)
+
+
+# CROSSINGS
+
+def test_crossings_by_direction():
+    t, v = sampled(([0, 1e-9, 2e-9, 3e-9, 4e-9], [-1, 1, -1, 1, -1]))
+    assert np.allclose(measure.crossings(t, v, 0, +1), [0.5e-9, 2.5e-9], rtol=0, atol=1e-18)
+    assert np.allclose(measure.crossings(t, v, 0, -1), [1.5e-9, 3.5e-9], rtol=0, atol=1e-18)
+    assert np.allclose(measure.crossings(t, v), [0.5e-9, 1.5e-9, 2.5e-9, 3.5e-9], rtol=0, atol=1e-18)
+
+
+def test_crossings_at_a_level():
+    t, v = sampled(([0, 1e-9, 2e-9], [0, 1.8, 0]), uniform=True)
+    assert np.allclose(measure.crossings(t, v, 1.35, +1), [0.75e-9], rtol=1e-9)
+    assert np.allclose(measure.crossings(t, v, 1.35, -1), [1.25e-9], rtol=1e-9)
+
+
+def test_crossings_with_samples_on_the_level():
+    assert list(measure.crossings([0, 1, 2], [-1, 0, 1])) == [1.0]
+    assert list(measure.crossings([0, 1, 2, 3], [-1, 0, 0, 1], 0, +1)) == [1.5]
+    assert list(measure.crossings([0, 1, 2, 3], [1, 0, 0, 1])) == []
+    assert list(measure.crossings([0, 1, 2], [-1, 0, -1])) == []
+
+
+# EYE
+
+def eye_wave(early_first, phase=0.4e-9, seed=1):
+    levels = np.where(np.array(BITS) == 1, 0.4, -0.4)
+    ones = [k for k in range(20, 60) if BITS[k] == 1]
+    zeros = [k for k in range(20, 60) if BITS[k] == 0]
+    levels[ones[3]] = 0.25
+    levels[zeros[5]] = -0.3
+    shift = np.zeros(len(BITS))
+    early, late = (CHANGES[3], CHANGES[-4]) if early_first else (CHANGES[-4], CHANGES[3])
+    shift[early] = -0.10
+    shift[late] = +0.04
+    return sampled(nrz(levels, phase, shift), points=6000, seed=seed)
+
+
+@pytest.mark.parametrize("early_first", [True, False])
+def test_eye_width_height_and_centre(early_first):
+    t, v = eye_wave(early_first)
+    found = measure.eye(t, v, UI, t[0] + 2 * UI, t[-1] - 2 * UI)
+    assert found.width_ui == pytest.approx(0.86, abs=1e-6)
+    assert found.height == pytest.approx(0.55, rel=1e-6)
+    assert found.centre == pytest.approx(0.4e-9 + UI / 2, abs=0.01 * UI)
+
+
+def test_eye_folded_across_the_unit_interval():
+    t, v = eye_wave(True, phase=0.03 * UI, seed=2)
+    found = measure.eye(t, v, UI, t[0] + 2 * UI, t[-1] - 2 * UI)
+    assert found.width_ui == pytest.approx(0.86, abs=1e-6)
+    assert found.centre == pytest.approx(0.53 * UI, abs=0.01 * UI)
+
+
+def test_eye_height_uses_the_centre_only():
+    levels = np.where(np.array(BITS) == 1, 0.4, -0.4)
+    t, v = sampled(nrz(levels, 0.0, ramp=0.9), points=5000, uniform=True)
+    found = measure.eye(t, v, UI, 2 * UI, 78 * UI)
+    assert found.height == pytest.approx(0.8, rel=1e-3)
+    assert found.centre == pytest.approx(UI / 2, abs=1e-3 * UI)
+
+
+# SAMPLING PHASE
+
+def clock(edges, high=1.8, ramp=0.1 * UI):
+    """A clock rising at each edge and falling half a period later."""
+    times, values = [edges[0] - UI / 2], [0.0]
+    for edge in edges:
+        for centre, before, after in ((edge, 0.0, high), (edge + UI / 2, high, 0.0)):
+            times += [centre - ramp / 2, centre + ramp / 2]
+            values += [before, after]
+    return np.array(times), np.array(values)
+
+
+@pytest.mark.parametrize("early_first", [True, False])
+def test_sampling_phase(early_first):
+    phase = 0.2e-9
+    shift = np.zeros(len(BITS))
+    early, late = (CHANGES[2], CHANGES[-3]) if early_first else (CHANGES[-3], CHANGES[2])
+    shift[early] = -0.10
+    shift[late] = +0.05
+    levels = np.where(np.array(BITS) == 1, 0.3, -0.3)
+    t_data, v_data = sampled(nrz(levels, phase, shift), seed=4)
+    t_ck, v_ck = sampled(clock(phase + (np.arange(len(BITS)) + 0.3) * UI), points=8000, seed=5)
+
+    start, stop = phase + 1.5 * UI, phase + (len(BITS) - 1.5) * UI
+    delays = measure.sampling_phase(t_data, v_data, t_ck, v_ck, UI, start, stop, 0.9)
+    inside = [k for k in CHANGES if 1.5 < k < len(BITS) - 1.5]
+    assert delays.size == len(inside)
+    assert delays.min() == pytest.approx(0.25, abs=1e-6)
+    assert delays.max() == pytest.approx(0.40, abs=1e-6)
+    assert np.median(delays) == pytest.approx(0.30, abs=1e-6)
+    assert delays[inside.index(early)] == pytest.approx(0.40, abs=1e-6)
+    assert delays[inside.index(late)] == pytest.approx(0.25, abs=1e-6)
+
+
+def test_sampling_phase_needs_a_clock_after_every_crossing():
+    levels = np.where(np.array(BITS) == 1, 0.3, -0.3)
+    t_data, v_data = sampled(nrz(levels))
+    t_ck, v_ck = sampled(clock((np.arange(20) + 0.3) * UI))
+    with pytest.raises(ValueError):
+        measure.sampling_phase(t_data, v_data, t_ck, v_ck, UI, UI, 70 * UI, 0.9)
+
+
+# NARROWEST PULSE
+
+PULSE_BITS = [0, 0, 0, 1, 0, 0, 0, 1, 1, 1, 0, 0, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 0, 1, 0, 0, 0]
+
+
+@pytest.mark.parametrize("first, last", [(0.7, 0.8), (0.8, 0.7)])
+def test_narrowest_pulse(first, last):
+    shift = np.zeros(len(PULSE_BITS))
+    shift[4] = first - 1
+    shift[24] = last - 1
+    levels = np.where(np.array(PULSE_BITS) == 1, 1.8, 0.0)
+    t, v = sampled(nrz(levels - 0.9, shift=shift), seed=6)
+    width, where = measure.narrowest_pulse(t, v + 0.9, 0.9, UI, UI, 26 * UI)
+    assert width == pytest.approx(0.7, abs=1e-6)
+    assert where == pytest.approx((3 if first < last else 23) * UI, abs=1e-15)
+
+
+# WORDS AND BITS
+
+def test_word_sample_times():
+    rising = (np.arange(6) * 4 + 1) * UI
+    times, values = [0.0], [0.0]
+    for edge in rising:
+        times += [edge - 0.05 * UI, edge + 0.05 * UI, edge + 0.95 * UI, edge + 1.05 * UI]
+        values += [0.0, 1.8, 1.8, 0.0]
+    times.append(24 * UI)
+    values.append(0.0)
+    t, clk = sampled((np.array(times), np.array(values)), seed=7)
+
+    found = measure.word_sample_times(t, clk, 0.9, 0.5 * UI, 18 * UI)
+    assert np.allclose(found, rising[:4] + 2 * UI, rtol=0, atol=1e-15)
+
+
+def test_sample_bits_in_output_order():
+    words = [[1, 0, 0, 0], [1, 1, 0, 0], [0, 0, 1, 1], [0, 1, 0, 1]]
+    q_list = []
+    for column in np.array(words).T:
+        t, q = sampled(nrz(1.8 * column - 0.9, ramp=0.2), points=500, seed=8)
+        q_list.append(np.interp(np.linspace(0, 4 * UI, 701), t, q) + 0.9)
+    t = np.linspace(0, 4 * UI, 701)
+
+    bits = measure.sample_bits(t, q_list, (np.arange(4) + 0.5) * UI, 0.9)
+    assert bits == [bit for word in words for bit in word]
+
+
+PATTERN = prbs7()
+
+
+def test_prbs7_reference():
+    assert sum(PATTERN) == 64
+    assert PATTERN != PATTERN[1:] + PATTERN[:1]
+
+
+@pytest.mark.parametrize("flips", [[], [0], [380], [0, 380], [0, 1, 2, 380]])
+def test_compare_bits(flips):
+    received = np.roll(np.tile(PATTERN, 3), -37)
+    received[flips] ^= 1
+    errors, compared, offset = measure.compare_bits(list(received), PATTERN)
+    assert (errors, compared, offset) == (len(flips), 381, 37)
+
+
+def test_compare_bits_on_exactly_one_period():
+    received = PATTERN[100:] + PATTERN[:100]
+    assert measure.compare_bits(received, PATTERN) == (0, 127, 100)
+
+
+# LEVELS AND ENERGY
+
+def step_wave(high, change, end, ramp):
+    """High up to change (a symmetric ramp around it), then zero until end."""
+    corners = (np.array([0.0, change - ramp / 2, change + ramp / 2, end]),
+               np.array([high, high, 0.0, 0.0]))
+    grid = np.union1d(np.linspace(0, change, 1000), np.append(corners[0], end * 0.7))
+    return grid, np.interp(grid, *corners)
+
+
+def test_mean_value_weights_by_time():
+    t, v = step_wave(1.0, 1.0, 4.0, 0.02)
+    assert measure.mean_value(t, v, 0.0, 4.0) == pytest.approx(0.25, rel=1e-9)
+    assert measure.mean_value(t, v, 0.5, 2.5) == pytest.approx(0.25, rel=1e-9)
+
+
+def test_peak_to_peak_in_the_window():
+    rng = np.random.default_rng(9)
+    t = np.sort(np.concatenate(([0.0, 10e-9], rng.uniform(0, 10e-9, 4000))))
+    v = 0.1 + 0.3 * np.sin(2 * np.pi * 1e9 * t)
+    v[t > 8e-9] += 2.0
+    assert measure.peak_to_peak(t, v, 1e-9, 7e-9) == pytest.approx(0.6, rel=1e-3)
+    assert measure.peak_to_peak(t, v, 1e-9, 9e-9) > 2.0
+
+
+def test_energy_per_bit():
+    t, pulse = step_wave(2e-3, 25e-9, 100e-9, 1e-9)
+    currents = {"rx_la": np.full(t.size, 1e-3), "rx_osc": pulse}
+    energy = measure.energy_per_bit(t, currents, 1.8, 625e6, 0.0, 100e-9)
+    assert energy["rx_la"] == pytest.approx(2.88, rel=1e-9)
+    assert energy["rx_osc"] == pytest.approx(1.44, rel=1e-9)
+    assert energy["total"] == pytest.approx(4.32, rel=1e-9)
+
+
+# GARBLED INPUT
+
+T = np.linspace(0, 10 * UI, 101)
+V = np.sin(2 * np.pi * T / (2 * UI))
+NAN = np.where(np.arange(T.size) == 50, np.nan, V)
+BACKWARDS = np.concatenate((T[:50], T[50:][::-1]))
+FLAT = np.full(T.size, 0.2)
+
+GARBLED = {
+    "crossings empty": lambda: measure.crossings([], []),
+    "crossings lengths": lambda: measure.crossings(T, V[:-1]),
+    "crossings NaN": lambda: measure.crossings(T, NAN),
+    "crossings backwards": lambda: measure.crossings(BACKWARDS, V),
+    "crossings direction": lambda: measure.crossings(T, V, 0, 2),
+    "crossings text": lambda: measure.crossings(["a", "b"], [1, 2]),
+    "eye no crossings": lambda: measure.eye(T, FLAT, UI, 0, 10 * UI),
+    "eye NaN": lambda: measure.eye(T, NAN, UI, 0, 10 * UI),
+    "eye window outside": lambda: measure.eye(T, V, UI, 0, 20 * UI),
+    "eye zero UI": lambda: measure.eye(T, V, 0, 0, 10 * UI),
+    "sampling no data crossings": lambda: measure.sampling_phase(T, FLAT, T, V, UI, 0, 10 * UI, 0),
+    "sampling clock lengths": lambda: measure.sampling_phase(T, V, T, V[:-1], UI, 0, 10 * UI, 0),
+    "sampling backwards": lambda: measure.sampling_phase(BACKWARDS, V, T, V, UI, 0, 10 * UI, 0),
+    "pulse one crossing": lambda: measure.narrowest_pulse(T, V, 0, UI, 0.5 * UI, 1.5 * UI),
+    "pulse window reversed": lambda: measure.narrowest_pulse(T, V, 0, UI, 5 * UI, 1 * UI),
+    "words one edge": lambda: measure.word_sample_times(T, V, 0, 0, 2.5 * UI),
+    "words NaN": lambda: measure.word_sample_times(T, NAN, 0, 0, 10 * UI),
+    "bits no outputs": lambda: measure.sample_bits(T, [], [UI], 0),
+    "bits missing outputs": lambda: measure.sample_bits(T, None, [UI], 0),
+    "bits no times": lambda: measure.sample_bits(T, [V], [], 0),
+    "bits time outside": lambda: measure.sample_bits(T, [V], [11 * UI], 0),
+    "bits lengths": lambda: measure.sample_bits(T, [V, V[:-1]], [UI], 0),
+    "bits NaN time": lambda: measure.sample_bits(T, [V], [np.nan], 0),
+    "compare short": lambda: measure.compare_bits(PATTERN[:126], PATTERN),
+    "compare not bits": lambda: measure.compare_bits([2] + PATTERN, PATTERN),
+    "compare NaN": lambda: measure.compare_bits([np.nan] + PATTERN, PATTERN),
+    "compare reference not bits": lambda: measure.compare_bits(PATTERN, [0, 1, 0.5]),
+    "compare empty": lambda: measure.compare_bits([], []),
+    "compare missing": lambda: measure.compare_bits(None, PATTERN),
+    "energy empty": lambda: measure.energy_per_bit(T, {}, 1.8, 625e6, 0, 10 * UI),
+    "energy not a dict": lambda: measure.energy_per_bit(T, [V], 1.8, 625e6, 0, 10 * UI),
+    "energy NaN": lambda: measure.energy_per_bit(T, {"rx_la": NAN}, 1.8, 625e6, 0, 10 * UI),
+    "energy zero rate": lambda: measure.energy_per_bit(T, {"rx_la": V}, 1.8, 0, 0, 10 * UI),
+    "energy total name": lambda: measure.energy_per_bit(T, {"total": V}, 1.8, 625e6, 0, 10 * UI),
+    "mean window outside": lambda: measure.mean_value(T, V, -UI, 5 * UI),
+    "mean empty window": lambda: measure.mean_value(T, V, 5 * UI, 5 * UI),
+    "mean backwards": lambda: measure.mean_value(BACKWARDS, V, 0, 5 * UI),
+    "peak NaN": lambda: measure.peak_to_peak(T, NAN, 0, 10 * UI),
+    "peak one sample": lambda: measure.peak_to_peak([0.0], [1.0], 0, 1),
+}
+
+
+@pytest.mark.parametrize("case", GARBLED)
+def test_garbled_input_fails(case):
+    with pytest.raises(ValueError):
+        GARBLED[case]()

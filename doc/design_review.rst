@@ -27,7 +27,7 @@ First review
      - gate_n = NAND(en, d XNOR dly): low for UI/2 after each edge, high
        through runs.
      - ``make stretch`` (doc/recovery.rst): one gate pulse of 0.50 to
-       0.54 UI per edge and one ck edge per bit at tt, ss_hot and ss_cold.
+       0.56 UI per edge and one ck edge per bit at tt, ss_hot and ss_cold.
        The lane counts every bit.
    * - 2
      - An isolated bit of 0.65 UI at ss got its second gate pulse 240 ps after
@@ -37,11 +37,11 @@ First review
      - A fast unstarved NAND, a short least clock-high time in the sampler,
        and at least 0.86 UI of isolated-pulse width at the slicer at every
        corner.
-     - ``make pulse-sweep`` at ss_hot and ss_cold (doc/recovery.rst). It
-       fails: the sampling edge lands about 0.77 UI after the crossing at
-       ss_hot, so isolated bits of 0.75 UI and less are decided wrong. Still
-       open (``isolated_pulse`` in ``signoff/pending``). The lane's
-       ``slicer_pulse_min_ui`` is 0.96 UI or more at every corner.
+     - ``make pulse-sweep`` (doc/recovery.rst). It fails at ss_hot: the
+       sampling edge lands 0.75 to 0.87 UI after the crossing, so isolated
+       bits of 0.75 and 0.70 UI are decided wrong and narrower ones get no
+       ck edge. Still open (``isolated_pulse`` in ``signoff/pending``). The
+       lane's ``slicer_pulse_min_ui`` is 0.96 UI or more at every corner.
    * - 3
      - After a late edge x1 had already risen on its own phase, so a tap
        before the release timed the first bit from the previous edge, 0.03 UI
@@ -51,9 +51,10 @@ First review
        first stage so stages 2 and 3 delay the sampler's data by about the
        gating latency.
      - The lane's ``sampling_phase_min_ui``, ``_mean_ui`` and ``_max_ui`` at
-       every corner (0.61 UI at ff_cold to 0.77 UI at ss_hot), and
-       ``make lane DAC_STEP=3`` at tt (2.2% fast, 0.651 to 0.674 UI, no
-       error), both in doc/recovery.rst.
+       every corner (means from 0.67 UI at ff_cold to 0.76 UI at ss_cold,
+       late of the target, so PRBS7 fails at the slow corners), and ``make
+       lane DAC_STEP=3`` at tt (2.2% fast, 0.718 to 0.749 UI, no error),
+       both in doc/recovery.rst.
    * - 4
      - DJ was counted on one edge only and the margin was taken from the
        wrong point, so the right-side sum of 0.355 UI exceeded the half eye
@@ -104,7 +105,7 @@ First review
        high-pass corners.
      - The lane fails when the mean differential input over the preamble is
        more than 2 mV from zero (0.4 mV or less at every corner), and
-       ``make -j2 preamble`` at tt agrees within 0.2% between 48 and 400-bit
+       ``make -j2 preamble`` at tt agrees within 0.1% between 48 and 400-bit
        preambles (doc/recovery.rst).
    * - 10
      - The offset moves the threshold, so the least input is

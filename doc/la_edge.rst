@@ -311,13 +311,14 @@ the first bit after an edge lands after the data crossing at the sampler by
   - (mid tap to output).
 
 The replica in rx_osc is trimmed so the gate pulse lasts UI/2 (the stretch
-run measures 0.502 to 0.505 UI at tt). At tt the other terms are 258 ps
-(edge_tran), -14 ps, 169 ps (osc_gate) and 193 ps (la_tran at 100 mVppd), so
-the edge lands about 0.64 UI after the crossing. The lane measures the same
-phase on every first bit after an edge (``sampling_phase_*_ui``, see
-doc/recovery.rst for the five corners).
+run measures 0.501 to 0.507 UI at tt). At tt the other terms are about
+355 ps (a clock-recovery timing run at code 69), -14 ps (edge_tran), 169 ps
+(osc_gate) and 193 ps (la_tran at 100 mVppd), so the edge lands about
+0.70 UI after the crossing. The lane measures 0.725 to 0.759 UI on every
+first bit after an edge at tt (doc/recovery.rst has the five corners).
 
-The slicer cannot come much below 250 ps at tt with the ``d`` driver and
-its 16 fF load, which alone take 62 to 66 ps, and it is slowest at ss_cold,
-where Vtn + |Vtp| comes close to VDD. The data delay of stages 2 and 3 was
-raised instead, by the capacitors on their outputs, from 106 to 193 ps at tt.
+The slicer is the largest term and grows most at the slow corners. A slicer
+cannot come much below 250 ps at tt with the ``d`` driver and its 16 fF load,
+which alone take 62 to 66 ps, and in this kit Vtn + |Vtp| comes close to VDD
+at ss_cold. The data delay of stages 2 and 3 was raised by the capacitors on
+their outputs, from 106 to 193 ps at tt, and the slow corners are still late.

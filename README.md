@@ -22,33 +22,33 @@ the demux. Only the bench transmitter and the channel models are not.
 ## Results
 
 Every figure below is a schematic simulation of the transistor circuits on
-the kit's models (no block is drawn yet, so none is extracted and none comes
-from the model). The lane, ctle and rl figures are from `signoff run
-signoff/lumir.toml`. The lane runs PRBS7 over the long channel after a 48-bit
-preamble, with the CTLE top code and the DAC code nearest 625 MHz from its
-own rx_osc runs, and compares at least 254 bits at the demux output.
+the kit's models. No block is drawn yet, so none is extracted, and none comes
+from the model. The lane, ctle and rl figures are from `signoff run
+signoff/lumir.toml` as `.ci/run` ran it on a clean clone. The lane runs PRBS7
+over the long channel after a 48-bit preamble, with the CTLE top code and the
+DAC code nearest 625 MHz from its own rx_osc runs, and compares 260 bits at
+the demux output.
 
 | Figure | Specification | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Bit errors, long channel | 0 | 0 of 256 | 1 of 260 | SSC_ERR | 0 of 260 | 0 of 260 |
-| Eye height at the sampler input (mV) | ≥ 150 at ss | 1500 | 1666 | SSC_EH | 1308 | 2047 |
-| Eye width at the sampler input (UI) | ≥ 0.55 at ss | 0.896 | 0.840 | SSC_EW | 0.940 | 0.934 |
-| Sampling phase of the first bit after an edge, mean (UI) | | 0.670 | 0.766 | SSC_PH | 0.607 | 0.626 |
-| Narrowest pulse at the slicer (UI) | | 0.976 | 0.961 | SSC_SP | 0.969 | 0.977 |
-| Energy, block by block with clock buffers (pJ/bit) | ≤ 50 at tt (stretch) | 20.3 | 18.1 | SSC_EN | 22.9 | 31.7 |
-| DAC code nearest 625 MHz (MHz at it) | | 70 (626.5) | 101 (623.9) | SSC_DAC | 48 (626.4) | 58 (624.9) |
+| Bit errors in 260 bits, long channel | 0 | 0 | 18 | 10 | 0 | 0 |
+| Eye height at the sampler input (mV) | ≥ 150 at ss | 1490 | 1666 | 1064 | 1314 | 2056 |
+| Eye width at the sampler input (UI) | ≥ 0.55 at ss | 0.898 | 0.841 | 0.837 | 0.941 | 0.934 |
+| Sampling phase of the first bit after an edge (UI) | | 0.73 to 0.76 | 0.75 to 0.87, and one past 1.0 | 0.76 to 0.88, and one past 1.0 | 0.65 to 0.68 | 0.67 to 0.70 |
+| Narrowest pulse at the slicer (UI) | | 0.978 | 0.968 | 0.960 | 0.978 | 0.969 |
+| Energy, block by block with clock buffers (pJ/bit) | ≤ 50 at tt (stretch) | 19.3 | 17.3 | 12.7 | 21.6 | 30.2 |
+| DAC code nearest 625 MHz (MHz at it) | | 70 (626.5) | 101 (623.9) | 95 (624.8) | 48 (626.4) | 58 (624.9) |
 | CTLE peaking at the top code (dB) | ≥ 12 at ss | | 17.7 | 18.1 | | |
 | CTLE peaking at the lowest code (dB) | ≤ 2 at ss | | -0.32 | -0.29 | | |
 | Differential return loss to 469 MHz (dB) | ≥ 10 | 33.5 | 21.9 | 25.1 | 21.1 | 24.0 |
 
-At every corner the launched swing is 800 mVppd, and the mean differential
-input over the preamble is within 0.4 mV of zero. The one error at ss_hot is
-the last bit of the run of seven ones, labelled by comparing the received
-bits with PRBS7 bit by bit. The sampling edge lands 0.75 to 0.78 UI after
-the crossing at ss_hot, late of the 0.5 UI target, and the ring at 623.9 MHz
-runs free for the whole run, so that bit is sampled latest of all.
-doc/recovery.rst records the timing runs, and `signoff/pending` lists this
-row as open.
+At every corner the launched swing is 800 mVppd and the mean differential
+input over the preamble is within 0.5 mV of zero. PRBS7 is error-free at tt,
+ff_cold and ff_hot. At ss_hot and ss_cold the sampling edge lands up to
+0.87 UI after the crossing, and on some bits past the next crossing, because
+the slicer and the ck buffer slow down more than the data delay of the
+amplifier's last two stages. `signoff/pending` lists that row as open, and
+doc/recovery.rst records the timing runs.
 
 ## Not built yet
 

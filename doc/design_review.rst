@@ -37,8 +37,8 @@ First review
      - A fast unstarved NAND, a short least clock-high time in the sampler,
        and at least 0.86 UI of isolated-pulse width at the slicer at every
        corner.
-     - ``make pulse-sweep`` (doc/recovery.rst). It fails at ss_hot: the
-       sampling edge lands 0.75 to 0.87 UI after the crossing, so isolated
+     - ``make pulse-sweep`` (doc/recovery.rst). It fails at ss_hot and
+       ss_cold: the sampling edge lands 0.75 to 0.88 UI after the crossing, so isolated
        bits of 0.75 and 0.70 UI are decided wrong and narrower ones get no
        ck edge. Still open (``isolated_pulse`` in ``signoff/pending``). The
        lane's ``slicer_pulse_min_ui`` is 0.96 UI or more at every corner.

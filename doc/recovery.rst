@@ -158,8 +158,10 @@ own window. The lane's narrowest pulse at the slicer is 0.968 UI at ss_hot
 with no jitter on the source, but the design has no margin for the
 narrowing that jitter brings. The slow-corner sampling phase must move
 towards 0.5 UI, and this stays open (``isolated_pulse`` in
-``signoff/pending``). The ss_cold half of the sweep had not finished after
-13 minutes when this note was written, so ss_cold is not recorded here.
+``signoff/pending``). At ss_cold the sweep fails in the same way (code 95):
+the isolated bits of 0.75 and 0.70 UI get a ck edge (high for 0.10 to
+0.32 UI) and are decided wrong, and from 0.65 UI down no bit gets a ck edge
+in its own window.
 
 DAC code above the nearest (make lane DAC_STEP=3)
 -------------------------------------------------

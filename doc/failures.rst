@@ -148,6 +148,13 @@ Faster slicer withdrawn
   finished after 30 and 48 minutes. It was withdrawn. The six entries below
   are the failures met while designing it.
 
+Lane time step collapsed at the cold corners
+  The lane stopped with "Timestep too small" at the channel output at 112 to
+  114 ns at ff_cold and ss_cold. Gear integration, reltol 5e-4, a 40 ps step,
+  minbreak 1 ps, rshunt or gmin alone did not clear it. The lane deck now sets
+  rshunt=1e12 and gmin=1e-10 together, found by trial, and all five corners
+  finish. The root cause was not found.
+
 Slicer feedback inverter sized like logic
   The first inverter with a feedback resistor on each comparator node could
   not carry the 150 µA comparator current, so ``xp`` still swung 0.8 V and

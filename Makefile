@@ -4,7 +4,7 @@ DAC_STEP ?= 0
 BOOT_PYTHON ?= python3
 VENV ?= build/venv
 PYTHON := $(VENV)/bin/python
-PACKAGES := numpy scipy scikit-rf matplotlib pytest
+PACKAGES := numpy scipy scikit-rf matplotlib pytest cocotb
 
 .PHONY: all venv test lane check channels osc-sweep pulse-sweep stretch preamble preamble-48 preamble-400 model train layout datasheet clean
 

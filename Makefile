@@ -6,7 +6,7 @@ VENV ?= build/venv
 PYTHON := $(VENV)/bin/python
 PACKAGES := numpy scipy scikit-rf matplotlib pytest cocotb
 
-.PHONY: all venv test lane check channels osc-sweep pulse-sweep stretch preamble preamble-48 preamble-400 model train layout datasheet clean
+.PHONY: all venv test lane check channels osc-sweep pulse-sweep stretch preamble preamble-48 preamble-400 synth logic reset train model layout datasheet clean
 
 all: check
 
@@ -50,9 +50,24 @@ preamble-48 preamble-400: $(PYTHON)
 		--dir build/preamble/$@ > build/preamble/$@.txt
 	@echo "$@:"; cat build/preamble/$@.txt
 
+# LOGIC
+SLICE ?= tests/cases/slice_tt.json
+
+synth: $(PYTHON)
+	$(PYTHON) -m lumir.synth
+
+logic: $(PYTHON)
+	$(PYTHON) -m lumir.logic_bench --slice $(SLICE)
+
+reset: $(PYTHON)
+	$(PYTHON) -m lumir.reset_test
+
+train: $(PYTHON)
+	$(PYTHON) -m lumir.train --slice $(SLICE)
+
 # NOT BUILT YET
-model train layout datasheet:
+model layout datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:
-	rm -rf build/lane build/signoff
+	rm -rf build/lane build/signoff build/synth build/logic build/reset build/train

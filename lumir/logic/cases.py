@@ -1,0 +1,328 @@
+import json
+import math
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import Timer
+
+from lumir.model.slice import TARGET_HZ, SliceParameters
+
+from .harness import (ACQUIRE, CTLE, CTRL, DAC, ENABLE, EQUALISE, FAIL, FREQ_COUNT, IDLE, IDLE_STATE,
+                      PRBS_ERRORS, STATE_NAMES, TRACK, TRACK_WINDOW_NS, TRAIN_TIME, WAKE, SliceBench,
+                      kelvin_for, now_s, scaled)
+from .words import nearer_codes
+
+FINAL_LIMIT_PCT = 0.45
+WAKE_LIMIT_WORDS = 64
+TRAIN_LIMIT_US = 400.0
+
+
+class Record:
+    def __init__(self, dut, case):
+        self.dut = dut
+        self.case = case
+        self.checks = []
+        self.figures = {}
+
+    def check(self, name, passed, detail=""):
+        self.checks.append({"name": name, "passed": bool(passed), "detail": detail})
+        self.dut._log.info("%s %s %s", "pass" if passed else "MISS", name, detail)
+
+    def figure(self, name, value):
+        self.figures[name] = value
+
+    def save(self):
+        failures = sum(not check["passed"] for check in self.checks)
+        Path(os.environ.get("LUMIR_RECORD", "record.json")).write_text(json.dumps(
+            {"case": self.case, "failures": failures, "checks": self.checks, "figures": self.figures}, indent=1) + "\n")
+        return failures
+
+
+def parameters():
+    return SliceParameters.load(os.environ["LUMIR_SLICE"])
+
+
+def shifted_to(parameters_, code, fraction=0.0, kelvin=0.0):
+    """Rings scaled so that 625 MHz lies fraction of a step above code at kelvin."""
+    low = parameters_.ring_hz[code]
+    high = parameters_.ring_hz[code + 1] if code < 127 else low
+    at = (low + fraction * (high - low)) * (1 + parameters_.drift_per_kelvin * kelvin)
+    return scaled(parameters_, TARGET_HZ / at)
+
+
+async def failed_in(bench, record, state, limit_us):
+    await bench.train(limit_us)
+    status = await bench.status()
+    record.check("ends in FAIL", status["state"] == FAIL, STATE_NAMES[status["state"]])
+    record.check("timeout set", status["timeout"] == 1)
+    record.check(f"{STATE_NAMES[state]} recorded", status["failed_state"] == state,
+                 STATE_NAMES[status["failed_state"]])
+    record.check("not trained", status["trained"] == 0)
+
+
+# CASES
+@cocotb.test()
+async def cold(dut):
+    record = Record(dut, "cold")
+    bench = SliceBench(dut, parameters())
+    await bench.reset()
+    train_us = await bench.train(TRAIN_LIMIT_US)
+    record.check("trained", train_us is not None and bench.state() == TRACK, STATE_NAMES[bench.state()])
+    if train_us is not None:
+        record.figure("cold_train_us", train_us)
+        record.check("cold training within 200 us", train_us <= 200.0, f"{train_us:.1f} us")
+    error = bench.error_pct()
+    record.figure("freq_error_pct", error)
+    record.check("final error within 0.45%", abs(error) <= FINAL_LIMIT_PCT, f"code {bench.code()}, {error:+.3f}%")
+    record.check("nearest code", bench.code() in nearer_codes([bench.ring_hz(c) for c in range(128)], TARGET_HZ),
+                 f"code {bench.code()}, nearest {bench.nearest_code()}")
+
+    cycles = await bench.read(TRAIN_TIME)
+    record.check("TRAIN_TIME agrees", train_us is not None and abs(cycles * 0.016 - train_us) < 1.0,
+                 f"{cycles} cycles")
+    ctle = await bench.read(CTLE)
+    code, pass_map = ctle & 7, (ctle >> 8) & 0xFF
+    record.figure("ctle_code", code)
+    record.figure("ctle_pass_map", pass_map)
+    record.check("CTLE code passed its sweep", (pass_map >> code) & 1 == 1, f"code {code}, map {pass_map:08b}")
+    counts = await bench.read(FREQ_COUNT)
+    target = counts >> 32
+    expected = 5120 * bench.slice.track_hz(bench.code()) / bench.ring_hz()
+    record.check("tracking target is 5120 trk / ring", abs(target - expected) <= 4,
+                 f"target {target}, expected {expected:.1f}")
+
+    await bench.write(PRBS_ERRORS, 0)
+    await bench.windows(2)
+    errors = await bench.read(PRBS_ERRORS)
+    record.check("no errored words over two windows", errors == 0, f"{errors} errored words")
+    record.save()
+
+
+@cocotb.test()
+async def positions(dut):
+    """625 MHz at 16 positions across one step."""
+    record = Record(dut, "positions")
+    base = parameters()
+    code = nearer_codes(base.ring_hz, TARGET_HZ)
+    code = min(min(code), 126)
+    for k in range(16):
+        bench = SliceBench(dut, shifted_to(base, code, k / 16))
+        await bench.reset(seed=k + 1)
+        await bench.train(TRAIN_LIMIT_US, until=(EQUALISE, TRACK, FAIL))
+        allowed = nearer_codes([bench.ring_hz(c) for c in range(128)], TARGET_HZ)
+        got = bench.code()
+        error = bench.error_pct()
+        record.check(f"position {k}/16 nearer code", bench.state() == EQUALISE and got in allowed,
+                     f"{STATE_NAMES[bench.state()]}, code {got}, allowed {sorted(allowed)}")
+        record.check(f"position {k}/16 within 0.45%", abs(error) <= FINAL_LIMIT_PCT, f"{error:+.3f}%")
+        await bench.write(CTRL, 0)
+        bench.stop()
+    record.save()
+
+
+@cocotb.test()
+async def range_top(dut):
+    """f(127) = 620 MHz, so the range misses 625 MHz."""
+    record = Record(dut, "range_top")
+    base = parameters()
+    bench = SliceBench(dut, scaled(base, 620e6 / base.ring_hz[127]))
+    await bench.reset()
+    await failed_in(bench, record, ACQUIRE, TRAIN_LIMIT_US)
+    record.save()
+
+
+@cocotb.test()
+async def range_bottom(dut):
+    """f(0) = 630 MHz."""
+    record = Record(dut, "range_bottom")
+    base = parameters()
+    bench = SliceBench(dut, scaled(base, 630e6 / base.ring_hz[0]))
+    await bench.reset()
+    await failed_in(bench, record, ACQUIRE, TRAIN_LIMIT_US)
+    record.save()
+
+
+@cocotb.test()
+async def wrong_step3(dut):
+    """Step 3 counts a ring 8% slow, so its decision flips."""
+    record = Record(dut, "wrong_step3")
+    bench = SliceBench(dut, parameters())
+    bench.trial_factor = {3: 0.92}
+    await bench.reset()
+    await bench.train(TRAIN_LIMIT_US, until=(EQUALISE, TRACK, FAIL))
+    status = await bench.status()
+    error = bench.error_pct()
+    inside = status["state"] in (EQUALISE, TRACK) and abs(error) <= FINAL_LIMIT_PCT
+    failed = status["state"] == FAIL and status["timeout"] and status["failed_state"] == ACQUIRE
+    record.check("within 0.45% or timed out in ACQUIRE", inside or failed,
+                 f"{STATE_NAMES[status['state']]}, code {bench.code()}, {error:+.3f}%")
+    record.check("never trained outside 0.45%", not (status["state"] in (EQUALISE, TRACK) and not inside))
+    record.save()
+
+
+@cocotb.test()
+async def silent_line(dut):
+    record = Record(dut, "silent_line")
+    bench = SliceBench(dut, parameters())
+    bench.mode = "silent"
+    await bench.reset()
+    await failed_in(bench, record, EQUALISE, TRAIN_LIMIT_US)
+    ctle = await bench.read(CTLE)
+    record.check("no CTLE code passed", (ctle >> 8) & 0xFF == 0, f"map {(ctle >> 8) & 0xFF:08b}")
+    record.save()
+
+
+@cocotb.test()
+async def slicer_noise(dut):
+    """200 us of slicer noise in TRACK, then data; a second loss runs into idle and wakes."""
+    record = Record(dut, "slicer_noise")
+    bench = SliceBench(dut, parameters())
+    await bench.reset()
+    await bench.train(TRAIN_LIMIT_US)
+    record.check("trained", bench.state() == TRACK)
+    trained = bench.code()
+
+    await bench.write(PRBS_ERRORS, 0)
+    bench.set(mode="noise")
+    worst = 0
+    for _ in range(20):
+        await Timer(10, "us")
+        worst = max(worst, abs(bench.code() - trained))
+    errors = await bench.read(PRBS_ERRORS)
+    record.check("noise reached the checker", errors > 1000, f"{errors} errored words")
+    bench.set(mode="data")
+    await bench.windows(2)
+    worst = max(worst, abs(bench.code() - trained))
+    record.check("code within one step through the noise", worst <= 1, f"trained {trained}, worst step {worst}")
+    record.check("still in TRACK", bench.state() == TRACK, STATE_NAMES[bench.state()])
+
+    bench.set(mode="noise")
+    await Timer(20, "us")
+    await bench.write(CTRL, ENABLE | IDLE)
+    await Timer(50, "us")
+    bench.set(mode="data")
+    words = await bench.wake()
+    record.check("wake after a loss within 64 word clocks", words is not None and words <= WAKE_LIMIT_WORDS,
+                 f"{words} word clocks")
+    record.check("back in TRACK", await bench.wait_state((TRACK,), 10.0), STATE_NAMES[bench.state()])
+    record.check("code within one step after the wake", abs(bench.code() - trained) <= 1, f"code {bench.code()}")
+    record.save()
+
+
+@cocotb.test()
+async def idle_drift(dut):
+    """2 ms of idle while f(code) rises 4%, then wake."""
+    record = Record(dut, "idle_drift")
+    base = parameters()
+    bench = SliceBench(dut, base)
+    await bench.reset()
+    await bench.train(TRAIN_LIMIT_US)
+    record.check("trained", bench.state() == TRACK)
+    ctle = await bench.read(CTLE)
+    trained = bench.code()
+
+    await bench.write(CTRL, ENABLE | IDLE)
+    idle = await bench.wait_state((IDLE_STATE,), 1.0)
+    await bench.cycles(2)
+    record.check("in IDLE with the front end down", idle and int(dut.pd.value) == 1 and int(dut.pdr.value) == 0)
+    end = kelvin_for(base, 0.04)
+    steps = 200
+    for step in range(1, steps + 1):
+        await Timer(10, "us")
+        bench.set(kelvin=end * step / steps)
+    record.figure("idle_code_moves", bench.code() - trained)
+    near = bench.nearest_code()
+    record.check("code followed the drift in idle", abs(bench.code() - near) <= 1,
+                 f"trained {trained}, now {bench.code()}, nearest {near}")
+    record.check("still in IDLE", bench.state() == IDLE_STATE, STATE_NAMES[bench.state()])
+
+    words = await bench.wake()
+    record.figure("wake_word_clocks", words)
+    record.check("wake within 64 word clocks", words is not None and words <= WAKE_LIMIT_WORDS,
+                 f"{words} word clocks")
+    record.check("back in TRACK", await bench.wait_state((TRACK,), 10.0), STATE_NAMES[bench.state()])
+    record.check("CTLE code kept", (await bench.read(CTLE)) & 7 == ctle & 7)
+    record.save()
+
+
+@cocotb.test()
+async def temperature(dut):
+    """-40 to 105 C while tracking, with 625 MHz three codes from the end of the range at -40 C."""
+    record = Record(dut, "temperature")
+    base = parameters()
+    cold, hot = -40.0 - 27.0, 105.0 - 27.0
+    rising = base.drift_per_kelvin < 0              # a ring that slows when hot needs higher codes
+    start_code = 124 if rising else 3
+    bench = SliceBench(dut, shifted_to(base, start_code, 0.0, cold), kelvin=cold)
+    await bench.reset()
+    await bench.train(TRAIN_LIMIT_US)
+    record.check("trained at -40 C", bench.state() == TRACK, f"code {bench.code()}")
+
+    end_code = 127 if rising else 0
+    flag = "range_high" if rising else "range_low"
+    worst, early_flag, steps = 0, False, 290
+    for step in range(1, steps + 1):
+        await Timer(5, "us")
+        bench.set(kelvin=cold + (hot - cold) * step / steps)
+        edge = 100 * (bench.ring_hz(end_code) / TARGET_HZ - 1)
+        inside = edge > 0.2 if rising else edge < -0.2
+        if inside and step % 10 == 0:
+            worst = max(worst, abs(bench.code() - bench.nearest_code()))
+            early_flag |= bool(int(getattr(dut, flag).value))
+    await bench.windows(3)
+    edge = 100 * (bench.ring_hz(end_code) / TARGET_HZ - 1)
+    record.figure("end_error_pct", edge)
+    record.check("code within one step while in range", worst <= 1, f"worst {worst}")
+    record.check("no end flag while in range", not early_flag)
+    ran_out = edge < -0.5 if rising else edge > 0.5
+    record.check("range runs out at 105 C", ran_out, f"{edge:+.2f}% at code {end_code}")
+    record.check(f"{flag} set at the end", bench.code() == end_code and int(getattr(dut, flag).value) == 1,
+                 f"code {bench.code()}")
+    record.check("still in TRACK", bench.state() == TRACK, STATE_NAMES[bench.state()])
+    record.save()
+
+
+@cocotb.test()
+async def lost_flag(dut):
+    """The gated ring's clk4 runs 2% fast in TRACK while the tracking ring is right."""
+    record = Record(dut, "lost_flag")
+    bench = SliceBench(dut, parameters())
+    await bench.reset()
+    await bench.train(TRAIN_LIMIT_US)
+    trained = bench.code()
+    await bench.windows(2)
+    record.check("lost clear after training", int(dut.lost.value) == 0)
+    bench.set(ring_factor=1.02)
+    await bench.windows(3)
+    record.check("lost set", int(dut.lost.value) == 1)
+    record.check("code unchanged", bench.code() == trained, f"trained {trained}, now {bench.code()}")
+    record.check("still in TRACK", bench.state() == TRACK, STATE_NAMES[bench.state()])
+    record.save()
+
+
+@cocotb.test()
+async def train(dut):
+    """Cold training, 50 us of idle and a wake, for the link model."""
+    record = Record(dut, "train")
+    bench = SliceBench(dut, parameters())
+    await bench.reset()
+    train_us = await bench.train(TRAIN_LIMIT_US)
+    record.figure("state", STATE_NAMES[bench.state()])
+    record.figure("dac_code", bench.code())
+    record.figure("ctle_code", int(dut.ctle_code.value))
+    record.figure("cold_train_us", train_us if train_us is not None else math.nan)
+    status = await bench.status()
+    record.figure("timeout", bool(status["timeout"]))
+    words = None
+    if bench.state() == TRACK:
+        await bench.write(CTRL, ENABLE | IDLE)
+        await Timer(50, "us")
+        words = await bench.wake()
+        await bench.wait_state((TRACK,), 10.0)
+        record.figure("state", STATE_NAMES[bench.state()])
+        status = await bench.status()
+        record.figure("timeout", bool(status["timeout"]))
+    record.figure("wake_word_clocks", words if words is not None else math.nan)
+    record.check("ran", True)
+    record.save()

@@ -4,7 +4,7 @@ import os
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import Timer
+from cocotb.triggers import RisingEdge, Timer
 
 from lumir.model.slice import TARGET_HZ, SliceParameters
 
@@ -16,6 +16,7 @@ from .words import nearer_codes
 FINAL_LIMIT_PCT = 0.45
 WAKE_LIMIT_WORDS = 64
 TRAIN_LIMIT_US = 400.0
+OVERRIDES = 0x38                # dac_override, ctle_override, gate_en_override
 
 
 class Record:
@@ -61,13 +62,24 @@ async def failed_in(bench, record, state, limit_us):
     record.check("not trained", status["trained"] == 0)
 
 
+async def gate_in_acquire(dut, seen):
+    while True:
+        await RisingEdge(dut.ref_clk)
+        if int(dut.state.value) == ACQUIRE and int(dut.gate_en.value) not in seen:
+            seen.append(int(dut.gate_en.value))
+
+
 # CASES
 @cocotb.test()
 async def cold(dut):
     record = Record(dut, "cold")
     bench = SliceBench(dut, parameters())
     await bench.reset()
+    gate_seen = []
+    gate = cocotb.start_soon(gate_in_acquire(dut, gate_seen))
     train_us = await bench.train(TRAIN_LIMIT_US)
+    gate.cancel()
+    record.check("gate_en low through ACQUIRE", gate_seen == [0], f"gate_en seen {gate_seen}")
     record.check("trained", train_us is not None and bench.state() == TRACK, STATE_NAMES[bench.state()])
     if train_us is not None:
         record.figure("cold_train_us", train_us)
@@ -96,6 +108,20 @@ async def cold(dut):
     await bench.windows(2)
     errors = await bench.read(PRBS_ERRORS)
     record.check("no errored words over two windows", errors == 0, f"{errors} errored words")
+
+    trained = bench.code()
+    override = (trained + 3) % 128
+    await bench.write(DAC, override << 8)
+    await bench.write(CTLE, 5 << 4)
+    await bench.write(CTRL, ENABLE | OVERRIDES)
+    await bench.cycles(4)
+    record.check("overrides reach the ports", bench.code() == override and int(dut.ctle_code.value) == 5
+                 and int(dut.gate_en.value) == 0, f"dac {bench.code()}, ctle {int(dut.ctle_code.value)}, "
+                 f"gate_en {int(dut.gate_en.value)}")
+    await bench.write(CTRL, ENABLE)
+    await bench.cycles(4)
+    record.check("codes return after the overrides", bench.code() == trained and int(dut.ctle_code.value) == code
+                 and int(dut.gate_en.value) == 1)
     record.save()
 
 
@@ -226,8 +252,10 @@ async def idle_drift(dut):
     idle = await bench.wait_state((IDLE_STATE,), 1.0)
     await bench.cycles(2)
     record.check("in IDLE with the front end down", idle and int(dut.pd.value) == 1 and int(dut.pdr.value) == 0)
-    end = kelvin_for(base, 0.04)
-    steps = 200
+    end, steps = 0.0, 200
+    record.check("the table has a drift", base.drift_per_kelvin != 0, f"{base.drift_per_kelvin} per K")
+    if base.drift_per_kelvin != 0:
+        end = kelvin_for(base, 0.04)
     for step in range(1, steps + 1):
         await Timer(10, "us")
         bench.set(kelvin=end * step / steps)
@@ -248,22 +276,33 @@ async def idle_drift(dut):
 
 @cocotb.test()
 async def temperature(dut):
-    """-40 to 105 C while tracking, with 625 MHz three codes from the end of the range at -40 C."""
+    """-40 to 105 C while tracking, starting near the end of the range that the drift runs into."""
     record = Record(dut, "temperature")
     base = parameters()
+    record.check("the table has a drift", base.drift_per_kelvin != 0, f"{base.drift_per_kelvin} per K")
+    if base.drift_per_kelvin == 0:
+        record.save()
+        return
     cold, hot = -40.0 - 27.0, 105.0 - 27.0
     rising = base.drift_per_kelvin < 0              # a ring that slows when hot needs higher codes
-    start_code = 124 if rising else 3
+    end_code = 127 if rising else 0
+    edge_step = base.ring_hz[127] / base.ring_hz[126] if rising else base.ring_hz[1] / base.ring_hz[0]
+    span = abs(math.log(1 + base.drift_per_kelvin * (hot - cold))) / math.log(edge_step)
+    margin = max(1, int(span / 2))
+    start_code = end_code - margin if rising else end_code + margin
+    record.figure("drift_span_codes", span)
     bench = SliceBench(dut, shifted_to(base, start_code, 0.0, cold), kelvin=cold)
     await bench.reset()
     await bench.train(TRAIN_LIMIT_US)
     record.check("trained at -40 C", bench.state() == TRACK, f"code {bench.code()}")
 
-    end_code = 127 if rising else 0
+    # a quarter of a code a window at most, so tracking keeps within one step
     flag = "range_high" if rising else "range_low"
-    worst, early_flag, steps = 0, False, 290
+    steps = 290
+    ramp_ns = max(1.45e6, 4 * span * TRACK_WINDOW_NS)
+    worst, early_flag = 0, False
     for step in range(1, steps + 1):
-        await Timer(5, "us")
+        await Timer(ramp_ns / steps, "ns", round_mode="round")
         bench.set(kelvin=cold + (hot - cold) * step / steps)
         edge = 100 * (bench.ring_hz(end_code) / TARGET_HZ - 1)
         inside = edge > 0.2 if rising else edge < -0.2

@@ -1,0 +1,327 @@
+Training and tracking logic
+===========================
+
+The logic sets the gated ring's DAC code and the CTLE code, tracks the ring
+against the reference while the slice runs and while it idles, and keeps both
+codes through idle. It is synthesisable SystemVerilog under ``rtl/``, one
+module a file, and runs mostly on ref_clk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Clock
+     - Contents
+   * - lumir_top
+     - all
+     - ports, resets, counters, crossings, output registers
+   * - lumir_seq
+     - ref_clk
+     - sequencer with a time-out on every waiting state
+   * - lumir_acq
+     - ref_clk
+     - window meter, binary search, nearest-code choice, tracking target and tracking
+   * - lumir_ctle_sel
+     - clk10
+     - CTLE sweep and choice
+   * - lumir_prbs7
+     - clk10
+     - PRBS7 generator, self-synchronising checker, error count, clean-run flag
+   * - lumir_gearbox
+     - clk4, clk10
+     - 4-bit words to 10-bit words
+   * - lumir_regs
+     - ref_clk
+     - register block
+   * - lumir_sync
+     - any
+     - two-flop synchroniser
+   * - lumir_snapshot
+     - ref_clk and one other
+     - count capture by request and acknowledge
+
+Sequencer
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Code
+     - Slice
+     - Leaves when
+   * - RESET
+     - 0
+     - pd, pdr and the demux reset asserted
+     - enable and start are written
+   * - BIAS
+     - 1
+     - pd and pdr released, demux held in reset for 320 cycles (5.1 µs)
+     - a 64-cycle window counts clk4, else FAIL at the BIAS limit
+   * - ACQUIRE
+     - 2
+     - gate_en low, the ring runs free
+     - the search ends; a final window outside ±0.45% or the ACQUIRE limit gives FAIL
+   * - EQUALISE
+     - 3
+     - gate_en high, the sweep drives the CTLE code
+     - the sweep ends; no error-free code or the EQUALISE limit gives FAIL
+   * - TRACK
+     - 4
+     - gate_en high, tracking on
+     - idle is set
+   * - IDLE
+     - 5
+     - pd and the demux reset asserted, bias, DAC and tracking ring on, tracking on
+     - idle is cleared
+   * - WAKE
+     - 6
+     - pd released, offset_fast asserted, tracking on
+     - eight error-free words in a row, else FAIL at the WAKE limit
+   * - FAIL
+     - 7
+     - pd, pdr and the demux reset asserted
+     - start is written, or enable is cleared
+   
+Writing start restarts a cold training from any state, and clearing enable
+returns to RESET. A failure sets ``timeout`` and records the state that failed
+in ``failed_state``. The codes are never cleared outside reset, so they stay
+through IDLE, FAIL and RESET.
+
+Acquisition
+-----------
+
+Acquisition is a 7-step binary search on the free-running ring. Each trial
+counts clk4 against ref_clk, steps 1 to 5 over 256 cycles and steps 6 and 7
+over 1024 cycles, and keeps the trial code when the count is at or below the
+count of 625 MHz (640 or 2560). The search ends on the floor code c, and the
+choice is whichever of c and c + 1 is nearer to 2560 in a 1024-cycle window.
+The two long trials are kept, and c or c + 1 is measured again over 1024
+cycles when its only count is from a short window, so the choice never rests
+on a short count. The plan's budget of one such extra window holds, because
+at most one of the pair lacks a long count.
+
+A final 1024-cycle window at the chosen code counts clk4 and trk together.
+It must lie within 11 counts of 2560 (0.43%), or the sequencer stops in FAIL.
+The tracking target for 2048-cycle windows is the trk count times 5120 over
+the clk4 count of that window, divided and rounded in 29 cycles, so the
+acquisition error does not stay in the target. Half a step is the difference
+of the long counts of c + 1 and c, and 16 counts when c is the top code.
+
+Tracking
+--------
+
+Tracking counts trk in 2048-cycle windows in TRACK, IDLE and WAKE. A count
+more than half a step above the target steps the DAC down one code, and one
+more than half a step below it steps the DAC up. A step asked for beyond
+code 0 or 127 sets ``range_low`` or ``range_high`` instead, and the flag
+clears at the next window that asks for no such step. In TRACK the same
+window also counts clk4, and a count more than 51 from 5120 (1%) sets
+``lost``, which stays set until the next start and changes nothing else. The
+words never enter tracking.
+
+Equalisation
+------------
+
+The sweep runs on clk10. Each CTLE code settles for 64 words and is then
+checked for 256 words, and a code passes when the checker flags none of them.
+The choice is the centre of the longest run of passing codes, the lower middle
+for a run of even length and the lower run when two are equally long. The
+checker counts a word as an error when it breaks the recurrence of
+x^7 + x^6 + 1 or when it and the seven bits before it are all zero, so a
+silent line never passes.
+
+Clocks and crossings
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Source
+     - Logic on it
+     - Reset
+   * - ref_clk
+     - chip reference, 62.5 MHz
+     - sequencer, search, tracking, registers
+     - rst_n, asserted at once and released through two flops
+   * - clk4
+     - ring / 4
+     - gearbox write, clk4 counter
+     - the demux reset
+   * - clk10
+     - ring / 10
+     - gearbox read, checker, sweep
+     - the demux reset
+   * - trk
+     - tracking ring / 4
+     - trk counter
+     - pdr
+
+The demux reset and pdr are ref_clk flops. Their clocks are stopped while
+they are asserted, so their release has no timing of its own. clk4 and clk10
+come from the demux's shared divide by 2 and rise together every 20 bits, so
+the gearbox is a synchronous transfer. Its 40-bit buffer is read two halves
+behind the writer, which leaves 8 ck periods after the last bit of a half is
+written and 22 before it is overwritten.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Scheme
+   * - clk4 and trk counts to ref_clk
+     - request and acknowledge toggles with two-flop synchronisers; a capture is
+       read only after its own acknowledge, and an acknowledge that takes more
+       than 32 cycles marks the clock dead for that window
+   * - PRBS error count to ref_clk
+     - the same handshake, repeated continuously
+   * - sweep start to clk10
+     - two-flop synchroniser
+   * - sweep done, no passing code, clean run to ref_clk
+     - two-flop synchronisers; the chosen code and the pass map are taken once
+       done has crossed, and they are steady before it rises
+   * - sweep code to ref_clk (CTLE port in EQUALISE)
+     - two-flop bus, which changes once in 320 words
+   * - error-count clear to clk10
+     - toggle through a two-flop synchroniser
+
+Every output to the slice is a ref_clk flop, so no control or reset glitches.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Width
+     - Direction
+     - Function
+   * - ref_clk, rst_n
+     - 1
+     - in
+     - reference clock, chip reset (low)
+   * - q
+     - 4
+     - in
+     - demux word on clk4, q[0] first
+   * - clk4, clk10, trk
+     - 1
+     - in
+     - recovered clocks and the divided tracking ring
+   * - dac_code, ctle_code
+     - 7, 3
+     - out
+     - codes to rx_dac and rx_ctle
+   * - pd, pdr
+     - 1
+     - out
+     - front-end power-down, bias, DAC and tracking-ring power-down
+   * - gate_en, demux_rst, offset_fast
+     - 1
+     - out
+     - gating enable, demux reset, fast LA offset loop during WAKE
+   * - rx_word, pattern
+     - 10
+     - out
+     - received word and PRBS7 pattern on clk10, bit 0 first
+   * - reg_addr, reg_wdata, reg_we, reg_rdata
+     - 3, 48, 1, 48
+     - in, out
+     - register port on ref_clk, read data combinational
+   * - state, trained, timeout, lost, range_low, range_high
+     - 3, 1, 1, 1, 1, 1
+     - out
+     - status
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+   * - 0x0
+     - CTRL
+     - 0 enable, 1 start (reads 0), 2 idle, 3 dac_override, 4 ctle_override,
+       5 gate_en_override (holds gate_en low, so the ring runs free)
+   * - 0x1
+     - STATUS
+     - 2:0 state, 3 trained, 4 timeout, 5 lost, 8:6 failed_state, 9 range_low,
+       10 range_high (read only)
+   * - 0x2
+     - DAC
+     - 6:0 code (read only), 14:8 override value
+   * - 0x3
+     - CTLE
+     - 2:0 code (read only), 6:4 override value, 15:8 pass map of the last
+       sweep (read only)
+   * - 0x4
+     - PRBS_ERRORS
+     - 15:0 errored words, saturating; a write clears it. The demux reset also
+       clears it, so the count starts again at each training and each wake.
+   * - 0x5
+     - TRAIN_TIME
+     - 23:0 ref_clk cycles from start to TRACK
+   * - 0x6
+     - FREQ_COUNT
+     - 15:0 last clk4 count, 31:16 last trk count, 47:32 tracking target
+   * - 0x7
+     - TIMEOUTS
+     - limits of BIAS 11:0, ACQUIRE 23:12, EQUALISE 35:24 and WAKE 47:36, in
+       units of 16 ref_clk cycles; reset values 64, 512, 384 and 16 (16.4, 131,
+       98 and 4.1 µs)
+
+Synthesis
+---------
+
+``make synth`` runs yosys (``read_slang``, ``synth``, then ``dfflibmap`` and
+``abc`` on the kit's sky130_fd_sc_hd tt library) and fails on any latch,
+before or after mapping.
+
+RESULTS_SYNTH
+
+Testbench
+---------
+
+The testbench closes the logic around the slice model (``lumir.model.slice``)
+in cocotb on Icarus. A Verilog top (``lumir/logic/slice_bench.sv``) makes
+ref_clk, the gated ring's clk4 and clk10 (rising together every 20 bits from
+the demux reset) and trk, and sends PRBS7 on q. Python sets the periods from
+``Slice.ring_hz`` and ``Slice.track_hz`` at the DAC code on the port and the
+bench's temperature, and the flip probability of every bit from
+``Slice.bit_error_probability`` at the CTLE code on the port, the ring
+frequency and the time since pd fell. The flips are drawn from a fixed-seed
+xorshift generator. The words are zero and the clocks stop while pd or the
+demux reset is asserted, as the powered-down ring and demux give none.
+
+The model has one offset time constant for each mode, while the LA's loop runs
+fast during WAKE and slow after it. The testbench therefore keeps the loop's
+progress as an equivalent time on the fast constant and passes that to the
+model.
+
+The wake time runs from the ref_clk edge that takes the wake request to the
+start of the first of eight words in a row with no flipped or silent bit, in
+periods of clk10 at the code on the port. The cold training time runs from
+the end of reset to the state TRACK.
+
+Every case runs in its own Icarus process and folder, limited by counts of
+windows, steps and words. ``make logic`` (``python -m lumir.logic_bench``)
+runs them all and prints ``failures`` (failed checks) and ``cases``, and it
+exits non-zero only when a simulation can't run. ``make train`` runs the
+training entry that the link model calls at each corner.
+
+RESULTS_CASES
+
+Reset test
+----------
+
+``make reset`` (``python -m lumir.reset_test``) holds rst_n low for 8 cycles
+with every clock running and every input low, releases it, and after 16
+cycles reads every output bit of lumir_top and the read data at all eight
+addresses.
+
+RESULTS_RESET

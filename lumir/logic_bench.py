@@ -7,7 +7,7 @@ from pathlib import Path
 from lumir.logic.run import ROOT, SimulationError, build, run_case, slice_table
 
 CASES = ["cold", "positions", "range_top", "range_bottom", "wrong_step3", "silent_line", "slicer_noise",
-         "idle_drift", "temperature", "lost_flag"]
+         "idle_drift", "wake_silent", "temperature", "lost_flag"]
 
 
 def main(argv=None):

@@ -323,6 +323,28 @@ async def temperature(dut):
 
 
 @cocotb.test()
+async def wake_silent(dut):
+    """The line falls silent during idle, so WAKE never sees clean words."""
+    record = Record(dut, "wake_silent")
+    bench = SliceBench(dut, parameters())
+    await bench.reset()
+    await bench.train(TRAIN_LIMIT_US)
+    record.check("trained", bench.state() == TRACK)
+    trained = bench.code()
+    await bench.write(CTRL, ENABLE | IDLE)
+    bench.set(mode="silent")
+    await Timer(20, "us")
+    words = await bench.wake(limit_words=300)
+    record.check("no clean words", words is None, f"{words} word clocks")
+    status = await bench.status()
+    record.check("ends in FAIL", status["state"] == FAIL, STATE_NAMES[status["state"]])
+    record.check("WAKE recorded with timeout", status["failed_state"] == WAKE and status["timeout"] == 1,
+                 STATE_NAMES[status["failed_state"]])
+    record.check("DAC code kept", bench.code() == trained, f"trained {trained}, now {bench.code()}")
+    record.save()
+
+
+@cocotb.test()
 async def lost_flag(dut):
     """The gated ring's clk4 runs 2% fast in TRACK while the tracking ring is right."""
     record = Record(dut, "lost_flag")

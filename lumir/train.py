@@ -1,5 +1,4 @@
 import argparse
-import math
 import sys
 from pathlib import Path
 
@@ -17,9 +16,10 @@ def train(parameters_path, folder):
     """Cold training, idle and wake of the RTL around the slice in parameters_path.
 
     Runs in folder and returns the codes, the cold training time from the end
-    of reset in microseconds, the wake time in word clocks to the first of
-    eight error-free words (nan when no such run came), whether a time-out
-    was set, and the sequencer's final state.
+    of reset to TRACK in microseconds (nan when training failed), the wake
+    time in word clocks to the first of eight error-free words (nan when no
+    such run came), whether a time-out was set, and the sequencer's final
+    state.
     """
     parameters_path = Path(parameters_path).resolve()
     try:
@@ -39,8 +39,8 @@ def train(parameters_path, folder):
     return {
         "dac_code": int(figures["dac_code"]),
         "ctle_code": int(figures["ctle_code"]),
-        "cold_train_us": float(figures["cold_train_us"]) if figures["cold_train_us"] is not None else math.nan,
-        "wake_word_clocks": float(figures["wake_word_clocks"]) if figures["wake_word_clocks"] is not None else math.nan,
+        "cold_train_us": float(figures["cold_train_us"]),
+        "wake_word_clocks": float(figures["wake_word_clocks"]),
         "timeout": bool(figures["timeout"]),
         "state": str(figures["state"]),
     }

@@ -78,3 +78,13 @@ def test_synth_reports(tmp_path):
     stat.write_text("nothing\n")
     with pytest.raises(SynthError):
         cell_count(stat)
+
+
+def test_train_refuses_bad_parameters(tmp_path):
+    from lumir.train import TrainError, train
+    with pytest.raises(TrainError):
+        train(tmp_path / "missing.json", tmp_path / "run")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{ring_hz: [")
+    with pytest.raises(TrainError):
+        train(garbled, tmp_path / "run")

@@ -372,7 +372,8 @@ async def train(dut):
     record.figure("state", STATE_NAMES[bench.state()])
     record.figure("dac_code", bench.code())
     record.figure("ctle_code", int(dut.ctle_code.value))
-    record.figure("cold_train_us", train_us if train_us is not None else math.nan)
+    trained = train_us is not None and bench.state() == TRACK
+    record.figure("cold_train_us", train_us if trained else math.nan)
     status = await bench.status()
     record.figure("timeout", bool(status["timeout"]))
     words = None

@@ -1,5 +1,6 @@
 import argparse
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -18,19 +19,25 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     folder = Path(args.dir).resolve()
-    started = time.process_time()
     try:
         table = slice_table(args.slice)
         runner = build(folder)
-        records = []
-        for case in args.case or CASES:
-            begun = time.monotonic()
-            record = run_case(runner, folder / case, "lumir.logic.cases", case, table)
-            record["seconds"] = time.monotonic() - begun
-            records.append(record)
     except SimulationError as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
+
+    # a case that can't run is counted as a failure, and the others still run
+    records, broken = [], []
+    for case in args.case or CASES:
+        begun = time.monotonic()
+        try:
+            record = run_case(runner, folder / case, "lumir.logic.cases", case, table)
+        except SimulationError as error:
+            print(f"logic bench: {error}", file=sys.stderr)
+            broken.append(case)
+            record = {"case": case, "failures": 1, "checks": [{"name": "the case ran", "passed": False}]}
+        record["seconds"] = time.monotonic() - begun
+        records.append(record)
 
     print(f"slice parameters: {table}")
     for record in records:
@@ -38,9 +45,17 @@ def main(argv=None):
         verdict = "pass" if not misses else "MISS " + "; ".join(misses)
         print(f"  {record['case']:<14} {len(record['checks']):>3} checks  {record['seconds']:6.1f} s  {verdict}")
     print(f"failures = {sum(record['failures'] for record in records)}")
-    print(f"cases = {len(records)}")
+    print(f"cases = {len(records) - len(broken)}")
+    print(f"the bench took {time.process_time() + children_seconds():.0f} CPU seconds")
+    if broken:
+        print(f"logic bench failed: {', '.join(broken)} did not run", file=sys.stderr)
+        return 1
     return 0
 
+
+def children_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 if __name__ == "__main__":
     sys.exit(main())

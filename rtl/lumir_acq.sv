@@ -3,7 +3,7 @@ module lumir_acq (
   input  logic        clk,
   input  logic        rst_n,
 
-  input  logic        probe,            // pulse, is the ring running
+  input  logic        probe,            // pulse, is the ring running; ends any search or tracking
   output logic        probe_done,
   output logic        alive,
   input  logic        start,            // pulse, search from the top bit
@@ -233,16 +233,15 @@ module lumir_acq (
         range_low   <= 1'b0;
         range_high  <= 1'b0;
         half        <= HALF_DEFAULT;
+      end else if (probe) begin
+        acq         <= A_PROBE;
+        meter_abort <= 1'b1;
+        pending     <= 1'b0;
+        tracking    <= 1'b0;
       end else begin
         case (acq)
           A_IDLE:
-            if (probe) begin
-              acq         <= A_PROBE;
-              meter_start <= 1'b1;
-              cfg_length  <= PROBE_WINDOW;
-              cfg_clk4    <= 1'b1;
-              cfg_trk     <= 1'b0;
-            end else if (track && tracking) begin
+            if (track && tracking) begin
               acq         <= A_TRACK;
               meter_start <= 1'b1;
               cfg_length  <= TRACK_WINDOW;
@@ -251,13 +250,20 @@ module lumir_acq (
             end
 
           A_PROBE:
-            if (meter_done) begin
+            if (!pending) begin
+              pending     <= 1'b1;
+              meter_start <= 1'b1;
+              cfg_length  <= PROBE_WINDOW;
+              cfg_clk4    <= 1'b1;
+              cfg_trk     <= 1'b0;
+            end else if (meter_done) begin
+              pending    <= 1'b0;
               alive      <= !clk4_dead && clk4_count != 16'd0;
               probe_done <= 1'b1;
               acq        <= A_IDLE;
             end
 
-          // The step after a start is launched here, a cycle late, so the aborted meter is idle.
+          // The window after a start or a probe is launched a cycle late, so the aborted meter is idle.
           A_TRIAL:
             if (!pending) begin
               pending     <= 1'b1;

@@ -8,9 +8,9 @@ from cocotb.triggers import RisingEdge, Timer
 
 from lumir.model.slice import TARGET_HZ, SliceParameters
 
-from .harness import (ACQUIRE, CTLE, CTRL, DAC, ENABLE, EQUALISE, FAIL, FREQ_COUNT, IDLE, IDLE_STATE,
-                      PRBS_ERRORS, STATE_NAMES, TRACK, TRACK_WINDOW_NS, TRAIN_TIME, WAKE, SliceBench,
-                      kelvin_for, now_s, scaled)
+from .harness import (ACQUIRE, BIAS, CTLE, CTRL, DAC, ENABLE, EQUALISE, FAIL, FREQ_COUNT, IDLE, IDLE_STATE,
+                      PRBS_ERRORS, START, STATE_NAMES, TRACK, TRACK_WINDOW_NS, TRAIN_TIME, WAKE, SliceBench,
+                      kelvin_for, scaled)
 from .words import nearer_codes
 
 FINAL_LIMIT_PCT = 0.45
@@ -359,6 +359,15 @@ async def lost_flag(dut):
     record.check("lost set", int(dut.lost.value) == 1)
     record.check("code unchanged", bench.code() == trained, f"trained {trained}, now {bench.code()}")
     record.check("still in TRACK", bench.state() == TRACK, STATE_NAMES[bench.state()])
+
+    bench.set(ring_factor=1.0)
+    await bench.windows(1)
+    await bench.write(CTRL, ENABLE | START)
+    retrained = await bench.wait_state((BIAS,), 1.0) and await bench.wait_state((TRACK, FAIL), TRAIN_LIMIT_US)
+    await bench.cycles(4)
+    record.check("a start in TRACK trains again", retrained and bench.state() == TRACK and bench.code() == trained,
+                 f"{STATE_NAMES[bench.state()]}, code {bench.code()}")
+    record.check("lost cleared by the start", int(dut.lost.value) == 0)
     record.save()
 
 

@@ -1,5 +1,3 @@
-import math
-
 import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import Event, FallingEdge, First, RisingEdge, Timer, ValueChange
@@ -238,7 +236,3 @@ def kelvin_for(parameters, fraction):
     if parameters.drift_per_kelvin == 0:
         raise ValueError("the parameters have no drift, so no temperature moves the ring")
     return fraction / parameters.drift_per_kelvin
-
-
-def is_number(value):
-    return isinstance(value, (int, float)) and math.isfinite(value)

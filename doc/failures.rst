@@ -186,3 +186,13 @@ Latch between the feedback inverters
 Slow falling edge of the slicer
   With a 1.7 µm feedback NMOS near threshold at the trip point, the falling
   edge was 30 ps behind the rising one. A 3.0 µm NMOS left 27 ps at ss_hot.
+
+Logic (RTL against the model)
+-----------------------------
+
+Restart from TRACK stopped in FAIL
+  The ``lost_flag`` case of ``make logic`` writes start halfway through a
+  tracking window, and the logic ended in FAIL with BIAS recorded. The
+  acquisition block took the probe of BIAS only when idle, so the probe was
+  lost while the tracking window ran on, and BIAS waited out its limit. A
+  probe now ends any search or tracking window, like a start.

@@ -360,8 +360,9 @@ async def lost_flag(dut):
     record.check("code unchanged", bench.code() == trained, f"trained {trained}, now {bench.code()}")
     record.check("still in TRACK", bench.state() == TRACK, STATE_NAMES[bench.state()])
 
+    # the start lands mid-window, so the probe of BIAS meets a tracking window under way
     bench.set(ring_factor=1.0)
-    await bench.windows(1)
+    await bench.windows(1.5)
     await bench.write(CTRL, ENABLE | START)
     retrained = await bench.wait_state((BIAS,), 1.0) and await bench.wait_state((TRACK, FAIL), TRAIN_LIMIT_US)
     await bench.cycles(4)

@@ -185,8 +185,8 @@ Logic
 -----
 
 The logic is synthesisable SystemVerilog on ref_clk (62.5 MHz) with the
-recovered clocks clk4 and clk10. It is not built yet, and the rules below
-bind it when it is.
+recovered clocks clk4 and clk10. doc/logic.rst describes it, and the rules
+below bind it.
 
 - Acquisition counts clk4 against ref_clk on the free-running ring in a 7-step
   binary search, keeps every trial's count, and ends on whichever of c and

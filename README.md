@@ -52,9 +52,8 @@ doc/recovery.rst records the timing runs.
 
 ## Not built yet
 
-The link model, the training and tracking logic with its bench, reset test and
-flow, the short-channel and offset benches, the oscillator layout and the four
-planted faults are not built yet. Every one of them, and every row of the
+The link model, the logic's flow, the short-channel and offset benches, the
+oscillator layout and the four planted faults are not built yet. Every one of them, and every row of the
 specification that is not met, is listed with its reason in `signoff/pending`,
 which CI prints. The lane's codes come from its own rx_osc runs (the DAC code
 nearest 625 MHz) and the CTLE top code until the logic finds them on the
@@ -64,11 +63,16 @@ model.
 
 The project needs ngspice, GNU make, Python 3 with venv, the SKY130 PDK under
 `$PDK_ROOT` (sky130A) and `signoff`, the sign-off command. The Python
-packages (numpy, scipy, scikit-rf, matplotlib, pytest) go into `build/venv`.
+packages (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb) go into `build/venv`.
+The logic needs Icarus Verilog and yosys with read_slang.
 
 ```
 make lane      # the transistor lane at tt over the long channel (CORNER=, CH=, DAC_STEP=)
 make check     # pytest, then signoff run signoff/lumir.toml
+make synth     # yosys on sky130hd, cell count, fails on any latch
+make logic     # the logic's cocotb bench around the slice model (SLICE=)
+make reset     # the Icarus reset test of the logic's outputs
+make train     # cold training, idle and wake at tt around the slice model
 ```
 
 `signoff run` judges every row of the specification at the five corners and
@@ -92,4 +96,5 @@ the slice is being built.
 - doc/design_review.rst: the review's findings, fixes and covering runs
 - doc/channel.rst, doc/frontend.rst, doc/la_edge.rst, doc/osc.rst,
   doc/sampler_demux.rst, doc/recovery.rst: the blocks and their runs
+- doc/logic.rst: the training and tracking logic, its registers, clocks and bench
 - doc/failures.rst: each design failure met, with its cause and fix

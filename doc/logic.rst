@@ -61,11 +61,11 @@ Sequencer
    * - ACQUIRE
      - 2
      - gate_en low, the ring runs free
-     - the search ends; a final window outside ±0.45% or the ACQUIRE limit gives FAIL
+     - the search ends in range (FAIL when the final window is outside ±0.45% or at the ACQUIRE limit)
    * - EQUALISE
      - 3
      - gate_en high, the sweep drives the CTLE code
-     - the sweep ends; no error-free code or the EQUALISE limit gives FAIL
+     - the sweep ends with a passing code (FAIL when none passed or at the EQUALISE limit)
    * - TRACK
      - 4
      - gate_en high, tracking on
@@ -82,11 +82,12 @@ Sequencer
      - 7
      - pd, pdr and the demux reset asserted
      - start is written, or enable is cleared
-   
+
 Writing start restarts a cold training from any state, and clearing enable
 returns to RESET. A failure sets ``timeout`` and records the state that failed
 in ``failed_state``. The codes are never cleared outside reset, so they stay
-through IDLE, FAIL and RESET.
+through IDLE, FAIL and RESET. The probe of BIAS ends any tracking window still
+running from an earlier training, because BIAS would otherwise wait for it.
 
 Acquisition
 -----------
@@ -171,16 +172,16 @@ written and 22 before it is overwritten.
    * - Crossing
      - Scheme
    * - clk4 and trk counts to ref_clk
-     - request and acknowledge toggles with two-flop synchronisers; a capture is
+     - Request and acknowledge toggles with two-flop synchronisers. A capture is
        read only after its own acknowledge, and an acknowledge that takes more
-       than 32 cycles marks the clock dead for that window
+       than 32 cycles marks the clock dead for that window.
    * - PRBS error count to ref_clk
-     - the same handshake, repeated continuously
+     - the same handshake, repeated without pause
    * - sweep start to clk10
      - two-flop synchroniser
    * - sweep done, no passing code, clean run to ref_clk
-     - two-flop synchronisers; the chosen code and the pass map are taken once
-       done has crossed, and they are steady before it rises
+     - Two-flop synchronisers. The chosen code and the pass map are taken once
+       done has crossed, and they are steady before it rises.
    * - sweep code to ref_clk (CTLE port in EQUALISE)
      - two-flop bus, which changes once in 320 words
    * - error-count clear to clk10
@@ -261,7 +262,7 @@ Registers
        sweep (read only)
    * - 0x4
      - PRBS_ERRORS
-     - 15:0 errored words, saturating; a write clears it. The demux reset also
+     - 15:0 errored words, saturating, cleared by a write. The demux reset also
        clears it, so the count starts again at each training and each wake.
    * - 0x5
      - TRAIN_TIME
@@ -272,8 +273,8 @@ Registers
    * - 0x7
      - TIMEOUTS
      - limits of BIAS 11:0, ACQUIRE 23:12, EQUALISE 35:24 and WAKE 47:36, in
-       units of 16 ref_clk cycles; reset values 64, 512, 384 and 16 (16.4, 131,
-       98 and 4.1 µs)
+       units of 16 ref_clk cycles, with reset values 64, 512, 384 and 16 (16.4,
+       131, 98 and 4.1 µs)
 
 Synthesis
 ---------

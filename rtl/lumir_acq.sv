@@ -146,7 +146,7 @@ module lumir_acq (
   // SEARCH AND TRACKING
   typedef enum logic [2:0] {A_IDLE, A_PROBE, A_TRIAL, A_NEAR, A_FINAL, A_DIVIDE, A_TRACK} acq_t;
 
-  acq_t        acq;
+  acq_t        phase;
   logic [2:0]  bit_index;
   logic [6:0]  base;
   logic        pending;
@@ -157,7 +157,7 @@ module lumir_acq (
   logic        low_valid, high_valid;
   logic        tracking;
   logic [28:0] dividend;
-  logic [16:0] remainder;
+  logic [15:0] remainder;
   logic [4:0]  divide_steps;
 
   logic        keep;
@@ -181,7 +181,7 @@ module lumir_acq (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      acq          <= A_IDLE;
+      phase          <= A_IDLE;
       meter_start  <= 1'b0;
       meter_abort  <= 1'b0;
       cfg_length   <= '0;
@@ -220,7 +220,7 @@ module lumir_acq (
       done        <= 1'b0;
 
       if (start) begin
-        acq         <= A_TRIAL;
+        phase         <= A_TRIAL;
         meter_abort <= 1'b1;
         bit_index   <= 3'd6;
         base        <= '0;
@@ -234,15 +234,15 @@ module lumir_acq (
         range_high  <= 1'b0;
         half        <= HALF_DEFAULT;
       end else if (probe) begin
-        acq         <= A_PROBE;
+        phase         <= A_PROBE;
         meter_abort <= 1'b1;
         pending     <= 1'b0;
         tracking    <= 1'b0;
       end else begin
-        case (acq)
+        case (phase)
           A_IDLE:
             if (track && tracking) begin
-              acq         <= A_TRACK;
+              phase         <= A_TRACK;
               meter_start <= 1'b1;
               cfg_length  <= TRACK_WINDOW;
               cfg_clk4    <= gated;
@@ -260,7 +260,7 @@ module lumir_acq (
               pending    <= 1'b0;
               alive      <= !clk4_dead && clk4_count != 16'd0;
               probe_done <= 1'b1;
-              acq        <= A_IDLE;
+              phase        <= A_IDLE;
             end
 
           // The window after a start or a probe is launched a cycle late, so the aborted meter is idle.
@@ -275,7 +275,7 @@ module lumir_acq (
               pending <= 1'b0;
               if (clk4_dead) begin
                 done <= 1'b1;
-                acq  <= A_IDLE;
+                phase  <= A_IDLE;
               end else begin
                 base <= next_base;
                 if (bit_index == 3'd1) begin
@@ -284,7 +284,7 @@ module lumir_acq (
                   long_valid <= 1'b1;
                 end
                 if (bit_index == 3'd0) begin
-                  acq        <= A_NEAR;
+                  phase        <= A_NEAR;
                   low_valid  <= (code == next_base) || (long_valid && long_code == next_base);
                   low_count  <= (code == next_base) ? clk4_count : long_count;
                   high_valid <= ({1'b0, code} == next_high) || (long_valid && {1'b0, long_code} == next_high);
@@ -307,7 +307,7 @@ module lumir_acq (
                 cfg_trk     <= 1'b0;
                 code        <= low_valid ? base + 7'd1 : base;
               end else begin
-                acq         <= A_FINAL;
+                phase         <= A_FINAL;
                 meter_start <= 1'b1;
                 cfg_length  <= LONG_WINDOW;
                 cfg_clk4    <= 1'b1;
@@ -323,7 +323,7 @@ module lumir_acq (
               pending <= 1'b0;
               if (clk4_dead) begin
                 done <= 1'b1;
-                acq  <= A_IDLE;
+                phase  <= A_IDLE;
               end else if (code == base) begin
                 low_valid <= 1'b1;
                 low_count <= clk4_count;
@@ -339,13 +339,13 @@ module lumir_acq (
               last_trk  <= trk_count;
               if (clk4_dead || trk_dead || final_distance > FINAL_LIMIT) begin
                 done <= 1'b1;
-                acq  <= A_IDLE;
+                phase  <= A_IDLE;
               end else begin
                 // target = trk count x 5120 / clk4 count, rounded
                 dividend     <= {13'd0, trk_count} * 29'd5120 + {14'd0, clk4_count[15:1]};
                 remainder    <= '0;
                 divide_steps <= 5'd29;
-                acq          <= A_DIVIDE;
+                phase          <= A_DIVIDE;
               end
             end
 
@@ -353,10 +353,10 @@ module lumir_acq (
             if (divide_steps != 5'd0) begin
               divide_steps <= divide_steps - 5'd1;
               if (shifted >= {1'b0, last_clk4}) begin
-                remainder <= shifted - {1'b0, last_clk4};
+                remainder <= 16'(shifted - {1'b0, last_clk4});
                 dividend  <= {dividend[27:0], 1'b1};
               end else begin
-                remainder <= shifted;
+                remainder <= shifted[15:0];
                 dividend  <= {dividend[27:0], 1'b0};
               end
             end else begin
@@ -364,12 +364,12 @@ module lumir_acq (
               pass     <= 1'b1;
               done     <= 1'b1;
               tracking <= 1'b1;
-              acq      <= A_IDLE;
+              phase      <= A_IDLE;
             end
 
           A_TRACK:
             if (meter_done) begin
-              acq <= A_IDLE;
+              phase <= A_IDLE;
               if (track && !trk_dead) begin
                 last_trk <= trk_count;
                 if (trk_count > target + half) begin
@@ -395,7 +395,7 @@ module lumir_acq (
             end
 
           default:
-            acq <= A_IDLE;
+            phase <= A_IDLE;
         endcase
       end
     end

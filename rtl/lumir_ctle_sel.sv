@@ -25,7 +25,7 @@ module lumir_ctle_sel (
   // Equal runs resolve to the lowest codes, and the centre of an even run to its lower middle.
   function automatic logic [3:0] run_choice(input logic [7:0] map);
     logic [3:0] length, best_length;
-    logic [2:0] first, best_centre;
+    logic [2:0] best_centre;
     logic       ones;
     best_length = 4'd0;
     best_centre = 3'd0;

@@ -119,7 +119,7 @@ module lumir_top (
   // WORD DOMAIN
   logic [9:0]  word;
   logic        word_valid, word_error, word_clean_run, word_sweep, word_clear;
-  logic        clear_toggle, clear_seen;
+  logic        clear_toggle;
   logic [15:0] error_count;
   logic [2:0]  sweep_code, best;
   logic [7:0]  word_map;

@@ -171,19 +171,24 @@ async def range_bottom(dut):
 
 @cocotb.test()
 async def wrong_step3(dut):
-    """Step 3 counts a ring 8% slow, so its decision flips."""
+    """Step 3 counts a ring 8% slow, then 8% fast."""
     record = Record(dut, "wrong_step3")
-    bench = SliceBench(dut, parameters())
-    bench.trial_factor = {3: 0.92}
-    await bench.reset()
-    await bench.train(TRAIN_LIMIT_US, until=(EQUALISE, TRACK, FAIL))
-    status = await bench.status()
-    error = bench.error_pct()
-    inside = status["state"] in (EQUALISE, TRACK) and abs(error) <= FINAL_LIMIT_PCT
-    failed = status["state"] == FAIL and status["timeout"] and status["failed_state"] == ACQUIRE
-    record.check("within 0.45% or timed out in ACQUIRE", inside or failed,
-                 f"{STATE_NAMES[status['state']]}, code {bench.code()}, {error:+.3f}%")
-    record.check("never trained outside 0.45%", not (status["state"] in (EQUALISE, TRACK) and not inside))
+    for factor in (0.92, 1.08):
+        bench = SliceBench(dut, parameters())
+        bench.trial_factor = {3: factor}
+        await bench.reset()
+        await bench.train(TRAIN_LIMIT_US, until=(EQUALISE, TRACK, FAIL))
+        status = await bench.status()
+        error = bench.error_pct()
+        inside = status["state"] in (EQUALISE, TRACK) and abs(error) <= FINAL_LIMIT_PCT
+        failed = status["state"] == FAIL and status["timeout"] and status["failed_state"] == ACQUIRE
+        label = f"step 3 at {factor:.2f}"
+        record.check(f"{label}, within 0.45% or timed out in ACQUIRE", inside or failed,
+                     f"{STATE_NAMES[status['state']]}, code {bench.code()}, {error:+.3f}%")
+        record.check(f"{label}, never trained outside 0.45%",
+                     not (status["state"] in (EQUALISE, TRACK) and not inside))
+        await bench.write(CTRL, 0)
+        bench.stop()
     record.save()
 
 

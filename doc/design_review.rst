@@ -70,7 +70,9 @@ First review
      - Keep every trial's count, end on the nearer of c and c + 1, and require
        a final window within ±0.45% or time out in FAIL.
      - The lane's own code search ends on the nearer code
-       (``tests/test_osc.py``). The logic's search is pending (``logic``).
+       (``tests/test_osc.py``). ``make logic`` (model, tt table) runs the
+       positions, range_top, range_bottom and wrong_step3 cases, and all pass
+       (doc/logic.rst).
    * - 6
      - A constant-gm current falls to about 0.6x at ss and -40 °C, so f(127)
        reached only 553 to 643 MHz, while three corners hid it.
@@ -86,15 +88,18 @@ First review
      - Breaks wake and the frequency after any loss of data.
      - No early flag. A tracking ring with its gate tied high is counted
        against ref_clk, and a clk4 count off by more than 1% only sets lost.
-     - The tracking ring is built (rx_tring). The logic-bench cases are
-       pending (``logic``).
+     - The tracking ring is built (rx_tring). ``make logic`` (model, tt
+       table): slicer_noise keeps the code through 200 µs of noise and wakes
+       in 4.1 word clocks after a loss that ran into idle, and lost_flag sets
+       lost with the code unchanged (doc/logic.rst).
    * - 8
      - The ring moves 0.18 to 0.27%/K at a fixed code, so 15 K of drift in a
        long idle woke the ring 4 to 6 steps off.
      - Breaks wake.
      - rx_bias, rx_dac and the tracking ring stay on in idle and tracking
        goes on.
-     - Pending (``logic``): a 2 ms idle with the model's f(code) rising 4%.
+     - ``make logic`` (model, tt table), case idle_drift: the code follows
+       six steps in idle and the wake takes 4.1 word clocks (doc/logic.rst).
    * - 9
      - A source that held its first bit before t = 0 stored the half swing in
        the coupling capacitors and the LA loop, and 0.70 to 0.93 of it was
@@ -145,14 +150,17 @@ Second review
      - Bits fail after the chip warms.
      - Track over the whole DAC range one code at a time, and flag either
        end.
-     - Pending (``logic``).
+     - ``make logic`` (model, tt table), case temperature: over -40 to
+       105 °C the code stays within one step of the nearest until the range
+       runs out, and range_high is set there (doc/logic.rst).
    * - 13
      - The tracking target keeps the acquisition error, so a further drift of
        less than half a step leaves the ring up to 0.9% off.
      - Breaks the ±0.5% frequency requirement after drift.
      - Scale the stored trk count to 625 MHz by the ideal over the measured
        clk4 count.
-     - Pending (``logic``).
+     - ``make logic`` (model, tt table), case cold: the target is 5124
+       against 5120 trk / ring = 5123.9 (doc/logic.rst).
    * - 14
      - A self-synchronising checker predicts zeros from zeros, so a silent
        line passes every CTLE code and trains.
@@ -160,7 +168,9 @@ Second review
        unpowered front end.
      - Count a word as an error when it and the seven bits before it are
        all zero, and add a silent-line case that must time out.
-     - Pending (``logic``).
+     - ``make logic`` (model, tt table): silent_line ends in FAIL with
+       EQUALISE recorded and no code passed, and wake_silent ends in FAIL with
+       WAKE recorded (doc/logic.rst).
    * - 15
      - Idle powers the LA down and its offset loop loses the correction. With
        a 224 ns time constant, nulling 30 mV to 3 mV takes 515 ns, so wake
@@ -168,7 +178,9 @@ Second review
      - Breaks the wake row in silicon while the model passes.
      - Speed the loop up during WAKE, and start the model's wake case from
        the un-nulled offset measured with mismatch.
-     - Pending (``model``, ``logic``).
+     - The logic asserts offset_fast through WAKE, and ``make logic`` wakes in
+       4.1 word clocks on the tt table, whose un-nulled offset is 10 mV. The
+       model's own wake row is pending (``model``).
    * - 16
      - The offset loop nulls the output, not the mid tap or the slicer, so a
        10 mV offset there narrows isolated bits of one polarity by 0.032 UI.

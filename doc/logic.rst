@@ -283,7 +283,8 @@ Synthesis
 ``abc`` on the kit's sky130_fd_sc_hd tt library) and fails on any latch,
 before or after mapping.
 
-RESULTS_SYNTH
+With yosys 0.69 the logic maps to 3890 cells (38060 µm², 748 flip-flops, no
+latch). The flow has not placed or timed it yet.
 
 Testbench
 ---------
@@ -315,7 +316,68 @@ runs them all and prints ``failures`` (failed checks) and ``cases``, and it
 exits non-zero only when a simulation can't run. ``make train`` runs the
 training entry that the link model calls at each corner.
 
-RESULTS_CASES
+Results
+~~~~~~~
+
+Every figure below is from ``make logic`` on ``tests/cases/slice_tt.json``,
+the link model's table at tt (schematic block runs and the model). The bench
+has no corner of its own. It ran 11 cases with 93 checks and no failure, in
+164 CPU seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - What it does
+     - Result
+   * - cold
+     - cold training, then two windows in TRACK, registers and overrides
+     - trained in 118.5 µs from the end of reset (TRAIN_TIME 7399 cycles), DAC
+       code 70 at +0.239%, CTLE code 5 (pass map 11111000), target 5124 against
+       5123.9, no errored word, gate_en low through ACQUIRE
+   * - positions
+     - 625 MHz at k/16 of the step above code 70, k = 0 to 15
+     - the nearer code at all 16, and at k = 8, where both are equally near,
+       code 71; final errors from -0.286% to +0.327%
+   * - range_top
+     - f(127) = 620 MHz
+     - FAIL with timeout and ACQUIRE recorded
+   * - range_bottom
+     - f(0) = 630 MHz
+     - FAIL with timeout and ACQUIRE recorded
+   * - wrong_step3
+     - the ring counts 8% slow in step 3, then 8% fast
+     - slow: the decision flips and the final window at code 80 (+6.6%) ends in
+       FAIL with ACQUIRE recorded. Fast: the decision holds, code 70 at +0.239%
+   * - silent_line
+     - all-zero words from reset
+     - no code passes the sweep, FAIL with timeout and EQUALISE recorded
+   * - slicer_noise
+     - 200 µs of random words in TRACK, then data, then noise into idle and a wake
+     - 12504 errored words, the code stays at 70, and the wake takes 4.1 word clocks
+   * - idle_drift
+     - 2 ms of IDLE while f(code) rises 4%, then a wake
+     - the code follows from 70 to 64 in idle, the wake takes 4.1 word clocks,
+       and the CTLE code is kept
+   * - wake_silent
+     - the line falls silent during idle
+     - no clean words, FAIL with timeout and WAKE recorded, DAC code kept
+   * - temperature
+     - -40 to 105 °C while tracking, starting near the top of the range
+     - trained at code 120 at -40 °C, within one code of the nearest while in
+       range, no end flag until the range runs out, then code 127 with
+       range_high set (the ring 3.5% slow there)
+   * - lost_flag
+     - clk4 runs 2% fast in TRACK, then a start mid-window
+     - lost set, code unchanged, and the start trains again to code 70
+
+The wake is short because the table's bias settles in 25 ns, and its
+un-nulled offset (10 mV) already leaves the words error-free at the trained
+codes. The 4.1 word clocks are the two ref_clk cycles from the register write
+to pd, the 25 ns of bias settling and the start of the next word.
+
+``make train`` gives DAC code 70, CTLE code 5, a cold training of 118.5 µs and
+a wake of 4.1 word clocks on the same table.
 
 Reset test
 ----------
@@ -325,4 +387,4 @@ with every clock running and every input low, releases it, and after 16
 cycles reads every output bit of lumir_top and the read data at all eight
 addresses.
 
-RESULTS_RESET
+``make reset`` reads 427 output bits and finds none unknown.

@@ -142,19 +142,19 @@ module lumir_top (
   );
 
   // error-count clear, a toggle into clk10
-  logic [1:0] clear_sync;
+  logic clear_sync, clear_last;
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n)        clear_toggle <= 1'b0;
     else if (errors_clear) clear_toggle <= ~clear_toggle;
 
-  lumir_sync #(.WIDTH(1)) clear_meta (.clk(clk10), .rst_n(word_rst_n), .d(clear_toggle), .q(clear_sync[0]));
+  lumir_sync clear_meta (.clk(clk10), .rst_n(word_rst_n), .d(clear_toggle), .q(clear_sync));
 
   always_ff @(posedge clk10 or negedge word_rst_n)
-    if (!word_rst_n) clear_sync[1] <= 1'b0;
-    else             clear_sync[1] <= clear_sync[0];
+    if (!word_rst_n) clear_last <= 1'b0;
+    else             clear_last <= clear_sync;
 
-  assign word_clear = clear_sync[0] ^ clear_sync[1];
+  assign word_clear = clear_sync ^ clear_last;
 
   // WORD DOMAIN TO REF_CLK
   logic [2:0] sweep_code_sync;

@@ -322,7 +322,7 @@ Results
 Every figure below is from ``make logic`` on ``tests/cases/slice_tt.json``,
 the link model's table at tt (schematic block runs and the model). The bench
 has no corner of its own. It ran 11 cases with 93 checks and no failure, in
-164 CPU seconds.
+161 CPU seconds.
 
 .. list-table::
    :header-rows: 1

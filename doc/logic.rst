@@ -322,7 +322,7 @@ Results
 Every figure below is from ``make logic`` on ``tests/cases/slice_tt.json``,
 the link model's table at tt (schematic block runs and the model). The bench
 has no corner of its own. It ran 11 cases with 93 checks and no failure, in
-161 CPU seconds.
+161 CPU seconds on Icarus 13, and Icarus 12 gives the same results.
 
 .. list-table::
    :header-rows: 1

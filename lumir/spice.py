@@ -35,9 +35,37 @@ def corners():
     return {corner["name"]: corner for corner in table["corner"]}
 
 
-def header(corner_name):
-    """Model and corner lines, in the form that signoff gives a command bench."""
-    corner = corners()[corner_name]
+# CROSSED CORNERS
+# Process, supply, temperature and R and C crossed within the specification's ranges, for the
+# recorded runs of make crossed. They are never part of a signoff configuration.
+CROSSED = [
+    {"name": "ff_lowv_hot", "process": "ff", "vdd": 1.71, "temp": 105},
+    {"name": "ss_highv_cold", "process": "ss", "vdd": 1.89, "temp": -40},
+    {"name": "ss_lowrc_cold", "process": "ss", "vdd": 1.71, "temp": -40, "res": "low", "cap": "low"},
+    {"name": "ss_lowrc_hot", "process": "ss", "vdd": 1.71, "temp": 105, "res": "low", "cap": "low"},
+    {"name": "ff_highrc_cold", "process": "ff", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high"},
+    {"name": "ff_highrc_hot", "process": "ff", "vdd": 1.89, "temp": 105, "res": "high", "cap": "high"},
+]
+
+
+def crossed_corners():
+    return {corner["name"]: corner for corner in CROSSED}
+
+
+def any_corner(corner_name):
+    """A locked corner or a crossed one, by name."""
+    found = {**corners(), **crossed_corners()}
+    if corner_name not in found:
+        raise KeyError(f"no corner named {corner_name}")
+    return found[corner_name]
+
+
+def header(corner_name, seed=None):
+    """Model and corner lines, in the form that signoff gives a command bench.
+
+    With a seed, mismatch is on as in one of signoff's samples.
+    """
+    corner = any_corner(corner_name)
     process = corner["process"]
     res = {"high": "high", "low": "low"}.get(corner.get("res"), "nom")
     cap = {"high": "high", "low": "low"}.get(corner.get("cap"), "nom")
@@ -45,8 +73,8 @@ def header(corner_name):
     rescap_cap = {"nom": "typical"}.get(cap, cap)
     continuous = COMBINED / "continuous"
     lines = [
-        f"* {corner_name}",
-        ".param MC_MM_SWITCH=0",
+        f"* {corner_name}" + ("" if seed is None else f" sample {seed}"),
+        f".param MC_MM_SWITCH={0 if seed is None else 1}",
         ".param MC_PR_SWITCH=0",
         ".param corner_factor=1",
         ".param process_mc_factor=1",
@@ -62,7 +90,7 @@ def header(corner_name):
         f".include {COMBINED}/corners/{process}/specialized_cells.spice",
         f".include {COMBINED}/rescap/res_{rescap_res}__cap_{rescap_cap}.spice",
         f".include {COMBINED}/rescap/res_{rescap_res}__cap_{rescap_cap}__lin.spice",
-        ".option seed=1",
+        f".option seed={1 if seed is None else seed}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ]

@@ -1,0 +1,263 @@
+"""Input-referred offset of the front end at the sampler, the slicer and the mid tap."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lumir import measure, spice
+
+ROOT = spice.ROOT
+UI = 1.6e-9
+CTLE_CODE = 0  # flat, so the ramp's slope adds no peaking lead to the threshold
+
+# RAMP TIMING
+# The operating point solves the offset loop at zero input, which is the state that a zero-mean
+# line leaves it in. Each ramp then starts from there with a 1 ns step and crosses the decision
+# within 20 ns, against a closed-loop time constant of 0.25 to 0.38 us, so the loop holds its
+# correction while the threshold is found. A ramp slow against the loop would instead measure the
+# offset before the loop's correction, because the loop would follow the ramp. The drift that is
+# left has the opposite sign in the rising and falling ramps, and so do the chain delay and the
+# sampler's memory of its last decision, so each threshold is the mean of the two.
+STEP_AT = 2e-9
+STEP_EDGE = 1e-9
+SETTLE = 3e-9                     # after the step, before a decision counts
+COARSE_MV = 40.0                  # half span at the pads
+COARSE_MV_PER_NS = 2.0
+FINE_MV = 4.0
+FINE_MV_PER_NS = 0.2
+
+SOLVERS = [("trap", 10e-12), ("gear", 10e-12), ("trap", 2e-12)]
+
+PROBES = {
+    "pad": "v(padp,padn)",
+    "mid": "v(midp,midn)",
+    "d": "v(d)",
+    "q": "v(q)",
+    "ck": "v(ck)",
+}
+
+
+class OffsetError(RuntimeError):
+    pass
+
+
+# MEASUREMENT
+
+def continuous_threshold(t, v_in, v_out, level, start):
+    """Input at the first crossing of level by the output after start."""
+    t, v_in = measure._trace(t, v_in)
+    _, v_out = measure._trace(t, v_out)
+    found = measure.crossings(t, v_out, level, 0)
+    found = found[found > start]
+    if not found.size:
+        raise ValueError(f"the output never crosses {level:g} V after {start:g} s")
+    return float(np.interp(found[0], t, v_in))
+
+
+def clocked_threshold(t, v_in, ck, q, ck_level, q_level, start):
+    """Input at the clock edge that first changes q after start, centred on the step from the edge before.
+
+    The decision changes somewhere between the last rising ck edge that kept the old q and the
+    one that gave the new q, so the input half way between them is taken, with half the step
+    between them as the resolution.
+    """
+    t, v_in = measure._trace(t, v_in)
+    _, ck = measure._trace(t, ck)
+    _, q = measure._trace(t, q)
+    rising = measure.crossings(t, ck, ck_level, +1)
+    changes = measure.crossings(t, q, q_level, 0)
+    changes = changes[changes > start]
+    if not changes.size:
+        raise ValueError("q never changes after the start")
+    before = rising[rising < changes[0]]
+    if before.size < 2:
+        raise ValueError("fewer than two ck edges before q changes")
+    low, high = np.interp(before[-2:], t, v_in)
+    return float(0.5 * (low + high)), float(0.5 * abs(high - low))
+
+
+def mean_threshold(rising, falling):
+    """Mean of the thresholds found with a rising and a falling ramp."""
+    rising = measure._number(rising, "rising threshold")
+    falling = measure._number(falling, "falling threshold")
+    return 0.5 * (rising + falling)
+
+
+# DECK
+
+def ramp_points(centre_mv, half_mv, mv_per_ns, direction):
+    """Source corners (time, differential volts at the pads) for one ramp from zero."""
+    if direction not in (-1, 1):
+        raise ValueError("direction must be +1 or -1")
+    start = (centre_mv - direction * half_mv) * 1e-3
+    stop = (centre_mv + direction * half_mv) * 1e-3
+    ramp_end = STEP_AT + STEP_EDGE + 2 * half_mv / mv_per_ns * 1e-9
+    return [(0.0, 0.0), (STEP_AT, 0.0), (STEP_AT + STEP_EDGE, start), (ramp_end, stop)], ramp_end
+
+
+def deck(header, netlist, points, tstop, vdd, method="trap", max_step=10e-12):
+    # Each 50 ohm side swings the level into a 50 ohm leg, so the pads see it differentially.
+    positive = " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
+    negative = " ".join(f"{time:.6g} {-level:.6g}" for time, level in points)
+    lines = [
+        "lumir front-end offset ramp",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "* SUPPLIES AND CONTROLS",
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        "vpd pd_src 0 0",
+        "rpd pd_src pd 1k",
+        "ven en_src 0 {vdd}",
+        "ren en_src en 1k",
+        "vdly dly_src 0 0",
+        "rdly dly_src dly 1k",
+    ]
+    code = [(CTLE_CODE >> i) & 1 for i in range(3)]
+    for i, bit in enumerate(code):
+        lines += [f"vctle{i} ctle{i}_src 0 {'{vdd}' if bit else '0'}", f"rctle{i} ctle{i}_src ctle{i} 1k"]
+    lines += [
+        "",
+        "* SOURCE AND BOARD",
+        f"vsp srcp 0 pwl({positive})",
+        f"vsn srcn 0 pwl({negative})",
+        "rsp srcp linep 50",
+        "rsn srcn linen 50",
+        "cacp linep padp 100n",
+        "cacn linen padn 100n",
+        "",
+        "* FRONT END",
+        "xpadp padp vdd vss rx_pad",
+        "xpadn padn vdd vss rx_pad",
+        "xterm padp padn vcm vdd vss rx_term",
+        "xbias pd nbias_ctle nbias_la iref vcm vdd vss rx_bias",
+        "xiref iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "xctle padp padn ctlep ctlen ctle0 ctle1 ctle2 nbias_ctle pd vdd vss rx_ctle",
+        "cw_ctlep ctlep vss 10f",
+        "cw_ctlen ctlen vss 10f",
+        "xla ctlep ctlen lap lan midp midn nbias_la pd vdd vss rx_la",
+        "",
+        "* SLICER ON THE MID TAP",
+        "xedge midp midn dly en d gate_n pd vdd vss rx_edge",
+        "cd d vss 10f",
+        "cg gate_n vss 5f",
+        "",
+        "* SAMPLER AND ITS CLOCK",
+        f"vck ckr 0 pulse({{vdd}} 0 0.5n 30p 30p {UI / 2 - 30e-12:.4g} {UI:.4g})",
+        "xdrvp ckd ckr vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58",
+        "xdrvn ckd ckr vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58",
+        "rck ckd ck 100",
+        "cw_ck ck vss 5f",
+        "xsmp lap lan ck q pd vdd vss rx_sampler",
+        "xldp ql q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "xldn ql q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",
+        "cw_q q vss 5f",
+        "",
+        "* The operating point can leave the output latch half way, so it is set to a state",
+        f".nodeset v(xsmp.qi)=0 v(xsmp.qbi)={vdd}",
+        f".option rshunt=1e12 gmin=1e-10 method={method}",
+        "",
+        ".control",
+        f"tran 10p {tstop:.4g} 0 {max_step:.3g}",
+        "wrdata ramp.dat " + " ".join(PROBES.values()),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# RUNS
+
+def ramp(folder, header, netlist, vdd, centre_mv, half_mv, mv_per_ns, direction, sampler_only=False):
+    points, ramp_end = ramp_points(centre_mv, half_mv, mv_per_ns, direction)
+    tstop = ramp_end + UI
+
+    # Some mismatch samples collapse the time step at a clock edge, or in the first step, with one
+    # integration setting and run with another. Each setting gets its own folder, and a ramp fails
+    # only when all of them fail.
+    for attempt, (method, max_step) in enumerate(SOLVERS):
+        run_folder = Path(folder) / f"{method}_{max_step * 1e12:.0f}ps"
+        try:
+            spice.run(deck(header, netlist, points, tstop, vdd, method, max_step), run_folder, "ramp")
+            break
+        except spice.SimulationError:
+            if attempt == len(SOLVERS) - 1:
+                raise
+    time, waves = spice.read_wrdata(run_folder / "ramp.dat", list(PROBES))
+    start = STEP_AT + STEP_EDGE + SETTLE
+    sampler, resolution = clocked_threshold(time, waves["pad"], waves["ck"], waves["q"], vdd / 2, vdd / 2,
+                                            start)
+    if sampler_only:
+        return {"sampler": sampler, "resolution": resolution, "retries": attempt}
+    return {
+        "sampler": sampler,
+        "resolution": resolution,
+        "retries": attempt,
+        "slicer": continuous_threshold(time, waves["pad"], waves["d"], vdd / 2, start),
+        "mid": continuous_threshold(time, waves["pad"], waves["mid"], 0.0, start),
+    }
+
+
+def run(folder, header, netlist, vdd):
+    folder = Path(folder)
+    coarse = {direction: ramp(folder / f"coarse_{name}", header, netlist, vdd, 0.0, COARSE_MV,
+                              COARSE_MV_PER_NS, direction)
+              for direction, name in ((1, "rise"), (-1, "fall"))}
+    centre = mean_threshold(coarse[1]["sampler"], coarse[-1]["sampler"])
+    fine = {direction: ramp(folder / f"fine_{name}", header, netlist, vdd, 1e3 * centre, FINE_MV,
+                            FINE_MV_PER_NS, direction, sampler_only=True)
+            for direction, name in ((1, "rise"), (-1, "fall"))}
+
+    sampler = mean_threshold(fine[1]["sampler"], fine[-1]["sampler"])
+    slicer = mean_threshold(coarse[1]["slicer"], coarse[-1]["slicer"])
+    mid = mean_threshold(coarse[1]["mid"], coarse[-1]["mid"])
+    return {
+        "offset_mv": 1e3 * abs(sampler),
+        "offset_signed_mv": 1e3 * sampler,
+        "offset_coarse_mv": 1e3 * centre,
+        "offset_resolution_mv": 1e3 * max(fine[1]["resolution"], fine[-1]["resolution"]),
+        "offset_hysteresis_mv": 1e3 * (fine[1]["sampler"] - fine[-1]["sampler"]),
+        "slicer_offset_mv": 1e3 * abs(slicer),
+        "slicer_offset_signed_mv": 1e3 * slicer,
+        "mid_offset_mv": 1e3 * abs(mid),
+        "mid_offset_signed_mv": 1e3 * mid,
+        "solver_retries": sum(r["retries"] for r in (*coarse.values(), *fine.values())),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="input-referred offset of the front end")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--seed", type=int, help="mismatch sample outside signoff")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+
+    folder = Path(args.dir or ROOT / "build" / "offset" / f"{args.corner}_seed{args.seed}").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if os.environ.get("SIGNOFF_HEADER"):
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    else:
+        header = folder / "header.spice"
+        header.write_text(spice.header(args.corner, seed=args.seed))
+        netlist = folder / "cells.spice"
+        netlist.write_text(spice.circuit_includes())
+        vdd = spice.corners()[args.corner]["vdd"]
+
+    try:
+        figures = run(folder, header, netlist, vdd)
+    except (spice.SimulationError, ValueError) as error:
+        print(f"offset failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,12 +1,15 @@
 CORNER ?= tt
+SEED ?= 1
 CH ?= long
 DAC_STEP ?= 0
 BOOT_PYTHON ?= python3
 VENV ?= build/venv
 PYTHON := $(VENV)/bin/python
 PACKAGES := numpy scipy scikit-rf matplotlib pytest cocotb
+SHORT_CODES := $(addprefix short-code-,0 1 2 3 4 5 6 7)
 
-.PHONY: all venv test lane check channels osc-sweep pulse-sweep stretch preamble preamble-48 preamble-400 model train layout datasheet clean
+.PHONY: all venv test lane check channels osc-sweep pulse-sweep stretch preamble preamble-48 preamble-400 crossed offset \
+	short-codes $(SHORT_CODES) model train layout datasheet clean
 
 all: check
 
@@ -49,6 +52,24 @@ preamble-48 preamble-400: $(PYTHON)
 	$(PYTHON) -m lumir.lane --corner tt --channel long --preamble $(subst preamble-,,$@) \
 		--dir build/preamble/$@ > build/preamble/$@.txt
 	@echo "$@:"; cat build/preamble/$@.txt
+
+# Six corners that cross process, supply, temperature and R and C, two runs at a time.
+crossed: $(PYTHON)
+	@mkdir -p build/crossed
+	$(PYTHON) benches/crossed.py > build/crossed/table.txt; status=$$?; cat build/crossed/table.txt; exit $$status
+
+# One mismatch sample of the offset bench outside signoff.
+offset: $(PYTHON)
+	$(PYTHON) -m lumir.offset --corner $(CORNER) --seed $(SEED) --dir build/offset/$(CORNER)_seed$(SEED)
+
+# The short-channel front end at every CTLE code set by hand; make -j2 short-codes CORNER=ss_cold.
+short-codes: $(SHORT_CODES)
+
+$(SHORT_CODES): $(PYTHON)
+	@mkdir -p build/short
+	$(PYTHON) -m lumir.short --corner $(CORNER) --ctle-code $(subst short-code-,,$@) \
+		--dir build/short/$(CORNER)_code$(subst short-code-,,$@) > build/short/$(CORNER)_code$(subst short-code-,,$@).txt
+	@echo "$@ at $(CORNER):"; cat build/short/$(CORNER)_code$(subst short-code-,,$@).txt
 
 # NOT BUILT YET
 model train layout datasheet:

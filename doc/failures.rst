@@ -186,3 +186,26 @@ Latch between the feedback inverters
 Slow falling edge of the slicer
   With a 1.7 µm feedback NMOS near threshold at the trip point, the falling
   edge was 30 ps behind the rising one. A 3.0 µm NMOS left 27 ps at ss_hot.
+
+Offset and short-channel benches (schematic)
+--------------------------------------------
+
+Peaking lead on the offset ramp
+  The first offset ramps ran the CTLE at its top code. At tt the mid tap
+  crossed zero about 10 mV away from its operating-point offset on the
+  rising ramp, because the top code's zero adds the ramp's slope times its
+  time constant to the output. The bench now runs the CTLE at code 000,
+  which has no peaking and the same DC path.
+
+Time step collapse under mismatch
+  With mismatch on, samples 2 and 4 at tt stopped with "Timestep too
+  small", in the first step and at the first falling edge of ck. The
+  operating point had left the sampler's NAND latch at 1.23 V. A nodeset on
+  the latch, the lane's rshunt=1e12 and gmin=1e-10 and a 10 ps largest step
+  cleared sample 4, but samples 2, 7 and 10 still stopped on every ramp and
+  ran with gear integration. The bench therefore tries trapezoidal
+  integration at 10 ps, then gear at 10 ps, then trapezoidal at 2 ps, each
+  in its own folder, and prints the number of retries. A trapezoidal run of
+  sample 2 that finished before the nodeset was added gave 0.63 mV, against
+  0.47 mV with gear, which is one step of the fine ramp. The root cause was
+  not found.

@@ -302,3 +302,155 @@ divider for vcm (runs ``final_ctle_range_CORNER``).
      - -0.24
      - -0.13
      - -0.14
+
+Offset at the decision
+----------------------
+
+The offset bench (``lumir/offset.py``, bench ``offset`` in
+signoff/lumir.toml) finds the input-referred offset of the front end at the
+sampler's decision, at the slicer and at the mid tap, for one mismatch
+sample a run. signoff switches mismatch on in the header it gives the
+command (``MC_MM_SWITCH=1`` and one ``.option seed`` a sample), and
+``--seed`` does the same outside signoff.
+
+The bench holds both pads, rx_term, rx_bias, rx_ctle at code 000 and rx_la,
+with rx_edge on the mid tap and rx_sampler on the output. The sampler is
+clocked at 625 MHz from a kit inverter through 100 Ω and drives a
+demux-sized inverter. The source is 50 Ω a side behind 100 nF, as in the
+lane.
+
+The offset loop of rx_la nulls a DC input, so the threshold is taken with
+the loop's correction held where a zero-mean line leaves it:
+
+- The operating point is solved at zero input, which is that state.
+- A 1 ns step takes the input to one end of a ramp that crosses the
+  threshold within 20 ns. The closed loop's time constant is 0.25 to
+  0.38 µs, so its correction hardly moves in that time. A ramp slow against
+  the loop would see the offset before correction, because the loop would
+  follow the ramp.
+- Each threshold is the mean of a rising and a falling ramp. The loop's
+  drift, the chain delay and the sampler's memory of its last decision
+  change sign with the direction of the ramp and drop out of the mean.
+- A coarse pair of ramps (±40 mV at the pads, 2 mV/ns) gives all three
+  thresholds. A fine pair (±4 mV, 0.2 mV/ns) around the coarse sampler
+  threshold gives ``offset_mv``, with 0.16 mV of input between two ck
+  edges.
+- The CTLE runs at code 000 because a peaking code adds the ramp's slope
+  times its zero's time constant to the output. The DC path is the same at
+  every code.
+
+.. list-table:: Figures of the offset bench, input-referred at the pads
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``offset_mv``, ``offset_signed_mv``
+     - sampler threshold from the fine ramps, magnitude and sign
+   * - ``offset_coarse_mv``
+     - sampler threshold from the coarse ramps
+   * - ``offset_resolution_mv``
+     - half the input step between the two ck edges around the decision
+   * - ``offset_hysteresis_mv``
+     - rising less falling threshold of the fine ramps
+   * - ``slicer_offset_mv``, ``slicer_offset_signed_mv``
+     - input at which ``d`` crosses VDD/2
+   * - ``mid_offset_mv``, ``mid_offset_signed_mv``
+     - input at which the mid tap crosses zero
+   * - ``solver_retries``
+     - ramps that needed another integration setting (doc/failures.rst)
+
+The ten samples below come from ``signoff sim signoff/lumir.toml offset
+--samples 10 -j 2`` at tt (schematic, signoff's seeds 1 to 10).
+
+.. list-table:: Signed input-referred offsets at tt with mismatch, in mV (schematic)
+   :header-rows: 1
+
+   * - Seed
+     - Sampler
+     - Sampler, coarse
+     - Slicer
+     - Mid tap
+   * - 1
+     - -3.34
+     - -3.19
+     - -7.00
+     - -4.89
+   * - 2
+     - 0.47
+     - 1.59
+     - -1.66
+     - 0.23
+   * - 3
+     - 3.65
+     - 3.19
+     - 4.15
+     - 4.15
+   * - 4
+     - 2.72
+     - 1.60
+     - 2.53
+     - 2.79
+   * - 5
+     - 3.32
+     - 3.18
+     - 4.73
+     - 4.37
+   * - 6
+     - 2.72
+     - 1.60
+     - 1.93
+     - 2.03
+   * - 7
+     - -5.26
+     - -4.80
+     - -8.53
+     - -3.64
+   * - 8
+     - 2.07
+     - 1.60
+     - 4.77
+     - 2.70
+   * - 9
+     - 3.65
+     - 3.19
+     - 3.60
+     - 2.53
+   * - 10
+     - -5.72
+     - -4.79
+     - -2.27
+     - -5.35
+
+The largest sampler offset is 5.72 mV (seed 10) against the
+specification's 10 mV, and every sample meets it. The signed values have a
+standard deviation of 3.75 mV, so the limit is only about 2.7 σ and a larger
+population will have parts above it. The budget allows 5 mV. The sampler and
+mid-tap thresholds have the same sign in every sample. The
+fine and coarse sampler thresholds differ by up to 1.1 mV, which is the
+coarse step of 3.2 mV together with the loop's drift over 20 ns at
+2 mV/ns. The hysteresis of the fine ramps is below 0.02 mV in nine samples
+and 0.30 mV in seed 10.
+
+Short channel
+-------------
+
+The short-channel bench (``lumir/short.py``, bench ``short`` in
+signoff/lumir.toml) measures the eye at the sampler input over the short
+channel with the front end in transistors at the CTLE code that the link
+model trains. The bench transmitter launches 800 mVppd into 100 Ω with
+160 ps edges and holds differential zero before the first bit. It drives
+``channels/ch_short.sp`` and 100 nF a side into the pads, rx_term, rx_bias,
+rx_ctle and rx_la. The amplifier is loaded as in the lane, with rx_edge on
+the mid tap and rx_sampler on the output, and the sampler runs on a
+free-running 625 MHz bench clock from a kit inverter through 100 Ω.
+
+The pattern is a 48-bit alternating preamble and 254 bits of PRBS7. The eye
+is folded on its own crossings from 8 bits after the preamble has reached
+the pads to the end of the run (241 bits), and the bench prints
+``eye_height_mv`` and ``eye_width_ui``.
+
+The code comes from one call to the link model,
+``lumir.model.bench.train_codes(channel="short", ...)``, and the bench fails
+when the model cannot give one. ``--ctle-code`` sets the code by hand, and
+``make -j2 short-codes CORNER=...`` runs every code at one corner, each in
+its own folder under ``build/short``.

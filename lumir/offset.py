@@ -247,7 +247,7 @@ def main(argv=None):
         header.write_text(spice.header(args.corner, seed=args.seed))
         netlist = folder / "cells.spice"
         netlist.write_text(spice.circuit_includes())
-        vdd = spice.corners()[args.corner]["vdd"]
+        vdd = spice.any_corner(args.corner)["vdd"]
 
     try:
         figures = run(folder, header, netlist, vdd)

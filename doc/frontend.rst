@@ -324,7 +324,7 @@ the loop's correction held where a zero-mean line leaves it:
 
 - The operating point is solved at zero input, which is that state.
 - A 1 ns step takes the input to one end of a ramp that crosses the
-  threshold within 20 ns. The closed loop's time constant is 0.25 to
+  threshold after about 20 ns. The closed loop's time constant is 0.25 to
   0.38 µs, so its correction hardly moves in that time. A ramp slow against
   the loop would see the offset before correction, because the loop would
   follow the ramp.
@@ -454,3 +454,63 @@ The code comes from one call to the link model,
 when the model cannot give one. ``--ctle-code`` sets the code by hand, and
 ``make -j2 short-codes CORNER=...`` runs every code at one corner, each in
 its own folder under ``build/short``.
+
+Until the model's training is merged, the bench is run by hand at every
+code (``make -j2 short-codes CORNER=tt`` and ``CORNER=ss_cold``, schematic,
+241 bits in each eye).
+
+.. list-table:: Eye at the sampler input over the short channel against the CTLE code (schematic)
+   :header-rows: 1
+
+   * - Code
+     - Height at tt (mV)
+     - Width at tt (UI)
+     - Height at ss_cold (mV)
+     - Width at ss_cold (UI)
+   * - 000
+     - 1487
+     - 0.952
+     - 1064
+     - 0.949
+   * - 001
+     - 1483
+     - 0.982
+     - 1064
+     - 0.980
+   * - 010
+     - 1483
+     - 0.989
+     - 1066
+     - 0.984
+   * - 011
+     - 1479
+     - 0.993
+     - 1065
+     - 0.968
+   * - 100
+     - 1476
+     - 0.979
+     - 1064
+     - 0.945
+   * - 101
+     - 1476
+     - 0.964
+     - 1063
+     - 0.926
+   * - 110
+     - 1475
+     - 0.949
+     - 1062
+     - 0.905
+   * - 111
+     - 1474
+     - 0.933
+     - 1061
+     - 0.887
+
+Every code gives far more than the specification's 150 mVppd at both
+corners, so at these two corners the row holds whatever code the training
+picks. The other three corners have not been run. The amplifier
+limits the height at its output swing, and the code moves only the width.
+The widest eye is at 011 at tt and at 010 at ss_cold, which agrees with the
+peaking table above, where the 4 dB channel lands near 010.

@@ -55,8 +55,8 @@ BLOCKS = {
     "rx_osc": {
         "checks": [("f0_mhz", None, 625, "range"),
                    ("f127_mhz", 625, None, "range"),
-                   ("code", 16, 119, "plan"),
-                   ("max_step_pct", None, 0.9, "plan")],
+                   ("code", 16, 119, "architecture"),
+                   ("max_step_pct", None, 0.9, "architecture")],
     },
     "rx_sampler": {
         "deck": "benches/design/sampler_decide.sp",

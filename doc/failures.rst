@@ -209,3 +209,12 @@ Time step collapse under mismatch
   sample 2 that finished before the nodeset was added gave 0.63 mV, against
   0.47 mV with gear, which is one step of the fine ramp. The root cause was
   not found.
+
+Crossed corners (schematic)
+---------------------------
+
+LA bandwidth at fast transistors with high R and C
+  ``make crossed`` gave 599 MHz for rx_la at ff_highrc_hot (fast
+  transistors, 1.89 V, 105 °C, high R and C) against the 600 MHz budget. No
+  locked corner combines slow loads with fast transistors, so the runs at
+  the locked corners (618 MHz at least) did not show it. Not fixed yet.

@@ -510,7 +510,9 @@ code (``make -j2 short-codes CORNER=tt`` and ``CORNER=ss_cold``, schematic,
 
 Every code gives far more than the specification's 150 mVppd at both
 corners, so at these two corners the row holds whatever code the training
-picks. The other three corners have not been run. The amplifier
+picks. The other three corners were run at code 010 only
+(``make short-code-2 CORNER=...``): 1668 mV and 0.992 UI at ss_hot,
+1297 mV and 0.988 UI at ff_cold, 2028 mV and 0.987 UI at ff_hot. The amplifier
 limits the height at its output swing, and the code moves only the width.
 The widest eye is at 011 at tt and at 010 at ss_cold, which agrees with the
 peaking table above, where the 4 dB channel lands near 010.

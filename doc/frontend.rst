@@ -325,7 +325,7 @@ the loop's correction held where a zero-mean line leaves it:
 - The operating point is solved at zero input, which is that state.
 - A 1 ns step takes the input to one end of a ramp that crosses the
   threshold after about 20 ns. The closed loop's time constant is 0.25 to
-  0.38 µs, so its correction hardly moves in that time. A ramp slow against
+  0.38 µs (la_ac, doc/la_edge.rst), so its correction hardly moves in that time. A ramp slow against
   the loop would see the offset before correction, because the loop would
   follow the ramp.
 - Each threshold is the mean of a rising and a falling ramp. The loop's
@@ -333,8 +333,8 @@ the loop's correction held where a zero-mean line leaves it:
   change sign with the direction of the ramp and drop out of the mean.
 - A coarse pair of ramps (±40 mV at the pads, 2 mV/ns) gives all three
   thresholds. A fine pair (±4 mV, 0.2 mV/ns) around the coarse sampler
-  threshold gives ``offset_mv``, with 0.16 mV of input between two ck
-  edges.
+  threshold gives ``offset_mv``. Two ck edges are 0.32 mV of input apart
+  there, so the resolution is ±0.16 mV.
 - The CTLE runs at code 000 because a peaking code adds the ramp's slope
   times its zero's time constant to the output. The DC path is the same at
   every code.
@@ -360,7 +360,9 @@ the loop's correction held where a zero-mean line leaves it:
      - ramps that needed another integration setting (doc/failures.rst)
 
 The ten samples below come from ``signoff sim signoff/lumir.toml offset
---samples 10 -j 2`` at tt (schematic, signoff's seeds 1 to 10).
+--samples 10 -j 2`` at tt (schematic, signoff's seeds 1 to 10). Outside
+signoff, ``make offset SEED=3`` builds the same header and gives the same
+3.65 mV as sample 3.
 
 .. list-table:: Signed input-referred offsets at tt with mismatch, in mV (schematic)
    :header-rows: 1

@@ -322,8 +322,8 @@ Every block works at every crossed corner, and one figure misses its limit:
 
 - The bandwidth of rx_la is 599 MHz at ff_highrc_hot against the budget of
   600 MHz. High R and C slow the load poles there by more than the fast
-  transistors speed them. The locked corners give 618 to 856 MHz. The miss belongs
-  to the amplifier and is kept here as a listed row.
+  transistors speed them. The locked corners give 618 to 856 MHz. The miss
+  belongs to the amplifier and is kept here as a listed row.
 
 Some figures pass with less margin than at the locked corners:
 

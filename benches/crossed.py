@@ -115,8 +115,9 @@ def main(argv=None):
 
     corners = [c for c in args.corners.split(",") if c]
     blocks = [b for b in args.blocks.split(",") if b]
-    for corner in corners:
-        spice.any_corner(corner)
+    known = {**spice.corners(), **spice.crossed_corners()}
+    if set(corners) - set(known):
+        parser.error(f"unknown corners: {', '.join(sorted(set(corners) - set(known)))}")
     unknown = set(blocks) - set(BLOCKS)
     if unknown:
         parser.error(f"unknown blocks: {', '.join(sorted(unknown))}")

@@ -6,7 +6,7 @@ VENV ?= build/venv
 PYTHON := $(VENV)/bin/python
 PACKAGES := numpy scipy scikit-rf matplotlib pytest cocotb
 
-.PHONY: all venv test lane check channels osc-sweep pulse-sweep stretch preamble preamble-48 preamble-400 model train layout datasheet clean
+.PHONY: all venv test lane check channels osc-sweep pulse-sweep stretch preamble preamble-48 preamble-400 model slice-tt train layout datasheet clean
 
 all: check
 
@@ -50,8 +50,15 @@ preamble-48 preamble-400: $(PYTHON)
 		--dir build/preamble/$@ > build/preamble/$@.txt
 	@echo "$@:"; cat build/preamble/$@.txt
 
+# LINK MODEL
+model: $(PYTHON)
+	$(PYTHON) -m lumir.model.figures --corner $(CORNER) --channel $(CH) --dir build/model/figures_$(CORNER)_$(CH)
+
+slice-tt: $(PYTHON)
+	$(PYTHON) -m lumir.model.parameters --corner tt --out tests/cases/slice_tt.json --dir build/model/slice_tt
+
 # NOT BUILT YET
-model train layout datasheet:
+train layout datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

@@ -1,0 +1,159 @@
+"""Per-bit timing and voltage margins, and the estimated bit error rate that they give."""
+
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.special import log_ndtr
+
+from lumir.model import link
+
+UI = link.UI
+Q_TARGET = 7.03                   # 1e-12
+LOG10_FLOOR = -40.0
+
+
+@dataclass(frozen=True)
+class Jitter:
+    """What the estimate assumes on the data and the ring."""
+    dj_ui: float = 0.10           # peak to peak, on both edges of a bit
+    rj_ui: float = 0.015          # rms, each edge
+    ring_rj_ui: float = 0.003     # rms of the ring over a run of seven bits
+    sj_ui: float = 0.20           # peak to peak
+    sj_ratio: float = 200.0       # bit rate over SJ frequency
+    data_ppm: float = 200.0       # data rate offset, either way
+
+    def describe(self):
+        return (f"DJ {self.dj_ui:g} UIpp on both edges, RJ {self.rj_ui:g} UIrms an edge, ring RJ "
+                f"{self.ring_rj_ui:g} UIrms over 7 bits, SJ {self.sj_ui:g} UIpp at fB/{self.sj_ratio:g}, "
+                f"data offset +/-{self.data_ppm:g} ppm")
+
+
+SPECIFICATION = Jitter()
+
+
+@dataclass
+class Margins:
+    """Every bit of the pattern: where it sits in its run, its margins and its error probability."""
+    run: np.ndarray               # bits in the bit's run
+    position: np.ndarray          # 0 for the first bit after the edge
+    left_ui: np.ndarray           # from the left crossing, after deterministic terms
+    right_ui: np.ndarray          # to the right crossing, after deterministic terms
+    left_sigma_ui: np.ndarray
+    right_sigma_ui: np.ndarray
+    volts: np.ndarray             # sampled signal on the bit's own side of the threshold
+    volts_sigma: float
+    log10_error: np.ndarray
+
+    @property
+    def timing_ui(self):
+        return np.minimum(self.left_ui, self.right_ui)
+
+
+def _log10_tail(q):
+    return log_ndtr(-np.asarray(q, dtype=float)) / np.log(10)
+
+
+def _log10_sum(values, axis=None):
+    values = np.asarray(values, dtype=float)
+    top = np.max(values, axis=axis, keepdims=True)
+    total = top + np.log10(np.sum(10 ** (values - top), axis=axis, keepdims=True))
+    return np.squeeze(total, axis=axis) if axis is not None else float(total.ravel()[0])
+
+
+def sinusoidal_ui(jitter, span_bits):
+    """Largest movement of SJ between two edges span_bits apart, in UI."""
+    return jitter.sj_ui * np.abs(np.sin(np.pi * np.asarray(span_bits) / jitter.sj_ratio))
+
+
+def margins(p, time, smp, runs, jitter=SPECIFICATION):
+    """Margins of every bit of the pattern from its own crossings and its sampling edge."""
+    noise = float(np.hypot(p.sampler_noise_v, p.frontend_noise_v))
+    cycle = jitter.ring_rj_ui / np.sqrt(7)
+    period = time[-1] + (time[1] - time[0])
+
+    run, position, start, stop, sign, sample, broken = [], [], [], [], [], [], []
+    for item in runs:
+        failed = item.lost or len(item.samples) != item.bits
+        for k in range(item.bits):
+            run.append(item.bits)
+            position.append(k)
+            start.append(item.start)
+            stop.append(item.stop)
+            sign.append(item.sign)
+            sample.append(np.nan if failed else item.samples[k])
+            broken.append(failed)
+    run, position, sign = np.array(run), np.array(position), np.array(sign)
+    start, stop, sample, broken = np.array(start), np.array(stop), np.array(sample), np.array(broken)
+
+    ring = cycle * np.sqrt(position + 1)
+    left = (sample - start) / UI
+    right = (stop - sample) / UI - jitter.dj_ui - sinusoidal_ui(jitter, run)
+    right_sigma = np.sqrt(2 * jitter.rj_ui ** 2 + ring ** 2)
+    volts = sign * (np.interp(np.nan_to_num(sample) % period, time, smp, period=period) - p.sampler_offset_v)
+    terms = np.stack((_log10_tail(left / ring), _log10_tail(right / right_sigma), _log10_tail(volts / noise)))
+    error = np.minimum(_log10_sum(np.nan_to_num(terms, nan=0.0), axis=0), np.log10(0.5))
+    error = np.where(broken, np.log10(0.5), error)
+    left = np.where(broken, -np.inf, left)
+    right = np.where(broken, -np.inf, right)
+    volts = np.where(broken, -np.inf, volts)
+    return Margins(run, position, left, right, ring, right_sigma, volts, noise, error)
+
+
+def _ring_period(ring_error_pct, data_ppm):
+    """Ring period in seconds against a data stream whose rate is off by data_ppm."""
+    return UI * (1 + data_ppm * 1e-6) / (1 + ring_error_pct / 100)
+
+
+def estimate(p, bits, ctle_code, ring_error_pct=0.0, offset_v=0.0, jitter=SPECIFICATION, phase_shift=0.0,
+             waves=None):
+    """log10 BER of the pattern, the worst of both data offsets, with the per-bit margins of that case.
+
+    waves can carry the link's waveforms for this pattern, code and offset, to save computing them again.
+    """
+    time, mid, smp = waves or link.waveforms(p, bits, ctle_code, offset_v)
+    worst = None
+    for ppm in (-jitter.data_ppm, jitter.data_ppm):
+        runs = link.sampling_edges(p, time, mid, smp, _ring_period(ring_error_pct, ppm), phase_shift)
+        found = margins(p, time, smp, runs, jitter)
+        rate = _log10_sum(found.log10_error) - np.log10(found.log10_error.size)
+        rate = max(rate, LOG10_FLOOR)
+        if worst is None or rate > worst[0]:
+            worst = (rate, found)
+    return worst
+
+
+def worst_margin(found):
+    """The bit with the least timing margin, as (margin in UI, run length, position)."""
+    if found.run.size == 0:
+        raise ValueError("no bits to take a margin from")
+    index = int(np.argmin(found.timing_ui))
+    return float(found.timing_ui[index]), int(found.run[index]), int(found.position[index])
+
+
+def bathtub(p, bits, ctle_code, shifts_ui, ring_error_pct=0.0, offset_v=0.0, jitter=SPECIFICATION):
+    """log10 BER against a shift of every sampling edge, with the mean first-bit phase it gives."""
+    base = np.mean(link.phases(p, bits, ctle_code, offset_v=offset_v))
+    rates = [estimate(p, bits, ctle_code, ring_error_pct, offset_v, jitter, shift * UI)[0]
+             for shift in shifts_ui]
+    return base + np.asarray(shifts_ui), np.asarray(rates)
+
+
+def jitter_tolerance(p, bits, ctle_code, ratios, ring_error_pct=0.0, target=-12.0, top_ui=20.0):
+    """Largest SJ (UIpp) at each bit rate over SJ frequency that keeps the estimate at or below target."""
+    tolerated = []
+    for ratio in ratios:
+        def rate(amplitude):
+            trial = Jitter(sj_ui=amplitude, sj_ratio=ratio)
+            return estimate(p, bits, ctle_code, ring_error_pct, 0.0, trial)[0]
+        if rate(0.0) > target:
+            tolerated.append(0.0)
+            continue
+        low, high = 0.0, top_ui
+        if rate(high) <= target:
+            tolerated.append(high)
+            continue
+        for _ in range(16):
+            middle = 0.5 * (low + high)
+            low, high = (middle, high) if rate(middle) <= target else (low, middle)
+        tolerated.append(low)
+    return np.asarray(tolerated)

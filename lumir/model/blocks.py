@@ -1,0 +1,734 @@
+"""Block runs at one corner, and the figures that the link model takes from them."""
+
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from lumir import measure, osc, recovery, spice
+
+UI = 1.6e-9
+TARGET_HZ = 625e6
+TOP_CODE = osc.TOP_CODE
+WORKERS = 2
+START_CODES = (0, 64, TOP_CODE)   # ring runs that set the curve before the search
+X1_PROBE = "v(xosc.xring.x1)"     # release node of the gated ring, inside rx_osc
+TRACK_PROBE = "v(xosc.xtrack.ckt)"  # tracking ring ahead of its divide by 4
+DRIFT_KELVIN = 10.0
+WAKE_OFFSET = 10e-3               # V at the LA input, the specification's offset limit
+SAMPLER_RAMP = 20e-3              # V, full span of the slow offset ramp
+SAMPLER_BAND = 1 / (2 * 0.1 * 1.6e-9)   # noise bandwidth of an integration over 0.1 UI
+SAMPLER_HEADROOM = 0.35           # V, least drain voltage from either rail for a pair in saturation
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    """Where a run gets its models and cells."""
+    name: str
+    header: Path
+    netlist: Path
+    vdd: float
+    temp: float
+
+
+@dataclass
+class BlockFigures:
+    corner: str
+    ring_codes: list = field(default_factory=list)       # codes run on the transistor ring
+    ring_hz: list = field(default_factory=list)           # gated ring, free-running, at ring_codes
+    track_hz: list = field(default_factory=list)          # tracking ring before its divide by 4
+    drift_per_kelvin: float = 0.0
+    ac_frequency: list = field(default_factory=list)      # Hz
+    ctle_response: list = field(default_factory=list)     # [code] of (re, im), CTLE out over CTLE in
+    la_mid_response: list = field(default_factory=list)   # (re, im), mid tap over LA in, code 7
+    la_out_response: list = field(default_factory=list)   # (re, im), LA out over LA in, code 7
+    coupling_response: list = field(default_factory=list)  # (re, im), CTLE in over source
+    frontend_noise_vrms: float = 0.0                      # at the LA output, small signal, code 7
+    gating: dict = field(default_factory=dict)            # pulse, slicer, gate, release and data delays (s)
+    la_swing: dict = field(default_factory=dict)          # limited differential amplitudes (V)
+    sampler_offset_v: float = 0.0
+    sampler_noise_vrms: float = 0.0
+    bias_settle_s: float = 0.0
+    offset_unnulled_v: float = 0.0
+    offset_tau_wake_s: float = 0.0
+    offset_tau_s: float = 0.0
+    runs: dict = field(default_factory=dict)              # run name to folder
+
+    def as_dict(self):
+        return asdict(self)
+
+
+# RUNNING
+
+def _deck(corner, title, body):
+    return f"{title}\n.include {corner.header}\n.include {corner.netlist}\n{body}"
+
+
+def _run(corner, folder, name, title, body):
+    folder = Path(folder)
+    return spice.run(_deck(corner, title, body), folder, name)
+
+
+def _level(bit):
+    return "{vdd}" if bit else "0"
+
+
+def _code_lines(code, prefix="c"):
+    lines = []
+    for bit in range(osc.BITS):
+        lines.append(f"v{prefix}{bit} {prefix}{bit}_src 0 {_level(code >> bit & 1)}")
+        lines.append(f"r{prefix}{bit} {prefix}{bit}_src {prefix}{bit} 1k")
+    return lines
+
+
+# RING FREQUENCY
+
+RING_DECK = """vdd vdd 0 {{vdd}}
+vpd pd 0 0
+vpdr pdr 0 0
+xbias pdr nbias_ctle nbias_la iref vcm vdd 0 rx_bias
+vgate gate_src 0 {{vdd}}
+rgate gate_src gate_n 1k
+vd d_src 0 0
+rd d_src d 1k
+{codes}
+xosc gate_n d dly ck trk {nodes} iref pd pdr vdd 0 rx_osc
+cck ck 0 {ck_load}f
+cdly dly 0 {dly_load}f
+cl_trk trk 0 5f
+{temp}
+.tran {step}p {stop:.1f}n
+.meas tran span trig v(ck) val={{vdd/2}} td={settle}n rise=1 targ v(ck) val={{vdd/2}} td={settle}n rise={last}
+.meas tran freq param='{cycles}/span'
+.meas tran tspan trig {track} val={{vdd/2}} td={settle}n rise=1 targ {track} val={{vdd/2}} td={settle}n rise={last}
+.meas tran tfreq param='{cycles}/tspan'
+.end
+"""
+
+
+def ring_run(corner, code, folder, kelvin=0.0):
+    """Free-running frequency of the gated ring and of the tracking ring at one code."""
+    if not 0 <= code <= TOP_CODE:
+        raise BlockError(f"DAC code {code} is outside 0..{TOP_CODE}")
+    temp = f".temp {corner.temp + kelvin:g}" if kelvin else ""
+
+    # The tracking ring is read on its own ck ahead of the divider, over the same cycles as the
+    # gated ring. A ring below the floor gets one run three times as long.
+    for stretch in (1, 3):
+        body = RING_DECK.format(codes="\n".join(_code_lines(code)),
+                                nodes=" ".join(f"c{bit}" for bit in range(osc.BITS)),
+                                ck_load=osc.CK_LOAD_FF, dly_load=osc.DLY_LOAD_FF, temp=temp, track=TRACK_PROBE,
+                                step=osc.STEP_PS, stop=osc.stop_ns(code, stretch), settle=osc.SETTLE_NS,
+                                cycles=osc.CYCLES, last=osc.CYCLES + 1)
+        try:
+            log = _run(corner, folder, f"ring{code}", f"ring frequency at code {code}", body)
+        except spice.SimulationError:
+            continue
+        found = spice.figures(log)
+        ring, track = found.get("freq"), found.get("tfreq")
+        if ring and track and ring > 0 and track > 0:
+            return ring, track
+    raise BlockError(f"no ring frequency at code {code} in {folder}")
+
+
+def dac_current(code):
+    """Relative DAC current, u (88 + code mod 16) (13/11)^(code div 16)."""
+    code = np.asarray(code)
+    return (88 + code % 16) * (13 / 11) ** (code // 16)
+
+
+def ring_curve(codes, values):
+    """log f against log I(code), a straight line through two runs or a parabola through more."""
+    x = np.log(dac_current(np.asarray(codes)))
+    y = np.log(np.asarray(values, dtype=float))
+    order = min(2, len(codes) - 1)
+    if order < 1:
+        raise BlockError("the ring curve needs at least two codes")
+    return np.polyfit(x, y, order)
+
+
+def ring_estimate(curve, codes):
+    return np.exp(np.polyval(curve, np.log(dac_current(np.asarray(codes)))))
+
+
+def ring_table(codes, values):
+    """Frequency at all 128 codes: the curve through the runs, corrected to pass through each run.
+
+    The correction is the ratio of run to curve, interpolated in code between the runs and
+    held beyond them, so every code that was run keeps its transistor figure.
+    """
+    codes = np.asarray(codes)
+    order = np.argsort(codes)
+    codes, values = codes[order], np.asarray(values, dtype=float)[order]
+    curve = ring_curve(codes, values)
+    ratio = values / ring_estimate(curve, codes)
+    everything = np.arange(TOP_CODE + 1)
+    table = ring_estimate(curve, everything) * np.interp(everything, codes, ratio)
+    table[codes] = values
+    return table
+
+
+def ring_codes(measure_code, found=None, target_hz=TARGET_HZ, attempts=4):
+    """Runs at the curve's code nearest the target and at its neighbour across the target.
+
+    measure_code(code) returns the (ring, track) pair of one run, and found holds the runs made
+    so far, both ends at least. The search ends when the code nearest the target and its
+    neighbour on the far side have both been run, so the chosen code's frequency is a
+    transistor figure.
+    """
+    found = dict(found or {})
+    if len(found) < 2:
+        raise BlockError("the ring search needs runs at two codes to start from")
+    for _ in range(attempts):
+        codes = sorted(found)
+        table = ring_table(codes, [found[c][0] for c in codes])
+        guess = int(np.argmin(np.abs(table - target_hz)))
+        value = found[guess][0] if guess in found else table[guess]
+        across = guess - 1 if value > target_hz else guess + 1
+        wanted = [c for c in (guess, across) if c not in found and 0 <= c <= TOP_CODE]
+        if not wanted:
+            break
+        with ThreadPoolExecutor(WORKERS) as pool:
+            for code, result in zip(wanted, pool.map(measure_code, wanted)):
+                found[code] = result
+    return found
+
+
+# FRONT END, SMALL SIGNAL
+
+FRONTEND_DECK = """vdd vdd 0 {{vdd}}
+vpd pd 0 0
+xbias pd nbias_ctle nbias_la iref vcm vdd 0 rx_bias
+xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* SOURCE, BOARD CAPACITORS AND PADS
+vsp sp 0 dc 0 ac 0.5
+vsn sn 0 dc 0 ac 0.5 180
+rsp sp ap 50
+rsn sn an 50
+cacp ap padp 100n
+cacn an padn 100n
+xpadp padp vdd 0 rx_pad
+xpadn padn vdd 0 rx_pad
+xterm padp padn vcm vdd 0 rx_term
+
+* CTLE, LA AND THEIR LOADS
+vk0 k0 0 0
+vk1 k1 0 0
+vk2 k2 0 0
+xctle padp padn ctlep ctlen k0 k1 k2 nbias_ctle pd vdd 0 rx_ctle
+xla ctlep ctlen lap lan midp midn nbias_la pd vdd 0 rx_la
+ven en 0 {{vdd}}
+vdl dly 0 0
+xedge midp midn dly en d gate_n pd vdd 0 rx_edge
+vck ck 0 0
+xsmp lap lan ck qs pd vdd 0 rx_sampler
+cd d 0 5f
+cg gate_n 0 5f
+
+{control}
+.endc
+.end
+"""
+
+
+def _frontend_control(vdd):
+    lines = [".control"]
+    for code in range(8):
+        lines += [f"alter vk{bit} dc = {vdd if code >> bit & 1 else 0:g}" for bit in range(3)]
+        lines += [
+            "ac dec 12 1k 10g",
+            "let hc = v(ctlep,ctlen) / v(padp,padn)",
+            "let hc_re = real(hc)",
+            "let hc_im = imag(hc)",
+            f"wrdata ctle{code}.dat hc_re hc_im",
+        ]
+    lines += [
+        "let hp = v(padp,padn) / (v(sp) - v(sn))",
+        "let hm = v(midp,midn) / v(ctlep,ctlen)",
+        "let ho = v(lap,lan) / v(ctlep,ctlen)",
+        "let hp_re = real(hp)",
+        "let hp_im = imag(hp)",
+        "let hm_re = real(hm)",
+        "let hm_im = imag(hm)",
+        "let ho_re = real(ho)",
+        "let ho_im = imag(ho)",
+        "wrdata la.dat hp_re hp_im hm_re hm_im ho_re ho_im",
+    ]
+    return "\n".join(lines)
+
+
+def frontend_run(corner, folder):
+    """CTLE at every code over its input, LA over its input and the board's coupling, small signal."""
+    folder = Path(folder)
+    body = FRONTEND_DECK.format(control=_frontend_control(corner.vdd))
+    _run(corner, folder, "frontend", "front end small-signal response at every CTLE code", body)
+    responses = []
+    frequency = None
+    for code in range(8):
+        f, waves = spice.read_wrdata(folder / f"ctle{code}.dat", ["re", "im"])
+        frequency = f if frequency is None else frequency
+        if len(f) != len(frequency):
+            raise BlockError(f"CTLE code {code} has {len(f)} frequencies, code 0 has {len(frequency)}")
+        responses.append(np.column_stack((waves["re"], waves["im"])).tolist())
+    f, waves = spice.read_wrdata(folder / "la.dat", ["pr", "pi", "mr", "mi", "or", "oi"])
+    return {
+        "ac_frequency": frequency.tolist(),
+        "ctle_response": responses,
+        "coupling_response": np.column_stack((waves["pr"], waves["pi"])).tolist(),
+        "la_mid_response": np.column_stack((waves["mr"], waves["mi"])).tolist(),
+        "la_out_response": np.column_stack((waves["or"], waves["oi"])).tolist(),
+    }
+
+
+NOISE_DECK = """vdd vdd 0 {{vdd}}
+vpd pd 0 0
+xbias pd nbias_ctle nbias_la iref vcm vdd 0 rx_bias
+xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vsp sp 0 dc 0 ac 1
+esn sn 0 sp 0 -1
+rsp sp ap 50
+rsn sn an 50
+cacp ap padp 100n
+cacn an padn 100n
+xpadp padp vdd 0 rx_pad
+xpadn padn vdd 0 rx_pad
+xterm padp padn vcm vdd 0 rx_term
+xctle padp padn ctlep ctlen vdd vdd vdd nbias_ctle pd vdd 0 rx_ctle
+xla ctlep ctlen lap lan midp midn nbias_la pd vdd 0 rx_la
+ven en 0 {{vdd}}
+vdl dly 0 0
+xedge midp midn dly en d gate_n pd vdd 0 rx_edge
+vck ck 0 0
+xsmp lap lan ck qs pd vdd 0 rx_sampler
+cd d 0 5f
+cg gate_n 0 5f
+* KLU gives wrong noise spectra, so this run uses the sparse solver.
+.options sparse
+.noise v(lap,lan) vsp dec 10 100k 10g 1
+.control
+run
+setplot noise2
+let vrms = sqrt(onoise_total^2)
+echo "frontend_noise_vrms = $&vrms"
+.endc
+.end
+"""
+
+SAMPLER_NOISE_DECK = """vdd vdd 0 {{vdd}}
+vpd pd 0 0
+vck ck 0 0
+vcm cm 0 {{vdd-0.375}}
+vsp sp cm dc 0 ac 1
+esn sn cm sp cm -1
+rsp sp inp 250
+rsn sn inn 250
+xsmp inp inn ck q pd vdd 0 rx_sampler
+cq q 0 5f
+* KLU gives wrong noise spectra, so this run uses the sparse solver.
+.options sparse
+{control}
+.end
+"""
+
+# A DC operating point with ck high leaves the pair in triode under a metastable latch, where
+# the gain to lp and ln collapses and the input-referred noise is meaningless. The run steps ck
+# instead and keeps the level with the least input-referred noise among those that hold the
+# pair's drains off the rails, which is where the stage has the gain of its integration phase.
+SAMPLER_CK_LEVELS = np.arange(0.50, 1.2125, 0.025)
+
+
+def _sampler_noise_control(band):
+    lines = [".control"]
+    for index, level in enumerate(SAMPLER_CK_LEVELS):
+        lines += [
+            f"alter vck dc = {level:.3f}",
+            "op",
+            "let dmid = (v(xsmp.dp) + v(xsmp.dn)) / 2",
+            f"echo \"drain_{index} = $&dmid\"",
+            f"noise v(xsmp.lp,xsmp.ln) vsp dec 10 1meg {band:.4g} 1",
+            "let vin = 2 * inoise_total",
+            f"echo \"noise_{index} = $&vin\"",
+            "setplot const",
+        ]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+SAMPLER_OFFSET_DECK = """vdd vdd 0 {{vdd}}
+vddb vddb 0 {{vdd}}
+vpd pd 0 0
+vck ckr 0 pulse({{vdd}} 0 100p 30p 30p 770p {ui})
+xdrvp ckd ckr vddb vddb sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdrvn ckd ckr 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+rck ckd ck 100
+vcm cm 0 {{vdd-0.375}}
+vramp ramp 0 pwl(0 {low} {stop} {high})
+esp sp cm ramp 0 0.5
+esn sn cm ramp 0 -0.5
+rsp sp inp 250
+rsn sn inn 250
+xsmp inp inn ck q pd vdd 0 rx_sampler
+cq q 0 5f
+.tran 10p {stop}
+.control
+run
+wrdata sampler.dat v(q) v(ramp) v(ck)
+.endc
+.end
+"""
+
+
+def sampler_runs(corner, folder):
+    folder = Path(folder)
+    body = SAMPLER_NOISE_DECK.format(control=_sampler_noise_control(SAMPLER_BAND))
+    log = _run(corner, folder / "noise", "sampler_noise", "sampler input-referred noise", body)
+    sigma = sampler_noise(spice.figures(log), corner.vdd)
+
+    cycles = 80
+    stop = cycles * UI
+    body = SAMPLER_OFFSET_DECK.format(ui=UI, low=-SAMPLER_RAMP / 2, high=SAMPLER_RAMP / 2, stop=stop)
+    _run(corner, folder / "offset", "sampler_offset", "sampler offset on a slow ramp", body)
+    time, waves = spice.read_wrdata(folder / "offset" / "sampler.dat", ["q", "ramp", "ck"])
+    return sigma, sampler_offset(time, waves["q"], waves["ramp"], waves["ck"], corner.vdd)
+
+
+def sampler_noise(found, vdd):
+    """Least input-referred noise over the ck levels that hold the pair's drains away from the rails."""
+    values = []
+    for index in range(len(SAMPLER_CK_LEVELS)):
+        if f"drain_{index}" not in found or f"noise_{index}" not in found:
+            raise BlockError(f"the sampler noise run printed nothing at ck level {index}")
+        if SAMPLER_HEADROOM <= found[f"drain_{index}"] <= vdd - SAMPLER_HEADROOM:
+            values.append(found[f"noise_{index}"])
+    if not values:
+        raise BlockError("no ck level kept the sampler's input pair in saturation")
+    return float(min(values))
+
+
+def sampler_offset(time, q, ramp, ck, vdd):
+    """Input at the first decision of a rising ramp after which q stays high, halfway to the one before."""
+    falls = measure.crossings(time, ck, vdd / 2, -1)
+    if falls.size < 4:
+        raise BlockError("the offset ramp has fewer than four clock cycles")
+    decided = np.interp(falls, time, q) > vdd / 2
+    inputs = np.interp(falls, time, ramp)
+    if decided.all() or not decided.any():
+        raise BlockError("the sampler decided one way over the whole ramp")
+    last_low = np.flatnonzero(~decided)[-1]
+    if last_low + 1 >= decided.size:
+        raise BlockError("the sampler still decided low at the top of the ramp")
+    return float(0.5 * (inputs[last_low] + inputs[last_low + 1]))
+
+
+# GATING AND DATA DELAY
+
+STRETCH = [1, 0, 1, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0]
+PREAMBLE = [1, 0] * 4
+ISOLATED_WIDTHS = [0.80, 0.65, 0.50]
+GATING_STEP = "tran 5p {stop:.4g} 0 20p"
+RUN = 4
+
+
+def gating_pattern(t0=4e-9):
+    """Levels and start times, with the start and sign of every isolated bit."""
+    levels, times, isolated = [], [], []
+    t = t0
+    for bit in PREAMBLE + STRETCH:
+        levels.append(1 if bit else -1)
+        times.append(t)
+        t += UI
+    for index, width in enumerate(ISOLATED_WIDTHS):
+        sign = 1 if index % 2 == 0 else -1
+        for _ in range(RUN):
+            levels.append(-sign)
+            times.append(t)
+            t += UI
+        isolated.append((t, sign))
+        levels.append(sign)
+        times.append(t)
+        levels.append(-sign)
+        times.append(t + width * UI)
+        t += RUN * UI
+    return levels, times, isolated, t
+
+
+GATING_PROBES = dict(recovery.PROBES, x1=X1_PROBE)
+
+
+def gating_run(corner, code, ring_hz, folder):
+    """rx_la, rx_edge, rx_osc, rx_sampler and rx_demux from rx_bias, as in the lane, at one code."""
+    folder = Path(folder)
+    levels, times, isolated, stop = gating_pattern()
+    points = recovery.edges(levels, times=times)
+    body = recovery.deck(points, corner.vdd, code, stop + 2 * UI)
+    old = "wrdata recovery.dat " + " ".join(recovery.PROBES.values())
+    if old not in body:
+        raise BlockError("the recovery deck has no wrdata line to replace")
+    body = body.replace(old, "wrdata gating.dat " + " ".join(GATING_PROBES.values()))
+
+    # Edges are found by crossings between adaptive steps, so the 5 ps ceiling of the
+    # recovery bench is not needed here, and it costs five times the CPU.
+    tran = [line for line in body.splitlines() if line.startswith("tran ")]
+    if len(tran) != 1:
+        raise BlockError("the recovery deck has no single tran line")
+    body = body.replace(tran[0], GATING_STEP.format(stop=stop + 2 * UI))
+    _run(corner, folder, "gating", f"gating and data delay at code {code}", body)
+    time, waves = spice.read_wrdata(folder / "gating.dat", list(GATING_PROBES))
+    start = times[len(PREAMBLE) // 2]
+    figures = gating_figures(time, waves, corner.vdd, start, isolated, 1 / ring_hz)
+    figures["input_amplitude"] = recovery.AMPLITUDE
+    return figures
+
+
+def _pairs(earlier, later):
+    """Each earlier event that has a later one, with the first later event after it."""
+    index = np.searchsorted(later, earlier, side="right")
+    keep = index < later.size
+    return earlier[keep], later[index[keep]]
+
+
+def gating_figures(time, waves, vdd, start, isolated, period):
+    """Delays of the gating path and the data path from one run, every edge after start."""
+    mid = measure.crossings(time, waves["mid"])
+    mid = mid[mid > start]
+    smp = measure.crossings(time, waves["smp"])
+    d = measure.crossings(time, waves["d"], vdd / 2)
+    gate_fall = measure.crossings(time, waves["gate_n"], vdd / 2, -1)
+    gate_rise = measure.crossings(time, waves["gate_n"], vdd / 2, +1)
+    x1_fall = measure.crossings(time, waves["x1"], vdd / 2, -1)
+    ck_rise = measure.crossings(time, waves["ck"], vdd / 2, +1)
+    ck_fall = measure.crossings(time, waves["ck"], vdd / 2, -1)
+    if mid.size < 8:
+        raise BlockError(f"only {mid.size} mid-tap crossings after the preamble's first half")
+    isolated_starts = np.array([begin for begin, _ in isolated])
+    full = mid[mid < isolated_starts[0]]
+
+    # data path and slicer
+    mid_s, at_smp = _pairs(mid, smp)
+    t_data = at_smp - mid_s
+    mid_d, at_d = _pairs(full, d)
+    t_slicer = at_d - mid_d
+    # gate_n falls from the slicer's inner nodes, which can be ahead of d
+    mid_g, falls = _pairs(full, gate_fall)
+    t_gate = np.median(falls - mid_g) - np.median(t_slicer)
+
+    # gate pulse and release after full bits
+    fall, rise = _pairs(falls, gate_rise)
+    pulse = rise - fall
+    fall_x, x1 = _pairs(fall, x1_fall)
+    rise_x = rise[:fall_x.size]
+    released = np.maximum(fall_x + period / 2, rise_x)
+    t_nand = x1 - released
+    x1_ck, ck = _pairs(x1, ck_rise)
+    t_ck = ck - x1_ck
+    ck_up, ck_down = _pairs(ck, ck_fall)
+    ck_high = ck_down - ck_up
+
+    # release gap of the isolated bits, and whether the bit was clocked and decided right
+    gaps, clocked = [], []
+    for begin, sign in isolated:
+        bit_mid = mid[(mid > begin - 0.5 * UI) & (mid < begin + 2.5 * UI)]
+        if bit_mid.size < 2:
+            raise BlockError("an isolated bit is missing at the mid tap")
+        first = gate_fall[(gate_fall > bit_mid[0]) & (gate_fall < bit_mid[1] + UI)]
+        if first.size == 0:
+            raise BlockError("an isolated bit has no gate pulse")
+        if first.size == 1:
+            # the two pulses of the bit merged into one, so the ring got no release between them
+            gaps.append(0.0)
+            clocked.append(False)
+            continue
+        releases = x1_fall[x1_fall > first[0]]
+        gaps.append(first[1] - releases[0])
+        in_bit = ck_rise[(ck_rise > bit_mid[0]) & (ck_rise < bit_mid[1] + 0.5 * UI)]
+        right = False
+        if in_bit.size:
+            later = ck_rise[ck_rise > in_bit[0] + 0.25 * UI]
+            probe = (later[0] if later.size else in_bit[0] + UI) - 0.05e-9
+            right = (np.interp(probe, time, waves["q"]) > vdd / 2) == (sign > 0)
+        clocked.append(bool(right) and releases[0] < first[1])
+    gaps, clocked = np.array(gaps), np.array(clocked)
+    if not clocked.any():
+        raise BlockError("no isolated bit was clocked and decided right")
+
+    # each edge direction on its own, which carries the slicer's offset at the mid tap's slope
+    rising = set(measure.crossings(time, waves["mid"], 0.0, +1).tolist())
+    up = np.array([t in rising for t in mid_d])
+    if up.all() or not up.any():
+        raise BlockError("the mid tap has edges of one direction only")
+
+    return {
+        "t_slicer_rise": float(np.median(t_slicer[up])),
+        "t_slicer_fall": float(np.median(t_slicer[~up])),
+        "t_data": float(np.median(t_data)),
+        "t_data_min": float(np.min(t_data)),
+        "t_data_max": float(np.max(t_data)),
+        "t_slicer": float(np.median(t_slicer)),
+        "t_slicer_max": float(np.max(t_slicer)),
+        "t_gate": float(t_gate),
+        "pulse": float(np.median(pulse)),
+        "pulse_min": float(np.min(pulse)),
+        "pulse_max": float(np.max(pulse)),
+        "t_nand": float(np.median(t_nand)),
+        "t_ck": float(np.median(t_ck)),
+        "ck_high_min": float(np.min(ck_high)),
+        "least_gap": float(np.min(gaps[clocked])),
+        "failed_gap": float(np.max(gaps[~clocked])) if (~clocked).any() else 0.0,
+        "mid_swing": float(_plateau(time, waves["mid"], mid)),
+        "out_swing": float(_plateau(time, waves["smp"], smp[smp > start])),
+    }
+
+
+def _plateau(time, wave, crossings):
+    """Mean magnitude of the wave just before each crossing that ends a run of two bits or more."""
+    spans = np.diff(crossings)
+    ends = crossings[1:][spans > 1.8 * UI]
+    if ends.size == 0:
+        raise BlockError("no run of two bits to read a swing from")
+    return np.mean(np.abs(np.interp(ends - 0.1 * UI, time, wave)))
+
+
+# WAKE
+
+WAKE_DECK = """vdd vdd 0 {{vdd}}
+vpd pd 0 pwl(0 {{vdd}} {release} {{vdd}} {edge} 0)
+xbias pd nbias_ctle nbias_la iref vcm vdd 0 rx_bias
+xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vcm cm 0 {{vdd-0.33}}
+voff off 0 pwl(0 {offset} {step} {offset} {step_edge} {offset2})
+esp sp cm off 0 0.5
+esn sn cm off 0 -0.5
+rsp sp inp 500
+rsn sn inn 500
+xla inp inn lap lan midp midn nbias_la pd vdd 0 rx_la
+ven en 0 {{vdd}}
+vdl dly 0 0
+xedge midp midn dly en d gate_n pd vdd 0 rx_edge
+vck ck 0 0
+xsmp lap lan ck qs pd vdd 0 rx_sampler
+cd d 0 5f
+cg gate_n 0 5f
+.control
+tran 0.5n {stop} 0 2n
+wrdata wake.dat v(nbias_la) v(midp,midn) v(lap,lan)
+.endc
+.end
+"""
+
+WAKE_RELEASE = 20e-9
+WAKE_STEP = 3.0e-6
+WAKE_STOP = 6.0e-6
+
+
+def wake_run(corner, folder):
+    """rx_la and rx_bias released from pd with the limit offset held at the LA input, then the offset reversed."""
+    folder = Path(folder)
+    body = WAKE_DECK.format(release=WAKE_RELEASE, edge=WAKE_RELEASE + 1e-9, offset=WAKE_OFFSET,
+                            step=WAKE_STEP, step_edge=WAKE_STEP + 1e-9, offset2=-WAKE_OFFSET, stop=WAKE_STOP)
+    _run(corner, folder, "wake", "bias and offset loop released from power-down", body)
+    time, waves = spice.read_wrdata(folder / "wake.dat", ["nbias", "mid", "out"])
+    return wake_figures(time, waves)
+
+
+def settling_time(time, wave, start, stop, tolerance):
+    """Time after start from which the wave stays within tolerance of its value at stop.
+
+    The wave must hold that over the last fifth of the window at least.
+    """
+    inside = (time >= start) & (time <= stop)
+    t, v = time[inside], wave[inside]
+    if t.size < 3:
+        raise BlockError("too few samples to settle over")
+    final = v[-1]
+    outside = np.flatnonzero(np.abs(v - final) > tolerance * max(abs(final), 1e-12))
+    if outside.size == 0:
+        return 0.0
+    settled = t[outside[-1] + 1]
+    if settled > start + 0.8 * (stop - start):
+        raise BlockError("the wave is not settled over the last fifth of the window")
+    return float(settled - start)
+
+
+def decay_time_constant(time, wave, start, stop):
+    """Time constant of an exponential approach to the value at stop, from 80% to 20% of the step."""
+    inside = (time >= start) & (time <= stop)
+    t, v = time[inside], wave[inside]
+    if t.size < 5:
+        raise BlockError("too few samples for a decay")
+    final = v[-1]
+    excess = np.abs(v - final)
+    peak = int(np.argmax(excess))
+    excess, t = excess[peak:], t[peak:]
+    top = excess[0]
+    if not top > 0:
+        raise BlockError("the wave shows no decay")
+    high = np.flatnonzero(excess <= 0.8 * top)
+    low = np.flatnonzero(excess <= 0.2 * top)
+    if high.size == 0 or low.size == 0:
+        raise BlockError("the decay does not reach 20% of its step within the window")
+    return float((t[low[0]] - t[high[0]]) / np.log(4.0))
+
+
+def wake_figures(time, waves):
+    bias = settling_time(time, waves["nbias"], WAKE_RELEASE, WAKE_STEP - 0.1e-6, 0.01)
+    tau_wake = decay_time_constant(time, waves["mid"], WAKE_RELEASE + bias, WAKE_STEP)
+    tau = decay_time_constant(time, waves["mid"], WAKE_STEP, WAKE_STOP)
+    return {"bias_settle_s": max(bias, 1e-9), "offset_tau_wake_s": tau_wake, "offset_tau_s": tau,
+            "offset_unnulled_v": WAKE_OFFSET}
+
+
+# ALL RUNS AT ONE CORNER
+
+def characterise(corner, folder, log=print):
+    """Every block run at the corner, two at a time."""
+    folder = Path(folder)
+    figures = BlockFigures(corner=corner.name)
+
+    def ring(code, kelvin=0.0):
+        name = f"ring_{code}" if not kelvin else f"ring_{code}_drift"
+        figures.runs[name] = str(folder / name)
+        return ring_run(corner, code, folder / name, kelvin)
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        ends = {code: pool.submit(ring, code) for code in START_CODES}
+        front = pool.submit(frontend_run, corner, folder / "frontend")
+        noise = pool.submit(lambda: spice.figures(_run(corner, folder / "noise", "frontend_noise",
+                                                        "front-end output noise at CTLE code 7",
+                                                        NOISE_DECK.format(vdd=corner.vdd))))
+        sampler = pool.submit(sampler_runs, corner, folder / "sampler")
+        wake = pool.submit(wake_run, corner, folder / "wake")
+        results = [job.result() for job in (front, noise, sampler, wake)]
+        found = {code: job.result() for code, job in ends.items()}
+    for key, value in results[0].items():
+        setattr(figures, key, value)
+    figures.frontend_noise_vrms = results[1].get("frontend_noise_vrms", 0.0)
+    if not figures.frontend_noise_vrms > 0:
+        raise BlockError("the front-end noise run printed no noise")
+    figures.sampler_noise_vrms, figures.sampler_offset_v = results[2]
+    for key, value in results[3].items():
+        setattr(figures, key, value)
+    log(f"{corner.name}: front end, sampler, wake and the ring at {START_CODES} done")
+
+    found = ring_codes(ring, found)
+    codes = sorted(found)
+    figures.ring_codes = codes
+    figures.ring_hz = [found[c][0] for c in codes]
+    figures.track_hz = [found[c][1] for c in codes]
+    nearest = min(codes, key=lambda c: abs(found[c][0] - TARGET_HZ))
+    log(f"{corner.name}: ring codes {codes}, nearest {nearest}")
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        drift = pool.submit(ring, nearest, DRIFT_KELVIN)
+        gating = pool.submit(gating_run, corner, nearest, found[nearest][0], folder / "gating")
+        figures.drift_per_kelvin = (drift.result()[0] / found[nearest][0] - 1) / DRIFT_KELVIN
+        figures.gating = gating.result()
+        figures.gating["code"] = nearest
+        figures.gating["ring_hz"] = found[nearest][0]
+    log(f"{corner.name}: gating done")
+    return figures

@@ -1,0 +1,135 @@
+"""make model: eye, bathtub and jitter tolerance of the link model at one corner, printed and plotted."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lumir import spice
+from lumir.model import ber, blocks, fit, link, parameters
+
+ROOT = spice.ROOT
+UI = link.UI
+SHIFTS_UI = np.round(np.arange(-0.75, 0.451, 0.05), 3)
+SJ_RATIOS = [2000, 1000, 500, 200, 100, 50, 20, 10, 5, 2]
+SIZE = (4.2, 3.0)
+
+
+def best_code(p, bits, ring_error_pct=0.0):
+    """CTLE code with the lowest estimate, the lower code on a tie."""
+    rates = [ber.estimate(p, bits, code, ring_error_pct)[0] for code in range(len(p.ctle))]
+    return int(np.argmin(rates)), rates
+
+
+def _axes(title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=SIZE, dpi=100)
+    axes.set_title(title, fontsize=9)
+    axes.tick_params(labelsize=8)
+    axes.grid(True, linewidth=0.3)
+    return plt, figure, axes
+
+
+def plot_eye(p, bits, code, path, title):
+    time, _, smp = link.waveforms(p, bits, code)
+    plt, figure, axes = _axes(title)
+    span = 2 * link.SAMPLES
+    period = time.size
+    tiled = np.tile(smp, 2)
+    centre = np.mean(link.phases(p, bits, code))
+    for start in range(0, period, link.SAMPLES):
+        axes.plot(np.arange(span) / link.SAMPLES, 1e3 * tiled[start:start + span], color="tab:blue",
+                  linewidth=0.4, alpha=0.5)
+    axes.set_xlabel("time (UI)", fontsize=8)
+    axes.set_ylabel("sampler input (mV)", fontsize=8)
+    axes.axvline(centre, color="grey", linestyle=":", linewidth=0.8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def plot_bathtub(phases, rates, path, title):
+    plt, figure, axes = _axes(title)
+    axes.plot(phases, rates, "o-", markersize=3)
+    axes.axhline(-12, color="grey", linestyle=":")
+    axes.axvspan(0.35, 0.55, color="green", alpha=0.08)
+    axes.set_xlabel("first-bit sampling phase (UI)", fontsize=8)
+    axes.set_ylabel("log10 BER (estimate)", fontsize=8)
+    axes.set_ylim(-30, 0)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def plot_tolerance(ratios, tolerated, path, title):
+    plt, figure, axes = _axes(title)
+    frequency = 1 / UI / np.asarray(ratios)
+    axes.loglog(frequency / 1e6, np.maximum(tolerated, 1e-3), "o-", markersize=3)
+    axes.axvline(1 / UI / 200 / 1e6, color="grey", linestyle=":")
+    axes.axhline(0.2, color="grey", linestyle=":")
+    axes.set_xlabel("SJ frequency (MHz)", fontsize=8)
+    axes.set_ylabel("tolerated SJ (UIpp)", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="eye, bathtub and jitter tolerance of the link model")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--channel", default="long", choices=sorted(link.CHANNELS))
+    parser.add_argument("--dir")
+    parser.add_argument("--plots", default=str(ROOT / "doc"))
+    args = parser.parse_args(argv)
+
+    folder = Path(args.dir or ROOT / "build" / "model" / f"figures_{args.corner}_{args.channel}").resolve()
+    corner = parameters.corner_files(args.corner, folder)
+    try:
+        figures = blocks.characterise(corner, folder, log=lambda text: print(text, file=sys.stderr))
+        p = fit.link_parameters(figures, args.channel)
+        bits = parameters.pattern()
+        error = 100 * (p.ring_hz / 625e6 - 1)
+        code, rates = best_code(p, bits, error)
+        width, height = link.eye(p, bits, code)
+        phases = link.phases(p, bits, code)
+        rate, found = ber.estimate(p, bits, code, error)
+        margin, run, position = ber.worst_margin(found)
+        shifted, tub = ber.bathtub(p, bits, code, SHIFTS_UI, error)
+        tolerated = ber.jitter_tolerance(p, bits, code, SJ_RATIOS, error)
+    except (spice.SimulationError, blocks.BlockError, fit.FitError, link.LinkError) as failure:
+        print(f"model failed: {failure}", file=sys.stderr)
+        return 1
+
+    print(f"# model at {args.corner}, {args.channel} channel, DAC code {figures.gating['code']} "
+          f"({p.ring_hz / 1e6:.2f} MHz, {error:+.3f}%), CTLE code {code}")
+    print(f"# BER estimate over one PRBS7 period, {ber.SPECIFICATION.describe()}")
+    print("ctle_log10_ber = " + " ".join(f"{value:.2f}" for value in rates))
+    print(f"model_eye_width_ui = {width:.4f}")
+    print(f"model_eye_height_mv = {1e3 * height:.1f}")
+    print(f"model_phase_min_ui = {min(phases):.4f}")
+    print(f"model_phase_max_ui = {max(phases):.4f}")
+    print(f"log10_ber = {rate:.2f}")
+    print(f"worst_margin_ui = {margin:.4f} (run of {run}, bit {position + 1})")
+    print("bathtub: phase_ui log10_ber")
+    for phase, value in zip(shifted, tub):
+        print(f"  {phase:.3f} {value:.2f}")
+    print("jitter tolerance: sj_mhz tolerated_uipp")
+    for ratio, value in zip(SJ_RATIOS, tolerated):
+        print(f"  {1 / UI / ratio / 1e6:.3f} {value:.3f}")
+
+    plots = Path(args.plots)
+    plots.mkdir(parents=True, exist_ok=True)
+    tag = f"{args.corner}_{args.channel}"
+    label = f"model, {args.corner}, {args.channel} channel, CTLE {code}"
+    plot_eye(p, bits, code, plots / f"model_eye_{tag}.png", f"Eye at the sampler input ({label})")
+    plot_bathtub(shifted, tub, plots / f"model_bathtub_{tag}.png", f"Bathtub ({label})")
+    plot_tolerance(SJ_RATIOS, tolerated, plots / f"model_jtol_{tag}.png", f"Jitter tolerance ({label})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,218 @@
+import math
+
+import numpy as np
+import pytest
+from scipy.stats import norm
+
+from lumir.model import ber, link
+
+UI = link.UI
+DT = UI / link.SAMPLES
+
+
+def parameters(**changes):
+    values = dict(
+        corner="tt", channel="short", coupling_gain=0.5, coupling_hz=16e3, pad_pole_hz=18e9,
+        ctle=[{"gain": 1.2, "zeros": [], "poles": []}] * 8, ctle_dc_gain=[1.2] * 8,
+        loop_shelf=0.2, loop_hz=0.5e6, la1_gain=3.6, la1_pole_hz=3e9, la1_level=0.6,
+        la23_gain=11.0, la23_poles_hz=[1e9, 2e9], la3_level=0.7,
+        t_data=200e-12, t_slicer_rise=300e-12, t_slicer_fall=300e-12, t_gate=20e-12,
+        pulse=0.45 * UI, t_nand=60e-12, t_ck=100e-12, least_gap=100e-12, ring_hz=625e6,
+        sampler_noise_v=1e-3, sampler_offset_v=0.0, frontend_noise_v=30e-3)
+    values.update(changes)
+    return link.LinkParameters(**values)
+
+
+def nrz(bits, delay, level=0.5, edge=0.1 * UI):
+    """One period of a periodic NRZ wave with linear edges, starting each bit at k UI + delay."""
+    time = np.arange(len(bits) * link.SAMPLES) * DT
+    period = len(bits) * UI
+    wave = np.zeros(time.size)
+    levels = np.where(np.asarray(bits) == 1, level, -level)
+    local = (time - delay) % period
+    index = (local // UI).astype(int)
+    into = local - index * UI
+    previous = levels[index - 1]
+    ramp = np.clip(into / edge, 0, 1)
+    wave = previous + (levels[index] - previous) * ramp
+    return time, wave
+
+
+BITS = [1, 0, 1, 1, 0, 0, 0, 1, 1, 1, 1, 0, 1, 0, 0, 0, 0, 0, 1, 1, 0, 1, 1, 1, 1, 1, 1, 1, 0, 0]
+
+
+def edges(p, ring_period, bits=BITS):
+    time, mid = nrz(bits, 0.0)
+    _, smp = nrz(bits, p.t_data)
+    return time, smp, link.sampling_edges(p, time, mid, smp, ring_period)
+
+
+def first_phases(runs):
+    return np.array([(run.samples[0] - run.start) / UI for run in runs])
+
+
+# SAMPLING PHASE
+
+def test_phase_of_an_on_frequency_ring():
+    p = parameters()
+    _, _, runs = edges(p, UI)
+    expected = 0.5 + (300 + 20 + 60 + 100 - 200) / 1600
+    assert first_phases(runs) == pytest.approx(expected, abs=1e-6)
+    assert [len(run.samples) for run in runs] == [run.bits for run in runs]
+
+
+def test_phase_of_a_pulse_longer_than_half_a_period():
+    p = parameters(pulse=0.6 * UI)
+    _, _, runs = edges(p, UI)
+    expected = (300 + 20 + 0.6 * 1600 + 60 + 100 - 200) / 1600
+    assert first_phases(runs) == pytest.approx(expected, abs=1e-6)
+
+
+def test_phase_follows_the_slicer_on_each_edge():
+    # a ring slow by more than the slicer's difference a bit, so every edge finds x1 low
+    p = parameters(t_slicer_rise=250e-12, t_slicer_fall=350e-12)
+    _, _, runs = edges(p, UI * 1.08)
+    rising = np.array([run.sign > 0 for run in runs])
+    phases = first_phases(runs)
+    assert phases[rising] == pytest.approx(0.54 + 230 / 1600, abs=1e-6)
+    assert phases[~rising] == pytest.approx(0.54 + 330 / 1600, abs=1e-6)
+
+
+def test_a_late_gate_on_an_on_frequency_ring_is_held_until_gate_n_rises():
+    # the falling edges' gate comes 100 ps after the ring's own phase, so x1 is already high
+    p = parameters(t_slicer_rise=250e-12, t_slicer_fall=350e-12)
+    _, _, runs = edges(p, UI)
+    rising = np.array([run.sign > 0 for run in runs])
+    phases = first_phases(runs)
+    assert phases[rising] == pytest.approx(0.5 + 230 / 1600, abs=1e-6)
+    assert phases[~rising] == pytest.approx((370 + 0.45 * 1600 + 60 + 100 - 200) / 1600, abs=1e-6)
+
+
+def test_a_slow_ring_is_advanced_at_every_edge():
+    p = parameters()
+    _, _, runs = edges(p, UI * 1.02)
+    assert first_phases(runs) == pytest.approx(0.51 + 280 / 1600, abs=1e-6)
+
+
+def test_a_fast_ring_keeps_its_phase_until_held():
+    p = parameters(pulse=0.3 * UI)
+    _, _, runs = edges(p, UI / 1.02)
+    phases = first_phases(runs)
+    held = (300 + 20 + 0.3 * 1600 + 60 + 100 - 200) / 1600
+    assert phases.min() < 0.675 - 0.02
+    assert phases.min() >= held - 1e-6
+
+
+def test_a_short_gap_loses_the_clock():
+    _, _, runs = edges(parameters(least_gap=2 * UI), UI)
+    assert all(run.lost for run in runs)
+    _, _, runs = edges(parameters(), UI)
+    assert not any(run.lost for run in runs)
+
+
+def test_mismatched_crossings_raise():
+    p = parameters()
+    time, mid = nrz(BITS, 0.0)
+    _, smp = nrz([1] * 4 + BITS[4:], p.t_data)
+    with pytest.raises(link.LinkError):
+        link.sampling_edges(p, time, mid, smp, UI)
+
+
+# MARGINS AND BER
+
+def test_margins_of_an_on_frequency_ring():
+    p = parameters()
+    time, smp, runs = edges(p, UI)
+    found = ber.margins(p, time, smp, runs)
+    first = found.position == 0
+    assert found.left_ui[first] == pytest.approx(0.675, abs=1e-6)
+    last = found.position == found.run - 1
+    expected = 1 - 0.675 - 0.1 - 0.2 * np.sin(np.pi * found.run[last] / 200)
+    assert found.right_ui[last] == pytest.approx(expected, abs=1e-6)
+    assert found.volts == pytest.approx(0.5, abs=1e-9)
+
+
+def test_offset_lowers_one_side_only():
+    p = parameters(sampler_offset_v=0.1)
+    time, smp, runs = edges(p, UI)
+    found = ber.margins(p, time, smp, runs)
+    ones = np.repeat([run.sign > 0 for run in runs], [run.bits for run in runs])
+    assert found.volts[ones] == pytest.approx(0.4, abs=1e-9)
+    assert found.volts[~ones] == pytest.approx(0.6, abs=1e-9)
+
+
+def test_bit_error_of_a_known_case():
+    p = parameters(sampler_noise_v=0.2, frontend_noise_v=0.0)
+    bits = [1, 1, 0, 0] * 4
+    time, smp, runs = edges(p, UI, bits)
+    found = ber.margins(p, time, smp, runs)
+    jitter = ber.SPECIFICATION
+    ring_first = jitter.ring_rj_ui / math.sqrt(7)
+    ring_second = ring_first * math.sqrt(2)
+    sigma = math.sqrt(2 * jitter.rj_ui ** 2 + ring_second ** 2)
+    right = 2 - (0.675 + 1) - 0.1 - 0.2 * math.sin(math.pi * 2 / 200)
+    expected_second = norm.sf(1.675 / ring_second) + norm.sf(right / sigma) + norm.sf(0.5 / 0.2)
+    assert 10 ** found.log10_error[found.position == 1] == pytest.approx(expected_second, rel=1e-6)
+
+
+def test_worst_margin_in_both_orders():
+    def margins(left, right, runs):
+        n = len(left)
+        return ber.Margins(np.array(runs), np.zeros(n, int), np.array(left), np.array(right),
+                           np.ones(n), np.ones(n), np.ones(n), 1.0, np.zeros(n))
+    assert ber.worst_margin(margins([0.5, 0.3], [0.4, 0.2], [3, 7]))[:2] == (0.2, 7)
+    assert ber.worst_margin(margins([0.3, 0.5], [0.2, 0.4], [7, 3]))[:2] == (0.2, 7)
+    assert ber.worst_margin(margins([0.1, 0.5], [0.4, 0.4], [2, 5]))[:2] == (0.1, 2)
+    with pytest.raises(ValueError):
+        ber.worst_margin(margins([], [], []))
+
+
+def test_sinusoidal_jitter_over_a_run():
+    assert ber.sinusoidal_ui(ber.SPECIFICATION, 7) == pytest.approx(0.2 * math.sin(math.pi * 7 / 200))
+    assert ber.sinusoidal_ui(ber.SPECIFICATION, 7) > ber.sinusoidal_ui(ber.SPECIFICATION, 1)
+
+
+# WAVEFORMS
+
+def test_data_delay_is_the_measured_one():
+    p = parameters()
+    bits = [1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 0] * 3
+    time, mid, smp = link.waveforms(p, bits, 7)
+    assert link._delay(time, mid, smp) == pytest.approx(p.t_data, abs=2e-12)
+
+
+def test_limited_eye_height_and_channel_order():
+    bits = [1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 0, 1, 0, 1, 0, 0, 1, 1, 1, 1, 0] * 2
+    short_width, short_height = link.eye(parameters(), bits, 7)
+    assert short_height == pytest.approx(2 * 0.7, rel=0.05)
+    long_width, _ = link.eye(parameters(channel="long"), bits, 7)
+    assert 0.5 < long_width < short_width <= 1.0
+
+
+def test_waveforms_reject_bad_patterns():
+    with pytest.raises(link.LinkError):
+        link.waveforms(parameters(), [1, 1, 1, 1], 7)
+    with pytest.raises(link.LinkError):
+        link.waveforms(parameters(), [1, 2, 0], 7)
+    with pytest.raises(link.LinkError):
+        link.waveforms(parameters(), [1, 0, 1, 0], 8)
+
+
+def test_estimate_rises_with_offset_and_ring_error():
+    p = parameters()
+    bits = [1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 0, 1, 0, 1, 0, 0, 1, 1, 1, 1, 0]
+    base = ber.estimate(p, bits, 7)[0]
+    assert ber.estimate(p, bits, 7, ring_error_pct=-2.0)[0] > base
+    assert ber.LOG10_FLOOR <= base < -12
+    assert ber.estimate(parameters(least_gap=2 * UI), bits, 7)[0] == pytest.approx(math.log10(0.5))
+
+
+def test_bathtub_has_its_floor_inside():
+    p = parameters()
+    bits = [1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 0]
+    shifts = np.linspace(-0.8, 0.3, 12)
+    phases, rates = ber.bathtub(p, bits, 7, shifts)
+    assert phases == pytest.approx(shifts + np.mean(link.phases(p, bits, 7)))
+    best = int(np.argmin(rates))
+    assert 0 < best < len(shifts) - 1
+    assert rates[0] > rates[best] and rates[-1] > rates[best]

@@ -428,7 +428,6 @@ def sampler_offset(time, q, ramp, ck, vdd):
 
 # GATING AND DATA DELAY
 
-STRETCH = [1, 0, 1, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0]
 PREAMBLE = [1, 0] * 4
 ISOLATED_WIDTHS = [0.80, 0.65, 0.50]
 GATING_STEP = "tran 5p {stop:.4g} 0 20p"
@@ -439,7 +438,7 @@ def gating_pattern(t0=4e-9):
     """Levels and start times, with the start and sign of every isolated bit."""
     levels, times, isolated = [], [], []
     t = t0
-    for bit in PREAMBLE + STRETCH:
+    for bit in PREAMBLE:
         levels.append(1 if bit else -1)
         times.append(t)
         t += UI
@@ -530,8 +529,19 @@ def gating_figures(time, waves, vdd, start, isolated, period):
     ck_up, ck_down = _pairs(ck, ck_fall)
     ck_high = ck_down - ck_up
 
-    # release gap of the isolated bits, and whether the bit was clocked and decided right
-    gaps, clocked = [], []
+    # clock to q on full bits, where q changes
+    q_edges = measure.crossings(time, waves["q"], vdd / 2)
+    ck_full = ck_rise[(ck_rise > start) & (ck_rise < isolated_starts[0])]
+    ck_q, q_after = _pairs(ck_full, q_edges)
+    changed = q_after - ck_q < 0.75 * UI
+    if not changed.any():
+        raise BlockError("q never changes within a bit of a ck edge on the full bits")
+    clock_to_q = float(np.max(q_after[changed] - ck_q[changed]))
+
+    # An isolated bit is clocked when a ck pulse inside it stays high for the clock-to-q time
+    # of the full bits. Whether the sampler then reads it right depends on the phase, which
+    # the model takes from the delays above, so that is only counted.
+    gaps, clocked, right = [], [], 0
     for begin, sign in isolated:
         bit_mid = mid[(mid > begin - 0.5 * UI) & (mid < begin + 2.5 * UI)]
         if bit_mid.size < 2:
@@ -547,15 +557,17 @@ def gating_figures(time, waves, vdd, start, isolated, period):
         releases = x1_fall[x1_fall > first[0]]
         gaps.append(first[1] - releases[0])
         in_bit = ck_rise[(ck_rise > bit_mid[0]) & (ck_rise < bit_mid[1] + 0.5 * UI)]
-        right = False
+        high = 0.0
         if in_bit.size:
+            down = ck_fall[ck_fall > in_bit[0]]
+            high = (down[0] if down.size else time[-1]) - in_bit[0]
             later = ck_rise[ck_rise > in_bit[0] + 0.25 * UI]
             probe = (later[0] if later.size else in_bit[0] + UI) - 0.05e-9
-            right = (np.interp(probe, time, waves["q"]) > vdd / 2) == (sign > 0)
-        clocked.append(bool(right) and releases[0] < first[1])
+            right += int((np.interp(probe, time, waves["q"]) > vdd / 2) == (sign > 0))
+        clocked.append(high >= clock_to_q and releases[0] < first[1])
     gaps, clocked = np.array(gaps), np.array(clocked)
     if not clocked.any():
-        raise BlockError("no isolated bit was clocked and decided right")
+        raise BlockError("no isolated bit got a ck pulse as long as the clock-to-q time")
 
     # each edge direction on its own, which carries the slicer's offset at the mid tap's slope
     rising = set(measure.crossings(time, waves["mid"], 0.0, +1).tolist())
@@ -579,6 +591,8 @@ def gating_figures(time, waves, vdd, start, isolated, period):
         "t_ck": float(np.median(t_ck)),
         "ck_high_min": float(np.min(ck_high)),
         "least_gap": float(np.min(gaps[clocked])),
+        "clock_to_q": clock_to_q,
+        "isolated_right": right,
         "failed_gap": float(np.max(gaps[~clocked])) if (~clocked).any() else 0.0,
         "mid_swing": float(_plateau(time, waves["mid"], mid)),
         "out_swing": float(_plateau(time, waves["smp"], smp[smp > start])),

@@ -1,0 +1,160 @@
+Link model
+==========
+
+The link model follows one PRBS7 period bit by bit, from the bench
+transmitter to the sampling edge of the gated ring, and estimates the bit
+error rate from each bit's own crossings and its own sampling edge. Every
+parameter comes from block runs made at the same corner and in the same bench
+(``lumir/model/blocks.py``), so the model moves with the circuits. The code is
+under ``lumir/model`` and has one module for each step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Contents
+   * - ``blocks.py``
+     - the block runs at one corner and the figures read from them
+   * - ``fit.py``
+     - poles, zeros, corners and limiter levels fitted to those figures
+   * - ``link.py``
+     - waveforms in periodic steady state, the gated ring's sampling edges, eye and phase
+   * - ``ber.py``
+     - per-bit margins, the BER estimate, bathtub and jitter tolerance
+   * - ``parameters.py``
+     - the logic's view of the slice (``SliceParameters``) and its BER table
+   * - ``bench.py``
+     - bench ``model``: block runs, link model, training and the ring at the trained code
+   * - ``figures.py``
+     - ``make model``: eye, bathtub and jitter tolerance with their plots
+
+Data path
+---------
+
+The pattern is repeated, so every filter acts on a Fourier series and the
+waveform is exact in periodic steady state. The transmitter is NRZ of
+±0.8 V open circuit behind 100 Ω with linear edges of 267 ps (160 ps 20–80%).
+The linear part up to the first LA stage is
+
+  X(f) = V_tx(f) · S21(f) · H_board(f) · H_ctle,c(f) · H_loop(f) / (1 + jf/p1)
+
+- S21 is the RLGC line of the channel note, evaluated at each harmonic.
+- H_board = g · jf / (jf + f_c) / (1 + jf/f_pad), with g, the board
+  capacitors' corner f_c and the pad pole f_pad read from the front-end AC
+  run (source, 100 nF capacitors, rx_pad, rx_term).
+- H_ctle,c has two real zeros and four real poles, fitted per code on log
+  magnitude and phase from 1 MHz to 5 GHz to the AC run of rx_ctle over its
+  own input, loaded by rx_la, rx_edge and rx_sampler as in the lane.
+- H_loop = (jf + r·f_l) / (jf + f_l) is the LA offset loop. The loop leaves a
+  fraction r of a DC input, and f_l follows from the 3 dB corner of the mid
+  tap's AC response.
+
+The LA has three poles and two tanh limiters. The mid tap is
+``m = L1 · tanh(A1 · x / L1)`` with x the inverse transform of X, and the
+sampler input is ``L3 · tanh(A23 · y / L3)`` with y the mid tap through the
+poles p2 and p3. A1 and p1 are fitted to the mid tap's AC response, A23, p2
+and p3 to the output over the mid tap. L1 and L3 are the levels at which the
+limiters give the mid-tap and output swings of the gating run at its known
+input amplitude. The poles and limiters do not give the delay of limiting CML
+stages, so the sampler input is moved in time until its median delay from
+the mid tap equals t_data, measured crossing to crossing in the gating run.
+An offset at the CTLE input enters x as V_os times the CTLE's DC gain, after
+the loop, since it stands for what the loop leaves.
+
+Gated ring
+----------
+
+Each mid-tap crossing c gives a gate pulse from g_f = c + t_slicer + t_gate to
+g_r = g_f + P, with t_slicer taken separately for rising and falling edges,
+so the slicer's own offset is in the timing. Between pulses the ring runs at
+period T, and x1 falls (the release) once a period. When a pulse arrives:
+
+- If x1 is low t_nand after g_f, the gate forces it high and the ring needs
+  T/2 before x3 rises, so x1 falls at max(g_f + T/2, g_r) + t_nand. A slow ring
+  is advanced in this way.
+- If x1 is already high, it rose on the ring's own phase, and x1 falls at
+  max(F + T, g_r + t_nand), where F is the last release. An early ring is held
+  until gate_n rises, unless it is early by less than T/2 − P.
+- A release less than the least release gap before the next g_f gives no
+  clock, and every bit of that run counts as an error.
+
+ck rises t_ck after every release. For the first bit after an edge the phase
+from its crossing at the sampler input is therefore
+
+  φ = 0.5·T/UI + (t_slicer + t_gate + t_nand + t_ck − t_data)/UI
+
+for a ring that is on frequency or slow with P below T/2. The ring period is
+UI·(1 ± 200 ppm)/(1 + e), with e the ring's frequency error.
+
+Margins and BER
+---------------
+
+Each bit j of a run of n bits is sampled at s_j, and its margins are taken
+from the run's own crossings at the sampler input, c_L and c_R:
+
+- left: (s_j − c_L)/UI. The left crossing times its own release, so its DJ,
+  RJ and SJ move the sample with it, and only the ring's RJ is left,
+  σ = 0.003/√7 · √(j + 1) UI.
+- right: (c_R − s_j)/UI − DJ − SJ_pp·|sin(π·n·f_SJ/f_B)|, with
+  σ = √(2·0.015² + σ_ring²) UI for the RJ of both edges and the ring.
+- voltage: the sampled signal on the bit's side of the threshold less the
+  sampler offset, with σ the sampler noise and the front-end noise at the LA
+  output added in quadrature. The front-end noise is not compressed by the
+  limiter, which overstates it away from the crossings.
+
+A bit's error probability is the sum of the three Gaussian tails, and the
+estimate is the mean over the period, the worse of +200 and −200 ppm. DJ and
+SJ are taken at their worst, not convolved. The rate is always an estimate
+and is printed with what it assumes. The bench reports the worst of the
+cases at 0, +10 mV and −10 mV input-referred offset (the specification's
+limit), each at the trained code's ring error and at ±0.5% (the tracking band).
+
+Parameters and runs
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Run (``blocks.py``)
+   * - g, f_c, f_pad, H_ctle per code, A1, p1, r, f_l, A23, p2, p3
+     - ``frontend``: AC from 1 kHz to 10 GHz of the source, board capacitors,
+       pads, termination, rx_bias, rx_ctle at all eight codes, rx_la,
+       rx_edge and rx_sampler
+   * - front-end noise
+     - ``frontend_noise``: .noise at the LA output, CTLE code 7
+   * - sampler noise
+     - ``sampler_noise``: .noise of rx_sampler, ck stepped through the levels
+       that keep its input pair in saturation, least input-referred noise
+       integrated to 3.1 GHz
+   * - sampler offset
+     - ``sampler_offset``: rx_sampler on a ±10 mV ramp over 80 clock cycles
+   * - t_data, t_slicer, t_gate, P, t_nand, t_ck, least gap, L1, L3
+     - ``gating``: rx_bias, rx_la, rx_edge, rx_osc, rx_sampler and rx_demux
+       driven at the LA input through 500 Ω with real edges, at the DAC code
+       nearest 625 MHz, a 1010 preamble and isolated bits of 0.80, 0.65 and
+       0.50 UI after runs of four
+   * - f(code), tracking ring f(code)
+     - ``ring``: rx_osc and rx_bias at codes 0, 64 and 127, then at the
+       curve's code nearest 625 MHz and its neighbour across it
+   * - drift per kelvin
+     - ``ring`` at the nearest code, 10 K above the corner
+   * - bias settling, offset loop time constants
+     - ``wake``: rx_bias and rx_la with loads released from pd with 10 mV at
+       the LA input, which is reversed after 3 µs
+
+The ring curve is log f against log I(code), with I(code) = (88 + c mod 16)
+(13/11)^(c div 16) from the DAC's design, through the runs, and corrected to
+pass through every run. The code nearest 625 MHz and its neighbour are always
+transistor runs.
+
+The slice parameters for the logic's bench at tt are generated by
+``build/venv/bin/python -m lumir.model.parameters --corner tt --out
+tests/cases/slice_tt.json`` (``make slice-tt``). Their BER table covers the
+eight CTLE codes, ring errors from −3 to +3% and offsets from 0 to 40 mV, the
+worse of either sign.
+
+Results
+-------
+
+RESULTS_TABLE

@@ -1,0 +1,44 @@
+import math
+import sys
+import types
+
+import pytest
+
+from lumir.model import bench
+from test_model_link import parameters
+
+BITS = [1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 0, 1, 0, 1, 0, 0, 1, 1, 1, 1, 0]
+
+
+def fake_training(result):
+    module = types.ModuleType("lumir.train")
+    module.train = lambda parameters_path, folder: dict(result)
+    return module
+
+
+def test_train_codes_passes_the_logic_result(monkeypatch, tmp_path):
+    result = {"dac_code": 70, "ctle_code": 5, "cold_train_us": 130.0, "wake_word_clocks": 40,
+              "timeout": False, "state": "TRACK"}
+    monkeypatch.setitem(sys.modules, "lumir.train", fake_training(result))
+    assert bench.train_codes(tmp_path / "slice.json", tmp_path) == result
+
+
+def test_train_codes_rejects_a_short_result(monkeypatch, tmp_path):
+    monkeypatch.setitem(sys.modules, "lumir.train", fake_training({"dac_code": 70, "ctle_code": 5}))
+    with pytest.raises(bench.BenchError):
+        bench.train_codes(tmp_path / "slice.json", tmp_path)
+
+
+def test_link_figures_report_the_worst_case():
+    figures = bench.link_figures(parameters(), 7, 0.1, BITS)
+    cases = [figures[f"log10_ber_{name}"] for name in ("nominal", "plus10mv", "minus10mv")]
+    assert figures["log10_ber_long"] == max(cases)
+    assert figures["model_phase_min_ui"] <= figures["model_phase_max_ui"]
+    assert 0 < figures["model_eye_width_ui"] <= 1
+    assert figures["worst_margin_run_bits"] >= 1
+
+
+def test_link_figures_fail_on_a_lost_clock():
+    figures = bench.link_figures(parameters(least_gap=3.2e-9), 7, 0.0, BITS)
+    assert figures["log10_ber_long"] == pytest.approx(math.log10(0.5))
+    assert figures["worst_margin_ui"] == -math.inf

@@ -186,3 +186,26 @@ Latch between the feedback inverters
 Slow falling edge of the slicer
   With a 1.7 µm feedback NMOS near threshold at the trip point, the falling
   edge was 30 ps behind the rising one. A 3.0 µm NMOS left 27 ps at ss_hot.
+
+Link model (model)
+------------------
+
+Sampler noise from a DC operating point
+  The first .noise run of rx_sampler, with ck held at VDD, gave 44 mVrms
+  input-referred at tt. With ck high at DC the input pair sits in triode
+  (drains at 10 to 30 mV) under a metastable latch, and the gain to the
+  latch nodes collapses. The run now steps ck from 0.5 to 1.2 V and keeps
+  the least input-referred noise among the levels that hold the pair's
+  drains 0.35 V off either rail. That gives 0.83 mVrms at tt, against
+  1.28 mVrms from the decision statistics of ``sampler_noise``.
+
+Isolated bits decided wrong at ss_cold
+  The gating run of bench model at ss_cold (code 95) decided none of its
+  isolated bits of 0.80, 0.65 and 0.50 UI right. The gate pulse is 0.55 UI
+  there, longer than T/2, so every release waits for gate_n to rise, and the
+  slicer takes 437 to 460 ps against 190 ps of data delay. The model puts
+  the first bit after an edge at 0.83 to 0.85 UI and the estimate at
+  10^-1.3. The first version of the run also took a wrong decision as a
+  missing clock and stopped, so a bit now counts as clocked when its ck
+  pulse lasts the clock-to-q time of the full bits. The phase itself stays
+  open with the slicer and the replica.

@@ -216,3 +216,18 @@ def test_bathtub_has_its_floor_inside():
     best = int(np.argmin(rates))
     assert 0 < best < len(shifts) - 1
     assert rates[0] > rates[best] and rates[-1] > rates[best]
+
+
+def test_bathtub_centre():
+    phases = np.array([0.1, 0.2, 0.3, 0.4, 0.5, 0.6])
+    assert ber.bathtub_centre(phases, [-5, -13, -20, -14, -12, -3]) == pytest.approx(0.35)
+    assert ber.bathtub_centre(phases, [-5, -6, -7, -8, -9, -3]) is None
+
+
+def test_jitter_tolerance_falls_with_frequency():
+    p = parameters()
+    bits = [1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 0]
+    tolerated = ber.jitter_tolerance(p, bits, 7, [2000, 200, 20])
+    assert tolerated[0] > tolerated[1] > tolerated[2] > 0
+    # the right margin of a run of three is spent on SJ at about its sine at fB/200
+    assert tolerated[1] * math.sin(math.pi * 3 / 200) < 0.5

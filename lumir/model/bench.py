@@ -5,11 +5,9 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from lumir import osc, spice
 from lumir.model import ber, blocks, fit, link, parameters
-from lumir.model.slice import SliceError, SliceParameters
+from lumir.model.slice import SliceError
 
 ROOT = spice.ROOT
 TARGET_HZ = 625e6

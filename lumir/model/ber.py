@@ -138,13 +138,20 @@ def bathtub(p, bits, ctle_code, shifts_ui, ring_error_pct=0.0, offset_v=0.0, jit
     return base + np.asarray(shifts_ui), np.asarray(rates)
 
 
-def jitter_tolerance(p, bits, ctle_code, ratios, ring_error_pct=0.0, target=-12.0, top_ui=20.0):
+def bathtub_centre(phases, rates, target=-12.0):
+    """Middle of the phases whose estimate is at or below target, or None where none is."""
+    inside = np.asarray(phases)[np.asarray(rates) <= target]
+    return None if inside.size == 0 else float(0.5 * (inside.min() + inside.max()))
+
+
+def jitter_tolerance(p, bits, ctle_code, ratios, ring_error_pct=0.0, target=-12.0, top_ui=20.0,
+                     phase_shift=0.0):
     """Largest SJ (UIpp) at each bit rate over SJ frequency that keeps the estimate at or below target."""
     tolerated = []
     for ratio in ratios:
         def rate(amplitude):
             trial = Jitter(sj_ui=amplitude, sj_ratio=ratio)
-            return estimate(p, bits, ctle_code, ring_error_pct, 0.0, trial)[0]
+            return estimate(p, bits, ctle_code, ring_error_pct, 0.0, trial, phase_shift)[0]
         if rate(0.0) > target:
             tolerated.append(0.0)
             continue

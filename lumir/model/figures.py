@@ -11,7 +11,7 @@ from lumir.model import ber, blocks, fit, link, parameters
 
 ROOT = spice.ROOT
 UI = link.UI
-SHIFTS_UI = np.round(np.arange(-0.75, 0.451, 0.05), 3)
+PHASES_UI = np.round(np.arange(-0.10, 1.1001, 0.05), 3)
 SJ_RATIOS = [2000, 1000, 500, 200, 100, 50, 20, 10, 5, 2]
 SIZE = (4.2, 3.0)
 
@@ -65,10 +65,13 @@ def plot_bathtub(phases, rates, path, title):
     plt.close(figure)
 
 
-def plot_tolerance(ratios, tolerated, path, title):
+def plot_tolerance(ratios, tolerated, centred, path, title):
     plt, figure, axes = _axes(title)
     frequency = 1 / UI / np.asarray(ratios)
-    axes.loglog(frequency / 1e6, np.maximum(tolerated, 1e-3), "o-", markersize=3)
+    axes.loglog(frequency / 1e6, np.maximum(tolerated, 1e-3), "o-", markersize=3, label="model's phase")
+    if centred is not None:
+        axes.loglog(frequency / 1e6, np.maximum(centred, 1e-3), "s--", markersize=3, label="bathtub centre")
+    axes.legend(fontsize=7)
     axes.axvline(1 / UI / 200 / 1e6, color="grey", linestyle=":")
     axes.axhline(0.2, color="grey", linestyle=":")
     axes.set_xlabel("SJ frequency (MHz)", fontsize=8)
@@ -98,8 +101,12 @@ def main(argv=None):
         phases = link.phases(p, bits, code)
         rate, found = ber.estimate(p, bits, code, error)
         margin, run, position = ber.worst_margin(found)
-        shifted, tub = ber.bathtub(p, bits, code, SHIFTS_UI, error)
+        base = float(np.mean(phases))
+        shifted, tub = ber.bathtub(p, bits, code, PHASES_UI - base, error)
         tolerated = ber.jitter_tolerance(p, bits, code, SJ_RATIOS, error)
+        centre = ber.bathtub_centre(shifted, tub)
+        centred = None if centre is None else \
+            ber.jitter_tolerance(p, bits, code, SJ_RATIOS, error, phase_shift=(centre - base) * UI)
     except (spice.SimulationError, blocks.BlockError, fit.FitError, link.LinkError) as failure:
         print(f"model failed: {failure}", file=sys.stderr)
         return 1
@@ -117,9 +124,12 @@ def main(argv=None):
     print("bathtub: phase_ui log10_ber")
     for phase, value in zip(shifted, tub):
         print(f"  {phase:.3f} {value:.2f}")
-    print("jitter tolerance: sj_mhz tolerated_uipp")
-    for ratio, value in zip(SJ_RATIOS, tolerated):
-        print(f"  {1 / UI / ratio / 1e6:.3f} {value:.3f}")
+    print("bathtub_centre_ui = " + ("none below 1e-12" if centre is None else f"{centre:.3f}"))
+    print("jitter tolerance: sj_mhz tolerated_uipp at the model's phase" +
+          ("" if centred is None else ", and with every first bit moved to the bathtub's centre"))
+    for index, ratio in enumerate(SJ_RATIOS):
+        moved = "" if centred is None else f" {centred[index]:.3f}"
+        print(f"  {1 / UI / ratio / 1e6:.3f} {tolerated[index]:.3f}{moved}")
 
     plots = Path(args.plots)
     plots.mkdir(parents=True, exist_ok=True)
@@ -127,7 +137,7 @@ def main(argv=None):
     label = f"model, {args.corner}, {args.channel} channel, CTLE {code}"
     plot_eye(p, bits, code, plots / f"model_eye_{tag}.png", f"Eye at the sampler input ({label})")
     plot_bathtub(shifted, tub, plots / f"model_bathtub_{tag}.png", f"Bathtub ({label})")
-    plot_tolerance(SJ_RATIOS, tolerated, plots / f"model_jtol_{tag}.png", f"Jitter tolerance ({label})")
+    plot_tolerance(SJ_RATIOS, tolerated, centred, plots / f"model_jtol_{tag}.png", f"Jitter tolerance ({label})")
     return 0
 
 

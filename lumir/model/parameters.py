@@ -8,7 +8,7 @@ import numpy as np
 
 from lumir import prbs, spice
 from lumir.model import ber, blocks, fit, link
-from lumir.model.slice import CTLE_CODES, DAC_CODES, SliceParameters
+from lumir.model.slice import CTLE_CODES, SliceParameters
 
 ROOT = spice.ROOT
 PRBS_SEED = 0x5A

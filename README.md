@@ -52,9 +52,10 @@ doc/recovery.rst records the timing runs.
 
 ## Not built yet
 
-The link model, the training and tracking logic with its bench, reset test and
-flow, the short-channel and offset benches, the oscillator layout and the four
-planted faults are not built yet. Every one of them, and every row of the
+The training and tracking logic with its bench, reset test and flow, the
+short-channel and offset benches, the oscillator layout and the four planted
+faults are not built yet. The link model (doc/model.rst, `make model`) is
+built, and its bench stops before the trained code until the logic is in. Every one of them, and every row of the
 specification that is not met, is listed with its reason in `signoff/pending`,
 which CI prints. The lane's codes come from its own rx_osc runs (the DAC code
 nearest 625 MHz) and the CTLE top code until the logic finds them on the

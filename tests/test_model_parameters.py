@@ -45,3 +45,17 @@ def test_committed_slice_is_generated_and_valid():
     code = int(np.argmin([abs(f - 625e6) for f in found.ring_hz]))
     assert abs(model.ring_hz(code) / 625e6 - 1) < 0.01
     assert str(code) in found.notes["transistor_codes"]
+
+
+@pytest.mark.parametrize("sampler_offset", [0.2, -0.2])
+def test_ber_table_takes_the_worse_offset_sign(sampler_offset):
+    from lumir.model import ber
+
+    # a linear amplifier, so the input offset reaches the sampled voltage
+    p = link_parameters(sampler_offset_v=sampler_offset, sampler_noise_v=0.05, frontend_noise_v=0.0,
+                        la1_gain=1.0, la1_level=50.0, la23_gain=1.0, la3_level=50.0)
+    table = parameters.ber_table(p, BITS, errors=[0.0, 1.0], offsets=[0.0, 50.0])
+    plus = ber.estimate(p, BITS, 7, 0.0, 0.05)[0]
+    minus = ber.estimate(p, BITS, 7, 0.0, -0.05)[0]
+    assert plus != pytest.approx(minus, abs=0.1)
+    assert table[7, 0, 1] == pytest.approx(max(plus, minus))

@@ -33,10 +33,15 @@ def characterise(channel, corner, header, netlist, vdd, folder, log=None):
     return sliced, p
 
 
-def train_codes(parameters_path, folder):
-    """The logic's training around the model, as lumir.train gives it."""
+def training():
+    """The logic's training around the model. The bench has no other way to find the codes."""
     from lumir.train import train
+    return train
 
+
+def train_codes(parameters_path, folder, train=None):
+    """The logic's training around the model, as lumir.train gives it."""
+    train = train or training()
     result = train(str(parameters_path), str(folder))
     missing = {"dac_code", "ctle_code", "cold_train_us", "wake_word_clocks", "timeout", "state"} - set(result)
     if missing:
@@ -86,9 +91,12 @@ def assumptions(ring_error_pct):
 def run(corner, header, netlist, vdd, folder, channel="long"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    sliced, p = characterise(channel, corner, header, netlist, vdd, folder)
 
-    result = train_codes(folder / "slice.json", folder / "train")
+    # the training is looked up first, so a project without it fails before the block runs
+    train = training()
+    _, p = characterise(channel, corner, header, netlist, vdd, folder)
+
+    result = train_codes(folder / "slice.json", folder / "train", train)
     figures = {"dac_code": result["dac_code"], "ctle_code": result["ctle_code"],
                "cold_train_us": result["cold_train_us"], "wake_word_clocks": result["wake_word_clocks"],
                "timeout": int(bool(result["timeout"]))}

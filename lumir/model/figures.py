@@ -35,18 +35,22 @@ def _axes(title):
 
 
 def plot_eye(p, bits, code, path, title):
+    """Two UI of every bit, from half a UI before its left crossing, with the mean first-bit phase."""
     time, _, smp = link.waveforms(p, bits, code)
+    period = len(bits) * UI
+    crossings, _, _ = link._periodic_crossings(time, smp)
+    angle = np.angle(np.mean(np.exp(2j * np.pi * crossings / UI)))
+    first = (angle / (2 * np.pi)) % 1 * UI
+    tiled_t = np.concatenate([time + k * period for k in range(3)])
+    tiled_v = np.tile(smp, 3)
+    window = np.linspace(-0.5, 1.5, 2 * link.SAMPLES + 1)
     plt, figure, axes = _axes(title)
-    span = 2 * link.SAMPLES
-    period = time.size
-    tiled = np.tile(smp, 2)
-    centre = np.mean(link.phases(p, bits, code))
-    for start in range(0, period, link.SAMPLES):
-        axes.plot(np.arange(span) / link.SAMPLES, 1e3 * tiled[start:start + span], color="tab:blue",
-                  linewidth=0.4, alpha=0.5)
-    axes.set_xlabel("time (UI)", fontsize=8)
+    for k in range(len(bits)):
+        at = period + first + k * UI + window * UI
+        axes.plot(window, 1e3 * np.interp(at, tiled_t, tiled_v), color="tab:blue", linewidth=0.4, alpha=0.5)
+    axes.axvline(np.mean(link.phases(p, bits, code)), color="grey", linestyle=":", linewidth=0.8)
+    axes.set_xlabel("time from the crossing (UI)", fontsize=8)
     axes.set_ylabel("sampler input (mV)", fontsize=8)
-    axes.axvline(centre, color="grey", linestyle=":", linewidth=0.8)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -94,6 +98,7 @@ def main(argv=None):
     try:
         figures = blocks.characterise(corner, folder, log=lambda text: print(text, file=sys.stderr))
         p = fit.link_parameters(figures, args.channel)
+        p.save(folder / "link.json")
         bits = parameters.pattern()
         error = 100 * (p.ring_hz / 625e6 - 1)
         code, rates = best_code(p, bits, error)
@@ -134,10 +139,10 @@ def main(argv=None):
     plots = Path(args.plots)
     plots.mkdir(parents=True, exist_ok=True)
     tag = f"{args.corner}_{args.channel}"
-    label = f"model, {args.corner}, {args.channel} channel, CTLE {code}"
-    plot_eye(p, bits, code, plots / f"model_eye_{tag}.png", f"Eye at the sampler input ({label})")
+    label = f"model, {args.corner}, {args.channel}, CTLE {code}"
+    plot_eye(p, bits, code, plots / f"model_eye_{tag}.png", f"Sampler input ({label})")
     plot_bathtub(shifted, tub, plots / f"model_bathtub_{tag}.png", f"Bathtub ({label})")
-    plot_tolerance(SJ_RATIOS, tolerated, centred, plots / f"model_jtol_{tag}.png", f"Jitter tolerance ({label})")
+    plot_tolerance(SJ_RATIOS, tolerated, centred, plots / f"model_jtol_{tag}.png", f"SJ tolerance ({label})")
     return 0
 
 

@@ -42,3 +42,15 @@ def test_link_figures_fail_on_a_lost_clock():
     figures = bench.link_figures(parameters(least_gap=3.2e-9), 7, 0.0, BITS)
     assert figures["log10_ber_long"] == pytest.approx(math.log10(0.5))
     assert figures["worst_margin_ui"] == -math.inf
+
+
+def test_figures_report_prints_and_plots(tmp_path):
+    from lumir.model import figures
+
+    lines = []
+    code = figures.report(parameters(), 70, tmp_path, out=lines.append)
+    assert 0 <= code < 8
+    assert any(line.startswith("model_eye_width_ui = ") for line in lines)
+    assert any(line.startswith("bathtub_centre_ui = ") for line in lines)
+    for name in ("eye", "bathtub", "jtol"):
+        assert (tmp_path / f"model_{name}_tt_short.png").stat().st_size > 1000

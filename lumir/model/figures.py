@@ -7,13 +7,14 @@ from pathlib import Path
 import numpy as np
 
 from lumir import spice
-from lumir.model import ber, blocks, fit, link, parameters
+from lumir.model import ber, bench, blocks, fit, link, parameters
 
 ROOT = spice.ROOT
 UI = link.UI
 PHASES_UI = np.round(np.arange(-0.10, 1.1001, 0.05), 3)
 SJ_RATIOS = [2000, 1000, 500, 200, 100, 50, 20, 10, 5, 2]
 SIZE = (4.2, 3.0)
+TOP_CODE = 7
 
 
 def best_code(p, bits, ring_error_pct=0.0):
@@ -85,6 +86,50 @@ def plot_tolerance(ratios, tolerated, centred, path, title):
     plt.close(figure)
 
 
+def report(p, dac_code, plots, out=print):
+    """Print the link's figures at the CTLE code with the lowest estimate, and plot them."""
+    bits = parameters.pattern()
+    error = 100 * (p.ring_hz / 625e6 - 1)
+    code, rates = best_code(p, bits, error)
+    found = bench.link_figures(p, code, error, bits)
+    top = bench.link_figures(p, TOP_CODE, error, bits)
+    base = float(np.mean(link.phases(p, bits, code)))
+    shifted, tub = ber.bathtub(p, bits, code, PHASES_UI - base, error)
+    tolerated = ber.jitter_tolerance(p, bits, code, SJ_RATIOS, error)
+    centre = ber.bathtub_centre(shifted, tub)
+    centred = None if centre is None else \
+        ber.jitter_tolerance(p, bits, code, SJ_RATIOS, error, phase_shift=(centre - base) * UI)
+
+    out(f"# model at {p.corner}, {p.channel} channel, DAC code {dac_code} "
+        f"({p.ring_hz / 1e6:.2f} MHz, {error:+.3f}%), CTLE code {code}")
+    out(f"# BER estimate over one PRBS7 period, {ber.SPECIFICATION.describe()}")
+    out("ctle_log10_ber = " + " ".join(f"{value:.2f}" for value in rates))
+    for label, values in ((f"CTLE code {code}", found), (f"CTLE code {TOP_CODE}, as the lane runs", top)):
+        out(f"# {label}; the BER cases add ring errors of +/-{bench.TRACKING_BAND_PCT}%")
+        for name in ("model_eye_width_ui", "model_eye_height_mv", "model_phase_min_ui", "model_phase_max_ui",
+                     "log10_ber_nominal", "log10_ber_plus10mv", "log10_ber_minus10mv", "log10_ber_long",
+                     "worst_margin_ui", "worst_margin_run_bits"):
+            out(f"{name} = {values[name]:.4g}")
+    out("bathtub: phase_ui log10_ber")
+    for phase, value in zip(shifted, tub):
+        out(f"  {phase:.3f} {value:.2f}")
+    out("bathtub_centre_ui = " + ("none below 1e-12" if centre is None else f"{centre:.3f}"))
+    out("jitter tolerance: sj_mhz tolerated_uipp at the model's phase" +
+        ("" if centred is None else ", and with every first bit moved to the bathtub's centre"))
+    for index, ratio in enumerate(SJ_RATIOS):
+        moved = "" if centred is None else f" {centred[index]:.3f}"
+        out(f"  {1 / UI / ratio / 1e6:.3f} {tolerated[index]:.3f}{moved}")
+
+    plots = Path(plots)
+    plots.mkdir(parents=True, exist_ok=True)
+    tag = f"{p.corner}_{p.channel}"
+    label = f"model, {p.corner}, {p.channel}, CTLE {code}"
+    plot_eye(p, bits, code, plots / f"model_eye_{tag}.png", f"Sampler input ({label})")
+    plot_bathtub(shifted, tub, plots / f"model_bathtub_{tag}.png", f"Bathtub ({label})")
+    plot_tolerance(SJ_RATIOS, tolerated, centred, plots / f"model_jtol_{tag}.png", f"SJ tolerance ({label})")
+    return code
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="eye, bathtub and jitter tolerance of the link model")
     parser.add_argument("--corner", default="tt")
@@ -99,50 +144,10 @@ def main(argv=None):
         figures = blocks.characterise(corner, folder, log=lambda text: print(text, file=sys.stderr))
         p = fit.link_parameters(figures, args.channel)
         p.save(folder / "link.json")
-        bits = parameters.pattern()
-        error = 100 * (p.ring_hz / 625e6 - 1)
-        code, rates = best_code(p, bits, error)
-        width, height = link.eye(p, bits, code)
-        phases = link.phases(p, bits, code)
-        rate, found = ber.estimate(p, bits, code, error)
-        margin, run, position = ber.worst_margin(found)
-        base = float(np.mean(phases))
-        shifted, tub = ber.bathtub(p, bits, code, PHASES_UI - base, error)
-        tolerated = ber.jitter_tolerance(p, bits, code, SJ_RATIOS, error)
-        centre = ber.bathtub_centre(shifted, tub)
-        centred = None if centre is None else \
-            ber.jitter_tolerance(p, bits, code, SJ_RATIOS, error, phase_shift=(centre - base) * UI)
+        report(p, figures.gating["code"], args.plots)
     except (spice.SimulationError, blocks.BlockError, fit.FitError, link.LinkError) as failure:
         print(f"model failed: {failure}", file=sys.stderr)
         return 1
-
-    print(f"# model at {args.corner}, {args.channel} channel, DAC code {figures.gating['code']} "
-          f"({p.ring_hz / 1e6:.2f} MHz, {error:+.3f}%), CTLE code {code}")
-    print(f"# BER estimate over one PRBS7 period, {ber.SPECIFICATION.describe()}")
-    print("ctle_log10_ber = " + " ".join(f"{value:.2f}" for value in rates))
-    print(f"model_eye_width_ui = {width:.4f}")
-    print(f"model_eye_height_mv = {1e3 * height:.1f}")
-    print(f"model_phase_min_ui = {min(phases):.4f}")
-    print(f"model_phase_max_ui = {max(phases):.4f}")
-    print(f"log10_ber = {rate:.2f}")
-    print(f"worst_margin_ui = {margin:.4f} (run of {run}, bit {position + 1})")
-    print("bathtub: phase_ui log10_ber")
-    for phase, value in zip(shifted, tub):
-        print(f"  {phase:.3f} {value:.2f}")
-    print("bathtub_centre_ui = " + ("none below 1e-12" if centre is None else f"{centre:.3f}"))
-    print("jitter tolerance: sj_mhz tolerated_uipp at the model's phase" +
-          ("" if centred is None else ", and with every first bit moved to the bathtub's centre"))
-    for index, ratio in enumerate(SJ_RATIOS):
-        moved = "" if centred is None else f" {centred[index]:.3f}"
-        print(f"  {1 / UI / ratio / 1e6:.3f} {tolerated[index]:.3f}{moved}")
-
-    plots = Path(args.plots)
-    plots.mkdir(parents=True, exist_ok=True)
-    tag = f"{args.corner}_{args.channel}"
-    label = f"model, {args.corner}, {args.channel}, CTLE {code}"
-    plot_eye(p, bits, code, plots / f"model_eye_{tag}.png", f"Sampler input ({label})")
-    plot_bathtub(shifted, tub, plots / f"model_bathtub_{tag}.png", f"Bathtub ({label})")
-    plot_tolerance(SJ_RATIOS, tolerated, centred, plots / f"model_jtol_{tag}.png", f"SJ tolerance ({label})")
     return 0
 
 

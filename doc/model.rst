@@ -140,8 +140,11 @@ Parameters and runs
    * - drift per kelvin
      - ``ring`` at the nearest code, 10 K above the corner
    * - bias settling, offset loop time constants
-     - ``wake``: rx_bias and rx_la with loads released from pd with 10 mV at
-       the LA input, which is reversed after 3 µs
+     - ``wake``: rx_la with its loads released from pd while rx_bias stays
+       on, as after idle, with 10 mV at the LA input, which is reversed
+       after 3 µs. The bias has settled when the LA's supply current stays
+       within 1%, and the time constants are read from the mid tap's decay
+       on release and after the reversal.
 
 The ring curve is log f against log I(code), with I(code) = (88 + c mod 16)
 (13/11)^(c div 16) from the DAC's design, through the runs, and corrected to
@@ -157,4 +160,106 @@ worse of either sign.
 Results
 -------
 
-RESULTS_TABLE
+The figures below come from the model, fed by schematic block runs, and are
+printed by ``make model CORNER=tt CH=long`` and ``make model CORNER=ss_cold
+CH=long``. The DAC code is the ring run nearest 625 MHz, and the CTLE code is
+the one with the lowest estimate. Bench model prints the same link figures
+at the code that the logic trains. The lane's figures at CTLE code 7 are
+those of the README (schematic, bench lane).
+
+.. list-table:: Block figures (schematic runs of bench model's pipeline)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+   * - DAC code nearest 625 MHz (MHz)
+     - 70 (626.49)
+     - 95 (624.76)
+   * - f(0) and f(127) (MHz)
+     - 377.2, 868.8
+     - 344.1, 726.9
+   * - Drift at a fixed code (%/K)
+     - −0.049
+     - −0.008
+   * - Gate pulse P (UI)
+     - 0.505
+     - 0.554
+   * - t_slicer rising, falling (ps)
+     - 352, 361
+     - 460, 437
+   * - t_gate, t_nand, t_ck (ps)
+     - 5, 60, 105
+     - −20, 74, 140
+   * - t_data (ps)
+     - 174
+     - 190
+   * - Least release gap (ps)
+     - 380
+     - 290
+   * - Sampler noise (mVrms), offset (mV)
+     - 0.83, 0.27
+     - 2.37, 1.27
+   * - Front-end noise at the LA output (mVrms)
+     - 37.9
+     - 29.1
+   * - Bias settling (ns), offset loop τ on wake and in operation (µs)
+     - 25, 0.30 and 0.31
+     - 29, 0.35 and 0.35
+
+.. list-table:: Link figures (model, long channel, PRBS7)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+   * - CTLE code with the lowest estimate
+     - 4
+     - 3
+   * - Eye width (UI), height (mV)
+     - 0.920, 1431
+     - 0.938, 1053
+   * - First-bit phase, least to greatest (UI)
+     - 0.718 to 0.730
+     - 0.829 to 0.846
+   * - log10 BER at 0, +10 and −10 mV
+     - TT_BER
+     - SS_BER
+   * - Worst per-bit margin (UI, run length)
+     - TT_MARGIN
+     - SS_MARGIN
+   * - At CTLE code 7: eye width (UI), phase (UI)
+     - TT_TOP
+     - SS_TOP
+   * - Lane at CTLE code 7: eye width (UI), phase (UI)
+     - 0.898, 0.725 to 0.759
+     - 0.837, 0.76 to 0.88
+   * - Bathtub: phases within 1e-12
+     - 0.05 to 0.70
+     - 0.05 to 0.70
+
+The estimate misses 1e-12 at both corners. Every first bit is sampled 0.72
+to 0.85 UI after its crossing, while the bathtub keeps 1e-12 only up to about
+0.70 UI, because the data's DJ, RJ and SJ all sit on the right of the bit. At
+ss_cold the gate pulse is longer than T/2, so every release waits for gate_n
+to rise, and the slicer is 2.4 times slower than t_data. The left wall of
+the bathtub lies near 0.05 UI, because the left crossing times its own
+release and only the ring's jitter is left there. The plots are
+``doc/model_eye_*``, ``doc/model_bathtub_*`` and ``doc/model_jtol_*``. The
+jitter tolerance is zero at the model's phase at both corners, and with the
+first bits moved to the bathtub's centre it is 0.35 UIpp at high SJ
+frequencies and rises as 1/f below about 30 MHz.
+
+The offset loop is not faster on wake than in operation (0.30 against
+0.31 µs at tt), so the slice parameters carry the same time constant for
+both. The un-nulled offset is set to the specification's 10 mV limit, since
+a schematic run has no mismatch.
+
+Cost
+----
+
+The block runs of one corner take about 5 CPU minutes: five ring runs of 15
+to 25 s, the drift run, the gating run (about 100 s), the front-end, noise,
+sampler and wake runs (about 30 s together) and, in bench model, the ring at
+the trained code. The ring runs need 12 ns of settling each for the DAC's
+decoupling. The BER table of the slice parameters adds about 30 s of Python.

@@ -1,7 +1,7 @@
 """Block runs at one corner, and the figures that the link model takes from them."""
 
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict, dataclass, field
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -50,7 +50,6 @@ class BlockFigures:
     coupling_response: list = field(default_factory=list)  # (re, im), CTLE in over source
     frontend_noise_vrms: float = 0.0                      # at the LA output, small signal, code 7
     gating: dict = field(default_factory=dict)            # pulse, slicer, gate, release and data delays (s)
-    la_swing: dict = field(default_factory=dict)          # limited differential amplitudes (V)
     sampler_offset_v: float = 0.0
     sampler_noise_vrms: float = 0.0
     bias_settle_s: float = 0.0
@@ -58,9 +57,6 @@ class BlockFigures:
     offset_tau_wake_s: float = 0.0
     offset_tau_s: float = 0.0
     runs: dict = field(default_factory=dict)              # run name to folder
-
-    def as_dict(self):
-        return asdict(self)
 
 
 # RUNNING
@@ -611,8 +607,10 @@ def _plateau(time, wave, crossings):
 # WAKE
 
 WAKE_DECK = """vdd vdd 0 {{vdd}}
+vla vdd_la 0 {{vdd}}
+vbias pd_bias 0 0
 vpd pd 0 pwl(0 {{vdd}} {release} {{vdd}} {edge} 0)
-xbias pd nbias_ctle nbias_la iref vcm vdd 0 rx_bias
+xbias pd_bias nbias_ctle nbias_la iref vcm vdd 0 rx_bias
 xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vcm cm 0 {{vdd-0.33}}
 voff off 0 pwl(0 {offset} {step} {offset} {step_edge} {offset2})
@@ -620,7 +618,7 @@ esp sp cm off 0 0.5
 esn sn cm off 0 -0.5
 rsp sp inp 500
 rsn sn inn 500
-xla inp inn lap lan midp midn nbias_la pd vdd 0 rx_la
+xla inp inn lap lan midp midn nbias_la pd vdd_la 0 rx_la
 ven en 0 {{vdd}}
 vdl dly 0 0
 xedge midp midn dly en d gate_n pd vdd 0 rx_edge
@@ -630,7 +628,7 @@ cd d 0 5f
 cg gate_n 0 5f
 .control
 tran 0.5n {stop} 0 2n
-wrdata wake.dat v(nbias_la) v(midp,midn) v(lap,lan)
+wrdata wake.dat i(vla) v(midp,midn) v(lap,lan)
 .endc
 .end
 """
@@ -641,12 +639,12 @@ WAKE_STOP = 6.0e-6
 
 
 def wake_run(corner, folder):
-    """rx_la and rx_bias released from pd with the limit offset held at the LA input, then the offset reversed."""
+    """rx_la released from pd with rx_bias on, as after idle, and the limit offset at its input, then reversed."""
     folder = Path(folder)
     body = WAKE_DECK.format(release=WAKE_RELEASE, edge=WAKE_RELEASE + 1e-9, offset=WAKE_OFFSET,
                             step=WAKE_STEP, step_edge=WAKE_STEP + 1e-9, offset2=-WAKE_OFFSET, stop=WAKE_STOP)
     _run(corner, folder, "wake", "bias and offset loop released from power-down", body)
-    time, waves = spice.read_wrdata(folder / "wake.dat", ["nbias", "mid", "out"])
+    time, waves = spice.read_wrdata(folder / "wake.dat", ["supply", "mid", "out"])
     return wake_figures(time, waves)
 
 
@@ -690,7 +688,7 @@ def decay_time_constant(time, wave, start, stop):
 
 
 def wake_figures(time, waves):
-    bias = settling_time(time, waves["nbias"], WAKE_RELEASE, WAKE_STEP - 0.1e-6, 0.01)
+    bias = settling_time(time, waves["supply"], WAKE_RELEASE, WAKE_STEP - 0.1e-6, 0.01)
     tau_wake = decay_time_constant(time, waves["mid"], WAKE_RELEASE + bias, WAKE_STEP)
     tau = decay_time_constant(time, waves["mid"], WAKE_STEP, WAKE_STOP)
     return {"bias_settle_s": max(bias, 1e-9), "offset_tau_wake_s": tau_wake, "offset_tau_s": tau,

@@ -162,7 +162,8 @@ Results
 
 The figures below come from the model, fed by schematic block runs, and are
 printed by ``make model CORNER=tt CH=long`` and ``make model CORNER=ss_cold
-CH=long``. The DAC code is the ring run nearest 625 MHz, and the CTLE code is
+CH=long``. The wake figures are not printed there, and come from the same
+pipeline's wake run (at tt, the values in ``tests/cases/slice_tt.json``). The DAC code is the ring run nearest 625 MHz, and the CTLE code is
 the one with the lowest estimate. Bench model prints the same link figures
 at the code that the logic trains. The lane's figures at CTLE code 7 are
 those of the README (schematic, bench lane).
@@ -183,19 +184,19 @@ those of the README (schematic, bench lane).
      - −0.049
      - −0.008
    * - Gate pulse P (UI)
-     - 0.505
+     - 0.506
      - 0.554
    * - t_slicer rising, falling (ps)
      - 352, 361
      - 460, 437
    * - t_gate, t_nand, t_ck (ps)
-     - 5, 60, 105
+     - 0, 60, 105
      - −20, 74, 140
    * - t_data (ps)
      - 174
      - 190
    * - Least release gap (ps)
-     - 380
+     - 169
      - 290
    * - Sampler noise (mVrms), offset (mV)
      - 0.83, 0.27
@@ -204,8 +205,8 @@ those of the README (schematic, bench lane).
      - 37.9
      - 29.1
    * - Bias settling (ns), offset loop τ on wake and in operation (µs)
-     - 25, 0.30 and 0.31
-     - 29, 0.35 and 0.35
+     - 43, 0.30 and 0.31
+     - 367, 0.34 and 0.35
 
 .. list-table:: Link figures (model, long channel, PRBS7)
    :header-rows: 1
@@ -222,15 +223,16 @@ those of the README (schematic, bench lane).
    * - First-bit phase, least to greatest (UI)
      - 0.718 to 0.730
      - 0.829 to 0.846
-   * - log10 BER at 0, +10 and −10 mV
-     - TT_BER
-     - SS_BER
+   * - log10 BER at 0, +10 and −10 mV (each the worst of the code's ring
+       error and ±0.5%)
+     - −8.43, −7.22, −7.41
+     - −1.53, −1.61, −1.34
    * - Worst per-bit margin (UI, run length)
-     - TT_MARGIN
-     - SS_MARGIN
+     - 0.106, last bit of a run of 4
+     - −0.003, last bit of a run of 7
    * - At CTLE code 7: eye width (UI), phase (UI)
-     - TT_TOP
-     - SS_TOP
+     - 0.920, 0.719 to 0.728
+     - 0.891, 0.829 to 0.846
    * - Lane at CTLE code 7: eye width (UI), phase (UI)
      - 0.898, 0.725 to 0.759
      - 0.837, 0.76 to 0.88

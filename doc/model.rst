@@ -102,6 +102,10 @@ from the run's own crossings at the sampler input, c_L and c_R:
   output added in quadrature. The front-end noise is not compressed by the
   limiter, which overstates it away from the crossings.
 
+The ring's own RJ is the budget's allocation of 0.003 UIrms over a run of
+seven bits, since ngspice's devices are silent in transient and no run
+measures it.
+
 A bit's error probability is the sum of the three Gaussian tails, and the
 estimate is the mean over the period, the worse of +200 and −200 ppm. DJ and
 SJ are taken at their worst, not convolved. The rate is always an estimate
@@ -133,10 +137,17 @@ Parameters and runs
      - ``gating``: rx_bias, rx_la, rx_edge, rx_osc, rx_sampler and rx_demux
        driven at the LA input through 500 Ω with real edges, at the DAC code
        nearest 625 MHz, a 1010 preamble and isolated bits of 0.80, 0.65 and
-       0.50 UI after runs of four
+       0.50 UI after runs of four. t_nand is the median of x1 falling less
+       max(g_f + T/2, g_r) over the full bits, read on x1 inside rx_osc
+       (``xosc.xring.x1``), so a drawn rx_osc must keep that net. An
+       isolated bit counts as clocked when its ck pulse lasts the
+       clock-to-q time of the full bits, and the least gap is the shortest
+       release-to-pulse time of a clocked one.
    * - f(code), tracking ring f(code)
      - ``ring``: rx_osc and rx_bias at codes 0, 64 and 127, then at the
-       curve's code nearest 625 MHz and its neighbour across it
+       curve's code nearest 625 MHz and its neighbour across it. The
+       tracking ring is read on its own clock ahead of the divider
+       (``xosc.xtrack.ckt``), over the same four cycles as ck.
    * - drift per kelvin
      - ``ring`` at the nearest code, 10 K above the corner
    * - bias settling, offset loop time constants

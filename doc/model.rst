@@ -263,6 +263,11 @@ jitter tolerance is zero at the model's phase at both corners, and with the
 first bits moved to the bathtub's centre it is 0.35 UIpp at high SJ
 frequencies and rises as 1/f below about 30 MHz.
 
+Over the short channel at tt (``make model CORNER=tt CH=short``) the
+lowest estimate is at CTLE code 3, with an eye 0.990 UI wide and 1431 mV
+high, first-bit phases of 0.720 to 0.726 UI and an estimate of 10^-10.25,
+the worst of the three offsets.
+
 The offset loop is not faster on wake than in operation (0.30 against
 0.31 µs at tt), so the slice parameters carry the same time constant for
 both. The un-nulled offset is set to the specification's 10 mV limit, since

@@ -263,6 +263,15 @@ jitter tolerance is zero at the model's phase at both corners, and with the
 first bits moved to the bathtub's centre it is 0.35 UIpp at high SJ
 frequencies and rises as 1/f below about 30 MHz.
 
+At CTLE code 7 the model's eye is 2.5% wider than the lane's at tt and 6.4%
+wider at ss_cold. Its phases spread by about 0.01 UI within a corner against
+0.03 UI in the lane at tt, and its greatest phase at tt is 0.031 UI below the
+lane's, more than the 0.025 UI that the phase agreement allows. The slicer's
+delay is taken as fixed for each edge direction, while in the lane it grows
+at the small-amplitude crossings that ISI leaves, and that is the likely
+cause. The lane's figures come from an earlier run, so the comparison must
+be repeated when the lane prints the model's phases beside its own.
+
 Over the short channel at tt (``make model CORNER=tt CH=short``) the
 lowest estimate is at CTLE code 3, with an eye 0.990 UI wide and 1431 mV
 high, first-bit phases of 0.720 to 0.726 UI and an estimate of 10^-10.25,

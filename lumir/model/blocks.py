@@ -473,6 +473,11 @@ def gating_run(corner, code, ring_hz, folder):
     if len(tran) != 1:
         raise BlockError("the recovery deck has no single tran line")
     body = body.replace(tran[0], GATING_STEP.format(stop=stop + 2 * UI))
+
+    # The operating point failed gmin and source stepping at ff_cold, and the transient
+    # operating point had not finished after 5 CPU minutes. The lane's shunt and gmin
+    # clear it, as they clear the lane's time step at the cold corners.
+    body = body.replace(".control", ".option rshunt=1e12 gmin=1e-10\n.control", 1)
     _run(corner, folder, "gating", f"gating and data delay at code {code}", body)
     time, waves = spice.read_wrdata(folder / "gating.dat", list(GATING_PROBES))
     start = times[len(PREAMBLE) // 2]

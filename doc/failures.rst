@@ -209,3 +209,10 @@ Isolated bits decided wrong at ss_cold
   missing clock and stopped, so a bit now counts as clocked when its ck
   pulse lasts the clock-to-q time of the full bits. The phase itself stays
   open with the slicer and the replica.
+
+Gating run operating point at ff_cold
+  The gating run of the model's pipeline at ff_cold (code 48) failed gmin
+  and source stepping, and its transient operating point had not finished
+  after 5 CPU minutes. The lane's 1 TΩ shunts and 100 pS gmin (see "Lane
+  time step collapsed at the cold corners") clear it, and the run takes
+  under 2 CPU minutes.

@@ -251,21 +251,69 @@ those of the README (schematic, bench lane).
      - 0.05 to 0.70
      - 0.05 to 0.70
 
-The estimate misses 1e-12 at both corners. Every first bit is sampled 0.72
-to 0.85 UI after its crossing, while the bathtub keeps 1e-12 only up to about
-0.70 UI, because the data's DJ, RJ and SJ all sit on the right of the bit. At
-ss_cold the gate pulse is longer than T/2, so every release waits for gate_n
-to rise, and the slicer is 2.4 times slower than t_data. The left wall of
-the bathtub lies near 0.05 UI, because the left crossing times its own
-release and only the ring's jitter is left there. The plots are
-``doc/model_eye_*``, ``doc/model_bathtub_*`` and ``doc/model_jtol_*``. The
-jitter tolerance is zero at the model's phase at both corners, and with the
-first bits moved to the bathtub's centre it is 0.35 UIpp at high SJ
-frequencies and rises as 1/f below about 30 MHz.
+The other three corners were run the same way (``make model CORNER=...
+CH=long``):
 
-At CTLE code 7 the model's eye is 2.5% wider than the lane's at tt and 6.4%
-wider at ss_cold. Its phases spread by about 0.01 UI within a corner against
-0.03 UI in the lane at tt, and its greatest phase at tt is 0.031 UI below the
+.. list-table:: Link figures at the other corners (model, long channel, PRBS7)
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - DAC code nearest 625 MHz (MHz)
+     - 101 (623.93)
+     - 48 (626.42)
+     - 58 (624.89)
+   * - Gate pulse P (UI), t_slicer rising and falling (ps), t_data (ps)
+     - 0.539, 426 and 438, 203
+     - 0.480, 283 and 293, 148
+     - 0.478, 287 and 323, 163
+   * - CTLE code with the lowest estimate
+     - 3
+     - 6
+     - 5
+   * - Eye width (UI), height (mV)
+     - 0.931, 1561
+     - 0.944, 1279
+     - 0.939, 2041
+   * - First-bit phase (UI)
+     - 0.817 to 0.831
+     - 0.634 to 0.663
+     - 0.639 to 0.690
+   * - log10 BER, worst of 0 and ±10 mV
+     - −1.75
+     - −15.86
+     - −13.79
+   * - At CTLE code 7: eye width (UI), phase (UI), log10 BER
+     - 0.863, 0.818 to 0.830, −1.17
+     - 0.937, 0.634 to 0.663, −16.47
+     - 0.938, 0.639 to 0.689, −11.47
+   * - Lane at CTLE code 7: eye width (UI), phase (UI)
+     - 0.841, 0.75 to 0.87
+     - 0.941, 0.649 to 0.681
+     - 0.934, 0.670 to 0.704
+
+The estimate misses 1e-12 at tt and at both slow corners, and meets it at
+both fast corners. At tt and the slow corners every first bit is sampled
+0.72 to 0.85 UI after its crossing, while the bathtub keeps 1e-12 only up to
+about 0.70 UI, because the data's DJ, RJ and SJ all sit on the right of the
+bit. At the fast corners the phase is 0.63 to 0.69 UI. At both slow corners
+the gate pulse is longer than T/2, so every release waits for gate_n to
+rise, and at ss_cold the slicer is 2.4 times slower than t_data. The left
+wall of the bathtub lies near 0.05 UI, because the left crossing times its
+own release and only the ring's jitter is left there.
+
+Each run writes its plots as ``doc/model_eye_CORNER_CHANNEL.png``,
+``doc/model_bathtub_CORNER_CHANNEL.png`` and
+``doc/model_jtol_CORNER_CHANNEL.png``. The jitter tolerance is zero at the
+model's phase at tt and the slow corners. With the first bits moved to the
+bathtub's centre it is 0.35 UIpp at high SJ frequencies and rises as 1/f below
+about 30 MHz.
+
+At CTLE code 7 the model's eye is within 7% of the lane's at every corner
+(2.5% wider at tt, 6.4% at ss_cold). Its phases spread by about 0.01 UI
+within a corner against 0.03 UI in the lane at tt, and its greatest phase at tt is 0.031 UI below the
 lane's, more than the 0.025 UI that the phase agreement allows. The slicer's
 delay is taken as fixed for each edge direction, while in the lane it grows
 at the small-amplitude crossings that ISI leaves, and that is the likely

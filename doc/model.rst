@@ -174,10 +174,11 @@ Results
 The figures below come from the model, fed by schematic block runs, and are
 printed by ``make model CORNER=tt CH=long`` and ``make model CORNER=ss_cold
 CH=long``. The wake figures are not printed there, and come from the same
-pipeline's wake run (at tt, the values in ``tests/cases/slice_tt.json``). The DAC code is the ring run nearest 625 MHz, and the CTLE code is
-the one with the lowest estimate. Bench model prints the same link figures
-at the code that the logic trains. The lane's figures at CTLE code 7 are
-those of the README (schematic, bench lane).
+pipeline's wake run (at tt, the values in ``tests/cases/slice_tt.json``). The
+DAC code is the ring run nearest 625 MHz, and the CTLE code is the one with
+the lowest estimate. Bench model prints the same link figures at the code that
+the logic trains. The lane's figures at CTLE code 7 are those of the README
+(schematic, bench lane).
 
 .. list-table:: Block figures (schematic runs of bench model's pipeline)
    :header-rows: 1

@@ -9,7 +9,7 @@ PACKAGES := numpy scipy scikit-rf matplotlib pytest cocotb
 SHORT_CODES := $(addprefix short-code-,0 1 2 3 4 5 6 7)
 
 .PHONY: all venv test lane check channels osc-sweep pulse-sweep stretch preamble preamble-48 preamble-400 crossed offset \
-	short-codes $(SHORT_CODES) synth logic reset train model layout datasheet clean
+	short-codes $(SHORT_CODES) synth logic reset train model slice-tt layout datasheet clean
 
 all: check
 
@@ -86,8 +86,15 @@ $(SHORT_CODES): $(PYTHON)
 		--dir build/short/$(CORNER)_code$(subst short-code-,,$@) > build/short/$(CORNER)_code$(subst short-code-,,$@).txt
 	@echo "$@ at $(CORNER):"; cat build/short/$(CORNER)_code$(subst short-code-,,$@).txt
 
+# LINK MODEL
+model: $(PYTHON)
+	$(PYTHON) -m lumir.model.figures --corner $(CORNER) --channel $(CH) --dir build/model/figures_$(CORNER)_$(CH)
+
+slice-tt: $(PYTHON)
+	$(PYTHON) -m lumir.model.parameters --corner tt --out tests/cases/slice_tt.json --dir build/model/slice_tt
+
 # NOT BUILT YET
-model layout datasheet:
+layout datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

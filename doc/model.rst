@@ -1,0 +1,341 @@
+Link model
+==========
+
+The link model follows one PRBS7 period bit by bit, from the bench
+transmitter to the sampling edge of the gated ring, and estimates the bit
+error rate from each bit's own crossings and its own sampling edge. Every
+parameter comes from block runs made at the same corner and in the same bench
+(``lumir/model/blocks.py``), so the model moves with the circuits. The code is
+under ``lumir/model`` and has one module for each step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Contents
+   * - ``blocks.py``
+     - the block runs at one corner and the figures read from them
+   * - ``fit.py``
+     - poles, zeros, corners and limiter levels fitted to those figures
+   * - ``link.py``
+     - waveforms in periodic steady state, the gated ring's sampling edges, eye and phase
+   * - ``ber.py``
+     - per-bit margins, the BER estimate, bathtub and jitter tolerance
+   * - ``parameters.py``
+     - the logic's view of the slice (``SliceParameters``) and its BER table
+   * - ``bench.py``
+     - bench ``model``: block runs, link model, training and the ring at the trained code
+   * - ``figures.py``
+     - ``make model``: eye, bathtub and jitter tolerance with their plots
+
+Data path
+---------
+
+The pattern is repeated, so every filter acts on a Fourier series and the
+waveform is exact in periodic steady state. The transmitter is NRZ of
+±0.8 V open circuit behind 100 Ω with linear edges of 267 ps (160 ps 20–80%).
+The linear part up to the first LA stage is
+
+  X(f) = V_tx(f) · S21(f) · H_board(f) · H_ctle,c(f) · H_loop(f) / (1 + jf/p1)
+
+- S21 is the RLGC line of the channel note, evaluated at each harmonic.
+- H_board = g · jf / (jf + f_c) / (1 + jf/f_pad), with g, the board
+  capacitors' corner f_c and the pad pole f_pad read from the front-end AC
+  run (source, 100 nF capacitors, rx_pad, rx_term).
+- H_ctle,c has two real zeros and four real poles, fitted per code on log
+  magnitude and phase from 1 MHz to 5 GHz to the AC run of rx_ctle over its
+  own input, loaded by rx_la, rx_edge and rx_sampler as in the lane.
+- H_loop = (jf + r·f_l) / (jf + f_l) is the LA offset loop. The loop leaves a
+  fraction r of a DC input, and f_l follows from the 3 dB corner of the mid
+  tap's AC response.
+
+The LA has three poles and two tanh limiters. The mid tap is
+``m = L1 · tanh(A1 · x / L1)`` with x the inverse transform of X, and the
+sampler input is ``L3 · tanh(A23 · y / L3)`` with y the mid tap through the
+poles p2 and p3. A1 and p1 are fitted to the mid tap's AC response, A23, p2
+and p3 to the output over the mid tap. L1 and L3 are the levels at which the
+limiters give the mid-tap and output swings of the gating run at its known
+input amplitude. The poles and limiters do not give the delay of limiting CML
+stages, so the sampler input is moved in time until its median delay from
+the mid tap equals t_data, measured crossing to crossing in the gating run.
+An offset at the CTLE input enters x as V_os times the CTLE's DC gain, after
+the loop, since it stands for what the loop leaves.
+
+Gated ring
+----------
+
+Each mid-tap crossing c gives a gate pulse from g_f = c + t_slicer + t_gate to
+g_r = g_f + P, with t_slicer taken separately for rising and falling edges,
+so the slicer's own offset is in the timing. Between pulses the ring runs at
+period T, and x1 falls (the release) once a period. When a pulse arrives:
+
+- If x1 is low t_nand after g_f, the gate forces it high and the ring needs
+  T/2 before x3 rises, so x1 falls at max(g_f + T/2, g_r) + t_nand. A slow ring
+  is advanced in this way.
+- If x1 is already high, it rose on the ring's own phase, and x1 falls at
+  max(F + T, g_r + t_nand), where F is the last release. An early ring is held
+  until gate_n rises, unless it is early by less than T/2 − P.
+- A release less than the least release gap before the next g_f gives no
+  clock, and every bit of that run counts as an error.
+
+ck rises t_ck after every release. For the first bit after an edge the phase
+from its crossing at the sampler input is therefore
+
+  φ = 0.5·T/UI + (t_slicer + t_gate + t_nand + t_ck − t_data)/UI
+
+for a ring that is on frequency or slow with P below T/2. The ring period is
+UI·(1 ± 200 ppm)/(1 + e), with e the ring's frequency error.
+
+Margins and BER
+---------------
+
+Each bit j of a run of n bits is sampled at s_j, and its margins are taken
+from the run's own crossings at the sampler input, c_L and c_R:
+
+- left: (s_j − c_L)/UI. The left crossing times its own release, so its DJ,
+  RJ and SJ move the sample with it, and only the ring's RJ is left,
+  σ = 0.003/√7 · √(j + 1) UI.
+- right: (c_R − s_j)/UI − DJ − SJ_pp·|sin(π·n·f_SJ/f_B)|, with
+  σ = √(2·0.015² + σ_ring²) UI for the RJ of both edges and the ring.
+- voltage: the sampled signal on the bit's side of the threshold less the
+  sampler offset, with σ the sampler noise and the front-end noise at the LA
+  output added in quadrature. The front-end noise is not compressed by the
+  limiter, which overstates it away from the crossings.
+
+The ring's own RJ is the budget's allocation of 0.003 UIrms over a run of
+seven bits, since ngspice's devices are silent in transient and no run
+measures it.
+
+A bit's error probability is the sum of the three Gaussian tails, and the
+estimate is the mean over the period, the worse of +200 and −200 ppm. DJ and
+SJ are taken at their worst, not convolved. The rate is always an estimate
+and is printed with what it assumes. The bench reports the worst of the
+cases at 0, +10 mV and −10 mV input-referred offset (the specification's
+limit), each at the trained code's ring error and at ±0.5% (the tracking band).
+
+Parameters and runs
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Run (``blocks.py``)
+   * - g, f_c, f_pad, H_ctle per code, A1, p1, r, f_l, A23, p2, p3
+     - ``frontend``: AC from 1 kHz to 10 GHz of the source, board capacitors,
+       pads, termination, rx_bias, rx_ctle at all eight codes, rx_la,
+       rx_edge and rx_sampler
+   * - front-end noise
+     - ``frontend_noise``: .noise at the LA output, CTLE code 7
+   * - sampler noise
+     - ``sampler_noise``: .noise of rx_sampler, ck stepped through the levels
+       that keep its input pair in saturation, least input-referred noise
+       integrated to 3.1 GHz
+   * - sampler offset
+     - ``sampler_offset``: rx_sampler on a ±10 mV ramp over 80 clock cycles
+   * - t_data, t_slicer, t_gate, P, t_nand, t_ck, least gap, L1, L3
+     - ``gating``: rx_bias, rx_la, rx_edge, rx_osc, rx_sampler and rx_demux
+       driven at the LA input through 500 Ω with real edges, at the DAC code
+       nearest 625 MHz, a 1010 preamble and isolated bits of 0.80, 0.65 and
+       0.50 UI after runs of four. t_nand is the median of x1 falling less
+       max(g_f + T/2, g_r) over the full bits, read on x1 inside rx_osc
+       (``xosc.xring.x1``), so a drawn rx_osc must keep that net. An
+       isolated bit counts as clocked when its ck pulse lasts the
+       clock-to-q time of the full bits, and the least gap is the shortest
+       release-to-pulse time of a clocked one.
+   * - f(code), tracking ring f(code)
+     - ``ring``: rx_osc and rx_bias at codes 0, 64 and 127, then at the
+       curve's code nearest 625 MHz and its neighbour across it. The
+       tracking ring is read on its own clock ahead of the divider
+       (``xosc.xtrack.ckt``), over the same four cycles as ck.
+   * - drift per kelvin
+     - ``ring`` at the nearest code, 10 K above the corner
+   * - bias settling, offset loop time constants
+     - ``wake``: rx_la with its loads released from pd while rx_bias stays
+       on, as after idle, with 10 mV at the LA input, which is reversed
+       after 3 µs. The bias has settled when the LA's supply current stays
+       within 1%, and the time constants are read from the mid tap's decay
+       on release and after the reversal.
+
+The ring curve is log f against log I(code), with I(code) = (88 + c mod 16)
+(13/11)^(c div 16) from the DAC's design, through the runs, and corrected to
+pass through every run. The code nearest 625 MHz and its neighbour are always
+transistor runs.
+
+The slice parameters for the logic's bench at tt are generated by
+``build/venv/bin/python -m lumir.model.parameters --corner tt --out
+tests/cases/slice_tt.json`` (``make slice-tt``). Their BER table covers the
+eight CTLE codes, ring errors from −3 to +3% and offsets from 0 to 40 mV, the
+worse of either sign.
+
+Results
+-------
+
+The figures below come from the model, fed by schematic block runs, and are
+printed by ``make model CORNER=tt CH=long`` and ``make model CORNER=ss_cold
+CH=long``. The wake figures are not printed there, and come from the same
+pipeline's wake run (at tt, the values in ``tests/cases/slice_tt.json``). The
+DAC code is the ring run nearest 625 MHz, and the CTLE code is the one with
+the lowest estimate. Bench model prints the same link figures at the code that
+the logic trains. The lane's figures at CTLE code 7 are those of the README
+(schematic, bench lane).
+
+.. list-table:: Block figures (schematic runs of bench model's pipeline)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+   * - DAC code nearest 625 MHz (MHz)
+     - 70 (626.49)
+     - 95 (624.76)
+   * - f(0) and f(127) (MHz)
+     - 377.2, 868.8
+     - 344.1, 726.9
+   * - Drift at a fixed code (%/K)
+     - −0.049
+     - −0.008
+   * - Gate pulse P (UI)
+     - 0.506
+     - 0.554
+   * - t_slicer rising, falling (ps)
+     - 352, 361
+     - 460, 437
+   * - t_gate, t_nand, t_ck (ps)
+     - 0, 60, 105
+     - −20, 74, 140
+   * - t_data (ps)
+     - 174
+     - 190
+   * - Least release gap (ps)
+     - 169
+     - 290
+   * - Sampler noise (mVrms), offset (mV)
+     - 0.83, 0.27
+     - 2.37, 1.27
+   * - Front-end noise at the LA output (mVrms)
+     - 37.9
+     - 29.1
+   * - Bias settling (ns), offset loop τ on wake and in operation (µs)
+     - 43, 0.30 and 0.31
+     - 367, 0.34 and 0.35
+
+.. list-table:: Link figures (model, long channel, PRBS7)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+   * - CTLE code with the lowest estimate
+     - 4
+     - 3
+   * - Eye width (UI), height (mV)
+     - 0.920, 1431
+     - 0.938, 1053
+   * - First-bit phase, least to greatest (UI)
+     - 0.718 to 0.730
+     - 0.829 to 0.846
+   * - log10 BER at 0, +10 and −10 mV (each the worst of the code's ring
+       error and ±0.5%)
+     - −8.43, −7.22, −7.41
+     - −1.53, −1.61, −1.34
+   * - Worst per-bit margin (UI, run length)
+     - 0.106, last bit of a run of 4
+     - −0.003, last bit of a run of 7
+   * - At CTLE code 7: eye width (UI), phase (UI)
+     - 0.920, 0.719 to 0.728
+     - 0.891, 0.829 to 0.846
+   * - Lane at CTLE code 7: eye width (UI), phase (UI)
+     - 0.898, 0.725 to 0.759
+     - 0.837, 0.76 to 0.88
+   * - Bathtub: phases within 1e-12
+     - 0.05 to 0.70
+     - 0.05 to 0.70
+
+The other three corners were run the same way (``make model CORNER=...
+CH=long``):
+
+.. list-table:: Link figures at the other corners (model, long channel, PRBS7)
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - DAC code nearest 625 MHz (MHz)
+     - 101 (623.93)
+     - 48 (626.42)
+     - 58 (624.89)
+   * - Gate pulse P (UI), t_slicer rising and falling (ps), t_data (ps)
+     - 0.539, 426 and 438, 203
+     - 0.480, 283 and 293, 148
+     - 0.478, 287 and 323, 163
+   * - CTLE code with the lowest estimate
+     - 3
+     - 6
+     - 5
+   * - Eye width (UI), height (mV)
+     - 0.931, 1561
+     - 0.944, 1279
+     - 0.939, 2041
+   * - First-bit phase (UI)
+     - 0.817 to 0.831
+     - 0.634 to 0.663
+     - 0.639 to 0.690
+   * - log10 BER, worst of 0 and ±10 mV
+     - −1.75
+     - −15.86
+     - −13.79
+   * - At CTLE code 7: eye width (UI), phase (UI), log10 BER
+     - 0.863, 0.818 to 0.830, −1.17
+     - 0.937, 0.634 to 0.663, −16.47
+     - 0.938, 0.639 to 0.689, −11.47
+   * - Lane at CTLE code 7: eye width (UI), phase (UI)
+     - 0.841, 0.75 to 0.87
+     - 0.941, 0.649 to 0.681
+     - 0.934, 0.670 to 0.704
+
+The estimate misses 1e-12 at tt and at both slow corners, and meets it at
+both fast corners. At tt and the slow corners every first bit is sampled
+0.72 to 0.85 UI after its crossing, while the bathtub keeps 1e-12 only up to
+about 0.70 UI, because the data's DJ, RJ and SJ all sit on the right of the
+bit. At the fast corners the phase is 0.63 to 0.69 UI. At both slow corners
+the gate pulse is longer than T/2, so every release waits for gate_n to
+rise, and at ss_cold the slicer is 2.4 times slower than t_data. The left
+wall of the bathtub lies near 0.05 UI, because the left crossing times its
+own release and only the ring's jitter is left there.
+
+Each run writes its plots as ``doc/model_eye_CORNER_CHANNEL.png``,
+``doc/model_bathtub_CORNER_CHANNEL.png`` and
+``doc/model_jtol_CORNER_CHANNEL.png``. The jitter tolerance is zero at the
+model's phase at tt and the slow corners. With the first bits moved to the
+bathtub's centre it is 0.35 UIpp at high SJ frequencies and rises as 1/f below
+about 30 MHz.
+
+At CTLE code 7 the model's eye is within 7% of the lane's at every corner
+(2.5% wider at tt, 6.4% at ss_cold). Its phases spread by about 0.01 UI
+within a corner against 0.03 UI in the lane at tt, and its greatest phase at tt is 0.031 UI below the
+lane's, more than the 0.025 UI that the phase agreement allows. The slicer's
+delay is taken as fixed for each edge direction, while in the lane it grows
+at the small-amplitude crossings that ISI leaves, and that is the likely
+cause. The lane's figures come from an earlier run, so the comparison must
+be repeated when the lane prints the model's phases beside its own.
+
+Over the short channel at tt (``make model CORNER=tt CH=short``) the
+lowest estimate is at CTLE code 3, with an eye 0.990 UI wide and 1431 mV
+high, first-bit phases of 0.720 to 0.726 UI and an estimate of 10^-10.25,
+the worst of the three offsets.
+
+The offset loop is not faster on wake than in operation (0.30 against
+0.31 µs at tt), so the slice parameters carry the same time constant for
+both. The un-nulled offset is set to the specification's 10 mV limit, since
+a schematic run has no mismatch.
+
+Cost
+----
+
+The block runs of one corner take about 5 CPU minutes: five ring runs of 15
+to 25 s, the drift run, the gating run (about 100 s), the front-end, noise,
+sampler and wake runs (about 30 s together) and, in bench model, the ring at
+the trained code. The ring runs need 12 ns of settling each for the DAC's
+decoupling. The BER table of the slice parameters adds about 30 s of Python.

@@ -17,24 +17,21 @@ xdref nr nr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.5
 xroff nr pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tail and sinks off in power-down
 
 * INPUT PAIR
-xtail tail nr vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ tail current against latency and power
-xinp ap midp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ area for offset against load on the mid tap
-xinn an midn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ area for offset against load on the mid tap
-xdap ap ap vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ mirror input, short for speed
-xdan an an vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ mirror input, short for speed
-
-* CURRENT COMPARATORS
-xuxn xn ap vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ mirror gain sets the slew
-xuxp xp an vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ mirror gain sets the slew
-xsxn xn nr vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half the mirrored tail, trips at zero input
-xsxp xp nr vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half the mirrored tail, trips at zero input
+* Resistor loads with a swing of about 1.2 V. The inverters read it directly, and the RC of
+* the loads sets the delay, so the slicer needs no mirror and no slew against a sink.
+xtail tail nr vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=43.16 ps=64.74 $ 80 reference units, 0.7 mA at tt, with the loads sets the RC
+xinp xp midp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ area for offset against load on the mid tap
+xinn xn midn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ area for offset against load on the mid tap
+xlsw top pd vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.74 ps=38.61 $ opens the loads in power-down, 0.1 V drop at ss_cold
+xrlp top xp vss sky130_fd_pr__res_high_po w=0.69 l=3.3 $ about 1.7 kohm, the swing over the inverters' trip point
+xrln top xn vss sky130_fd_pr__res_high_po w=0.69 l=3.3 $ about 1.7 kohm, the swing over the inverters' trip point
 xhxp xp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ d low in power-down
 xhxn xn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ d low in power-down
 
 * RESTORING INVERTERS
-xtp1 dt xp vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ sized for the gate input
-xtn1 dt xp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sized for the gate input
-xtp2 dc xn vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ same as the true side
+xtp1 dt xp vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=7.78 ps=7.78 $ trip point near the middle of the swing
+xtn1 dt xp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trip point near the middle of the swing
+xtp2 dc xn vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=7.78 ps=7.78 $ same as the true side
 xtn2 dc xn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the true side
 xdp d dc vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the replica input and route
 xdn d dc vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ drives the replica input and route

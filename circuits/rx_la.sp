@@ -19,11 +19,22 @@ xa1p midp fp ta vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps
 xa1n midn fn ta vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sets the loop gain
 xta ta ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit tail, the rest of stage 1
 
+* DELAY STAGE
+* The loads are pfets held on, so the stage's RC follows the pull-up of a logic gate over the
+* corners, as the gating latency does. Its gain is near one, and the offset loop nulls its offset.
+xldp dlp vss vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ load, about 0.8 kohm at tt
+xldn dln vss vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ load, about 0.8 kohm at tt
+xmdp dln midp td vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ small pair, gain near one and light mid tap
+xmdn dlp midn td vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ small pair, gain near one and light mid tap
+xtd td ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit tail, 0.5 mA
+xcdp vss dlp vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ data delay, gate oxide tracks the logic
+xcdn vss dln vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ data delay, gate oxide tracks the logic
+
 * STAGE 2
 xr2p vdd s2p vss sky130_fd_pr__res_high_po w=2.85 l=5.3 $ gain against the common-mode window
 xr2n vdd s2n vss sky130_fd_pr__res_high_po w=2.85 l=5.3 $ gain against the common-mode window
-xm2p s2n midp t2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.18 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ half width, light load on the mid tap
-xm2n s2p midn t2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.18 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ half width, light load on the mid tap
+xm2p s2n dlp t2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.18 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ half width, light load on the mid tap
+xm2n s2p dln t2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.18 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ half width, light load on the mid tap
 xt2 t2 ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit tail, 1.0 mA
 xc2p vss s2p vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ data delay toward the gating latency, chain at 618 MHz at ss_hot
 xc2n vss s2n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ data delay toward the gating latency, chain at 618 MHz at ss_hot

@@ -37,13 +37,9 @@ xpb3 x3 y3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xnb3 x3 y3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 $ drives the NAND
 
 * CK BUFFER
-* Skewed for the rising edge of ck, which is the release and the sampling edge. ck then stays
-* high for about 0.6 of the period.
-xbp1 c1 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong, c1 rising is on the release path
-xbn1 c1 x1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, keeps x1 light
-xbp2 c2 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ weak, c2 rising is off the release path
-xbn2 c2 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=6 $ strong, c2 falling is on the release path
-xbp3 ck c2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=14 $ drives 40 fF up on the sampling edge
-xbn3 ck c2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=5 $ falling edge, only has to finish within the low half
+* One inverter, so ck rises one gate after x1 falls. Three inverters skewed for the rising edge
+* took 169 ps from gate_n at tt, and the release is on this path.
+xbp ck x1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6 $ drives 40 fF up on the sampling edge
+xbn ck x1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=5 $ falling edge, within the low half
 cw_ck ck vss 5f $ route to the sampler and the demux
 .ends rx_ring

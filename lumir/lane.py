@@ -24,8 +24,10 @@ MEAN_SKIP_BITS = 8
 PROBES = {
     "tx": "v(txp,txn)",
     "pad": "v(padp,padn)",
+    "mid": "v(xlane.midp,xlane.midn)",
     "smp": "v(xlane.lap,xlane.lan)",
     "d": "v(xlane.d)",
+    "gate_n": "v(xlane.gate_n)",
     "ck": "v(xlane.ck)",
     "q0": "v(q0)",
     "q1": "v(q1)",
@@ -145,6 +147,13 @@ def measure_lane(time, waves, vdd, preamble, compared_from, tstop, reference):
     figures["sampling_phase_min_ui"] = float(np.min(phases))
     figures["sampling_phase_mean_ui"] = float(np.mean(phases))
     figures["sampling_phase_max_ui"] = float(np.max(phases))
+    gate = measure.pulse_widths(time, waves["gate_n"], vdd / 2, -1, data_start, tstop) / UI
+    figures["gate_pulse_min_ui"] = float(np.min(gate))
+    figures["gate_pulse_max_ui"] = float(np.max(gate))
+    data, latency = measure.first_bit_timing(time, waves["mid"], waves["smp"], waves["ck"], vdd / 2, UI,
+                                             data_start, tstop - UI)
+    figures["data_delay_ps"] = 1e12 * float(np.mean(data))
+    figures["latency_ps"] = 1e12 * float(np.mean(latency))
     figures["slicer_pulse_min_ui"] = measure.narrowest_pulse(time, waves["d"], vdd / 2, UI, data_start, tstop)[0]
 
     currents = {block: -waves[f"i_{block}"] for block in BLOCKS}

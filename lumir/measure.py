@@ -143,6 +143,47 @@ def sampling_phase(t_data, v_data, t_ck, v_ck, ui, start, stop, ck_level):
     return (rising[following] - data) / ui
 
 
+def following_delay(t_from, v_from, level_from, t_to, v_to, level_to, start, stop, direction=0):
+    """Delay from each crossing of the first waveform in the window to the next crossing of the second."""
+    found = _crossings_in(t_from, v_from, level_from, 0, start, stop, need=1)
+    later = crossings(t_to, v_to, level_to, direction)
+    following = np.searchsorted(later, found, side="right")
+    if np.any(following == later.size):
+        raise ValueError("a crossing in the window has no crossing of the second waveform after it")
+    return later[following] - found
+
+
+def first_bit_timing(t, mid, smp, ck, ck_level, ui, start, stop):
+    """Data delay and gating latency of the first bit after each mid-tap crossing in the window.
+
+    Each mid-tap crossing is followed to the next sampler-input crossing and from there to the next
+    rising ck. The data delay is mid tap to sampler input, and the latency is mid tap to ck less UI/2.
+    """
+    ui = _number(ui, "ui", positive=True)
+    data = following_delay(t, mid, 0.0, t, smp, 0.0, start, stop)
+    found = _crossings_in(t, mid, 0.0, 0, start, stop, need=1)
+    rising = crossings(t, ck, ck_level, +1)
+    following = np.searchsorted(rising, found + data, side="right")
+    if np.any(following == rising.size):
+        raise ValueError("a sampler-input crossing in the window has no rising ck after it")
+    return data, rising[following] - found - ui / 2
+
+
+def pulse_widths(t, v, level, polarity, start, stop):
+    """Widths of the pulses that start in the window, high pulses for polarity +1 and low ones for -1."""
+    if polarity not in (-1, 1):
+        raise ValueError(f"polarity must be -1 or 1, not {polarity}")
+    leading = _crossings_in(t, v, level, polarity, start, stop, need=1)
+    trailing = crossings(t, v, level, -polarity)
+    following = np.searchsorted(trailing, leading, side="right")
+
+    # a pulse still open at the end of the data has no width
+    closed = following < trailing.size
+    if not np.any(closed):
+        raise ValueError("no pulse in the window ends within the data")
+    return trailing[following[closed]] - leading[closed]
+
+
 def narrowest_pulse(t, v, level, ui, start, stop):
     """Shortest time between successive crossings, in UI, and the crossing that starts it."""
     ui = _number(ui, "ui", positive=True)

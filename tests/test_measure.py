@@ -179,6 +179,89 @@ def test_narrowest_pulse(first, last):
     assert where == pytest.approx((3 if first < last else 23) * UI, abs=1e-15)
 
 
+# GATE PULSES AND DELAYS
+
+def pulses(starts, widths, end, low=False):
+    """Logic wave between 0 and 1.8 V with a pulse at each start, 20 ps ramps centred on the edges."""
+    rest, active = (1.8, 0.0) if low else (0.0, 1.8)
+    times, values = [0.0], [rest]
+    for start, width in zip(starts, widths):
+        for edge, before, after in ((start, rest, active), (start + width, active, rest)):
+            times += [edge - 10e-12, edge + 10e-12]
+            values += [before, after]
+    times.append(end)
+    values.append(rest)
+    return np.array(times), np.array(values)
+
+
+@pytest.mark.parametrize("low", [True, False])
+def test_pulse_widths(low):
+    starts = np.array([2, 5, 9, 13]) * UI
+    widths = np.array([0.45, 0.40, 0.48, 0.30]) * UI
+    t, v = sampled(pulses(starts, widths, 16 * UI, low), seed=10)
+    found = measure.pulse_widths(t, v, 0.9, -1 if low else 1, UI, 12 * UI)
+    assert np.allclose(found / UI, [0.45, 0.40, 0.48], rtol=0, atol=1e-6)
+
+    # the other polarity gives the gaps between the pulses
+    gaps = measure.pulse_widths(t, v, 0.9, 1 if low else -1, UI, 12 * UI)
+    assert np.allclose(gaps / UI, [2.55, 3.60, 3.52], rtol=0, atol=1e-6)
+
+
+def test_pulse_widths_leave_an_open_pulse_out():
+    times, values = pulses([2 * UI], [0.4 * UI], 6 * UI)
+    t, v = sampled((np.append(times, [6.5 * UI, 8 * UI]), np.append(values, [1.8, 1.8])), seed=11)
+    assert np.allclose(measure.pulse_widths(t, v, 0.9, 1, UI, 7 * UI) / UI, [0.4], rtol=0, atol=1e-6)
+
+
+@pytest.mark.parametrize("late_first", [True, False])
+def test_following_delay(late_first):
+    edges = np.array([2, 4, 7, 9]) * UI
+    delays = np.array([0.20, 0.30, 0.20, 0.20]) * UI
+    if not late_first:
+        delays = delays[::-1]
+    t_from, v_from = sampled(pulses(edges[::2], edges[1::2] - edges[::2], 11 * UI), seed=12)
+    t_to, v_to = sampled(pulses((edges + delays)[::2], (edges + delays)[1::2] - (edges + delays)[::2],
+                                11 * UI, low=True), seed=13)
+
+    found = measure.following_delay(t_from, v_from, 0.9, t_to, v_to, 0.9, UI, 10 * UI)
+    assert np.allclose(found, delays, rtol=0, atol=1e-15)
+    assert np.argmax(found) == (1 if late_first else 2)
+
+    # falling edges only, so the second crossing waits for the third edge
+    falling = measure.following_delay(t_from, v_from, 0.9, t_to, v_to, 0.9, UI, 8 * UI, direction=-1)
+    expected = [delays[0], edges[2] + delays[2] - edges[1], delays[2]]
+    assert np.allclose(falling, expected, rtol=0, atol=1e-15)
+
+
+@pytest.mark.parametrize("late_first", [True, False])
+def test_first_bit_timing(late_first):
+    levels = np.where(np.array(BITS) == 1, 0.3, -0.3)
+    inside = [k for k in CHANGES if 2 < k < len(BITS) - 2]
+    data = np.full(len(BITS), 0.20)
+    phase = np.full(len(BITS), 0.45)
+    late, early = (inside[1], inside[-2]) if late_first else (inside[-2], inside[1])
+    data[late], phase[late] = 0.25, 0.55
+    data[early], phase[early] = 0.15, 0.38
+
+    shift = np.zeros(len(BITS))
+    shift[CHANGES] = data[CHANGES]
+    rises = np.array([k + data[k] + phase[k] for k in CHANGES]) * UI
+    mid, smp, ck = nrz(levels), nrz(levels, shift=shift), clock(rises)
+
+    # one time base holding every corner, so each wave is exact on it
+    rng = np.random.default_rng(14)
+    t = np.union1d(np.concatenate((mid[0], smp[0], ck[0])), rng.uniform(0, len(BITS) * UI, 4000))
+    t = t[(t >= 0) & (t <= len(BITS) * UI)]
+    found_data, latency = measure.first_bit_timing(t, np.interp(t, *mid), np.interp(t, *smp),
+                                                   np.interp(t, *ck), 0.9, UI, 2.5 * UI,
+                                                   (len(BITS) - 2.5) * UI)
+    assert found_data.size == len(inside)
+    assert np.allclose(found_data / UI, data[inside], rtol=0, atol=1e-6)
+    assert np.allclose(latency / UI, data[inside] + phase[inside] - 0.5, rtol=0, atol=1e-6)
+    assert np.argmax(latency) == inside.index(late)
+    assert np.argmin(latency) == inside.index(early)
+
+
 # WORDS AND BITS
 
 def test_word_sample_times():
@@ -286,6 +369,16 @@ GARBLED = {
     "sampling backwards": lambda: measure.sampling_phase(BACKWARDS, V, T, V, UI, 0, 10 * UI, 0),
     "pulse one crossing": lambda: measure.narrowest_pulse(T, V, 0, UI, 0.5 * UI, 1.5 * UI),
     "pulse window reversed": lambda: measure.narrowest_pulse(T, V, 0, UI, 5 * UI, 1 * UI),
+    "gate pulse polarity": lambda: measure.pulse_widths(T, V, 0, 0, 0, 10 * UI),
+    "gate pulse flat": lambda: measure.pulse_widths(T, FLAT, 0, -1, 0, 10 * UI),
+    "gate pulse none closed": lambda: measure.pulse_widths(T, V, 0, 1, 9.5 * UI, 10 * UI),
+    "gate pulse NaN": lambda: measure.pulse_widths(T, NAN, 0, 1, 0, 10 * UI),
+    "delay nothing after": lambda: measure.following_delay(T, V, 0, T, FLAT, 0, 0, 10 * UI),
+    "delay lengths": lambda: measure.following_delay(T, V, 0, T, V[:-1], 0, 0, 10 * UI),
+    "delay backwards": lambda: measure.following_delay(BACKWARDS, V, 0, T, V, 0, 0, 10 * UI),
+    "timing no ck after": lambda: measure.first_bit_timing(T, V, V, FLAT, 0.9, UI, 0, 10 * UI),
+    "timing zero UI": lambda: measure.first_bit_timing(T, V, V, V, 0, 0, 0, 10 * UI),
+    "timing lengths": lambda: measure.first_bit_timing(T, V, V[:-1], V, 0, UI, 0, 10 * UI),
     "words one edge": lambda: measure.word_sample_times(T, V, 0, 0, 2.5 * UI),
     "words NaN": lambda: measure.word_sample_times(T, NAN, 0, 0, 10 * UI),
     "bits no outputs": lambda: measure.sample_bits(T, [], [UI], 0),

@@ -6,7 +6,7 @@ VENV ?= build/venv
 PYTHON := $(VENV)/bin/python
 PACKAGES := numpy scipy scikit-rf matplotlib pytest cocotb
 
-.PHONY: all venv test lane check channels osc-sweep pulse-sweep stretch preamble preamble-48 preamble-400 model train layout datasheet clean
+.PHONY: all venv test lane pulse check channels osc-sweep pulse-sweep stretch preamble preamble-48 preamble-400 model train layout datasheet clean
 
 all: check
 
@@ -24,6 +24,9 @@ test: $(PYTHON)
 # TRANSISTOR LANE
 lane: $(PYTHON)
 	$(PYTHON) -m lumir.lane --corner $(CORNER) --channel $(CH) --dac-step $(DAC_STEP) --dir build/lane/$(CORNER)_$(CH)_step$(DAC_STEP)
+
+pulse: $(PYTHON)
+	$(PYTHON) -m lumir.pulse --corner $(CORNER) --dir build/pulse/$(CORNER)
 
 check: test
 	signoff run signoff/lumir.toml
@@ -55,4 +58,4 @@ model train layout datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:
-	rm -rf build/lane build/signoff
+	rm -rf build/lane build/pulse build/signoff

@@ -13,8 +13,8 @@ xgn2 eni pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 * REFERENCE
 xrsw rt pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens the reference in power-down
 xrref rt nr vss sky130_fd_pr__res_high_po w=0.35 l=118 $ about 9 uA into the diode
-xdref nr nr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reference diode, unit of tail and sinks
-xroff nr pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tail and sinks off in power-down
+xdref nr nr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reference diode, unit of the tail
+xroff nr pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tail off in power-down
 
 * INPUT PAIR
 * Resistor loads with a swing of about 1.2 V. The inverters read it directly, and the RC of
@@ -47,6 +47,7 @@ xsp dlb dly vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.
 xsn dlb dly vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ inverting half
 xtn dly vdd dlt vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ pass half, delay matched to the inverter
 xtp dly vss dlt vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ pass half, delay matched to the inverter
+xct vss dlt vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ trim, the release after a rising d comes through dlt, 28 ps later at tt
 
 * GATE_N = NAND(EN, D XNOR DLY)
 xcn1 gate_n dt q1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series

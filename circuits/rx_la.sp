@@ -21,23 +21,23 @@ xta ta ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=3 ad=1.16 as=1.16 pd=8.58 
 
 * DELAY STAGE
 * The loads are pfets held on, so the stage's RC follows the pull-up of a logic gate over the
-* corners, as the gating latency does. Its gain is near one, and the offset loop nulls its offset.
-xldp dlp vss vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ load, about 0.8 kohm at tt
-xldn dln vss vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ load, about 0.8 kohm at tt
-xmdp dln midp td vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ small pair, gain near one and light mid tap
-xmdn dlp midn td vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ small pair, gain near one and light mid tap
+* corners, as the gating latency does. The offset loop nulls its offset.
+xldp dlp vss vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ load, about 0.5 kohm at tt, so the stage adds delay and little gain
+xldn dln vss vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ load, about 0.5 kohm at tt, so the stage adds delay and little gain
+xmdp dln midp td vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ small pair, light load on the mid tap
+xmdn dlp midn td vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ small pair, light load on the mid tap
 xtd td ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit tail, 0.5 mA
-xcdp vss dlp vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ data delay, gate oxide tracks the logic
-xcdn vss dln vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ data delay, gate oxide tracks the logic
+xcdp vss dlp vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ data delay, the gate oxide follows the logic's
+xcdn vss dln vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ data delay, the gate oxide follows the logic's
 
 * STAGE 2
 xr2p vdd s2p vss sky130_fd_pr__res_high_po w=2.85 l=5.3 $ gain against the common-mode window
 xr2n vdd s2n vss sky130_fd_pr__res_high_po w=2.85 l=5.3 $ gain against the common-mode window
-xm2p s2n dlp t2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.18 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ half width, light load on the mid tap
-xm2n s2p dln t2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.18 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ half width, light load on the mid tap
+xm2p s2n dlp t2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.18 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ half width, light load on the delay stage
+xm2n s2p dln t2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.18 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ half width, light load on the delay stage
 xt2 t2 ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit tail, 1.0 mA
-xc2p vss s2p vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ data delay toward the gating latency, chain at 618 MHz at ss_hot
-xc2n vss s2n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ data delay toward the gating latency, chain at 618 MHz at ss_hot
+xc2p vss s2p vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ data delay toward the gating latency
+xc2n vss s2n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ data delay toward the gating latency
 
 * STAGE 3
 xr3p vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=5.3 $ gain against the common-mode window
@@ -45,8 +45,8 @@ xr3n vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=5.3 $ gain against the comm
 xm3p outn s2p t3 vss sky130_fd_pr__nfet_01v8 w=32 l=0.18 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ gm for gain, L = 0.18 for output resistance
 xm3n outp s2n t3 vss sky130_fd_pr__nfet_01v8 w=32 l=0.18 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ gm for gain, L = 0.18 for output resistance
 xt3 t3 ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit tail, 1.0 mA
-xc3p vss outp vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ data delay toward the gating latency, chain at 618 MHz at ss_hot
-xc3n vss outn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ data delay toward the gating latency, chain at 618 MHz at ss_hot
+xc3p vss outp vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ data delay toward the gating latency
+xc3n vss outn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ data delay toward the gating latency
 
 * OFFSET LOW-PASS
 xrf0p outp fp0 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ short head, keeps the long body off the output

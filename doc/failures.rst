@@ -139,6 +139,32 @@ Gating latency longer than the data delay
   capacitors on the stage 2 and 3 outputs (193 ps). The slow corners are
   still late (doc/recovery.rst).
 
+Current-mirror slicer out of headroom at ss_cold
+  With four times the tail current, wider mirrors and a bleeder of a fifth of
+  the tail on each diode, the comparator node reached only 1.02 V at ss_cold
+  and the slicer took about 590 ps to ``d``, against 365 ps without the
+  bleeders. The PMOS diodes needed 1.1 to 1.3 V at that current, so the
+  mirror outputs left saturation and the pair sat in triode. The mirror was
+  replaced by resistor loads with a swing of about 1.2 V read directly by the
+  restoring inverters (``benches/design/la_delay.sp``, 181 ps from the mid
+  tap to ``d`` at tt in the pulse bench).
+
+Data output taken ahead of the keeper
+  With ``d`` driven from ``xp`` by its own inverter, one gate earlier than
+  ``dc``, the gate pulse after a rising ``d`` was 0.044 UI longer than after
+  a falling one at tt and 0.060 UI at ss_cold (pulse bench). The inverter
+  trips low on a node that swings from about 0.45 to 1.6 V, so a falling node
+  reaches it late. ``d`` comes from ``dc`` again, after the keeper has lined
+  up both edges.
+
+Gate pulse spread by a capacitance trim
+  Trimming the replica by removing ramp capacitance alone put the gate pulse
+  at 0.37 to 0.41 UI at ff_cold and 0.45 to 0.48 UI at ss_cold (pulse bench).
+  A capacitance trim is a share of the ramp, which is a smaller part of the
+  half period at the slow corners, while the gate's own logic delay grows
+  there. The replica now leaves out the NAND and the last squaring inverter,
+  a trim in logic delay that grows with the gate's.
+
 Faster slicer withdrawn
   A slicer with a resistive-feedback inverter on each comparator node took
   254 ps at tt against 355 ps, and the ss_hot lane made one error against

@@ -6,7 +6,7 @@ VENV ?= build/venv
 PYTHON := $(VENV)/bin/python
 PACKAGES := numpy scipy scikit-rf matplotlib pytest cocotb
 
-.PHONY: all venv test lane pulse check channels osc-sweep pulse-sweep stretch preamble preamble-48 preamble-400 model train layout datasheet clean
+.PHONY: all venv test lane pulse check channels osc-sweep pulse-sweep pulse-sweep-ss_hot pulse-sweep-ss_cold stretch preamble preamble-48 preamble-400 model train layout datasheet clean
 
 all: check
 
@@ -41,8 +41,13 @@ osc-sweep: $(PYTHON)
 stretch: $(PYTHON)
 	$(PYTHON) benches/stretch.py
 
-pulse-sweep: $(PYTHON)
-	$(PYTHON) benches/pulse_sweep.py
+# The two corners are independent, so make -j2 pulse-sweep runs them side by side.
+pulse-sweep: pulse-sweep-ss_hot pulse-sweep-ss_cold
+
+pulse-sweep-ss_hot pulse-sweep-ss_cold: $(PYTHON)
+	@mkdir -p build/pulse_sweep
+	$(PYTHON) benches/pulse_sweep.py $(subst pulse-sweep-,,$@) > build/pulse_sweep/$@.txt
+	@cat build/pulse_sweep/$@.txt
 
 # The two runs are independent, so make -j2 preamble runs them side by side.
 preamble: preamble-48 preamble-400

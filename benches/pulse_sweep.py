@@ -61,14 +61,19 @@ def isolated_figures(time, waves, vdd, start, sign):
     return figures
 
 
-def main():
+def main(argv=None):
+    corners = (sys.argv[1:] if argv is None else argv) or CORNERS
+    unknown = set(corners) - set(spice.corners())
+    if unknown:
+        print(f"unknown corners: {', '.join(sorted(unknown))}")
+        return 1
     root = Path(__file__).resolve().parent.parent
     t0 = 4e-9
     levels, times, isolated, end = pattern(t0)
     points = recovery.edges(levels, times=times)
     tstop = end + 4 * UI
     failed = False
-    for corner in CORNERS:
+    for corner in corners:
         folder = root / "build" / "pulse_sweep" / corner
         vdd = spice.corners()[corner]["vdd"]
         try:

@@ -9,21 +9,24 @@ the ring. Every figure in this note is a schematic simulation.
 rx_la
 -----
 
-The amplifier is three resistively loaded CML stages. Every load is a
-2.85 x 5.3 µm res_high_po strip of about 750 Ω, and every tail is 20 unit
-devices on nbias. The pairs are nfet_01v8 at L = 0.18 µm, because at
-L = 0.15 µm the output resistance cost 5 dB of chain gain at ff_hot.
+The amplifier is three resistively loaded CML gain stages with a delay stage
+between stages 1 and 2. Every gain-stage load is a 2.85 x 5.3 µm res_high_po
+strip of about 750 Ω, and every gain-stage tail is 20 unit devices on nbias.
+The pairs are nfet_01v8 at L = 0.18 µm, because at L = 0.15 µm the output
+resistance cost 5 dB of chain gain at ff_hot.
 
-- Stage 1 (32 µm pairs) drives the mid tap, that is stage 2 and the slicer.
-  It lends 3 of its 20 tail units to the offset pair, so the three stages
-  together draw 60 units.
-- Stage 2 has 16 µm pairs to keep the mid tap light, and stage 3 has 32 µm
-  pairs. A 4 x 4 µm MOS capacitor on each stage 2 and stage 3 output delays
-  the data between the mid tap and the output by about 90 ps more, so that
-  stages 2 and 3 take up a larger share of the gating latency. The chain
-  bandwidth comes down to 618 MHz at ss_hot. A single pole there settles to
-  0.2% within a bit, and la_tran shows the eye at the bit centres within
-  10 mV of its value with the smaller capacitors.
+- Stage 1 (32 µm pairs) drives the mid tap, that is the delay stage and the
+  slicer. It lends 3 of its 20 tail units to the offset pair.
+- The delay stage has an 8 µm pair on 10 tail units, and each load is a
+  pfet_01v8 (8/0.15 µm) with its gate at vss, in parallel with three
+  4 x 4 µm MOS capacitors. The load conducts like the pull-up of a logic gate,
+  so the stage's RC follows MOS speed over the corners, as the gating latency
+  does, where a res_high_po load would follow the resistors. It swings about
+  0.23 V a side, adds delay and little gain, and sits inside the offset loop,
+  which nulls its offset.
+- Stage 2 has 16 µm pairs to keep the delay stage light, and stage 3 has
+  32 µm pairs. A 4 x 4 µm MOS capacitor on each stage 2 and stage 3 output
+  adds about 90 ps between the mid tap and the output.
 - The offset loop senses outp/outn through 0.35 µm res_high_po strips of
   about 420 kΩ into 3.3 pF MOS capacitors on each side, and feeds a 4/0.5 µm
   pair whose drains are the mid tap. A short 20 µm head strip sits next to
@@ -40,32 +43,30 @@ as the la_ac power shows (3.2 to 8.4 mW).
 rx_edge
 -------
 
-The slicer is an nfet_01v8 pair (8/0.25 µm) on the mid tap, loaded by PMOS
-diodes. Each diode current is mirrored with a gain of two into a node that a
-constant NMOS sink pulls down with half the mirrored tail, so each of the
-nodes ``xp`` and ``xn`` trips where its pair current crosses half the tail.
-The tail and the sinks are copies of a local reference, a res_high_po strip
-into a diode, because rx_edge has no bias input. One inverter after each node
-gives ``dt`` and ``dc``, and a weak cross-coupled pair between them makes
-both edges of ``d`` come from the same pair of node transitions. ``d`` is
-``dc`` inverted.
+The slicer is an nfet_01v8 pair (8/0.25 µm) on the mid tap with res_high_po
+loads of about 1.7 kΩ and a tail of about 0.7 mA at tt, so ``xp`` and ``xn``
+swing about 1.1 V below VDD. The tail is 80 units of a local reference, a
+res_high_po strip into a diode, because rx_edge has no bias input. An
+inverter skewed towards the middle of that swing (pfet 3.2 µm, nfet 1 µm)
+reads each node and gives ``dt`` and ``dc``, and a weak cross-coupled pair
+between them makes both edges of ``d`` come from the same pair of node
+transitions. ``d`` is ``dc`` inverted, and a dummy inverter on ``dt`` matches
+its load. A pfet in series with the loads opens them in power-down.
 
 The gate is a single complex gate, gate_n = NOT(en·(dt·dlt + dc·dlb)).
-``dly`` is split into ``dlb`` (an inverter) and ``dlt`` (a transmission gate
-of matched delay). A falling gate_n is pulled down by the data branch that
-has just become true, and the release is pulled up when ``dly`` arrives. en
-and pd are combined into one enable, and pd also opens the reference and
-parks ``xp`` high and ``xn`` low, so ``d`` is low and gate_n is high.
+``dly`` is split into ``dlb`` (an inverter) and ``dlt`` (a transmission gate).
+A falling gate_n is pulled down by the data branch that has just become true,
+and the release is pulled up when ``dly`` arrives. The release after a rising
+``d`` goes through ``dlt``, which carries a 1.5/1 µm MOS capacitor, so both
+polarities give the same pulse within 0.01 UI at tt. en and pd are combined
+into one enable, and pd also opens the reference and the loads and parks
+``xp`` high and ``xn`` low, so ``d`` is low and gate_n is high.
 
-The slicer is slow. A clock-recovery run at tt (``lumir.recovery`` with
-rx_la, rx_edge, rx_osc, rx_sampler and rx_demux, code 69) measured 351 to
-367 ps from the mid-tap crossing to ``d``, and an edge_tran run at ss_cold
-485 to 510 ps. A faster slicer with resistive feedback around an inverter on
-each comparator node reached 254 ps at tt and 460 ps at ss_cold, but its DC
-operating point did not converge at ss_cold, a 25 ns run there took more
-than twice as long as with this slicer, and the ss_cold lane and stretch runs
-had not finished after 30 and 48 minutes (doc/failures.rst). It is kept out of the design until that is
-solved.
+The slicer's current went from about 0.1 mA to 0.7 mA. The earlier slicer,
+a current comparator with PMOS mirrors, took 355 ps from the mid tap to ``d``
+at tt, and at four times its current the PMOS diodes ran out of headroom at
+ss_cold (doc/failures.rst). With resistor loads the node delay is an RC of
+the loads, and most of the slicer's time is now in the two inverters.
 
 Ports
 -----
@@ -141,6 +142,11 @@ build/work/la_edge/<deck>/<corner>::
    * - la_tran
      - rx_la, rx_bias, rx_sampler, rx_edge
      - PRBS7 at 100 and 300 mVppd, mid-tap to output delay, output swing
+   * - la_delay
+     - rx_la, rx_bias, rx_sampler, rx_edge
+     - 1010 and short runs at 200 mVppd through 100 Ω a side, mean delay
+       from the mid tap to the delay stage, to ``d`` and to the output over
+       eight edges, delay-stage swing and common mode
    * - edge_tran
      - rx_la, rx_bias, rx_sampler, rx_edge
      - PRBS7 at 100 and 300 mVppd through rx_la, slicer and gate timing,
@@ -163,6 +169,11 @@ sharpens the ladder output to the edge speed of a logic gate.
 
 rx_la figures
 -------------
+
+The la_ac and la_tran tables below were run before the delay stage was added
+and have not been repeated on the present amplifier. The delay from the mid
+tap through the delay stage and to the output is measured by la_delay and by
+the lane (doc/recovery.rst).
 
 .. list-table:: la_ac, gain from the LA pins, noise integrated from 1 MHz to 10 GHz
    :header-rows: 1
@@ -283,8 +294,8 @@ rx_edge figures
 ---------------
 
 The edge decks (edge_tran, edge_dc and edge_modes) have not been rerun on
-this slicer since the faster one was withdrawn, so this note gives no table
-for it. Its timing in the lane is in doc/recovery.rst.
+the resistor-loaded slicer, so this note gives no table for it. Its timing
+in the lane and in the pulse bench is in doc/recovery.rst.
 
 Offset and mismatch
 -------------------
@@ -303,22 +314,15 @@ plus the fifth of the CTLE and stage 1 offset that the loop leaves.
 Timing against the gating latency
 ---------------------------------
 
-The ring releases when gate_n rises, one gate pulse after the edge of ``d``,
-and ck rises one ring NAND and the ck buffer later. So the sampling edge for
-the first bit after an edge lands after the data crossing at the sampler by
+The gate pulse is held below UI/2, so a ring that is on frequency or slow is
+released a half period after gate_n falls, and ck rises one NAND and the ck
+inverter later. The sampling edge of the first bit after an edge then lands
+after that bit's crossing at the sampler input by
 
-  (mid tap to d) + (d to gate_n falling) + (gate pulse) + (gate_n to ck)
-  - (mid tap to output).
+  φ = 0.5 + (t_slicer + t_gate + t_nand + t_ck - t_data)/UI,
 
-The replica in rx_osc is trimmed so the gate pulse lasts UI/2 (the stretch
-run measures 0.501 to 0.507 UI at tt). At tt the other terms are about
-355 ps (a clock-recovery timing run at code 69), -14 ps (edge_tran), 169 ps
-(osc_gate) and 193 ps (la_tran at 100 mVppd), so the edge lands about
-0.70 UI after the crossing. The lane measures 0.725 to 0.759 UI on every
-first bit after an edge at tt (doc/recovery.rst has the five corners).
-
-The slicer is the largest term and grows most at the slow corners. A slicer
-cannot come much below 250 ps at tt with the ``d`` driver and its 16 fF load,
-which alone take 62 to 66 ps, and in this kit Vtn + |Vtp| comes close to VDD
-at ss_cold. The data delay of stages 2 and 3 was raised by the capacitors on
-their outputs, from 106 to 193 ps at tt, and the slow corners are still late.
+where t_slicer is the mid tap to ``d``, t_gate is ``d`` to gate_n falling,
+t_nand and t_ck take gate_n to ck rising, and t_data is the mid tap to the
+sampler input. The gate's own delay on the release edge lengthens the pulse
+but does not enter φ. doc/recovery.rst tabulates the latency
+L = t_slicer + t_gate + t_nand + t_ck, t_data and φ at the five corners.

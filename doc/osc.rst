@@ -42,11 +42,13 @@ ss_cold 625 MHz code near the top of the range. The reader gates are about half
 of the ramp capacitance, and the rest is three nfet units in inversion over the
 whole ramp (VDD down to VDD/2).
 
-ck is x1 through three inverters skewed for the rising edge of ck, which is
-the release and the sampling edge. Each inverter on that path has the strong
-device (pfet, nfet, pfet), and the others are near minimum. This took 56 ps
-off gate_n to ck at tt and 74 ps at ss_hot against a balanced chain, and it
-keeps ck high for about 0.6 of the period.
+ck is x1 through one inverter (pfet 6 µm, nfet 2.5 µm), so ck rises one gate
+after the release. Three inverters skewed for the rising edge took 169 ps
+from gate_n to ck at tt, most of the gating latency after the slicer. The
+inverter loads x1 more, which lowers the frequency at a given code by a few
+codes (tt moves from code 70 to 73, ss_cold from 95 to 101, ff_cold from 48
+to 50, pulse bench runs) and sets f(0) and f(127) at tt to 373.6 and
+842.0 MHz.
 
 The NAND has two inputs, and power-down breaks the loop in the stages
 instead. ``en`` opens the ramp leg of stage 2 and a pfet holds r2 high, while an
@@ -59,16 +61,19 @@ The fixed part of the half period (NAND, the slow read, the reset and the fast
 read) is still about 300 ps at tt and 400 ps at the slow corners, so f rises as
 I^0.5 to I^0.7. The DAC makes up for it.
 
-The replica is the same NAND with the gate input tied high and the same two
-stages, with about 1.1 timing units fewer in each. ``d`` drives the top of the
-NAND stack and the ck buffer is left out. The gate pulse is what must last
-UI/2, not the replica. gate_n falls from the slicer's internal nodes, ahead
-of ``d``, and rises from ``dly`` through the phase splitter and the PMOS stack
-of the gate, which makes the pulse about 120 ps longer than d to dly at tt. A
-pulse longer than UI/2 holds an on-frequency ring at every edge and delays
-the release by the excess, so the replica is trimmed to 675 ps at tt (-15.6%
-of the half period). The logic part of that excess grows at the slow corners,
-where the replica comes out 13% short, against 17% at ff_cold.
+The replica is the ring's two stages without the NAND, with one timing unit
+in stage 3 and 1.5 in stage 2 against three in the ring. ``d`` drives the
+reset and switch of stage 2 directly, and stage 3 ends at its reader, so
+``dly`` is ``d`` inverted and delayed. The gate pulse is what must lie
+between 0.42 and 0.48 UI, not the replica. gate_n falls from the slicer's
+inverters, ahead of ``d``, and rises from ``dly`` through the phase splitter
+and the PMOS stack of the gate, so the pulse is longer than ``d`` to ``dly``
+by the gate's own delay. That delay grows at the slow corners. The NAND and
+the squaring inverter that the replica leaves out are a trim in logic delay
+that grows with it, where a trim in timing capacitance alone is a share of
+the ramp and shrinks at the slow corners. A pulse below UI/2 releases a ring
+that is on frequency or slow a half period after gate_n falls, so the gate's
+delay on the release edge stays out of the sampling phase.
 
 The tracking ring instantiates rx_ring with its gate tied high, loads ck with
 MOS gates standing for the sampler and demux, and divides by 4 with two TSPC
@@ -192,7 +197,10 @@ within 0.005% (tt, codes 66 to 72). A run takes 13 to 22 s.
 Results
 -------
 
-All figures are schematic simulations.
+All figures are schematic simulations. The osc-sweep, osc_gate and ck-high
+tables below were run with the earlier replica and the three-inverter ck
+buffer and have not been repeated. The pulse bench and the lane measure the
+present gating (doc/recovery.rst).
 
 .. list-table:: DAC range (``make osc-sweep``)
    :header-rows: 1

@@ -86,16 +86,14 @@ def deck(header, netlist, vdd, dac_code, points, tstop):
 
 
 def decide(time, waves, vdd, start, sign):
-    """Errors of one isolated bit: no ck edge inside it, or the sampler deciding it wrong."""
-    mid = measure.crossings(time, waves["mid"])
-    bounds = mid[mid > start - UI / 2]
-    if bounds.size < 2:
-        raise PulseError("an isolated bit is missing at the mid tap")
-
-    # the sampling edge of the bit is the first ck rise after its leading crossing at the sampler input
+    """Errors of one isolated bit: no ck edge inside it at the sampler input, or the sampler deciding it wrong."""
+    found = measure.crossings(time, waves["inp"])
+    found = found[found > start - UI / 4]
     smp = measure.crossings(time, waves["smp"])
-    leading = smp[smp > bounds[0]][0]
-    trailing = smp[smp > leading][0]
+    if found.size < 2 or smp[smp > found[0]].size < 2:
+        raise PulseError(f"the isolated bit at {start * 1e9:.2f} ns is missing")
+    leading, trailing = smp[smp > found[0]][:2]
+
     rising = measure.crossings(time, waves["ck"], vdd / 2, +1)
     inside = rising[(rising > leading) & (rising < trailing)]
     if not inside.size:
@@ -132,15 +130,15 @@ def run(folder, header, netlist, vdd, dac_code=None):
     time, waves = spice.read_wrdata(folder / "pulse.dat", list(PROBES))
 
     # ISOLATED BITS
-    delay = measure.crossings(time, waves["inp"], 0.0, -1)[0] - (START + UI + recovery.EDGE / 2)
     widths = []
     errors = 0
     for start, sign in isolated:
-        begin = start + delay
         found = measure.crossings(time, waves["inp"])
-        found = found[found > begin - UI / 4][:2]
+        found = found[found > start - UI / 4][:2]
+        if found.size < 2:
+            raise PulseError(f"the isolated bit at {start * 1e9:.2f} ns is missing at the LA input")
         widths.append((found[1] - found[0]) / UI)
-        errors += decide(time, waves, vdd, begin, sign)
+        errors += decide(time, waves, vdd, start, sign)
     figures["isolated_errors"] = errors
     figures["input_width_min_ui"] = min(widths)
 

@@ -99,25 +99,25 @@ Gated oscillator
   PMOS and discharges it with the DAC current, and a low-Vt inverter and a
   second inverter read the ramp. The NAND is unstarved and takes at most 15%
   of the half period, so the release edge is quick.
-- The replica is the same NAND with one input tied high and the same two
-  timed stages on the same DAC current. It inverts, so ``dly`` is the
-  complement of ``d`` delayed by about UI/2. It is trimmed short by the time
-  that the gate takes to rise from ``dly`` less the time it takes to fall
-  from the slicer, so the gate pulse itself lasts UI/2 (doc/osc.rst).
-- rx_edge makes gate_n = NAND(en, d XNOR dly). gate_n is low for UI/2 after
-  every edge of ``d`` and high through runs of equal bits, and ``en`` low stops
-  all gating so the ring runs free.
-- While gate_n is low, x1 is held high. On frequency the pulse covers the half
-  cycle in which x3 is low anyway. A fast ring is held and a slow one is
-  advanced, and in both cases x1 falls one NAND delay after gate_n rises. We
-  call that edge the release.
-- ck is x1 inverted and buffered by inverters skewed for its rising edge, so
-  every sampling edge comes at or after a release. No tap before the release
-  is used.
-- The slicer takes the LA's first stage and the sampler takes the third, so LA
-  stages 2 and 3 delay the sampler's data by about the gating latency (slicer,
-  XNOR, NAND and ck buffer). The sampling edge then lands near 0.5 UI after
-  the crossing of the first bit after each edge.
+- The replica is the ring's two timed stages without the NAND, on the same
+  DAC current, with fewer timing units. It inverts, so ``dly`` is the
+  complement of ``d`` delayed by a little less than UI/2 (doc/osc.rst).
+- rx_edge makes gate_n = NAND(en, d XNOR dly). gate_n is low for a pulse P of
+  0.42 to 0.48 UI after every edge of ``d`` and high through runs of equal
+  bits, and ``en`` low stops all gating so the ring runs free.
+- While gate_n is low, x1 is held high. A ring that is on frequency or slow
+  is released a half period and one NAND delay after gate_n falls, so the
+  gate's own delay on its rising edge stays out of the release. A fast ring
+  whose x1 rose up to T/2 - P before gate_n fell is not held and releases up
+  to T/2 - P early, on the left of the bit. We call the falling edge of x1
+  the release.
+- ck is x1 through one inverter, so every sampling edge comes at or after a
+  release. No tap before the release is used.
+- The slicer takes the LA's first stage and the sampler takes the third. A
+  delay stage with PMOS loads between stages 1 and 2 and LA stages 2 and 3
+  delay the sampler's data by about the gating latency (slicer, XNOR, NAND
+  and ck inverter). The sampling edge then lands near 0.5 UI after the
+  crossing of the first bit after each edge (doc/recovery.rst).
 - An isolated bit of width W at the slicer gets a second pulse W - UI/2 after
   its release. The NAND delay and the sampler's least clock-high time together
   stay near 0.1 UI, and the front end gives an isolated-pulse width of at

@@ -37,11 +37,10 @@ First review
      - A fast unstarved NAND, a short least clock-high time in the sampler,
        and at least 0.86 UI of isolated-pulse width at the slicer at every
        corner.
-     - ``make pulse-sweep`` (doc/recovery.rst). It fails at ss_hot and
-       ss_cold: the sampling edge lands 0.75 to 0.88 UI after the crossing, so isolated
-       bits of 0.75 and 0.70 UI are decided wrong and narrower ones get no
-       ck edge. Still open (``isolated_pulse`` in ``signoff/pending``). The
-       lane's ``slicer_pulse_min_ui`` is 0.96 UI or more at every corner.
+     - The bench ``pulse`` (isolated bits of 0.65 UI at the LA input, row
+       ``isolated_bits``) and ``make -j2 pulse-sweep`` at ss_hot and
+       ss_cold, both in doc/recovery.rst. The lane's
+       ``slicer_pulse_min_ui`` is 0.94 UI or more at every corner.
    * - 3
      - After a late edge x1 had already risen on its own phase, so a tap
        before the release timed the first bit from the previous edge, 0.03 UI
@@ -50,11 +49,11 @@ First review
      - ck is x1 inverted, after every release, and the slicer takes the LA's
        first stage so stages 2 and 3 delay the sampler's data by about the
        gating latency.
-     - The lane's ``sampling_phase_min_ui``, ``_mean_ui`` and ``_max_ui`` at
-       every corner (means from 0.67 UI at ff_cold to 0.76 UI at ss_cold,
-       late of the target, so PRBS7 fails at the slow corners), and ``make
-       lane DAC_STEP=3`` at tt (2.2% fast, 0.718 to 0.749 UI, no error),
-       both in doc/recovery.rst.
+     - The lane's ``sampling_phase_min_ui`` and ``_max_ui`` at every corner
+       (rows ``sampling_phase_min`` and ``sampling_phase_max``, 0.417 to
+       0.530 UI over the five corners, no bit error) and its gate pulse
+       (rows ``gate_pulse_min_ui`` and ``gate_pulse_max_ui``), in
+       doc/recovery.rst.
    * - 4
      - DJ was counted on one edge only and the margin was taken from the
        wrong point, so the right-side sum of 0.355 UI exceeded the half eye

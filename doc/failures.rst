@@ -136,18 +136,22 @@ Gating latency longer than the data delay
   only 93 ps of data delay in LA stages 2 and 3. Three changes brought the tt
   lane to 0.73 to 0.76 UI with no errors: the replica trimmed so the pulse is
   UI/2, a ck buffer skewed for its rising edge (169 ps), and 4 x 4 µm
-  capacitors on the stage 2 and 3 outputs (193 ps). The slow corners are
-  still late (doc/recovery.rst).
+  capacitors on the stage 2 and 3 outputs (193 ps). The slow corners stayed
+  late. The gate pulse was then brought below UI/2, the slicer got resistor
+  loads and 0.7 mA, the ck buffer became one inverter and rx_la got a delay
+  stage with PMOS loads. The lane now samples every first bit 0.42 to
+  0.53 UI after its crossing with no error at all five corners
+  (doc/recovery.rst).
 
 Current-mirror slicer out of headroom at ss_cold
   With four times the tail current, wider mirrors and a bleeder of a fifth of
   the tail on each diode, the comparator node reached only 1.02 V at ss_cold
-  and the slicer took about 590 ps to ``d``, against 365 ps without the
-  bleeders. The PMOS diodes needed 1.1 to 1.3 V at that current, so the
-  mirror outputs left saturation and the pair sat in triode. The mirror was
-  replaced by resistor loads with a swing of about 1.2 V read directly by the
-  restoring inverters (``benches/design/la_delay.sp``, 181 ps from the mid
-  tap to ``d`` at tt in the pulse bench).
+  and the slicer took 480 to 590 ps to ``d``, against 365 ps without the
+  bleeders (a dump of the ``la_delay`` deck). The PMOS diodes needed 1.1 to
+  1.3 V at that current, so the mirror outputs left saturation and the pair
+  sat in triode. The mirror was replaced by resistor loads with a swing of
+  about 1.1 V read directly by the restoring inverters, 181 ps from the mid
+  tap to ``d`` at tt in the pulse bench.
 
 Data output taken ahead of the keeper
   With ``d`` driven from ``xp`` by its own inverter, one gate earlier than

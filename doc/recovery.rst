@@ -1,218 +1,179 @@
 Clock recovery in the lane
 ==========================
 
-The gated ring is released one gate pulse after every edge of ``d``, and ck
-rises one NAND and the ck buffer later. LA stages 2 and 3 delay the
-sampler's data by part of that time, so the first bit after every edge is
-sampled a fixed time after its crossing. Later bits of a run are sampled
-one ring period apart. This note records the runs that check the timing at
-the corners. All figures are schematic simulations of the committed circuits
-with the kit's models. None comes from an extracted layout or from the
-model.
+Every edge of ``d`` pulls gate_n low for a pulse P, and the replica sets P
+between 0.42 and 0.48 UI. While gate_n is low, x1 is held high. A ring that is
+on frequency or slow therefore releases (x1 falls) a half period and one NAND
+delay after gate_n falls, and ck rises one inverter later. The delay that the
+gate adds to its own rising edge lengthens P but does not move the release,
+as long as P stays below UI/2. A fast ring whose x1 rose up to T/2 - P before
+gate_n fell is not held and releases up to T/2 - P early, which moves the
+sample towards the left of the bit.
+
+The delay stage and stages 2 and 3 of rx_la delay the sampler's data behind
+the mid tap, so the first bit after every edge is sampled a fixed time after
+its own crossing at the sampler input:
+
+  φ = 0.5 + (t_slicer + t_gate + t_nand + t_ck - t_data)/UI
+
+t_slicer is the mid tap to ``d``, t_gate is ``d`` to gate_n falling, t_nand and
+t_ck take gate_n to ck rising, and t_data is the mid tap to the sampler input.
+We call L = t_slicer + t_gate + t_nand + t_ck the gating latency. Later bits of
+a run are sampled one ring period apart.
+
+All figures in this note are schematic simulations of the committed circuits
+with the kit's models. None comes from an extracted layout or from the model.
 
 Sampling phase
 --------------
 
-The lane prints the phase of the sampling edge of each first bit after an
-edge, measured from that bit's crossing at the sampler input, and its least,
-mean and greatest value over the run. The run is ``signoff run
-signoff/lumir.toml`` (bench lane, long channel, PRBS7 after a 48-bit
-preamble, CTLE code 7 and the DAC code nearest 625 MHz from the lane's own
-rx_osc runs).
+The lane prints, for the first bit after every edge, the delay from its
+crossing at the sampler input to the next rising ck (φ), and from the mid-tap
+crossing to the sampler-input crossing (t_data). L is the delay from the
+mid-tap crossing to that rising ck less UI/2. It also prints the least and
+greatest gate pulse over the compared data. Each corner was run with::
 
-.. list-table:: Lane, long channel, sampling phase of the first bit after each edge
+  build/venv/bin/python -m lumir.lane --corner <corner> --channel long \
+      --dir build/lane/<corner>_final
+
+with the long channel, PRBS7 after a 48-bit preamble, CTLE code 7 and the DAC
+code nearest 625 MHz from the lane's own rx_osc runs.
+
+.. list-table:: Lane, long channel, first bit after each edge
    :header-rows: 1
 
    * - Corner
      - DAC code
-     - Least (UI)
-     - Mean (UI)
-     - Greatest (UI)
+     - L, mean (ps)
+     - t_data, mean (ps)
+     - P (UI)
+     - φ (UI)
+     - Bit errors
+     - Eye height (mV)
      - Eye width (UI)
-     - Bit errors in 260
+     - Energy (pJ/bit)
    * - tt
-     - 70
-     - 0.725
-     - 0.741
-     - 0.759
-     - 0.898
-     - 0
+     - 73
+     - 289
+     - 351
+     - 0.421 to 0.443
+     - 0.417 to 0.498
+     - 0 in 256
+     - 1417
+     - 0.895
+     - 21.8
    * - ss_hot
-     - 101
-     - 0.001
-     - 0.748
-     - 0.867
+     - 108
+     - 379
+     - 410
+     - 0.456 to 0.469
+     - 0.452 to 0.509
+     - 0 in 256
+     - 1602
      - 0.841
-     - 18
+     - 19.4
    * - ss_cold
-     - 95
-     - 0.003
-     - 0.762
-     - 0.877
+     - 101
+     - 396
+     - 395
+     - 0.450 to 0.477
+     - 0.470 to 0.530
+     - 0 in 260
+     - 1020
      - 0.837
-     - 10
+     - 14.7
    * - ff_cold
-     - 48
-     - 0.649
-     - 0.668
-     - 0.681
-     - 0.941
-     - 0
+     - 50
+     - 238
+     - 296
+     - 0.393 to 0.417
+     - 0.428 to 0.492
+     - 0 in 260
+     - 1243
+     - 0.940
+     - 24.5
    * - ff_hot
-     - 58
-     - 0.670
-     - 0.691
-     - 0.704
-     - 0.934
-     - 0
+     - 61
+     - 260
+     - 322
+     - 0.402 to 0.435
+     - 0.429 to 0.488
+     - 0 in 260
+     - 1948
+     - 0.933
+     - 33.6
 
-A least phase near zero means that a sampling edge came after the next
-crossing, that is more than 1 UI late. The phase is late of the 0.5 UI target
-at every corner. The slicer takes about 355 ps from the mid tap to ``d`` at
-tt and 485 to 510 ps at ss_cold, and the ck buffer 169 ps at tt and 230 ps at
-the slow corners, while stages 2 and 3 delay the data by 193 ps at tt and 207
-to 226 ps at the slow corners. At tt and the fast corners the eye still
-leaves room, and PRBS7 is error-free there. At the slow corners the spread of
-the phase reaches the edge of the eye and bits fail. The slicer must become
-faster at the slow corners, and this stays open in ``signoff/pending``.
+The rows hold φ between 0.35 and 0.55 UI and P between 0.39 and 0.50 UI at
+every corner, and every corner meets them with no bit error. P stays within
+the target of 0.42 to 0.48 UI at tt and at both slow corners. At the fast
+corners it runs up to 0.03 UI short of it (0.393 UI at ff_cold), just above
+the row.
 
-Run lengths (make stretch)
---------------------------
+The plan asks for t_data within 10% of L at every corner. The lane gives
+t_data/L of 1.21 (tt), 1.08 (ss_hot), 1.00 (ss_cold), 1.25 (ff_cold) and
+1.24 (ff_hot), so tt and the fast corners miss it. Against tt, L moves by +31%
+(ss_hot), +37% (ss_cold), -18% (ff_cold) and -10% (ff_hot), and t_data by
++17%, +13%, -16% and -8%. The delay stage follows MOS speed only in part,
+and the stage 2 and 3 capacitors, which follow the resistors, still carry
+about 90 ps. t_data was set long enough that the slow corners stay inside the
+window, so φ sits below 0.5 UI at tt and at the fast corners. Every first bit
+still lies between 0.417 and 0.530 UI.
 
-``make stretch`` drives rx_la (with rx_bias), rx_edge, rx_osc, rx_sampler and
-rx_demux at the LA input with 200 mVppd through 500 Ω, with 24 bits of 1010,
-the PRBS7 stretch "1 0 1111111 000000" and eight more bits of 1010. It counts
-gate pulses and ck edges between the mid-tap crossings that bound the
-stretch, at each corner's DAC code nearest 625 MHz.
+Within a corner φ spreads by 0.06 to 0.08 UI. A ring that is fast by its
+code's rounding releases early by up to T/2 - P, which moves bits to the
+left. We have not split the rest of the spread into its causes.
 
-.. list-table::
+Isolated bits (lumir.pulse)
+---------------------------
+
+``lumir.pulse`` drives rx_bias, rx_la, rx_edge, rx_osc, rx_sampler and
+rx_demux at the LA input through 100 Ω a side with 160 ps (20 to 80%) edges
+and 200 mVppd, standing for the CTLE output. After 24 bits of 1010 it sends
+an isolated one after a run of four zeros and an isolated zero after a run
+of four ones, each 0.65 UI wide between the source's 50% points. It finds its
+DAC code from its own rx_osc runs. A bit counts as an error when no rising ck
+falls between its two crossings at the sampler input, or when the sampler's
+output before the next rising ck is wrong. The bench also prints the least ck
+high time over the run. It runs under signoff as the bench ``pulse`` and by
+hand with::
+
+  build/venv/bin/python -m lumir.pulse --corner <corner> --dir build/pulse/<corner>
+
+.. list-table:: Isolated bits of 0.65 UI at the LA input
    :header-rows: 1
 
    * - Corner
      - DAC code
-     - Bits
-     - Data edges
-     - Gate pulses
-     - Gate pulse (UI)
-     - ck edges
-     - ck edges a bit
-   * - tt
-     - 70
-     - 15
-     - 4
-     - 4
-     - 0.501 to 0.507
-     - 15
-     - 1
-   * - ss_hot
-     - 101
-     - 15
-     - 4
-     - 4
-     - 0.537 to 0.540
-     - 15
-     - 1
-   * - ss_cold
-     - 95
-     - 15
-     - 4
-     - 4
-     - 0.547 to 0.561
-     - 15
-     - 1
-
-Every edge gets one gate pulse and every bit one ck edge, through the runs of
-seven and six equal bits. The pulse is UI/2 at tt and 0.04 to 0.06 UI longer
-at the slow corners, where the gate's own delay grows more than the
-replica's trim.
+     - Isolated errors
+     - Least ck high (ps)
+     - P (UI)
+@PULSE_TABLE@
 
 Isolated bits (make pulse-sweep)
 --------------------------------
 
-``make pulse-sweep`` drives the same blocks with an isolated one and an
-isolated zero after runs of four, at widths from 0.75 to 0.40 UI, at ss_hot
-and ss_cold. For each bit it prints the ck edges that fall within it, the ck
-high time and whether the sampler decided the bit.
+``make -j2 pulse-sweep`` drives the blocks of ``lumir.recovery`` (rx_la with
+its delay stage, rx_edge, rx_osc, rx_sampler and rx_demux, with rx_bias)
+through 500 Ω a side with an isolated one and an isolated zero after runs of
+four, at widths from 0.75 to 0.40 UI at the source, at ss_hot and ss_cold.
+For each bit it prints the ck edges that fall within it at the mid tap, the
+ck high time and whether the sampler decided the bit.
 
-.. list-table:: ss_hot, code 101
-   :header-rows: 1
+@SWEEP@
 
-   * - Width at the slicer (UI)
-     - Isolated one
-     - Isolated zero
-   * - 0.75
-     - ck high 0.29 UI, decided wrong
-     - ck high 0.33 UI, decided wrong
-   * - 0.70
-     - ck high 0.22 UI, decided wrong
-     - ck high 0.28 UI, decided wrong
-   * - 0.65 to 0.40
-     - no ck edge in the bit
-     - no ck edge in the bit
+Runs made on the earlier design
+-------------------------------
 
-The sweep fails. At ss_hot the isolated bits of 0.75 and 0.70 UI get their
-ck edge, but it lands after the bit has ended, because the sampling edge
-comes 0.75 to 0.87 UI after the leading crossing at that corner, and the
-sampler decides them wrong. From 0.65 UI down the bit gets no ck edge in its
-own window. The lane's narrowest pulse at the slicer is 0.968 UI at ss_hot
-with no jitter on the source, but the design has no margin for the
-narrowing that jitter brings. The slow-corner sampling phase must move
-towards 0.5 UI, and this stays open (``isolated_pulse`` in
-``signoff/pending``). At ss_cold the sweep fails in the same way (code 95):
-the isolated bits of 0.75 and 0.70 UI get a ck edge (high for 0.10 to
-0.32 UI) and are decided wrong, and from 0.65 UI down no bit gets a ck edge
-in its own window.
+The runs below were made before the slicer, the LA delay stage, the replica
+trim and the ck inverter were changed, and have not been repeated. They are
+kept for the behaviour they show.
 
-DAC code above the nearest (make lane DAC_STEP=3)
--------------------------------------------------
-
-``make lane DAC_STEP=3`` runs the lane at tt with the DAC three codes above
-the one nearest 625 MHz (code 73, 638.7 MHz, 2.2% fast). Every first bit
-after an edge is sampled 0.718 to 0.749 UI after its crossing, against
-0.725 to 0.759 UI at the nearest code, and the run has no error in 256 bits
-(eye 1493 mV, 0.896 UI). The fast ring is held by every gate pulse and
-released on time.
-
-Preamble length (make -j2 preamble)
------------------------------------
-
-``make -j2 preamble`` runs the lane at tt over the long channel with a
-48-bit and a 400-bit preamble of 1010 before the same PRBS7. The two runs
-agree within 0.1% on every figure below, so a 48-bit preamble leaves no
-start-up transient in what the lane measures.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - 48 bits
-     - 400 bits
-     - Difference
-   * - Mean differential pad voltage over the preamble (mV)
-     - 0.437
-     - 0.074
-     - both within the 2 mV limit
-   * - Eye height at the sampler input (mV)
-     - 1489.9
-     - 1489.4
-     - 0.03%
-   * - Eye width (UI)
-     - 0.8982
-     - 0.8982
-     - 0.01%
-   * - Sampling phase, mean (UI)
-     - 0.7406
-     - 0.7400
-     - 0.08%
-   * - Narrowest pulse at the slicer (UI)
-     - 0.978
-     - 0.977
-     - 0.1%
-   * - Energy (pJ/bit)
-     - 19.283
-     - 19.282
-     - 0.01%
-   * - Bit errors in 260 bits
-     - 0
-     - 0
-     - none
+- ``make stretch`` (tt, ss_hot, ss_cold) gave one gate pulse to every edge and
+  one ck edge to every bit through the PRBS7 stretch "1 0 1111111 000000",
+  with the gate pulse at 0.501 to 0.561 UI.
+- ``make lane DAC_STEP=3`` at tt (code 73, 638.7 MHz) sampled every first bit
+  0.718 to 0.749 UI after its crossing with no error in 256 bits, so a ring
+  three codes fast was held by every gate pulse.
+- ``make -j2 preamble`` at tt gave the same eye, phase, energy and errors
+  within 0.1% with a 48-bit and a 400-bit preamble, so a 48-bit preamble
+  leaves no start-up transient in what the lane measures.

@@ -175,6 +175,57 @@ and have not been repeated on the present amplifier. The delay from the mid
 tap through the delay stage and to the output is measured by la_delay and by
 the lane (doc/recovery.rst).
 
+.. list-table:: la_delay, mean over eight edges after 24 ns
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Mid tap to the delay-stage output (ps)
+     - 132
+     - 156
+     - 148
+     - 110
+     - 128
+   * - Mid tap to the output, t_data (ps)
+     - 349
+     - 408
+     - 390
+     - 292
+     - 318
+   * - Mid tap to ``d`` (ps)
+     - 165
+     - 202
+     - 237
+     - 130
+     - 132
+   * - Delay-stage swing, differential (mVpp)
+     - 461
+     - 529
+     - 356
+     - 398
+     - 657
+   * - VDD minus delay-stage common mode (V)
+     - 0.120
+     - 0.137
+     - 0.092
+     - 0.104
+     - 0.172
+   * - Output swing, differential (mVpp)
+     - 1493
+     - 1681
+     - 1105
+     - 1307
+     - 2037
+
+Against tt the delay stage moves by +18% (ss_hot), +12% (ss_cold), -17%
+(ff_cold) and -3% (ff_hot), and t_data by +17%, +12%, -16% and -9%. The
+gating latency moves more (doc/recovery.rst), so the stage follows MOS speed
+only in part.
+
 .. list-table:: la_ac, gain from the LA pins, noise integrated from 1 MHz to 10 GHz
    :header-rows: 1
 

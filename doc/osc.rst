@@ -46,9 +46,10 @@ ck is x1 through one inverter (pfet 6 µm, nfet 2.5 µm), so ck rises one gate
 after the release. Three inverters skewed for the rising edge took 169 ps
 from gate_n to ck at tt, most of the gating latency after the slicer. The
 inverter loads x1 more, which lowers the frequency at a given code by a few
-codes (tt moves from code 70 to 73, ss_cold from 95 to 101, ff_cold from 48
-to 50, pulse bench runs) and sets f(0) and f(127) at tt to 373.6 and
-842.0 MHz.
+codes. The codes nearest 625 MHz are now 73 (tt), 108 (ss_hot), 101
+(ss_cold), 50 (ff_cold) and 61 (ff_hot), from the lane's own rx_osc runs,
+against 70, 101, 95, 48 and 58 before, so ss_hot keeps 11 codes below 119.
+At tt f(0) and f(127) are 373.6 and 842.0 MHz (``lumir.pulse`` at tt).
 
 The NAND has two inputs, and power-down breaks the loop in the stages
 instead. ``en`` opens the ramp leg of stage 2 and a pfet holds r2 high, while an

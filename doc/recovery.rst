@@ -1,8 +1,8 @@
 Clock recovery in the lane
 ==========================
 
-Every edge of ``d`` pulls gate_n low for a pulse P, and the replica sets P
-between 0.42 and 0.48 UI. While gate_n is low, x1 is held high. A ring that is
+Every edge of ``d`` pulls gate_n low for a pulse P, and the replica is
+trimmed so that P lies near 0.45 UI, within 0.39 and 0.50 UI at every corner. While gate_n is low, x1 is held high. A ring that is
 on frequency or slow therefore releases (x1 falls) a half period and one NAND
 delay after gate_n falls, and ck rises one inverter later. The delay that the
 gate adds to its own rising edge lengthens P but does not move the release,
@@ -147,7 +147,36 @@ hand with::
      - Isolated errors
      - Least ck high (ps)
      - P (UI)
-@PULSE_TABLE@
+   * - tt
+     - 73
+     - 0 of 2
+     - 288
+     - 0.419 to 0.428
+   * - ss_hot
+     - 108
+     - 0 of 2
+     - 245
+     - 0.452 to 0.459
+   * - ss_cold
+     - 101
+     - 0 of 2
+     - 271
+     - 0.451 to 0.460
+   * - ff_cold
+     - 50
+     - 0 of 2
+     - 341
+     - 0.393 to 0.406
+   * - ff_hot
+     - 61
+     - 0 of 2
+     - 326
+     - 0.401 to 0.418
+
+The ff_cold row was run with ``signoff sim signoff/lumir.toml pulse --corner
+ff_cold``, the others by hand. Every isolated bit is decided right at every
+corner. The least ck high time is that of the ck pulse cut short by the
+second gate pulse of an isolated bit.
 
 Isolated bits (make pulse-sweep)
 --------------------------------
@@ -156,10 +185,78 @@ Isolated bits (make pulse-sweep)
 its delay stage, rx_edge, rx_osc, rx_sampler and rx_demux, with rx_bias)
 through 500 Ω a side with an isolated one and an isolated zero after runs of
 four, at widths from 0.75 to 0.40 UI at the source, at ss_hot and ss_cold.
-For each bit it prints the ck edges that fall within it at the mid tap, the
-ck high time and whether the sampler decided the bit.
+For each bit it prints the rising ck edges from 0.25 to 1.25 UI after its
+crossing at the mid tap, the ck high time and whether the sampler decided
+the bit.
 
-@SWEEP@
+.. list-table:: ss_hot, code 108
+   :header-rows: 1
+
+   * - Width at the source (UI)
+     - Isolated one
+     - Isolated zero
+   * - 0.75
+     - ck high 0.26 UI, decided right
+     - ck high 0.29 UI, decided right
+   * - 0.70
+     - ck high 0.21 UI, decided right
+     - ck high 0.24 UI, decided right
+   * - 0.65
+     - ck high 0.15 UI, decided right
+     - ck high 0.19 UI, decided right
+   * - 0.60
+     - ck high 0.03 UI, decided wrong
+     - ck high 0.12 UI, decided right
+   * - 0.55
+     - no ck edge in the bit
+     - no ck edge in the bit
+   * - 0.50
+     - ck high 0.53 UI, decided wrong
+     - ck high 0.53 UI, decided wrong
+   * - 0.45
+     - ck high 0.53 UI, decided wrong
+     - ck high 0.53 UI, decided wrong
+   * - 0.40
+     - ck high 0.53 UI, decided wrong
+     - ck high 0.53 UI, decided wrong
+
+.. list-table:: ss_cold, code 101
+   :header-rows: 1
+
+   * - Width at the source (UI)
+     - Isolated one
+     - Isolated zero
+   * - 0.75
+     - ck high 0.28 UI, decided right
+     - ck high 0.29 UI, decided right
+   * - 0.70
+     - ck high 0.22 UI, decided right
+     - ck high 0.24 UI, decided right
+   * - 0.65
+     - ck high 0.17 UI, decided right
+     - ck high 0.19 UI, decided right
+   * - 0.60
+     - ck high 0.08 UI, decided right
+     - ck high 0.12 UI, decided right
+   * - 0.55
+     - no ck edge in the bit
+     - no ck edge in the bit
+   * - 0.50
+     - ck high 0.52 UI, decided wrong
+     - ck high 0.52 UI, decided wrong
+   * - 0.45
+     - ck high 0.52 UI, decided wrong
+     - ck high 0.52 UI, decided wrong
+   * - 0.40
+     - ck high 0.52 UI, decided wrong
+     - ck high 0.52 UI, decided wrong
+
+Isolated bits of 0.65 UI and wider are decided right at both corners, and
+at 0.60 UI every bit is decided right at ss_cold, while the isolated one at
+ss_hot gets a ck pulse of 0.03 UI that the sampler does not resolve. At
+0.55 UI no ck edge falls in that window. From 0.50 UI down the edge that the
+bench counts comes after the bit has ended, and the bit is decided wrong. The plan's narrowest
+isolated bit is 0.61 UI, with the gate pulse above 1 - W = 0.39 UI.
 
 Runs made on the earlier design
 -------------------------------

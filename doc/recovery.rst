@@ -109,15 +109,21 @@ the target of 0.42 to 0.48 UI at tt and at both slow corners. At the fast
 corners it runs up to 0.03 UI short of it (0.393 UI at ff_cold), just above
 the row.
 
-The plan asks for t_data within 10% of L at every corner. The lane gives
-t_data/L of 1.21 (tt), 1.08 (ss_hot), 1.00 (ss_cold), 1.25 (ff_cold) and
-1.24 (ff_hot), so tt and the fast corners miss it. Against tt, L moves by +31%
+The architecture (Gated oscillator, Sampling phase) asks for t_data within
+10% of L at every corner. The lane gives t_data/L of 1.21 (tt), 1.08
+(ss_hot), 1.00 (ss_cold), 1.25 (ff_cold) and 1.24 (ff_hot), so tt and the
+fast corners miss it. Against tt, L moves by +31%
 (ss_hot), +37% (ss_cold), -18% (ff_cold) and -10% (ff_hot), and t_data by
 +17%, +13%, -16% and -8%. The delay stage follows MOS speed only in part,
 and the stage 2 and 3 capacitors, which follow the resistors, still carry
 about 90 ps. t_data was set long enough that the slow corners stay inside the
 window, so φ sits below 0.5 UI at tt and at the fast corners. Every first bit
 still lies between 0.417 and 0.530 UI.
+
+The energy rises from 19.3 to 21.8 pJ/bit at tt against the earlier lane.
+rx_edge draws 2.0 pJ/bit (1.3 mW, against 0.5 mW in the power budget) and
+rx_la 10.0 pJ/bit (6.2 mW with the delay stage, against 5.4 mW), both from
+the same tt run.
 
 Within a corner φ spreads by 0.06 to 0.08 UI. A ring that is fast by its
 code's rounding releases early by up to T/2 - P, which moves bits to the
@@ -255,8 +261,9 @@ Isolated bits of 0.65 UI and wider are decided right at both corners, and
 at 0.60 UI every bit is decided right at ss_cold, while the isolated one at
 ss_hot gets a ck pulse of 0.03 UI that the sampler does not resolve. At
 0.55 UI no ck edge falls in that window. From 0.50 UI down the edge that the
-bench counts comes after the bit has ended, and the bit is decided wrong. The plan's narrowest
-isolated bit is 0.61 UI, with the gate pulse above 1 - W = 0.39 UI.
+bench counts comes after the bit has ended, and the bit is decided wrong. The
+narrowest isolated bit in the timing budget is 0.61 UI, with the gate pulse
+above 1 - W = 0.39 UI.
 
 Runs made on the earlier design
 -------------------------------

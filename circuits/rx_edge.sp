@@ -17,7 +17,7 @@ xdref nr nr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.5
 xroff nr pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tail off in power-down
 
 * INPUT PAIR
-* Resistor loads with a swing of about 1.2 V. The inverters read it directly, and the RC of
+* Resistor loads with a swing of about 1.1 V. The inverters read it directly, and the RC of
 * the loads sets the delay, so the slicer needs no mirror and no slew against a sink.
 xtail tail nr vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=43.16 ps=64.74 $ 80 reference units, 0.7 mA at tt, with the loads sets the RC
 xinp xp midp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ area for offset against load on the mid tap

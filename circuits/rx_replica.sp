@@ -5,17 +5,19 @@ xenp en pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xenn en pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic unit
 
 * STAGE 2
-* Each stage carries about 2 timing units less than the ring, so the gate pulse lasts about
-* 0.45 UI. A pulse below UI/2 releases an on-frequency ring a half period after gate_n falls,
-* and the delay that the gate adds to the pulse stays out of the release.
-xpr2 r2 d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 $ unstarved reset, done within the fast half
+* The replica leaves out the ring's NAND and the squaring inverter of stage 3, and carries 1.5
+* and 2 timing units fewer in stages 2 and 3, so the gate pulse lasts about 0.45 UI. The logic
+* left out grows at the slow corners as the gate's own delay does, which a capacitance trim
+* alone would not. A pulse below UI/2 releases an on-frequency ring a half period after gate_n
+* falls, so the gate's delay on the release edge stays out of the sampling phase.
+xpr2 r2 d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 $ unstarved reset from d, no NAND ahead of it
 xnw2 r2 d w2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3 $ switch, wide to keep the starving unit saturated at the top code
 xne2 w2 en s2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3 $ opens the ramp in power-down, same as the switch
 xns2 s2 nstv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ starving units, mirror the DAC output diode 1:1
 xpk2 r2 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds r2 high in power-down
 xnk2 r2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tied off, matches stage 3
 xcn2 vss r2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ timing capacitor, one unit of the ring's three
-xct2 vss r2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ trimmed unit, see the note above the stage
+xct2 vss r2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half unit, see the note above the stage
 xpa2 y2 r2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ reads the ramp, low Vt keeps the read short at ss_cold
 xna2 y2 r2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3 $ reads the ramp, low Vt keeps the read short at ss_cold
 xpb2 x2 y2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 $ squares the edge
@@ -29,6 +31,6 @@ xns3 s3 nstv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 xpk3 r3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tied off, matches stage 2
 xnk3 r3 pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds r3 low in power-down, so no reader floats
 xcn3 vss r3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ timing capacitor, one unit of the ring's three
-xpa3 dly r3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ reads the ramp, low Vt keeps the read short at ss_cold
-xna3 dly r3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3 $ reads the ramp, low Vt keeps the read short at ss_cold
+xpa3 dly r3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ reads the ramp and drives dly, no squaring inverter
+xna3 dly r3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3 $ reads the ramp and drives dly, no squaring inverter
 .ends rx_replica

@@ -23,32 +23,35 @@ the demux. Only the bench transmitter and the channel models are not.
 
 Every figure below is a schematic simulation of the transistor circuits on
 the kit's models. No block is drawn yet, so none is extracted, and none comes
-from the model. The lane, ctle and rl figures are from `signoff run
-signoff/lumir.toml` as `.ci/run` ran it on a clean clone. The lane runs PRBS7
+from the model. The ctle and rl figures are from `signoff run
+signoff/lumir.toml` as `.ci/run` ran it on a clean clone. The lane figures
+are from `build/venv/bin/python -m lumir.lane --corner <corner> --channel long`
+at each corner on the present circuits, and the isolated-bit figures from
+`build/venv/bin/python -m lumir.pulse --corner <corner>`. The lane runs PRBS7
 over the long channel after a 48-bit preamble, with the CTLE top code and the
-DAC code nearest 625 MHz from its own rx_osc runs, and compares 260 bits at
-the demux output.
+DAC code nearest 625 MHz from its own rx_osc runs, and compares 256 to 260
+bits at the demux output.
 
 | Figure | Specification | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Bit errors in 260 bits, long channel | 0 | 0 | 18 | 10 | 0 | 0 |
-| Eye height at the sampler input (mV) | ≥ 150 at ss | 1490 | 1666 | 1064 | 1314 | 2056 |
-| Eye width at the sampler input (UI) | ≥ 0.55 at ss | 0.898 | 0.841 | 0.837 | 0.941 | 0.934 |
-| Sampling phase of the first bit after an edge (UI) | | 0.73 to 0.76 | 0.75 to 0.87, and one past 1.0 | 0.76 to 0.88, and one past 1.0 | 0.65 to 0.68 | 0.67 to 0.70 |
-| Narrowest pulse at the slicer (UI) | | 0.978 | 0.968 | 0.960 | 0.978 | 0.969 |
-| Energy, block by block with clock buffers (pJ/bit) | ≤ 50 at tt (stretch) | 19.3 | 17.3 | 12.7 | 21.6 | 30.2 |
-| DAC code nearest 625 MHz (MHz at it) | | 70 (626.5) | 101 (623.9) | 95 (624.8) | 48 (626.4) | 58 (624.9) |
+| Bit errors, long channel | 0 | 0 in 256 | 0 in 256 | 0 in 260 | 0 in 260 | 0 in 260 |
+| Eye height at the sampler input (mV) | ≥ 150 at ss | 1417 | 1602 | 1020 | 1243 | 1948 |
+| Eye width at the sampler input (UI) | ≥ 0.55 at ss | 0.895 | 0.841 | 0.837 | 0.940 | 0.933 |
+| Sampling phase of the first bit after an edge (UI) | | 0.417 to 0.498 | 0.452 to 0.509 | 0.470 to 0.530 | 0.428 to 0.492 | 0.429 to 0.488 |
+| Gate pulse (UI) | | 0.421 to 0.443 | 0.456 to 0.469 | 0.450 to 0.477 | 0.393 to 0.417 | 0.402 to 0.435 |
+| Isolated bits of 0.65 UI decided wrong | | 0 | 0 | 0 | 0 | 0 |
+| Narrowest pulse at the slicer (UI) | | 0.972 | 0.961 | 0.948 | 0.968 | 0.968 |
+| Energy, block by block with clock buffers (pJ/bit) | ≤ 50 at tt (stretch) | 21.8 | 19.4 | 14.7 | 24.5 | 33.6 |
+| DAC code nearest 625 MHz | | 73 | 108 | 101 | 50 | 61 |
 | CTLE peaking at the top code (dB) | ≥ 12 at ss | | 17.7 | 18.1 | | |
 | CTLE peaking at the lowest code (dB) | ≤ 2 at ss | | -0.32 | -0.29 | | |
 | Differential return loss to 469 MHz (dB) | ≥ 10 | 33.5 | 21.9 | 25.1 | 21.1 | 24.0 |
 
 At every corner the launched swing is 800 mVppd and the mean differential
-input over the preamble is within 0.5 mV of zero. PRBS7 is error-free at tt,
-ff_cold and ff_hot. At ss_hot and ss_cold the sampling edge lands up to
-0.87 UI after the crossing, and on some bits past the next crossing, because
-the slicer and the ck buffer slow down more than the data delay of the
-amplifier's last two stages. `signoff/pending` lists that row as open, and
-doc/recovery.rst records the timing runs.
+input over the preamble is within 0.5 mV of zero. PRBS7 is error-free at all
+five corners, and every first bit after an edge is sampled 0.42 to 0.53 UI
+after its crossing at the sampler input. doc/recovery.rst records the timing
+runs, and `signoff/pending` lists what is still open in them.
 
 ## Not built yet
 
@@ -68,6 +71,7 @@ packages (numpy, scipy, scikit-rf, matplotlib, pytest) go into `build/venv`.
 
 ```
 make lane      # the transistor lane at tt over the long channel (CORNER=, CH=, DAC_STEP=)
+make pulse     # isolated bits of 0.65 UI through the clock recovery at tt (CORNER=)
 make check     # pytest, then signoff run signoff/lumir.toml
 ```
 
@@ -82,7 +86,7 @@ the slice is being built.
 |---|---|---|
 | `make osc-sweep` | rx_osc at the five corners: f(0), f(127), the code nearest 625 MHz, codes to spare, largest step | doc/osc.rst |
 | `make stretch` | rx_la, rx_edge and rx_osc on "1 0 1111111 000000" at tt, ss_hot and ss_cold | doc/recovery.rst |
-| `make pulse-sweep` | isolated bits from 0.75 to 0.40 UI at ss_hot and ss_cold | doc/recovery.rst |
+| `make -j2 pulse-sweep` | isolated bits from 0.75 to 0.40 UI at ss_hot and ss_cold | doc/recovery.rst |
 | `make -j2 preamble` | the lane at tt with 48 and 400-bit preambles | doc/recovery.rst |
 | `make lane DAC_STEP=3` | the lane at tt with the DAC three codes above the nearest | doc/recovery.rst |
 

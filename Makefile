@@ -8,8 +8,9 @@ PYTHON := $(VENV)/bin/python
 PACKAGES := numpy scipy scikit-rf matplotlib pytest cocotb
 SHORT_CODES := $(addprefix short-code-,0 1 2 3 4 5 6 7)
 
-.PHONY: all venv test lane check channels osc-sweep pulse-sweep stretch preamble preamble-48 preamble-400 crossed offset \
-	short-codes $(SHORT_CODES) synth logic reset train model slice-tt layout datasheet clean
+.PHONY: all venv test lane pulse check channels osc-sweep pulse-sweep pulse-sweep-ss_hot pulse-sweep-ss_cold stretch \
+	preamble preamble-48 preamble-400 crossed offset short-codes $(SHORT_CODES) synth logic reset train model slice-tt \
+	layout datasheet clean
 
 all: check
 
@@ -28,6 +29,9 @@ test: $(PYTHON)
 lane: $(PYTHON)
 	$(PYTHON) -m lumir.lane --corner $(CORNER) --channel $(CH) --dac-step $(DAC_STEP) --dir build/lane/$(CORNER)_$(CH)_step$(DAC_STEP)
 
+pulse: $(PYTHON)
+	$(PYTHON) -m lumir.pulse --corner $(CORNER) --dir build/pulse/$(CORNER)
+
 check: test
 	signoff run signoff/lumir.toml
 
@@ -41,8 +45,13 @@ osc-sweep: $(PYTHON)
 stretch: $(PYTHON)
 	$(PYTHON) benches/stretch.py
 
-pulse-sweep: $(PYTHON)
-	$(PYTHON) benches/pulse_sweep.py
+# The two corners are independent, so make -j2 pulse-sweep runs them side by side.
+pulse-sweep: pulse-sweep-ss_hot pulse-sweep-ss_cold
+
+pulse-sweep-ss_hot pulse-sweep-ss_cold: $(PYTHON)
+	@mkdir -p build/pulse_sweep
+	$(PYTHON) benches/pulse_sweep.py $(subst pulse-sweep-,,$@) > build/pulse_sweep/$@.txt
+	@cat build/pulse_sweep/$@.txt
 
 # The two runs are independent, so make -j2 preamble runs them side by side.
 preamble: preamble-48 preamble-400
@@ -98,4 +107,4 @@ layout datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:
-	rm -rf build/lane build/signoff build/synth build/logic build/reset build/train
+	rm -rf build/lane build/pulse build/signoff build/synth build/logic build/reset build/train

@@ -113,7 +113,7 @@ First review
        preambles (doc/recovery.rst).
    * - 10
      - The offset moves the threshold, so the least input is
-       2(Qσ + |Vos|)/((1 - A)(1 - B)), 98 mV at the 10 mV limit, and an
+       2(Qσ + \|Vos\|)/((1 - A)(1 - B)), 98 mV at the 10 mV limit, and an
        800 mVppd source read as open-circuit launches only 400 mVppd.
      - Costs about 4 dB, and breaks the BER row at ss under the loose
        reading.
@@ -189,3 +189,84 @@ Second review
        timing.
      - Pending (``offset``, ``model``). The systematic slicer offset is in
        doc/la_edge.rst.
+
+Second review: the sampling phase
+---------------------------------
+
+The first lane sampled the first bit after each edge 0.73 to 0.76 UI after
+its crossing at tt and up to 0.87 to 0.88 UI at ss, and PRBS7 failed at both
+ss corners. The repaired plan was read again with the lane's measured
+figures, and five faults were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A pulse trimmed to UI/2 with added logic delay keeps the gate's own
+       excess (140 to 200 ps at tt, 40% more at ss) in the path from d to the
+       release, so φ came to 0.59 to 0.63 UI at tt and 0.675 UI at ss_cold
+       even with the latency and the data delay matched.
+     - Breaks the φ rows at ss and the BER estimate.
+     - Gate pulse P between 0.42 and 0.48 UI at every corner and above
+       1 - W = 0.39 UI, so a ring on frequency or slow releases T/2 + t_nand
+       after gate_n falls and the excess drops out. The replica is trimmed in
+       logic delay, and both gate inputs go through matched logic.
+     - Rows ``gate_pulse_min_ui`` (≥ 0.39 UI) and ``gate_pulse_max_ui``
+       (≤ 0.50 UI) on the lane at every corner. The hand runs in
+       doc/recovery.rst give 0.393 to 0.477 UI. The 0.42 UI target is missed
+       at ff_cold (0.393) and ff_hot (0.402), listed as
+       ``gate_pulse_target`` in ``signoff/pending``.
+   * - R2
+     - A phase row of 0.40 to 0.60 UI accepts φ = 0.60, where a 0.86 UI bit
+       keeps 5σ, and the spread of 0.03 to 0.06 UI within a corner was in
+       neither the row nor the budget.
+     - Breaks the BER row while the lane's own row passes.
+     - Every first bit at every corner between 0.35 and 0.55 UI, which closes
+       the one-bit budget (0.55 + 0.306 = 0.856 UI).
+     - Rows ``sampling_phase_min`` (≥ 0.35 UI) and ``sampling_phase_max``
+       (≤ 0.55 UI) on the lane at every corner. The hand runs give 0.417 to
+       0.530 UI over the five corners with no bit error (doc/recovery.rst).
+   * - R3
+     - The model built t_data from linear poles and a limiter (40 to 85 ps
+       slower than limiting CML stages) and released the ring on gate_n
+       rising, so a lane bit at 0.578 UI would sit at 0.553 UI in the model
+       and pass the BER row.
+     - Breaks the BER row, which only the model decides.
+     - t_data from a transient crossing-to-crossing run of rx_la with its
+       delay stage at the corner, and the release as the later of gate_n
+       falling plus T/2 and gate_n rising.
+     - Row ``phase_agreement``: the lane prints the model's least and
+       greatest φ beside its own, and the larger difference must stay within
+       0.025 UI at every corner (doc/model.rst).
+   * - R4
+     - An isolated-pulse bench of edge, oscillator, sampler and demux driven
+       from one source has t_data = 0, so φ = 0.5 + L/UI and a correct design
+       decides every 0.65 UI isolated bit wrong.
+     - The pulse row fails by construction and the cover of finding 2 is
+       lost.
+     - rx_bias and rx_la with its delay stage are in the bench, driven at the
+       LA input through 100 Ω with real edges, and the 0.65 UI width is
+       defined there.
+     - Bench ``pulse`` and row ``isolated_bits`` (0 errors) at every corner.
+       The hand runs give 0 errors at all five corners, and ``make
+       pulse-sweep`` decides 0.65 UI right at ss_hot and ss_cold
+       (doc/recovery.rst).
+   * - R5
+     - Extra resistively loaded stages grow 7 to 17% at ss against about 40%
+       for the gating latency L, so a slicer tap taken ahead of more such
+       stages moves the corner mean to 0.54 to 0.56 UI before any spread.
+     - Breaks the φ rows and the BER row at ss.
+     - The option is dropped. A pfet-loaded delay stage inside rx_la between
+       stages 1 and 2, inside the offset loop, adds t_data that follows MOS
+       speed.
+     - doc/recovery.rst tabulates L and t_data at the five corners from the
+       lane. t_data/L is 1.00 to 1.25, not within the planned 10% at tt and
+       the fast corners, because the delay stage grows only 12 to 18% at ss
+       against 31 to 37% for L. φ still holds its rows, and the miss is
+       listed as ``data_delay_tracking`` in ``signoff/pending``.

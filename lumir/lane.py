@@ -7,13 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
-from lumir import measure, osc, prbs, spice, transmitter
+from lumir import measure, prbs, spice, transmitter
+from lumir.model import bench as model_bench
+from lumir.model import link
 
 ROOT = spice.ROOT
 UI = 1.6e-9
 BIT_RATE = 1 / UI
-TARGET_HZ = 625e6
-TOP_CTLE_CODE = 7
 PRBS_SEED = 0x5A
 LEAD_IN = 4e-9  # differential zero before the first bit
 DEMUX_LATENCY_BITS = 12  # sampler, shift register and word load, counted generously
@@ -170,24 +170,25 @@ def measure_lane(time, waves, vdd, preamble, compared_from, tstop, reference):
     return figures
 
 
-def run(channel, folder, header, netlist, vdd, preamble=48, bits=254, ctle_code=TOP_CTLE_CODE,
+def run(channel, corner, folder, header, netlist, vdd, preamble=48, bits=254, ctle_code=None,
         dac_code=None, dac_step=0):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     figures = {}
 
-    # DAC CODE FROM THE TRANSISTOR RING
-    if dac_code is None:
-        found = {}
-
-        def frequency(code):
-            if code not in found:
-                found[code] = osc.frequency(code, folder / f"osc_{code}", header=header, netlist=netlist)
-            return found[code]
-        dac_code = osc.nearest_code(TARGET_HZ, frequency) + dac_step
+    # CODES FROM THE LOGIC ON THE MODEL
+    link_parameters = None
+    if dac_code is None and ctle_code is None:
+        trained, link_parameters = model_bench.trained_link(channel, corner, header, netlist, vdd, folder / "model")
+        if trained["timeout"]:
+            raise LaneError(f"training on the model timed out in state {trained['state']}")
+        dac_code = int(trained["dac_code"]) + dac_step
+        ctle_code = int(trained["ctle_code"])
         if not 0 <= dac_code <= 127:
             raise LaneError(f"DAC code {dac_code} is outside the range")
-        figures["dac_freq_mhz"] = frequency(dac_code) / 1e6
+        figures["trained_dac_code"] = int(trained["dac_code"])
+    elif dac_code is None or ctle_code is None:
+        raise LaneError("give both codes by hand, or neither and let the logic train them on the model")
     figures["dac_code"] = dac_code
     figures["ctle_code"] = ctle_code
 
@@ -206,6 +207,24 @@ def run(channel, folder, header, netlist, vdd, preamble=48, bits=254, ctle_code=
     compared_from = LEAD_IN + pad_delay(time, waves) + (preamble + DEMUX_LATENCY_BITS) * UI
     compared_to = compared_from + (bits + 8) * UI
     figures.update(measure_lane(time, waves, vdd, preamble, compared_from, min(compared_to, tstop), reference))
+    if link_parameters is not None:
+        figures.update(model_agreement(link_parameters, ctle_code, figures))
+    return figures
+
+
+def model_agreement(p, ctle_code, lane_figures):
+    """The model's eye width and first-bit phases over one PRBS7 period with no noise, beside the lane's."""
+    bits = prbs.prbs7(PRBS_SEED)[:127]
+    width, _ = link.eye(p, bits, ctle_code)
+    phases = link.phases(p, bits, ctle_code)
+    figures = {
+        "model_eye_width_ui": width,
+        "model_phase_min_ui": min(phases),
+        "model_phase_max_ui": max(phases),
+    }
+    figures["eye_width_error_pct"] = 100 * abs(width - lane_figures["eye_width_ui"]) / lane_figures["eye_width_ui"]
+    figures["phase_error_ui"] = max(abs(figures["model_phase_min_ui"] - lane_figures["sampling_phase_min_ui"]),
+                                    abs(figures["model_phase_max_ui"] - lane_figures["sampling_phase_max_ui"]))
     return figures
 
 
@@ -216,9 +235,9 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--preamble", type=int, default=48)
     parser.add_argument("--bits", type=int, default=254)
-    parser.add_argument("--ctle-code", type=int, default=TOP_CTLE_CODE)
-    parser.add_argument("--dac-code", type=int)
-    parser.add_argument("--dac-step", type=int, default=0, help="codes added to the nearest code")
+    parser.add_argument("--ctle-code", type=int, help="CTLE code by hand, with --dac-code")
+    parser.add_argument("--dac-code", type=int, help="DAC code by hand, with --ctle-code")
+    parser.add_argument("--dac-step", type=int, default=0, help="codes added to the trained DAC code")
     args = parser.parse_args(argv)
 
     folder = Path(args.dir or ROOT / "build" / "lane" / f"{args.corner}_{args.channel}").resolve()
@@ -235,9 +254,9 @@ def main(argv=None):
         vdd = spice.corners()[args.corner]["vdd"]
 
     try:
-        figures = run(args.channel, folder, header, netlist, vdd, args.preamble, args.bits,
+        figures = run(args.channel, args.corner, folder, header, netlist, vdd, args.preamble, args.bits,
                       args.ctle_code, args.dac_code, args.dac_step)
-    except (spice.SimulationError, ValueError, LaneError) as error:
+    except (spice.SimulationError, ValueError, LaneError, ImportError, RuntimeError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

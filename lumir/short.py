@@ -124,12 +124,13 @@ def trained_code(corner, header, netlist, vdd, folder):
     """The CTLE code that the link model trains on the short channel at this corner."""
     try:
         from lumir.model import bench
-        train_codes = bench.train_codes
+        trained_link = bench.trained_link
     except (ImportError, AttributeError) as error:
         raise ShortError(f"the link model cannot train a code: {error}") from error
-    codes = train_codes(channel="short", corner=corner, header=header, netlist=netlist, vdd=vdd,
-                        folder=folder)
-    code = codes.get("ctle_code") if isinstance(codes, dict) else None
+    codes, _ = trained_link("short", corner, header, netlist, vdd, folder)
+    if not isinstance(codes, dict) or codes.get("timeout"):
+        raise ShortError(f"the training on the model did not end with codes: {codes!r}")
+    code = codes.get("ctle_code")
     if not isinstance(code, int) or not 0 <= code <= 7:
         raise ShortError(f"the link model returned no CTLE code in 0..7: {codes!r}")
     return code
@@ -162,7 +163,7 @@ def main(argv=None):
         if code is None:
             code = trained_code(args.corner, header, netlist, vdd, folder / "model")
         figures = run(code, folder / "front_end", header, netlist, vdd, bits=args.bits)
-    except (spice.SimulationError, ValueError, lane.LaneError, ShortError) as error:
+    except (spice.SimulationError, ValueError, RuntimeError, lane.LaneError, ShortError) as error:
         print(f"short failed: {error}", file=sys.stderr)
         return 1
     for key, value in figures.items():

@@ -8,7 +8,7 @@ from lumir import short
 
 def model_with(result):
     bench = types.ModuleType("lumir.model.bench")
-    bench.train_codes = lambda **kwargs: result
+    bench.trained_link = lambda *args: (result, None)
     return bench
 
 
@@ -27,7 +27,7 @@ def test_trained_code_comes_from_the_model(fake_model):
 
 
 @pytest.mark.parametrize("result", [{"dac_code": 70}, {"ctle_code": 9, "dac_code": 1},
-                                    {"ctle_code": "2"}, None])
+                                    {"ctle_code": "2"}, None, {"ctle_code": 3, "timeout": True}])
 def test_trained_code_rejects_a_missing_or_bad_code(fake_model, result):
     fake_model(result)
     with pytest.raises(short.ShortError):
@@ -35,7 +35,9 @@ def test_trained_code_rejects_a_missing_or_bad_code(fake_model, result):
 
 
 def test_trained_code_fails_without_the_model(monkeypatch):
+    import lumir.model
     monkeypatch.setitem(sys.modules, "lumir.model.bench", None)
+    monkeypatch.delattr(lumir.model, "bench", raising=False)
     with pytest.raises(short.ShortError):
         short.trained_code("tt", "h", "n", 1.8, "f")
 

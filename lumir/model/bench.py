@@ -49,6 +49,14 @@ def train_codes(parameters_path, folder, train=None):
     return result
 
 
+def trained_link(channel, corner, header, netlist, vdd, folder):
+    """Block runs, the link model over the channel, and the logic's training on it."""
+    train = training()
+    _, p = characterise(channel, corner, header, netlist, vdd, folder)
+    result = train_codes(Path(folder) / "slice.json", Path(folder) / "train", train)
+    return result, p
+
+
 def link_figures(p, ctle_code, ring_error_pct, bits=None):
     """Eye, phase, worst margin and the BER estimate of the trained link, every offset case."""
     bits = bits or parameters.pattern()
@@ -92,11 +100,7 @@ def run(corner, header, netlist, vdd, folder, channel="long"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
-    # the training is looked up first, so a project without it fails before the block runs
-    train = training()
-    _, p = characterise(channel, corner, header, netlist, vdd, folder)
-
-    result = train_codes(folder / "slice.json", folder / "train", train)
+    result, p = trained_link(channel, corner, header, netlist, vdd, folder)
     figures = {"dac_code": result["dac_code"], "ctle_code": result["ctle_code"],
                "cold_train_us": result["cold_train_us"], "wake_word_clocks": result["wake_word_clocks"],
                "timeout": int(bool(result["timeout"]))}

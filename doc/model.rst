@@ -65,26 +65,37 @@ Gated ring
 ----------
 
 Each mid-tap crossing c gives a gate pulse from g_f = c + t_slicer + t_gate to
-g_r = g_f + P, with t_slicer taken separately for rising and falling edges,
-so the slicer's own offset is in the timing. Between pulses the ring runs at
-period T, and x1 falls (the release) once a period. When a pulse arrives:
+g_r = g_f + P. Both delays are taken separately for rising and falling edges,
+because the slicer's offset moves d and gate_n falls through the dt or the dc
+branch of the XNOR. At tt the rising edges reach g_f about 20 ps later than
+the falling ones.
 
-- If x1 is low t_nand after g_f, the gate forces it high and the ring needs
-  T/2 before x3 rises, so x1 falls at max(g_f + T/2, g_r) + t_nand. A slow ring
-  is advanced in this way.
-- If x1 is already high, it rose on the ring's own phase, and x1 falls at
-  max(F + T, g_r + t_nand), where F is the last release. An early ring is held
-  until gate_n rises, unless it is early by less than T/2 − P.
+Between pulses the ring runs at period T. x1 is low for a fraction λ of the
+period (the third stage's ramp) and high for the rest (the second stage's
+ramp), and it falls (the release) once a period. With F the last release
+before g_f and s = g_f − F:
+
+- If x1 is still low (s < λT), the pulse forces it high and restarts the
+  second stage's ramp. x1 falls at g_f + D(s), with
+  D(s) = D_0·T/T_0 + k·s, where T_0 is the ring period of the gating run.
+  D is longer than the free high half, and longer still the shorter x1 had
+  been low before the pulse (k is −0.08 at tt).
+- If x1 has already risen on the ring's own phase (s ≥ λT), the pulse
+  changes nothing and x1 falls at F + T.
+- Either release waits for gate_n. When x3 is high before g_r, x1 falls at
+  g_r + t_hold.
 - A release less than the least release gap before the next g_f gives no
   clock, and every bit of that run counts as an error.
 
-ck rises t_ck after every release. For the first bit after an edge the phase
-from its crossing at the sampler input is therefore
+ck rises t_ck after every release. For the first bit after an edge on a
+forced release, the phase from its crossing at the sampler input is
 
-  φ = 0.5·T/UI + (t_slicer + t_gate + t_nand + t_ck − t_data)/UI
+  φ = (t_slicer + t_gate + D(s) + t_ck − t_data)/UI
 
-for a ring that is on frequency or slow with P below T/2. The ring period is
-UI·(1 ± 200 ppm)/(1 + e), with e the ring's frequency error.
+Because D(s) is longer than the free high half, a ring on frequency brings
+the next pulse back with x1 still low, so at tt every first bit takes the
+forced branch. The ring period is UI·(1 ± 200 ppm)/(1 + e), with e the
+ring's frequency error.
 
 Margins and BER
 ---------------
@@ -133,16 +144,22 @@ Parameters and runs
        integrated to 3.1 GHz
    * - sampler offset
      - ``sampler_offset``: rx_sampler on a ±10 mV ramp over 80 clock cycles
-   * - t_data, t_slicer, t_gate, P, t_nand, t_ck, least gap, L1, L3
+   * - t_data, t_slicer, t_gate, P, D_0, k, t_hold, λ, t_ck, least gap, L1,
+       L3
      - ``gating``: rx_bias, rx_la, rx_edge, rx_osc, rx_sampler and rx_demux
        driven at the LA input through 500 Ω with real edges, at the DAC code
        nearest 625 MHz, a 1010 preamble and isolated bits of 0.80, 0.65 and
-       0.50 UI after runs of four. t_nand is the median of x1 falling less
-       max(g_f + T/2, g_r) over the full bits, read on x1 inside rx_osc
-       (``xosc.xring.x1``), so a drawn rx_osc must keep that net. An
-       isolated bit counts as clocked when its ck pulse lasts the
-       clock-to-q time of the full bits, and the least gap is the shortest
-       release-to-pulse time of a clocked one.
+       0.50 UI after runs of four. D_0 and k are a straight-line fit of
+       g_f to x1 falling against s, over every pulse that finds x1 low and is
+       not held. t_hold is the median of x1 falling less g_r over the
+       releases whose x3 rose before g_r, and λ is the median low fraction
+       of x1 over ring cycles with no pulse near them. x1 and x3 are read
+       inside rx_osc (``xosc.xring.x1``, ``xosc.xring.x3``), so a drawn
+       rx_osc must keep those nets. When gate_n holds every forced release
+       (P longer than the high half), D_0 is the delay from g_f to x1 rising
+       plus the free high half and k is 0. An isolated bit counts as clocked
+       when its ck pulse lasts the clock-to-q time of the full bits, and the
+       least gap is the shortest release-to-pulse time of a clocked one.
    * - f(code), tracking ring f(code)
      - ``ring``: rx_osc and rx_bias at codes 0, 64 and 127, then at the
        curve's code nearest 625 MHz and its neighbour across it. The

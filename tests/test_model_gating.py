@@ -1,12 +1,16 @@
 import numpy as np
 import pytest
 
+from lumir import measure
 from lumir.model import blocks
 
 UI = blocks.UI
 VDD = 1.8
-T_DATA, T_RISE, T_FALL, T_GATE = 180e-12, 340e-12, 360e-12, 10e-12
-PULSE, T_NAND, T_CK, CLOCK_TO_Q = 0.45 * UI, 60e-12, 100e-12, 200e-12
+T_DATA, T_RISE, T_FALL = 180e-12, 340e-12, 360e-12
+T_GATE_RISE, T_GATE_FALL = 30e-12, -10e-12
+PULSE, T_CK, CLOCK_TO_Q = 0.45 * UI, 100e-12, 200e-12
+LOW, T_SET, T_X3, T_HOLD = 0.52 * UI, 20e-12, 30e-12, 70e-12
+BASE, SLOPE = 0.60 * UI, -0.2
 EDGE = 40e-12
 
 
@@ -39,21 +43,12 @@ def synthetic_run(period=UI):
     slicer = [when + (T_RISE if level > 0 else T_FALL) for when, level in crossings]
     d = square(time, [t for t, (_, lv) in zip(slicer, crossings) if lv > 0],
                [t for t, (_, lv) in zip(slicer, crossings) if lv < 0])
-    gate_fall = [t + T_GATE for t in slicer]
+    gate_fall = [t + (T_GATE_RISE if lv > 0 else T_GATE_FALL) for t, (_, lv) in zip(slicer, crossings)]
     gate_rise = [t + PULSE for t in gate_fall]
     gate = square(time, gate_rise, gate_fall, start_high=True)
-
-    x1_rise, x1_fall = [], []
-    for index, (fall, rise) in enumerate(zip(gate_fall, gate_rise)):
-        x1_rise.append(fall + T_NAND)
-        release = max(fall + period / 2, rise) + T_NAND
-        following = gate_fall[index + 1] + T_NAND if index + 1 < len(gate_fall) else time[-1]
-        while release < following:
-            x1_fall.append(release)
-            if release + period / 2 < following:
-                x1_rise.append(release + period / 2)
-            release += period
+    x1_rise, x1_fall, x3_rise, releases = ring(gate_fall, gate_rise, period, time[-1])
     x1 = square(time, x1_rise, x1_fall, start_high=True)
+    x3 = square(time, x3_rise, [t + 0.3 * UI for t in x3_rise])
     ck_rise = [t + T_CK for t in x1_fall]
     ck_fall = [t + T_CK for t in x1_rise]
     ck = square(time, ck_rise, ck_fall)
@@ -66,13 +61,50 @@ def synthetic_run(period=UI):
             (q_rise if value else q_fall).append(when + CLOCK_TO_Q)
             state = value
     q = square(time, q_rise, q_fall)
-    waves = {"mid": mid, "smp": smp, "d": d, "gate_n": gate, "ck": ck, "q": q, "x1": x1}
-    return time, waves, times[len(blocks.PREAMBLE) // 2], isolated
+    waves = {"mid": mid, "smp": smp, "d": d, "gate_n": gate, "ck": ck, "q": q, "x1": x1, "x3": x3}
+    return time, waves, times[len(blocks.PREAMBLE) // 2], isolated, gate_fall, releases
+
+
+def ring(gate_fall, gate_rise, period, stop):
+    """x1 and x3 edges of the gated ring by the rules that gating_figures reads back."""
+    x1_rise, x1_fall, x3_rise, releases = [], [], [], []
+    release = candidate = None
+    for index, (fall, rise) in enumerate(zip(gate_fall, gate_rise)):
+        low_at_gate, since, last = True, LOW, None
+        if release is not None and release > fall:
+            # a pulse before the last release keeps x1 high, and the ramp goes on
+            low_at_gate = False
+        elif release is not None:
+            count = int(np.floor((fall - release) / period))
+            owns = [release + k * period for k in range(count + 1)]
+            for k, own in enumerate(owns):
+                x1_fall.append(own)
+                if k:
+                    x3_rise.append(own - T_X3)
+                if own + LOW < fall:
+                    x1_rise.append(own + LOW)
+            last = owns[-1]
+            since = fall - last
+            low_at_gate = since < LOW
+            candidate = last + period
+        if low_at_gate:
+            x1_rise.append(fall + T_SET)
+            candidate = fall + BASE + SLOPE * since
+        x3_rise.append(candidate - T_X3)
+        release = candidate if candidate - T_X3 >= rise else rise + T_HOLD
+        releases.append((fall, since if low_at_gate else None, release))
+    while release < stop:
+        x1_fall.append(release)
+        if release + LOW < stop:
+            x1_rise.append(release + LOW)
+        release += period
+        x3_rise.append(release - T_X3)
+    return x1_rise, x1_fall, x3_rise, releases
 
 
 @pytest.fixture(scope="module")
 def found():
-    time, waves, start, isolated = synthetic_run()
+    time, waves, start, isolated, _, _ = synthetic_run()
     return blocks.gating_figures(time, waves, VDD, start, isolated, UI)
 
 
@@ -84,16 +116,26 @@ def test_delays_of_the_data_path(found):
 
 def test_delays_of_the_gating_path(found):
     assert found["pulse"] == pytest.approx(PULSE, abs=2e-12)
-    assert found["t_nand"] == pytest.approx(T_NAND, abs=2e-12)
     assert found["t_ck"] == pytest.approx(T_CK, abs=2e-12)
-    assert found["t_slicer"] + found["t_gate"] == pytest.approx(0.5 * (T_RISE + T_FALL) + T_GATE, abs=12e-12)
+    assert found["t_gate_rise"] == pytest.approx(T_GATE_RISE, abs=2e-12)
+    assert found["t_gate_fall"] == pytest.approx(T_GATE_FALL, abs=2e-12)
+
+
+def test_release_of_the_ring(found):
+    assert found["release_base"] == pytest.approx(BASE, abs=2e-12)
+    assert found["release_slope"] == pytest.approx(SLOPE, abs=0.01)
+    assert found["t_set"] == pytest.approx(T_SET, abs=2e-12)
+    assert found["t_hold"] == pytest.approx(T_HOLD, abs=2e-12)
+    assert found["low_fraction"] == pytest.approx(LOW / UI, abs=0.005)
 
 
 def test_least_release_gap(found):
-    # 0.80 and 0.65 UI bits are clocked, and the 0.50 UI bit's release comes after its second pulse
+    # 0.80 and 0.65 UI bits are clocked, and the 0.50 UI bit's second pulse comes before its release
+    time, waves, start, isolated, _, releases = synthetic_run()
+    begin = isolated[1][0]
+    second = [entry for entry in releases if begin + 0.5 * UI < entry[0] < begin + 1.5 * UI]
     assert found["clock_to_q"] == pytest.approx(CLOCK_TO_Q, abs=2e-12)
-    expected = 0.65 * UI + T_RISE - T_FALL - UI / 2 - T_NAND  # an isolated zero, falling first
-    assert found["least_gap"] == pytest.approx(expected, abs=3e-12)
+    assert found["least_gap"] == pytest.approx(second[0][1], abs=3e-12)
     assert found["failed_gap"] <= 0.0
 
 
@@ -103,6 +145,24 @@ def test_swing_of_the_runs(found):
 
 
 def test_a_run_without_isolated_bits_raises():
-    time, waves, start, isolated = synthetic_run()
+    time, waves, start, isolated, _, _ = synthetic_run()
     with pytest.raises(blocks.BlockError):
         blocks.gating_figures(time, waves, VDD, time[-1] - 3 * UI, isolated, UI)
+
+
+def test_a_run_without_x3_raises():
+    time, waves, start, isolated, _, _ = synthetic_run()
+    with pytest.raises(KeyError):
+        blocks.gating_figures(time, {k: v for k, v in waves.items() if k != "x3"}, VDD, start, isolated, UI)
+    waves["x3"] = np.zeros(time.size)
+    with pytest.raises(blocks.BlockError):
+        blocks.gating_figures(time, waves, VDD, start, isolated, UI)
+
+
+def test_a_run_with_no_held_release_raises():
+    time, waves, start, isolated, _, _ = synthetic_run()
+    # x3 rises just ahead of every x1 fall, so no release waits for gate_n
+    falls = measure.crossings(time, waves["x1"], VDD / 2, -1)
+    waves["x3"] = square(time, falls - 5e-12, falls + 0.2 * UI)
+    with pytest.raises(blocks.BlockError):
+        blocks.gating_figures(time, waves, VDD, start, isolated, UI)

@@ -16,8 +16,9 @@ def parameters(**changes):
         ctle=[{"gain": 1.2, "zeros": [], "poles": []}] * 8, ctle_dc_gain=[1.2] * 8,
         loop_shelf=0.2, loop_hz=0.5e6, la1_gain=3.6, la1_pole_hz=3e9, la1_level=0.6,
         la23_gain=11.0, la23_poles_hz=[1e9, 2e9], la3_level=0.7,
-        t_data=200e-12, t_slicer_rise=300e-12, t_slicer_fall=300e-12, t_gate=20e-12,
-        pulse=0.45 * UI, t_nand=60e-12, t_ck=100e-12, least_gap=100e-12, ring_hz=625e6,
+        t_data=200e-12, t_slicer_rise=300e-12, t_slicer_fall=300e-12, t_gate_rise=20e-12, t_gate_fall=20e-12,
+        pulse=0.45 * UI, release_base=0.5 * UI + 60e-12, release_slope=0.0, t_hold=60e-12, low_fraction=0.5,
+        t_ck=100e-12, least_gap=100e-12, ring_hz=625e6,
         sampler_noise_v=1e-3, sampler_offset_v=0.0, frontend_noise_v=30e-3)
     values.update(changes)
     return link.LinkParameters(**values)
@@ -74,8 +75,9 @@ def test_phase_follows_the_slicer_on_each_edge():
     _, _, runs = edges(p, UI * 1.08)
     rising = np.array([run.sign > 0 for run in runs])
     phases = first_phases(runs)
-    assert phases[rising] == pytest.approx(0.54 + 230 / 1600, abs=1e-6)
-    assert phases[~rising] == pytest.approx(0.54 + 330 / 1600, abs=1e-6)
+    release = 860 * 1.08
+    assert phases[rising] == pytest.approx((270 + release - 100) / 1600, abs=1e-6)
+    assert phases[~rising] == pytest.approx((370 + release - 100) / 1600, abs=1e-6)
 
 
 def test_a_late_gate_on_an_on_frequency_ring_is_held_until_gate_n_rises():
@@ -91,7 +93,24 @@ def test_a_late_gate_on_an_on_frequency_ring_is_held_until_gate_n_rises():
 def test_a_slow_ring_is_advanced_at_every_edge():
     p = parameters()
     _, _, runs = edges(p, UI * 1.02)
-    assert first_phases(runs) == pytest.approx(0.51 + 280 / 1600, abs=1e-6)
+    assert first_phases(runs) == pytest.approx((320 + 860 * 1.02 - 100) / 1600, abs=1e-6)
+
+
+def test_release_grows_the_shorter_x1_was_low():
+    # on frequency, every gate finds x1 low for s = UI - (base + slope s), so s = 700 / 0.9 ps
+    p = parameters(release_base=900e-12, release_slope=-0.1)
+    _, _, runs = edges(p, UI)
+    low = 700 / 0.9
+    assert first_phases(runs) == pytest.approx((320 + 900 - 0.1 * low - 100) / 1600, abs=1e-6)
+
+
+def test_a_gate_just_after_the_ring_rose_is_not_early():
+    # x1 rose on its own a little before every gate, so the release is the ring's own
+    p = parameters(low_fraction=0.45)
+    _, _, runs = edges(p, UI)
+    phases = first_phases(runs)
+    assert phases.min() >= (320 + 0.45 * 1600 + 60 + 100 - 200) / 1600 - 1e-6
+    assert phases.max() <= (320 + 860 + 100 - 200) / 1600 + 1e-6
 
 
 def test_a_fast_ring_keeps_its_phase_until_held():

@@ -14,6 +14,7 @@ TOP_CODE = osc.TOP_CODE
 WORKERS = 2
 START_CODES = (0, 64, TOP_CODE)   # ring runs that set the curve before the search
 X1_PROBE = "v(xosc.xring.x1)"     # release node of the gated ring, inside rx_osc
+X3_PROBE = "v(xosc.xring.x3)"     # ring input of the release NAND
 TRACK_PROBE = "v(xosc.xtrack.ckt)"  # tracking ring ahead of its divide by 4
 DRIFT_KELVIN = 10.0
 WAKE_OFFSET = 10e-3               # V at the LA input, the specification's offset limit
@@ -453,7 +454,7 @@ def gating_pattern(t0=4e-9):
     return levels, times, isolated, t
 
 
-GATING_PROBES = dict(recovery.PROBES, x1=X1_PROBE)
+GATING_PROBES = dict(recovery.PROBES, x1=X1_PROBE, x3=X3_PROBE)
 
 
 def gating_run(corner, code, ring_hz, folder):
@@ -516,19 +517,15 @@ def gating_figures(time, waves, vdd, start, isolated, period):
     t_slicer = at_d - mid_d
     # gate_n falls from the slicer's inner nodes, which can be ahead of d
     mid_g, falls = _pairs(full, gate_fall)
-    t_gate = np.median(falls - mid_g) - np.median(t_slicer)
 
-    # gate pulse and release after full bits
+    # gate pulse, release and clock after full bits
     fall, rise = _pairs(falls, gate_rise)
     pulse = rise - fall
-    fall_x, x1 = _pairs(fall, x1_fall)
-    rise_x = rise[:fall_x.size]
-    released = np.maximum(fall_x + period / 2, rise_x)
-    t_nand = x1 - released
-    x1_ck, ck = _pairs(x1, ck_rise)
+    x1_ck, ck = _pairs(x1_fall[x1_fall > start], ck_rise)
     t_ck = ck - x1_ck
     ck_up, ck_down = _pairs(ck, ck_fall)
     ck_high = ck_down - ck_up
+    release = release_figures(time, waves, vdd, start, gate_fall, gate_rise)
 
     # clock to q on full bits, where q changes
     q_edges = measure.crossings(time, waves["q"], vdd / 2)
@@ -570,25 +567,31 @@ def gating_figures(time, waves, vdd, start, isolated, period):
     if not clocked.any():
         raise BlockError("no isolated bit got a ck pulse as long as the clock-to-q time")
 
-    # each edge direction on its own, which carries the slicer's offset at the mid tap's slope
+    # Each edge direction on its own. The slicer's offset moves d, and gate_n falls through
+    # the dt or the dc branch of the NAND, so the two directions differ by some 50 ps at tt.
     rising = set(measure.crossings(time, waves["mid"], 0.0, +1).tolist())
     up = np.array([t in rising for t in mid_d])
     if up.all() or not up.any():
         raise BlockError("the mid tap has edges of one direction only")
+    up_g = np.array([t in rising for t in mid_g])
+    if up_g.all() or not up_g.any():
+        raise BlockError("gate_n falls after edges of one direction only")
+    t_slicer_rise = float(np.median(t_slicer[up]))
+    t_slicer_fall = float(np.median(t_slicer[~up]))
 
-    return {
-        "t_slicer_rise": float(np.median(t_slicer[up])),
-        "t_slicer_fall": float(np.median(t_slicer[~up])),
+    figures = {
+        "t_slicer_rise": t_slicer_rise,
+        "t_slicer_fall": t_slicer_fall,
+        "t_gate_rise": float(np.median((falls - mid_g)[up_g])) - t_slicer_rise,
+        "t_gate_fall": float(np.median((falls - mid_g)[~up_g])) - t_slicer_fall,
         "t_data": float(np.median(t_data)),
         "t_data_min": float(np.min(t_data)),
         "t_data_max": float(np.max(t_data)),
         "t_slicer": float(np.median(t_slicer)),
         "t_slicer_max": float(np.max(t_slicer)),
-        "t_gate": float(t_gate),
         "pulse": float(np.median(pulse)),
         "pulse_min": float(np.min(pulse)),
         "pulse_max": float(np.max(pulse)),
-        "t_nand": float(np.median(t_nand)),
         "t_ck": float(np.median(t_ck)),
         "ck_high_min": float(np.min(ck_high)),
         "least_gap": float(np.min(gaps[clocked])),
@@ -597,6 +600,76 @@ def gating_figures(time, waves, vdd, start, isolated, period):
         "failed_gap": float(np.max(gaps[~clocked])) if (~clocked).any() else 0.0,
         "mid_swing": float(_plateau(time, waves["mid"], mid)),
         "out_swing": float(_plateau(time, waves["smp"], smp[smp > start])),
+    }
+    figures.update(release)
+    return figures
+
+
+def release_figures(time, waves, vdd, start, gate_fall, gate_rise):
+    """How x1 falls after each gate pulse, read on x1 and x3 inside the ring.
+
+    A pulse that finds x1 low forces it high, and x1 falls again when the ring's second stage
+    has ramped, later the shorter x1 had been low (its tail node has not settled). That delay
+    from gate_n falling is fitted as base + slope times the time x1 had been low. A release
+    whose x3 is already high when gate_n rises is held, and falls t_hold after gate_n rises.
+    """
+    x1_rise = measure.crossings(time, waves["x1"], vdd / 2, +1)
+    x1_fall = measure.crossings(time, waves["x1"], vdd / 2, -1)
+    x3_rise = measure.crossings(time, waves["x3"], vdd / 2, +1)
+    gate_fall = gate_fall[gate_fall > start]
+    if gate_fall.size < 4 or x1_fall.size < 4 or x3_rise.size < 2:
+        raise BlockError("too few gate pulses or ring edges to read the release from")
+
+    lows, delays, sets, holds = [], [], [], []
+    for index, fall in enumerate(gate_fall):
+        following = gate_fall[index + 1] if index + 1 < gate_fall.size else time[-1]
+        rise = gate_rise[gate_rise > fall]
+        released = x1_fall[(x1_fall > fall) & (x1_fall < following)]
+        before_fall = x1_fall[x1_fall < fall]
+        before_rise = x1_rise[x1_rise < fall]
+        if rise.size == 0 or released.size == 0 or before_fall.size == 0 or before_rise.size == 0:
+            continue
+        ring_up = x3_rise[x3_rise < released[0]]
+        if ring_up.size and ring_up[-1] < rise[0]:
+            holds.append(released[0] - rise[0])
+        elif before_fall[-1] > before_rise[-1]:
+            lows.append(fall - before_fall[-1])
+            delays.append(released[0] - fall)
+        if before_fall[-1] > before_rise[-1]:
+            sets.append(x1_rise[x1_rise > fall][0] - fall)
+    if not holds:
+        raise BlockError("no release was held by gate_n, so the hold delay is unknown")
+    if not sets:
+        raise BlockError("no gate pulse found x1 low")
+
+    # free-running halves, from ring cycles with no gate pulse near them
+    fractions, highs = [], []
+    for first, second in zip(x1_fall[:-1], x1_fall[1:]):
+        up = x1_rise[(x1_rise > first) & (x1_rise < second)]
+        quiet = not np.any((gate_fall > first - 0.2 * UI) & (gate_fall < second))
+        if first > start and quiet and up.size == 1:
+            fractions.append((up[0] - first) / (second - first))
+            highs.append(second - up[0])
+    if not fractions:
+        raise BlockError("the ring never ran a full cycle between gate pulses")
+    low_fraction = float(np.median(fractions))
+
+    # The slope needs forced releases spread in time, and a run where gate_n held every one
+    # (a pulse longer than the high half) shows only the set delay and the free high half.
+    lows, delays = np.array(lows), np.array(delays)
+    if lows.size >= 2 and np.ptp(lows) >= 0.1 * UI:
+        slope, base = np.polyfit(lows, delays, 1)
+    elif lows.size:
+        slope, base = 0.0, float(np.mean(delays))
+    else:
+        slope, base = 0.0, float(np.median(sets) + np.median(highs))
+    return {
+        "release_base": float(base),
+        "release_slope": float(slope),
+        "release_count": int(lows.size),
+        "t_set": float(np.median(sets)),
+        "t_hold": float(np.median(holds)),
+        "low_fraction": low_fraction,
     }
 
 

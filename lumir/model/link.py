@@ -39,9 +39,13 @@ class LinkParameters:
     t_data: float                 # s, mid tap to sampler input, measured
     t_slicer_rise: float          # s, mid tap to d, for a rising mid tap
     t_slicer_fall: float
-    t_gate: float                 # s, d to gate_n falling
+    t_gate_rise: float            # s, d to gate_n falling, for a rising mid tap
+    t_gate_fall: float
     pulse: float                  # s, gate_n low time
-    t_nand: float                 # s
+    release_base: float           # s, gate_n falling to x1 falling when the pulse finds x1 low
+    release_slope: float          # per second that x1 had been low
+    t_hold: float                 # s, gate_n rising to x1 falling when gate_n holds the release
+    low_fraction: float           # x1 low time over the ring period, free running
     t_ck: float                   # s, x1 falling to ck rising
     least_gap: float              # s, least release to next gate_n falling that still clocks a bit
     ring_hz: float                # ring at the code of the gating run
@@ -185,27 +189,33 @@ def sampling_edges(p, time, mid, smp, ring_period, phase_shift=0.0):
     edges = np.concatenate([mid_t + k * period for k in range(repeats)])
     crossings = np.concatenate([smp_t + k * period for k in range(repeats)])
     directions = np.tile(mid_dir, repeats)
-    slicer = np.where(directions > 0, p.t_slicer_rise, p.t_slicer_fall)
-    gate_fall = edges + slicer + p.t_gate
+    slicer = np.where(directions > 0, p.t_slicer_rise + p.t_gate_rise, p.t_slicer_fall + p.t_gate_fall)
+    gate_fall = edges + slicer
     gate_rise = gate_fall + p.pulse
-    half = ring_period / 2
+    low = p.low_fraction * ring_period
+    scale = ring_period * p.ring_hz
+
+    def forced(fall, since):
+        return fall + p.release_base * scale + p.release_slope * since
 
     runs = []
     release = None
     for index in range(edges.size):
         falls = []
+        held = gate_rise[index] + p.t_hold
         if release is None:
-            new = max(gate_fall[index] + half, gate_rise[index]) + p.t_nand
+            new = max(forced(gate_fall[index], low), held)
         else:
-            # the ring's own falls before the gate reaches x1
-            cycles = int(np.floor((gate_fall[index] + p.t_nand - release) / ring_period))
+            # the ring's own falls before the gate
+            cycles = int(np.floor((gate_fall[index] - release) / ring_period))
             falls = [release + k * ring_period for k in range(max(cycles, 0) + 1)]
             last = falls[-1]
-            if gate_fall[index] + p.t_nand - last < half:
-                new = max(gate_fall[index] + half, gate_rise[index]) + p.t_nand
+            since = gate_fall[index] - last
+            if since < low:
+                new = max(forced(gate_fall[index], since), held)
             else:
-                new = max(last + ring_period, gate_rise[index] + p.t_nand)
-            lost = gate_fall[index] - last < p.least_gap
+                new = max(last + ring_period, held)
+            lost = since < p.least_gap
             if count <= index <= 2 * count:
                 previous = index - 1
                 runs.append(Run(start=crossings[previous], stop=crossings[index],

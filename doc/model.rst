@@ -76,10 +76,10 @@ ramp), and it falls (the release) once a period. With F the last release
 before g_f and s = g_f − F:
 
 - If x1 is still low (s < λT), the pulse forces it high and restarts the
-  second stage's ramp. x1 falls at g_f + D(s), with
-  D(s) = D_0·T/T_0 + k·s, where T_0 is the ring period of the gating run.
-  D is longer than the free high half, and longer still the shorter x1 had
-  been low before the pulse (k is −0.08 at tt).
+  second stage's ramp. x1 falls at g_f + D(s), read from the gating run's
+  table of D against s, with both axes scaled by T/T_0 (T_0 is the ring
+  period of that run). D is longer than the free high half, and longer
+  still the shorter x1 had been low before the pulse.
 - If x1 has already risen on the ring's own phase (s ≥ λT), the pulse
   changes nothing and x1 falls at F + T.
 - Either release waits for gate_n. When x3 is high before g_r, x1 falls at
@@ -144,20 +144,21 @@ Parameters and runs
        integrated to 3.1 GHz
    * - sampler offset
      - ``sampler_offset``: rx_sampler on a ±10 mV ramp over 80 clock cycles
-   * - t_data, t_slicer, t_gate, P, D_0, k, t_hold, λ, t_ck, least gap, L1,
-       L3
+   * - t_data, t_slicer, t_gate, P, D(s), t_hold, λ, t_ck, least gap, L1, L3
      - ``gating``: rx_bias, rx_la, rx_edge, rx_osc, rx_sampler and rx_demux
        driven at the LA input through 500 Ω with real edges, at the DAC code
-       nearest 625 MHz, a 1010 preamble and isolated bits of 0.80, 0.65 and
-       0.50 UI after runs of four. D_0 and k are a straight-line fit of
-       g_f to x1 falling against s, over every pulse that finds x1 low and is
-       not held. t_hold is the median of x1 falling less g_r over the
+       nearest 625 MHz, a 1010 preamble and isolated bits of 0.80, 0.65,
+       0.50, 0.875 and 0.95 UI after runs of four. The last two bring a
+       pulse late in x1's low half, where the lane's first bits fall. D(s)
+       is the delay from g_f to x1 falling over every pulse that finds x1 low
+       and is not held, as a table against s (releases within 10 ps of s are
+       merged into their median). t_hold is the median of x1 falling less g_r over the
        releases whose x3 rose before g_r, and λ is the median low fraction
        of x1 over ring cycles with no pulse near them. x1 and x3 are read
        inside rx_osc (``xosc.xring.x1``, ``xosc.xring.x3``), so a drawn
        rx_osc must keep those nets. When gate_n holds every forced release
-       (P longer than the high half), D_0 is the delay from g_f to x1 rising
-       plus the free high half and k is 0. An isolated bit counts as clocked
+       (P longer than the high half), the table holds one entry, the delay
+       from g_f to x1 rising plus the free high half. An isolated bit counts as clocked
        when its ck pulse lasts the clock-to-q time of the full bits, and the
        least gap is the shortest release-to-pulse time of a clocked one.
    * - f(code), tracking ring f(code)

@@ -122,8 +122,9 @@ def test_delays_of_the_gating_path(found):
 
 
 def test_release_of_the_ring(found):
-    assert found["release_base"] == pytest.approx(BASE, abs=2e-12)
-    assert found["release_slope"] == pytest.approx(SLOPE, abs=0.01)
+    since = np.array(found["release_since"])
+    assert since.size >= 4 and np.all(np.diff(since) > 0)
+    assert found["release_delay"] == pytest.approx(BASE + SLOPE * since, abs=2e-12)
     assert found["t_set"] == pytest.approx(T_SET, abs=2e-12)
     assert found["t_hold"] == pytest.approx(T_HOLD, abs=2e-12)
     assert found["low_fraction"] == pytest.approx(LOW / UI, abs=0.005)

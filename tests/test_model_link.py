@@ -17,7 +17,7 @@ def parameters(**changes):
         loop_shelf=0.2, loop_hz=0.5e6, la1_gain=3.6, la1_pole_hz=3e9, la1_level=0.6,
         la23_gain=11.0, la23_poles_hz=[1e9, 2e9], la3_level=0.7,
         t_data=200e-12, t_slicer_rise=300e-12, t_slicer_fall=300e-12, t_gate_rise=20e-12, t_gate_fall=20e-12,
-        pulse=0.45 * UI, release_base=0.5 * UI + 60e-12, release_slope=0.0, t_hold=60e-12, low_fraction=0.5,
+        pulse=0.45 * UI, release_since=[0.0], release_delay=[0.5 * UI + 60e-12], t_hold=60e-12, low_fraction=0.5,
         t_ck=100e-12, least_gap=100e-12, ring_hz=625e6,
         sampler_noise_v=1e-3, sampler_offset_v=0.0, frontend_noise_v=30e-3)
     values.update(changes)
@@ -98,7 +98,7 @@ def test_a_slow_ring_is_advanced_at_every_edge():
 
 def test_release_grows_the_shorter_x1_was_low():
     # on frequency, every gate finds x1 low for s = UI - (base + slope s), so s = 700 / 0.9 ps
-    p = parameters(release_base=900e-12, release_slope=-0.1)
+    p = parameters(release_since=[0.0, 1e-9], release_delay=[900e-12, 800e-12])
     _, _, runs = edges(p, UI)
     low = 700 / 0.9
     assert first_phases(runs) == pytest.approx((320 + 900 - 0.1 * low - 100) / 1600, abs=1e-6)
@@ -120,6 +120,15 @@ def test_a_fast_ring_keeps_its_phase_until_held():
     held = (300 + 20 + 0.3 * 1600 + 60 + 100 - 200) / 1600
     assert phases.min() < 0.675 - 0.02
     assert phases.min() >= held - 1e-6
+
+
+def test_a_garbled_release_table_raises():
+    for changes in ({"release_since": [], "release_delay": []},
+                    {"release_since": [2e-10, 1e-10], "release_delay": [9e-10, 8e-10]},
+                    {"release_since": [1e-10], "release_delay": [9e-10, 8e-10]},
+                    {"low_fraction": 1.2}):
+        with pytest.raises(link.LinkError):
+            edges(parameters(**changes), UI)
 
 
 def test_a_short_gap_loses_the_clock():

@@ -426,7 +426,7 @@ def sampler_offset(time, q, ramp, ck, vdd):
 # GATING AND DATA DELAY
 
 PREAMBLE = [1, 0] * 4
-ISOLATED_WIDTHS = [0.80, 0.65, 0.50]
+ISOLATED_WIDTHS = [0.80, 0.65, 0.50, 0.875, 0.95]  # the last two put pulses late in x1's low half
 GATING_STEP = "tran 5p {stop:.4g} 0 20p"
 RUN = 4
 
@@ -610,7 +610,7 @@ def release_figures(time, waves, vdd, start, gate_fall, gate_rise):
 
     A pulse that finds x1 low forces it high, and x1 falls again when the ring's second stage
     has ramped, later the shorter x1 had been low (its tail node has not settled). That delay
-    from gate_n falling is fitted as base + slope times the time x1 had been low. A release
+    from gate_n falling is kept against the time x1 had been low. A release
     whose x3 is already high when gate_n rises is held, and falls t_hold after gate_n rises.
     """
     x1_rise = measure.crossings(time, waves["x1"], vdd / 2, +1)
@@ -654,18 +654,24 @@ def release_figures(time, waves, vdd, start, gate_fall, gate_rise):
         raise BlockError("the ring never ran a full cycle between gate pulses")
     low_fraction = float(np.median(fractions))
 
-    # The slope needs forced releases spread in time, and a run where gate_n held every one
-    # (a pulse longer than the high half) shows only the set delay and the free high half.
-    lows, delays = np.array(lows), np.array(delays)
-    if lows.size >= 2 and np.ptp(lows) >= 0.1 * UI:
-        slope, base = np.polyfit(lows, delays, 1)
-    elif lows.size:
-        slope, base = 0.0, float(np.mean(delays))
-    else:
-        slope, base = 0.0, float(np.median(sets) + np.median(highs))
+    # The delay is kept as a table against s, medians of forced releases within 10 ps of each
+    # other. A run where gate_n held every one (a pulse longer than the high half) shows only
+    # the set delay and the free high half.
+    order = np.argsort(lows)
+    lows, delays = np.array(lows)[order], np.array(delays)[order]
+    since, delay = [], []
+    for low, value in zip(lows, delays):
+        if since and low - since[-1][-1] < 10e-12:
+            since[-1].append(low)
+            delay[-1].append(value)
+        else:
+            since.append([low])
+            delay.append([value])
+    if not since:
+        since, delay = [[0.0]], [[float(np.median(sets) + np.median(highs))]]
     return {
-        "release_base": float(base),
-        "release_slope": float(slope),
+        "release_since": [float(np.median(group)) for group in since],
+        "release_delay": [float(np.median(group)) for group in delay],
         "release_count": int(lows.size),
         "t_set": float(np.median(sets)),
         "t_hold": float(np.median(holds)),

@@ -42,8 +42,8 @@ class LinkParameters:
     t_gate_rise: float            # s, d to gate_n falling, for a rising mid tap
     t_gate_fall: float
     pulse: float                  # s, gate_n low time
-    release_base: float           # s, gate_n falling to x1 falling when the pulse finds x1 low
-    release_slope: float          # per second that x1 had been low
+    release_since: list           # s, how long x1 had been low when a pulse found it low
+    release_delay: list           # s, gate_n falling to x1 falling for each of those
     t_hold: float                 # s, gate_n rising to x1 falling when gate_n holds the release
     low_fraction: float           # x1 low time over the ring period, free running
     t_ck: float                   # s, x1 falling to ck rising
@@ -192,11 +192,16 @@ def sampling_edges(p, time, mid, smp, ring_period, phase_shift=0.0):
     slicer = np.where(directions > 0, p.t_slicer_rise + p.t_gate_rise, p.t_slicer_fall + p.t_gate_fall)
     gate_fall = edges + slicer
     gate_rise = gate_fall + p.pulse
+    since_table = np.asarray(p.release_since, dtype=float)
+    if since_table.size == 0 or since_table.size != len(p.release_delay) or np.any(np.diff(since_table) <= 0):
+        raise LinkError("the release table needs one delay for each time, in rising order of time")
+    if not 0 < p.low_fraction < 1:
+        raise LinkError(f"a low fraction of {p.low_fraction} is outside 0..1")
     low = p.low_fraction * ring_period
     scale = ring_period * p.ring_hz
 
     def forced(fall, since):
-        return fall + p.release_base * scale + p.release_slope * since
+        return fall + scale * float(np.interp(since / scale, p.release_since, p.release_delay))
 
     runs = []
     release = None

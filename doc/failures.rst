@@ -288,3 +288,23 @@ Gating run operating point at ff_cold
   after 5 CPU minutes. The lane's 1 TΩ shunts and 100 pS gmin (see "Lane
   time step collapsed at the cold corners") clear it, and the run takes
   under 2 CPU minutes.
+
+First-bit phase 0.097 UI early against the lane
+  The lane at tt (DAC code 73, CTLE code 4) sampled its first bits 0.442 to
+  0.504 UI after their crossing, and the model of the same run 0.345 to
+  0.414 UI. The release rule took t_nand from the gating run's preamble,
+  where x1 had risen on its own just before two of the four pulses, so
+  t_nand came out at −6 ps and every pulse of the model's PRBS7 period
+  found x1 already high. The ring's own release then came up to T/2 − P
+  early, while the transistor ring releases a forced pulse 800 to 860 ps
+  after gate_n falls and finds x1 low again at the next pulse. One gate
+  delay for both edge directions also moved each direction by 25 ps. Fixed
+  by reading the forced release as a table against the time x1 had been
+  low, the hold after gate_n rises from x3, the ring's low fraction, and a
+  gate delay for each direction, with two more isolated bits in the gating
+  run. The model now gives 0.398 to 0.466 UI (error 0.044 UI). The rest
+  comes from the lane's 50 ps time step, which slows the ring at code 73
+  from 625.5 to 617.1 MHz and lengthens each release by about 25 ps. With
+  its gating and ring runs at 50 ps the model gives 0.433 to 0.491 UI. The
+  phase agreement stays open until the lane runs with a step of 20 ps or
+  less.

@@ -153,7 +153,8 @@ Parameters and runs
        is the delay from g_f to x1 falling over every pulse that finds x1 low
        and is not held, as a table against s (releases within 10 ps of s are
        merged into their median). t_hold is the median of x1 falling less g_r over the
-       releases whose x3 rose before g_r, and λ is the median low fraction
+       releases whose x3 rose before g_r (in a run with none, the NAND's
+       least delay from x3 rising to x1 falling), and λ is the median low fraction
        of x1 over ring cycles with no pulse near them. x1 and x3 are read
        inside rx_osc (``xosc.xring.x1``, ``xosc.xring.x3``), so a drawn
        rx_osc must keep those nets. When gate_n holds every forced release
@@ -331,13 +332,8 @@ bathtub's centre it is 0.35 UIpp at high SJ frequencies and rises as 1/f below
 about 30 MHz.
 
 At CTLE code 7 the model's eye is within 7% of the lane's at every corner
-(2.5% wider at tt, 6.4% at ss_cold). Its phases spread by about 0.01 UI
-within a corner against 0.03 UI in the lane at tt, and its greatest phase at tt is 0.031 UI below the
-lane's, more than the 0.025 UI that the phase agreement allows. The slicer's
-delay is taken as fixed for each edge direction, while in the lane it grows
-at the small-amplitude crossings that ISI leaves, and that is the likely
-cause. The lane's figures come from an earlier run, so the comparison must
-be repeated when the lane prints the model's phases beside its own.
+(2.5% wider at tt, 6.4% at ss_cold). The first-bit phase against the lane
+is covered in the next section.
 
 Over the short channel at tt (``make model CORNER=tt CH=short``) the
 lowest estimate is at CTLE code 3, with an eye 0.990 UI wide and 1431 mV
@@ -348,6 +344,106 @@ The offset loop is not faster on wake than in operation (0.30 against
 0.31 µs at tt), so the slice parameters carry the same time constant for
 both. The un-nulled offset is set to the specification's 10 mV limit, since
 a schematic run has no mismatch.
+
+First-bit phase against the lane
+--------------------------------
+
+The lane at tt (``build/venv/bin/python -m lumir.lane --corner tt``,
+schematic, DAC code 73, CTLE code 4) samples its first bits 0.442 to
+0.504 UI after their crossing at the sampler input. The model of the same
+run, with the release rule of the first version, gave 0.345 to 0.414 UI, an
+error of 0.097 UI. We took the lane's pieces edge by edge from its own
+waveforms (``lane.dat``) and set them beside the gating run's.
+
+.. list-table:: Pieces of the first-bit phase at tt, DAC code 73 (schematic)
+   :header-rows: 1
+
+   * - Piece (ps)
+     - Gating run, 20 ps step
+     - Gating run, 50 ps step
+     - Lane, 50 ps step
+   * - Mid tap to d, rising and falling
+     - 166, 197
+     - 169, 199
+     - 178, 207
+   * - Mid tap to gate_n falling, rising and falling
+     - 209, 189
+     - 208, 189
+     - 218, 198
+   * - Gate pulse P
+     - 677
+     - 689
+     - 685
+   * - Free ring period
+     - 1604
+     - 1614
+     - 1619
+   * - Forced release D at s of 730 to 810
+     - 799 to 843
+     - 824 to 846
+     - 822 to 853
+   * - Mid tap to sampler input
+     - 352
+     - 352
+     - 354
+
+The lane has no probe on x1, so its D is ck rising less g_f less the gating
+run's t_ck (56 ps), and s is g_f less the previous ck rise plus t_ck. The
+lane's D is read from a straight-line fit over its 138 first bits.
+
+Three causes came out of the comparison.
+
+- The first release rule took t_nand as the median of x1 falling less
+  max(g_f + T/2, g_r) over the preamble of the gating run. In that run x1
+  had already risen on its own 11 to 25 ps before two of the four pulses, so
+  t_nand came out at −6 ps from a mixture of both branches. With it, every
+  pulse of the PRBS7 period found x1 already high in the model, and the
+  ring's own release came up to T/2 − P early. The transistor ring releases
+  a forced pulse 800 to 860 ps after g_f, longer than its free high half
+  (795 ps), so in the lane the next pulse finds x1 low again. The rule now
+  reads D against s and t_hold from x3, as described under "Gated ring".
+- gate_n falls 44 ps after d on rising edges and 8 ps before d on falling
+  ones, since each direction opens its own branch of the XNOR. One t_gate
+  for both moved the rising edges 25 ps early and the falling ones 25 ps
+  late. The
+  gate delay is now taken for each direction.
+- The lane runs with a 50 ps maximum time step. The ring run at code 73
+  gives 625.5 MHz at a 7 ps step, 624.7 MHz at 20 ps and 617.1 MHz at
+  50 ps, and the gating run at 50 ps lengthens D by about 25 ps. The lane's
+  ring and releases are therefore slow by its time step, which is not a
+  property of the circuit, and the model keeps its block runs at 7 and
+  20 ps.
+
+A smaller part remains in the slicer, which is about 9 ps slower in the lane
+than in the gating run at the same step. The lane's mid tap crosses at
+3.6 to 4.0 V/ns against 4.8 V/ns in the gating run, and the slicer delay is
+still taken at the gating run's one amplitude.
+
+.. list-table:: Model first-bit phase at tt, CTLE code 4, against the lane's 0.442 to 0.504 UI
+   :header-rows: 1
+
+   * - Model
+     - Phase (UI)
+     - Error (UI)
+   * - First release rule, the lane's own block runs
+     - 0.345 to 0.414
+     - 0.097
+   * - Release table and gate delay per direction, gating run at 20 ps
+     - 0.398 to 0.466
+     - 0.044
+   * - The same, bench figures' own block runs
+     - PHASE_FIGURES
+     - PHASE_ERROR
+   * - The same, with the gating run at 50 ps and the ring at 617.1 MHz
+       (its 50 ps run), three isolated bits
+     - 0.433 to 0.491
+     - 0.013
+
+The second and fourth rows take every other parameter from the lane's own
+``link.json``. The fourth row only shows that the lane's time step accounts
+for the rest of the gap, and it is not how the model is fed. The
+phase agreement at tt can close only when the lane runs with a maximum step
+of 20 ps or less.
 
 Cost
 ----

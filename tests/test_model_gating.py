@@ -127,6 +127,7 @@ def test_release_of_the_ring(found):
     assert found["release_delay"] == pytest.approx(BASE + SLOPE * since, abs=2e-12)
     assert found["t_set"] == pytest.approx(T_SET, abs=2e-12)
     assert found["t_hold"] == pytest.approx(T_HOLD, abs=2e-12)
+    assert found["held_count"] > 0
     assert found["low_fraction"] == pytest.approx(LOW / UI, abs=0.005)
 
 
@@ -160,10 +161,11 @@ def test_a_run_without_x3_raises():
         blocks.gating_figures(time, waves, VDD, start, isolated, UI)
 
 
-def test_a_run_with_no_held_release_raises():
+def test_a_run_with_no_held_release_takes_the_nand_delay():
     time, waves, start, isolated, _, _ = synthetic_run()
     # x3 rises just ahead of every x1 fall, so no release waits for gate_n
     falls = measure.crossings(time, waves["x1"], VDD / 2, -1)
     waves["x3"] = square(time, falls - 5e-12, falls + 0.2 * UI)
-    with pytest.raises(blocks.BlockError):
-        blocks.gating_figures(time, waves, VDD, start, isolated, UI)
+    found = blocks.gating_figures(time, waves, VDD, start, isolated, UI)
+    assert found["held_count"] == 0
+    assert found["t_hold"] == pytest.approx(5e-12, abs=2e-12)

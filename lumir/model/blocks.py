@@ -620,7 +620,7 @@ def release_figures(time, waves, vdd, start, gate_fall, gate_rise):
     if gate_fall.size < 4 or x1_fall.size < 4 or x3_rise.size < 2:
         raise BlockError("too few gate pulses or ring edges to read the release from")
 
-    lows, delays, sets, holds = [], [], [], []
+    lows, delays, sets, holds, nand = [], [], [], [], []
     for index, fall in enumerate(gate_fall):
         following = gate_fall[index + 1] if index + 1 < gate_fall.size else time[-1]
         rise = gate_rise[gate_rise > fall]
@@ -630,6 +630,8 @@ def release_figures(time, waves, vdd, start, gate_fall, gate_rise):
         if rise.size == 0 or released.size == 0 or before_fall.size == 0 or before_rise.size == 0:
             continue
         ring_up = x3_rise[x3_rise < released[0]]
+        if ring_up.size:
+            nand.append(released[0] - ring_up[-1])
         if ring_up.size and ring_up[-1] < rise[0]:
             holds.append(released[0] - rise[0])
         elif before_fall[-1] > before_rise[-1]:
@@ -637,8 +639,12 @@ def release_figures(time, waves, vdd, start, gate_fall, gate_rise):
             delays.append(released[0] - fall)
         if before_fall[-1] > before_rise[-1]:
             sets.append(x1_rise[x1_rise > fall][0] - fall)
+    if not nand:
+        raise BlockError("x3 never rose ahead of a release")
+    # With no held release in the run, the NAND's delay from its other input stands in.
+    held_count = len(holds)
     if not holds:
-        raise BlockError("no release was held by gate_n, so the hold delay is unknown")
+        holds = [min(nand)]
     if not sets:
         raise BlockError("no gate pulse found x1 low")
 
@@ -675,6 +681,7 @@ def release_figures(time, waves, vdd, start, gate_fall, gate_rise):
         "release_count": int(lows.size),
         "t_set": float(np.median(sets)),
         "t_hold": float(np.median(holds)),
+        "held_count": held_count,
         "low_fraction": low_fraction,
     }
 

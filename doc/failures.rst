@@ -297,7 +297,7 @@ First-bit phase 0.097 UI early against the lane
   t_nand came out at −6 ps and every pulse of the model's PRBS7 period
   found x1 already high. The ring's own release then came up to T/2 − P
   early, while the transistor ring releases a forced pulse 800 to 860 ps
-  after gate_n falls and finds x1 low again at the next pulse. One gate
+  after gate_n falls, and 136 of the lane's 138 pulses found x1 low. One gate
   delay for both edge directions also moved each direction by 25 ps. Fixed
   by reading the forced release as a table against the time x1 had been
   low, the hold after gate_n rises from x3, the ring's low fraction, and a

@@ -92,9 +92,11 @@ forced release, the phase from its crossing at the sampler input is
 
   φ = (t_slicer + t_gate + D(s) + t_ck − t_data)/UI
 
-Because D(s) is longer than the free high half, a ring on frequency brings
-the next pulse back with x1 still low, so at tt every first bit takes the
-forced branch. The ring period is UI·(1 ± 200 ppm)/(1 + e), with e the
+On a ring on frequency the next pulse comes back at s ≈ UI − D(s), near
+the end of x1's low half, where D is close to the free high half. At tt the
+model's pulses find x1 from 60 ps before to 85 ps after the end of its low
+half, so the first bits of the PRBS7 period at CTLE code 4 take all three
+branches (15 forced, 38 on the ring's own phase, 11 held). The ring period is UI·(1 ± 200 ppm)/(1 + e), with e the
 ring's frequency error.
 
 Margins and BER
@@ -399,9 +401,10 @@ Three causes came out of the comparison.
   t_nand came out at −6 ps from a mixture of both branches. With it, every
   pulse of the PRBS7 period found x1 already high in the model, and the
   ring's own release came up to T/2 − P early. The transistor ring releases
-  a forced pulse 800 to 860 ps after g_f, longer than its free high half
-  (795 ps), so in the lane the next pulse finds x1 low again. The rule now
-  reads D against s and t_hold from x3, as described under "Gated ring".
+  a forced pulse 800 to 860 ps after g_f, at or above its free high half
+  (795 ps), and 136 of the lane's 138 pulses find x1 still low. The rule
+  now reads D against s and t_hold from x3, as described under "Gated
+  ring".
 - gate_n falls 44 ps after d on rising edges and 8 ps before d on falling
   ones, since each direction opens its own branch of the XNOR. One t_gate
   for both moved the rising edges 25 ps early and the falling ones 25 ps
@@ -431,16 +434,18 @@ still taken at the gating run's one amplitude.
    * - Release table and gate delay per direction, gating run at 20 ps
      - 0.398 to 0.466
      - 0.044
-   * - The same, bench figures' own block runs
-     - PHASE_FIGURES
-     - PHASE_ERROR
+   * - The same, block runs of ``build/venv/bin/python -m
+       lumir.model.figures --corner tt --channel long``
+     - 0.398 to 0.466
+     - 0.044
    * - The same, with the gating run at 50 ps and the ring at 617.1 MHz
        (its 50 ps run), three isolated bits
      - 0.433 to 0.491
      - 0.013
 
 The second and fourth rows take every other parameter from the lane's own
-``link.json``. The fourth row only shows that the lane's time step accounts
+``link.json``, and the third is the model alone from its own block runs,
+read at CTLE code 4. The fourth row only shows that the lane's time step accounts
 for the rest of the gap, and it is not how the model is fed. The
 phase agreement at tt can close only when the lane runs with a maximum step
 of 20 ps or less.

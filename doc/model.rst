@@ -445,16 +445,26 @@ still taken at the gating run's one amplitude.
 
 The second and fourth rows take every other parameter from the lane's own
 ``link.json``, and the third is the model alone from its own block runs,
-read at CTLE code 4. The fourth row only shows that the lane's time step accounts
-for the rest of the gap, and it is not how the model is fed. The
+read at CTLE code 4. The fourth row only shows that the lane's time step
+accounts for the rest of the gap, and it is not how the model is fed. The
 phase agreement at tt can close only when the lane runs with a maximum step
 of 20 ps or less.
+
+At ss_cold the lane's timing run (bench lane, CTLE code 7) sampled its first
+bits 0.470 to 0.530 UI after their crossing. The model from its own block
+runs (``build/venv/bin/python -m lumir.model.figures --corner ss_cold
+--channel long``, DAC code 101) now gives 0.477 to 0.521 UI at CTLE code 7,
+an error of 0.009 UI, and 0.477 to 0.510 UI at CTLE code 4, against 0.438 to
+0.504 UI with the first release rule. There P + t_hold (824 ps) is about
+as long as the forced release, so every release at CTLE code 4 is either
+forced (52 of 64) or waits for gate_n (12), and none comes on the ring's own
+phase.
 
 Cost
 ----
 
 The block runs of one corner take about 5 CPU minutes: five ring runs of 15
-to 25 s, the drift run, the gating run (about 100 s), the front-end, noise,
+to 25 s, the drift run, the gating run (about 105 s), the front-end, noise,
 sampler and wake runs (about 30 s together) and, in bench model, the ring at
 the trained code. The ring runs need 12 ns of settling each for the DAC's
 decoupling. The BER table of the slice parameters adds about 30 s of Python.

@@ -568,7 +568,7 @@ def gating_figures(time, waves, vdd, start, isolated, period):
         raise BlockError("no isolated bit got a ck pulse as long as the clock-to-q time")
 
     # Each edge direction on its own. The slicer's offset moves d, and gate_n falls through
-    # the dt or the dc branch of the NAND, so the two directions differ by some 50 ps at tt.
+    # the dt or the dc branch of the XNOR, so the two directions differ by some 50 ps at tt.
     rising = set(measure.crossings(time, waves["mid"], 0.0, +1).tolist())
     up = np.array([t in rising for t in mid_d])
     if up.all() or not up.any():
@@ -609,9 +609,9 @@ def release_figures(time, waves, vdd, start, gate_fall, gate_rise):
     """How x1 falls after each gate pulse, read on x1 and x3 inside the ring.
 
     A pulse that finds x1 low forces it high, and x1 falls again when the ring's second stage
-    has ramped, later the shorter x1 had been low (its tail node has not settled). That delay
-    from gate_n falling is kept against the time x1 had been low. A release
-    whose x3 is already high when gate_n rises is held, and falls t_hold after gate_n rises.
+    has ramped, later the shorter x1 had been low. That delay from gate_n falling is kept
+    against the time x1 had been low. A release whose x3 is already high when gate_n rises is
+    held, and falls t_hold after gate_n rises.
     """
     x1_rise = measure.crossings(time, waves["x1"], vdd / 2, +1)
     x1_fall = measure.crossings(time, waves["x1"], vdd / 2, -1)

@@ -78,8 +78,8 @@ before g_f and s = g_f − F:
 - If x1 is still low (s < λT), the pulse forces it high and restarts the
   second stage's ramp. x1 falls at g_f + D(s), read from the gating run's
   table of D against s, with both axes scaled by T/T_0 (T_0 is the ring
-  period of that run). D is longer than the free high half, and longer
-  still the shorter x1 had been low before the pulse.
+  run's period at the gating run's code). D is at least the free high half,
+  and longer the shorter x1 had been low before the pulse.
 - If x1 has already risen on the ring's own phase (s ≥ λT), the pulse
   changes nothing and x1 falls at F + T.
 - Either release waits for gate_n. When x3 is high before g_r, x1 falls at
@@ -96,8 +96,8 @@ On a ring on frequency the next pulse comes back at s ≈ UI − D(s), near
 the end of x1's low half, where D is close to the free high half. At tt the
 model's pulses find x1 from 60 ps before to 85 ps after the end of its low
 half, so the first bits of the PRBS7 period at CTLE code 4 take all three
-branches (15 forced, 38 on the ring's own phase, 11 held). The ring period is UI·(1 ± 200 ppm)/(1 + e), with e the
-ring's frequency error.
+branches (15 forced, 38 on the ring's own phase, 11 held). The ring period
+is UI·(1 ± 200 ppm)/(1 + e), with e the ring's frequency error.
 
 Margins and BER
 ---------------

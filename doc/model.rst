@@ -65,26 +65,39 @@ Gated ring
 ----------
 
 Each mid-tap crossing c gives a gate pulse from g_f = c + t_slicer + t_gate to
-g_r = g_f + P, with t_slicer taken separately for rising and falling edges,
-so the slicer's own offset is in the timing. Between pulses the ring runs at
-period T, and x1 falls (the release) once a period. When a pulse arrives:
+g_r = g_f + P. Both delays are taken separately for rising and falling edges,
+because the slicer's offset moves d and gate_n falls through the dt or the dc
+branch of the XNOR. At tt the rising edges reach g_f about 20 ps later than
+the falling ones.
 
-- If x1 is low t_nand after g_f, the gate forces it high and the ring needs
-  T/2 before x3 rises, so x1 falls at max(g_f + T/2, g_r) + t_nand. A slow ring
-  is advanced in this way.
-- If x1 is already high, it rose on the ring's own phase, and x1 falls at
-  max(F + T, g_r + t_nand), where F is the last release. An early ring is held
-  until gate_n rises, unless it is early by less than T/2 − P.
+Between pulses the ring runs at period T. x1 is low for a fraction λ of the
+period (the third stage's ramp) and high for the rest (the second stage's
+ramp), and it falls (the release) once a period. With F the last release
+before g_f and s = g_f − F:
+
+- If x1 is still low (s < λT), the pulse forces it high and restarts the
+  second stage's ramp. x1 falls at g_f + D(s), read from the gating run's
+  table of D against s, with both axes scaled by T/T_0 (T_0 is the ring
+  run's period at the gating run's code). D is at least the free high half,
+  and longer the shorter x1 had been low before the pulse.
+- If x1 has already risen on the ring's own phase (s ≥ λT), the pulse
+  changes nothing and x1 falls at F + T.
+- Either release waits for gate_n. When x3 is high before g_r, x1 falls at
+  g_r + t_hold.
 - A release less than the least release gap before the next g_f gives no
   clock, and every bit of that run counts as an error.
 
-ck rises t_ck after every release. For the first bit after an edge the phase
-from its crossing at the sampler input is therefore
+ck rises t_ck after every release. For the first bit after an edge on a
+forced release, the phase from its crossing at the sampler input is
 
-  φ = 0.5·T/UI + (t_slicer + t_gate + t_nand + t_ck − t_data)/UI
+  φ = (t_slicer + t_gate + D(s) + t_ck − t_data)/UI
 
-for a ring that is on frequency or slow with P below T/2. The ring period is
-UI·(1 ± 200 ppm)/(1 + e), with e the ring's frequency error.
+On a ring on frequency the next pulse comes back at s ≈ UI − D(s), near
+the end of x1's low half, where D is close to the free high half. At tt the
+model's pulses find x1 from 60 ps before to 85 ps after the end of its low
+half, so the first bits of the PRBS7 period at CTLE code 4 take all three
+branches (15 forced, 38 on the ring's own phase, 11 held). The ring period
+is UI·(1 ± 200 ppm)/(1 + e), with e the ring's frequency error.
 
 Margins and BER
 ---------------
@@ -133,16 +146,24 @@ Parameters and runs
        integrated to 3.1 GHz
    * - sampler offset
      - ``sampler_offset``: rx_sampler on a ±10 mV ramp over 80 clock cycles
-   * - t_data, t_slicer, t_gate, P, t_nand, t_ck, least gap, L1, L3
+   * - t_data, t_slicer, t_gate, P, D(s), t_hold, λ, t_ck, least gap, L1, L3
      - ``gating``: rx_bias, rx_la, rx_edge, rx_osc, rx_sampler and rx_demux
        driven at the LA input through 500 Ω with real edges, at the DAC code
-       nearest 625 MHz, a 1010 preamble and isolated bits of 0.80, 0.65 and
-       0.50 UI after runs of four. t_nand is the median of x1 falling less
-       max(g_f + T/2, g_r) over the full bits, read on x1 inside rx_osc
-       (``xosc.xring.x1``), so a drawn rx_osc must keep that net. An
-       isolated bit counts as clocked when its ck pulse lasts the
-       clock-to-q time of the full bits, and the least gap is the shortest
-       release-to-pulse time of a clocked one.
+       nearest 625 MHz, a 1010 preamble and isolated bits of 0.80, 0.65,
+       0.50, 0.875 and 0.95 UI after runs of four. The last two bring a
+       pulse late in x1's low half, where the lane's first bits fall. D(s)
+       is the delay from g_f to x1 falling over every pulse that finds x1 low
+       and is not held, as a table against s (releases within 10 ps of s are
+       merged into their median). t_hold is the median of x1 falling less g_r over the
+       releases whose x3 rose before g_r (in a run with none, the NAND's
+       least delay from x3 rising to x1 falling), and λ is the median low fraction
+       of x1 over ring cycles with no pulse near them. x1 and x3 are read
+       inside rx_osc (``xosc.xring.x1``, ``xosc.xring.x3``), so a drawn
+       rx_osc must keep those nets. When gate_n holds every forced release
+       (P longer than the high half), the table holds one entry, the delay
+       from g_f to x1 rising plus the free high half. An isolated bit counts as clocked
+       when its ck pulse lasts the clock-to-q time of the full bits, and the
+       least gap is the shortest release-to-pulse time of a clocked one.
    * - f(code), tracking ring f(code)
      - ``ring``: rx_osc and rx_bias at codes 0, 64 and 127, then at the
        curve's code nearest 625 MHz and its neighbour across it. The
@@ -313,13 +334,8 @@ bathtub's centre it is 0.35 UIpp at high SJ frequencies and rises as 1/f below
 about 30 MHz.
 
 At CTLE code 7 the model's eye is within 7% of the lane's at every corner
-(2.5% wider at tt, 6.4% at ss_cold). Its phases spread by about 0.01 UI
-within a corner against 0.03 UI in the lane at tt, and its greatest phase at tt is 0.031 UI below the
-lane's, more than the 0.025 UI that the phase agreement allows. The slicer's
-delay is taken as fixed for each edge direction, while in the lane it grows
-at the small-amplitude crossings that ISI leaves, and that is the likely
-cause. The lane's figures come from an earlier run, so the comparison must
-be repeated when the lane prints the model's phases beside its own.
+(2.5% wider at tt, 6.4% at ss_cold). The first-bit phase against the lane
+is covered in the next section.
 
 Over the short channel at tt (``make model CORNER=tt CH=short``) the
 lowest estimate is at CTLE code 3, with an eye 0.990 UI wide and 1431 mV
@@ -331,11 +347,124 @@ The offset loop is not faster on wake than in operation (0.30 against
 both. The un-nulled offset is set to the specification's 10 mV limit, since
 a schematic run has no mismatch.
 
+First-bit phase against the lane
+--------------------------------
+
+The lane at tt (``build/venv/bin/python -m lumir.lane --corner tt``,
+schematic, DAC code 73, CTLE code 4) samples its first bits 0.442 to
+0.504 UI after their crossing at the sampler input. The model of the same
+run, with the release rule of the first version, gave 0.345 to 0.414 UI, an
+error of 0.097 UI. We took the lane's pieces edge by edge from its own
+waveforms (``lane.dat``) and set them beside the gating run's.
+
+.. list-table:: Pieces of the first-bit phase at tt, DAC code 73 (schematic)
+   :header-rows: 1
+
+   * - Piece (ps)
+     - Gating run, 20 ps step
+     - Gating run, 50 ps step
+     - Lane, 50 ps step
+   * - Mid tap to d, rising and falling
+     - 166, 197
+     - 169, 199
+     - 178, 207
+   * - Mid tap to gate_n falling, rising and falling
+     - 209, 189
+     - 208, 189
+     - 218, 198
+   * - Gate pulse P
+     - 677
+     - 689
+     - 685
+   * - Free ring period
+     - 1604
+     - 1614
+     - 1619
+   * - Forced release D at s of 730 to 810
+     - 799 to 843
+     - 824 to 846
+     - 822 to 853
+   * - Mid tap to sampler input
+     - 352
+     - 352
+     - 354
+
+The lane has no probe on x1, so its D is ck rising less g_f less the gating
+run's t_ck (56 ps), and s is g_f less the previous ck rise plus t_ck. The
+lane's D is read from a straight-line fit over its 138 first bits.
+
+Three causes came out of the comparison.
+
+- The first release rule took t_nand as the median of x1 falling less
+  max(g_f + T/2, g_r) over the preamble of the gating run. In that run x1
+  had already risen on its own 11 to 25 ps before two of the four pulses, so
+  t_nand came out at −6 ps from a mixture of both branches. With it, every
+  pulse of the PRBS7 period found x1 already high in the model, and the
+  ring's own release came up to T/2 − P early. The transistor ring releases
+  a forced pulse 800 to 860 ps after g_f, at or above its free high half
+  (795 ps), and 136 of the lane's 138 pulses find x1 still low. The rule
+  now reads D against s and t_hold from x3, as described under "Gated
+  ring".
+- gate_n falls 44 ps after d on rising edges and 8 ps before d on falling
+  ones, since each direction opens its own branch of the XNOR. One t_gate
+  for both moved the rising edges 25 ps early and the falling ones 25 ps
+  late. The
+  gate delay is now taken for each direction.
+- The lane runs with a 50 ps maximum time step. The ring run at code 73
+  gives 625.5 MHz at a 7 ps step, 624.7 MHz at 20 ps and 617.1 MHz at
+  50 ps, and the gating run at 50 ps lengthens D by about 25 ps. The lane's
+  ring and releases are therefore slow by its time step, which is not a
+  property of the circuit, and the model keeps its block runs at 7 and
+  20 ps.
+
+A smaller part remains in the slicer, which is about 9 ps slower in the lane
+than in the gating run at the same step. The lane's mid tap crosses at
+3.6 to 4.0 V/ns against 4.8 V/ns in the gating run, and the slicer delay is
+still taken at the gating run's one amplitude.
+
+.. list-table:: Model first-bit phase at tt, CTLE code 4, against the lane's 0.442 to 0.504 UI
+   :header-rows: 1
+
+   * - Model
+     - Phase (UI)
+     - Error (UI)
+   * - First release rule, the lane's own block runs
+     - 0.345 to 0.414
+     - 0.097
+   * - Release table and gate delay per direction, gating run at 20 ps
+     - 0.398 to 0.466
+     - 0.044
+   * - The same, block runs of ``build/venv/bin/python -m
+       lumir.model.figures --corner tt --channel long``
+     - 0.398 to 0.466
+     - 0.044
+   * - The same, with the gating run at 50 ps and the ring at 617.1 MHz
+       (its 50 ps run), three isolated bits
+     - 0.433 to 0.491
+     - 0.013
+
+The second and fourth rows take every other parameter from the lane's own
+``link.json``, and the third is the model alone from its own block runs,
+read at CTLE code 4. The fourth row only shows that the lane's time step
+accounts for the rest of the gap, and it is not how the model is fed. The
+phase agreement at tt can close only when the lane runs with a maximum step
+of 20 ps or less.
+
+At ss_cold the lane's timing run (bench lane, CTLE code 7) sampled its first
+bits 0.470 to 0.530 UI after their crossing. The model from its own block
+runs (``build/venv/bin/python -m lumir.model.figures --corner ss_cold
+--channel long``, DAC code 101) now gives 0.477 to 0.521 UI at CTLE code 7,
+an error of 0.009 UI, and 0.477 to 0.510 UI at CTLE code 4, against 0.438 to
+0.504 UI with the first release rule. There P + t_hold (824 ps) is about
+as long as the forced release, so every release at CTLE code 4 is either
+forced (52 of 64) or waits for gate_n (12), and none comes on the ring's own
+phase.
+
 Cost
 ----
 
 The block runs of one corner take about 5 CPU minutes: five ring runs of 15
-to 25 s, the drift run, the gating run (about 100 s), the front-end, noise,
+to 25 s, the drift run, the gating run (about 105 s), the front-end, noise,
 sampler and wake runs (about 30 s together) and, in bench model, the ring at
 the trained code. The ring runs need 12 ns of settling each for the DAC's
 decoupling. The BER table of the slice parameters adds about 30 s of Python.

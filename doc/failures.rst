@@ -308,3 +308,10 @@ First-bit phase 0.097 UI early against the lane
   its gating and ring runs at 50 ps the model gives 0.433 to 0.491 UI. The
   phase agreement stays open until the lane runs with a step of 20 ps or
   less.
+
+Short bench without the oscillator
+  Once the short bench took its CTLE code from the logic's training on the
+  model, ``signoff sim signoff/lumir.toml short --corner tt`` stopped with
+  no ring frequency at code 0. The bench listed only the front-end cells,
+  so the model's ring and gating runs had no rx_osc or rx_demux to
+  simulate. The bench now lists every cell, as the lane and the model do.

@@ -46,7 +46,7 @@ BLOCKS = {
     },
     "rx_edge": {
         "deck": "benches/design/edge_tran.sp",
-        "cells": AMPLIFIER,
+        "cells": AMPLIFIER + ["rx_osc"],
         "checks": [("d_edges_100", EDGE_TRAN_EDGES, EDGE_TRAN_EDGES + 1, "every data edge"),
                    ("gate_falls_100", EDGE_TRAN_EDGES, EDGE_TRAN_EDGES + 1, "every data edge"),
                    ("d_edges_300", EDGE_TRAN_EDGES, EDGE_TRAN_EDGES + 1, "every data edge"),

@@ -324,10 +324,10 @@ the loop's correction held where a zero-mean line leaves it:
 
 - The operating point is solved at zero input, which is that state.
 - A 1 ns step takes the input to one end of a ramp that crosses the
-  threshold after about 20 ns. The closed loop's time constant is 0.25 to
-  0.38 µs (la_ac, doc/la_edge.rst), so its correction hardly moves in that time. A ramp slow against
-  the loop would see the offset before correction, because the loop would
-  follow the ramp.
+  threshold after about 20 ns. The closed loop's time constant is 0.26 to
+  0.40 µs (la_ac, doc/la_edge.rst), so its correction hardly moves in that
+  time. A ramp slow against the loop would see the offset before
+  correction, because the loop would follow the ramp.
 - Each threshold is the mean of a rising and a falling ramp. The loop's
   drift, the chain delay and the sampler's memory of its last decision
   change sign with the direction of the ramp and drop out of the mean.
@@ -360,9 +360,9 @@ the loop's correction held where a zero-mean line leaves it:
      - ramps that needed another integration setting (doc/failures.rst)
 
 The ten samples below come from ``signoff sim signoff/lumir.toml offset
---samples 10 -j 2`` at tt (schematic, signoff's seeds 1 to 10). Outside
-signoff, ``make offset SEED=3`` builds the same header and gives the same
-3.65 mV as sample 3.
+--samples 10 -j 2`` at tt (schematic, signoff's seeds 1 to 10), run on the
+amplifier with its delay stage and on the resistor-loaded slicer. Outside
+signoff, ``make offset SEED=3`` builds the same header for one sample.
 
 .. list-table:: Signed input-referred offsets at tt with mismatch, in mV (schematic)
    :header-rows: 1
@@ -375,63 +375,73 @@ signoff, ``make offset SEED=3`` builds the same header and gives the same
    * - 1
      - -3.34
      - -3.19
-     - -7.00
-     - -4.89
+     - -7.06
+     - -6.05
    * - 2
-     - 0.47
-     - 1.59
-     - -1.66
-     - 0.23
+     - -0.16
+     - -0.00
+     - 4.34
+     - 1.92
    * - 3
-     - 3.65
-     - 3.19
-     - 4.15
-     - 4.15
+     - 4.13
+     - 4.79
+     - 3.67
+     - 3.73
    * - 4
-     - 2.72
-     - 1.60
-     - 2.53
-     - 2.79
+     - 2.71
+     - 3.20
+     - 5.90
+     - 3.35
    * - 5
-     - 3.32
-     - 3.18
-     - 4.73
-     - 4.37
+     - 4.27
+     - 4.78
+     - 1.97
+     - 3.87
    * - 6
-     - 2.72
+     - 1.76
      - 1.60
-     - 1.93
-     - 2.03
+     - 2.46
+     - 4.14
    * - 7
-     - -5.26
-     - -4.80
-     - -8.53
-     - -3.64
+     - -3.99
+     - -3.20
+     - -2.54
+     - -7.55
    * - 8
-     - 2.07
+     - 1.91
      - 1.60
-     - 4.77
-     - 2.70
+     - 2.08
+     - 3.62
    * - 9
-     - 3.65
+     - 3.81
      - 3.19
-     - 3.60
-     - 2.53
+     - -1.25
+     - 1.35
    * - 10
-     - -5.72
-     - -4.79
-     - -2.27
-     - -5.35
+     - -6.51
+     - -6.38
+     - -10.18
+     - -7.45
 
-The largest sampler offset is 5.72 mV (seed 10) against the
+The largest sampler offset is 6.51 mV (seed 10) against the
 specification's 10 mV, and every sample meets it. The signed values have a
-standard deviation of 3.75 mV, so the limit is only about 2.7 σ and a larger
-population will have parts above it. The budget allows 5 mV. The sampler and
-mid-tap thresholds have the same sign in every sample. The
-fine and coarse sampler thresholds differ by up to 1.1 mV, which is the
-coarse step of 3.2 mV together with the loop's drift over 20 ns at
-2 mV/ns. The hysteresis of the fine ramps is below 0.02 mV in nine samples
-and 0.30 mV in seed 10.
+standard deviation of 3.82 mV, so the limit is only about 2.6 σ and a larger
+population will have parts above it. The budget allows 5 mV, which seed 10
+exceeds.
+
+The slicer thresholds spread further, with a standard deviation of 5.19 mV
+and a largest magnitude of 10.18 mV (seed 10), and the mid-tap thresholds
+have 5.00 mV and 7.55 mV (seed 7). The slicer threshold is the mean of a
+rising and a falling ramp, so the slicer's hysteresis (about 44 mV at the
+mid tap at tt, doc/la_edge.rst) drops out of it. The sampler and mid-tap
+thresholds have the same sign in nine samples, and in seed 2 the sampler
+offset is only 0.16 mV.
+
+The fine and coarse sampler thresholds differ by up to 0.79 mV (seed 7),
+which is within the coarse step of 3.2 mV. The hysteresis of the fine ramps
+is below 0.02 mV in seven samples and 0.30 mV in seeds 3, 8 and 9. Seeds 3,
+6 and 9 needed four integration retries each (doc/failures.rst, "Time step
+collapse under mismatch").
 
 Short channel
 -------------

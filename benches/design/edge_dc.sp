@@ -1,5 +1,5 @@
-rx_edge switching point from a DC sweep
-.param vcm={vdd-0.35} vdif=0
+rx_edge switching point from slow ramps of the mid tap
+.param vcm={vdd-0.35}
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -8,12 +8,17 @@ vpd pd 0 0
 ven en 0 {vdd}
 vdly dly 0 0
 
-* MID TAP, SWEPT DIFFERENTIALLY ABOUT ITS COMMON MODE
+* MID TAP, RAMPED DIFFERENTIALLY ABOUT ITS COMMON MODE
+* The keeper makes the restoring inverters a latch, so a DC sweep jumps between solutions near
+* the switching point. Slow ramps in both directions give the two thresholds instead, and their
+* mean drops the slicer delay (1 mV/ns against about 0.2 ns).
 vcm cm 0 {vcm}
-vin dp cm 0
+vin dp cm pwl(0 0 1n -0.15 20n -0.15 320n 0.15 340n 0.15 640n -0.15)
 ein dn cm dp cm -1
-emp midp cm dp cm 0.5
-emn midn cm dn cm 0.5
+emp sp cm dp cm 0.5
+emn sn cm dn cm 0.5
+rmp sp midp 750
+rmn sn midn 750
 
 xedge midp midn dly en d gate_n pd vdd vss rx_edge
 cd d 0 10f
@@ -23,22 +28,25 @@ cg gate_n 0 5f
 foreach drop 0.2 0.35 0.55
   alterparam vcm = {vdd-$drop}
   reset
-  dc vin -0.05 0.05 0.00005
+  tran 50p 640n
   let half = 0.5*v(vdd)
-  meas dc up when v(d)=half rise=1
-  let upmv = up*1e3
-  set upmv = $&upmv
-  dc vin 0.05 -0.05 -0.00005
-  let half = 0.5*v(vdd)
-  meas dc dn when v(d)=half fall=1
+  let vid = v(midp) - v(midn)
+  meas tran tup when v(d)=half rise=1 td=20n
+  meas tran tdn when v(d)=half fall=1 td=340n
+  meas tran up find vid at=tup
+  meas tran dn find vid at=tdn
   let mv = floor($drop*1000)
   set tag = $&mv
-  let s1 = $upmv
+  let s1 = up*1e3
   let s2 = dn*1e3
   let s3 = (s1+s2)/2
+  let dig = v(d) gt half
+  let np = length(dig)
+  let flips = mean(abs(dig[1,np-1] - dig[0,np-2]))*(np-1)
   echo "switch_up_mv_$tag = $&s1"
   echo "switch_down_mv_$tag = $&s2"
   echo "switch_mean_mv_$tag = $&s3"
+  echo "d_edges_$tag = $&flips"
 end
 
 * OPERATING POINT AT ZERO INPUT FOR THE MISMATCH ESTIMATE
@@ -47,13 +55,15 @@ reset
 op
 let pair_gm_ms = @m.xedge.xinp.msky130_fd_pr__nfet_01v8[gm]*1e3
 let pair_id_ua = @m.xedge.xinp.msky130_fd_pr__nfet_01v8[id]*1e6
-let diode_gm_per_a = @m.xedge.xdap.msky130_fd_pr__pfet_01v8[gm]/@m.xedge.xdap.msky130_fd_pr__pfet_01v8[id]
-let mirror_gm_per_a = @m.xedge.xuxp.msky130_fd_pr__pfet_01v8[gm]/@m.xedge.xuxp.msky130_fd_pr__pfet_01v8[id]
-let sink_gm_per_a = @m.xedge.xsxp.msky130_fd_pr__nfet_01v8[gm]/@m.xedge.xsxp.msky130_fd_pr__nfet_01v8[id]
+let pair_gm_per_a = @m.xedge.xinp.msky130_fd_pr__nfet_01v8[gm]/@m.xedge.xinp.msky130_fd_pr__nfet_01v8[id]
+let tail_ua = @m.xedge.xtail.msky130_fd_pr__nfet_01v8[id]*1e6
+let node_v = (v(xedge.xp)+v(xedge.xn))/2
+let top_drop_v = v(vdd) - v(xedge.top)
 echo "pair_gm_ms = $&pair_gm_ms"
 echo "pair_id_ua = $&pair_id_ua"
-echo "diode_gm_per_a = $&diode_gm_per_a"
-echo "mirror_gm_per_a = $&mirror_gm_per_a"
-echo "sink_gm_per_a = $&sink_gm_per_a"
+echo "pair_gm_per_a = $&pair_gm_per_a"
+echo "tail_ua = $&tail_ua"
+echo "node_v = $&node_v"
+echo "top_drop_v = $&top_drop_v"
 .endc
 .end

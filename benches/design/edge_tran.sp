@@ -8,9 +8,15 @@ vss vss 0 0
 vpd pd 0 0
 ven en 0 {vdd}
 
+* DAC CODE
+.param code=73
+.param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
+.param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)-2*floor(code/16)}
+.param b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
+.param b6={floor(code/64)-2*floor(code/128)}
+
 * BIAS
 xbias vss nbias_ctle nbias iref vcmb vdd vss rx_bias
-xdac iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PRBS7 AT 0.625 GBD FROM A CTLE-LIKE SOURCE
 vbits bits 0 pwl(
@@ -40,88 +46,23 @@ csp inp 0 0.3p
 csn inn 0 0.3p
 
 xla inp inn outp outn midp midn nbias pd vdd vss rx_la
-vck ckx 0 pulse(0 {vdd} 0.75n 50p 50p 0.75n 1.6n)
-rck ckx ck 100
 xsmp outp outn ck q pd vdd vss rx_sampler
-
 xedge midp midn dly en d gate_n pd vdd_edge vss rx_edge
 
-* STAND-IN LOADS: replica input on d, ring NAND input on gate_n
-cd d 0 10f
-cg gate_n 0 5f
+* RING AND REPLICA
+* The code is the 625 MHz code at tt. Other corners run with their own code put in by sed
+* (doc/la_edge.rst), because the replica delay follows the ring at the same code.
+vc0 c0 0 {b0*vdd}
+vc1 c1 0 {b1*vdd}
+vc2 c2 0 {b2*vdd}
+vc3 c3 0 {b3*vdd}
+vc4 c4 0 {b4*vdd}
+vc5 c5 0 {b5*vdd}
+vc6 c6 0 {b6*vdd}
+xosc gate_n d dly ck trk c0 c1 c2 c3 c4 c5 c6 iref pd vss vdd vss rx_osc
 
-* BENCH ONLY: inverting delay of UI/2 standing in for the replica
-edi ex 0 d 0 -1
-vof ey ex {vdd}
-rt1 ey l0 50
-ll0 l0 l1 1.225n
-cl0 l1 0 0.49p
-ll1 l1 l2 1.225n
-cl1 l2 0 0.49p
-ll2 l2 l3 1.225n
-cl2 l3 0 0.49p
-ll3 l3 l4 1.225n
-cl3 l4 0 0.49p
-ll4 l4 l5 1.225n
-cl4 l5 0 0.49p
-ll5 l5 l6 1.225n
-cl5 l6 0 0.49p
-ll6 l6 l7 1.225n
-cl6 l7 0 0.49p
-ll7 l7 l8 1.225n
-cl7 l8 0 0.49p
-ll8 l8 l9 1.225n
-cl8 l9 0 0.49p
-ll9 l9 l10 1.225n
-cl9 l10 0 0.49p
-ll10 l10 l11 1.225n
-cl10 l11 0 0.49p
-ll11 l11 l12 1.225n
-cl11 l12 0 0.49p
-ll12 l12 l13 1.225n
-cl12 l13 0 0.49p
-ll13 l13 l14 1.225n
-cl13 l14 0 0.49p
-ll14 l14 l15 1.225n
-cl14 l15 0 0.49p
-ll15 l15 l16 1.225n
-cl15 l16 0 0.49p
-ll16 l16 l17 1.225n
-cl16 l17 0 0.49p
-ll17 l17 l18 1.225n
-cl17 l18 0 0.49p
-ll18 l18 l19 1.225n
-cl18 l19 0 0.49p
-ll19 l19 l20 1.225n
-cl19 l20 0 0.49p
-ll20 l20 l21 1.225n
-cl20 l21 0 0.49p
-ll21 l21 l22 1.225n
-cl21 l22 0 0.49p
-ll22 l22 l23 1.225n
-cl22 l23 0 0.49p
-ll23 l23 l24 1.225n
-cl23 l24 0 0.49p
-ll24 l24 l25 1.225n
-cl24 l25 0 0.49p
-ll25 l25 l26 1.225n
-cl25 l26 0 0.49p
-ll26 l26 l27 1.225n
-cl26 l27 0 0.49p
-ll27 l27 l28 1.225n
-cl27 l28 0 0.49p
-ll28 l28 l29 1.225n
-cl28 l29 0 0.49p
-ll29 l29 l30 1.225n
-cl29 l30 0 0.49p
-ll30 l30 l31 1.225n
-cl30 l31 0 0.49p
-ll31 l31 l32 1.225n
-cl31 l32 0 0.49p
-rt2 l32 0 50
-edl dl0 0 l32 0 2
-bsq dl1 0 v=vdd/2*(1+tanh((v(dl0)-vdd/2)/0.15))
-rdl dl1 dly 500
+* DEMUX CLOCK INPUT
+cdmx ck 0 20f
 
 .control
 set nedges = 60

@@ -217,6 +217,26 @@ Slow falling edge of the slicer
   With a 1.7 µm feedback NMOS near threshold at the trip point, the falling
   edge was 30 ps behind the rising one. A 3.0 µm NMOS left 27 ps at ss_hot.
 
+Slicer hysteresis and threshold off the crossing
+  edge_dc with slow ramps gave rising and falling thresholds 46 mV apart at
+  the mid tap at tt and 130 mV apart at ss_cold, at the nominal common mode.
+  At ff_cold both thresholds lay at -12 to -33 mV, moving with the common
+  mode, with about 1 mV between them. The restoring inverters read the load
+  nodes near their trip point and the keeper latches them, and at the fast
+  corners the nodes sit above the trip point (1.105 V at ff_cold against
+  0.825 V at ss_cold), so one node's crossing of the trip point decides. Not
+  fixed, because the inverters and the keeper set the slicer delay and with
+  it the sampling phase.
+
+Slicer current in power-down
+  edge_modes gave 356 µA at tt and 514 µA at ff_cold with pd high. The hold
+  that pulls ``xp`` high and the one that pulls ``xn`` low are joined through
+  the input pair, whose gates sit on the mid tap, so both nodes end near
+  0.2 V and both restoring inverters drive high against the keepers. A load
+  switch for each side in place of the shared one left the current unchanged
+  at every corner, because the path runs through the pair and not the loads,
+  and was withdrawn. Not fixed.
+
 Logic (RTL against the model)
 -----------------------------
 
@@ -257,7 +277,23 @@ LA bandwidth at fast transistors with high R and C
   ``make crossed`` gave 599 MHz for rx_la at ff_highrc_hot (fast
   transistors, 1.89 V, 105 °C, high R and C) against the 600 MHz budget. No
   locked corner combines slow loads with fast transistors, so the runs at
-  the locked corners (618 MHz at least) did not show it. Not fixed yet.
+  the locked corners (618 MHz at least) did not show it.
+
+LA bandwidth with the delay stage
+  With the delay stage between stages 1 and 2, la_ac gives 439 to 615 MHz
+  at the locked corners, so only ff_cold meets the 600 MHz budget, and 489
+  to 527 MHz at the six crossed corners. The stage makes its delay with the
+  pole at its output, so the bandwidth fell with the t_data that the
+  sampling phase needs. Not fixed, because a wider amplifier would shorten
+  t_data and move φ. The lane has no error at any locked corner with it.
+
+Slicer DC sweep between latch solutions
+  The DC sweep of edge_dc put ``d`` high from -20 to +10 mV, low at +20 mV
+  and high again at +25 mV at tt (1 mV steps), because the keeper makes the
+  restoring inverters a latch with more than one solution near the
+  switching point. The deck also read devices of the earlier mirror slicer.
+  It now ramps the mid tap at 1 mV/ns in both directions and reads the
+  present pair and tail.
 
 Link model (model)
 ------------------

@@ -102,10 +102,24 @@ Results
 -------
 
 Every figure below is a schematic simulation of the present circuits on the
-kit's models. The table was made by ``make crossed``, that is
-``build/venv/bin/python benches/crossed.py``, split over three calls with
-``--blocks``, ``--corners`` and ``--workers 1`` so that no more than two
-ngspice runs went at once.
+kit's models, made by ``benches/crossed.py`` (the script behind
+``make crossed``). The rows of rx_term, rx_ctle, rx_la, rx_edge and rx_osc
+were run after the sampling-phase redesign with::
+
+  build/venv/bin/python benches/crossed.py --blocks rx_term,rx_ctle --workers 1
+  build/venv/bin/python benches/crossed.py --blocks rx_la --workers 1
+  build/venv/bin/python benches/crossed.py --blocks rx_edge --workers 2
+  build/venv/bin/python benches/crossed.py --blocks rx_osc --workers 1 \
+      --corners ff_lowv_hot,ss_highv_cold,ss_lowrc_cold,ss_lowrc_hot
+  build/venv/bin/python benches/crossed.py --blocks rx_osc --workers 1 --corners ff_highrc_cold
+  build/venv/bin/python benches/crossed.py --blocks rx_osc --workers 1 --corners ff_highrc_hot
+
+each with ``--dir build/crossed_recheck`` and at most three ngspice runs at
+once. The rows of rx_bias, rx_sampler
+and rx_demux come from the run before the redesign. Their decks hold only
+their own cell, and none of those cells changed. The rx_edge deck runs the
+ring and the replica at code 73 at every crossed corner, which is tt's
+625 MHz code.
 
 .. list-table:: Crossed corners, schematic (``make crossed``)
    :header-rows: 1
@@ -132,20 +146,20 @@ ngspice runs went at once.
      - ``peaking_top_db``
      - ≥ 12 (specification)
      - 15.36
-     - 16.74
-     - 14.06
-     - 13.57
-     - 17.4
-     - 17.07
+     - 16.75
+     - 14.07
+     - 13.58
+     - 17.41
+     - 17.08
    * - rx_ctle
      - ``peaking_low_db``
      - ≤ 2 (specification)
-     - -0.2583
-     - -0.2257
-     - -0.1685
-     - -0.1921
-     - -0.2938
-     - -0.3291
+     - -0.2521
+     - -0.221
+     - -0.1653
+     - -0.1885
+     - -0.2864
+     - -0.3208
    * - rx_bias
      - ``unit_ctle_ua``
      - ≥ 20 (started)
@@ -176,21 +190,21 @@ ngspice runs went at once.
    * - rx_la
      - ``gain_db``
      - ≥ 24 (block budget)
-     - 32.12
-     - 31.59
-     - 29.99
-     - 30.05
-     - 33.35
-     - 33.68
+     - 31.07
+     - 31.13
+     - 31.97
+     - 31.37
+     - 30.93
+     - 31.04
    * - rx_la
      - ``bw_mhz``
      - ≥ 600 (block budget)
-     - 687.6
-     - 743.8
-     - 871.6
-     - 831.6
-     - 638.9
-     - 599 (miss)
+     - 505.6 (miss)
+     - 527.1 (miss)
+     - 508.2 (miss)
+     - 488.9 (miss)
+     - 521.4 (miss)
+     - 489.4 (miss)
    * - rx_edge
      - ``d_edges_100``
      - 63 to 64 (every data edge)
@@ -230,39 +244,39 @@ ngspice runs went at once.
    * - rx_osc
      - ``f0_mhz``
      - ≤ 625 (range)
-     - 349.5
-     - 398.3
-     - 416.1
-     - 402
-     - 343.6
-     - 317
+     - 346.3
+     - 393.5
+     - 409
+     - 395.7
+     - 341.1
+     - 314.7
    * - rx_osc
      - ``f127_mhz``
      - ≥ 625 (range)
-     - 844.8
-     - 867.3
-     - 810.9
-     - 780.2
-     - 892.6
-     - 824.1
+     - 820.7
+     - 838.8
+     - 779.5
+     - 749.3
+     - 871.3
+     - 804.5
    * - rx_osc
      - ``code``
      - 16 to 119 (architecture)
-     - 78
-     - 66
-     - 68
+     - 81
+     - 69
      - 74
-     - 74
-     - 85
+     - 81
+     - 77
+     - 88
    * - rx_osc
      - ``max_step_pct``
      - ≤ 0.9 (architecture)
-     - 0.7239
-     - 0.6609
-     - 0.5655
-     - 0.549
-     - 0.7989
-     - 0.7924
+     - 0.7039
+     - 0.6448
+     - 0.5281
+     - 0.4987
+     - 0.7714
+     - 0.7762
    * - rx_sampler
      - ``decision_errors_10mv``
      - ≤ 0 (every decision)
@@ -318,12 +332,25 @@ ngspice runs went at once.
      - 0
      - 0
 
-Every block works at every crossed corner, and one figure misses its limit:
+Every block works at every crossed corner. One figure misses its limit at
+all six:
 
-- The bandwidth of rx_la is 599 MHz at ff_highrc_hot against the budget of
-  600 MHz. High R and C slow the load poles there by more than the fast
-  transistors speed them. The locked corners give 618 to 856 MHz. The miss
-  belongs to the amplifier and is kept here as a listed row.
+- The bandwidth of rx_la is 489 to 527 MHz against the budget of 600 MHz,
+  and 439 to 615 MHz at the locked corners (la_ac, doc/la_edge.rst). The
+  delay stage between stages 1 and 2 makes its delay with the pole at its
+  output, so the bandwidth fell with the t_data that the sampling phase
+  needs. Before the stage was added the crossed corners gave 599 to
+  872 MHz, with the only miss at ff_highrc_hot. The miss is kept as a
+  listed row, because a wider amplifier would shorten t_data and move φ
+  (doc/failures.rst).
+
+The rx_edge deck now closes the gate through rx_osc, and every data edge
+gives one edge of ``d`` and one gate pulse at both levels. With the ring and
+the replica at code 73 the gate pulse is 0.39 to 0.47 UI at every crossed
+corner. At 100 mVppd the falling edge of ``d`` comes 46 to 79 ps after the
+rising one at five crossed corners (236 against 163 ps from the mid tap at
+ff_lowv_hot), and within 7 ps of it at ss_highv_cold. These figures come
+from the same runs (``edge_tran.log`` in each run folder).
 
 Some figures pass with less margin than at the locked corners:
 
@@ -337,7 +364,9 @@ Some figures pass with less margin than at the locked corners:
   rx_ctle,rx_la,rx_bias``) leaves the stage 1 tail 0.071 V above Vdsat,
   which is the margin that was judged too thin at ss_hot with a 65 µA
   bench current (doc/failures.rst). The same run at ff_highrc_cold gives
-  0.45 V and an output 0.26 V below VDD.
-- The largest DAC step near the 625 MHz code is 0.80% at ff_highrc_cold
-  and 0.79% at ff_highrc_hot, against 0.9%. The codes lie between 66 and
-  85.
+  0.45 V and an output 0.26 V below VDD. That run was made before the
+  redesign, whose changes lie behind stage 1 of rx_la.
+- The largest DAC step near the 625 MHz code is 0.77% at ff_highrc_cold
+  and 0.78% at ff_highrc_hot, against 0.9%. The codes lie between 69 and
+  88, 3 to 7 codes above the run before the redesign, because the single ck
+  inverter loads x1 more than the three skewed ones did.

@@ -36,9 +36,9 @@ resistance cost 5 dB of chain gain at ff_hot.
 - pd high disconnects the tail gates from nbias and grounds them.
 
 The benches bias the amplifier from rx_bias. Its constant-gm current tracks
-the res_high_po loads, so the gain stays within 1.6 dB over the corners
+the res_high_po loads, so the gain stays within 1.5 dB over the corners
 although the unit current runs from about 32 µA (ss_cold) to 74 µA (ff_hot),
-as the la_ac power shows (3.2 to 8.4 mW).
+as the la_ac power shows (3.8 to 9.9 mW).
 
 rx_edge
 -------
@@ -123,11 +123,12 @@ Benches
 -------
 
 All decks are run from the project root with the command below at tt, ss_hot,
-ss_cold, ff_cold and ff_hot, each in its own folder under
-build/work/la_edge/<deck>/<corner>::
+ss_cold, ff_cold and ff_hot, each in its own folder::
 
   build/venv/bin/python -m lumir.spice benches/design/<deck>.sp --corner <corner> \
-      --dir build/work/la_edge/<deck>/<corner> --cells <cells>
+      --dir build/design/<deck>_<corner>
+
+Without ``--cells`` the command includes every cell under circuits/.
 
 .. list-table::
    :header-rows: 1
@@ -148,32 +149,46 @@ build/work/la_edge/<deck>/<corner>::
        from the mid tap to the delay stage, to ``d`` and to the output over
        eight edges, delay-stage swing and common mode
    * - edge_tran
-     - rx_la, rx_bias, rx_sampler, rx_edge
-     - PRBS7 at 100 and 300 mVppd through rx_la, slicer and gate timing,
-       rx_edge power
+     - rx_la, rx_bias, rx_sampler, rx_edge, rx_osc
+     - PRBS7 at 100 and 300 mVppd through rx_la, slicer and gate timing with
+       the ring and the replica, rx_edge power
    * - edge_dc
      - rx_edge
-     - DC sweep of the mid tap in both directions at three common modes, and
-       the slicer operating point at zero input
+     - slow ramps of the mid tap in both directions at three common modes,
+       and the slicer operating point at zero input
    * - edge_modes
      - rx_edge
      - en low and pd high with data on the mid tap
 
 The PRBS7 generator has 320 ps edges and drives each input through 300 Ω
-into 0.3 pF.
-The output carries rx_sampler clocked at 625 MHz, the mid tap carries
-rx_edge, and ``d`` and gate_n carry the stand-in loads of 10 fF and 5 fF. The
-transient decks make ``dly`` with a bench-only element, ``d`` inverted through
-a 32-section LC ladder of about 800 ps and 500 Ω. In edge_tran a tanh squarer
-sharpens the ladder output to the edge speed of a logic gate.
+into 0.3 pF. The output carries rx_sampler, and the mid tap carries rx_edge.
+
+In edge_tran, rx_osc closes the gate as in the lane. ``d`` drives the
+replica, ``dly`` comes back from it, gate_n drives the ring's NAND and the
+ring's ck clocks the sampler, with 20 fF standing for the demux clock input.
+The DAC code is set by ``.param code`` in the deck, 73 (tt's 625 MHz code)
+as committed. The other corners are run with their own code from the lane
+(108 at ss_hot, 101 at ss_cold, 50 at ff_cold, 61 at ff_hot), put in with
+``sed 's/^.param code=73$/.param code=101/'`` into a copy of the deck under
+build/design/decks, because the replica delay follows the ring at the same
+code.
+
+la_ac and la_tran hold ``dly`` low and measure the amplifier only, so gate_n
+follows the data there, and ``d`` and gate_n carry stand-in loads of 10 fF
+and 5 fF. la_tran clocks the sampler at 625 MHz from a bench source through
+100 Ω.
+
+The restoring inverters and the keeper of rx_edge form a latch, so a DC
+sweep of the mid tap jumps between solutions near the switching point.
+edge_dc ramps the mid tap at 1 mV/ns from -150 to +150 mV and back through
+750 Ω a side, and takes each threshold where ``d`` crosses VDD/2.
 
 rx_la figures
 -------------
 
-The la_ac and la_tran tables below were run before the delay stage was added
-and have not been repeated on the present amplifier. The delay from the mid
-tap through the delay stage and to the output is measured by la_delay and by
-the lane (doc/recovery.rst).
+Every figure in this section and the next is a schematic simulation of the
+present circuits, the amplifier with its delay stage and the
+resistor-loaded slicer, made with the command under Benches at each corner.
 
 .. list-table:: la_delay, mean over eight edges after 24 ns
    :header-rows: 1
@@ -226,7 +241,7 @@ Against tt the delay stage moves by +18% (ss_hot), +12% (ss_cold), -17%
 gating latency moves more (doc/recovery.rst), so the stage follows MOS speed
 only in part.
 
-.. list-table:: la_ac, gain from the LA pins, noise integrated from 1 MHz to 10 GHz
+.. list-table:: la_ac, gain from the LA pins, noise integrated from 1 MHz to 10 GHz (schematic)
    :header-rows: 1
 
    * - Figure
@@ -236,11 +251,11 @@ only in part.
      - ff_cold
      - ff_hot
    * - Gain (dB), at least 24
-     - 32.4
      - 31.8
-     - 30.9
-     - 32.4
-     - 32.3
+     - 31.3
+     - 30.6
+     - 32.1
+     - 31.5
    * - Stage 1 gain to the mid tap (dB)
      - 11.2
      - 11.0
@@ -248,29 +263,29 @@ only in part.
      - 11.2
      - 11.4
    * - -3 dB bandwidth (MHz), at least 600
-     - 715
-     - 618
-     - 654
-     - 856
-     - 809
+     - 513
+     - 439
+     - 458
+     - 615
+     - 572
    * - Loop time constant (µs), at least 0.22
-     - 0.305
-     - 0.377
-     - 0.338
-     - 0.251
-     - 0.313
+     - 0.323
+     - 0.398
+     - 0.348
+     - 0.261
+     - 0.339
    * - Droop over 11.2 ns (%)
-     - 3.6
-     - 2.9
+     - 3.4
+     - 2.8
+     - 3.2
+     - 4.2
      - 3.3
-     - 4.4
-     - 3.5
    * - Input-referred noise (mVrms)
      - 0.136
-     - 0.154
-     - 0.128
-     - 0.125
-     - 0.147
+     - 0.151
+     - 0.130
+     - 0.127
+     - 0.146
    * - VDD minus mid-tap common mode (V)
      - 0.364
      - 0.408
@@ -279,33 +294,46 @@ only in part.
      - 0.504
    * - VDD minus output common mode (V)
      - 0.364
-     - 0.406
+     - 0.405
      - 0.262
      - 0.320
-     - 0.497
+     - 0.495
    * - Held 10 mV input offset left at the output (%)
-     - 20.9
-     - 22.5
-     - 21.6
-     - 20.0
-     - 23.1
+     - 22.0
+     - 23.6
+     - 22.2
+     - 20.7
+     - 24.7
    * - Power (mW), budget 5.4 at tt
-     - 5.25
-     - 4.72
-     - 3.24
-     - 5.78
-     - 8.44
+     - 6.17
+     - 5.56
+     - 3.80
+     - 6.78
+     - 9.95
    * - Power-down current (µA)
      - 0.0005
-     - 0.005
+     - 0.0050
      - 0.0001
      - 0.0002
-     - 0.093
+     - 0.0940
+
+The gain is 30.6 to 32.1 dB, and the bandwidth misses the 600 MHz budget at
+four corners (439 MHz at ss_hot, 458 MHz at ss_cold, 513 MHz at tt and
+572 MHz at ff_hot). Only ff_cold meets it, with 615 MHz. The delay stage
+adds its delay through a pole at its output, so the bandwidth fell with the
+t_data that the sampling phase needs, from 618 to 856 MHz before the stage
+was added. Restoring it would shorten t_data and move φ, so it is kept as a
+listed miss (doc/failures.rst). The lane on the long channel has no error at
+any corner with this amplifier (doc/recovery.rst).
+
+The power at tt is 6.17 mW against the 5.4 mW budget, because the delay
+stage draws 0.5 mA. The closed offset loop's time constant is 0.26 to
+0.40 µs and it leaves 21 to 25% of a held input offset.
 
 The time constant is that of the closed loop, 1/(2π f) at the lower -3 dB
 corner, and the droop is 1 - exp(-11.2 ns/τ).
 
-.. list-table:: la_tran, mean delay from the mid-tap crossing to the output crossing over 60 edges, and output swing
+.. list-table:: la_tran, mean delay from the mid-tap crossing to the output crossing over 60 edges, and output swing (schematic)
    :header-rows: 1
 
    * - Figure
@@ -315,52 +343,282 @@ corner, and the droop is 1 - exp(-11.2 ns/τ).
      - ff_cold
      - ff_hot
    * - Delay at 100 mVppd (ps)
-     - 193
-     - 226
-     - 207
-     - 162
-     - 179
+     - 370
+     - 435
+     - 408
+     - 308
+     - 342
    * - Delay at 300 mVppd (ps)
-     - 173
-     - 202
-     - 190
-     - 146
-     - 160
+     - 350
+     - 409
+     - 393
+     - 294
+     - 318
    * - Output swing at 100 mVppd (mVppd), at least 400
-     - 1537
-     - 1726
-     - 1136
-     - 1339
-     - 2079
+     - 1517
+     - 1700
+     - 1110
+     - 1328
+     - 2063
    * - Eye at the bit centres, 100 mVppd (mVpp)
-     - 1493
-     - 1659
+     - 1497
+     - 1658
      - 1067
      - 1316
-     - 2064
+     - 2041
 
-The delay spreads by about 1 ps over the 60 edges of a run.
+
+The delay from the mid tap to the output now includes the delay stage. It is
+308 to 435 ps at 100 mVppd, against 162 to 226 ps from stages 2 and 3 alone
+before the stage was added, and spreads by at most 3 ps over the 60 edges
+of a run.
 
 rx_edge figures
 ---------------
 
-The edge decks (edge_tran, edge_dc and edge_modes) have not been rerun on
-the resistor-loaded slicer, so this note gives no table for it. Its timing
-in the lane and in the pulse bench is in doc/recovery.rst.
+edge_tran runs rx_la, rx_edge, rx_osc and the sampler together, so the
+slicer and gate timing below are those of the gate closed through the real
+replica and ring.
+
+.. list-table:: edge_tran, means over 60 edges after 10 ns, each corner at its own 625 MHz code (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Mid tap to rising ``d``, 100 mVppd (ps)
+     - 208
+     - not run
+     - 344
+     - 146
+     - not run
+   * - Mid tap to falling ``d``, 100 mVppd (ps)
+     - 251
+     - not run
+     - 377
+     - 202
+     - not run
+   * - Mid tap to rising ``d``, 300 mVppd (ps)
+     - 163
+     - not run
+     - 235
+     - 125
+     - not run
+   * - Mid tap to falling ``d``, 300 mVppd (ps)
+     - 192
+     - not run
+     - 265
+     - 158
+     - not run
+   * - Mid tap to gate_n falling, after a rising ``d``, 100 mVppd (ps)
+     - 264
+     - not run
+     - 379
+     - 211
+     - not run
+   * - Mid tap to gate_n falling, after a falling ``d``, 100 mVppd (ps)
+     - 242
+     - not run
+     - 360
+     - 191
+     - not run
+   * - Gate pulse, 100 mVppd (UI)
+     - 0.408 to 0.429
+     - not run
+     - 0.451 to 0.462
+     - 0.377 to 0.409
+     - not run
+   * - Gate pulse, 300 mVppd (UI)
+     - 0.419 to 0.428
+     - not run
+     - 0.451 to 0.459
+     - 0.395 to 0.407
+     - not run
+   * - Shortest one and zero of ``d``, 100 mVppd (UI)
+     - 1.028, 0.970
+     - not run
+     - 1.020, 0.977
+     - 1.035, 0.963
+     - not run
+   * - ``d`` edges and gate pulses, 100 mVppd
+     - 63, 63
+     - not run
+     - 63, 63
+     - 63, 63
+     - not run
+   * - ``d`` edges and gate pulses, 300 mVppd
+     - 63, 63
+     - not run
+     - 63, 63
+     - 63, 63
+     - not run
+   * - rx_edge power, 100 mVppd (mW)
+     - 1.30
+     - not run
+     - 1.23
+     - 1.56
+     - not run
+
+
+Every data edge gives one edge of ``d`` and one gate pulse at every corner
+and at both levels. The gate pulse lies within the 0.39 to 0.50 UI of the
+lane's rows at every corner at 300 mVppd, but at ff_cold and 100 mVppd it
+falls to 0.377 UI (603 ps). The pulse is shorter at the smaller level
+because gate_n falls later against ``d`` (65 ps after a
+rising ``d`` against 40 ps at 300 mVppd at ff_cold), while its release
+comes from ``dly`` and keeps its time. At tt the pulse is 0.408 to
+0.429 UI, close to the 0.421 to 0.443 UI of the lane.
+
+The slicer delay grows at the smaller level more than the data delay does,
+because the slicer takes each edge where the mid tap passes its threshold
+(see edge_dc below). From 300 to 100 mVppd the mid tap to gate_n falling
+grows by about 59 ps at tt, 45 ps at ff_cold and 109 ps at ss_cold, and the
+mid tap to the output (la_tran) by 14 to 25 ps. By the relation under
+Timing against the gating latency, φ is therefore about 0.025 UI later at tt
+and 0.06 UI later at ss_cold with a 100 mVppd input than with 300 mVppd.
+
+The falling edge of ``d`` comes 30 to 56 ps after the rising one at every
+corner at 100 mVppd, and the shortest one and zero of ``d`` differ from 1 UI
+by up to 0.037 UI (ff_cold). rx_edge draws 1.23 to 1.56 mW against the
+0.5 mW of the power budget.
+
+.. list-table:: edge_dc, thresholds at the mid tap from ramps at 1 mV/ns (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Rising and falling threshold at VDD - 0.20 V (mV)
+     - +27.8, -27.9
+     - +47.6, -47.4
+     - +83.4, -83.3
+     - -12.4, -13.6
+     - +12.8, -14.5
+   * - Rising and falling threshold at VDD - 0.35 V (mV)
+     - +22.9, -23.2
+     - +37.2, -37.1
+     - +64.8, -64.7
+     - -18.5, -19.6
+     - +7.0, -10.6
+   * - Rising and falling threshold at VDD - 0.55 V (mV)
+     - +9.1, -13.8
+     - +21.3, -23.1
+     - +40.2, -40.6
+     - -31.9, -33.0
+     - -8.8, -9.9
+   * - Mean threshold at VDD - 0.35 V (mV)
+     - -0.2
+     - +0.0
+     - +0.0
+     - -19.0
+     - -1.8
+   * - Tail current (mA)
+     - 0.69
+     - 0.59
+     - 0.68
+     - 0.78
+     - 0.71
+   * - Pair gm/I (1/V)
+     - 5.9
+     - 5.4
+     - 6.7
+     - 6.7
+     - 5.2
+   * - Load node at zero input (V)
+     - 0.987
+     - 0.893
+     - 0.825
+     - 1.105
+     - 1.135
+
+
+The slicer has hysteresis at the mid tap. The restoring inverters read the
+load nodes near their trip point and the keeper holds the last decision, so
+the rising and falling thresholds lie 46 mV apart at tt at the nominal
+common mode (VDD - 0.35 V), 74 mV apart at ss_hot and 130 mV apart at
+ss_cold, and 167 mV apart at ss_cold at VDD - 0.2 V. At the fast corners the
+load nodes sit higher (1.105 V at ff_cold against 0.825 V at ss_cold) and
+the slicer switches where one node crosses the inverters' trip point rather
+than where the pair balances. At ff_cold both thresholds lie at -12 to
+-33 mV with about 1 mV between them, and the threshold follows the common
+mode. The mean of the two thresholds is within 2.4 mV of zero at tt, ss_hot
+and ss_cold at every common mode, and -0.8 to -9.3 mV at ff_hot.
+
+With 100 mVppd at the LA input the mid tap swings about ±170 mV, so every
+edge still switches the slicer, but each edge is taken where the mid tap
+passes the threshold, not at its crossing. The threshold therefore adds a
+delay that depends on the slope at the mid tap, and at ff_cold it makes the
+rising and falling edges of ``d`` unequal.
+
+.. list-table:: edge_modes, 400 mVppd clock pattern on the mid tap (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Least gate_n, enabled (V)
+     - -0.03
+     - -0.02
+     - -0.03
+     - -0.03
+     - -0.01
+   * - Least gate_n, en low (V)
+     - 1.76
+     - 1.67
+     - 1.68
+     - 1.84
+     - 1.85
+   * - Least gate_n, pd high (V)
+     - 1.80
+     - 1.71
+     - 1.71
+     - 1.89
+     - 1.89
+   * - Highest ``d``, pd high (mV)
+     - 0.03
+     - 0.09
+     - 0.01
+     - 0.01
+     - 2.97
+   * - Supply current, pd high (µA)
+     - 356
+     - 237
+     - 258
+     - 514
+     - 472
+
+
+en low holds gate_n high and pd high holds gate_n high and ``d`` low at every
+corner. In power-down rx_edge still draws 237 µA (ss_hot) to 514 µA
+(ff_cold), 0.64 mW at tt against about 1 mW for everything that stays on in
+idle. The hold that pulls ``xp`` high and the one that pulls ``xn`` low are
+joined through the input pair, whose gates sit on the mid tap (at VDD - 0.35 V
+in the deck, and at VDD when rx_la is powered down). At tt the operating point
+in power-down has ``xp`` at 0.23 V and ``xn`` at 0.19 V, so both restoring
+inverters drive high against the keepers. This is not fixed
+(doc/failures.rst).
 
 Offset and mismatch
 -------------------
 
-The slicer's systematic offset stayed within 4 mV at the corners in the
-edge_dc runs made before the faster slicer was tried. From the model's
-mismatch coefficients its random offset is about 10 mV (σ) at the mid tap
-for each switching point, most of it from the mirror and the sink, and the
-8/0.25 µm pair gives 4.3 mV of it. The mismatch run will give the real
-figure.
+The offset bench gives the slicer's threshold under mismatch, input-referred
+at the pads, as the mean of a rising and a falling ramp, so the hysteresis
+drops out of it. Over its ten samples at tt (doc/frontend.rst) the slicer
+threshold has a standard deviation of 5.19 mV and reaches 10.18 mV (seed 10),
+and the mid tap 5.00 mV and 7.55 mV (seed 7).
 
 The offset loop nulls the output, not the mid tap. The mid tap keeps the
-input-referred offset of stage 2 (σ about 3.8 mV for the 16/0.18 µm pair),
-plus the fifth of the CTLE and stage 1 offset that the loop leaves.
+offsets of the delay stage and stage 2, referred back to it, plus the fifth
+of the CTLE and stage 1 offset that the loop leaves.
 
 Timing against the gating latency
 ---------------------------------

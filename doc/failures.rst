@@ -224,9 +224,11 @@ Slicer hysteresis and threshold off the crossing
   mode, with about 1 mV between them. The restoring inverters read the load
   nodes near their trip point and the keeper latches them, and at the fast
   corners the nodes sit above the trip point (1.105 V at ff_cold against
-  0.825 V at ss_cold), so one node's crossing of the trip point decides. Not
-  fixed, because the inverters and the keeper set the slicer delay and with
-  it the sampling phase.
+  0.825 V at ss_cold), so one node's crossing of the trip point decides.
+  edge_tran shows the cost. From 300 to 100 mVppd at the LA input the mid
+  tap to gate_n grows by 109 ps at ss_cold, and the gate pulse falls to
+  0.377 UI at ff_cold. Not fixed, because the inverters and the keeper set
+  the slicer delay and with it the sampling phase.
 
 Slicer current in power-down
   edge_modes gave 356 µA at tt and 514 µA at ff_cold with pd high. The hold

@@ -391,82 +391,82 @@ replica and ring.
      - ff_hot
    * - Mid tap to rising ``d``, 100 mVppd (ps)
      - 208
-     - not run
+     - 272
      - 344
      - 146
-     - not run
+     - 153
    * - Mid tap to falling ``d``, 100 mVppd (ps)
      - 251
-     - not run
+     - 301
      - 377
      - 202
-     - not run
+     - 211
    * - Mid tap to rising ``d``, 300 mVppd (ps)
      - 163
-     - not run
+     - 206
      - 235
      - 125
-     - not run
+     - 129
    * - Mid tap to falling ``d``, 300 mVppd (ps)
      - 192
-     - not run
+     - 229
      - 265
      - 158
-     - not run
+     - 160
    * - Mid tap to gate_n falling, after a rising ``d``, 100 mVppd (ps)
      - 264
-     - not run
+     - 320
      - 379
      - 211
-     - not run
+     - 231
    * - Mid tap to gate_n falling, after a falling ``d``, 100 mVppd (ps)
      - 242
-     - not run
+     - 288
      - 360
      - 191
-     - not run
+     - 205
    * - Gate pulse, 100 mVppd (UI)
      - 0.408 to 0.429
-     - not run
+     - 0.449 to 0.460
      - 0.451 to 0.462
      - 0.377 to 0.409
-     - not run
+     - 0.382 to 0.420
    * - Gate pulse, 300 mVppd (UI)
      - 0.419 to 0.428
-     - not run
+     - 0.453 to 0.459
      - 0.451 to 0.459
      - 0.395 to 0.407
-     - not run
+     - 0.402 to 0.418
    * - Shortest one and zero of ``d``, 100 mVppd (UI)
      - 1.028, 0.970
-     - not run
+     - 1.018, 0.980
      - 1.020, 0.977
      - 1.035, 0.963
-     - not run
+     - 1.036, 0.961
    * - ``d`` edges and gate pulses, 100 mVppd
      - 63, 63
-     - not run
      - 63, 63
      - 63, 63
-     - not run
+     - 63, 63
+     - 63, 63
    * - ``d`` edges and gate pulses, 300 mVppd
      - 63, 63
-     - not run
      - 63, 63
      - 63, 63
-     - not run
+     - 63, 63
+     - 63, 63
    * - rx_edge power, 100 mVppd (mW)
      - 1.30
-     - not run
+     - 1.04
      - 1.23
      - 1.56
-     - not run
+     - 1.43
 
 
 Every data edge gives one edge of ``d`` and one gate pulse at every corner
 and at both levels. The gate pulse lies within the 0.39 to 0.50 UI of the
-lane's rows at every corner at 300 mVppd, but at ff_cold and 100 mVppd it
-falls to 0.377 UI (603 ps). The pulse is shorter at the smaller level
+lane's rows at every corner at 300 mVppd, but at 100 mVppd it falls to
+0.377 UI (603 ps) at ff_cold and 0.382 UI (611 ps) at ff_hot. The pulse is shorter at the smaller level
 because gate_n falls later against ``d`` (65 ps after a
 rising ``d`` against 40 ps at 300 mVppd at ff_cold), while its release
 comes from ``dly`` and keeps its time. At tt the pulse is 0.408 to
@@ -480,9 +480,9 @@ mid tap to the output (la_tran) by 14 to 25 ps. By the relation under
 Timing against the gating latency, φ is therefore about 0.025 UI later at tt
 and 0.06 UI later at ss_cold with a 100 mVppd input than with 300 mVppd.
 
-The falling edge of ``d`` comes 30 to 56 ps after the rising one at every
+The falling edge of ``d`` comes 29 to 57 ps after the rising one at every
 corner at 100 mVppd, and the shortest one and zero of ``d`` differ from 1 UI
-by up to 0.037 UI (ff_cold). rx_edge draws 1.23 to 1.56 mW against the
+by up to 0.039 UI (ff_hot). rx_edge draws 1.04 to 1.56 mW against the
 0.5 mW of the power budget.
 
 .. list-table:: edge_dc, thresholds at the mid tap from ramps at 1 mV/ns (schematic)

@@ -200,7 +200,7 @@ Results
 
 All figures are schematic simulations. The DAC range, osc_gate and ck-high
 tables below were run with the earlier replica and the three-inverter ck
-buffer. The DAC range sweep was repeated on the present ring at tt, ss_hot and ss_cold
+buffer. The DAC range sweep was repeated on the present ring at tt, ss_hot, ss_cold and ff_cold
 (after the table), and osc_gate and ck-high have not been repeated. The
 pulse bench and the lane measure the present gating (doc/recovery.rst).
 
@@ -255,17 +255,19 @@ time and took 22 minutes for the five corners. Its output::
   ff_hot      399.0     965.3    58   624.89       42       61      0.775      0.547
 
 On the present ring, with one ck inverter, the sweep gives the output below
-at tt, ss_hot and ss_cold. Each corner was run alone with one ngspice run at a time,
+at tt, ss_hot, ss_cold and ff_cold. Each corner was run alone with one
+ngspice run at a time,
 ``benches/osc_sweep.py --corners <corner>`` with its ``WORKERS`` set to 1::
 
   corner     f0 MHz  f127 MHz  code    f MHz spare lo spare hi max step % min step %
   tt          373.5     842.0    73   625.54       57       46      0.685      0.558
   ss_hot      327.8     678.5   108   625.69       92       11      0.495      0.409
   ss_cold     339.6     702.3   101   625.80       85       18      0.533      0.441
+  ff_cold     427.0    1014.8    50   626.47       34       69      0.785      0.654
 
 The codes nearest 625 MHz agree with the lane's own rx_osc runs, and the
-steps within eight codes of them stay at or below 0.69%. ss_hot keeps 11
-codes below 119.
+steps within eight codes of them stay at or below 0.79% (ff_cold). ss_hot
+keeps 11 codes below 119. ff_hot was not repeated.
 
 .. list-table:: Gating at the 625 MHz code (``benches/design/osc_gate.sp``)
    :header-rows: 1

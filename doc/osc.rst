@@ -200,8 +200,9 @@ Results
 
 All figures are schematic simulations. The DAC range, osc_gate and ck-high
 tables below were run with the earlier replica and the three-inverter ck
-buffer. The DAC range sweep was repeated on the present ring at tt, ss_hot, ss_cold and ff_cold
-(after the table), and osc_gate and ck-high have not been repeated. The
+buffer. The DAC range sweep was repeated on the present ring at tt,
+ss_hot, ss_cold and ff_cold (after the table), and osc_gate and ck-high
+have not been repeated. The
 pulse bench and the lane measure the present gating (doc/recovery.rst).
 
 .. list-table:: DAC range (``make osc-sweep``)

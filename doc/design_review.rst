@@ -61,7 +61,10 @@ First review
      - Breaks the BER row.
      - A per-bit budget from each bit's own crossings for every run length,
        with DJ on both edges.
-     - Pending: the model is not built (``model`` in ``signoff/pending``).
+     - Bench ``model`` (row ``ber_long``) at the five corners in the signoff
+       run: the worst per-bit margin is 0.319 UI (ss_cold, last bit of a run of
+       7) to 0.378 UI, and the estimate is below 1e-12 at every corner, with a
+       bathtub at ss_cold in doc/model.rst.
    * - 5
      - A 7-step binary search keeps the floor code, so it ended at -0.54% and a
        range ending at 620 MHz reported trained at -0.8%.
@@ -120,7 +123,8 @@ First review
      - The formula with the offset on both sides, a 5 mV offset design, and
        the bench defined as 800 mVppd launched into 100 Ω.
      - The lane prints ``launched_swing_mvpp`` and ``nyquist_pad_mvpp``. The
-       model's BER at ±10 mV offset is pending (``model``).
+       model's BER at ±10 mV offset at the CTLE input is part of ``ber_long``
+       at every corner (bench ``model``).
 
 Second review
 -------------
@@ -142,7 +146,8 @@ Second review
      - The least release gap comes from a run that includes the demux and
        its dividers.
      - The combined sampler and demux bench in doc/sampler_demux.rst. The
-       model's use of it is pending (``model``).
+       model takes its least release gap from a gating run of rx_la, rx_edge,
+       rx_osc, rx_sampler and rx_demux at the corner (doc/model.rst).
    * - 12
      - Tracking limited to ±4 codes corrects 2.5%, while the ring can move by
        more than that from -40 to 105 °C, and the lost flag stays clear.
@@ -177,9 +182,11 @@ Second review
      - Breaks the wake row in silicon while the model passes.
      - Speed the loop up during WAKE, and start the model's wake case from
        the un-nulled offset measured with mismatch.
-     - The logic asserts offset_fast through WAKE, and ``make logic`` wakes in
-       4.1 word clocks on the tt table, whose un-nulled offset is 10 mV. The
-       model's own wake row is pending (``model``).
+     - The logic asserts offset_fast through WAKE, but rx_la has no input for
+       it, so the loop keeps its normal time constant (``wake_fast_loop`` in
+       ``signoff/pending``). Row ``wake`` on bench ``model``, which releases
+       rx_la from pd in transistors and starts from a 10 mV un-nulled offset,
+       gives 4.1 to 29.1 word clocks over the five corners, worst at ss_cold.
    * - 16
      - The offset loop nulls the output, not the mid tap or the slicer, so a
        10 mV offset there narrows isolated bits of one polarity by 0.032 UI.
@@ -187,11 +194,15 @@ Second review
      - Put the mid-tap and slicer offsets in the pulse-width budget, measure
        them in the mismatch run, and apply the worst to the model's gate
        timing.
-     - Pending (``offset``, ``model``). The systematic slicer offset is in
-       doc/la_edge.rst.
+     - Bench ``offset`` prints the slicer and mid-tap offsets of each
+       mismatch sample (slicer up to 10.2 mV, mid tap up to 7.6 mV, in
+       doc/frontend.rst). The model's ±10 mV cases move the mid-tap crossings
+       that time the gate, but the slicer's own offset is not yet applied to
+       the gate timing on its own (``slicer_threshold`` in
+       ``signoff/pending``).
 
-Second review: the sampling phase
----------------------------------
+Review of the sampling phase
+----------------------------
 
 The first lane sampled the first bit after each edge 0.73 to 0.76 UI after
 its crossing at tt and up to 0.87 to 0.88 UI at ss, and PRBS7 failed at both
@@ -218,10 +229,10 @@ figures, and five faults were found.
        after gate_n falls and the excess drops out. The replica is trimmed in
        logic delay, and both gate inputs go through matched logic.
      - Rows ``gate_pulse_min_ui`` (≥ 0.39 UI) and ``gate_pulse_max_ui``
-       (≤ 0.50 UI) on the lane at every corner. The hand runs in
-       doc/recovery.rst give 0.393 to 0.477 UI. The 0.42 UI target is missed
-       at ff_cold (0.393) and ff_hot (0.402), listed as
-       ``gate_pulse_target`` in ``signoff/pending``.
+       (≤ 0.50 UI) on the lane at every corner. The signoff run gives 0.386
+       to 0.476 UI with the trained codes, so the lower row misses at ff_cold
+       (0.386 UI) and stays in ``signoff/pending`` with the 0.42 UI target
+       (``gate_pulse_target``).
    * - R2
      - A phase row of 0.40 to 0.60 UI accepts φ = 0.60, where a 0.86 UI bit
        keeps 5σ, and the spread of 0.03 to 0.06 UI within a corner was in
@@ -230,8 +241,8 @@ figures, and five faults were found.
      - Every first bit at every corner between 0.35 and 0.55 UI, which closes
        the one-bit budget (0.55 + 0.306 = 0.856 UI).
      - Rows ``sampling_phase_min`` (≥ 0.35 UI) and ``sampling_phase_max``
-       (≤ 0.55 UI) on the lane at every corner. The hand runs give 0.417 to
-       0.530 UI over the five corners with no bit error (doc/recovery.rst).
+       (≤ 0.55 UI) on the lane at every corner. The signoff run gives 0.413
+       to 0.541 UI over the five corners with no bit error.
    * - R3
      - The model built t_data from linear poles and a limiter (40 to 85 ps
        slower than limiting CML stages) and released the ring on gate_n
@@ -243,7 +254,9 @@ figures, and five faults were found.
        falling plus T/2 and gate_n rising.
      - Row ``phase_agreement``: the lane prints the model's least and
        greatest φ beside its own, and the larger difference must stay within
-       0.025 UI at every corner (doc/model.rst).
+       0.025 UI at every corner. The signoff run gives 0.021 to 0.048 UI, so
+       the row stays in ``signoff/pending``, most of the rest being the lane's
+       own 50 ps time step (doc/model.rst).
    * - R4
      - An isolated-pulse bench of edge, oscillator, sampler and demux driven
        from one source has t_data = 0, so φ = 0.5 + L/UI and a correct design

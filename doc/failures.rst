@@ -353,3 +353,13 @@ Short bench without the oscillator
   no ring frequency at code 0. The bench listed only the front-end cells,
   so the model's ring and gating runs had no rx_osc or rx_demux to
   simulate. The bench now lists every cell, as the lane and the model do.
+
+Gate pulse short at ff_cold with the trained CTLE code
+  The lane ran with CTLE code 7 while the sampling phase was designed, and
+  gave a shortest gate pulse of 0.393 UI at ff_cold. With the code that the
+  logic trains on the model (4), the signoff run gave 0.386 UI at ff_cold
+  against the 0.39 UI row. The smaller mid-tap swing lengthens the slicer's
+  delay on one edge direction, which the replica does not follow
+  (edge_tran at 100 mVppd gives 0.377 UI). Not fixed yet. A longer replica
+  trim at the fast corners would move the pulse towards UI/2 at ss_cold,
+  where it is already 0.476 UI.

@@ -21,46 +21,60 @@ the demux. Only the bench transmitter and the channel models are not.
 
 ## Results
 
-Every figure below is a schematic simulation of the transistor circuits on
-the kit's models. No block is drawn yet, so none is extracted, and none comes
-from the model. The ctle and rl figures are from `signoff run
-signoff/lumir.toml` as `.ci/run` ran it on a clean clone. The lane figures
-are from `build/venv/bin/python -m lumir.lane --corner <corner> --channel long`
-at each corner on the present circuits, and the isolated-bit figures from
-`build/venv/bin/python -m lumir.pulse --corner <corner>`. The lane runs PRBS7
-over the long channel after a 48-bit preamble, with the CTLE top code and the
-DAC code nearest 625 MHz from its own rx_osc runs, and compares 256 to 260
-bits at the demux output.
+The figures below are from `signoff run signoff/lumir.toml` as `.ci/run` ran
+it on a clean clone. Lane, short, pulse, offset, ctle and rl figures are
+schematic simulations of the transistor circuits on the kit's models. No
+block is drawn yet, so none is extracted. Model figures come from the link
+model, fed by block runs made in the same bench at the same corner, and the
+logic figures from the RTL in Icarus around the model's tt table. The lane
+trains its codes first (block runs, link model, the logic's training in
+cocotb), then runs PRBS7 over the long channel after a 48-bit preamble with
+the trained DAC and CTLE codes and compares 256 to 260 bits at the demux
+output. ngspice's devices are silent in transient, so a bit count proves no
+low error rate, and the BER is the model's estimate.
 
-| Figure | Specification | tt | ss_hot | ss_cold | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| Bit errors, long channel | 0 | 0 in 256 | 0 in 256 | 0 in 260 | 0 in 260 | 0 in 260 |
-| Eye height at the sampler input (mV) | ≥ 150 at ss | 1417 | 1602 | 1020 | 1243 | 1948 |
-| Eye width at the sampler input (UI) | ≥ 0.55 at ss | 0.895 | 0.841 | 0.837 | 0.940 | 0.933 |
-| Sampling phase of the first bit after an edge (UI) | | 0.417 to 0.498 | 0.452 to 0.509 | 0.470 to 0.530 | 0.428 to 0.492 | 0.429 to 0.488 |
-| Gate pulse (UI) | | 0.421 to 0.443 | 0.456 to 0.469 | 0.450 to 0.477 | 0.393 to 0.417 | 0.402 to 0.435 |
-| Isolated bits of 0.65 UI decided wrong | | 0 | 0 | 0 | 0 | 0 |
-| Narrowest pulse at the slicer (UI) | | 0.972 | 0.961 | 0.948 | 0.968 | 0.968 |
-| Energy, block by block with clock buffers (pJ/bit) | ≤ 50 at tt (stretch) | 21.8 | 19.4 | 14.7 | 24.5 | 33.6 |
-| DAC code nearest 625 MHz | | 73 | 108 | 101 | 50 | 61 |
-| CTLE peaking at the top code (dB) | ≥ 12 at ss | | 17.7 | 18.1 | | |
-| CTLE peaking at the lowest code (dB) | ≤ 2 at ss | | -0.32 | -0.29 | | |
-| Differential return loss to 469 MHz (dB) | ≥ 10 | 33.5 | 21.9 | 25.1 | 21.1 | 24.0 |
+| Figure | Source | Specification | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| Trained DAC code, CTLE code (long channel) | model | | 73, 4 | 108, 4 | 101, 4 | 50, 4 | 61, 4 |
+| Bit errors, long channel | schematic | 0 | 0 in 260 | 0 in 260 | 0 in 256 | 0 in 256 | 0 in 260 |
+| Eye height at the sampler input, long (mV) | schematic | ≥ 150 at ss | 1427 | 1618 | 1033 | 1240 | 1956 |
+| Eye width at the sampler input, long (UI) | schematic | ≥ 0.55 at ss | 0.944 | 0.915 | 0.914 | 0.905 | 0.907 |
+| Eye width, model against lane (%) | model, schematic | ≤ 20 | 3.3 | 1.5 | 0.3 | 0.4 | 1.1 |
+| First-bit sampling phase (UI) | schematic | | 0.442 to 0.504 | 0.469 to 0.513 | 0.481 to 0.541 | 0.413 to 0.502 | 0.413 to 0.494 |
+| First-bit sampling phase (UI) | model | | 0.398 to 0.466 | 0.449 to 0.492 | 0.477 to 0.510 | 0.365 to 0.462 | 0.368 to 0.452 |
+| Gate pulse (UI) | schematic | | 0.419 to 0.446 | 0.456 to 0.470 | 0.450 to 0.476 | 0.386 to 0.417 | 0.396 to 0.435 |
+| Isolated bits of 0.65 UI decided wrong | schematic | | 0 | 0 | 0 | 0 | 0 |
+| Eye height over the short channel (mV), trained CTLE code 3 | schematic | ≥ 150 | 1478 | 1659 | 1063 | 1297 | 2029 |
+| Ring at the trained code against 625 MHz (%) | schematic | ±0.5 | +0.086 | +0.111 | +0.128 | +0.235 | +0.276 |
+| Estimated log10 BER, long channel | model | ≤ -12 | -40 | -40 | -40 | -40 | -40 |
+| Worst per-bit timing margin (UI), run length | model | | 0.362, 2 | 0.328, 7 | 0.319, 7 | 0.359, 1 | 0.378, 1 |
+| Wake with kept codes (word clocks) | model | ≤ 64 | 6.1 | 8.1 | 29.1 | 4.1 | 4.1 |
+| Cold training (µs) | model | ≤ 200 (stretch) | 135.1 | 135.1 | 135.1 | 118.5 | 135.0 |
+| Energy, block by block with clock buffers (pJ/bit) | schematic | ≤ 50 at tt (stretch) | 21.8 | 19.4 | 14.7 | 24.5 | 33.6 |
+| CTLE peaking at the top code (dB) | schematic | ≥ 12 at ss | | 17.7 | 18.1 | | |
+| CTLE peaking at the lowest code (dB) | schematic | ≤ 2 at ss | | -0.32 | -0.28 | | |
+| Differential return loss to 469 MHz (dB) | schematic | ≥ 10 | 33.5 | 21.9 | 25.1 | 21.1 | 24.0 |
 
-At every corner the launched swing is 800 mVppd and the mean differential
-input over the preamble is within 0.5 mV of zero. PRBS7 is error-free at all
-five corners, and every first bit after an edge is sampled 0.42 to 0.53 UI
-after its crossing at the sampler input. doc/recovery.rst records the timing
-runs, and `signoff/pending` lists what is still open in them.
+The BER estimate assumes DJ 0.1 UIpp on both edges, RJ 0.015 UIrms an edge,
+ring RJ 0.003 UIrms over 7 bits, SJ 0.2 UIpp at fB/200, ±200 ppm data offset,
+the sampler and front-end noise from .noise runs, the ring at its trained
+error and at ±0.5%, and offsets of 0 and ±10 mV at the CTLE input. It is the
+worst of those cases over one PRBS7 period, and -40 is the floor of its
+arithmetic. The chain offset under mismatch (10 fixed-seed samples at tt) is
+6.5 mV at most against the specification's 10 mV. The logic bench runs 11
+cases with no failed check, and the reset test reads 427 output bits with
+none unknown.
+
+Two project rows miss. The gate pulse is 0.386 UI at ff_cold against its
+0.39 UI row, and the model's first-bit phase lies 0.021 to 0.048 UI from the
+lane's against 0.025 UI. Both are in `signoff/pending` with their reasons.
 
 ## Not built yet
 
-The logic's OpenROAD flow, the oscillator layout and the four planted faults
-are not built yet. Every one of them, and every row of the
+The logic's OpenROAD flow, the oscillator layout, the four planted faults and
+the datasheet are not built yet. Every one of them, and every row of the
 specification that is not met, is listed with its reason in `signoff/pending`,
-which CI prints. The lane's codes come from its own rx_osc runs (the DAC code
-nearest 625 MHz) and the CTLE top code until the logic finds them on the
-model.
+which CI prints.
 
 ## Set-up
 
@@ -77,6 +91,8 @@ make synth     # yosys on sky130hd, cell count, fails on any latch
 make logic     # the logic's cocotb bench around the slice model (SLICE=)
 make reset     # the Icarus reset test of the logic's outputs
 make train     # cold training, idle and wake at tt around the slice model
+make model     # link model at a corner: eye, bathtub, jitter tolerance and their plots (CORNER=, CH=)
+make slice-tt  # regenerates tests/cases/slice_tt.json, the logic bench's tt table, from block runs
 ```
 
 `signoff run` judges every row of the specification at the five corners and
@@ -92,7 +108,9 @@ the slice is being built.
 | `make stretch` | rx_la, rx_edge and rx_osc on "1 0 1111111 000000" at tt, ss_hot and ss_cold | doc/recovery.rst |
 | `make -j2 pulse-sweep` | isolated bits from 0.75 to 0.40 UI at ss_hot and ss_cold | doc/recovery.rst |
 | `make -j2 preamble` | the lane at tt with 48 and 400-bit preambles | doc/recovery.rst |
-| `make lane DAC_STEP=3` | the lane at tt with the DAC three codes above the nearest | doc/recovery.rst |
+| `make lane DAC_STEP=3` | the lane at tt with the DAC three codes above the trained one | doc/recovery.rst |
+| `make crossed` | each block's shortest bench at six crossed corners of process, supply, temperature and R and C | doc/corners.rst |
+| `make offset SEED=N`, `make -j2 short-codes` | one mismatch sample of the offset bench, and the short-channel front end at every CTLE code | doc/frontend.rst |
 
 ## Documents
 
@@ -101,4 +119,6 @@ the slice is being built.
 - doc/channel.rst, doc/frontend.rst, doc/la_edge.rst, doc/osc.rst,
   doc/sampler_demux.rst, doc/recovery.rst: the blocks and their runs
 - doc/logic.rst: the training and tracking logic, its registers, clocks and bench
+- doc/model.rst: the link model, its equations and what each parameter is taken from
+- doc/corners.rst: the blocks at the crossed corners
 - doc/failures.rst: each design failure met, with its cause and fix

@@ -192,6 +192,63 @@ worse of either sign.
 Results
 -------
 
+The present figures come from benches ``model`` and ``lane`` in ``signoff
+run signoff/lumir.toml``, with the redesigned gating and the release rule of
+the last section. The model is fed by schematic block runs at each corner,
+and the codes are the ones that the logic trained on it.
+
+.. list-table:: Bench model and the lane's comparison, long channel (model)
+   :header-rows: 1
+
+   * - Corner
+     - Codes (DAC, CTLE)
+     - log10 BER estimate
+     - Worst margin (UI), run
+     - First-bit phase (UI)
+     - Eye width (UI)
+     - Wake (word clocks)
+   * - tt
+     - 73, 4
+     - −40
+     - 0.362, 2
+     - 0.398 to 0.466
+     - 0.912
+     - 6.1
+   * - ss_hot
+     - 108, 4
+     - −40
+     - 0.328, 7
+     - 0.449 to 0.492
+     - 0.929
+     - 8.1
+   * - ss_cold
+     - 101, 4
+     - −40
+     - 0.319, 7
+     - 0.477 to 0.510
+     - 0.917
+     - 29.1
+   * - ff_cold
+     - 50, 4
+     - −40
+     - 0.359, 1
+     - 0.365 to 0.462
+     - 0.902
+     - 4.1
+   * - ff_hot
+     - 61, 4
+     - −40
+     - 0.378, 1
+     - 0.368 to 0.452
+     - 0.917
+     - 4.1
+
+−40 is the floor of the estimate's arithmetic. The bathtub and jitter
+tolerance plots at tt and ss_cold (``make model CORNER=tt CH=long`` and
+``CORNER=ss_cold``) were made on the same circuits. The tables that follow
+in this section were run on the circuits before the sampling-phase redesign
+and with the first release rule, and are kept as the record of that design.
+
 The figures below come from the model, fed by schematic block runs, and are
 printed by ``make model CORNER=tt CH=long`` and ``make model CORNER=ss_cold
 CH=long``. The wake figures are not printed there, and come from the same

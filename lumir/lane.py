@@ -242,16 +242,7 @@ def main(argv=None):
 
     folder = Path(args.dir or ROOT / "build" / "lane" / f"{args.corner}_{args.channel}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    if os.environ.get("SIGNOFF_HEADER"):
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    else:
-        header = folder / "header.spice"
-        header.write_text(spice.header(args.corner))
-        netlist = folder / "cells.spice"
-        netlist.write_text(spice.circuit_includes())
-        vdd = spice.corners()[args.corner]["vdd"]
+    header, netlist, vdd = spice.bench_files(args.corner, folder)
 
     try:
         figures = run(args.channel, args.corner, folder, header, netlist, vdd, args.preamble, args.bits,

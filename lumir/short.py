@@ -147,16 +147,7 @@ def main(argv=None):
     name = f"{args.corner}_code{args.ctle_code}" if args.ctle_code is not None else args.corner
     folder = Path(args.dir or ROOT / "build" / "short" / name).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    if os.environ.get("SIGNOFF_HEADER"):
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    else:
-        header = folder / "header.spice"
-        header.write_text(spice.header(args.corner))
-        netlist = folder / "cells.spice"
-        netlist.write_text(spice.circuit_includes())
-        vdd = spice.any_corner(args.corner)["vdd"]
+    header, netlist, vdd = spice.bench_files(args.corner, folder)
 
     try:
         code = args.ctle_code

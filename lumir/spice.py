@@ -60,6 +60,23 @@ def any_corner(corner_name):
     return found[corner_name]
 
 
+def bench_files(corner_name, folder, cells=None, seed=None):
+    """Header, cell netlist and supply of a bench run.
+
+    Under signoff they are the ones it wrote for the run; by hand they are written into folder.
+    """
+    if os.environ.get("SIGNOFF_HEADER"):
+        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                float(os.environ["SIGNOFF_VDD"]))
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header_path = folder / "header.spice"
+    header_path.write_text(header(corner_name, seed=seed))
+    netlist = folder / "cells.spice"
+    netlist.write_text(circuit_includes(cells))
+    return header_path, netlist, any_corner(corner_name)["vdd"]
+
+
 def header(corner_name, seed=None):
     """Model and corner lines, in the form that signoff gives a command bench.
 

@@ -122,13 +122,7 @@ def main(argv=None):
 
     folder = Path(args.dir or ROOT / "build" / "model" / f"bench_{args.corner}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    if os.environ.get("SIGNOFF_HEADER"):
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    else:
-        where = parameters.corner_files(args.corner, folder)
-        header, netlist, vdd = where.header, where.netlist, where.vdd
+    header, netlist, vdd = spice.bench_files(args.corner, folder)
 
     try:
         figures, assumed = run(args.corner, header, netlist, vdd, folder)

@@ -78,14 +78,8 @@ def slice_parameters(figures, p, source):
 
 def corner_files(name, folder):
     """Header and cell netlist for a run made by hand, as the lane makes them."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(spice.header(name))
-    netlist = folder / "cells.spice"
-    netlist.write_text(spice.circuit_includes())
-    corner = spice.corners()[name]
-    return blocks.Corner(name, header.resolve(), netlist.resolve(), corner["vdd"], corner["temp"])
+    header, netlist, vdd = spice.bench_files(name, folder)
+    return blocks.Corner(name, Path(header).resolve(), Path(netlist).resolve(), vdd, spice.any_corner(name)["temp"])
 
 
 def build(corner, folder, channel="long", source=None, log=print):

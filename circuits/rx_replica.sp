@@ -5,8 +5,9 @@ xenp en pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xenn en pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic unit
 
 * STAGE 2
-* The replica leaves out the ring's NAND and the squaring inverter of stage 3, and carries 1.5
-* and 2 timing units fewer in stages 2 and 3, so the gate pulse lasts about 0.45 UI. The logic
+* The replica leaves out the ring's NAND and the squaring inverter of stage 3, and carries 1.25
+* and 2 timing units fewer in stages 2 and 3, so the gate pulse lasts about 0.45 UI. Stage 2
+* times the pulse after a rising d and stage 3 the pulse after a falling one. The logic
 * left out grows at the slow corners as the gate's own delay does, which a capacitance trim
 * alone would not. A pulse below UI/2 releases an on-frequency ring a half period after gate_n
 * falls, so the gate's delay on the release edge stays out of the sampling phase.
@@ -17,7 +18,7 @@ xns2 s2 nstv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 xpk2 r2 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds r2 high in power-down
 xnk2 r2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tied off, matches stage 3
 xcn2 vss r2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ timing capacitor, one unit of the ring's three
-xct2 vss r2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half unit, see the note above the stage
+xct2 vss r2 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ three quarters of a unit, see the note above the stage
 xpa2 y2 r2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ reads the ramp, low Vt keeps the read short at ss_cold
 xna2 y2 r2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3 $ reads the ramp, low Vt keeps the read short at ss_cold
 xpb2 x2 y2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 $ squares the edge

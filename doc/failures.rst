@@ -358,8 +358,23 @@ Gate pulse short at ff_cold with the trained CTLE code
   The lane ran with CTLE code 7 while the sampling phase was designed, and
   gave a shortest gate pulse of 0.393 UI at ff_cold. With the code that the
   logic trains on the model (4), the signoff run gave 0.386 UI at ff_cold
-  against the 0.39 UI row. The smaller mid-tap swing lengthens the slicer's
-  delay on one edge direction, which the replica does not follow
-  (edge_tran at 100 mVppd gives 0.377 UI). Not fixed yet. A longer replica
-  trim at the fast corners would move the pulse towards UI/2 at ss_cold,
-  where it is already 0.476 UI.
+  against the 0.39 UI row. A trim of a quarter unit in replica stage 3 moved
+  only the longer pulses (pulse bench at ff_cold, 0.393 to 0.406 UI before,
+  0.397 to 0.439 UI after). The two edge directions are timed by different
+  stages. After a rising ``d`` stage 2 ramps while stage 3 resets, and after
+  a falling one the other way round. The short pulses all followed a rising
+  ``d``, 0.395 to 0.409 UI against 0.405 to 0.420 UI after a falling one at
+  the fast corners (pulse bench of the signoff run). Fixed by a stage 2
+  capacitance of 1.75 units instead of 1.5. The pulse bench now gives 0.404
+  to 0.417 UI at ff_cold and 0.460 to 0.470 UI at ss_cold, and the lane (at
+  its 20 ps step) 0.405 to 0.410 UI at ff_cold and 0.456 to 0.469 UI at
+  ss_cold, all schematic. Part of the earlier spread was the lane's 50 ps
+  step, which gave 0.419 to 0.446 UI at tt where a 20 ps ceiling gives
+  0.419 to 0.430 UI.
+
+Lane stopped at the start with a 20 ps step
+  With ``tran 20p`` the lane at ff_cold stopped with "Timestep too small" at
+  1.8 ps, on the DAC code sources. ngspice takes its first step as a tenth of
+  the print step, so ``tran 20p`` also starts with smaller steps. The deck now keeps 50 ps as the print step
+  and sets 20 ps only as the largest step (``tran 50p <stop> 0 20p``), and
+  ff_cold finishes.

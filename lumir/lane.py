@@ -19,6 +19,10 @@ LEAD_IN = 4e-9  # differential zero before the first bit
 DEMUX_LATENCY_BITS = 12  # sampler, shift register and word load, counted generously
 BLOCKS = ["bias", "ctle", "la", "edge", "osc", "smp", "dmx"]
 PREAMBLE_MEAN_LIMIT = 2e-3
+# A 50 ps ceiling slowed the gated ring at tt from 625.5 to 617.1 MHz and moved the sampling
+# phase by 0.02 to 0.03 UI against the model's block runs. The ceiling alone is 20 ps, because
+# "tran 20p" also shrinks the first step, and it failed at 1.8 ps at ff_cold.
+MAX_STEP_PS = 20
 MEAN_SKIP_BITS = 8
 
 PROBES = {
@@ -99,7 +103,7 @@ def deck(channel, header, netlist, vdd, dac_code, ctle_code, bits, tstop):
         ".option rshunt=1e12 gmin=1e-10",
         "",
         ".control",
-        f"tran 50p {tstop:.4g}",
+        f"tran 50p {tstop:.4g} 0 {MAX_STEP_PS}p",
         "wrdata lane.dat " + " ".join(PROBES.values()),
         ".endc",
         ".end",

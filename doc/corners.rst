@@ -345,12 +345,18 @@ all six:
   (doc/failures.rst).
 
 The rx_edge deck now closes the gate through rx_osc, and every data edge
-gives one edge of ``d`` and one gate pulse at both levels. With the ring and
-the replica at code 73 the gate pulse is 0.39 to 0.47 UI at every crossed
-corner. At 100 mVppd the falling edge of ``d`` comes 46 to 79 ps after the
-rising one at five crossed corners (236 against 163 ps from the mid tap at
-ff_lowv_hot), and within 7 ps of it at ss_highv_cold. These figures come
-from the same runs (``edge_tran.log`` in each run folder).
+gives one edge of ``d`` and one gate pulse at both levels. The rx_edge rows
+were run again after the replica's stage 2 was trimmed to 1.75 timing units
+(``benches/crossed.py --blocks rx_edge --workers 2 --dir
+build/crossed_trim``), and every row still passes. With the ring and the
+replica at code 73 the gate pulse is then 0.409 to 0.475 UI at every crossed
+corner and at both levels, against 0.39 to 0.47 UI before the trim.
+
+At 100 mVppd the falling edge of ``d`` comes 46 to 79 ps after the rising one
+at five crossed corners (236 against 163 ps from the mid tap at ff_lowv_hot),
+and within 7 ps of it at ss_highv_cold. These figures come from the runs
+before the trim (``edge_tran.log`` in each run folder of
+build/crossed_recheck).
 
 Some figures pass with less margin than at the locked corners:
 

@@ -343,9 +343,17 @@ First-bit phase 0.097 UI early against the lane
   run. The model now gives 0.398 to 0.466 UI (error 0.044 UI). The rest
   comes from the lane's 50 ps time step, which slows the ring at code 73
   from 625.5 to 617.1 MHz and lengthens each release by about 25 ps. With
-  its gating and ring runs at 50 ps the model gives 0.433 to 0.491 UI. The
-  phase agreement stays open until the lane runs with a step of 20 ps or
-  less.
+  its gating and ring runs at 50 ps the model gives 0.433 to 0.491 UI. With
+  the lane at a 20 ps ceiling (and the replica trim below) the lane gave
+  0.437 to 0.474 UI at tt and the model 0.407 to 0.470 UI, still 0.030 UI
+  apart. A lane run with probes on x1 and x3 showed that the release rule
+  gives each of the lane's releases within 3 ps when it is fed the lane's
+  own gate falls, but the lane's ring ran free at 1604.8 ps against the
+  1598.6 ps of the rx_osc ring run that the model took as T. The sampler,
+  the demux and rx_edge load the ring in the lane and not in rx_osc's own
+  run. The gating run has the same loads, and its quiet cycles give
+  1604.9 ps, so the model now takes T from there and keeps the ring run
+  only for ring_hz and the trained code.
 
 Short bench without the oscillator
   Once the short bench took its CTLE code from the logic's training on the

@@ -426,17 +426,17 @@ replica and ring.
      - 191
      - 205
    * - Gate pulse, 100 mVppd (UI)
-     - 0.408 to 0.429
-     - 0.449 to 0.460
-     - 0.451 to 0.462
-     - 0.377 to 0.409
-     - 0.382 to 0.420
+     - 0.425 to 0.430
+     - 0.461 to 0.463
+     - 0.463 to 0.465
+     - 0.395 to 0.410
+     - 0.398 to 0.420
    * - Gate pulse, 300 mVppd (UI)
-     - 0.419 to 0.428
-     - 0.453 to 0.459
-     - 0.451 to 0.459
-     - 0.395 to 0.407
-     - 0.402 to 0.418
+     - 0.428 to 0.437
+     - 0.460 to 0.466
+     - 0.460 to 0.466
+     - 0.407 to 0.414
+     - 0.418 to 0.420
    * - Shortest one and zero of ``d``, 100 mVppd (UI)
      - 1.028, 0.970
      - 1.018, 0.980
@@ -464,13 +464,17 @@ replica and ring.
 
 
 Every data edge gives one edge of ``d`` and one gate pulse at every corner
-and at both levels. The gate pulse lies within the 0.39 to 0.50 UI of the
-lane's rows at every corner at 300 mVppd, but at 100 mVppd it falls to
-0.377 UI (603 ps) at ff_cold and 0.382 UI (611 ps) at ff_hot. The pulse is shorter at the smaller level
-because gate_n falls later against ``d`` (65 ps after a
-rising ``d`` against 40 ps at 300 mVppd at ff_cold), while its release
-comes from ``dly`` and keeps its time. At tt the pulse is 0.408 to
-0.429 UI, close to the 0.421 to 0.443 UI of the lane.
+and at both levels. The gate pulse rows come from runs made after the
+replica's stage 2 was trimmed to 1.75 timing units (``--dir
+build/design/edge_tran_trim_<corner>``), and the rest of the table from the
+runs before it, which the trim does not reach (the delays up to gate_n
+falling agree within 1 ps). The gate pulse lies within the 0.39 to 0.50 UI
+of the lane's rows at every corner and at both levels. It is shortest at
+100 mVppd at ff_cold (0.395 UI, 632 ps), because gate_n falls later against
+``d`` there (65 ps after a rising ``d`` against 41 ps at 300 mVppd), while
+its release comes from ``dly`` and keeps its time. Before the trim the pulse
+after a rising ``d`` was the shorter one, and 100 mVppd gave 0.377 UI at
+ff_cold and 0.382 UI at ff_hot.
 
 The slicer delay grows at the smaller level more than the data delay does,
 because the slicer takes each edge where the mid tap passes its threshold

@@ -70,7 +70,10 @@ because the slicer's offset moves d and gate_n falls through the dt or the dc
 branch of the XNOR. At tt the rising edges reach g_f about 20 ps later than
 the falling ones.
 
-Between pulses the ring runs at period T. x1 is low for a fraction λ of the
+Between pulses the ring runs at period T, its free period in the gating run,
+where it clocks the sampler and the demux and feeds rx_edge's replica as in
+the lane. That period is 0.3 to 0.4% longer than the one of the rx_osc ring
+run at the same code, which gives ring_hz and the trained code. x1 is low for a fraction λ of the
 period (the third stage's ramp) and high for the rest (the second stage's
 ramp), and it falls (the release) once a period. With F the last release
 before g_f and s = g_f − F:
@@ -93,11 +96,13 @@ forced release, the phase from its crossing at the sampler input is
   φ = (t_slicer + t_gate + D(s) + t_ck − t_data)/UI
 
 On a ring on frequency the next pulse comes back at s ≈ UI − D(s), near
-the end of x1's low half, where D is close to the free high half. At tt the
-model's pulses find x1 from 60 ps before to 85 ps after the end of its low
+the end of x1's low half, where D is close to the free high half. At tt
+(block runs of ``build/venv/bin/python -m lumir.lane --corner tt``) the
+model's pulses find x1 from 131 ps before to 64 ps after the end of its low
 half, so the first bits of the PRBS7 period at CTLE code 4 take all three
-branches (15 forced, 38 on the ring's own phase, 11 held). The ring period
-is UI·(1 ± 200 ppm)/(1 + e), with e the ring's frequency error.
+branches (44 forced, 18 on the ring's own phase, 2 held). A ring error e
+against the trained one e₀ keeps its ratio to the loaded period, so the
+period is T·(1 ± 200 ppm)·(1 + e₀)/(1 + e).
 
 Margins and BER
 ---------------
@@ -503,9 +508,41 @@ still taken at the gating run's one amplitude.
 The second and fourth rows take every other parameter from the lane's own
 ``link.json``, and the third is the model alone from its own block runs,
 read at CTLE code 4. The fourth row only shows that the lane's time step
-accounts for the rest of the gap, and it is not how the model is fed. The
-phase agreement at tt can close only when the lane runs with a maximum step
-of 20 ps or less.
+accounts for much of the gap, and it is not how the model is fed.
+
+The lane now runs with a 20 ps largest step. After the replica's stage 2
+trim it samples its first bits at tt 0.437 to 0.474 UI after their
+crossing, and the model of the same run gave 0.407 to 0.470 UI (error
+0.030 UI). A lane run with probes added on x1 and x3 fed the model's
+release rule the lane's own gate falls and s. The rule then gives 117 forced releases within 3 ps of the lane's,
+and the 21 on the ring's own phase or held by gate_n 7 to 15 ps early. The
+gap lay in s. Between pulses the lane's ring ran at 1604.8 ps (131 quiet
+cycles), against the 1598.6 ps of the rx_osc ring run that the model took
+as T, so the lane's pulses found x1 low more often. The gating run carries
+the same loads as the lane, and its quiet cycles give 1604.9 ps at tt. The
+model now takes T from there (see "Gated ring").
+
+.. list-table:: Model first-bit phase at tt, CTLE code 4, lane at a 20 ps step (schematic lane, block runs of the same command)
+   :header-rows: 1
+
+   * - Model
+     - Model phase (UI)
+     - Lane phase (UI)
+     - Error (UI)
+   * - T from the rx_osc ring run
+     - 0.407 to 0.470
+     - 0.437 to 0.474
+     - 0.030
+   * - T from the gating run's quiet cycles
+     - 0.419 to 0.474
+     - 0.437 to 0.474
+     - 0.017
+
+Both rows come from ``build/venv/bin/python -m lumir.lane --corner tt``
+with the committed circuits. The same change, with T read from the gating
+runs of the lane's runs at ff_cold and ss_cold, gave errors of 0.016 and
+0.008 UI against 0.022 and 0.005 UI before. The signoff run
+prints the figure at every corner (README).
 
 At ss_cold the lane's timing run (bench lane, CTLE code 7) sampled its first
 bits 0.470 to 0.530 UI after their crossing. The model from its own block

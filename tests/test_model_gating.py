@@ -129,6 +129,7 @@ def test_release_of_the_ring(found):
     assert found["t_hold"] == pytest.approx(T_HOLD, abs=2e-12)
     assert found["held_count"] > 0
     assert found["low_fraction"] == pytest.approx(LOW / UI, abs=0.005)
+    assert found["free_period"] == pytest.approx(UI, abs=1e-12)
 
 
 def test_least_release_gap(found):
@@ -169,3 +170,9 @@ def test_a_run_with_no_held_release_takes_the_nand_delay():
     found = blocks.gating_figures(time, waves, VDD, start, isolated, UI)
     assert found["held_count"] == 0
     assert found["t_hold"] == pytest.approx(5e-12, abs=2e-12)
+
+
+def test_free_period_of_a_slow_ring():
+    time, waves, start, isolated, _, _ = synthetic_run(period=1.004 * UI)
+    found = blocks.gating_figures(time, waves, VDD, start, isolated, 1.004 * UI)
+    assert found["free_period"] == pytest.approx(1.004 * UI, abs=1e-12)

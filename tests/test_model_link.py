@@ -18,7 +18,7 @@ def parameters(**changes):
         la23_gain=11.0, la23_poles_hz=[1e9, 2e9], la3_level=0.7,
         t_data=200e-12, t_slicer_rise=300e-12, t_slicer_fall=300e-12, t_gate_rise=20e-12, t_gate_fall=20e-12,
         pulse=0.45 * UI, release_since=[0.0], release_delay=[0.5 * UI + 60e-12], t_hold=60e-12, low_fraction=0.5,
-        t_ck=100e-12, least_gap=100e-12, ring_hz=625e6,
+        t_ck=100e-12, least_gap=100e-12, ring_hz=625e6, free_period=1 / 625e6,
         sampler_noise_v=1e-3, sampler_offset_v=0.0, frontend_noise_v=30e-3)
     values.update(changes)
     return link.LinkParameters(**values)
@@ -120,6 +120,22 @@ def test_a_fast_ring_keeps_its_phase_until_held():
     held = (300 + 20 + 0.3 * 1600 + 60 + 100 - 200) / 1600
     assert phases.min() < 0.675 - 0.02
     assert phases.min() >= held - 1e-6
+
+
+def test_later_bits_follow_the_loaded_ring():
+    # the loaded ring is 1% slower than its rx_osc run, and a ring error keeps that ratio
+    p = parameters(free_period=1.01 / 625e6)
+    for ring_period in (UI, UI / 1.02):
+        _, _, runs = edges(p, ring_period)
+        steps = np.concatenate([np.diff(run.samples) for run in runs if len(run.samples) > 1])
+        assert steps.size > 5
+        assert steps == pytest.approx(ring_period * 1.01, abs=1e-15)
+
+
+def test_a_free_period_of_another_ring_raises():
+    for period in (0.0, 2 / 625e6, 0.5 / 625e6):
+        with pytest.raises(link.LinkError):
+            edges(parameters(free_period=period), UI)
 
 
 def test_a_garbled_release_table_raises():

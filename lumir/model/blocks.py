@@ -649,13 +649,14 @@ def release_figures(time, waves, vdd, start, gate_fall, gate_rise):
         raise BlockError("no gate pulse found x1 low")
 
     # free-running halves, from ring cycles with no gate pulse near them
-    fractions, highs = [], []
+    fractions, highs, periods = [], [], []
     for first, second in zip(x1_fall[:-1], x1_fall[1:]):
         up = x1_rise[(x1_rise > first) & (x1_rise < second)]
         quiet = not np.any((gate_fall > first - 0.2 * UI) & (gate_fall < second))
         if first > start and quiet and up.size == 1:
             fractions.append((up[0] - first) / (second - first))
             highs.append(second - up[0])
+            periods.append(second - first)
     if not fractions:
         raise BlockError("the ring never ran a full cycle between gate pulses")
     low_fraction = float(np.median(fractions))
@@ -683,6 +684,7 @@ def release_figures(time, waves, vdd, start, gate_fall, gate_rise):
         "t_hold": float(np.median(holds)),
         "held_count": held_count,
         "low_fraction": low_fraction,
+        "free_period": float(np.median(periods)),
     }
 
 

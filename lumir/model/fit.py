@@ -190,6 +190,7 @@ def link_parameters(figures, channel_name):
         t_ck=gating["t_ck"],
         least_gap=gating["least_gap"],
         ring_hz=gating["ring_hz"],
+        free_period=gating["free_period"],
         sampler_noise_v=figures.sampler_noise_vrms,
         sampler_offset_v=figures.sampler_offset_v,
         frontend_noise_v=figures.frontend_noise_vrms,

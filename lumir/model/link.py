@@ -49,6 +49,7 @@ class LinkParameters:
     t_ck: float                   # s, x1 falling to ck rising
     least_gap: float              # s, least release to next gate_n falling that still clocks a bit
     ring_hz: float                # ring at the code of the gating run
+    free_period: float            # s, the same ring free-running in the gating run, loaded as in the lane
     sampler_noise_v: float
     sampler_offset_v: float
     frontend_noise_v: float       # at the LA output, small signal
@@ -197,8 +198,15 @@ def sampling_edges(p, time, mid, smp, ring_period, phase_shift=0.0):
         raise LinkError("the release table needs one delay for each time, in rising order of time")
     if not 0 < p.low_fraction < 1:
         raise LinkError(f"a low fraction of {p.low_fraction} is outside 0..1")
-    low = p.low_fraction * ring_period
+    if not 0.9 < p.free_period * p.ring_hz < 1.1:
+        raise LinkError(f"a free-running period of {p.free_period * 1e12:.1f} ps does not belong to "
+                        f"a {p.ring_hz / 1e6:.1f} MHz ring")
+
+    # The ring as loaded in the lane runs about 0.35% slower than rx_osc alone, whose runs
+    # give ring_hz and the trained code, so every period keeps its ratio to the loaded one.
     scale = ring_period * p.ring_hz
+    ring_period = scale * p.free_period
+    low = p.low_fraction * ring_period
 
     def forced(fall, since):
         return fall + scale * float(np.interp(since / scale, p.release_since, p.release_delay))

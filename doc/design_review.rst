@@ -229,10 +229,10 @@ figures, and five faults were found.
        after gate_n falls and the excess drops out. The replica is trimmed in
        logic delay, and both gate inputs go through matched logic.
      - Rows ``gate_pulse_min_ui`` (≥ 0.39 UI) and ``gate_pulse_max_ui``
-       (≤ 0.50 UI) on the lane at every corner. The signoff run gives 0.386
-       to 0.476 UI with the trained codes, so the lower row misses at ff_cold
-       (0.386 UI) and stays in ``signoff/pending`` with the 0.42 UI target
-       (``gate_pulse_target``).
+       (≤ 0.50 UI) on the lane at every corner. The signoff run gives 0.405
+       to 0.469 UI with the trained codes, and both rows are met. The 0.42 UI
+       target is missed at both fast corners (0.405 UI at ff_cold) and stays
+       in ``signoff/pending`` as ``gate_pulse_target``.
    * - R2
      - A phase row of 0.40 to 0.60 UI accepts φ = 0.60, where a 0.86 UI bit
        keeps 5σ, and the spread of 0.03 to 0.06 UI within a corner was in
@@ -241,8 +241,8 @@ figures, and five faults were found.
      - Every first bit at every corner between 0.35 and 0.55 UI, which closes
        the one-bit budget (0.55 + 0.306 = 0.856 UI).
      - Rows ``sampling_phase_min`` (≥ 0.35 UI) and ``sampling_phase_max``
-       (≤ 0.55 UI) on the lane at every corner. The signoff run gives 0.413
-       to 0.541 UI over the five corners with no bit error.
+       (≤ 0.55 UI) on the lane at every corner. The signoff run gives 0.396
+       to 0.517 UI over the five corners with no bit error.
    * - R3
      - The model built t_data from linear poles and a limiter (40 to 85 ps
        slower than limiting CML stages) and released the ring on gate_n
@@ -254,9 +254,10 @@ figures, and five faults were found.
        falling plus T/2 and gate_n rising.
      - Row ``phase_agreement``: the lane prints the model's least and
        greatest φ beside its own, and the larger difference must stay within
-       0.025 UI at every corner. The signoff run gives 0.021 to 0.048 UI, so
-       the row stays in ``signoff/pending``, most of the rest being the lane's
-       own 50 ps time step (doc/model.rst).
+       0.025 UI at every corner. The signoff run gives 0.005 to 0.017 UI,
+       with the lane at a 20 ps largest step and the model's ring period
+       taken from the gating run, where the ring carries the lane's loads
+       (doc/model.rst).
    * - R4
      - An isolated-pulse bench of edge, oscillator, sampler and demux driven
        from one source has t_data = 0, so φ = 0.5 + L/UI and a correct design

@@ -470,14 +470,13 @@ Three causes came out of the comparison.
 - gate_n falls 44 ps after d on rising edges and 8 ps before d on falling
   ones, since each direction opens its own branch of the XNOR. One t_gate
   for both moved the rising edges 25 ps early and the falling ones 25 ps
-  late. The
-  gate delay is now taken for each direction.
-- The lane runs with a 50 ps maximum time step. The ring run at code 73
+  late. The gate delay is now taken for each direction.
+- The lane ran with a 50 ps maximum time step. The ring run at code 73
   gives 625.5 MHz at a 7 ps step, 624.7 MHz at 20 ps and 617.1 MHz at
   50 ps, and the gating run at 50 ps lengthens D by about 25 ps. The lane's
-  ring and releases are therefore slow by its time step, which is not a
-  property of the circuit, and the model keeps its block runs at 7 and
-  20 ps.
+  ring and releases were therefore slow by its time step, which is not a
+  property of the circuit. The model keeps its block runs at 7 and 20 ps,
+  and the lane now steps at most 20 ps.
 
 A smaller part remains in the slicer, which is about 9 ps slower in the lane
 than in the gating run at the same step. The lane's mid tap crosses at

@@ -184,6 +184,15 @@ trim assumes the ``d`` driver and the gate of rx_edge (pfet 1.68 µm, nfet
 inverters of that strength. A change to that driver moves the replica delay by
 about 0.4 ps per ps of ``d`` rise time.
 
+These loads are light. In the model's gating run, where the ring clocks
+rx_sampler and rx_demux and feeds rx_edge as in the lane, the ring runs free
+at 1604.9 ps at code 73 at tt against 1598.6 ps in the frequency bench, and
+0.32 to 0.36% slower at ss_cold and ff_cold (schematic, the block runs of
+``build/venv/bin/python -m lumir.lane``). The trained code and the printed
+frequency error therefore leave the loaded ring about 0.3% slower than they
+say. The model takes its ring period from the gating run, and the finding
+stays open in ``signoff/pending`` (``osc_bench_load``).
+
 Frequency bench
 ---------------
 

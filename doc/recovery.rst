@@ -31,15 +31,15 @@ The lane prints, for the first bit after every edge, the delay from its
 crossing at the sampler input to the next rising ck (φ), and from the mid-tap
 crossing to the sampler-input crossing (t_data). L is the delay from the
 mid-tap crossing to that rising ck less UI/2. It also prints the least and
-greatest gate pulse over the compared data. Each corner was run with::
+greatest gate pulse over the compared data. The table comes from the bench
+``lane`` of ``signoff run signoff/lumir.toml`` as ``.ci/run`` ran it on a
+clean clone, with the long channel, PRBS7 after a 48-bit preamble, a 20 ps
+largest time step and the DAC and CTLE codes that the logic trains on the
+model (CTLE code 4 at every corner). By hand the same run is::
 
-  build/venv/bin/python -m lumir.lane --corner <corner> --channel long \
-      --dir build/lane/<corner>_final
+  build/venv/bin/python -m lumir.lane --corner <corner> --channel long
 
-with the long channel, PRBS7 after a 48-bit preamble, CTLE code 7 and the DAC
-code nearest 625 MHz from the lane's own rx_osc runs.
-
-.. list-table:: Lane, long channel, first bit after each edge
+.. list-table:: Lane, long channel, first bit after each edge (schematic)
    :header-rows: 1
 
    * - Corner
@@ -54,80 +54,88 @@ code nearest 625 MHz from the lane's own rx_osc runs.
      - Energy (pJ/bit)
    * - tt
      - 73
-     - 289
-     - 351
-     - 0.421 to 0.443
-     - 0.417 to 0.498
+     - 280
+     - 352
+     - 0.428 to 0.438
+     - 0.437 to 0.474
      - 0 in 256
-     - 1417
-     - 0.895
+     - 1414
+     - 0.944
      - 21.8
    * - ss_hot
      - 108
-     - 379
+     - 380
      - 410
-     - 0.456 to 0.469
-     - 0.452 to 0.509
+     - 0.460 to 0.469
+     - 0.461 to 0.500
      - 0 in 256
-     - 1602
-     - 0.841
+     - 1597
+     - 0.915
      - 19.4
    * - ss_cold
      - 101
-     - 396
      - 395
-     - 0.450 to 0.477
-     - 0.470 to 0.530
-     - 0 in 260
-     - 1020
-     - 0.837
+     - 394
+     - 0.456 to 0.469
+     - 0.482 to 0.517
+     - 0 in 256
+     - 1026
+     - 0.914
      - 14.7
    * - ff_cold
      - 50
-     - 238
-     - 296
-     - 0.393 to 0.417
-     - 0.428 to 0.492
-     - 0 in 260
-     - 1243
-     - 0.940
+     - 196
+     - 300
+     - 0.405 to 0.410
+     - 0.396 to 0.475
+     - 0 in 256
+     - 1276
+     - 0.906
      - 24.5
    * - ff_hot
      - 61
-     - 260
-     - 322
-     - 0.402 to 0.435
-     - 0.429 to 0.488
-     - 0 in 260
-     - 1948
-     - 0.933
+     - 226
+     - 330
+     - 0.410 to 0.423
+     - 0.404 to 0.471
+     - 0 in 256
+     - 1966
+     - 0.908
      - 33.6
 
 The rows hold φ between 0.35 and 0.55 UI and P between 0.39 and 0.50 UI at
 every corner, and every corner meets them with no bit error. P stays within
 the target of 0.42 to 0.48 UI at tt and at both slow corners. At the fast
-corners it runs up to 0.03 UI short of it (0.393 UI at ff_cold), just above
-the row.
+corners it runs up to 0.015 UI short of it (0.405 UI at ff_cold). The
+replica's stage 2 carries 1.75 timing units, so the pulse after a rising
+``d``, which stage 2 times, is no longer the short one (doc/failures.rst).
 
 The architecture (Gated oscillator, Sampling phase) asks for t_data within
-10% of L at every corner. The lane gives t_data/L of 1.21 (tt), 1.08
-(ss_hot), 1.00 (ss_cold), 1.25 (ff_cold) and 1.24 (ff_hot), so tt and the
-fast corners miss it. Against tt, L moves by +31%
-(ss_hot), +37% (ss_cold), -18% (ff_cold) and -10% (ff_hot), and t_data by
-+17%, +13%, -16% and -8%. The delay stage follows MOS speed only in part,
-and the stage 2 and 3 capacitors, which follow the resistors, still carry
-about 90 ps. t_data was set long enough that the slow corners stay inside the
-window, so φ sits below 0.5 UI at tt and at the fast corners. Every first bit
-still lies between 0.417 and 0.530 UI.
+10% of L at every corner. The lane gives t_data/L of 1.26 (tt), 1.08
+(ss_hot), 1.00 (ss_cold), 1.53 (ff_cold) and 1.46 (ff_hot), so tt and the
+fast corners miss it. Against tt, L moves by +36% (ss_hot), +41%
+(ss_cold), -30% (ff_cold) and -19% (ff_hot), and t_data by +16%, +12%,
+-15% and -6%. The delay stage follows MOS speed only in part, and the
+stage 2 and 3 capacitors, which follow the resistors, still carry about
+90 ps. t_data was set long enough that the slow corners stay inside the
+window, so φ sits below 0.5 UI at tt and at the fast corners. Every first
+bit still lies between 0.396 and 0.517 UI.
 
-The energy rises from 19.3 to 21.8 pJ/bit at tt against the earlier lane.
-rx_edge draws 2.0 pJ/bit (1.3 mW, against 0.5 mW in the power budget) and
-rx_la 10.0 pJ/bit (6.2 mW with the delay stage, against 5.4 mW), both from
-the same tt run.
+The signoff run before the lane's step was cut from 50 to 20 ps gave L 14
+to 51 ps longer at the same codes (318 against 280 ps at tt, 247 against
+196 ps at ff_cold), because the coarser step slowed the ring and lengthened
+every forced release.
 
-Within a corner φ spreads by 0.06 to 0.08 UI. A ring that is fast by its
+rx_edge draws 2.0 pJ/bit at tt (1.3 mW, against 0.5 mW in the power budget)
+and rx_la 10.0 pJ/bit (6.2 mW with the delay stage, against 5.4 mW), both
+from the same tt run.
+
+Within a corner φ spreads by 0.035 to 0.039 UI at tt and the slow corners
+and by 0.067 to 0.079 UI at the fast corners. A ring that is fast by its
 code's rounding releases early by up to T/2 - P, which moves bits to the
-left. We have not split the rest of the spread into its causes.
+left, and the fast corners have both the shortest P and the largest
+rounding (+0.23 and +0.28%). We have not split the rest of the spread into
+its causes.
 
 Isolated bits (lumir.pulse)
 ---------------------------
@@ -145,7 +153,7 @@ hand with::
 
   build/venv/bin/python -m lumir.pulse --corner <corner> --dir build/pulse/<corner>
 
-.. list-table:: Isolated bits of 0.65 UI at the LA input
+.. list-table:: Isolated bits of 0.65 UI at the LA input (schematic)
    :header-rows: 1
 
    * - Corner
@@ -156,33 +164,33 @@ hand with::
    * - tt
      - 73
      - 0 of 2
-     - 288
-     - 0.419 to 0.428
+     - 280
+     - 0.426 to 0.440
    * - ss_hot
      - 108
      - 0 of 2
-     - 245
-     - 0.452 to 0.459
+     - 224
+     - 0.460 to 0.470
    * - ss_cold
      - 101
      - 0 of 2
-     - 271
-     - 0.451 to 0.460
+     - 250
+     - 0.460 to 0.470
    * - ff_cold
      - 50
      - 0 of 2
-     - 341
-     - 0.393 to 0.406
+     - 329
+     - 0.404 to 0.417
    * - ff_hot
      - 61
      - 0 of 2
-     - 326
-     - 0.401 to 0.418
+     - 312
+     - 0.416 to 0.423
 
-The ff_cold row was run with ``signoff sim signoff/lumir.toml pulse --corner
-ff_cold``, the others by hand. Every isolated bit is decided right at every
-corner. The least ck high time is that of the ck pulse cut short by the
-second gate pulse of an isolated bit.
+The table comes from the bench ``pulse`` of the same signoff run as the lane
+table above. Every isolated bit is decided right at every corner. The least
+ck high time is that of the ck pulse cut short by the second gate pulse of
+an isolated bit.
 
 Isolated bits (make pulse-sweep)
 --------------------------------

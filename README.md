@@ -29,25 +29,26 @@ model, fed by block runs made in the same bench at the same corner, and the
 logic figures from the RTL in Icarus around the model's tt table. The lane
 trains its codes first (block runs, link model, the logic's training in
 cocotb), then runs PRBS7 over the long channel after a 48-bit preamble with
-the trained DAC and CTLE codes and compares 256 to 260 bits at the demux
+the trained DAC and CTLE codes and compares 256 bits at the demux
 output. ngspice's devices are silent in transient, so a bit count proves no
 low error rate, and the BER is the model's estimate.
 
 | Figure | Source | Specification | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | Trained DAC code, CTLE code (long channel) | model | | 73, 4 | 108, 4 | 101, 4 | 50, 4 | 61, 4 |
-| Bit errors, long channel | schematic | 0 | 0 in 260 | 0 in 260 | 0 in 256 | 0 in 256 | 0 in 260 |
-| Eye height at the sampler input, long (mV) | schematic | ≥ 150 at ss | 1427 | 1618 | 1033 | 1240 | 1956 |
-| Eye width at the sampler input, long (UI) | schematic | ≥ 0.55 at ss | 0.944 | 0.915 | 0.914 | 0.905 | 0.907 |
-| Eye width, model against lane (%) | model, schematic | ≤ 20 | 3.3 | 1.5 | 0.3 | 0.4 | 1.1 |
-| First-bit sampling phase (UI) | schematic | | 0.442 to 0.504 | 0.469 to 0.513 | 0.481 to 0.541 | 0.413 to 0.502 | 0.413 to 0.494 |
-| First-bit sampling phase (UI) | model | | 0.398 to 0.466 | 0.449 to 0.492 | 0.477 to 0.510 | 0.365 to 0.462 | 0.368 to 0.452 |
-| Gate pulse (UI) | schematic | | 0.419 to 0.446 | 0.456 to 0.470 | 0.450 to 0.476 | 0.386 to 0.417 | 0.396 to 0.435 |
+| Bit errors, long channel | schematic | 0 | 0 in 256 | 0 in 256 | 0 in 256 | 0 in 256 | 0 in 256 |
+| Eye height at the sampler input, long (mV) | schematic | ≥ 150 at ss | 1414 | 1597 | 1026 | 1276 | 1966 |
+| Eye width at the sampler input, long (UI) | schematic | ≥ 0.55 at ss | 0.944 | 0.915 | 0.914 | 0.906 | 0.908 |
+| Eye width, model against lane (%) | model, schematic | ≤ 20 | 3.3 | 1.5 | 0.4 | 0.4 | 1.0 |
+| First-bit sampling phase (UI) | schematic | | 0.437 to 0.474 | 0.461 to 0.500 | 0.482 to 0.517 | 0.396 to 0.475 | 0.404 to 0.471 |
+| First-bit sampling phase (UI) | model | | 0.419 to 0.474 | 0.467 to 0.497 | 0.490 to 0.516 | 0.380 to 0.465 | 0.390 to 0.472 |
+| First-bit phase, model against lane (UI) | model, schematic | ≤ 0.025 (project) | 0.017 | 0.005 | 0.008 | 0.016 | 0.014 |
+| Gate pulse (UI) | schematic | 0.39 to 0.50 (project) | 0.428 to 0.438 | 0.460 to 0.469 | 0.456 to 0.469 | 0.405 to 0.410 | 0.410 to 0.423 |
 | Isolated bits of 0.65 UI decided wrong | schematic | | 0 | 0 | 0 | 0 | 0 |
 | Eye height over the short channel (mV), trained CTLE code 3 | schematic | ≥ 150 | 1478 | 1659 | 1063 | 1297 | 2029 |
 | Ring at the trained code against 625 MHz (%) | schematic | ±0.5 | +0.086 | +0.111 | +0.128 | +0.235 | +0.276 |
-| Estimated log10 BER, long channel | model | ≤ -12 | -40 | -40 | -40 | -40 | -40 |
-| Worst per-bit timing margin (UI), run length | model | | 0.362, 2 | 0.328, 7 | 0.319, 7 | 0.359, 1 | 0.378, 1 |
+| Estimated log10 BER, long channel | model | ≤ -12 | -40 | -39.1 | -39.3 | -40 | -40 |
+| Worst per-bit timing margin (UI), run length | model | | 0.348, 2 | 0.290, 7 | 0.290, 7 | 0.360, 1 | 0.349, 2 |
 | Wake with kept codes (word clocks) | model | ≤ 64 | 6.1 | 8.1 | 29.1 | 4.1 | 4.1 |
 | Cold training (µs) | model | ≤ 200 (stretch) | 135.1 | 135.1 | 135.1 | 118.5 | 135.0 |
 | Energy, block by block with clock buffers (pJ/bit) | schematic | ≤ 50 at tt (stretch) | 21.8 | 19.4 | 14.7 | 24.5 | 33.6 |
@@ -65,9 +66,10 @@ arithmetic. The chain offset under mismatch (10 fixed-seed samples at tt) is
 cases with no failed check, and the reset test reads 427 output bits with
 none unknown.
 
-Two project rows miss. The gate pulse is 0.386 UI at ff_cold against its
-0.39 UI row, and the model's first-bit phase lies 0.021 to 0.048 UI from the
-lane's against 0.025 UI. Both are in `signoff/pending` with their reasons.
+Every row of the specification that has a bench is met. The three timing
+rows of the logic's OpenROAD flow (slack_setup, slack_hold,
+route_violations) have no bench yet and are in `signoff/pending` with the
+parts not built yet. The run took 37 minutes on 8 cores (264 CPU minutes).
 
 ## Not built yet
 

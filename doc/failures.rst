@@ -378,7 +378,9 @@ Gate pulse short at ff_cold with the trained CTLE code
   its 20 ps step) 0.405 to 0.410 UI at ff_cold and 0.456 to 0.469 UI at
   ss_cold, all schematic. Part of the earlier spread was the lane's 50 ps
   step, which gave 0.419 to 0.446 UI at tt where a 20 ps ceiling gives
-  0.419 to 0.430 UI.
+  0.419 to 0.430 UI. The longer pulse at ss costs the isolated one of
+  0.60 UI its clock at ss_hot and ss_cold (``make -j2 pulse-sweep``), below
+  the 0.61 UI of the timing budget.
 
 Lane stopped at the start with a 20 ps step
   With ``tran 20p`` the lane at ff_cold stopped with "Timestep too small" at

@@ -210,17 +210,17 @@ the bit.
      - Isolated one
      - Isolated zero
    * - 0.75
-     - ck high 0.26 UI, decided right
+     - ck high 0.25 UI, decided right
      - ck high 0.29 UI, decided right
    * - 0.70
-     - ck high 0.21 UI, decided right
+     - ck high 0.20 UI, decided right
      - ck high 0.24 UI, decided right
    * - 0.65
-     - ck high 0.15 UI, decided right
-     - ck high 0.19 UI, decided right
+     - ck high 0.14 UI, decided right
+     - ck high 0.18 UI, decided right
    * - 0.60
-     - ck high 0.03 UI, decided wrong
-     - ck high 0.12 UI, decided right
+     - no ck edge in the bit
+     - ck high 0.11 UI, decided right
    * - 0.55
      - no ck edge in the bit
      - no ck edge in the bit
@@ -241,23 +241,23 @@ the bit.
      - Isolated one
      - Isolated zero
    * - 0.75
+     - ck high 0.26 UI, decided right
      - ck high 0.28 UI, decided right
-     - ck high 0.29 UI, decided right
    * - 0.70
-     - ck high 0.22 UI, decided right
-     - ck high 0.24 UI, decided right
+     - ck high 0.21 UI, decided right
+     - ck high 0.23 UI, decided right
    * - 0.65
-     - ck high 0.17 UI, decided right
-     - ck high 0.19 UI, decided right
+     - ck high 0.16 UI, decided right
+     - ck high 0.18 UI, decided right
    * - 0.60
-     - ck high 0.08 UI, decided right
-     - ck high 0.12 UI, decided right
+     - no ck edge in the bit
+     - ck high 0.11 UI, decided right
    * - 0.55
      - no ck edge in the bit
      - no ck edge in the bit
    * - 0.50
      - ck high 0.52 UI, decided wrong
-     - ck high 0.52 UI, decided wrong
+     - no ck edge in the bit
    * - 0.45
      - ck high 0.52 UI, decided wrong
      - ck high 0.52 UI, decided wrong
@@ -265,13 +265,18 @@ the bit.
      - ck high 0.52 UI, decided wrong
      - ck high 0.52 UI, decided wrong
 
-Isolated bits of 0.65 UI and wider are decided right at both corners, and
-at 0.60 UI every bit is decided right at ss_cold, while the isolated one at
-ss_hot gets a ck pulse of 0.03 UI that the sampler does not resolve. At
-0.55 UI no ck edge falls in that window. From 0.50 UI down the edge that the
-bench counts comes after the bit has ended, and the bit is decided wrong. The
-narrowest isolated bit in the timing budget is 0.61 UI, with the gate pulse
-above 1 - W = 0.39 UI.
+Isolated bits of 0.65 UI and wider are decided right at both corners. At
+0.60 UI the isolated zero is decided right at both, while the isolated one
+gets no ck edge between its crossings. Before the replica's stage 2 trim
+(0.01 UI longer gate pulse at ss) the same one got a ck pulse of 0.03 UI at
+ss_hot and was decided right at ss_cold. At 0.55 UI no ck edge falls in
+either bit. From 0.50 UI down the edge that the bench counts comes after the
+bit has ended, and the bit is decided wrong (the isolated zero of 0.50 UI at
+ss_cold gets no edge at all). The narrowest isolated bit in
+the timing budget is 0.61 UI, with the gate pulse above 1 - W = 0.39 UI.
+
+Both tables come from ``make -j2 pulse-sweep`` on the committed circuits
+(schematic).
 
 Runs made on the earlier design
 -------------------------------

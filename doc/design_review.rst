@@ -62,9 +62,9 @@ First review
      - A per-bit budget from each bit's own crossings for every run length,
        with DJ on both edges.
      - Bench ``model`` (row ``ber_long``) at the five corners in the signoff
-       run: the worst per-bit margin is 0.319 UI (ss_cold, last bit of a run of
-       7) to 0.378 UI, and the estimate is below 1e-12 at every corner, with a
-       bathtub at ss_cold in doc/model.rst.
+       run: the worst per-bit margin is 0.290 UI (ss_hot and ss_cold, last
+       bit of a run of 7) to 0.360 UI, and the estimate is below 1e-12 at
+       every corner, with a bathtub at ss_cold in doc/model.rst.
    * - 5
      - A 7-step binary search keeps the floor code, so it ended at -0.54% and a
        range ending at 620 MHz reported trained at -0.8%.

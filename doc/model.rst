@@ -198,8 +198,9 @@ Results
 -------
 
 The present figures come from benches ``model`` and ``lane`` in ``signoff
-run signoff/lumir.toml``, with the redesigned gating and the release rule of
-the last section. The model is fed by schematic block runs at each corner,
+run signoff/lumir.toml`` as ``.ci/run`` ran it on a clean clone, with the
+redesigned gating, the release rule of the last section and the ring period
+of the gating run. The model is fed by schematic block runs at each corner,
 and the codes are the ones that the logic trained on it.
 
 .. list-table:: Bench model and the lane's comparison, long channel (model)
@@ -215,40 +216,41 @@ and the codes are the ones that the logic trained on it.
    * - tt
      - 73, 4
      - −40
-     - 0.362, 2
-     - 0.398 to 0.466
+     - 0.348, 2
+     - 0.419 to 0.474
      - 0.912
      - 6.1
    * - ss_hot
      - 108, 4
-     - −40
-     - 0.328, 7
-     - 0.449 to 0.492
+     - −39.1
+     - 0.290, 7
+     - 0.467 to 0.497
      - 0.929
      - 8.1
    * - ss_cold
      - 101, 4
-     - −40
-     - 0.319, 7
-     - 0.477 to 0.510
+     - −39.3
+     - 0.290, 7
+     - 0.490 to 0.516
      - 0.917
      - 29.1
    * - ff_cold
      - 50, 4
      - −40
-     - 0.359, 1
-     - 0.365 to 0.462
+     - 0.360, 1
+     - 0.380 to 0.465
      - 0.902
      - 4.1
    * - ff_hot
      - 61, 4
      - −40
-     - 0.378, 1
-     - 0.368 to 0.452
+     - 0.349, 2
+     - 0.390 to 0.472
      - 0.917
      - 4.1
 
-−40 is the floor of the estimate's arithmetic. The bathtub and jitter
+−40 is the floor of the estimate's arithmetic. At ss_hot and ss_cold the
+worst case is the −10 mV offset, on the last bit of a run of 7. The bathtub and jitter
 tolerance plots at tt and ss_cold (``make model CORNER=tt CH=long`` and
 ``CORNER=ss_cold``) were made on the same circuits. The tables that follow
 in this section were run on the circuits before the sampling-phase redesign

@@ -1,15 +1,19 @@
 """Free-running frequency of the gated oscillator and the search for a DAC code."""
 
 import argparse
+import math
+import os
 import sys
 from pathlib import Path
 
 from lumir import spice
 
+ROOT = Path(__file__).resolve().parent.parent
 BITS = 7
 TOP_CODE = 2 ** BITS - 1
 CK_LOAD_FF = 35
 DLY_LOAD_FF = 4
+TARGET_HZ = 625e6
 
 # TIMING OF THE RUN
 # nstv settles with the DAC decoupling (about 5 ns) after the ring starts, so the count waits
@@ -112,18 +116,96 @@ def nearest_code(target_hz, frequency_of_code):
     return low if target_hz - f_low <= f_high - target_hz else high
 
 
+# TUNING BENCH
+
+def tuning_figures(found, code, target_hz=TARGET_HZ):
+    """Error at the chosen code, the end frequencies and the larger step next to the code.
+
+    found maps codes to Hz and holds both ends, the code and its neighbours. A step is in
+    percent of the lower code's frequency.
+    """
+    if not 0 <= code <= TOP_CODE:
+        raise ValueError(f"code {code} is outside 0..{TOP_CODE}")
+    neighbours = [c for c in (code - 1, code + 1) if 0 <= c <= TOP_CODE]
+    needed = sorted({0, TOP_CODE, code, *neighbours})
+    missing = [c for c in needed if c not in found]
+    if missing:
+        raise ValueError(f"no frequency for code {', '.join(map(str, missing))}")
+    for c in needed:
+        value = found[c]
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"frequency {value!r} at code {c} is not a positive number")
+    nearer = [c for c in neighbours if abs(found[c] - target_hz) < abs(found[code] - target_hz)]
+    if nearer:
+        raise ValueError(f"code {nearer[0]} lies nearer {target_hz / 1e6:g} MHz than code {code}")
+    pairs = [(low, low + 1) for low in (code - 1, code) if 0 <= low < TOP_CODE]
+    steps = [100 * (found[high] - found[low]) / found[low] for low, high in pairs]
+    return {
+        "freq_error_pct": 100 * (found[code] - target_hz) / target_hz,
+        "dac_code": code,
+        "f0_mhz": found[0] / 1e6,
+        "f127_mhz": found[TOP_CODE] / 1e6,
+        "step_pct": max(steps),
+    }
+
+
+def tune(frequency_of_code, target_hz=TARGET_HZ):
+    """Search the code nearest the target, then run its neighbours for the steps."""
+    found = {}
+
+    def measured(code):
+        if code not in found:
+            found[code] = frequency_of_code(code)
+        return found[code]
+
+    code = nearest_code(target_hz, measured)
+    for neighbour in (code - 1, code + 1):
+        if 0 <= neighbour <= TOP_CODE:
+            measured(neighbour)
+    return tuning_figures(found, code, target_hz)
+
+
+def bench_netlist(netlist, folder):
+    """rx_osc from the given netlist and rx_bias from its schematic, which sets iref."""
+    bias = ROOT / "circuits" / "rx_bias.sp"
+    for path in (Path(netlist), bias):
+        if not path.is_file():
+            raise spice.SimulationError(f"no netlist {path}")
+    combined = Path(folder) / "osc_cells.spice"
+    combined.write_text(f".include {Path(netlist).resolve()}\n.include {bias}\n")
+    return combined
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="ck frequency of rx_osc at one code")
-    parser.add_argument("code", type=int)
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--dir", required=True)
+    parser = argparse.ArgumentParser(description="ck frequency of rx_osc at one code, or the code nearest 625 MHz")
+    parser.add_argument("code", type=int, nargs="?", help="one code; without it the bench searches the code")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)
+    if not args.dir:
+        parser.error("give --dir, or run under signoff")
+
+    if args.code is not None:
+        try:
+            value = frequency(args.code, args.dir, corner=args.corner)
+        except (spice.SimulationError, ValueError) as error:
+            print(error, file=sys.stderr)
+            return 1
+        print(f"freq_mhz = {value / 1e6:.4f}")
+        return 0
+
+    # rx_osc alone comes from signoff or from the schematic, and rx_bias is always the schematic
+    folder = Path(args.dir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
     try:
-        value = frequency(args.code, args.dir, corner=args.corner)
-    except spice.SimulationError as error:
-        print(error, file=sys.stderr)
+        header, netlist, _ = spice.bench_files(args.corner, folder, cells=["rx_osc"])
+        cells = bench_netlist(netlist, folder)
+        figures = tune(lambda code: frequency(code, folder / f"code{code}", header=header, netlist=cells))
+    except (spice.SimulationError, ValueError) as error:
+        print(f"osc failed: {error}", file=sys.stderr)
         return 1
-    print(f"freq_mhz = {value / 1e6:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

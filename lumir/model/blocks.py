@@ -13,9 +13,11 @@ TARGET_HZ = 625e6
 TOP_CODE = osc.TOP_CODE
 WORKERS = 2
 START_CODES = (0, 64, TOP_CODE)   # ring runs that set the curve before the search
-X1_PROBE = "v(xosc.xring.x1)"     # release node of the gated ring, inside rx_osc
-X3_PROBE = "v(xosc.xring.x3)"     # ring input of the release NAND
-TRACK_PROBE = "v(xosc.xtrack.ckt)"  # tracking ring ahead of its divide by 4
+OSC_NETS = {
+    "x1": "xring.x1",             # release node of the gated ring
+    "x3": "xring.x3",             # ring input of the release NAND
+    "track": "xtrack.ckt",        # tracking ring ahead of its divide by 4
+}
 DRIFT_KELVIN = 10.0
 WAKE_OFFSET = 10e-3               # V at the LA input, the specification's offset limit
 SAMPLER_RAMP = 20e-3              # V, full span of the slow offset ramp
@@ -61,6 +63,86 @@ class BlockFigures:
 
 
 # RUNNING
+
+def _netlist_lines(path, seen=None):
+    """Lines of a netlist and of the files it includes, continuations joined, in lower case."""
+    path = Path(path).resolve()
+    seen = set() if seen is None else seen
+    if path in seen:
+        return []
+    seen.add(path)
+    if not path.is_file():
+        raise BlockError(f"no netlist {path}")
+    lines = []
+    for raw in path.read_text().lower().splitlines():
+        line = raw.split("$")[0].split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+            continue
+        lines.append(line)
+    found = []
+    for line in lines:
+        words = line.split()
+        if words[0] in (".include", ".inc") and len(words) > 1:
+            found += _netlist_lines(path.parent / words[1].strip("'\""), seen)
+        else:
+            found.append(line)
+    return found
+
+
+def _subcircuits(lines):
+    """Node names and instances of each subcircuit, the first definition of a name."""
+    found = {}
+    current = None
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            current = {"nodes": set(words[2:]), "instances": {}}
+            found.setdefault(words[1], current)
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0][0] in "xmrcdq":
+            plain = [word for word in words[1:] if "=" not in word]
+            if words[0][0] == "x" and len(plain) > 1:
+                current["nodes"].update(plain[:-1])
+                current["instances"][words[0]] = plain[-1]
+            else:
+                current["nodes"].update(plain[:{"m": 4, "q": 3}.get(words[0][0], 2)])
+    return found
+
+
+def osc_probes(netlist):
+    """Voltage probes into xosc as the netlist names them.
+
+    The schematic keeps rx_osc's hierarchy (xosc.xring.x1). An extracted rx_osc is flat, with the
+    schematic's names joined by "_" (xosc.xring_x1).
+    """
+    cells = _subcircuits(_netlist_lines(netlist))
+    if "rx_osc" not in cells:
+        raise BlockError(f"{netlist} defines no rx_osc")
+
+    def hierarchical(path):
+        cell = cells["rx_osc"]
+        *instances, net = path.split(".")
+        for instance in instances:
+            child = cell["instances"].get(instance)
+            if child not in cells:
+                return False
+            cell = cells[child]
+        return net in cell["nodes"]
+
+    nets = OSC_NETS.values()
+    if all(hierarchical(path) for path in nets):
+        names = dict(OSC_NETS)
+    elif all(path.replace(".", "_") in cells["rx_osc"]["nodes"] for path in nets):
+        names = {key: path.replace(".", "_") for key, path in OSC_NETS.items()}
+    else:
+        raise BlockError(f"rx_osc in {netlist} has neither the schematic's nor the flat names of "
+                         + ", ".join(nets))
+    return {key: f"v(xosc.{name})" for key, name in names.items()}
+
 
 def _deck(corner, title, body):
     return f"{title}\n.include {corner.header}\n.include {corner.netlist}\n{body}"
@@ -113,13 +195,14 @@ def ring_run(corner, code, folder, kelvin=0.0):
     if not 0 <= code <= TOP_CODE:
         raise BlockError(f"DAC code {code} is outside 0..{TOP_CODE}")
     temp = f".temp {corner.temp + kelvin:g}" if kelvin else ""
+    track = osc_probes(corner.netlist)["track"]
 
     # The tracking ring is read on its own ck ahead of the divider, over the same cycles as the
     # gated ring. A ring below the floor gets one run three times as long.
     for stretch in (1, 3):
         body = RING_DECK.format(codes="\n".join(_code_lines(code)),
                                 nodes=" ".join(f"c{bit}" for bit in range(osc.BITS)),
-                                ck_load=osc.CK_LOAD_FF, dly_load=osc.DLY_LOAD_FF, temp=temp, track=TRACK_PROBE,
+                                ck_load=osc.CK_LOAD_FF, dly_load=osc.DLY_LOAD_FF, temp=temp, track=track,
                                 step=osc.STEP_PS, stop=osc.stop_ns(code, stretch), settle=osc.SETTLE_NS,
                                 cycles=osc.CYCLES, last=osc.CYCLES + 1)
         try:
@@ -454,19 +537,18 @@ def gating_pattern(t0=4e-9):
     return levels, times, isolated, t
 
 
-GATING_PROBES = dict(recovery.PROBES, x1=X1_PROBE, x3=X3_PROBE)
-
-
 def gating_run(corner, code, ring_hz, folder):
     """rx_la, rx_edge, rx_osc, rx_sampler and rx_demux from rx_bias, as in the lane, at one code."""
     folder = Path(folder)
+    inside = osc_probes(corner.netlist)
+    probes = dict(recovery.PROBES, x1=inside["x1"], x3=inside["x3"])
     levels, times, isolated, stop = gating_pattern()
     points = recovery.edges(levels, times=times)
     body = recovery.deck(points, corner.vdd, code, stop + 2 * UI)
     old = "wrdata recovery.dat " + " ".join(recovery.PROBES.values())
     if old not in body:
         raise BlockError("the recovery deck has no wrdata line to replace")
-    body = body.replace(old, "wrdata gating.dat " + " ".join(GATING_PROBES.values()))
+    body = body.replace(old, "wrdata gating.dat " + " ".join(probes.values()))
 
     # Edges are found by crossings between adaptive steps, so the 5 ps ceiling of the
     # recovery bench is not needed here, and it costs five times the CPU.
@@ -480,7 +562,7 @@ def gating_run(corner, code, ring_hz, folder):
     # clear it, as they clear the lane's time step at the cold corners.
     body = body.replace(".control", ".option rshunt=1e12 gmin=1e-10\n.control", 1)
     _run(corner, folder, "gating", f"gating and data delay at code {code}", body)
-    time, waves = spice.read_wrdata(folder / "gating.dat", list(GATING_PROBES))
+    time, waves = spice.read_wrdata(folder / "gating.dat", list(probes))
     start = times[len(PREAMBLE) // 2]
     figures = gating_figures(time, waves, corner.vdd, start, isolated, 1 / ring_hz)
     figures["input_amplitude"] = recovery.AMPLITUDE

@@ -1,0 +1,157 @@
+import math
+
+import pytest
+
+from lumir import osc, spice
+from lumir.osc import TOP_CODE, tuning_figures, tune
+
+TARGET = 625e6
+
+
+def table(**middle):
+    found = {0: 400e6, TOP_CODE: 900e6}
+    found.update({int(code[1:]): value for code, value in middle.items()})
+    return found
+
+
+# ERROR AND STEP ARITHMETIC
+
+def test_known_figures_larger_step_below():
+    found = table(c72=620e6, c73=626.25e6, c74=630e6)
+    figures = tuning_figures(found, 73, TARGET)
+    assert figures["freq_error_pct"] == pytest.approx(0.2)
+    assert figures["dac_code"] == 73
+    assert figures["f0_mhz"] == pytest.approx(400)
+    assert figures["f127_mhz"] == pytest.approx(900)
+    assert figures["step_pct"] == pytest.approx(100 * 6.25 / 620)
+
+
+def test_known_figures_larger_step_above():
+    found = table(c40=621e6, c41=623.75e6, c42=631e6)
+    figures = tuning_figures(found, 41, TARGET)
+    assert figures["freq_error_pct"] == pytest.approx(-0.2)
+    assert figures["step_pct"] == pytest.approx(100 * 7.25 / 623.75)
+
+
+def test_step_is_in_percent_of_the_lower_code():
+    found = table(c9=600e6, c10=624e6, c11=630e6)
+    assert tuning_figures(found, 10, TARGET)["step_pct"] == pytest.approx(4.0)
+
+
+def test_error_at_the_limit():
+    assert tuning_figures(table(c60=620e6, c61=628.125e6, c62=640e6), 61, TARGET)["freq_error_pct"] == pytest.approx(0.5)
+    assert tuning_figures(table(c60=610e6, c61=621.875e6, c62=630e6), 61, TARGET)["freq_error_pct"] == pytest.approx(-0.5)
+
+
+def test_bottom_code_has_one_step():
+    found = {0: 624e6, 1: 630e6, TOP_CODE: 900e6}
+    figures = tuning_figures(found, 0, TARGET)
+    assert figures["step_pct"] == pytest.approx(100 * 6 / 624)
+    assert figures["f0_mhz"] == pytest.approx(624)
+
+
+def test_top_code_has_one_step():
+    found = {0: 400e6, TOP_CODE - 1: 620e6, TOP_CODE: 626e6}
+    assert tuning_figures(found, TOP_CODE, TARGET)["step_pct"] == pytest.approx(100 * 6 / 620)
+
+
+# GARBLED OR MISSING INPUT
+
+@pytest.mark.parametrize("absent", [0, 72, 73, 74, TOP_CODE])
+def test_missing_code_raises(absent):
+    found = table(c72=620e6, c73=626.25e6, c74=630e6)
+    del found[absent]
+    with pytest.raises(ValueError):
+        tuning_figures(found, 73, TARGET)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, 0.0, -626e6, "626e6", None])
+def test_garbled_frequency_raises(value):
+    found = table(c72=620e6, c73=value, c74=630e6)
+    with pytest.raises(ValueError):
+        tuning_figures(found, 73, TARGET)
+
+
+@pytest.mark.parametrize("code", [-1, TOP_CODE + 1])
+def test_code_outside_range_raises(code):
+    with pytest.raises(ValueError):
+        tuning_figures(table(), code, TARGET)
+
+
+@pytest.mark.parametrize("chosen", [72, 74])
+def test_code_that_is_not_nearest_raises(chosen):
+    found = table(c71=610e6, c72=620e6, c73=626.25e6, c74=630e6, c75=640e6)
+    with pytest.raises(ValueError):
+        tuning_figures(found, chosen, TARGET)
+
+
+# SEARCH
+
+def curve(code):
+    return 400e6 * (900 / 400) ** (code / TOP_CODE)
+
+
+def test_tune_finds_the_code_and_runs_its_neighbours():
+    runs = []
+
+    def frequency(code):
+        runs.append(code)
+        return curve(code)
+
+    figures = tune(frequency, TARGET)
+    code = min(range(TOP_CODE + 1), key=lambda c: abs(curve(c) - TARGET))
+    assert figures["dac_code"] == code
+    assert {code - 1, code, code + 1} <= set(runs)
+    assert len(runs) == len(set(runs))
+    expected = max(curve(code) / curve(code - 1), curve(code + 1) / curve(code))
+    assert figures["step_pct"] == pytest.approx(100 * (expected - 1))
+
+
+@pytest.mark.parametrize("target", [390e6, 910e6])
+def test_tune_raises_out_of_range(target):
+    with pytest.raises(ValueError):
+        tune(curve, target)
+
+
+# COMMAND
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text(".subckt rx_osc\n.ends\n")
+    monkeypatch.setattr(spice, "bench_files", lambda corner, folder, cells=None: (header, netlist, 1.8))
+    return tmp_path
+
+
+def test_command_prints_figures(bench, monkeypatch, capsys):
+    monkeypatch.setattr(osc, "frequency", lambda code, folder, **given: curve(code))
+    assert osc.main(["--corner", "tt", "--dir", str(bench / "run")]) == 0
+    printed = spice.figures(capsys.readouterr().out)
+    assert set(printed) == {"freq_error_pct", "dac_code", "f0_mhz", "f127_mhz", "step_pct"}
+    assert printed["f0_mhz"] == pytest.approx(400)
+    combined = (bench / "run" / "osc_cells.spice").read_text()
+    assert str(bench / "cells.spice") in combined
+    assert "circuits/rx_bias.sp" in combined
+
+
+def test_command_fails_when_a_simulation_fails(bench, monkeypatch):
+    def frequency(code, folder, **given):
+        if code == 63:
+            raise spice.SimulationError("no ck frequency")
+        return curve(code)
+
+    monkeypatch.setattr(osc, "frequency", frequency)
+    assert osc.main(["--corner", "tt", "--dir", str(bench / "run")]) == 1
+
+
+def test_command_fails_out_of_range(bench, monkeypatch):
+    monkeypatch.setattr(osc, "frequency", lambda code, folder, **given: 0.5 * curve(code))
+    assert osc.main(["--corner", "tt", "--dir", str(bench / "run")]) == 1
+
+
+def test_command_fails_without_netlist(bench, monkeypatch):
+    (bench / "cells.spice").unlink()
+    monkeypatch.setattr(osc, "frequency", lambda code, folder, **given: curve(code))
+    assert osc.main(["--corner", "tt", "--dir", str(bench / "run")]) == 1

@@ -204,6 +204,86 @@ ring below the floor gets one run three times as long. Against a 2 ps run with
 12 counted periods after 25 ns the frequency is 0.03% low and the steps agree
 within 0.005% (tt, codes 66 to 72). A run takes 13 to 22 s.
 
+Tuning bench
+------------
+
+Once drawn, rx_osc is signed off in its own configuration,
+``signoff/rx_osc.toml``, whose one row holds the frequency error at the code
+nearest 625 MHz to ±0.5%. Its ``osc`` bench is ``lumir.osc`` run without a
+code. It searches the code with ``nearest_code`` on the frequency bench above,
+then runs the two neighbours of that code. rx_osc comes from the netlist that
+signoff gives, which is the extracted layout once it exists. The configuration
+lists rx_osc alone, so the bench includes the schematic of rx_bias itself to
+feed ``iref`` as in the lane. The loads on ``ck`` and ``dly`` are the ones
+given under Loads.
+
+.. list-table:: Figures of the osc bench
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - freq_error_pct
+     - f(code) against 625 MHz, %
+   * - dac_code
+     - code nearest 625 MHz
+   * - f0_mhz, f127_mhz
+     - f(0) and f(127), MHz
+   * - step_pct
+     - larger of the steps from code - 1 to code and from code to code + 1, in % of the lower frequency
+
+The bench exits non-zero when a run gives no frequency, when 625 MHz lies
+outside f(0) to f(127), or when a neighbour lies nearer 625 MHz than the
+chosen code. A search takes about ten runs, or 3 minutes on one core. By
+hand, on the schematic, it runs as
+``build/venv/bin/python -m lumir.osc --corner tt --dir build/osc/tt``.
+
+.. list-table:: osc bench on the schematic (``signoff sim signoff/rx_osc.toml osc --corner CORNER --schematic``)
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Error, %
+     - f(0), MHz
+     - f(127), MHz
+     - Step, %
+   * - tt
+     - 73
+     - 0.086
+     - 373.5
+     - 842.0
+     - 0.62
+   * - ss_hot
+     - 108
+     - 0.111
+     - 327.8
+     - 678.5
+     - 0.44
+   * - ss_cold
+     - 101
+     - 0.128
+     - 339.6
+     - 702.3
+     - 0.50
+   * - ff_cold
+     - 50
+     - 0.235
+     - 427.0
+     - 1014.8
+     - 0.77
+   * - ff_hot
+     - 61
+     - 0.276
+     - 395.0
+     - 937.3
+     - 0.66
+
+The by-hand run at tt gives the same figures. The extracted netlist is flat,
+with the schematic's net names joined by "_" (xring/x1 becomes xring_x1). The
+model's probes into ``xosc`` (x1 and x3 of the ring, ``ckt`` of the tracking
+ring) are therefore taken from the netlist that a run includes, in the
+hierarchical form for the schematic and in the flat form for the extracted
+block.
+
 Results
 -------
 

@@ -5,12 +5,12 @@ DAC_STEP ?= 0
 BOOT_PYTHON ?= python3
 VENV ?= build/venv
 PYTHON := $(VENV)/bin/python
-PACKAGES := numpy scipy scikit-rf matplotlib pytest cocotb
+PACKAGES := numpy scipy scikit-rf matplotlib pytest cocotb klayout
 SHORT_CODES := $(addprefix short-code-,0 1 2 3 4 5 6 7)
 
 .PHONY: all venv test lane pulse check channels osc-sweep pulse-sweep pulse-sweep-ss_hot pulse-sweep-ss_cold stretch \
 	preamble preamble-48 preamble-400 crossed offset short-codes $(SHORT_CODES) synth logic reset train model slice-tt \
-	layout datasheet clean
+	layout layout-gds layout-pex layout-png datasheet clean
 
 all: check
 
@@ -26,29 +26,34 @@ test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 # TRANSISTOR LANE
-lane: $(PYTHON)
+# Benches run by hand take the extracted oscillator, as signoff does (LUMIR_OSC=schematic for its schematic).
+lane: $(PYTHON) layout-pex
 	$(PYTHON) -m lumir.lane --corner $(CORNER) --channel $(CH) --dac-step $(DAC_STEP) --dir build/lane/$(CORNER)_$(CH)_step$(DAC_STEP)
 
-pulse: $(PYTHON)
+pulse: $(PYTHON) layout-pex
 	$(PYTHON) -m lumir.pulse --corner $(CORNER) --dir build/pulse/$(CORNER)
 
-check: test
-	signoff run signoff/lumir.toml
+# Both configurations run whole, the second one also when the first fails.
+check: test layout-pex
+	status=0; \
+	signoff run signoff/rx_osc.toml || status=1; \
+	signoff run signoff/lumir.toml || status=1; \
+	exit $$status
 
 channels: $(PYTHON)
 	$(PYTHON) -m lumir.channel
 
 # RECORDED RUNS
-osc-sweep: $(PYTHON)
+osc-sweep: $(PYTHON) layout-pex
 	$(PYTHON) benches/osc_sweep.py
 
-stretch: $(PYTHON)
+stretch: $(PYTHON) layout-pex
 	$(PYTHON) benches/stretch.py
 
 # The two corners are independent, so make -j2 pulse-sweep runs them side by side.
 pulse-sweep: pulse-sweep-ss_hot pulse-sweep-ss_cold
 
-pulse-sweep-ss_hot pulse-sweep-ss_cold: $(PYTHON)
+pulse-sweep-ss_hot pulse-sweep-ss_cold: $(PYTHON) layout-pex
 	@mkdir -p build/pulse_sweep
 	$(PYTHON) benches/pulse_sweep.py $(subst pulse-sweep-,,$@) > build/pulse_sweep/$@.txt
 	@cat build/pulse_sweep/$@.txt
@@ -56,7 +61,7 @@ pulse-sweep-ss_hot pulse-sweep-ss_cold: $(PYTHON)
 # The two runs are independent, so make -j2 preamble runs them side by side.
 preamble: preamble-48 preamble-400
 
-preamble-48 preamble-400: $(PYTHON)
+preamble-48 preamble-400: $(PYTHON) layout-pex
 	@mkdir -p build/preamble
 	$(PYTHON) -m lumir.lane --corner tt --channel long --preamble $(subst preamble-,,$@) \
 		--dir build/preamble/$@ > build/preamble/$@.txt
@@ -78,7 +83,7 @@ train: $(PYTHON)
 	$(PYTHON) -m lumir.train --slice $(SLICE)
 
 # Six corners that cross process, supply, temperature and R and C, two runs at a time.
-crossed: $(PYTHON)
+crossed: $(PYTHON) layout-pex
 	@mkdir -p build/crossed
 	$(PYTHON) benches/crossed.py > build/crossed/table.txt; status=$$?; cat build/crossed/table.txt; exit $$status
 
@@ -89,21 +94,40 @@ offset: $(PYTHON)
 # The short-channel front end at every CTLE code set by hand; make -j2 short-codes CORNER=ss_cold.
 short-codes: $(SHORT_CODES)
 
-$(SHORT_CODES): $(PYTHON)
+$(SHORT_CODES): $(PYTHON) layout-pex
 	@mkdir -p build/short
 	$(PYTHON) -m lumir.short --corner $(CORNER) --ctle-code $(subst short-code-,,$@) \
 		--dir build/short/$(CORNER)_code$(subst short-code-,,$@) > build/short/$(CORNER)_code$(subst short-code-,,$@).txt
 	@echo "$@ at $(CORNER):"; cat build/short/$(CORNER)_code$(subst short-code-,,$@).txt
 
 # LINK MODEL
-model: $(PYTHON)
+model: $(PYTHON) layout-pex
 	$(PYTHON) -m lumir.model.figures --corner $(CORNER) --channel $(CH) --dir build/model/figures_$(CORNER)_$(CH)
 
-slice-tt: $(PYTHON)
+slice-tt: $(PYTHON) layout-pex
 	$(PYTHON) -m lumir.model.parameters --corner tt --out tests/cases/slice_tt.json --dir build/model/slice_tt
 
+# OSCILLATOR LAYOUT
+# Magic writes each finger as a transistor of its own; layout/pex.py merges them for ngspice.
+# The extraction runs from a copy of the configuration without the extracted key, which
+# names the merged file that it is about to make.
+layout-gds: $(PYTHON)
+	$(PYTHON) layout/rx_osc.py
+
+layout-pex: layout-gds
+	sed '/^extracted = /d' signoff/rx_osc.toml > build/layout/rx_osc_magic.toml
+	signoff extract build/layout/rx_osc_magic.toml rx_osc
+	$(PYTHON) layout/pex.py build/extracted/rx_osc.spice build/layout/rx_osc_pex.spice
+
+layout: layout-pex
+	signoff run signoff/rx_osc.toml
+	signoff sim signoff/lumir.toml lane --corner tt
+
+layout-png: layout-gds
+	$(PYTHON) layout/rx_osc.py --png doc/rx_osc_layout.png
+
 # NOT BUILT YET
-layout datasheet:
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

@@ -17,7 +17,7 @@ xne2 w2 en s2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58
 xns2 s2 nstv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ starving units, mirror the DAC output diode 1:1
 xpk2 r2 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds r2 high in power-down
 xnk2 r2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tied off, matches stage 3
-xcn2 vss r2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 $ timing capacitor, in inversion over the whole ramp
+xcn2 vss r2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ timing capacitor, one unit, as the drawn ramp node carries about two more in wiring
 xpa2 y2 r2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ reads the ramp, low Vt keeps the read short at ss_cold
 xna2 y2 r2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3 $ reads the ramp, low Vt keeps the read short at ss_cold
 xpb2 x2 y2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 $ squares the edge
@@ -30,7 +30,7 @@ xne3 w3 vdd s3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.5
 xns3 s3 nstv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ starving units, mirror the DAC output diode 1:1
 xpk3 r3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tied off, matches stage 2
 xnk3 r3 pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds r3 low in power-down, so no reader floats
-xcn3 vss r3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 $ timing capacitor, in inversion over the whole ramp
+xcn3 vss r3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ timing capacitor, one unit, as the drawn ramp node carries about two more in wiring
 xpa3 y3 r3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ reads the ramp, low Vt keeps the read short at ss_cold
 xna3 y3 r3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3 $ reads the ramp, low Vt keeps the read short at ss_cold
 xpb3 x3 y3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ drives the NAND
@@ -41,5 +41,4 @@ xnb3 x3 y3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.5
 * took 169 ps from gate_n at tt, and the release is on this path.
 xbp ck x1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6 $ drives 40 fF up on the sampling edge
 xbn ck x1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=5 $ falling edge, within the low half
-cw_ck ck vss 5f $ route to the sampler and the demux
 .ends rx_ring

@@ -388,3 +388,44 @@ Lane stopped at the start with a 20 ps step
   the print step, so ``tran 20p`` also starts with smaller steps. The deck now keeps 50 ps as the print step
   and sets 20 ps only as the largest step (``tran 50p <stop> 0 20p``), and
   ff_cold finishes.
+
+Extracted ring at 60% of its schematic frequency
+  The first layout gave every device terminal its own riser and ran each
+  net's track across the band from its first to its last terminal. Magic put
+  12 to 19 fF of wiring on the ring's nodes (r2 12.4 fF, x1 17.0 fF), and
+  the ring ran at 372.4 MHz at code 73 at tt against 625.5 MHz on the
+  schematic. Removing the capacitors of the ramp nodes alone from the
+  extracted netlist brought it to 563.9 MHz, and removing those of every ring
+  node to 629.5 MHz, so the wiring and not the devices made the loss. Fixed
+  in two steps. Neighbours on one net are now joined in metal1 or poly and
+  rise once, and the two rows of a band start their groups at the same x
+  (511.7 MHz, r2 8.7 fF). The timing capacitors then gave back what the
+  wiring added: one unit in the ring instead of three, six starving units and
+  new trims in the replica, and 47 reference units in the DAC instead of 50
+  (doc/osc.rst, Layout).
+
+Extracted block twenty times slower to simulate
+  Magic writes every finger as a transistor of its own, 1470 of them, and one
+  frequency run took 397 s and 1 GB against 20 s on the schematic.
+  ``layout/pex.py`` merges the fingers that share all four nets into one
+  device with m and keeps every capacitor. The run takes 27 s.
+
+Gate pulse of 0.47 to 0.55 UI after the ring's trim
+  With the ring at one timing unit and the replica at five starving units and
+  1.5 and 0.65 units, the pulse bench gave 0.47 to 0.55 UI and one isolated
+  bit wrong at tt, ss_hot and ss_cold (extracted). The replica's ramp nodes
+  carry as much wiring as the ring's on a smaller timing capacitance, so a
+  trim that restores the ring leaves the replica slow. Six starving units
+  with 0.42 unit in stage 2 gave 0.36 to 0.48 UI, short at the fast corners
+  after a rising ``d``. One unit in stage 2 and 0.8 in stage 3 give 0.40 to
+  0.49 UI with no isolated bit wrong (pulse bench, extracted, all five
+  corners).
+
+Layout script shorts
+  Two early forms of the neighbour joins shorted nets. A metal1 link between
+  two left-hand gate pads crossed the first device's drain stubs and joined
+  ``iref`` to ``pdr``. A gate tied to the body net rose to the guard ring
+  through a drain strap that had been extended to the next device, and joined
+  r2 to vss. Gates on one net now continue in poly, body gates fall to the
+  guard ring on the source side, and a link that would pass near another
+  net's pad is not drawn (the terminals rise apart). LVS found both.

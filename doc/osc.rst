@@ -177,7 +177,7 @@ the tracking ring's to ``pdr``.
 Loads
 -----
 
-ck carries 5 fF of route (``cw_ck`` in rx_ring). The benches add 35 fF for the
+ck carries the wiring of the drawn block (4.2 fF extracted). The benches add 35 fF for the
 sampler and demux clock inputs and 4 fF on ``dly`` for rx_edge. The replica's
 trim assumes the ``d`` driver and the gate of rx_edge (pfet 1.68 µm, nfet
 0.7 µm, 6 fF of route), and ``benches/design/osc_gate.sp`` drives ``d`` and ``gate_n`` through
@@ -283,6 +283,121 @@ model's probes into ``xosc`` (x1 and x3 of the ring, ``ckt`` of the tracking
 ring) are therefore taken from the netlist that a run includes, in the
 hierarchical form for the schematic and in the flat form for the extracted
 block.
+
+Layout
+------
+
+rx_osc is drawn by ``layout/rx_osc.py``, a klayout.db script that writes
+``build/layout/rx_osc.gds`` (``make layout-gds``). It reads the five schematic
+files and flattens them, so every device of the layout is a schematic device
+and the script checks that each one is placed with all its fingers. A device
+is a row of fingers on one diffusion. Sources fall to a metal1 strap on the
+outer side, and the gates join in a poly bar and the drains in a metal1 strap
+on the side that faces the wiring. Each band of the block holds a row of nfets,
+a channel of metal3 tracks and a mirrored row of pfets above it. The nfets rise
+to their tracks in metal2, the pfets drop in metal4, and nets that reach more
+than one band run on metal4 spines along the left edge. Every row sits in its
+own guard ring (substrate taps around the nfets, well taps around the pfets),
+which also ties the sources, drains and gates that sit on the body net.
+
+.. figure:: rx_osc_layout.png
+   :width: 60%
+
+   rx_osc as drawn (``make layout-png`` writes this picture from the GDS).
+   Green is diffusion, red poly, blue metal1, violet metal2, cyan metal3,
+   orange metal4 and pale blue the n-well.
+
+The bands from the top are:
+
+- The gated ring and the replica side by side, in the same order of groups
+  (stage 2 reset and switch, timing capacitor, reader and squarer, then
+  stage 3), so each replica stage has the neighbours of the ring stage it
+  copies. The DAC's output diode stands between them.
+- The DAC, with the iref mirrors over four rows, nb over three and pc over
+  three, each row split into segments placed mirror-symmetric about its
+  middle (``xref*6 xm*11 xm3*1 ... xm*11 xref*6``), so the units of every
+  weight are interleaved. The cascodes, the switches and the logic follow in
+  rows of their own, and the decoupling in the last.
+- The tracking ring with its divider and its own output diode, at the bottom,
+  kept apart from the gated ring by the whole DAC.
+
+The block is 235 x 306 µm. It has no DRC error in the kit's KLayout deck or in
+Magic's rules, and its LVS matches 180 devices and 17 ports (``signoff run
+signoff/rx_osc.toml --only drc,lvs``). Every port is labelled on its metal3
+track or metal4 spine.
+
+Extraction
+~~~~~~~~~~
+
+``make layout-pex`` runs ``signoff extract`` and merges the fingers of Magic's
+netlist with ``layout/pex.py``, which keeps every capacitor. Magic writes
+every finger as a transistor of its own (1470), and ngspice took 397 s for
+one frequency run of that netlist against 20 s for the schematic (tt, code
+73). The merged netlist (180 devices) takes 27 s. Both configurations simulate
+it through their ``extracted`` key, and signoff checks that it matches the
+schematic and keeps Magic's capacitance (6437 fF of wiring).
+
+The wiring that matters is on the ring's nodes. Neighbours on one net are
+joined in metal1 or in poly and rise to the tracks once, and the groups of a
+band's two rows start at the same x, so most ring nets have two risers and a
+track of about a micron. x3, which closes the ring from stage 3 back to the
+NAND, is the one long net.
+
+.. list-table:: Wiring on the gated ring's nodes (fF, Magic's extraction of the present layout, every capacitor on the node summed)
+   :header-rows: 1
+
+   * - Node
+     - Ring
+     - Replica
+   * - x1
+     - 9.1
+     -
+   * - r2
+     - 7.8
+     - 7.7
+   * - y2
+     - 4.8
+     - 4.6
+   * - x2
+     - 4.8
+     - 4.6
+   * - r3
+     - 7.6
+     - 7.2
+   * - y3
+     - 5.1
+     -
+   * - x3
+     - 12.7
+     -
+   * - ck
+     - 4.2
+     -
+   * - dly
+     -
+     - 3.4
+
+The first placement, with one riser for every terminal and tracks across the
+band, put 12 to 19 fF on these nodes and ran the ring at 60% of its schematic
+frequency (doc/failures.rst). With the neighbours joined it still ran 18%
+slow at code 73 at tt (511.7 against 625.5 MHz), nearly all of it from the
+ramp nodes r2 and r3. We gave the ramps back their capacitance by trimming
+the timing capacitors, not by widening the DAC:
+
+- The ring's timing capacitors went from three units to one, since each ramp
+  node carries about two units of wiring.
+- The replica carries the same wiring on smaller timing capacitors, so it
+  got six starving units against the ring's four, one timing unit in stage 2
+  and 0.8 in stage 3. The pulse bench put the gate pulse at 0.47 to 0.55 UI
+  after the ring's trim alone, 0.36 to 0.48 UI with stage 2 at 0.42 unit, and
+  0.40 to 0.49 UI now.
+- The DAC reference went from 50 to 47 units, which moves the 625 MHz codes
+  down by about eight and leaves codes to spare at ss_hot.
+
+The schematic of the drawn circuit, without its wiring, now runs 26% fast
+(786.6 MHz at code 47 at tt against 625.6 MHz extracted, f(0) 587.1 against
+452.5 MHz and f(127) 1126.9 against 837.8 MHz). Only the extracted view is
+signed off for rx_osc, and every bench of both configurations simulates it.
 
 Results
 -------

@@ -128,12 +128,30 @@ CELL_FILES = {
 }
 
 
-def circuit_includes(cells=None):
-    """Subcircuits under circuits/ for runs made outside signoff, all cells by default."""
-    names = []
+# The drawn oscillator. By hand, benches take its extracted netlist (make layout-pex), as
+# signoff does, unless LUMIR_OSC=schematic asks for the schematic.
+EXTRACTED = {"rx_osc": ROOT / "build" / "layout" / "rx_osc_pex.spice"}
+
+
+def osc_view(view=None):
+    view = view or os.environ.get("LUMIR_OSC", "extracted")
+    if view not in ("extracted", "schematic"):
+        raise SimulationError(f"LUMIR_OSC is {view!r}, not extracted or schematic")
+    return view
+
+
+def circuit_includes(cells=None, view=None):
+    """Subcircuits for runs made outside signoff, all cells by default."""
+    view = osc_view(view)
+    files = []
     for cell in CELL_FILES if cells is None else cells:
-        names += CELL_FILES.get(cell, [cell])
-    files = [CIRCUITS / f"{name}.sp" for name in names]
+        if cell in EXTRACTED and view == "extracted":
+            if not EXTRACTED[cell].exists():
+                raise SimulationError(f"no extracted {cell} at {EXTRACTED[cell]}: run make layout-pex, "
+                                      "or set LUMIR_OSC=schematic")
+            files.append(EXTRACTED[cell])
+            continue
+        files += [CIRCUITS / f"{name}.sp" for name in CELL_FILES.get(cell, [cell])]
     missing = [str(f) for f in files if not f.exists()]
     if cells is not None and missing:
         raise SimulationError("missing circuit files: " + ", ".join(missing))

@@ -65,7 +65,7 @@ def test_included_flat_in_upper_case(tmp_path):
 
 
 def test_project_schematic(tmp_path):
-    netlist = write(tmp_path, "cells.spice", spice.circuit_includes(["rx_osc"]))
+    netlist = write(tmp_path, "cells.spice", spice.circuit_includes(["rx_osc"], view="schematic"))
     assert blocks.osc_probes(netlist)["x3"] == "v(xosc.xring.x3)"
 
 

@@ -38,3 +38,29 @@ def test_crossed_corners_are_six_and_new():
 def test_unknown_corner_raises():
     with pytest.raises(KeyError):
         spice.header("nokit_tt")
+
+
+# OSCILLATOR VIEW BY HAND
+
+def test_extracted_oscillator_is_included_by_default(tmp_path, monkeypatch):
+    netlist = tmp_path / "rx_osc_pex.spice"
+    netlist.write_text(".subckt rx_osc a\n.ends rx_osc\n")
+    monkeypatch.setattr(spice, "EXTRACTED", {"rx_osc": netlist})
+    monkeypatch.delenv("LUMIR_OSC", raising=False)
+    text = spice.circuit_includes(["rx_osc", "rx_bias"])
+    assert text.splitlines() == [f".include {netlist}", f".include {spice.CIRCUITS / 'rx_bias.sp'}"]
+    schematic = spice.circuit_includes(["rx_osc"], view="schematic")
+    assert "rx_ring.sp" in schematic and str(netlist) not in schematic
+
+
+def test_missing_extraction_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "EXTRACTED", {"rx_osc": tmp_path / "none.spice"})
+    monkeypatch.delenv("LUMIR_OSC", raising=False)
+    with pytest.raises(spice.SimulationError, match="make layout-pex"):
+        spice.circuit_includes(["rx_osc"])
+
+
+def test_unknown_oscillator_view_fails(monkeypatch):
+    monkeypatch.setenv("LUMIR_OSC", "drawn")
+    with pytest.raises(spice.SimulationError, match="LUMIR_OSC"):
+        spice.circuit_includes(["rx_bias"])

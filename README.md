@@ -82,13 +82,14 @@ which CI prints.
 
 The project needs ngspice, GNU make, Python 3 with venv, the SKY130 PDK under
 `$PDK_ROOT` (sky130A) and `signoff`, the sign-off command. The Python
-packages (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb) go into `build/venv`.
+packages (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb, klayout) go into `build/venv`.
 The logic needs Icarus Verilog and yosys with read_slang.
 
 ```
 make lane      # the transistor lane at tt over the long channel (CORNER=, CH=, DAC_STEP=)
 make pulse     # isolated bits of 0.65 UI through the clock recovery at tt (CORNER=)
-make check     # pytest, then signoff run signoff/lumir.toml
+make check     # pytest, the oscillator's extraction, then signoff run on signoff/rx_osc.toml and signoff/lumir.toml
+make layout    # draws rx_osc, extracts it, signs it off (signoff/rx_osc.toml) and runs the lane at tt on it
 make synth     # yosys on sky130hd, cell count, fails on any latch
 make logic     # the logic's cocotb bench around the slice model (SLICE=)
 make reset     # the Icarus reset test of the logic's outputs
@@ -97,12 +98,21 @@ make model     # link model at a corner: eye, bathtub, jitter tolerance and thei
 make slice-tt  # regenerates tests/cases/slice_tt.json, the logic bench's tt table, from block runs
 ```
 
+By hand (`make lane`, `make pulse` and the other targets) the benches include
+every block's schematic, rx_osc too. Through signoff (`make check`, `make
+layout`) rx_osc is its extracted layout, whose wiring slows the ring by about
+a fifth (doc/osc.rst, Layout).
+
 `signoff run` judges every row of the specification at the five corners and
-ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+ends with its verdict. signoff/lumir.toml holds the slice's rows, and
+signoff/rx_osc.toml the drawn oscillator's DRC, LVS, extraction and tuning. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every miss is on the pending list, and CI (`.ci/run`) accepts it while
 the slice is being built.
 
 ## Recorded runs
+
+These runs were made on the schematic before the oscillator was drawn, and
+none has been repeated on the extracted block.
 
 | Target | What it runs | Recorded in |
 |---|---|---|

@@ -1,4 +1,3 @@
-import re
 import sys
 from pathlib import Path
 
@@ -486,7 +485,7 @@ ROWS = [
     (dac("xbd*8 xbo*8 xbx*6 xbo*8 xbd*8"),
      dac("xcd*3 xco*3 xcx*3 xto*3 xtx*3 xtx*3 xto*3 xcx*3 xco*3 xcd*3")),
 
-    # DAC: mirrors of iref and pa, interleaved
+    # DAC: mirrors of iref and pa, interleaved, with the pfet cascodes and switches
     (dac("xref*6 xm*11 xm3*1 xm2*1 xbps*1 xm3*1 xm*11 xref*6"),
      dac("xad*3 xao*3 xad*3 xax*2 xao*3 xad*3 xao*3 xad*2 xao*2")),
     (dac("xref*6 xm*11 xm3*1 xm1*1 xm2*1 xm0 xm3*1 xm*11 xref*6"),

@@ -50,8 +50,9 @@ First review
        first stage so stages 2 and 3 delay the sampler's data by about the
        gating latency.
      - The lane's ``sampling_phase_min_ui`` and ``_max_ui`` at every corner
-       (rows ``sampling_phase_min`` and ``sampling_phase_max``, 0.417 to
-       0.530 UI over the five corners, no bit error) and its gate pulse
+       (rows ``sampling_phase_min`` and ``sampling_phase_max``, 0.408 to
+       0.541 UI over the five corners on the extracted oscillator, no bit
+       error) and its gate pulse
        (rows ``gate_pulse_min_ui`` and ``gate_pulse_max_ui``), in
        doc/recovery.rst.
    * - 4
@@ -62,9 +63,10 @@ First review
      - A per-bit budget from each bit's own crossings for every run length,
        with DJ on both edges.
      - Bench ``model`` (row ``ber_long``) at the five corners in the signoff
-       run: the worst per-bit margin is 0.290 UI (ss_hot and ss_cold, last
-       bit of a run of 7) to 0.360 UI, and the estimate is below 1e-12 at
-       every corner, with a bathtub at ss_cold in doc/model.rst.
+       run on the extracted oscillator: the worst per-bit margin is 0.260 UI
+       (ss_cold, last bit of a run of 7) to 0.379 UI, and the estimate is
+       below 1e-12 at every corner, with a bathtub at ss_cold in
+       doc/model.rst.
    * - 5
      - A 7-step binary search keeps the floor code, so it ended at -0.54% and a
        range ending at 620 MHz reported trained at -0.8%.
@@ -229,10 +231,11 @@ figures, and five faults were found.
        after gate_n falls and the excess drops out. The replica is trimmed in
        logic delay, and both gate inputs go through matched logic.
      - Rows ``gate_pulse_min_ui`` (≥ 0.39 UI) and ``gate_pulse_max_ui``
-       (≤ 0.50 UI) on the lane at every corner. The signoff run gives 0.405
-       to 0.469 UI with the trained codes, and both rows are met. The 0.42 UI
-       target is missed at both fast corners (0.405 UI at ff_cold) and stays
-       in ``signoff/pending`` as ``gate_pulse_target``.
+       (≤ 0.50 UI) on the lane at every corner. The signoff run on the
+       extracted oscillator (c621b63) gives 0.403 to 0.478 UI with the
+       trained codes, and both rows are met. The 0.42 UI target is missed at
+       both fast corners (0.403 UI at ff_hot) and stays in
+       ``signoff/pending`` as ``gate_pulse_target``.
    * - R2
      - A phase row of 0.40 to 0.60 UI accepts φ = 0.60, where a 0.86 UI bit
        keeps 5σ, and the spread of 0.03 to 0.06 UI within a corner was in
@@ -241,8 +244,9 @@ figures, and five faults were found.
      - Every first bit at every corner between 0.35 and 0.55 UI, which closes
        the one-bit budget (0.55 + 0.306 = 0.856 UI).
      - Rows ``sampling_phase_min`` (≥ 0.35 UI) and ``sampling_phase_max``
-       (≤ 0.55 UI) on the lane at every corner. The signoff run gives 0.396
-       to 0.517 UI over the five corners with no bit error.
+       (≤ 0.55 UI) on the lane at every corner. The signoff run on the
+       extracted oscillator (c621b63) gives 0.408 to 0.541 UI over the five
+       corners with no bit error.
    * - R3
      - The model built t_data from linear poles and a limiter (40 to 85 ps
        slower than limiting CML stages) and released the ring on gate_n
@@ -254,7 +258,8 @@ figures, and five faults were found.
        falling plus T/2 and gate_n rising.
      - Row ``phase_agreement``: the lane prints the model's least and
        greatest φ beside its own, and the larger difference must stay within
-       0.025 UI at every corner. The signoff run gives 0.005 to 0.017 UI,
+       0.025 UI at every corner. The signoff run on the extracted oscillator
+       (c621b63) gives 0.002 to 0.022 UI,
        with the lane at a 20 ps largest step and the model's ring period
        taken from the gating run, where the ring carries the lane's loads
        (doc/model.rst).

@@ -429,3 +429,14 @@ Layout script shorts
   r2 to vss. Gates on one net now continue in poly, body gates fall to the
   guard ring on the source side, and a link that would pass near another
   net's pad is not drawn (the terminals rise apart). LVS found both.
+
+Sampling phase of 0.553 UI at ss_cold with the extracted oscillator
+  The first signoff run on the drawn oscillator met every row with a bench
+  but one: the latest first bit at ss_cold came 0.553 UI after its crossing,
+  against the 0.55 UI row (0.530 to 0.553 UI, 256 bits, no error). The
+  release from gate_n through the NAND and x1 to ck carries the drawn wiring
+  of x1, and the model's release time t_hold at ss_cold grew from 93 to 130
+  ps against the schematic signoff run of an earlier commit (8c0965d). Fixed
+  by six pull-down units in the NAND instead of four. The lane at ss_cold
+  gives 0.518 to 0.541 UI (``signoff sim signoff/lumir.toml lane --corner
+  ss_cold``, extracted oscillator).

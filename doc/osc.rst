@@ -62,8 +62,10 @@ The fixed part of the half period (NAND, the slow read, the reset and the fast
 read) is still about 300 ps at tt and 400 ps at the slow corners, so f rises as
 I^0.5 to I^0.7. The DAC makes up for it.
 
-The replica is the ring's two stages without the NAND, with one timing unit
-in stage 3 and 1.5 in stage 2 against three in the ring. ``d`` drives the
+The replica is the ring's two stages without the NAND. Its ramps have six
+starving units against the ring's four, and one timing unit in stage 2 and
+0.8 in stage 3 against one in each ring stage, on top of the same drawn
+wiring (Layout, below). ``d`` drives the
 reset and switch of stage 2 directly, and stage 3 ends at its reader, so
 ``dly`` is ``d`` inverted and delayed. The gate pulse is what must lie
 between 0.42 and 0.48 UI, not the replica. gate_n falls from the slicer's
@@ -177,7 +179,7 @@ the tracking ring's to ``pdr``.
 Loads
 -----
 
-ck carries the wiring of the drawn block (4.2 fF extracted). The benches add 35 fF for the
+ck carries the wiring of the drawn block (4.5 fF extracted). The benches add 35 fF for the
 sampler and demux clock inputs and 4 fF on ``dly`` for rx_edge. The replica's
 trim assumes the ``d`` driver and the gate of rx_edge (pfet 1.68 µm, nfet
 0.7 µm, 6 fF of route), and ``benches/design/osc_gate.sp`` drives ``d`` and ``gate_n`` through
@@ -350,7 +352,7 @@ NAND, is the one long net.
      - Ring
      - Replica
    * - x1
-     - 9.1
+     - 11.4
      -
    * - r2
      - 7.8
@@ -368,10 +370,10 @@ NAND, is the one long net.
      - 5.1
      -
    * - x3
-     - 12.7
+     - 13.5
      -
    * - ck
-     - 4.2
+     - 4.5
      -
    * - dly
      -
@@ -393,11 +395,180 @@ the timing capacitors, not by widening the DAC:
   0.40 to 0.49 UI now.
 - The DAC reference went from 50 to 47 units, which moves the 625 MHz codes
   down by about eight and leaves codes to spare at ss_hot.
+- The NAND's pull-down went from four units to six. The release runs from
+  gate_n through x1, whose drawn wiring (11.4 fF) slowed it, and the lane put
+  the first bit at ss_cold at 0.553 UI against the 0.55 UI row with four
+  units and at 0.518 to 0.541 UI with six (``signoff sim signoff/lumir.toml
+  lane --corner ss_cold``, extracted).
 
 The schematic of the drawn circuit, without its wiring, now runs 26% fast
 (786.6 MHz at code 47 at tt against 625.6 MHz extracted, f(0) 587.1 against
 452.5 MHz and f(127) 1126.9 against 837.8 MHz). Only the extracted view is
 signed off for rx_osc, and every bench of both configurations simulates it.
+
+Margins with the extracted oscillator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table sets the schematic as it was signed off before the layout (three
+timing units, four NAND and replica starving units, 50 reference units) beside
+the drawn circuit as extracted. Schematic figures come from the signoff run of
+0389382 and from ``signoff sim signoff/rx_osc.toml osc --corner CORNER
+--schematic`` on the same circuit. Extracted figures come from the signoff run
+of c621b63 on a clean clone: f(0), f(127), the code, its error and the step
+from the ``osc`` bench of signoff/rx_osc.toml, the gate pulse, the first-bit
+phase and the energy from the lane, and the isolated bits from the pulse
+bench. Every other block is its schematic in both columns.
+
+.. list-table:: Schematic before the layout against the extracted oscillator
+   :header-rows: 1
+
+   * - Figure
+     - View
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - f(0), MHz
+     - schematic
+     - 373.5
+     - 327.8
+     - 339.6
+     - 427.0
+     - 395.0
+   * -
+     - extracted
+     - 458.8
+     - 391.5
+     - 407.3
+     - 537.2
+     - 490.5
+   * - f(127), MHz
+     - schematic
+     - 842.0
+     - 678.5
+     - 702.3
+     - 1014.8
+     - 937.3
+   * -
+     - extracted
+     - 840.9
+     - 649.7
+     - 655.9
+     - 1042.8
+     - 969.4
+   * - Code nearest 625 MHz
+     - schematic
+     - 73
+     - 108
+     - 101
+     - 50
+     - 61
+   * -
+     - extracted
+     - 45
+     - 109
+     - 107
+     - 18
+     - 31
+   * - Its error, %
+     - schematic
+     - +0.086
+     - +0.111
+     - +0.128
+     - +0.235
+     - +0.276
+   * -
+     - extracted
+     - +0.203
+     - +0.019
+     - +0.088
+     - -0.204
+     - -0.059
+   * - Largest step beside it, %
+     - schematic
+     - 0.62
+     - 0.44
+     - 0.50
+     - 0.77
+     - 0.66
+   * -
+     - extracted
+     - 0.50
+     - 0.22
+     - 0.25
+     - 0.87
+     - 0.65
+   * - Gate pulse in the lane, UI
+     - schematic
+     - 0.428 to 0.438
+     - 0.460 to 0.469
+     - 0.456 to 0.469
+     - 0.405 to 0.410
+     - 0.410 to 0.423
+   * -
+     - extracted
+     - 0.442 to 0.452
+     - 0.474 to 0.478
+     - 0.475 to 0.478
+     - 0.406 to 0.413
+     - 0.403 to 0.417
+   * - First-bit phase in the lane, UI
+     - schematic
+     - 0.437 to 0.474
+     - 0.461 to 0.500
+     - 0.482 to 0.517
+     - 0.396 to 0.475
+     - 0.404 to 0.471
+   * -
+     - extracted
+     - 0.448 to 0.477
+     - 0.491 to 0.521
+     - 0.518 to 0.541
+     - 0.415 to 0.471
+     - 0.408 to 0.460
+   * - Isolated 0.65 UI bits wrong (pulse)
+     - schematic
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * -
+     - extracted
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Energy, pJ/bit
+     - schematic
+     - 21.8
+     - 19.4
+     - 14.7
+     - 24.5
+     - 33.6
+   * -
+     - extracted
+     - 22.2
+     - 19.8
+     - 15.2
+     - 24.9
+     - 34.0
+
+The drawn ring's codes spread wider over the corners, from 18 at ff_cold to
+109 at ss_hot against 50 to 108, because its wiring lengthens the fixed part
+of the period, which grows at the slow corners. ff_cold keeps two codes above
+16 and ss_hot 18 below 127. The largest step beside the code is 0.87% at
+ff_cold, so the code nearest 625 MHz is always within 0.44%. The gate pulse
+moved up by up to 0.02 UI at tt and the slow corners and stayed within
+0.01 UI at the fast ones. The first bit at the slow corners comes 0.02 to
+0.04 UI later, which leaves 0.009 UI to the 0.55 UI row at ss_cold. The
+oscillator takes 2.13 pJ/bit of the slice's 22.2 at tt. Every lane compared
+its bits with none wrong (256 at ss_cold, 260 elsewhere), and the model's
+worst per-bit margin at the slow corners fell from 0.290 to 0.260 UI
+(ss_cold) with the later sampling, its BER estimate staying at -32.6 or
+below.
 
 Results
 -------

@@ -21,8 +21,10 @@ t_ck take gate_n to ck rising, and t_data is the mid tap to the sampler input.
 We call L = t_slicer + t_gate + t_nand + t_ck the gating latency. Later bits of
 a run are sampled one ring period apart.
 
-All figures in this note are schematic simulations of the committed circuits
-with the kit's models. None comes from an extracted layout or from the model.
+The lane table below comes from the signoff run with rx_osc extracted and
+every other block schematic. The other tables are schematic simulations made
+before the oscillator was drawn, and none of them has been repeated on the
+extracted block. No figure in this note comes from the model.
 
 Sampling phase
 --------------
@@ -39,7 +41,7 @@ model (CTLE code 4 at every corner). By hand the same run is::
 
   build/venv/bin/python -m lumir.lane --corner <corner> --channel long
 
-.. list-table:: Lane, long channel, first bit after each edge (schematic)
+.. list-table:: Lane, long channel, first bit after each edge (schematic blocks, rx_osc extracted)
    :header-rows: 1
 
    * - Corner
@@ -53,73 +55,74 @@ model (CTLE code 4 at every corner). By hand the same run is::
      - Eye width (UI)
      - Energy (pJ/bit)
    * - tt
-     - 73
-     - 280
+     - 45
+     - 296
      - 352
-     - 0.428 to 0.438
-     - 0.437 to 0.474
-     - 0 in 256
-     - 1414
+     - 0.442 to 0.452
+     - 0.448 to 0.477
+     - 0 in 260
+     - 1416
      - 0.944
-     - 21.8
+     - 22.2
    * - ss_hot
-     - 108
-     - 380
-     - 410
-     - 0.460 to 0.469
-     - 0.461 to 0.500
-     - 0 in 256
-     - 1597
+     - 109
+     - 419
+     - 409
+     - 0.474 to 0.478
+     - 0.491 to 0.521
+     - 0 in 260
+     - 1617
      - 0.915
-     - 19.4
+     - 19.8
    * - ss_cold
-     - 101
-     - 395
-     - 394
-     - 0.456 to 0.469
-     - 0.482 to 0.517
+     - 107
+     - 439
+     - 393
+     - 0.475 to 0.478
+     - 0.518 to 0.541
      - 0 in 256
-     - 1026
+     - 1067
      - 0.914
-     - 14.7
+     - 15.2
    * - ff_cold
-     - 50
-     - 196
+     - 18
+     - 202
      - 300
-     - 0.405 to 0.410
-     - 0.396 to 0.475
-     - 0 in 256
-     - 1276
-     - 0.906
-     - 24.5
+     - 0.406 to 0.413
+     - 0.415 to 0.471
+     - 0 in 260
+     - 1272
+     - 0.905
+     - 24.9
    * - ff_hot
-     - 61
-     - 226
+     - 31
+     - 215
      - 330
-     - 0.410 to 0.423
-     - 0.404 to 0.471
-     - 0 in 256
-     - 1966
+     - 0.403 to 0.417
+     - 0.408 to 0.460
+     - 0 in 260
+     - 1961
      - 0.908
-     - 33.6
+     - 34.0
 
 The rows hold φ between 0.35 and 0.55 UI and P between 0.39 and 0.50 UI at
 every corner, and every corner meets them with no bit error. P stays within
 the target of 0.42 to 0.48 UI at tt and at both slow corners. At the fast
-corners it runs up to 0.015 UI short of it (0.405 UI at ff_cold). The
-replica's stage 2 carries 1.75 timing units, so the pulse after a rising
-``d``, which stage 2 times, is no longer the short one (doc/failures.rst).
+corners it runs up to 0.017 UI short of it (0.403 UI at ff_hot). The table
+is from the signoff run of c621b63, the first with the drawn oscillator, and
+doc/osc.rst sets it beside the schematic run from before the layout, where
+P was 0.405 to 0.469 UI and φ 0.396 to 0.517 UI.
 
 The architecture (Gated oscillator, Sampling phase) asks for t_data within
-10% of L at every corner. The lane gives t_data/L of 1.26 (tt), 1.08
-(ss_hot), 1.00 (ss_cold), 1.53 (ff_cold) and 1.46 (ff_hot), so tt and the
-fast corners miss it. Against tt, L moves by +36% (ss_hot), +41%
-(ss_cold), -30% (ff_cold) and -19% (ff_hot), and t_data by +16%, +12%,
+10% of L at every corner. The lane gives t_data/L of 1.19 (tt), 0.98
+(ss_hot), 0.90 (ss_cold), 1.48 (ff_cold) and 1.53 (ff_hot), so tt and the
+fast corners miss it. Against tt, L moves by +42% (ss_hot), +49%
+(ss_cold), -32% (ff_cold) and -27% (ff_hot), and t_data by +16%, +12%,
 -15% and -6%. The delay stage follows MOS speed only in part, and the
 stage 2 and 3 capacitors, which follow the resistors, still carry about
 90 ps. t_data was set long enough that the slow corners stay inside the
 window, so φ sits below 0.5 UI at tt and at the fast corners. Every first
-bit still lies between 0.396 and 0.517 UI.
+bit still lies between 0.408 and 0.541 UI.
 
 The signoff run before the lane's step was cut from 50 to 20 ps gave L 14
 to 51 ps longer at the same codes (318 against 280 ps at tt, 247 against
@@ -153,7 +156,11 @@ hand with::
 
   build/venv/bin/python -m lumir.pulse --corner <corner> --dir build/pulse/<corner>
 
-.. list-table:: Isolated bits of 0.65 UI at the LA input (schematic)
+In the signoff run of c621b63, with rx_osc extracted, the bench decides every
+isolated bit right at every corner, with a gate pulse of 0.405 to 0.490 UI.
+The table is the schematic run from before the layout.
+
+.. list-table:: Isolated bits of 0.65 UI at the LA input (schematic, before the layout)
    :header-rows: 1
 
    * - Corner

@@ -21,37 +21,42 @@ the demux. Only the bench transmitter and the channel models are not.
 
 ## Results
 
-The figures below are from `signoff run signoff/lumir.toml` as `.ci/run` ran
-it on a clean clone. Lane, short, pulse, offset, ctle and rl figures are
-schematic simulations of the transistor circuits on the kit's models. No
-block is drawn yet, so none is extracted. Model figures come from the link
-model, fed by block runs made in the same bench at the same corner, and the
-logic figures from the RTL in Icarus around the model's tt table. The lane
-trains its codes first (block runs, link model, the logic's training in
-cocotb), then runs PRBS7 over the long channel after a 48-bit preamble with
-the trained DAC and CTLE codes and compares 256 bits at the demux
-output. ngspice's devices are silent in transient, so a bit count proves no
-low error rate, and the BER is the model's estimate.
+The figures below are from `signoff run signoff/rx_osc.toml` and `signoff
+run signoff/lumir.toml` as `.ci/run` ran them on a clean clone of c621b63.
+rx_osc is drawn (`layout/rx_osc.py`), and every bench that uses it simulates
+its extracted layout. The other blocks are schematic simulations of the
+transistor circuits on the kit's models, so lane, short, pulse, offset, ctle
+and rl figures are marked "schematic, rx_osc extracted" where the oscillator
+takes part. Model figures come from the link model, fed by block runs made in
+the same bench at the same corner, and the logic figures from the RTL in
+Icarus around the model's tt table. The lane trains its codes first (block
+runs, link model, the logic's training in cocotb), then runs PRBS7 over the
+long channel after a 48-bit preamble with the trained DAC and CTLE codes and
+compares the bits at the demux output. ngspice's devices are silent in
+transient, so a bit count proves no low error rate, and the BER is the
+model's estimate.
 
 | Figure | Source | Specification | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| Trained DAC code, CTLE code (long channel) | model | | 73, 4 | 108, 4 | 101, 4 | 50, 4 | 61, 4 |
-| Bit errors, long channel | schematic | 0 | 0 in 256 | 0 in 256 | 0 in 256 | 0 in 256 | 0 in 256 |
-| Eye height at the sampler input, long (mV) | schematic | ≥ 150 at ss | 1414 | 1597 | 1026 | 1276 | 1966 |
-| Eye width at the sampler input, long (UI) | schematic | ≥ 0.55 at ss | 0.944 | 0.915 | 0.914 | 0.906 | 0.908 |
-| Eye width, model against lane (%) | model, schematic | ≤ 20 | 3.3 | 1.5 | 0.4 | 0.4 | 1.0 |
-| First-bit sampling phase (UI) | schematic | | 0.437 to 0.474 | 0.461 to 0.500 | 0.482 to 0.517 | 0.396 to 0.475 | 0.404 to 0.471 |
-| First-bit sampling phase (UI) | model | | 0.419 to 0.474 | 0.467 to 0.497 | 0.490 to 0.516 | 0.380 to 0.465 | 0.390 to 0.472 |
-| First-bit phase, model against lane (UI) | model, schematic | ≤ 0.025 (project) | 0.017 | 0.005 | 0.008 | 0.016 | 0.014 |
-| Gate pulse (UI) | schematic | 0.39 to 0.50 (project) | 0.428 to 0.438 | 0.460 to 0.469 | 0.456 to 0.469 | 0.405 to 0.410 | 0.410 to 0.423 |
-| Isolated bits of 0.65 UI decided wrong | schematic | | 0 | 0 | 0 | 0 | 0 |
+| rx_osc DRC errors, LVS | extracted | 0, match | 0, match (180 devices, 17 ports) | | | | |
+| rx_osc at the code nearest 625 MHz (%), code | extracted | ±0.5 | +0.203, 45 | +0.019, 109 | +0.088, 107 | -0.204, 18 | -0.059, 31 |
+| Trained DAC code, CTLE code (long channel) | model | | 45, 4 | 109, 4 | 107, 4 | 18, 4 | 31, 4 |
+| Bit errors, long channel | schematic, rx_osc extracted | 0 | 0 in 260 | 0 in 260 | 0 in 256 | 0 in 260 | 0 in 260 |
+| Eye height at the sampler input, long (mV) | schematic, rx_osc extracted | ≥ 150 at ss | 1416 | 1617 | 1067 | 1272 | 1961 |
+| Eye width at the sampler input, long (UI) | schematic, rx_osc extracted | ≥ 0.55 at ss | 0.944 | 0.915 | 0.914 | 0.905 | 0.908 |
+| Eye width, model against lane (%) | model, lane | ≤ 20 | 3.3 | 1.5 | 0.4 | 0.4 | 1.0 |
+| First-bit sampling phase (UI) | schematic, rx_osc extracted | 0.35 to 0.55 (project) | 0.448 to 0.477 | 0.491 to 0.521 | 0.518 to 0.541 | 0.415 to 0.471 | 0.408 to 0.460 |
+| First-bit sampling phase (UI) | model | | 0.446 to 0.480 | 0.493 to 0.520 | 0.519 to 0.538 | 0.393 to 0.468 | 0.394 to 0.455 |
+| First-bit phase, model against lane (UI) | model, lane | ≤ 0.025 (project) | 0.002 | 0.002 | 0.003 | 0.022 | 0.014 |
+| Gate pulse (UI) | schematic, rx_osc extracted | 0.39 to 0.50 (project) | 0.442 to 0.452 | 0.474 to 0.478 | 0.475 to 0.478 | 0.406 to 0.413 | 0.403 to 0.417 |
+| Isolated bits of 0.65 UI decided wrong | schematic, rx_osc extracted | | 0 | 0 | 0 | 0 | 0 |
 | Eye height over the short channel (mV), trained CTLE code 3 | schematic | ≥ 150 | 1478 | 1659 | 1063 | 1297 | 2029 |
-| Ring at the trained code against 625 MHz (%) | schematic | ±0.5 | +0.086 | +0.111 | +0.128 | +0.235 | +0.276 |
-| Estimated log10 BER, long channel | model | ≤ -12 | -40 | -39.1 | -39.3 | -40 | -40 |
-| Worst per-bit timing margin (UI), run length | model | | 0.348, 2 | 0.290, 7 | 0.290, 7 | 0.360, 1 | 0.349, 2 |
+| Ring at the trained code against 625 MHz (%) | schematic, rx_osc extracted | ±0.5 | +0.203 | +0.019 | +0.088 | -0.204 | -0.059 |
+| Estimated log10 BER, long channel | model | ≤ -12 | -40 | -33.4 | -32.6 | -40 | -40 |
+| Worst per-bit timing margin (UI), run length | model | | 0.348, 2 | 0.264, 7 | 0.260, 7 | 0.364, 1 | 0.379, 2 |
 | Wake with kept codes (word clocks) | model | ≤ 64 | 6.1 | 8.1 | 29.1 | 4.1 | 4.1 |
-| Cold training (µs) | model | ≤ 200 (stretch) | 135.1 | 135.1 | 135.1 | 118.5 | 135.0 |
-| Energy, block by block with clock buffers (pJ/bit) | schematic | ≤ 50 at tt (stretch) | 21.8 | 19.4 | 14.7 | 24.5 | 33.6 |
+| Cold training (µs) | model | ≤ 200 (stretch) | 135.0 | 118.6 | 118.6 | 118.7 | 135.2 |
+| Energy, block by block with clock buffers (pJ/bit) | schematic, rx_osc extracted | ≤ 50 at tt (stretch) | 22.2 | 19.8 | 15.2 | 24.9 | 34.0 |
 | CTLE peaking at the top code (dB) | schematic | ≥ 12 at ss | | 17.7 | 18.1 | | |
 | CTLE peaking at the lowest code (dB) | schematic | ≤ 2 at ss | | -0.32 | -0.28 | | |
 | Differential return loss to 469 MHz (dB) | schematic | ≥ 10 | 33.5 | 21.9 | 25.1 | 21.1 | 24.0 |
@@ -64,17 +69,23 @@ worst of those cases over one PRBS7 period, and -40 is the floor of its
 arithmetic. The chain offset under mismatch (10 fixed-seed samples at tt) is
 6.5 mV at most against the specification's 10 mV. The logic bench runs 11
 cases with no failed check, and the reset test reads 427 output bits with
-none unknown.
+none unknown. The layout fault (a via2 drawn at the foot of each n-row riser)
+is caught by LVS. doc/osc.rst sets these figures beside the schematic ones
+from before the layout.
 
-Every row of the specification that has a bench is met. The three timing
-rows of the logic's OpenROAD flow (slack_setup, slack_hold,
-route_violations) have no bench yet and are in `signoff/pending` with the
-parts not built yet. The run took 37 minutes on 8 cores (264 CPU minutes).
+signoff/rx_osc.toml signs off (SIGNOFF PASS). In signoff/lumir.toml every
+row of the specification that has a bench is met, and the three timing rows
+of the logic's OpenROAD flow (slack_setup, slack_hold, route_violations) have
+no bench yet and are in `signoff/pending` with the parts not built yet
+(SIGNOFF OPEN). `.ci/run` took 56 minutes on 8 cores (370 CPU minutes), above
+the 30 minutes that the specification aims at. Each bench that trains the
+ring searches its code on the extracted oscillator, which runs 1.5 times as
+long as the schematic did.
 
 ## Not built yet
 
-The logic's OpenROAD flow, the oscillator layout, the four planted faults and
-the datasheet are not built yet. Every one of them, and every row of the
+The logic's OpenROAD flow, the three planted faults other than the layout's
+and the datasheet are not built yet. Every one of them, and every row of the
 specification that is not met, is listed with its reason in `signoff/pending`,
 which CI prints.
 

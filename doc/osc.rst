@@ -235,9 +235,11 @@ given under Loads.
 
 The bench exits non-zero when a run gives no frequency, when 625 MHz lies
 outside f(0) to f(127), or when a neighbour lies nearer 625 MHz than the
-chosen code. A search takes about ten runs, or 3 minutes on one core. By
-hand, on the schematic, it runs as
-``build/venv/bin/python -m lumir.osc --corner tt --dir build/osc/tt``.
+chosen code. A search takes about ten runs, 3 minutes on one core on the
+schematic and about 6 on the extracted block (signoff run of c621b63). By
+hand it runs as ``build/venv/bin/python -m lumir.osc --corner tt --dir
+build/osc/tt`` on the extracted block, or on the schematic with
+``LUMIR_OSC=schematic``.
 
 .. list-table:: osc bench on the schematic (``signoff sim signoff/rx_osc.toml osc --corner CORNER --schematic``)
    :header-rows: 1

@@ -109,10 +109,11 @@ make model     # link model at a corner: eye, bathtub, jitter tolerance and thei
 make slice-tt  # regenerates tests/cases/slice_tt.json, the logic bench's tt table, from block runs
 ```
 
-By hand (`make lane`, `make pulse` and the other targets) the benches include
-every block's schematic, rx_osc too. Through signoff (`make check`, `make
-layout`) rx_osc is its extracted layout, whose wiring slows the ring by about
-a fifth (doc/osc.rst, Layout).
+By hand (`make lane`, `make pulse` and the other targets) the benches take
+rx_osc's extracted netlist, which `make layout-pex` makes first, and every
+other block's schematic, as signoff does. `LUMIR_OSC=schematic` gives them the
+oscillator's schematic, whose ring runs about a quarter fast without its
+wiring (doc/osc.rst, Layout).
 
 `signoff run` judges every row of the specification at the five corners and
 ends with its verdict. signoff/lumir.toml holds the slice's rows, and

@@ -56,7 +56,7 @@ Sequencer
      - enable and start are written
    * - BIAS
      - 1
-     - pd and pdr released, demux held in reset for 320 cycles (5.1 µs)
+     - pd and pdr released, demux held in reset for 321 cycles (5.1 µs) after pd
      - a 64-cycle window counts clk4, else FAIL at the BIAS limit
    * - ACQUIRE
      - 2
@@ -106,20 +106,45 @@ A final 1024-cycle window at the chosen code counts clk4 and trk together.
 It must lie within 11 counts of 2560 (0.43%), or the sequencer stops in FAIL.
 The tracking target for 2048-cycle windows is the trk count times 5120 over
 the clk4 count of that window, divided and rounded in 29 cycles, so the
-acquisition error does not stay in the target. Half a step is the difference
-of the long counts of c + 1 and c, and 16 counts when c is the top code.
+acquisition error does not stay in the target. The first tracking band is the
+difference of the long counts of c + 1 and c plus 3 counts, or 16 counts when
+c is the top code.
 
 Tracking
 --------
 
 Tracking counts trk in 2048-cycle windows in TRACK, IDLE and WAKE. A count
-more than half a step above the target steps the DAC down one code, and one
-more than half a step below it steps the DAC up. A step asked for beyond
-code 0 or 127 sets ``range_low`` or ``range_high`` instead, and the flag
-clears at the next window that asks for no such step. In TRACK the same
-window also counts clk4, and a count more than 51 from 5120 (1%) sets
-``lost``, which stays set until the next start and changes nothing else. The
-words never enter tracking.
+more than the band above the target steps the DAC down one code, and one more
+than the band below it steps the DAC up. A step asked for beyond code 0 or
+127 sets ``range_low`` or ``range_high`` instead, and the flag clears at the
+next window that asks for no such step. The words never enter tracking.
+
+The band is half a step plus the capture error. Each count of the handshake
+is within one count of the true one, so the counts of two codes either side of
+625 MHz can read up to two counts further apart than their step. With a band
+of exactly half a step, a ring near mid-step finds both codes outside it and
+steps up and down every window. We therefore keep the band at least half a
+step and one count:
+
+- The search gives the first band, the step from two 1024-cycle counts plus 3
+  counts. That step is half a step of a 2048-cycle window and carries up to
+  two counts of error.
+- After every tracking step the band is taken again from the window before and
+  the window after the step, as half their difference, rounded up, plus 2
+  counts. The step narrows along the table (0.86% from code 0 to 1 and 0.46%
+  from 126 to 127 in the tt table), so a band from one code does not serve at
+  another. A step asked for beyond the range moves no code and takes no band.
+
+A code can therefore rest up to the band from the target, half a step and at
+most 3 counts (0.06%) beyond it.
+
+A window counts only if ``dac_override`` stayed clear through it. Under the
+override the port does not carry the tracked code, so the tracked code, the
+band and the range flags hold, and FREQ_COUNT still shows the counts. In TRACK
+the same window also counts clk4, and a count more than 51 from 5120 (1%) sets
+``lost``, which stays set until the next start and changes nothing else.
+``lost`` is judged only on a window that TRACK held from its start, because an
+idle inside a window resets the clk4 counter and leaves a count of no meaning.
 
 Equalisation
 ------------
@@ -128,6 +153,9 @@ The sweep runs on clk10. Each CTLE code settles for 64 words and is then
 checked for 256 words, and a code passes when the checker flags none of them.
 The choice is the centre of the longest run of passing codes, the lower middle
 for a run of even length and the lower run when two are equally long. The
+choice and ``none`` (no code passed) are set two clk10 cycles before ``done``
+rises, and the CTLE port takes the chosen code in the first cycle of TRACK,
+so it moves from the last sweep code to the chosen one in a single step. The
 checker counts a word as an error when it breaks the recurrence of
 x^7 + x^6 + 1 or when it and the seven bits before it are all zero, so a
 silent line never passes.
@@ -149,22 +177,25 @@ Clocks and crossings
    * - clk4
      - ring / 4
      - gearbox write, clk4 counter
-     - the demux reset
+     - word_rst_n
    * - clk10
      - ring / 10
      - gearbox read, checker, sweep
-     - the demux reset
+     - word_rst_n
    * - trk
      - tracking ring / 4
      - trk counter
-     - pdr
+     - trk_rst_n
 
-The demux reset and pdr are ref_clk flops. Their clocks are stopped while
-they are asserted, so their release has no timing of its own. clk4 and clk10
-come from the demux's shared divide by 2 and rise together every 20 bits, so
-the gearbox is a synchronous transfer. Its 40-bit buffer is read two halves
-behind the writer, which leaves 8 ck periods after the last bit of a half is
-written and 22 before it is overwritten.
+word_rst_n and trk_rst_n are ref_clk flops. They assert on the edge that
+asserts demux_rst and pdr and release one ref_clk cycle before demux_rst and
+pdr fall. The word and tracking domains leave reset while clk4, clk10 and trk
+are still stopped, so the release of both resets can be timed as a false path.
+
+clk4 and clk10 come from the demux's shared divide by 2 and rise together
+every 20 bits, so the gearbox is a synchronous transfer. Its 40-bit buffer is
+read two halves behind the writer, which leaves 8 ck periods after the last
+bit of a half is written and 22 before it is overwritten.
 
 .. list-table::
    :header-rows: 1
@@ -178,16 +209,47 @@ written and 22 before it is overwritten.
    * - PRBS error count to ref_clk
      - the same handshake, repeated without pause
    * - sweep start to clk10
-     - two-flop synchroniser
+     - registered in ref_clk (sweep_ref), because it is a decode of the state,
+       then a two-flop synchroniser
    * - sweep done, no passing code, clean run to ref_clk
-     - Two-flop synchronisers. The chosen code and the pass map are taken once
-       done has crossed, and they are steady before it rises.
+     - A two-flop synchroniser each. done rises two clk10 cycles after none and
+       the chosen code settle, because one clk10 period can be shorter than a
+       ref_clk period. done therefore never crosses ahead of none. The chosen
+       code and the pass map are taken once done has crossed.
    * - sweep code to ref_clk (CTLE port in EQUALISE)
      - two-flop bus, which changes once in 320 words
    * - error-count clear to clk10
      - toggle through a two-flop synchroniser
 
 Every output to the slice is a ref_clk flop, so no control or reset glitches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - First stage
+     - Launched by
+     - Capturing clock
+   * - reset_sync.meta
+     - constant 1 (rst_n as reset)
+     - ref_clk
+   * - sweep_sync.meta
+     - sweep_ref
+     - clk10
+   * - clear_meta.meta
+     - clear_toggle
+     - clk10
+   * - done_sync.meta, none_sync.meta, clean_sync.meta
+     - ctle_sel.done, ctle_sel.none, prbs.clean_run
+     - ref_clk
+   * - code_sync.meta[2:0]
+     - ctle_sel.code
+     - ref_clk
+   * - clk4_snapshot.req_meta, trk_snapshot.req_meta, error_snapshot.req_meta
+     - req_toggle of the same instance
+     - clk4, trk, clk10
+   * - clk4_snapshot.ack_meta, trk_snapshot.ack_meta, error_snapshot.ack_meta
+     - ack_toggle of the same instance
+     - ref_clk
 
 Ports
 -----
@@ -247,8 +309,9 @@ Registers
      - Bits
    * - 0x0
      - CTRL
-     - 0 enable, 1 start (reads 0), 2 idle, 3 dac_override, 4 ctle_override,
-       5 gate_en_override (holds gate_en low, so the ring runs free)
+     - 0 enable, 1 start (reads 0), 2 idle, 3 dac_override (tracking holds),
+       4 ctle_override, 5 gate_en_override (holds gate_en low, so the ring runs
+       free)
    * - 0x1
      - STATUS
      - 2:0 state, 3 trained, 4 timeout, 5 lost, 8:6 failed_state, 9 range_low,
@@ -269,7 +332,8 @@ Registers
      - 23:0 ref_clk cycles from start to TRACK
    * - 0x6
      - FREQ_COUNT
-     - 15:0 last clk4 count, 31:16 last trk count, 47:32 tracking target
+     - 15:0 last clk4 count of a window that TRACK held, 31:16 last trk count,
+       47:32 tracking target
    * - 0x7
      - TIMEOUTS
      - limits of BIAS 11:0, ACQUIRE 23:12, EQUALISE 35:24 and WAKE 47:36, in
@@ -281,10 +345,14 @@ Synthesis
 
 ``make synth`` runs yosys (``read_slang``, ``synth``, then ``dfflibmap`` and
 ``abc`` on the kit's sky130_fd_sc_hd tt library) and fails on any latch,
-before or after mapping.
+before or after mapping. It also fails when the first flop of a synchroniser
+(a net named ``*.meta``, ``*.req_meta`` or ``*.ack_meta``) takes its D from
+anything other than a flop or a constant in the flat generic netlist, and it
+prints the number of such flops.
 
-With yosys 0.69 the logic maps to 3890 cells (38060 µm², 748 flip-flops, no
-latch). The flow has not placed or timed it yet.
+With yosys 0.69 the logic maps to 4030 cells (39659 µm², 771 flip-flops, no
+latch) with 15 synchroniser flops, each fed by a flop or a constant. The flow
+has not placed or timed it yet.
 
 Testbench
 ---------
@@ -300,6 +368,12 @@ frequency and the time since pd fell. The flips are drawn from a fixed-seed
 xorshift generator. The words are zero and the clocks stop while pd or the
 demux reset is asserted, as the powered-down ring and demux give none.
 
+In noise mode every bit flips with probability 0.5. Random slicer edges would
+also hold the gated ring at random phases, so the testbench slows clk4 by a
+factor drawn from 0 to 8% every microsecond (fixed seed). This is a stimulus
+and not a figure of the slice. It lets a tracking loop that listened to the
+gated ring show itself.
+
 The model has one offset time constant for each mode, while the LA's loop runs
 fast during WAKE and slow after it. The testbench therefore keeps the loop's
 progress as an equivalent time on the fast constant and passes that to the
@@ -309,6 +383,10 @@ The wake time runs from the ref_clk edge that takes the wake request to the
 start of the first of eight words in a row with no flipped or silent bit, in
 periods of clk10 at the code on the port. The cold training time runs from
 the end of reset to the state TRACK.
+
+Some checks read signals inside lumir_top: done, none and best of the sweep
+on every clk10 edge, word_rst_n and trk_rst_n on every ref_clk edge, and the
+synchronised clean run during a wake.
 
 Every case runs in its own Icarus process and folder, limited by counts of
 windows, steps and words. ``make logic`` (``python -m lumir.logic_bench``)
@@ -321,8 +399,8 @@ Results
 
 Every figure below is from ``make logic`` on ``tests/cases/slice_tt.json``,
 the link model's table at tt (schematic block runs and the model). The bench
-has no corner of its own. It ran 11 cases with 93 checks and no failure, in
-161 CPU seconds on Icarus 13, and Icarus 12 gives the same results.
+has no corner of its own. It ran 16 cases with 125 checks and no failure, in
+202 CPU seconds on Icarus 13.
 
 .. list-table::
    :header-rows: 1
@@ -332,13 +410,14 @@ has no corner of its own. It ran 11 cases with 93 checks and no failure, in
      - Result
    * - cold
      - cold training, then two windows in TRACK, registers and overrides
-     - trained in 118.5 µs from the end of reset (TRAIN_TIME 7399 cycles), DAC
-       code 70 at +0.239%, CTLE code 5 (pass map 11111000), target 5124 against
-       5123.9, no errored word, gate_en low through ACQUIRE
+     - trained in 135.1 µs from the end of reset (TRAIN_TIME 8436 cycles), DAC
+       code 73 at +0.085%, CTLE code 4 (pass map 11111110), target 5124 against
+       5124.0, no errored word, gate_en low through ACQUIRE, done two clk10
+       cycles after the result, ctle_code from 7 to 4 in one step
    * - positions
-     - 625 MHz at k/16 of the step above code 70, k = 0 to 15
+     - 625 MHz at k/16 of the step above code 73, k = 0 to 15
      - the nearer code at all 16, and at k = 8, where both are equally near,
-       code 71; final errors from -0.286% to +0.327%
+       code 73; final errors from -0.302% to +0.264%
    * - range_top
      - f(127) = 620 MHz
      - FAIL with timeout and ACQUIRE recorded
@@ -347,37 +426,119 @@ has no corner of its own. It ran 11 cases with 93 checks and no failure, in
      - FAIL with timeout and ACQUIRE recorded
    * - wrong_step3
      - the ring counts 8% slow in step 3, then 8% fast
-     - slow: the decision flips and the final window at code 80 (+6.6%) ends in
-       FAIL with ACQUIRE recorded. Fast: the decision holds, code 70 at +0.239%
+     - slow: the decision flips and the final window at code 80 (+4.2%) ends in
+       FAIL with ACQUIRE recorded. Fast: the decision holds, code 73 at +0.085%
    * - silent_line
      - all-zero words from reset
-     - no code passes the sweep, FAIL with timeout and EQUALISE recorded
+     - no code passes the sweep, FAIL with timeout and EQUALISE recorded, done
+       two clk10 cycles after none
    * - slicer_noise
-     - 200 µs of random words in TRACK, then data, then noise into idle and a wake
-     - 12504 errored words, the code stays at 70, and the wake takes 4.1 word clocks
+     - 200 µs of random words and a disturbed clk4 in TRACK, then data, then
+       noise into idle and a wake
+     - 12020 errored words, the code stays at 73, and the wake takes 6.1 word clocks
    * - idle_drift
      - 2 ms of IDLE while f(code) rises 4%, then a wake
-     - the code follows from 70 to 64 in idle, the wake takes 4.1 word clocks,
+     - the code follows from 73 to 67 in idle, the wake takes 6.1 word clocks,
        and the CTLE code is kept
    * - wake_silent
      - the line falls silent during idle
-     - no clean words, FAIL with timeout and WAKE recorded, DAC code kept
+     - the checker finds no clean run, FAIL with timeout and WAKE recorded, DAC
+       code kept
    * - temperature
      - -40 to 105 °C while tracking, starting near the top of the range
      - trained at code 120 at -40 °C, within one code of the nearest while in
        range, no end flag until the range runs out, then code 127 with
-       range_high set (the ring 3.5% slow there)
+       range_high set and the ring counted 3.54% slow there
    * - lost_flag
      - clk4 runs 2% fast in TRACK, then a start mid-window
-     - lost set, code unchanged, and the start trains again to code 70
+     - lost set, code unchanged, and the start trains again to code 73
+   * - mid_step
+     - 625 MHz midway between codes 70 and 71, 20 windows at constant
+       temperature
+     - code 70 throughout, -0.319%, band 19 counts against trk counts 16 and
+       17 from the target
+   * - low_end
+     - 625 MHz midway between codes 1 and 2 (step 0.84%) at 105 °C, 10 windows,
+       then cooling to 27 °C
+     - code 2 throughout the 10 windows (+0.420%, band 24 counts), within one
+       code of the nearest while cooling, then code 0 with range_low set and
+       the ring counted 2.58% fast there
+   * - short_idle
+     - 5 µs of idle inside a tracking window, then a wake
+     - the window across the idle ends in TRACK and lost stays clear
+   * - dac_override
+     - 1 ms of dac_override at the trained code + 3, then release
+     - the tracked code holds at 73, no range flag, lost clear
+   * - reset_order
+     - word_rst_n and trk_rst_n against demux_rst and pdr through a training,
+       an idle and a restart
+     - every release one cycle ahead (three of demux_rst, two of pdr), no late
+       assertion
 
-The wake is short because the table's bias settles in 25 ns, and its
+The wake is short because the table's bias settles in 49 ns, and its
 un-nulled offset (10 mV) already leaves the words error-free at the trained
-codes. The 4.1 word clocks are the two ref_clk cycles from the register write
-to pd, the 25 ns of bias settling and the start of the next word.
+codes. The 6.1 word clocks are the two ref_clk cycles from the register write
+to pd, the 49 ns of bias settling and the start of the next word. The demux
+starts one ref_clk cycle after pd, inside the bias settling, so the wake is
+the same as with the demux released on the edge of pd.
 
-``make train`` gives DAC code 70, CTLE code 5, a cold training of 118.5 µs and
-a wake of 4.1 word clocks on the same table.
+``make train`` gives DAC code 73, CTLE code 4, a cold training of 135.1 µs and
+a wake of 6.1 word clocks on the same table. Its one check fails unless the
+training reaches TRACK and the wake returns to it.
+
+Checks shown to fail
+~~~~~~~~~~~~~~~~~~~~
+
+Each check below was run once on a patched copy of the RTL or a changed
+scenario under ``build/``, and failed there. The first five rows used the RTL
+of c334e22, before the band, the window rules, the reset flops and the
+crossings were changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Run that fails it
+     - Failing line
+   * - mid_step, at most one code change
+     - RTL of c334e22
+     - five code changes in 20 windows between 70 and 71, band 16 against
+       counts 16 and 17 from the target
+   * - low_end, at most one code change
+     - RTL of c334e22
+     - codes 2 2 2 1 2 1 2 1 2 1 2
+   * - short_idle, lost still clear
+     - RTL of c334e22
+     - lost set by the window across the idle
+   * - dac_override, code back within one step
+     - RTL of c334e22
+     - the tracked code walked from 73 to 43 under the override and sat at 46
+       (-16.1%) three windows after release, lost set
+   * - reset_order, releases a cycle ahead
+     - RTL of c334e22
+     - leads of 0 cycles for both resets
+   * - cold and silent_line, done after none and best; cold, ctle_code at the entry to TRACK
+     - RTL of c334e22
+     - steady for 0 cycles; ctle_code 7 7 0 4 4
+   * - make synth, synchroniser inputs
+     - RTL of c334e22
+     - sweep_sync.meta fed by the decode seq.sweep
+   * - wake_silent, the checker found no clean run
+     - checker without the all-zero rule
+     - a clean run and a return to TRACK, while the testbench's own count saw none
+   * - temperature, range runs out at 105 °C
+     - tracking that stops at code 126
+     - code 126, while the table alone gives -3.54% at code 127
+   * - slicer_noise, code within one step through the noise
+     - TRACK stepping on the clk4 count
+     - worst step 6, which passes with a clk4 that the noise leaves alone
+   * - train, trained and back in TRACK after the wake
+     - table with f(127) = 620 MHz
+     - FAIL, no wake
+
+A two-flop bus that captures done without none cannot be shown in zero-delay
+simulation. The cases show the order in which the word domain raises them,
+and the crossing rests on the separate synchronisers named above.
 
 Reset test
 ----------

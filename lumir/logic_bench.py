@@ -8,7 +8,8 @@ from pathlib import Path
 from lumir.logic.run import ROOT, SimulationError, build, run_case, slice_table
 
 CASES = ["cold", "positions", "range_top", "range_bottom", "wrong_step3", "silent_line", "slicer_noise",
-         "idle_drift", "wake_silent", "temperature", "lost_flag"]
+         "idle_drift", "wake_silent", "temperature", "lost_flag", "mid_step", "low_end", "short_idle",
+         "dac_override", "reset_order"]
 
 
 def main(argv=None):

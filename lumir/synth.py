@@ -1,4 +1,5 @@
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -9,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 TOP = "lumir_top"
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+FIRST_STAGES = (".meta", ".req_meta", ".ack_meta")    # first flops of lumir_sync and lumir_snapshot
 
 
 class SynthError(RuntimeError):
@@ -20,6 +22,7 @@ def script(sources, liberty, netlist):
     return "\n".join([
         f"read_slang {files} --top {TOP}",
         f"synth -top {TOP} -flatten",
+        "write_json generic.json",
         "tee -o latches.txt select -count t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_*",
         f"dfflibmap -liberty {liberty}",
         f"abc -liberty {liberty}",
@@ -46,6 +49,60 @@ def cell_count(path):
     return int(match.group(1))
 
 
+def is_flop(cell_type):
+    return cell_type.startswith(("$_DFF", "$_SDFF", "$_DFFSR", "$_ALDFF"))
+
+
+def _bit_name(netnames, bit):
+    for name, net in sorted(netnames.items(), key=lambda item: ("$" in item[0], item[0])):
+        if bit in net.get("bits", []):
+            index = net["bits"].index(bit)
+            return name if len(net["bits"]) == 1 else f"{name}[{index}]"
+    return str(bit)
+
+
+def synchronisers(path, top=TOP):
+    """Every synchroniser's first flop in a flat generic netlist, with what drives its D.
+
+    Returns (first stage, source, launched by a flop or a constant) for every bit, first stages
+    being the bits of nets whose names end in FIRST_STAGES.
+    """
+    try:
+        module = json.loads(Path(path).read_text())["modules"][top]
+        cells, netnames = module["cells"], module["netnames"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise SynthError(f"no netlist of {top} in {path} ({error})") from error
+
+    drivers, flops = {}, {}
+    for cell in cells.values():
+        directions = cell.get("port_directions", {})
+        for port, bits in cell.get("connections", {}).items():
+            if directions.get(port) == "output":
+                for bit in bits:
+                    drivers[bit] = cell
+        if is_flop(cell["type"]):
+            for bit in cell["connections"].get("Q", []):
+                flops[bit] = cell
+
+    stages = []
+    for name, net in sorted(netnames.items()):
+        if not name.endswith(FIRST_STAGES):
+            continue
+        for index, bit in enumerate(net["bits"]):
+            if bit not in flops:
+                continue
+            label = name if len(net["bits"]) == 1 else f"{name}[{index}]"
+            source = flops[bit]["connections"]["D"][0]
+            if isinstance(source, str):
+                stages.append((label, f"constant {source}", True))
+            else:
+                driver = drivers.get(source)
+                stages.append((label, _bit_name(netnames, source), driver is not None and is_flop(driver["type"])))
+    if not stages:
+        raise SynthError(f"no synchroniser flops in {path}")
+    return stages
+
+
 def area(path):
     match = re.search(r"Chip area for (?:top )?module '\\?lumir_top':\s+([\d.]+)", Path(path).read_text())
     return float(match.group(1)) if match else float("nan")
@@ -67,10 +124,13 @@ def run(folder):
         result = subprocess.run(["yosys", "-q", "-s", "synth.ys"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise SynthError(f"yosys exited with {result.returncode}, see {folder / 'yosys.log'}")
+    stages = synchronisers(folder / "generic.json")
     return {
         "cells": cell_count(folder / "stat.txt"),
         "area_um2": area(folder / "stat.txt"),
         "latches": selected(folder / "latches.txt") + selected(folder / "latches_mapped.txt"),
+        "synchroniser_flops": len(stages),
+        "fed_by_logic": [f"{stage} <- {source}" for stage, source, registered in stages if not registered],
     }
 
 
@@ -83,12 +143,20 @@ def main(argv=None):
     except SynthError as error:
         print(f"synth failed: {error}", file=sys.stderr)
         return 1
+    unregistered = figures.pop("fed_by_logic")
     for name, value in figures.items():
         print(f"{name} = {value:g}")
+    print(f"synchronisers_fed_by_logic = {len(unregistered)}")
+    for line in unregistered:
+        print(f"  {line}")
+    status = 0
     if figures["latches"]:
         print(f"synth failed: {figures['latches']} latches inferred", file=sys.stderr)
-        return 1
-    return 0
+        status = 1
+    if unregistered:
+        print(f"synth failed: {len(unregistered)} synchroniser inputs come from logic, not a flop", file=sys.stderr)
+        status = 1
+    return status
 
 
 if __name__ == "__main__":

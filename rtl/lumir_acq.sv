@@ -11,6 +11,7 @@ module lumir_acq (
   output logic        pass,             // final window within 0.45%
   input  logic        track,            // TRACK, IDLE or WAKE
   input  logic        gated,            // TRACK, clk4 counted for the lost check
+  input  logic        hold,             // dac_override, the port's code is not the tracked one
 
   output logic [6:0]  code,
   output logic [15:0] target,
@@ -29,17 +30,19 @@ module lumir_acq (
 );
 
   // WINDOWS AND LIMITS
-  localparam logic [11:0] PROBE_WINDOW = 12'd63;     // window length minus one, ref_clk cycles
-  localparam logic [11:0] SHORT_WINDOW = 12'd255;
-  localparam logic [11:0] LONG_WINDOW  = 12'd1023;
-  localparam logic [11:0] TRACK_WINDOW = 12'd2047;
-  localparam logic [15:0] SHORT_IDEAL  = 16'd640;    // clk4 cycles at 625 MHz
-  localparam logic [15:0] LONG_IDEAL   = 16'd2560;
-  localparam logic [15:0] TRACK_IDEAL  = 16'd5120;
-  localparam logic [15:0] FINAL_LIMIT  = 16'd11;     // 0.43% of LONG_IDEAL
-  localparam logic [15:0] LOST_LIMIT   = 16'd51;     // 1% of TRACK_IDEAL
-  localparam logic [15:0] HALF_DEFAULT = 16'd16;
-  localparam logic [4:0]  ACK_LIMIT    = 5'd31;
+  localparam logic [11:0] PROBE_WINDOW  = 12'd63;    // window length minus one, ref_clk cycles
+  localparam logic [11:0] SHORT_WINDOW  = 12'd255;
+  localparam logic [11:0] LONG_WINDOW   = 12'd1023;
+  localparam logic [11:0] TRACK_WINDOW  = 12'd2047;
+  localparam logic [15:0] SHORT_IDEAL   = 16'd640;   // clk4 cycles at 625 MHz
+  localparam logic [15:0] LONG_IDEAL    = 16'd2560;
+  localparam logic [15:0] TRACK_IDEAL   = 16'd5120;
+  localparam logic [15:0] FINAL_LIMIT   = 16'd11;    // 0.43% of LONG_IDEAL
+  localparam logic [15:0] LOST_LIMIT    = 16'd51;    // 1% of TRACK_IDEAL
+  localparam logic [15:0] HALF_DEFAULT  = 16'd16;    // band when the top code leaves no step to measure
+  localparam logic [15:0] SEARCH_MARGIN = 16'd3;     // capture error of a step from two 1024-cycle counts
+  localparam logic [15:0] TRACK_MARGIN  = 16'd2;     // the same for a half step from two 2048-cycle counts
+  localparam logic [4:0]  ACK_LIMIT     = 5'd31;
 
   // METER
   typedef enum logic [2:0] {M_IDLE, M_SYNC, M_FIRST, M_RUN, M_LAST, M_DONE} meter_t;
@@ -153,9 +156,14 @@ module lumir_acq (
   logic [6:0]  long_code;             // the step 6 trial, kept for the nearest-code choice
   logic [15:0] long_count;
   logic        long_valid;
-  logic [15:0] low_count, high_count, half;
+  logic [15:0] low_count, high_count;
+  logic [15:0] half;                  // tracking band, half a step and the capture error
   logic        low_valid, high_valid;
   logic        tracking;
+  logic        stepped;               // the last judged window moved the code
+  logic [15:0] stepped_count;         // trk count of that window
+  logic        window_steady;         // no override since the window began
+  logic        window_gated;          // TRACK held since the window began
   logic [28:0] dividend;
   logic [15:0] remainder;
   logic [4:0]  divide_steps;
@@ -165,6 +173,7 @@ module lumir_acq (
   logic [7:0]  next_high;
   logic [15:0] low_distance, high_distance, final_distance, lost_distance;
   logic [16:0] shifted;
+  logic [15:0] step_size, band;
 
   function automatic logic [15:0] distance(input logic [15:0] a, input logic [15:0] b);
     distance = (a > b) ? a - b : b - a;
@@ -178,6 +187,12 @@ module lumir_acq (
   assign final_distance = distance(clk4_count, LONG_IDEAL);
   assign lost_distance  = distance(clk4_count, TRACK_IDEAL);
   assign shifted        = {remainder[15:0], dividend[28]};
+
+  // The band is at least half a step and one count, so two windows either side of a step, each
+  // within a count, can never both fall outside it. After a step it is taken again from the two
+  // windows either side, because the step narrows from the bottom of the table to the top.
+  assign step_size = distance(trk_count, stepped_count);
+  assign band      = stepped ? (step_size >> 1) + {15'd0, step_size[0]} + TRACK_MARGIN : half;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -205,6 +220,10 @@ module lumir_acq (
       half         <= HALF_DEFAULT;
       target       <= '0;
       tracking     <= 1'b0;
+      stepped      <= 1'b0;
+      stepped_count <= '0;
+      window_steady <= 1'b0;
+      window_gated  <= 1'b0;
       last_clk4    <= '0;
       last_trk     <= '0;
       lost         <= 1'b0;
@@ -228,6 +247,7 @@ module lumir_acq (
         long_valid  <= 1'b0;
         pending     <= 1'b0;
         tracking    <= 1'b0;
+        stepped     <= 1'b0;
         pass        <= 1'b0;
         lost        <= 1'b0;
         range_low   <= 1'b0;
@@ -238,15 +258,18 @@ module lumir_acq (
         meter_abort <= 1'b1;
         pending     <= 1'b0;
         tracking    <= 1'b0;
+        stepped     <= 1'b0;
       end else begin
         case (phase)
           A_IDLE:
             if (track && tracking) begin
               phase         <= A_TRACK;
-              meter_start <= 1'b1;
-              cfg_length  <= TRACK_WINDOW;
-              cfg_clk4    <= gated;
-              cfg_trk     <= 1'b1;
+              meter_start   <= 1'b1;
+              cfg_length    <= TRACK_WINDOW;
+              cfg_clk4      <= gated;
+              cfg_trk       <= 1'b1;
+              window_steady <= !hold;
+              window_gated  <= gated;
             end
 
           A_PROBE:
@@ -317,7 +340,7 @@ module lumir_acq (
                 else
                   code <= base;
                 if (base != 7'd127 && high_count > low_count)
-                  half <= high_count - low_count;
+                  half <= high_count - low_count + SEARCH_MARGIN;
               end
             end else if (meter_done) begin
               pending <= 1'b0;
@@ -367,31 +390,46 @@ module lumir_acq (
               phase      <= A_IDLE;
             end
 
+          // A window counts only if the override stayed clear and, for lost, TRACK held from its
+          // start, because an idle resets the clk4 counter and an override moves the rings.
           A_TRACK:
             if (meter_done) begin
-              phase <= A_IDLE;
-              if (track && !trk_dead) begin
+              phase   <= A_IDLE;
+              stepped <= 1'b0;
+              if (track && !trk_dead)
                 last_trk <= trk_count;
-                if (trk_count > target + half) begin
+              if (track && !trk_dead && window_steady && !hold) begin
+                half          <= band;
+                stepped_count <= trk_count;
+                if (trk_count > target + band) begin
                   range_high <= 1'b0;
                   range_low  <= (code == 7'd0);
-                  if (code != 7'd0)
-                    code <= code - 7'd1;
-                end else if (trk_count + half < target) begin
+                  if (code != 7'd0) begin
+                    code    <= code - 7'd1;
+                    stepped <= 1'b1;
+                  end
+                end else if (trk_count + band < target) begin
                   range_low  <= 1'b0;
                   range_high <= (code == 7'd127);
-                  if (code != 7'd127)
-                    code <= code + 7'd1;
+                  if (code != 7'd127) begin
+                    code    <= code + 7'd1;
+                    stepped <= 1'b1;
+                  end
                 end else begin
                   range_low  <= 1'b0;
                   range_high <= 1'b0;
                 end
               end
-              if (track && gated && use_clk4 && !clk4_dead) begin
+              if (gated && window_gated && use_clk4 && !clk4_dead) begin
                 last_clk4 <= clk4_count;
-                if (lost_distance > LOST_LIMIT)
+                if (window_steady && !hold && lost_distance > LOST_LIMIT)
                   lost <= 1'b1;
               end
+            end else begin
+              if (hold || !track)
+                window_steady <= 1'b0;
+              if (!gated)
+                window_gated <= 1'b0;
             end
 
           default:

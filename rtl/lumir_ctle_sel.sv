@@ -14,8 +14,9 @@ module lumir_ctle_sel (
 
   localparam logic [8:0] SETTLE_WORDS = 9'd63;    // count minus one
   localparam logic [8:0] CHECK_WORDS  = 9'd255;
+  localparam logic [8:0] RESULT_WORDS = 9'd2;     // none and best steady before done rises
 
-  typedef enum logic [1:0] {S_IDLE, S_SETTLE, S_CHECK, S_DONE} sweep_t;
+  typedef enum logic [2:0] {S_IDLE, S_SETTLE, S_CHECK, S_RESULT, S_DONE} sweep_t;
 
   sweep_t     phase;
   logic [8:0] count;
@@ -83,7 +84,7 @@ module lumir_ctle_sel (
               pass_map[code] <= clean && !word_error;
               count          <= '0;
               if (code == 3'd7)
-                phase <= S_DONE;
+                phase <= S_RESULT;
               else begin
                 code  <= code + 1'b1;
                 phase <= S_SETTLE;
@@ -95,15 +96,26 @@ module lumir_ctle_sel (
             end
           end
 
-        S_DONE: begin
+        // done rises two cycles after none and best. One cycle is not enough, because a clk10 period
+        // can be shorter than a ref_clk period, and done's synchroniser could then take it first.
+        S_RESULT: begin
           best <= choice[2:0];
           none <= !choice[3];
-          done <= 1'b1;
+          if (count == RESULT_WORDS) begin
+            phase <= S_DONE;
+            done  <= 1'b1;
+          end else
+            count <= count + 1'b1;
+        end
+
+        S_DONE:
           if (!sweep) begin
             phase <= S_IDLE;
             done  <= 1'b0;
           end
-        end
+
+        default:
+          phase <= S_IDLE;
       endcase
     end
 

@@ -42,9 +42,18 @@ module lumir_top (
 
   lumir_sync reset_sync (.clk(ref_clk), .rst_n(rst_n), .d(1'b1), .q(ref_rst_n));
 
-  // The word and tracking domains are reset from ref_clk flops while their clocks are stopped.
-  assign word_rst_n = !demux_rst;
-  assign trk_rst_n  = !pdr;
+  // word_rst_n and trk_rst_n assert with demux_rst and pdr and release a cycle ahead of them, so the
+  // word and tracking domains leave reset while their clocks are still stopped.
+  logic seq_pdr, seq_demux_rst;
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      word_rst_n <= 1'b0;
+      trk_rst_n  <= 1'b0;
+    end else begin
+      word_rst_n <= !seq_demux_rst;
+      trk_rst_n  <= !seq_pdr;
+    end
 
   // REGISTERS
   logic        enable, start, idle, dac_override, ctle_override, gate_en_override, errors_clear;
@@ -71,7 +80,7 @@ module lumir_top (
   // SEQUENCER
   logic probe, probe_done, alive, acq_start, acq_done, acq_pass;
   logic sweep, sweep_done, sweep_none, clean_run, ctle_load, track, gated;
-  logic seq_pd, seq_pdr, seq_demux_rst, seq_gate_en, seq_offset_fast;
+  logic seq_pd, seq_gate_en, seq_offset_fast;
 
   lumir_seq seq (
     .clk(ref_clk), .rst_n(ref_rst_n),
@@ -90,7 +99,7 @@ module lumir_top (
   lumir_acq acq (
     .clk(ref_clk), .rst_n(ref_rst_n),
     .probe, .probe_done, .alive, .start(acq_start), .done(acq_done), .pass(acq_pass),
-    .track, .gated, .code(acq_code), .target, .last_clk4, .last_trk,
+    .track, .gated, .hold(dac_override), .code(acq_code), .target, .last_clk4, .last_trk,
     .lost, .range_low, .range_high,
     .clk4_request, .clk4_ready, .clk4_value, .trk_request, .trk_ready, .trk_value
   );
@@ -134,7 +143,14 @@ module lumir_top (
     .word_valid, .word_error, .clean_run(word_clean_run), .error_count
   );
 
-  lumir_sync sweep_sync (.clk(clk10), .rst_n(word_rst_n), .d(sweep), .q(word_sweep));
+  // sweep is a decode of the state, so it is registered before it crosses
+  logic sweep_ref;
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) sweep_ref <= 1'b0;
+    else            sweep_ref <= sweep;
+
+  lumir_sync sweep_sync (.clk(clk10), .rst_n(word_rst_n), .d(sweep_ref), .q(word_sweep));
 
   lumir_ctle_sel ctle_sel (
     .clk(clk10), .rst_n(word_rst_n), .sweep(word_sweep), .word_valid, .word_error,
@@ -161,10 +177,11 @@ module lumir_top (
   logic       error_ready, error_request;
   logic [15:0] error_value;
 
-  lumir_sync #(.WIDTH(3)) status_sync (
-    .clk(ref_clk), .rst_n(ref_rst_n),
-    .d({word_done, word_none, word_clean_run}), .q({sweep_done, sweep_none, clean_run})
-  );
+  // done rises two clk10 cycles after none and best settle, so its own synchroniser never passes
+  // it ahead of none's, and none, best and the map are steady once it has crossed.
+  lumir_sync done_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(word_done), .q(sweep_done));
+  lumir_sync none_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(word_none), .q(sweep_none));
+  lumir_sync clean_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(word_clean_run), .q(clean_run));
 
   // The sweep code moves once in 320 words, so a two-flop bus is safe for the CTLE control.
   lumir_sync #(.WIDTH(3)) code_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(sweep_code), .q(sweep_code_sync));
@@ -190,6 +207,7 @@ module lumir_top (
 
   // KEPT CTLE CODE
   // best and the map are steady from before done rises, so they are taken once done has crossed.
+  // The port takes best in the cycle that loads it, to avoid a cycle of the old kept code.
   logic [2:0] ctle_held;
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
@@ -215,8 +233,8 @@ module lumir_top (
       ctle_code   <= '0;
     end else begin
       pd          <= seq_pd;
-      pdr         <= seq_pdr;
-      demux_rst   <= seq_demux_rst;
+      pdr         <= seq_pdr || !trk_rst_n;
+      demux_rst   <= seq_demux_rst || !word_rst_n;
       gate_en     <= seq_gate_en && !gate_en_override;
       offset_fast <= seq_offset_fast;
       dac_code    <= dac_override ? dac_value : acq_code;
@@ -224,6 +242,8 @@ module lumir_top (
         ctle_code <= ctle_value;
       else if (state == EQUALISE)
         ctle_code <= sweep_code_sync;
+      else if (ctle_load)
+        ctle_code <= best;
       else
         ctle_code <= ctle_held;
     end

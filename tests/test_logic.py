@@ -1,10 +1,12 @@
+import json
 import math
 
 import pytest
 
 from lumir.logic.reset import ports, unknown_bits
+from lumir.logic.traces import changes, release_leads, steady_before
 from lumir.logic.words import THRESHOLD_TOP, flip_threshold, nearer_codes, word_clocks
-from lumir.synth import SynthError, cell_count, selected
+from lumir.synth import SynthError, cell_count, selected, synchronisers
 
 
 def test_flip_threshold():
@@ -88,3 +90,84 @@ def test_train_refuses_bad_parameters(tmp_path):
     garbled.write_text("{ring_hz: [")
     with pytest.raises(TrainError):
         train(garbled, tmp_path / "run")
+
+
+def test_changes():
+    assert changes([70, 70, 71, 70, 71]) == 3
+    assert changes([73] * 21) == 0
+    assert changes([7, 7, 0, 4, 4]) == 2
+    assert changes([]) == 0
+
+
+def test_release_leads():
+    # internal reset released a cycle ahead, asserted on the same cycle
+    internal = [0, 0, 1, 1, 1, 0, 1, 1, 1]
+    output = [1, 1, 1, 0, 0, 1, 1, 1, 0]
+    assert release_leads(internal, output) == ([1, 2], 0)
+    # released together, and asserted a cycle late
+    assert release_leads([0, 1, 1, 0], [1, 0, 1, 1]) == ([0], 1)
+    # released a cycle after the output, and never
+    assert release_leads([0, 0, 0, 1], [1, 1, 0, 0]) == ([-1], 0)
+    assert release_leads([0, 0, 0], [1, 0, 0]) == ([None], 0)
+
+
+@pytest.mark.parametrize("args", [([0, 1], [1]), ([], []), ([0, 2], [1, 0]), ([0, "1"], [1, 0])])
+def test_release_leads_refuses(args):
+    with pytest.raises(ValueError):
+        release_leads(*args)
+
+
+def test_steady_before():
+    # (done, none, best): none and best settle two samples before done
+    samples = [(0, 0, 0), (0, 1, 5), (0, 1, 5), (1, 1, 5), (1, 1, 5)]
+    assert steady_before(samples) == [2]
+    # everything on the same edge, then a second rise after one steady sample
+    samples = [(0, 0, 0), (1, 1, 5), (0, 1, 5), (0, 0, 3), (1, 0, 3)]
+    assert steady_before(samples) == [0, 1]
+    # the flag in another field
+    assert steady_before([(4, 0), (5, 0), (5, 1)], flag=1) == [1]
+    assert steady_before([(0, 0)]) == []
+    with pytest.raises(ValueError):
+        steady_before([(0, 0), (1,)])
+
+
+def netlist(source_type, source_bits=(2,)):
+    """meta's flop takes D from bit 2, driven by a cell of source_type; bit 9 is a constant-fed stage."""
+    cells = {
+        "launch": {"type": source_type, "port_directions": {"A": "input", "Y": "output", "C": "input", "D": "input",
+                                                            "Q": "output"},
+                   "connections": {"Q" if source_type.startswith("$_DFF") else "Y": [2],
+                                   "D" if source_type.startswith("$_DFF") else "A": [5]}},
+        "stage": {"type": "$_DFF_PN0_", "port_directions": {"C": "input", "D": "input", "R": "input", "Q": "output"},
+                  "connections": {"C": [7], "D": list(source_bits), "R": [8], "Q": [3]}},
+        "reset": {"type": "$_DFF_PN0_", "port_directions": {"C": "input", "D": "input", "R": "input", "Q": "output"},
+                  "connections": {"C": [7], "D": ["1"], "R": [8], "Q": [9]}},
+    }
+    netnames = {"sweep_ref": {"bits": [2]}, "sweep_sync.meta": {"bits": [3]}, "$auto$1": {"bits": [2]},
+                "reset_sync.meta": {"bits": [9]}, "state": {"bits": [5]}}
+    return {"modules": {"lumir_top": {"cells": cells, "netnames": netnames}}}
+
+
+def test_synchronisers(tmp_path):
+    path = tmp_path / "generic.json"
+    path.write_text(json.dumps(netlist("$_DFF_PN0_")))
+    assert synchronisers(path) == [("reset_sync.meta", "constant 1", True), ("sweep_sync.meta", "sweep_ref", True)]
+    path.write_text(json.dumps(netlist("$_AND_")))
+    assert synchronisers(path) == [("reset_sync.meta", "constant 1", True), ("sweep_sync.meta", "sweep_ref", False)]
+
+
+def test_synchronisers_refuses(tmp_path):
+    path = tmp_path / "generic.json"
+    with pytest.raises(SynthError):
+        synchronisers(path)
+    path.write_text("{modules: ")
+    with pytest.raises(SynthError):
+        synchronisers(path)
+    path.write_text(json.dumps({"modules": {"other": {}}}))
+    with pytest.raises(SynthError):
+        synchronisers(path)
+    empty = netlist("$_DFF_PN0_")
+    empty["modules"]["lumir_top"]["netnames"] = {"state": {"bits": [5]}}
+    path.write_text(json.dumps(empty))
+    with pytest.raises(SynthError):
+        synchronisers(path)

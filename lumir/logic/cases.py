@@ -4,18 +4,22 @@ import os
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.triggers import ReadOnly, RisingEdge, Timer, ValueChange
 
 from lumir.model.slice import TARGET_HZ, SliceParameters
 
 from .harness import (ACQUIRE, BIAS, CTLE, CTRL, DAC, ENABLE, EQUALISE, FAIL, FREQ_COUNT, IDLE, IDLE_STATE,
                       PRBS_ERRORS, START, STATE_NAMES, TRACK, TRACK_WINDOW_NS, TRAIN_TIME, WAKE, SliceBench,
-                      kelvin_for, scaled)
+                      kelvin_for, rises, sample, scaled)
+from .traces import changes, release_leads, steady_before
 from .words import nearer_codes
 
 FINAL_LIMIT_PCT = 0.45
+RING_LIMIT_PCT = 0.5
 WAKE_LIMIT_WORDS = 64
 TRAIN_LIMIT_US = 400.0
+TRACK_COUNT = 5120              # clk4 cycles of a tracking window at 625 MHz
+DAC_OVERRIDE = 0x8
 OVERRIDES = 0x38                # dac_override, ctle_override, gate_en_override
 
 
@@ -69,17 +73,102 @@ async def gate_in_acquire(dut, seen):
             seen.append(int(dut.gate_en.value))
 
 
+async def in_state(dut, state):
+    while int(dut.state.value) != state:
+        await ValueChange(dut.state)
+
+
+async def sweep_result(dut, into):
+    """done, none and best of the CTLE sweep on every clk10 edge from EQUALISE on."""
+    await in_state(dut, EQUALISE)
+    await sample(dut.clk10, (dut.dut.word_done, dut.dut.word_none, dut.dut.best), into)
+
+
+def check_done_last(record, samples):
+    steady = steady_before(samples)
+    record.check("sweep done rises two clk10 cycles after none and best settle", steady and min(steady) >= 2,
+                 f"steady for {steady} cycles")
+
+
+async def ctle_at_entry(dut, into, after=4):
+    """state and ctle_code on every ref_clk cycle of EQUALISE and the first cycles of TRACK."""
+    await in_state(dut, EQUALISE)
+    while sum(1 for state, _ in into if state == TRACK) < after:
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        into.append((int(dut.state.value), int(dut.ctle_code.value)))
+
+
+async def steady_tracking(bench, record, windows, label):
+    """The code and the ring's error once a window at constant temperature."""
+    counts = await bench.read(FREQ_COUNT)
+    record.figure(f"{label}_target", counts >> 32)
+    record.figure(f"{label}_band", int(bench.dut.dut.acq.half.value))
+    codes, errors, tracked = [bench.code()], [bench.error_pct()], []
+    for _ in range(windows):
+        await bench.windows(1)
+        codes.append(bench.code())
+        errors.append(bench.error_pct())
+        tracked.append(((await bench.read(FREQ_COUNT)) >> 16) & 0xFFFF)
+    worst = max(errors, key=abs)
+    record.figure(f"{label}_codes", codes)
+    record.figure(f"{label}_trk_counts", tracked)
+    record.figure(f"{label}_worst_pct", worst)
+    record.check(f"{label}, at most one code change in {windows} windows", changes(codes) <= 1,
+                 " ".join(str(code) for code in codes))
+    record.check(f"{label}, ring within 0.5%", abs(worst) <= RING_LIMIT_PCT, f"worst {worst:+.3f}%")
+
+
+async def run_out(bench, record, start, end, ramp_ns, steps, every, label):
+    """Temperature from start to end while tracking, into the end of the range that the drift runs to."""
+    dut = bench.dut
+    rising = bench.p.drift_per_kelvin * (end - start) < 0     # a ring that slows needs higher codes
+    end_code = 127 if rising else 0
+    flag = "range_high" if rising else "range_low"
+    worst, early_flag = 0, False
+    for step in range(1, steps + 1):
+        await Timer(ramp_ns / steps, "ns", round_mode="round")
+        bench.set(kelvin=start + (end - start) * step / steps)
+        edge = bench.error_pct(end_code)
+        inside = edge > 0.2 if rising else edge < -0.2
+        if inside and step % every == 0:
+            worst = max(worst, abs(bench.code() - bench.nearest_code()))
+            early_flag |= bool(int(getattr(dut, flag).value))
+    await bench.windows(3)
+    edge = bench.error_pct(end_code)
+    record.figure("end_error_pct", edge)
+    record.check("code within one step while in range", worst <= 1, f"worst {worst}")
+    record.check("no end flag while in range", not early_flag)
+
+    # the logic's own count of the ring at the end code, from the last window in TRACK
+    counted = 100 * ((await bench.read(FREQ_COUNT)) & 0xFFFF) / TRACK_COUNT - 100
+    record.figure("end_counted_pct", counted)
+    ran_out = counted < -RING_LIMIT_PCT if rising else counted > RING_LIMIT_PCT
+    record.check(label, bench.code() == end_code and ran_out,
+                 f"code {bench.code()}, counted {counted:+.2f}%, table {edge:+.2f}% at code {end_code}")
+    record.check(f"{flag} set at the end", bench.code() == end_code and int(getattr(dut, flag).value) == 1,
+                 f"code {bench.code()}")
+    record.check("still in TRACK", bench.state() == TRACK, STATE_NAMES[bench.state()])
+
+
 # CASES
 @cocotb.test()
 async def cold(dut):
     record = Record(dut, "cold")
     bench = SliceBench(dut, parameters())
     await bench.reset()
-    gate_seen = []
-    gate = cocotb.start_soon(gate_in_acquire(dut, gate_seen))
+    gate_seen, sweep, entry = [], [], []
+    monitors = [cocotb.start_soon(gate_in_acquire(dut, gate_seen)), cocotb.start_soon(sweep_result(dut, sweep)),
+                cocotb.start_soon(ctle_at_entry(dut, entry))]
     train_us = await bench.train(TRAIN_LIMIT_US)
-    gate.cancel()
+    for monitor in monitors:
+        monitor.cancel()
     record.check("gate_en low through ACQUIRE", gate_seen == [0], f"gate_en seen {gate_seen}")
+    check_done_last(record, sweep)
+    last = max((i for i, (state, _) in enumerate(entry) if state == EQUALISE), default=0)
+    ports = [code for _, code in entry[last:]]
+    record.check("ctle_code changes at most once at the entry to TRACK", entry and changes(ports) <= 1,
+                 " ".join(str(code) for code in ports))
     record.check("trained", train_us is not None and bench.state() == TRACK, STATE_NAMES[bench.state()])
     if train_us is not None:
         record.figure("cold_train_us", train_us)
@@ -198,7 +287,11 @@ async def silent_line(dut):
     bench = SliceBench(dut, parameters())
     bench.mode = "silent"
     await bench.reset()
+    sweep = []
+    monitor = cocotb.start_soon(sweep_result(dut, sweep))
     await failed_in(bench, record, EQUALISE, TRAIN_LIMIT_US)
+    monitor.cancel()
+    check_done_last(record, sweep)
     ctle = await bench.read(CTLE)
     record.check("no CTLE code passed", (ctle >> 8) & 0xFF == 0, f"map {(ctle >> 8) & 0xFF:08b}")
     record.save()
@@ -289,7 +382,7 @@ async def temperature(dut):
         record.save()
         return
     cold, hot = -40.0 - 27.0, 105.0 - 27.0
-    rising = base.drift_per_kelvin < 0              # a ring that slows when hot needs higher codes
+    rising = base.drift_per_kelvin < 0
     end_code = 127 if rising else 0
     edge_step = base.ring_hz[127] / base.ring_hz[126] if rising else base.ring_hz[1] / base.ring_hz[0]
     span = abs(math.log(1 + base.drift_per_kelvin * (hot - cold))) / math.log(edge_step)
@@ -302,28 +395,8 @@ async def temperature(dut):
     record.check("trained at -40 C", bench.state() == TRACK, f"code {bench.code()}")
 
     # a quarter of a code a window at most, so tracking keeps within one step
-    flag = "range_high" if rising else "range_low"
-    steps = 290
     ramp_ns = max(1.45e6, 4 * span * TRACK_WINDOW_NS)
-    worst, early_flag = 0, False
-    for step in range(1, steps + 1):
-        await Timer(ramp_ns / steps, "ns", round_mode="round")
-        bench.set(kelvin=cold + (hot - cold) * step / steps)
-        edge = 100 * (bench.ring_hz(end_code) / TARGET_HZ - 1)
-        inside = edge > 0.2 if rising else edge < -0.2
-        if inside and step % 10 == 0:
-            worst = max(worst, abs(bench.code() - bench.nearest_code()))
-            early_flag |= bool(int(getattr(dut, flag).value))
-    await bench.windows(3)
-    edge = 100 * (bench.ring_hz(end_code) / TARGET_HZ - 1)
-    record.figure("end_error_pct", edge)
-    record.check("code within one step while in range", worst <= 1, f"worst {worst}")
-    record.check("no end flag while in range", not early_flag)
-    ran_out = edge < -0.5 if rising else edge > 0.5
-    record.check("range runs out at 105 C", ran_out, f"{edge:+.2f}% at code {end_code}")
-    record.check(f"{flag} set at the end", bench.code() == end_code and int(getattr(dut, flag).value) == 1,
-                 f"code {bench.code()}")
-    record.check("still in TRACK", bench.state() == TRACK, STATE_NAMES[bench.state()])
+    await run_out(bench, record, cold, hot, ramp_ns, 290, 10, "range runs out at 105 C")
     record.save()
 
 
@@ -339,8 +412,11 @@ async def wake_silent(dut):
     await bench.write(CTRL, ENABLE | IDLE)
     bench.set(mode="silent")
     await Timer(20, "us")
+    clean = []
+    monitor = cocotb.start_soon(rises(dut.dut.clean_run, clean))
     words = await bench.wake(limit_words=300)
-    record.check("no clean words", words is None, f"{words} word clocks")
+    monitor.cancel()
+    record.check("the checker found no clean run", not clean, f"clean run at {clean} ns, bench {words} word clocks")
     status = await bench.status()
     record.check("ends in FAIL", status["state"] == FAIL, STATE_NAMES[status["state"]])
     record.check("WAKE recorded with timeout", status["failed_state"] == WAKE and status["timeout"] == 1,
@@ -401,5 +477,128 @@ async def train(dut):
         status = await bench.status()
         record.figure("timeout", bool(status["timeout"]))
     record.figure("wake_word_clocks", words if words is not None else math.nan)
-    record.check("ran", True)
+    record.check("trained and back in TRACK after the wake", trained and words is not None and bench.state() == TRACK,
+                 f"{STATE_NAMES[bench.state()]}, wake {words} word clocks")
+    record.save()
+
+
+@cocotb.test()
+async def mid_step(dut):
+    """625 MHz midway between codes 70 and 71, 20 windows at constant temperature."""
+    record = Record(dut, "mid_step")
+    bench = SliceBench(dut, shifted_to(parameters(), 70, 0.5))
+    await bench.reset()
+    await bench.train(TRAIN_LIMIT_US)
+    record.check("trained", bench.state() == TRACK, f"{STATE_NAMES[bench.state()]}, code {bench.code()}")
+    await steady_tracking(bench, record, 20, "mid_step")
+    record.save()
+
+
+@cocotb.test()
+async def low_end(dut):
+    """625 MHz midway between codes 1 and 2 at 105 C, where the steps are widest, then cooling to 27 C into code 0."""
+    record = Record(dut, "low_end")
+    base = parameters()
+    record.check("the table has a drift", base.drift_per_kelvin != 0, f"{base.drift_per_kelvin} per K")
+    if base.drift_per_kelvin == 0:
+        record.save()
+        return
+    hot, end = 105.0 - 27.0, 0.0
+    bench = SliceBench(dut, shifted_to(base, 1, 0.5, hot), kelvin=hot)
+    await bench.reset()
+    await bench.train(TRAIN_LIMIT_US)
+    record.check("trained at 105 C", bench.state() == TRACK, f"{STATE_NAMES[bench.state()]}, code {bench.code()}")
+    record.figure("step_pct", 100 * (base.ring_hz[2] / base.ring_hz[1] - 1))
+    await steady_tracking(bench, record, 10, "low_end")
+
+    # a quarter of the widest step a window at most
+    windows = 4 * abs(base.drift_per_kelvin * (end - hot)) / (base.ring_hz[1] / base.ring_hz[0] - 1)
+    await run_out(bench, record, hot, end, windows * TRACK_WINDOW_NS, 120, 4, "range runs out at 27 C")
+    record.save()
+
+
+@cocotb.test()
+async def short_idle(dut):
+    """5 us of idle inside one tracking window, then a wake."""
+    record = Record(dut, "short_idle")
+    bench = SliceBench(dut, parameters())
+    await bench.reset()
+    await bench.train(TRAIN_LIMIT_US)
+    record.check("trained", bench.state() == TRACK, STATE_NAMES[bench.state()])
+    await bench.windows(2)
+    record.check("lost clear before the idle", int(dut.lost.value) == 0)
+
+    # the idle starts 4 us into a window, and the window ends in TRACK after the wake
+    await RisingEdge(dut.dut.trk_request)
+    await Timer(4, "us")
+    await bench.write(CTRL, ENABLE | IDLE)
+    await Timer(5, "us")
+    words = await bench.wake()
+    record.check("woke within 64 word clocks", words is not None and words <= WAKE_LIMIT_WORDS, f"{words} word clocks")
+    await bench.wait_state((TRACK,), 10.0)
+    await RisingEdge(dut.dut.trk_request)
+    record.check("the window across the idle ended in TRACK", bench.state() == TRACK, STATE_NAMES[bench.state()])
+    await bench.windows(3)
+    record.check("lost still clear", int(dut.lost.value) == 0)
+    record.save()
+
+
+@cocotb.test()
+async def dac_override(dut):
+    """1 ms of dac_override at the trained code + 3, then release."""
+    record = Record(dut, "dac_override")
+    bench = SliceBench(dut, parameters())
+    await bench.reset()
+    await bench.train(TRAIN_LIMIT_US)
+    record.check("trained", bench.state() == TRACK, STATE_NAMES[bench.state()])
+    trained = bench.code()
+    await bench.windows(1)
+
+    await bench.write(DAC, (trained + 3) << 8)
+    await bench.write(CTRL, ENABLE | DAC_OVERRIDE)
+    flags = 0
+    for _ in range(10):
+        await Timer(100, "us")
+        flags |= int(dut.range_low.value) | int(dut.range_high.value)
+    record.figure("tracked_code_at_release", int(dut.dut.acq_code.value))
+    await bench.write(CTRL, ENABLE)
+    for _ in range(3):
+        await bench.windows(1)
+        flags |= int(dut.range_low.value) | int(dut.range_high.value)
+    record.check("code back within one step", abs(bench.code() - trained) <= 1,
+                 f"trained {trained}, now {bench.code()}, {bench.error_pct():+.2f}%")
+    record.check("no range flag", flags == 0)
+    record.check("lost clear", int(dut.lost.value) == 0)
+    record.check("still in TRACK", bench.state() == TRACK, STATE_NAMES[bench.state()])
+    record.save()
+
+
+@cocotb.test()
+async def reset_order(dut):
+    """word_rst_n and trk_rst_n against demux_rst and pdr through a training, an idle and a restart."""
+    record = Record(dut, "reset_order")
+    bench = SliceBench(dut, parameters())
+    await bench.reset()
+    samples = []
+    monitor = cocotb.start_soon(sample(dut.ref_clk, (dut.dut.word_rst_n, dut.demux_rst, dut.dut.trk_rst_n, dut.pdr),
+                                       samples))
+    await bench.train(TRAIN_LIMIT_US)
+    record.check("trained", bench.state() == TRACK, STATE_NAMES[bench.state()])
+    await bench.write(CTRL, ENABLE | IDLE)
+    await Timer(5, "us")
+    await bench.wake()
+    record.check("back in TRACK", await bench.wait_state((TRACK,), 10.0), STATE_NAMES[bench.state()])
+    await bench.write(CTRL, 0)
+    await bench.cycles(8)
+    await bench.write(CTRL, ENABLE | START)
+    record.check("trains again", await bench.wait_state((EQUALISE, FAIL), TRAIN_LIMIT_US) and bench.state() == EQUALISE,
+                 STATE_NAMES[bench.state()])
+    monitor.cancel()
+
+    for name, output, low, high in (("word_rst_n", "demux_rst", 0, 1), ("trk_rst_n", "pdr", 2, 3)):
+        leads, late = release_leads([row[low] for row in samples], [row[high] for row in samples])
+        record.figure(f"{name}_leads", leads)
+        record.check(f"{name} leaves reset a cycle ahead of {output}", leads and None not in leads and min(leads) >= 1,
+                     f"leads {leads}")
+        record.check(f"{name} asserted no later than {output}", late == 0, f"{late} late")
     record.save()

@@ -1,6 +1,8 @@
+import random
+
 import cocotb
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import Event, FallingEdge, First, RisingEdge, Timer, ValueChange
+from cocotb.triggers import Event, FallingEdge, First, ReadOnly, RisingEdge, Timer, ValueChange
 
 from lumir.model.slice import TARGET_HZ, Slice
 
@@ -19,6 +21,9 @@ TRACK_WINDOW_NS = 2048 * REF_NS
 SETTLE_STEP_NS = 8.0
 SETTLE_TAUS = 14
 CLEAN_WORDS = 8
+NOISE_STEP_NS = 1000.0
+NOISE_SLOW = 0.08                        # noise holds the gated ring, so clk4 runs up to this much slow
+NOISE_SEED = 7
 
 
 def now_s():
@@ -31,6 +36,10 @@ class SliceBench:
     The offset loop's state is kept as an equivalent time on the fast time
     constant, so the model's single exponential can follow a loop that runs
     fast during WAKE and slow after it.
+
+    In noise mode the slicer's random edges also hold the gated ring at random
+    phases. The bench draws a new slowing of clk4, from 0 to NOISE_SLOW, every
+    NOISE_STEP_NS from a fixed seed. It is a stimulus, not a figure of the slice.
     """
 
     def __init__(self, dut, parameters, kelvin=0.0):
@@ -49,6 +58,9 @@ class SliceBench:
         self.trial = 0
         self.last_code = None
         self.reset_released_s = None
+        self.noise = random.Random(NOISE_SEED)
+        self.noise_step = None
+        self.noise_factor = 1.0
 
     # SLICE
     def ring_hz(self, code=None):
@@ -94,6 +106,13 @@ class SliceBench:
             self.trial = 0
         self.last_code = code
 
+        if self.mode == "noise":
+            step = int(get_sim_time("ns") // NOISE_STEP_NS)
+            if step != self.noise_step:
+                self.noise_step = step
+                self.noise_factor = 1.0 - self.noise.uniform(0.0, NOISE_SLOW)
+            factor *= self.noise_factor
+
         ring = self.slice.ring_hz(code, self.kelvin) * factor
         dut.ring_fs.value = round(1e15 / ring)
         dut.trk_fs.value = round(4e15 / self.slice.track_hz(code, self.kelvin))
@@ -115,6 +134,8 @@ class SliceBench:
                         ValueChange(dut.offset_fast), ValueChange(dut.state), self.changed.wait()]
             if self.settling():
                 triggers.append(Timer(SETTLE_STEP_NS, "ns"))
+            if self.mode == "noise":
+                triggers.append(Timer(NOISE_STEP_NS, "ns"))
             await First(*triggers)
             self.changed.clear()
 
@@ -220,6 +241,21 @@ class SliceBench:
 
     def error_pct(self, code=None):
         return 100 * (self.ring_hz(code) / TARGET_HZ - 1)
+
+
+async def sample(clock, handles, into):
+    """Append the values of handles after every rising edge of clock."""
+    while True:
+        await RisingEdge(clock)
+        await ReadOnly()
+        into.append(tuple(int(handle.value) for handle in handles))
+
+
+async def rises(signal, into):
+    """Append the time of every rise of signal, in ns."""
+    while True:
+        await RisingEdge(signal)
+        into.append(get_sim_time("ns"))
 
 
 def scaled(parameters, factor):

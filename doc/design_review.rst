@@ -289,3 +289,84 @@ figures, and five faults were found.
        the fast corners, because the delay stage grows only 12 to 18% at ss
        against 31 to 37% for L. φ still holds its rows, and the miss is
        listed as ``data_delay_tracking`` in ``signoff/pending``.
+
+Review of the landed logic
+--------------------------
+
+After the oscillator was drawn, the logic and its cocotb bench were read
+again with the slice model's tables, working cases by reading and arithmetic.
+Five faults were found that the bench could not show. Each is repaired, and
+each covering case fails on the logic before the repair and passes after it
+(``make logic``, 16 cases).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Tracking took half a step once, from two 1024-cycle counts that each
+       carry a count of capture error, and used it at every code. With
+       625 MHz midway between two codes, half could read 15 while each code
+       sat 15.5 from the target, so the code stepped up and down every
+       2048-cycle window at constant temperature.
+     - Adds a step of ring error and a DAC transient every window.
+     - The tracking band is half a step plus the capture error. It is set
+       from the two long counts of the search plus 3 counts, and taken
+       again after every tracking step from the windows either side of it,
+       because the step narrows from the bottom of the table to the top.
+     - Cases ``mid_step`` (625 MHz midway between codes 70 and 71, 20
+       windows, at most one code change, within ±0.5%) and ``low_end``
+       (the widest steps, at code 2, then cooled to code 0 with
+       ``range_low`` set). Before the repair both codes alternated every
+       window.
+   * - L2
+     - A tracking window that began before an idle of 5 µs ended after the
+       wake with a clk4 count taken across the demux reset, and ``lost`` was
+       set and held.
+     - A false loss flag after every short idle.
+     - ``lost`` is judged only on a window that TRACK held from its start.
+     - Case ``short_idle`` (5 µs of idle in TRACK, then a wake, ``lost``
+       low). Case ``lost_flag`` (clk4 2% off while gated) still sets it.
+   * - L3
+     - Under ``dac_override`` at the trained code + 3 the tracking ring read
+       1.9% fast every window, the unapplied tracked code walked to 0 and set
+       ``range_low``, and the ring landed 16 to 18% slow on release.
+     - Loses the link when the override is released.
+     - Tracking holds while the override is set, and a window counts only if
+       the override stayed clear through it.
+     - Case ``dac_override`` (1 ms at the trained code + 3, then release,
+       code back within one step, no range flag). Before the repair the code
+       came back 27 codes low.
+   * - L4
+     - ``word_rst_n`` and ``trk_rst_n`` were decodes of ``demux_rst`` and
+       ``pdr``, so the word and tracking domains left reset on the ref_clk
+       edge that also starts the dividers and the tracking ring, a recovery
+       that timing analysis cannot see.
+     - A missed recovery shifts the gearbox's writes onto the edge that
+       reads them.
+     - Both are ref_clk flops that assert with ``demux_rst`` and ``pdr`` and
+       release one ref_clk cycle ahead of them, while the clocks are still
+       stopped, so their release is a true false path.
+     - Case ``reset_order`` (every release one cycle ahead, no late
+       assertion), the reset test (``make reset``) and every other case.
+   * - L5
+     - The CTLE sweep raised ``none`` and ``done`` on the same clk10 edge and
+       they crossed as one two-flop bus, so on a silent line ``done`` could be
+       taken without ``none`` and the slice trained on code 0. ``sweep`` was
+       a decode of the state when it crossed, and ``ctle_code`` showed the
+       old kept code for one cycle at the entry to TRACK.
+     - A silent line can pass as trained.
+     - ``done`` rises two clk10 cycles after ``none`` and ``best`` settle,
+       each crosses on its own synchroniser, ``sweep`` is registered in
+       ref_clk before it crosses, and the port takes ``best`` in the cycle
+       that loads it.
+     - Cases ``cold`` and ``silent_line`` (``none`` and ``best`` steady two
+       cycles before ``done``, no glitch of ``ctle_code``), and ``make
+       synth``, which fails when a synchroniser's first flop is fed by
+       logic. The skew of a two-flop bus cannot be shown in a zero-delay
+       simulation.

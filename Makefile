@@ -9,7 +9,7 @@ PACKAGES := numpy scipy scikit-rf matplotlib pytest cocotb klayout
 SHORT_CODES := $(addprefix short-code-,0 1 2 3 4 5 6 7)
 
 .PHONY: all venv test lane pulse check channels osc-sweep pulse-sweep pulse-sweep-ss_hot pulse-sweep-ss_cold stretch \
-	preamble preamble-48 preamble-400 crossed offset short-codes $(SHORT_CODES) synth logic reset train model slice-tt \
+	preamble preamble-48 preamble-400 crossed offset short-codes $(SHORT_CODES) synth logic reset train model slice-tt flow \
 	layout layout-gds layout-pex layout-png datasheet clean
 
 all: check
@@ -82,6 +82,10 @@ reset: $(PYTHON)
 train: $(PYTHON)
 	$(PYTHON) -m lumir.train --slice $(SLICE)
 
+# The logic through ORFS on sky130hd, timed at both corners (NUM_CORES= to hold the flow to fewer cores).
+flow: $(PYTHON)
+	$(PYTHON) -m lumir.flow --dir build/flow
+
 # Six corners that cross process, supply, temperature and R and C, two runs at a time.
 crossed: $(PYTHON) layout-pex
 	@mkdir -p build/crossed
@@ -131,4 +135,4 @@ datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:
-	rm -rf build/lane build/pulse build/signoff build/synth build/logic build/reset build/train
+	rm -rf build/lane build/pulse build/signoff build/synth build/logic build/reset build/train build/flow

@@ -1,0 +1,126 @@
+import pytest
+
+from lumir import flow
+from lumir.flow import FlowError, route_violations, timing_figures
+
+ROUTE_LOG = """[INFO DRT-0194] Start detail routing.
+[INFO DRT-0195] Start 0th optimization iteration.
+    Completing 100% with 2058 violations.
+[INFO DRT-0199]   Number of violations = 2058.
+[INFO DRT-0195] Start 3rd optimization iteration.
+    Completing 100% with 51 violations.
+[INFO DRT-0199]   Number of violations = 51.
+[INFO DRT-0195] Start 4th optimization iteration.
+[INFO DRT-0199]   Number of violations = {final}.
+[INFO DRT-0198] Complete detail routing.
+"""
+
+DRC_ENTRY = """violation type: Short
+\tsrcs: net12 net40
+\tbbox = ( 10.1, 20.2 ) - ( 10.3, 20.4 ) on Layer met1
+"""
+
+
+def timing_report(slow_setup, fast_setup, slow_hold, fast_hold):
+    return f"""OpenROAD 26Q2
+corner slow setup_slack_ns {slow_setup}
+corner slow hold_slack_ns {slow_hold}
+corner fast setup_slack_ns {fast_setup}
+corner fast hold_slack_ns {fast_hold}
+cell_count 4265
+area_um2 46930.5
+Startpoint: gearbox.buffer[37]$_DFFE_PP0P_
+"""
+
+
+# ROUTE VIOLATIONS
+def test_route_violations_takes_the_last_iteration():
+    assert route_violations(ROUTE_LOG.format(final=0), "") == 0
+    assert route_violations(ROUTE_LOG.format(final=2), DRC_ENTRY * 2) == 2
+
+
+@pytest.mark.parametrize("log, report", [
+    ("", ""),
+    ("[INFO DRT-0198] Complete detail routing.\n", ""),
+    (ROUTE_LOG.format(final="many"), ""),
+    (ROUTE_LOG.format(final=3).replace("Complete detail routing", "Start detail routing"), DRC_ENTRY * 3),
+    (ROUTE_LOG.format(final=0), DRC_ENTRY),
+    (ROUTE_LOG.format(final=2), DRC_ENTRY),
+])
+def test_route_violations_refuses(log, report):
+    with pytest.raises(FlowError):
+        route_violations(log, report)
+
+
+# SLACK AND CELLS
+def test_timing_figures_known_answer():
+    figures = timing_figures(timing_report(0.512, 1.234, 0.321, 0.045))
+    assert figures == {"setup_slack_ns": 0.512, "hold_slack_ns": 0.045, "cell_count": 4265, "area_um2": 46930.5}
+
+
+def test_timing_figures_worst_in_both_orders():
+    slow_worse = timing_figures(timing_report(-0.25, 0.40, 0.08, 0.30))
+    fast_worse = timing_figures(timing_report(0.40, -0.25, 0.30, 0.08))
+    assert slow_worse["setup_slack_ns"] == fast_worse["setup_slack_ns"] == -0.25
+    assert slow_worse["hold_slack_ns"] == fast_worse["hold_slack_ns"] == 0.08
+
+
+@pytest.mark.parametrize("report", [
+    "",
+    timing_report(0.5, 1.2, 0.3, 0.04).replace("corner fast hold_slack_ns 0.04\n", ""),
+    timing_report(0.5, 1.2, 0.3, 0.04).replace("cell_count 4265\n", ""),
+    timing_report(0.5, 1.2, 0.3, 0.04).replace("area_um2 46930.5\n", ""),
+    timing_report("abc", 1.2, 0.3, 0.04),
+    timing_report("1e+30", 1.2, 0.3, 0.04),
+    timing_report("nan", 1.2, 0.3, 0.04),
+    timing_report(0.5, 1.2, 0.3, 0.04) + "corner typical setup_slack_ns 0.7\n",
+    timing_report(0.5, 1.2, 0.3, 0.04) + "corner slow setup_slack_ns\n",
+])
+def test_timing_figures_refuses(report):
+    with pytest.raises(FlowError):
+        timing_figures(report)
+
+
+# KIT AND STEPS
+def fake_kit(tmp_path, makefile="finish:\n\t@exit 0\n"):
+    flow_home = tmp_path / "orfs"
+    flow_home.mkdir()
+    (flow_home / "Makefile").write_text(makefile)
+    library = tmp_path / "pdk" / flow.LIBRARY
+    library.mkdir(parents=True)
+    for name in flow.LIBERTY:
+        (library / name).write_text("library (empty) {}\n")
+    return {"PATH": "/usr/bin:/bin", "FLOW_HOME": str(flow_home), "PDK_ROOT": str(tmp_path / "pdk")}
+
+
+def test_missing_flow_home_fails(tmp_path, monkeypatch, capsys):
+    environ = fake_kit(tmp_path)
+    del environ["FLOW_HOME"]
+    with pytest.raises(FlowError, match="FLOW_HOME"):
+        flow.run(tmp_path / "run", environ)
+
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    assert flow.main(["--dir", str(tmp_path / "run")]) != 0
+    assert "FLOW_HOME" in capsys.readouterr().err
+    assert not (tmp_path / "run").exists()
+
+
+def test_wrong_flow_home_fails(tmp_path):
+    environ = fake_kit(tmp_path)
+    environ["FLOW_HOME"] = str(tmp_path / "nokit")
+    with pytest.raises(FlowError, match="ORFS Makefile"):
+        flow.run(tmp_path / "run", environ)
+
+
+def test_missing_liberty_fails(tmp_path):
+    environ = fake_kit(tmp_path)
+    (tmp_path / "pdk" / flow.LIBRARY / flow.LIBERTY[1]).unlink()
+    with pytest.raises(FlowError, match="Liberty"):
+        flow.run(tmp_path / "run", environ)
+
+
+def test_failed_step_fails(tmp_path):
+    environ = fake_kit(tmp_path, makefile="finish:\n\t@echo step failed; exit 2\n")
+    with pytest.raises(FlowError, match="run.sh exited"):
+        flow.run(tmp_path / "run", environ)
+    assert "step failed" in (tmp_path / "run" / "flow.log").read_text()

@@ -94,7 +94,8 @@ which CI prints.
 The project needs ngspice, GNU make, Python 3 with venv, the SKY130 PDK under
 `$PDK_ROOT` (sky130A) and `signoff`, the sign-off command. The Python
 packages (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb, klayout) go into `build/venv`.
-The logic needs Icarus Verilog and yosys with read_slang.
+The logic needs Icarus Verilog and yosys with read_slang, and its flow needs
+OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`.
 
 ```
 make lane      # the transistor lane at tt over the long channel (CORNER=, CH=, DAC_STEP=)
@@ -102,6 +103,7 @@ make pulse     # isolated bits of 0.65 UI through the clock recovery at tt (CORN
 make check     # pytest, the oscillator's extraction, then signoff run on signoff/rx_osc.toml and signoff/lumir.toml
 make layout    # draws rx_osc, extracts it, signs it off (signoff/rx_osc.toml) and runs the lane at tt on it
 make synth     # yosys on sky130hd, cell count, fails on any latch
+make flow      # the logic through ORFS on sky130hd to routing, slack at both corners, route violations (NUM_CORES=)
 make logic     # the logic's cocotb bench around the slice model (SLICE=)
 make reset     # the Icarus reset test of the logic's outputs
 make train     # cold training, idle and wake at tt around the slice model

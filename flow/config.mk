@@ -31,7 +31,7 @@ export PLACE_DENSITY = 0.50
 # TIMING REPAIR
 # The tree's latency enters the port and crossing budgets, so setup and hold are repaired
 # after the tree is built, with the constraints read again (post_cts.tcl).
-export SETUP_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.2
 export HOLD_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(LUMIR_FLOW)/post_cts.tcl

@@ -284,7 +284,134 @@ Synthesis
 before or after mapping.
 
 With yosys 0.69 the logic maps to 3890 cells (38060 µm², 748 flip-flops, no
-latch). The flow has not placed or timed it yet.
+latch). The flow below places, routes and times it.
+
+Flow
+----
+
+``make flow`` (``python -m lumir.flow``, the bench ``flow`` in signoff) takes
+``rtl/`` through the stock OpenROAD-flow-scripts on sky130hd with
+``flow/run.sh``: synthesis with ``read_slang``, floorplan, placement, clock
+trees, global and detailed routing, fill and the flow's own extraction. It
+then times the routed design in OpenROAD (``flow/timing.tcl``) at both
+corners, with that extraction and the constraints of
+``flow/constraints.sdc``, and prints the figures below. Every run starts from
+an empty folder, and the flow takes as many cores as ``nproc`` gives unless
+``NUM_CORES`` is set.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - setup_slack_ns, hold_slack_ns
+     - worst slack over the slow and fast corners with the 5% derate, recovery and removal included
+   * - route_violations
+     - violations after the detailed router's last iteration, which its DRC report must list as well
+   * - cell_count, area_um2
+     - placed cells and their area, fill and well taps left out
+
+The settings that differ from the platform's are these:
+
+- The slow corner is ss_100C_1v60 and the fast one ff_n40C_1v95. The flow
+  repairs both, setup to 0.2 ns and hold to 0.1 ns.
+- Timing is repaired once the clock trees are built, with the constraints
+  read again (``flow/post_cts.tcl``), so the trees' latency is in every
+  budget.
+- abc aims at 4.8 ns, and the kit's adder cells are not used. With them the
+  16-bit clk4 and trk counters were ripple chains of half adders, 5.9 ns long
+  at the slow corner.
+- The core is placed at 35% utilisation with a placement density of 0.5.
+
+Constraints
+~~~~~~~~~~~
+
+All four clocks enter on ports. A ck period of 1.2 ns (833 MHz) lies 1% above
+the fastest ring that the search or tracking can visit, which is code 64 at
+ff_cold (824 MHz), the search's first trial. The search goes above code 64
+only where code 64 runs below 625 MHz, and there code 127 gives at most
+650 MHz (ss_hot). Tracking keeps the ring near 625 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Period (ns)
+     - Reason
+   * - ref_clk
+     - 16
+     - chip reference
+   * - clk4
+     - 4.8
+     - four ck periods
+   * - clk10
+     - 12.0, high for 4.8
+     - ten ck periods from the same divider as clk4, so the gearbox is timed as a synchronous transfer
+   * - trk
+     - 4.8
+     - the tracking ring runs on the same DAC code as the gated ring, the search's trials included
+
+q is launched on clk4's falling edge with 0.5 ns of skew either way. The
+register port, the status and the slice controls have a quarter of ref_clk
+outside, and rx_word and pattern a quarter of clk10. Every clock has 0.2 ns of
+setup and 0.05 ns of hold uncertainty, and cells and nets are derated by 5%,
+early and late.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Exception
+     - Paths
+     - Reason
+   * - false path
+     - from rst_n
+     - asynchronous, reaches only the reset synchroniser's clear pins
+   * - false path
+     - into the first flop of each two-flop synchroniser (sweep, clear, status, code, and the request and acknowledge of the three snapshots)
+     - a level from another clock, resolved by the second flop
+   * - max delay 16 ns without clock latency, no hold check
+     - the snapshots' held counts into ref_clk
+     - read two flops after the acknowledge toggles
+   * - max delay 16 ns without clock latency, no hold check
+     - best and the pass map of the sweep into ref_clk
+     - taken once done has crossed its synchroniser
+   * - max delay 4.8 ns without clock latency, no hold check
+     - the demux_rst register into the resets of clk4 and clk10, the pdr register into those of trk
+     - the release starts the clocks, so every register must leave reset on the first or second edge
+
+Figures
+~~~~~~~
+
+``make flow NUM_CORES=3`` on commit 81db07d (ORFS and OpenROAD 26Q2 as
+installed, yosys 0.69) gave the figures below, and the worst paths are taken
+from its ``timing.rpt``. ``signoff sim signoff/lumir.toml flow --corner tt``
+on the same commit gave the same five figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Cells, area
+     - 4660 cells, 47199 µm²
+   * - Worst setup slack
+     - +0.053 ns at slow, gearbox.buffer[38] (clk4) to gearbox.word[8] (clk10)
+   * - Worst hold slack
+     - +0.087 ns at fast, removal of acq.clk4_first[6] from reset_sync.q (ref_clk)
+   * - Route violations
+     - 0
+
+The worst setup path is the gearbox transfer, which STA times from each clk4
+edge to the next clk10 edge, two ck periods (2.4 ns) later. A half is in fact
+read 8 ck periods after its last bit is written. The path is a flip-flop and
+a mux4 (0.83 and 1.08 ns at the slow corner), which repair did not shorten
+with a setup margin of either 0.1 or 0.2 ns. The worst hold slack of a data
+path is +0.140 ns at fast, into the second flop of the sweep synchroniser.
+
+The run took 15 minutes on 3 cores and 35 CPU minutes, while other
+simulations loaded the machine. Pin access, which the global and the
+detailed router each compute, took 10.5 CPU minutes of that, and the
+detailed router's iterations 18.
 
 Testbench
 ---------

@@ -206,18 +206,72 @@ ring below the floor gets one run three times as long. Against a 2 ps run with
 12 counted periods after 25 ns the frequency is 0.03% low and the steps agree
 within 0.005% (tt, codes 66 to 72). A run takes 13 to 22 s.
 
+Code search
+-----------
+
+Every bench that needs the code nearest 625 MHz searches it with
+``lumir.osc.search``: the osc and pulse benches on the frequency bench above,
+and the model's block runs on their own ring deck. The search runs codes 0, 64
+and 127 and fits the period as a quadratic in 1/I, with I(c) = (88 + c mod
+16) (13/11)^(c div 16) from the DAC's design. The fit is scaled to pass
+through every run, the ratio of run to fit being interpolated in code. The
+search then runs the predicted nearest code and its neighbour across
+625 MHz. When no two adjacent runs enclose 625 MHz, the fit is redone through
+all runs and the next guess is taken between the runs that do enclose it. The
+search ends when two adjacent runs enclose 625 MHz, so the chosen code and its
+neighbour on the far side are always runs. The search fails on a run that
+gives no frequency, on runs that do not rise with the code, and when 625 MHz
+lies outside f(0) to f(127).
+
+We chose the law on ring runs of the extracted block at codes 0, 64 and 127
+at every corner, against the codes that bisection had found. The table gives
+the predicted code less the right one.
+
+.. list-table:: Nearest code predicted from codes 0, 64 and 127 (extracted rx_osc)
+   :header-rows: 1
+
+   * - Law
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - f = 1 / (2 (t0 + a/I)), least squares, scaled through the runs
+     - +3
+     - 0
+     - −1
+     - +3
+     - +3
+   * - log f against log I, parabola
+     - +1
+     - −4
+     - −3
+     - +1
+     - +1
+   * - 1/f quadratic in 1/I
+     - +1
+     - −1
+     - −2
+     - +1
+     - +1
+
+The quadratic is never more than two codes out, and the search uses it.
+At the slow corners a step near the top of the range is only 0.22 to 0.25%,
+so no law through three runs lands on the code there, and one or two more
+rounds are normal.
+
 Tuning bench
 ------------
 
 Once drawn, rx_osc is signed off in its own configuration,
 ``signoff/rx_osc.toml``, whose one row holds the frequency error at the code
 nearest 625 MHz to ±0.5%. Its ``osc`` bench is ``lumir.osc`` run without a
-code. It searches the code with ``nearest_code`` on the frequency bench above,
-then runs the two neighbours of that code. rx_osc comes from the netlist that
-signoff gives, which is the extracted layout once it exists. The configuration
-lists rx_osc alone, so the bench includes the schematic of rx_bias itself to
-feed ``iref`` as in the lane. The loads on ``ck`` and ``dly`` are the ones
-given under Loads.
+code. It searches the code as above, then runs the chosen code's other
+neighbour, so the steps on either side of the chosen code are runs. rx_osc
+comes from the netlist that signoff gives, which is the extracted layout once
+it exists. The configuration lists rx_osc alone, so the bench includes the
+schematic of rx_bias itself to feed ``iref`` as in the lane. The loads on
+``ck`` and ``dly`` are the ones given under Loads.
 
 .. list-table:: Figures of the osc bench
    :header-rows: 1
@@ -235,11 +289,12 @@ given under Loads.
 
 The bench exits non-zero when a run gives no frequency, when 625 MHz lies
 outside f(0) to f(127), or when a neighbour lies nearer 625 MHz than the
-chosen code. A search takes about ten runs, 3 minutes on one core on the
-schematic and about 6 on the extracted block (signoff run of c621b63). By
-hand it runs as ``build/venv/bin/python -m lumir.osc --corner tt --dir
-build/osc/tt`` on the extracted block, or on the schematic with
-``LUMIR_OSC=schematic``.
+chosen code. On the extracted block it takes 6 runs at tt, ff_cold and
+ff_hot and 7 at ss_hot and ss_cold, 3.3 to 4.4 CPU minutes a corner
+(``signoff sim signoff/rx_osc.toml osc --corner CORNER``). The bisection
+before it took 10 runs and 6.8 CPU minutes at tt. By hand the bench runs as
+``build/venv/bin/python -m lumir.osc --corner tt --dir build/osc/tt`` on the
+extracted block, or on the schematic with ``LUMIR_OSC=schematic``.
 
 .. list-table:: osc bench on the schematic (``signoff sim signoff/rx_osc.toml osc --corner CORNER --schematic``)
    :header-rows: 1

@@ -148,7 +148,9 @@ rx_demux at the LA input through 100 Ω a side with 160 ps (20 to 80%) edges
 and 200 mVppd, standing for the CTLE output. After 24 bits of 1010 it sends
 an isolated one after a run of four zeros and an isolated zero after a run
 of four ones, each 0.65 UI wide between the source's 50% points. It finds its
-DAC code from its own rx_osc runs. A bit counts as an error when no rising ck
+DAC code from its own rx_osc runs with the code search of the oscillator
+notes (Gated oscillator and bias, Code search), six runs at tt against nine
+with the bisection before it. A bit counts as an error when no rising ck
 falls between its two crossings at the sampler input, or when the sampler's
 output before the next rising ck is wrong. The bench also prints the least ck
 high time over the run. It runs under signoff as the bench ``pulse`` and by

@@ -24,6 +24,7 @@ PREAMBLE_MEAN_LIMIT = 2e-3
 # "tran 20p" also shrinks the first step, and it failed at 1.8 ps at ff_cold.
 MAX_STEP_PS = 20
 MEAN_SKIP_BITS = 8
+NO_DRIFT = "no drift run: the trained slice parameters carry no drift figure (drift_per_kelvin null)"
 
 PROBES = {
     "tx": "v(txp,txn)",
@@ -183,7 +184,8 @@ def run(channel, corner, folder, header, netlist, vdd, preamble=48, bits=254, ct
     # CODES FROM THE LOGIC ON THE MODEL
     link_parameters = None
     if dac_code is None and ctle_code is None:
-        trained, link_parameters = model_bench.trained_link(channel, corner, header, netlist, vdd, folder / "model")
+        trained, link_parameters, _ = model_bench.trained_link(channel, corner, header, netlist, vdd,
+                                                               folder / "model")
         if trained["timeout"]:
             raise LaneError(f"training on the model timed out in state {trained['state']}")
         dac_code = int(trained["dac_code"]) + dac_step
@@ -254,6 +256,8 @@ def main(argv=None):
     except (spice.SimulationError, ValueError, LaneError, ImportError, RuntimeError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         return 1
+    if "trained_dac_code" in figures:
+        print(f"# {NO_DRIFT}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if abs(figures["preamble_mean_mv"]) > PREAMBLE_MEAN_LIMIT * 1e3:

@@ -6,6 +6,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from lumir import spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -97,23 +99,106 @@ def frequency(code, folder, corner=None, header=None, netlist=None):
     raise spice.SimulationError(f"no ck frequency for code {code} in {folder}")
 
 
-def nearest_code(target_hz, frequency_of_code):
-    """Code whose frequency is nearest the target, for a frequency rising with the code."""
-    low, high = 0, TOP_CODE
-    f_low, f_high = frequency_of_code(low), frequency_of_code(high)
-    if not f_low <= target_hz <= f_high:
-        raise ValueError(f"{target_hz / 1e6:.3f} MHz is outside {f_low / 1e6:.3f} to "
-                         f"{f_high / 1e6:.3f} MHz")
+# CODE SEARCH
+# The prediction is the period as a quadratic in 1/I(code), corrected to pass through every run.
+# Against f = 1 / (2 (t0 + a / I)) and log f against log I, it came nearest the code at 625 MHz
+# from codes 0, 64 and 127 at all five corners of the extracted ring (1 or 2 codes out).
 
-    # keep f(low) <= target <= f(high) until the two codes are adjacent
-    while high - low > 1:
-        middle = (low + high) // 2
-        f_middle = frequency_of_code(middle)
-        if f_middle <= target_hz:
-            low, f_low = middle, f_middle
-        else:
-            high, f_high = middle, f_middle
-    return low if target_hz - f_low <= f_high - target_hz else high
+START_CODES = (0, 64, TOP_CODE)
+SEARCH_ROUNDS = 16
+
+
+class SearchError(ValueError):
+    pass
+
+
+def dac_current(code):
+    """Relative DAC current, (88 + code mod 16) (13/11)^(code div 16)."""
+    code = np.asarray(code)
+    return (88 + code % 16) * (13 / 11) ** (code // 16)
+
+
+def predicted(found):
+    """Frequency at every code from the runs in found (code to Hz)."""
+    codes = np.array(sorted(found))
+    if codes.size < 2:
+        raise SearchError("the prediction needs runs at two codes or more")
+    values = np.array([found[c] for c in codes], dtype=float)
+    inverse = 1 / dac_current(codes)
+    law = np.polyfit(inverse, 1 / values, min(2, codes.size - 1))
+    everything = np.arange(TOP_CODE + 1)
+    curve = 1 / np.polyval(law, 1 / dac_current(everything))
+    if not np.all(np.isfinite(curve)) or np.any(curve <= 0):
+        raise SearchError("the ring law through the runs gives no positive frequency at every code")
+    ratio = values / curve[codes]
+    table = curve * np.interp(everything, codes, ratio)
+    table[codes] = values
+    return table
+
+
+def _checked(found, target_hz):
+    """Run codes in order, after checking that each run is a positive frequency rising with the code."""
+    codes = sorted(found)
+    for code in codes:
+        value = found[code]
+        if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value) or value <= 0:
+            raise SearchError(f"frequency {value!r} at code {code} is not a positive number")
+    for low, high in zip(codes, codes[1:]):
+        if not found[low] < found[high]:
+            raise SearchError(f"the ring falls from {found[low] / 1e6:.3f} MHz at code {low} to "
+                              f"{found[high] / 1e6:.3f} MHz at code {high}")
+    if not found[0] <= target_hz <= found[TOP_CODE]:
+        raise SearchError(f"{target_hz / 1e6:.3f} MHz is outside {found[0] / 1e6:.3f} to "
+                          f"{found[TOP_CODE] / 1e6:.3f} MHz")
+    return codes
+
+
+def search(measure, found=None, target_hz=TARGET_HZ, both=False):
+    """Code nearest the target, and every run made, as (code, {code: Hz}).
+
+    measure(codes) runs a list of codes and returns their frequencies in the same order. found
+    holds runs made before, and START_CODES are run first where missing. Each round runs the
+    predicted nearest code and its neighbour across the target. The search ends when two
+    adjacent runs enclose the target, so the chosen code and the neighbour on the far side
+    are runs. With both set, the chosen code's other neighbour is then run as well.
+    """
+    found = dict(found or {})
+
+    def run(codes):
+        codes = [c for c in dict.fromkeys(codes) if 0 <= c <= TOP_CODE and c not in found]
+        if codes:
+            values = list(measure(codes))
+            if len(values) != len(codes):
+                raise SearchError(f"{len(values)} frequencies for {len(codes)} codes")
+            found.update(zip(codes, values))
+
+    run(START_CODES)
+    for _ in range(SEARCH_ROUNDS):
+        codes = _checked(found, target_hz)
+        below = max(c for c in codes if found[c] <= target_hz)
+        above = min(c for c in codes if found[c] >= target_hz)
+
+        # target enclosed by adjacent runs (or met by one)
+        if above - below <= 1:
+            code = below if target_hz - found[below] <= found[above] - target_hz else above
+            if both:
+                run([code - 1, code + 1])
+                _checked(found, target_hz)
+            return code, found
+
+        # next guess lies between the runs that enclose the target
+        table = predicted(found)
+        inside = np.arange(below, above + 1)
+        guess = int(inside[np.argmin(np.abs(table[inside] - target_hz))])
+        across = guess - 1 if table[guess] > target_hz else guess + 1
+        run([guess, across])
+    raise SearchError(f"no code nearest {target_hz / 1e6:.3f} MHz after {SEARCH_ROUNDS} rounds")
+
+
+def nearest_code(target_hz, frequency_of_code):
+    """Code whose frequency is nearest the target, one run at a time."""
+    code, _ = search(lambda codes: [frequency_of_code(c) for c in codes], target_hz=target_hz)
+    return code
 
 
 # TUNING BENCH
@@ -150,18 +235,8 @@ def tuning_figures(found, code, target_hz=TARGET_HZ):
 
 
 def tune(frequency_of_code, target_hz=TARGET_HZ):
-    """Search the code nearest the target, then run its neighbours for the steps."""
-    found = {}
-
-    def measured(code):
-        if code not in found:
-            found[code] = frequency_of_code(code)
-        return found[code]
-
-    code = nearest_code(target_hz, measured)
-    for neighbour in (code - 1, code + 1):
-        if 0 <= neighbour <= TOP_CODE:
-            measured(neighbour)
+    """Search the code nearest the target with both its neighbours run, for the steps."""
+    code, found = search(lambda codes: [frequency_of_code(c) for c in codes], target_hz=target_hz, both=True)
     return tuning_figures(found, code, target_hz)
 
 

@@ -105,6 +105,16 @@ def decide(time, waves, vdd, start, sign):
     return int(decided != sign)
 
 
+def searched_code(folder, header, netlist):
+    """Code nearest 625 MHz on rx_osc runs in folder, and its frequency."""
+    def ring_runs(codes):
+        return [osc.frequency(code, Path(folder) / f"osc_{code}", header=header, netlist=netlist)
+                for code in codes]
+
+    code, found = osc.search(ring_runs, target_hz=TARGET_HZ)
+    return code, found[code]
+
+
 def run(folder, header, netlist, vdd, dac_code=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -112,14 +122,8 @@ def run(folder, header, netlist, vdd, dac_code=None):
 
     # DAC CODE FROM THE TRANSISTOR RING
     if dac_code is None:
-        found = {}
-
-        def frequency(code):
-            if code not in found:
-                found[code] = osc.frequency(code, folder / f"osc_{code}", header=header, netlist=netlist)
-            return found[code]
-        dac_code = osc.nearest_code(TARGET_HZ, frequency)
-        figures["dac_freq_mhz"] = frequency(dac_code) / 1e6
+        dac_code, ring_hz = searched_code(folder, header, netlist)
+        figures["dac_freq_mhz"] = ring_hz / 1e6
     figures["dac_code"] = dac_code
 
     # RUN

@@ -121,13 +121,19 @@ def run(ctle_code, folder, header, netlist, vdd, preamble=PREAMBLE, bits=BITS):
 
 
 def trained_code(corner, header, netlist, vdd, folder):
-    """The CTLE code that the link model trains on the short channel at this corner."""
+    """The CTLE code that the logic trains on the link model over the short channel at this corner.
+
+    The ring runs at the search's start codes only, and the gating run takes the predicted code
+    nearest 625 MHz. The BER table is indexed by the ring's error against 625 MHz, and the
+    logic trains the DAC on the same ring table, so the CTLE sweep sees a ring within half a
+    step of the table's 625 MHz whichever codes the table rests on.
+    """
     try:
         from lumir.model import bench
         trained_link = bench.trained_link
     except (ImportError, AttributeError) as error:
         raise ShortError(f"the link model cannot train a code: {error}") from error
-    codes, _ = trained_link("short", corner, header, netlist, vdd, folder)
+    codes, _, _ = trained_link("short", corner, header, netlist, vdd, folder, search=False, drift=False)
     if not isinstance(codes, dict) or codes.get("timeout"):
         raise ShortError(f"the training on the model did not end with codes: {codes!r}")
     code = codes.get("ctle_code")
@@ -157,6 +163,8 @@ def main(argv=None):
     except (spice.SimulationError, ValueError, RuntimeError, lane.LaneError, ShortError) as error:
         print(f"short failed: {error}", file=sys.stderr)
         return 1
+    if args.ctle_code is None:
+        print(f"# {lane.NO_DRIFT}")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     return 0

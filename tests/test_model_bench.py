@@ -54,3 +54,29 @@ def test_figures_report_prints_and_plots(tmp_path):
     assert any(line.startswith("bathtub_centre_ui = ") for line in lines)
     for name in ("eye", "bathtub", "jtol"):
         assert (tmp_path / f"model_{name}_tt_short.png").stat().st_size > 1000
+
+
+def test_trained_ring_takes_the_block_run_at_the_trained_code(monkeypatch, tmp_path):
+    from lumir.model import blocks
+
+    figures = blocks.BlockFigures(corner="tt", ring_codes=[0, 44, 45, 64, 127],
+                                  ring_hz=[458.8e6, 623.2e6, 626.3e6, 683.7e6, 840.9e6])
+    monkeypatch.setattr(blocks, "ring_run", lambda *args: pytest.fail("the trained code was run already"))
+    assert bench.trained_ring(figures, 45, None, tmp_path) == 626.3e6
+    assert bench.trained_ring(figures, 44, None, tmp_path) == 623.2e6
+
+
+def test_trained_ring_runs_a_code_that_was_not_run(monkeypatch, tmp_path):
+    from lumir.model import blocks
+
+    runs = []
+
+    def ring_run(corner, code, folder, kelvin=0.0):
+        runs.append((code, folder))
+        return 629.3e6, 598.9e6
+
+    figures = blocks.BlockFigures(corner="tt", ring_codes=[0, 44, 45, 64, 127],
+                                  ring_hz=[458.8e6, 623.2e6, 626.3e6, 683.7e6, 840.9e6])
+    monkeypatch.setattr(blocks, "ring_run", ring_run)
+    assert bench.trained_ring(figures, 46, "corner", tmp_path) == 629.3e6
+    assert runs == [(46, tmp_path / "trained_ring")]

@@ -113,15 +113,16 @@ def test_ring_codes_ends_on_the_pair_across_the_target():
         calls.append(code)
         return law[code] * 1.01, law[code]
 
-    found = blocks.ring_codes(measure, {0: measure(0), 127: measure(127)})
+    code, found = blocks.ring_codes(measure, {0: measure(0), 127: measure(127)})
     nearest = min(found, key=lambda c: abs(found[c][0] - 625e6))
-    assert nearest == int(np.argmin(np.abs(law * 1.01 - 625e6)))
+    assert code == nearest == int(np.argmin(np.abs(law * 1.01 - 625e6)))
+    assert found[code] == (law[code] * 1.01, law[code])
     across = nearest - 1 if found[nearest][0] > 625e6 else nearest + 1
     assert across in found
     assert len(calls) <= 6
 
 
-def test_ring_codes_needs_a_start():
+def test_ring_codes_fail_on_a_ring_that_does_not_rise():
     with pytest.raises(blocks.BlockError):
         blocks.ring_codes(lambda code: (1.0, 1.0), {})
 
@@ -134,3 +135,72 @@ def test_plateau_reads_runs_only():
     assert blocks._plateau(time, wave, crossings) == pytest.approx(0.5)
     with pytest.raises(blocks.BlockError):
         blocks._plateau(time, wave, UI * np.array([1, 2, 3]))
+
+
+# RUN PLAN OF characterise
+
+def ring_law(code, kelvin=0.0):
+    """The extracted ring at tt near its ends and middle, 0.1% slower a kelvin."""
+    hz = 1 / (2 * (0.416e-9 + 59.3e-9 / blocks.dac_current(code)))
+    return hz * (1 - 1e-3 * kelvin), hz * 0.95
+
+
+@pytest.fixture
+def planned(monkeypatch, tmp_path):
+    """characterise with every simulation replaced, returning the ring runs and the gating run made."""
+    made = {"ring": [], "gating": []}
+
+    def ring_run(corner, code, folder, kelvin=0.0):
+        made["ring"].append((code, kelvin))
+        return ring_law(code, kelvin)
+
+    def gating_run(corner, code, ring_hz, folder):
+        made["gating"].append((code, ring_hz))
+        return {"pulse": 0.7e-9}
+
+    monkeypatch.setattr(blocks, "ring_run", ring_run)
+    monkeypatch.setattr(blocks, "gating_run", gating_run)
+    monkeypatch.setattr(blocks, "frontend_run", lambda corner, folder: {"ac_frequency": [1.0]})
+    monkeypatch.setattr(blocks, "_run", lambda *args: "frontend_noise_vrms = 1e-4\n")
+    monkeypatch.setattr(blocks, "sampler_runs", lambda corner, folder: (1e-3, 2e-4))
+    monkeypatch.setattr(blocks, "wake_run", lambda corner, folder: {"bias_settle_s": 3e-8})
+    corner = blocks.Corner("tt", tmp_path / "header", tmp_path / "cells", 1.8, 27.0)
+
+    def run(**options):
+        made["ring"].clear()
+        made["gating"].clear()
+        return blocks.characterise(corner, tmp_path, log=lambda text: None, **options), made
+    return run
+
+
+def test_characterise_searches_and_drifts_at_the_nearest_code(planned):
+    figures, made = planned()
+    nearest = min(range(128), key=lambda c: abs(ring_law(c)[0] - 625e6))
+    assert figures.gating["code"] == nearest
+    assert figures.gating["ring_hz"] == ring_law(nearest)[0]
+    assert (nearest, 0.0) in made["ring"] and (nearest, blocks.DRIFT_KELVIN) in made["ring"]
+    assert figures.drift_per_kelvin == pytest.approx(-1e-3)
+    assert len(made["ring"]) == 6
+
+
+def test_characterise_without_drift_carries_none(planned):
+    figures, made = planned(drift=False)
+    assert figures.drift_per_kelvin is None
+    assert all(kelvin == 0.0 for _, kelvin in made["ring"])
+    assert len(made["ring"]) == 5
+
+
+def test_characterise_without_search_runs_the_start_codes_only(planned):
+    figures, made = planned(search=False, drift=False)
+    assert sorted(code for code, _ in made["ring"]) == [0, 64, 127]
+    assert figures.ring_codes == [0, 64, 127]
+    code, ring_hz = made["gating"][0]
+    table = blocks.ring_table([0, 64, 127], [ring_law(c)[0] for c in (0, 64, 127)])
+    assert code == min(range(128), key=lambda c: abs(ring_law(c)[0] - 625e6))
+    assert ring_hz == pytest.approx(table[code])
+    assert figures.drift_per_kelvin is None
+
+
+def test_characterise_refuses_drift_without_search(planned):
+    with pytest.raises(blocks.BlockError):
+        planned(search=False, drift=True)

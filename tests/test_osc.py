@@ -1,7 +1,10 @@
+import math
+
+import numpy as np
 import pytest
 
-from lumir import osc
-from lumir.osc import TOP_CODE, nearest_code
+from lumir import osc, spice
+from lumir.osc import TOP_CODE, nearest_code, search
 
 F0, F127 = 375e6, 875e6
 
@@ -57,10 +60,159 @@ def test_unreachable_target_raises(target):
         nearest_code(target, linear)
 
 
-def test_search_is_binary():
+def test_search_runs_no_more_than_bisection():
     function, calls = counted(linear)
     nearest_code(625e6, function)
     assert len(calls) <= 2 + 7
+    assert len(calls) == len(set(calls))
+
+
+# SEARCH ON A RING LAW
+
+def ring(code, t0=0.416e-9, a=59.3e-9):
+    """f = 1 / (2 (t0 + a / I)), about 460 to 840 MHz over the codes."""
+    return 1 / (2 * (t0 + a / osc.dac_current(code)))
+
+
+def bent(code):
+    """A ring off the law by up to 1.5%, still rising with the code."""
+    return ring(code) * (1 + 0.015 * math.sin(code / 20))
+
+
+def batch(function, calls):
+    def measure(codes):
+        calls.append(list(codes))
+        return [function(code) for code in codes]
+    return measure
+
+
+def truly_nearest(function, target):
+    return min(range(TOP_CODE + 1), key=lambda c: (abs(function(c) - target), c))
+
+
+def test_dac_current_known_values():
+    assert osc.dac_current(0) == pytest.approx(88)
+    assert osc.dac_current(15) == pytest.approx(103)
+    assert osc.dac_current(16) == pytest.approx(104)
+    assert osc.dac_current(TOP_CODE) == pytest.approx(103 * (13 / 11) ** 7)
+
+
+def test_prediction_follows_the_law_from_three_runs():
+    law = 1 / (0.9e-9 + 150e-9 / osc.dac_current(np.arange(128)) + 2e-6 / osc.dac_current(np.arange(128)) ** 2)
+    found = {c: law[c] for c in osc.START_CODES}
+    assert osc.predicted(found) == pytest.approx(law, rel=1e-9)
+
+
+def test_prediction_passes_through_every_run():
+    found = {c: bent(c) for c in (0, 40, 41, 64, TOP_CODE)}
+    table = osc.predicted(found)
+    for code, value in found.items():
+        assert table[code] == value
+    assert table[20] == pytest.approx(bent(20), rel=0.02)
+
+
+def test_prediction_needs_two_runs():
+    with pytest.raises(osc.SearchError):
+        osc.predicted({64: 700e6})
+
+
+def test_law_in_the_fit_needs_one_round():
+    calls = []
+    code, found = search(batch(ring, calls), target_hz=625e6)
+    assert code == truly_nearest(ring, 625e6)
+    across = code - 1 if ring(code) > 625e6 else code + 1
+    assert sorted(found) == sorted({*osc.START_CODES, code, across})
+    assert [sorted(c) for c in calls] == [list(osc.START_CODES), sorted([code, across])]
+
+
+@pytest.mark.parametrize("target", np.linspace(470e6, 830e6, 25))
+def test_contradicted_prediction_still_ends_on_the_nearest_code(target):
+    calls = []
+    code, found = search(batch(bent, calls), target_hz=target)
+    assert code == truly_nearest(bent, target)
+    other = code - 1 if bent(code) > target else code + 1
+    assert {code, other} <= set(found)
+    assert len(found) <= 9
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_target_near_mid_step_picks_the_nearer_code(side):
+    middle = (ring(50) + ring(51)) / 2
+    code, found = search(batch(ring, []), target_hz=middle + side * 1e3)
+    assert code == (50 if side < 0 else 51)
+    assert {50, 51} <= set(found)
+
+
+def test_tie_goes_to_the_lower_code():
+    middle = (ring(50) + ring(51)) / 2
+    assert search(batch(ring, []), target_hz=middle)[0] == 50
+
+
+@pytest.mark.parametrize("code", [0, TOP_CODE])
+def test_target_at_the_ends(code):
+    assert search(batch(ring, []), target_hz=ring(code))[0] == code
+    inside = ring(code) + (1e3 if code == 0 else -1e3)
+    found = search(batch(ring, []), target_hz=inside)
+    assert found[0] == code
+    assert {0, 1} <= set(found[1]) if code == 0 else {TOP_CODE - 1, TOP_CODE} <= set(found[1])
+
+
+@pytest.mark.parametrize("target", [ring(0) - 1e6, ring(TOP_CODE) + 1e6])
+def test_target_outside_the_range_fails(target):
+    with pytest.raises(osc.SearchError):
+        search(batch(ring, []), target_hz=target)
+
+
+def test_both_neighbours_are_run():
+    code, found = search(batch(ring, []), target_hz=625e6, both=True)
+    assert {code - 1, code, code + 1} <= set(found)
+    code, found = search(batch(ring, []), target_hz=ring(0) + 1e3, both=True)
+    assert code == 0 and 1 in found and -1 not in found
+
+
+def test_runs_made_before_are_not_repeated():
+    calls = []
+    before = {c: ring(c) for c in osc.START_CODES}
+    search(batch(ring, calls), dict(before), target_hz=625e6)
+    assert not set(osc.START_CODES) & {c for batch_ in calls for c in batch_}
+
+
+def test_falling_pair_at_the_target_fails():
+    nearest = truly_nearest(ring, 625e6)
+    swapped = {nearest - 1: ring(nearest + 1), nearest + 1: ring(nearest - 1)}
+
+    def function(code):
+        return swapped.get(code, ring(code))
+
+    with pytest.raises(osc.SearchError, match="falls"):
+        search(batch(function, []), target_hz=625e6, both=True)
+
+
+def test_falling_start_runs_fail():
+    with pytest.raises(osc.SearchError, match="falls"):
+        search(batch(lambda code: ring(TOP_CODE - code), []), target_hz=625e6)
+
+
+def test_failing_run_fails_the_search():
+    def function(code):
+        if code == truly_nearest(ring, 625e6):
+            raise spice.SimulationError("no ck frequency")
+        return ring(code)
+
+    with pytest.raises(spice.SimulationError):
+        search(batch(function, []), target_hz=625e6)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, 0.0, -625e6, "625e6", None])
+def test_garbled_run_fails_the_search(value):
+    nearest = truly_nearest(ring, 625e6)
+    with pytest.raises(osc.SearchError):
+        search(batch(lambda code: value if code == nearest else ring(code), []), target_hz=625e6)
+
+
+def test_short_answer_from_measure_fails():
+    with pytest.raises(osc.SearchError):
+        search(lambda codes: [ring(c) for c in codes][:-1], target_hz=625e6)
 
 
 # BENCH DECK

@@ -137,8 +137,11 @@ def test_command_prints_figures(bench, monkeypatch, capsys):
 
 
 def test_command_fails_when_a_simulation_fails(bench, monkeypatch):
+    # every search must run the nearest code, so that is the run that fails
+    nearest = min(range(TOP_CODE + 1), key=lambda c: abs(curve(c) - TARGET))
+
     def frequency(code, folder, **given):
-        if code == 63:
+        if code == nearest:
             raise spice.SimulationError("no ck frequency")
         return curve(code)
 

@@ -60,3 +60,24 @@ def test_pattern_widths_and_runs():
         assert times[index + 1] - start == pytest.approx(pulse.WIDTH_UI * UI)
         assert levels[index - pulse.RUN:index] == [-sign] * pulse.RUN
     assert end > times[-1]
+
+
+def test_searched_code_runs_the_ring_in_its_folder(monkeypatch, tmp_path):
+    from lumir import osc
+
+    def law(code):
+        return 1 / (2 * (0.416e-9 + 59.3e-9 / osc.dac_current(code)))
+
+    runs = []
+
+    def frequency(code, folder, header=None, netlist=None):
+        runs.append((code, folder, header, netlist))
+        return law(code)
+
+    monkeypatch.setattr(osc, "frequency", frequency)
+    code, ring_hz = pulse.searched_code(tmp_path, "header.spice", "cells.spice")
+    assert code == min(range(128), key=lambda c: abs(law(c) - 625e6))
+    assert ring_hz == law(code)
+    assert {c for c, *_ in runs} == {0, 64, 127, code, code - 1 if law(code) > 625e6 else code + 1}
+    assert all(folder == tmp_path / f"osc_{c}" and (header, netlist) == ("header.spice", "cells.spice")
+               for c, folder, header, netlist in runs)

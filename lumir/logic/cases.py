@@ -52,7 +52,9 @@ def shifted_to(parameters_, code, fraction=0.0, kelvin=0.0):
     """Rings scaled so that 625 MHz lies fraction of a step above code at kelvin."""
     low = parameters_.ring_hz[code]
     high = parameters_.ring_hz[code + 1] if code < 127 else low
-    at = (low + fraction * (high - low)) * (1 + parameters_.drift_per_kelvin * kelvin)
+    at = low + fraction * (high - low)
+    if kelvin:
+        at *= 1 + parameters_.drift_per_kelvin * kelvin
     return scaled(parameters_, TARGET_HZ / at)
 
 
@@ -351,8 +353,8 @@ async def idle_drift(dut):
     await bench.cycles(2)
     record.check("in IDLE with the front end down", idle and int(dut.pd.value) == 1 and int(dut.pdr.value) == 0)
     end, steps = 0.0, 200
-    record.check("the table has a drift", base.drift_per_kelvin != 0, f"{base.drift_per_kelvin} per K")
-    if base.drift_per_kelvin != 0:
+    record.check("the table has a drift", bool(base.drift_per_kelvin), f"{base.drift_per_kelvin} per K")
+    if base.drift_per_kelvin:
         end = kelvin_for(base, 0.04)
     for step in range(1, steps + 1):
         await Timer(10, "us")
@@ -377,8 +379,8 @@ async def temperature(dut):
     """-40 to 105 C while tracking, starting near the end of the range that the drift runs into."""
     record = Record(dut, "temperature")
     base = parameters()
-    record.check("the table has a drift", base.drift_per_kelvin != 0, f"{base.drift_per_kelvin} per K")
-    if base.drift_per_kelvin == 0:
+    record.check("the table has a drift", bool(base.drift_per_kelvin), f"{base.drift_per_kelvin} per K")
+    if not base.drift_per_kelvin:
         record.save()
         return
     cold, hot = -40.0 - 27.0, 105.0 - 27.0
@@ -499,8 +501,8 @@ async def low_end(dut):
     """625 MHz midway between codes 1 and 2 at 105 C, where the steps are widest, then cooling to 27 C into code 0."""
     record = Record(dut, "low_end")
     base = parameters()
-    record.check("the table has a drift", base.drift_per_kelvin != 0, f"{base.drift_per_kelvin} per K")
-    if base.drift_per_kelvin == 0:
+    record.check("the table has a drift", bool(base.drift_per_kelvin), f"{base.drift_per_kelvin} per K")
+    if not base.drift_per_kelvin:
         record.save()
         return
     hot, end = 105.0 - 27.0, 0.0

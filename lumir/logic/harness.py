@@ -269,6 +269,6 @@ def scaled(parameters, factor):
 
 def kelvin_for(parameters, fraction):
     """Temperature change that moves both rings by fraction."""
-    if parameters.drift_per_kelvin == 0:
+    if not parameters.drift_per_kelvin:
         raise ValueError("the parameters have no drift, so no temperature moves the ring")
     return fraction / parameters.drift_per_kelvin

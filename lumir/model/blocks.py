@@ -12,7 +12,6 @@ UI = 1.6e-9
 TARGET_HZ = 625e6
 TOP_CODE = osc.TOP_CODE
 WORKERS = 2
-START_CODES = (0, 64, TOP_CODE)   # ring runs that set the curve before the search
 OSC_NETS = {
     "x1": "xring.x1",             # release node of the gated ring
     "x3": "xring.x3",             # ring input of the release NAND
@@ -45,7 +44,7 @@ class BlockFigures:
     ring_codes: list = field(default_factory=list)       # codes run on the transistor ring
     ring_hz: list = field(default_factory=list)           # gated ring, free-running, at ring_codes
     track_hz: list = field(default_factory=list)          # tracking ring before its divide by 4
-    drift_per_kelvin: float = 0.0
+    drift_per_kelvin: float = None                        # None without a drift run
     ac_frequency: list = field(default_factory=list)      # Hz
     ctle_response: list = field(default_factory=list)     # [code] of (re, im), CTLE out over CTLE in
     la_mid_response: list = field(default_factory=list)   # (re, im), mid tap over LA in, code 7
@@ -216,10 +215,7 @@ def ring_run(corner, code, folder, kelvin=0.0):
     raise BlockError(f"no ring frequency at code {code} in {folder}")
 
 
-def dac_current(code):
-    """Relative DAC current, u (88 + code mod 16) (13/11)^(code div 16)."""
-    code = np.asarray(code)
-    return (88 + code % 16) * (13 / 11) ** (code // 16)
+dac_current = osc.dac_current
 
 
 def ring_curve(codes, values):
@@ -253,30 +249,36 @@ def ring_table(codes, values):
     return table
 
 
-def ring_codes(measure_code, found=None, target_hz=TARGET_HZ, attempts=4):
-    """Runs at the curve's code nearest the target and at its neighbour across the target.
-
-    measure_code(code) returns the (ring, track) pair of one run, and found holds the runs made
-    so far, both ends at least. The search ends when the code nearest the target and its
-    neighbour on the far side have both been run, so the chosen code's frequency is a
-    transistor figure.
-    """
+def ring_codes(measure_code, found=None, target_hz=TARGET_HZ):
+    """osc.search on runs of (ring, track), two at a time, as (nearest code, runs by code)."""
     found = dict(found or {})
-    if len(found) < 2:
-        raise BlockError("the ring search needs runs at two codes to start from")
-    for _ in range(attempts):
-        codes = sorted(found)
-        table = ring_table(codes, [found[c][0] for c in codes])
-        guess = int(np.argmin(np.abs(table - target_hz)))
-        value = found[guess][0] if guess in found else table[guess]
-        across = guess - 1 if value > target_hz else guess + 1
-        wanted = [c for c in (guess, across) if c not in found and 0 <= c <= TOP_CODE]
-        if not wanted:
-            break
+
+    def ring_runs(codes):
         with ThreadPoolExecutor(WORKERS) as pool:
-            for code, result in zip(wanted, pool.map(measure_code, wanted)):
+            for code, result in zip(codes, pool.map(measure_code, codes)):
                 found[code] = result
-    return found
+        return [found[code][0] for code in codes]
+
+    try:
+        code, _ = osc.search(ring_runs, {c: pair[0] for c, pair in found.items()}, target_hz)
+    except osc.SearchError as error:
+        raise BlockError(f"ring search: {error}") from error
+    return code, found
+
+
+def predicted_code(found, target_hz=TARGET_HZ):
+    """The search's predicted code nearest the target from (ring, track) runs, and the ring table there.
+
+    The frequency is the slice table's, not a run, so a gating run at this code sees its ring as
+    the logic's training does.
+    """
+    codes = sorted(found)
+    rings = [found[c][0] for c in codes]
+    try:
+        code = int(np.argmin(np.abs(osc.predicted(dict(zip(codes, rings))) - target_hz)))
+    except osc.SearchError as error:
+        raise BlockError(f"ring prediction: {error}") from error
+    return code, float(ring_table(codes, rings)[code])
 
 
 # FRONT END, SMALL SIGNAL
@@ -872,8 +874,15 @@ def wake_figures(time, waves):
 
 # ALL RUNS AT ONE CORNER
 
-def characterise(corner, folder, log=print):
-    """Every block run at the corner, two at a time."""
+def characterise(corner, folder, log=print, search=True, drift=True):
+    """Every block run at the corner, two at a time.
+
+    Without search the ring runs at osc.START_CODES alone, and the gating run takes the
+    predicted code nearest 625 MHz with the ring table's frequency there. Without drift the
+    figures carry no drift_per_kelvin (None).
+    """
+    if drift and not search:
+        raise BlockError("the drift run is made at the searched code, so it needs the search")
     folder = Path(folder)
     figures = BlockFigures(corner=corner.name)
 
@@ -883,7 +892,7 @@ def characterise(corner, folder, log=print):
         return ring_run(corner, code, folder / name, kelvin)
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        ends = {code: pool.submit(ring, code) for code in START_CODES}
+        starts = {code: pool.submit(ring, code) for code in osc.START_CODES}
         front = pool.submit(frontend_run, corner, folder / "frontend")
         noise = pool.submit(lambda: spice.figures(_run(corner, folder / "noise", "frontend_noise",
                                                         "front-end output noise at CTLE code 7",
@@ -891,7 +900,7 @@ def characterise(corner, folder, log=print):
         sampler = pool.submit(sampler_runs, corner, folder / "sampler")
         wake = pool.submit(wake_run, corner, folder / "wake")
         results = [job.result() for job in (front, noise, sampler, wake)]
-        found = {code: job.result() for code, job in ends.items()}
+        found = {code: job.result() for code, job in starts.items()}
     for key, value in results[0].items():
         setattr(figures, key, value)
     figures.frontend_noise_vrms = results[1].get("frontend_noise_vrms", 0.0)
@@ -900,22 +909,31 @@ def characterise(corner, folder, log=print):
     figures.sampler_noise_vrms, figures.sampler_offset_v = results[2]
     for key, value in results[3].items():
         setattr(figures, key, value)
-    log(f"{corner.name}: front end, sampler, wake and the ring at {START_CODES} done")
+    log(f"{corner.name}: front end, sampler, wake and the ring at {osc.START_CODES} done")
 
-    found = ring_codes(ring, found)
+    # RING CODES
+    if search:
+        nearest, found = ring_codes(ring, found)
+        ring_hz = found[nearest][0]
+    else:
+        nearest, ring_hz = predicted_code(found)
     codes = sorted(found)
     figures.ring_codes = codes
     figures.ring_hz = [found[c][0] for c in codes]
     figures.track_hz = [found[c][1] for c in codes]
-    nearest = min(codes, key=lambda c: abs(found[c][0] - TARGET_HZ))
-    log(f"{corner.name}: ring codes {codes}, nearest {nearest}")
+    if search:
+        log(f"{corner.name}: ring codes {codes}, nearest {nearest}")
+    else:
+        log(f"{corner.name}: ring codes {codes}, predicted nearest {nearest} at {ring_hz / 1e6:.3f} MHz "
+            "from the ring table, not run")
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        drift = pool.submit(ring, nearest, DRIFT_KELVIN)
-        gating = pool.submit(gating_run, corner, nearest, found[nearest][0], folder / "gating")
-        figures.drift_per_kelvin = (drift.result()[0] / found[nearest][0] - 1) / DRIFT_KELVIN
+        drifted = pool.submit(ring, nearest, DRIFT_KELVIN) if drift else None
+        gating = pool.submit(gating_run, corner, nearest, ring_hz, folder / "gating")
+        if drifted is not None:
+            figures.drift_per_kelvin = (drifted.result()[0] / found[nearest][0] - 1) / DRIFT_KELVIN
         figures.gating = gating.result()
         figures.gating["code"] = nearest
-        figures.gating["ring_hz"] = found[nearest][0]
-    log(f"{corner.name}: gating done")
+        figures.gating["ring_hz"] = ring_hz
+    log(f"{corner.name}: gating done" + ("" if drift else ", no drift run"))
     return figures

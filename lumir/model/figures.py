@@ -142,7 +142,7 @@ def main(argv=None):
     folder = Path(args.dir or ROOT / "build" / "model" / f"figures_{args.corner}_{args.channel}").resolve()
     corner = parameters.corner_files(args.corner, folder)
     try:
-        figures = blocks.characterise(corner, folder, log=lambda text: print(text, file=sys.stderr))
+        figures = blocks.characterise(corner, folder, log=lambda text: print(text, file=sys.stderr), drift=False)
         p = fit.link_parameters(figures, args.channel)
         p.save(folder / "link.json")
         report(p, figures.gating["code"], args.plots)

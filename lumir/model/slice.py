@@ -27,7 +27,7 @@ class SliceParameters:
     source: str                       # the run that made these values, and whether model or transistors
     ring_hz: list                     # gated ring, free-running with gate_en low, at every DAC code
     track_hz: list                    # tracking ring before its divide by 4, at every DAC code
-    drift_per_kelvin: float           # fractional change of both rings at a fixed code, per kelvin
+    drift_per_kelvin: float           # fractional change of both rings at a fixed code, per kelvin, or None
     bias_settle_s: float              # pd released to bias and tails within 1%
     offset_unnulled_mv: float         # input-referred offset with the LA offset loop's correction lost
     offset_tau_wake_s: float          # time constant of the offset loop while WAKE speeds it up
@@ -52,6 +52,10 @@ class SliceParameters:
             grid = np.asarray(getattr(self, name), dtype=float)
             if grid.size < 2 or np.any(np.diff(grid) <= 0):
                 raise SliceError(f"{name} must rise strictly with at least two points")
+        drift = self.drift_per_kelvin
+        if drift is not None and (isinstance(drift, bool) or not isinstance(drift, (int, float))
+                                  or not math.isfinite(drift)):
+            raise SliceError(f"drift_per_kelvin must be a finite number or None, not {drift!r}")
         for name in ("bias_settle_s", "offset_tau_wake_s", "offset_tau_s"):
             if not getattr(self, name) > 0:
                 raise SliceError(f"{name} must be positive")
@@ -89,11 +93,19 @@ class Slice:
             raise SliceError(f"DAC code {code} is outside 0..{DAC_CODES - 1}")
         return int(code)
 
+    def _drift(self, kelvin):
+        if not kelvin:
+            return 1.0
+        if self.p.drift_per_kelvin is None:
+            raise SliceError(f"the slice parameters of {self.p.corner} carry no drift figure, "
+                             f"so the rings cannot be moved by {kelvin} K")
+        return 1 + self.p.drift_per_kelvin * kelvin
+
     def ring_hz(self, code, kelvin=0.0):
-        return self.p.ring_hz[self._code(code)] * (1 + self.p.drift_per_kelvin * kelvin)
+        return self.p.ring_hz[self._code(code)] * self._drift(kelvin)
 
     def track_hz(self, code, kelvin=0.0):
-        return self.p.track_hz[self._code(code)] * (1 + self.p.drift_per_kelvin * kelvin)
+        return self.p.track_hz[self._code(code)] * self._drift(kelvin)
 
     def offset_mv(self, awake_s, waking=True):
         """Offset left at the LA input, decaying from the un-nulled value after the bias settles."""

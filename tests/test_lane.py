@@ -1,0 +1,39 @@
+import pytest
+
+from lumir import lane, spice
+from lumir.model import bench as model_bench
+
+
+def test_lane_trains_without_a_drift_run(monkeypatch, tmp_path):
+    asked = []
+
+    def trained_link(channel, corner, header, netlist, vdd, folder, **options):
+        asked.append((channel, options))
+        return {"dac_code": 45, "ctle_code": 4, "timeout": False, "state": "TRACK"}, None, None
+
+    def stop(text, folder, name="run"):
+        raise spice.SimulationError("stopped after the training")
+
+    monkeypatch.setattr(model_bench, "trained_link", trained_link)
+    monkeypatch.setattr(spice, "run", stop)
+    with pytest.raises(spice.SimulationError, match="stopped"):
+        lane.run("long", "tt", tmp_path, "header.spice", "cells.spice", 1.8)
+    assert asked == [("long", {})]
+
+
+def test_lane_says_it_carries_no_drift_figure(monkeypatch, tmp_path, capsys):
+    figures = {"trained_dac_code": 45, "dac_code": 45, "ctle_code": 4, "preamble_mean_mv": 0.1}
+    monkeypatch.setattr(spice, "bench_files", lambda corner, folder, cells=None: ("h", "n", 1.8))
+    monkeypatch.setattr(lane, "run", lambda *args: dict(figures))
+    assert lane.main(["--corner", "tt", "--dir", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0] == f"# {lane.NO_DRIFT}"
+    assert "dac_code = 45" in printed
+
+
+def test_lane_with_codes_by_hand_says_nothing_of_drift(monkeypatch, tmp_path, capsys):
+    figures = {"dac_code": 45, "ctle_code": 4, "preamble_mean_mv": 0.1}
+    monkeypatch.setattr(spice, "bench_files", lambda corner, folder, cells=None: ("h", "n", 1.8))
+    monkeypatch.setattr(lane, "run", lambda *args: dict(figures))
+    assert lane.main(["--corner", "tt", "--dir", str(tmp_path), "--dac-code", "45", "--ctle-code", "4"]) == 0
+    assert "drift" not in capsys.readouterr().out

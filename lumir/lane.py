@@ -19,10 +19,12 @@ LEAD_IN = 4e-9  # differential zero before the first bit
 DEMUX_LATENCY_BITS = 12  # sampler, shift register and word load, counted generously
 BLOCKS = ["bias", "ctle", "la", "edge", "osc", "smp", "dmx"]
 PREAMBLE_MEAN_LIMIT = 2e-3
-# A 50 ps ceiling slowed the gated ring at tt from 625.5 to 617.1 MHz and moved the sampling
-# phase by 0.02 to 0.03 UI against the model's block runs. The ceiling alone is 20 ps, because
-# "tran 20p" also shrinks the first step, and it failed at 1.8 ps at ff_cold.
-MAX_STEP_PS = 20
+# The gated ring's period and forced release lengthen with the largest step (a 50 ps ceiling
+# slowed the ring at tt from 625.5 to 617.1 MHz). 25 ps moves the first-bit phase by 0.003 UI and
+# the ring period by 0.001 UI at tt against 20 ps and takes 17% fewer time points, while 30 ps
+# moved the latest phase by 0.005 UI. The gating run of the model steps alike. Only the ceiling is
+# set, because "tran 20p" also shrinks the first step, and it failed at 1.8 ps at ff_cold.
+MAX_STEP_PS = 25
 MEAN_SKIP_BITS = 8
 
 PROBES = {
@@ -151,6 +153,8 @@ def measure_lane(time, waves, vdd, preamble, compared_from, tstop, reference):
     figures["sampling_phase_min_ui"] = float(np.min(phases))
     figures["sampling_phase_mean_ui"] = float(np.mean(phases))
     figures["sampling_phase_max_ui"] = float(np.max(phases))
+    figures["ring_period_ui"] = measure.ring_period(time, waves["smp"], time, waves["ck"], UI, data_start, tstop,
+                                                    vdd / 2)
     gate = measure.pulse_widths(time, waves["gate_n"], vdd / 2, -1, data_start, tstop) / UI
     figures["gate_pulse_min_ui"] = float(np.min(gate))
     figures["gate_pulse_max_ui"] = float(np.max(gate))

@@ -143,6 +143,27 @@ def sampling_phase(t_data, v_data, t_ck, v_ck, ui, start, stop, ck_level):
     return (rising[following] - data) / ui
 
 
+def ring_period(t_data, v_data, t_ck, v_ck, ui, start, stop, ck_level):
+    """Median spacing of rising ck crossings that lie between the same two data crossings, in UI.
+
+    The first rise after a data crossing samples the first bit of its run, and each later rise
+    before the next crossing follows one free cycle of the ring. Spacings across a data crossing
+    carry the release and are left out.
+    """
+    ui = _number(ui, "ui", positive=True)
+    data = _crossings_in(t_data, v_data, 0.0, 0, start, stop, need=2)
+    rising = crossings(t_ck, v_ck, ck_level, +1)
+
+    # run k lies between data crossings k-1 and k
+    run = np.searchsorted(data, rising, side="right")
+    closed = (run > 0) & (run < data.size)
+    rising, run = rising[closed], run[closed]
+    same = run[1:] == run[:-1]
+    if not np.any(same):
+        raise ValueError("no run of equal bits in the window holds two rising ck crossings")
+    return float(np.median(np.diff(rising)[same]) / ui)
+
+
 def following_delay(t_from, v_from, level_from, t_to, v_to, level_to, start, stop, direction=0):
     """Delay from each crossing of the first waveform in the window to the next crossing of the second."""
     found = _crossings_in(t_from, v_from, level_from, 0, start, stop, need=1)

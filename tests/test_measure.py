@@ -162,6 +162,51 @@ def test_sampling_phase_needs_a_clock_after_every_crossing():
         measure.sampling_phase(t_data, v_data, t_ck, v_ck, UI, UI, 70 * UI, 0.9)
 
 
+# RING PERIOD
+
+RUNS_OF_TWO = [0, 0, 1, 1] * 10
+MIXED_RUNS = [0, 0, 1, 1, 1, 0, 1, 1, 0, 0, 0, 0, 1, 1, 0, 0, 1, 0, 0, 0, 1, 1, 1, 1, 0, 0]
+
+
+def ring_clock(bits, period, first=0.45 * UI, first_high=0.3, ramp=0.05 * UI):
+    """A ring released first after each data edge and free within the run, its first pulse cut short.
+
+    The first pulse of a run is high for first_high of a period and the others for half of one.
+    """
+    edges = [0] + transitions(bits) + [len(bits)]
+    times, values = [0.0], [0.0]
+    for begin, end in zip(edges[:-1], edges[1:]):
+        rise = begin * UI + first
+        high = first_high
+        while rise + high * period + ramp < end * UI:
+            for centre, before, after in ((rise, 0.0, 1.8), (rise + high * period, 1.8, 0.0)):
+                times += [centre - ramp / 2, centre + ramp / 2]
+                values += [before, after]
+            rise += period
+            high = 0.5
+    times.append(len(bits) * UI)
+    values.append(0.0)
+    return np.array(times), np.array(values)
+
+
+@pytest.mark.parametrize("bits", [RUNS_OF_TWO, MIXED_RUNS], ids=["runs of two", "mixed runs"])
+def test_ring_period(bits):
+    levels = np.where(np.array(bits) == 1, 0.3, -0.3)
+    t_data, v_data = sampled(nrz(levels), seed=6)
+    t_ck, v_ck = sampled(ring_clock(bits, 0.9 * UI), points=8000, seed=7)
+    period = measure.ring_period(t_data, v_data, t_ck, v_ck, UI, 0.5 * UI, (len(bits) - 0.5) * UI, 0.9)
+    assert period == pytest.approx(0.9, abs=1e-6)
+
+
+def test_ring_period_leaves_out_single_bits():
+    bits = [0, 0, 1, 0, 1, 0, 1, 1, 0, 1, 0, 1, 0, 0, 0]
+    levels = np.where(np.array(bits) == 1, 0.3, -0.3)
+    t_data, v_data = sampled(nrz(levels), seed=8)
+    t_ck, v_ck = sampled(ring_clock(bits, 1.05 * UI, first=0.2 * UI), points=8000, seed=9)
+    period = measure.ring_period(t_data, v_data, t_ck, v_ck, UI, 0.5 * UI, 14.5 * UI, 0.9)
+    assert period == pytest.approx(1.05, abs=1e-6)
+
+
 # NARROWEST PULSE
 
 PULSE_BITS = [0, 0, 0, 1, 0, 0, 0, 1, 1, 1, 0, 0, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 0, 1, 0, 0, 0]
@@ -367,6 +412,12 @@ GARBLED = {
     "sampling no data crossings": lambda: measure.sampling_phase(T, FLAT, T, V, UI, 0, 10 * UI, 0),
     "sampling clock lengths": lambda: measure.sampling_phase(T, V, T, V[:-1], UI, 0, 10 * UI, 0),
     "sampling backwards": lambda: measure.sampling_phase(BACKWARDS, V, T, V, UI, 0, 10 * UI, 0),
+    "period single bits": lambda: measure.ring_period(T, V, T, V, UI, 0, 10 * UI, 0),
+    "period one crossing": lambda: measure.ring_period(T, V, T, V, UI, 0.5 * UI, 1.5 * UI, 0),
+    "period clock lengths": lambda: measure.ring_period(T, V, T, V[:-1], UI, 0, 10 * UI, 0),
+    "period NaN clock": lambda: measure.ring_period(T, V, T, NAN, UI, 0, 10 * UI, 0),
+    "period window outside": lambda: measure.ring_period(T, V, T, V, UI, 0, 20 * UI, 0),
+    "period zero UI": lambda: measure.ring_period(T, V, T, V, 0, 0, 10 * UI, 0),
     "pulse one crossing": lambda: measure.narrowest_pulse(T, V, 0, UI, 0.5 * UI, 1.5 * UI),
     "pulse window reversed": lambda: measure.narrowest_pulse(T, V, 0, UI, 5 * UI, 1 * UI),
     "gate pulse polarity": lambda: measure.pulse_widths(T, V, 0, 0, 0, 10 * UI),

@@ -176,3 +176,10 @@ def test_free_period_of_a_slow_ring():
     time, waves, start, isolated, _, _ = synthetic_run(period=1.004 * UI)
     found = blocks.gating_figures(time, waves, VDD, start, isolated, 1.004 * UI)
     assert found["free_period"] == pytest.approx(1.004 * UI, abs=1e-12)
+
+
+def test_gating_run_steps_like_the_lane():
+    from lumir import lane
+    words = blocks.GATING_STEP.format(stop=84e-9).split()
+    assert words[0] == "tran" and len(words) == 5
+    assert words[4] == f"{lane.MAX_STEP_PS}p"

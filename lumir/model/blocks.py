@@ -510,7 +510,9 @@ def sampler_offset(time, q, ramp, ck, vdd):
 
 PREAMBLE = [1, 0] * 4
 ISOLATED_WIDTHS = [0.80, 0.65, 0.50, 0.875, 0.95]  # the last two put pulses late in x1's low half
-GATING_STEP = "tran 5p {stop:.4g} 0 20p"
+# The lane's ceiling (lane.MAX_STEP_PS), because the model takes the ring period and the release
+# delays from this run and is held to the lane's first-bit phase.
+GATING_STEP = "tran 5p {stop:.4g} 0 25p"
 RUN = 4
 
 

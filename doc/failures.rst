@@ -440,3 +440,53 @@ Sampling phase of 0.553 UI at ss_cold with the extracted oscillator
   by six pull-down units in the NAND instead of four. The lane at ss_cold
   gives 0.518 to 0.541 UI (``signoff sim signoff/lumir.toml lane --corner
   ss_cold``, extracted oscillator).
+
+Simulator settings (schematic, rx_osc extracted)
+------------------------------------------------
+
+Ring frequency with a loose ceiling and a tight trtol
+  Ring runs (``blocks.ring_run``) with trtol 1 and a 100 ps ceiling took
+  45 to 76% of the Newton iterations of the 7 ps runs, but at codes 0, 64
+  and 127 at tt and ff_cold they were -0.30 to +0.17% off a 2 ps run, and
+  with a 50 ps ceiling -0.37 to +0.23%, against -0.058 to +0.005% at 7 ps.
+  At trtol 1 the truncation estimate let the step average 14 to 16 ps at
+  tt, and the ring was as far off as with a plain 20 ps ceiling. With trtol
+  1 and a 10 ps ceiling every step sat at the ceiling and the ring was
+  0.05 to 0.09% slow. The error follows the step and not the tolerance,
+  so the ring runs keep their 7 ps step.
+
+Gear integration and device bypass
+  Gear at a 20 ps ceiling ran the ring 0.34 to 0.78% slow at codes 64 and
+  127 at tt, twice the error of the trapezoidal rule at the same ceiling,
+  and a maximum order of 3 to 6 changed nothing. ``.option bypass=1`` ran
+  the ring at 993 MHz against 684 MHz at code 64. Neither is used.
+
+Tolerances did not cut the Newton iterations
+  The lane takes about five Newton iterations a time point and the gating
+  run four and a half. abstol 1e-10, vntol 1e-5 and reltol 2e-3, alone or
+  together, cut the gating run's iterations by at most 4% at a 25 ps
+  ceiling and the ring run's by 3%. They are not used.
+
+Lane phase at a 30 ps ceiling
+  In 60-bit lanes at tt (DAC code 45, CTLE code 4) the latest first-bit
+  phase moved by 0.0026 UI at a 25 ps ceiling, 0.0043 UI at 28 ps, 0.0053
+  UI at 30 ps and 0.0090 UI at 35 ps against a 20 ps run, because the ring
+  slows and its forced releases lengthen with the step. The lane and the
+  gating run now step at most 25 ps. The full lane at ff_cold (DAC code
+  18) moves by 0.0047 UI at 25 ps, so there is no room for more.
+
+Isolated bits at a 20 ps ceiling
+  ``lumir.pulse`` at a 20 ps ceiling moved the least ck high time and the
+  latency by 6 ps at tt against 10 ps, but by +20 and -13 ps at ff_cold
+  (DAC code 18), where runs at 5, 10 and 15 ps agree within 7 ps. One
+  bit's release changed sides. The bench steps at most 15 ps, which moves
+  them by 6 ps at most over the five corners.
+
+Shortened lane stops at the bit comparison
+  ``python -m lumir.lane --bits 60`` simulates to the end and then stops
+  with "64 received bits cannot be aligned to a 127-bit period", because
+  the comparison aligns the received bits on a whole PRBS7 period. With
+  ``--bits 120`` it stops the same way with 124 bits, so a run needs 123
+  bits or more to finish. The shortened runs in "Clock recovery in the
+  lane" (Time step) were read from their ``lane.dat``, with the same
+  comparison over the bits they hold.

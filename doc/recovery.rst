@@ -33,11 +33,14 @@ The lane prints, for the first bit after every edge, the delay from its
 crossing at the sampler input to the next rising ck (φ), and from the mid-tap
 crossing to the sampler-input crossing (t_data). L is the delay from the
 mid-tap crossing to that rising ck less UI/2. It also prints the least and
-greatest gate pulse over the compared data. The table comes from the bench
+greatest gate pulse over the compared data, and the ring period as the
+median spacing of rising ck crossings that lie between the same two
+crossings at the sampler input, in UI. The table comes from the bench
 ``lane`` of ``signoff run signoff/lumir.toml`` as ``.ci/run`` ran it on a
 clean clone, with the long channel, PRBS7 after a 48-bit preamble, a 20 ps
-largest time step and the DAC and CTLE codes that the logic trains on the
-model (CTLE code 4 at every corner). By hand the same run is::
+largest time step (now 25 ps, see "Time step") and the DAC and CTLE codes
+that the logic trains on the model (CTLE code 4 at every corner). By hand
+the same run is::
 
   build/venv/bin/python -m lumir.lane --corner <corner> --channel long
 
@@ -139,6 +142,395 @@ code's rounding releases early by up to T/2 - P, which moves bits to the
 left, and the fast corners have both the shortest P and the largest
 rounding (+0.23 and +0.28%). We have not split the rest of the spread into
 its causes.
+
+Time step
+---------
+
+The gated ring runs slow by roughly the square of the largest time step,
+and its forced releases lengthen with it, so the step ceiling sets the ring
+period and the first-bit phase of every run that holds the ring. ngspice's
+truncation control does not bound this error (Design failures, Simulator
+settings), so each run has a ceiling of its own, as large as the figures
+below allow. The lane and the gating run of the model keep the same ceiling,
+because the model takes the ring period, the release delays and t_data from
+the gating run and is held to the lane's first-bit phase.
+
+.. list-table:: Largest time step of each run, and its cost at tt against the earlier step
+   :header-rows: 1
+
+   * - Run
+     - Earlier
+     - Now
+     - Time points
+     - Newton iterations
+     - CPU
+   * - Lane (``lumir.lane``)
+     - 20 ps
+     - 25 ps
+     - -17%
+     - -10%
+     - -10%
+   * - Gating run (``blocks.gating_run``)
+     - 20 ps
+     - 25 ps
+     - -17%
+     - -13%
+     - -13%
+   * - Isolated bits (``lumir.pulse``)
+     - 10 ps
+     - 15 ps
+     - -32%
+     - -25%
+     - -34%
+   * - Ring frequency (``osc.frequency``, ``blocks.ring_run``)
+     - 7 ps
+     - 7 ps
+     -
+     -
+     -
+
+The CPU times were taken on a shared machine and move by 10 to 20% from
+run to run, so the time points and Newton iterations are the firmer
+figures. The short bench is left at its 50 ps ceiling. It takes about
+2 CPU minutes at tt, its steps are set by the truncation control (20612
+points over 487 ns), and a 200 ps ceiling saved only 7% of the iterations.
+
+Lane
+~~~~
+
+We compared the lane at tt at both ceilings with the trained codes set by
+hand, in the run below with the deck's ceiling set to each value and
+ngspice's ``rusage all`` added for the counts::
+
+  build/venv/bin/python -m lumir.lane --corner tt --dac-code 45 --ctle-code 4 --dir build/lane_c25
+
+.. list-table:: Lane at tt, long channel, DAC code 45, CTLE code 4, 254 bits (schematic, rx_osc extracted)
+   :header-rows: 1
+
+   * - Figure
+     - 20 ps
+     - 25 ps
+     - Change
+   * - Ring period (UI)
+     - 1.0005
+     - 1.0017
+     - +0.0012
+   * - φ, least and greatest (UI)
+     - 0.4482, 0.4774
+     - 0.4503, 0.4800
+     - +0.0021, +0.0027
+   * - P (UI)
+     - 0.4416 to 0.4517
+     - 0.4419 to 0.4525
+     - +0.0003, +0.0008
+   * - L, mean (ps)
+     - 295.6
+     - 299.1
+     - +3.5
+   * - t_data, mean (ps)
+     - 352.4
+     - 352.7
+     - +0.3
+   * - Eye height (mV), width (UI)
+     - 1416, 0.944
+     - 1420, 0.944
+     - +4, 0
+   * - Bit errors
+     - 0 in 260
+     - 0 in 260
+     -
+   * - Time points, Newton iterations
+     - 29235, 140128
+     - 24392, 125774
+     - -17%, -10%
+   * - CPU (min)
+     - 22.5
+     - 20.3
+     - -10%
+
+The 20 ps column repeats the tt figures of the results table (LUMIR,
+Results). The ceiling was chosen on 60-bit runs, read from their
+``lane.dat`` against a 20 ps run of the same length.
+
+.. list-table:: Lane at tt, 60 bits, change against a 20 ps run of the same length
+   :header-rows: 1
+
+   * - Ceiling
+     - Ring period (UI)
+     - φ least (UI)
+     - φ greatest (UI)
+     - P greatest (UI)
+     - Time points
+   * - 25 ps
+     - +0.0014
+     - +0.0015
+     - +0.0026
+     - +0.0008
+     - -17%
+   * - 28 ps
+     - +0.0001
+     - +0.0021
+     - +0.0043
+     - +0.0009
+     - -26%
+   * - 30 ps
+     - +0.0024
+     - +0.0017
+     - +0.0053
+     - +0.0016
+     - -29%
+   * - 35 ps
+     - +0.0021
+     - +0.0060
+     - +0.0090
+     - +0.0021
+     - -39%
+
+We hold the ring period and both phases within 0.005 UI of the 20 ps run,
+which 30 ps misses and 28 ps meets with little margin.
+
+The same pair at ff_cold (DAC code 18, CTLE code 4, 254 bits) gives a
+ring period of 1.0042 and 1.0060 UI, φ of 0.4153 to 0.4708 and 0.4179 to
+0.4755 UI, P of 0.4056 to 0.4134 and 0.4052 to 0.4142 UI, and an eye of
+1272 and 1255 mV by 0.905 UI, with no bit error in 260 at either ceiling.
+The latest φ moves by 0.0047 UI there, close to the 0.005 UI that we hold,
+and the eye height by 17 mV. The 25 ps run has 14% fewer time points.
+
+Gating run
+~~~~~~~~~~
+
+.. list-table:: Gating run at tt, code 45, ring run at 626.267 MHz
+   :header-rows: 1
+
+   * - Figure
+     - 20 ps
+     - 25 ps
+   * - Free period (ps)
+     - 1601.7
+     - 1603.9
+   * - t_data (ps)
+     - 351.6
+     - 351.8
+   * - Forced release D over the release table (ps)
+     - 816.7 to 891.4
+     - 814.3 to 894.8
+   * - t_hold, t_ck (ps)
+     - 82.1, 56.5
+     - 82.2, 57.1
+   * - Gate pulse, median (ps)
+     - 715.5
+     - 715.8
+   * - Time points, Newton iterations
+     - 4373, 19106
+     - 3643, 16628
+   * - CPU (s)
+     - 161
+     - 140
+
+At 28 and 30 ps the free period came out at 1600.8 and 1606.0 ps, so its
+median over the quiet cycles moves by a few picoseconds with no trend. The
+25 ps run finds one more group of forced releases (at s of 769 and 791 ps
+where the 20 ps run has one at 780 ps), because the groups are split 10 ps
+apart.
+
+At every corner
+~~~~~~~~~~~~~~~
+
+Every run finished at all five corners with the new ceilings, with no
+"Timestep too small" and no failed operating point. The lane ran in full at
+tt and ff_cold with the codes that the logic trains on the model, as under
+signoff, and over 120 bits with the codes set by hand at the other corners
+(read from ``lane.dat``, 124 bits compared). The model's phase agreement is
+printed by the trained runs only.
+
+.. list-table:: Lane, long channel, 25 ps ceiling (schematic, rx_osc extracted)
+   :header-rows: 1
+
+   * - Corner
+     - DAC, CTLE code
+     - Bit errors
+     - Ring period (UI)
+     - φ (UI)
+     - P (UI)
+     - Eye (mV, UI)
+     - Model φ, error (UI)
+   * - tt
+     - 45, 4
+     - 0 in 260
+     - 1.0017
+     - 0.450 to 0.480
+     - 0.442 to 0.453
+     - 1420, 0.944
+     - 0.445 to 0.483, 0.005
+   * - ss_hot
+     - 109, 4
+     - 0 in 124
+     - 1.0052
+     - 0.492 to 0.522
+     - 0.475 to 0.479
+     - 1621, 0.915
+     -
+   * - ss_cold
+     - 107, 4
+     - 0 in 124
+     - 1.0036
+     - 0.518 to 0.541
+     - 0.475 to 0.479
+     - 1074, 0.914
+     -
+   * - ff_cold
+     - 18, 4
+     - 0 in 260
+     - 1.0060
+     - 0.418 to 0.475
+     - 0.405 to 0.414
+     - 1255, 0.905
+     - 0.397 to 0.470, 0.021
+   * - ff_hot
+     - 31, 4
+     - 0 in 124
+     - 1.0052
+     - 0.415 to 0.465
+     - 0.403 to 0.417
+     - 1946, 0.908
+     -
+
+The trained runs chose the same codes as before (45 and 18). The model's
+first-bit phase agrees with the lane's within 0.005 UI at tt and 0.021 UI
+at ff_cold, against 0.002 and 0.022 UI in the results table at 20 ps. At tt
+the lane's earliest bit moved later by 0.002 UI while the model's moved
+earlier by 0.001 UI. The ring runs at the trained codes (7 ps, unchanged)
+gave 626.267, 625.117, 625.553, 623.727 and 624.630 MHz from tt to ff_hot,
+as in the results table.
+
+Isolated bits
+~~~~~~~~~~~~~
+
+.. list-table:: ``lumir.pulse`` at tt, DAC code 45
+   :header-rows: 1
+
+   * - Figure
+     - 10 ps
+     - 15 ps
+     - 20 ps
+     - 25 ps
+   * - Isolated errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Least ck high (ps)
+     - 305.7
+     - 303.6
+     - 299.9
+     - 296.4
+   * - P (UI)
+     - 0.4415 to 0.4546
+     - 0.4421 to 0.4551
+     - 0.4422 to 0.4559
+     - 0.4433 to 0.4564
+   * - L (ps)
+     - 264.8 to 359.6
+     - 267.6 to 362.4
+     - 269.5 to 365.8
+     - 273.3 to 371.1
+   * - Time points, Newton iterations
+     - 7628, 28208
+     - 5159, 21122
+     - 3934, 17207
+     - 3277, 15038
+   * - CPU (s)
+     - 255
+     - 168
+     - 162
+     - 141
+
+At tt a 20 ps ceiling moved the latency and the least ck high time by 6 ps
+(0.004 UI). At the other corners it moved them by up to 20 ps, because one
+bit's release changed sides at ff_cold, where the 5, 10 and 15 ps runs agree
+within 7 ps. The bench therefore takes 15 ps.
+
+.. list-table:: ``lumir.pulse`` with the DAC code set by hand, 10 ps against 15 ps
+   :header-rows: 1
+
+   * - Corner, code
+     - Isolated errors
+     - Least ck high (ps)
+     - L (ps)
+     - P (UI)
+   * - tt, 45
+     - 0, 0
+     - 305.7, 303.6
+     - 264.8 to 359.6, 267.6 to 362.4
+     - 0.442 to 0.455, 0.442 to 0.455
+   * - ss_hot, 109
+     - 0, 0
+     - 210.9, 208.6
+     - 384.1 to 426.2, 385.2 to 427.8
+     - 0.474 to 0.488, 0.475 to 0.489
+   * - ss_cold, 107
+     - 0, 0
+     - 240.1, 238.9
+     - 416.4 to 448.7, 417.4 to 450.0
+     - 0.476 to 0.490, 0.476 to 0.490
+   * - ff_cold, 18
+     - 0, 0
+     - 313.2, 309.6
+     - 127.4 to 327.1, 128.3 to 331.8
+     - 0.405 to 0.418, 0.406 to 0.418
+   * - ff_hot, 31
+     - 0, 0
+     - 338.3, 332.2
+     - 147.2 to 302.4, 148.8 to 307.7
+     - 0.408 to 0.419, 0.408 to 0.419
+
+At ff_cold the 5 ps run gave 315.6 ps and 126.4 to 324.7 ps, and the 20 ps
+run 333.4 ps and 132.1 to 313.9 ps.
+
+Ring frequency
+~~~~~~~~~~~~~~
+
+.. list-table:: Ring runs (``blocks.ring_run``) against a 2 ps run, codes 0, 64 and 127 at tt and ff_cold
+   :header-rows: 1
+
+   * - Settings
+     - Frequency error (%)
+     - Newton iterations against 7 ps
+   * - 7 ps (kept)
+     - -0.058 to +0.005
+     - 1
+   * - 6 ps (ff_cold, codes 64 and 127)
+     - -0.045 to -0.024
+     - 1.14
+   * - 10 ps ceiling (ff_cold, codes 64 and 127)
+     - -0.144 to -0.071
+     - 0.75
+   * - 20 ps ceiling
+     - -0.559 to +0.065
+     - 0.41 to 0.45
+   * - trtol 1, 10 ps ceiling (tt, codes 64 and 127)
+     - -0.094 to -0.052
+     - 0.75 to 0.76
+   * - trtol 1, 50 ps ceiling
+     - -0.366 to +0.227
+     - 0.43 to 0.76
+   * - trtol 1, 100 ps ceiling
+     - -0.303 to +0.172
+     - 0.45 to 0.76
+   * - trtol 2, 50 or 100 ps ceiling
+     - -0.727 to +0.482
+     - 0.34 to 0.59
+   * - Gear, 20 ps ceiling (tt, codes 64 and 127)
+     - -0.784 to -0.341
+     - 0.44 to 0.46
+
+The tracking ring of the same runs is off by -0.056 to +0.004% at 7 ps. No
+setting that saves work holds the ring within 0.05% of the 2 ps run, and
+7 ps itself misses by 0.008% at ff_cold, code 127 (1042.80 against
+1043.40 MHz), where 6 ps would cost 14% more iterations. At the codes
+nearest 625 MHz, which the freq rows hold to ±0.5%, 7 ps is within 0.015%
+of the 2 ps run (626.267 against 626.358 MHz at tt, code 45, and 623.728
+against 623.756 MHz at ff_cold, code 18). The step stays at 7 ps.
 
 Isolated bits (lumir.pulse)
 ---------------------------

@@ -19,11 +19,10 @@ LEAD_IN = 4e-9  # differential zero before the first bit
 DEMUX_LATENCY_BITS = 12  # sampler, shift register and word load, counted generously
 BLOCKS = ["bias", "ctle", "la", "edge", "osc", "smp", "dmx"]
 PREAMBLE_MEAN_LIMIT = 2e-3
-# The gated ring's period and forced release lengthen with the largest step (a 50 ps ceiling
-# slowed the ring at tt from 625.5 to 617.1 MHz). 25 ps moves the first-bit phase by 0.003 UI and
-# the ring period by 0.001 UI at tt against 20 ps and takes 17% fewer time points, while 30 ps
-# moved the latest phase by 0.005 UI. The gating run of the model steps alike. Only the ceiling is
-# set, because "tran 20p" also shrinks the first step, and it failed at 1.8 ps at ff_cold.
+# The ring's period and forced release lengthen with the largest step. Against 20 ps, 25 ps moves
+# the first-bit phase by 0.003 UI at tt with 17% fewer time points, and 30 ps moved it by 0.005 UI.
+# The model's gating run steps alike. Only the ceiling is set, because "tran 20p" also shrinks the
+# first step, and it failed at 1.8 ps at ff_cold.
 MAX_STEP_PS = 25
 MEAN_SKIP_BITS = 8
 

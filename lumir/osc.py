@@ -17,10 +17,9 @@ TARGET_HZ = 625e6
 
 # TIMING OF THE RUN
 # nstv settles with the DAC decoupling (about 5 ns) after the ring starts, so the count waits
-# 12 ns. The ring runs slow by roughly the square of the largest step. A 7 ps step keeps it within
-# 0.06% of a 2 ps run at codes 0, 64 and 127 at tt and ff_cold (0.058% at ff_cold, code 127).
-# Every cheaper setting tried (ceilings of 10 to 100 ps, trtol down to 1, gear, bypass) missed 0.05%
-# at some code, so the step stays.
+# 12 ns. The ring runs slow by roughly the square of the largest step, and 7 ps keeps it within
+# 0.06% of a 2 ps run at codes 0, 64 and 127 at tt and ff_cold. Larger ceilings, with trtol down
+# to 1 or with gear, missed 0.05% at some code.
 SETTLE_NS = 12
 CYCLES = 4
 STEP_PS = 7

@@ -77,9 +77,9 @@ def deck(header, netlist, vdd, dac_code, points, tstop):
     lines += [
         "",
         ".control",
-        # A 20 ps ceiling in place of the 10 ps print step moves the latency and the least ck high
-        # time by 6 ps at tt and takes 37% less CPU. 25 ps moved them by 12 ps.
-        f"tran 10p {tstop:.4g} 0 20p",
+        # A 15 ps ceiling moves the latency and the least ck high time by 6 ps at most over the five
+        # corners against 10 ps, with a third fewer time points. At 20 ps they moved by up to 20 ps.
+        f"tran 10p {tstop:.4g} 0 15p",
         "wrdata pulse.dat " + " ".join(PROBES.values()),
         ".endc",
         ".end",

@@ -19,10 +19,11 @@ LEAD_IN = 4e-9  # differential zero before the first bit
 DEMUX_LATENCY_BITS = 12  # sampler, shift register and word load, counted generously
 BLOCKS = ["bias", "ctle", "la", "edge", "osc", "smp", "dmx"]
 PREAMBLE_MEAN_LIMIT = 2e-3
-# A 50 ps ceiling slowed the gated ring at tt from 625.5 to 617.1 MHz and moved the sampling
-# phase by 0.02 to 0.03 UI against the model's block runs. The ceiling alone is 20 ps, because
-# "tran 20p" also shrinks the first step, and it failed at 1.8 ps at ff_cold.
-MAX_STEP_PS = 20
+# The ring's period and forced release lengthen with the largest step. Against 20 ps, 25 ps moves
+# the first-bit phase by 0.003 UI at tt with 17% fewer time points, and 30 ps moved it by 0.005 UI.
+# The model's gating run steps alike. Only the ceiling is set, because "tran 20p" also shrinks the
+# first step, and it failed at 1.8 ps at ff_cold.
+MAX_STEP_PS = 25
 MEAN_SKIP_BITS = 8
 NO_DRIFT = "no drift run: the trained slice parameters carry no drift figure (drift_per_kelvin null)"
 
@@ -152,6 +153,8 @@ def measure_lane(time, waves, vdd, preamble, compared_from, tstop, reference):
     figures["sampling_phase_min_ui"] = float(np.min(phases))
     figures["sampling_phase_mean_ui"] = float(np.mean(phases))
     figures["sampling_phase_max_ui"] = float(np.max(phases))
+    figures["ring_period_ui"] = measure.ring_period(time, waves["smp"], time, waves["ck"], UI, data_start, tstop,
+                                                    vdd / 2)
     gate = measure.pulse_widths(time, waves["gate_n"], vdd / 2, -1, data_start, tstop) / UI
     figures["gate_pulse_min_ui"] = float(np.min(gate))
     figures["gate_pulse_max_ui"] = float(np.max(gate))

@@ -19,7 +19,9 @@ TARGET_HZ = 625e6
 
 # TIMING OF THE RUN
 # nstv settles with the DAC decoupling (about 5 ns) after the ring starts, so the count waits
-# 12 ns. A 7 ps step keeps the period within 0.1% of a 1 ps run, at 875 MHz as well.
+# 12 ns. The ring runs slow by roughly the square of the largest step, and 7 ps keeps it within
+# 0.06% of a 2 ps run at codes 0, 64 and 127 at tt and ff_cold. Larger ceilings, with trtol down
+# to 1 or with gear, missed 0.05% at some code.
 SETTLE_NS = 12
 CYCLES = 4
 STEP_PS = 7

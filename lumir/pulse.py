@@ -77,7 +77,9 @@ def deck(header, netlist, vdd, dac_code, points, tstop):
     lines += [
         "",
         ".control",
-        f"tran 10p {tstop:.4g}",
+        # A 15 ps ceiling moves the latency and the least ck high time by 6 ps at most over the five
+        # corners against 10 ps, with a third fewer time points. At 20 ps they moved by up to 20 ps.
+        f"tran 10p {tstop:.4g} 0 15p",
         "wrdata pulse.dat " + " ".join(PROBES.values()),
         ".endc",
         ".end",

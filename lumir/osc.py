@@ -25,6 +25,8 @@ TARGET_HZ = 625e6
 SETTLE_NS = 12
 CYCLES = 4
 STEP_PS = 7
+# The stop time covers the count at a floor below every corner's ring, and autostop ends the run
+# once the count is taken, which cut a quarter of the points at tt with the same frequency.
 FLOOR_AT_0_HZ = 280e6
 FLOOR_AT_TOP_HZ = 650e6
 
@@ -49,6 +51,7 @@ cdly dly 0 {dly_load}f
 .tran {step}p {stop:.1f}n
 .meas tran span trig v(ck) val={{vdd/2}} td={settle}n rise=1 targ v(ck) val={{vdd/2}} td={settle}n rise={last}
 .meas tran freq param='{cycles}/span'
+.option autostop
 .end
 """
 

@@ -185,6 +185,7 @@ cl_trk trk 0 5f
 .meas tran freq param='{cycles}/span'
 .meas tran tspan trig {track} val={{vdd/2}} td={settle}n rise=1 targ {track} val={{vdd/2}} td={settle}n rise={last}
 .meas tran tfreq param='{cycles}/tspan'
+.option autostop
 .end
 """
 

@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 import tomllib
@@ -216,6 +217,19 @@ def read_wrdata(path, names):
     if np.any(np.diff(time) < 0):
         raise SimulationError(f"{path} has time running backwards")
     return time, {name: data[:, 2 * i + 1] for i, name in enumerate(names)}
+
+
+def cpu_seconds():
+    """CPU time of this process and of every child it has waited for, ngspice included."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def finish(name, status):
+    """Print the bench's CPU time as a comment line, which no figure reader takes, and pass its status on."""
+    print(f"# {name} took {cpu_seconds():.0f} CPU seconds")
+    return status
 
 
 def main(argv=None):

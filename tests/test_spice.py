@@ -64,3 +64,18 @@ def test_unknown_oscillator_view_fails(monkeypatch):
     monkeypatch.setenv("LUMIR_OSC", "drawn")
     with pytest.raises(spice.SimulationError, match="LUMIR_OSC"):
         spice.circuit_includes(["rx_bias"])
+
+
+def test_cpu_seconds_counts_waited_children():
+    import subprocess
+    import sys
+    before = spice.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=True)
+    assert spice.cpu_seconds() - before > 0.05
+
+
+def test_finish_passes_the_status_and_prints_no_figure(capsys):
+    assert spice.finish("lane", 3) == 3
+    line = capsys.readouterr().out.strip()
+    assert line.startswith("# lane took ") and line.endswith(" CPU seconds")
+    assert spice.FIGURE.match(line) is None

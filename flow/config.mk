@@ -28,6 +28,10 @@ export FAST_LIB_FILES = $(LUMIR_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.50
 
+# With the default margin of 1 um, a port on met3 reached the via stack under the met4 stripe on
+# the core's edge, and the detailed router can't move either of them.
+export CORE_MARGIN = 4
+
 # TIMING REPAIR
 # The tree's latency enters the port and crossing budgets, so setup and hold are repaired
 # after the tree is built, with the constraints read again (post_cts.tcl).
@@ -35,3 +39,16 @@ export SETUP_SLACK_MARGIN = 0.2
 export HOLD_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(LUMIR_FLOW)/post_cts.tcl
+
+# ROUTING
+export FASTROUTE_TCL = $(LUMIR_FLOW)/fastroute.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(LUMIR_FLOW)/pre_global_route.tcl
+export POST_GLOBAL_ROUTE_TCL = $(LUMIR_FLOW)/post_global_route.tcl
+
+# One access point a pin, where the router's default looks for three, takes pin access from
+# 7 to 2 CPU minutes and makes each routing iteration cheaper as well.
+export DETAILED_ROUTE_ARGS = -min_access_points 1 -droute_end_iter 64 -verbose 1
+
+# REPORTS
+# The bench times the routed design itself, so the stages' metric reports are skipped.
+export SKIP_REPORT_METRICS = 1

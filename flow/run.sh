@@ -19,9 +19,11 @@ run=$(cd "$run" && pwd)
 rm -rf "$run/logs" "$run/objects" "$run/reports" "$run/results"
 cd "$run"
 
-# ORFS writes into its working folder, so it runs from the run folder.
+# ORFS writes into its working folder, so it runs from the run folder. The flow stops at the
+# routed database, which flow/timing.tcl extracts and times, so the GDS, its merge and the final
+# report are not made.
 make -f "$FLOW_HOME/Makefile" \
   DESIGN_CONFIG="$flow/config.mk" \
   WORK_HOME="$run" \
   NUM_CORES="${NUM_CORES:-$(nproc)}" \
-  finish
+  route

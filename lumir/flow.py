@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 LIBERTY = ("sky130_fd_sc_hd__ss_100C_1v60.lib", "sky130_fd_sc_hd__ff_n40C_1v95.lib")
-CORNERS = ("slow", "fast")
+CORNERS = ("slow", "fast", "fast_override")    # the last at the ring rate that dac_override allows
 RESULTS = Path("results/sky130hd/lumir/base")
 LOGS = Path("logs/sky130hd/lumir/base")
 REPORTS = Path("reports/sky130hd/lumir/base")
@@ -59,14 +59,31 @@ def number(text, what):
     return value
 
 
+def check_annotation(words):
+    if len(words) != 7 or words[1::2] != ["unannotated", "loaded", "partial"]:
+        raise FlowError(f"unreadable annotation line: {' '.join(words)!r}")
+    counts = []
+    for word in words[2::2]:
+        if not word.isdigit():
+            raise FlowError(f"unreadable annotation line: {' '.join(words)!r}")
+        counts.append(int(word))
+    _, loaded, partial = counts
+    if loaded or partial:
+        raise FlowError(f"the extraction left {loaded} loaded drivers without parasitics and {partial} in part")
+
+
 def timing_figures(report):
     slacks = {}
     figures = {}
+    annotations = 0
     for line in report.splitlines():
         words = line.split()
         if not words:
             continue
-        if words[0] == "corner":
+        if words[0] == "annotation":
+            check_annotation(words)
+            annotations += 1
+        elif words[0] == "corner":
             if len(words) != 4 or words[1] not in CORNERS or words[2] not in ("setup_slack_ns", "hold_slack_ns"):
                 raise FlowError(f"unreadable slack line: {line!r}")
             slacks[(words[1], words[2])] = number(words[3], f"{words[2]} at {words[1]}")
@@ -75,6 +92,8 @@ def timing_figures(report):
                 raise FlowError(f"unreadable line: {line!r}")
             figures[words[0]] = number(words[1], words[0])
 
+    if annotations != 1:
+        raise FlowError(f"{annotations} parasitic annotation lines in the timing report, where one is expected")
     for kind in ("setup_slack_ns", "hold_slack_ns"):
         missing = [corner for corner in CORNERS if (corner, kind) not in slacks]
         if missing:
@@ -106,6 +125,7 @@ def run(folder, environ=None):
 
     environ["LUMIR_RESULTS"] = str(folder / RESULTS)
     environ["LUMIR_SDC"] = str(FLOW / "constraints.sdc")
+    environ["LUMIR_SPEF"] = str(folder / "lumir.spef")
     with open(folder / "timing.rpt", "w") as log:
         result = subprocess.run(["openroad", "-no_init", "-exit", str(FLOW / "timing.tcl")], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT, env=environ)

@@ -21,8 +21,10 @@ DRC_ENTRY = """violation type: Short
 """
 
 
-def timing_report(slow_setup, fast_setup, slow_hold, fast_hold):
+def timing_report(slow_setup, fast_setup, slow_hold, fast_hold, annotation="unannotated 86 loaded 0 partial 0",
+                  override_setup=0.9, override_hold=0.3):
     return f"""OpenROAD 26Q2
+annotation {annotation}
 corner slow setup_slack_ns {slow_setup}
 corner slow hold_slack_ns {slow_hold}
 corner fast setup_slack_ns {fast_setup}
@@ -30,6 +32,8 @@ corner fast hold_slack_ns {fast_hold}
 cell_count 4265
 area_um2 46930.5
 Startpoint: gearbox.buffer[37]$_DFFE_PP0P_
+corner fast_override setup_slack_ns {override_setup}
+corner fast_override hold_slack_ns {override_hold}
 """
 
 
@@ -65,16 +69,30 @@ def test_timing_figures_worst_in_both_orders():
     assert slow_worse["hold_slack_ns"] == fast_worse["hold_slack_ns"] == 0.08
 
 
+def test_timing_figures_take_the_override_rate():
+    figures = timing_figures(timing_report(0.40, 0.90, 0.30, 0.20, override_setup=-0.12, override_hold=0.05))
+    assert figures["setup_slack_ns"] == -0.12
+    assert figures["hold_slack_ns"] == 0.05
+
+
 @pytest.mark.parametrize("report", [
     "",
     timing_report(0.5, 1.2, 0.3, 0.04).replace("corner fast hold_slack_ns 0.04\n", ""),
     timing_report(0.5, 1.2, 0.3, 0.04).replace("cell_count 4265\n", ""),
+    timing_report(0.5, 1.2, 0.3, 0.04).replace("corner fast_override setup_slack_ns 0.9\n", ""),
     timing_report(0.5, 1.2, 0.3, 0.04).replace("area_um2 46930.5\n", ""),
     timing_report("abc", 1.2, 0.3, 0.04),
     timing_report("1e+30", 1.2, 0.3, 0.04),
     timing_report("nan", 1.2, 0.3, 0.04),
     timing_report(0.5, 1.2, 0.3, 0.04) + "corner typical setup_slack_ns 0.7\n",
     timing_report(0.5, 1.2, 0.3, 0.04) + "corner slow setup_slack_ns\n",
+    timing_report(0.5, 1.2, 0.3, 0.04).replace("annotation unannotated 86 loaded 0 partial 0\n", ""),
+    timing_report(0.5, 1.2, 0.3, 0.04) + "annotation unannotated 86 loaded 0 partial 0\n",
+    timing_report(0.5, 1.2, 0.3, 0.04, annotation="unannotated 87 loaded 1 partial 0"),
+    timing_report(0.5, 1.2, 0.3, 0.04, annotation="unannotated 86 loaded 0 partial 2"),
+    timing_report(0.5, 1.2, 0.3, 0.04, annotation="unannotated 86 loaded none partial 0"),
+    timing_report(0.5, 1.2, 0.3, 0.04, annotation="unannotated 86 partial 0 loaded 0"),
+    timing_report(0.5, 1.2, 0.3, 0.04, annotation="unannotated 86 loaded 0"),
 ])
 def test_timing_figures_refuses(report):
     with pytest.raises(FlowError):
@@ -82,7 +100,7 @@ def test_timing_figures_refuses(report):
 
 
 # KIT AND STEPS
-def fake_kit(tmp_path, makefile="finish:\n\t@exit 0\n"):
+def fake_kit(tmp_path, makefile="route:\n\t@exit 0\n"):
     flow_home = tmp_path / "orfs"
     flow_home.mkdir()
     (flow_home / "Makefile").write_text(makefile)
@@ -120,7 +138,7 @@ def test_missing_liberty_fails(tmp_path):
 
 
 def test_failed_step_fails(tmp_path):
-    environ = fake_kit(tmp_path, makefile="finish:\n\t@echo step failed; exit 2\n")
+    environ = fake_kit(tmp_path, makefile="route:\n\t@echo step failed; exit 2\n")
     with pytest.raises(FlowError, match="run.sh exited"):
         flow.run(tmp_path / "run", environ)
     assert "step failed" in (tmp_path / "run" / "flow.log").read_text()

@@ -359,12 +359,12 @@ Flow
 
 ``make flow`` (``python -m lumir.flow``, the bench ``flow`` in signoff) takes
 ``rtl/`` through the stock OpenROAD-flow-scripts on sky130hd with
-``flow/run.sh``: synthesis with ``read_slang``, floorplan, placement, clock
-trees, global and detailed routing, fill and the flow's own extraction. It
-then times the routed design in OpenROAD (``flow/timing.tcl``) at both
-corners, with that extraction and the constraints of
-``flow/constraints.sdc``, and prints the figures below. Every run starts from
-an empty folder, and the flow takes as many cores as ``nproc`` gives unless
+``flow/run.sh``, from synthesis with ``read_slang`` to the routed database,
+and stops there. ``flow/timing.tcl`` then extracts that database in OpenROAD
+with OpenRCX and the platform's rules, as the flow's final stage does, and
+times it with the constraints of ``flow/constraints.sdc``. Fill, the GDS, its
+merge and the final stage's reports are not made. Every run starts from an
+empty folder, and the flow takes as many cores as ``nproc`` gives unless
 ``NUM_CORES`` is set.
 
 .. list-table::
@@ -373,11 +373,17 @@ an empty folder, and the flow takes as many cores as ``nproc`` gives unless
    * - Figure
      - Meaning
    * - setup_slack_ns, hold_slack_ns
-     - worst slack over the slow and fast corners with the 5% derate, recovery and removal included
+     - worst slack over the slow and fast corners at 833 MHz and the fast
+       corner again at 1043 MHz, with the 5% derate, recovery and removal
+       included
    * - route_violations
      - violations after the detailed router's last iteration, which its DRC report must list as well
    * - cell_count, area_um2
      - placed cells and their area, fill and well taps left out
+
+The bench stops with an error when a pattern in the constraints matches no
+cell or pin, when the extraction leaves a driver with a load without
+parasitics, or when a line of the reports it reads can't be parsed.
 
 The settings that differ from the platform's are these:
 
@@ -389,7 +395,19 @@ The settings that differ from the platform's are these:
 - abc aims at 4.8 ns, and the kit's adder cells are not used. With them the
   16-bit clk4 and trk counters were ripple chains of half adders, 5.9 ns long
   at the slow corner.
-- The core is placed at 35% utilisation with a placement density of 0.5.
+- The core is placed at 35% utilisation with a placement density of 0.5, and
+  lies 4 µm inside the die. With the default 1 µm a port on met3 reached the
+  via stack under the met4 stripe at the core's edge, and the router ended
+  on two spacing faults that it could not move.
+- The global router keeps 10% of met1 (the platform keeps 80% of every
+  layer), so horizontal wiring goes to met3 and met1 is left to the pins
+  (``flow/fastroute.tcl``).
+- Pin access runs once, in the detailed router, with one access point a pin.
+  The global route step's own pass is skipped (``flow/pre_global_route.tcl``).
+- Antenna faults are repaired on the global routes with a 30% margin
+  (``flow/post_global_route.tcl``), so the detailed router needs no second
+  pass after its antenna check.
+- The stages' metric reports are skipped.
 
 Constraints
 ~~~~~~~~~~~
@@ -399,6 +417,12 @@ the fastest ring that the search or tracking can visit, which is code 64 at
 ff_cold (824 MHz), the search's first trial. The search goes above code 64
 only where code 64 runs below 625 MHz, and there code 127 gives at most
 650 MHz (ss_hot). Tracking keeps the ring near 625 MHz.
+
+A dac_override code above 64 can run the ring faster, up to 1043 MHz at code
+127 at ff_cold (Gated oscillator and bias, Margins with the extracted
+oscillator). The bench therefore times the fast corner a second time with a ck
+period of 0.959 ns. The ss rings stay below 660 MHz at any code. The typical
+corner, whose code 127 gives 841 MHz, is not timed.
 
 .. list-table::
    :header-rows: 1
@@ -414,7 +438,7 @@ only where code 64 runs below 625 MHz, and there code 127 gives at most
      - four ck periods
    * - clk10
      - 12.0, high for 4.8
-     - ten ck periods from the same divider as clk4, so the gearbox is timed as a synchronous transfer
+     - ten ck periods from the same divider as clk4, rising with it every 20 ck
    * - trk
      - 4.8
      - the tracking ring runs on the same DAC code as the gated ring, the search's trials included
@@ -435,25 +459,48 @@ early and late.
      - from rst_n
      - asynchronous, reaches only the reset synchroniser's clear pins
    * - false path
-     - into the first flop of each two-flop synchroniser (sweep, clear, status, code, and the request and acknowledge of the three snapshots)
-     - a level from another clock, resolved by the second flop
+     - into the first flop of reset_sync, sweep_sync, clear_meta, clean_sync
+       and code_sync, and of the request and acknowledge of the three
+       snapshots
+     - a level from another clock, resolved by the second flop (reset_sync.meta
+       has a constant D)
+   * - max delay 12 ns without clock latency, no hold check
+     - ctle_sel.done and ctle_sel.none into done_sync.meta and none_sync.meta
+     - done rises two clk10 cycles after none, and the bound on each path
+       keeps their skew well inside those cycles, so done never crosses
+       ahead of none
+   * - max delay 9.6 ns (8 ck) with clock latency
+     - gearbox.buffer into gearbox.word
+     - a half is read 8 ck after its last bit is written and 22 ck before it
+       is written again, where STA alone would allow 2 ck. Hold keeps its
+       default check.
    * - max delay 16 ns without clock latency, no hold check
      - the snapshots' held counts into ref_clk
      - read two flops after the acknowledge toggles
    * - max delay 16 ns without clock latency, no hold check
      - best and the pass map of the sweep into ref_clk
-     - taken once done has crossed its synchroniser
-   * - max delay 4.8 ns without clock latency, no hold check
-     - the demux_rst register into the resets of clk4 and clk10, the pdr register into those of trk
-     - the release starts the clocks, so every register must leave reset on the first or second edge
+     - settled two clk10 cycles before done rises and read two (the map) or
+       three (best) ref_clk edges after done_sync.meta takes done, so at
+       least 56 ns after they settle
+   * - false path
+     - from word_rst_n into clk4 and clk10, from trk_rst_n into trk
+     - released one ref_clk cycle before demux_rst and pdr start the clocks,
+       so every register leaves reset with its clock stopped
+
+The exceptions find their registers and pins by name patterns, and the
+constraints stop with an error when a pattern matches nothing in the flat
+netlist, whether at synthesis, after the clock trees or in the bench. The
+held counts (``hold`` in lumir_snapshot) are named ``value`` after
+synthesis.
 
 Figures
 ~~~~~~~
 
-``make flow NUM_CORES=3`` on commit 81db07d (ORFS and OpenROAD 26Q2 as
-installed, yosys 0.69) gave the figures below, and the worst paths are taken
-from its ``timing.rpt``. ``signoff sim signoff/lumir.toml flow --corner tt``
-on the same commit gave the same five figures.
+``make flow NUM_CORES=3`` and ``make flow NUM_CORES=2`` on commit 0efef5b
+(ORFS and OpenROAD 26Q2 as installed, yosys 0.69) gave the same figures, the
+same database after every stage and the same ``timing.rpt``, from which the
+paths below are taken. ``signoff sim signoff/lumir.toml flow --corner tt`` on
+the same code, with only comments changed, gave the same five figures.
 
 .. list-table::
    :header-rows: 1
@@ -461,25 +508,98 @@ on the same commit gave the same five figures.
    * - Figure
      - Value
    * - Cells, area
-     - 4660 cells, 47199 µm²
+     - 5262 cells, 52922 µm²
    * - Worst setup slack
-     - +0.053 ns at slow, gearbox.buffer[38] (clk4) to gearbox.word[8] (clk10)
+     - +0.257 ns at slow, acq.trk_count[4] to acq.code[4] (ref_clk)
    * - Worst hold slack
-     - +0.087 ns at fast, removal of acq.clk4_first[6] from reset_sync.q (ref_clk)
+     - +0.087 ns at fast, removal of acq.code[5] from reset_sync.q (ref_clk)
    * - Route violations
      - 0
 
-The worst setup path is the gearbox transfer, which STA times from each clk4
-edge to the next clk10 edge, two ck periods (2.4 ns) later. A half is in fact
-read 8 ck periods after its last bit is written. The path is a flip-flop and
-a mux4 (0.83 and 1.08 ns at the slow corner), which repair did not shorten
-with a setup margin of either 0.1 or 0.2 ns. The worst hold slack of a data
-path is +0.140 ns at fast, into the second flop of the sweep synchroniser.
+.. list-table::
+   :header-rows: 1
 
-The run took 15 minutes on 3 cores and 35 CPU minutes, while other
-simulations loaded the machine. Pin access, which the global and the
-detailed router each compute, took 10.5 CPU minutes of that, and the
-detailed router's iterations 18.
+   * - Corner
+     - Setup slack (ns)
+     - Hold slack (ns)
+   * - slow, 833 MHz
+     - +0.257
+     - +0.247
+   * - fast, 833 MHz
+     - +1.414
+     - +0.087
+   * - fast, 1043 MHz
+     - +0.932 (q[2] to gearbox.buffer[18], clk4)
+     - +0.087
+
+The worst setup path is the tracking step's decision in lumir_acq, 26 cells
+from the trk count through the band and the comparison to the code. The
+gearbox transfer has +7.14 ns under its 8 ck bound at slow and +0.22 ns of
+hold at fast. done and none reach their synchronisers in 0.84 and 0.81 ns at
+slow. The worst hold slack of a data path is +0.144 ns at fast, from
+clk4_snapshot.ack_meta to clk4_snapshot.ack_sync. Of the 5262 cells, 269 are
+delay cells that hold repair put on the register port's inputs and on the
+outputs, whose minimum delays count from the ideal clock at the port.
+
+CPU time
+~~~~~~~~
+
+The bench took 18.0 CPU minutes (user and system time of its children) on 3
+cores and 16.8 on 2, in 9.3 and 9.9 minutes. With the settings of 81db07d it
+had taken 35 to 41. The table gives the runs that led to the present
+settings, all on 3 cores while other simulations loaded the machine to a load
+average of 2 to 16, which alone moved the time of a step by up to 40%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU (min)
+     - Result
+   * - settings of 81db07d, present constraints
+     - above 41, stopped
+     - 13.2 up to the end of global routing, of which 6.8 in pin access,
+       then 7.6 in pin access again and 20.1 in five routing iterations,
+       which left two spacing faults between reg_wdata[25] and the PDN that
+       stubborn-tile iterations could not clear
+   * - routed database timed directly, 4 µm margin, met1 kept for pins, one
+       pin access pass with one access point
+     - 21.0
+     - +0.016 ns (the gearbox at 2 ck), a stubborn-tile iteration (3.4) and an
+       antenna repair with a second pin access and routing pass (3.4)
+   * - the same with antenna margin on the global routes and the gearbox bound
+     - 18.4
+     - +0.257 ns, five routing iterations, no second pass
+   * - the same at 50% utilisation and density 0.6
+     - 19.4
+     - +0.137 ns, no faster routing
+   * - present settings with a one-site pad in both placements
+     - 14.9
+     - -0.050 ns in lumir_acq, rejected
+   * - present settings with a one-site pad in detailed placement
+     - 19.6
+     - +0.002 ns, a stubborn-tile iteration and an antenna pass, rejected
+
+Runs of single steps on the same databases showed where the time goes:
+
+- Pin access alone took 7.1 CPU minutes with the router's default of three
+  access points a pin and 1.7 with one.
+- The first routing iteration on the same placement took 4.9 CPU minutes
+  with 2495 violations at the platform's met1 adjustment of 0.2, 3.9 with
+  1870 at 0.5, 3.6 with 1386 at 0.8 and 3.2 with 1207 at 0.9.
+- The stages after routing (fill, the final report with OpenRCX, the images
+  and the GDS merge) took 0.9 CPU minutes. Their SPEF was the same, line for
+  line, as the one ``flow/timing.tcl`` writes, and both gave the same
+  timing.
+- Pin access and three routing iterations gave the same violation counts on
+  2 and 3 threads and took 6.6 CPU minutes on 3 and 8.2 on 2, the latter
+  under a heavier load, so the thread count was not seen to change the CPU
+  time.
+
+Of the present 17 to 18 CPU minutes, detailed routing takes about 10 (2.5 of
+pin access, four iterations of 1.5 to 2), global routing with its repair 2.8,
+placement 2.5, the clock trees 0.8, synthesis and floorplan 1 and the timing
+of the routed database 0.7.
 
 Testbench
 ---------

@@ -1,3 +1,6 @@
+import os
+import subprocess
+
 import pytest
 
 from lumir import flow
@@ -142,3 +145,35 @@ def test_failed_step_fails(tmp_path):
     with pytest.raises(FlowError, match="run.sh exited"):
         flow.run(tmp_path / "run", environ)
     assert "step failed" in (tmp_path / "run" / "flow.log").read_text()
+
+
+# CONSTRAINTS
+PORTS = """module lumir_top (
+  input ref_clk, input rst_n, input [3:0] q, input clk4, input clk10, input trk,
+  output [6:0] dac_code, output [2:0] ctle_code, output pd, output pdr, output gate_en,
+  output demux_rst, output offset_fast, output [9:0] rx_word, output [9:0] pattern,
+  input [2:0] reg_addr, input [47:0] reg_wdata, input reg_we, output [47:0] reg_rdata,
+  output [2:0] state, output trained, output timeout, output lost, output range_low,
+  output range_high);
+endmodule
+"""
+
+READ = """read_lef $::env(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
+read_lef $::env(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef
+read_liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+read_verilog ports.v
+link_design lumir_top
+read_sdc $::env(LUMIR_SDC)
+puts "constraints read"
+"""
+
+
+def test_constraints_refuse_a_netlist_without_their_registers(tmp_path):
+    (tmp_path / "ports.v").write_text(PORTS)
+    (tmp_path / "read.tcl").write_text(READ)
+    environ = dict(os.environ, LUMIR_SDC=str(flow.FLOW / "constraints.sdc"))
+    result = subprocess.run(["openroad", "-no_init", "-exit", "read.tcl"], cwd=tmp_path, env=environ,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert "no pin matches reset_sync.meta*/D" in result.stdout + result.stderr
+    assert "constraints read" not in result.stdout

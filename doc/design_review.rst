@@ -353,7 +353,11 @@ each covering case fails on the logic before the repair and passes after it
        release one ref_clk cycle ahead of them, while the clocks are still
        stopped, so their release is a true false path.
      - Case ``reset_order`` (every release one cycle ahead, no late
-       assertion), the reset test (``make reset``) and every other case.
+       assertion), the reset test (``make reset``) and every other case. The
+       flow's constraints take the release of ``word_rst_n`` and
+       ``trk_rst_n`` into the clk4, clk10 and trk domains as a false path, and
+       rows ``slack_setup`` and ``slack_hold`` time the rest
+       (doc/logic.rst, Constraints).
    * - L5
      - The CTLE sweep raised ``none`` and ``done`` on the same clk10 edge and
        they crossed as one two-flop bus, so on a silent line ``done`` could be
@@ -369,4 +373,6 @@ each covering case fails on the logic before the repair and passes after it
        cycles before ``done``, no glitch of ``ctle_code``), and ``make
        synth``, which fails when a synchroniser's first flop is fed by
        logic. The skew of a two-flop bus cannot be shown in a zero-delay
-       simulation.
+       simulation, so the flow's constraints bound each path into the
+       ``done`` and ``none`` synchronisers to 12 ns, inside the 24 ns by which
+       ``done`` trails ``none`` at the fastest timed ring.

@@ -117,7 +117,10 @@ Tracking counts trk in 2048-cycle windows in TRACK, IDLE and WAKE. A count
 more than the band above the target steps the DAC down one code, and one more
 than the band below it steps the DAC up. A step asked for beyond code 0 or
 127 sets ``range_low`` or ``range_high`` instead, and the flag clears at the
-next window that asks for no such step. The words never enter tracking.
+next window that asks for no such step. The words never enter tracking. The
+window's band is registered on the cycle its count arrives and the window is
+judged on the next one, so the band's arithmetic and the compare do not share
+one ref_clk cycle at the slow corner.
 
 The band is half a step plus the capture error. Each count of the handshake
 is within one count of the true one, so the counts of two codes either side of

@@ -147,7 +147,7 @@ module lumir_acq (
     end
 
   // SEARCH AND TRACKING
-  typedef enum logic [2:0] {A_IDLE, A_PROBE, A_TRIAL, A_NEAR, A_FINAL, A_DIVIDE, A_TRACK} acq_t;
+  typedef enum logic [2:0] {A_IDLE, A_PROBE, A_TRIAL, A_NEAR, A_FINAL, A_DIVIDE, A_TRACK, A_JUDGE} acq_t;
 
   acq_t        phase;
   logic [2:0]  bit_index;
@@ -391,7 +391,9 @@ module lumir_acq (
             end
 
           // A window counts only if the override stayed clear and, for lost, TRACK held from its
-          // start, because an idle resets the clk4 counter and an override moves the rings.
+          // start, because an idle resets the clk4 counter and an override moves the rings. The
+          // band is registered here and the window judged in A_JUDGE, to keep the band's arithmetic
+          // and the compare out of one ref_clk cycle.
           A_TRACK:
             if (meter_done) begin
               phase   <= A_IDLE;
@@ -399,26 +401,9 @@ module lumir_acq (
               if (track && !trk_dead)
                 last_trk <= trk_count;
               if (track && !trk_dead && window_steady && !hold) begin
+                phase         <= A_JUDGE;
                 half          <= band;
                 stepped_count <= trk_count;
-                if (trk_count > target + band) begin
-                  range_high <= 1'b0;
-                  range_low  <= (code == 7'd0);
-                  if (code != 7'd0) begin
-                    code    <= code - 7'd1;
-                    stepped <= 1'b1;
-                  end
-                end else if (trk_count + band < target) begin
-                  range_low  <= 1'b0;
-                  range_high <= (code == 7'd127);
-                  if (code != 7'd127) begin
-                    code    <= code + 7'd1;
-                    stepped <= 1'b1;
-                  end
-                end else begin
-                  range_low  <= 1'b0;
-                  range_high <= 1'b0;
-                end
               end
               if (gated && window_gated && use_clk4 && !clk4_dead) begin
                 last_clk4 <= clk4_count;
@@ -431,6 +416,28 @@ module lumir_acq (
               if (!gated)
                 window_gated <= 1'b0;
             end
+
+          A_JUDGE: begin
+            phase <= A_IDLE;
+            if (trk_count > target + half) begin
+              range_high <= 1'b0;
+              range_low  <= (code == 7'd0);
+              if (code != 7'd0) begin
+                code    <= code - 7'd1;
+                stepped <= 1'b1;
+              end
+            end else if (trk_count + half < target) begin
+              range_low  <= 1'b0;
+              range_high <= (code == 7'd127);
+              if (code != 7'd127) begin
+                code    <= code + 7'd1;
+                stepped <= 1'b1;
+              end
+            end else begin
+              range_low  <= 1'b0;
+              range_high <= 1'b0;
+            end
+          end
 
           default:
             phase <= A_IDLE;

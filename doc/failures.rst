@@ -490,3 +490,20 @@ Shortened lane stops at the bit comparison
   bits or more to finish. The shortened runs in "Clock recovery in the
   lane" (Time step) were read from their ``lane.dat``, with the same
   comparison over the bits they hold.
+
+KLU stopped the lane on a pad's ESD diode
+  With ``option klu`` in every run, the full lane at tt (DAC code 45, CTLE
+  code 4) stopped with "Timestep too small" on the ESD diode of a pad at
+  2.1 to 7.2 ns with the lane's rshunt and gmin, with rshunt 10 Gohm and
+  with gmin alone, and at 0.9 to 18.7 ns with gear, pivrel 1e-2, reltol
+  5e-4 or trtol 3 added. Runs of the first 40 ns had passed with each of
+  these, so only full-length runs decide. An abstol of 100 pA, against
+  currents of tens of uA in the slice, let the full lane through at all
+  five corners at the DAC codes of the signoff run of c621b63 (45, 109,
+  107, 18 and 31, CTLE code 4), in 640 to 970 CPU seconds, where Sparse
+  had taken 1040 s on one core at tt. At tt it moved the
+  first-bit phases by 0.0001 UI, the ring period by 0.0001 UI and the eye
+  height by 0.5 mV against Sparse, and compared 256 bits against 260,
+  because one clk4 edge fell on the other side of the window's end. The
+  lane takes KLU with that abstol and runs once more on Sparse, with
+  ``solver_retries`` printed, if KLU still fails.

@@ -25,6 +25,14 @@ PREAMBLE_MEAN_LIMIT = 2e-3
 # first step, and it failed at 1.8 ps at ff_cold.
 MAX_STEP_PS = 25
 MEAN_SKIP_BITS = 8
+# KLU takes half the CPU time of Sparse here. With the options above alone it stopped on a pad's
+# ESD diode at 2 to 19 ns at tt, with gear, pivrel 1e-2, reltol 5e-4 or trtol 3 as well, and
+# an abstol of 100 pA, against currents of tens of uA in the slice, lets it through. A lane that
+# still fails runs again on Sparse with the default abstol, and says so.
+SOLVER_LINES = {
+    "klu": [".option abstol=1e-10"],
+    "sparse": [".options sparse"],
+}
 NO_DRIFT = "no drift run: the trained slice parameters carry no drift figure (drift_per_kelvin null)"
 
 PROBES = {
@@ -57,7 +65,7 @@ def level(bit, vdd):
     return f"{vdd}" if bit else "0"
 
 
-def deck(channel, header, netlist, vdd, dac_code, ctle_code, bits, tstop):
+def deck(channel, header, netlist, vdd, dac_code, ctle_code, bits, tstop, solver="klu"):
     codes = [(dac_code >> i) & 1 for i in range(7)]
     ctle = [(ctle_code >> i) & 1 for i in range(3)]
     positive, negative = transmitter.pwl(bits, t0=LEAD_IN)
@@ -103,6 +111,9 @@ def deck(channel, header, netlist, vdd, dac_code, ctle_code, bits, tstop):
         "* gear integration, reltol 5e-4, a 40 ps step, minbreak 1 ps, rshunt or gmin alone. 1 Tohm",
         "* from every node to ground and a gmin of 100 pS together clear it at both corners.",
         ".option rshunt=1e12 gmin=1e-10",
+    ]
+    lines += SOLVER_LINES[solver]
+    lines += [
         "",
         ".control",
         f"tran 50p {tstop:.4g} 0 {MAX_STEP_PS}p",
@@ -208,8 +219,18 @@ def run(channel, corner, folder, header, netlist, vdd, preamble=48, bits=254, ct
     pattern = preamble_bits(preamble) + payload
     tstop = LEAD_IN + len(pattern) * UI
 
-    text = deck(channel, header, netlist, vdd, dac_code, ctle_code, pattern, tstop)
-    spice.run(text, folder, "lane")
+    retries = 0
+    for solver in SOLVER_LINES:
+        text = deck(channel, header, netlist, vdd, dac_code, ctle_code, pattern, tstop, solver)
+        try:
+            spice.run(text, folder, "lane")
+            break
+        except spice.SimulationError:
+            if solver == list(SOLVER_LINES)[-1]:
+                raise
+            retries += 1
+            print(f"# lane: ngspice failed with {solver}, running again with the next solver", file=sys.stderr)
+    figures["solver_retries"] = retries
     time, waves = spice.read_wrdata(folder / "lane.dat", list(PROBES))
 
     # the first compared word starts well after the preamble has passed the demux

@@ -98,7 +98,21 @@ def ramp_points(centre_mv, half_mv, mv_per_ns, direction):
     return [(0.0, 0.0), (STEP_AT, 0.0), (STEP_AT + STEP_EDGE, start), (ramp_end, stop)], ramp_end
 
 
-def deck(header, netlist, points, tstop, vdd, method="trap", max_step=10e-12):
+def stop_lines(start, vdd, sampler_only):
+    """Measures of the crossings that a ramp is read for, and autostop once they are all found.
+
+    The ramp is read only up to its first change of q after start, and of d and the mid tap
+    when those are wanted, so the rest of it need not be run. A crossing that never comes
+    leaves the run to its stop time, and the reading fails as before.
+    """
+    lines = [f".meas tran cross_q when v(q)={vdd / 2:g} cross=1 td={start:.6g}"]
+    if not sampler_only:
+        lines += [f".meas tran cross_d when v(d)={vdd / 2:g} cross=1 td={start:.6g}",
+                  f".meas tran cross_mid when v(midp)=v(midn) cross=1 td={start:.6g}"]
+    return lines + [".option autostop"]
+
+
+def deck(header, netlist, points, tstop, vdd, method="trap", max_step=10e-12, stop=None):
     # Each 50 ohm side swings the level into a 50 ohm leg, so the pads see it differentially.
     positive = " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
     negative = " ".join(f"{time:.6g} {-level:.6g}" for time, level in points)
@@ -160,6 +174,9 @@ def deck(header, netlist, points, tstop, vdd, method="trap", max_step=10e-12):
         "* The operating point can leave the output latch half way, so it is set to a state",
         f".nodeset v(xsmp.qi)=0 v(xsmp.qbi)={vdd}",
         f".option rshunt=1e12 gmin=1e-10 method={method}",
+    ]
+    lines += stop or []
+    lines += [
         "",
         ".control",
         f"tran 10p {tstop:.4g} 0 {max_step:.3g}",
@@ -175,6 +192,8 @@ def deck(header, netlist, points, tstop, vdd, method="trap", max_step=10e-12):
 def ramp(folder, header, netlist, vdd, centre_mv, half_mv, mv_per_ns, direction, sampler_only=False):
     points, ramp_end = ramp_points(centre_mv, half_mv, mv_per_ns, direction)
     tstop = ramp_end + UI
+    start = STEP_AT + STEP_EDGE + SETTLE
+    stop = stop_lines(start, vdd, sampler_only)
 
     # Some mismatch samples collapse the time step at a clock edge, or in the first step, with one
     # integration setting and run with another. Each setting gets its own folder, and a ramp fails
@@ -182,13 +201,12 @@ def ramp(folder, header, netlist, vdd, centre_mv, half_mv, mv_per_ns, direction,
     for attempt, (method, max_step) in enumerate(SOLVERS):
         run_folder = Path(folder) / f"{method}_{max_step * 1e12:.0f}ps"
         try:
-            spice.run(deck(header, netlist, points, tstop, vdd, method, max_step), run_folder, "ramp")
+            spice.run(deck(header, netlist, points, tstop, vdd, method, max_step, stop), run_folder, "ramp")
             break
         except spice.SimulationError:
             if attempt == len(SOLVERS) - 1:
                 raise
     time, waves = spice.read_wrdata(run_folder / "ramp.dat", list(PROBES))
-    start = STEP_AT + STEP_EDGE + SETTLE
     sampler, resolution = clocked_threshold(time, waves["pad"], waves["ck"], waves["q"], vdd / 2, vdd / 2,
                                             start)
     if sampler_only:

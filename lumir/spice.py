@@ -16,11 +16,16 @@ LIMITS = ROOT / "signoff" / "lumir.limits.toml"
 CIRCUITS = ROOT / "circuits"
 COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 
+# ngspice takes Sparse 1.3 unless told otherwise. KLU cut the gating run's CPU by a quarter at
+# tt, and its ck edges agree with Sparse's within 0.2 ps once the ring is running. A deck that
+# sets .options sparse (the noise runs, and a lane that failed on KLU) keeps Sparse, because its
+# own options come later.
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
 set numdgt=10
 set ngbehavior=hsa
+option klu
 """
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)")

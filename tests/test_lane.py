@@ -37,3 +37,18 @@ def test_lane_with_codes_by_hand_says_nothing_of_drift(monkeypatch, tmp_path, ca
     monkeypatch.setattr(lane, "run", lambda *args: dict(figures))
     assert lane.main(["--corner", "tt", "--dir", str(tmp_path), "--dac-code", "45", "--ctle-code", "4"]) == 0
     assert "drift" not in capsys.readouterr().out
+
+
+def test_a_lane_that_fails_on_klu_runs_again_on_sparse_and_then_fails(monkeypatch, tmp_path):
+    decks = []
+
+    def fail(text, folder, name="run"):
+        decks.append(text)
+        raise spice.SimulationError("timestep too small")
+
+    monkeypatch.setattr(spice, "run", fail)
+    with pytest.raises(spice.SimulationError, match="timestep"):
+        lane.run("long", "tt", tmp_path, "header.spice", "cells.spice", 1.8, dac_code=45, ctle_code=4)
+    assert len(decks) == 2
+    assert ".option abstol=1e-10" in decks[0] and ".options sparse" not in decks[0]
+    assert ".options sparse" in decks[1] and "abstol" not in decks[1]

@@ -136,3 +136,23 @@ def test_ramp_points_cross_the_centre_in_the_given_direction(direction):
 def test_ramp_points_reject_a_bad_direction():
     with pytest.raises(ValueError):
         offset.ramp_points(0.0, 4.0, 0.2, 0)
+
+
+def test_a_coarse_ramp_stops_after_q_d_and_the_mid_tap_have_crossed():
+    lines = offset.stop_lines(6e-9, 1.8, sampler_only=False)
+    assert lines == [".meas tran cross_q when v(q)=0.9 cross=1 td=6e-09",
+                     ".meas tran cross_d when v(d)=0.9 cross=1 td=6e-09",
+                     ".meas tran cross_mid when v(midp)=v(midn) cross=1 td=6e-09",
+                     ".option autostop"]
+
+
+def test_a_fine_ramp_stops_after_q_alone():
+    lines = offset.stop_lines(6e-9, 1.8, sampler_only=True)
+    assert lines == [".meas tran cross_q when v(q)=0.9 cross=1 td=6e-09", ".option autostop"]
+
+
+def test_the_stop_lines_come_before_the_control_block():
+    points, end = offset.ramp_points(0.0, 4.0, 0.2, 1)
+    text = offset.deck("h", "n", points, end, 1.8, stop=offset.stop_lines(6e-9, 1.8, True))
+    assert text.index(".option autostop") < text.index(".control")
+    assert "autostop" not in offset.deck("h", "n", points, end, 1.8)

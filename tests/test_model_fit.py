@@ -83,3 +83,43 @@ def test_limiter_level_needs_compression():
         fit.limiter_level(2.0, 0.2, 0.5)
     with pytest.raises(fit.FitError):
         fit.limiter_level(-2.0, 0.2, 0.1)
+
+
+def plain_fit(f, h, zeros, poles, band, start):
+    """The fit as least_squares takes it by default: Rational, np.unwrap and its own differences."""
+    from scipy.optimize import least_squares
+    inside = (f >= band[0]) & (f <= band[1])
+    f, h = f[inside], h[inside]
+    target = np.log(h)
+    target_phase = np.unwrap(np.angle(h))
+
+    def residual(x):
+        if np.any(np.abs(x) > 50):
+            return np.full(2 * f.size, 1e3)
+        with np.errstate(all="ignore"):
+            value = fit.Rational(float(np.exp(x[0])), list(np.exp(x[1:1 + zeros])), list(np.exp(x[1 + zeros:])))(f)
+        if not np.all(np.isfinite(value)) or np.any(value == 0):
+            return np.full(2 * f.size, 1e3)
+        phase = np.unwrap(np.angle(value))
+        phase += 2 * np.pi * np.round((target_phase[0] - phase[0]) / (2 * np.pi))
+        return np.concatenate((np.log(np.abs(value)) - target.real, phase - target_phase))
+
+    return least_squares(residual, start, method="lm", max_nfev=4000)
+
+
+@pytest.mark.parametrize("zeros, poles", [(2, 4), (0, 2)])
+def test_rational_takes_the_same_steps_as_least_squares_by_default(zeros, poles):
+    # a delay and a ripple that no rational of this order fits, so the fit iterates
+    h = response(F, 1.2, [60e6, 300e6], [40e6, 900e6, 1.5e9, 4e9]) * np.exp(-2j * np.pi * F * 50e-12)
+    h = h * (1 + 0.05 * np.sin(F / 3e8))
+    band = (1e6, 5e9)
+    low, high = np.log(band[0] * 10), np.log(band[1])
+    z = np.linspace(low, 0.5 * (low + high), zeros) - 1.0 if zeros else np.array([])
+    p = np.linspace(0.5 * (low + high), high, poles) - 1.0
+    start = np.concatenate(([np.log(np.abs(h[0]))], z, p))
+    reference = plain_fit(F, h, zeros, poles, band, start)
+    assert reference.nfev > 20
+    fitted = fit.rational(F, h, zeros, poles, band, starts=[start])
+    assert fitted.gain == float(np.exp(reference.x[0]))
+    assert list(fitted.zeros) == list(np.exp(reference.x[1:1 + zeros]))
+    assert list(fitted.poles) == list(np.exp(reference.x[1 + zeros:]))

@@ -510,10 +510,11 @@ KLU stopped the lane on a pad's ESD diode
 
 Fitting the link model took a minute a corner
   ``fit.link_parameters`` took 53 to 74 CPU seconds at tt, once in each of
-  the lane, model and short benches at every corner. Three of its 30
-  least-squares fits (the third start at CTLE codes 0, 1 and 2, say) ran
-  to their limit of 4000 evaluations, and seven in eight residuals were
-  the forward differences of the Jacobian, one parameter at a time. The
+  the lane, model and short benches at every corner. Four of its 30
+  least-squares fits ran to their limit of 4000 evaluations and two more
+  to 3320 and 3609, all of them CTLE fits from one of the three starts,
+  and seven in eight residuals were the forward differences of the
+  Jacobian, one parameter at a time. The
   residual now takes all of them in one pass, with the same arithmetic,
   and the fit takes 20 to 25 CPU seconds. The link parameters at tt came
   out the same, bit for bit, and a test holds the fit to least_squares'

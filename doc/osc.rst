@@ -215,8 +215,9 @@ and the model's block runs on their own ring deck. The search runs codes 0, 64
 and 127 and fits the period as a quadratic in 1/I, with I(c) = (88 + c mod
 16) (13/11)^(c div 16) from the DAC's design. The fit is scaled to pass
 through every run, the ratio of run to fit being interpolated in code. The
-search then runs the predicted nearest code and its neighbour across
-625 MHz. When no two adjacent runs enclose 625 MHz, the fit is redone through
+search then runs the predicted nearest code, and after it the neighbour on
+the side of 625 MHz that this run shows, so a prediction one code off costs
+no third run. When no two adjacent runs enclose 625 MHz, the fit is redone through
 all runs and the next guess is taken between the runs that do enclose it. The
 search ends when two adjacent runs enclose 625 MHz, so the chosen code and its
 neighbour on the far side are always runs. The search fails on a run that

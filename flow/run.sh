@@ -19,11 +19,32 @@ run=$(cd "$run" && pwd)
 rm -rf "$run/logs" "$run/objects" "$run/reports" "$run/results"
 cd "$run"
 
+# Threads: NUM_CORES when it is given, else the cores that other jobs leave idle, read from
+# /proc/stat over one second before each of the two parts, and at least one. Under signoff the
+# flow is often the last job, with the machine free for routing. The figures and every stage's
+# database were the same on 2 and 3 threads.
+idle_cores() {
+  local cpu user nice system idle iowait irq softirq steal rest total1 idle1 total2 idle2 cores free
+  read -r cpu user nice system idle iowait irq softirq steal rest < /proc/stat
+  total1=$((user + nice + system + idle + iowait + irq + softirq + steal)); idle1=$((idle + iowait))
+  sleep 1
+  read -r cpu user nice system idle iowait irq softirq steal rest < /proc/stat
+  total2=$((user + nice + system + idle + iowait + irq + softirq + steal)); idle2=$((idle + iowait))
+  cores=$(getconf _NPROCESSORS_ONLN)
+  free=$(( (2 * (idle2 - idle1) * cores + (total2 - total1)) / (2 * (total2 - total1)) ))
+  echo $(( free < 1 ? 1 : free ))
+}
+
 # ORFS writes into its working folder, so it runs from the run folder. The flow stops at the
 # routed database, which flow/timing.tcl extracts and times, so the GDS, its merge and the final
-# report are not made.
-make -f "$FLOW_HOME/Makefile" \
-  DESIGN_CONFIG="$flow/config.mk" \
-  WORK_HOME="$run" \
-  NUM_CORES="${NUM_CORES:-$(nproc)}" \
-  route
+# report are not made. The clock tree and routing are two calls, so that routing takes the
+# threads free when it starts.
+for target in cts route; do
+  threads=${NUM_CORES:-$(idle_cores)}
+  echo "run.sh: $target on $threads threads"
+  make -f "$FLOW_HOME/Makefile" \
+    DESIGN_CONFIG="$flow/config.mk" \
+    WORK_HOME="$run" \
+    NUM_CORES="$threads" \
+    "$target"
+done

@@ -163,8 +163,9 @@ def search(measure, found=None, target_hz=TARGET_HZ, both=False):
 
     measure(codes) runs a list of codes and returns their frequencies in the same order. found
     holds runs made before, and START_CODES are run first where missing. Each round runs the
-    predicted nearest code and its neighbour across the target. The search ends when two
-    adjacent runs enclose the target, so the chosen code and the neighbour on the far side
+    predicted nearest code, then its neighbour on the side of the target that this run shows,
+    so a prediction on the wrong side of the target costs no third run. The search ends when
+    two adjacent runs enclose the target, so the chosen code and the neighbour on the far side
     are runs. With both set, the chosen code's other neighbour is then run as well.
     """
     found = dict(found or {})
@@ -195,8 +196,10 @@ def search(measure, found=None, target_hz=TARGET_HZ, both=False):
         table = predicted(found)
         inside = np.arange(below, above + 1)
         guess = int(inside[np.argmin(np.abs(table[inside] - target_hz))])
-        across = guess - 1 if table[guess] > target_hz else guess + 1
-        run([guess, across])
+        run([guess])
+        _checked(found, target_hz)
+        if found[guess] != target_hz:
+            run([guess - 1 if found[guess] > target_hz else guess + 1])
     raise SearchError(f"no code nearest {target_hz / 1e6:.3f} MHz after {SEARCH_ROUNDS} rounds")
 
 

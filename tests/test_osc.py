@@ -122,7 +122,22 @@ def test_law_in_the_fit_needs_one_round():
     assert code == truly_nearest(ring, 625e6)
     across = code - 1 if ring(code) > 625e6 else code + 1
     assert sorted(found) == sorted({*osc.START_CODES, code, across})
-    assert [sorted(c) for c in calls] == [list(osc.START_CODES), sorted([code, across])]
+    assert calls == [list(osc.START_CODES), [code], [across]]
+
+
+def test_a_prediction_on_the_wrong_side_costs_no_third_run():
+    # the start runs follow the law, and every other code runs 0.6% off it, so that the predicted
+    # code lands on the other side of the target than the table puts it
+    before = {c: ring(c) for c in osc.START_CODES}
+    table = osc.predicted(before)
+    guess = int(np.argmin(np.abs(table - 625e6)))
+    factor = 0.994 if table[guess] > 625e6 else 1.006
+    across = guess + 1 if table[guess] > 625e6 else guess - 1
+    assert (factor * ring(guess) - 625e6) * (table[guess] - 625e6) < 0
+    calls = []
+    code, found = search(batch(lambda c: factor * ring(c), calls), dict(before), target_hz=625e6)
+    assert calls == [[guess], [across]]
+    assert code in (guess, across) and len(found) == 5
 
 
 @pytest.mark.parametrize("target", np.linspace(470e6, 830e6, 25))

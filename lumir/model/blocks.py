@@ -251,7 +251,7 @@ def ring_table(codes, values):
 
 
 def ring_codes(measure_code, found=None, target_hz=TARGET_HZ):
-    """osc.search on runs of (ring, track), two at a time, as (nearest code, runs by code)."""
+    """osc.search on runs of (ring, track), as (nearest code, runs by code)."""
     found = dict(found or {})
 
     def ring_runs(codes):

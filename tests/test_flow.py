@@ -103,7 +103,7 @@ def test_timing_figures_refuses(report):
 
 
 # KIT AND STEPS
-def fake_kit(tmp_path, makefile="route:\n\t@exit 0\n"):
+def fake_kit(tmp_path, makefile="cts:\n\t@exit 0\nroute:\n\t@exit 0\n"):
     flow_home = tmp_path / "orfs"
     flow_home.mkdir()
     (flow_home / "Makefile").write_text(makefile)
@@ -141,10 +141,35 @@ def test_missing_liberty_fails(tmp_path):
 
 
 def test_failed_step_fails(tmp_path):
-    environ = fake_kit(tmp_path, makefile="route:\n\t@echo step failed; exit 2\n")
+    environ = fake_kit(tmp_path, makefile="cts:\n\t@exit 0\nroute:\n\t@echo step failed; exit 2\n")
     with pytest.raises(FlowError, match="run.sh exited"):
         flow.run(tmp_path / "run", environ)
     assert "step failed" in (tmp_path / "run" / "flow.log").read_text()
+
+
+def test_failed_clock_tree_stops_before_routing(tmp_path):
+    environ = fake_kit(tmp_path, makefile="cts:\n\t@echo cts failed; exit 2\nroute:\n\t@echo routed\n")
+    with pytest.raises(FlowError, match="run.sh exited"):
+        flow.run(tmp_path / "run", environ)
+    log = (tmp_path / "run" / "flow.log").read_text()
+    assert "cts failed" in log and "routed" not in log
+
+
+@pytest.mark.parametrize("given", [None, "3"])
+def test_each_part_runs_on_the_given_or_idle_threads(tmp_path, given):
+    makefile = "cts:\n\t@echo cts threads $(NUM_CORES)\nroute:\n\t@echo route threads $(NUM_CORES); exit 2\n"
+    environ = fake_kit(tmp_path, makefile=makefile)
+    if given:
+        environ["NUM_CORES"] = given
+    with pytest.raises(FlowError):
+        flow.run(tmp_path / "run", environ)
+    threads = dict(line.split(" threads ") for line in (tmp_path / "run" / "flow.log").read_text().splitlines()
+                   if " threads " in line and not line.startswith("run.sh"))
+    assert set(threads) == {"cts", "route"}
+    for count in threads.values():
+        assert int(count) >= 1
+        if given:
+            assert count == given
 
 
 # CONSTRAINTS

@@ -456,10 +456,15 @@ rx_ctle and rx_la. The amplifier is loaded as in the lane, with rx_edge on
 the mid tap and rx_sampler on the output, and the sampler runs on a
 free-running 625 MHz bench clock from a kit inverter through 100 Ω.
 
-The pattern is a 48-bit alternating preamble and 254 bits of PRBS7. The eye
+The pattern is a 48-bit alternating preamble and 144 bits of PRBS7. The eye
 is folded on its own crossings from 8 bits after the preamble has reached
-the pads to the end of the run (241 bits), and the bench prints
-``eye_height_mv`` and ``eye_width_ui``.
+the pads to the end of the run (about 131 bits, one PRBS7 period and a
+word), and the bench prints ``eye_height_mv``, ``eye_width_ui`` and
+``bits_in_eye``. The bench ran 254 bits (241 in the eye) until the signoff
+run of 70fde0d. Read over the first period alone, the eyes of that run had
+the same height within 4.1 mV (1067.2 against 1063.1 mV at ss_cold, 0.0 mV
+at the other corners) and the same width within 0.0003 UI, so the second
+period adds a slight drift at ss_cold and no new pattern.
 
 The code comes from one call to the link model,
 ``lumir.model.bench.train_codes(channel="short", ...)``, and the bench fails

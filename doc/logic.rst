@@ -398,8 +398,11 @@ The settings that differ from the platform's are these:
 - abc aims at 4.8 ns, and the kit's adder cells are not used. With them the
   16-bit clk4 and trk counters were ripple chains of half adders, 5.9 ns long
   at the slow corner.
-- The core is placed at 35% utilisation with a placement density of 0.5, and
-  lies 4 µm inside the die. With the default 1 µm a port on met3 reached the
+- The core is placed at 25% utilisation with a placement density of 0.4, and
+  lies 4 µm inside the die. At 35% and 0.5 the flow took 876 CPU seconds
+  on 4 threads on a8e5c0a, and at 25% and 0.4 it took 735, with 1192
+  violations after the router's first pass against 1445 and +0.617 ns of
+  setup slack against +0.512. With the default 1 µm a port on met3 reached the
   via stack under the met4 stripe at the core's edge, and the router ended
   on two spacing faults that it could not move.
 - The global router keeps 10% of met1 (the platform keeps 80% of every

@@ -25,8 +25,10 @@ export SLOW_LIB_FILES = $(LUMIR_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LUMIR_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY = 0.50
+# Against 35% and 0.50, the looser core took the flow's CPU from 876 to 735 s (both on 4 threads),
+# with fewer violations in the router's first pass (1192 against 1445) and more setup slack.
+export CORE_UTILIZATION = 25
+export PLACE_DENSITY = 0.40
 
 # With the default margin of 1 um, a port on met3 reached the via stack under the met4 stripe on
 # the core's edge, and the detailed router can't move either of them.

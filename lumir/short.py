@@ -11,7 +11,10 @@ ROOT = spice.ROOT
 UI = 1.6e-9
 PRBS_SEED = 0x5A
 PREAMBLE = 48
-BITS = 254
+# One PRBS7 period and a word in the eye. Over the first period, the eyes of the 241-bit runs of
+# the signoff run of 70fde0d had the same height within 4.1 mV (ss_cold, 0.4%) and the same
+# width within 0.0003 UI at all five corners, at two thirds of the time points.
+BITS = 144
 SETTLE_BITS = 8                   # after the preamble reaches the pads, before the eye opens
 
 PROBES = {

@@ -162,6 +162,38 @@ def test_mismatched_crossings_raise():
         link.sampling_edges(p, time, mid, smp, UI)
 
 
+def test_crossings_given_once_give_the_same_runs():
+    p = parameters(release_since=[0.2 * UI, 0.4 * UI, 0.6 * UI], release_delay=[0.7 * UI, 0.6 * UI, 0.55 * UI])
+    time, mid = nrz(BITS, 0.0)
+    _, smp = nrz(BITS, p.t_data)
+    shared = link.edge_crossings(time, mid, smp)
+    for period in (0.99 * UI, UI, 1.01 * UI):
+        assert link.sampling_edges(p, time, mid, smp, period, crossings=shared) == \
+            link.sampling_edges(p, time, mid, smp, period)
+
+
+def test_mismatched_crossings_raise_before_any_run():
+    time, mid = nrz(BITS, 0.0)
+    _, smp = nrz([1] * 4 + BITS[4:], 200e-12)
+    with pytest.raises(link.LinkError):
+        link.edge_crossings(time, mid, smp)
+
+
+@pytest.mark.parametrize("x", [-1.0, 0.0, 0.5, 1.0, 1.25, 2.0, 3.0, 4.0, 7.5, float("nan")])
+def test_release_table_lookup_is_numpys(x):
+    xp, fp = [0.0, 1.0, 2.0, 4.0], [3.0, 1.0, 1.0, -2.0]
+    found = link._interp(x, xp, fp)
+    expected = float(np.interp(x, xp, fp))
+    assert found == expected or (math.isnan(found) and math.isnan(expected))
+
+
+def test_release_table_lookup_known_values():
+    xp, fp = [0.0, 1.0, 2.0, 4.0], [3.0, 1.0, 1.0, -2.0]
+    assert link._interp(0.5, xp, fp) == 2.0
+    assert link._interp(3.0, xp, fp) == -0.5
+    assert link._interp(-5.0, xp, fp) == 3.0 and link._interp(9.0, xp, fp) == -2.0
+
+
 # MARGINS AND BER
 
 def test_margins_of_an_on_frequency_ring():

@@ -105,15 +105,18 @@ def _ring_period(ring_error_pct, data_ppm):
 
 
 def estimate(p, bits, ctle_code, ring_error_pct=0.0, offset_v=0.0, jitter=SPECIFICATION, phase_shift=0.0,
-             waves=None):
+             waves=None, crossings=None):
     """log10 BER of the pattern, the worst of both data offsets, with the per-bit margins of that case.
 
-    waves can carry the link's waveforms for this pattern, code and offset, to save computing them again.
+    waves can carry the link's waveforms for this pattern, code and offset, and crossings their
+    link.edge_crossings, to save computing them again.
     """
     time, mid, smp = waves or link.waveforms(p, bits, ctle_code, offset_v)
+    crossings = crossings or link.edge_crossings(time, mid, smp)
     worst = None
     for ppm in (-jitter.data_ppm, jitter.data_ppm):
-        runs = link.sampling_edges(p, time, mid, smp, _ring_period(ring_error_pct, ppm), phase_shift)
+        runs = link.sampling_edges(p, time, mid, smp, _ring_period(ring_error_pct, ppm), phase_shift,
+                                   crossings)
         found = margins(p, time, smp, runs, jitter)
         rate = _log10_sum(found.log10_error) - np.log10(found.log10_error.size)
         rate = max(rate, LOG10_FLOOR)

@@ -1,6 +1,8 @@
 """Bit-by-bit link: waveforms in periodic steady state, the gated ring's sampling edges, eye and phase."""
 
+import bisect
 import json
+import math
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -175,14 +177,40 @@ class Run:
     lost: bool                    # a release too close to the next pulse, so no clock
 
 
-def sampling_edges(p, time, mid, smp, ring_period, phase_shift=0.0):
-    """Runs of the pattern with the gated ring's ck edges, over the second of three periods."""
+def edge_crossings(time, mid, smp):
+    """Crossings of the mid tap with their directions, the sampler input's crossing that follows
+    each, and the period, as sampling_edges takes them."""
     mid_t, mid_dir, period = _periodic_crossings(time, mid)
     smp_t, smp_dir, _ = _periodic_crossings(time, smp)
     if mid_t.size != smp_t.size or mid_t.size < 2:
         raise LinkError("the mid tap and the sampler input cross a different number of times")
+    return mid_t, mid_dir, _follow(mid_t, mid_dir, smp_t, smp_dir, period), period
 
-    smp_t = _follow(mid_t, mid_dir, smp_t, smp_dir, period)
+
+def _interp(x, xp, fp):
+    """np.interp of one number inside a rising table, as numpy computes it, on Python floats."""
+    if math.isnan(x):
+        return x
+    j = bisect.bisect_right(xp, x) - 1
+    if j < 0:
+        return fp[0]
+    if j >= len(xp) - 1 or xp[j] == x:
+        return fp[min(j, len(xp) - 1)]
+    slope = (fp[j + 1] - fp[j]) / (xp[j + 1] - xp[j])
+    value = slope * (x - xp[j]) + fp[j]
+    if math.isnan(value):
+        value = slope * (x - xp[j + 1]) + fp[j + 1]
+        if math.isnan(value) and fp[j] == fp[j + 1]:
+            value = fp[j]
+    return value
+
+
+def sampling_edges(p, time, mid, smp, ring_period, phase_shift=0.0, crossings=None):
+    """Runs of the pattern with the gated ring's ck edges, over the second of three periods.
+
+    crossings can carry edge_crossings(time, mid, smp), which many ring periods share.
+    """
+    mid_t, mid_dir, smp_t, period = crossings or edge_crossings(time, mid, smp)
 
     # three periods of gate pulses
     repeats = 3
@@ -208,19 +236,26 @@ def sampling_edges(p, time, mid, smp, ring_period, phase_shift=0.0):
     ring_period = scale * p.free_period
     low = p.low_fraction * ring_period
 
-    def forced(fall, since):
-        return fall + scale * float(np.interp(since / scale, p.release_since, p.release_delay))
+    # The loop runs on Python floats, with the same arithmetic as on numpy's.
+    since_table = [float(v) for v in p.release_since]
+    delay_table = [float(v) for v in p.release_delay]
 
+    def forced(fall, since):
+        return fall + scale * _interp(since / scale, since_table, delay_table)
+
+    gate_fall, gate_rise = gate_fall.tolist(), gate_rise.tolist()
+    crossings, directions = crossings.tolist(), directions.tolist()
+    scale, ring_period, low = float(scale), float(ring_period), float(low)
     runs = []
     release = None
-    for index in range(edges.size):
+    for index in range(len(gate_fall)):
         falls = []
         held = gate_rise[index] + p.t_hold
         if release is None:
             new = max(forced(gate_fall[index], low), held)
         else:
             # the ring's own falls before the gate
-            cycles = int(np.floor((gate_fall[index] - release) / ring_period))
+            cycles = math.floor((gate_fall[index] - release) / ring_period)
             falls = [release + k * ring_period for k in range(max(cycles, 0) + 1)]
             last = falls[-1]
             since = gate_fall[index] - last

@@ -31,12 +31,14 @@ def ber_table(p, bits, errors=RING_ERRORS_PCT, offsets=OFFSETS_MV):
             for sign in signs:
                 try:
                     waves = link.waveforms(p, bits, code, sign * offset * 1e-3)
+                    crossings = link.edge_crossings(*waves)
                 except link.LinkError:
                     worst[:] = np.log10(0.5)
                     continue
                 for j, error in enumerate(errors):
                     try:
-                        rate = ber.estimate(p, bits, code, error, sign * offset * 1e-3, waves=waves)[0]
+                        rate = ber.estimate(p, bits, code, error, sign * offset * 1e-3, waves=waves,
+                                            crossings=crossings)[0]
                     except link.LinkError:
                         rate = np.log10(0.5)
                     worst[j] = max(worst[j], rate)

@@ -82,7 +82,7 @@ reset: $(PYTHON)
 train: $(PYTHON)
 	$(PYTHON) -m lumir.train --slice $(SLICE)
 
-# The logic through ORFS on sky130hd, timed at both corners (NUM_CORES= to hold the flow to fewer cores).
+# The logic through ORFS on sky130hd, timed at both corners (NUM_CORES= fixes the threads, else the idle cores).
 flow: $(PYTHON)
 	$(PYTHON) -m lumir.flow --dir build/flow
 

@@ -367,8 +367,14 @@ and stops there. ``flow/timing.tcl`` then extracts that database in OpenROAD
 with OpenRCX and the platform's rules, as the flow's final stage does, and
 times it with the constraints of ``flow/constraints.sdc``. Fill, the GDS, its
 merge and the final stage's reports are not made. Every run starts from an
-empty folder, and the flow takes as many cores as ``nproc`` gives unless
-``NUM_CORES`` is set.
+empty folder. The flow runs in two parts, up to the clock tree and then
+routing, and each takes ``NUM_CORES`` threads when it is set, else the cores
+that other jobs leave idle, read from ``/proc/stat`` over one second before
+the part starts: at least one, and at least half the cores for routing.
+Under signoff the flow is among the last jobs to start, and in a clean-clone
+CI run of df086ca its routing found no idle core, ran on one thread and
+ended 11 minutes after the other jobs. Idle threads wait passively
+(``OMP_WAIT_POLICY=PASSIVE``).
 
 .. list-table::
    :header-rows: 1

@@ -20,9 +20,10 @@ rm -rf "$run/logs" "$run/objects" "$run/reports" "$run/results"
 cd "$run"
 
 # Threads: NUM_CORES when it is given, else the cores that other jobs leave idle, read from
-# /proc/stat over one second before each of the two parts, and at least one. Under signoff the
-# flow is often the last job, with the machine free for routing. The figures and every stage's
-# database were the same on 2 and 3 threads.
+# /proc/stat over one second before each of the two parts, at least one, and at least half the
+# cores for routing, the longest step. Under signoff the flow starts late, and routing that had
+# found no idle core ran on one thread to the end, long after the other jobs. Idle threads wait
+# passively. The figures were the same on 1 and 4 threads, and every stage's database on 2 and 3.
 idle_cores() {
   local cpu user nice system idle iowait irq softirq steal rest total1 idle1 total2 idle2 cores free
   read -r cpu user nice system idle iowait irq softirq steal rest < /proc/stat
@@ -39,10 +40,15 @@ idle_cores() {
 # routed database, which flow/timing.tcl extracts and times, so the GDS, its merge and the final
 # report are not made. The clock tree and routing are two calls, so that routing takes the
 # threads free when it starts.
+export OMP_WAIT_POLICY=PASSIVE
 for target in cts route; do
   threads=${NUM_CORES:-$(idle_cores)}
+  half=$(( $(getconf _NPROCESSORS_ONLN) / 2 ))
+  if [ -z "${NUM_CORES:-}" ] && [ "$target" = route ] && [ "$threads" -lt "$half" ]; then
+    threads=$half
+  fi
   echo "run.sh: $target on $threads threads"
-  make -f "$FLOW_HOME/Makefile" \
+  OMP_NUM_THREADS=$threads make -f "$FLOW_HOME/Makefile" \
     DESIGN_CONFIG="$flow/config.mk" \
     WORK_HOME="$run" \
     NUM_CORES="$threads" \

@@ -170,6 +170,8 @@ def test_each_part_runs_on_the_given_or_idle_threads(tmp_path, given):
         assert int(count) >= 1
         if given:
             assert count == given
+    if not given:
+        assert int(threads["route"]) >= max(1, os.cpu_count() // 2)
 
 
 # CONSTRAINTS

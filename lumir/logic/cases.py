@@ -86,6 +86,12 @@ async def sweep_result(dut, into):
     await sample(dut.clk10, (dut.dut.word_done, dut.dut.word_none, dut.dut.best), into)
 
 
+def has_drift(record, base):
+    """Checks that the slice table carries a drift figure, which the temperature cases need."""
+    record.check("the table has a drift", bool(base.drift_per_kelvin), f"{base.drift_per_kelvin} per K")
+    return bool(base.drift_per_kelvin)
+
+
 def check_done_last(record, samples):
     steady = steady_before(samples)
     record.check("sweep done rises two clk10 cycles after none and best settle", steady and min(steady) >= 2,
@@ -353,8 +359,7 @@ async def idle_drift(dut):
     await bench.cycles(2)
     record.check("in IDLE with the front end down", idle and int(dut.pd.value) == 1 and int(dut.pdr.value) == 0)
     end, steps = 0.0, 200
-    record.check("the table has a drift", bool(base.drift_per_kelvin), f"{base.drift_per_kelvin} per K")
-    if base.drift_per_kelvin:
+    if has_drift(record, base):
         end = kelvin_for(base, 0.04)
     for step in range(1, steps + 1):
         await Timer(10, "us")
@@ -379,8 +384,7 @@ async def temperature(dut):
     """-40 to 105 C while tracking, starting near the end of the range that the drift runs into."""
     record = Record(dut, "temperature")
     base = parameters()
-    record.check("the table has a drift", bool(base.drift_per_kelvin), f"{base.drift_per_kelvin} per K")
-    if not base.drift_per_kelvin:
+    if not has_drift(record, base):
         record.save()
         return
     cold, hot = -40.0 - 27.0, 105.0 - 27.0
@@ -501,8 +505,7 @@ async def low_end(dut):
     """625 MHz midway between codes 1 and 2 at 105 C, where the steps are widest, then cooling to 27 C into code 0."""
     record = Record(dut, "low_end")
     base = parameters()
-    record.check("the table has a drift", bool(base.drift_per_kelvin), f"{base.drift_per_kelvin} per K")
-    if not base.drift_per_kelvin:
+    if not has_drift(record, base):
         record.save()
         return
     hot, end = 105.0 - 27.0, 0.0

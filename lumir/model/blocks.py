@@ -11,7 +11,10 @@ from lumir import measure, osc, recovery, spice
 UI = 1.6e-9
 TARGET_HZ = 625e6
 TOP_CODE = osc.TOP_CODE
-WORKERS = 2
+# Block runs at a time within a bench. signoff starts as many benches as there are cores, and a
+# second ngspice beside each of them cost CPU time: the ring run at code 64 at tt took 15.5 to
+# 16.3 CPU seconds alone, 20.6 with eight at once and 24.6 with sixteen on the eight cores.
+WORKERS = 1
 OSC_NETS = {
     "x1": "xring.x1",             # release node of the gated ring
     "x3": "xring.x3",             # ring input of the release NAND

@@ -519,3 +519,24 @@ Fitting the link model took a minute a corner
   and the fit takes 20 to 25 CPU seconds. The link parameters at tt came
   out the same, bit for bit, and a test holds the fit to least_squares'
   own differences.
+
+CI's CPU time grew with its own load
+  Clean-clone CI runs of 70fde0d and df086ca took 200.0 and 206.7 CPU
+  minutes, although df086ca had cut work from the short bench, the flow
+  and the code search, and its lane bench took 5311 CPU seconds against
+  5030 for the same simulations. The ring run at code 64 at tt took 15.5
+  to 16.3 CPU seconds alone, 20.6 with eight copies on the eight cores and
+  24.6 with sixteen, so a run's CPU time depends on how many share the
+  machine. signoff starts as many jobs as there are cores, and the block
+  runs inside the lane, model and short benches ran two at a time, so the
+  first quarter hour of both runs held up to sixteen ngspice runs. Block
+  runs now go one at a time within a bench, and the CI run of 61af4b8 took
+  195.1 CPU minutes with the same figures as that of df086ca.
+
+The flow routed on one thread after every other job had ended
+  In the CI run of df086ca the flow started among the last jobs, found no
+  idle core before routing, and routed on one thread for 11 minutes after
+  the other jobs had ended, so CI took 40 min 19 s. Routing now takes at
+  least half the cores, with OpenMP's idle threads waiting passively. In
+  the CI run of 61af4b8 it routed on 4 threads, ended 2 minutes after the
+  last other job, and CI took 29 min 28 s.

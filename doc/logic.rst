@@ -508,11 +508,14 @@ synthesis.
 Figures
 ~~~~~~~
 
-``make flow NUM_CORES=3`` and ``make flow NUM_CORES=2`` on commit 0efef5b
-(ORFS and OpenROAD 26Q2 as installed, yosys 0.69) gave the same figures, the
-same database after every stage and the same ``timing.rpt``, from which the
-paths below are taken. ``signoff sim signoff/lumir.toml flow --corner tt`` on
-the same code, with only comments changed, gave the same five figures.
+The bench ``flow`` in the clean-clone CI run of df086ca (signoff, ORFS and
+OpenROAD 26Q2 as installed, yosys 0.69, routing on one thread) gave the
+figures below, and the paths are read from its ``timing.rpt``. The CI run
+of 61af4b8 (routing on 4 threads) and the same settings on 4 threads by hand
+(``flow/run.sh``) gave the same five figures. On a8e5c0a, at 35%
+utilisation, the CI run of 70fde0d had given 5113 cells, +0.512 ns of setup
+slack at slow (q[0] to gearbox.buffer[8], clk4) and +0.101 ns of hold slack
+at fast.
 
 .. list-table::
    :header-rows: 1
@@ -520,11 +523,11 @@ the same code, with only comments changed, gave the same five figures.
    * - Figure
      - Value
    * - Cells, area
-     - 5262 cells, 52922 µm²
+     - 5168 cells, 51158 µm²
    * - Worst setup slack
-     - +0.257 ns at slow, acq.trk_count[4] to acq.code[4] (ref_clk)
+     - +0.617 ns at slow, clk4_cycles[0] to clk4_cycles[15] (clk4)
    * - Worst hold slack
-     - +0.087 ns at fast, removal of acq.code[5] from reset_sync.q (ref_clk)
+     - +0.113 ns at fast, removal of pdr from reset_sync.q (ref_clk)
    * - Route violations
      - 0
 
@@ -535,29 +538,33 @@ the same code, with only comments changed, gave the same five figures.
      - Setup slack (ns)
      - Hold slack (ns)
    * - slow, 833 MHz
-     - +0.257
-     - +0.247
+     - +0.617
+     - +0.505
    * - fast, 833 MHz
-     - +1.414
-     - +0.087
+     - +1.519
+     - +0.113
    * - fast, 1043 MHz
-     - +0.932 (q[2] to gearbox.buffer[18], clk4)
-     - +0.087
+     - +1.037 (q[0] to gearbox.buffer[28], clk4)
+     - +0.113
 
-The worst setup path is the tracking step's decision in lumir_acq, 26 cells
-from the trk count through the band and the comparison to the code. The
-gearbox transfer has +7.14 ns under its 8 ck bound at slow and +0.22 ns of
-hold at fast. done and none reach their synchronisers in 0.84 and 0.81 ns at
-slow. The worst hold slack of a data path is +0.144 ns at fast, from
-clk4_snapshot.ack_meta to clk4_snapshot.ack_sync. Of the 5262 cells, 269 are
-delay cells that hold repair put on the register port's inputs and on the
-outputs, whose minimum delays count from the ideal clock at the port.
+The worst setup path is now the 16-bit clk4 cycle counter, and the worst trk
+path is the same counter on trk (+0.682 ns). The tracking step's decision,
+the worst path before a8e5c0a, is judged a cycle after its count and is no
+longer among the worst of its group. The worst bounded path, from the clk4
+snapshot to its ref_clk count, has +5.26 ns of slack under its 16 ns bound
+at slow, and the path from ``none`` to its synchroniser +11.66 ns under its
+12 ns bound at fast. The report was read for these paths only.
 
 CPU time
 ~~~~~~~~
 
-The bench took 18.0 CPU minutes (user and system time of its children) on 3
-cores and 16.8 on 2, in 9.3 and 9.9 minutes. With the settings of 81db07d it
+Under signoff in clean-clone CI runs the bench took 14.0 CPU minutes (the
+steps' own CPU time) on 70fde0d at 35% utilisation, on one thread, routing
+alone after the other jobs; 15.2 on df086ca at 25%, on one thread while
+other jobs ran; and 14.8 on 61af4b8 at 25%, routing on 4 threads. By hand on
+4 threads at 25% it took 12.3. On 0efef5b it had taken 18.0 CPU minutes
+(user and system time of its children) on 3 cores and 16.8 on 2, in 9.3 and
+9.9 minutes. With the settings of 81db07d it
 had taken 35 to 41. The table gives the runs that led to the present
 settings, all on 3 cores while other simulations loaded the machine to a load
 average of 2 to 16, which alone moved the time of a step by up to 40%.

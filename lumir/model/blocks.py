@@ -881,7 +881,7 @@ def wake_figures(time, waves):
 # ALL RUNS AT ONE CORNER
 
 def characterise(corner, folder, log=print, search=True, drift=True):
-    """Every block run at the corner, two at a time.
+    """Every block run at the corner, WORKERS at a time.
 
     Without search the ring runs at osc.START_CODES alone, and the gating run takes the
     predicted code nearest 625 MHz with the ring table's frequency there. Without drift the

@@ -22,44 +22,50 @@ the demux. Only the bench transmitter and the channel models are not.
 ## Results
 
 The figures below are from `signoff run signoff/rx_osc.toml` and `signoff
-run signoff/lumir.toml` as `.ci/run` ran them on a clean clone of c621b63.
+run signoff/lumir.toml` as `.ci/run` ran them on a clean clone of 61af4b8.
 rx_osc is drawn (`layout/rx_osc.py`), and every bench that uses it simulates
 its extracted layout. The other blocks are schematic simulations of the
 transistor circuits on the kit's models, so lane, short, pulse, offset, ctle
 and rl figures are marked "schematic, rx_osc extracted" where the oscillator
 takes part. Model figures come from the link model, fed by block runs made in
 the same bench at the same corner, and the logic figures from the RTL in
-Icarus around the model's tt table. The lane trains its codes first (block
-runs, link model, the logic's training in cocotb), then runs PRBS7 over the
-long channel after a 48-bit preamble with the trained DAC and CTLE codes and
-compares the bits at the demux output. ngspice's devices are silent in
-transient, so a bit count proves no low error rate, and the BER is the
-model's estimate.
+Icarus around the model's tt table and from the logic's OpenROAD flow. The
+lane trains its codes first (block runs, link model, the logic's training in
+cocotb), then runs PRBS7 over the long channel after a 48-bit preamble with
+the trained DAC and CTLE codes and compares the bits at the demux output.
+ngspice's devices are silent in transient, so a bit count proves no low error
+rate, and the BER is the model's estimate.
 
 | Figure | Source | Specification | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | rx_osc DRC errors, LVS | extracted | 0, match | 0, match (180 devices, 17 ports) | | | | |
-| rx_osc at the code nearest 625 MHz (%), code | extracted | ±0.5 | +0.203, 45 | +0.019, 109 | +0.088, 107 | -0.204, 18 | -0.059, 31 |
+| rx_osc at the code nearest 625 MHz (%), code | extracted | ±0.5 | +0.201, 45 | +0.018, 109 | +0.088, 107 | -0.220, 18 | -0.057, 31 |
 | Trained DAC code, CTLE code (long channel) | model | | 45, 4 | 109, 4 | 107, 4 | 18, 4 | 31, 4 |
-| Bit errors, long channel | schematic, rx_osc extracted | 0 | 0 in 260 | 0 in 260 | 0 in 256 | 0 in 260 | 0 in 260 |
-| Eye height at the sampler input, long (mV) | schematic, rx_osc extracted | ≥ 150 at ss | 1416 | 1617 | 1067 | 1272 | 1961 |
+| Bit errors, long channel | schematic, rx_osc extracted | 0 | 0 in 256 | 0 in 260 | 0 in 256 | 0 in 260 | 0 in 260 |
+| Eye height at the sampler input, long (mV) | schematic, rx_osc extracted | ≥ 150 at ss | 1421 | 1621 | 1067 | 1249 | 1946 |
 | Eye width at the sampler input, long (UI) | schematic, rx_osc extracted | ≥ 0.55 at ss | 0.944 | 0.915 | 0.914 | 0.905 | 0.908 |
-| Eye width, model against lane (%) | model, lane | ≤ 20 | 3.3 | 1.5 | 0.4 | 0.4 | 1.0 |
-| First-bit sampling phase (UI) | schematic, rx_osc extracted | 0.35 to 0.55 (project) | 0.448 to 0.477 | 0.491 to 0.521 | 0.518 to 0.541 | 0.415 to 0.471 | 0.408 to 0.460 |
-| First-bit sampling phase (UI) | model | | 0.446 to 0.480 | 0.493 to 0.520 | 0.519 to 0.538 | 0.393 to 0.468 | 0.394 to 0.455 |
-| First-bit phase, model against lane (UI) | model, lane | ≤ 0.025 (project) | 0.002 | 0.002 | 0.003 | 0.022 | 0.014 |
-| Gate pulse (UI) | schematic, rx_osc extracted | 0.39 to 0.50 (project) | 0.442 to 0.452 | 0.474 to 0.478 | 0.475 to 0.478 | 0.406 to 0.413 | 0.403 to 0.417 |
-| Isolated bits of 0.65 UI decided wrong | schematic, rx_osc extracted | | 0 | 0 | 0 | 0 | 0 |
-| Eye height over the short channel (mV), trained CTLE code 3 | schematic | ≥ 150 | 1478 | 1659 | 1063 | 1297 | 2029 |
-| Ring at the trained code against 625 MHz (%) | schematic, rx_osc extracted | ±0.5 | +0.203 | +0.019 | +0.088 | -0.204 | -0.059 |
-| Estimated log10 BER, long channel | model | ≤ -12 | -40 | -33.4 | -32.6 | -40 | -40 |
-| Worst per-bit timing margin (UI), run length | model | | 0.348, 2 | 0.264, 7 | 0.260, 7 | 0.364, 1 | 0.379, 2 |
+| Eye width, model against lane (%) | model, lane | ≤ 20 | 3.3 | 1.5 | 0.4 | 1.5 | 1.0 |
+| First-bit sampling phase (UI) | schematic, rx_osc extracted | 0.35 to 0.55 (project) | 0.450 to 0.480 | 0.492 to 0.522 | 0.518 to 0.541 | 0.419 to 0.477 | 0.413 to 0.465 |
+| First-bit sampling phase (UI) | model | | 0.445 to 0.483 | 0.495 to 0.521 | 0.521 to 0.540 | 0.396 to 0.474 | 0.398 to 0.467 |
+| First-bit phase, model against lane (UI) | model, lane | ≤ 0.025 (project) | 0.005 | 0.003 | 0.003 | 0.023 | 0.015 |
+| Ring period in the lane (UI) | schematic, rx_osc extracted | | 1.0016 | 1.0052 | 1.0035 | 1.0057 | 1.0052 |
+| Gate pulse (UI) | schematic, rx_osc extracted | 0.39 to 0.50 (project) | 0.442 to 0.453 | 0.475 to 0.479 | 0.475 to 0.479 | 0.404 to 0.413 | 0.403 to 0.417 |
+| Isolated bits of 0.65 UI decided wrong | schematic, rx_osc extracted | 0 | 0 | 0 | 0 | 0 | 0 |
+| Eye height over the short channel (mV), trained CTLE code 3 | schematic | ≥ 150 | 1478 | 1659 | 1067 | 1297 | 2029 |
+| Ring at the trained code against 625 MHz (%) | schematic, rx_osc extracted | ±0.5 | +0.201 | +0.018 | +0.088 | -0.225 | -0.057 |
+| Estimated log10 BER, long channel | model | ≤ -12 | -40 | -31.1 | -30.3 | -40 | -40 |
+| Worst per-bit timing margin (UI), run length | model | | 0.342, 2 | 0.255, 7 | 0.250, 7 | 0.348, 1 | 0.352, 2 |
 | Wake with kept codes (word clocks) | model | ≤ 64 | 6.1 | 8.1 | 29.1 | 4.1 | 4.1 |
-| Cold training (µs) | model | ≤ 200 (stretch) | 135.0 | 118.6 | 118.6 | 118.7 | 135.2 |
+| Cold training (µs) | model | ≤ 200 (stretch) | 135.1 | 118.6 | 118.6 | 118.7 | 135.2 |
 | Energy, block by block with clock buffers (pJ/bit) | schematic, rx_osc extracted | ≤ 50 at tt (stretch) | 22.2 | 19.8 | 15.2 | 24.9 | 34.0 |
 | CTLE peaking at the top code (dB) | schematic | ≥ 12 at ss | | 17.7 | 18.1 | | |
 | CTLE peaking at the lowest code (dB) | schematic | ≤ 2 at ss | | -0.32 | -0.28 | | |
 | Differential return loss to 469 MHz (dB) | schematic | ≥ 10 | 33.5 | 21.9 | 25.1 | 21.1 | 24.0 |
+
+The osc bench runs rx_osc on its own deck and the model bench on the deck of
+its block runs. At code 18 at ff_cold they gave 623.624 and 623.595 MHz, so
+the two error rows differ there (-0.220 against -0.225%) and agree at the
+other corners.
 
 The BER estimate assumes DJ 0.1 UIpp on both edges, RJ 0.015 UIrms an edge,
 ring RJ 0.003 UIrms over 7 bits, SJ 0.2 UIpp at fB/200, ±200 ppm data offset,
@@ -67,27 +73,32 @@ the sampler and front-end noise from .noise runs, the ring at its trained
 error and at ±0.5%, and offsets of 0 and ±10 mV at the CTLE input. It is the
 worst of those cases over one PRBS7 period, and -40 is the floor of its
 arithmetic. The chain offset under mismatch (10 fixed-seed samples at tt) is
-6.5 mV at most against the specification's 10 mV. The logic bench runs 11
-cases with no failed check, and the reset test reads 427 output bits with
-none unknown. The layout fault (a via2 drawn at the foot of each n-row riser)
-is caught by LVS. doc/osc.rst sets these figures beside the schematic ones
-from before the layout.
+6.5 mV at most against the specification's 10 mV. The layout fault (a via2
+drawn at the foot of each n-row riser) is caught by LVS. doc/osc.rst sets
+these figures beside the schematic ones from before the layout.
 
-signoff/rx_osc.toml signs off (SIGNOFF PASS). In signoff/lumir.toml every
-row of the specification that has a bench is met, and the three timing rows
-of the logic's OpenROAD flow (slack_setup, slack_hold, route_violations) have
-no bench yet and are in `signoff/pending` with the parts not built yet
-(SIGNOFF OPEN). `.ci/run` took 56 minutes on 8 cores (370 CPU minutes), above
-the 30 minutes that the specification aims at. Each bench that trains the
-ring searches its code on the extracted oscillator, which runs 1.5 times as
-long as the schematic did.
+The logic bench runs 16 cases with no failed check, and the reset test reads
+427 output bits with none unknown. The logic's OpenROAD flow on sky130hd
+(`flow/`, bench `flow`) routes it with no violation left, in 5168 cells and
+51158 µm², with +0.617 ns of setup slack at the slow corner (ss, 100 °C,
+1.60 V) and +0.113 ns of hold slack at the fast one (ff, -40 °C, 1.95 V),
+both with a 5% derate. doc/logic.rst gives the paths.
+
+Both configurations sign off (SIGNOFF PASS): every row of the specification
+is met. `signoff/pending` still lists the parts not built yet and the
+findings that no row holds, which CI prints. `.ci/run` took 29 min 28 s on 8 cores
+and 195.1 CPU minutes (the user and system time of its children), within the
+40 minutes and 200 CPU minutes that a 2-core machine's CI allows. The cost
+was cut by KLU in ngspice, a ring code search that starts from a fit of
+f(code), lane and gating runs at a 25 ps step ceiling, ring and offset runs
+that stop once their figures are found, faster link-model fits, and one
+block run at a time within a bench (doc/failures.rst).
 
 ## Not built yet
 
-The logic's OpenROAD flow, the three planted faults other than the layout's
-and the datasheet are not built yet. Every one of them, and every row of the
-specification that is not met, is listed with its reason in `signoff/pending`,
-which CI prints.
+The three planted faults other than the layout's and the datasheet are not
+built yet. Every one of them, and every finding still open, is listed with
+its reason in `signoff/pending`, which CI prints.
 
 ## Set-up
 

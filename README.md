@@ -84,11 +84,14 @@ The logic bench runs 16 cases with no failed check, and the reset test reads
 1.60 V) and +0.113 ns of hold slack at the fast one (ff, -40 °C, 1.95 V),
 both with a 5% derate. doc/logic.rst gives the paths.
 
-Both configurations sign off (SIGNOFF PASS): every row of the specification
-is met. `signoff/pending` still lists the parts not built yet and the
-findings that no row holds, which CI prints. `.ci/run` took 29 min 28 s on 8 cores
+Both configurations sign off (SIGNOFF PASS): every row that they hold,
+the locked limits and the project's own rows, is met. `signoff/pending`
+still lists the parts not built yet and the findings that no row holds,
+which CI prints. `.ci/run` took 29 min 28 s on 8 cores
 and 195.1 CPU minutes (the user and system time of its children), within the
-40 minutes and 200 CPU minutes that a 2-core machine's CI allows. The cost
+project's aims of 40 minutes on 8 cores and 200 CPU minutes, which keep a
+2-core machine inside CI's 120 minutes. The CPU time of a run grows with the
+load: a ring run took 16 CPU seconds alone and 21 with eight at once. The cost
 was cut by KLU in ngspice, a ring code search that starts from a fit of
 f(code), lane and gating runs at a 25 ps step ceiling, ring and offset runs
 that stop once their figures are found, faster link-model fits, and one

@@ -22,7 +22,7 @@ the demux. Only the bench transmitter and the channel models are not.
 ## Results
 
 The figures below are from `signoff run signoff/rx_osc.toml` and `signoff
-run signoff/lumir.toml` as `.ci/run` ran them on a clean clone of 61af4b8.
+run signoff/lumir.toml` as `.ci/run` ran them on a clean clone of 2183edf.
 rx_osc is drawn (`layout/rx_osc.py`), and every bench that uses it simulates
 its extracted layout. The other blocks are schematic simulations of the
 transistor circuits on the kit's models, so lane, short, pulse, offset, ctle
@@ -87,8 +87,9 @@ both with a 5% derate. doc/logic.rst gives the paths.
 Both configurations sign off (SIGNOFF PASS): every row that they hold,
 the locked limits and the project's own rows, is met. `signoff/pending`
 still lists the parts not built yet and the findings that no row holds,
-which CI prints. `.ci/run` took 29 min 28 s on 8 cores
-and 195.1 CPU minutes (the user and system time of its children), within the
+which CI prints. `.ci/run` took 28 min 15 s on 8 cores
+and 187.2 CPU minutes (the user and system time of its children), and 29 min
+28 s and 195.1 CPU minutes on 61af4b8 with the same figures, within the
 project's aims of 40 minutes on 8 cores and 200 CPU minutes, which keep a
 2-core machine inside CI's 120 minutes. The CPU time of a run grows with the
 load: a ring run took 16 CPU seconds alone and 21 with eight at once. The cost

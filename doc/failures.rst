@@ -252,7 +252,7 @@ Restart from TRACK stopped in FAIL
 Offset and short-channel benches (schematic)
 --------------------------------------------
 
-Peaking lead on the offset ramp
+Peaking term on the offset ramp
   The first offset ramps ran the CTLE at its top code. At tt the mid tap
   crossed zero about 10 mV away from its operating-point offset on the
   rising ramp, because the top code's zero adds the ramp's slope times its

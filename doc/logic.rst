@@ -782,7 +782,7 @@ crossings were changed.
        (-16.1%) three windows after release, lost set
    * - reset_order, releases a cycle ahead
      - RTL of c334e22
-     - leads of 0 cycles for both resets
+     - advances of 0 cycles for both resets
    * - cold and silent_line, done after none and best; cold, ctle_code at the entry to TRACK
      - RTL of c334e22
      - steady for 0 cycles; ctle_code 7 7 0 4 4

@@ -11,7 +11,7 @@ from lumir import measure, spice
 
 ROOT = spice.ROOT
 UI = 1.6e-9
-CTLE_CODE = 0  # flat, so the ramp's slope adds no peaking lead to the threshold
+CTLE_CODE = 0  # flat, so the ramp's slope adds no peaking term to the threshold
 
 # RAMP TIMING
 # The operating point solves the offset loop at zero input, which is the state that a zero-mean

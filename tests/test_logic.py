@@ -4,7 +4,7 @@ import math
 import pytest
 
 from lumir.logic.reset import ports, unknown_bits
-from lumir.logic.traces import changes, release_leads, steady_before
+from lumir.logic.traces import changes, release_advances, steady_before
 from lumir.logic.words import THRESHOLD_TOP, flip_threshold, nearer_codes, word_clocks
 from lumir.synth import SynthError, cell_count, selected, synchronisers
 
@@ -99,22 +99,22 @@ def test_changes():
     assert changes([]) == 0
 
 
-def test_release_leads():
+def test_release_advances():
     # internal reset released a cycle ahead, asserted on the same cycle
     internal = [0, 0, 1, 1, 1, 0, 1, 1, 1]
     output = [1, 1, 1, 0, 0, 1, 1, 1, 0]
-    assert release_leads(internal, output) == ([1, 2], 0)
+    assert release_advances(internal, output) == ([1, 2], 0)
     # released together, and asserted a cycle late
-    assert release_leads([0, 1, 1, 0], [1, 0, 1, 1]) == ([0], 1)
+    assert release_advances([0, 1, 1, 0], [1, 0, 1, 1]) == ([0], 1)
     # released a cycle after the output, and never
-    assert release_leads([0, 0, 0, 1], [1, 1, 0, 0]) == ([-1], 0)
-    assert release_leads([0, 0, 0], [1, 0, 0]) == ([None], 0)
+    assert release_advances([0, 0, 0, 1], [1, 1, 0, 0]) == ([-1], 0)
+    assert release_advances([0, 0, 0], [1, 0, 0]) == ([None], 0)
 
 
 @pytest.mark.parametrize("args", [([0, 1], [1]), ([], []), ([0, 2], [1, 0]), ([0, "1"], [1, 0])])
-def test_release_leads_refuses(args):
+def test_release_advances_refuses(args):
     with pytest.raises(ValueError):
-        release_leads(*args)
+        release_advances(*args)
 
 
 def test_steady_before():

@@ -21,10 +21,10 @@ def nrz(levels, phase=0.0, shift=None, ramp=0.3):
         edge = phase + (k + shift[k]) * UI
         before, after = levels[k - 1], levels[k]
         if before * after < 0:
-            lead = ramp * UI * abs(before) / (abs(before) + abs(after))
+            ahead = ramp * UI * abs(before) / (abs(before) + abs(after))
         else:
-            lead = ramp * UI / 2
-        times += [edge - lead, edge - lead + ramp * UI]
+            ahead = ramp * UI / 2
+        times += [edge - ahead, edge - ahead + ramp * UI]
         values += [before, after]
     times.append(phase + levels.size * UI)
     values.append(levels[-1])

@@ -11,7 +11,7 @@ from lumir.model.slice import TARGET_HZ, SliceParameters
 from .harness import (ACQUIRE, BIAS, CTLE, CTRL, DAC, ENABLE, EQUALISE, FAIL, FREQ_COUNT, IDLE, IDLE_STATE,
                       PRBS_ERRORS, START, STATE_NAMES, TRACK, TRACK_WINDOW_NS, TRAIN_TIME, WAKE, SliceBench,
                       kelvin_for, rises, sample, scaled)
-from .traces import changes, release_leads, steady_before
+from .traces import changes, release_advances, steady_before
 from .words import nearer_codes
 
 FINAL_LIMIT_PCT = 0.45
@@ -601,9 +601,9 @@ async def reset_order(dut):
     monitor.cancel()
 
     for name, output, low, high in (("word_rst_n", "demux_rst", 0, 1), ("trk_rst_n", "pdr", 2, 3)):
-        leads, late = release_leads([row[low] for row in samples], [row[high] for row in samples])
-        record.figure(f"{name}_leads", leads)
-        record.check(f"{name} leaves reset a cycle ahead of {output}", leads and None not in leads and min(leads) >= 1,
-                     f"leads {leads}")
+        advances, late = release_advances([row[low] for row in samples], [row[high] for row in samples])
+        record.figure(f"{name}_leads", advances)
+        record.check(f"{name} leaves reset a cycle ahead of {output}", advances and None not in advances and min(advances) >= 1,
+                     f"advances {advances}")
         record.check(f"{name} asserted no later than {output}", late == 0, f"{late} late")
     record.save()

@@ -12,10 +12,10 @@ def changes(values):
     return sum(1 for before, after in zip(values, values[1:]) if after != before)
 
 
-def release_leads(internal_n, output):
+def release_advances(internal_n, output):
     """Cycles by which an active-low internal reset leaves reset ahead of the active-high output it shadows.
 
-    Both are sampled once a cycle. Returns the lead of every release of output, negative when the internal
+    Both are sampled once a cycle. Returns the advance of every release of output, negative when the internal
     reset followed it and None when it never did, and the number of assertions of output that the internal
     reset had not joined by the same cycle.
     """
@@ -26,7 +26,7 @@ def release_leads(internal_n, output):
     if not output:
         raise ValueError("no samples")
 
-    leads, late = [], 0
+    advances, late = [], 0
     released_at = 0 if internal_n[0] else None
     for i in range(1, len(output)):
         if internal_n[i] and not internal_n[i - 1]:
@@ -35,13 +35,13 @@ def release_leads(internal_n, output):
             released_at = None
         if output[i - 1] and not output[i]:
             if released_at is not None:
-                leads.append(i - released_at)
+                advances.append(i - released_at)
             else:
                 later = next((j for j in range(i + 1, len(output)) if internal_n[j]), None)
-                leads.append(None if later is None else i - later)
+                advances.append(None if later is None else i - later)
         if output[i] and not output[i - 1] and internal_n[i]:
             late += 1
-    return leads, late
+    return advances, late
 
 
 def steady_before(samples, flag=0):

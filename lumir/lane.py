@@ -25,10 +25,10 @@ PREAMBLE_MEAN_LIMIT = 2e-3
 # first step, and it failed at 1.8 ps at ff_cold.
 MAX_STEP_PS = 25
 MEAN_SKIP_BITS = 8
-# KLU takes half the CPU time of Sparse here. With the options above alone it stopped on a pad's
-# ESD diode at 2 to 19 ns at tt, with gear, pivrel 1e-2, reltol 5e-4 or trtol 3 as well, and
-# an abstol of 100 pA, against currents of tens of uA in the slice, lets it through. A lane that
-# still fails runs again on Sparse with the default abstol, and says so.
+# KLU takes half the CPU time of Sparse here. With the deck's rshunt and gmin alone it stopped on
+# a pad's ESD diode at 2 to 19 ns at tt, as it did with gear, pivrel 1e-2, reltol 5e-4 or trtol 3
+# added. An abstol of 100 pA, against currents of tens of uA in the slice, lets it through. A
+# lane that still fails runs again on Sparse with the default abstol, and says so.
 SOLVER_LINES = {
     "klu": [".option abstol=1e-10"],
     "sparse": [".options sparse"],
@@ -219,16 +219,15 @@ def run(channel, corner, folder, header, netlist, vdd, preamble=48, bits=254, ct
     pattern = preamble_bits(preamble) + payload
     tstop = LEAD_IN + len(pattern) * UI
 
-    retries = 0
-    for solver in SOLVER_LINES:
-        text = deck(channel, header, netlist, vdd, dac_code, ctle_code, pattern, tstop, solver)
+    solvers = list(SOLVER_LINES)
+    for retries, solver in enumerate(solvers):
         try:
-            spice.run(text, folder, "lane")
+            spice.run(deck(channel, header, netlist, vdd, dac_code, ctle_code, pattern, tstop, solver), folder,
+                      "lane")
             break
         except spice.SimulationError:
-            if solver == list(SOLVER_LINES)[-1]:
+            if retries == len(solvers) - 1:
                 raise
-            retries += 1
             print(f"# lane: ngspice failed with {solver}, running again with the next solver", file=sys.stderr)
     figures["solver_retries"] = retries
     time, waves = spice.read_wrdata(folder / "lane.dat", list(PROBES))

@@ -257,10 +257,10 @@ def ring_codes(measure_code, found=None, target_hz=TARGET_HZ):
     """osc.search on runs of (ring, track), as (nearest code, runs by code)."""
     found = dict(found or {})
 
+    # the search asks for one code at a time once the start codes are run
     def ring_runs(codes):
-        with ThreadPoolExecutor(WORKERS) as pool:
-            for code, result in zip(codes, pool.map(measure_code, codes)):
-                found[code] = result
+        for code in codes:
+            found[code] = measure_code(code)
         return [found[code][0] for code in codes]
 
     try:

@@ -157,11 +157,8 @@ def _follow(first, first_dir, second, second_dir, period):
 
 
 def _delay(time, mid, out):
-    a, direction_a, period = _periodic_crossings(time, mid)
-    b, direction_b, _ = _periodic_crossings(time, out)
-    if a.size != b.size or a.size == 0:
-        raise LinkError("the mid tap and the LA output cross a different number of times")
-    return float(np.median(_follow(a, direction_a, b, direction_b, period) - a))
+    mid_t, _, out_t, _ = edge_crossings(time, mid, out, "LA output")
+    return float(np.median(out_t - mid_t))
 
 
 # SAMPLING EDGES
@@ -177,14 +174,14 @@ class Run:
     lost: bool                    # a release too close to the next pulse, so no clock
 
 
-def edge_crossings(time, mid, smp):
-    """Crossings of the mid tap with their directions, the sampler input's crossing that follows
-    each, and the period, as sampling_edges takes them."""
+def edge_crossings(time, mid, later, name="sampler input"):
+    """Crossings of the mid tap with their directions, the crossing of a later wave that follows
+    each, and the period, as sampling_edges takes them for the sampler input."""
     mid_t, mid_dir, period = _periodic_crossings(time, mid)
-    smp_t, smp_dir, _ = _periodic_crossings(time, smp)
-    if mid_t.size != smp_t.size or mid_t.size < 2:
-        raise LinkError("the mid tap and the sampler input cross a different number of times")
-    return mid_t, mid_dir, _follow(mid_t, mid_dir, smp_t, smp_dir, period), period
+    later_t, later_dir, _ = _periodic_crossings(time, later)
+    if mid_t.size != later_t.size or mid_t.size < 2:
+        raise LinkError(f"the mid tap and the {name} cross a different number of times")
+    return mid_t, mid_dir, _follow(mid_t, mid_dir, later_t, later_dir, period), period
 
 
 def _interp(x, xp, fp):

@@ -540,3 +540,11 @@ The flow routed on one thread after every other job had ended
   least half the cores, with OpenMP's idle threads waiting passively. In
   the CI run of 61af4b8 it routed on 4 threads, ended 2 minutes after the
   last other job, and CI took 29 min 28 s.
+
+Netlist includes read in lower case
+  A clean clone under a temporary folder with capitals in its name
+  (/tmp/lumirci.3nJa) failed test_project_schematic with "no netlist
+  .../lumirci.3nja/.../rx_osc.sp": the reader that finds rx_osc's probe
+  names lowered whole lines, include paths with them. It now lowers every
+  line but the path of an include, and a test includes a file from a
+  folder of mixed case.

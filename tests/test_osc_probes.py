@@ -64,6 +64,15 @@ def test_included_flat_in_upper_case(tmp_path):
     assert probes["track"] == "v(xosc.xtrack_ckt)"
 
 
+def test_include_in_a_folder_of_mixed_case(tmp_path):
+    folder = tmp_path / "Run.A1b"
+    folder.mkdir()
+    write(folder, "Ring.sp", RING)
+    top = SCHEMATIC.replace(RING, f".INCLUDE '{folder}/Ring.sp'\n")
+    probes = blocks.osc_probes(write(tmp_path, "cells.spice", top))
+    assert probes["x1"] == "v(xosc.xring.x1)"
+
+
 def test_project_schematic(tmp_path):
     netlist = write(tmp_path, "cells.spice", spice.circuit_includes(["rx_osc"], view="schematic"))
     assert blocks.osc_probes(netlist)["x3"] == "v(xosc.xring.x3)"

@@ -67,7 +67,10 @@ class BlockFigures:
 # RUNNING
 
 def _netlist_lines(path, seen=None):
-    """Lines of a netlist and of the files it includes, continuations joined, in lower case."""
+    """Lines of a netlist and of the files it includes, continuations joined, in lower case.
+
+    Include paths are followed as written, in their own case.
+    """
     path = Path(path).resolve()
     seen = set() if seen is None else seen
     if path in seen:
@@ -76,7 +79,7 @@ def _netlist_lines(path, seen=None):
     if not path.is_file():
         raise BlockError(f"no netlist {path}")
     lines = []
-    for raw in path.read_text().lower().splitlines():
+    for raw in path.read_text().splitlines():
         line = raw.split("$")[0].split(";")[0].strip()
         if not line or line.startswith("*"):
             continue
@@ -87,10 +90,11 @@ def _netlist_lines(path, seen=None):
     found = []
     for line in lines:
         words = line.split()
-        if words[0] in (".include", ".inc") and len(words) > 1:
+        if words[0].lower() in (".include", ".inc") and len(words) > 1:
+            # the path keeps its case, because the file system does
             found += _netlist_lines(path.parent / words[1].strip("'\""), seen)
         else:
-            found.append(line)
+            found.append(line.lower())
     return found
 
 

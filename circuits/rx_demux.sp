@@ -1,14 +1,8 @@
 .subckt rx_demux d ck rst q0 q1 q2 q3 clk4 clk10 vdd vss
 
 * CLOCK BUFFER
-Xxc1p cka ck vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ only load on the ck pin, within 20 fF
-Xxc1n cka ck vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ only load on the ck pin, within 20 fF
-Xxc2p ckp cka vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives eight flops and the ckn stage
-Xxc2n ckp cka vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives eight flops and the ckn stage
-Xxc3p ckn ckp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives eight flops
-Xxc3n ckn ckp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives eight flops
-cw_ckp ckp vss 5f
-cw_ckn ckn vss 5f
+* Its own subcircuit, so the ring's frequency runs can load ck with it as the demux does.
+xclock ck ckp ckn vdd vss rx_demux_clock
 
 * RESET
 Xxrp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static control, minimum
@@ -300,3 +294,14 @@ cw_q3 q3 vss 4f
 cw_clk4 clk4 vss 4f
 cw_clk10 clk10 vss 4f
 .ends rx_demux
+
+.subckt rx_demux_clock ck ckp ckn vdd vss
+Xxc1p cka ck vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ only load on the ck pin, within 20 fF
+Xxc1n cka ck vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ only load on the ck pin, within 20 fF
+Xxc2p ckp cka vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives eight flops and the ckn stage
+Xxc2n ckp cka vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives eight flops and the ckn stage
+Xxc3p ckn ckp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives eight flops
+Xxc3n ckn ckp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives eight flops
+cw_ckp ckp vss 5f
+cw_ckn ckn vss 5f
+.ends rx_demux_clock

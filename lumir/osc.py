@@ -13,8 +13,6 @@ from lumir import spice
 ROOT = Path(__file__).resolve().parent.parent
 BITS = 7
 TOP_CODE = 2 ** BITS - 1
-CK_LOAD_FF = 35
-DLY_LOAD_FF = 4
 TARGET_HZ = 625e6
 
 # TIMING OF THE RUN
@@ -30,6 +28,28 @@ STEP_PS = 7
 FLOOR_AT_0_HZ = 280e6
 FLOOR_AT_TOP_HZ = 650e6
 
+# NEXT STAGES
+# ck drives the sampler and the demux's clock buffer, and dly the edge detector, from their own
+# schematics as in the lane, with their data inputs held. The demux's flops hang two buffers
+# behind the ck pin and cost twice the ring's run time, so only its clock buffer is here.
+LOAD_CELLS = ["rx_sampler", "rx_demux", "rx_edge"]
+LOADS = """xsmp lap lan ck qs pd vdd 0 rx_sampler
+xdck ck ckp ckn vdd 0 rx_demux_clock
+xedge midp midn dly en de gate_e pd vdd 0 rx_edge
+vlap lap 0 {vdd-0.3}
+vlan lan 0 {vdd-0.45}
+vmidp midp 0 {vdd-0.3}
+vmidn midn 0 {vdd-0.45}
+ven en 0 {vdd}
+""" + "".join(f"cl_{net} {net} 0 5f\n" for net in ("qs", "de", "gate_e", "trk"))
+
+# The tracking ring is read on its own ck ahead of its divider, over the same cycles as the gated ring.
+PROBES = {
+    "x1": "xring.x1",             # release node of the gated ring
+    "x3": "xring.x3",             # ring input of the release NAND
+    "track": "xtrack.ckt",        # tracking ring ahead of its divider
+}
+
 DECK = """oscillator frequency at code {code}
 vdd vdd 0 {{vdd}}
 vpd pd 0 0
@@ -44,13 +64,14 @@ rd d_src d 1k
 {code_sources}
 xosc gate_n d dly ck trk {code_nodes} iref pd pdr vdd 0 rx_osc
 
-* sampler and demux clock inputs, rx_edge input on dly
-cck ck 0 {ck_load}f
-cdly dly 0 {dly_load}f
-
+* SAMPLER, DEMUX AND EDGE DETECTOR
+{loads}
+{temp}
 .tran {step}p {stop:.1f}n
 .meas tran span trig v(ck) val={{vdd/2}} td={settle}n rise=1 targ v(ck) val={{vdd/2}} td={settle}n rise={last}
 .meas tran freq param='{cycles}/span'
+.meas tran tspan trig {track} val={{vdd/2}} td={settle}n rise=1 targ {track} val={{vdd/2}} td={settle}n rise={last}
+.meas tran tfreq param='{cycles}/tspan'
 .option autostop
 .end
 """
@@ -65,7 +86,7 @@ def stop_ns(code, stretch=1):
     return SETTLE_NS + stretch * (CYCLES + 1.5) / floor_hz(code) * 1e9
 
 
-def deck(code, stretch=1):
+def deck(code, stretch=1, track="v(xosc.xtrack.ckt)", temp=None):
     if not 0 <= code <= TOP_CODE:
         raise ValueError(f"code {code} is outside 0..{TOP_CODE}")
     sources = []
@@ -75,33 +96,130 @@ def deck(code, stretch=1):
         sources.append(f"rc{bit} c{bit}_src code{bit} 1k")
     return DECK.format(code=code, code_sources="\n".join(sources),
                        code_nodes=" ".join(f"code{bit}" for bit in range(BITS)),
-                       ck_load=CK_LOAD_FF, dly_load=DLY_LOAD_FF, step=STEP_PS,
-                       stop=stop_ns(code, stretch), settle=SETTLE_NS, cycles=CYCLES,
+                       loads=LOADS, temp="" if temp is None else f".temp {temp:g}", track=track,
+                       step=STEP_PS, stop=stop_ns(code, stretch), settle=SETTLE_NS, cycles=CYCLES,
                        last=CYCLES + 1)
 
 
-def frequency(code, folder, corner=None, header=None, netlist=None):
-    """ck frequency in Hz with gate_n held high, d held and the code on static inputs."""
+# PROBES
+
+def netlist_lines(path, seen=None):
+    """Lines of a netlist and of the files it includes, continuations joined, in lower case.
+
+    Include paths are followed as written, in their own case.
+    """
+    path = Path(path).resolve()
+    seen = set() if seen is None else seen
+    if path in seen:
+        return []
+    seen.add(path)
+    if not path.is_file():
+        raise spice.SimulationError(f"no netlist {path}")
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = raw.split("$")[0].split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+            continue
+        lines.append(line)
+    found = []
+    for line in lines:
+        words = line.split()
+        if words[0].lower() in (".include", ".inc") and len(words) > 1:
+            # the path keeps its case, because the file system does
+            found += netlist_lines(path.parent / words[1].strip("'\""), seen)
+        else:
+            found.append(line.lower())
+    return found
+
+
+def subcircuits(lines):
+    """Node names and instances of each subcircuit, the first definition of a name."""
+    found = {}
+    current = None
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            current = {"nodes": set(words[2:]), "instances": {}}
+            found.setdefault(words[1], current)
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0][0] in "xmrcdq":
+            plain = [word for word in words[1:] if "=" not in word]
+            if words[0][0] == "x" and len(plain) > 1:
+                current["nodes"].update(plain[:-1])
+                current["instances"][words[0]] = plain[-1]
+            else:
+                current["nodes"].update(plain[:{"m": 4, "q": 3}.get(words[0][0], 2)])
+    return found
+
+
+def probes(netlist):
+    """Voltage probes into xosc as the netlist names them.
+
+    The schematic keeps rx_osc's hierarchy (xosc.xring.x1). An extracted rx_osc is flat, with the
+    schematic's names joined by "_" (xosc.xring_x1).
+    """
+    cells = subcircuits(netlist_lines(netlist))
+    if "rx_osc" not in cells:
+        raise spice.SimulationError(f"{netlist} defines no rx_osc")
+
+    def hierarchical(path):
+        cell = cells["rx_osc"]
+        *instances, net = path.split(".")
+        for instance in instances:
+            child = cell["instances"].get(instance)
+            if child not in cells:
+                return False
+            cell = cells[child]
+        return net in cell["nodes"]
+
+    nets = PROBES.values()
+    if all(hierarchical(path) for path in nets):
+        names = dict(PROBES)
+    elif all(path.replace(".", "_") in cells["rx_osc"]["nodes"] for path in nets):
+        names = {key: path.replace(".", "_") for key, path in PROBES.items()}
+    else:
+        raise spice.SimulationError(f"rx_osc in {netlist} has neither the schematic's nor the flat names of "
+                                    + ", ".join(nets))
+    return {key: f"v(xosc.{name})" for key, name in names.items()}
+
+
+# RUNS
+
+def frequencies(code, folder, corner=None, header=None, netlist=None, temp=None):
+    """ck frequency of the gated ring and of the tracking ring in Hz, gate_n held high, d held and
+    the code on static inputs."""
     if header is None and corner is None:
         raise ValueError("give a corner, or the signoff header and netlist")
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    cells = None if netlist else ["rx_osc", "rx_bias"]
+    if netlist is None:
+        netlist = folder / "cells.spice"
+        netlist.write_text(spice.circuit_includes(["rx_osc", "rx_bias"] + LOAD_CELLS))
+    track = probes(netlist)["track"]
 
     # A ring slower than the floor misses the window, so it gets one run three times as long.
     for stretch in (1, 3):
         source = folder / f"osc_code{code}.sp"
-        source.write_text(deck(code, stretch))
-        text = spice.assemble(source, corner_name=corner, header_path=header,
-                              netlist_path=netlist, cells=cells)
+        source.write_text(deck(code, stretch, track, temp))
+        text = spice.assemble(source, corner_name=corner, header_path=header, netlist_path=netlist)
         try:
             log = spice.run(text, folder, f"osc_code{code}_run")
         except spice.SimulationError:
             continue
-        value = spice.figures(log).get("freq")
-        if value is not None and value > 0:
-            return value
+        found = spice.figures(log)
+        ring, tracking = found.get("freq"), found.get("tfreq")
+        if ring and tracking and ring > 0 and tracking > 0:
+            return ring, tracking
     raise spice.SimulationError(f"no ck frequency for code {code} in {folder}")
+
+
+def frequency(code, folder, corner=None, header=None, netlist=None):
+    """ck frequency of the gated ring in Hz."""
+    return frequencies(code, folder, corner, header, netlist)[0]
 
 
 # CODE SEARCH
@@ -248,14 +366,44 @@ def tune(frequency_of_code, target_hz=TARGET_HZ):
     return tuning_figures(found, code, target_hz)
 
 
+# TRACKING RING
+# The window of codes that the five corners train in, with room for temperature either way.
+WINDOW = (16, 119)
+
+
+def ratio_figures(runs, window=WINDOW):
+    """Spread of trk/ring over the runs inside the window, from runs of code to (ring Hz, trk Hz).
+
+    The spread is the largest ratio less the least, in percent, and needs both ends of the
+    window among the runs.
+    """
+    low, high = window
+    inside = sorted(code for code in runs if low <= code <= high)
+    missing = [code for code in window if code not in runs]
+    if missing:
+        raise ValueError(f"no run at code {', '.join(map(str, missing))} at the window's ends")
+    ratios = []
+    for code in inside:
+        pair = runs[code]
+        if len(pair) != 2 or not all(isinstance(v, (int, float)) and math.isfinite(v) and v > 0 for v in pair):
+            raise ValueError(f"frequencies {pair!r} at code {code} are not two positive numbers")
+        ratios.append(pair[1] / pair[0])
+    return {
+        "ratio_spread_pct": 100 * (max(ratios) - min(ratios)),
+        "ratio_min": min(ratios),
+        "ratio_max": max(ratios),
+        "ratio_codes": len(ratios),
+    }
+
+
 def bench_netlist(netlist, folder):
-    """rx_osc from the given netlist and rx_bias from its schematic, which sets iref."""
-    bias = ROOT / "circuits" / "rx_bias.sp"
-    for path in (Path(netlist), bias):
+    """rx_osc from the given netlist, and rx_bias, which sets iref, and the ring's loads from their schematics."""
+    others = [ROOT / "circuits" / f"{cell}.sp" for cell in ["rx_bias"] + LOAD_CELLS]
+    for path in [Path(netlist)] + others:
         if not path.is_file():
             raise spice.SimulationError(f"no netlist {path}")
     combined = Path(folder) / "osc_cells.spice"
-    combined.write_text(f".include {Path(netlist).resolve()}\n.include {bias}\n")
+    combined.write_text("".join(f".include {path.resolve()}\n" for path in [Path(netlist)] + others))
     return combined
 
 
@@ -270,20 +418,31 @@ def main(argv=None):
 
     if args.code is not None:
         try:
-            value = frequency(args.code, args.dir, corner=args.corner)
+            ring, track = frequencies(args.code, args.dir, corner=args.corner)
         except (spice.SimulationError, ValueError) as error:
             print(error, file=sys.stderr)
             return 1
-        print(f"freq_mhz = {value / 1e6:.4f}")
+        print(f"freq_mhz = {ring / 1e6:.4f}")
+        print(f"track_mhz = {track / 1e6:.4f}")
         return 0
 
-    # rx_osc alone comes from signoff or from the schematic, and rx_bias is always the schematic
+    # rx_osc alone comes from signoff or from the schematic, and the other cells are always schematics
     folder = Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    runs = {}
+
+    def ring(code):
+        if code not in runs:
+            runs[code] = frequencies(code, folder / f"code{code}", header=header, netlist=cells)
+        return runs[code][0]
+
     try:
         header, netlist, _ = spice.bench_files(args.corner, folder, cells=["rx_osc"])
         cells = bench_netlist(netlist, folder)
-        figures = tune(lambda code: frequency(code, folder / f"code{code}", header=header, netlist=cells))
+        figures = tune(ring)
+        for code in WINDOW:
+            ring(code)
+        figures.update(ratio_figures(runs))
     except (spice.SimulationError, ValueError) as error:
         print(f"osc failed: {error}", file=sys.stderr)
         return 1

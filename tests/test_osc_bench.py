@@ -3,7 +3,7 @@ import math
 import pytest
 
 from lumir import osc, spice
-from lumir.osc import TOP_CODE, tuning_figures, tune
+from lumir.osc import TOP_CODE, ratio_figures, tuning_figures, tune
 
 TARGET = 625e6
 
@@ -113,6 +113,42 @@ def test_tune_raises_out_of_range(target):
         tune(curve, target)
 
 
+# TRACKING RING RATIO
+
+def test_ratio_spread_known_answer():
+    runs = {16: (500e6, 495e6), 64: (600e6, 597e6), 119: (800e6, 792e6)}
+    figures = ratio_figures(runs)
+    assert figures["ratio_spread_pct"] == pytest.approx(0.5)
+    assert figures["ratio_min"] == pytest.approx(0.99)
+    assert figures["ratio_max"] == pytest.approx(0.995)
+    assert figures["ratio_codes"] == 3
+
+
+@pytest.mark.parametrize("low, high", [(0.98, 0.99), (0.99, 0.98)])
+def test_ratio_spread_either_end_high(low, high):
+    runs = {16: (500e6, low * 500e6), 70: (600e6, 0.985 * 600e6), 119: (800e6, high * 800e6)}
+    assert ratio_figures(runs)["ratio_spread_pct"] == pytest.approx(1.0)
+
+
+def test_ratio_spread_leaves_out_codes_outside_the_window():
+    runs = {0: (400e6, 300e6), 16: (500e6, 495e6), 119: (800e6, 792e6), 127: (900e6, 990e6)}
+    figures = ratio_figures(runs)
+    assert figures["ratio_spread_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["ratio_codes"] == 2
+
+
+@pytest.mark.parametrize("runs", [
+    {16: (500e6, 495e6), 64: (600e6, 597e6)},                       # no run at 119
+    {64: (600e6, 597e6), 119: (800e6, 792e6)},                      # no run at 16
+    {16: (500e6, -495e6), 119: (800e6, 792e6)},                     # negative
+    {16: (500e6, float("nan")), 119: (800e6, 792e6)},               # not a number
+    {16: (500e6,), 119: (800e6, 792e6)},                            # one frequency
+])
+def test_ratio_spread_refuses_bad_runs(runs):
+    with pytest.raises(ValueError):
+        ratio_figures(runs)
+
+
 # COMMAND
 
 @pytest.fixture
@@ -125,15 +161,30 @@ def bench(tmp_path, monkeypatch):
     return tmp_path
 
 
+def pair(code):
+    return curve(code), 0.99 * curve(code) * (1 + 1e-5 * code)
+
+
 def test_command_prints_figures(bench, monkeypatch, capsys):
-    monkeypatch.setattr(osc, "frequency", lambda code, folder, **given: curve(code))
+    runs = []
+
+    def frequencies(code, folder, **given):
+        runs.append(code)
+        return pair(code)
+
+    monkeypatch.setattr(osc, "frequencies", frequencies)
     assert osc.main(["--corner", "tt", "--dir", str(bench / "run")]) == 0
     printed = spice.figures(capsys.readouterr().out)
-    assert set(printed) == {"freq_error_pct", "dac_code", "f0_mhz", "f127_mhz", "step_pct"}
+    assert set(printed) == {"freq_error_pct", "dac_code", "f0_mhz", "f127_mhz", "step_pct",
+                            "ratio_spread_pct", "ratio_min", "ratio_max", "ratio_codes"}
     assert printed["f0_mhz"] == pytest.approx(400)
+    inside = [code for code in runs if 16 <= code <= 119]
+    assert printed["ratio_spread_pct"] == pytest.approx(99e-5 * (max(inside) - min(inside)), rel=1e-3)
+    assert {16, 119} <= set(runs) and len(runs) == len(set(runs))
     combined = (bench / "run" / "osc_cells.spice").read_text()
     assert str(bench / "cells.spice") in combined
-    assert "circuits/rx_bias.sp" in combined
+    for cell in ("rx_bias", "rx_sampler", "rx_demux", "rx_edge"):
+        assert f"circuits/{cell}.sp" in combined
 
 
 def test_command_fails_when_a_simulation_fails(bench, monkeypatch):
@@ -143,18 +194,18 @@ def test_command_fails_when_a_simulation_fails(bench, monkeypatch):
     def frequency(code, folder, **given):
         if code == nearest:
             raise spice.SimulationError("no ck frequency")
-        return curve(code)
+        return pair(code)
 
-    monkeypatch.setattr(osc, "frequency", frequency)
+    monkeypatch.setattr(osc, "frequencies", frequency)
     assert osc.main(["--corner", "tt", "--dir", str(bench / "run")]) == 1
 
 
 def test_command_fails_out_of_range(bench, monkeypatch):
-    monkeypatch.setattr(osc, "frequency", lambda code, folder, **given: 0.5 * curve(code))
+    monkeypatch.setattr(osc, "frequencies", lambda code, folder, **given: (0.5 * curve(code), 0.5 * curve(code)))
     assert osc.main(["--corner", "tt", "--dir", str(bench / "run")]) == 1
 
 
 def test_command_fails_without_netlist(bench, monkeypatch):
     (bench / "cells.spice").unlink()
-    monkeypatch.setattr(osc, "frequency", lambda code, folder, **given: curve(code))
+    monkeypatch.setattr(osc, "frequencies", lambda code, folder, **given: pair(code))
     assert osc.main(["--corner", "tt", "--dir", str(bench / "run")]) == 1

@@ -15,11 +15,6 @@ TOP_CODE = osc.TOP_CODE
 # second ngspice beside each of them cost CPU time: the ring run at code 64 at tt took 15.5 to
 # 16.3 CPU seconds alone, 20.6 with eight at once and 24.6 with sixteen on the eight cores.
 WORKERS = 1
-OSC_NETS = {
-    "x1": "xring.x1",             # release node of the gated ring
-    "x3": "xring.x3",             # ring input of the release NAND
-    "track": "xtrack.ckt",        # tracking ring ahead of its divide by 4
-}
 DRIFT_KELVIN = 10.0
 WAKE_OFFSET = 10e-3               # V at the LA input, the specification's offset limit
 SAMPLER_RAMP = 20e-3              # V, full span of the slow offset ramp
@@ -66,88 +61,12 @@ class BlockFigures:
 
 # RUNNING
 
-def _netlist_lines(path, seen=None):
-    """Lines of a netlist and of the files it includes, continuations joined, in lower case.
-
-    Include paths are followed as written, in their own case.
-    """
-    path = Path(path).resolve()
-    seen = set() if seen is None else seen
-    if path in seen:
-        return []
-    seen.add(path)
-    if not path.is_file():
-        raise BlockError(f"no netlist {path}")
-    lines = []
-    for raw in path.read_text().splitlines():
-        line = raw.split("$")[0].split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-            continue
-        lines.append(line)
-    found = []
-    for line in lines:
-        words = line.split()
-        if words[0].lower() in (".include", ".inc") and len(words) > 1:
-            # the path keeps its case, because the file system does
-            found += _netlist_lines(path.parent / words[1].strip("'\""), seen)
-        else:
-            found.append(line.lower())
-    return found
-
-
-def _subcircuits(lines):
-    """Node names and instances of each subcircuit, the first definition of a name."""
-    found = {}
-    current = None
-    for line in lines:
-        words = line.split()
-        if words[0] == ".subckt":
-            current = {"nodes": set(words[2:]), "instances": {}}
-            found.setdefault(words[1], current)
-        elif words[0] == ".ends":
-            current = None
-        elif current is not None and words[0][0] in "xmrcdq":
-            plain = [word for word in words[1:] if "=" not in word]
-            if words[0][0] == "x" and len(plain) > 1:
-                current["nodes"].update(plain[:-1])
-                current["instances"][words[0]] = plain[-1]
-            else:
-                current["nodes"].update(plain[:{"m": 4, "q": 3}.get(words[0][0], 2)])
-    return found
-
-
 def osc_probes(netlist):
-    """Voltage probes into xosc as the netlist names them.
-
-    The schematic keeps rx_osc's hierarchy (xosc.xring.x1). An extracted rx_osc is flat, with the
-    schematic's names joined by "_" (xosc.xring_x1).
-    """
-    cells = _subcircuits(_netlist_lines(netlist))
-    if "rx_osc" not in cells:
-        raise BlockError(f"{netlist} defines no rx_osc")
-
-    def hierarchical(path):
-        cell = cells["rx_osc"]
-        *instances, net = path.split(".")
-        for instance in instances:
-            child = cell["instances"].get(instance)
-            if child not in cells:
-                return False
-            cell = cells[child]
-        return net in cell["nodes"]
-
-    nets = OSC_NETS.values()
-    if all(hierarchical(path) for path in nets):
-        names = dict(OSC_NETS)
-    elif all(path.replace(".", "_") in cells["rx_osc"]["nodes"] for path in nets):
-        names = {key: path.replace(".", "_") for key, path in OSC_NETS.items()}
-    else:
-        raise BlockError(f"rx_osc in {netlist} has neither the schematic's nor the flat names of "
-                         + ", ".join(nets))
-    return {key: f"v(xosc.{name})" for key, name in names.items()}
+    """Voltage probes into xosc as the netlist names them (osc.probes)."""
+    try:
+        return osc.probes(netlist)
+    except spice.SimulationError as error:
+        raise BlockError(str(error)) from error
 
 
 def _deck(corner, title, body):
@@ -173,54 +92,15 @@ def _code_lines(code, prefix="c"):
 
 # RING FREQUENCY
 
-RING_DECK = """vdd vdd 0 {{vdd}}
-vpd pd 0 0
-vpdr pdr 0 0
-xbias pdr nbias_ctle nbias_la iref vcm vdd 0 rx_bias
-vgate gate_src 0 {{vdd}}
-rgate gate_src gate_n 1k
-vd d_src 0 0
-rd d_src d 1k
-{codes}
-xosc gate_n d dly ck trk {nodes} iref pd pdr vdd 0 rx_osc
-cck ck 0 {ck_load}f
-cdly dly 0 {dly_load}f
-cl_trk trk 0 5f
-{temp}
-.tran {step}p {stop:.1f}n
-.meas tran span trig v(ck) val={{vdd/2}} td={settle}n rise=1 targ v(ck) val={{vdd/2}} td={settle}n rise={last}
-.meas tran freq param='{cycles}/span'
-.meas tran tspan trig {track} val={{vdd/2}} td={settle}n rise=1 targ {track} val={{vdd/2}} td={settle}n rise={last}
-.meas tran tfreq param='{cycles}/tspan'
-.option autostop
-.end
-"""
-
-
 def ring_run(corner, code, folder, kelvin=0.0):
-    """Free-running frequency of the gated ring and of the tracking ring at one code."""
+    """Free-running frequency of the gated ring and of the tracking ring at one code, loaded as in the lane."""
     if not 0 <= code <= TOP_CODE:
         raise BlockError(f"DAC code {code} is outside 0..{TOP_CODE}")
-    temp = f".temp {corner.temp + kelvin:g}" if kelvin else ""
-    track = osc_probes(corner.netlist)["track"]
-
-    # The tracking ring is read on its own ck ahead of the divider, over the same cycles as the
-    # gated ring. A ring below the floor gets one run three times as long.
-    for stretch in (1, 3):
-        body = RING_DECK.format(codes="\n".join(_code_lines(code)),
-                                nodes=" ".join(f"c{bit}" for bit in range(osc.BITS)),
-                                ck_load=osc.CK_LOAD_FF, dly_load=osc.DLY_LOAD_FF, temp=temp, track=track,
-                                step=osc.STEP_PS, stop=osc.stop_ns(code, stretch), settle=osc.SETTLE_NS,
-                                cycles=osc.CYCLES, last=osc.CYCLES + 1)
-        try:
-            log = _run(corner, folder, f"ring{code}", f"ring frequency at code {code}", body)
-        except spice.SimulationError:
-            continue
-        found = spice.figures(log)
-        ring, track = found.get("freq"), found.get("tfreq")
-        if ring and track and ring > 0 and track > 0:
-            return ring, track
-    raise BlockError(f"no ring frequency at code {code} in {folder}")
+    try:
+        return osc.frequencies(code, folder, header=corner.header, netlist=corner.netlist,
+                               temp=corner.temp + kelvin if kelvin else None)
+    except spice.SimulationError as error:
+        raise BlockError(f"no ring frequency at code {code} in {folder}: {error}") from error
 
 
 dac_current = osc.dac_current

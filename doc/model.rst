@@ -131,6 +131,66 @@ and is printed with what it assumes. The bench reports the worst of the
 cases at 0, +10 mV and −10 mV input-referred offset (the specification's
 limit), each at the trained code's ring error and at ±0.5% (the tracking band).
 
+Tracking over temperature
+-------------------------
+
+TRACK steps the shared DAC code to hold the tracking ring at its target, so
+the gated ring follows the temperature only as far as r(k) = trk/ring stays
+the same from code to code. We model the logic's TRACK state on the slice
+parameters (``lumir/model/tracking.py``) as the temperature crosses −40 to
+105 °C. Both rings move with the drift per kelvin α of the drift run:
+
+    f(k, T) = f_corner(k) · (1 + α·(T − T_corner))
+
+Training at one end of the range takes the code k₀ nearest 625 MHz. The
+final 1024-cycle window gives the target 5120·trk/clk4, rounded as the
+divider rounds it, and the long counts of the codes either side of 625 MHz
+give the first band. The temperature then moves to the other end in 2900
+windows of 2048 ref_clk cycles (0.05 K each), and every window is judged as
+the logic judges it, with the band taken again after each step. A count is
+the nearest integer to f/4 over the window.
+
+The loop holds trk, not clk4, so after the code has moved from k₀ to k the
+gated ring sits at 625 MHz · r(k₀)/r(k), within the band. With a flat ratio
+the error stays within the band (half a step and up to 3 counts) and the
+target's rounding from two 1024-cycle counts (up to about 2 counts).
+The bench prints ``tracking_error_pct``, the largest error magnitude over
+the sweep trained at −40 °C and the one trained at 105 °C, with the signed
+worst of each and both trained codes. A slice without a drift figure, or a
+training whose final window misses 2560 by more than 11 counts, fails the
+bench.
+
+The figures below come from ``build/venv/bin/python -m lumir.model.tracking
+SLICE`` at tt (27 °C) on the committed tt parameters and on the slice.json of
+one model bench run at tt by hand (``SIGNOFF_CORNER=tt build/venv/bin/python
+-m lumir.model.bench --dir build/model/tt``), whose own figures agree. The
+other corners have not been run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slice parameters
+     - Drift (1/K)
+     - Trained codes (−40 °C, 105 °C)
+     - Worst from −40 °C
+     - Worst from 105 °C
+   * - ``tests/cases/slice_tt.json`` (schematic rings)
+     - −4.78e-4
+     - 68, 79
+     - −0.399% (code 68)
+     - +0.423% (code 69)
+   * - model bench at tt (rx_osc extracted)
+     - −4.50e-4
+     - 39, 52
+     - −0.988% (code 49)
+     - +1.117% (code 42)
+
+The extracted rings fail the 0.5% row. Their trk/ring rises from 0.937 at
+code 0 through 0.951 at 45 to 0.998 at 127, and over the eleven codes that
+the drift moves the loop at tt, r changes by 0.59% (39 to 49) and 0.75%
+(52 to 42). The same gated-ring table with the tracking ring set to 0.95 of
+it gives 0.40%.
+
 Parameters and runs
 -------------------
 
@@ -589,3 +649,4 @@ to 25 s, the drift run, the gating run (about 105 s), the front-end, noise,
 sampler and wake runs (about 30 s together) and, in bench model, the ring at
 the trained code. The ring runs need 12 ns of settling each for the DAC's
 decoupling. The BER table of the slice parameters adds about 30 s of Python.
+The two tracking sweeps add less than 0.1 s.

@@ -1,6 +1,7 @@
 import math
 import sys
 import types
+from pathlib import Path
 
 import pytest
 
@@ -80,3 +81,43 @@ def test_trained_ring_runs_a_code_that_was_not_run(monkeypatch, tmp_path):
     monkeypatch.setattr(blocks, "ring_run", ring_run)
     assert bench.trained_ring(figures, 46, "corner", tmp_path) == 629.3e6
     assert runs == [(46, tmp_path / "trained_ring")]
+
+
+# TRACKING ACROSS TEMPERATURE
+def bench_without_runs(monkeypatch, sliced):
+    """The bench with its block runs, training and link figures replaced, on the slice parameters given."""
+    from lumir.model import blocks
+
+    result = {"dac_code": 64, "ctle_code": 4, "cold_train_us": 130.0, "wake_word_clocks": 6,
+              "timeout": False, "state": "TRACK"}
+
+    def trained_link(channel, corner, header, netlist, vdd, folder, search=True, drift=False):
+        assert drift
+        sliced.save(Path(folder) / "slice.json")
+        return result, parameters(), blocks.BlockFigures(corner=corner)
+
+    monkeypatch.setattr(bench, "trained_link", trained_link)
+    monkeypatch.setattr(bench, "trained_ring", lambda *args: 625.5e6)
+    monkeypatch.setattr(bench, "link_figures", lambda *args: {"log10_ber_long": -20.0})
+
+
+def test_bench_prints_the_tracking_error(monkeypatch, tmp_path, capsys):
+    from test_model_tracking import slice_of
+
+    bench_without_runs(monkeypatch, slice_of(step=0.001, slope=1e-4))
+    assert bench.main(["--corner", "tt", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert 0.7 < float(printed["tracking_error_pct"]) < 0.9
+    assert float(printed["tracking_from_cold_pct"]) < -0.7
+    assert float(printed["tracking_from_hot_pct"]) > 0.6
+    assert int(printed["tracking_cold_code"]) < 64 < int(printed["tracking_hot_code"])
+
+
+def test_bench_fails_on_a_slice_without_drift(monkeypatch, tmp_path, capsys):
+    from test_model_tracking import changed, slice_of
+
+    bench_without_runs(monkeypatch, changed(slice_of(), drift_per_kelvin=None))
+    assert bench.main(["--corner", "tt", "--dir", str(tmp_path)]) == 1
+    out, err = capsys.readouterr()
+    assert "tracking_error_pct" not in out
+    assert "no drift" in err

@@ -6,8 +6,8 @@ import sys
 from pathlib import Path
 
 from lumir import spice
-from lumir.model import ber, blocks, fit, link, parameters
-from lumir.model.slice import SliceError
+from lumir.model import ber, blocks, fit, link, parameters, tracking
+from lumir.model.slice import SliceError, SliceParameters
 
 ROOT = spice.ROOT
 TARGET_HZ = 625e6
@@ -75,6 +75,13 @@ def trained_ring(figures, code, corner, folder):
     return blocks.ring_run(corner, code, Path(folder) / "trained_ring")[0]
 
 
+def tracking_figures(slice_path, corner):
+    """TRACK across -40 to 105 C on the slice parameters that the training used, trained at either end."""
+    found = SliceParameters.load(slice_path)
+    cold, hot = tracking.both_ends(found, spice.corners()[corner]["temp"])
+    return tracking.figures(cold, hot)
+
+
 def link_figures(p, ctle_code, ring_error_pct, bits=None):
     """Eye, phase, worst margin and the BER estimate of the trained link, every offset case."""
     bits = bits or parameters.pattern()
@@ -129,6 +136,10 @@ def run(corner, header, netlist, vdd, folder, channel="long"):
     figures["trained_freq_mhz"] = trained / 1e6
     figures["freq_error_pct"] = 100 * (trained / TARGET_HZ - 1)
     figures.update(link_figures(p, int(result["ctle_code"]), figures["freq_error_pct"]))
+    try:
+        figures.update(tracking_figures(folder / "slice.json", corner))
+    except SliceError as error:
+        raise BenchError(f"tracking: {error}", figures) from error
     return figures, assumptions(figures["freq_error_pct"])
 
 

@@ -188,10 +188,11 @@ class Canvas:
         a1, a2, b1, b2 = (x1, x2, y1, y2) if along else (y1, y2, x1, x2)
         bc = (b1 + b2) // 2
         room = a2 - a1 - 2 * inset
+        # contacts start from the strip's left end, so rows of different lengths share their grid
         count = (room - 240 + 170) // 340
-        start = (a1 + a2) // 2 - (count - 1) * 340 // 2
+        start = a1 + inset + 205
         mcount = (room - 60 + 190) // 360
-        mstart = (a1 + a2) // 2 - (mcount - 1) * 360 // 2
+        mstart = a1 + inset + 125
 
         def flip(a, b):
             return (a, b) if along else (b, a)
@@ -339,18 +340,81 @@ def draw_row(canvas, devices, groups, kind, x0, starts):
     return terminals, top + TAP, ends
 
 
-def pack(intervals):
-    """Left-edge track assignment: intervals that do not overlap share a track."""
-    tracks, ends = {}, []
-    for net, (left, right) in sorted(intervals.items(), key=lambda item: item[1]):
-        for k, end in enumerate(ends):
-            if end + 1000 < left:
-                tracks[net], ends[k] = k, right
-                break
-        else:
-            tracks[net] = len(ends)
-            ends.append(right)
-    return tracks, len(ends)
+def pack(intervals, fixed=None, count=0):
+    """Left-edge track assignment: intervals that do not overlap share a track. Nets in fixed keep
+    their tracks, and the others fit around them."""
+    fixed = fixed or {}
+    tracks = dict(fixed)
+    used = {}
+    for net, track in fixed.items():
+        used.setdefault(track, []).append(intervals[net])
+    free = {net: span for net, span in intervals.items() if net not in fixed}
+    for net, (left, right) in sorted(free.items(), key=lambda item: item[1]):
+        track = 0
+        while any(left < end + 1000 and start < right + 1000 for start, end in used.get(track, [])):
+            track += 1
+        tracks[net] = track
+        used.setdefault(track, []).append((left, right))
+    return tracks, max([count] + [track + 1 for track in used])
+
+
+def plan(n_text, p_text, devices, x0, spine_x):
+    """Where a band's groups start, and the span of each net's track, before anything is drawn."""
+    n_segments, p_segments = parse_row(n_text, devices), parse_row(p_text, devices)
+    if len(n_segments) != len(p_segments):
+        raise ValueError(f"the rows of a band have {len(n_segments)} and {len(p_segments)} groups")
+    scratch = db.Layout()
+    probe = Canvas(scratch, scratch.create_cell("probe"))
+    starts = [x0 + TAP + 1700] * len(n_segments)
+    for _ in range(len(starts)):
+        _, _, n_ends = draw_row(probe, devices, n_segments, "n", x0, starts)
+        _, _, p_ends = draw_row(probe, devices, p_segments, "p", x0, starts)
+        starts = starts[:1] + [max(a, b) + 1100 for a, b in zip(n_ends[:-1], p_ends[:-1])]
+    n_probe, _, _ = draw_row(probe, devices, n_segments, "n", x0, starts)
+    p_probe, p_height, _ = draw_row(probe, devices, p_segments, "p", x0, starts)
+    intervals = {}
+    for net, x, _ in n_probe + p_probe:
+        left, right = intervals.get(net, (x, x))
+        intervals[net] = (min(left, x), max(right, x))
+    for net in intervals:
+        if net in spine_x:
+            intervals[net] = (spine_x[net], intervals[net][1])
+    return {"n": n_segments, "p": p_segments, "starts": starts, "p_height": p_height,
+            "intervals": intervals, "fixed": {}, "count": 0}
+
+
+def match(first, second, devices, prefixes):
+    """Gives the copy's nets in the second band the same tracks as the original's in the first.
+
+    Each net of the original's devices answers to the net on the same terminal of the copy's
+    devices. Both tracks of a pair run over the union of their spans, so the two rings see the
+    same wiring, a stub left open where one of them ends short.
+    """
+    original, copy = prefixes
+    pairs = {}
+    for name, device in devices.items():
+        if not name.startswith(original):
+            continue
+        twin = devices.get(copy + name[len(original):])
+        if twin is None:
+            raise ValueError(f"{name} has no copy under {copy}")
+        for terminal in "dgsb":
+            net, other = device[terminal], twin[terminal]
+            if pairs.setdefault(net, other) != other or list(pairs.values()).count(other) > 1:
+                raise ValueError(f"{net} of the original answers to more than one net of the copy")
+    spans = {}
+    for net, other in pairs.items():
+        if net in first["intervals"] and other in second["intervals"]:
+            a, b = first["intervals"][net], second["intervals"][other]
+            spans[net] = (min(a[0], b[0]), max(a[1], b[1]))
+    tracks, count = pack(spans)
+    for band, name in ((first, lambda net: net), (second, lambda net: pairs[net])):
+        for net, span in spans.items():
+            band["intervals"][name(net)] = span
+            band["fixed"][name(net)] = tracks[net]
+    for band in (first, second):
+        band["count"] = max(count, pack(band["intervals"], band["fixed"])[1])
+    first["count"] = second["count"] = max(first["count"], second["count"])
 
 
 def build(rows, spine_nets, ports, devices):
@@ -361,41 +425,29 @@ def build(rows, spine_nets, ports, devices):
 
     spine_x = {net: k * SPINE_PITCH + SPINE // 2 for k, net in enumerate(spine_nets)}
     x0 = len(spine_nets) * SPINE_PITCH + 2000
+    plans = [plan(n_text, p_text, devices, x0, spine_x) for n_text, p_text in rows]
+    for first, second, prefixes in COPIES:
+        match(plans[first], plans[second], devices, prefixes)
+
     placed = {}
     spans = {}
     y = 0
-    for n_text, p_text in rows:
-        n_segments, p_segments = parse_row(n_text, devices), parse_row(p_text, devices)
+    for band in plans:
+        n_segments, p_segments, starts = band["n"], band["p"], band["starts"]
         for name, fingers in [item for group in n_segments + p_segments for item in group]:
             placed[name] = placed.get(name, 0) + fingers
 
-        if len(n_segments) != len(p_segments):
-            raise ValueError(f"the rows of a band have {len(n_segments)} and {len(p_segments)} groups")
-        scratch = db.Layout()
-        probe = Canvas(scratch, scratch.create_cell("probe"))
-        starts = [x0 + TAP + 1700] * len(n_segments)
-        for _ in range(len(starts)):
-            _, _, n_ends = draw_row(probe, devices, n_segments, "n", x0, starts)
-            _, _, p_ends = draw_row(probe, devices, p_segments, "p", x0, starts)
-            starts = starts[:1] + [max(a, b) + 1100 for a, b in zip(n_ends[:-1], p_ends[:-1])]
-        p_probe, p_height, _ = draw_row(probe, devices, p_segments, "p", x0, starts)
-
         canvas.trans = db.Trans(0, y)
         n_terminals, n_height, _ = draw_row(canvas, devices, n_segments, "n", x0, starts)
+        band["y"] = y
 
         # tracks of the band between the rows
-        intervals = {}
-        for net, x, _ in n_terminals + p_probe:
-            left, right = intervals.get(net, (x, x))
-            intervals[net] = (min(left, x), max(right, x))
-        for net in intervals:
-            if net in spine_x:
-                intervals[net] = (spine_x[net], intervals[net][1])
-        tracks, count = pack(intervals)
+        intervals = band["intervals"]
+        tracks, count = pack(intervals, band["fixed"], band["count"])
         band_bottom = y + n_height + 300
         track_y = {net: band_bottom + TRACK_PITCH // 2 + k * TRACK_PITCH for net, k in tracks.items()}
         band_top = band_bottom + count * TRACK_PITCH + 300
-        p_top = band_top + p_height
+        p_top = band_top + band["p_height"]
         canvas.trans = db.Trans(db.Trans.M0, 0, p_top)
         p_terminals, _, _ = draw_row(canvas, devices, p_segments, "p", x0, starts)
         canvas.trans = db.Trans()
@@ -424,6 +476,7 @@ def build(rows, spine_nets, ports, devices):
             canvas.via3(x, ty)
             canvas.box("m4", x - 165, track_y[net], x + 165, ty)
             canvas.via3(x, track_y[net])
+        band["top"] = p_top
         y = p_top + ROW_GAP
 
     missing = {name: device["m"] - placed.get(name, 0) for name, device in devices.items()
@@ -438,6 +491,7 @@ def build(rows, spine_nets, ports, devices):
         canvas.box("m4", x - SPINE // 2, low - 300, x + SPINE // 2, high + 300)
         if net in ports:
             canvas.label("m4", x, (low + high) // 2, net)
+    layout.plans = plans
     return layout
 
 
@@ -457,6 +511,7 @@ def check_risers(risers, pitch):
 RING_N = ("xns2 xne2 xne3 xns3 | xn1x xn1g xbn | xnw2 xnk2 xcn2 | xna2 xnb2 | "
           "xnw3 xnk3 xcn3 | xna3 xnb3 | xenn")
 RING_P = "| xp1x xp1g xbp | xpr2 xpk2 | xpa2 xpb2 | xpr3 xpk3 | xpa3 xpb3 | xenp"
+RING_GROUPS = RING_N.count("|") + 1
 REPLICA_N = "xns2 xne2 xne3 xns3 | | xnw2 xnk2 xcn2 | xna2 xnb2 | xnw3 xnk3 xcn3 | xna3 | xenn"
 REPLICA_P = "| | xpr2 xpk2 | xpa2 xpb2 | xpr3 xpk3 | xpa3 | xenp"
 
@@ -470,11 +525,11 @@ def dac(names):
 
 
 ROWS = [
-    # tracking ring with its divider, away from the gated ring
-    (under("xtrack", "xon xq2 xq1 xc4n xc3n xb4n xb3n xa3n xc2n xc1n xb2n xb1n xa1n xcn") + " | " +
-     under("xtrack/xring", RING_N) + " | xdac/xtd",
-     under("xtrack", "xop xc3p xb3p xa4p xa3p xc1p xb1p xa2p xa1p xcp") + " | " +
-     under("xtrack/xring", RING_P) + " | "),
+    # tracking ring, a copy of the gated ring's band with its loads and divider in place of the replica
+    (under("xtrack/xring", RING_N) + " | xdac/xtd | " +
+     under("xtrack", "xlt xk1n xk2n xon xq2 xq1 xc4n xc3n xb4n xb3n xa3n xc2n xc1n xb2n xb1n xa1n"),
+     under("xtrack/xring", RING_P) + " | | " +
+     under("xtrack", "xlr xk1p xk2p xop xc3p xb3p xa4p xa3p xc1p xb1p xa2p xa1p")),
 
     # DAC: mirrors of nb and pc, interleaved
     (dac("xbd*8 xbo*8 xbx*6 xbo*8 xbd*8"),
@@ -492,21 +547,25 @@ ROWS = [
      dac("xadc xaoc xaxc xcdc xcoc")),
     (dac("xref*6 xm*11 xm3*1 xm1*1 xm2*1 xbps*2 xm3*1 xm*11 xref*6"),
      dac("xcxc xtoc xtxc")),
-    (dac("xref*6 xm*11 xm3*1 xm2*1 xbps*2 xm3*1 xm*11 xref*5"),
+    (dac("xref*6 xm*11 xm3*1 xm2*1 xbps*2 xm3*1 xm*11 xref*6"),
      dac("xadw xaow xaxw xcdw xcow xcxw xtow xtxw xenp xoffa xoffc xoffbp xi4p xi6p xbp xbns")),
 
-    # DAC: cascodes, switches, logic and decoupling
+    # DAC: cascodes, switches, logic and decoupling, and the tracking ring's gate and enable
     (dac("xrefc*24 xmc*44"), ""),
-    (dac("xrefc*23 xmc*44"), ""),
+    (dac("xrefc*24 xmc*44"), ""),
     (dac("xm0c xm1c xm2c xm3c xbxc xbdc*24"), ""),
     (dac("xbdc*24 xboc"), ""),
     (dac("xrefw xmw xm0w xm1w xm2w xm3w xbpw xbdw xbow xbxw"), ""),
-    (dac("xenn xoffg xoffb xoffn xofft xoffbn xi4n xi6n xbn xcn xtc"), ""),
+    (dac("xenn xoffg xoffb xoffn xofft xoffbn xi4n xi6n xbn xcn xtc") + " xtrack/xgn xtrack/xen",
+     under("xtrack", "xgp xep")),
 
     # gated ring and its replica side by side, same order, the DAC's output diode between them
     (under("xring", RING_N) + " | xdac/xnd | " + under("xreplica", REPLICA_N),
      under("xring", RING_P) + " | | " + under("xreplica", REPLICA_P)),
 ]
+
+# The tracking ring's band copies the gated ring's, track for track (band indices and device prefixes).
+COPIES = [(len(ROWS) - 1, 0, ("xring/", "xtrack/xring/"))]
 
 
 # PICTURE
@@ -535,6 +594,20 @@ def picture(gds, png, width=640, height=820):
     view.save_image(str(png), width, height)
 
 
+def spines(devices):
+    """Nets in more than one band, which run on m4 spines at the left, in order of first use."""
+    bands = []
+    for n_text, p_text in ROWS:
+        nets = set()
+        for name, _ in [item for group in parse_row(n_text, devices) + parse_row(p_text, devices) for item in group]:
+            nets |= {devices[name][t] for t in "dgs"} | {devices[name]["b"]}
+        bands.append(nets)
+    order = []
+    for nets in bands:
+        order += sorted(net for net in nets if net not in order and sum(net in b for b in bands) > 1)
+    return order
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     out = ROOT / "build" / "layout" / "rx_osc.gds"
@@ -545,18 +618,7 @@ def main(argv=None):
     devices = flatten(cells)
     ports = set(cells[TOP][0])
 
-    # nets in more than one band run on m4 spines at the left
-    bands = []
-    for n_text, p_text in ROWS:
-        nets = set()
-        for name, _ in [item for group in parse_row(n_text, devices) + parse_row(p_text, devices) for item in group]:
-            nets |= {devices[name][t] for t in "dgs"} | {devices[name]["b"]}
-        bands.append(nets)
-    order = []
-    for nets in bands:
-        order += sorted(net for net in nets if net not in order and sum(net in b for b in bands) > 1)
-
-    layout = build(ROWS, order, ports, devices)
+    layout = build(ROWS, spines(devices), ports, devices)
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
     box = layout.top_cell().dbbox()

@@ -19,9 +19,10 @@ TARGET_HZ = 625e6
 # nstv settles with the DAC decoupling (about 5 ns) after the ring starts, so the count waits
 # 12 ns. The ring runs slow by roughly the square of the largest step, and 7 ps keeps it within
 # 0.06% of a 2 ps run at codes 0, 64 and 127 at tt and ff_cold. Larger ceilings, with trtol down
-# to 1 or with gear, missed 0.05% at some code.
+# to 1 or with gear, missed 0.05% at some code. Three cycles read within 0.007% of four at codes 16,
+# 64 and 119 at tt, loaded, and save a tenth of the run.
 SETTLE_NS = 12
-CYCLES = 4
+CYCLES = 3
 STEP_PS = 7
 # The stop time covers the count at a floor below every corner's ring, and autostop ends the run
 # once the count is taken, which cut a quarter of the points at tt with the same frequency.
@@ -29,19 +30,17 @@ FLOOR_AT_0_HZ = 280e6
 FLOOR_AT_TOP_HZ = 650e6
 
 # NEXT STAGES
-# ck drives the sampler and the demux's clock buffer, and dly the edge detector, from their own
-# schematics as in the lane, with their data inputs held. The demux's flops hang two buffers
-# behind the ck pin and cost twice the ring's run time, so only its clock buffer is here.
-LOAD_CELLS = ["rx_sampler", "rx_demux", "rx_edge"]
+# ck drives the sampler and the demux's clock buffer from their own schematics, as in the lane,
+# with the sampler's inputs held. The demux's flops hang two buffers behind its ck pin and moved
+# the ring by 0.001% at code 64 (tt) while doubling the run, so only its clock buffer is here. dly
+# feeds the edge detector, but it does not move while d is held, and rx_edge on it moved the ring
+# by 0.003% at the same code for a third more run time, so it is left out.
+LOAD_CELLS = ["rx_sampler", "rx_demux"]
 LOADS = """xsmp lap lan ck qs pd vdd 0 rx_sampler
 xdck ck ckp ckn vdd 0 rx_demux_clock
-xedge midp midn dly en de gate_e pd vdd 0 rx_edge
 vlap lap 0 {vdd-0.3}
 vlan lan 0 {vdd-0.45}
-vmidp midp 0 {vdd-0.3}
-vmidn midn 0 {vdd-0.45}
-ven en 0 {vdd}
-""" + "".join(f"cl_{net} {net} 0 5f\n" for net in ("qs", "de", "gate_e", "trk"))
+""" + "".join(f"cl_{net} {net} 0 5f\n" for net in ("qs", "trk"))
 
 # The tracking ring is read on its own ck ahead of its divider, over the same cycles as the gated ring.
 PROBES = {
@@ -276,11 +275,11 @@ def _checked(found, target_hz):
     return codes
 
 
-def search(measure, found=None, target_hz=TARGET_HZ, both=False):
+def search(measure, found=None, target_hz=TARGET_HZ, both=False, starts=START_CODES):
     """Code nearest the target, and every run made, as (code, {code: Hz}).
 
     measure(codes) runs a list of codes and returns their frequencies in the same order. found
-    holds runs made before, and START_CODES are run first where missing. Each round runs the
+    holds runs made before, and the start codes are run first where missing. Each round runs the
     predicted nearest code, then its neighbour on the side of the target that this run shows,
     so a prediction on the wrong side of the target costs no third run. The search ends when
     two adjacent runs enclose the target, so the chosen code and the neighbour on the far side
@@ -296,7 +295,7 @@ def search(measure, found=None, target_hz=TARGET_HZ, both=False):
                 raise SearchError(f"{len(values)} frequencies for {len(codes)} codes")
             found.update(zip(codes, values))
 
-    run(START_CODES)
+    run(starts)
     for _ in range(SEARCH_ROUNDS):
         codes = _checked(found, target_hz)
         below = max(c for c in codes if found[c] <= target_hz)
@@ -360,9 +359,10 @@ def tuning_figures(found, code, target_hz=TARGET_HZ):
     }
 
 
-def tune(frequency_of_code, target_hz=TARGET_HZ):
+def tune(frequency_of_code, target_hz=TARGET_HZ, starts=START_CODES):
     """Search the code nearest the target with both its neighbours run, for the steps."""
-    code, found = search(lambda codes: [frequency_of_code(c) for c in codes], target_hz=target_hz, both=True)
+    code, found = search(lambda codes: [frequency_of_code(c) for c in codes], target_hz=target_hz, both=True,
+                         starts=starts)
     return tuning_figures(found, code, target_hz)
 
 
@@ -439,9 +439,7 @@ def main(argv=None):
     try:
         header, netlist, _ = spice.bench_files(args.corner, folder, cells=["rx_osc"])
         cells = bench_netlist(netlist, folder)
-        figures = tune(ring)
-        for code in WINDOW:
-            ring(code)
+        figures = tune(ring, starts=(0, *WINDOW, TOP_CODE))
         figures.update(ratio_figures(runs))
     except (spice.SimulationError, ValueError) as error:
         print(f"osc failed: {error}", file=sys.stderr)

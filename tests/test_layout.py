@@ -91,3 +91,45 @@ def test_colliding_risers_fail():
     with pytest.raises(ValueError, match="collide"):
         rx_osc.check_risers([(1000, 0, 5000), (1300, 2000, 8000)], 480)
     rx_osc.check_risers([(1000, 0, 5000), (1300, 6000, 8000), (1500, 0, 900)], 480)
+
+
+def test_pack_keeps_fixed_tracks_and_fits_the_rest_around_them():
+    spans = {"a": (0, 1000), "b": (500, 3000), "c": (5000, 6000)}
+    tracks, count = rx_osc.pack(spans, fixed={"b": 0})
+    assert tracks["b"] == 0 and tracks["a"] == 1 and tracks["c"] == 0
+    assert count == 2
+    assert rx_osc.pack(spans, fixed={"b": 0}, count=4)[1] == 4
+
+
+def test_match_refuses_a_copy_whose_nets_do_not_answer_one_for_one():
+    devices = {
+        "xring/a": {"d": "x1", "g": "gate_n", "s": "vss", "b": "vss"},
+        "xcopy/a": {"d": "xcopy/x1", "g": "vdd", "s": "vss", "b": "vss"},
+        "xring/b": {"d": "vdd", "g": "x1", "s": "vdd", "b": "vdd"},
+        "xcopy/b": {"d": "vdd", "g": "xcopy/x1", "s": "vdd", "b": "vdd"},
+    }
+    band = {"intervals": {}, "fixed": {}, "count": 0}
+    with pytest.raises(ValueError, match="more than one"):
+        rx_osc.match(dict(band), dict(band), devices, ("xring/", "xcopy/"))
+
+
+# DRAWING
+
+@pytest.fixture(scope="module")
+def drawn():
+    cells = rx_osc.subcircuits()
+    devices = rx_osc.flatten(cells)
+    return rx_osc.build(rx_osc.ROWS, rx_osc.spines(devices), set(cells[rx_osc.TOP][0]), devices)
+
+
+def test_tracking_ring_is_drawn_as_a_copy_of_the_gated_ring(drawn):
+    # the ring's groups on every layer, with each band moved to the origin
+    original, copy = drawn.plans[-1], drawn.plans[0]
+    right = original["starts"][rx_osc.RING_GROUPS] - 1000
+    left = len(rx_osc.spines(rx_osc.flatten(rx_osc.subcircuits()))) * rx_osc.SPINE_PITCH + 1500
+    top = drawn.top_cell()
+    for name, number in rx_osc.LAYERS.items():
+        shapes = rx_osc.db.Region(top.begin_shapes_rec(drawn.layer(*number)))
+        pieces = [(shapes & rx_osc.db.Region(rx_osc.db.Box(left, band["y"] - 500, right, band["top"] + 500)))
+                  .moved(0, -band["y"]) for band in (original, copy)]
+        assert (pieces[0] ^ pieces[1]).is_empty(), f"{name} differs between the two rings"

@@ -270,15 +270,16 @@ def test_deck_counts_after_settling():
     assert f"rise={osc.CYCLES + 1}" in measure
 
 
-def test_deck_loads_ck_and_dly_with_the_next_stages():
-    instances = {line.split()[0]: line.split() for line in osc.deck(50).splitlines() if line.startswith("x")}
-    assert instances["xsmp"][3] == "ck" and instances["xsmp"][-1] == "rx_sampler"
-    assert instances["xdck"][1] == "ck" and instances["xdck"][-1] == "rx_demux_clock"
-    assert instances["xedge"][3] == "dly" and instances["xedge"][-1] == "rx_edge"
-    assert not any(line.split()[0].lower() in ("cck", "cdly") for line in osc.deck(50).splitlines() if line.strip())
-
 
 def test_deck_reads_the_tracking_ring_at_its_probe():
     text = osc.deck(50, track="v(xosc.xtrack_ckt)")
     measure = next(line for line in text.splitlines() if line.startswith(".meas tran tspan"))
     assert measure.count("v(xosc.xtrack_ckt)") == 2
+
+
+def test_deck_loads_ck_with_the_sampler_and_the_demux_clock_buffer():
+    lines = [line for line in osc.deck(50).splitlines() if line.strip()]
+    instances = {line.split()[0]: line.split() for line in lines if line.startswith("x")}
+    assert instances["xsmp"][3] == "ck" and instances["xsmp"][-1] == "rx_sampler"
+    assert instances["xdck"][1] == "ck" and instances["xdck"][-1] == "rx_demux_clock"
+    assert not [line for line in lines if line.split()[0].lower().startswith("c") and line.split()[1] in ("ck", "dly")]

@@ -180,10 +180,10 @@ def test_command_prints_figures(bench, monkeypatch, capsys):
     assert printed["f0_mhz"] == pytest.approx(400)
     inside = [code for code in runs if 16 <= code <= 119]
     assert printed["ratio_spread_pct"] == pytest.approx(99e-5 * (max(inside) - min(inside)), rel=1e-3)
-    assert {16, 119} <= set(runs) and len(runs) == len(set(runs))
+    assert runs[:4] == [0, 16, 119, TOP_CODE] and 64 not in runs and len(runs) == len(set(runs))
     combined = (bench / "run" / "osc_cells.spice").read_text()
     assert str(bench / "cells.spice") in combined
-    for cell in ("rx_bias", "rx_sampler", "rx_demux", "rx_edge"):
+    for cell in ("rx_bias", "rx_sampler", "rx_demux"):
         assert f"circuits/{cell}.sp" in combined
 
 

@@ -376,3 +376,104 @@ each covering case fails on the logic before the repair and passes after it
        simulation, so the flow's constraints bound each path into the
        ``done`` and ``none`` synchronisers to 12 ns, inside the 24 ns by which
        ``done`` trails ``none`` at the fastest timed ring.
+
+Review of the landed slice
+--------------------------
+
+With the oscillator drawn, the circuits and the link model were read again
+with the figures of a clean-clone CI run and the rings' frequencies in the
+model's block runs on the extraction. The logic's findings of the same
+reading are L1 to L5 above. C3 to C6 are repaired or recorded here. C1, C2
+and M1 to M3 are open, each with its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - rx_edge holds xp high and xn low in power-down, but the two nodes are
+       joined through the input pair and the loads, and both restoring
+       inverters fight the keepers (237 to 514 µA with pd high).
+     - Power in IDLE.
+     - Open: both nodes to one rail and the keepers' pull-downs footed by
+       pd.
+     - ``signoff/pending``, ``edge_pd_current``.
+   * - C2
+     - The logic asserts ``offset_fast`` through WAKE, but rx_la has no such
+       input and the lane does not route it.
+     - The wake runs at the loop's normal time constant.
+     - Open: a PMOS switch across part of each loop resistor.
+     - ``signoff/pending``, ``wake_fast_loop``.
+   * - C3
+     - The ring runs loaded ck with 35 fF and dly with 4 fF, and the gating
+       run, with the sampler, the demux and rx_edge on the ring, gave
+       free-running periods 0.29 to 0.52% longer, so the frequency rows
+       seemed to describe a lighter ring.
+     - Up to 0.5% of ring error unaccounted near the ff_cold code.
+     - Every ring run loads ck with rx_sampler and the demux's clock buffer
+       (``rx_demux_clock``, a subcircuit of rx_demux's schematic) as
+       transistors. The loads were not the cause of the 0.3%: as
+       transistors they move the ring by +0.008 to +0.10% against the 35 fF,
+       and the gating run's 25 ps ceiling slows the ring by 0.26% against
+       the ring run's 7 ps (1626.1 against 1621.9 ps at code 40, tt, and
+       1626.1 ps in the gating run). The demux's flops (0.001%) and rx_edge
+       on the static dly (0.003%) are left out of the ring runs, at 2 and
+       1.3 times their run time (doc/failures.rst, Loaded ring 0.3% slow in
+       the gating run).
+     - Rows ``osc_tuned`` (rx_osc) and ``freq_acquired`` (lumir) on the
+       loaded ring, every corner.
+   * - C4
+     - The drawn ring spans 458.8 to 840.9 MHz at tt (0.73 to 1.35 of
+       625 MHz) against the specification's 0.6 to 1.4. A fit of
+       f = 1/(2(t0 + a/I)) gives a fixed delay of about 415 ps of the half
+       period, where about 295 ps would reach 375 to 875 MHz.
+     - The DAC cannot pull a ring 40% off back to 625 MHz.
+     - Three attempts to cut the ring's fixed delay, each recorded in
+       doc/failures.rst with its figures.
+     - Rows ``dac_span_low`` and ``dac_span_high`` (rx_osc, tt), with f(0)
+       and f(127) printed at every corner.
+   * - C5
+     - The DAC's carries at 31 to 32 and 63 to 64 switch many units at once
+       and had never seen mismatch.
+     - A carry step beyond 0.9%, or a falling step, at a corner's code.
+     - The DAC's DC deck with mismatch.
+     - Command bench ``dac_mismatch`` over 10 seeds at tt, rows
+       ``dac_least_step`` and ``dac_largest_step``.
+   * - C6
+     - On the extraction the tracking ring ran 0.937 of the gated ring at
+       code 0 and 0.998 at code 127 at tt. TRACK holds trk at its target, so
+       the slope of the ratio turns the codes that the temperature moves
+       into frequency error, about 1% at tt after a training at 105 °C.
+     - The gated ring leaves the ±0.5% that the BER budget assumes.
+     - The tracking ring's band is drawn as a copy of the gated ring's,
+       track for track, with ck loaded by copies of the sampler's and the
+       demux's clock inputs (doc/failures.rst, Tracking ring up to 6% slow
+       against the gated ring). The model's TRACK follows both extracted
+       rings across -40 to 105 °C.
+     - Row ``ratio_spread`` (rx_osc, trk/ring over codes 16 to 119, every
+       corner), row ``tracking_error`` (lumir, every corner) and the layout
+       test that compares the two bands shape for shape.
+   * - M1
+     - The model decides a lost clock on the jitter-free release gap, so
+       DJ, RJ and SJ never remove one, and the estimate prints 1e-40 where
+       the gap's tail is about 1e-10 to 1e-14.
+     - An optimistic BER estimate.
+     - Open: the gap's tail in every run's margin.
+     - ``signoff/pending``, ``model_lost_clock_tail``.
+   * - M2
+     - The wake run starts from the nulled offset (10 mV) rather than the
+       un-nulled one (about 46 mV).
+     - The wake row misses the loop's settling.
+     - Open: the wake from an un-nulled offset.
+     - ``signoff/pending``, ``wake_unnulled_start``.
+   * - M3
+     - The eye-width comparison allows 20%, so a model eye of 1.0 UI against
+       the lane's 0.905 to 0.944 UI passes at every corner.
+     - An optimistic model passes.
+     - Open: a project row on the difference in UI.
+     - ``signoff/pending``, ``eye_width_difference``.

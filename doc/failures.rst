@@ -441,6 +441,54 @@ Sampling phase of 0.553 UI at ss_cold with the extracted oscillator
   gives 0.518 to 0.541 UI (``signoff sim signoff/lumir.toml lane --corner
   ss_cold``, extracted oscillator).
 
+Tracking ring up to 6% slow against the gated ring
+  On the first drawing the tracking ring ran 0.937 of the gated ring at
+  code 0, 0.951 at code 45 and 0.998 at code 127 at tt (the model's block
+  runs on the extraction), and 0.966 at code 64 in a ring run of our own
+  (660.7 against 683.6 MHz, sampler and demux clock buffer on ck). The two
+  rings' transistors and junctions matched, but the tracking ring sat in a
+  band of its own after its divider, so its tracks were packed in another
+  order. Its ck track ran the length of the band and coupled 1.9 fF each
+  to w3 and x1, while its load (two MOS capacitors and the divider) stood
+  for the sampler and demux. The ratio moved with the code, which TRACK
+  turns into frequency error as the temperature moves the code: the model
+  of TRACK gave the gated ring up to 1.12% off 625 MHz at tt. Fixed by
+  drawing the tracking ring's band as a copy of the gated ring's. The ring
+  comes first in both bands with the DAC's output diode beside it, the
+  tracking ring's gate and enable come from inverters of their own so every
+  net has a twin, and the layout script gives each pair of twins one track
+  that runs over the span of both (``COPIES`` in ``layout/rx_osc.py``). ck
+  carries copies of the sampler's clocked devices and the demux's two-stage
+  clock buffer, which also clocks the divider. The ring's nodes now carry
+  the same wiring to 0.01 fF, and trk/ring spreads 0.14 to 0.21% over codes
+  16 to 119 at the five corners (osc bench, extracted).
+
+Gated ring 2% faster after the redraw
+  The copied tracks changed the gated ring's own packing, and its wiring
+  fell, so the ring ran 2.2% faster at code 64 at tt (698.5 against
+  683.6 MHz) and ff_cold trained at code 16, the lowest of the window of
+  codes 16 to 119. The DAC's reference went from 47 to 48 units, which
+  lowers every code's current by 2.1%. ff_cold now trains at code 18 and
+  ss_hot at 106 (osc bench, extracted).
+
+Loaded ring 0.3% slow in the gating run
+  The model's gating run, with the sampler, the demux and rx_edge on the
+  ring, gave free-running periods 0.29 to 0.52% longer than the ring runs
+  with 35 fF on ck and 4 fF on dly. The loads were not the cause. The
+  sampler and the demux as transistors, with rx_edge on dly, moved the ring
+  by +0.008% at code 45 and +0.10% at code 64 against the 35 fF, rx_edge
+  driving gate_n and d moved it by -0.027% at code 45, and the demux's flops
+  by 0.001% at code 64 (tt, first drawing). The gating run steps at most
+  25 ps where the ring runs step at 7 ps, and the ring slows with the
+  square of the step. At code 40 at tt on the present drawing the ring
+  run gave 1621.9 ps at 7 ps and 1626.1 ps at 25 ps, and the gating run
+  1626.1 ps. The ring runs now carry the sampler and the demux's clock
+  buffer as transistors, and the lane and the gating run keep their
+  25 ps ceiling, which the lane's CPU time needs (see Simulator
+  settings). So the lane's ring runs about 0.26% slower than the trained
+  code's figure, and the model, which takes its period from the gating
+  run, follows the lane.
+
 Simulator settings (schematic, rx_osc extracted)
 ------------------------------------------------
 

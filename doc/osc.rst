@@ -179,32 +179,49 @@ the tracking ring's to ``pdr``.
 Loads
 -----
 
-ck carries the wiring of the drawn block (4.5 fF extracted). The benches add 35 fF for the
-sampler and demux clock inputs and 4 fF on ``dly`` for rx_edge. The replica's
-trim assumes the ``d`` driver and the gate of rx_edge (pfet 1.68 µm, nfet
-0.7 µm, 6 fF of route), and ``benches/design/osc_gate.sp`` drives ``d`` and ``gate_n`` through
-inverters of that strength. A change to that driver moves the replica delay by
-about 0.4 ps per ps of ``d`` rise time.
+In the lane ck clocks rx_sampler and rx_demux, and dly feeds rx_edge. Every
+ring run carries rx_sampler and the demux's clock buffer on ck as
+transistors, from their schematics (``rx_demux_clock`` is the first three
+inverters of rx_demux, a subcircuit of its own), with the sampler's inputs
+held apart. The rest of the demux hangs two buffers behind its ck pin, and
+with it the ring moved by 0.001% at code 64 at tt while the run took twice
+as long. dly does not move while ``d`` is held, and rx_edge on it moved the
+ring by 0.003% for a third more run time, so the ring runs leave both out.
+The loads as transistors moved the ring by +0.008% at code 45 and +0.10% at
+code 64 against the 35 fF on ck and 4 fF on dly of the earlier benches (tt,
+first drawing).
 
-These loads are light. In the model's gating run, where the ring clocks
-rx_sampler and rx_demux and feeds rx_edge as in the lane, the ring runs free
-at 1604.9 ps at code 73 at tt against 1598.6 ps in the frequency bench, and
-0.32 to 0.36% slower at ss_cold and ff_cold (schematic, the block runs of
-``build/venv/bin/python -m lumir.lane``). The trained code and the printed
-frequency error therefore leave the loaded ring about 0.3% slower than they
-say. The model takes its ring period from the gating run, and the finding
-stays open in ``signoff/pending`` (``osc_bench_load``).
+The gating run and the lane step at most 25 ps, and the ring slows with the
+square of the step. At code 40 at tt the ring runs free at 1621.9 ps in a
+ring run (7 ps) and 1626.1 ps in the same run at a 25 ps ceiling, and the
+model's gating run, with the sampler, the demux and rx_edge on the ring,
+gives 1626.1 ps. The 0.3% by which the gating run was slower than the ring
+runs (``osc_bench_load`` before) was this ceiling and not the load. The lane's
+ring therefore runs about 0.26% slower than its code's figure, and the
+model, which takes its period from the gating run, follows the lane.
+
+The replica's trim assumes the ``d`` driver and the gate of rx_edge (pfet
+1.68 µm, nfet 0.7 µm, 6 fF of route), and ``benches/design/osc_gate.sp`` drives
+``d`` and ``gate_n`` through inverters of that strength. A change to that
+driver moves the replica delay by about 0.4 ps per ps of ``d`` rise time.
 
 Frequency bench
 ---------------
 
-``lumir.osc.frequency`` holds gate_n high and counts four ck periods after
-12 ns. The wait covers the settling of ``nstv`` through its decoupling (time
-constant about 5 ns). The run uses a 7 ps step and stops 5.5 periods of a floor
+``lumir.osc.frequencies`` holds gate_n high and counts three ck periods of
+the gated ring and three of the tracking ring (on its ck, ahead of the
+divider) after a wait. ``nstv`` moves by about half a millivolt once the
+ring runs and settles through its decoupling in about 8 ns at code 16, and
+faster at higher currents. The wait is 12 ns up to code 16 and falls to
+7 ns at code 127. The ring then reads 0.1% fast at code 16 against a run
+of 40 ns, and within 0.03% from code 64 up against a 24 ns wait (tt and
+ss_cold, loaded, both rings alike). The run uses a 7 ps step and stops 4.5 periods of a floor
 frequency after the wait (280 MHz at code 0 rising to 650 MHz at code 127). A
 ring below the floor gets one run three times as long. Against a 2 ps run with
 12 counted periods after 25 ns the frequency is 0.03% low and the steps agree
-within 0.005% (tt, codes 66 to 72). A run takes 13 to 22 s.
+within 0.005% (tt, codes 66 to 72). Three counted periods read within
+0.007% of four at codes 16, 64 and 119 at tt. A run takes 20 to 30 s with
+the loads.
 
 Code search
 -----------
@@ -265,14 +282,19 @@ Tuning bench
 ------------
 
 Once drawn, rx_osc is signed off in its own configuration,
-``signoff/rx_osc.toml``, whose one row holds the frequency error at the code
-nearest 625 MHz to ±0.5%. Its ``osc`` bench is ``lumir.osc`` run without a
-code. It searches the code as above, then runs the chosen code's other
-neighbour, so the steps on either side of the chosen code are runs. rx_osc
-comes from the netlist that signoff gives, which is the extracted layout once
-it exists. The configuration lists rx_osc alone, so the bench includes the
-schematic of rx_bias itself to feed ``iref`` as in the lane. The loads on
-``ck`` and ``dly`` are the ones given under Loads.
+``signoff/rx_osc.toml``. The specification's row holds the frequency error
+at the code nearest 625 MHz to ±0.5% (``osc_tuned``). Our own rows hold
+trk/ring within 0.25% over codes 16 to 119 at every corner
+(``ratio_spread``), and f(0) at most 375 MHz and f(127) at least 875 MHz at
+tt (``dac_span_low`` and ``dac_span_high``, the specification's span of 0.6
+to 1.4 times 625 MHz). Its ``osc`` bench is ``lumir.osc`` run without a code.
+It runs codes 16 and 119 first, and 0 and 127 as well at tt, where the
+span's rows hold. It searches the code as above from them, so 625 MHz
+outside codes 16 to 119 fails the bench, then runs the chosen code's other
+neighbour, so the steps on either side of the chosen code are runs. rx_osc comes from the netlist that signoff
+gives, which is the extracted layout. The configuration lists rx_osc alone,
+so the bench includes the schematics of rx_bias, which feeds ``iref`` as in
+the lane, and of the loads given under Loads.
 
 .. list-table:: Figures of the osc bench
    :header-rows: 1
@@ -284,9 +306,15 @@ schematic of rx_bias itself to feed ``iref`` as in the lane. The loads on
    * - dac_code
      - code nearest 625 MHz
    * - f0_mhz, f127_mhz
-     - f(0) and f(127), MHz
+     - f(0) and f(127), MHz, at tt
    * - step_pct
      - larger of the steps from code - 1 to code and from code to code + 1, in % of the lower frequency
+   * - ratio_spread_pct
+     - largest less least trk/ring over the runs at codes 16 to 119, in %
+   * - ratio_min, ratio_max
+     - least and largest trk/ring over those runs
+   * - ratio_codes
+     - runs inside codes 16 to 119
 
 The bench exits non-zero when a run gives no frequency, when 625 MHz lies
 outside f(0) to f(127), or when a neighbour lies nearer 625 MHz than the
@@ -378,11 +406,28 @@ The bands from the top are:
   middle (``xref*6 xm*11 xm3*1 ... xm*11 xref*6``), so the units of every
   weight are interleaved. The cascodes, the switches and the logic follow in
   rows of their own, and the decoupling in the last.
-- The tracking ring with its divider and its own output diode, at the bottom,
-  kept apart from the gated ring by the whole DAC.
+- The tracking ring at the bottom, kept apart from the gated ring by the
+  whole DAC, in a band drawn as a copy of the gated ring's: the ring first,
+  then its own output diode, then its ck load and divider where the gated
+  ring has the replica.
 
-The block is 235 x 306 µm. It has no DRC error in the kit's KLayout deck or in
-Magic's rules, and its LVS matches 180 devices and 17 ports (``signoff run
+The tracking ring's band is a copy track for track. Its gate and enable come
+from two inverters of its own (in the DAC's logic band), so every net of the
+tracking ring has a twin in the gated ring, and ``COPIES`` in the script
+pairs the two bands. Each pair of twin nets gets one track, which runs over
+the span of both in both bands, so a net that ends short in one band carries
+an open stub to the other's length (ck carries the length of the tracking
+ring's route to its load, and ``gate_n`` and ``pd`` the length of the
+tracking ring's routes from their spines). The tap contacts of every guard
+ring start from its left end, so rows of different lengths share their
+grid. tests/test_layout.py draws the block and compares the two rings' groups
+shape for shape on every layer. The tracking ring's ck carries copies of
+what ck drives in the lane: the sampler's clocked tail (8.4 µm) and reset
+devices (4 x 0.42 µm) as MOS capacitors, and the demux's two clock buffers
+(5 and 8 µm pfets), whose second stage clocks the divider.
+
+The block is 237 x 311 µm. It has no DRC error in the kit's KLayout deck or in
+Magic's rules, and its LVS matches 188 devices and 17 ports (``signoff run
 signoff/rx_osc.toml --only drc,lvs``). Every port is labelled on its metal3
 track or metal4 spine.
 
@@ -391,11 +436,12 @@ Extraction
 
 ``make layout-pex`` runs ``signoff extract`` and merges the fingers of Magic's
 netlist with ``layout/pex.py``, which keeps every capacitor. Magic writes
-every finger as a transistor of its own (1470), and ngspice took 397 s for
-one frequency run of that netlist against 20 s for the schematic (tt, code
-73). The merged netlist (180 devices) takes 27 s. Both configurations simulate
-it through their ``extracted`` key, and signoff checks that it matches the
-schematic and keeps Magic's capacitance (6437 fF of wiring).
+every finger as a transistor of its own (1525 on the present drawing), and
+ngspice took 397 s for one frequency run of such a netlist against 20 s for
+the schematic (tt, code 73, first drawing). The merged netlist (188 devices)
+takes 17 s without the loads. Both configurations simulate it through their
+``extracted`` key, and signoff checks that it matches the schematic and
+keeps Magic's capacitance (6608 fF of wiring).
 
 The wiring that matters is on the ring's nodes. Neighbours on one net are
 joined in metal1 or in poly and rise to the tracks once, and the groups of a
@@ -403,39 +449,57 @@ band's two rows start at the same x, so most ring nets have two risers and a
 track of about a micron. x3, which closes the ring from stage 3 back to the
 NAND, is the one long net.
 
-.. list-table:: Wiring on the gated ring's nodes (fF, Magic's extraction of the present layout, every capacitor on the node summed)
+.. list-table:: Wiring on the rings' nodes (fF, Magic's extraction of the present layout, every capacitor on the node summed)
    :header-rows: 1
 
    * - Node
      - Ring
+     - Tracking ring
      - Replica
    * - x1
-     - 11.4
+     - 11.6
+     - 11.6
      -
    * - r2
-     - 7.8
+     - 8.0
+     - 8.0
      - 7.7
    * - y2
-     - 4.8
-     - 4.6
+     - 5.0
+     - 5.0
+     - 4.7
    * - x2
-     - 4.8
-     - 4.6
+     - 5.0
+     - 5.0
+     - 4.7
    * - r3
-     - 7.6
-     - 7.2
+     - 7.8
+     - 7.8
+     - 7.3
    * - y3
-     - 5.1
+     - 5.2
+     - 5.2
      -
    * - x3
-     - 13.5
+     - 13.6
+     - 13.6
      -
-   * - ck
-     - 4.5
+   * - w3
+     - 10.4
+     - 10.4
+     - 5.8
+   * - ck (ckt)
+     - 13.5
+     - 19.0
      -
    * - dly
      -
-     - 3.4
+     -
+     - 3.5
+
+The two rings' nodes agree to 0.01 fF. ck carries the stub that matches the
+tracking ring's route to its load, and the tracking ring's ck the copies'
+own wiring as well.
 
 The first placement, with one riser for every terminal and tracks across the
 band, put 12 to 19 fF on these nodes and ran the ring at 60% of its schematic

@@ -16,12 +16,17 @@ TOP_CODE = 2 ** BITS - 1
 TARGET_HZ = 625e6
 
 # TIMING OF THE RUN
-# nstv settles with the DAC decoupling (about 5 ns) after the ring starts, so the count waits
-# 12 ns. The ring runs slow by roughly the square of the largest step, and 7 ps keeps it within
-# 0.06% of a 2 ps run at codes 0, 64 and 127 at tt and ff_cold. Larger ceilings, with trtol down
-# to 1 or with gear, missed 0.05% at some code. Three cycles read within 0.007% of four at codes 16,
-# 64 and 119 at tt, loaded, and save a tenth of the run.
+# nstv moves by about half a millivolt once the ring runs and settles with its decoupling in
+# about 8 ns at code 16, faster at higher currents. The count waits 12 ns up to code 16 and 7 ns
+# at code 127, linear between, which leaves the ring 0.1% fast at code 16 and within 0.03% from
+# code 64 up against a wait of 24 ns or more (tt and ss_cold, loaded, both rings alike). The ring
+# runs slow by roughly the square of the largest step, and 7 ps keeps it within 0.06% of a 2 ps
+# run at codes 0, 64 and 127 at tt and ff_cold. Larger ceilings, with trtol down to 1 or with gear,
+# missed 0.05% at some code. Three cycles read within 0.007% of four at codes 16, 64 and 119 at
+# tt, loaded, and save a tenth of the run.
 SETTLE_NS = 12
+SETTLE_TOP_NS = 7
+SETTLE_FROM = 16
 CYCLES = 3
 STEP_PS = 7
 # The stop time covers the count at a floor below every corner's ring, and autostop ends the run
@@ -81,8 +86,14 @@ def floor_hz(code):
     return FLOOR_AT_0_HZ * (FLOOR_AT_TOP_HZ / FLOOR_AT_0_HZ) ** (code / TOP_CODE)
 
 
+def settle_ns(code):
+    """Wait before the count, shorter at the codes whose current settles nstv faster."""
+    above = max(0, code - SETTLE_FROM) / (TOP_CODE - SETTLE_FROM)
+    return round(SETTLE_NS - (SETTLE_NS - SETTLE_TOP_NS) * above, 1)
+
+
 def stop_ns(code, stretch=1):
-    return SETTLE_NS + stretch * (CYCLES + 1.5) / floor_hz(code) * 1e9
+    return settle_ns(code) + stretch * (CYCLES + 1.5) / floor_hz(code) * 1e9
 
 
 def deck(code, stretch=1, track="v(xosc.xtrack.ckt)", temp=None):
@@ -96,7 +107,7 @@ def deck(code, stretch=1, track="v(xosc.xtrack.ckt)", temp=None):
     return DECK.format(code=code, code_sources="\n".join(sources),
                        code_nodes=" ".join(f"code{bit}" for bit in range(BITS)),
                        loads=LOADS, temp="" if temp is None else f".temp {temp:g}", track=track,
-                       step=STEP_PS, stop=stop_ns(code, stretch), settle=SETTLE_NS, cycles=CYCLES,
+                       step=STEP_PS, stop=stop_ns(code, stretch), settle=settle_ns(code), cycles=CYCLES,
                        last=CYCLES + 1)
 
 
@@ -186,6 +197,11 @@ def probes(netlist):
     return {key: f"v(xosc.{name})" for key, name in names.items()}
 
 
+def view(netlist):
+    """Whether the netlist holds rx_osc as its schematic or as its flat extraction."""
+    return "extracted" if "xring_x1" in probes(netlist)["x1"] else "schematic"
+
+
 # RUNS
 
 def frequencies(code, folder, corner=None, header=None, netlist=None, temp=None):
@@ -269,9 +285,10 @@ def _checked(found, target_hz):
         if not found[low] < found[high]:
             raise SearchError(f"the ring falls from {found[low] / 1e6:.3f} MHz at code {low} to "
                               f"{found[high] / 1e6:.3f} MHz at code {high}")
-    if not found[0] <= target_hz <= found[TOP_CODE]:
-        raise SearchError(f"{target_hz / 1e6:.3f} MHz is outside {found[0] / 1e6:.3f} to "
-                          f"{found[TOP_CODE] / 1e6:.3f} MHz")
+    low, high = codes[0], codes[-1]
+    if not found[low] <= target_hz <= found[high]:
+        raise SearchError(f"{target_hz / 1e6:.3f} MHz is outside {found[low] / 1e6:.3f} to "
+                          f"{found[high] / 1e6:.3f} MHz, codes {low} to {high}")
     return codes
 
 
@@ -329,19 +346,20 @@ def nearest_code(target_hz, frequency_of_code):
 # TUNING BENCH
 
 def tuning_figures(found, code, target_hz=TARGET_HZ):
-    """Error at the chosen code, the end frequencies and the larger step next to the code.
+    """Error at the chosen code, the larger step next to the code, and f(0) and f(127) where run.
 
-    found maps codes to Hz and holds both ends, the code and its neighbours. A step is in
-    percent of the lower code's frequency.
+    found maps codes to Hz and holds the code and its neighbours. A step is in percent of the
+    lower code's frequency.
     """
     if not 0 <= code <= TOP_CODE:
         raise ValueError(f"code {code} is outside 0..{TOP_CODE}")
     neighbours = [c for c in (code - 1, code + 1) if 0 <= c <= TOP_CODE]
-    needed = sorted({0, TOP_CODE, code, *neighbours})
+    needed = sorted({code, *neighbours})
     missing = [c for c in needed if c not in found]
     if missing:
         raise ValueError(f"no frequency for code {', '.join(map(str, missing))}")
-    for c in needed:
+    ends = [c for c in (0, TOP_CODE) if c in found]
+    for c in needed + ends:
         value = found[c]
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise ValueError(f"frequency {value!r} at code {c} is not a positive number")
@@ -350,13 +368,13 @@ def tuning_figures(found, code, target_hz=TARGET_HZ):
         raise ValueError(f"code {nearer[0]} lies nearer {target_hz / 1e6:g} MHz than code {code}")
     pairs = [(low, low + 1) for low in (code - 1, code) if 0 <= low < TOP_CODE]
     steps = [100 * (found[high] - found[low]) / found[low] for low, high in pairs]
-    return {
-        "freq_error_pct": 100 * (found[code] - target_hz) / target_hz,
-        "dac_code": code,
-        "f0_mhz": found[0] / 1e6,
-        "f127_mhz": found[TOP_CODE] / 1e6,
-        "step_pct": max(steps),
-    }
+    figures = {"freq_error_pct": 100 * (found[code] - target_hz) / target_hz, "dac_code": code}
+    if 0 in found:
+        figures["f0_mhz"] = found[0] / 1e6
+    if TOP_CODE in found:
+        figures["f127_mhz"] = found[TOP_CODE] / 1e6
+    figures["step_pct"] = max(steps)
+    return figures
 
 
 def tune(frequency_of_code, target_hz=TARGET_HZ, starts=START_CODES):
@@ -366,9 +384,12 @@ def tune(frequency_of_code, target_hz=TARGET_HZ, starts=START_CODES):
     return tuning_figures(found, code, target_hz)
 
 
-# TRACKING RING
-# The window of codes that the five corners train in, with room for temperature either way.
+# TRACKING RING AND SPAN
+# The window of codes that the five corners train in, with room for temperature either way. The
+# bench starts from its ends, so 625 MHz outside it fails the search. The span's rows hold at tt,
+# and only there does the bench run codes 0 and 127 as well.
 WINDOW = (16, 119)
+SPAN_CORNERS = ("tt",)
 
 
 def ratio_figures(runs, window=WINDOW):
@@ -439,7 +460,8 @@ def main(argv=None):
     try:
         header, netlist, _ = spice.bench_files(args.corner, folder, cells=["rx_osc"])
         cells = bench_netlist(netlist, folder)
-        figures = tune(ring, starts=(0, *WINDOW, TOP_CODE))
+        starts = (0, *WINDOW, TOP_CODE) if args.corner in SPAN_CORNERS else WINDOW
+        figures = tune(ring, starts=starts)
         figures.update(ratio_figures(runs))
     except (spice.SimulationError, ValueError) as error:
         print(f"osc failed: {error}", file=sys.stderr)

@@ -253,7 +253,7 @@ def test_deck_rejects_codes_outside_range(code):
 @pytest.mark.parametrize("code", range(0, TOP_CODE + 1, 9))
 def test_window_holds_counted_cycles_at_floor(code):
     counted = (osc.CYCLES + 1) / osc.floor_hz(code) * 1e9
-    assert osc.stop_ns(code) - osc.SETTLE_NS > counted
+    assert osc.stop_ns(code) - osc.settle_ns(code) > counted
 
 
 def test_floor_below_slow_corner():
@@ -266,7 +266,7 @@ def test_floor_below_slow_corner():
 def test_deck_counts_after_settling():
     text = osc.deck(50)
     measure = next(line for line in text.splitlines() if line.startswith(".meas tran span"))
-    assert f"td={osc.SETTLE_NS}n" in measure
+    assert f"td={osc.settle_ns(50)}n" in measure
     assert f"rise={osc.CYCLES + 1}" in measure
 
 
@@ -283,3 +283,9 @@ def test_deck_loads_ck_with_the_sampler_and_the_demux_clock_buffer():
     assert instances["xsmp"][3] == "ck" and instances["xsmp"][-1] == "rx_sampler"
     assert instances["xdck"][1] == "ck" and instances["xdck"][-1] == "rx_demux_clock"
     assert not [line for line in lines if line.split()[0].lower().startswith("c") and line.split()[1] in ("ck", "dly")]
+
+
+def test_wait_falls_from_12_ns_at_code_16_to_7_ns_at_the_top():
+    assert osc.settle_ns(0) == osc.settle_ns(16) == 12
+    assert osc.settle_ns(TOP_CODE) == 7
+    assert all(osc.settle_ns(c) >= osc.settle_ns(c + 1) for c in range(TOP_CODE))

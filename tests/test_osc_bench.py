@@ -57,7 +57,7 @@ def test_top_code_has_one_step():
 
 # GARBLED OR MISSING INPUT
 
-@pytest.mark.parametrize("absent", [0, 72, 73, 74, TOP_CODE])
+@pytest.mark.parametrize("absent", [72, 73, 74])
 def test_missing_code_raises(absent):
     found = table(c72=620e6, c73=626.25e6, c74=630e6)
     del found[absent]
@@ -68,6 +68,23 @@ def test_missing_code_raises(absent):
 @pytest.mark.parametrize("value", [math.nan, math.inf, 0.0, -626e6, "626e6", None])
 def test_garbled_frequency_raises(value):
     found = table(c72=620e6, c73=value, c74=630e6)
+    with pytest.raises(ValueError):
+        tuning_figures(found, 73, TARGET)
+
+
+@pytest.mark.parametrize("absent", [0, TOP_CODE])
+def test_an_end_not_run_is_left_out(absent):
+    found = table(c72=620e6, c73=626.25e6, c74=630e6)
+    del found[absent]
+    figures = tuning_figures(found, 73, TARGET)
+    assert ("f0_mhz" in figures) == (absent != 0) and ("f127_mhz" in figures) == (absent != TOP_CODE)
+    assert figures["dac_code"] == 73
+
+
+@pytest.mark.parametrize("end", [0, TOP_CODE])
+def test_garbled_end_raises(end):
+    found = table(c72=620e6, c73=626.25e6, c74=630e6)
+    found[end] = math.nan
     with pytest.raises(ValueError):
         tuning_figures(found, 73, TARGET)
 
@@ -181,6 +198,26 @@ def test_command_prints_figures(bench, monkeypatch, capsys):
     inside = [code for code in runs if 16 <= code <= 119]
     assert printed["ratio_spread_pct"] == pytest.approx(99e-5 * (max(inside) - min(inside)), rel=1e-3)
     assert runs[:4] == [0, 16, 119, TOP_CODE] and 64 not in runs and len(runs) == len(set(runs))
+
+
+def test_command_runs_the_ends_only_at_tt(bench, monkeypatch, capsys):
+    runs = []
+
+    def frequencies(code, folder, **given):
+        runs.append(code)
+        return pair(code)
+
+    monkeypatch.setattr(osc, "frequencies", frequencies)
+    assert osc.main(["--corner", "ss_hot", "--dir", str(bench / "run")]) == 0
+    printed = spice.figures(capsys.readouterr().out)
+    assert runs[:2] == [16, 119] and 0 not in runs and TOP_CODE not in runs
+    assert "f0_mhz" not in printed and "f127_mhz" not in printed and "ratio_spread_pct" in printed
+
+
+def test_command_fails_outside_the_window(bench, monkeypatch):
+    # 625 MHz below code 16 at a corner without the ends
+    monkeypatch.setattr(osc, "frequencies", lambda code, folder, **given: (1.6 * curve(code), 1.6 * curve(code)))
+    assert osc.main(["--corner", "ff_cold", "--dir", str(bench / "run")]) == 1
     combined = (bench / "run" / "osc_cells.spice").read_text()
     assert str(bench / "cells.spice") in combined
     for cell in ("rx_bias", "rx_sampler", "rx_demux"):

@@ -98,3 +98,11 @@ def test_missing_netlist_raises(tmp_path):
 def test_missing_include_raises(tmp_path):
     with pytest.raises(blocks.BlockError):
         blocks.osc_probes(write(tmp_path, "cells.spice", ".include absent.sp\n"))
+
+
+def test_view_names_the_schematic_and_the_extraction(tmp_path):
+    from lumir import osc
+    assert osc.view(write(tmp_path, "schematic.spice", SCHEMATIC)) == "schematic"
+    assert osc.view(write(tmp_path, "flat.spice", FLAT)) == "extracted"
+    with pytest.raises(spice.SimulationError):
+        osc.view(write(tmp_path, "none.spice", ""))

@@ -471,6 +471,18 @@ Gated ring 2% faster after the redraw
   lowers every code's current by 2.1%. ff_cold now trains at code 18 and
   ss_hot at 106 (osc bench, extracted).
 
+Acquisition failed at the widest DAC step
+  With tests/cases/slice_tt.json made from the extracted oscillator, the
+  logic bench's ``low_end`` case (625 MHz midway between codes 1 and 2 at
+  105 °C) stopped in FAIL at code 1. The extracted ring's steps are 0.91% at
+  codes 0 and 1 and 0.89% at code 2 at tt (ring runs at codes 0, 1 and 2),
+  where the schematic table had 0.8%. Midway across a 0.9% step the ring is
+  0.45% off, 11.5 counts of a 1024-cycle window, and the final window's
+  limit of 11 counts failed it when the count read 12. The same holds at
+  ff_cold's own code, whose step is 0.87%. The limit is now 12 counts
+  (0.47%), one count above half of the widest step that the DAC may have
+  near the trained code.
+
 Loaded ring 0.3% slow in the gating run
   The model's gating run, with the sampler, the demux and rx_edge on the
   ring, gave free-running periods 0.29 to 0.52% longer than the ring runs

@@ -157,14 +157,15 @@ target's rounding from two 1024-cycle counts (up to about 2 counts).
 The bench prints ``tracking_error_pct``, the largest error magnitude over
 the sweep trained at −40 °C and the one trained at 105 °C, with the signed
 worst of each and both trained codes. A slice without a drift figure, or a
-training whose final window misses 2560 by more than 11 counts, fails the
+training whose final window misses 2560 by more than 12 counts, fails the
 bench.
 
 The figures below come from ``build/venv/bin/python -m lumir.model.tracking
-SLICE`` at tt (27 °C) on the committed tt parameters and on the slice.json of
-one model bench run at tt by hand (``SIGNOFF_CORNER=tt build/venv/bin/python
--m lumir.model.bench --dir build/model/tt``), whose own figures agree. The
-other corners have not been run.
+SLICE`` on the slice.json of one model bench run at each corner by hand
+(``SIGNOFF_CORNER=CORNER build/venv/bin/python -m lumir.model.bench --dir
+DIR``), whose own figures agree. The first drawing of the tracking ring is
+kept for comparison. ss_hot and ss_cold were not run by hand. Their steps
+are 0.2 to 0.3%, against 0.7 to 0.9% at the fast corners.
 
 .. list-table::
    :header-rows: 1
@@ -174,22 +175,33 @@ other corners have not been run.
      - Trained codes (−40 °C, 105 °C)
      - Worst from −40 °C
      - Worst from 105 °C
-   * - ``tests/cases/slice_tt.json`` (schematic rings)
-     - −4.78e-4
-     - 68, 79
-     - −0.399% (code 68)
-     - +0.423% (code 69)
-   * - model bench at tt (rx_osc extracted)
+   * - tt, first drawing of the tracking ring
      - −4.50e-4
      - 39, 52
      - −0.988% (code 49)
      - +1.117% (code 42)
+   * - tt, tracking ring drawn as a copy
+     - −4.86e-4
+     - 37, 50
+     - −0.401%
+     - +0.382%
+   * - ff_cold, copy
+     - −6.16e-4
+     - 18, 31
+     - −0.495% (code 18, −35.5 °C)
+     - +0.473% (code 19)
+   * - ff_hot, copy
+     - −5.10e-4
+     - 21, 30
+     - −0.451% (code 21)
+     - +0.412% (code 23)
 
-The extracted rings fail the 0.5% row. Their trk/ring rises from 0.937 at
-code 0 through 0.951 at 45 to 0.998 at 127, and over the eleven codes that
-the drift moves the loop at tt, r changes by 0.59% (39 to 49) and 0.75%
-(52 to 42). The same gated-ring table with the tracking ring set to 0.95 of
-it gives 0.40%.
+On the first drawing trk/ring rose from 0.937 at code 0 through 0.951 at 45
+to 0.998 at 127, and over the eleven codes that the drift moves the loop at
+tt, r changed by 0.59% (39 to 49) and 0.75% (52 to 42). On the copy the
+error is the band's. At ff_cold the first band is the long counts' step at
+code 18 plus 3 counts (25 counts, 0.49%), and the ring drifts to the band's
+edge before the first step, which leaves 0.005% to the row.
 
 Parameters and runs
 -------------------

@@ -37,7 +37,7 @@ module lumir_acq (
   localparam logic [15:0] SHORT_IDEAL   = 16'd640;   // clk4 cycles at 625 MHz
   localparam logic [15:0] LONG_IDEAL    = 16'd2560;
   localparam logic [15:0] TRACK_IDEAL   = 16'd5120;
-  localparam logic [15:0] FINAL_LIMIT   = 16'd11;    // 0.43% of LONG_IDEAL
+  localparam logic [15:0] FINAL_LIMIT   = 16'd12;    // 0.47% of LONG_IDEAL, a count above half of a 0.9% step
   localparam logic [15:0] LOST_LIMIT    = 16'd51;    // 1% of TRACK_IDEAL
   localparam logic [15:0] HALF_DEFAULT  = 16'd16;    // band when the top code leaves no step to measure
   localparam logic [15:0] SEARCH_MARGIN = 16'd3;     // capture error of a step from two 1024-cycle counts

@@ -692,6 +692,71 @@ worst per-bit margin at the slow corners fell from 0.290 to 0.260 UI
 (ss_cold) with the later sampling, its BER estimate staying at -32.6 or
 below.
 
+DAC range of the drawn oscillator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make osc-sweep`` on the extraction of the present drawing (tracking ring
+as a copy, 48 reference units), with the ring runs' loads and three counted
+cycles, a 12 ns wait at every code (the runs of commit 2ae7157's deck), two
+ngspice at a time, 41 minutes for the five corners:
+
+.. list-table:: DAC range of the extracted oscillator (``make osc-sweep``)
+   :header-rows: 1
+
+   * - Corner
+     - f(0), MHz
+     - f(127), MHz
+     - Code at 625 MHz
+     - Spare above 16, below 119
+     - Steps within ±8 codes, %
+   * - tt
+     - 457.8
+     - 845.6
+     - 42
+     - 26, 77
+     - 0.48 to 0.68
+   * - ss_hot
+     - 391.1
+     - 652.0
+     - 106
+     - 90, 13
+     - 0.20 to 0.26
+   * - ss_cold
+     - 408.0
+     - 657.9
+     - 104
+     - 88, 15
+     - 0.22 to 0.28
+   * - ff_cold
+     - 535.8
+     - 1050.1
+     - 18
+     - 2, 101
+     - 0.74 to 0.90
+   * - ff_hot
+     - 489.6
+     - 975.4
+     - 30
+     - 14, 89
+     - 0.66 to 0.79
+
+Its output::
+
+  corner     f0 MHz  f127 MHz  code    f MHz spare lo spare hi max step % min step %
+  tt          457.8     845.6    42   623.52       26       77      0.675      0.483
+  ss_hot      391.1     652.0   106   624.74       90       13      0.256      0.198
+  ss_cold     408.0     657.9   104   624.48       88       15      0.282      0.218
+  ff_cold     535.8    1050.1    18   623.65        2      101      0.899      0.740
+  ff_hot      489.6     975.4    30   623.20       14       89      0.791      0.659
+
+The drawn ring spans 0.73 to 1.35 times 625 MHz at tt against the
+specification's 0.6 to 1.4, and ff_cold trains two codes above the window's
+floor. The widest step within eight codes of a trained code is 0.899% at
+ff_cold, from code 16 to 17, where the mantissa starts again at 88 units.
+The steps either side of ff_cold's code 18 are 0.854 and 0.857%. The span's rows
+(``dac_span_low``, ``dac_span_high``) are not met (doc/failures.rst,
+DAC span).
+
 Results
 -------
 

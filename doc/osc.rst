@@ -344,6 +344,164 @@ ring) are therefore taken from the netlist that a run includes, in the
 hierarchical form for the schematic and in the flat form for the extracted
 block.
 
+DAC under mismatch
+------------------
+
+The ``dac_mismatch`` bench (``lumir/dac_mismatch.py``) puts one mismatch
+sample on the DAC's carries, where many units switch at once. signoff runs it
+once a sample with mismatch on in its header, and ``--seed N`` builds the
+same header by hand (signoff's samples 1 to 10 are seeds 1 to 10).
+
+- The DC deck is ``benches/design/osc_dac.sp`` with the sample's header.
+  rx_dac and rx_bias come from their schematics, a ring starving unit loads
+  ``nstv``, and a ``.control`` loop sets every code by ``alter`` and runs one
+  op. The current of the output diode is printed at each code.
+- Two ring runs of the frequency bench, at codes 16 and 119, take rx_osc from
+  the netlist that signoff gives, with the schematics of rx_bias and the loads
+  added where that netlist lacks them.
+- f = 1 / (2 (t0 + a/I)) is solved through the two runs and the DC currents
+  at the same codes, and turns the current at every code into a frequency.
+
+Steps are in percent of the lower code. The bench exits non-zero when an
+ngspice run fails, when a code's current is missing or unreadable, or when
+the law gives a ring that does not speed up with current.
+
+.. list-table:: Figures of the dac_mismatch bench
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - dac_least_step_pct, dac_least_step_code
+     - least current step over codes 0 to 127 and its lower code (row ``dac_monotonic_mismatch``)
+   * - dac_largest_step_pct, dac_largest_step_code
+     - largest frequency step over codes 16 to 119 and its lower code (row ``dac_step_mismatch``)
+   * - dac_carry31_pct, dac_carry63_pct, dac_carry95_pct
+     - frequency steps at the carries into code5, code6 and code5 again
+   * - ring_t0_ps, ring_a_ps_ua
+     - t0 and a of the law
+   * - ring_f16_mhz, ring_f119_mhz, dac_i0_ua, dac_i127_ua
+     - the two ring runs and the end currents
+
+.. list-table:: dac_mismatch at tt (``signoff sim signoff/lumir.toml dac_mismatch --corner tt --samples 10 -j 2``, rx_osc extracted)
+   :header-rows: 1
+
+   * - Seed
+     - Least current step, % (code)
+     - Largest frequency step, % (code)
+     - Carries 31, 63, 95, %
+     - t0, ps
+   * - 1
+     - 0.474 (95)
+     - 1.717 (63)
+     - 0.227, 1.717, 0.148
+     - 452
+   * - 2
+     - −0.171 (63)
+     - 0.588 (16)
+     - 0.461, −0.065, 0.304
+     - 471
+   * - 3
+     - 0.300 (71)
+     - 1.856 (63)
+     - 0.434, 1.856, 0.318
+     - 391
+   * - 4
+     - 0.863 (119)
+     - 1.288 (63)
+     - 0.801, 1.288, 0.525
+     - 444
+   * - 5
+     - 0.425 (103)
+     - 1.080 (47)
+     - 1.056, 0.889, 0.721
+     - 422
+   * - 6
+     - 0.774 (109)
+     - 1.449 (31)
+     - 1.449, 0.290, 0.948
+     - 446
+   * - 7
+     - 0.146 (63)
+     - 0.613 (47)
+     - 0.383, 0.058, 0.256
+     - 449
+   * - 8
+     - 0.013 (95)
+     - 2.166 (63)
+     - 0.008, 2.166, 0.005
+     - 397
+   * - 9
+     - 0.281 (95)
+     - 0.834 (63)
+     - 0.136, 0.834, 0.089
+     - 432
+   * - 10
+     - −1.627 (63)
+     - 1.306 (31)
+     - 1.306, −0.653, 0.873
+     - 438
+
+Samples 2 and 10 miss the monotonic row at the carry into code6, and seven
+samples miss the step row, five of them at the same carry. Both rows stand
+in ``signoff/pending``. Two effects that the bench does not correct bear on
+these figures:
+
+- ngspice's ``m`` multiplies a device but leaves the kit's ``mult`` at 1, and
+  the kit divides each device's mismatch by sqrt(l w mult). A group written
+  as ``m=N`` therefore draws the mismatch of one unit. Over 20 groups of
+  sixteen W = 1 µm, L = 4 µm nfets at 0.6 V of gate, the current spread 3.6%
+  as ``m=16``, 0.96% as 16 instances and 1.05% as ``mult=16 m=16``. The schematics and the
+  extracted netlist write ``m`` alone, so no change of unit counts moves these
+  figures. On a copy of rx_dac with ``mult`` beside every ``m`` (DC decks of
+  the same ten seeds, each sample's law from the table above), no sample
+  falls below 0.609% and the largest step is 0.910% (seed 8, code 63), the
+  one miss.
+- The DC deck and the extracted block draw their own mismatch, so the two
+  ring runs carry a DAC that differs from the DC deck's. a spreads from 8.8
+  to 17.6 ns µA over the samples, and samples 3 and 8 see 0.54 and 0.51 of a
+  current step at code 63 in frequency against 0.37 to 0.44 in the others.
+
+On copies of rx_dac with ``mult`` written, the carry into code6 was sized
+four ways over the same ten seeds (DC decks only, each sample's law as
+above). Its spread follows (gm/Id) Avt / sqrt(W L N) of the units whose ratio
+sets the carry. The pfet gain units run at gm/Id of 4.4 to 6.5 per volt, so
+more of them at the same stage current raise gm/Id about as fast as the area,
+and only longer units help.
+
+.. list-table:: Current step from code 63 to 64 over seeds 1 to 10, ``mult`` written
+   :header-rows: 1
+
+   * - rx_dac
+     - Mean, %
+     - Standard deviation, %
+     - Largest frequency step, %
+   * - as in the schematic
+     - 1.28
+     - 0.46
+     - 0.910
+   * - four times the units of the code4 and code6 stages
+     - 1.30
+     - 0.51
+     - 0.923
+   * - pfet gain units L = 8 µm
+     - 1.37
+     - 0.40
+     - 0.935
+   * - nfet gain units and reference L = 8 µm
+     - 1.23
+     - 0.36
+     - 0.816
+   * - every gain unit and the reference L = 8 µm
+     - 1.20
+     - 0.26
+     - 0.820
+
+A sample took 48 CPU seconds alone (seed 1 by hand), of which the ring runs
+at codes 16 and 119 took 17 and 13 s and the DC deck 15 s. Every op of the DC
+deck converges only through gmin stepping, about 500 iterations a code, so
+the deck skips the first Newton attempt. Under signoff with two jobs at once
+a sample took 82 to 96 CPU seconds.
+
 Layout
 ------
 
@@ -889,9 +1047,10 @@ Open points
 -----------
 
 - The carries depend on the ratio of a few tens of units in each gain stage,
-  like the MSB of any binary DAC. A unit of W = 1 µm, L = 4 µm at 0.2 µA
-  mismatches by a few percent, which can move the carries into code5 and code6
-  by several tenths of an LSB. The mismatch run should include rx_dac.
+  like the MSB of any binary DAC. The dac_mismatch bench (DAC under mismatch)
+  finds the carry into code6 out of both rows in some samples, with every
+  group of units drawing one unit's mismatch until ``mult`` is written beside
+  ``m``.
 - The DAC holds about 400 unit devices and as many cascodes, roughly
   4100 µm² of gate and 400 µm² of decoupling. Shorter units would do for the
   gain, since the cascodes fix the drain voltage, but matching wants the area.

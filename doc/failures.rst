@@ -483,6 +483,23 @@ Acquisition failed at the widest DAC step
   (0.47%), one count above half of the widest step that the DAC may have
   near the trained code.
 
+DAC carries under mismatch
+  The first runs of the ``dac_mismatch`` bench at tt failed a row in seven
+  of ten samples: the current fell by 0.17 and 1.63% at the carry into code6
+  in two, and the frequency step reached 1.72 to 2.17% there in four. The
+  kit divides each instance's mismatch by the root of ``l·w·mult``, and
+  ngspice's ``m`` copies an instance without drawing again, so a group
+  written ``m=N`` carried one unit's mismatch. Twenty groups of 16 units gave
+  a current spread of 3.6% as ``m=16``, 0.96% as 16 instances and 1.05% with
+  ``mult=16`` beside it (DC runs of rx_dac's unit). The bench also paired
+  the deck's currents with ring runs on the extracted DAC, which draws its
+  own mismatch, so the law's slope came out 0.37 to 0.54 from sample to
+  sample. Every device of rx_dac now carries ``mult``, the extraction's
+  merged devices too, and the ring runs that set the slope are nominal.
+  All ten samples now meet both rows (largest step 0.877%, least 0.602%).
+  The other cells still write ``m`` alone, so the chain offset under
+  mismatch is read on single-unit draws of their grouped devices.
+
 Loaded ring 0.3% slow in the gating run
   The model's gating run, with the sampler, the demux and rx_edge on the
   ring, gave free-running periods 0.29 to 0.52% longer than the ring runs

@@ -384,11 +384,16 @@ same header by hand (signoff's samples 1 to 10 are seeds 1 to 10).
   rx_dac and rx_bias come from their schematics, a ring starving unit loads
   ``nstv``, and a ``.control`` loop sets every code by ``alter`` and runs one
   op. The current of the output diode is printed at each code.
-- Two ring runs of the frequency bench, at codes 16 and 119, take rx_osc from
-  the netlist that signoff gives, with the schematics of rx_bias and the loads
-  added where that netlist lacks them.
-- f = 1 / (2 (t0 + a/I)) is solved through the two runs and the DC currents
-  at the same codes, and turns the current at every code into a frequency.
+- Two nominal ring runs of the frequency bench, at codes 16 and 119, with a
+  7 ns wait and two counted cycles, take rx_osc from the netlist that signoff
+  gives, with the schematics of rx_bias and the loads added where that
+  netlist lacks them. The extracted DAC draws its own mismatch, which put
+  f(16) at 491 to 590 MHz over the ten samples against 522 MHz nominal, so
+  these runs are nominal.
+- f = 1 / (2 (t0 + a/I)) is solved through the two runs at the design's
+  currents. The sample's currents, scaled to the design's over the window,
+  give each code's frequency through the law, so the law sets only the
+  slope, 1 - 2 t0 f, that turns a current step into a frequency step.
 
 Steps are in percent of the lower code. The bench exits non-zero when an
 ngspice run fails, when a code's current is missing or unreadable, or when
@@ -405,130 +410,79 @@ the law gives a ring that does not speed up with current.
      - largest frequency step over codes 16 to 119 and its lower code (row ``dac_step_mismatch``)
    * - dac_carry31_pct, dac_carry63_pct, dac_carry95_pct
      - frequency steps at the carries into code5, code6 and code5 again
-   * - ring_t0_ps, ring_a_ps_ua
-     - t0 and a of the law
+   * - ring_t0_ps
+     - t0 of the law
    * - ring_f16_mhz, ring_f119_mhz, dac_i0_ua, dac_i127_ua
      - the two ring runs and the end currents
 
-.. list-table:: dac_mismatch at tt (``signoff sim signoff/lumir.toml dac_mismatch --corner tt --samples 10 -j 2``, rx_osc extracted)
+The kit draws one mismatch sample for each device instance and divides it by
+the root of ``l·w·mult``. ngspice's ``m`` copies an instance without a draw of
+its own, so a group of N units written with ``m=N`` alone carried the
+mismatch of one unit. The first runs of the bench did so, and seven of the
+ten samples failed a row, the worst a step of 2.17% and a fall of 1.63% at
+the carry into code6 (doc/failures.rst, DAC carries under mismatch). Every
+device of rx_dac now carries ``mult`` beside ``m``, and the extraction's
+merged devices do too (``layout/pex.py``). Nominal runs are unchanged
+(616.560 MHz at code 40 at tt with and without it), and LVS still matches.
+
+.. list-table:: dac_mismatch at tt (``signoff sim signoff/lumir.toml dac_mismatch --corner tt --samples 10``, rx_osc extracted, t0 = 419 ps)
    :header-rows: 1
 
    * - Seed
      - Least current step, % (code)
      - Largest frequency step, % (code)
      - Carries 31, 63, 95, %
-     - t0, ps
    * - 1
-     - 0.474 (95)
-     - 1.717 (63)
-     - 0.227, 1.717, 0.148
-     - 452
+     - 0.903 (78)
+     - 0.877 (63)
+     - 0.526, 0.877, 0.360
    * - 2
-     - −0.171 (63)
-     - 0.588 (16)
-     - 0.461, −0.065, 0.304
-     - 471
+     - 0.602 (63)
+     - 0.644 (16)
+     - 0.436, 0.264, 0.299
    * - 3
-     - 0.300 (71)
-     - 1.856 (63)
-     - 0.434, 1.856, 0.318
-     - 391
+     - 0.736 (119)
+     - 0.755 (17)
+     - 0.462, 0.650, 0.317
    * - 4
-     - 0.863 (119)
-     - 1.288 (63)
-     - 0.801, 1.288, 0.525
-     - 444
+     - 0.951 (126)
+     - 0.669 (63)
+     - 0.624, 0.669, 0.427
    * - 5
-     - 0.425 (103)
-     - 1.080 (47)
-     - 1.056, 0.889, 0.721
-     - 422
+     - 0.842 (119)
+     - 0.647 (31)
+     - 0.647, 0.569, 0.444
    * - 6
-     - 0.774 (109)
-     - 1.449 (31)
-     - 1.449, 0.290, 0.948
-     - 446
+     - 0.764 (111)
+     - 0.772 (31)
+     - 0.772, 0.514, 0.530
    * - 7
-     - 0.146 (63)
-     - 0.613 (47)
-     - 0.383, 0.058, 0.256
-     - 449
+     - 0.692 (63)
+     - 0.705 (47)
+     - 0.387, 0.303, 0.266
    * - 8
-     - 0.013 (95)
-     - 2.166 (63)
-     - 0.008, 2.166, 0.005
-     - 397
+     - 0.802 (95)
+     - 0.783 (63)
+     - 0.419, 0.783, 0.288
    * - 9
-     - 0.281 (95)
-     - 0.834 (63)
-     - 0.136, 0.834, 0.089
-     - 432
+     - 0.879 (95)
+     - 0.668 (19)
+     - 0.460, 0.591, 0.315
    * - 10
-     - −1.627 (63)
-     - 1.306 (31)
-     - 1.306, −0.653, 0.873
-     - 438
+     - 0.821 (63)
+     - 0.780 (31)
+     - 0.780, 0.360, 0.536
 
-Samples 2 and 10 miss the monotonic row at the carry into code6, and seven
-samples miss the step row, five of them at the same carry. Both rows stand
-in ``signoff/pending``. Two effects that the bench does not correct bear on
-these figures:
-
-- ngspice's ``m`` multiplies a device but leaves the kit's ``mult`` at 1, and
-  the kit divides each device's mismatch by sqrt(l w mult). A group written
-  as ``m=N`` therefore draws the mismatch of one unit. Over 20 groups of
-  sixteen W = 1 µm, L = 4 µm nfets at 0.6 V of gate, the current spread 3.6%
-  as ``m=16``, 0.96% as 16 instances and 1.05% as ``mult=16 m=16``. The schematics and the
-  extracted netlist write ``m`` alone, so no change of unit counts moves these
-  figures. On a copy of rx_dac with ``mult`` beside every ``m`` (DC decks of
-  the same ten seeds, each sample's law from the table above), no sample
-  falls below 0.609% and the largest step is 0.910% (seed 8, code 63), the
-  one miss.
-- The DC deck and the extracted block draw their own mismatch, so the two
-  ring runs carry a DAC that differs from the DC deck's. a spreads from 8.8
-  to 17.6 ns µA over the samples, and samples 3 and 8 see 0.54 and 0.51 of a
-  current step at code 63 in frequency against 0.37 to 0.44 in the others.
-
-On copies of rx_dac with ``mult`` written, the carry into code6 was sized
-four ways over the same ten seeds (DC decks only, each sample's law as
-above). Its spread follows (gm/Id) Avt / sqrt(W L N) of the units whose ratio
-sets the carry. The pfet gain units run at gm/Id of 4.4 to 6.5 per volt, so
-more of them at the same stage current raise gm/Id about as fast as the area,
-and only longer units help.
-
-.. list-table:: Current step from code 63 to 64 over seeds 1 to 10, ``mult`` written
-   :header-rows: 1
-
-   * - rx_dac
-     - Mean, %
-     - Standard deviation, %
-     - Largest frequency step, %
-   * - as in the schematic
-     - 1.28
-     - 0.46
-     - 0.910
-   * - four times the units of the code4 and code6 stages
-     - 1.30
-     - 0.51
-     - 0.923
-   * - pfet gain units L = 8 µm
-     - 1.37
-     - 0.40
-     - 0.935
-   * - nfet gain units and reference L = 8 µm
-     - 1.23
-     - 0.36
-     - 0.816
-   * - every gain unit and the reference L = 8 µm
-     - 1.20
-     - 0.26
-     - 0.820
-
-A sample took 48 CPU seconds alone (seed 1 by hand), of which the ring runs
-at codes 16 and 119 took 17 and 13 s and the DC deck 15 s. Every op of the DC
-deck converges only through gmin stepping, about 500 iterations a code, so
-the deck skips the first Newton attempt. Under signoff with two jobs at once
-a sample took 82 to 96 CPU seconds.
+Every sample meets both rows. The largest step is 0.877% at the carry into
+code6 (seed 1), and the least is 0.602% (seed 2). Each row fails on a carry
+sized wrong in a copy of the tree: ``tests/cases/faults/dac_carry6_short.patch``
+(17 units where 19 are due) gives a current that falls by 4.48% from code
+63 to 64, and ``dac_carry6_long.patch`` (21 units) a step of 2.54% there
+(``--seed 7`` by hand, where the product gives 0.692 and 0.705%). They are
+not faults of the configuration, because each would rerun the bench's ten
+samples. A sample takes about
+50 CPU seconds with ten at once on eight cores, a third of it in the DC
+deck, whose op at every code needs gmin stepping.
 
 Layout
 ------
@@ -1177,9 +1131,8 @@ Open points
 
 - The carries depend on the ratio of a few tens of units in each gain stage,
   like the MSB of any binary DAC. The dac_mismatch bench (DAC under mismatch)
-  finds the carry into code6 out of both rows in some samples, with every
-  group of units drawing one unit's mismatch until ``mult`` is written beside
-  ``m``.
+  meets both rows at tt over ten samples, the widest step 0.877% at the carry
+  into code6.
 - The DAC holds about 400 unit devices and as many cascodes, roughly
   4100 µm² of gate and 400 µm² of decoupling. Shorter units would do for the
   gain, since the cascodes fix the drain voltage, but matching wants the area.

@@ -6,7 +6,8 @@ from pathlib import Path
 # Magic writes every finger as a transistor of its own, which makes a run of the extracted block
 # about twenty times slower than the schematic. The fingers that share all four nets are merged
 # here into one device with m, keeping the total junction areas and perimeters, and every
-# capacitor is kept as Magic wrote it.
+# capacitor is kept as Magic wrote it. The kit draws one mismatch sample an instance and divides
+# it by the root of mult, so a merged device carries mult = m to average as its fingers did.
 
 DEVICE = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\S+)\s+(.*)$")
 JUNCTION = ("ad", "as", "pd", "ps")
@@ -54,7 +55,8 @@ def merge(text):
         group = groups[key]
         m = group["m"]
         junctions = " ".join(f"{name}={group[name] / m:.6g}" for name in JUNCTION)
-        lines.append(f"X{k} {first} {gate} {second} {bulk} {model} w={w} l={l} {junctions} m={m}")
+        # mult scales the kit's mismatch as the m fingers would each draw their own
+        lines.append(f"X{k} {first} {gate} {second} {bulk} {model} w={w} l={l} {junctions} m={m} mult={m}")
     return "\n".join(lines + body + tail) + "\n", devices, len(order)
 
 

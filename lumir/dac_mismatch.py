@@ -14,6 +14,8 @@ from lumir import osc, spice
 ROOT = spice.ROOT
 CODES = osc.TOP_CODE + 1
 CARRIES = (31, 63, 95)
+RING_SETTLE_NS = 7
+RING_CYCLES = 2
 DAC_FILES = ["rx_dac", "rx_bias"]
 RING_CELLS = ["rx_osc", "rx_bias"] + osc.LOAD_CELLS
 
@@ -30,8 +32,8 @@ xdac c0 c1 c2 c3 c4 c5 c6 iref nstv nstt pd vdd 0 rx_dac
 
 * LOADS
 vring dring 0 0.9
-xring dring nstv 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xtrk nstt nstt 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xring dring nstv 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+xtrk nstt nstt 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
 
 * Newton from the start values never converges on this DAC, at any code, so each op goes
 * straight to gmin stepping. That saves a sixth of the run and gives the same currents.
@@ -158,16 +160,34 @@ def law_frequencies(currents, t0, a):
     return 1 / (2 * half)
 
 
+def slope_law(ring):
+    """t0 and a of the ring law through two nominal runs (code to Hz), at the DAC's design currents.
+
+    Only the law's slope, 1 - 2 t0 f, is used. The ring's own mismatch moves it little, while the
+    extracted DAC's mismatch, which the deck's sample does not share, put f(16) anywhere from -6 to
+    +13% of nominal, so the runs are nominal.
+    """
+    if len(ring) != 2:
+        raise DacError(f"{len(ring)} ring runs, not two")
+    low, high = sorted(ring)
+    design = osc.dac_current([low, high])
+    return ring_law((design[0], ring[low]), (design[1], ring[high]))
+
+
 def figures(currents, ring):
     """Bench figures from the current at every code and the ring runs (code to Hz)."""
     currents = _positive(currents, "the DAC table")
     if currents.size != CODES:
         raise DacError(f"{currents.size} currents for {CODES} codes")
-    if len(ring) != 2:
-        raise DacError(f"{len(ring)} ring runs, not two")
+    t0, a = slope_law(ring)
     low, high = sorted(ring)
-    t0, a = ring_law((currents[low], ring[low]), (currents[high], ring[high]))
-    frequency = law_frequencies(currents, t0, a)
+
+    # the sample's currents in the design's units over the window, so the law sets each code's slope
+    design = osc.dac_current(np.arange(CODES))
+    window = slice(osc.WINDOW[0], osc.WINDOW[1] + 1)
+    scale = np.exp(np.mean(np.log(design[window])) - np.mean(np.log(currents[window])))
+    frequency = law_frequencies(currents * scale, t0, a)
+
     least, least_code = least_step(currents)
     largest, largest_code = largest_step(frequency)
     steps = steps_pct(frequency)
@@ -180,7 +200,6 @@ def figures(currents, ring):
     found.update({f"dac_carry{code}_pct": float(steps[code]) for code in CARRIES})
     found.update({
         "ring_t0_ps": t0 * 1e12,
-        "ring_a_ps_ua": a * 1e18,
         f"ring_f{low}_mhz": ring[low] / 1e6,
         f"ring_f{high}_mhz": ring[high] / 1e6,
         "dac_i0_ua": currents[0] * 1e6,
@@ -227,11 +246,16 @@ def ring_netlist(netlist, folder):
     return combined
 
 
-def run(folder, header, netlist):
+def run(folder, header, netlist, corner):
     folder = Path(folder)
     currents = dac_currents(folder / "dac", header)
     cells = ring_netlist(netlist, folder)
-    ring = {code: osc.frequencies(code, folder / f"code{code}", header=header, netlist=cells)[0]
+
+    # nominal ring runs for the slope, to about 0.3%, which a short wait and two cycles give
+    nominal = folder / "ring_header.spice"
+    nominal.write_text(spice.header(corner))
+    ring = {code: osc.frequencies(code, folder / f"code{code}", header=nominal, netlist=cells,
+                                  settle=RING_SETTLE_NS, cycles=RING_CYCLES)[0]
             for code in osc.WINDOW}
     return figures(currents, ring)
 
@@ -247,7 +271,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     try:
         header, netlist, _ = spice.bench_files(args.corner, folder, cells=RING_CELLS, seed=args.seed)
-        found = run(folder, header, netlist)
+        found = run(folder, header, netlist, args.corner)
     except (spice.SimulationError, ValueError) as error:
         print(f"dac_mismatch failed: {error}", file=sys.stderr)
         return 1

@@ -92,11 +92,11 @@ def settle_ns(code):
     return round(SETTLE_NS - (SETTLE_NS - SETTLE_TOP_NS) * above, 1)
 
 
-def stop_ns(code, stretch=1):
-    return settle_ns(code) + stretch * (CYCLES + 1.5) / floor_hz(code) * 1e9
+def stop_ns(code, stretch=1, settle=None, cycles=CYCLES):
+    return (settle_ns(code) if settle is None else settle) + stretch * (cycles + 1.5) / floor_hz(code) * 1e9
 
 
-def deck(code, stretch=1, track="v(xosc.xtrack.ckt)", temp=None):
+def deck(code, stretch=1, track="v(xosc.xtrack.ckt)", temp=None, settle=None, cycles=CYCLES):
     if not 0 <= code <= TOP_CODE:
         raise ValueError(f"code {code} is outside 0..{TOP_CODE}")
     sources = []
@@ -107,8 +107,8 @@ def deck(code, stretch=1, track="v(xosc.xtrack.ckt)", temp=None):
     return DECK.format(code=code, code_sources="\n".join(sources),
                        code_nodes=" ".join(f"code{bit}" for bit in range(BITS)),
                        loads=LOADS, temp="" if temp is None else f".temp {temp:g}", track=track,
-                       step=STEP_PS, stop=stop_ns(code, stretch), settle=settle_ns(code), cycles=CYCLES,
-                       last=CYCLES + 1)
+                       step=STEP_PS, stop=stop_ns(code, stretch, settle, cycles),
+                       settle=settle_ns(code) if settle is None else settle, cycles=cycles, last=cycles + 1)
 
 
 # PROBES
@@ -204,9 +204,9 @@ def view(netlist):
 
 # RUNS
 
-def frequencies(code, folder, corner=None, header=None, netlist=None, temp=None):
+def frequencies(code, folder, corner=None, header=None, netlist=None, temp=None, settle=None, cycles=CYCLES):
     """ck frequency of the gated ring and of the tracking ring in Hz, gate_n held high, d held and
-    the code on static inputs."""
+    the code on static inputs. settle and cycles shorten the run where 0.3% will do."""
     if header is None and corner is None:
         raise ValueError("give a corner, or the signoff header and netlist")
     folder = Path(folder).resolve()
@@ -219,7 +219,7 @@ def frequencies(code, folder, corner=None, header=None, netlist=None, temp=None)
     # A ring slower than the floor misses the window, so it gets one run three times as long.
     for stretch in (1, 3):
         source = folder / f"osc_code{code}.sp"
-        source.write_text(deck(code, stretch, track, temp))
+        source.write_text(deck(code, stretch, track, temp, settle, cycles))
         text = spice.assemble(source, corner_name=corner, header_path=header, netlist_path=netlist)
         try:
             log = spice.run(text, folder, f"osc_code{code}_run")

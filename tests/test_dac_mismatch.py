@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -179,7 +181,6 @@ def test_figures_of_the_nominal_dac():
     ring = {code: law(currents[code]) for code in osc.WINDOW}
     found = dac_mismatch.figures(currents, ring)
     assert found["ring_t0_ps"] == pytest.approx(400, rel=1e-9)
-    assert found["ring_a_ps_ua"] == pytest.approx(12000, rel=1e-9)
     assert found["dac_least_step_pct"] == pytest.approx(100 / 103, rel=1e-9)
     frequency = law(currents)
     steps = 100 * (frequency[17:120] / frequency[16:119] - 1)
@@ -190,14 +191,31 @@ def test_figures_of_the_nominal_dac():
 
 
 def test_a_long_carry_shows_in_the_frequency_step():
-    currents = nominal()
+    # the ring runs keep the design's currents, the deck's sample carries 2% more from code 64
+    design = nominal()
+    ring = {code: law(design[code]) for code in osc.WINDOW}
+    currents = design.copy()
     currents[64:] *= 1.02
-    ring = {code: law(currents[code]) for code in osc.WINDOW}
     found = dac_mismatch.figures(currents, ring)
+    assert found["ring_t0_ps"] == pytest.approx(400, rel=1e-9)
     assert found["dac_largest_step_code"] == 63
-    expected = 100 * (law(currents[64]) / law(currents[63]) - 1)
+    share = (120 - 64) / (120 - 16)
+    scale = 1.02 ** -share
+    expected = 100 * (law(currents[64] * scale) / law(currents[63] * scale) - 1)
     assert found["dac_largest_step_pct"] == pytest.approx(expected, rel=1e-9)
+    # about 0.4 of the 2.97% current step at this code, nowhere near the whole of it
+    assert 0.8 < found["dac_largest_step_pct"] < 1.8
     assert found["dac_least_step_code"] != 63
+
+
+def test_slope_comes_from_the_design_ratio_not_the_sample():
+    design = nominal()
+    ring = {code: law(design[code]) for code in osc.WINDOW}
+    one = dac_mismatch.figures(design, ring)
+    skewed = design.copy()
+    skewed[119] *= 1.05
+    two = dac_mismatch.figures(skewed, ring)
+    assert one["ring_t0_ps"] == pytest.approx(two["ring_t0_ps"], rel=1e-12)
 
 
 def test_figures_need_both_ring_runs_and_every_code():
@@ -246,3 +264,21 @@ def test_failed_run_exits_non_zero(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(dac_mismatch, "run", fail)
     assert dac_mismatch.main(["--dir", str(tmp_path)]) == 1
     assert "ngspice failed" in capsys.readouterr().err
+
+
+def test_ring_runs_are_nominal_while_the_deck_takes_the_sample(tmp_path, monkeypatch):
+    headers = {}
+    monkeypatch.setattr(dac_mismatch, "dac_currents", lambda folder, header: headers.setdefault("dac", header) and nominal())
+    monkeypatch.setattr(dac_mismatch, "ring_netlist", lambda netlist, folder: netlist)
+
+    def frequencies(code, folder, header=None, netlist=None, **given):
+        headers.setdefault("ring", header)
+        return law(nominal()[code]), law(nominal()[code])
+
+    monkeypatch.setattr(osc, "frequencies", frequencies)
+    sample = tmp_path / "sample.spice"
+    sample.write_text(".param MC_MM_SWITCH=1\n")
+    found = dac_mismatch.run(tmp_path, sample, tmp_path / "cells.spice", "tt")
+    assert headers["dac"] == sample
+    assert ".param MC_MM_SWITCH=0" in Path(headers["ring"]).read_text()
+    assert found["ring_t0_ps"] == pytest.approx(400, rel=1e-9)

@@ -191,8 +191,9 @@ below bind it.
 - Acquisition counts clk4 against ref_clk on the free-running ring in a 7-step
   binary search, keeps every trial's count, and ends on whichever of c and
   c + 1 is nearer to 625 MHz. A final 1024-cycle window at that code must lie
-  within ±0.45%, or the sequencer stops in FAIL with timeout set. A DAC range
-  that misses 625 MHz must end this way.
+  within ±0.45%, read as 12 counts of 2560 because a ring 0.45% off reads 11
+  or 12 by the window's phase, or the sequencer stops in FAIL with timeout
+  set. A DAC range that misses 625 MHz must end this way.
 - The tracking target is the trk count at the chosen code scaled to 625 MHz:
   the trk count times the ideal clk4 count over the clk4 count measured at
   that code. Otherwise the acquisition error (up to half a step) stays in the

@@ -61,7 +61,7 @@ Sequencer
    * - ACQUIRE
      - 2
      - gate_en low, the ring runs free
-     - the search ends in range (FAIL when the final window is outside ±0.45% or at the ACQUIRE limit)
+     - the search ends in range (FAIL when the final window is more than 12 counts, 0.47%, off or at the ACQUIRE limit)
    * - EQUALISE
      - 3
      - gate_en high, the sweep drives the CTLE code

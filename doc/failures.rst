@@ -59,8 +59,8 @@ vcm pulled to 0.26 V by the pad diodes
   cancellation error in the evaluation. The upper clamp is now the drain
   junction of an off PMOS, and vcm is 1.114 V at tt.
 
-Bias and oscillator (schematic)
--------------------------------
+Bias and oscillator (schematic, rx_osc extracted)
+-------------------------------------------------
 
 Bias did not start at ss_cold and ff_cold
   The start-up device tied the PMOS gate to the NMOS gate, and the release
@@ -109,6 +109,120 @@ Frequency and gating benches
   quarter of a DAC step. The gating bench used one code at every corner, so
   at ss_cold the ring ran at 436 MHz and the release waited for the ring's
   own edge. Both are fixed.
+
+Span of 457.8 to 845.6 MHz at tt
+  The specification's DAC span is 375 to 875 MHz at tt. The extracted ring
+  runs at 457.8, 692.7 and 845.6 MHz at codes 0, 64 and 127 (``python -m
+  lumir.osc CODE --dir DIR --corner tt`` after ``make layout-pex``). With the
+  half period taken as t0 + a/I and I from ``dac_current``, codes 0 and 127
+  give t0 = 410 ps and a/I(0) = 682 ps. With the DAC's ratio of 3.77 the span
+  needs t0 of 296 ps or less, with a/I(0) at 1037 ps. A least-squares fit
+  through all three codes gives t0 = 391 ps, because code 64 runs 24 ps
+  short of the line. The t0 figures below come from codes 0 and 127.
+
+  Transients of the same runs with a 1 ps ceiling at codes 0, 64 and 127
+  split t0 by edge. Each edge's delay is taken as c + b/I between codes 0
+  and 127, and each row holds one edge of each half period.
+
+  .. list-table:: t0 of the drawn ring by edge (tt, extracted)
+     :header-rows: 1
+
+     * - Edges
+       - Delays at code 64, ps
+       - Share of t0, ps
+     * - NAND, x3 rising to x1 falling and x3 falling to x1 rising
+       - 70.8, 106.0
+       - 87
+     * - Reset, x1 falling to r2 rising and x2 falling to r3 rising
+       - 49.6, 62.4
+       - 74
+     * - Reader after the reset, r rising to y falling
+       - 48.5, 51.4
+       - 51
+     * - Squarer after the reset, y falling to x rising
+       - 41.8, 51.0
+       - 46
+     * - Reader on the ramp, r falling through 0.9 V to y rising
+       - 108.9, 122.2
+       - 69
+     * - Squarer after the ramp, y rising to x falling
+       - 63.1, 77.4
+       - 52
+     * - Ramp, x rising to r at 0.9 V
+       - 288.2, 301.9
+       - 31
+
+  The readers trip at 0.78 to 0.79 V of the ramp at code 64. The reset grows
+  with the code (x1 falling to r2 rising takes 38 ps at code 0 and 66 ps at
+  code 127), because the ramp runs on while the loop answers and r2 reaches
+  0.27 V before the reset at code 127. At code 0, w3 starts stage 3's ramp
+  at 0.27 V against 0.05 V on w2, as its 10.4 fF of wiring is not discharged
+  within the half period, and the fixed part of stage 3's ramp comes out at
+  -27 ps against 89 ps for stage 2's. Removing the capacitors of x1, x2, x3,
+  y2, y3 and s1 (45 fF) from the extracted netlist gave 540.3 and 1099.5 MHz
+  at codes 0 and 127 and t0 = 285 ps, so their wiring holds 126 ps of t0.
+  Removing those of w2, w3, s2 and s3 (27 fF) gave 353.4 and 737.9 MHz, t0 =
+  411 ps and a/I(0) = 1003 ps. None of the three attempts below was kept.
+  The tracking ring's copy test passed on each of their drawings, and DRC
+  and LVS were not run on them.
+
+NAND beside stage 3's squarer
+  The ring's groups (RING_N and RING_P in ``layout/rx_osc.py``) were placed
+  as starving units, stage 2 reader, stage 3 ramp, stage 3 reader, NAND and
+  ck buffer, stage 2 ramp, so that x3 runs between neighbours. x3 came down
+  from 13.6 to 5.5 fF and x1 from 11.6 to 11.0 fF, but r2 rose from 8.0 to
+  13.6 fF and w2 from 7.5 to 12.7 fF, and w3 fell from 10.4 to 6.1 fF. The
+  ring ran at 441.6, 637.7 and 807.1 MHz at codes 0, 64 and 127 (tt,
+  extracted, as above), with t0 = 434 ps and a/I(0) = 698 ps. Transients at
+  the three codes show the NAND and stage 3's squarer giving 20 ps less to
+  t0 and stage 3's ramp 34 ps more. That ramp ran 45 ps longer at code 127
+  (229.6 against 184.7 ps to r3 at 0.9 V) and 19 ps shorter at code 0, where
+  w3 now starts at 0.12 V. The same order with each stage's starving units
+  beside its switch, on the doubled path of the third attempt, gave t0 = 387
+  ps against 327 ps (229.4 and 579.7 MHz), with r2 at 24.1 fF and w2 and w3
+  below 4.5 fF.
+
+ck from a NAND of its own
+  x1 carried the ck buffer's gates (pfet 6 µm, nfet 2.5 µm) beside stage 2's
+  reset and switch. A second NAND of gate_n and x3 (pull-ups of one and two
+  units, four units in each leg of the stack) was given the ck buffer. The
+  ring's NAND kept stage 2 alone, with a gate_n pull-up of one unit, an x3
+  pull-up of three units and four units in each leg of the stack, so gate_n
+  kept its 6 µm of gate. The squarers' nfets went from three to four units
+  in stage 2 and from four to six in stage 3. The ring ran at 447.5, 676.7
+  and 838.0 MHz at codes 0, 64 and 127 (tt, extracted), with t0 = 409 ps and
+  a/I(0) = 709 ps. At code 64, x1 rose in 77.5 ps against 106.0 ps, but fell
+  in 77.7 ps against 70.8 ps on four pull-down units instead of six, and x3
+  rose in 65.2 ps against 51.0 ps under the second NAND's gates and 18.8 fF
+  of wiring against 13.6 fF. The edges outside the ramps and their reads
+  took 13.6 ps less over a period, and t0 moved by 2 ps.
+
+Fixed path at twice the drive
+  The NAND (x3 pull-up of six units, twelve in each leg of the stack), both
+  resets (six units), both readers (pfet eight units, nfet six) and the
+  squarers (six and six units in stage 2, eight and eight in stage 3) were
+  doubled. The switches, the starving units and the ck buffer were not
+  changed. The ring ran at 299.8, 510.6 and 732.3 MHz at codes 0, 64 and 127
+  (tt, extracted), with t0 = 327 ps and a/I(0) = 1340 ps. With five starving
+  units and no timing capacitor it ran at 432.2, 699.9 and 916.4 MHz, with
+  t0 = 325 ps and a/I(0) = 832 ps. f(127) meets the span there and f(0) does
+  not, and a ramp that puts f(0) at 375 MHz puts f(127) at 844 MHz by the
+  same fit. Three times the drive, with six starving units and no timing
+  capacitor, gave 352.6 and 812.3 MHz at codes 0 and 127 and t0 = 326 ps.
+
+  Transients of the first doubled ring at the three codes put the NAND at 64
+  ps of t0 (87 ps in the drawn ring), the resets at 47 ps (74), the reader
+  and squarer after the reset at 83 ps (97), the reader and squarer after
+  the ramp at 127 ps (121) and the ramps at 6 ps (31). The fixed part of
+  stage 3's ramp comes out at -68 ps, because w3 starts at 0.37 V at code 0.
+  The wiring grows with the devices (x3 17.8 fF and x1 14.4 fF, and 22.8 and
+  17.4 fF at three times the drive). Removing the capacitors of x1, x2, x3,
+  y2, y3 and s1 (61 fF) from the trimmed ring gave 498.2 and 1104.2 MHz and
+  t0 = 254 ps, so the wiring still holds 71 ps. On these runs 296 ps needs
+  the doubled path with about 35 fF on those nodes, with x1 and x3 both
+  short, and the banded layout gives a short x3 only by lengthening r2. The
+  doubled NAND puts 9 µm of gate on gate_n against 6 µm, and the release and
+  the lane were not run.
 
 LA and slicer (schematic)
 -------------------------

@@ -46,10 +46,11 @@ ck is x1 through one inverter (pfet 6 µm, nfet 2.5 µm), so ck rises one gate
 after the release. Three inverters skewed for the rising edge took 169 ps
 from gate_n to ck at tt, most of the gating latency after the slicer. The
 inverter loads x1 more, which lowers the frequency at a given code by a few
-codes. The codes nearest 625 MHz are now 73 (tt), 108 (ss_hot), 101
-(ss_cold), 50 (ff_cold) and 61 (ff_hot), from the lane's own rx_osc runs,
-against 70, 101, 95, 48 and 58 before, so ss_hot keeps 11 codes below 119.
-At tt f(0) and f(127) are 373.6 and 842.0 MHz (``lumir.pulse`` at tt).
+codes. On the schematic the codes nearest 625 MHz were 73 (tt), 108 (ss_hot),
+101 (ss_cold), 50 (ff_cold) and 61 (ff_hot), from the lane's own rx_osc runs,
+against 70, 101, 95, 48 and 58 before, and f(0) and f(127) were 373.6 and
+842.0 MHz at tt (``lumir.pulse`` at tt). The drawn ring's figures are under
+DAC range of the drawn oscillator.
 
 The NAND has two inputs, and power-down breaks the loop in the stages
 instead. ``en`` opens the ramp leg of stage 2 and a pfet holds r2 high, while an
@@ -59,8 +60,11 @@ floating ramp left a reader conducting. Each stage carries the other stage's
 devices tied off, so the two ramps see the same load.
 
 The fixed part of the half period (NAND, the slow read, the reset and the fast
-read) is still about 300 ps at tt and 400 ps at the slow corners, so f rises as
-I^0.5 to I^0.7. The DAC makes up for it.
+read) was about 300 ps at tt and 400 ps at the slow corners on the schematic,
+so f rises as I^0.5 to I^0.7. The DAC makes up for it. On the extraction it
+is 410 ps at tt, of which the wiring of x1, x2, x3, y2, y3 and s1 holds
+126 ps, and the span falls short (doc/failures.rst, Span of 457.8 to 845.6 MHz
+at tt).
 
 The replica is the ring's two stages without the NAND. Its ramps have six
 starving units against the ring's four, and one timing unit in stage 2 and

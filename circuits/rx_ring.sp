@@ -39,6 +39,6 @@ xnb3 x3 y3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.5
 * CK BUFFER
 * One inverter, so ck rises one gate after x1 falls. Three inverters skewed for the rising edge
 * took 169 ps from gate_n at tt, and the release is on this path.
-xbp ck x1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6 $ drives 40 fF up on the sampling edge
-xbn ck x1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=5 $ falling edge, within the low half
+xbp ck x1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ drives the route to the sampler and demux, about 50 fF, up on the sampling edge
+xbn ck x1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=6 $ falling edge, within the low half
 .ends rx_ring

@@ -420,8 +420,8 @@ and M1 to M3 are open, each with its row in ``signoff/pending``.
        transistors. The loads were not the cause of the 0.3%: as
        transistors they move the ring by +0.008 to +0.10% against the 35 fF,
        and the gating run's 25 ps ceiling slows the ring by 0.26% against
-       the ring run's 7 ps (1626.1 against 1621.9 ps at code 40, tt, and
-       1626.1 ps in the gating run). The demux's flops (0.001%) and rx_edge
+       the ring run's 7 ps (1626.1 against 1621.9 ps at code 40, tt, drawing
+       of 2ae7157, and 1626.1 ps in the gating run). The demux's flops (0.001%) and rx_edge
        on the static dly (0.003%) are left out of the ring runs, at 2 and
        1.3 times their run time (doc/failures.rst, Loaded ring 0.3% slow in
        the gating run).

@@ -571,11 +571,29 @@ Tracking ring up to 6% slow against the gated ring
   comes first in both bands with the DAC's output diode beside it, the
   tracking ring's gate and enable come from inverters of their own so every
   net has a twin, and the layout script gives each pair of twins one track
-  that runs over the span of both (``COPIES`` in ``layout/rx_osc.py``). ck
-  carries copies of the sampler's clocked devices and the demux's two-stage
-  clock buffer, which also clocks the divider. The ring's nodes now carry
-  the same wiring to 0.01 fF, and trk/ring spreads 0.14 to 0.21% over codes
-  16 to 119 at the five corners (osc bench, extracted).
+  (``COPIES`` in ``layout/rx_osc.py``). The rings' own nets and ck run over
+  the span of both twins. ck carries copies of the sampler's clocked devices
+  and the demux's two-stage clock buffer, which also clocks the divider. The
+  rings' nodes now carry the same wiring within 0.26 fF.
+
+Gating path late with stubs on gate_n and ck
+  The first copy drew every pair of twin nets over the span of both, so the
+  gated ring's gate_n carried a stub to the tracking ring's gate spine and
+  its ck one the length of the tracking ring's route to its load: 17.5 fF
+  on gate_n and 13.5 fF on ck against 4.2 and 4.5 fF before. The model's
+  gating run at ss_cold (code 104) gave a gate pulse 35 ps longer (799
+  against 764 ps), gate delays 27 and 31 ps longer, a hold 23 ps longer and
+  t_ck 13 ps longer, and its first bits came 0.587 to 0.601 UI after their
+  crossings against 0.521 to 0.540 UI (model bench at ss_cold by hand, the
+  lane's row is 0.55 UI). The nets that reach the rings from outside now keep
+  the shared track at their own lengths (4.2 fF on gate_n). Without a stub
+  on ck as well, the tracking ring ran 0.54 to 0.80% fast and trk/ring
+  spread 0.255% at ss_hot, against the 0.25% row, so ck keeps the tracking
+  ring's route (13.0 fF), which stands for the route to the sampler, and the
+  ck buffer grew from 6 to 8 pfet units and 5 to 6 nfet units. With the
+  route and the old buffer the first bits at ss_cold came at 0.537 to 0.552
+  UI in the model, and with the new buffer at 0.531 to 0.546 UI (model
+  bench at ss_cold by hand).
 
 Gated ring 2% faster after the redraw
   The copied tracks changed the gated ring's own packing, and its wiring
@@ -623,7 +641,7 @@ Loaded ring 0.3% slow in the gating run
   driving gate_n and d moved it by -0.027% at code 45, and the demux's flops
   by 0.001% at code 64 (tt, first drawing). The gating run steps at most
   25 ps where the ring runs step at 7 ps, and the ring slows with the
-  square of the step. At code 40 at tt on the present drawing the ring
+  square of the step. At code 40 at tt on the drawing of 2ae7157 the ring
   run gave 1621.9 ps at 7 ps and 1626.1 ps at 25 ps, and the gating run
   1626.1 ps. The ring runs now carry the sampler and the demux's clock
   buffer as transistors, and the lane and the gating run keep their

@@ -42,7 +42,7 @@ ss_cold 625 MHz code near the top of the range. The reader gates are about half
 of the ramp capacitance, and the rest is three nfet units in inversion over the
 whole ramp (VDD down to VDD/2).
 
-ck is x1 through one inverter (pfet 6 µm, nfet 2.5 µm), so ck rises one gate
+ck is x1 through one inverter (pfet 8 µm, nfet 3 µm), so ck rises one gate
 after the release. Three inverters skewed for the rising edge took 169 ps
 from gate_n to ck at tt, most of the gating latency after the slicer. The
 inverter loads x1 more, which lowers the frequency at a given code by a few
@@ -196,8 +196,8 @@ code 64 against the 35 fF on ck and 4 fF on dly of the earlier benches (tt,
 first drawing).
 
 The gating run and the lane step at most 25 ps, and the ring slows with the
-square of the step. At code 40 at tt the ring runs free at 1621.9 ps in a
-ring run (7 ps) and 1626.1 ps in the same run at a 25 ps ceiling, and the
+square of the step. At code 40 at tt (drawing of 2ae7157) the ring runs free
+at 1621.9 ps in a ring run (7 ps) and 1626.1 ps in the same run at a 25 ps ceiling, and the
 model's gating run, with the sampler, the demux and rx_edge on the ring,
 gives 1626.1 ps. The 0.3% by which the gating run was slower than the ring
 runs (``osc_bench_load`` before) was this ceiling and not the load. The lane's
@@ -530,11 +530,19 @@ The bands from the top are:
 The tracking ring's band is a copy track for track. Its gate and enable come
 from two inverters of its own (in the DAC's logic band), so every net of the
 tracking ring has a twin in the gated ring, and ``COPIES`` in the script
-pairs the two bands. Each pair of twin nets gets one track, which runs over
-the span of both in both bands, so a net that ends short in one band carries
-an open stub to the other's length (ck carries the length of the tracking
-ring's route to its load, and ``gate_n`` and ``pd`` the length of the
-tracking ring's routes from their spines). The tap contacts of every guard
+pairs the two bands. Each pair of twin nets gets one track in both bands.
+The rings' own nets run over the span of both, so a net that ends short in
+one band carries an open stub to the other's length. The nets that reach the
+rings from outside (``gate_n``, ``pd``, ``ck``, the starving bias and the
+rails) keep the shared track but run their own lengths, because stubs the
+length of the tracking ring's route put 17.5 fF on ``gate_n`` against
+4.2 fF and moved the first bit at ss_cold 0.06 UI later (doc/failures.rst,
+Gating path late with stubs on gate_n and ck). ck is the exception: it
+runs the tracking ring's route to its load in both bands (13.0 fF), which
+stands for the gated ring's route towards the sampler and the demux, and
+the ck buffer grew from 6 to 8 pfet units and 5 to 6 nfet units to drive
+it.
+The tap contacts of every guard
 ring start from its left end, so rows of different lengths share their
 grid. tests/test_layout.py draws the block and compares the two rings' groups
 shape for shape on every layer. The tracking ring's ck carries copies of
@@ -557,7 +565,7 @@ ngspice took 397 s for one frequency run of such a netlist against 20 s for
 the schematic (tt, code 73, first drawing). The merged netlist (188 devices)
 takes 17 s without the loads. Both configurations simulate it through their
 ``extracted`` key, and signoff checks that it matches the schematic and
-keeps Magic's capacitance (6608 fF of wiring).
+keeps Magic's capacitance (6570 fF of wiring).
 
 The wiring that matters is on the ring's nodes. Neighbours on one net are
 joined in metal1 or in poly and rise to the tracks once, and the groups of a
@@ -573,49 +581,50 @@ NAND, is the one long net.
      - Tracking ring
      - Replica
    * - x1
-     - 11.6
-     - 11.6
+     - 10.6
+     - 10.6
      -
    * - r2
-     - 8.0
-     - 8.0
+     - 7.9
+     - 7.8
      - 7.7
    * - y2
      - 5.0
-     - 5.0
+     - 4.9
      - 4.7
    * - x2
      - 5.0
-     - 5.0
+     - 4.9
      - 4.7
    * - r3
      - 7.8
-     - 7.8
+     - 7.7
      - 7.3
    * - y3
      - 5.2
-     - 5.2
+     - 5.1
      -
    * - x3
-     - 13.6
-     - 13.6
+     - 13.5
+     - 13.5
      -
    * - w3
-     - 10.4
-     - 10.4
+     - 10.1
+     - 10.1
      - 5.8
    * - ck (ckt)
-     - 13.5
-     - 19.0
+     - 13.0
+     - 18.8
      -
    * - dly
      -
      -
      - 3.5
 
-The two rings' nodes agree to 0.01 fF. ck carries the stub that matches the
-tracking ring's route to its load, and the tracking ring's ck the copies'
-own wiring as well.
+The two rings' nodes agree within 0.26 fF (w2), and their enable nets, which
+do not move while the rings run, within 2.1 fF. ck carries the tracking
+ring's route to its load, and the tracking ring's ck the copies' wiring as
+well.
 
 The first placement, with one riser for every terminal and tracks across the
 band, put 12 to 19 fF on these nodes and ran the ring at 60% of its schematic

@@ -387,8 +387,10 @@ def match(first, second, devices, prefixes):
     """Gives the copy's nets in the second band the same tracks as the original's in the first.
 
     Each net of the original's devices answers to the net on the same terminal of the copy's
-    devices. Both tracks of a pair run over the union of their spans, so the two rings see the
-    same wiring, a stub left open where one of them ends short.
+    devices. The rings' own nets and ck run over the union of their spans in both bands, so the
+    two rings see the same wiring and ck the same route to its load. The nets that reach the
+    rings from outside (gate, enable, the starving bias and the rails) keep their tracks but each
+    its own span, because a stub the length of the copy's route on gate_n slowed the release.
     """
     original, copy = prefixes
     pairs = {}
@@ -410,8 +412,11 @@ def match(first, second, devices, prefixes):
     tracks, count = pack(spans)
     for band, name in ((first, lambda net: net), (second, lambda net: pairs[net])):
         for net, span in spans.items():
-            band["intervals"][name(net)] = span
+            if net.startswith(original) or net in DRIVEN:
+                band["intervals"][name(net)] = span
             band["fixed"][name(net)] = tracks[net]
+        band["ports"] = {name(net): tracks[net] for net in spans
+                         if not net.startswith(original) and net not in DRIVEN}
     for band in (first, second):
         band["count"] = max(count, pack(band["intervals"], band["fixed"])[1])
     first["count"] = second["count"] = max(first["count"], second["count"])
@@ -445,6 +450,7 @@ def build(rows, spine_nets, ports, devices):
         intervals = band["intervals"]
         tracks, count = pack(intervals, band["fixed"], band["count"])
         band_bottom = y + n_height + 300
+        band["track_base"] = band_bottom
         track_y = {net: band_bottom + TRACK_PITCH // 2 + k * TRACK_PITCH for net, k in tracks.items()}
         band_top = band_bottom + count * TRACK_PITCH + 300
         p_top = band_top + band["p_height"]
@@ -565,7 +571,10 @@ ROWS = [
 ]
 
 # The tracking ring's band copies the gated ring's, track for track (band indices and device prefixes).
+# ck runs the tracking ring's route to its load in both bands, which stands for the gated ring's
+# route towards the sampler and the demux.
 COPIES = [(len(ROWS) - 1, 0, ("xring/", "xtrack/xring/"))]
+DRIVEN = {"ck"}
 
 
 # PICTURE

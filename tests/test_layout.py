@@ -123,13 +123,22 @@ def drawn():
 
 
 def test_tracking_ring_is_drawn_as_a_copy_of_the_gated_ring(drawn):
-    # the ring's groups on every layer, with each band moved to the origin
+    # the ring's groups on every layer, with each band moved to the origin; the tracks of the nets
+    # that reach the rings from outside (gate, enable, ck) run their own lengths and are left out
     original, copy = drawn.plans[-1], drawn.plans[0]
+    assert set(original["ports"].values()) == set(copy["ports"].values())
     right = original["starts"][rx_osc.RING_GROUPS] - 1000
     left = len(rx_osc.spines(rx_osc.flatten(rx_osc.subcircuits()))) * rx_osc.SPINE_PITCH + 1500
+    db = rx_osc.db
     top = drawn.top_cell()
     for name, number in rx_osc.LAYERS.items():
-        shapes = rx_osc.db.Region(top.begin_shapes_rec(drawn.layer(*number)))
-        pieces = [(shapes & rx_osc.db.Region(rx_osc.db.Box(left, band["y"] - 500, right, band["top"] + 500)))
-                  .moved(0, -band["y"]) for band in (original, copy)]
+        shapes = db.Region(top.begin_shapes_rec(drawn.layer(*number)))
+        pieces = []
+        for band in (original, copy):
+            piece = shapes & db.Region(db.Box(left, band["y"] - 500, right, band["top"] + 500))
+            if name == "m3":
+                for track in band["ports"].values():
+                    low = band["track_base"] + track * rx_osc.TRACK_PITCH
+                    piece -= db.Region(db.Box(left, low, right, low + rx_osc.TRACK_PITCH))
+            pieces.append(piece.moved(0, -band["y"]))
         assert (pieces[0] ^ pieces[1]).is_empty(), f"{name} differs between the two rings"

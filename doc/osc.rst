@@ -821,9 +821,10 @@ DAC range of the drawn oscillator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make osc-sweep`` on the extraction of the present drawing (tracking ring
-as a copy, 48 reference units), with the ring runs' loads and three counted
-cycles, a 12 ns wait at every code (the runs of commit 2ae7157's deck), two
-ngspice at a time, 41 minutes for the five corners:
+as a copy, 48 reference units, ck buffer of 8 and 6 units), with the ring
+runs' loads, three counted cycles and the waits of the frequency bench, each
+corner on its own (``benches/osc_sweep.py --corners CORNER``, two ngspice at
+a time):
 
 .. list-table:: DAC range of the extracted oscillator (``make osc-sweep``)
    :header-rows: 1
@@ -835,52 +836,52 @@ ngspice at a time, 41 minutes for the five corners:
      - Spare above 16, below 119
      - Steps within ±8 codes, %
    * - tt
-     - 457.8
-     - 845.6
-     - 42
-     - 26, 77
-     - 0.48 to 0.68
+     - 448.8
+     - 838.1
+     - 46
+     - 30, 73
+     - 0.50 to 0.62
    * - ss_hot
-     - 391.1
-     - 652.0
-     - 106
-     - 90, 13
-     - 0.20 to 0.26
+     - 383.5
+     - 646.7
+     - 111
+     - 95, 8
+     - 0.20 to 0.24
    * - ss_cold
-     - 408.0
-     - 657.9
-     - 104
-     - 88, 15
-     - 0.22 to 0.28
+     - 400.1
+     - 654.0
+     - 107
+     - 91, 12
+     - 0.22 to 0.27
    * - ff_cold
-     - 535.8
-     - 1050.1
-     - 18
-     - 2, 101
-     - 0.74 to 0.90
+     - 525.0
+     - 1039.8
+     - 21
+     - 5, 98
+     - 0.72 to 0.90
    * - ff_hot
-     - 489.6
-     - 975.4
-     - 30
-     - 14, 89
-     - 0.66 to 0.79
+     - 479.2
+     - 964.0
+     - 33
+     - 17, 86
+     - 0.66 to 0.78
 
 Its output::
 
   corner     f0 MHz  f127 MHz  code    f MHz spare lo spare hi max step % min step %
-  tt          457.8     845.6    42   623.52       26       77      0.675      0.483
-  ss_hot      391.1     652.0   106   624.74       90       13      0.256      0.198
-  ss_cold     408.0     657.9   104   624.48       88       15      0.282      0.218
-  ff_cold     535.8    1050.1    18   623.65        2      101      0.899      0.740
-  ff_hot      489.6     975.4    30   623.20       14       89      0.791      0.659
+  tt          448.8     838.1    46   625.41       30       73      0.617      0.497
+  ss_hot      383.5     646.7   111   625.65       95        8      0.240      0.200
+  ss_cold     400.1     654.0   107   624.76       91       12      0.271      0.222
+  ff_cold     525.0    1039.8    21   626.59        5       98      0.898      0.720
+  ff_hot      479.2     964.0    33   623.04       17       86      0.784      0.659
 
-The drawn ring spans 0.73 to 1.35 times 625 MHz at tt against the
-specification's 0.6 to 1.4, and ff_cold trains two codes above the window's
-floor. The widest step within eight codes of a trained code is 0.899% at
-ff_cold, from code 16 to 17, where the mantissa starts again at 88 units.
-The steps either side of ff_cold's code 18 are 0.854 and 0.857%. The span's rows
-(``dac_span_low``, ``dac_span_high``) are not met (doc/failures.rst,
-DAC span).
+The drawn ring spans 0.72 to 1.34 times 625 MHz at tt against the
+specification's 0.6 to 1.4, and ff_cold trains five codes above the window's
+floor and ss_hot eight below its top. The widest step within eight codes of
+a trained code is 0.898% at ff_cold, from code 16 to 17, where the mantissa
+starts again at 88 units. The span's rows
+(``dac_span_low``, ``dac_span_high``) are not met (doc/failures.rst, Span
+of 457.8 to 845.6 MHz at tt, and the three attempts after it).
 
 Results
 -------

@@ -162,7 +162,9 @@ Span of 457.8 to 845.6 MHz at tt
   y2, y3 and s1 (45 fF) from the extracted netlist gave 540.3 and 1099.5 MHz
   at codes 0 and 127 and t0 = 285 ps, so their wiring holds 126 ps of t0.
   Removing those of w2, w3, s2 and s3 (27 fF) gave 353.4 and 737.9 MHz, t0 =
-  411 ps and a/I(0) = 1003 ps. None of the three attempts below was kept.
+  411 ps and a/I(0) = 1003 ps. None of the three attempts below was kept. On the
+  final drawing, whose ck buffer grew to 8 and 6 units, the ring runs 448.8
+  and 838.1 MHz at codes 0 and 127 at tt (``make osc-sweep``), t0 = 409 ps.
   The tracking ring's copy test passed on each of their drawings, and DRC
   and LVS were not run on them.
 
@@ -600,8 +602,9 @@ Gated ring 2% faster after the redraw
   fell, so the ring ran 2.2% faster at code 64 at tt (698.5 against
   683.6 MHz) and ff_cold trained at code 16, the lowest of the window of
   codes 16 to 119. The DAC's reference went from 47 to 48 units, which
-  lowers every code's current by 2.1%. ff_cold now trains at code 18 and
-  ss_hot at 106 (osc bench, extracted).
+  lowers every code's current by 2.1%. ff_cold then trained at code 18 and
+  ss_hot at 106 (osc bench, extracted). With the larger ck buffer of the
+  final drawing they train at 21 and 111 (``make osc-sweep``).
 
 Acquisition failed at the widest DAC step
   With tests/cases/slice_tt.json made from the extracted oscillator, the

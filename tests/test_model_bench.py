@@ -96,6 +96,10 @@ def bench_without_runs(monkeypatch, sliced):
         sliced.save(Path(folder) / "slice.json")
         return result, parameters(), blocks.BlockFigures(corner=corner)
 
+    # no netlist is read, so a clone without the extraction runs it too
+    monkeypatch.setattr(bench.spice, "bench_files",
+                        lambda corner, folder, cells=None, seed=None: (Path(folder) / "header.spice",
+                                                                         Path(folder) / "cells.spice", 1.8))
     monkeypatch.setattr(bench, "trained_link", trained_link)
     monkeypatch.setattr(bench, "trained_ring", lambda *args: 625.5e6)
     monkeypatch.setattr(bench, "link_figures", lambda *args: {"log10_ber_long": -20.0})

@@ -192,7 +192,7 @@ class Canvas:
         count = (room - 240 + 170) // 340
         start = a1 + inset + 205
         mcount = (room - 60 + 190) // 360
-        mstart = a1 + inset + 125
+        mstart = a1 + inset + 115
 
         def flip(a, b):
             return (a, b) if along else (b, a)

@@ -546,6 +546,14 @@ Layout script shorts
   guard ring on the source side, and a link that would pass near another
   net's pad is not drawn (the terminals rise apart). LVS found both.
 
+Tap contacts at a strip's end
+  The tap strips' contacts were moved to start from each strip's left end,
+  so that rows of different lengths share their grid. With the first mcon
+  125 nm in, the last one of a strip could end 20 nm short of the metal1's
+  end, and after the ck buffer grew, the gated band's guard ring had two
+  (KLayout 791_m1.4 and Magic met1.4, in the clean-clone CI run of ec8ddb7).
+  The first mcon now sits 115 nm in, which leaves 30 nm at either end.
+
 Sampling phase of 0.553 UI at ss_cold with the extracted oscillator
   The first signoff run on the drawn oscillator met every row with a bench
   but one: the latest first bit at ss_cold came 0.553 UI after its crossing,

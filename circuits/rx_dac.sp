@@ -28,9 +28,9 @@ xbn bn bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.
 * REFERENCE
 * Every unit has its own switch and cascode, so the on and off units of a gain stage see the
 * same drain voltage at any current and the 16-code carries come out exact.
-xref dref iref sref vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=48 mult=48 $ sets the code-0 current, placing 625 MHz of the drawn ring within codes 16 to 119 at every corner
-xrefw sref en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=48 mult=48 $ one switch a unit
-xrefc iref bn dref vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=48 mult=48 $ one cascode a unit, so every unit sees the same drain voltage
+xref dref iref sref vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=50 mult=50 $ sets the code-0 current, placing 625 MHz of the drawn ring within codes 16 to 119 at every corner
+xrefw sref en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=50 mult=50 $ one switch a unit
+xrefc iref bn dref vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=50 mult=50 $ one cascode a unit, so every unit sees the same drain voltage
 
 * MANTISSA, CODE0 TO CODE3
 xm dm iref sm vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=88 mult=88 $ offset of 88 LSB, so a carry into code4 is 104/88 = 13/11

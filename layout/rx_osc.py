@@ -553,12 +553,12 @@ ROWS = [
      dac("xadc xaoc xaxc xcdc xcoc")),
     (dac("xref*6 xm*11 xm3*1 xm1*1 xm2*1 xbps*2 xm3*1 xm*11 xref*6"),
      dac("xcxc xtoc xtxc")),
-    (dac("xref*6 xm*11 xm3*1 xm2*1 xbps*2 xm3*1 xm*11 xref*6"),
+    (dac("xref*7 xm*11 xm3*1 xm2*1 xbps*2 xm3*1 xm*11 xref*7"),
      dac("xadw xaow xaxw xcdw xcow xcxw xtow xtxw xenp xoffa xoffc xoffbp xi4p xi6p xbp xbns")),
 
     # DAC: cascodes, switches, logic and decoupling, and the tracking ring's gate and enable
-    (dac("xrefc*24 xmc*44"), ""),
-    (dac("xrefc*24 xmc*44"), ""),
+    (dac("xrefc*25 xmc*44"), ""),
+    (dac("xrefc*25 xmc*44"), ""),
     (dac("xm0c xm1c xm2c xm3c xbxc xbdc*24"), ""),
     (dac("xbdc*24 xboc"), ""),
     (dac("xrefw xmw xm0w xm1w xm2w xm3w xbpw xbdw xbow xbxw"), ""),

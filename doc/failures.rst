@@ -163,8 +163,9 @@ Span of 457.8 to 845.6 MHz at tt
   at codes 0 and 127 and t0 = 285 ps, so their wiring holds 126 ps of t0.
   Removing those of w2, w3, s2 and s3 (27 fF) gave 353.4 and 737.9 MHz, t0 =
   411 ps and a/I(0) = 1003 ps. None of the three attempts below was kept. On the
-  final drawing, whose ck buffer grew to 8 and 6 units, the ring runs 448.8
-  and 838.1 MHz at codes 0 and 127 at tt (``make osc-sweep``), t0 = 409 ps.
+  final drawing, whose ck buffer grew to 8 and 6 units and whose DAC reference
+  has 50 units, the ring runs 434.4 and 830.0 MHz at codes 0 and 127 at tt
+  (``make osc-sweep``), t0 = 404 ps.
   The tracking ring's copy test passed on each of their drawings, and DRC
   and LVS were not run on them.
 
@@ -611,8 +612,24 @@ Gated ring 2% faster after the redraw
   683.6 MHz) and ff_cold trained at code 16, the lowest of the window of
   codes 16 to 119. The DAC's reference went from 47 to 48 units, which
   lowers every code's current by 2.1%. ff_cold then trained at code 18 and
-  ss_hot at 106 (osc bench, extracted). With the larger ck buffer of the
-  final drawing they train at 21 and 111 (``make osc-sweep``).
+  ss_hot at 106 (osc bench, extracted). With the larger ck buffer they
+  trained at 21 and 111, and the reference now has 50 units (see Tracking
+  error of 0.53% at ff_cold).
+
+Tracking error of 0.53% at ff_cold
+  The clean-clone CI run of ec8ddb7 met every row of the slice but one: the
+  model's TRACK left the gated ring 0.529% off 625 MHz at ff_cold, trained
+  at -40 °C on code 21 and swept to 105 °C. The step from code 20 to 21,
+  which brackets 625 MHz, is 0.84%, so the first tracking band (the long
+  counts' step plus 3 counts) is 25 counts, 0.49%, and the target's rounding
+  from two 1024-cycle counts added 0.04%.
+  The ring drifts to the band's edge before the first step. The rest of the
+  sweep, with the band taken again after each step, stays within 0.45%.
+  Fixed by 50 reference units in the DAC instead of 48, which lowers every
+  code's current by 4% and moves the 625 MHz codes up: ff_cold trains at
+  code 25, where the bracketing step is 0.79%, and its worst error is 0.479%
+  (model bench at ff_cold by hand, band 23 counts). ss_hot trains at code 114, five
+  below the window's top.
 
 Acquisition failed at the widest DAC step
   With tests/cases/slice_tt.json made from the extracted oscillator, the

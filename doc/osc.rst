@@ -821,7 +821,7 @@ DAC range of the drawn oscillator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make osc-sweep`` on the extraction of the present drawing (tracking ring
-as a copy, 48 reference units, ck buffer of 8 and 6 units), with the ring
+as a copy, 50 reference units, ck buffer of 8 and 6 units), with the ring
 runs' loads, three counted cycles and the waits of the frequency bench, each
 corner on its own (``benches/osc_sweep.py --corners CORNER``, two ngspice at
 a time):
@@ -836,50 +836,50 @@ a time):
      - Spare above 16, below 119
      - Steps within ±8 codes, %
    * - tt
-     - 448.8
-     - 838.1
-     - 46
-     - 30, 73
-     - 0.50 to 0.62
+     - 434.4
+     - 830.0
+     - 50
+     - 34, 69
+     - 0.48 to 0.60
    * - ss_hot
-     - 383.5
-     - 646.7
+     - 371.9
+     - 641.8
+     - 114
+     - 98, 5
+     - 0.21 to 0.25
+   * - ss_cold
+     - 388.5
+     - 648.4
      - 111
      - 95, 8
-     - 0.20 to 0.24
-   * - ss_cold
-     - 400.1
-     - 654.0
-     - 107
-     - 91, 12
-     - 0.22 to 0.27
+     - 0.23 to 0.27
    * - ff_cold
-     - 525.0
-     - 1039.8
-     - 21
-     - 5, 98
-     - 0.72 to 0.90
+     - 507.8
+     - 1028.3
+     - 25
+     - 9, 94
+     - 0.65 to 0.88
    * - ff_hot
-     - 479.2
-     - 964.0
-     - 33
-     - 17, 86
-     - 0.66 to 0.78
+     - 463.6
+     - 952.8
+     - 37
+     - 21, 82
+     - 0.63 to 0.81
 
 Its output::
 
   corner     f0 MHz  f127 MHz  code    f MHz spare lo spare hi max step % min step %
-  tt          448.8     838.1    46   625.41       30       73      0.617      0.497
-  ss_hot      383.5     646.7   111   625.65       95        8      0.240      0.200
-  ss_cold     400.1     654.0   107   624.76       91       12      0.271      0.222
-  ff_cold     525.0    1039.8    21   626.59        5       98      0.898      0.720
-  ff_hot      479.2     964.0    33   623.04       17       86      0.784      0.659
+  tt          434.4     830.0    50   625.81       34       69      0.600      0.483
+  ss_hot      371.9     641.8   114   624.50       98        5      0.245      0.206
+  ss_cold     388.5     648.4   111   624.67       95        8      0.267      0.228
+  ff_cold     507.8    1028.3    25   627.33        9       94      0.878      0.645
+  ff_hot      463.6     952.8    37   624.51       21       82      0.812      0.631
 
-The drawn ring spans 0.72 to 1.34 times 625 MHz at tt against the
-specification's 0.6 to 1.4, and ff_cold trains five codes above the window's
-floor and ss_hot eight below its top. The widest step within eight codes of
-a trained code is 0.898% at ff_cold, from code 16 to 17, where the mantissa
-starts again at 88 units. The span's rows
+The drawn ring spans 0.70 to 1.33 times 625 MHz at tt against the
+specification's 0.6 to 1.4, ff_cold trains nine codes above the window's
+floor and ss_hot five below its top. The widest step within eight codes of
+a trained code is 0.878% at ff_cold, from code 17 to 18, just above the
+carry into the second group of 16 codes. The span's rows
 (``dac_span_low``, ``dac_span_high``) are not met (doc/failures.rst, Span
 of 457.8 to 845.6 MHz at tt, and the three attempts after it).
 

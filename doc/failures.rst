@@ -634,9 +634,10 @@ Tracking error of 0.53% at ff_cold
 Acquisition failed at the widest DAC step
   With tests/cases/slice_tt.json made from the extracted oscillator, the
   logic bench's ``low_end`` case (625 MHz midway between codes 1 and 2 at
-  105 °C) stopped in FAIL at code 1. The extracted ring's steps are 0.91% at
-  codes 0 and 1 and 0.89% at code 2 at tt (ring runs at codes 0, 1 and 2),
-  where the schematic table had 0.8%. Midway across a 0.9% step the ring is
+  105 °C) stopped in FAIL at code 1. The extracted ring's steps were 0.91%
+  from codes 0 and 1 and 0.89% from code 2 at tt (ring runs at codes 0, 1
+  and 2, with 48 reference units), where the schematic table had 0.8%, and
+  the final tt table has 0.94, 0.92 and 0.91%. Midway across a 0.9% step the ring is
   0.45% off, 11.5 counts of a 1024-cycle window, and the final window's
   limit of 11 counts failed it when the count read 12. The same holds at
   ff_cold's own code, whose step is 0.87%. The limit is now 12 counts

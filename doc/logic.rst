@@ -106,10 +106,11 @@ A final 1024-cycle window at the chosen code counts clk4 and trk together.
 It must lie within 12 counts of 2560 (0.47%), or the sequencer stops in FAIL.
 A ring midway across a step of 0.9%, the widest that the DAC may have near
 the code it trains at, is 11.5 counts off and reads 11 or 12 by the window's
-phase, so a limit of 11 counts failed it half the time. The DAC's widest steps
-on the extracted ring are 0.91% at codes 0 to 2 at tt and 0.87% at ff_cold's
-code, and the logic bench's ``low_end`` case, with 625 MHz midway between
-codes 1 and 2, stopped in FAIL on the extracted tt table with 11 counts.
+phase, so a limit of 11 counts failed it half the time. The DAC's widest
+steps on the extracted ring lie below the window of codes 16 to 119 (0.94,
+0.92 and 0.91% from codes 0, 1 and 2 in the final tt table), and the logic
+bench's ``low_end`` case, with 625 MHz midway between codes 1 and 2,
+stopped in FAIL on an extracted tt table with 11 counts. With 12 it passes.
 The tracking target for 2048-cycle windows is the trk count times 5120 over
 the clk4 count of that window, divided and rounded in 29 cycles, so the
 acquisition error does not stay in the target. The first tracking band is the

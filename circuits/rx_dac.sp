@@ -19,7 +19,7 @@ xi6p code6n code6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xi6n code6n code6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic unit
 
 * CASCODE BIASES
-xbps bp iref tbp vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 mult=5 $ five reference units, the current of both cascode biases
+xbps bp iref tbp vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 mult=5 $ five reference units, the current of both cascode biases
 xbpw tbp en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=5 mult=5 $ one switch a unit
 xbp bp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long diode, sets the pfet unit drains about 0.3 V below vdd
 xbns bn bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies the bias current to the nfet side
@@ -28,24 +28,24 @@ xbn bn bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.
 * REFERENCE
 * Every unit has its own switch and cascode, so the on and off units of a gain stage see the
 * same drain voltage at any current and the 16-code carries come out exact.
-xref dref iref sref vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=50 mult=50 $ sets the code-0 current, placing 625 MHz of the drawn ring within codes 16 to 119 at every corner
+xref dref iref sref vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=50 mult=50 $ sets the code-0 current, placing 625 MHz of the drawn ring within codes 16 to 119 at every corner; L = 8 um, as every nfet gain unit, for the carries' matching
 xrefw sref en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=50 mult=50 $ one switch a unit
 xrefc iref bn dref vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=50 mult=50 $ one cascode a unit, so every unit sees the same drain voltage
 
 * MANTISSA, CODE0 TO CODE3
-xm dm iref sm vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=88 mult=88 $ offset of 88 LSB, so a carry into code4 is 104/88 = 13/11
+xm dm iref sm vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=88 mult=88 $ offset of 88 LSB, so a carry into code4 is 104/88 = 13/11
 xmw sm en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=88 mult=88 $ one switch a unit
 xmc pa bn dm vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=88 mult=88 $ one cascode a unit
-xm0 dm0 iref sm0 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LSB
+xm0 dm0 iref sm0 vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LSB
 xm0w sm0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one switch a unit
 xm0c pa bn dm0 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one cascode a unit
-xm1 dm1 iref sm1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ binary weight
+xm1 dm1 iref sm1 vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ binary weight
 xm1w sm1 code1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2 $ one switch a unit
 xm1c pa bn dm1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2 $ one cascode a unit
-xm2 dm2 iref sm2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ binary weight
+xm2 dm2 iref sm2 vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ binary weight
 xm2w sm2 code2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4 $ one switch a unit
 xm2c pa bn dm2 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4 $ one cascode a unit
-xm3 dm3 iref sm3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ binary weight
+xm3 dm3 iref sm3 vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ binary weight
 xm3w sm3 code3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8 $ one switch a unit
 xm3c pa bn dm3 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8 $ one cascode a unit
 
@@ -61,13 +61,13 @@ xaxw sax code4n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xaxc nb bp dax vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 $ one cascode a unit
 
 * CODE5, GAIN 67/48 FOR (13/11)^2
-xbd dbd nb sbd vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=48 mult=48 $ diode
+xbd dbd nb sbd vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=48 mult=48 $ diode
 xbdw sbd en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=48 mult=48 $ one switch a unit
 xbdc nb bn dbd vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=48 mult=48 $ one cascode a unit
-xbo dbo nb sbo vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=48 mult=48 $ gain one
+xbo dbo nb sbo vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=48 mult=48 $ gain one
 xbow sbo en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=48 mult=48 $ one switch a unit
 xboc pc bn dbo vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=48 mult=48 $ one cascode a unit
-xbx dbx nb sbx vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=19 mult=19 $ 19 more units with code5
+xbx dbx nb sbx vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=19 mult=19 $ 19 more units with code5
 xbxw sbx code5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=19 mult=19 $ one switch a unit
 xbxc pc bn dbx vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=19 mult=19 $ one cascode a unit
 

@@ -441,7 +441,10 @@ and M1 to M3 are open, each with its row in ``signoff/pending``.
      - The DAC's carries at 31 to 32 and 63 to 64 switch many units at once
        and had never seen mismatch.
      - A carry step beyond 0.9%, or a falling step, at a corner's code.
-     - The DAC's DC deck with mismatch.
+     - Every DAC device carries ``mult`` beside ``m``, so a group of units
+       draws its own units' mismatch, and the nfet gain units and the
+       reference take L = 8 µm (doc/failures.rst, DAC carries under
+       mismatch).
      - Command bench ``dac_mismatch`` over 10 seeds at tt, rows
        ``dac_least_step`` and ``dac_largest_step``.
    * - C6

@@ -657,7 +657,15 @@ DAC carries under mismatch
   own mismatch, so the law's slope came out 0.37 to 0.54 from sample to
   sample. Every device of rx_dac now carries ``mult``, the extraction's
   merged devices too, and the ring runs that set the slope are nominal.
-  All ten samples now meet both rows (largest step 0.877%, least 0.602%).
+  All ten samples then met both rows (largest step 0.877%, least 0.602%).
+  Once the reference grew to 50 units (Tracking error of 0.53% at ff_cold),
+  each code's current fell by 4%, the ring's slope at code 63 rose, and the
+  CI run of f9f9e45 gave 0.939% at the carry into code6 in sample 1. The
+  nfet gain units and the reference went from L = 4 to 8 µm, as the DC
+  runs of rx_dac under mismatch had suggested (the current step's spread
+  0.36% against 0.46%). Their units run in weak inversion, so the longer
+  gate costs no headroom, and the ten samples give 0.67 to 0.78% (``signoff
+  sim signoff/lumir.toml dac_mismatch --corner tt --samples 10``).
   The other cells still write ``m`` alone, so the chain offset under
   mismatch is read on single-unit draws of their grouped devices.
 

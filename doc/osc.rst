@@ -820,8 +820,11 @@ below.
 DAC range of the drawn oscillator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make osc-sweep`` on the extraction of the present drawing (tracking ring
-as a copy, 50 reference units, ck buffer of 8 and 6 units), with the ring
+``make osc-sweep`` on the extraction of commit f001263 (tracking ring as a
+copy, 50 reference units, ck buffer of 8 and 6 units), before the DAC's nfet
+gain units went from L = 4 to 8 µm, which moved f(0) and f(127) at tt by
+-0.25% and -0.08% and left the five corners' codes where they were or one
+code up (osc bench of the CI run below), with the ring
 runs' loads, three counted cycles and the waits of the frequency bench, each
 corner on its own (``benches/osc_sweep.py --corners CORNER``, two ngspice at
 a time):

@@ -524,6 +524,11 @@ utilisation, the CI run of 70fde0d had given 5113 cells, +0.512 ns of setup
 slack at slow (q[0] to gearbox.buffer[8], clk4) and +0.101 ns of hold slack
 at fast.
 
+On 637d257, whose acquisition takes 12 counts in its final window, the
+clean-clone CI run gave 5057 cells and 50330 µm², +0.589 ns of setup slack
+at slow, +0.081 ns of hold slack at fast and no route violation. Its paths
+were not read again, and the tables below are those of df086ca.
+
 .. list-table::
    :header-rows: 1
 

@@ -196,6 +196,11 @@ are 0.2 to 0.3%, against 0.7 to 0.9% at the fast corners.
      - −0.451% (code 21)
      - +0.412% (code 23)
 
+The clean-clone CI run of 637d257, with the DAC's reference at 50 units,
+gives 0.421, 0.208, 0.160, 0.455 and 0.462% at tt, ss_hot, ss_cold, ff_cold
+and ff_hot (row ``tracking_error``). The table above was run on the drawing
+with 48 reference units.
+
 On the first drawing trk/ring rose from 0.937 at code 0 through 0.951 at 45
 to 0.998 at 127, and over the eleven codes that the drift moves the loop at
 tt, r changed by 0.59% (39 to 49) and 0.75% (52 to 42). On the copy the

@@ -429,7 +429,7 @@ device of rx_dac now carries ``mult`` beside ``m``, and the extraction's
 merged devices do too (``layout/pex.py``). Nominal runs are unchanged
 (616.560 MHz at code 40 at tt with and without it), and LVS still matches.
 
-.. list-table:: dac_mismatch at tt (``signoff sim signoff/lumir.toml dac_mismatch --corner tt --samples 10``, rx_osc extracted, t0 = 419 ps)
+.. list-table:: dac_mismatch at tt (clean-clone CI run of 637d257, rx_osc extracted, t0 = 412 ps)
    :header-rows: 1
 
    * - Seed
@@ -437,48 +437,51 @@ merged devices do too (``layout/pex.py``). Nominal runs are unchanged
      - Largest frequency step, % (code)
      - Carries 31, 63, 95, %
    * - 1
-     - 0.903 (78)
-     - 0.877 (63)
-     - 0.526, 0.877, 0.360
+     - 0.939 (78)
+     - 0.753 (63)
+     - 0.560, 0.753, 0.391
    * - 2
-     - 0.602 (63)
-     - 0.644 (16)
-     - 0.436, 0.264, 0.299
+     - 0.686 (63)
+     - 0.674 (16)
+     - 0.427, 0.322, 0.300
    * - 3
-     - 0.736 (119)
-     - 0.755 (17)
-     - 0.462, 0.650, 0.317
+     - 0.867 (119)
+     - 0.733 (17)
+     - 0.535, 0.648, 0.374
    * - 4
-     - 0.951 (126)
-     - 0.669 (63)
-     - 0.624, 0.669, 0.427
+     - 0.959 (126)
+     - 0.710 (63)
+     - 0.627, 0.710, 0.438
    * - 5
-     - 0.842 (119)
-     - 0.647 (31)
-     - 0.647, 0.569, 0.444
+     - 0.931 (119)
+     - 0.672 (17)
+     - 0.620, 0.569, 0.434
    * - 6
-     - 0.764 (111)
-     - 0.772 (31)
-     - 0.772, 0.514, 0.530
+     - 0.747 (111)
+     - 0.779 (31)
+     - 0.779, 0.579, 0.546
    * - 7
-     - 0.692 (63)
-     - 0.705 (47)
-     - 0.387, 0.303, 0.266
+     - 0.634 (95)
+     - 0.737 (47)
+     - 0.350, 0.352, 0.246
    * - 8
-     - 0.802 (95)
-     - 0.783 (63)
-     - 0.419, 0.783, 0.288
+     - 0.852 (95)
+     - 0.719 (63)
+     - 0.470, 0.719, 0.329
    * - 9
-     - 0.879 (95)
-     - 0.668 (19)
-     - 0.460, 0.591, 0.315
+     - 0.934 (95)
+     - 0.677 (19)
+     - 0.517, 0.606, 0.361
    * - 10
-     - 0.821 (63)
-     - 0.780 (31)
-     - 0.780, 0.360, 0.536
+     - 0.936 (63)
+     - 0.713 (31)
+     - 0.713, 0.438, 0.500
 
-Every sample meets both rows. The largest step is 0.877% at the carry into
-code6 (seed 1), and the least is 0.602% (seed 2). Each row fails on a carry
+Every sample meets both rows. The largest step is 0.779% at the carry into
+code5 (seed 6), and the least is 0.634% (seed 7). With the nfet gain units
+at L = 4 µm and 48 reference units the ten samples gave 0.655 to 0.896%, and
+with 50 reference units 0.939% in seed 1 (doc/failures.rst, DAC carries under
+mismatch). Each row fails on a carry
 sized wrong in a copy of the tree: ``tests/cases/faults/dac_carry6_short.patch``
 (17 units where 19 are due) gives a current that falls by 4.48% from code
 63 to 64, and ``dac_carry6_long.patch`` (21 units) a step of 2.54% there

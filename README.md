@@ -22,7 +22,7 @@ the demux. Only the bench transmitter and the channel models are not.
 ## Results
 
 The figures below are from `signoff run signoff/rx_osc.toml` and `signoff
-run signoff/lumir.toml` as `.ci/run` ran them on a clean clone of 2183edf.
+run signoff/lumir.toml` as `.ci/run` ran them on a clean clone of 637d257.
 rx_osc is drawn (`layout/rx_osc.py`), and every bench that uses it simulates
 its extracted layout. The other blocks are schematic simulations of the
 transistor circuits on the kit's models, so lane, short, pulse, offset, ctle
@@ -38,34 +38,41 @@ rate, and the BER is the model's estimate.
 
 | Figure | Source | Specification | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| rx_osc DRC errors, LVS | extracted | 0, match | 0, match (180 devices, 17 ports) | | | | |
-| rx_osc at the code nearest 625 MHz (%), code | extracted | ±0.5 | +0.201, 45 | +0.018, 109 | +0.088, 107 | -0.220, 18 | -0.057, 31 |
-| Trained DAC code, CTLE code (long channel) | model | | 45, 4 | 109, 4 | 107, 4 | 18, 4 | 31, 4 |
-| Bit errors, long channel | schematic, rx_osc extracted | 0 | 0 in 256 | 0 in 260 | 0 in 256 | 0 in 260 | 0 in 260 |
-| Eye height at the sampler input, long (mV) | schematic, rx_osc extracted | ≥ 150 at ss | 1421 | 1621 | 1067 | 1249 | 1946 |
+| rx_osc DRC errors, LVS | extracted | 0, match | 0, match (188 devices, 17 ports) | | | | |
+| rx_osc at the code nearest 625 MHz (%), code | extracted | ±0.5 | -0.027, 50 | +0.081, 115 | +0.100, 112 | +0.160, 25 | -0.313, 37 |
+| rx_osc f(0), f(127) (MHz) | extracted | ≤ 375, ≥ 875 (project, pending) | 433.3, 829.3 | | | | |
+| Tracking ring against gated ring, spread of trk/ring over codes 16 to 119 (%) | extracted | ≤ 0.25 (project) | 0.179 | 0.109 | 0.177 | 0.202 | 0.158 |
+| Trained DAC code, CTLE code (long channel) | model | | 50, 4 | 115, 4 | 112, 4 | 25, 4 | 37, 4 |
+| Bit errors, long channel | schematic, rx_osc extracted | 0 | 0 in 260 | 0 in 260 | 0 in 256 | 0 in 260 | 0 in 260 |
+| Eye height at the sampler input, long (mV) | schematic, rx_osc extracted | ≥ 150 at ss | 1419 | 1623 | 1069 | 1274 | 1951 |
 | Eye width at the sampler input, long (UI) | schematic, rx_osc extracted | ≥ 0.55 at ss | 0.944 | 0.915 | 0.914 | 0.905 | 0.908 |
 | Eye width, model against lane (%) | model, lane | ≤ 20 | 3.3 | 1.5 | 0.4 | 1.5 | 1.0 |
-| First-bit sampling phase (UI) | schematic, rx_osc extracted | 0.35 to 0.55 (project) | 0.450 to 0.480 | 0.492 to 0.522 | 0.518 to 0.541 | 0.419 to 0.477 | 0.413 to 0.465 |
-| First-bit sampling phase (UI) | model | | 0.445 to 0.483 | 0.495 to 0.521 | 0.521 to 0.540 | 0.396 to 0.474 | 0.398 to 0.467 |
-| First-bit phase, model against lane (UI) | model, lane | ≤ 0.025 (project) | 0.005 | 0.003 | 0.003 | 0.023 | 0.015 |
-| Ring period in the lane (UI) | schematic, rx_osc extracted | | 1.0016 | 1.0052 | 1.0035 | 1.0057 | 1.0052 |
-| Gate pulse (UI) | schematic, rx_osc extracted | 0.39 to 0.50 (project) | 0.442 to 0.453 | 0.475 to 0.479 | 0.475 to 0.479 | 0.404 to 0.413 | 0.403 to 0.417 |
+| First-bit sampling phase (UI) | schematic, rx_osc extracted | 0.35 to 0.55 (project) | 0.452 to 0.473 | 0.497 to 0.523 | 0.524 to 0.545 | 0.405 to 0.429 | 0.406 to 0.452 |
+| First-bit sampling phase (UI) | model | | 0.448 to 0.475 | 0.500 to 0.525 | 0.530 to 0.545 | 0.386 to 0.429 | 0.397 to 0.445 |
+| First-bit phase, model against lane (UI) | model, lane | ≤ 0.025 (project) | 0.004 | 0.004 | 0.006 | 0.019 | 0.009 |
+| Ring period in the lane (UI) | schematic, rx_osc extracted | | 1.0019 | 1.0042 | 1.0030 | 0.9973 | 1.0072 |
+| Gate pulse (UI) | schematic, rx_osc extracted | 0.39 to 0.50 (project) | 0.444 to 0.451 | 0.473 to 0.478 | 0.477 to 0.482 | 0.394 to 0.415 | 0.396 to 0.418 |
 | Isolated bits of 0.65 UI decided wrong | schematic, rx_osc extracted | 0 | 0 | 0 | 0 | 0 | 0 |
 | Eye height over the short channel (mV), trained CTLE code 3 | schematic | ≥ 150 | 1478 | 1659 | 1067 | 1297 | 2029 |
-| Ring at the trained code against 625 MHz (%) | schematic, rx_osc extracted | ±0.5 | +0.201 | +0.018 | +0.088 | -0.225 | -0.057 |
-| Estimated log10 BER, long channel | model | ≤ -12 | -40 | -31.1 | -30.3 | -40 | -40 |
-| Worst per-bit timing margin (UI), run length | model | | 0.342, 2 | 0.255, 7 | 0.250, 7 | 0.348, 1 | 0.352, 2 |
+| Ring at the trained code against 625 MHz (%) | schematic, rx_osc extracted | ±0.5 | -0.027 | +0.081 | +0.100 | +0.160 | -0.313 |
+| Gated ring's worst error while TRACK follows -40 to 105 °C (%) | model | ≤ 0.5 (project) | 0.421 | 0.208 | 0.160 | 0.455 | 0.462 |
+| DAC steps under mismatch, 10 samples: least current step, largest frequency step over codes 16 to 119 (%) | schematic DAC, rx_osc extracted | > 0, ≤ 0.9 (project) | 0.634, 0.779 | | | | |
+| Estimated log10 BER, long channel | model | ≤ -12 | -40 | -30.3 | -29.2 | -40 | -40 |
+| Worst per-bit timing margin (UI), run length | model | | 0.353, 2 | 0.251, 7 | 0.245, 7 | 0.389, 3 | 0.389, 2 |
 | Wake with kept codes (word clocks) | model | ≤ 64 | 6.1 | 8.1 | 29.1 | 4.1 | 4.1 |
-| Cold training (µs) | model | ≤ 200 (stretch) | 135.1 | 118.6 | 118.6 | 118.7 | 135.2 |
-| Energy, block by block with clock buffers (pJ/bit) | schematic, rx_osc extracted | ≤ 50 at tt (stretch) | 22.2 | 19.8 | 15.2 | 24.9 | 34.0 |
+| Cold training (µs) | model | ≤ 200 (stretch) | 118.7 | 118.6 | 135.1 | 135.1 | 118.8 |
+| Energy, block by block with clock buffers (pJ/bit) | schematic, rx_osc extracted | ≤ 50 at tt (stretch) | 22.5 | 20.0 | 15.3 | 25.2 | 34.3 |
 | CTLE peaking at the top code (dB) | schematic | ≥ 12 at ss | | 17.7 | 18.1 | | |
 | CTLE peaking at the lowest code (dB) | schematic | ≤ 2 at ss | | -0.32 | -0.28 | | |
 | Differential return loss to 469 MHz (dB) | schematic | ≥ 10 | 33.5 | 21.9 | 25.1 | 21.1 | 24.0 |
 
-The osc bench runs rx_osc on its own deck and the model bench on the deck of
-its block runs. At code 18 at ff_cold they gave 623.624 and 623.595 MHz, so
-the two error rows differ there (-0.220 against -0.225%) and agree at the
-other corners.
+The osc bench and the model's block runs share one ring deck, with ck
+loaded by rx_sampler and the demux's clock buffer as transistors. The lane
+and the gating run step at most 25 ps, which runs the ring about 0.26%
+slower than the ring runs' 7 ps (doc/osc.rst, Loads). The DAC span falls
+short of the specification's 0.6 to 1.4 times 625 MHz at tt, and its rows
+stand in `signoff/pending` as out of reach after three recorded attempts
+(doc/span/).
 
 The BER estimate assumes DJ 0.1 UIpp on both edges, RJ 0.015 UIrms an edge,
 ring RJ 0.003 UIrms over 7 bits, SJ 0.2 UIpp at fB/200, ±200 ppm data offset,
@@ -79,24 +86,27 @@ these figures beside the schematic ones from before the layout.
 
 The logic bench runs 16 cases with no failed check, and the reset test reads
 427 output bits with none unknown. The logic's OpenROAD flow on sky130hd
-(`flow/`, bench `flow`) routes it with no violation left, in 5168 cells and
-51158 µm², with +0.617 ns of setup slack at the slow corner (ss, 100 °C,
-1.60 V) and +0.113 ns of hold slack at the fast one (ff, -40 °C, 1.95 V),
+(`flow/`, bench `flow`) routes it with no violation left, in 5057 cells and
+50330 µm², with +0.589 ns of setup slack at the slow corner (ss, 100 °C,
+1.60 V) and +0.081 ns of hold slack at the fast one (ff, -40 °C, 1.95 V),
 both with a 5% derate. doc/logic.rst gives the paths.
 
-Both configurations sign off (SIGNOFF PASS): every row that they hold,
-the locked limits and the project's own rows, is met. `signoff/pending`
-still lists the parts not built yet and the findings that no row holds,
-which CI prints. `.ci/run` took 28 min 15 s on 8 cores
-and 187.2 CPU minutes (the user and system time of its children), and 29 min
-28 s and 195.1 CPU minutes on 61af4b8 with the same figures, within the
-project's aims of 40 minutes on 8 cores and 200 CPU minutes, which keep a
-2-core machine inside CI's 120 minutes. The CPU time of a run grows with the
-load: a ring run took 16 CPU seconds alone and 21 with eight at once. The cost
-was cut by KLU in ngspice, a ring code search that starts from a fit of
-f(code), lane and gating runs at a 25 ps step ceiling, ring and offset runs
-that stop once their figures are found, faster link-model fits, and one
-block run at a time within a bench (doc/failures.rst).
+lumir signs off (SIGNOFF PASS): every row of signoff/lumir.toml, the locked
+limits and the project's own, is met. rx_osc ends SIGNOFF OPEN: its DRC,
+LVS, extraction, layout fault, tuning row and tracking-ring row pass, and
+the DAC span's two rows are unmet and listed in `signoff/pending` as out of
+reach with three recorded attempts. `signoff/pending` also lists the parts
+not built yet and the findings that no row holds, which CI prints.
+`.ci/run` took 26 min 33 s on 8 cores and 180.9 CPU minutes (the user and
+system time of its children) on 637d257, within the project's aims of 40
+minutes on 8 cores and 200 CPU minutes, which keep a 2-core machine inside
+CI's 120 minutes. The CPU time of a run grows with the load: a ring run took
+16 CPU seconds alone and 21 with eight at once. The cost was cut by KLU in
+ngspice, a ring code search that starts from a fit of f(code), lane and
+gating runs at a 25 ps step ceiling, ring runs with three counted cycles
+and a wait that shortens with the DAC current, ring and offset runs that
+stop once their figures are found, faster link-model fits, and one block run
+at a time within a bench (doc/failures.rst).
 
 ## Not built yet
 
@@ -141,7 +151,7 @@ the slice is being built.
 ## Recorded runs
 
 These runs were made on the schematic before the oscillator was drawn, and
-none has been repeated on the extracted block.
+only `make osc-sweep` has been repeated on the extracted block.
 
 | Target | What it runs | Recorded in |
 |---|---|---|

@@ -17,7 +17,6 @@ CARRIES = (31, 63, 95)
 RING_SETTLE_NS = 7
 RING_CYCLES = 2
 DAC_FILES = ["rx_dac", "rx_bias"]
-RING_CELLS = ["rx_osc", "rx_bias"] + osc.LOAD_CELLS
 
 CURRENT = re.compile(r"^\s*dac_current\[(\d+)\]\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
@@ -229,27 +228,10 @@ def dac_currents(folder, header):
     return read_currents(spice.run(text, folder, "dac_run"))
 
 
-def ring_netlist(netlist, folder):
-    """The given netlist, with the schematic of each cell that the ring runs need and it lacks."""
-    defined = osc.subcircuits(osc.netlist_lines(netlist))
-    if "rx_osc" not in defined:
-        raise spice.SimulationError(f"{netlist} defines no rx_osc")
-    missing = [cell for cell in RING_CELLS if cell not in defined]
-    if not missing:
-        return Path(netlist)
-    others = [ROOT / "circuits" / f"{cell}.sp" for cell in missing]
-    for path in others:
-        if not path.is_file():
-            raise spice.SimulationError(f"no schematic {path}")
-    combined = Path(folder) / "ring_cells.spice"
-    combined.write_text("".join(f".include {Path(path).resolve()}\n" for path in [netlist] + others))
-    return combined
-
-
 def run(folder, header, netlist, corner):
     folder = Path(folder)
     currents = dac_currents(folder / "dac", header)
-    cells = ring_netlist(netlist, folder)
+    cells = osc.bench_netlist(netlist, folder)
 
     # nominal ring runs for the slope, to about 0.3%, which a short wait and two cycles give
     nominal = folder / "ring_header.spice"
@@ -270,7 +252,7 @@ def main(argv=None):
     folder = Path(args.dir or ROOT / "build" / "dac_mismatch" / f"{args.corner}_seed{args.seed}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        header, netlist, _ = spice.bench_files(args.corner, folder, cells=RING_CELLS, seed=args.seed)
+        header, netlist, _ = spice.bench_files(args.corner, folder, cells=["rx_osc"], seed=args.seed)
         found = run(folder, header, netlist, args.corner)
     except (spice.SimulationError, ValueError) as error:
         print(f"dac_mismatch failed: {error}", file=sys.stderr)

@@ -418,13 +418,20 @@ def ratio_figures(runs, window=WINDOW):
 
 
 def bench_netlist(netlist, folder):
-    """rx_osc from the given netlist, and rx_bias, which sets iref, and the ring's loads from their schematics."""
-    others = [ROOT / "circuits" / f"{cell}.sp" for cell in ["rx_bias"] + LOAD_CELLS]
-    for path in [Path(netlist)] + others:
+    """The given netlist, with the schematic of each cell that the ring runs need and it lacks:
+    rx_bias, which sets iref, and the ring's loads."""
+    defined = subcircuits(netlist_lines(netlist))
+    if "rx_osc" not in defined:
+        raise spice.SimulationError(f"{netlist} defines no rx_osc")
+    missing = [cell for cell in ["rx_bias"] + LOAD_CELLS if cell not in defined]
+    if not missing:
+        return Path(netlist)
+    others = [ROOT / "circuits" / f"{cell}.sp" for cell in missing]
+    for path in others:
         if not path.is_file():
-            raise spice.SimulationError(f"no netlist {path}")
+            raise spice.SimulationError(f"no schematic {path}")
     combined = Path(folder) / "osc_cells.spice"
-    combined.write_text("".join(f".include {path.resolve()}\n" for path in [Path(netlist)] + others))
+    combined.write_text("".join(f".include {Path(path).resolve()}\n" for path in [netlist] + others))
     return combined
 
 

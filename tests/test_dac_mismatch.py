@@ -237,11 +237,11 @@ def test_deck_sets_and_prints_every_code():
     assert "xdac c0 c1 c2 c3 c4 c5 c6 iref nstv nstt pd vdd 0 rx_dac" in text
 
 
-def test_ring_netlist_adds_only_the_missing_schematics(tmp_path):
+def test_bench_netlist_adds_only_the_missing_schematics(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt rx_osc a b\nm1 a b 0 0 nmos\n.ends\n"
                        ".subckt rx_bias a b\nr1 a b 1k\n.ends\n")
-    combined = dac_mismatch.ring_netlist(netlist, tmp_path)
+    combined = osc.bench_netlist(netlist, tmp_path)
     includes = combined.read_text().split()
     assert str(netlist.resolve()) in includes
     assert not any(path.endswith("rx_bias.sp") for path in includes)
@@ -249,11 +249,11 @@ def test_ring_netlist_adds_only_the_missing_schematics(tmp_path):
         assert any(path.endswith(f"circuits/{cell}.sp") for path in includes)
 
 
-def test_ring_netlist_without_rx_osc_fails(tmp_path):
+def test_bench_netlist_without_rx_osc_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt rx_bias a b\nr1 a b 1k\n.ends\n")
     with pytest.raises(dac_mismatch.spice.SimulationError, match="rx_osc"):
-        dac_mismatch.ring_netlist(netlist, tmp_path)
+        osc.bench_netlist(netlist, tmp_path)
 
 
 def test_failed_run_exits_non_zero(monkeypatch, tmp_path, capsys):
@@ -269,7 +269,7 @@ def test_failed_run_exits_non_zero(monkeypatch, tmp_path, capsys):
 def test_ring_runs_are_nominal_while_the_deck_takes_the_sample(tmp_path, monkeypatch):
     headers = {}
     monkeypatch.setattr(dac_mismatch, "dac_currents", lambda folder, header: headers.setdefault("dac", header) and nominal())
-    monkeypatch.setattr(dac_mismatch, "ring_netlist", lambda netlist, folder: netlist)
+    monkeypatch.setattr(osc, "bench_netlist", lambda netlist, folder: netlist)
 
     def frequencies(code, folder, header=None, netlist=None, **given):
         headers.setdefault("ring", header)

@@ -182,14 +182,20 @@ def pair(code):
     return curve(code), 0.99 * curve(code) * (1 + 1e-5 * code)
 
 
-def test_command_prints_figures(bench, monkeypatch, capsys):
-    runs = []
+@pytest.fixture
+def runs(monkeypatch):
+    """Codes that the bench runs, in order, each answered from the curve."""
+    codes = []
 
     def frequencies(code, folder, **given):
-        runs.append(code)
+        codes.append(code)
         return pair(code)
 
     monkeypatch.setattr(osc, "frequencies", frequencies)
+    return codes
+
+
+def test_command_prints_figures(bench, runs, capsys):
     assert osc.main(["--corner", "tt", "--dir", str(bench / "run")]) == 0
     printed = spice.figures(capsys.readouterr().out)
     assert set(printed) == {"freq_error_pct", "dac_code", "f0_mhz", "f127_mhz", "step_pct",
@@ -200,14 +206,7 @@ def test_command_prints_figures(bench, monkeypatch, capsys):
     assert runs[:4] == [0, 16, 119, TOP_CODE] and 64 not in runs and len(runs) == len(set(runs))
 
 
-def test_command_runs_the_ends_only_at_tt(bench, monkeypatch, capsys):
-    runs = []
-
-    def frequencies(code, folder, **given):
-        runs.append(code)
-        return pair(code)
-
-    monkeypatch.setattr(osc, "frequencies", frequencies)
+def test_command_runs_the_ends_only_at_tt(bench, runs, capsys):
     assert osc.main(["--corner", "ss_hot", "--dir", str(bench / "run")]) == 0
     printed = spice.figures(capsys.readouterr().out)
     assert runs[:2] == [16, 119] and 0 not in runs and TOP_CODE not in runs

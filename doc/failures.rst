@@ -728,6 +728,19 @@ Isolated bits at a 20 ps ceiling
   bit's release changed sides. The bench steps at most 15 ps, which moves
   them by 6 ps at most over the five corners.
 
+Model bench tests needed the extraction
+  The first clean-clone CI run after the model bench printed its tracking
+  figure stopped in pytest: two of its tests ran the bench's main, which
+  writes the run's netlist from ``build/layout/rx_osc_pex.spice``, and a
+  fresh clone has no extraction before ``make check`` makes one. The tests
+  now replace the bench files as well as the block runs, and pytest passes
+  in a clone with nothing built.
+
+Out-of-reach records given as text
+  The span rows' ``out_of_reach`` first held three sentences, and signoff
+  reads each entry as a file, so rx_osc failed its spec check (CI run of
+  ec8ddb7). Each attempt's record is now a file in doc/span/.
+
 Shortened lane stops at the bit comparison
   ``python -m lumir.lane --bits 60`` simulates to the end and then stops
   with "64 received bits cannot be aligned to a 127-bit period", because

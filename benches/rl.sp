@@ -15,7 +15,7 @@ xterm padp padn vcm vdd vss rx_term
 xctle padp padn ctlep ctlen vss vss vss nbias_ctle pd vdd vss rx_ctle
 cw_ctlep ctlep vss 10f
 cw_ctlen ctlen vss 10f
-xla ctlep ctlen lap lan midp midn nbias_la pd vdd vss rx_la
+xla ctlep ctlen lap lan midp midn nbias_la pd 0 vdd vss rx_la
 cmidp midp vss 10f
 cmidn midn vss 10f
 clap lap vss 15f

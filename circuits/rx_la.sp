@@ -1,4 +1,4 @@
-.subckt rx_la inp inn outp outn midp midn nbias pd vdd vss
+.subckt rx_la inp inn outp outn midp midn nbias pd offset_fast vdd vss
 
 * POWER DOWN
 xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic unit

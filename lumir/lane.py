@@ -101,7 +101,7 @@ def deck(channel, header, netlist, vdd, dac_code, ctle_code, bits, tstop, solver
         "cacn chn padn 100n",
         "",
         "* LANE AND LOGIC LOADS",
-        "xlane padp padn en rst pd pdr ctle0 ctle1 ctle2 dac0 dac1 dac2 dac3 dac4 dac5 dac6",
+        "xlane padp padn en rst pd pdr 0 ctle0 ctle1 ctle2 dac0 dac1 dac2 dac3 dac4 dac5 dac6",
         "+ q0 q1 q2 q3 clk4 clk10 trk vdd_bias vdd_ctle vdd_la vdd_edge vdd_osc vdd_smp vdd_dmx 0 rx_lane",
     ]
     lines += [f"cl_{net} {net} 0 5f" for net in ("q0", "q1", "q2", "q3", "clk4", "clk10", "trk")]

@@ -153,7 +153,7 @@ def deck(header, netlist, points, tstop, vdd, method="trap", max_step=10e-12, st
         "xctle padp padn ctlep ctlen ctle0 ctle1 ctle2 nbias_ctle pd vdd vss rx_ctle",
         "cw_ctlep ctlep vss 10f",
         "cw_ctlen ctlen vss 10f",
-        "xla ctlep ctlen lap lan midp midn nbias_la pd vdd vss rx_la",
+        "xla ctlep ctlen lap lan midp midn nbias_la pd 0 vdd vss rx_la",
         "",
         "* SLICER ON THE MID TAP",
         "xedge midp midn dly en d gate_n pd vdd vss rx_edge",

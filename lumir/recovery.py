@@ -61,7 +61,7 @@ def deck(points, vdd, dac_code, tstop):
         f"rsn sn inn {SOURCE_OHMS}",
         "",
         "* CLOCK RECOVERY, SAMPLER AND DEMUX",
-        "xla inp inn lap lan midp midn nbias_la 0 vdd 0 rx_la",
+        "xla inp inn lap lan midp midn nbias_la 0 0 vdd 0 rx_la",
         "xedge midp midn dly en d gate_n 0 vdd 0 rx_edge",
         "xosc gate_n d dly ck trk " + " ".join(f"c{i}" for i in range(7)) + " iref 0 0 vdd 0 rx_osc",
         "xsmp lap lan ck qs 0 vdd 0 rx_sampler",

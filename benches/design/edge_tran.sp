@@ -45,7 +45,7 @@ rsn sn inn 300
 csp inp 0 0.3p
 csn inn 0 0.3p
 
-xla inp inn outp outn midp midn nbias pd vdd vss rx_la
+xla inp inn outp outn midp midn nbias pd 0 vdd vss rx_la
 xsmp outp outn ck q pd vdd vss rx_sampler
 xedge midp midn dly en d gate_n pd vdd_edge vss rx_edge
 

@@ -22,7 +22,7 @@ rsn sn inn 50
 xctle inp inn outp outn code0 code1 code2 nbias_ctle pd vdd vss rx_ctle
 cw_outp outp vss 10f
 cw_outn outn vss 10f
-xla outp outn lap lan midp midn nbias_la pd vdd vss rx_la
+xla outp outn lap lan midp midn nbias_la pd 0 vdd vss rx_la
 cmidp midp vss 10f
 cmidn midn vss 10f
 clap lap vss 15f

@@ -17,8 +17,8 @@ rinn vcm inn 50
 * CTLE ON AND OFF, EACH ON ITS OWN SUPPLY
 xon inp inn onp onn vddon vddon vddon nbias_ctle pdlow vddon vss rx_ctle
 xoff inp inn offp offn vddon vddon vddon nbias_ctle pdhigh vddoff vss rx_ctle
-xlaon onp onn lap lan midp midn nbias_la pdlow vdd vss rx_la
-xlaoff offp offn lapo lano midpo midno nbias_la pdlow vdd vss rx_la
+xlaon onp onn lap lan midp midn nbias_la pdlow 0 vdd vss rx_la
+xlaoff offp offn lapo lano midpo midno nbias_la pdlow 0 vdd vss rx_la
 
 .control
 op

@@ -37,8 +37,8 @@ cw_outp0 outp0 vss 10f
 cw_outn0 outn0 vss 10f
 cw_outp7 outp7 vss 10f
 cw_outn7 outn7 vss 10f
-xla0 outp0 outn0 lap0 lan0 midp0 midn0 nbias_la pd vdd vss rx_la
-xla7 outp7 outn7 lap7 lan7 midp7 midn7 nbias_la pd vdd vss rx_la
+xla0 outp0 outn0 lap0 lan0 midp0 midn0 nbias_la pd 0 vdd vss rx_la
+xla7 outp7 outn7 lap7 lan7 midp7 midn7 nbias_la pd 0 vdd vss rx_la
 
 .control
 foreach iu 40 65

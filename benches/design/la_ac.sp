@@ -18,7 +18,7 @@ ein sn cm sp cm -1
 rsp sp inp 300 noisy=0
 rsn sn inn 300 noisy=0
 
-xla inp inn outp outn midp midn nbias pd vdd_la vss rx_la
+xla inp inn outp outn midp midn nbias pd 0 vdd_la vss rx_la
 
 * SLICER ON THE MID TAP, SAMPLER ON THE OUTPUT
 ven en 0 {vdd}

@@ -10,7 +10,7 @@ rsp sp inp 100
 rsn sn inn 100
 
 * AMPLIFIER WITH ITS LOADS
-xla inp inn outp outn midp midn nbias pd vdd 0 rx_la
+xla inp inn outp outn midp midn nbias pd 0 vdd 0 rx_la
 xedge midp midn dly vdd d gate_n pd vdd 0 rx_edge
 vdly dly 0 0
 xsmp outp outn ck q pd vdd 0 rx_sampler

@@ -39,7 +39,7 @@ rsn sn inn 300
 csp inp 0 0.3p
 csn inn 0 0.3p
 
-xla inp inn outp outn midp midn nbias pd vdd_la vss rx_la
+xla inp inn outp outn midp midn nbias pd 0 vdd_la vss rx_la
 
 * SLICER ON THE MID TAP
 xedge midp midn dly en d gate_n pd vdd vss rx_edge

@@ -192,7 +192,7 @@ vk0 k0 0 0
 vk1 k1 0 0
 vk2 k2 0 0
 xctle padp padn ctlep ctlen k0 k1 k2 nbias_ctle pd vdd 0 rx_ctle
-xla ctlep ctlen lap lan midp midn nbias_la pd vdd 0 rx_la
+xla ctlep ctlen lap lan midp midn nbias_la pd 0 vdd 0 rx_la
 ven en 0 {{vdd}}
 vdl dly 0 0
 xedge midp midn dly en d gate_n pd vdd 0 rx_edge
@@ -270,7 +270,7 @@ xpadp padp vdd 0 rx_pad
 xpadn padn vdd 0 rx_pad
 xterm padp padn vcm vdd 0 rx_term
 xctle padp padn ctlep ctlen vdd vdd vdd nbias_ctle pd vdd 0 rx_ctle
-xla ctlep ctlen lap lan midp midn nbias_la pd vdd 0 rx_la
+xla ctlep ctlen lap lan midp midn nbias_la pd 0 vdd 0 rx_la
 ven en 0 {{vdd}}
 vdl dly 0 0
 xedge midp midn dly en d gate_n pd vdd 0 rx_edge
@@ -685,7 +685,7 @@ esp sp cm off 0 0.5
 esn sn cm off 0 -0.5
 rsp sp inp 500
 rsn sn inn 500
-xla inp inn lap lan midp midn nbias_la pd vdd_la 0 rx_la
+xla inp inn lap lan midp midn nbias_la pd 0 vdd_la 0 rx_la
 ven en 0 {{vdd}}
 vdl dly 0 0
 xedge midp midn dly en d gate_n pd vdd 0 rx_edge

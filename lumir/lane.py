@@ -252,6 +252,7 @@ def model_agreement(p, ctle_code, lane_figures):
         "model_phase_max_ui": max(phases),
     }
     figures["eye_width_error_pct"] = 100 * abs(width - lane_figures["eye_width_ui"]) / lane_figures["eye_width_ui"]
+    figures["eye_width_difference_ui"] = abs(width - lane_figures["eye_width_ui"])
     figures["phase_error_ui"] = max(abs(figures["model_phase_min_ui"] - lane_figures["sampling_phase_min_ui"]),
                                     abs(figures["model_phase_max_ui"] - lane_figures["sampling_phase_max_ui"]))
     return figures

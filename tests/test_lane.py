@@ -52,3 +52,23 @@ def test_a_lane_that_fails_on_klu_runs_again_on_sparse_and_then_fails(monkeypatc
     assert len(decks) == 2
     assert ".option abstol=1e-10" in decks[0] and ".options sparse" not in decks[0]
     assert ".options sparse" in decks[1] and "abstol" not in decks[1]
+
+
+def _agreement(monkeypatch, model_width):
+    monkeypatch.setattr(lane.link, "eye", lambda p, bits, code: (model_width, 0.3))
+    monkeypatch.setattr(lane.link, "phases", lambda p, bits, code: [0.45, 0.50])
+    found = {"eye_width_ui": 0.92, "sampling_phase_min_ui": 0.44, "sampling_phase_max_ui": 0.52}
+    return lane.model_agreement(None, 4, found)
+
+
+@pytest.mark.parametrize("model_width, difference", [(0.95, 0.03), (0.86, 0.06), (1.0, 0.08)])
+def test_eye_width_difference_is_the_magnitude_in_ui(monkeypatch, model_width, difference):
+    figures = _agreement(monkeypatch, model_width)
+    assert figures["eye_width_difference_ui"] == pytest.approx(difference, abs=1e-12)
+    assert figures["phase_error_ui"] == pytest.approx(0.02, abs=1e-12)
+
+
+def test_an_eye_without_isi_passes_the_percentage_but_not_the_difference(monkeypatch):
+    figures = _agreement(monkeypatch, 1.0)
+    assert figures["eye_width_error_pct"] < 20
+    assert figures["eye_width_difference_ui"] > 0.04

@@ -478,5 +478,9 @@ and M1 to M3 are open, each with its row in ``signoff/pending``.
      - The eye-width comparison allows 20%, so a model eye of 1.0 UI against
        the lane's 0.905 to 0.944 UI passes at every corner.
      - An optimistic model passes.
-     - Open: a project row on the difference in UI.
-     - ``signoff/pending``, ``eye_width_difference``.
+     - A project row on the difference in UI beside the specification's
+       row in percent. tests/test_lane.py shows a model eye of 1.0 UI
+       against a lane eye of 0.92 UI passing the 20% and failing the
+       0.04 UI.
+     - Row ``eye_width_difference`` (lumir, lane bench, every corner, at
+       most 0.04 UI).

@@ -25,8 +25,11 @@ xinn xn midn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=2 ad=1.16 as=2.32 pd
 xlsw top pd vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.74 ps=38.61 $ opens the loads in power-down, 0.1 V drop at ss_cold
 xrlp top xp vss sky130_fd_pr__res_high_po w=0.69 l=3.3 $ about 1.7 kohm, the swing over the inverters' trip point
 xrln top xn vss sky130_fd_pr__res_high_po w=0.69 l=3.3 $ about 1.7 kohm, the swing over the inverters' trip point
-xhxp xp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ d low in power-down
-xhxn xn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ d low in power-down
+* Both load nodes are held low in power-down. The pair and the loads join them, so holds at
+* opposite rails would fight. The restoring inverters then rest high, and the keepers' pull-downs
+* have a foot that pd opens.
+xhxp xp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ xp low in power-down
+xhxn xn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ xn low in power-down, so d is low
 
 * RESTORING INVERTERS
 xtp1 dt xp vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=7.78 ps=7.78 $ trip point near the middle of the swing
@@ -38,9 +41,11 @@ xdn d dc vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 
 xmp dm dt vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ dummy, same load on dt as d on dc
 xmn dm dt vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ dummy, same load on dt as d on dc
 xkp1 dt dc vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ weak, makes d rise and fall on the same edge pair
-xkn1 dt dc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, makes d rise and fall on the same edge pair
+xkn1 dt dc kf1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, makes d rise and fall on the same edge pair
+xkf1 kf1 pdb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ opens the keeper in power-down, four times its width so it keeps its strength
 xkp2 dc dt vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ weak, makes d rise and fall on the same edge pair
-xkn2 dc dt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, makes d rise and fall on the same edge pair
+xkn2 dc dt kf2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, makes d rise and fall on the same edge pair
+xkf2 kf2 pdb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ opens the keeper in power-down, four times its width so it keeps its strength
 
 * DLY PHASE SPLITTER
 xsp dlb dly vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ inverting half

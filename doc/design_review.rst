@@ -383,8 +383,8 @@ Review of the landed slice
 With the oscillator drawn, the circuits and the link model were read again
 with the figures of a clean-clone CI run and the rings' frequencies in the
 model's block runs on the extraction. The logic's findings of the same
-reading are L1 to L5 above. C3 to C6 are repaired or recorded here. C1, C2
-and M1 to M3 are open, each with its row in ``signoff/pending``.
+reading are L1 to L5 above. C1 and C3 to C6 are repaired or recorded here.
+C2 and M1 to M3 are open, each with its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -400,9 +400,12 @@ and M1 to M3 are open, each with its row in ``signoff/pending``.
        joined through the input pair and the loads, and both restoring
        inverters fight the keepers (237 to 514 µA with pd high).
      - Power in IDLE.
-     - Open: both nodes to one rail and the keepers' pull-downs footed by
-       pd.
-     - ``signoff/pending``, ``edge_pd_current``.
+     - Both nodes are held low, and each keeper's pull-down stands on a
+       foot that pd opens. edge_modes gives 0.04 nA to 2.4 µA with pd high
+       (schematic).
+     - Command bench ``idle``, row off_current_ua (at most 50 µA): 0.049 µA
+       at tt, 0.27 µA at ss_hot and 12.98 µA at ff_hot, and 356.95 µA at tt
+       with the old rx_edge (doc/idle.rst).
    * - C2
      - The logic asserts ``offset_fast`` through WAKE, but rx_la has no such
        input and the lane does not route it.

@@ -349,12 +349,17 @@ Slicer hysteresis and threshold off the crossing
 
 Slicer current in power-down
   edge_modes gave 356 µA at tt and 514 µA at ff_cold with pd high. The hold
-  that pulls ``xp`` high and the one that pulls ``xn`` low are joined through
-  the input pair, whose gates sit on the mid tap, so both nodes end near
-  0.2 V and both restoring inverters drive high against the keepers. A load
-  switch for each side in place of the shared one left the current unchanged
-  at every corner, because the path runs through the pair and not the loads,
-  and was withdrawn. Not fixed.
+  that pulled ``xp`` high and the one that pulled ``xn`` low were joined
+  through the input pair, whose gates sit on the mid tap (at VDD when rx_la
+  is off), and through the two loads in series once the load switch opened,
+  so both nodes ended near 0.2 V and both restoring inverters drove high
+  against the keepers. A load switch for each side in place of the shared
+  one left the current unchanged at every corner, because the pair still
+  joined the nodes, and was withdrawn. Both nodes are now held low, so the
+  inverters rest high, and each keeper's pull-down stands on a foot that pd
+  opens. edge_modes gives 0.04 nA (ss_cold) to 2.4 µA (ff_hot), and the idle
+  bench's off_current_ua, which gave 357 µA at tt with the old cell, holds
+  every block that IDLE powers down to 50 µA.
 
 Logic (RTL against the model)
 -----------------------------
@@ -807,3 +812,11 @@ Netlist includes read in lower case
   names lowered whole lines, include paths with them. It now lowers every
   line but the path of an include, and a test includes a file from a
   folder of mixed case.
+
+Idle window before the tracking ring settled
+  The first idle runs read four ``trk`` cycles from 10 ns on, and at
+  ff_hot the bench stopped with a period spread of 1.79%, because the
+  period there still moved from 5.59 to 5.49 ns over the first cycles,
+  where tt and ss_hot were steady within 0.2% from the first. The bench now
+  reads the first three cycles after 10 ns whose periods agree within 1%,
+  with one cycle to spare, in the same run time.

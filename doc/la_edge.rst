@@ -4,7 +4,8 @@ Limiting amplifier and edge slicer
 rx_la amplifies the CTLE output to a limited swing for the sampler and gives
 the slicer in rx_edge a copy of the data after its first stage. rx_edge turns
 that copy into the full-swing data ``d`` and the gating pulse ``gate_n`` for
-the ring. Every figure in this note is a schematic simulation.
+the ring. Every figure in this note is a schematic simulation, except those
+of the pulse bench, which runs rx_osc extracted.
 
 rx_la
 -----
@@ -59,8 +60,14 @@ A falling gate_n is pulled down by the data branch that has just become true,
 and the release is pulled up when ``dly`` arrives. The release after a rising
 ``d`` goes through ``dlt``, which carries a 1.5/1 µm MOS capacitor, so both
 polarities give the same pulse within 0.01 UI at tt. en and pd are combined
-into one enable, and pd also opens the reference and the loads and parks
-``xp`` high and ``xn`` low, so ``d`` is low and gate_n is high.
+into one enable.
+
+pd also opens the reference and the loads and holds both ``xp`` and ``xn``
+low, so ``dt`` and ``dc`` rest high, ``d`` is low and gate_n is high. The
+pair and the loads join the two nodes, so they must be held at the same
+rail. With both inverter outputs high, each keeper's pull-down would fight
+its inverter, so it stands on a foot (1.68/0.15 µm, four times the keeper)
+that pd opens.
 
 The slicer's current went from about 0.1 mA to 0.7 mA. The earlier slicer,
 a current comparator with PMOS mirrors, took 355 ps from the mid tap to ``d``
@@ -560,6 +567,12 @@ passes the threshold, not at its crossing. The threshold therefore adds a
 delay that depends on the slope at the mid tap, and at ff_cold it makes the
 rising and falling edges of ``d`` unequal.
 
+We ran edge_modes, edge_dc, edge_tran and the pulse bench with the rx_edge
+before the power-down repair (as of 5c8129f) and again with the repaired
+one (0bb9cdf). The edge_modes runs were made at every corner with the
+command under Benches and ``--cells rx_edge``, the runs before the repair on
+a copy of the old cell.
+
 .. list-table:: edge_modes, 400 mVppd clock pattern on the mid tap (schematic)
    :header-rows: 1
 
@@ -587,29 +600,118 @@ rising and falling edges of ``d`` unequal.
      - 1.71
      - 1.89
      - 1.89
-   * - Highest ``d``, pd high (mV)
-     - 0.03
-     - 0.09
-     - 0.01
-     - 0.01
+   * - Highest ``d``, pd high, before the repair (mV)
+     - 0.028
+     - 0.088
+     - 0.014
+     - 0.014
      - 2.97
-   * - Supply current, pd high (µA)
+   * - Highest ``d``, pd high (mV)
+     - 0.005
+     - 0.014
+     - 0.004
+     - 0.002
+     - 0.19
+   * - Supply current, pd high, before the repair (µA)
      - 356
      - 237
      - 258
      - 514
      - 472
+   * - Supply current, pd high (µA)
+     - 0.0049
+     - 0.032
+     - 0.00004
+     - 0.0010
+     - 2.4
 
+The three gate_n rows are the same before and after the repair to the
+digits shown. en low holds gate_n high, and pd high holds gate_n high and
+``d`` low, at every corner.
 
-en low holds gate_n high and pd high holds gate_n high and ``d`` low at every
-corner. In power-down rx_edge still draws 237 µA (ss_hot) to 514 µA
-(ff_cold), 0.64 mW at tt against about 1 mW for everything that stays on in
-idle. The hold that pulls ``xp`` high and the one that pulls ``xn`` low are
-joined through the input pair, whose gates sit on the mid tap (at VDD - 0.35 V
-in the deck, and at VDD when rx_la is powered down). At tt the operating point
-in power-down has ``xp`` at 0.23 V and ``xn`` at 0.19 V, so both restoring
-inverters drive high against the keepers. This is not fixed
-(doc/failures.rst).
+Before the repair rx_edge drew 237 µA (ss_hot) to 514 µA (ff_cold) in
+power-down, 0.64 mW at tt against about 1 mW for everything that stays on in
+idle. A hold pulled ``xp`` high and another pulled ``xn`` low, but the two
+nodes are joined through the input pair, whose gates sit on the mid tap (at
+VDD - 0.35 V in the deck, and at VDD when rx_la is powered down), and through
+the two loads in series once the load switch opens. At tt the operating point
+had ``xp`` at 0.23 V and ``xn`` at 0.19 V, so both restoring inverters drove
+high against the keepers. With both nodes held low and the keepers' feet
+open, what is left is leakage, at most 2.4 µA (ff_hot). The idle bench holds
+this current, with that of every other block that IDLE powers down, to
+50 µA (doc/idle.rst).
+
+The repair must leave normal operation as it was. The table compares the
+runs at tt. edge_dc and edge_tran are schematic simulations of every cell,
+with ``LUMIR_OSC=schematic`` for edge_tran. The pulse bench ran under
+``signoff sim signoff/lumir.toml pulse --corner tt`` with rx_osc extracted
+and the other cells schematic, and searched its own DAC code (50, 624.8 MHz)
+both times.
+
+.. list-table:: Normal operation at tt before and after the power-down repair
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - edge_dc, rising and falling threshold at VDD - 0.20 V (mV)
+     - +27.8, -27.9
+     - +26.9, -27.0
+   * - edge_dc, rising and falling threshold at VDD - 0.35 V (mV)
+     - +22.9, -23.2
+     - +22.4, -22.7
+   * - edge_dc, rising and falling threshold at VDD - 0.55 V (mV)
+     - +9.1, -13.8
+     - +9.0, -13.8
+   * - edge_dc, mean threshold at VDD - 0.55 V (mV)
+     - -2.38
+     - -2.41
+   * - edge_tran, mid tap to rising and falling ``d``, 100 mVppd (ps)
+     - 207.6, 251.4
+     - 207.3, 250.7
+   * - edge_tran, mid tap to rising and falling ``d``, 300 mVppd (ps)
+     - 162.9, 192.3
+     - 162.7, 191.7
+   * - edge_tran, mid tap to gate_n falling after a rising and a falling
+       ``d``, 100 mVppd (ps)
+     - 261.9, 240.0
+     - 261.1, 239.2
+   * - edge_tran, gate_n low time, 100 mVppd (ps)
+     - 484.7 to 546.9
+     - 485.2 to 547.1
+   * - edge_tran, gate_n low time, 300 mVppd (ps)
+     - 500.6 to 546.1
+     - 501.1 to 546.2
+   * - edge_tran, ``d`` edges and gate pulses at 100 and 300 mVppd
+     - 63, 63 and 63, 63
+     - 63, 63 and 63, 63
+   * - edge_tran, rx_edge power, 100 mVppd (mW)
+     - 1.296
+     - 1.296
+   * - pulse, gate pulse (UI)
+     - 0.4392 to 0.4541
+     - 0.4396 to 0.4545
+   * - pulse, latency (ps)
+     - 268.3 to 338.0
+     - 267.7 to 337.4
+   * - pulse, slicer delay (ps)
+     - 189.4
+     - 189.0
+   * - pulse, least ck high time (ps)
+     - 319.4
+     - 318.9
+   * - pulse, isolated-bit errors
+     - 0
+     - 0
+
+The feet make each keeper slightly weaker, so the hysteresis narrows by
+about 1 mV and the slicer and the gate move by less than 1 ps. The
+threshold means are unchanged within 0.03 mV.
+
+Note that edge_tran ran as committed, at DAC code 73. Since the DAC's
+reference changed that is no longer tt's 625 MHz code (the pulse bench finds
+50 on the drawn ring), so its gate pulse is shorter than in the edge_tran
+table above, which came from earlier runs. Both runs here use the same code.
 
 Offset and mismatch
 -------------------

@@ -34,7 +34,7 @@ RING_FROM = 5e-9
 
 SLICE_PROBES = {"trk": "v(trk)"}
 SLICE_PROBES.update({block: f"i(v{block})" for block in BLOCKS})
-RING_PROBES = {block: f"i(v{block})" for block in ["dac"] + RING_BLOCKS}
+RING_PROBES = {block: f"i(v{block})" for block in RING_BLOCKS}
 
 
 class IdleError(RuntimeError):

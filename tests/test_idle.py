@@ -240,7 +240,7 @@ def stand_in(slice_ok=True, ring_ok=True):
                 (folder / "idle.dat").write_text("0 1.8 0\n1e-9 garbled\n")
         else:
             t = np.linspace(0.0, idle.RING_STOP, 501)
-            columns = [np.full_like(t, -1e-4)] + [np.full_like(t, -RING[block]) for block in idle.RING_BLOCKS]
+            columns = [np.full_like(t, -RING[block]) for block in idle.RING_BLOCKS]
             if ring_ok:
                 wrdata(folder / "ring.dat", t, columns)
         return ""

@@ -51,10 +51,20 @@ xc3n vss outn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps
 * OFFSET LOW-PASS
 xrf0p outp fp0 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ short head, keeps the long body off the output
 xrf0n outn fn0 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ short head, keeps the long body off the output
-xrf1p fp0 fp vss sky130_fd_pr__res_high_po w=0.35 l=430 $ loop time constant
-xrf1n fn0 fn vss sky130_fd_pr__res_high_po w=0.35 l=430 $ loop time constant
+xrf1p fp0 fp1 vss sky130_fd_pr__res_high_po w=0.35 l=410 $ loop time constant, shorted while offset_fast is high
+xrf1n fn0 fn1 vss sky130_fd_pr__res_high_po w=0.35 l=410 $ loop time constant, shorted while offset_fast is high
+xrf2p fp1 fp vss sky130_fd_pr__res_high_po w=0.35 l=20 $ with the head and the switch, about a tenth of the strip, so the fast loop is about ten times faster
+xrf2n fn1 fn vss sky130_fd_pr__res_high_po w=0.35 l=20 $ with the head and the switch, about a tenth of the strip, so the fast loop is about ten times faster
 xcfp vss fp vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ loop time constant, inverted at the output common mode
 xcfn vss fn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ loop time constant, inverted at the output common mode
+
+* FAST OFFSET LOOP
+* The strip sits at the output common mode, near 1.4 V, so the switch is a pfet. Off, its gate is
+* at vdd, 0.4 V above its channel, and it leaks nothing measurable across the strip.
+xfip fastb offset_fast vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic unit
+xfin fastb offset_fast vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic unit
+xfsp fp0 fastb fp1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, since its junctions load the output through the head; a few kohm on
+xfsn fn0 fastb fn1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, since its junctions load the output through the head; a few kohm on
 
 * WIRES
 cw_midp midp vss 8f

@@ -1,11 +1,14 @@
 rx_la small signal, offset loop and power
-.param vcm={vdd-0.35} vos=0 pdv=0
+.param vcm={vdd-0.35} vos=0 pdv=0 fast=0
+* KLU has no noise analysis.
+.options sparse
 
 * SUPPLIES
 vdd vdd 0 {vdd}
 vla vdd_la 0 {vdd}
 vss vss 0 0
 vpd pd 0 {pdv*vdd}
+vfast offset_fast 0 {fast*vdd}
 
 * BIAS
 xbias vss nbias_ctle nbias iref vcmb vdd vss rx_bias
@@ -18,7 +21,7 @@ ein sn cm sp cm -1
 rsp sp inp 300 noisy=0
 rsn sn inn 300 noisy=0
 
-xla inp inn outp outn midp midn nbias pd 0 vdd_la vss rx_la
+xla inp inn outp outn midp midn nbias pd offset_fast vdd_la vss rx_la
 
 * SLICER ON THE MID TAP, SAMPLER ON THE OUTPUT
 ven en 0 {vdd}
@@ -52,6 +55,7 @@ let tau_us = 1e6/(2*pi*f_low)
 let droop_pct = 100*(1 - exp(-11.2e-3/tau_us))
 let glin = 10^(gain_db/20)
 set glin = $&glin
+set tau = $&tau_us
 echo "bw_mhz = $&bw_mhz"
 echo "tau_us = $&tau_us"
 echo "droop_7bit_pct = $&droop_pct"
@@ -77,5 +81,27 @@ reset
 op
 let pd_ua = -i(vla)*1e6
 echo "pd_current_ua = $&pd_ua"
+
+* OFFSET LOOP WITH OFFSET_FAST HIGH
+alterparam pdv=0
+alterparam fast=1
+reset
+ac dec 40 1e3 2e10
+let gain = db((v(outp)-v(outn))/(v(inp)-v(inn)))
+meas ac gain_fast_db max gain
+let glow = gain_fast_db - 3
+meas ac f_low_fast when gain=glow rise=1
+let tau_fast_us = 1e6/(2*pi*f_low_fast)
+let droop_fast_pct = 100*(1 - exp(-11.2e-3/tau_fast_us))
+let speedup = $tau/tau_fast_us
+echo "tau_fast_us = $&tau_fast_us"
+echo "loop_speedup = $&speedup"
+echo "droop_fast_7bit_pct = $&droop_fast_pct"
+
+alterparam vos=0.01
+reset
+op
+let held = (v(outp)-v(outn))/($glin*0.01)*100
+echo "offset_left_fast_pct = $&held"
 .endc
 .end

@@ -77,10 +77,163 @@ def test_decay_time_constant_of_a_negative_step():
     assert blocks.decay_time_constant(time, wave, 0.0, 3e-6) == pytest.approx(0.2e-6, rel=0.01)
 
 
+def test_decay_time_constant_interpolates_a_coarse_step():
+    time = np.arange(0, 1e-6, 2e-9) + 0.7e-9
+    tau = 36e-9
+    assert blocks.decay_time_constant(time, 0.02 + 0.03 * np.exp(-time / tau), 0.0, 1e-6) == \
+        pytest.approx(tau, rel=0.01)
+
+
+def test_decay_time_constant_skips_a_rise_from_the_other_side():
+    # the mid tap after the release, from zero through its final value to a peak and back
+    time = np.linspace(0, 1e-6, 10001)
+    tau = 40e-9
+    wave = 0.023 + 0.02 * np.exp(-time / tau) - 0.043 * np.exp(-time / 5e-9)
+    found = blocks.decay_time_constant(time, wave, 0.0, 1e-6)
+    assert 0.8 * tau < found < 1.3 * tau
+
+
+def test_decay_time_constant_skips_a_sample_ahead_of_the_step():
+    time = np.linspace(0, 3e-6, 3001)
+    tau = 0.38e-6
+    wave = np.where(time < 1e-9, 0.023, -0.022 * np.exp(-(time - 1e-9) / tau))
+    assert blocks.decay_time_constant(time, wave, 0.0, 3e-6) == pytest.approx(tau, rel=0.01)
+
+
 def test_decay_time_constant_needs_a_decay():
     time = np.linspace(0, 1e-6, 1001)
     with pytest.raises(blocks.BlockError):
         blocks.decay_time_constant(time, np.full(time.size, 0.1), 0.0, 1e-6)
+
+
+def test_decay_time_constant_needs_the_decay_inside_the_window():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(blocks.BlockError):
+        blocks.decay_time_constant(time, np.exp(-time / 1e-6), 0.0, 1e-6 / 2)
+    with pytest.raises(blocks.BlockError):
+        blocks.decay_time_constant(time, np.exp(-time / 1e-9), 2e-6, 3e-6)
+
+
+# WAKE
+
+def settling(time, start, tau, final):
+    return final * (1 - np.exp(-np.maximum(time - start, 0) / tau))
+
+
+@pytest.mark.parametrize("order", [("ctle", "la", "edge"), ("edge", "la", "ctle")])
+def test_latest_settling_takes_the_slowest_supply(order):
+    time = np.linspace(0, 1e-6, 10001)
+    taus = {"ctle": 10e-9, "la": 40e-9, "edge": 20e-9}
+    supplies = {name: settling(time, 20e-9, taus[name], -1e-3) for name in order}
+    found, name = blocks.latest_settling(time, supplies, 20e-9, 1e-6, 0.01)
+    assert name == "la"
+    assert found == pytest.approx(40e-9 * np.log(100), rel=0.01)
+
+
+def test_latest_settling_fails_on_no_supply_or_an_unsettled_one():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(blocks.BlockError):
+        blocks.latest_settling(time, {}, 0.0, 1e-6, 0.01)
+    with pytest.raises(blocks.BlockError, match="edge"):
+        blocks.latest_settling(time, {"la": np.ones(time.size), "edge": time.copy()}, 0.0, 1e-6, 0.01)
+
+
+def frontend_of(residual=0.25, loop_hz=0.5e6, mid_gain=4.0, ctle_gain=1.2):
+    f = np.logspace(3, 10, 85)
+    s = 1j * f
+    mid = mid_gain * (s + residual * loop_hz) / (s + loop_hz) / (1 + s / 4e9)
+    ctle = np.full(f.size, ctle_gain, dtype=complex)
+    pairs = lambda h: np.column_stack((h.real, h.imag)).tolist()
+    return {"ac_frequency": f.tolist(), "la_mid_response": pairs(mid), "ctle_response": [pairs(ctle)] * 8}
+
+
+def test_offset_scale_reads_the_residual_and_the_gain():
+    residual, gain = blocks.offset_scale(frontend_of())
+    assert residual == pytest.approx(0.25, rel=0.01)
+    assert gain == pytest.approx(4.8, rel=0.01)
+    residual, gain = blocks.offset_scale(frontend_of(residual=0.2, ctle_gain=0.6))
+    assert residual == pytest.approx(0.2, rel=0.01)
+    assert gain == pytest.approx(2.4, rel=0.01)
+
+
+@pytest.mark.parametrize("broken", ["no mid", "short ctle", "no shelf"])
+def test_offset_scale_fails_on_a_broken_front_end(broken):
+    frontend = frontend_of(residual=1.0) if broken == "no shelf" else frontend_of()
+    if broken == "no mid":
+        del frontend["la_mid_response"]
+    if broken == "short ctle":
+        frontend["ctle_response"] = [frontend["ctle_response"][0][:10]]
+    with pytest.raises(blocks.BlockError):
+        blocks.offset_scale(frontend)
+
+
+def test_wake_offset_steps():
+    points = blocks.wake_offset_steps(0.046)
+    times, levels = zip(*points)
+    assert list(times) == sorted(times)
+    assert levels[0] == 0.046
+    assert np.interp(blocks.WAKE_CLEAR - 1e-9, times, levels) == pytest.approx(0.046)
+    assert np.interp(blocks.WAKE_FAST - 1e-9, times, levels) == 0.0
+    assert np.interp(blocks.WAKE_CLEAR_AGAIN - 1e-9, times, levels) == pytest.approx(0.046)
+    assert np.interp(blocks.WAKE_SLOW - 1e-9, times, levels) == 0.0
+    assert np.interp(blocks.WAKE_STOP, times, levels) == pytest.approx(0.046)
+
+
+def wake_waves(start=0.046, nulled=0.023, gain=4.5, tau_fast=40e-9, tau=0.38e-6):
+    """The wake run as a single-pole loop on each step of wake_offset_steps, with the LA's supply last to settle."""
+    time = np.arange(0, blocks.WAKE_STOP, 1e-9)
+    offset = np.zeros(time.size)
+    after = lambda at: np.maximum(time - at, 0)
+    rise = time >= blocks.WAKE_RELEASE
+    offset[rise] = nulled + (start - nulled) * np.exp(-after(blocks.WAKE_RELEASE)[rise] / tau_fast)
+    for at, level, left, constant in ((blocks.WAKE_CLEAR, 0.0, nulled - start, tau_fast),
+                                      (blocks.WAKE_FAST, start, 0.0, tau_fast),
+                                      (blocks.WAKE_CLEAR_AGAIN, 0.0, nulled - start, tau_fast),
+                                      (blocks.WAKE_SLOW, start, 0.0, tau)):
+        later = time >= at
+        target = nulled if level else 0.0
+        step = (start if level else left)
+        offset[later] = target + (step - target) * np.exp(-after(at)[later] / constant)
+    waves = {"ctle": settling(time, blocks.WAKE_RELEASE, 10e-9, -2.3e-3),
+             "la": settling(time, blocks.WAKE_RELEASE, 30e-9, -3.4e-3),
+             "edge": settling(time, blocks.WAKE_RELEASE, 15e-9, -0.7e-3),
+             "mid": gain * offset}
+    return time, waves
+
+
+def test_wake_figures_known_answer():
+    time, waves = wake_waves()
+    found = blocks.wake_figures(time, waves, 0.046, 4.5)
+    assert found["offset_unnulled_v"] == 0.046
+    assert found["offset_nulled_v"] == pytest.approx(0.023, rel=0.01)
+    assert found["offset_tau_wake_s"] == pytest.approx(40e-9, rel=0.03)
+    assert found["offset_tau_s"] == pytest.approx(0.38e-6, rel=0.03)
+    assert found["bias_settle_s"] == pytest.approx(30e-9 * np.log(100), rel=0.03)
+
+
+def test_wake_figures_keep_the_two_time_constants_apart():
+    time, waves = wake_waves(tau_fast=25e-9, tau=0.25e-6)
+    found = blocks.wake_figures(time, waves, 0.046, 4.5)
+    assert found["offset_tau_wake_s"] == pytest.approx(25e-9, rel=0.03)
+    assert found["offset_tau_s"] == pytest.approx(0.25e-6, rel=0.03)
+
+
+def test_wake_figures_refer_the_mid_tap_to_the_input():
+    time, waves = wake_waves(gain=9.0)
+    assert blocks.wake_figures(time, waves, 0.046, 4.5)["offset_nulled_v"] == pytest.approx(0.046, rel=0.01)
+
+
+def test_wake_figures_fail_on_missing_or_garbled_input():
+    time, waves = wake_waves()
+    del waves["edge"]
+    with pytest.raises(blocks.BlockError, match="edge"):
+        blocks.wake_figures(time, waves, 0.046, 4.5)
+    time, waves = wake_waves()
+    with pytest.raises(blocks.BlockError):
+        blocks.wake_figures(time, waves, 0.046, 0.0)
+    flat = dict(waves, mid=np.zeros(time.size))
+    with pytest.raises(blocks.BlockError):
+        blocks.wake_figures(time, flat, 0.046, 4.5)
 
 
 def test_dac_current_carries():
@@ -163,7 +316,11 @@ def planned(monkeypatch, tmp_path):
     monkeypatch.setattr(blocks, "frontend_run", lambda corner, folder: {"ac_frequency": [1.0]})
     monkeypatch.setattr(blocks, "_run", lambda *args: "frontend_noise_vrms = 1e-4\n")
     monkeypatch.setattr(blocks, "sampler_runs", lambda corner, folder: (1e-3, 2e-4))
-    monkeypatch.setattr(blocks, "wake_run", lambda corner, folder: {"bias_settle_s": 3e-8})
+    def wake_run(corner, folder, frontend):
+        made["wake"] = frontend
+        return {"bias_settle_s": 3e-8}
+
+    monkeypatch.setattr(blocks, "wake_run", wake_run)
     corner = blocks.Corner("tt", tmp_path / "header", tmp_path / "cells", 1.8, 27.0)
 
     def run(**options):
@@ -175,6 +332,7 @@ def planned(monkeypatch, tmp_path):
 
 def test_characterise_searches_and_drifts_at_the_nearest_code(planned):
     figures, made = planned()
+    assert made["wake"] == {"ac_frequency": [1.0]}
     nearest = min(range(128), key=lambda c: abs(ring_law(c)[0] - 625e6))
     assert figures.gating["code"] == nearest
     assert figures.gating["ring_hz"] == ring_law(nearest)[0]

@@ -15,7 +15,8 @@ def slice_of(step=0.001, slope=0.0, drift=-5e-4, ratio=0.95, centre=64, centre_h
     track = [hz * ratio * (1 + slope * (code - centre)) for code, hz in enumerate(ring)]
     return SliceParameters(
         corner="tt", source="made by the test", ring_hz=ring, track_hz=track, drift_per_kelvin=drift,
-        bias_settle_s=30e-9, offset_unnulled_mv=10.0, offset_tau_wake_s=0.3e-6, offset_tau_s=1e-6,
+        bias_settle_s=30e-9, offset_unnulled_mv=46.0, offset_nulled_mv=23.0, offset_tau_wake_s=40e-9,
+        offset_tau_s=0.38e-6,
         ber_ring_error_pct=[-3.0, 3.0], ber_offset_mv=[0.0, 40.0],
         log10_ber=[[[-20.0, -20.0], [-20.0, -20.0]] for _ in range(8)])
 

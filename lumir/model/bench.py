@@ -82,6 +82,17 @@ def tracking_figures(slice_path, corner):
     return tracking.figures(cold, hot)
 
 
+def wake_figures(figures):
+    """The wake run's start, what the loop leaves, bias settling and both loop time constants."""
+    return {
+        "offset_unnulled_mv": 1e3 * figures.offset_unnulled_v,
+        "offset_nulled_mv": 1e3 * figures.offset_nulled_v,
+        "bias_settle_ns": 1e9 * figures.bias_settle_s,
+        "offset_tau_wake_us": 1e6 * figures.offset_tau_wake_s,
+        "offset_tau_us": 1e6 * figures.offset_tau_s,
+    }
+
+
 def link_figures(p, ctle_code, ring_error_pct, bits=None):
     """Eye, phase, worst margin and the BER estimate of the trained link, every offset case."""
     bits = bits or parameters.pattern()
@@ -129,6 +140,7 @@ def run(corner, header, netlist, vdd, folder, channel="long"):
     figures = {"dac_code": result["dac_code"], "ctle_code": result["ctle_code"],
                "cold_train_us": result["cold_train_us"], "wake_word_clocks": result["wake_word_clocks"],
                "timeout": int(bool(result["timeout"]))}
+    figures.update(wake_figures(block_figures))
     if result["timeout"]:
         raise BenchError(f"training timed out in state {result['state']}", figures)
 

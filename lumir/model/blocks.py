@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from lumir import measure, osc, recovery, spice
+from lumir.model import fit
 
 UI = 1.6e-9
 TARGET_HZ = 625e6
@@ -16,7 +17,6 @@ TOP_CODE = osc.TOP_CODE
 # 16.3 CPU seconds alone, 20.6 with eight at once and 24.6 with sixteen on the eight cores.
 WORKERS = 1
 DRIFT_KELVIN = 10.0
-WAKE_OFFSET = 10e-3               # V at the LA input, the specification's offset limit
 SAMPLER_RAMP = 20e-3              # V, full span of the slow offset ramp
 SAMPLER_BAND = 1 / (2 * 0.1 * 1.6e-9)   # noise bandwidth of an integration over 0.1 UI
 SAMPLER_HEADROOM = 0.35           # V, least drain voltage from either rail for a pair in saturation
@@ -53,7 +53,8 @@ class BlockFigures:
     sampler_offset_v: float = 0.0
     sampler_noise_vrms: float = 0.0
     bias_settle_s: float = 0.0
-    offset_unnulled_v: float = 0.0
+    offset_unnulled_v: float = 0.0                        # at the CTLE input, before the loop
+    offset_nulled_v: float = 0.0                          # what the loop leaves of it
     offset_tau_wake_s: float = 0.0
     offset_tau_s: float = 0.0
     runs: dict = field(default_factory=dict)              # run name to folder
@@ -673,46 +674,119 @@ def _plateau(time, wave, crossings):
 
 # WAKE
 
+# Every block that IDLE powers down and that holds a bias is in the deck, each on its own supply.
+# The gated ring and its replica are static CMOS whose ramps are starved from nstv, which rx_dac
+# holds through IDLE on pdr, and the demux is static CMOS held in reset by demux_rst, so neither
+# has a current to settle and both are left out. The sampler is a StrongARM whose tail is ck,
+# held low here, so it draws leakage only and is not settled either.
 WAKE_DECK = """vdd vdd 0 {{vdd}}
+vctle vdd_ctle 0 {{vdd}}
 vla vdd_la 0 {{vdd}}
+vedge vdd_edge 0 {{vdd}}
+vsmp vdd_smp 0 {{vdd}}
 vbias pd_bias 0 0
 vpd pd 0 pwl(0 {{vdd}} {release} {{vdd}} {edge} 0)
+vfast offset_fast 0 pwl(0 0 {release} 0 {edge} {{vdd}} {slow} {{vdd}} {slow_edge} 0)
 xbias pd_bias nbias_ctle nbias_la iref vcm vdd 0 rx_bias
 xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vcm cm 0 {{vdd-0.33}}
-voff off 0 pwl(0 {offset} {step} {offset} {step_edge} {offset2})
-esp sp cm off 0 0.5
-esn sn cm off 0 -0.5
-rsp sp inp 500
-rsn sn inn 500
-xla inp inn lap lan midp midn nbias_la pd 0 vdd_la 0 rx_la
+
+* QUIET LINE AND THE OFFSET AT THE CTLE INPUT
+* The offset is a source in series with each CTLE input, so vcm carries the pads and the
+* termination as in the lane. Sources tied to vcm alone made every step before the release
+* take about 30 iterations.
+xpadp padp vdd 0 rx_pad
+xpadn padn vdd 0 rx_pad
+xterm padp padn vcm vdd 0 rx_term
+voffp ctle_inp padp pwl({offset})
+voffn padn ctle_inn pwl({offset})
+
+* CTLE, LA AND THEIR LOADS
+vk k 0 0
+xctle ctle_inp ctle_inn ctlep ctlen k k k nbias_ctle pd vdd_ctle 0 rx_ctle
+xla ctlep ctlen lap lan midp midn nbias_la pd offset_fast vdd_la 0 rx_la
 ven en 0 {{vdd}}
 vdl dly 0 0
-xedge midp midn dly en d gate_n pd vdd 0 rx_edge
+xedge midp midn dly en d gate_n pd vdd_edge 0 rx_edge
 vck ck 0 0
-xsmp lap lan ck qs pd vdd 0 rx_sampler
+xsmp lap lan ck qs pd vdd_smp 0 rx_sampler
 cd d 0 5f
 cg gate_n 0 5f
+* On trap, rx_edge's supply current rang from sample to sample by 1% at ss_cold.
+.options method=gear
 .control
 tran 0.5n {stop} 0 2n
-wrdata wake.dat i(vla) v(midp,midn) v(lap,lan)
+wrdata wake.dat {supplies} v(midp,midn)
 .endc
 .end
 """
 
-WAKE_RELEASE = 20e-9
-WAKE_STEP = 3.0e-6
-WAKE_STOP = 6.0e-6
+OFFSET_LIMIT = 10e-3              # V at the CTLE input, the specification's chain offset once nulled
+LOOP_REFERENCE_HZ = 30e6          # mid band, above the offset loop and below the LA's poles
+WAKE_SUPPLIES = {"ctle": "vctle", "la": "vla", "edge": "vedge"}
+WAKE_RELEASE = 20e-9              # pd falls and offset_fast rises together, as the logic enters WAKE
+WAKE_CLEAR = 1.0e-6               # the input offset steps to zero and back, so the loop starts
+WAKE_FAST = 1.3e-6                # each time constant from zero correction, as at a wake
+WAKE_CLEAR_AGAIN = 1.6e-6
+WAKE_SLOW = 1.9e-6                # offset_fast falls as the offset steps back
+WAKE_STOP = 4.4e-6
+WAKE_EDGE = 1e-9
 
 
-def wake_run(corner, folder):
-    """rx_la released from pd with rx_bias on, as after idle, and the limit offset at its input, then reversed."""
+def wake_offset_steps(start):
+    """Times and levels of the offset at the CTLE input: start, then zero and start twice."""
+    points = [(0.0, start)]
+    for time, level in ((WAKE_CLEAR, 0.0), (WAKE_FAST, start), (WAKE_CLEAR_AGAIN, 0.0), (WAKE_SLOW, start)):
+        points += [(time, points[-1][1]), (time + WAKE_EDGE, level)]
+    return points
+
+
+def offset_scale(frontend):
+    """The loop's residual ratio and the gain from the CTLE input to the mid tap, from the front-end run.
+
+    The residual is the mid tap's gain at DC over its gain at LOOP_REFERENCE_HZ, which is the part
+    of a held offset that the loop leaves. The gain is the CTLE's DC gain at code 0, the deck's
+    code, times the mid tap's gain at LOOP_REFERENCE_HZ, so the mid tap over it is the offset
+    that the loop leaves, referred to the CTLE input as the BER table takes it.
+    """
+    try:
+        f = np.asarray(frontend["ac_frequency"], dtype=float)
+        mid = np.asarray(frontend["la_mid_response"], dtype=float)
+        ctle = np.asarray(frontend["ctle_response"][0], dtype=float)
+    except (KeyError, IndexError, TypeError, ValueError) as error:
+        raise BlockError(f"the front-end run gave no mid-tap or CTLE response: {error}") from error
+    if mid.shape != (f.size, 2) or ctle.shape != (f.size, 2):
+        raise BlockError("the front-end responses do not match its frequencies")
+    try:
+        residual, _ = fit.shelf(f, mid, LOOP_REFERENCE_HZ)
+    except fit.FitError as error:
+        raise BlockError(f"no offset-loop shelf at the mid tap: {error}") from error
+    mid_gain = np.interp(np.log(LOOP_REFERENCE_HZ), np.log(f), np.hypot(mid[:, 0], mid[:, 1]))
+    ctle_gain = float(np.hypot(*ctle[0]))
+    if not ctle_gain > 0:
+        raise BlockError("the CTLE has no DC gain in the front-end run")
+    return residual, float(mid_gain * ctle_gain)
+
+
+def wake_run(corner, folder, frontend):
+    """Slice released from pd with rx_bias on, as after IDLE, from the un-nulled offset.
+
+    The offset at the CTLE input is the specification's limit over the loop's residual ratio,
+    which a linear loop would null to the limit. offset_fast is high from the release to
+    WAKE_SLOW. The bias settles and the loop nulls what it can by WAKE_CLEAR. The time constants
+    are read on steps of the same offset from zero correction, the fast one while offset_fast is
+    still high and the normal one after it falls, because the bias ramp at the slow corners
+    hides the fast decay after the release.
+    """
     folder = Path(folder)
-    body = WAKE_DECK.format(release=WAKE_RELEASE, edge=WAKE_RELEASE + 1e-9, offset=WAKE_OFFSET,
-                            step=WAKE_STEP, step_edge=WAKE_STEP + 1e-9, offset2=-WAKE_OFFSET, stop=WAKE_STOP)
-    _run(corner, folder, "wake", "bias and offset loop released from power-down", body)
-    time, waves = spice.read_wrdata(folder / "wake.dat", ["supply", "mid", "out"])
-    return wake_figures(time, waves)
+    residual, gain = offset_scale(frontend)
+    start = OFFSET_LIMIT / residual
+    offset = " ".join(f"{time:.6g} {level / 2:.6g}" for time, level in wake_offset_steps(start))
+    body = WAKE_DECK.format(release=WAKE_RELEASE, edge=WAKE_RELEASE + WAKE_EDGE, slow=WAKE_SLOW,
+                            slow_edge=WAKE_SLOW + WAKE_EDGE, offset=offset, stop=WAKE_STOP,
+                            supplies=" ".join(f"i({source})" for source in WAKE_SUPPLIES.values()))
+    _run(corner, folder, "wake", "slice released from power-down with the offset loop's correction lost", body)
+    time, waves = spice.read_wrdata(folder / "wake.dat", [*WAKE_SUPPLIES, "mid"])
+    return wake_figures(time, waves, start, gain)
 
 
 def settling_time(time, wave, start, stop, tolerance):
@@ -734,32 +808,77 @@ def settling_time(time, wave, start, stop, tolerance):
     return float(settled - start)
 
 
+def latest_settling(time, supplies, start, stop, tolerance):
+    """The latest settling time over several supply currents, and the supply that sets it."""
+    if not supplies:
+        raise BlockError("no supply current to settle")
+    found = {}
+    for name, wave in supplies.items():
+        try:
+            found[name] = settling_time(time, wave, start, stop, tolerance)
+        except BlockError as error:
+            raise BlockError(f"supply {name}: {error}") from error
+    latest = max(found, key=found.get)
+    return found[latest], latest
+
+
 def decay_time_constant(time, wave, start, stop):
-    """Time constant of an exponential approach to the value at stop, from 80% to 20% of the step."""
+    """Time constant of an exponential approach to the value at stop, from 80% to 20% of the step.
+
+    The step is the wave's greatest distance from that value on the side where the wave holds
+    most of its area, so a wave that starts on the other side (the mid tap rising from zero
+    after the release) or a sample ahead of a step is not taken for it. Both crossings are
+    interpolated between samples, so a coarse time step does not round them. The window must run
+    on for two time constants after the 20% crossing, as the value at stop stands for the end.
+    """
     inside = (time >= start) & (time <= stop)
     t, v = time[inside], wave[inside]
     if t.size < 5:
         raise BlockError("too few samples for a decay")
-    final = v[-1]
-    excess = np.abs(v - final)
+    excess = v - v[-1]
+    side = np.sign(np.sum(0.5 * (excess[1:] + excess[:-1]) * np.diff(t)))
+    if side == 0:
+        raise BlockError("the wave shows no decay")
+    excess = side * excess
     peak = int(np.argmax(excess))
     excess, t = excess[peak:], t[peak:]
     top = excess[0]
     if not top > 0:
         raise BlockError("the wave shows no decay")
-    high = np.flatnonzero(excess <= 0.8 * top)
-    low = np.flatnonzero(excess <= 0.2 * top)
-    if high.size == 0 or low.size == 0:
-        raise BlockError("the decay does not reach 20% of its step within the window")
-    return float((t[low[0]] - t[high[0]]) / np.log(4.0))
+    crossings = []
+    for level in (0.8 * top, 0.2 * top):
+        below = np.flatnonzero(excess <= level)
+        if below.size == 0:
+            raise BlockError("the decay does not reach 20% of its step within the window")
+        k = below[0]
+        crossings.append(t[k - 1] + (excess[k - 1] - level) / (excess[k - 1] - excess[k]) * (t[k] - t[k - 1]))
+    tau = (crossings[1] - crossings[0]) / np.log(4.0)
+    if t[-1] - crossings[1] < 2 * tau:
+        raise BlockError("the window ends within two time constants of the 20% crossing, so the decay's end is not known")
+    return float(tau)
 
 
-def wake_figures(time, waves):
-    bias = settling_time(time, waves["supply"], WAKE_RELEASE, WAKE_STEP - 0.1e-6, 0.01)
-    tau_wake = decay_time_constant(time, waves["mid"], WAKE_RELEASE + bias, WAKE_STEP)
-    tau = decay_time_constant(time, waves["mid"], WAKE_STEP, WAKE_STOP)
-    return {"bias_settle_s": max(bias, 1e-9), "offset_tau_wake_s": tau_wake, "offset_tau_s": tau,
-            "offset_unnulled_v": WAKE_OFFSET}
+def wake_figures(time, waves, start, gain):
+    """Bias settling, the offset that the loop leaves and both loop time constants, from the wake run.
+
+    waves holds each supply current of WAKE_SUPPLIES and the mid tap. start is the offset at the
+    CTLE input and gain the mid tap's over it, both in the deck's terms (offset_scale).
+    """
+    missing = [name for name in (*WAKE_SUPPLIES, "mid") if name not in waves]
+    if missing:
+        raise BlockError(f"the wake run gave no {', '.join(missing)}")
+    if not start > 0 or not gain > 0:
+        raise BlockError("the wake run needs a positive offset and gain")
+    supplies = {name: waves[name] for name in WAKE_SUPPLIES}
+    bias, _ = latest_settling(time, supplies, WAKE_RELEASE, WAKE_CLEAR, 0.01)
+    offset = waves["mid"] / gain
+    return {
+        "bias_settle_s": max(bias, 1e-9),
+        "offset_unnulled_v": float(start),
+        "offset_nulled_v": float(np.interp(WAKE_CLEAR - WAKE_EDGE, time, offset)),
+        "offset_tau_wake_s": decay_time_constant(time, offset, WAKE_FAST, WAKE_CLEAR_AGAIN),
+        "offset_tau_s": decay_time_constant(time, offset, WAKE_SLOW, WAKE_STOP),
+    }
 
 
 # ALL RUNS AT ONE CORNER
@@ -788,7 +907,8 @@ def characterise(corner, folder, log=print, search=True, drift=True):
                                                         "front-end output noise at CTLE code 7",
                                                         NOISE_DECK.format(vdd=corner.vdd))))
         sampler = pool.submit(sampler_runs, corner, folder / "sampler")
-        wake = pool.submit(wake_run, corner, folder / "wake")
+        # submitted after the front end, so that run is made or under way when the wake asks for it
+        wake = pool.submit(lambda: wake_run(corner, folder / "wake", front.result()))
         results = [job.result() for job in (front, noise, sampler, wake)]
         found = {code: job.result() for code, job in starts.items()}
     for key, value in results[0].items():

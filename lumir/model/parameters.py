@@ -13,8 +13,8 @@ from lumir.model.slice import CTLE_CODES, SliceParameters
 ROOT = spice.ROOT
 PRBS_SEED = 0x5A
 RING_ERRORS_PCT = [-3.0, -2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5, 2.0, 3.0]
-OFFSETS_MV = [0.0, 2.0, 5.0, 10.0, 20.0, 40.0]
-OFFSET_LIMIT_MV = 10.0            # the specification's chain offset
+# The wake starts near 46 mV, so the table runs well past it.
+OFFSETS_MV = [0.0, 2.0, 5.0, 10.0, 20.0, 40.0, 60.0, 80.0, 120.0]
 
 
 def pattern():
@@ -60,7 +60,8 @@ def slice_parameters(figures, p, source):
         track_hz=[float(v) for v in track],
         drift_per_kelvin=None if figures.drift_per_kelvin is None else float(figures.drift_per_kelvin),
         bias_settle_s=float(figures.bias_settle_s),
-        offset_unnulled_mv=OFFSET_LIMIT_MV,
+        offset_unnulled_mv=1e3 * float(figures.offset_unnulled_v),
+        offset_nulled_mv=1e3 * float(figures.offset_nulled_v),
         offset_tau_wake_s=float(figures.offset_tau_wake_s),
         offset_tau_s=float(figures.offset_tau_s),
         ber_ring_error_pct=list(RING_ERRORS_PCT),
@@ -71,7 +72,8 @@ def slice_parameters(figures, p, source):
             "ring_hz": "transistor runs at transistor_codes, the rest from log f against log I(code) through them",
             "drift": "ring at the nearest code 10 K above the corner" if figures.drift_per_kelvin is not None
                      else "no drift run, so no drift figure",
-            "offset": "input-referred at the CTLE input; the un-nulled value is the specification's limit",
+            "offset": "input-referred at the CTLE input; the wake starts from the specification's limit over the "
+                      "loop's residual ratio and settles to what the loop left of it in the wake run",
             "ber": "estimate over one PRBS7 period, " + ber.SPECIFICATION.describe()
                    + ", worse of either offset sign",
             "link": {key: value for key, value in vars(p).items() if key not in ("ctle", "notes")},

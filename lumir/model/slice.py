@@ -30,6 +30,7 @@ class SliceParameters:
     drift_per_kelvin: float           # fractional change of both rings at a fixed code, per kelvin, or None
     bias_settle_s: float              # pd released to bias and tails within 1%
     offset_unnulled_mv: float         # input-referred offset with the LA offset loop's correction lost
+    offset_nulled_mv: float           # what the loop leaves of it
     offset_tau_wake_s: float          # time constant of the offset loop while WAKE speeds it up
     offset_tau_s: float               # time constant of the offset loop in normal operation
     ber_ring_error_pct: list          # grid of ring frequency error against the data rate
@@ -59,6 +60,9 @@ class SliceParameters:
         for name in ("bias_settle_s", "offset_tau_wake_s", "offset_tau_s"):
             if not getattr(self, name) > 0:
                 raise SliceError(f"{name} must be positive")
+        if not 0 <= self.offset_nulled_mv <= self.offset_unnulled_mv < math.inf:
+            raise SliceError(f"the offsets must run from the un-nulled value down to the nulled one at or above "
+                             f"zero, not from {self.offset_unnulled_mv!r} to {self.offset_nulled_mv!r} mV")
         return self
 
     def save(self, path):
@@ -108,12 +112,13 @@ class Slice:
         return self.p.track_hz[self._code(code)] * self._drift(kelvin)
 
     def offset_mv(self, awake_s, waking=True):
-        """Offset left at the LA input, decaying from the un-nulled value after the bias settles."""
+        """Input-referred offset, decaying from the un-nulled value to the nulled one once the bias settles."""
         if awake_s == math.inf:
-            return 0.0
+            return self.p.offset_nulled_mv
         tau = self.p.offset_tau_wake_s if waking else self.p.offset_tau_s
         running = max(0.0, awake_s - self.p.bias_settle_s)
-        return self.p.offset_unnulled_mv * math.exp(-running / tau)
+        step = self.p.offset_unnulled_mv - self.p.offset_nulled_mv
+        return self.p.offset_nulled_mv + step * math.exp(-running / tau)
 
     def log10_ber(self, ctle_code, ring_hz, awake_s=math.inf, waking=True):
         """Estimated log10 BER at a CTLE code, a ring frequency and a time since wake."""

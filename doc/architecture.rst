@@ -207,8 +207,10 @@ below bind it.
   timeout.
 - IDLE keeps rx_bias, rx_dac and the tracking ring on and keeps tracking.
   WAKE must wait for the LA's offset loop as well as the bias, because the
-  loop loses its correction while the LA is powered down. The wake count
-  starts from the un-nulled offset measured on transistors with mismatch.
+  loop loses its correction while the LA is powered down, and WAKE raises
+  ``offset_fast``, which makes the loop about nine times faster. The model's
+  wake starts from the un-nulled offset, the specification's 10 mV over the
+  loop's residual ratio at the corner (Link model, section Wake).
 
 Model
 -----

@@ -336,7 +336,9 @@ Every block works at every crossed corner. One figure misses its limit at
 all six:
 
 - The bandwidth of rx_la is 489 to 527 MHz against the budget of 600 MHz,
-  and 439 to 615 MHz at the locked corners (la_ac, doc/la_edge.rst). The
+  and 438 to 614 MHz at the locked corners (la_ac, doc/la_edge.rst). With
+  the offset_fast switch in rx_la, la_ac alone at the six crossed corners
+  gives 488 to 526 MHz (schematic). The
   delay stage between stages 1 and 2 makes its delay with the pole at its
   output, so the bandwidth fell with the t_data that the sampling phase
   needs. Before the stage was added the crossed corners gave 599 to

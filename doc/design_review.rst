@@ -184,11 +184,14 @@ Second review
      - Breaks the wake row in silicon while the model passes.
      - Speed the loop up during WAKE, and start the model's wake case from
        the un-nulled offset measured with mismatch.
-     - The logic asserts offset_fast through WAKE, but rx_la has no input for
-       it, so the loop keeps its normal time constant (``wake_fast_loop`` in
-       ``signoff/pending``). Row ``wake`` on bench ``model``, which releases
-       rx_la from pd in transistors and starts from a 10 mV un-nulled offset,
-       gives 4.1 to 29.1 word clocks over the five corners, worst at ss_cold.
+     - ``offset_fast`` shorts most of each loop strip in rx_la, and la_ac
+       gives a loop 9.3 to 9.6 times faster at every corner (schematic).
+       Row ``wake`` on bench ``model`` releases rx_ctle, rx_la, rx_edge and
+       the sampler from pd in transistors with ``offset_fast`` high and
+       starts from the un-nulled offset, the specification's 10 mV over the
+       loop's residual ratio (45.9 mV at tt). ``signoff sim`` gave 8.1 word
+       clocks at tt and 29.1 at ss_cold, where the bias settles in 425 ns.
+       The other corners were not run on the row.
    * - 16
      - The offset loop nulls the output, not the mid tap or the slicer, so a
        10 mV offset there narrows isolated bits of one polarity by 0.032 UI.
@@ -383,8 +386,8 @@ Review of the landed slice
 With the oscillator drawn, the circuits and the link model were read again
 with the figures of a clean-clone CI run and the rings' frequencies in the
 model's block runs on the extraction. The logic's findings of the same
-reading are L1 to L5 above. C3 to C6 are repaired or recorded here. C1, C2
-and M1 to M3 are open, each with its row in ``signoff/pending``.
+reading are L1 to L5 above. C2 to C6 and M2 are repaired or recorded here.
+C1, M1 and M3 are open, each with its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -407,8 +410,11 @@ and M1 to M3 are open, each with its row in ``signoff/pending``.
      - The logic asserts ``offset_fast`` through WAKE, but rx_la has no such
        input and the lane does not route it.
      - The wake runs at the loop's normal time constant.
-     - Open: a PMOS switch across part of each loop resistor.
-     - ``signoff/pending``, ``wake_fast_loop``.
+     - A pfet across 410 µm of each 450 µm loop strip, gated through an
+       inverter inside rx_la, and the lane routes ``offset_fast``.
+     - la_ac with ``offset_fast`` low and high at every corner (time
+       constant 0.26 to 0.40 µs against 27 to 43 ns, schematic), and the
+       model's wake run, which raises ``offset_fast`` at the release.
    * - C3
      - The ring runs loaded ck with 35 fF and dly with 4 fF, and the gating
        run, with the sampler, the demux and rx_edge on the ring, gave
@@ -472,8 +478,15 @@ and M1 to M3 are open, each with its row in ``signoff/pending``.
      - The wake run starts from the nulled offset (10 mV) rather than the
        un-nulled one (about 46 mV).
      - The wake row misses the loop's settling.
-     - Open: the wake from an un-nulled offset.
-     - ``signoff/pending``, ``wake_unnulled_start``.
+     - The wake run starts from the specification's 10 mV over the loop's
+       residual ratio at the corner, with rx_ctle in the run and each
+       powered-down block on its own supply. The slice's offset decays to
+       what the loop leaves, 22.7 mV at tt, since the offset pair's range
+       stops the correction at about 23 mV (``offset_loop_range`` in
+       ``signoff/pending``). The BER table runs to 120 mV.
+     - Row ``wake`` (8.1 word clocks at tt, 29.1 at ss_cold). With the start
+       at 2000 mV and the normal time constant in a copy of the tt table,
+       the training gave 81.1 word clocks.
    * - M3
      - The eye-width comparison allows 20%, so a model eye of 1.0 UI against
        the lane's 0.905 to 0.944 UI passes at every corner.

@@ -414,6 +414,26 @@ Slicer DC sweep between latch solutions
   It now ramps the mid tap at 1 mV/ns in both directions and reads the
   present pair and tail.
 
+la_ac printed no noise
+  Since every run takes ``option klu``, la_ac's noise analysis stopped at
+  tt with "Noise simulation is not (yet) supported with 'option KLU'", the
+  deck went on without ``noise_in_mv``, and ``lumir.spice`` reported the
+  run as failed. The deck now sets ``.options sparse``.
+
+The offset loop leaves half of a large offset
+  The model's wake run (by hand at every corner, and in bench model at tt
+  and ss_cold, schematic) left 22.7 mV of a 45.9 mV offset at the CTLE
+  input at tt, and 11.8 to 26.8 mV of 41.0 to 48.8 mV over the corners,
+  where the small-signal residual of 0.21 to 0.24 gives 10 mV. Past about
+  12 mV at the CTLE input the output limits, and the offset pair, on 3 of
+  stage 1's 20 tail units, is steered fully (148 µA against 1 nA at tt, an
+  operating point of la_ac's circuit with 46 mV at the CTLE input), so the
+  correction stops at 18.8 mV (ss_cold) to 29.2 mV (ff_hot). Not fixed. A wider range needs more current in the offset
+  pair, which moves stage 1's gain and common mode and with them t_data and
+  the sampling phase. The model starts the wake from 45.9 mV and settles to
+  the run's own nulled offset (``offset_loop_range`` in
+  ``signoff/pending``).
+
 Link model (model)
 ------------------
 
@@ -686,6 +706,36 @@ Loaded ring 0.3% slow in the gating run
   settings). So the lane's ring runs about 0.26% slower than the trained
   code's figure, and the model, which takes its period from the gating
   run, follows the lane.
+
+Wake run held up before the release
+  With rx_ctle in the wake run and the offset applied by two sources tied
+  to rx_bias's ``vcm``, every time step of the 20 ns before the release
+  took about 30 Newton iterations, and the run took 19 CPU seconds at tt
+  against 7 s for the run without the CTLE. With the same sources on a
+  fixed 1.2 V the steps took two iterations. The offset is now a source in
+  series with each CTLE input, with the pads and rx_term on ``vcm`` as in
+  the lane, and the run takes 4 to 6 CPU seconds at the five corners.
+
+rx_edge's supply current rang on trap
+  At ss_cold the wake run's current into rx_edge alternated by 1% from one
+  2 ns step to the next long after the release, so its 1% settling never
+  ended. The run now integrates with gear, which was also about 10%
+  cheaper there.
+
+The wake's decay read on the wrong side
+  After the release the mid tap rises from zero through its nulled value
+  to a peak before it decays, and the decay measurement took the distance
+  at the release, on the other side, for the step. The fast time constant
+  read 2.4 ns at tt, and a sample just ahead of the input step did the same
+  to the normal one (0.26 ns). The step is now taken on the side where the
+  wave holds most of its area, and both crossings are interpolated.
+
+The bias ramp hid the fast decay
+  At ss_cold the bias settles 425 ns after the release, against a fast
+  time constant of about 40 ns, so the offset rose with the bias and never
+  overshot, and the decay was read on a 0.8 mV wiggle (21.5 ns). The input
+  offset now steps to zero and back after the bias has settled, and each
+  time constant is read on a step from zero correction.
 
 Simulator settings (schematic, rx_osc extracted)
 ------------------------------------------------

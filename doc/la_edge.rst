@@ -32,7 +32,14 @@ resistance cost 5 dB of chain gain at ff_hot.
   pair whose drains are the mid tap. A short 20 µm head strip sits next to
   the output, so the body's parasitic capacitance is not on the output node.
   The DC loop gain is about 4, so the loop leaves about a fifth of a held
-  input offset.
+  input offset that keeps the output linear. A larger offset limits the
+  output and steers the offset pair fully, and the correction stops at
+  about 23 mV at the CTLE input at tt (Link model, section Wake).
+- While ``offset_fast`` is high (WAKE), a pfet (1/0.15 µm) shorts 410 µm of
+  each strip, and the 20 µm head and the 20 µm left set a time constant
+  about nine times shorter. The strip sits at the output common mode, near
+  1.4 V, so the switch is a pfet, driven through an inverter inside rx_la.
+  Off, its gate sits 0.4 V above its channel.
 - pd high disconnects the tail gates from nbias and grounds them.
 
 The benches bias the amplifier from rx_bias. Its constant-gm current tracks
@@ -139,7 +146,8 @@ Without ``--cells`` the command includes every cell under circuits/.
    * - la_ac
      - rx_la, rx_bias, rx_sampler, rx_edge
      - operating point, AC gain and bandwidth, noise, a held 10 mV input
-       offset, power-down current
+       offset, power-down current, and the loop's corner and held offset
+       again with ``offset_fast`` high
    * - la_tran
      - rx_la, rx_bias, rx_sampler, rx_edge
      - PRBS7 at 100 and 300 mVppd, mid-tap to output delay, output swing
@@ -263,27 +271,45 @@ only in part.
      - 11.2
      - 11.4
    * - -3 dB bandwidth (MHz), at least 600
-     - 513
-     - 439
-     - 458
-     - 615
-     - 572
+     - 512
+     - 438
+     - 457
+     - 614
+     - 571
    * - Loop time constant (µs), at least 0.22
      - 0.323
-     - 0.398
-     - 0.348
-     - 0.261
+     - 0.399
+     - 0.349
+     - 0.262
      - 0.339
    * - Droop over 11.2 ns (%)
      - 3.4
      - 2.8
      - 3.2
      - 4.2
-     - 3.3
+     - 3.2
+   * - Loop time constant with ``offset_fast`` high (ns)
+     - 34.2
+     - 42.8
+     - 37.5
+     - 27.3
+     - 35.6
+   * - Normal over fast time constant
+     - 9.46
+     - 9.32
+     - 9.32
+     - 9.57
+     - 9.53
+   * - Droop over 11.2 ns with ``offset_fast`` high (%)
+     - 27.9
+     - 23.0
+     - 25.8
+     - 33.6
+     - 27.0
    * - Input-referred noise (mVrms)
      - 0.136
      - 0.151
-     - 0.130
+     - 0.129
      - 0.127
      - 0.146
    * - VDD minus mid-tap common mode (V)
@@ -300,7 +326,7 @@ only in part.
      - 0.495
    * - Held 10 mV input offset left at the output (%)
      - 22.0
-     - 23.6
+     - 23.5
      - 22.2
      - 20.7
      - 24.7
@@ -318,8 +344,8 @@ only in part.
      - 0.0940
 
 The gain is 30.6 to 32.1 dB, and the bandwidth misses the 600 MHz budget at
-four corners (439 MHz at ss_hot, 458 MHz at ss_cold, 513 MHz at tt and
-572 MHz at ff_hot). Only ff_cold meets it, with 615 MHz. The delay stage
+four corners (438 MHz at ss_hot, 457 MHz at ss_cold, 512 MHz at tt and
+571 MHz at ff_hot). Only ff_cold meets it, with 614 MHz. The delay stage
 adds its delay through a pole at its output, so the bandwidth fell with the
 t_data that the sampling phase needs, from 618 to 856 MHz before the stage
 was added. Restoring it would shorten t_data and move φ, so it is kept as a
@@ -332,6 +358,18 @@ stage draws 0.5 mA. The closed offset loop's time constant is 0.26 to
 
 The time constant is that of the closed loop, 1/(2π f) at the lower -3 dB
 corner, and the droop is 1 - exp(-11.2 ns/τ).
+
+With ``offset_fast`` high the time constant is 27 to 43 ns, 9.3 to 9.6 times
+shorter than in operation at every corner, and the held offset is the same
+to four digits, since the switch is outside the DC path. Against the same
+deck on rx_la without the switch, the figures with ``offset_fast`` low moved
+by at most 0.2%: the time constant by +0.17 to +0.19%, the bandwidth by -0.13
+to -0.17% (the switch's junctions load the output through the head), the
+gain by less than 0.005 dB, the held offset by about -0.01 points and the
+power-down current by at most 26 pA (ff_hot). The power and the common modes
+did not move. The fast loop's droop of 23
+to 34% holds only during WAKE. The model's BER table is built on the normal
+loop and does not carry it.
 
 .. list-table:: la_tran, mean delay from the mid-tap crossing to the output crossing over 60 edges, and output swing (schematic)
    :header-rows: 1

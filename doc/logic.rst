@@ -678,7 +678,7 @@ Results
 Every figure below is from ``make logic`` on ``tests/cases/slice_tt.json``,
 the link model's table at tt (schematic block runs and the model). The bench
 has no corner of its own. It ran 16 cases with 125 checks and no failure, in
-202 CPU seconds on Icarus 13.
+285 CPU seconds on Icarus 13.
 
 .. list-table::
    :header-rows: 1
@@ -688,14 +688,14 @@ has no corner of its own. It ran 16 cases with 125 checks and no failure, in
      - Result
    * - cold
      - cold training, then two windows in TRACK, registers and overrides
-     - trained in 135.1 µs from the end of reset (TRAIN_TIME 8436 cycles), DAC
-       code 73 at +0.085%, CTLE code 4 (pass map 11111110), target 5124 against
-       5124.0, no errored word, gate_en low through ACQUIRE, done two clk10
+     - trained in 118.7 µs from the end of reset (TRAIN_TIME 7407 cycles), DAC
+       code 50 at -0.027%, CTLE code 4 (pass map 11111100), target 5134 against
+       5134.1, no errored word, gate_en low through ACQUIRE, done two clk10
        cycles after the result, ctle_code from 7 to 4 in one step
    * - positions
-     - 625 MHz at k/16 of the step above code 73, k = 0 to 15
+     - 625 MHz at k/16 of the step above code 50, k = 0 to 15
      - the nearer code at all 16, and at k = 8, where both are equally near,
-       code 73; final errors from -0.302% to +0.264%
+       code 50; final errors from -0.285% to +0.249%
    * - range_top
      - f(127) = 620 MHz
      - FAIL with timeout and ACQUIRE recorded
@@ -704,8 +704,9 @@ has no corner of its own. It ran 16 cases with 125 checks and no failure, in
      - FAIL with timeout and ACQUIRE recorded
    * - wrong_step3
      - the ring counts 8% slow in step 3, then 8% fast
-     - slow: the decision flips and the final window at code 80 (+4.2%) ends in
-       FAIL with ACQUIRE recorded. Fast: the decision holds, code 73 at +0.085%
+     - slow: the decision holds, code 50 at -0.027%. Fast: the decision flips
+       and the final window at code 48 (-1.30%) ends in FAIL with ACQUIRE
+       recorded
    * - silent_line
      - all-zero words from reset
      - no code passes the sweep, FAIL with timeout and EQUALISE recorded, done
@@ -713,10 +714,10 @@ has no corner of its own. It ran 16 cases with 125 checks and no failure, in
    * - slicer_noise
      - 200 µs of random words and a disturbed clk4 in TRACK, then data, then
        noise into idle and a wake
-     - 12020 errored words, the code stays at 73, and the wake takes 6.1 word clocks
+     - 12006 errored words, the code stays at 50, and the wake takes 8.1 word clocks
    * - idle_drift
      - 2 ms of IDLE while f(code) rises 4%, then a wake
-     - the code follows from 73 to 67 in idle, the wake takes 6.1 word clocks,
+     - the code follows from 50 to 44 in idle, the wake takes 8.1 word clocks,
        and the CTLE code is kept
    * - wake_silent
      - the line falls silent during idle
@@ -726,42 +727,43 @@ has no corner of its own. It ran 16 cases with 125 checks and no failure, in
      - -40 to 105 °C while tracking, starting near the top of the range
      - trained at code 120 at -40 °C, within one code of the nearest while in
        range, no end flag until the range runs out, then code 127 with
-       range_high set and the ring counted 3.54% slow there
+       range_high set and the ring counted 1.78% slow there
    * - lost_flag
      - clk4 runs 2% fast in TRACK, then a start mid-window
-     - lost set, code unchanged, and the start trains again to code 73
+     - lost set, code unchanged, and the start trains again to code 50
    * - mid_step
      - 625 MHz midway between codes 70 and 71, 20 windows at constant
        temperature
-     - code 70 throughout, -0.319%, band 19 counts against trk counts 16 and
-       17 from the target
+     - code 70 throughout, -0.242%, band 15 counts against trk counts 12 and
+       13 from the target
    * - low_end
-     - 625 MHz midway between codes 1 and 2 (step 0.84%) at 105 °C, 10 windows,
+     - 625 MHz midway between codes 1 and 2 (step 0.92%) at 105 °C, 10 windows,
        then cooling to 27 °C
-     - code 2 throughout the 10 windows (+0.420%, band 24 counts), within one
+     - code 1 throughout the 10 windows (-0.460%, band 27 counts), within one
        code of the nearest while cooling, then code 0 with range_low set and
-       the ring counted 2.58% fast there
+       the ring counted 2.60% fast there
    * - short_idle
      - 5 µs of idle inside a tracking window, then a wake
      - the window across the idle ends in TRACK and lost stays clear
    * - dac_override
      - 1 ms of dac_override at the trained code + 3, then release
-     - the tracked code holds at 73, no range flag, lost clear
+     - the tracked code holds at 50, no range flag, lost clear
    * - reset_order
      - word_rst_n and trk_rst_n against demux_rst and pdr through a training,
        an idle and a restart
      - every release one cycle ahead (three of demux_rst, two of pdr), no late
        assertion
 
-The wake is short because the table's bias settles in 49 ns, and its
-un-nulled offset (10 mV) already leaves the words error-free at the trained
-codes. The 6.1 word clocks are the two ref_clk cycles from the register write
-to pd, the 49 ns of bias settling and the start of the next word. The demux
-starts one ref_clk cycle after pd, inside the bias settling, so the wake is
-the same as with the demux released on the edge of pd.
+The wake is short because the table's bias settles in 95 ns, and at the
+trained codes the estimate stays below 10^-38 for offsets up to 60 mV, so the
+un-nulled 45.9 mV, which decays to 22.7 mV, leaves the words error-free. The
+8.1 word clocks are the two ref_clk cycles from the register write to pd, the
+95 ns of bias settling and the start of the next word. The demux starts one
+ref_clk cycle after pd, inside the bias settling, so the wake is the same as
+with the demux released on the edge of pd.
 
-``make train`` gives DAC code 73, CTLE code 4, a cold training of 135.1 µs and
-a wake of 6.1 word clocks on the same table. Its one check fails unless the
+``make train`` gives DAC code 50, CTLE code 4, a cold training of 118.7 µs and
+a wake of 8.1 word clocks on the same table. Its one check fails unless the
 training reaches TRACK and the wake returns to it.
 
 Checks shown to fail

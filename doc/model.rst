@@ -208,6 +208,146 @@ error is the band's. At ff_cold the first band is the long counts' step at
 code 18 plus 3 counts (25 counts, 0.49%), and the ring drifts to the band's
 edge before the first step, which leaves 0.005% to the row.
 
+Wake
+----
+
+IDLE powers down the CTLE, the LA, rx_edge, the gated ring, the sampler and
+the demux, and the LA's offset loop loses its correction there. WAKE raises
+``offset_fast`` with the release of pd, which shorts most of the loop's
+strips (Limiting amplifier and edge slicer, section rx_la), and lowers it
+once the words are clean. The logic's testbench gives the slice an
+input-referred offset at the CTLE input of
+
+    V_os(t) = V_n + (V_u − V_n) · exp(−(t − t_b)/τ)
+
+after the bias settling t_b, and V_u before it. τ is the fast time constant
+while ``offset_fast`` is high and the normal one after it, with the loop's
+progress kept as an equivalent time (Training and tracking logic, section
+Testbench). An offset beyond the BER table's last column (120 mV) reads as an
+error rate of 0.5.
+
+The un-nulled offset V_u is the specification's 10 mV over the loop's
+residual ratio r at the corner, the offset that a linear loop would null to
+the limit. r is the mid tap's gain at 1 kHz over its gain at 30 MHz in the
+front-end run (0.218 at tt, so V_u is 45.9 mV). The wake run applies V_u at
+the CTLE input and reads the offset as the mid tap over the CTLE's DC gain
+and the mid tap's gain at 30 MHz:
+
+- t_b is the latest time after the release from which each of the supply
+  currents of rx_ctle, rx_la and rx_edge stays within 1%. rx_edge's current
+  follows the mid tap, so its settling holds part of the offset's decay. It
+  is the latest at every corner but ss_cold, where rx_la's is.
+- V_n is the offset at 1 µs, with ``offset_fast`` still high.
+- The fast and the normal time constant are read from 80% to 20% of the
+  decay after the offset steps from zero back to V_u at 1.3 µs and at
+  1.9 µs, each from zero correction as at a wake. After the release the
+  bias ramp at the slow corners is slower than the fast loop and hides its
+  decay.
+
+The gated ring and its replica are static CMOS starved from rx_dac, which
+stays on through IDLE, and the demux is static CMOS held in reset, so none of
+them has a bias to settle and they are left out. The sampler is in the run
+as the LA's load. Its tail is ck, held low, so it draws leakage only and is
+not settled.
+
+The loop does not null V_u to 10 mV. The output limits once the offset at
+the CTLE input passes about 12 mV, and the offset pair, on 3 of stage 1's
+20 tail units, is then steered fully (148 µA against 1 nA at tt with
+46 mV, an operating point of la_ac's circuit). The correction stops there,
+so the run leaves 11.8 to 26.8 mV of V_u over the corners. The slice
+parameters take V_n from the run, not the limit.
+
+Bench model prints the wake run's figures beside ``wake_word_clocks``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``offset_unnulled_mv``
+     - V_u, at the CTLE input
+   * - ``offset_nulled_mv``
+     - V_n, what the loop leaves of V_u
+   * - ``bias_settle_ns``
+     - t_b after the release
+   * - ``offset_tau_wake_us``
+     - time constant with ``offset_fast`` high
+   * - ``offset_tau_us``
+     - time constant with ``offset_fast`` low
+
+We ran the wake at every corner by hand (``blocks.frontend_run`` and then
+``blocks.wake_run`` on the header and cells that ``parameters.corner_files``
+writes, schematic blocks), and bench model at tt and ss_cold with ``signoff
+sim signoff/lumir.toml model --corner CORNER``. The bench's wake figures at
+tt and ss_cold are the same as those by hand. The other corners were not run
+on the bench.
+
+.. list-table:: Wake run (schematic) and row ``wake`` (model)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Residual ratio r
+     - 0.218
+     - 0.234
+     - 0.219
+     - 0.205
+     - 0.244
+   * - V_u (mV)
+     - 45.9
+     - 42.8
+     - 45.7
+     - 48.8
+     - 41.0
+   * - V_n (mV)
+     - 22.7
+     - 17.7
+     - 26.8
+     - 26.5
+     - 11.8
+   * - t_b (ns)
+     - 95
+     - 130
+     - 425
+     - 79
+     - 161
+   * - Time constant, ``offset_fast`` high (ns)
+     - 41.0
+     - 52.5
+     - 42.2
+     - 32.8
+     - 44.9
+   * - Time constant, ``offset_fast`` low (µs)
+     - 0.385
+     - 0.479
+     - 0.389
+     - 0.312
+     - 0.422
+   * - Wake (word clocks), at most 64
+     - 8.1
+     - not run
+     - 29.1
+     - not run
+     - not run
+
+The two time constants are 9.1 to 9.5 times apart, as in la_ac, and each is
+11 to 26% longer than la_ac's small-signal figure, since a step of this size
+limits the output. The correction that the loop reaches is V_u − V_n,
+18.8 mV at ss_cold to 29.2 mV at ff_hot. At ss_cold the wake is the
+register write and the bias settling (425 ns), and the offset adds nothing.
+
+Two runs show the row and the run failing. With the start at 2000 mV and the
+normal time constant in place of the fast one, in a copy of the tt table run
+through ``lumir.train``, the wake took 81.1 word clocks. At 1000 mV it took
+64.1 with the normal time constant and 14.1 with the fast one. With
+``offset_fast`` held low in a copy of the tt wake deck, the decay after
+1.3 µs runs past its 300 ns window and the wake run stops with an error, so
+bench model fails.
+
 Parameters and runs
 -------------------
 
@@ -254,12 +394,14 @@ Parameters and runs
        the divider (``xosc.xtrack.ckt``), over the same four cycles as ck.
    * - drift per kelvin
      - ``ring`` at the nearest code, 10 K above the corner (bench model only)
-   * - bias settling, offset loop time constants
-     - ``wake``: rx_la with its loads released from pd while rx_bias stays
-       on, as after idle, with 10 mV at the LA input, which is reversed
-       after 3 µs. The bias has settled when the LA's supply current stays
-       within 1%, and the time constants are read from the mid tap's decay
-       on release and after the reversal.
+   * - bias settling, un-nulled and nulled offset, offset loop time constants
+     - ``wake``: rx_bias, the pads and rx_term on a quiet line, rx_ctle
+       (code 0), rx_la, rx_edge and rx_sampler, each block on its own
+       supply. pd falls and ``offset_fast`` rises 20 ns in, with rx_bias on.
+       A source in series with each CTLE input holds the un-nulled offset
+       until 1 µs, then steps it to zero, back at 1.3 µs, to zero at 1.6 µs
+       and back at 1.9 µs, where ``offset_fast`` falls. The run ends at
+       4.4 µs (section Wake).
 
 The ring curve is log f against log I(code), with I(code) = (88 + c mod 16)
 (13/11)^(c div 16) from the DAC's design, through the runs, and corrected to
@@ -294,7 +436,7 @@ run 0 to 7, as with the full block runs.
 The slice parameters for the logic's bench at tt are generated by
 ``build/venv/bin/python -m lumir.model.parameters --corner tt --out
 tests/cases/slice_tt.json`` (``make slice-tt``). Their BER table covers the
-eight CTLE codes, ring errors from −3 to +3% and offsets from 0 to 40 mV, the
+eight CTLE codes, ring errors from −3 to +3% and offsets from 0 to 120 mV, the
 worse of either sign.
 
 Results
@@ -509,10 +651,10 @@ lowest estimate is at CTLE code 3, with an eye 0.990 UI wide and 1431 mV
 high, first-bit phases of 0.720 to 0.726 UI and an estimate of 10^-10.25,
 the worst of the three offsets.
 
-The offset loop is not faster on wake than in operation (0.30 against
-0.31 µs at tt), so the slice parameters carry the same time constant for
-both. The un-nulled offset is set to the specification's 10 mV limit, since
-a schematic run has no mismatch.
+The bias settling and the offset loop's time constants in the block table
+above came from a wake run that released rx_la alone from 10 mV at its input,
+before rx_la had its ``offset_fast`` switch. The present wake run is in
+section Wake.
 
 First-bit phase against the lane
 --------------------------------
@@ -663,7 +805,8 @@ Cost
 
 The block runs of one corner take about 5 CPU minutes: five ring runs of 15
 to 25 s, the drift run, the gating run (about 105 s), the front-end, noise,
-sampler and wake runs (about 30 s together) and, in bench model, the ring at
-the trained code. The ring runs need 12 ns of settling each for the DAC's
-decoupling. The BER table of the slice parameters adds about 30 s of Python.
+sampler and wake runs (about 30 s together, the wake run 4 to 6 s) and, in
+bench model, the ring at the trained code. The ring runs need 12 ns of
+settling each for the DAC's decoupling. The BER table of the slice parameters takes 5.6 CPU seconds of
+Python at tt with its offsets to 120 mV, against 3.7 s to 40 mV.
 The two tracking sweeps add less than 0.1 s.

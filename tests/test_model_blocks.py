@@ -180,7 +180,7 @@ def test_wake_offset_steps():
 
 
 def wake_waves(start=0.046, nulled=0.023, gain=4.5, tau_fast=40e-9, tau=0.38e-6):
-    """The wake run as a single-pole loop on each step of wake_offset_steps, with the LA's supply last to settle."""
+    """The wake run as a single-pole loop on each offset step, with the LA's supply last to settle."""
     time = np.arange(0, blocks.WAKE_STOP, 1e-9)
     offset = np.zeros(time.size)
     after = lambda at: np.maximum(time - at, 0)

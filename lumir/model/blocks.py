@@ -724,12 +724,16 @@ OFFSET_LIMIT = 10e-3              # V at the CTLE input, the specification's cha
 LOOP_REFERENCE_HZ = 30e6          # mid band, above the offset loop and below the LA's poles
 WAKE_SUPPLIES = {"ctle": "vctle", "la": "vla", "edge": "vedge"}
 WAKE_RELEASE = 20e-9              # pd falls and offset_fast rises together, as the logic enters WAKE
-WAKE_CLEAR = 1.0e-6               # the input offset steps to zero and back, so the loop starts
-WAKE_FAST = 1.3e-6                # each time constant from zero correction, as at a wake
-WAKE_CLEAR_AGAIN = 1.6e-6
-WAKE_SLOW = 1.9e-6                # offset_fast falls as the offset steps back
-WAKE_STOP = 4.4e-6
 WAKE_EDGE = 1e-9
+WAKE_STOP = 4.4e-6
+
+# OFFSET STEPS
+# The input offset steps to zero and back twice, so each time constant is read from zero
+# correction, as at a wake. offset_fast falls at WAKE_SLOW.
+WAKE_CLEAR = 1.0e-6
+WAKE_FAST = 1.3e-6
+WAKE_CLEAR_AGAIN = 1.6e-6
+WAKE_SLOW = 1.9e-6
 
 
 def wake_offset_steps(start):
@@ -854,7 +858,7 @@ def decay_time_constant(time, wave, start, stop):
         crossings.append(t[k - 1] + (excess[k - 1] - level) / (excess[k - 1] - excess[k]) * (t[k] - t[k - 1]))
     tau = (crossings[1] - crossings[0]) / np.log(4.0)
     if t[-1] - crossings[1] < 2 * tau:
-        raise BlockError("the window ends within two time constants of the 20% crossing, so the decay's end is not known")
+        raise BlockError("the window ends within two time constants of the decay's 20% crossing")
     return float(tau)
 
 
@@ -870,7 +874,7 @@ def wake_figures(time, waves, start, gain):
     if not start > 0 or not gain > 0:
         raise BlockError("the wake run needs a positive offset and gain")
     supplies = {name: waves[name] for name in WAKE_SUPPLIES}
-    bias, _ = latest_settling(time, supplies, WAKE_RELEASE, WAKE_CLEAR, 0.01)
+    bias, _ = latest_settling(time, supplies, WAKE_RELEASE, WAKE_CLEAR - 50e-9, 0.01)
     offset = waves["mid"] / gain
     return {
         "bias_settle_s": max(bias, 1e-9),

@@ -30,6 +30,16 @@ def test_train_codes_rejects_a_short_result(monkeypatch, tmp_path):
         bench.train_codes(tmp_path / "slice.json", tmp_path)
 
 
+def test_wake_figures_in_the_units_printed():
+    from lumir.model import blocks
+
+    found = bench.wake_figures(blocks.BlockFigures(corner="tt", bias_settle_s=95e-9, offset_unnulled_v=45.9e-3,
+                                                   offset_nulled_v=22.7e-3, offset_tau_wake_s=41e-9,
+                                                   offset_tau_s=0.385e-6))
+    assert found == pytest.approx({"offset_unnulled_mv": 45.9, "offset_nulled_mv": 22.7, "bias_settle_ns": 95.0,
+                                   "offset_tau_wake_us": 0.041, "offset_tau_us": 0.385})
+
+
 def test_link_figures_report_the_worst_case():
     figures = bench.link_figures(parameters(), 7, 0.1, BITS)
     cases = [figures[f"log10_ber_{name}"] for name in ("nominal", "plus10mv", "minus10mv")]

@@ -37,12 +37,24 @@ def test_link_figures_report_the_worst_case():
     assert figures["model_phase_min_ui"] <= figures["model_phase_max_ui"]
     assert 0 < figures["model_eye_width_ui"] <= 1
     assert figures["worst_margin_run_bits"] >= 1
+    assert 0 < figures["gap_margin_ui"] < 1
+    assert figures["gap_margin_run_bits"] >= 1
+    assert figures["log10_ber_lost_clock"] <= figures["log10_ber_nominal"]
 
 
 def test_link_figures_fail_on_a_lost_clock():
     figures = bench.link_figures(parameters(least_gap=3.2e-9), 7, 0.0, BITS)
     assert figures["log10_ber_long"] == pytest.approx(math.log10(0.5))
     assert figures["worst_margin_ui"] == -math.inf
+    assert figures["gap_margin_ui"] == -math.inf
+
+
+def test_gap_figures_of_the_gating_run():
+    found = bench.gap_figures({"least_gap": 242.9e-12, "failed_gap": 180.5e-12})
+    assert found == {"least_gap_ps": pytest.approx(242.9), "failed_gap_ps": pytest.approx(180.5)}
+    for gating in ({}, {"least_gap": 242.9e-12}, {"failed_gap": 180.5e-12}):
+        with pytest.raises(bench.BenchError):
+            bench.gap_figures(gating)
 
 
 def test_figures_report_prints_and_plots(tmp_path):
@@ -94,7 +106,8 @@ def bench_without_runs(monkeypatch, sliced):
     def trained_link(channel, corner, header, netlist, vdd, folder, search=True, drift=False):
         assert drift
         sliced.save(Path(folder) / "slice.json")
-        return result, parameters(), blocks.BlockFigures(corner=corner)
+        return result, parameters(), blocks.BlockFigures(corner=corner, gating={"least_gap": 242.9e-12,
+                                                                                 "failed_gap": 180.5e-12})
 
     # no netlist is read, so a clone without the extraction runs it too
     monkeypatch.setattr(bench.spice, "bench_files",

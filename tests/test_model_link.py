@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import numpy as np
@@ -231,16 +232,125 @@ def test_bit_error_of_a_known_case():
     assert 10 ** found.log10_error[found.position == 1] == pytest.approx(expected_second, rel=1e-6)
 
 
+def margins_of(left, right, runs, gaps=None, positions=None):
+    n = len(left)
+    gaps = np.ones(n) if gaps is None else np.array(gaps, dtype=float)
+    positions = np.zeros(n, int) if positions is None else np.array(positions)
+    return ber.Margins(np.array(runs, dtype=int), positions, np.array(left, dtype=float),
+                       np.array(right, dtype=float), np.ones(n), np.ones(n), np.ones(n), 1.0, np.zeros(n),
+                       gaps, np.ones(n), np.full(n, -np.inf))
+
+
 def test_worst_margin_in_both_orders():
-    def margins(left, right, runs):
-        n = len(left)
-        return ber.Margins(np.array(runs), np.zeros(n, int), np.array(left), np.array(right),
-                           np.ones(n), np.ones(n), np.ones(n), 1.0, np.zeros(n))
+    margins = margins_of
     assert ber.worst_margin(margins([0.5, 0.3], [0.4, 0.2], [3, 7]))[:2] == (0.2, 7)
     assert ber.worst_margin(margins([0.3, 0.5], [0.2, 0.4], [7, 3]))[:2] == (0.2, 7)
     assert ber.worst_margin(margins([0.1, 0.5], [0.4, 0.4], [2, 5]))[:2] == (0.1, 2)
     with pytest.raises(ValueError):
         ber.worst_margin(margins([], [], []))
+
+
+# LOST CLOCK
+
+def with_gap(runs, index, gap):
+    return [dataclasses.replace(run, gap=gap) if k == index else run for k, run in enumerate(runs)]
+
+
+def gap_sigma(bits):
+    jitter = ber.SPECIFICATION
+    return math.sqrt(2 * jitter.rj_ui ** 2 + jitter.ring_rj_ui ** 2 * bits / 7)
+
+
+@pytest.mark.parametrize("k", [2.0, 3.0, 5.0])
+def test_gap_tail_of_a_known_case(k):
+    p = parameters()
+    time, smp, runs = edges(p, UI)
+    jitter = ber.SPECIFICATION
+    for index in (0, 3):
+        bits = runs[index].bits
+        excess = jitter.dj_ui + ber.sinusoidal_ui(jitter, bits) + k * gap_sigma(bits)
+        found = ber.margins(p, time, smp, with_gap(runs, index, p.least_gap + excess * UI))
+        last = int(sum(run.bits for run in runs[:index + 1])) - 1
+        assert found.run[last] == bits and found.position[last] == bits - 1
+        assert found.gap_ui[last] == pytest.approx(k * gap_sigma(bits), abs=1e-9)
+        assert 10 ** found.log10_lost[last] == pytest.approx(4 * norm.sf(k), rel=1e-6)
+
+
+def test_gap_tail_grows_as_the_gap_shrinks():
+    p = parameters()
+    time, smp, runs = edges(p, UI)
+    tails = [ber.margins(p, time, smp, with_gap(runs, 0, p.least_gap + shift * UI)).log10_lost.max()
+             for shift in (0.20, 0.15, 0.12)]
+    assert tails[0] < tails[1] < tails[2]
+
+
+def test_a_lost_clock_counts_as_a_word():
+    p = parameters()
+    time, smp, runs = edges(p, UI)
+    found = ber.margins(p, time, smp, with_gap(runs, 0, p.least_gap - 0.5 * UI))
+    # the gap is short of least_gap by far more than the jitter, so the clock is surely lost
+    assert ber.LOST_CLOCK_BITS == 4
+    assert 10 ** found.log10_lost.max() == pytest.approx(4.0, rel=1e-9)
+    assert np.isfinite(found.log10_lost).sum() == len(runs)
+    assert np.all(np.isneginf(found.log10_lost[found.position != found.run - 1]))
+    rate = ber.log10_rate(found)
+    errors = np.sum(10 ** found.log10_error) + np.sum(10 ** found.log10_lost)
+    assert rate == pytest.approx(math.log10(errors / found.run.size), abs=1e-9)
+    assert 10 ** rate * found.run.size == pytest.approx(4.0, rel=1e-3)
+
+
+def test_a_hard_lost_run_keeps_its_half_and_adds_no_tail():
+    p = parameters()
+    time, smp, runs = edges(p, UI)
+    runs = [dataclasses.replace(run, lost=True) if k == 0 else run for k, run in enumerate(runs)]
+    found = ber.margins(p, time, smp, runs)
+    first = slice(0, runs[0].bits)
+    assert 10 ** found.log10_error[first] == pytest.approx(0.5)
+    assert np.all(np.isneginf(found.log10_lost[first])) and np.all(np.isneginf(found.gap_ui[first]))
+
+
+def test_worst_gap_in_both_orders():
+    # a run of two and a run of three, each with its gap margin on every bit
+    runs, positions = [2, 2, 3, 3, 3], [0, 1, 0, 1, 2]
+    half = [0.5] * 5
+    found = ber.worst_gap(margins_of(half, half, runs, [0.30, 0.30, 0.12, 0.12, 0.12], positions))
+    assert found == (pytest.approx(0.12), 3)
+    found = ber.worst_gap(margins_of(half, half, runs, [0.12, 0.12, 0.30, 0.30, 0.30], positions))
+    assert found == (pytest.approx(0.12), 2)
+    with pytest.raises(ValueError):
+        ber.worst_gap(margins_of([], [], []))
+
+
+def test_missing_or_garbled_gaps_raise():
+    p = parameters()
+    time, smp, runs = edges(p, UI)
+    for gap in (math.nan, math.inf, -math.inf):
+        with pytest.raises(link.LinkError):
+            ber.margins(p, time, smp, with_gap(runs, 2, gap))
+    for least in (0.0, -100e-12, math.nan, math.inf):
+        with pytest.raises(link.LinkError):
+            ber.margins(parameters(least_gap=least), time, smp, runs)
+    with pytest.raises(TypeError):
+        link.Run(start=0.0, stop=UI, bits=1, sign=1, samples=[0.5 * UI], lost=False)
+    with pytest.raises(ValueError):
+        ber.log10_rate(margins_of([], [], []))
+    with pytest.raises(ValueError):
+        ber.log10_lost_rate(margins_of([], [], []))
+
+
+def test_the_tail_alone_can_fail_the_estimate():
+    # least_gap moved up by hand to 0.15 UI short of the least gap in the pattern, so no clock is
+    # lost without jitter and the bits alone stay below 1e-12
+    bits = [1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 0, 1, 0, 1, 0, 0, 1, 1, 1, 1, 0]
+    p = parameters()
+    time, mid, smp = link.waveforms(p, bits, 7)
+    gaps = [run.gap for run in link.sampling_edges(p, time, mid, smp, UI)]
+    moved = parameters(least_gap=min(gaps) - 0.15 * UI)
+    rate, found = ber.estimate(moved, bits, 7)
+    assert not found.run[np.isneginf(found.gap_ui)].size
+    assert ber.log10_rate(dataclasses.replace(found, log10_lost=np.full(found.run.size, -np.inf))) < -12
+    assert rate > -12
+    assert ber.estimate(p, bits, 7)[0] < -12
 
 
 def test_sinusoidal_jitter_over_a_run():

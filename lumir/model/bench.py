@@ -82,8 +82,16 @@ def tracking_figures(slice_path, corner):
     return tracking.figures(cold, hot)
 
 
+def gap_figures(gating):
+    """The least release gap that still clocked an isolated bit in the gating run, and the largest that did not."""
+    missing = [name for name in ("least_gap", "failed_gap") if name not in gating]
+    if missing:
+        raise BenchError(f"the gating run gave no {' or '.join(missing)}")
+    return {"least_gap_ps": 1e12 * gating["least_gap"], "failed_gap_ps": 1e12 * gating["failed_gap"]}
+
+
 def link_figures(p, ctle_code, ring_error_pct, bits=None):
-    """Eye, phase, worst margin and the BER estimate of the trained link, every offset case."""
+    """Eye, phase, worst margin, least gap margin and the BER estimate of the trained link, every offset case."""
     bits = bits or parameters.pattern()
     figures = {}
     width, height = link.eye(p, bits, ctle_code)
@@ -109,6 +117,10 @@ def link_figures(p, ctle_code, ring_error_pct, bits=None):
             figures["worst_margin_ui"] = margin
             figures["worst_margin_run_bits"] = run
             figures["worst_margin_position"] = position
+            gap, gap_run = ber.worst_gap(worst[1])
+            figures["gap_margin_ui"] = gap
+            figures["gap_margin_run_bits"] = gap_run
+            figures["log10_ber_lost_clock"] = ber.log10_lost_rate(worst[1])
         if worst_overall is None or worst[0] > worst_overall:
             worst_overall = worst[0]
     figures["log10_ber_long"] = worst_overall
@@ -135,6 +147,7 @@ def run(corner, header, netlist, vdd, folder, channel="long"):
     trained = trained_ring(block_figures, int(result["dac_code"]), corner_of(corner, header, netlist, vdd), folder)
     figures["trained_freq_mhz"] = trained / 1e6
     figures["freq_error_pct"] = 100 * (trained / TARGET_HZ - 1)
+    figures.update(gap_figures(block_figures.gating))
     figures.update(link_figures(p, int(result["ctle_code"]), figures["freq_error_pct"]))
     try:
         figures.update(tracking_figures(folder / "slice.json", corner))

@@ -1,5 +1,6 @@
 """Per-bit timing and voltage margins, and the estimated bit error rate that they give."""
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -10,6 +11,9 @@ from lumir.model import link
 UI = link.UI
 Q_TARGET = 7.03                   # 1e-12
 LOG10_FLOOR = -40.0
+# A lost clock slips the 1:4 demux, so the rest of its word is read from the wrong bits. It is
+# counted as four bit errors, the whole word, which holds wherever the lost bit falls in it.
+LOST_CLOCK_BITS = 4
 
 
 @dataclass(frozen=True)
@@ -43,6 +47,9 @@ class Margins:
     volts: np.ndarray             # sampled signal on the bit's own side of the threshold
     volts_sigma: float
     log10_error: np.ndarray
+    gap_ui: np.ndarray            # the run's release gap beyond least_gap, after deterministic terms
+    gap_sigma_ui: np.ndarray
+    log10_lost: np.ndarray        # log10 of the bit errors of the run's lost clock, on its last bit
 
     @property
     def timing_ui(self):
@@ -71,8 +78,13 @@ def margins(p, time, smp, runs, jitter=SPECIFICATION):
     cycle = jitter.ring_rj_ui / np.sqrt(7)
     period = time[-1] + (time[1] - time[0])
 
-    run, position, start, stop, sign, sample, broken = [], [], [], [], [], [], []
+    if not (math.isfinite(p.least_gap) and p.least_gap > 0):
+        raise link.LinkError(f"a least release gap of {p.least_gap} s is not a gap")
+
+    run, position, start, stop, sign, sample, broken, gap = [], [], [], [], [], [], [], []
     for item in runs:
+        if not math.isfinite(item.gap):
+            raise link.LinkError(f"the run at {item.start * 1e9:.3f} ns has no release gap")
         failed = item.lost or len(item.samples) != item.bits
         for k in range(item.bits):
             run.append(item.bits)
@@ -82,8 +94,10 @@ def margins(p, time, smp, runs, jitter=SPECIFICATION):
             sign.append(item.sign)
             sample.append(np.nan if failed else item.samples[k])
             broken.append(failed)
+            gap.append(item.gap)
     run, position, sign = np.array(run), np.array(position), np.array(sign)
     start, stop, sample, broken = np.array(start), np.array(stop), np.array(sample), np.array(broken)
+    gap = np.array(gap)
 
     ring = cycle * np.sqrt(position + 1)
     left = (sample - start) / UI
@@ -96,7 +110,16 @@ def margins(p, time, smp, runs, jitter=SPECIFICATION):
     left = np.where(broken, -np.inf, left)
     right = np.where(broken, -np.inf, right)
     volts = np.where(broken, -np.inf, volts)
-    return Margins(run, position, left, right, ring, right_sigma, volts, noise, error)
+
+    # The release that clocks a run's last bit is timed from the run's left crossing and the
+    # next gate pulse from its right one, so the gap takes the right margin's jitter over the
+    # whole run. A run already broken counts every bit at one half and adds no tail.
+    gap_ui = (gap - p.least_gap) / UI - jitter.dj_ui - sinusoidal_ui(jitter, run)
+    gap_sigma = np.sqrt(2 * jitter.rj_ui ** 2 + (cycle * np.sqrt(run)) ** 2)
+    last = (position == run - 1) & ~broken
+    lost = np.where(last, np.log10(LOST_CLOCK_BITS) + _log10_tail(gap_ui / gap_sigma), -np.inf)
+    gap_ui = np.where(broken, -np.inf, gap_ui)
+    return Margins(run, position, left, right, ring, right_sigma, volts, noise, error, gap_ui, gap_sigma, lost)
 
 
 def _ring_period(ring_error_pct, data_ppm):
@@ -118,11 +141,27 @@ def estimate(p, bits, ctle_code, ring_error_pct=0.0, offset_v=0.0, jitter=SPECIF
         runs = link.sampling_edges(p, time, mid, smp, _ring_period(ring_error_pct, ppm), phase_shift,
                                    crossings)
         found = margins(p, time, smp, runs, jitter)
-        rate = _log10_sum(found.log10_error) - np.log10(found.log10_error.size)
-        rate = max(rate, LOG10_FLOOR)
+        rate = log10_rate(found)
         if worst is None or rate > worst[0]:
             worst = (rate, found)
     return worst
+
+
+def log10_rate(found):
+    """Bit errors over the bits of the pattern, lost clocks included, within the floor and one half."""
+    if found.run.size == 0:
+        raise ValueError("no bits to take a rate from")
+    errors = _log10_sum(np.concatenate((found.log10_error, found.log10_lost)))
+    return float(min(max(errors - np.log10(found.run.size), LOG10_FLOOR), np.log10(0.5)))
+
+
+def log10_lost_rate(found):
+    """The lost clocks' part of the rate alone, no floor."""
+    if found.run.size == 0:
+        raise ValueError("no bits to take a rate from")
+    if not np.isfinite(found.log10_lost).any():
+        return -math.inf
+    return float(_log10_sum(found.log10_lost) - np.log10(found.run.size))
 
 
 def worst_margin(found):
@@ -131,6 +170,15 @@ def worst_margin(found):
         raise ValueError("no bits to take a margin from")
     index = int(np.argmin(found.timing_ui))
     return float(found.timing_ui[index]), int(found.run[index]), int(found.position[index])
+
+
+def worst_gap(found):
+    """The run with the least release gap beyond least_gap, as (margin in UI, run length)."""
+    ends = np.flatnonzero(found.position == found.run - 1)
+    if ends.size == 0:
+        raise ValueError("no runs to take a gap margin from")
+    index = ends[int(np.argmin(found.gap_ui[ends]))]
+    return float(found.gap_ui[index]), int(found.run[index])
 
 
 def bathtub(p, bits, ctle_code, shifts_ui, ring_error_pct=0.0, offset_v=0.0, jitter=SPECIFICATION):

@@ -108,7 +108,8 @@ def report(p, dac_code, plots, out=print):
         out(f"# {label}; the BER cases add ring errors of +/-{bench.TRACKING_BAND_PCT}%")
         for name in ("model_eye_width_ui", "model_eye_height_mv", "model_phase_min_ui", "model_phase_max_ui",
                      "log10_ber_nominal", "log10_ber_plus10mv", "log10_ber_minus10mv", "log10_ber_long",
-                     "worst_margin_ui", "worst_margin_run_bits"):
+                     "worst_margin_ui", "worst_margin_run_bits", "gap_margin_ui", "gap_margin_run_bits",
+                     "log10_ber_lost_clock"):
             shown = "log10_ber_worst" if name == "log10_ber_long" else name
             out(f"{shown} = {values[name]:.4g}")
     out("bathtub: phase_ui log10_ber")

@@ -172,6 +172,7 @@ class Run:
     sign: int                     # +1 for ones
     samples: list                 # ck rising edges inside the run
     lost: bool                    # a release too close to the next pulse, so no clock
+    gap: float                    # last release to the next gate_n falling
 
 
 def edge_crossings(time, mid, later, name="sampler input"):
@@ -266,7 +267,8 @@ def sampling_edges(p, time, mid, smp, ring_period, phase_shift=0.0, crossings=No
                 runs.append(Run(start=crossings[previous], stop=crossings[index],
                                 bits=int(round((crossings[index] - crossings[previous]) / UI)),
                                 sign=int(directions[previous]),
-                                samples=[fall + p.t_ck + phase_shift for fall in falls], lost=lost))
+                                samples=[fall + p.t_ck + phase_shift for fall in falls], lost=lost,
+                                gap=since))
         release = new
     return runs[:count]
 

@@ -132,14 +132,34 @@ def test_release_of_the_ring(found):
     assert found["free_period"] == pytest.approx(UI, abs=1e-12)
 
 
-def test_least_release_gap(found):
-    # 0.80 and 0.65 UI bits are clocked, and the 0.50 UI bit's second pulse comes before its release
+def test_least_release_gap_is_bracketed(found):
+    # The ck pulse of an isolated bit lasts its gap plus T_SET. The 0.65 UI bit is the last one
+    # clocked (258 ps), the 0.60 UI bit falls 2 ps short of the clock-to-q time (178 ps), and the
+    # 0.50 UI bit's second pulse comes before its release.
     time, waves, start, isolated, _, releases = synthetic_run()
-    begin = isolated[1][0]
-    second = [entry for entry in releases if begin + 0.5 * UI < entry[0] < begin + 1.5 * UI]
+
+    def gap(width):
+        begin = isolated[blocks.ISOLATED_WIDTHS.index(width)][0]
+        return [entry for entry in releases if begin + 0.4 * UI < entry[0] < begin + 1.5 * UI][0][1]
+
     assert found["clock_to_q"] == pytest.approx(CLOCK_TO_Q, abs=2e-12)
-    assert found["least_gap"] == pytest.approx(second[0][1], abs=3e-12)
-    assert found["failed_gap"] <= 0.0
+    assert gap(0.60) + T_SET < CLOCK_TO_Q <= gap(0.65) + T_SET
+    assert found["least_gap"] == pytest.approx(gap(0.65), abs=3e-12)
+    assert found["failed_gap"] == pytest.approx(gap(0.60), abs=3e-12)
+    assert gap(0.55) < gap(0.60) and gap(0.50) is None
+
+
+def test_isolated_bits_follow_runs_of_four():
+    levels, times, isolated, stop = blocks.gating_pattern()
+    assert len(isolated) == len(blocks.ISOLATED_WIDTHS)
+    assert {0.60, 0.55} <= set(blocks.ISOLATED_WIDTHS)
+    for (begin, sign), width in zip(isolated, blocks.ISOLATED_WIDTHS):
+        at = times.index(begin)
+        assert levels[at] == sign and levels[at + 1] == -sign
+        assert times[at + 1] - begin == pytest.approx(width * UI)
+        assert levels[at - blocks.RUN:at] == [-sign] * blocks.RUN
+        assert begin - times[at - blocks.RUN] == pytest.approx(blocks.RUN * UI)
+    assert stop == pytest.approx(isolated[-1][0] + blocks.RUN * UI)
 
 
 def test_swing_of_the_runs(found):

@@ -399,7 +399,9 @@ def sampler_offset(time, q, ramp, ck, vdd):
 # GATING AND DATA DELAY
 
 PREAMBLE = [1, 0] * 4
-ISOLATED_WIDTHS = [0.80, 0.65, 0.50, 0.875, 0.95]  # the last two put pulses late in x1's low half
+# 0.875 and 0.95 put the next pulse late in x1's low half, and 0.60 and 0.55 bracket the least gap
+# between the clocked 0.65 and the lost 0.50.
+ISOLATED_WIDTHS = [0.80, 0.65, 0.50, 0.875, 0.95, 0.60, 0.55]
 # The lane's ceiling (lane.MAX_STEP_PS), because the model takes the ring period and the release
 # delays from this run and is held to the lane's first-bit phase.
 GATING_STEP = "tran 5p {stop:.4g} 0 25p"

@@ -466,8 +466,12 @@ and M1 to M3 are open, each with its row in ``signoff/pending``.
        DJ, RJ and SJ never remove one, and the estimate prints 1e-40 where
        the gap's tail is about 1e-10 to 1e-14.
      - An optimistic BER estimate.
-     - Open: the gap's tail in every run's margin.
-     - ``signoff/pending``, ``model_lost_clock_tail``.
+     - The gap's tail is in every run's margin with the right margin's
+       jitter terms, a lost clock counts as the four bits of its word, and
+       the gating run brackets the least gap with isolated bits of 0.60 and
+       0.55 UI (Link model, Lost clock). Open: with the tail, bench model
+       gives 10^-10.74 at tt, and ff_cold and ss_cold were not run.
+     - Row ``ber_long``, ``signoff/pending``, ``model_lost_clock_tail``.
    * - M2
      - The wake run starts from the nulled offset (10 mV) rather than the
        un-nulled one (about 46 mV).

@@ -88,7 +88,9 @@ before g_f and s = g_f − F:
 - Either release waits for gate_n. When x3 is high before g_r, x1 falls at
   g_r + t_hold.
 - A release less than the least release gap before the next g_f gives no
-  clock, and every bit of that run counts as an error.
+  clock, and every bit of that run counts as an error. This is the case
+  without jitter. Jitter can bring any release that close, which the
+  margins take as the gap's tail (below).
 
 ck rises t_ck after every release. For the first bit after an edge on a
 forced release, the phase from its crossing at the sampler input is
@@ -120,16 +122,38 @@ from the run's own crossings at the sampler input, c_L and c_R:
   output added in quadrature. The front-end noise is not compressed by the
   limiter, which overstates it away from the crossings.
 
+Each run also has a gap margin, taken once for its last bit. With g the time
+from the release that clocks that bit to the next g_f, and g_min the least
+release gap of the gating run, it is
+
+  (g − g_min)/UI − DJ − SJ_pp·|sin(π·n·f_SJ/f_B)|, with σ = √(2·0.015² + σ_ring²) UI
+
+and σ_ring = 0.003/√7 · √n. The release is timed from the run's left
+crossing and the pulse from its right one, so the gap carries the same terms
+as the right margin, with the ring's RJ over the whole run.
+
 The ring's own RJ is the budget's allocation of 0.003 UIrms over a run of
 seven bits, since ngspice's devices are silent in transient and no run
 measures it.
 
-A bit's error probability is the sum of the three Gaussian tails, and the
-estimate is the mean over the period, the worse of +200 and −200 ppm. DJ and
+A bit's error probability is the sum of the three Gaussian tails. The gap's
+tail is the probability that the run's last bit gets no ck edge. A lost clock
+slips the 1:4 demux, and the rest of the word is read from the wrong bits, so
+we count it as four bit errors, the whole word, which bounds the loss wherever
+the bit falls in its word. A run that already loses its clock without jitter
+keeps its count of one half for each bit and adds no tail. The estimate is the
+sum of the bits' errors and the lost clocks' errors over the bits of the
+period, the worse of +200 and −200 ppm, and never above one half. DJ and
 SJ are taken at their worst, not convolved. The rate is always an estimate
 and is printed with what it assumes. The bench reports the worst of the
 cases at 0, +10 mV and −10 mV input-referred offset (the specification's
 limit), each at the trained code's ring error and at ±0.5% (the tracking band).
+
+Beside the worst per-bit margin, the bench and ``make model`` print for the
+case without offset the least gap margin and its run (``gap_margin_ui``,
+``gap_margin_run_bits``) and the lost clocks' part of the estimate
+(``log10_ber_lost_clock``). Bench model also prints the gating run's least
+gap and failed gap (``least_gap_ps``, ``failed_gap_ps``).
 
 Tracking over temperature
 -------------------------
@@ -232,8 +256,9 @@ Parameters and runs
      - ``gating``: rx_bias, rx_la, rx_edge, rx_osc, rx_sampler and rx_demux
        driven at the LA input through 500 Ω with real edges, at the DAC code
        nearest 625 MHz, a 1010 preamble and isolated bits of 0.80, 0.65,
-       0.50, 0.875 and 0.95 UI after runs of four. The last two bring a
-       pulse late in x1's low half, where the lane's first bits fall. D(s)
+       0.50, 0.875, 0.95, 0.60 and 0.55 UI after runs of four. 0.875 and
+       0.95 bring the next pulse late in x1's low half, where the lane's
+       first bits fall, and 0.60 and 0.55 bracket the least gap. D(s)
        is the delay from g_f to x1 falling over every pulse that finds x1 low
        and is not held, as a table against s (releases within 10 ps of s are
        merged into their median). t_hold is the median of x1 falling less g_r over the
@@ -244,8 +269,10 @@ Parameters and runs
        rx_osc must keep those nets. When gate_n holds every forced release
        (P longer than the high half), the table holds one entry, the delay
        from g_f to x1 rising plus the free high half. An isolated bit counts as clocked
-       when its ck pulse lasts the clock-to-q time of the full bits, and the
-       least gap is the shortest release-to-pulse time of a clocked one.
+       when its ck pulse lasts the clock-to-q time of the full bits. The
+       least gap is the shortest release-to-pulse time of a clocked one, and
+       the failed gap the longest of one that was not, so the threshold lies
+       between them. The model takes the least gap, the safe end.
    * - f(code), tracking ring f(code)
      - ``ring``: rx_osc and rx_bias at codes 0, 64 and 127, then the code
        search of the oscillator notes (Gated oscillator and bias, Code
@@ -353,9 +380,10 @@ and the codes are the ones that the logic trained on it.
      - 4.1
 
 −40 is the floor of the estimate's arithmetic. At ss_hot and ss_cold the
-worst case is the −10 mV offset, on the last bit of a run of 7. The bathtub and jitter
-tolerance plots at tt and ss_cold (``make model CORNER=tt CH=long`` and
-``CORNER=ss_cold``) were made on the same circuits. The tables that follow
+worst case is the −10 mV offset, on the last bit of a run of 7. That table
+was run before the gap's tail entered the estimate (see Lost clock). The
+bathtub and jitter tolerance plots at tt and ss_cold (``make model CORNER=tt
+CH=long`` and ``CORNER=ss_cold``) were made on the same circuits. The tables that follow
 in this section were run on the circuits before the sampling-phase redesign
 and with the first release rule, and are kept as the record of that design.
 
@@ -514,6 +542,48 @@ The offset loop is not faster on wake than in operation (0.30 against
 both. The un-nulled offset is set to the specification's 10 mV limit, since
 a schematic run has no mismatch.
 
+Lost clock
+----------
+
+With the gap's tail and the gating run's seven isolated bits, bench model at
+tt (``signoff sim signoff/lumir.toml model --corner tt``, the model on
+schematic blocks with rx_osc extracted) misses the BER row. ff_cold and
+ss_cold were not run with the tail.
+
+.. list-table:: Lost clock at tt (bench model, model on schematic blocks with rx_osc extracted, long channel)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - Codes (DAC, CTLE)
+     - 50, 4
+   * - log10 BER estimate at 0, +10 and −10 mV
+     - −12.54, −14.19, −10.74
+   * - Lost clocks' part at 0 mV
+     - −12.54
+   * - Worst per-bit margin (UI), run
+     - 0.352, 2
+   * - Least gap margin at 0 mV (UI), run
+     - 0.144, 7
+   * - Least gap, failed gap (ps)
+     - 242.9 (0.65 UI bit), 148.7 (0.60 UI bit)
+
+The lost clocks decide the estimate in every case, and the bits alone stay
+at 10^-58 or below. The worst case is −10 mV with the ring 0.5% slow, where
+the least gap margin is 0.131 UI on a run of 7, with runs of 2 close behind.
+Their last release is the ring's own and comes 0.40 to 0.41 UI before the
+next g_f. The isolated bits of the period are at least 0.937 UI wide at the
+sampler input and keep at least 0.433 UI of gap, so they are not where the
+clock is lost.
+
+The gap is lost in the ring's least release gap, 243 ps (0.152 UI), taken
+from the 0.65 UI bit. The 0.60 UI bit's gap of 148.7 ps gave a ck pulse of
+265.5 ps against a clock-to-q time of 265.9 ps, so the threshold lies just
+above 148.7 ps and the least gap sits near the top of the bracket. With the
+same link parameters and the least gap set by hand, the estimate is −19.85
+at 148.7 ps, −13.10 at 215 ps and −11.80 at 230 ps, so the row is met for a
+least gap up to about 225 ps.
+
 First-bit phase against the lane
 --------------------------------
 
@@ -662,8 +732,12 @@ Cost
 ----
 
 The block runs of one corner take about 5 CPU minutes: five ring runs of 15
-to 25 s, the drift run, the gating run (about 105 s), the front-end, noise,
+to 25 s, the drift run, the gating run, the front-end, noise,
 sampler and wake runs (about 30 s together) and, in bench model, the ring at
 the trained code. The ring runs need 12 ns of settling each for the DAC's
 decoupling. The BER table of the slice parameters adds about 30 s of Python.
 The two tracking sweeps add less than 0.1 s.
+
+The gating run at tt (DAC code 50, rx_osc extracted) took 78 CPU s with five
+isolated bits and 104 s with seven. It runs in benches model, lane and short
+at every corner. Bench model took 309 CPU s at tt.

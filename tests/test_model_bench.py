@@ -49,12 +49,18 @@ def test_link_figures_fail_on_a_lost_clock():
     assert figures["gap_margin_ui"] == -math.inf
 
 
+GATING = {"least_gap": 149.1e-12, "kept_gap": 242.9e-12, "failed_gap": 148.7e-12, "clock_to_q": 265.9e-12}
+
+
 def test_gap_figures_of_the_gating_run():
-    found = bench.gap_figures({"least_gap": 242.9e-12, "failed_gap": 180.5e-12})
-    assert found == {"least_gap_ps": pytest.approx(242.9), "failed_gap_ps": pytest.approx(180.5)}
-    for gating in ({}, {"least_gap": 242.9e-12}, {"failed_gap": 180.5e-12}):
+    found = bench.gap_figures(GATING)
+    assert found == {"least_gap_ps": pytest.approx(149.1), "kept_gap_ps": pytest.approx(242.9),
+                     "failed_gap_ps": pytest.approx(148.7), "clock_to_q_ps": pytest.approx(265.9)}
+    for name in GATING:
         with pytest.raises(bench.BenchError):
-            bench.gap_figures(gating)
+            bench.gap_figures({key: value for key, value in GATING.items() if key != name})
+    with pytest.raises(bench.BenchError):
+        bench.gap_figures({})
 
 
 def test_figures_report_prints_and_plots(tmp_path):
@@ -96,18 +102,17 @@ def test_trained_ring_runs_a_code_that_was_not_run(monkeypatch, tmp_path):
 
 
 # TRACKING ACROSS TEMPERATURE
-def bench_without_runs(monkeypatch, sliced):
+def bench_without_runs(monkeypatch, sliced, timeout=False):
     """The bench with its block runs, training and link figures replaced, on the slice parameters given."""
     from lumir.model import blocks
 
     result = {"dac_code": 64, "ctle_code": 4, "cold_train_us": 130.0, "wake_word_clocks": 6,
-              "timeout": False, "state": "TRACK"}
+              "timeout": timeout, "state": "FAIL" if timeout else "TRACK"}
 
     def trained_link(channel, corner, header, netlist, vdd, folder, search=True, drift=False):
         assert drift
         sliced.save(Path(folder) / "slice.json")
-        return result, parameters(), blocks.BlockFigures(corner=corner, gating={"least_gap": 242.9e-12,
-                                                                                 "failed_gap": 180.5e-12})
+        return result, parameters(), blocks.BlockFigures(corner=corner, gating=dict(GATING))
 
     # no netlist is read, so a clone without the extraction runs it too
     monkeypatch.setattr(bench.spice, "bench_files",
@@ -138,3 +143,16 @@ def test_bench_fails_on_a_slice_without_drift(monkeypatch, tmp_path, capsys):
     out, err = capsys.readouterr()
     assert "tracking_error_pct" not in out
     assert "no drift" in err
+
+
+def test_bench_prints_the_gap_figures_when_training_times_out(monkeypatch, tmp_path, capsys):
+    from test_model_tracking import slice_of
+
+    bench_without_runs(monkeypatch, slice_of(), timeout=True)
+    assert bench.main(["--corner", "tt", "--dir", str(tmp_path)]) == 1
+    out, err = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert float(printed["least_gap_ps"]) == pytest.approx(149.1)
+    assert float(printed["clock_to_q_ps"]) == pytest.approx(265.9)
+    assert "log10_ber_long" not in printed
+    assert "timed out in state FAIL" in err

@@ -27,7 +27,7 @@ def square(time, rises, falls, high=VDD, start_high=False):
     return wave
 
 
-def synthetic_run(period=UI):
+def synthetic_run(period=UI, clock_to_q=CLOCK_TO_Q, low=LOW):
     """Waveforms of the gating run from known delays, releases by the NAND's rules."""
     levels, times, isolated, stop = blocks.gating_pattern()
     time = np.arange(0, stop + 2 * UI, 1e-12)
@@ -46,7 +46,7 @@ def synthetic_run(period=UI):
     gate_fall = [t + (T_GATE_RISE if lv > 0 else T_GATE_FALL) for t, (_, lv) in zip(slicer, crossings)]
     gate_rise = [t + PULSE for t in gate_fall]
     gate = square(time, gate_rise, gate_fall, start_high=True)
-    x1_rise, x1_fall, x3_rise, releases = ring(gate_fall, gate_rise, period, time[-1])
+    x1_rise, x1_fall, x3_rise, releases = ring(gate_fall, gate_rise, period, time[-1], low)
     x1 = square(time, x1_rise, x1_fall, start_high=True)
     x3 = square(time, x3_rise, [t + 0.3 * UI for t in x3_rise])
     ck_rise = [t + T_CK for t in x1_fall]
@@ -58,19 +58,19 @@ def synthetic_run(period=UI):
     for when in ck_rise:
         value = 1 if np.interp(when, time, smp) > 0 else 0
         if value != state:
-            (q_rise if value else q_fall).append(when + CLOCK_TO_Q)
+            (q_rise if value else q_fall).append(when + clock_to_q)
             state = value
     q = square(time, q_rise, q_fall)
     waves = {"mid": mid, "smp": smp, "d": d, "gate_n": gate, "ck": ck, "q": q, "x1": x1, "x3": x3}
     return time, waves, times[len(blocks.PREAMBLE) // 2], isolated, gate_fall, releases
 
 
-def ring(gate_fall, gate_rise, period, stop):
+def ring(gate_fall, gate_rise, period, stop, low=LOW):
     """x1 and x3 edges of the gated ring by the rules that gating_figures reads back."""
     x1_rise, x1_fall, x3_rise, releases = [], [], [], []
     release = candidate = None
     for index, (fall, rise) in enumerate(zip(gate_fall, gate_rise)):
-        low_at_gate, since, last = True, LOW, None
+        low_at_gate, since, last = True, low, None
         if release is not None and release > fall:
             # a pulse before the last release keeps x1 high, and the ramp goes on
             low_at_gate = False
@@ -81,11 +81,11 @@ def ring(gate_fall, gate_rise, period, stop):
                 x1_fall.append(own)
                 if k:
                     x3_rise.append(own - T_X3)
-                if own + LOW < fall:
-                    x1_rise.append(own + LOW)
+                if own + low < fall:
+                    x1_rise.append(own + low)
             last = owns[-1]
             since = fall - last
-            low_at_gate = since < LOW
+            low_at_gate = since < low
             candidate = last + period
         if low_at_gate:
             x1_rise.append(fall + T_SET)
@@ -95,8 +95,8 @@ def ring(gate_fall, gate_rise, period, stop):
         releases.append((fall, since if low_at_gate else None, release))
     while release < stop:
         x1_fall.append(release)
-        if release + LOW < stop:
-            x1_rise.append(release + LOW)
+        if release + low < stop:
+            x1_rise.append(release + low)
         release += period
         x3_rise.append(release - T_X3)
     return x1_rise, x1_fall, x3_rise, releases
@@ -132,21 +132,65 @@ def test_release_of_the_ring(found):
     assert found["free_period"] == pytest.approx(UI, abs=1e-12)
 
 
-def test_least_release_gap_is_bracketed(found):
+def isolated_gap(isolated, releases, width):
+    """Release gap of the isolated bit of this width, from the synthetic ring's own record."""
+    begin = isolated[blocks.ISOLATED_WIDTHS.index(width)][0]
+    return [entry for entry in releases if begin + 0.4 * UI < entry[0] < begin + 1.5 * UI][0][1]
+
+
+def test_least_release_gap_is_resolved(found):
     # The ck pulse of an isolated bit lasts its gap plus T_SET. The 0.65 UI bit is the last one
     # clocked (258 ps), the 0.60 UI bit falls 2 ps short of the clock-to-q time (178 ps), and the
-    # 0.50 UI bit's second pulse comes before its release.
+    # 0.50 UI bit's second pulse comes before its release. The threshold is 180 ps.
     time, waves, start, isolated, _, releases = synthetic_run()
-
-    def gap(width):
-        begin = isolated[blocks.ISOLATED_WIDTHS.index(width)][0]
-        return [entry for entry in releases if begin + 0.4 * UI < entry[0] < begin + 1.5 * UI][0][1]
+    gap = lambda width: isolated_gap(isolated, releases, width)
 
     assert found["clock_to_q"] == pytest.approx(CLOCK_TO_Q, abs=2e-12)
     assert gap(0.60) + T_SET < CLOCK_TO_Q <= gap(0.65) + T_SET
-    assert found["least_gap"] == pytest.approx(gap(0.65), abs=3e-12)
+    assert found["kept_gap"] == pytest.approx(gap(0.65), abs=3e-12)
     assert found["failed_gap"] == pytest.approx(gap(0.60), abs=3e-12)
     assert gap(0.55) < gap(0.60) and gap(0.50) is None
+    assert found["ck_high_less_gap"] == pytest.approx(T_SET, abs=2e-12)
+    assert found["least_gap"] == pytest.approx(CLOCK_TO_Q - T_SET, abs=2e-12)
+
+
+def test_least_release_gap_follows_the_clock_to_q_time():
+    time, waves, start, isolated, _, releases = synthetic_run(clock_to_q=230e-12)
+    found = blocks.gating_figures(time, waves, VDD, start, isolated, UI)
+    assert found["clock_to_q"] == pytest.approx(230e-12, abs=2e-12)
+    assert found["least_gap"] == pytest.approx(230e-12 - T_SET, abs=2e-12)
+    assert found["kept_gap"] == pytest.approx(isolated_gap(isolated, releases, 0.65), abs=3e-12)
+
+
+def test_a_pulse_that_races_the_ring_is_left_out():
+    # With a low half of 0.40 UI, x1 rises by itself 90 ps before the 0.95 UI bit's second pulse,
+    # so that bit's ck pulse is shorter than its gap. Taken in, it would put the threshold at
+    # 290 ps, above the least kept gap (the 0.60 UI bit's 190 ps).
+    time, waves, start, isolated, _, releases = synthetic_run(low=0.40 * UI)
+    assert isolated_gap(isolated, releases, 0.95) is None
+    found = blocks.gating_figures(time, waves, VDD, start, isolated, UI)
+    assert found["kept_gap"] == pytest.approx(isolated_gap(isolated, releases, 0.60), abs=3e-12)
+    assert found["kept_gap"] == pytest.approx(190e-12, abs=3e-12)
+    assert found["least_gap"] == pytest.approx(CLOCK_TO_Q - T_SET, abs=2e-12)
+
+
+def test_gap_threshold_takes_the_least_ck_time_beyond_the_gap():
+    for beyond in ([120e-12, 117e-12], [117e-12, 120e-12]):
+        threshold = blocks.gap_threshold(265.9e-12, beyond, 242.9e-12, 148.7e-12)
+        assert threshold == pytest.approx(148.9e-12, abs=0.1e-12)
+    assert blocks.gap_threshold(200e-12, [90e-12], 150e-12) == pytest.approx(110e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("beyond, kept, failed", [
+    ([117e-12], 140e-12, 100e-12),          # above the least kept gap
+    ([117e-12], 242.9e-12, 150e-12),        # below the largest failed gap
+    ([], 242.9e-12, 148.7e-12),             # no pulse ended by a gate pulse
+    ([117e-12, float("nan")], 242.9e-12, 148.7e-12),
+    ([300e-12], 242.9e-12, None),           # no gap at all
+])
+def test_gap_threshold_outside_its_bracket_raises(beyond, kept, failed):
+    with pytest.raises(blocks.BlockError):
+        blocks.gap_threshold(265.9e-12, beyond, kept, failed)
 
 
 def test_isolated_bits_follow_runs_of_four():

@@ -82,12 +82,15 @@ def tracking_figures(slice_path, corner):
     return tracking.figures(cold, hot)
 
 
+GAP_FIGURES = ("least_gap", "kept_gap", "failed_gap", "clock_to_q")
+
+
 def gap_figures(gating):
-    """The least release gap that still clocked an isolated bit in the gating run, and the largest that did not."""
-    missing = [name for name in ("least_gap", "failed_gap") if name not in gating]
+    """The gating run's release gap threshold, the bracket of isolated bits around it and the clock-to-q time, in ps."""
+    missing = [name for name in GAP_FIGURES if name not in gating]
     if missing:
-        raise BenchError(f"the gating run gave no {' or '.join(missing)}")
-    return {"least_gap_ps": 1e12 * gating["least_gap"], "failed_gap_ps": 1e12 * gating["failed_gap"]}
+        raise BenchError(f"the gating run gave no {', '.join(missing)}")
+    return {f"{name}_ps": 1e12 * gating[name] for name in GAP_FIGURES}
 
 
 def link_figures(p, ctle_code, ring_error_pct, bits=None):
@@ -141,13 +144,13 @@ def run(corner, header, netlist, vdd, folder, channel="long"):
     figures = {"dac_code": result["dac_code"], "ctle_code": result["ctle_code"],
                "cold_train_us": result["cold_train_us"], "wake_word_clocks": result["wake_word_clocks"],
                "timeout": int(bool(result["timeout"]))}
+    figures.update(gap_figures(block_figures.gating))
     if result["timeout"]:
         raise BenchError(f"training timed out in state {result['state']}", figures)
 
     trained = trained_ring(block_figures, int(result["dac_code"]), corner_of(corner, header, netlist, vdd), folder)
     figures["trained_freq_mhz"] = trained / 1e6
     figures["freq_error_pct"] = 100 * (trained / TARGET_HZ - 1)
-    figures.update(gap_figures(block_figures.gating))
     figures.update(link_figures(p, int(result["ctle_code"]), figures["freq_error_pct"]))
     try:
         figures.update(tracking_figures(folder / "slice.json", corner))

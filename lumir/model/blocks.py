@@ -1,5 +1,6 @@
 """Block runs at one corner, and the figures that the link model takes from them."""
 
+import math
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -515,7 +516,7 @@ def gating_figures(time, waves, vdd, start, isolated, period):
     # An isolated bit is clocked when a ck pulse inside it stays high for the clock-to-q time
     # of the full bits. Whether the sampler then reads it right depends on the phase, which
     # the model takes from the delays above, so that is only counted.
-    gaps, clocked, right = [], [], 0
+    gaps, clocked, right, beyond = [], [], 0, []
     for begin, sign in isolated:
         bit_mid = mid[(mid > begin - 0.5 * UI) & (mid < begin + 2.5 * UI)]
         if bit_mid.size < 2:
@@ -538,10 +539,21 @@ def gating_figures(time, waves, vdd, start, isolated, period):
             later = ck_rise[ck_rise > in_bit[0] + 0.25 * UI]
             probe = (later[0] if later.size else in_bit[0] + UI) - 0.05e-9
             right += int((np.interp(probe, time, waves["q"]) > vdd / 2) == (sign > 0))
+            # A pulse that follows the release and is ended by the next gate pulse lasts the
+            # gap plus the set and ck delays
+            if in_bit[0] > releases[0] and down.size and down[0] > first[1]:
+                beyond.append((gaps[-1], high - gaps[-1]))
         clocked.append(high >= clock_to_q and releases[0] < first[1])
     gaps, clocked = np.array(gaps), np.array(clocked)
     if not clocked.any():
         raise BlockError("no isolated bit got a ck pulse as long as the clock-to-q time")
+    kept_gap = float(np.min(gaps[clocked]))
+    failed_gap = float(np.max(gaps[~clocked])) if (~clocked).any() else None
+
+    # Longer gaps say nothing of the threshold, and a gate pulse late in x1's low half races the
+    # ring's own rise, which shortens the set delay and so the pulse.
+    beyond = [extra for gap, extra in beyond if gap <= kept_gap]
+    least_gap = gap_threshold(clock_to_q, beyond, kept_gap, failed_gap)
 
     # Each edge direction on its own. The slicer's offset moves d, and gate_n falls through
     # the dt or the dc branch of the XNOR, so the two directions differ by some 50 ps at tt.
@@ -570,15 +582,42 @@ def gating_figures(time, waves, vdd, start, isolated, period):
         "pulse_max": float(np.max(pulse)),
         "t_ck": float(np.median(t_ck)),
         "ck_high_min": float(np.min(ck_high)),
-        "least_gap": float(np.min(gaps[clocked])),
+        "least_gap": least_gap,
+        "kept_gap": kept_gap,
+        "failed_gap": 0.0 if failed_gap is None else failed_gap,
+        "ck_high_less_gap": float(min(beyond)),
         "clock_to_q": clock_to_q,
         "isolated_right": right,
-        "failed_gap": float(np.max(gaps[~clocked])) if (~clocked).any() else 0.0,
         "mid_swing": float(_plateau(time, waves["mid"], mid)),
         "out_swing": float(_plateau(time, waves["smp"], smp[smp > start])),
     }
     figures.update(release)
     return figures
+
+
+def gap_threshold(clock_to_q, beyond, kept_gap, failed_gap=None):
+    """Least release gap that keeps a clock: the clock-to-q time less the least ck high time beyond the gap.
+
+    beyond holds that time for the pulses of the isolated bits up to the least kept gap. Its least
+    value gives the largest gap, so the threshold leans towards a lost clock. The threshold must
+    lie within the bits' own bracket, from the largest failed gap (None when every bit kept its
+    clock) to the least kept one.
+    """
+    beyond = np.asarray(beyond, dtype=float)
+    if beyond.size == 0:
+        raise BlockError("no isolated bit had a ck pulse ended by the next gate pulse")
+    if not (np.all(np.isfinite(beyond)) and math.isfinite(clock_to_q) and math.isfinite(kept_gap)):
+        raise BlockError("the release gap threshold has a figure that is not a number")
+    threshold = float(clock_to_q - np.min(beyond))
+    if threshold <= 0:
+        raise BlockError(f"a release gap threshold of {threshold * 1e12:.1f} ps is not a gap")
+    if threshold > kept_gap:
+        raise BlockError(f"the release gap threshold of {threshold * 1e12:.1f} ps lies above the least "
+                         f"gap that kept its clock, {kept_gap * 1e12:.1f} ps")
+    if failed_gap is not None and not threshold >= failed_gap:
+        raise BlockError(f"the release gap threshold of {threshold * 1e12:.1f} ps lies below the largest "
+                         f"gap that lost its clock, {failed_gap * 1e12:.1f} ps")
+    return threshold
 
 
 def release_figures(time, waves, vdd, start, gate_fall, gate_rise):

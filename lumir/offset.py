@@ -172,7 +172,7 @@ def deck(header, netlist, points, tstop, vdd, method="trap", max_step=10e-12, st
         "cw_q q vss 5f",
         "",
         "* The operating point can leave the output latch half way, so it is set to a state",
-        f".nodeset v(xsmp.qi)=0 v(xsmp.qbi)={vdd}",
+        f".nodeset v(q)=0 v(xsmp.qk)={vdd}",
         f".option rshunt=1e12 gmin=1e-10 method={method}",
     ]
     lines += stop or []

@@ -156,7 +156,7 @@ def planned(monkeypatch, tmp_path):
 
     def gating_run(corner, code, ring_hz, folder):
         made["gating"].append((code, ring_hz))
-        return {"pulse": 0.7e-9}
+        return {"pulse": 0.7e-9, "cpu_seconds": 90.0}
 
     monkeypatch.setattr(blocks, "ring_run", ring_run)
     monkeypatch.setattr(blocks, "gating_run", gating_run)

@@ -456,11 +456,15 @@ def gating_run(corner, code, ring_hz, folder):
     # operating point had not finished after 5 CPU minutes. The lane's shunt and gmin
     # clear it, as they clear the lane's time step at the cold corners.
     body = body.replace(".control", ".option rshunt=1e12 gmin=1e-10\n.control", 1)
+    # with one worker no other run overlaps this one, so the process's CPU time is the run's
+    before = spice.cpu_seconds()
     _run(corner, folder, "gating", f"gating and data delay at code {code}", body)
+    cpu = spice.cpu_seconds() - before
     time, waves = spice.read_wrdata(folder / "gating.dat", list(probes))
     start = times[len(PREAMBLE) // 2]
     figures = gating_figures(time, waves, corner.vdd, start, isolated, 1 / ring_hz)
     figures["input_amplitude"] = recovery.AMPLITUDE
+    figures["cpu_seconds"] = cpu
     return figures
 
 
@@ -866,5 +870,6 @@ def characterise(corner, folder, log=print, search=True, drift=True):
         figures.gating = gating.result()
         figures.gating["code"] = nearest
         figures.gating["ring_hz"] = ring_hz
-    log(f"{corner.name}: gating done" + ("" if drift else ", no drift run"))
+    log(f"{corner.name}: gating done in {figures.gating['cpu_seconds']:.0f} CPU seconds"
+        + ("" if drift else ", no drift run"))
     return figures

@@ -75,6 +75,8 @@ let lastgood = 0
 let going = 0
 let high = 0
 let least_ps = 0
+let a = 0
+let firsterrs = 0
 let te = 0
 save v(vdd) v(ck) v(q) v(q0) v(q1) v(q2) v(q3) v(clk4) v(clk10)
 op
@@ -83,70 +85,88 @@ destroy
 let const.vh = vs/2
 
 * HIGH-TIME SWEEP
-* 20 ps steps down to the first loss, then 4 ps steps from the last pass.
-let const.pw = 140e-12
-let const.stepw = 20e-12
-let const.lastpw = pw
-let const.lastgood = ui
-let const.going = 1
-while going gt 0
-  alter @vck[pulse] = [ $&vs 0 $&t0 30e-12 30e-12 $&pw $&ui ]
-  tran 5p $&tstop
-  let const.errs = 0
-  let const.k = first + 1
-  while k lt nedge - 1
-    let const.kk = k - first
-    let const.ts = t0 + (k + 1)*ui
-    let const.want = ((kk % 4) eq 1) + ((kk % 4) eq 2)
-    meas tran vq find v(clk4) at=$&ts > /dev/null
-    let const.got = vq gt vh
-    let const.errs = errs + (got ne want)
-    let const.m = floor((kk + 1)/2) % 5
-    let const.want = (m eq 2) + (m eq 3)
-    meas tran vq find v(clk10) at=$&ts > /dev/null
-    let const.got = vq gt vh
-    let const.errs = errs + (got ne want)
+* At 10 mV, and at 200 mV where q comes soonest after ck and the demux's hold
+* is tightest. The errors are those of the first run, at a high time of
+* 140 ps. 20 ps steps down to the first loss, then 4 ps steps from the last
+* pass.
+foreach amp 10e-3 200e-3
+  alterparam amp = $amp
+  reset
+  let const.a = $amp
+  let const.pw = 140e-12
+  let const.stepw = 20e-12
+  let const.lastpw = pw
+  let const.lastgood = ui
+  let const.going = 1
+  let const.firsterrs = -1
+  while going gt 0
+    alter @vck[pulse] = [ $&vs 0 $&t0 30e-12 30e-12 $&pw $&ui ]
+    tran 5p $&tstop
+    let const.errs = 0
+    let const.k = first + 1
+    while k lt nedge - 1
+      let const.kk = k - first
+      let const.ts = t0 + (k + 1)*ui
+      let const.want = ((kk % 4) eq 1) + ((kk % 4) eq 2)
+      meas tran vq find v(clk4) at=$&ts > /dev/null
+      let const.got = vq gt vh
+      let const.errs = errs + (got ne want)
+      let const.m = floor((kk + 1)/2) % 5
+      let const.want = (m eq 2) + (m eq 3)
+      meas tran vq find v(clk10) at=$&ts > /dev/null
+      let const.got = vq gt vh
+      let const.errs = errs + (got ne want)
 
-    * the demux takes at edge j the bit the sampler decided at edge j - 1
-    if kk ge 3
-      let const.last = k - ((kk - 3) % 4) - 1
-      meas tran vq find v(q0) at=$&ts > /dev/null
-      let const.got = vq gt vh
-      let const.errs = errs + (got ne bits[last - 3])
-      meas tran vq find v(q1) at=$&ts > /dev/null
-      let const.got = vq gt vh
-      let const.errs = errs + (got ne bits[last - 2])
-      meas tran vq find v(q2) at=$&ts > /dev/null
-      let const.got = vq gt vh
-      let const.errs = errs + (got ne bits[last - 1])
-      meas tran vq find v(q3) at=$&ts > /dev/null
-      let const.got = vq gt vh
-      let const.errs = errs + (got ne bits[last])
+      * the demux takes at edge j the bit the sampler decided at edge j - 1
+      if kk ge 3
+        let const.last = k - ((kk - 3) % 4) - 1
+        meas tran vq find v(q0) at=$&ts > /dev/null
+        let const.got = vq gt vh
+        let const.errs = errs + (got ne bits[last - 3])
+        meas tran vq find v(q1) at=$&ts > /dev/null
+        let const.got = vq gt vh
+        let const.errs = errs + (got ne bits[last - 2])
+        meas tran vq find v(q2) at=$&ts > /dev/null
+        let const.got = vq gt vh
+        let const.errs = errs + (got ne bits[last - 1])
+        meas tran vq find v(q3) at=$&ts > /dev/null
+        let const.got = vq gt vh
+        let const.errs = errs + (got ne bits[last])
+      end
+      let const.k = k + 1
     end
-    let const.k = k + 1
-  end
-  let const.te = t0 + 8*ui - 20e-12
-  meas tran thr when v(ck)=$&vh rise=1 td=$&te > /dev/null
-  meas tran thf when v(ck)=$&vh fall=1 td=$&thr > /dev/null
-  let const.high = thf - thr
-  destroy
-  if errs gt 0
-    if stepw gt 5e-12
-      let const.stepw = 4e-12
-      let const.pw = lastpw - stepw
+    if firsterrs lt 0
+      let const.firsterrs = errs
+    end
+    let const.te = t0 + 8*ui - 20e-12
+    meas tran thr when v(ck)=$&vh rise=1 td=$&te > /dev/null
+    meas tran thf when v(ck)=$&vh fall=1 td=$&thr > /dev/null
+    let const.high = thf - thr
+    destroy
+    if errs gt 0
+      if stepw gt 5e-12
+        let const.stepw = 4e-12
+        let const.pw = lastpw - stepw
+      else
+        let const.going = 0
+      end
     else
-      let const.going = 0
+      let const.lastgood = high
+      let const.lastpw = pw
+      let const.pw = pw - stepw
+      if pw lt 5e-12
+        let const.going = 0
+      end
     end
+  end
+  let const.least_ps = lastgood*1e12
+  if a lt 0.1
+    echo "errors_10mv = $&firsterrs"
+    echo "least_ck_high_10mv_ps = $&least_ps"
   else
-    let const.lastgood = high
-    let const.lastpw = pw
-    let const.pw = pw - stepw
-    if pw lt 5e-12
-      let const.going = 0
-    end
+    echo "errors_200mv = $&firsterrs"
+    echo "least_ck_high_200mv_ps = $&least_ps"
   end
 end
-let const.least_ps = lastgood*1e12
-echo "least_ck_high_ps = $&least_ps"
 .endc
 .end

@@ -114,6 +114,7 @@ let m = 0
 let errs = 0
 let tdqv = 0
 let leasttdq = 0
+let stepq = 0
 let going = 0
 let hold_ps = 0
 let rise4 = 0
@@ -137,10 +138,11 @@ destroy
 let const.vh = vs/2
 
 * HOLD SWEEP
-* tdq steps down until a bit or a clock state is lost, the first run
-* being the main check. The figure is the last passing delay from ck to d
-* at the pins.
+* tdq steps down in 50 ps until a bit or a clock state is lost, then in 5 ps
+* from the last pass, the first run being the main check. The figure is the
+* last passing delay from ck to d at the pins.
 let const.tdqv = 150e-12
+let const.stepq = 50e-12
 let const.going = 1
 while going gt 0
   alterparam tdq = $&tdqv
@@ -223,7 +225,15 @@ while going gt 0
     echo "clk10_edges_per_period = $&ratio10"
   end
   if errs gt 0
-    let const.going = 0
+    if stepq gt 6e-12
+      let const.stepq = 5e-12
+      let const.tdqv = leasttdq - stepq
+    else
+      let const.going = 0
+    end
+    if leasttdq eq 0
+      let const.going = 0
+    end
   else
     let const.leasttdq = tdqv
     let const.k = 10
@@ -234,7 +244,7 @@ while going gt 0
     meas tran tckr when v(ck)=$&vh rise=1 td=$&ts > /dev/null
     meas tran tdx when v(d)=$&vh cross=1 td=$&ts > /dev/null
     let const.hold_ps = (tdx - tckr)*1e12
-    let const.tdqv = tdqv - 50e-12
+    let const.tdqv = tdqv - stepq
     if tdqv lt 0
       let const.going = 0
     end

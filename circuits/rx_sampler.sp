@@ -30,10 +30,10 @@ Xma2pn sb lpb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 
 * OUTPUT DRIVER
 * q is set from sb and cleared from lnb, so it rises three gates after lp falls and falls two
-* gates after ln falls. The pull-down is kept narrow so that q falls no sooner than it rises,
-* which keeps the demux's hold at the fast corners.
-Xmop q sb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets q, drives the demux input and route
-Xmon q lnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears q, minimum to match the longer set path
+* gates after ln falls. The pull-down is narrow so that q falls little sooner than it rises,
+* because the earlier edge sets the demux's hold margin at the fast corners.
+Xmop q sb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets q, drives the demux input and route
+Xmon q lnb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ clears q, narrow to match the longer set path
 
 * HOLD
 * A latch on q that lets go of the side the driver is pulling, so the driver never fights it.

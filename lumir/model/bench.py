@@ -93,8 +93,19 @@ def wake_figures(figures):
     }
 
 
+GAP_FIGURES = ("least_gap", "kept_gap", "failed_gap", "clock_to_q")
+
+
+def gap_figures(gating):
+    """The gating run's release gap threshold, the bracket of isolated bits around it and the clock-to-q time, in ps."""
+    missing = [name for name in GAP_FIGURES if name not in gating]
+    if missing:
+        raise BenchError(f"the gating run gave no {', '.join(missing)}")
+    return {f"{name}_ps": 1e12 * gating[name] for name in GAP_FIGURES}
+
+
 def link_figures(p, ctle_code, ring_error_pct, bits=None):
-    """Eye, phase, worst margin and the BER estimate of the trained link, every offset case."""
+    """Eye, phase, worst margin, least gap margin and the BER estimate of the trained link, every offset case."""
     bits = bits or parameters.pattern()
     figures = {}
     width, height = link.eye(p, bits, ctle_code)
@@ -120,6 +131,10 @@ def link_figures(p, ctle_code, ring_error_pct, bits=None):
             figures["worst_margin_ui"] = margin
             figures["worst_margin_run_bits"] = run
             figures["worst_margin_position"] = position
+            gap, gap_run = ber.worst_gap(worst[1])
+            figures["gap_margin_ui"] = gap
+            figures["gap_margin_run_bits"] = gap_run
+            figures["log10_ber_lost_clock"] = ber.log10_lost_rate(worst[1])
         if worst_overall is None or worst[0] > worst_overall:
             worst_overall = worst[0]
     figures["log10_ber_long"] = worst_overall
@@ -141,6 +156,7 @@ def run(corner, header, netlist, vdd, folder, channel="long"):
                "cold_train_us": result["cold_train_us"], "wake_word_clocks": result["wake_word_clocks"],
                "timeout": int(bool(result["timeout"]))}
     figures.update(wake_figures(block_figures))
+    figures.update(gap_figures(block_figures.gating))
     if result["timeout"]:
         raise BenchError(f"training timed out in state {result['state']}", figures)
 

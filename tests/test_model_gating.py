@@ -139,38 +139,41 @@ def isolated_gap(isolated, releases, width):
 
 
 def test_least_release_gap_is_resolved(found):
-    # The ck pulse of an isolated bit lasts its gap plus T_SET. The 0.65 UI bit is the last one
-    # clocked (258 ps), the 0.60 UI bit falls 2 ps short of the clock-to-q time (178 ps), and the
-    # 0.50 UI bit's second pulse comes before its release. The threshold is 180 ps.
+    # The ck pulse of an isolated bit lasts its gap plus T_SET, so the threshold is 180 ps. The
+    # 0.635 UI bit keeps its clock with a gap of 202 ps, and the 0.50 UI bit releases after its
+    # second pulse.
     time, waves, start, isolated, _, releases = synthetic_run()
     gap = lambda width: isolated_gap(isolated, releases, width)
 
     assert found["clock_to_q"] == pytest.approx(CLOCK_TO_Q, abs=2e-12)
-    assert gap(0.60) + T_SET < CLOCK_TO_Q <= gap(0.65) + T_SET
-    assert found["kept_gap"] == pytest.approx(gap(0.65), abs=3e-12)
-    assert found["failed_gap"] == pytest.approx(gap(0.60), abs=3e-12)
-    assert gap(0.55) < gap(0.60) and gap(0.50) is None
+    assert CLOCK_TO_Q <= gap(0.635) + T_SET < gap(0.64) + T_SET
+    assert found["kept_gap"] == pytest.approx(gap(0.635), abs=3e-12)
+    assert gap(0.50) is None and found["failed_gap"] < 0
     assert found["ck_high_less_gap"] == pytest.approx(T_SET, abs=2e-12)
     assert found["least_gap"] == pytest.approx(CLOCK_TO_Q - T_SET, abs=2e-12)
 
 
 def test_least_release_gap_follows_the_clock_to_q_time():
-    time, waves, start, isolated, _, releases = synthetic_run(clock_to_q=230e-12)
+    # 256 ps puts the threshold at 236 ps, between the lost 0.635 UI bit (202 ps) and the kept
+    # 0.64 UI bit (242 ps).
+    time, waves, start, isolated, _, releases = synthetic_run(clock_to_q=256e-12)
     found = blocks.gating_figures(time, waves, VDD, start, isolated, UI)
-    assert found["clock_to_q"] == pytest.approx(230e-12, abs=2e-12)
-    assert found["least_gap"] == pytest.approx(230e-12 - T_SET, abs=2e-12)
-    assert found["kept_gap"] == pytest.approx(isolated_gap(isolated, releases, 0.65), abs=3e-12)
+    assert found["clock_to_q"] == pytest.approx(256e-12, abs=2e-12)
+    assert found["least_gap"] == pytest.approx(256e-12 - T_SET, abs=2e-12)
+    assert found["kept_gap"] == pytest.approx(isolated_gap(isolated, releases, 0.64), abs=3e-12)
+    assert found["failed_gap"] == pytest.approx(isolated_gap(isolated, releases, 0.635), abs=3e-12)
 
 
 def test_a_pulse_that_races_the_ring_is_left_out():
     # With a low half of 0.40 UI, x1 rises by itself 90 ps before the 0.95 UI bit's second pulse,
     # so that bit's ck pulse is shorter than its gap. Taken in, it would put the threshold at
-    # 290 ps, above the least kept gap (the 0.60 UI bit's 190 ps).
+    # 290 ps, above the least kept gap (the 0.635 UI bit's 226 ps).
     time, waves, start, isolated, _, releases = synthetic_run(low=0.40 * UI)
     assert isolated_gap(isolated, releases, 0.95) is None
     found = blocks.gating_figures(time, waves, VDD, start, isolated, UI)
-    assert found["kept_gap"] == pytest.approx(isolated_gap(isolated, releases, 0.60), abs=3e-12)
-    assert found["kept_gap"] == pytest.approx(190e-12, abs=3e-12)
+    assert found["kept_gap"] == pytest.approx(isolated_gap(isolated, releases, 0.635), abs=3e-12)
+    assert found["kept_gap"] == pytest.approx(226e-12, abs=3e-12)
+    assert found["failed_gap"] == pytest.approx(isolated_gap(isolated, releases, 0.50), abs=3e-12)
     assert found["least_gap"] == pytest.approx(CLOCK_TO_Q - T_SET, abs=2e-12)
 
 
@@ -196,7 +199,7 @@ def test_gap_threshold_outside_its_bracket_raises(beyond, kept, failed):
 def test_isolated_bits_follow_runs_of_four():
     levels, times, isolated, stop = blocks.gating_pattern()
     assert len(isolated) == len(blocks.ISOLATED_WIDTHS)
-    assert {0.60, 0.55} <= set(blocks.ISOLATED_WIDTHS)
+    assert {0.64, 0.635} <= set(blocks.ISOLATED_WIDTHS)
     for (begin, sign), width in zip(isolated, blocks.ISOLATED_WIDTHS):
         at = times.index(begin)
         assert levels[at] == sign and levels[at + 1] == -sign

@@ -400,9 +400,10 @@ def sampler_offset(time, q, ramp, ck, vdd):
 # GATING AND DATA DELAY
 
 PREAMBLE = [1, 0] * 4
-# 0.875 and 0.95 put the next pulse late in x1's low half, and 0.60 and 0.55 bracket the least gap
-# between the clocked 0.65 and the lost 0.50.
-ISOLATED_WIDTHS = [0.80, 0.65, 0.50, 0.875, 0.95, 0.60, 0.55]
+# 0.875 and 0.95 put the next pulse late in x1's low half. 0.64 and 0.635 put the release gap
+# near the least gap at the slow corners, where 0.60 already released after the next pulse, and
+# 0.50 does the same at ff_cold.
+ISOLATED_WIDTHS = [0.80, 0.65, 0.50, 0.875, 0.95, 0.64, 0.635]
 # The lane's ceiling (lane.MAX_STEP_PS), because the model takes the ring period and the release
 # delays from this run and is held to the lane's first-bit phase.
 GATING_STEP = "tran 5p {stop:.4g} 0 25p"
@@ -544,7 +545,7 @@ def gating_figures(time, waves, vdd, start, isolated, period):
             probe = (later[0] if later.size else in_bit[0] + UI) - 0.05e-9
             right += int((np.interp(probe, time, waves["q"]) > vdd / 2) == (sign > 0))
             # A pulse that follows the release and is ended by the next gate pulse lasts the
-            # gap plus the set and ck delays
+            # gap plus the set and ck delays.
             if in_bit[0] > releases[0] and down.size and down[0] > first[1]:
                 beyond.append((gaps[-1], high - gaps[-1]))
         clocked.append(high >= clock_to_q and releases[0] < first[1])
@@ -602,10 +603,11 @@ def gating_figures(time, waves, vdd, start, isolated, period):
 def gap_threshold(clock_to_q, beyond, kept_gap, failed_gap=None):
     """Least release gap that keeps a clock: the clock-to-q time less the least ck high time beyond the gap.
 
-    beyond holds that time for the pulses of the isolated bits up to the least kept gap. Its least
-    value gives the largest gap, so the threshold leans towards a lost clock. The threshold must
-    lie within the bits' own bracket, from the largest failed gap (None when every bit kept its
-    clock) to the least kept one.
+    beyond holds that time for the pulses of the isolated bits up to the least kept gap, and the
+    least of them gives the largest threshold. Where no bit with a release lost its clock, the
+    threshold lies below every measured gap and rests on that time holding down to it. The
+    threshold must lie within the bits' own bracket, from the largest failed gap (None when every
+    bit kept its clock) to the least kept one.
     """
     beyond = np.asarray(beyond, dtype=float)
     if beyond.size == 0:

@@ -140,15 +140,17 @@ def isolated_gap(isolated, releases, width):
 
 def test_least_release_gap_is_resolved(found):
     # The ck pulse of an isolated bit lasts its gap plus T_SET, so the threshold is 180 ps. The
-    # 0.635 UI bit keeps its clock with a gap of 202 ps, and the 0.50 UI bit releases after its
-    # second pulse.
+    # 0.635 UI bit keeps its clock with a gap of 202 ps, the 0.60 UI bit loses it with 178 ps, and
+    # the 0.50 UI bit releases after its second pulse.
     time, waves, start, isolated, _, releases = synthetic_run()
     gap = lambda width: isolated_gap(isolated, releases, width)
 
     assert found["clock_to_q"] == pytest.approx(CLOCK_TO_Q, abs=2e-12)
     assert CLOCK_TO_Q <= gap(0.635) + T_SET < gap(0.64) + T_SET
     assert found["kept_gap"] == pytest.approx(gap(0.635), abs=3e-12)
-    assert gap(0.50) is None and found["failed_gap"] < 0
+    assert gap(0.50) is None
+    assert found["failed_gap"] == pytest.approx(gap(0.60), abs=3e-12)
+    assert gap(0.55) < gap(0.60) < found["least_gap"] < gap(0.635)
     assert found["ck_high_less_gap"] == pytest.approx(T_SET, abs=2e-12)
     assert found["least_gap"] == pytest.approx(CLOCK_TO_Q - T_SET, abs=2e-12)
 
@@ -167,13 +169,13 @@ def test_least_release_gap_follows_the_clock_to_q_time():
 def test_a_pulse_that_races_the_ring_is_left_out():
     # With a low half of 0.40 UI, x1 rises by itself 90 ps before the 0.95 UI bit's second pulse,
     # so that bit's ck pulse is shorter than its gap. Taken in, it would put the threshold at
-    # 290 ps, above the least kept gap (the 0.635 UI bit's 226 ps).
+    # 290 ps, above the least kept gap (the 0.60 UI bit's 190 ps).
     time, waves, start, isolated, _, releases = synthetic_run(low=0.40 * UI)
     assert isolated_gap(isolated, releases, 0.95) is None
     found = blocks.gating_figures(time, waves, VDD, start, isolated, UI)
-    assert found["kept_gap"] == pytest.approx(isolated_gap(isolated, releases, 0.635), abs=3e-12)
-    assert found["kept_gap"] == pytest.approx(226e-12, abs=3e-12)
-    assert found["failed_gap"] == pytest.approx(isolated_gap(isolated, releases, 0.50), abs=3e-12)
+    assert found["kept_gap"] == pytest.approx(isolated_gap(isolated, releases, 0.60), abs=3e-12)
+    assert found["kept_gap"] == pytest.approx(190e-12, abs=3e-12)
+    assert found["failed_gap"] == pytest.approx(isolated_gap(isolated, releases, 0.55), abs=3e-12)
     assert found["least_gap"] == pytest.approx(CLOCK_TO_Q - T_SET, abs=2e-12)
 
 

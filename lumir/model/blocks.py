@@ -401,10 +401,10 @@ def sampler_offset(time, q, ramp, ck, vdd):
 # GATING AND DATA DELAY
 
 PREAMBLE = [1, 0] * 4
-# 0.875 and 0.95 put the next pulse late in x1's low half. 0.64 and 0.635 put the release gap
-# near the least gap at the slow corners, where 0.60 already released after the next pulse, and
-# 0.50 does the same at ff_cold.
-ISOLATED_WIDTHS = [0.80, 0.65, 0.50, 0.875, 0.95, 0.64, 0.635]
+# 0.875 and 0.95 put the next pulse late in x1's low half. 0.60 and 0.55 bracket the least gap
+# from below at tt. 0.64 and 0.635 put the release gap near the least gap at the slow corners,
+# where 0.60 already released after the next pulse, and 0.50 does the same at ff_cold.
+ISOLATED_WIDTHS = [0.80, 0.65, 0.50, 0.875, 0.95, 0.60, 0.55, 0.64, 0.635]
 # The lane's ceiling (lane.MAX_STEP_PS), because the model takes the ring period and the release
 # delays from this run and is held to the lane's first-bit phase.
 GATING_STEP = "tran 5p {stop:.4g} 0 25p"

@@ -101,27 +101,25 @@ working.
 Results
 -------
 
-Every figure below is a schematic simulation of the present circuits on the
-kit's models, made by ``benches/crossed.py`` (the script behind
-``make crossed``). The rows of rx_term, rx_ctle, rx_la, rx_edge and rx_osc
-were run after the sampling-phase redesign with::
+Every figure below comes from ``benches/crossed.py`` (the script behind
+``make crossed``) on 3765cdb, the circuits of the power-down repair of
+rx_edge, the offset_fast switch of rx_la and the faster output of
+rx_sampler. rx_osc is its extracted layout, in the rx_osc rows and inside
+the rx_edge deck, and every other block is a schematic simulation on the
+kit's models. The rows were run with::
 
-  build/venv/bin/python benches/crossed.py --blocks rx_term,rx_ctle --workers 1
-  build/venv/bin/python benches/crossed.py --blocks rx_la --workers 1
-  build/venv/bin/python benches/crossed.py --blocks rx_edge --workers 2
-  build/venv/bin/python benches/crossed.py --blocks rx_osc --workers 1 \
-      --corners ff_lowv_hot,ss_highv_cold,ss_lowrc_cold,ss_lowrc_hot
-  build/venv/bin/python benches/crossed.py --blocks rx_osc --workers 1 --corners ff_highrc_cold
-  build/venv/bin/python benches/crossed.py --blocks rx_osc --workers 1 --corners ff_highrc_hot
+  build/venv/bin/python benches/crossed.py --blocks rx_osc --workers 2
+  build/venv/bin/python benches/crossed.py --blocks rx_term,rx_ctle,rx_bias,rx_la,rx_demux,rx_edge --workers 2
+  build/venv/bin/python benches/crossed.py --blocks rx_sampler --workers 1
 
-each with ``--dir build/crossed_recheck`` and at most three ngspice runs at
-once. The rows of rx_bias, rx_sampler
-and rx_demux come from the run before the redesign. Their decks hold only
-their own cell, and none of those cells changed. The rx_edge deck runs the
-ring and the replica at code 73 at every crossed corner, which is tt's
-625 MHz code.
+each with its own ``--dir``. The rx_osc rows were run before the sampler's
+output changed, which leaves the ring's load as it was, because the
+tracking ring copies only the sampler's clocked devices. They took 29, 86
+and 17 CPU minutes. The rx_edge deck runs the ring and the replica at
+code 73 at every crossed corner, which was tt's 625 MHz code on the
+schematic ring and is code 50 on the extracted one.
 
-.. list-table:: Crossed corners, schematic (``make crossed``)
+.. list-table:: Crossed corners (``make crossed``)
    :header-rows: 1
 
    * - Block
@@ -154,12 +152,12 @@ ring and the replica at code 73 at every crossed corner, which is tt's
    * - rx_ctle
      - ``peaking_low_db``
      - ≤ 2 (specification)
-     - -0.2521
-     - -0.221
+     - -0.2522
+     - -0.2211
      - -0.1653
      - -0.1885
-     - -0.2864
-     - -0.3208
+     - -0.2865
+     - -0.3209
    * - rx_bias
      - ``unit_ctle_ua``
      - ≥ 20 (started)
@@ -194,17 +192,17 @@ ring and the replica at code 73 at every crossed corner, which is tt's
      - 31.13
      - 31.97
      - 31.37
-     - 30.93
+     - 30.94
      - 31.04
    * - rx_la
      - ``bw_mhz``
      - ≥ 600 (block budget)
-     - 505.6 (miss)
-     - 527.1 (miss)
-     - 508.2 (miss)
-     - 488.9 (miss)
-     - 521.4 (miss)
-     - 489.4 (miss)
+     - 504.9 (miss)
+     - 526.2 (miss)
+     - 507.4 (miss)
+     - 488.3 (miss)
+     - 520.6 (miss)
+     - 488.7 (miss)
    * - rx_edge
      - ``d_edges_100``
      - 63 to 64 (every data edge)
@@ -244,42 +242,42 @@ ring and the replica at code 73 at every crossed corner, which is tt's
    * - rx_osc
      - ``f0_mhz``
      - ≤ 625 (range)
-     - 346.3
-     - 393.5
-     - 409
-     - 395.7
-     - 341.1
-     - 314.7
+     - 401.5
+     - 456.8
+     - 464.8
+     - 452.2
+     - 399.4
+     - 364.6
    * - rx_osc
      - ``f127_mhz``
      - ≥ 625 (range)
-     - 820.7
-     - 838.8
-     - 779.5
-     - 749.3
-     - 871.3
-     - 804.5
+     - 833.9
+     - 795.2
+     - 685.4
+     - 673.1
+     - 940.4
+     - 866.4
    * - rx_osc
      - ``code``
      - 16 to 119 (architecture)
-     - 81
-     - 69
-     - 74
-     - 81
-     - 77
+     - 58
+     - 48
+     - 84
      - 88
+     - 52
+     - 65
    * - rx_osc
      - ``max_step_pct``
      - ≤ 0.9 (architecture)
-     - 0.7039
-     - 0.6448
-     - 0.5281
-     - 0.4987
-     - 0.7714
-     - 0.7762
+     - 0.6851
+     - 0.4926
+     - 0.2732
+     - 0.2623
+     - 0.9021 (miss)
+     - 0.7761
    * - rx_sampler
      - ``decision_errors_10mv``
-     - ≤ 0 (every decision)
+     - mv            0  ≤ 0 (every decision)
      - 0
      - 0
      - 0
@@ -288,7 +286,7 @@ ring and the replica at code 73 at every crossed corner, which is tt's
      - 0
    * - rx_sampler
      - ``decision_errors_200mv``
-     - ≤ 0 (every decision)
+     - 0mv           0  ≤ 0 (every decision)
      - 0
      - 0
      - 0
@@ -324,7 +322,7 @@ ring and the replica at code 73 at every crossed corner, which is tt's
      - 0
    * - rx_demux
      - ``clk10_state_errors``
-     - ≤ 0 (every clk10 state)
+     - _state_errors              0  ≤ 0 (every clk10 state)
      - 0
      - 0
      - 0
@@ -332,19 +330,22 @@ ring and the replica at code 73 at every crossed corner, which is tt's
      - 0
      - 0
 
-Every block works at every crossed corner. One figure misses its limit at
-all six:
+Every block works at every crossed corner. Two figures miss their limits:
 
-- The bandwidth of rx_la is 489 to 527 MHz against the budget of 600 MHz,
-  and 438 to 614 MHz at the locked corners (la_ac, doc/la_edge.rst). With
-  the offset_fast switch in rx_la, la_ac alone at the six crossed corners
-  gives 488 to 526 MHz (schematic). The
-  delay stage between stages 1 and 2 makes its delay with the pole at its
+- The bandwidth of rx_la is 488 to 526 MHz against the budget of 600 MHz,
+  and 438 to 614 MHz at the locked corners (la_ac, doc/la_edge.rst), both
+  with the offset_fast switch. The delay stage between stages 1 and 2 makes its delay with the pole at its
   output, so the bandwidth fell with the t_data that the sampling phase
   needs. Before the stage was added the crossed corners gave 599 to
   872 MHz, with the only miss at ff_highrc_hot. The miss is kept as a
   listed row, because a wider amplifier would shorten t_data and move φ
   (doc/failures.rst).
+- The largest step of the extracted ring within 8 codes of 625 MHz is
+  0.902% at ff_highrc_cold (code 52), against the 0.9% of the
+  architecture. On the schematic ring before the layout it was 0.77% there
+  at code 77. The locked corners keep their steps below 0.9% (osc bench and
+  ``dac_mismatch``), and the step sets only how closely the acquisition can
+  land on 625 MHz, which the frequency rows hold at the locked corners.
 
 The rx_edge deck now closes the gate through rx_osc, and every data edge
 gives one edge of ``d`` and one gate pulse at both levels. The rx_edge rows
@@ -374,7 +375,7 @@ Some figures pass with less margin than at the locked corners:
   bench current (doc/failures.rst). The same run at ff_highrc_cold gives
   0.45 V and an output 0.26 V below VDD. That run was made before the
   redesign, whose changes lie behind stage 1 of rx_la.
-- The largest DAC step near the 625 MHz code is 0.77% at ff_highrc_cold
-  and 0.78% at ff_highrc_hot, against 0.9%. The codes lie between 69 and
-  88, 3 to 7 codes above the run before the redesign, because the single ck
-  inverter loads x1 more than the three skewed ones did.
+- The largest DAC step near the 625 MHz code is 0.78% at ff_highrc_hot,
+  against 0.9%, and the extracted ring trains at codes 48 to 88. Its
+  f(127) is 673 MHz at ss_lowrc_hot and 685 MHz at ss_lowrc_cold, 8 and 10%
+  above 625 MHz.

@@ -604,94 +604,96 @@ For each bit it prints the rising ck edges from 0.25 to 1.25 UI after its
 crossing at the mid tap, the ck high time and whether the sampler decided
 the bit.
 
-.. list-table:: ss_hot, code 108
+.. list-table:: ss_hot, code 115
    :header-rows: 1
 
    * - Width at the source (UI)
      - Isolated one
      - Isolated zero
    * - 0.75
-     - ck high 0.25 UI, decided right
-     - ck high 0.29 UI, decided right
-   * - 0.70
-     - ck high 0.20 UI, decided right
-     - ck high 0.24 UI, decided right
-   * - 0.65
-     - ck high 0.14 UI, decided right
-     - ck high 0.18 UI, decided right
-   * - 0.60
-     - no ck edge in the bit
-     - ck high 0.11 UI, decided right
-   * - 0.55
-     - no ck edge in the bit
-     - no ck edge in the bit
-   * - 0.50
-     - ck high 0.53 UI, decided wrong
-     - ck high 0.53 UI, decided wrong
-   * - 0.45
-     - ck high 0.53 UI, decided wrong
-     - ck high 0.53 UI, decided wrong
-   * - 0.40
-     - ck high 0.53 UI, decided wrong
-     - ck high 0.53 UI, decided wrong
-
-.. list-table:: ss_cold, code 101
-   :header-rows: 1
-
-   * - Width at the source (UI)
-     - Isolated one
-     - Isolated zero
-   * - 0.75
-     - ck high 0.26 UI, decided right
-     - ck high 0.28 UI, decided right
+     - ck high 0.27 UI, decided right
+     - ck high 0.31 UI, decided right
    * - 0.70
      - ck high 0.21 UI, decided right
-     - ck high 0.23 UI, decided right
+     - ck high 0.25 UI, decided right
    * - 0.65
-     - ck high 0.16 UI, decided right
-     - ck high 0.18 UI, decided right
+     - ck high 0.13 UI, decided right
+     - ck high 0.19 UI, decided right
    * - 0.60
      - no ck edge in the bit
-     - ck high 0.11 UI, decided right
+     - no ck edge in the bit
    * - 0.55
      - no ck edge in the bit
      - no ck edge in the bit
    * - 0.50
-     - ck high 0.52 UI, decided wrong
+     - ck high 0.54 UI, decided wrong
      - no ck edge in the bit
    * - 0.45
-     - ck high 0.52 UI, decided wrong
-     - ck high 0.52 UI, decided wrong
+     - ck high 0.54 UI, decided wrong
+     - ck high 0.54 UI, decided wrong
    * - 0.40
-     - ck high 0.52 UI, decided wrong
-     - ck high 0.52 UI, decided wrong
+     - ck high 0.54 UI, decided wrong
+     - ck high 0.54 UI, decided wrong
+
+.. list-table:: ss_cold, code 112
+   :header-rows: 1
+
+   * - Width at the source (UI)
+     - Isolated one
+     - Isolated zero
+   * - 0.75
+     - ck high 0.28 UI, decided right
+     - ck high 0.30 UI, decided right
+   * - 0.70
+     - ck high 0.23 UI, decided right
+     - ck high 0.25 UI, decided right
+   * - 0.65
+     - ck high 0.15 UI, decided right
+     - ck high 0.18 UI, decided right
+   * - 0.60
+     - no ck edge in the bit
+     - no ck edge in the bit
+   * - 0.55
+     - no ck edge in the bit
+     - no ck edge in the bit
+   * - 0.50
+     - no ck edge in the bit
+     - no ck edge in the bit
+   * - 0.45
+     - ck high 0.54 UI, decided wrong
+     - ck high 0.54 UI, decided wrong
+   * - 0.40
+     - ck high 0.54 UI, decided wrong
+     - ck high 0.54 UI, decided wrong
 
 Isolated bits of 0.65 UI and wider are decided right at both corners. At
-0.60 UI the isolated zero is decided right at both, while the isolated one
-gets no ck edge between its crossings. Before the replica's stage 2 trim
-(0.01 UI longer gate pulse at ss) the same one got a ck pulse of 0.03 UI at
-ss_hot and was decided right at ss_cold. At 0.55 UI no ck edge falls in
-either bit. From 0.50 UI down the edge that the bench counts comes after the
-bit has ended, and the bit is decided wrong (the isolated zero of 0.50 UI at
-ss_cold gets no edge at all). The narrowest isolated bit in
-the timing budget is 0.61 UI, with the gate pulse above 1 - W = 0.39 UI.
+0.60 and 0.55 UI no ck edge falls in either bit. From 0.50 UI down the edge
+that the bench counts comes after the bit has ended, and the bit is decided
+wrong, or no edge comes at all. The narrowest isolated bit in the timing
+budget is 0.61 UI, with the gate pulse above 1 - W = 0.39 UI.
 
-Both tables come from ``make -j2 pulse-sweep`` on the committed circuits
-(schematic).
+Against the run on the schematic oscillator before the layout, the isolated
+zero of 0.60 UI has lost its ck pulse (0.11 UI then, decided right) at both
+corners, and the ck pulses of the wider bits are within 0.02 UI of their
+earlier lengths. The codes are those of the extracted ring (115 and 112, against 108
+and 101).
 
-Runs made on the earlier design
--------------------------------
+Both tables come from ``make -j2 pulse-sweep`` on 3765cdb, with rx_osc
+extracted and the other blocks schematic, after the power-down repair of
+rx_edge, the offset_fast switch of rx_la and the faster output of
+rx_sampler. Each corner took about 17 CPU minutes.
 
-The runs below were made before the slicer, the LA delay stage, the replica
-trim and the ck inverter were changed, and have not been repeated. They are
-kept for the behaviour they show.
+Stretch, preamble and a fast ring
+---------------------------------
 
-- ``make stretch`` (tt, ss_hot, ss_cold) gave one gate pulse to every edge and
-  one ck edge to every bit through the PRBS7 stretch "1 0 1111111 000000",
-  with the gate pulse at 0.501 to 0.561 UI.
-- ``make lane DAC_STEP=3`` at tt (code 73, 638.7 MHz) sampled every first bit
-  0.718 to 0.749 UI after its crossing with no error in 256 bits, so a ring
-  three codes fast was held by every gate pulse.
-- ``make -j2 preamble`` at tt gave the same eye, phase, energy and errors
-  within 0.1% with a 48-bit and a 400-bit preamble, so a 48-bit preamble
-  leaves no start-up transient in what the lane measures.
+- ``make stretch`` (tt, ss_hot, ss_cold, on 3765cdb, rx_osc extracted) gives
+  one gate pulse to every edge and one ck edge to every bit through the PRBS7
+  stretch "1 0 1111111 000000", with the gate pulse at 0.443 to 0.449 UI at
+  tt (code 50), 0.474 to 0.477 UI at ss_hot (code 115) and 0.477 to 0.480 UI
+  at ss_cold (code 112). Before the layout, on the earlier slicer, delay
+  stage and ck inverter, the pulse was 0.501 to 0.561 UI.
+PREAMBLE_PLACEHOLDER
+- ``make lane DAC_STEP=3`` at tt was run before the slicer, the LA delay
+  stage, the replica trim and the ck inverter changed, and has not been
+  repeated: the ring three codes fast (code 73, 638.7 MHz) sampled every
+  first bit 0.718 to 0.749 UI after its crossing with no error in 256 bits.

@@ -138,8 +138,8 @@ between 16 and 119, and no step near it exceeds 0.9%.
 Sampler and demux
 -----------------
 
-The StrongARM evaluates while ck is high and its NAND SR latch holds ``q``
-through ck low. The demux shifts ``q`` on the rising edge of ck, which takes
+The StrongARM evaluates while ck is high, a driver sets or clears ``q`` from
+its outputs, and a hold latch keeps ``q`` through ck low. The demux shifts ``q`` on the rising edge of ck, which takes
 the bit decided on the previous edge, and loads four bits into q0..q3 on
 clk4, q0 being the earliest. clk4 is ck divided by 4 and clk10 ck divided by
 10, and both share the first divide-by-2 stage and ``rst``.

@@ -467,10 +467,12 @@ and M1 to M3 are open, each with its row in ``signoff/pending``.
        the gap's tail is about 1e-10 to 1e-14.
      - An optimistic BER estimate.
      - The gap's tail is in every run's margin with the right margin's
-       jitter terms, a lost clock counts as the four bits of its word, and
-       the gating run brackets the least gap with isolated bits of 0.60 and
-       0.55 UI (Link model, Lost clock). Open: with the tail, bench model
-       gives 10^-10.74 at tt, and ff_cold and ss_cold were not run.
+       jitter terms, and a lost clock counts as the four bits of its word.
+       The gating run takes the least gap as the clock-to-q time less the
+       least ck high time beyond the gap, within the bracket of isolated
+       bits of 0.64 and 0.635 UI, and rx_sampler's faster output stage
+       lowers it (Link model, Lost clock). Open: bench model meets the row
+       at tt, ss_cold, ff_cold and ff_hot and gives 10^-11.38 at ss_hot.
      - Row ``ber_long``, ``signoff/pending``, ``model_lost_clock_tail``.
    * - M2
      - The wake run starts from the nulled offset (10 mV) rather than the

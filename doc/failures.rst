@@ -687,6 +687,26 @@ Loaded ring 0.3% slow in the gating run
   code's figure, and the model, which takes its period from the gating
   run, follows the lane.
 
+Lost clocks with the gap's tail
+  With the release gap's tail in the estimate, bench model gave 10^-10.74
+  at tt against the BER row's 10^-12, and at ss_cold the logic's training
+  timed out in FAIL. The clocks were lost on runs of 7 and 2, whose last
+  release is the ring's own and came 0.40 to 0.41 UI before the next gate
+  pulse at tt. Two things set the threshold. The gating run took the least
+  gap as the least kept gap of its isolated bits, 243 ps at tt and 380 ps at
+  ss_cold, with 0.05 to 0.15 UI of width between a kept and a lost clock.
+  And a clock counts as kept only when ck stays high for the sampler's
+  clock-to-q time, which was 266 ps at tt and 347 ps at ss_cold, as ``q``
+  rose five gates after the StrongARM's output fell. The gating run now
+  takes the clock-to-q time less the least ck high time beyond the gap,
+  checked against the bracket of its isolated bits, whose short widths are
+  now 0.64 and 0.635 UI. rx_sampler sets ``q`` from ``sb`` and clears it
+  from ``lnb``, with a hold latch in place of the SR latch, which cut the
+  clock-to-q time to 161 ps at tt and 207 ps at ss_cold. The row is now met
+  at tt (10^-34.40), ss_cold (10^-14.83), ff_cold and ff_hot (both at the
+  floor of 10^-40), and missed at ss_hot (10^-11.38), where the least gap
+  would have to fall from 67.5 to about 60 ps.
+
 Simulator settings (schematic, rx_osc extracted)
 ------------------------------------------------
 

@@ -152,8 +152,10 @@ limit), each at the trained code's ring error and at ±0.5% (the tracking band).
 Beside the worst per-bit margin, the bench and ``make model`` print for the
 case without offset the least gap margin and its run (``gap_margin_ui``,
 ``gap_margin_run_bits``) and the lost clocks' part of the estimate
-(``log10_ber_lost_clock``). Bench model also prints the gating run's least
-gap and failed gap (``least_gap_ps``, ``failed_gap_ps``).
+(``log10_ber_lost_clock``). Bench model also prints the gating run's least,
+kept and failed gaps and its clock-to-q time (``least_gap_ps``,
+``kept_gap_ps``, ``failed_gap_ps``, ``clock_to_q_ps``), on a training time-out
+too.
 
 Tracking over temperature
 -------------------------
@@ -256,9 +258,10 @@ Parameters and runs
      - ``gating``: rx_bias, rx_la, rx_edge, rx_osc, rx_sampler and rx_demux
        driven at the LA input through 500 Ω with real edges, at the DAC code
        nearest 625 MHz, a 1010 preamble and isolated bits of 0.80, 0.65,
-       0.50, 0.875, 0.95, 0.60 and 0.55 UI after runs of four. 0.875 and
+       0.50, 0.875, 0.95, 0.64 and 0.635 UI after runs of four. 0.875 and
        0.95 bring the next pulse late in x1's low half, where the lane's
-       first bits fall, and 0.60 and 0.55 bracket the least gap. D(s)
+       first bits fall. 0.64 and 0.635 put the release gap near the least
+       gap at the slow corners, and 0.50 at ff_cold. D(s)
        is the delay from g_f to x1 falling over every pulse that finds x1 low
        and is not held, as a table against s (releases within 10 ps of s are
        merged into their median). t_hold is the median of x1 falling less g_r over the
@@ -270,9 +273,12 @@ Parameters and runs
        (P longer than the high half), the table holds one entry, the delay
        from g_f to x1 rising plus the free high half. An isolated bit counts as clocked
        when its ck pulse lasts the clock-to-q time of the full bits. The
-       least gap is the shortest release-to-pulse time of a clocked one, and
-       the failed gap the longest of one that was not, so the threshold lies
-       between them. The model takes the least gap, the safe end.
+       kept gap is the shortest release-to-pulse time of a clocked one, and
+       the failed gap the longest of one that was not. A ck pulse that the
+       next gate pulse ends lasts its gap plus the set and ck delays, so the
+       least gap, the threshold that the model takes, is the clock-to-q time
+       less the least such excess over the bits up to the kept gap. A least
+       gap outside the failed and kept gaps fails the run.
    * - f(code), tracking ring f(code)
      - ``ring``: rx_osc and rx_bias at codes 0, 64 and 127, then the code
        search of the oscillator notes (Gated oscillator and bias, Code
@@ -545,44 +551,106 @@ a schematic run has no mismatch.
 Lost clock
 ----------
 
-With the gap's tail and the gating run's seven isolated bits, bench model at
-tt (``signoff sim signoff/lumir.toml model --corner tt``, the model on
-schematic blocks with rx_osc extracted) misses the BER row. ff_cold and
-ss_cold were not run with the tail.
+With the gap's tail in the estimate, bench model first missed the BER row at
+tt (10^-10.74), and at ss_cold the logic's training timed out in FAIL. The
+least gap was the least kept gap of the gating run,
+243 ps at tt and 380 ps at ss_cold, and the threshold behind it was high,
+because the ring must leave ck high for the sampler's clock-to-q time after
+a release (266 ps at tt and 347 ps at ss_cold). The gating run now resolves
+the threshold (Parameters and runs), its short isolated bits were moved to 0.64
+and 0.635 UI, and rx_sampler's output stage was redrawn (Sampler and demux,
+rx_sampler).
 
-.. list-table:: Lost clock at tt (bench model, model on schematic blocks with rx_osc extracted, long channel)
+The table comes from ``signoff sim signoff/lumir.toml model --corner
+CORNER`` at each corner, the model on schematic blocks with rx_osc
+extracted, long channel. A failed gap of none means that no isolated bit
+with a release before its second pulse lost its clock. The CPU time is that
+of the gating run alone.
+
+.. list-table:: Lost clock (bench model, model on schematic blocks with rx_osc extracted, long channel)
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
    * - Codes (DAC, CTLE)
      - 50, 4
+     - 115, 4
+     - 112, 4
+     - 25, 4
+     - 37, 4
    * - log10 BER estimate at 0, +10 and −10 mV
-     - −12.54, −14.19, −10.74
+     - −37.77, −39.98, −34.40
+     - −12.95, −14.62, −11.38
+     - −16.61, −18.49, −14.83
+     - −40, −40, −40
+     - −40, −40, −40
    * - Lost clocks' part at 0 mV
-     - −12.54
+     - −37.77
+     - −12.95
+     - −16.61
+     - −49.03
+     - −51.15
    * - Worst per-bit margin (UI), run
      - 0.352, 2
+     - 0.251, 7
+     - 0.245, 7
+     - 0.389, 1
+     - 0.389, 2
    * - Least gap margin at 0 mV (UI), run
-     - 0.144, 7
-   * - Least gap, failed gap (ps)
-     - 242.9 (0.65 UI bit), 148.7 (0.60 UI bit)
+     - 0.271, 7
+     - 0.147, 7
+     - 0.171, 7
+     - 0.309, 1
+     - 0.317, 2
+   * - Clock-to-q time (ps)
+     - 160.7
+     - 207.4
+     - 207.4
+     - 112.9
+     - 126.1
+   * - Least gap, kept gap, failed gap (ps)
+     - 45.7, 186.5, none
+     - 67.5, 129.3, 54.4
+     - 73.1, 126.7, 62.2
+     - 60.0, 286.7, 47.8
+     - 28.2, 266.1, none
+   * - Gating run (CPU seconds)
+     - 116
+     - 105
+     - 118
+     - 158
+     - 95
 
-The lost clocks decide the estimate in every case, and the bits alone stay
-at 10^-58 or below. The worst case is −10 mV with the ring 0.5% slow, where
-the least gap margin is 0.131 UI on a run of 7, with runs of 2 close behind.
-Their last release is the ring's own and comes 0.40 to 0.41 UI before the
-next g_f. The isolated bits of the period are at least 0.937 UI wide at the
-sampler input and keep at least 0.433 UI of gap, so they are not where the
-clock is lost.
+The row is met at four corners and missed at ss_hot by 0.62 decades. The
+lost clocks decide the estimate at tt and at both slow corners. At ss_hot
+the worst case is −10 mV, with the least gap margin on a run of 7, whose
+last release is the ring's own. With the same link parameters and the least
+gap set by hand, ss_hot gives −12.00 at 60 ps, −12.69 at 52 ps and −13.31 at
+45 ps. A pulse lasts the least gap plus 140 ps there, so the row needs a
+clock-to-q time of about 200 ps at ss_hot against the 207 ps of the run.
 
-The gap is lost in the ring's least release gap, 243 ps (0.152 UI), taken
-from the 0.65 UI bit. The 0.60 UI bit's gap of 148.7 ps gave a ck pulse of
-265.5 ps against a clock-to-q time of 265.9 ps, so the threshold lies just
-above 148.7 ps and the least gap sits near the top of the bracket. With the
-same link parameters and the least gap set by hand, the estimate is −19.85
-at 148.7 ps, −13.10 at 215 ps and −11.80 at 230 ps, so the row is met for a
-least gap up to about 225 ps.
+At both slow corners the 0.635 UI bit got no ck pulse and the 0.64 UI bit
+kept its clock, so the least gap lies between 54.4 and 129.3 ps at ss_hot
+and between 62.2 and 126.7 ps at ss_cold. At ff_cold the 0.50 UI bit lost
+its clock with a gap of 47.8 ps. The least gap takes the least ck high time
+beyond the gap over the bits up to the kept gap, which is 134 to 140 ps at
+the slow corners. That time falls for the shortest gaps, as x1 has not
+settled low: 53 ps for the 0.50 UI bit at ff_cold against 89 to 95 ps for
+the others. So within the bracket the threshold may lie above the least
+gap. ss_cold gives −12.39 at 100 ps and −10.21 at its kept gap of 126.7 ps,
+so its row holds for a least gap up to about 104 ps. At tt and ff_hot no
+bit with a release lost its clock, and the estimate meets the row even with
+the least gap at the kept gap (−16.40 at 186.5 ps at tt, −14.40 at 266.1 ps
+at ff_hot), as it does at ff_cold (−13.38 at 286.7 ps).
+
+With the previous isolated bits of 0.60 and 0.55 UI, the faster sampler gave
+a least gap of 59.6 ps at ss_hot, below every measured gap there, and an
+estimate of −12.04. The bits of 0.64 and 0.635 UI closed that bracket from
+below and raised the least gap to 67.5 ps.
 
 First-bit phase against the lane
 --------------------------------

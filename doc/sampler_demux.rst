@@ -10,7 +10,8 @@ simulations on the kit models.
 rx_sampler
 ----------
 
-The sampler is a StrongARM latch followed by a NAND SR latch.
+The sampler is a StrongARM latch followed by an output driver and a hold
+latch on ``q``.
 
 - The clocked tail (8.4 µm) and the input pair (8 µm each) set the
   integration current. They are as large as the 15 fF limits on ``ck`` and on
@@ -19,19 +20,40 @@ The sampler is a StrongARM latch followed by a NAND SR latch.
 - Four small reset devices precharge the outputs (``lp``, ``ln``) and the
   drains of the pair while ``ck`` is low, so no part of a decision is carried
   into the next one.
-- ``lp`` and ``ln`` reach the NAND latch through two inverters each. The
-  first inverter trips near 0.8 V, below the dip of the losing output.
-- ``q`` is taken from the latch through one inverter, and an identical
-  dummy inverter loads the other latch node.
+- ``lp`` and ``ln`` each drive one isolation inverter, which trips near
+  0.8 V, below the dip of the losing output. The load on ``lp`` and ``ln`` is
+  then the same in every state.
+- ``lpb`` drives a second inverter, and its output ``sb`` turns on the PMOS
+  that sets ``q``. ``lnb`` turns on the NMOS that clears ``q``. So ``q``
+  rises three gates after ``lp`` falls and falls two gates after ``ln``
+  falls. The pull-down is narrow (0.6 µm against 3 µm for the pull-up), so
+  that both edges take about the same time. The later edge sets the
+  clock-to-q time and the earlier one the demux's hold margin.
+- A hold latch keeps ``q`` between decisions. An inverter senses ``q``. The
+  feedback's pull-up has a series PMOS on ``lnb`` and its pull-down a series
+  NMOS on ``sb``, so the feedback lets go of the side that the driver is
+  pulling and never fights it.
 - With ``pd`` high a series switch opens the tail and two pull-ups hold
-  ``lp`` and ``ln`` high, so both latch inputs are inactive and ``q`` keeps
-  its state whatever ``ck`` does.
+  ``lp`` and ``ln`` high. ``lpb`` and ``lnb`` stay low, both drivers are
+  off, and the hold latch keeps ``q`` whatever ``ck`` does.
 
-We first drove the NAND latch straight from ``lp`` and ``ln``. The gate
+We first drove a NAND latch straight from ``lp`` and ``ln``. The gate
 capacitance that a NAND input presents depends on the state of the latch,
 so every decision favoured the previous one, and a 10 mV input could not
-change ``q``. The inverters make the load on ``lp`` and ``ln`` the same in
-every state.
+change ``q``. The isolation inverters make the load on ``lp`` and ``ln`` the
+same in every state.
+
+The second version set and reset a NAND SR latch through two inverters on
+each side and took ``q`` from the latch through one more inverter, with a
+dummy on the other latch node. ``q`` rose five gates after ``lp`` fell, and
+the clock-to-q time reached 427 ps at ss_cold (10 mV). The gated ring must
+hold ``ck`` high for that time after a release to keep a clock, so the
+release gap that the link model needs grew with it, and bench model missed
+the BER row once the gap's tail was in the estimate (Link model, Lost
+clock). The driver and the hold latch took the place of the SR latch, its
+output inverter and dummy, and the second inverter on the ``ln`` side. The
+devices on ``ck`` are unchanged, because the tracking ring carries copies of
+them as its ``ck`` load.
 
 .. list-table:: rx_sampler ports
    :header-rows: 1
@@ -139,22 +161,26 @@ Every bench drives ``ck`` from an ideal pulse through a kit inverter and
 - ``demux_words`` feeds 48 PRBS7 bits on a gated clock whose periods run
   from 0.55 to 1.2 UI, with high times down to 0.25 UI and low times down to
   0.3 UI. It checks the word and both divided clocks after every edge, then
-  moves ``d`` closer to ``ck`` in 50 ps steps to find the hold need.
+  moves ``d`` closer to ``ck`` in 50 ps steps, and in 5 ps steps from the
+  last pass, to find the hold need.
 - ``demux_chain`` connects both cells on one ``ck`` with a 1 UI period,
-  ±10 mV PRBS7 at the sampler and 26 edges, and steps the high time of
-  every pulse down (20 ps, then 4 ps) until a word bit or a divided clock is
-  wrong.
+  PRBS7 at the sampler and 26 edges. At ±10 mV and at ±200 mV, where ``q``
+  comes soonest, it counts the wrong word bits and divided-clock states at a
+  high time of 140 ps, then steps the high time of every pulse down (20 ps,
+  then 4 ps) until a word bit or a divided clock is wrong.
 
 Results
 -------
 
 All figures are schematic. Each comes from
 ``build/venv/bin/python -m lumir.spice benches/design/DECK.sp --corner CORNER
---dir build/work/sampler/final/DECK_CORNER --cells CELLS`` run from the work
+--dir build/work/sampler/after/DECK_CORNER --cells CELLS`` run from the work
 tree, with CELLS ``rx_sampler`` for the sampler decks, ``rx_demux`` for
-``demux_words`` and ``rx_sampler,rx_demux`` for ``demux_chain``.
+``demux_words`` and ``rx_sampler,rx_demux`` for ``demux_chain``. The figures
+marked before come from the same runs in ``build/work/sampler/before`` on
+the second version of rx_sampler, with the NAND SR latch (commit 079f109).
 
-.. list-table:: Sampler (``sampler_decide``)
+.. list-table:: Sampler (``sampler_decide``), before and after the output driver
    :header-rows: 1
 
    * - Figure
@@ -163,72 +189,86 @@ tree, with CELLS ``rx_sampler`` for the sampler decks, ``rx_demux`` for
      - ss_cold
      - ff_cold
      - ff_hot
-   * - Wrong decisions of 16 at ±10 mV and of 16 at ±200 mV
+   * - Wrong decisions of 16 at ±10 mV and of 16 at ±200 mV, after
      - 0, 0
      - 0, 0
      - 0, 0
      - 0, 0
      - 0, 0
-   * - Least ck high time, 10 mV (ps)
-     - 63
-     - 92
-     - 82
-     - 43
-     - 59
-   * - Least ck high time, 200 mV (ps)
-     - 48
-     - 70
-     - 64
-     - 36
-     - 42
-   * - Clock-to-q, 10 mV (ps)
-     - 319
-     - 428
-     - 427
-     - 244
-     - 260
-   * - Clock-to-q, 200 mV (ps)
-     - 278
-     - 373
-     - 366
-     - 212
-     - 230
-   * - Systematic offset (µV)
-     - below 1
-     - below 1
-     - below 1
-     - below 1
-     - below 1
-   * - Threshold after a 1 less threshold after a 0 (µV)
+   * - Clock-to-q, 10 mV (ps), before and after
+     - 319, 204
+     - 428, 285
+     - 427, 280
+     - 244, 154
+     - 260, 166
+   * - Clock-to-q, 200 mV (ps), before and after
+     - 278, 164
+     - 373, 229
+     - 366, 219
+     - 212, 122
+     - 230, 136
+   * - Least ck high time, 10 mV (ps), before and after
+     - 63, 67
+     - 92, 99
+     - 82, 82
+     - 43, 48
+     - 59, 61
+   * - Least ck high time, 200 mV (ps), before and after
+     - 51, 51
+     - 70, 75
+     - 66, 69
+     - 36, 36
+     - 42, 47
+   * - Systematic offset (µV), before and after
+     - below 1, 2
+     - below 1, -5
+     - below 1, 9
+     - below 1, -10
+     - below 1, -38
+   * - Threshold after a 1 less threshold after a 0 (µV), after
      - -108
      - -1920
-     - -2066
-     - -4
+     - -2065
+     - -3
      - -5
-   * - ck input (fF)
+   * - ck input (fF), after
      - 13.6
      - 13.4
      - 12.8
      - 14.0
      - 14.4
-   * - Input capacitance a side, 312.5 MHz (fF)
+   * - Input capacitance a side, 312.5 MHz (fF), after
      - 12.0
      - 11.8
      - 11.9
      - 12.3
      - 12.2
-   * - Power at 625 MHz, alternating data (µW)
-     - 128
-     - 120
-     - 112
-     - 136
-     - 148
-   * - Changes of q with pd high
+   * - Power at 625 MHz, alternating data (µW), before and after
+     - 128, 111
+     - 120, 104
+     - 112, 97
+     - 136, 118
+     - 148, 127
+   * - Changes of q with pd high, after
      - 0
      - 0
      - 0
      - 0
      - 0
+
+Both versions decided all 32 inputs right and held ``q`` with ``pd`` high at
+every corner. The threshold difference, the ck input and the input
+capacitance came out the same before and after within 2 µV and 0.1 fF,
+because the StrongARM and the isolation inverters did not change. The
+driver cut the clock-to-q time by 33 to 43% at every corner. The least ck
+high time of the sampler alone rose by up to 6 ps (ss_hot, 10 mV), as ``q``
+itself must now pass the hold latch's trip point before ``sb`` or ``lnb``
+lets go.
+
+``lpb`` carries the second inverter (1.8 µm of gate) and ``lnb`` the
+pull-down and one hold device (1.2 µm), so the two sides of the StrongARM
+are no longer loaded exactly alike. That gives a systematic offset of up to
+38 µV (ff_hot), against an input-referred noise of 1.17 mVrms.
 
 .. list-table:: Demux (``demux_words``, 160 word bits, 42 states of each divided clock)
    :header-rows: 1
@@ -252,11 +292,11 @@ tree, with CELLS ``rx_sampler`` for the sampler decks, ``rx_demux`` for
      - 4, 10
      - 4, 10
    * - Least passing delay from ck to d (ps)
-     - 94
-     - 138
-     - 137
-     - 94
-     - 95
+     - 85
+     - 96
+     - 112
+     - 75
+     - 77
    * - ck input (fF)
      - 9.4
      - 9.4
@@ -270,10 +310,14 @@ tree, with CELLS ``rx_sampler`` for the sampler decks, ``rx_demux`` for
      - 373
      - 406
 
-The hold figure is the last passing step of 50 ps, so the demux needs at
-most that delay from the ``ck`` pin to a change of ``d``. The sampler's
-fastest clock-to-q is 212 ps (ff_cold, 200 mV), which leaves at least
-117 ps of hold margin.
+The hold figure is the last passing step of 5 ps, so the demux needs at
+most that delay from the ``ck`` pin to a change of ``d``. In the gating
+runs of bench model (Link model, Lost clock) the sampler's ``q`` changes
+at the earliest 100 ps after ``ck`` at ff_cold, 117 ps at
+ff_hot, 145 ps at tt, 186 ps at ss_cold and 199 ps at ss_hot. That leaves
+25 ps of hold margin at ff_cold, 40 ps at ff_hot and 60 to 103 ps at the
+other corners. The second version's ``q`` came 143 ps after ``ck`` at the
+earliest at ff_cold, a margin of 69 ps.
 
 .. list-table:: Sampler and demux together (``demux_chain``)
    :header-rows: 1
@@ -284,16 +328,32 @@ fastest clock-to-q is 212 ps (ff_cold, 200 mV), which leaves at least
      - ss_cold
      - ff_cold
      - ff_hot
-   * - Least ck high time with every bit, clk4 and clk10 state right (ps)
+   * - Wrong word bits and divided-clock states at a high time of 140 ps, ±10 mV and ±200 mV
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Least ck high time with every bit, clk4 and clk10 state right, ±10 mV and ±200 mV (ps)
+     - 83, 83
+     - 105, 105
+     - 101, 101
+     - 67, 67
+     - 76, 76
+   * - Least ck high time at ±10 mV before (ps)
      - 83
      - 105
      - 101
      - not run
      - not run
 
-``sampler_noise`` at tt gives an input-referred noise of 1.28 mVrms, from
-77 ones of 100 decisions at +1 mV and 20 of 100 at -1 mV with an input-pair
-gm of 3.65 mS. With 100 decisions a side the figure is good to about 15%.
+The figures before come from the earlier runs of the deck at ±10 mV alone,
+in ``build/work/sampler/final``.
+
+``sampler_noise`` at tt gives an input-referred noise of 1.17 mVrms, from
+78 ones of 100 decisions at +1 mV and 17 of 100 at -1 mV with an input-pair
+gm of 3.65 mS. The second version gave 1.18 mVrms (79 and 18 ones) in the
+run before. With 100 decisions a side the figure is good to about 15%.
 
 Open points
 -----------
@@ -304,15 +364,19 @@ Open points
   that near balance the losing output dips to the trip point of the first
   isolation inverter at 1.71 V. A lower trip point cost 15 to 20 ps of least
   ck high time at ss_hot while the sizes were tuned, and it has not been
-  made.
-- Clock-to-q reaches 428 ps at the slow corners because of the two
-  isolation inverters and the slower regeneration at 1.71 V. The demux
-  takes ``q`` one edge later, so this costs only hold margin, which the
-  demux has.
-- In the chain the least ck high time at ss_hot and ss_cold is set by the
-  demux flops (105 ps and 101 ps against 92 ps and 82 ps for the sampler
-  alone). The clock buffer of the demux shortens a narrow pulse further.
-- ``demux_chain`` has not been run at ff_cold and ff_hot. Both the sampler
-  (43 ps and 59 ps) and the demux are faster there than at the slow corners.
+  made. Doubling both isolation inverters, which keeps their trip point,
+  cut the clock-to-q time of the gating run at ss_hot by another 20 ps but
+  took this difference to 7.1 mV at ss_hot and 8.0 mV at ss_cold
+  (``sampler_decide`` on a trial netlist), so it was not kept.
+- The clock-to-q time and the demux's hold pull the driver's sizes in
+  opposite directions. A stronger driver shortens the least release gap of
+  the link model, which decides the BER row at ss_hot, and eats into the
+  25 ps of hold margin at ff_cold.
+- ``lpb`` and ``lnb`` carry different loads. A matching load on ``lnb``
+  would remove the systematic offset of up to 38 µV at the cost of
+  clock-to-q time.
+- In the chain the least ck high time is set by the demux flops at every
+  corner, 7 to 19 ps above the sampler's own. The clock buffer of the demux
+  shortens a narrow pulse further.
 - The noise figure counts only the channel noise of the input pair, at its
   largest gm, and ignores the noise of the regeneration devices.

@@ -479,10 +479,12 @@ here. M1 is open, with its row in ``signoff/pending``.
        jitter terms, and a lost clock counts as the four bits of its word.
        The gating run takes the least gap as the clock-to-q time less the
        least ck high time beyond the gap, within the bracket of isolated
-       bits of 0.64 and 0.635 UI, and rx_sampler's faster output stage
-       lowers it (Link model, Lost clock). Open: bench model meets the row
-       at tt, ss_cold, ff_cold and ff_hot and gives 10^-11.38 at ss_hot.
-     - Row ``ber_long``, ``signoff/pending``, ``model_lost_clock_tail``.
+       bits of 0.60, 0.55, 0.64 and 0.635 UI, and rx_sampler's faster
+       output stage lowers it (Link model, Lost clock). Open: bench model
+       meets the row at tt, ss_cold, ff_cold and ff_hot and misses it at
+       ss_hot (10^-11.13 by hand on 28d140b).
+     - Row ``ber_long``, in ``signoff/pending`` as
+       ``lumir:spec:ber_long``.
    * - M2
      - The wake run starts from the nulled offset (10 mV) rather than the
        un-nulled one (about 46 mV).

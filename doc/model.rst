@@ -398,10 +398,11 @@ Parameters and runs
      - ``gating``: rx_bias, rx_la, rx_edge, rx_osc, rx_sampler and rx_demux
        driven at the LA input through 500 Ω with real edges, at the DAC code
        nearest 625 MHz, a 1010 preamble and isolated bits of 0.80, 0.65,
-       0.50, 0.875, 0.95, 0.64 and 0.635 UI after runs of four. 0.875 and
-       0.95 bring the next pulse late in x1's low half, where the lane's
-       first bits fall. 0.64 and 0.635 put the release gap near the least
-       gap at the slow corners, and 0.50 at ff_cold. D(s)
+       0.50, 0.875, 0.95, 0.60, 0.55, 0.64 and 0.635 UI after runs of
+       four. 0.875 and 0.95 bring the next pulse late in x1's low half,
+       where the lane's first bits fall. 0.60 and 0.55 bracket the least
+       gap from below at tt, 0.64 and 0.635 put the release gap near it at
+       the slow corners, and 0.50 at ff_cold. D(s)
        is the delay from g_f to x1 falling over every pulse that finds x1 low
        and is not held, as a table against s (releases within 10 ps of s are
        merged into their median). t_hold is the median of x1 falling less g_r over the
@@ -699,8 +700,8 @@ least gap was the least kept gap of the gating run,
 243 ps at tt and 380 ps at ss_cold, and the threshold behind it was high,
 because the ring must leave ck high for the sampler's clock-to-q time after
 a release (266 ps at tt and 347 ps at ss_cold). The gating run now resolves
-the threshold (Parameters and runs), its short isolated bits were moved to 0.64
-and 0.635 UI, and rx_sampler's output stage was redrawn (Sampler and demux,
+the threshold (Parameters and runs), isolated bits of 0.64 and 0.635 UI
+joined those of 0.60 and 0.55 UI, and rx_sampler's output stage was redrawn (Sampler and demux,
 rx_sampler).
 
 The table comes from ``signoff sim signoff/lumir.toml model --corner
@@ -789,10 +790,14 @@ bit with a release lost its clock, and the estimate meets the row even with
 the least gap at the kept gap (−16.40 at 186.5 ps at tt, −14.40 at 266.1 ps
 at ff_hot), as it does at ff_cold (−13.38 at 286.7 ps).
 
-With the previous isolated bits of 0.60 and 0.55 UI, the faster sampler gave
+With the isolated bits of 0.60 and 0.55 UI alone, the faster sampler gave
 a least gap of 59.6 ps at ss_hot, below every measured gap there, and an
 estimate of −12.04. The bits of 0.64 and 0.635 UI closed that bracket from
-below and raised the least gap to 67.5 ps.
+below and raised the least gap to 67.5 ps. The figures above come from
+those seven bits. With all nine, as the bench now runs them, ss_hot gives a
+least gap of 68.5 ps between 51.8 and 126.8 ps, and −11.13 (``signoff sim
+signoff/lumir.toml model --corner ss_hot`` on 28d140b), and tt gives
+−33.01. The CI run's figures are in the README.
 
 First-bit phase against the lane
 --------------------------------

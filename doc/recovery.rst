@@ -692,7 +692,14 @@ Stretch, preamble and a fast ring
   tt (code 50), 0.474 to 0.477 UI at ss_hot (code 115) and 0.477 to 0.480 UI
   at ss_cold (code 112). Before the layout, on the earlier slicer, delay
   stage and ck inverter, the pulse was 0.501 to 0.561 UI.
-PREAMBLE_PLACEHOLDER
+- ``make -j2 preamble`` at tt (on 3765cdb, rx_osc extracted) gives the same
+  figures with a 48-bit and a 400-bit preamble: code 50 and CTLE code 4, no
+  error in 260 bits, eye 1418.8 against 1419.4 mV and 0.9435 UI both,
+  first-bit phase 0.4515 to 0.4724 against 0.4516 to 0.4724 UI, gate pulse
+  0.4445 to 0.4512 UI both and 22.45 pJ/bit both. The mean input over the
+  preamble is 0.35 and 0.03 mV. So a 48-bit preamble leaves no start-up
+  transient in what the lane measures. The two runs took 16 and 25 CPU
+  minutes.
 - ``make lane DAC_STEP=3`` at tt was run before the slicer, the LA delay
   stage, the replica trim and the ck inverter changed, and has not been
   repeated: the ring three codes fast (code 73, 638.7 MHz) sampled every

@@ -197,19 +197,8 @@ def ring_netlist(netlist, folder):
 
     A drawn rx_osc is one flat cell, so its ring shares a supply with the DAC and the tracking ring.
     """
-    defined = osc.subcircuits(osc.netlist_lines(netlist))
-    if "rx_bias" not in defined:
-        raise spice.SimulationError(f"{netlist} defines no rx_bias")
-    missing = [cell for cell in ("rx_dac", "rx_ring", "rx_replica") if cell not in defined]
-    if not missing:
-        return Path(netlist)
-    others = [ROOT / "circuits" / f"{cell}.sp" for cell in missing]
-    for path in others:
-        if not path.is_file():
-            raise spice.SimulationError(f"no schematic {path}")
-    combined = Path(folder) / "ring_cells.spice"
-    combined.write_text("".join(f".include {Path(path).resolve()}\n" for path in [netlist] + others))
-    return combined
+    return osc.with_schematics(netlist, folder, ["rx_bias"], ["rx_dac", "rx_ring", "rx_replica"],
+                               "ring_cells.spice")
 
 
 # RUNS

@@ -417,22 +417,31 @@ def ratio_figures(runs, window=WINDOW):
     }
 
 
-def bench_netlist(netlist, folder):
-    """The given netlist, with the schematic of each cell that the ring runs need and it lacks:
-    rx_bias, which sets iref, and the ring's loads."""
+def with_schematics(netlist, folder, needed, wanted, name):
+    """The netlist, with the schematic of each wanted cell that it lacks, written to folder/name.
+
+    Every cell in needed must be defined in the netlist itself.
+    """
     defined = subcircuits(netlist_lines(netlist))
-    if "rx_osc" not in defined:
-        raise spice.SimulationError(f"{netlist} defines no rx_osc")
-    missing = [cell for cell in ["rx_bias"] + LOAD_CELLS if cell not in defined]
+    for cell in needed:
+        if cell not in defined:
+            raise spice.SimulationError(f"{netlist} defines no {cell}")
+    missing = [cell for cell in wanted if cell not in defined]
     if not missing:
         return Path(netlist)
     others = [ROOT / "circuits" / f"{cell}.sp" for cell in missing]
     for path in others:
         if not path.is_file():
             raise spice.SimulationError(f"no schematic {path}")
-    combined = Path(folder) / "osc_cells.spice"
+    combined = Path(folder) / name
     combined.write_text("".join(f".include {Path(path).resolve()}\n" for path in [netlist] + others))
     return combined
+
+
+def bench_netlist(netlist, folder):
+    """The given netlist, with the schematic of each cell that the ring runs need and it lacks:
+    rx_bias, which sets iref, and the ring's loads."""
+    return with_schematics(netlist, folder, ["rx_osc"], ["rx_bias"] + LOAD_CELLS, "osc_cells.spice")
 
 
 def main(argv=None):

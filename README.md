@@ -22,7 +22,7 @@ the demux. Only the bench transmitter and the channel models are not.
 ## Results
 
 The figures below are from `signoff run signoff/rx_osc.toml` and `signoff
-run signoff/lumir.toml` as `.ci/run` ran them on a clean clone of 637d257.
+run signoff/lumir.toml` as `.ci/run` ran them on a clean clone of 032df13.
 rx_osc is drawn (`layout/rx_osc.py`), and every bench that uses it simulates
 its extracted layout. The other blocks are schematic simulations of the
 transistor circuits on the kit's models, so lane, short, pulse, offset, ctle
@@ -39,29 +39,37 @@ rate, and the BER is the model's estimate.
 | Figure | Source | Specification | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | rx_osc DRC errors, LVS | extracted | 0, match | 0, match (188 devices, 17 ports) | | | | |
-| rx_osc at the code nearest 625 MHz (%), code | extracted | ±0.5 | -0.027, 50 | +0.081, 115 | +0.100, 112 | +0.160, 25 | -0.313, 37 |
+| rx_osc at the code nearest 625 MHz (%), code | extracted | ±0.5 | -0.028, 50 | +0.080, 115 | +0.101, 112 | +0.160, 25 | -0.313, 37 |
 | rx_osc f(0), f(127) (MHz) | extracted | ≤ 375, ≥ 875 (project, pending) | 433.3, 829.3 | | | | |
-| Tracking ring against gated ring, spread of trk/ring over codes 16 to 119 (%) | extracted | ≤ 0.25 (project) | 0.179 | 0.109 | 0.177 | 0.202 | 0.158 |
+| Tracking ring against gated ring, spread of trk/ring over codes 16 to 119 (%) | extracted | ≤ 0.25 (project) | 0.148 | 0.106 | 0.195 | 0.188 | 0.158 |
 | Trained DAC code, CTLE code (long channel) | model | | 50, 4 | 115, 4 | 112, 4 | 25, 4 | 37, 4 |
-| Bit errors, long channel | schematic, rx_osc extracted | 0 | 0 in 260 | 0 in 260 | 0 in 256 | 0 in 260 | 0 in 260 |
-| Eye height at the sampler input, long (mV) | schematic, rx_osc extracted | ≥ 150 at ss | 1419 | 1623 | 1069 | 1274 | 1951 |
+| Bit errors, long channel | schematic, rx_osc extracted | 0 | 0 in 260 | 0 in 260 | 0 in 256 | 0 in 256 | 0 in 260 |
+| Eye height at the sampler input, long (mV) | schematic, rx_osc extracted | ≥ 150 at ss | 1419 | 1622 | 1069 | 1274 | 1951 |
 | Eye width at the sampler input, long (UI) | schematic, rx_osc extracted | ≥ 0.55 at ss | 0.944 | 0.915 | 0.914 | 0.905 | 0.908 |
-| Eye width, model against lane (%) | model, lane | ≤ 20 | 3.3 | 1.5 | 0.4 | 1.5 | 1.0 |
-| First-bit sampling phase (UI) | schematic, rx_osc extracted | 0.35 to 0.55 (project) | 0.452 to 0.473 | 0.497 to 0.523 | 0.524 to 0.545 | 0.405 to 0.429 | 0.406 to 0.452 |
-| First-bit sampling phase (UI) | model | | 0.448 to 0.475 | 0.500 to 0.525 | 0.530 to 0.545 | 0.386 to 0.429 | 0.397 to 0.445 |
-| First-bit phase, model against lane (UI) | model, lane | ≤ 0.025 (project) | 0.004 | 0.004 | 0.006 | 0.019 | 0.009 |
-| Ring period in the lane (UI) | schematic, rx_osc extracted | | 1.0019 | 1.0042 | 1.0030 | 0.9973 | 1.0072 |
-| Gate pulse (UI) | schematic, rx_osc extracted | 0.39 to 0.50 (project) | 0.444 to 0.451 | 0.473 to 0.478 | 0.477 to 0.482 | 0.394 to 0.415 | 0.396 to 0.418 |
+| Eye width, model against lane (%) | model, lane | ≤ 20 | 1.0 | 1.5 | 2.6 | 0.4 | 1.3 |
+| Eye width, model less lane, in magnitude (UI) | model, lane | ≤ 0.04 (project) | 0.009 | 0.013 | 0.024 | 0.004 | 0.012 |
+| First-bit sampling phase (UI) | schematic, rx_osc extracted | 0.35 to 0.55 (project) | 0.452 to 0.472 | 0.496 to 0.523 | 0.524 to 0.544 | 0.404 to 0.429 | 0.406 to 0.452 |
+| First-bit sampling phase (UI) | model | | 0.449 to 0.471 | 0.500 to 0.525 | 0.530 to 0.543 | 0.385 to 0.435 | 0.387 to 0.450 |
+| First-bit phase, model against lane (UI) | model, lane | ≤ 0.025 (project) | 0.003 | 0.004 | 0.006 | 0.019 | 0.019 |
+| Ring period in the lane (UI) | schematic, rx_osc extracted | | 1.0019 | 1.0042 | 1.0032 | 0.9971 | 1.0073 |
+| Gate pulse (UI) | schematic, rx_osc extracted | 0.39 to 0.50 (project) | 0.445 to 0.451 | 0.474 to 0.479 | 0.477 to 0.482 | 0.395 to 0.415 | 0.396 to 0.418 |
 | Isolated bits of 0.65 UI decided wrong | schematic, rx_osc extracted | 0 | 0 | 0 | 0 | 0 | 0 |
 | Eye height over the short channel (mV), trained CTLE code 3 | schematic | ≥ 150 | 1478 | 1659 | 1067 | 1297 | 2029 |
-| Ring at the trained code against 625 MHz (%) | schematic, rx_osc extracted | ±0.5 | -0.027 | +0.081 | +0.100 | +0.160 | -0.313 |
-| Gated ring's worst error while TRACK follows -40 to 105 °C (%) | model | ≤ 0.5 (project) | 0.421 | 0.208 | 0.160 | 0.455 | 0.462 |
+| Ring at the trained code against 625 MHz (%) | schematic, rx_osc extracted | ±0.5 | -0.028 | +0.080 | +0.101 | +0.160 | -0.313 |
+| Gated ring's worst error while TRACK follows -40 to 105 °C (%) | model | ≤ 0.5 (project) | 0.427 | 0.200 | 0.164 | 0.470 | 0.462 |
 | DAC steps under mismatch, 10 samples: least current step, largest frequency step over codes 16 to 119 (%) | schematic DAC, rx_osc extracted | > 0, ≤ 0.9 (project) | 0.634, 0.779 | | | | |
-| Estimated log10 BER, long channel | model | ≤ -12 | -40 | -30.3 | -29.2 | -40 | -40 |
-| Worst per-bit timing margin (UI), run length | model | | 0.353, 2 | 0.251, 7 | 0.245, 7 | 0.389, 3 | 0.389, 2 |
-| Wake with kept codes (word clocks) | model | ≤ 64 | 6.1 | 8.1 | 29.1 | 4.1 | 4.1 |
+| Estimated log10 BER, long channel, lost clocks included | model | ≤ -12 | -33.0 | -11.1 (pending) | -14.2 | -40 | -40 |
+| Lost clocks' share of the estimate, no offset (log10) | model | | -36.4 | -12.7 | -15.9 | -48.9 | -47.4 |
+| Worst per-bit timing margin (UI), run length | model | | 0.353, 7 | 0.250, 7 | 0.242, 7 | 0.387, 4 | 0.375, 2 |
+| Least release-gap margin (UI), run length | model | | 0.266, 7 | 0.145, 7 | 0.166, 7 | 0.309, 1 | 0.304, 2 |
+| Least release gap that keeps a clock, sampler clock-to-q (ps) | schematic, rx_osc extracted (gating run) | | 43.4, 160.4 | 68.5, 207.4 | 74.0, 207.4 | 69.2, 120.3 | 31.0, 126.1 |
+| Wake with kept codes (word clocks) | model | ≤ 64 | 8.1 | 11.1 | 29.1 | 7.1 | 12.1 |
+| Wake from the un-nulled offset: start, left by the loop (mV) | schematic (wake run) | | 45.9, 22.7 | 42.8, 17.7 | 45.7, 26.8 | 48.8, 26.5 | 41.0, 11.8 |
+| Offset loop time constant, offset_fast high and low (ns) | schematic (wake run) | | 41, 385 | 53, 479 | 42, 387 | 33, 312 | 45, 422 |
 | Cold training (µs) | model | ≤ 200 (stretch) | 118.7 | 118.6 | 135.1 | 135.1 | 118.8 |
 | Energy, block by block with clock buffers (pJ/bit) | schematic, rx_osc extracted | ≤ 50 at tt (stretch) | 22.5 | 20.0 | 15.3 | 25.2 | 34.3 |
+| Supply current in IDLE of the blocks it powers down (µA) | schematic, rx_osc extracted; gated ring and replica schematic | ≤ 50 (project) | 0.049 | 0.27 | 0.0008 | 0.012 | 12.9 |
+| Power in IDLE: rx_bias, rx_osc with the DAC and tracking ring (µW) | schematic, rx_osc extracted | | 377, 958 | 332, 700 | 246, 675 | 426, 1298 | 584, 1354 |
 | CTLE peaking at the top code (dB) | schematic | ≥ 12 at ss | | 17.7 | 18.1 | | |
 | CTLE peaking at the lowest code (dB) | schematic | ≤ 2 at ss | | -0.32 | -0.28 | | |
 | Differential return loss to 469 MHz (dB) | schematic | ≥ 10 | 33.5 | 21.9 | 25.1 | 21.1 | 24.0 |
@@ -77,12 +85,33 @@ stand in `signoff/pending` as out of reach after three recorded attempts
 The BER estimate assumes DJ 0.1 UIpp on both edges, RJ 0.015 UIrms an edge,
 ring RJ 0.003 UIrms over 7 bits, SJ 0.2 UIpp at fB/200, ±200 ppm data offset,
 the sampler and front-end noise from .noise runs, the ring at its trained
-error and at ±0.5%, and offsets of 0 and ±10 mV at the CTLE input. It is the
-worst of those cases over one PRBS7 period, and -40 is the floor of its
-arithmetic. The chain offset under mismatch (10 fixed-seed samples at tt) is
-6.5 mV at most against the specification's 10 mV. The layout fault (a via2
-drawn at the foot of each n-row riser) is caught by LVS. doc/osc.rst sets
-these figures beside the schematic ones from before the layout.
+error and at ±0.5%, and offsets of 0 and ±10 mV at the CTLE input. Every run
+of equal bits also carries the tail of its release gap, with the same jitter
+terms: a gate pulse that comes sooner after the ring's last release than the
+least gap ends ck before the sampler has decided, and the lost clock counts
+as the four bits of its word, because the demux slips. The least gap is the
+sampler's clock-to-q time less the least time that ck outlasts the gap, read
+in the gating run and checked against isolated bits of 0.50 to 0.95 UI. The
+estimate is the worst of those cases over one PRBS7 period, and -40 is the
+floor of its arithmetic. At ss_hot it misses the specification's 1e-12
+(-11.1): the clocks are lost on runs of 7, whose last release is the ring's
+own, with a least gap of 68.5 ps where about 60 ps would meet the row. Two
+redesigns of the sampler's output stage (doc/failures.rst, Lost clocks with
+the gap's tail) took the estimate from 1e-10.7 to 1e-33 at tt and from a
+failed training to 1e-14.2 at ss_cold, and the row stands in
+`signoff/pending`. The chain offset under mismatch (10 fixed-seed samples at
+tt) is 6.0 mV at most against the specification's 10 mV. The layout fault (a
+via2 drawn at the foot of each n-row riser) is caught by LVS. doc/osc.rst
+sets these figures beside the schematic ones from before the layout.
+
+In IDLE (pd high, pdr low, the tracking ring running) the blocks that IDLE
+powers down draw 12.9 µA at most, at ff_hot, all of it leakage, after the
+holds of rx_edge were moved to one rail and its keepers footed by pd
+(bench `idle`, doc/idle.rst). During WAKE, offset_fast shorts most of each
+loop resistor in rx_la, and the offset loop settles about nine times
+faster. The wake run starts from the specification's 10 mV over the loop's
+residual ratio (41 to 49 mV), and the loop's limited range leaves 12 to
+27 mV of it (listed in `signoff/pending`).
 
 The logic bench runs 16 cases with no failed check, and the reset test reads
 427 output bits with none unknown. The logic's OpenROAD flow on sky130hd
@@ -91,14 +120,15 @@ The logic bench runs 16 cases with no failed check, and the reset test reads
 1.60 V) and +0.081 ns of hold slack at the fast one (ff, -40 °C, 1.95 V),
 both with a 5% derate. doc/logic.rst gives the paths.
 
-lumir signs off (SIGNOFF PASS): every row of signoff/lumir.toml, the locked
-limits and the project's own, is met. rx_osc ends SIGNOFF OPEN: its DRC,
+lumir ends SIGNOFF OPEN: every row of signoff/lumir.toml, the locked limits
+and the project's own, is met at every corner except ber_long at ss_hot,
+which is listed in `signoff/pending`. rx_osc ends SIGNOFF OPEN: its DRC,
 LVS, extraction, layout fault, tuning row and tracking-ring row pass, and
 the DAC span's two rows are unmet and listed in `signoff/pending` as out of
 reach with three recorded attempts. `signoff/pending` also lists the parts
 not built yet and the findings that no row holds, which CI prints.
-`.ci/run` took 26 min 33 s on 8 cores and 180.9 CPU minutes (the user and
-system time of its children) on 637d257, within the project's aims of 40
+`.ci/run` took 25 min 36 s on 8 cores and 170.0 CPU minutes (the user and
+system time of its children) on 032df13, within the project's aims of 40
 minutes on 8 cores and 200 CPU minutes, which keep a 2-core machine inside
 CI's 120 minutes. The CPU time of a run grows with the load: a ring run took
 16 CPU seconds alone and 21 with eight at once. The cost was cut by KLU in

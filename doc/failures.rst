@@ -762,7 +762,11 @@ Lost clocks with the gap's tail
   floor of 10^-40) with 0.64 and 0.635 UI alone, and missed at ss_hot
   (10^-11.38), where the least gap would have to fall from 67.5 to about
   60 ps. With all nine isolated bits ss_hot gives 10^-11.13 (least gap
-  68.5 ps). Not fixed: ``lumir:spec:ber_long`` stands in signoff/pending.
+  68.5 ps). A trial with the first isolation inverters at twice their
+  width cut another 20 ps at ss_hot, but took the history-dependent
+  threshold difference to 7 to 8 mV at the slow corners (from about 2 mV),
+  and was dropped. Not fixed: ``lumir:spec:ber_long`` stands in
+  signoff/pending.
 
 Simulator settings (schematic, rx_osc extracted)
 ------------------------------------------------

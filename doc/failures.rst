@@ -772,9 +772,10 @@ DAC step over 0.9% at a crossed corner
   ``make crossed`` on the extracted ring gave a largest step of 0.902%
   within 8 codes of 625 MHz at ff_highrc_cold (code 52), against 0.9% in
   the architecture and 0.77% on the schematic ring before the layout at
-  code 77. The drawn ring's wiring moves the 625 MHz code down the DAC,
-  where one code is a larger share of the current. The cause was not
-  traced further. Not fixed: ``osc_step_crossed`` stands in
+  code 77. The codes at the crossed corners moved from 69 to 88 to 48 to
+  88 with the layout and the DAC's later changes, and a step at a low code
+  is a larger share of the current. The cause of this step was not traced.
+  Not fixed: ``osc_step_crossed`` stands in
   signoff/pending, and the locked corners stay below 0.9%.
 
 Simulator settings (schematic, rx_osc extracted)

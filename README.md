@@ -180,8 +180,12 @@ the slice is being built.
 
 ## Recorded runs
 
-These runs were made on the schematic before the oscillator was drawn, and
-only `make osc-sweep` has been repeated on the extracted block.
+These runs were repeated on 3765cdb with rx_osc extracted and the other
+blocks schematic, after the power-down repair of rx_edge and the faster
+sampler output (doc/recovery.rst, doc/corners.rst). `make osc-sweep` was
+last run on the extraction of f001263 (doc/osc.rst). `make -j2 short-codes`
+was run on the schematic before the oscillator was drawn, and has not been
+repeated (doc/frontend.rst).
 
 | Target | What it runs | Recorded in |
 |---|---|---|

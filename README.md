@@ -184,8 +184,8 @@ These runs were repeated on 3765cdb with rx_osc extracted and the other
 blocks schematic, after the power-down repair of rx_edge and the faster
 sampler output (doc/recovery.rst, doc/corners.rst). `make osc-sweep` was
 last run on the extraction of f001263 (doc/osc.rst). `make -j2 short-codes`
-was run on the schematic before the oscillator was drawn, and has not been
-repeated (doc/frontend.rst).
+and `make lane DAC_STEP=3` were run on the schematic before the oscillator
+was drawn, and have not been repeated (doc/frontend.rst, doc/recovery.rst).
 
 | Target | What it runs | Recorded in |
 |---|---|---|

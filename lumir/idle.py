@@ -16,6 +16,13 @@ BLOCKS = ["bias", "ctle", "la", "edge", "osc", "smp", "dmx"]
 OFF_BLOCKS = ["ctle", "la", "edge", "smp", "dmx"]
 RING_BLOCKS = ["ring", "replica"]
 
+# The DAC's nstv output serves only the gated ring, so what it delivers counts with the blocks that
+# IDLE powers down. It is read at the output's cascodes, the always-on units and the code6 units.
+NSTV_DRIVERS = {
+    "nstv_units": "@m.xdac.xcoc.msky130_fd_pr__pfet_01v8_lvt[id]",
+    "nstv_code6": "@m.xdac.xcxc.msky130_fd_pr__pfet_01v8_lvt[id]",
+}
+
 # RUN TIMING
 # The tracking ring starts from the operating point. Its period was steady within 0.2% from the
 # first cycle after 10 ns at tt and ss_hot, but moved by 1.8% over the first cycles at ff_hot,
@@ -35,6 +42,7 @@ RING_FROM = 5e-9
 SLICE_PROBES = {"trk": "v(trk)"}
 SLICE_PROBES.update({block: f"i(v{block})" for block in BLOCKS})
 RING_PROBES = {block: f"i(v{block})" for block in RING_BLOCKS}
+RING_PROBES.update(NSTV_DRIVERS)
 
 
 class IdleError(RuntimeError):
@@ -69,7 +77,8 @@ def whole_cycles(time, trk, level, settle, cycles=CYCLES, steady=STEADY):
 def drawn_currents(time, waves, names, start, stop):
     """Mean current drawn from each named supply over the window, in A.
 
-    ngspice gives a source that delivers current a negative current, so the sign is turned.
+    ngspice gives a source that delivers current a negative current, so the sign is turned. A
+    pfet's drain current is signed the same way, so the figure is what the drain delivers.
     """
     return {name: -measure.mean_value(time, waves[name], start, stop) for name in names}
 
@@ -77,12 +86,14 @@ def drawn_currents(time, waves, names, start, stop):
 def figures(slice_currents, ring_currents, vdd, trk_period):
     """Printed figures from the mean currents in A, the supply in V and the trk period in s.
 
-    A supply that returns current counts at its magnitude in the sum, so no block offsets another.
+    ring_currents holds the gated ring's and the replica's supplies and the current that each
+    nstv driver delivers. A supply that returns current counts at its magnitude in the sum, so no
+    block offsets another.
     """
     vdd = measure._number(vdd, "vdd", positive=True)
     trk_period = measure._number(trk_period, "trk period", positive=True)
     missing = [name for name in BLOCKS if name not in slice_currents]
-    missing += [name for name in RING_BLOCKS if name not in ring_currents]
+    missing += [name for name in RING_BLOCKS + list(NSTV_DRIVERS) if name not in ring_currents]
     if missing:
         raise ValueError("no current for " + ", ".join(missing))
     found = {}
@@ -90,6 +101,7 @@ def figures(slice_currents, ring_currents, vdd, trk_period):
         found[f"{name}_off_ua"] = 1e6 * measure._number(slice_currents[name], name)
     for name in RING_BLOCKS:
         found[f"{name}_off_ua"] = 1e6 * measure._number(ring_currents[name], name)
+    found["nstv_off_ua"] = 1e6 * sum(measure._number(ring_currents[name], name) for name in NSTV_DRIVERS)
     found["off_current_ua"] = sum(abs(value) for value in found.values())
     found["bias_power_uw"] = 1e6 * vdd * measure._number(slice_currents["bias"], "bias")
     found["osc_power_uw"] = 1e6 * vdd * measure._number(slice_currents["osc"], "osc")
@@ -175,7 +187,7 @@ def ring_deck(header, netlist, vdd):
     lines += [
         "",
         "xbias pdr nbias_ctle nbias_la iref vcm vdd_bias 0 rx_bias",
-        "xdac c0 c1 c2 c3 c4 c5 c6 iref nstv nstt pdr vdd_dac 0 rx_dac",
+        "xdac c0 c1 c2 c3 c4 c5 c6 iref nstv nstt pd pdr vdd_dac 0 rx_dac",
         "xring gate_n ck nstv pd vdd_ring 0 rx_ring",
         "xreplica d dly nstv pd vdd_replica 0 rx_replica",
         "",
@@ -183,6 +195,7 @@ def ring_deck(header, netlist, vdd):
         "cl_ck ck 0 50f",
         "cl_dly dly 0 10f",
         "",
+        ".save all " + " ".join(NSTV_DRIVERS.values()),
         ".control",
         f"tran 20p {RING_STOP:.4g} 0 {MAX_STEP_PS}p",
         "wrdata ring.dat " + " ".join(RING_PROBES.values()),
@@ -219,7 +232,7 @@ def run(folder, header, netlist, vdd):
     ring_folder.mkdir(parents=True, exist_ok=True)
     spice.run(ring_deck(header, ring_netlist(netlist, ring_folder), vdd), ring_folder, "ring")
     time, waves = spice.read_wrdata(ring_folder / "ring.dat", list(RING_PROBES))
-    ring_currents = drawn_currents(time, waves, RING_BLOCKS, RING_FROM, RING_STOP)
+    ring_currents = drawn_currents(time, waves, list(RING_PROBES), RING_FROM, RING_STOP)
 
     return figures(slice_currents, ring_currents, vdd, (stop - start) / CYCLES)
 
@@ -242,7 +255,8 @@ def main(argv=None):
         return 1
     print(f"# rx_lane in IDLE with rx_osc {view} and the other blocks as the netlist gives them: "
           "the _off_ua figures of ctle, la, edge, smp and dmx, bias_power_uw, osc_power_uw and trk_mhz")
-    print("# rx_dac, rx_ring and rx_replica schematics on supplies of their own: ring_off_ua and replica_off_ua")
+    print("# rx_dac, rx_ring and rx_replica schematics on supplies of their own: ring_off_ua, replica_off_ua "
+          "and nstv_off_ua, the current that rx_dac delivers into nstv")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0

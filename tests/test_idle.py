@@ -26,7 +26,7 @@ def currents(**microamps):
 
 
 SLICE = currents(bias=210.0, ctle=0.5, la=0.25, edge=3.0, osc=530.0, smp=1.0, dmx=0.75)
-RING = currents(ring=0.02, replica=0.0125)
+RING = currents(ring=0.02, replica=0.0125, nstv_units=0.004, nstv_code6=0.001)
 
 
 # WHOLE CYCLES
@@ -123,7 +123,8 @@ def test_figures_sum_the_off_blocks_and_price_the_on_ones():
     found = idle.figures(SLICE, RING, VDD, PERIOD)
     assert found["edge_off_ua"] == pytest.approx(3.0)
     assert found["ring_off_ua"] == pytest.approx(0.02)
-    assert found["off_current_ua"] == pytest.approx(0.5 + 0.25 + 3.0 + 1.0 + 0.75 + 0.02 + 0.0125)
+    assert found["nstv_off_ua"] == pytest.approx(0.005)
+    assert found["off_current_ua"] == pytest.approx(0.5 + 0.25 + 3.0 + 1.0 + 0.75 + 0.02 + 0.0125 + 0.005)
     assert found["bias_power_uw"] == pytest.approx(378.0)
     assert found["osc_power_uw"] == pytest.approx(954.0)
     assert found["trk_mhz"] == pytest.approx(1e3 / 6)
@@ -147,6 +148,27 @@ def test_figures_fail_without_a_block(block):
 def test_figures_fail_without_the_ring_run():
     with pytest.raises(ValueError):
         idle.figures(SLICE, {"ring": 1e-8}, VDD, PERIOD)
+
+
+def test_a_dac_that_feeds_the_stopped_ring_counts_in_full():
+    # both nstv drivers on, 19.2 and 11.2 uA at a code6 code, as the uncut output delivers them
+    fed = dict(RING, nstv_units=19.2e-6, nstv_code6=11.2e-6)
+    found = idle.figures(SLICE, fed, VDD, PERIOD)
+    assert found["nstv_off_ua"] == pytest.approx(30.4)
+    assert found["off_current_ua"] == pytest.approx(idle.figures(SLICE, RING, VDD, PERIOD)["off_current_ua"]
+                                                    - 0.005 + 30.4)
+
+
+@pytest.mark.parametrize("driver", sorted(idle.NSTV_DRIVERS))
+def test_figures_fail_without_an_nstv_driver(driver):
+    ring_currents = {name: value for name, value in RING.items() if name != driver}
+    with pytest.raises(ValueError):
+        idle.figures(SLICE, ring_currents, VDD, PERIOD)
+
+
+def test_figures_fail_on_a_garbled_nstv_current():
+    with pytest.raises(ValueError):
+        idle.figures(SLICE, dict(RING, nstv_code6=float("nan")), VDD, PERIOD)
 
 
 @pytest.mark.parametrize("bad", [float("nan"), None, "0.5u"])
@@ -177,8 +199,17 @@ def test_ring_deck_puts_ring_and_replica_on_their_own_supplies():
     deck = idle.ring_deck("h.spice", "n.spice", VDD)
     assert "xring gate_n ck nstv pd vdd_ring 0 rx_ring" in deck
     assert "xreplica d dly nstv pd vdd_replica 0 rx_replica" in deck
-    assert "pdr vdd_dac 0 rx_dac" in deck
+    assert "iref nstv nstt pd pdr vdd_dac 0 rx_dac" in deck
     assert f"vpd pd 0 {VDD}" in deck and "vpdr pdr 0 0" in deck
+
+
+def test_ring_deck_saves_and_writes_the_nstv_drivers():
+    lines = idle.ring_deck("h.spice", "n.spice", VDD).splitlines()
+    save = next(line for line in lines if line.startswith(".save"))
+    write = next(line for line in lines if line.startswith("wrdata"))
+    for probe in idle.NSTV_DRIVERS.values():
+        assert probe in save.split() and probe in write.split()
+    assert "i(vring)" in write.split() and "i(vreplica)" in write.split()
 
 
 # NETLIST FOR THE RING RUN
@@ -240,7 +271,7 @@ def stand_in(slice_ok=True, ring_ok=True):
                 (folder / "idle.dat").write_text("0 1.8 0\n1e-9 garbled\n")
         else:
             t = np.linspace(0.0, idle.RING_STOP, 501)
-            columns = [np.full_like(t, -RING[block]) for block in idle.RING_BLOCKS]
+            columns = [np.full_like(t, -RING[name]) for name in idle.RING_PROBES]
             if ring_ok:
                 wrdata(folder / "ring.dat", t, columns)
         return ""
@@ -258,7 +289,8 @@ def test_run_reads_the_known_currents(monkeypatch, tmp_path, netlist):
     monkeypatch.setattr(spice, "run", stand_in())
     found = idle.run(tmp_path / "run", "h.spice", netlist, VDD)
     assert found["edge_off_ua"] == pytest.approx(3.0, rel=1e-6)
-    assert found["off_current_ua"] == pytest.approx(5.5325, rel=1e-6)
+    assert found["nstv_off_ua"] == pytest.approx(0.005, rel=1e-6)
+    assert found["off_current_ua"] == pytest.approx(5.5375, rel=1e-6)
     assert found["osc_power_uw"] == pytest.approx(954.0, rel=1e-6)
     assert found["trk_mhz"] == pytest.approx(1e3 / 6, rel=1e-3)
 

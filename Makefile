@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 PACKAGES := numpy scipy scikit-rf matplotlib pytest cocotb klayout
 SHORT_CODES := $(addprefix short-code-,0 1 2 3 4 5 6 7)
 
-.PHONY: all venv test lane pulse check channels osc-sweep pulse-sweep pulse-sweep-ss_hot pulse-sweep-ss_cold stretch \
+.PHONY: all venv test lane pulse check channels osc-sweep osc-headroom pulse-sweep pulse-sweep-ss_hot pulse-sweep-ss_cold stretch \
 	preamble preamble-48 preamble-400 crossed offset short-codes $(SHORT_CODES) synth logic reset train model slice-tt flow \
 	layout layout-gds layout-pex layout-png datasheet clean
 
@@ -49,6 +49,11 @@ osc-sweep: $(PYTHON) layout-pex
 
 stretch: $(PYTHON) layout-pex
 	$(PYTHON) benches/stretch.py
+
+# The ring at code 127 at ss_hot over ten fixed mismatch seeds, two ngspice runs at a time.
+osc-headroom: $(PYTHON) layout-pex
+	@mkdir -p build/osc_headroom
+	$(PYTHON) benches/osc_headroom.py > build/osc_headroom/table.txt; status=$$?; cat build/osc_headroom/table.txt; exit $$status
 
 # The two corners are independent, so make -j2 pulse-sweep runs them side by side.
 pulse-sweep: pulse-sweep-ss_hot pulse-sweep-ss_cold

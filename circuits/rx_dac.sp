@@ -7,20 +7,10 @@ xoffg iref pdr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xoffa pa en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pfet mirror off
 xoffb nb pdr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nfet mirror off
 xoffc pc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pfet mirror off
-xoffn nstv pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gated ring's starving nfets off whenever pd is high
+xoffn nstv pdr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving nfets off
 xofft nstt pdr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tracking ring's starving nfets off
 xoffbn bn pdr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode bias off
 xoffbp bp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode bias off
-
-* NSTV OUTPUT CUT
-* IDLE holds pd high and pdr low, so the tracking ring keeps its bias while the nstv output is
-* cut at its switches. Only the switch gates differ from the nstt output, whose devices are the same.
-xevp env pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic unit
-xevn env pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic unit
-xg6pa code6nv code6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic unit
-xg6pb code6nv env vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic unit
-xg6na code6nv code6 sg6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series, so twice the unit
-xg6nb sg6 env vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series, so twice the unit
 
 * CODE INVERTERS FOR THE PFET SWITCHES
 xi4p code4n code4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic unit
@@ -86,10 +76,10 @@ xcd dcd pc scd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 xcdw scd pdr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 mult=20 $ one switch a unit
 xcdc pc bp dcd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20 mult=20 $ one cascode a unit
 xco dco pc sco vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20 mult=20 $ gain one
-xcow sco pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 mult=20 $ one switch a unit, off in IDLE
+xcow sco pdr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 mult=20 $ one switch a unit
 xcoc nstv bp dco vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20 mult=20 $ one cascode a unit
 xcx dcx pc scx vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=19 mult=19 $ 19 more units with code6
-xcxw scx code6nv vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=19 mult=19 $ one switch a unit, off in IDLE
+xcxw scx code6n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=19 mult=19 $ one switch a unit
 xcxc nstv bp dcx vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=19 mult=19 $ one cascode a unit
 xto dto pc sto vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20 mult=20 $ copy for the tracking ring, so the two rings do not pull each other
 xtow sto pdr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 mult=20 $ one switch a unit
@@ -99,7 +89,16 @@ xtxw stx code6n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xtxc nstt bp dtx vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=19 mult=19 $ one cascode a unit
 
 * OUTPUT DIODE
-xnd nstv nstv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ same as one ring stage, so each stage carries the DAC current
+* pd opens the nstv diode in IDLE, so the output has no sink and its pfets pull nstv up to vdd with
+* no current while the gated ring and replica are off. The switch sits on the drain side, where its
+* drop reaches the mirror only through the diode's output conductance. The nstt diode has no copy
+* of it, because a copy tied on needs vdd routed through the tracking ring's band, and that route
+* alone tilted trk/ring by 0.4% over codes 16 to 119.
+xevp env pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic unit
+xevn env pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic unit
+xndw nstv env dnd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ eight units, so nstv sits under 1 mV above nstt at the top code
+xoffd dnd pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the diode's drain when nstv is pulled low
+xnd dnd nstv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ same as one ring stage, so each stage carries the DAC current
 xcn vss nstv vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4 $ holds nstv against the ring's kickback
 xtd nstt nstt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ tracking ring's diode, same as nstv
 xtc vss nstt vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4 $ holds nstt against the tracking ring's kickback

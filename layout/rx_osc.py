@@ -554,7 +554,7 @@ ROWS = [
     (dac("xref*6 xm*11 xm3*1 xm1*1 xm2*1 xbps*2 xm3*1 xm*11 xref*6"),
      dac("xcxc xtoc xtxc")),
     (dac("xref*7 xm*11 xm3*1 xm2*1 xbps*2 xm3*1 xm*11 xref*7"),
-     dac("xadw xaow xaxw xcdw xcow xcxw xtow xtxw xenp xoffa xoffc xoffbp xi4p xi6p xevp xg6pa xg6pb xbp xbns")),
+     dac("xadw xaow xaxw xcdw xcow xcxw xtow xtxw xenp xoffa xoffc xoffbp xi4p xi6p xbp xbns")),
 
     # DAC: cascodes, switches, logic and decoupling, and the tracking ring's gate and enable
     (dac("xrefc*25 xmc*44"), ""),
@@ -562,12 +562,12 @@ ROWS = [
     (dac("xm0c xm1c xm2c xm3c xbxc xbdc*24"), ""),
     (dac("xbdc*24 xboc"), ""),
     (dac("xrefw xmw xm0w xm1w xm2w xm3w xbpw xbdw xbow xbxw"), ""),
-    (dac("xenn xoffg xoffb xoffn xofft xoffbn xi4n xi6n xevn xg6na xg6nb xbn xcn xtc") + " xtrack/xgn xtrack/xen",
+    (dac("xenn xoffg xoffb xoffn xofft xoffbn xi4n xi6n xbn xcn xtc") + " xtrack/xgn xtrack/xen",
      under("xtrack", "xgp xep")),
 
     # gated ring and its replica side by side, same order, the DAC's output diode between them
-    (under("xring", RING_N) + " | xdac/xnd | " + under("xreplica", REPLICA_N),
-     under("xring", RING_P) + " | | " + under("xreplica", REPLICA_P)),
+    (under("xring", RING_N) + " | xdac/xndw xdac/xnd xdac/xoffd xdac/xevn | " + under("xreplica", REPLICA_N),
+     under("xring", RING_P) + " | xdac/xevp | " + under("xreplica", REPLICA_P)),
 ]
 
 # The tracking ring's band copies the gated ring's, track for track (band indices and device prefixes).

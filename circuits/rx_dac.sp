@@ -1,4 +1,4 @@
-.subckt rx_dac code0 code1 code2 code3 code4 code5 code6 iref nstv nstt pd pdr vdd vss
+.subckt rx_dac code0 code1 code2 code3 code4 code5 code6 iref nstv nstt pd pdt pdr vdd vss
 
 * POWER-DOWN
 xenp en pdr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic unit
@@ -90,16 +90,20 @@ xtxc nstt bp dtx vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58
 
 * OUTPUT DIODE
 * pd opens the nstv diode in IDLE, so the output has no sink and its pfets pull nstv up to vdd with
-* no current while the gated ring and replica are off. The switch sits on the drain side, where its
-* drop reaches the mirror only through the diode's output conductance. The nstt diode has no copy
-* of it, because a copy tied on needs vdd routed through the tracking ring's band, and that route
-* alone tilted trk/ring by 0.4% over codes 16 to 119.
+* no current while the gated ring and replica are off. The nstt diode carries the same switch, driven
+* from the tracking ring's own enable, because the drop of the switch alone moved nstv 2.4 mV above
+* nstt at code 119 at ss_cold. Each switch and its inverter sit beside their diode, so neither
+* enable needs a new route through a ring's band.
 xevp env pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic unit
 xevn env pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic unit
-xndw nstv env dnd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ eight units, so nstv sits under 1 mV above nstt at the top code
+xndw nstv env dnd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ two units for each diode unit
 xoffd dnd pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the diode's drain when nstv is pulled low
 xnd dnd nstv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ same as one ring stage, so each stage carries the DAC current
 xcn vss nstv vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4 $ holds nstv against the ring's kickback
-xtd nstt nstt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ tracking ring's diode, same as nstv
+xetp ent pdt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic unit
+xetn ent pdt vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic unit
+xtdw nstt ent dtd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ same as the nstv switch
+xofftd dtd pdt vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as the nstv hold
+xtd dtd nstt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ tracking ring's diode, same as nstv
 xtc vss nstt vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4 $ holds nstt against the tracking ring's kickback
 .ends rx_dac

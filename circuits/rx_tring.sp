@@ -1,4 +1,4 @@
-.subckt rx_tring trk nstt pd vdd vss
+.subckt rx_tring trk nstt pd pdt vdd vss
 
 * ENABLE AND GATE
 * The ring's gate and enable come from inverters of their own, so every net of the copy is a

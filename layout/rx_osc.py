@@ -532,9 +532,9 @@ def dac(names):
 
 ROWS = [
     # tracking ring, a copy of the gated ring's band with its loads and divider in place of the replica
-    (under("xtrack/xring", RING_N) + " | xdac/xtd | " +
+    (under("xtrack/xring", RING_N) + " | xdac/xtdw xdac/xtd xdac/xofftd xdac/xetn | " +
      under("xtrack", "xlt xk1n xk2n xon xq2 xq1 xc4n xc3n xb4n xb3n xa3n xc2n xc1n xb2n xb1n xa1n"),
-     under("xtrack/xring", RING_P) + " | | " +
+     under("xtrack/xring", RING_P) + " | xdac/xetp | " +
      under("xtrack", "xlr xk1p xk2p xop xc3p xb3p xa4p xa3p xc1p xb1p xa2p xa1p")),
 
     # DAC: mirrors of nb and pc, interleaved

@@ -27,7 +27,7 @@ xbias pd nbias_ctle nbias_la iref vcm vdd 0 rx_bias
 
 * CODE
 {code_sources}
-xdac c0 c1 c2 c3 c4 c5 c6 iref nstv nstt pd pd vdd 0 rx_dac
+xdac c0 c1 c2 c3 c4 c5 c6 iref nstv nstt pd pd pd vdd 0 rx_dac
 
 * LOADS
 vring dring 0 0.9

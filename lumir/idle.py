@@ -187,7 +187,7 @@ def ring_deck(header, netlist, vdd):
     lines += [
         "",
         "xbias pdr nbias_ctle nbias_la iref vcm vdd_bias 0 rx_bias",
-        "xdac c0 c1 c2 c3 c4 c5 c6 iref nstv nstt pd pdr vdd_dac 0 rx_dac",
+        "xdac c0 c1 c2 c3 c4 c5 c6 iref nstv nstt pd pdr pdr vdd_dac 0 rx_dac",
         "xring gate_n ck nstv pd vdd_ring 0 rx_ring",
         "xreplica d dly nstv pd vdd_replica 0 rx_replica",
         "",

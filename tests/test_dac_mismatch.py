@@ -234,7 +234,7 @@ def test_deck_sets_and_prints_every_code():
     assert "alter $src dc = $&bit" in text
     assert "foreach src vb0 vb1 vb2 vb3 vb4 vb5 vb6" in text
     assert "print dac_current[$&k]" in text
-    assert "xdac c0 c1 c2 c3 c4 c5 c6 iref nstv nstt pd pd vdd 0 rx_dac" in text
+    assert "xdac c0 c1 c2 c3 c4 c5 c6 iref nstv nstt pd pd pd vdd 0 rx_dac" in text
 
 
 def test_bench_netlist_adds_only_the_missing_schematics(tmp_path):

@@ -199,7 +199,7 @@ def test_ring_deck_puts_ring_and_replica_on_their_own_supplies():
     deck = idle.ring_deck("h.spice", "n.spice", VDD)
     assert "xring gate_n ck nstv pd vdd_ring 0 rx_ring" in deck
     assert "xreplica d dly nstv pd vdd_replica 0 rx_replica" in deck
-    assert "iref nstv nstt pd pdr vdd_dac 0 rx_dac" in deck
+    assert "iref nstv nstt pd pdr pdr vdd_dac 0 rx_dac" in deck
     assert f"vpd pd 0 {VDD}" in deck and "vpdr pdr 0 0" in deck
 
 

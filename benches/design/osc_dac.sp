@@ -20,7 +20,7 @@ ec4 c4 0 b4 0 {vdd}
 ec5 c5 0 b5 0 {vdd}
 ec6 c6 0 b6 0 {vdd}
 
-xdac c0 c1 c2 c3 c4 c5 c6 iref nstv nstt pd pd vdd 0 rx_dac
+xdac c0 c1 c2 c3 c4 c5 c6 iref nstv nstt pd pd pd vdd 0 rx_dac
 
 * LOADS
 * a starving stage of the ring on nstv at half the supply, the tracking ring on nstt

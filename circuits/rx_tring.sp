@@ -2,7 +2,8 @@
 
 * ENABLE AND GATE
 * The ring's gate and enable come from inverters of their own, so every net of the copy is a
-* net of the gated ring one for one, and the layout draws both rings with the same wiring.
+* net of the gated ring one for one, and the layout draws both rings with the same wiring. pdt also
+* opens the nstt diode in rx_dac.
 xgp gt pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic unit
 xgn gt pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic unit
 xep pdt gt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic unit

@@ -227,6 +227,30 @@ Fixed path at twice the drive
   doubled NAND puts 9 µm of gate on gate_n against 6 µm, and the release and
   the lane were not run.
 
+nstv cut at the DAC's switches tilted trk/ring
+  The first cut of nstv in IDLE gated the switches of its twenty gain units
+  and nineteen code6 units with pd and pulled nstv low. pd then reached the
+  DAC's bands, so it became a spine, and its track in the gated ring's band
+  ran from the left edge across the ring. The two rings' enables came out
+  alike within 0.01 fF, but w2 of the gated ring took 0.86 fF to pd, and the
+  ring is sensitive there (0.47 fF on the tracking ring's w2 made it 0.57%
+  faster at code 16 and 0.37% at code 119, tt). trk/ring spread over 0.36% at
+  tt, 0.30% at ss_hot and 0.44% at ss_cold against 0.25%. The cut now opens
+  the nstv diode from a switch and inverter beside it in the ring's band, so
+  pd keeps its old span.
+
+A switch on the nstv diode alone moved nstv above nstt
+  With the diode switch on nstv only, nstv sat 0.55 mV above nstt at code 16
+  and 2.45 mV at code 119 at ss_cold, where the starving units run near
+  their threshold, and trk/ring fell by 0.5% at every code (spread 0.226%).
+  A copy tied on at the nstt diode needed vdd through the tracking ring's
+  band and tilted trk/ring by -0.31% at tt. The nstt diode now has the same
+  switch, driven from the tracking ring's own enable through an inverter
+  beside it, and nstv and nstt agree within 0.1 mV at codes 16 and 119 at
+  ss_cold. Exporting that enable from rx_tring under a new name first
+  reordered the spines and moved every band's tracks, so the net keeps the
+  name the layout gave it before (xtrack_pdt).
+
 LA and slicer (schematic)
 -------------------------
 

@@ -107,7 +107,8 @@ code at 17, where steps reached 1.66%.
   last two ratios stand for (13/11)^2 and (13/11)^4 within 0.06%.
 - The last stage has two outputs, one into ``nstv`` for the ring and replica
   and one into ``nstt`` for the tracking ring. Each output diode is four
-  starving units with 1.7 pF of MOS decoupling.
+  starving units with 1.7 pF of MOS decoupling, behind a switch of eight
+  nfet units on its drain side.
 
 With 88 always-on units the step at a carry, for example from 15 to 16, is one
 LSB of the lower segment, so the DAC is monotonic with steps that only change by
@@ -169,16 +170,17 @@ monotonic.
    * - Cell
      - Ports
    * - rx_dac
-     - code0 .. code6 iref nstv nstt pd vdd vss
+     - code0 .. code6 iref nstv nstt pd pdt pdr vdd vss
    * - rx_ring
      - gate_n ck nstv pd vdd vss
    * - rx_replica
      - d dly nstv pd vdd vss
    * - rx_tring
-     - trk nstt pd vdd vss
+     - trk nstt pd pdt vdd vss
 
-rx_osc ties the ring's and the replica's ``pd`` to ``pd``, and the DAC's and
-the tracking ring's to ``pdr``.
+rx_osc ties the ring's, the replica's and the DAC's ``pd`` to ``pd``, and the
+DAC's ``pdr`` and the tracking ring's ``pd`` to ``pdr``. The tracking ring's
+``pdt``, its own enable buffered from ``pdr``, drives the DAC's ``pdt``.
 
 Loads
 -----
@@ -519,7 +521,8 @@ The bands from the top are:
 - The gated ring and the replica side by side, in the same order of groups
   (stage 2 reset and switch, timing capacitor, reader and squarer, then
   stage 3), so each replica stage has the neighbours of the ring stage it
-  copies. The DAC's output diode stands between them.
+  copies. The DAC's ``nstv`` diode stands between them, with its switch,
+  its hold and the inverter that drives the switch from ``pd``.
 - The DAC, with the iref mirrors over four rows, nb over three and pc over
   three, each row split into segments placed mirror-symmetric about its
   middle (``xref*6 xm*11 xm3*1 ... xm*11 xref*6``), so the units of every
@@ -527,8 +530,8 @@ The bands from the top are:
   rows of their own, and the decoupling in the last.
 - The tracking ring at the bottom, kept apart from the gated ring by the
   whole DAC, in a band drawn as a copy of the gated ring's: the ring first,
-  then its own output diode, then its ck load and divider where the gated
-  ring has the replica.
+  then its own output diode with the same switch, hold and inverter, then its
+  ck load and divider where the gated ring has the replica.
 
 The tracking ring's band is a copy track for track. Its gate and enable come
 from two inverters of its own (in the DAC's logic band), so every net of the
@@ -541,7 +544,7 @@ rails) keep the shared track but run their own lengths, because stubs the
 length of the tracking ring's route put 17.5 fF on ``gate_n`` against
 4.2 fF and moved the first bit at ss_cold 0.06 UI later (doc/failures.rst,
 Gating path late with stubs on gate_n and ck). ck is the exception: it
-runs the tracking ring's route to its load in both bands (13.0 fF), which
+runs the tracking ring's route to its load in both bands (15.5 fF), which
 stands for the gated ring's route towards the sampler and the demux, and
 the ck buffer grew from 6 to 8 pfet units and 5 to 6 nfet units to drive
 it.
@@ -553,8 +556,8 @@ what ck drives in the lane: the sampler's clocked tail (8.4 µm) and reset
 devices (4 x 0.42 µm) as MOS capacitors, and the demux's two clock buffers
 (5 and 8 µm pfets), whose second stage clocks the divider.
 
-The block is 237 x 311 µm. It has no DRC error in the kit's KLayout deck or in
-Magic's rules, and its LVS matches 188 devices and 17 ports (``signoff run
+The block is 399.0 x 310.5 µm. It has no DRC error in the kit's KLayout deck or
+in Magic's rules, and its LVS matches 196 devices and 17 ports (``signoff run
 signoff/rx_osc.toml --only drc,lvs``). Every port is labelled on its metal3
 track or metal4 spine.
 
@@ -563,12 +566,12 @@ Extraction
 
 ``make layout-pex`` runs ``signoff extract`` and merges the fingers of Magic's
 netlist with ``layout/pex.py``, which keeps every capacitor. Magic writes
-every finger as a transistor of its own (1525 on the present drawing), and
+every finger as a transistor of its own (1559 on the present drawing), and
 ngspice took 397 s for one frequency run of such a netlist against 20 s for
-the schematic (tt, code 73, first drawing). The merged netlist (188 devices)
+the schematic (tt, code 73, first drawing). The merged netlist (196 devices)
 takes 17 s without the loads. Both configurations simulate it through their
 ``extracted`` key, and signoff checks that it matches the schematic and
-keeps Magic's capacitance (6570 fF of wiring).
+keeps Magic's capacitance (7771 fF of wiring).
 
 The wiring that matters is on the ring's nodes. Neighbours on one net are
 joined in metal1 or in poly and rise to the tracks once, and the groups of a
@@ -616,8 +619,8 @@ NAND, is the one long net.
      - 10.1
      - 5.8
    * - ck (ckt)
-     - 13.0
-     - 18.8
+     - 15.5
+     - 21.1
      -
    * - dly
      -
@@ -627,7 +630,8 @@ NAND, is the one long net.
 The two rings' nodes agree within 0.26 fF (w2), and their enable nets, which
 do not move while the rings run, within 2.1 fF. ck carries the tracking
 ring's route to its load, and the tracking ring's ck the copies' wiring as
-well.
+well. Both ck routes pass the output diode's group, whose switch, hold and
+inverter added 2.5 fF to ck and 2.3 fF to ckt.
 
 The first placement, with one riser for every terminal and tracks across the
 band, put 12 to 19 fF on these nodes and ran the ring at 60% of its schematic

@@ -17,7 +17,8 @@ OFF_BLOCKS = ["ctle", "la", "edge", "smp", "dmx"]
 RING_BLOCKS = ["ring", "replica"]
 
 # The DAC's nstv output serves only the gated ring, so what it delivers counts with the blocks that
-# IDLE powers down. It is read at the output's cascodes, the always-on units and the code6 units.
+# IDLE powers down. It is read at the output's cascodes, the always-on units and the code6 units,
+# whose pfet drain current ngspice gives as positive out of the drain.
 NSTV_DRIVERS = {
     "nstv_units": "@m.xdac.xcoc.msky130_fd_pr__pfet_01v8_lvt[id]",
     "nstv_code6": "@m.xdac.xcxc.msky130_fd_pr__pfet_01v8_lvt[id]",
@@ -77,10 +78,14 @@ def whole_cycles(time, trk, level, settle, cycles=CYCLES, steady=STEADY):
 def drawn_currents(time, waves, names, start, stop):
     """Mean current drawn from each named supply over the window, in A.
 
-    ngspice gives a source that delivers current a negative current, so the sign is turned. A
-    pfet's drain current is signed the same way, so the figure is what the drain delivers.
+    ngspice gives a source that delivers current a negative current, so the sign is turned.
     """
     return {name: -measure.mean_value(time, waves[name], start, stop) for name in names}
+
+
+def delivered_currents(time, waves, names, start, stop):
+    """Mean drain current that each named pfet delivers over the window, in A."""
+    return {name: measure.mean_value(time, waves[name], start, stop) for name in names}
 
 
 def figures(slice_currents, ring_currents, vdd, trk_period):
@@ -232,7 +237,8 @@ def run(folder, header, netlist, vdd):
     ring_folder.mkdir(parents=True, exist_ok=True)
     spice.run(ring_deck(header, ring_netlist(netlist, ring_folder), vdd), ring_folder, "ring")
     time, waves = spice.read_wrdata(ring_folder / "ring.dat", list(RING_PROBES))
-    ring_currents = drawn_currents(time, waves, list(RING_PROBES), RING_FROM, RING_STOP)
+    ring_currents = drawn_currents(time, waves, RING_BLOCKS, RING_FROM, RING_STOP)
+    ring_currents.update(delivered_currents(time, waves, list(NSTV_DRIVERS), RING_FROM, RING_STOP))
 
     return figures(slice_currents, ring_currents, vdd, (stop - start) / CYCLES)
 

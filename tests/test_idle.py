@@ -109,6 +109,14 @@ def test_drawn_current_of_a_returning_supply_is_negative():
     assert found["la"] == pytest.approx(-5e-9)
 
 
+def test_delivered_current_keeps_the_sign_of_the_drain_current():
+    t = times()
+    waves = {"nstv_units": np.full_like(t, 19.2e-6), "nstv_code6": np.full_like(t, -3e-9)}
+    found = idle.delivered_currents(t, waves, ["nstv_units", "nstv_code6"], 12e-9, 36e-9)
+    assert found["nstv_units"] == pytest.approx(19.2e-6)
+    assert found["nstv_code6"] == pytest.approx(-3e-9)
+
+
 def test_drawn_current_fails_on_a_missing_supply_or_window():
     t = times()
     with pytest.raises(KeyError):
@@ -271,7 +279,9 @@ def stand_in(slice_ok=True, ring_ok=True):
                 (folder / "idle.dat").write_text("0 1.8 0\n1e-9 garbled\n")
         else:
             t = np.linspace(0.0, idle.RING_STOP, 501)
-            columns = [np.full_like(t, -RING[name]) for name in idle.RING_PROBES]
+            # supplies as ngspice signs them, and the nstv drivers positive out of the drain
+            columns = [np.full_like(t, RING[name] if name in idle.NSTV_DRIVERS else -RING[name])
+                       for name in idle.RING_PROBES]
             if ring_ok:
                 wrdata(folder / "ring.dat", t, columns)
         return ""

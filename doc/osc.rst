@@ -182,6 +182,143 @@ rx_osc ties the ring's, the replica's and the DAC's ``pd`` to ``pd``, and the
 DAC's ``pdr`` and the tracking ring's ``pd`` to ``pdr``. The tracking ring's
 ``pdt``, its own enable buffered from ``pdr``, drives the DAC's ``pdt``.
 
+Outputs in IDLE
+---------------
+
+IDLE holds ``pd`` high and ``pdr`` low, so rx_dac and the tracking ring run on
+while the gated ring and its replica are off. The ``nstv`` output serves only
+those two. Before the cut it kept feeding its diode through IDLE, 35.0 µA at
+tt, 30.4 µA at ss_cold and 42.6 µA at ff_hot at code 64, read as the fall of
+the rx_osc supply in the idle bench (doc/idle.rst).
+
+Each output diode now sits behind a switch of eight nfet units on its drain
+side (``xndw`` and ``xtdw``), each driven by an inverter beside it. ``pd``
+opens the ``nstv`` switch and the tracking ring's ``pdt`` opens the ``nstt``
+switch. With its diode open the ``nstv`` output has no sink, so its pfets pull
+``nstv`` up to vdd and carry no current. A hold on each diode's drain keeps
+that node low while its output is pulled low. The starving units of the gated
+ring and the replica are then fully on, but every ramp leg is open at its
+enable or its switch, and every ramp node is held at a rail (Ring, above).
+
+.. list-table:: rx_dac outputs in the states that the logic makes
+   :header-rows: 1
+
+   * - pd
+     - pdr
+     - State
+     - nstv
+     - nstt
+   * - low
+     - low
+     - BIAS to TRACK, and WAKE
+     - DAC current into its diode
+     - DAC current into its diode
+   * - high
+     - low
+     - IDLE
+     - no sink, at vdd with no current
+     - DAC current into its diode
+   * - high
+     - high
+     - RESET and FAIL
+     - held low by ``xoffn``
+     - held low by ``xofft``
+   * - low
+     - high
+     - one ref_clk cycle after RESET and FAIL, while ``trk_rst_n`` releases
+     - held low by ``xoffn``, the DAC's mirrors off
+     - held low by ``xofft``
+
+Both switches drop a few millivolts, so both diodes need a little more gate
+voltage for the same current. ``nstv`` and ``nstt`` rise alike (by 2.4 mV at
+code 119 at ss_cold), and both rings run faster at the slow corners, which
+moved the ss_cold code from 112 to 109. With the switch on ``nstv`` alone,
+trk/ring fell by 0.5% at ss_cold (doc/failures.rst). With both switches the
+two lines agree within 0.1 mV at codes 16 and 119 at ss_cold (frequency bench
+runs on the extraction of 834ee82).
+
+The osc bench of signoff/rx_osc.toml gives the figures below before the cut
+(3745d3c) and with it (834ee82), each corner run alone with ``signoff sim
+signoff/rx_osc.toml osc --corner CORNER`` on the extraction. The CPU time is
+that of the whole ``signoff sim``.
+
+.. list-table:: osc bench before and after the cut (extracted)
+   :header-rows: 1
+
+   * - Corner
+     - Code nearest 625 MHz
+     - Frequency at the code, MHz
+     - trk/ring spread over codes 16 to 119, %
+     - CPU time, s
+   * - tt
+     - 50, 50
+     - 624.83, 625.40
+     - 0.148, 0.168
+     - 55.6, 56.4
+   * - ss_hot
+     - 115, 114
+     - 625.50, 625.38
+     - 0.106, 0.044
+     - 37.0, 37.2
+   * - ss_cold
+     - 112, 109
+     - 625.63, 624.33
+     - 0.195, 0.192
+     - 44.1, 37.7
+   * - ff_cold
+     - 25, 25
+     - 626.00, 626.34
+     - 0.188, 0.228
+     - 58.8, 56.5
+   * - ff_hot
+     - 37, 37
+     - 623.04, 623.42
+     - 0.158, 0.154
+     - 66.7, 65.8
+
+f(0) and f(127) at tt moved from 433.3 and 829.3 MHz to 433.6 and 830.9 MHz.
+The spread holds the 0.25% row at every corner, with ff_cold closest at
+0.228%.
+
+At the wake ``pd`` falls and ``nstv`` comes down from vdd through its diode.
+``benches/design/osc_wake.sp`` releases ``pd`` through 1 kΩ with ``pdr`` low,
+the ring running free, ck loaded as in the ring runs and the trained code set,
+and runs 1 µs on the extraction of 834ee82 (50 ps step ceiling). The ring's
+frequency is read over twenty periods from 0.25 µs and 0.5 µs after the
+release, against twenty periods from 0.94 µs.
+
+.. list-table:: nstv after the release of pd (``benches/design/osc_wake.sp``, extracted)
+   :header-rows: 1
+
+   * - Corner, code
+     - nstv in IDLE, V
+     - Settled nstv, mV
+     - Within 1 mV after, ns
+     - nstv at 0.25 and 0.5 µs, mV from settled
+     - Ring at 0.25 and 0.5 µs, % from settled
+   * - tt, 50
+     - 1.800
+     - 805.75
+     - 192
+     - +0.31, -0.12
+     - +0.03, -0.14
+   * - ss_cold, 109
+     - 1.710
+     - 903.81
+     - 271
+     - +0.63, -0.03
+     - +0.03, -0.005
+
+The bias window of the wake is 0.5 µs, and ``nstv`` is within 1 mV of its
+settled value inside it at both corners. At 0.5 µs the ring reads within 0.14% of its settled frequency. The step ceiling runs the ring slow (622.3 MHz at tt against 625.4 MHz in the osc bench), so only the differences within a run are read. The deck runs by
+hand with the code set on its ``.param`` line::
+
+  sed 's/^.param code=50 /.param code=109 /' benches/design/osc_wake.sp > build/wake/ss_cold/osc_wake_ss_cold.sp
+  build/venv/bin/python -m lumir.spice build/wake/ss_cold/osc_wake_ss_cold.sp --corner ss_cold \
+      --dir build/wake/ss_cold/run --cells rx_osc,rx_bias,rx_sampler,rx_demux
+
+It took 112 CPU seconds at tt and 90 at ss_cold.
+
 Loads
 -----
 
@@ -324,9 +461,10 @@ the lane, and of the loads given under Loads.
 
 The bench exits non-zero when a run gives no frequency, when 625 MHz lies
 outside f(0) to f(127), or when a neighbour lies nearer 625 MHz than the
-chosen code. On the extracted block it takes 6 runs at tt, ff_cold and
-ff_hot and 7 at ss_hot and ss_cold, 3.3 to 4.4 CPU minutes a corner
-(``signoff sim signoff/rx_osc.toml osc --corner CORNER``). The bisection
+chosen code. On the extraction of 834ee82 it took 8 runs at tt (with codes
+0 and 127), 5 at ss_hot and ss_cold, 6 at ff_cold and 7 at ff_hot, 37 to 66
+CPU seconds a corner (``signoff sim signoff/rx_osc.toml osc --corner
+CORNER``). The bisection
 before it took 10 runs and 6.8 CPU minutes at tt. By hand the bench runs as
 ``build/venv/bin/python -m lumir.osc --corner tt --dir build/osc/tt`` on the
 extracted block, or on the schematic with ``LUMIR_OSC=schematic``.
@@ -480,7 +618,10 @@ merged devices do too (``layout/pex.py``). Nominal runs are unchanged
      - 0.713, 0.438, 0.500
 
 Every sample meets both rows. The largest step is 0.779% at the carry into
-code5 (seed 6), and the least is 0.634% (seed 7). With the nfet gain units
+code5 (seed 6), and the least is 0.634% (seed 7). With the output diodes'
+switches (834ee82) every sample gave both steps within 0.002 of this table
+and t0 = 411 ps (``signoff sim -j 1 signoff/lumir.toml dac_mismatch --corner
+tt``, rx_osc extracted, 186 CPU seconds for the ten samples). With the nfet gain units
 at L = 4 µm and 48 reference units the ten samples gave 0.655 to 0.896%, and
 with 50 reference units 0.939% in seed 1 (doc/failures.rst, DAC carries under
 mismatch). Each row fails on a carry
@@ -892,6 +1033,69 @@ a trained code is 0.878% at ff_cold, from code 17 to 18, just above the
 carry into the second group of 16 codes. The span's rows
 (``dac_span_low``, ``dac_span_high``) are not met (doc/failures.rst, Span
 of 457.8 to 845.6 MHz at tt, and the three attempts after it).
+
+Headroom at the top code under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ss_hot trains near the top of the DAC, so a slow part there can run out of
+codes. ``make osc-headroom`` runs the gated ring at code 127 at ss_hot with
+each of the seeds 1 to 10 (``benches/osc_headroom.py``), with the frequency
+bench's deck and loads, and prints the headroom of each run above 625 MHz and
+the least of them. Every run takes rx_osc from its extraction, rx_bias and
+the ring's loads from their schematics, and the seed's header puts the kit's
+mismatch on every device, the DAC's included. The merged devices of the
+extraction are the kit's subcircuits with ``mult`` equal to their finger
+count (Extraction, above), so each takes one draw scaled by the root of
+``l·w·mult`` as a schematic device does. The ten runs spread from 619.5 to
+656.1 MHz about the nominal 642.9 MHz. The target runs two ngspice at a time, and the
+table comes from ``benches/osc_headroom.py --workers 1`` on 834ee82
+(extracted), in 59 CPU seconds.
+
+.. list-table:: Gated ring at code 127 at ss_hot (``make osc-headroom``, rx_osc extracted)
+   :header-rows: 1
+
+   * - Seed
+     - f(127), MHz
+     - Headroom above 625 MHz, %
+   * - nominal
+     - 642.93
+     - 2.87
+   * - 1
+     - 656.07
+     - 4.97
+   * - 2
+     - 632.23
+     - 1.16
+   * - 3
+     - 655.89
+     - 4.94
+   * - 4
+     - 644.50
+     - 3.12
+   * - 5
+     - 649.74
+     - 3.96
+   * - 6
+     - 619.47
+     - -0.88
+   * - 7
+     - 649.02
+     - 3.84
+   * - 8
+     - 643.41
+     - 2.95
+   * - 9
+     - 650.44
+     - 4.07
+   * - 10
+     - 634.59
+     - 1.53
+
+The least headroom is -0.88% (seed 6), so one of the ten samples cannot reach
+625 MHz at ss_hot and would end its training in a time-out. Two more keep
+less than 1.6%. The nominal ring gives 642.9 MHz, against 641.4 MHz
+before the output diodes had their switches, whose drop raises both
+starving lines a little at the slow corners (Outputs in IDLE, above).
 
 Results
 -------

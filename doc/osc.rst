@@ -187,9 +187,9 @@ Outputs in IDLE
 
 IDLE holds ``pd`` high and ``pdr`` low, so rx_dac and the tracking ring run on
 while the gated ring and its replica are off. The ``nstv`` output serves only
-those two. Before the cut it kept feeding its diode through IDLE, 35.0 µA at
-tt, 30.4 µA at ss_cold and 42.6 µA at ff_hot at code 64, read as the fall of
-the rx_osc supply in the idle bench (doc/idle.rst).
+those two. Before the cut it kept feeding its diode through IDLE, 30.4 µA at
+ss_cold and 40.7 µA at ff_hot at code 64 (the idle bench on a copy whose
+``nstv`` switch is tied on, doc/idle.rst).
 
 Each output diode now sits behind a switch of eight nfet units on its drain
 side (``xndw`` and ``xtdw``), each driven by an inverter beside it. ``pd``
@@ -621,7 +621,8 @@ Every sample meets both rows. The largest step is 0.779% at the carry into
 code5 (seed 6), and the least is 0.634% (seed 7). With the output diodes'
 switches (834ee82) every sample gave both steps within 0.002 of this table
 and t0 = 411 ps (``signoff sim -j 1 signoff/lumir.toml dac_mismatch --corner
-tt``, rx_osc extracted, 186 CPU seconds for the ten samples). With the nfet gain units
+tt``, rx_osc extracted, 186 CPU seconds for the ten samples against 169 on
+3745d3c). With the nfet gain units
 at L = 4 µm and 48 reference units the ten samples gave 0.655 to 0.896%, and
 with 50 reference units 0.939% in seed 1 (doc/failures.rst, DAC carries under
 mismatch). Each row fails on a carry
@@ -1094,8 +1095,9 @@ table comes from ``benches/osc_headroom.py --workers 1`` on 834ee82
 The least headroom is -0.88% (seed 6), so one of the ten samples cannot reach
 625 MHz at ss_hot and would end its training in a time-out. Two more keep
 less than 1.6%. The nominal ring gives 642.9 MHz, against 641.4 MHz
-before the output diodes had their switches, whose drop raises both
-starving lines a little at the slow corners (Outputs in IDLE, above).
+in the same run on 3745d3c, before the output diodes had their switches,
+whose drop raises both starving lines a little at the slow corners (Outputs
+in IDLE, above).
 
 Results
 -------

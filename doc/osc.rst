@@ -229,6 +229,13 @@ enable or its switch, and every ramp node is held at a rail (Ring, above).
      - held low by ``xoffn``, the DAC's mirrors off
      - held low by ``xofft``
 
+A DC operating point of the extraction at code 64 at tt gives rx_osc a
+supply current of 0.059 µA with ``pd`` and ``pdr`` high, and 607.4 µA in IDLE
+against 642.3 µA on 3745d3c. With ``pd`` low and ``pdr`` high it draws
+11.8 µA, the same as on 3745d3c. The gated ring is then enabled on a starved
+line while its r3 hold, which follows ``pd``, is off, so r3 floats and a
+reader conducts for that one cycle.
+
 Both switches drop a few millivolts, so both diodes need a little more gate
 voltage for the same current. ``nstv`` and ``nstt`` rise alike (by 2.4 mV at
 code 119 at ss_cold), and both rings run faster at the slow corners, which

@@ -291,7 +291,7 @@ The lane at ss_cold on 834ee82 (``signoff sim signoff/lumir.toml lane
 --corner ss_cold``, schematic blocks with rx_osc extracted) trained code 109
 and compared 256 bits with none wrong. Its first bits sat at 0.526 to
 0.548 UI against the 0.55 UI row, and its ring period at 1.0052 UI, where the
-README's CI run of 032df13 gave 0.524 to 0.544 UI and 1.0032 UI at code 112.
+CI run of 032df13 gave 0.524 to 0.544 UI and 1.0032 UI at code 112.
 Code 109 lies 0.107% below 625 MHz, and code 112 lay 0.101% above it.
 
 At the wake ``pd`` falls and ``nstv`` comes down from vdd through its diode.

@@ -233,18 +233,21 @@ nstv cut at the DAC's switches tilted trk/ring
   DAC's bands, so it became a spine, and its track in the gated ring's band
   ran from the left edge across the ring. The two rings' enables came out
   alike within 0.01 fF, but w2 of the gated ring took 0.86 fF to pd, and the
-  ring is sensitive there (0.47 fF on the tracking ring's w2 made it 0.57%
-  faster at code 16 and 0.37% at code 119, tt). trk/ring spread over 0.36% at
-  tt, 0.30% at ss_hot and 0.44% at ss_cold against 0.25%. The cut now opens
-  the nstv diode from a switch and inverter beside it in the ring's band, so
-  pd keeps its old span.
+  ring is sensitive there. In ring runs of the frequency bench's deck at tt on
+  copies of that extraction, 0.47 fF added to the tracking ring's w2 made it
+  0.57% faster at code 16 and 0.37% at code 119, and the gated ring's 0.86 fF
+  to pd taken out left trk/ring at 1.0110 at both codes. The osc bench on
+  cc6d972 spread trk/ring over 0.36% at tt, 0.30% at ss_hot and 0.44% at
+  ss_cold against 0.25%. The cut now opens the nstv diode from a switch and
+  inverter beside it in the ring's band, so pd keeps its old span.
 
 A switch on the nstv diode alone moved nstv above nstt
-  With the diode switch on nstv only, nstv sat 0.55 mV above nstt at code 16
-  and 2.45 mV at code 119 at ss_cold, where the starving units run near
-  their threshold, and trk/ring fell by 0.5% at every code (spread 0.226%).
-  A copy tied on at the nstt diode needed vdd through the tracking ring's
-  band and tilted trk/ring by -0.31% at tt. The nstt diode now has the same
+  With the diode switch on nstv only (5c96c68), nstv sat 0.55 mV above nstt
+  at code 16 and 2.45 mV at code 119 at ss_cold, where the starving units run
+  near their threshold, and trk/ring fell by 0.5% at every code (osc bench
+  spread 0.226%). A trial copy tied on at the nstt diode needed vdd through
+  the tracking ring's band, and ring runs at tt put trk/ring at 1.0102 at
+  code 16 and 1.0071 at code 119. The nstt diode now has the same
   switch, driven from the tracking ring's own enable through an inverter
   beside it, and nstv and nstt agree within 0.1 mV at codes 16 and 119 at
   ss_cold. Exporting that enable from rx_tring under a new name first

@@ -107,7 +107,8 @@ code at 17, where steps reached 1.66%.
   last two ratios stand for (13/11)^2 and (13/11)^4 within 0.06%.
 - The last stage has two outputs, one into ``nstv`` for the ring and replica
   and one into ``nstt`` for the tracking ring. Each output diode is four
-  starving units with 1.7 pF of MOS decoupling.
+  starving units with 1.7 pF of MOS decoupling, behind a switch of eight
+  nfet units on its drain side.
 
 With 88 always-on units the step at a carry, for example from 15 to 16, is one
 LSB of the lower segment, so the DAC is monotonic with steps that only change by
@@ -169,16 +170,168 @@ monotonic.
    * - Cell
      - Ports
    * - rx_dac
-     - code0 .. code6 iref nstv nstt pd vdd vss
+     - code0 .. code6 iref nstv nstt pd pdt pdr vdd vss
    * - rx_ring
      - gate_n ck nstv pd vdd vss
    * - rx_replica
      - d dly nstv pd vdd vss
    * - rx_tring
-     - trk nstt pd vdd vss
+     - trk nstt pd pdt vdd vss
 
-rx_osc ties the ring's and the replica's ``pd`` to ``pd``, and the DAC's and
-the tracking ring's to ``pdr``.
+rx_osc ties the ring's, the replica's and the DAC's ``pd`` to ``pd``, and the
+DAC's ``pdr`` and the tracking ring's ``pd`` to ``pdr``. The tracking ring's
+``pdt``, its own enable buffered from ``pdr``, drives the DAC's ``pdt``.
+
+Outputs in IDLE
+---------------
+
+IDLE holds ``pd`` high and ``pdr`` low, so rx_dac and the tracking ring run on
+while the gated ring and its replica are off. The ``nstv`` output serves only
+those two. Before the cut it kept feeding its diode through IDLE, 30.4 µA at
+ss_cold and 40.7 µA at ff_hot at code 64 (the idle bench on a copy whose
+``nstv`` switch is tied on, doc/idle.rst).
+
+Each output diode now sits behind a switch of eight nfet units on its drain
+side (``xndw`` and ``xtdw``), each driven by an inverter beside it. ``pd``
+opens the ``nstv`` switch and the tracking ring's ``pdt`` opens the ``nstt``
+switch. With its diode open the ``nstv`` output has no sink, so its pfets pull
+``nstv`` up to vdd and carry no current. A hold on each diode's drain keeps
+that node low while its output is pulled low. The starving units of the gated
+ring and the replica are then fully on, but every ramp leg is open at its
+enable or its switch, and every ramp node is held at a rail (Ring, above).
+
+.. list-table:: rx_dac outputs in the states that the logic makes
+   :header-rows: 1
+
+   * - pd
+     - pdr
+     - State
+     - nstv
+     - nstt
+   * - low
+     - low
+     - BIAS to TRACK, and WAKE
+     - DAC current into its diode
+     - DAC current into its diode
+   * - high
+     - low
+     - IDLE
+     - no sink, at vdd with no current
+     - DAC current into its diode
+   * - high
+     - high
+     - RESET and FAIL
+     - held low by ``xoffn``
+     - held low by ``xofft``
+   * - low
+     - high
+     - one ref_clk cycle after RESET and FAIL, while ``trk_rst_n`` releases
+     - held low by ``xoffn``, the DAC's mirrors off
+     - held low by ``xofft``
+
+A DC operating point of the extraction at code 64 at tt gives rx_osc a
+supply current of 0.059 µA with ``pd`` and ``pdr`` high, and 607.4 µA in IDLE
+against 642.3 µA on 3745d3c. With ``pd`` low and ``pdr`` high it draws
+11.8 µA, the same as on 3745d3c. The gated ring is then enabled on a starved
+line while its r3 hold, which follows ``pd``, is off, so r3 floats and a
+reader conducts for that one cycle.
+
+Both switches drop a few millivolts, so both diodes need a little more gate
+voltage for the same current. ``nstv`` and ``nstt`` rise alike (by 2.4 mV at
+code 119 at ss_cold), and both rings run faster at the slow corners, which
+moved the ss_cold code from 112 to 109. With the switch on ``nstv`` alone,
+trk/ring fell by 0.5% at ss_cold (doc/failures.rst). With both switches the
+two lines agree within 0.1 mV at codes 16 and 119 at ss_cold (frequency bench
+runs on the extraction of 834ee82).
+
+The osc bench of signoff/rx_osc.toml gives the figures below before the cut
+(3745d3c) and with it (834ee82), each corner run alone with ``signoff sim
+signoff/rx_osc.toml osc --corner CORNER`` on the extraction. The CPU time is
+that of the whole ``signoff sim``.
+
+.. list-table:: osc bench before and after the cut (extracted)
+   :header-rows: 1
+
+   * - Corner
+     - Code nearest 625 MHz
+     - Frequency at the code, MHz
+     - trk/ring spread over codes 16 to 119, %
+     - CPU time, s
+   * - tt
+     - 50, 50
+     - 624.83, 625.40
+     - 0.148, 0.168
+     - 55.6, 56.4
+   * - ss_hot
+     - 115, 114
+     - 625.50, 625.38
+     - 0.106, 0.044
+     - 37.0, 37.2
+   * - ss_cold
+     - 112, 109
+     - 625.63, 624.33
+     - 0.195, 0.192
+     - 44.1, 37.7
+   * - ff_cold
+     - 25, 25
+     - 626.00, 626.34
+     - 0.188, 0.228
+     - 58.8, 56.5
+   * - ff_hot
+     - 37, 37
+     - 623.04, 623.42
+     - 0.158, 0.154
+     - 66.7, 65.8
+
+f(0) and f(127) at tt moved from 433.3 and 829.3 MHz to 433.6 and 830.9 MHz.
+The spread holds the 0.25% row at every corner, with ff_cold closest at
+0.228%.
+
+The lane at ss_cold on 834ee82 (``signoff sim signoff/lumir.toml lane
+--corner ss_cold``, schematic blocks with rx_osc extracted) trained code 109
+and compared 256 bits with none wrong. Its first bits sat at 0.526 to
+0.548 UI against the 0.55 UI row, and its ring period at 1.0052 UI, where the
+CI run of 032df13 gave 0.524 to 0.544 UI and 1.0032 UI at code 112.
+Code 109 lies 0.107% below 625 MHz, and code 112 lay 0.101% above it.
+
+At the wake ``pd`` falls and ``nstv`` comes down from vdd through its diode.
+``benches/design/osc_wake.sp`` releases ``pd`` through 1 kΩ with ``pdr`` low,
+the ring running free, ck loaded as in the ring runs and the trained code set,
+and runs 1 µs on the extraction of 834ee82 (50 ps step ceiling). The ring's
+frequency is read over twenty periods from 0.25 µs and 0.5 µs after the
+release, against twenty periods from 0.94 µs.
+
+.. list-table:: nstv after the release of pd (``benches/design/osc_wake.sp``, extracted)
+   :header-rows: 1
+
+   * - Corner, code
+     - nstv in IDLE, V
+     - Settled nstv, mV
+     - Within 1 mV after, ns
+     - nstv at 0.25 and 0.5 µs, mV from settled
+     - Ring at 0.25 and 0.5 µs, % from settled
+   * - tt, 50
+     - 1.800
+     - 805.75
+     - 192
+     - +0.31, -0.12
+     - +0.03, -0.14
+   * - ss_cold, 109
+     - 1.710
+     - 903.81
+     - 271
+     - +0.63, -0.03
+     - +0.03, -0.005
+
+The bias window of the wake is 0.5 µs, and ``nstv`` is within 1 mV of its
+settled value inside it at both corners. At 0.5 µs the ring reads within 0.14% of its settled frequency. The step ceiling runs the ring slow (622.3 MHz at tt against 625.4 MHz in the osc bench), so only the differences within a run are read. The deck runs by
+hand with the code set on its ``.param`` line::
+
+  sed 's/^.param code=50 /.param code=109 /' benches/design/osc_wake.sp > build/wake/ss_cold/osc_wake_ss_cold.sp
+  build/venv/bin/python -m lumir.spice build/wake/ss_cold/osc_wake_ss_cold.sp --corner ss_cold \
+      --dir build/wake/ss_cold/run --cells rx_osc,rx_bias,rx_sampler,rx_demux
+
+It took 112 CPU seconds at tt and 90 at ss_cold.
 
 Loads
 -----
@@ -322,9 +475,10 @@ the lane, and of the loads given under Loads.
 
 The bench exits non-zero when a run gives no frequency, when 625 MHz lies
 outside f(0) to f(127), or when a neighbour lies nearer 625 MHz than the
-chosen code. On the extracted block it takes 6 runs at tt, ff_cold and
-ff_hot and 7 at ss_hot and ss_cold, 3.3 to 4.4 CPU minutes a corner
-(``signoff sim signoff/rx_osc.toml osc --corner CORNER``). The bisection
+chosen code. On the extraction of 834ee82 it took 8 runs at tt (with codes
+0 and 127), 5 at ss_hot and ss_cold, 6 at ff_cold and 7 at ff_hot, 37 to 66
+CPU seconds a corner (``signoff sim signoff/rx_osc.toml osc --corner
+CORNER``). The bisection
 before it took 10 runs and 6.8 CPU minutes at tt. By hand the bench runs as
 ``build/venv/bin/python -m lumir.osc --corner tt --dir build/osc/tt`` on the
 extracted block, or on the schematic with ``LUMIR_OSC=schematic``.
@@ -478,7 +632,11 @@ merged devices do too (``layout/pex.py``). Nominal runs are unchanged
      - 0.713, 0.438, 0.500
 
 Every sample meets both rows. The largest step is 0.779% at the carry into
-code5 (seed 6), and the least is 0.634% (seed 7). With the nfet gain units
+code5 (seed 6), and the least is 0.634% (seed 7). With the output diodes'
+switches (834ee82) every sample gave both steps within 0.002 of this table
+and t0 = 411 ps (``signoff sim -j 1 signoff/lumir.toml dac_mismatch --corner
+tt``, rx_osc extracted, 186 CPU seconds for the ten samples against 169 on
+3745d3c). With the nfet gain units
 at L = 4 µm and 48 reference units the ten samples gave 0.655 to 0.896%, and
 with 50 reference units 0.939% in seed 1 (doc/failures.rst, DAC carries under
 mismatch). Each row fails on a carry
@@ -519,7 +677,8 @@ The bands from the top are:
 - The gated ring and the replica side by side, in the same order of groups
   (stage 2 reset and switch, timing capacitor, reader and squarer, then
   stage 3), so each replica stage has the neighbours of the ring stage it
-  copies. The DAC's output diode stands between them.
+  copies. The DAC's ``nstv`` diode stands between them, with its switch,
+  its hold and the inverter that drives the switch from ``pd``.
 - The DAC, with the iref mirrors over four rows, nb over three and pc over
   three, each row split into segments placed mirror-symmetric about its
   middle (``xref*6 xm*11 xm3*1 ... xm*11 xref*6``), so the units of every
@@ -527,8 +686,8 @@ The bands from the top are:
   rows of their own, and the decoupling in the last.
 - The tracking ring at the bottom, kept apart from the gated ring by the
   whole DAC, in a band drawn as a copy of the gated ring's: the ring first,
-  then its own output diode, then its ck load and divider where the gated
-  ring has the replica.
+  then its own output diode with the same switch, hold and inverter, then its
+  ck load and divider where the gated ring has the replica.
 
 The tracking ring's band is a copy track for track. Its gate and enable come
 from two inverters of its own (in the DAC's logic band), so every net of the
@@ -541,7 +700,7 @@ rails) keep the shared track but run their own lengths, because stubs the
 length of the tracking ring's route put 17.5 fF on ``gate_n`` against
 4.2 fF and moved the first bit at ss_cold 0.06 UI later (doc/failures.rst,
 Gating path late with stubs on gate_n and ck). ck is the exception: it
-runs the tracking ring's route to its load in both bands (13.0 fF), which
+runs the tracking ring's route to its load in both bands (15.5 fF), which
 stands for the gated ring's route towards the sampler and the demux, and
 the ck buffer grew from 6 to 8 pfet units and 5 to 6 nfet units to drive
 it.
@@ -553,8 +712,8 @@ what ck drives in the lane: the sampler's clocked tail (8.4 µm) and reset
 devices (4 x 0.42 µm) as MOS capacitors, and the demux's two clock buffers
 (5 and 8 µm pfets), whose second stage clocks the divider.
 
-The block is 237 x 311 µm. It has no DRC error in the kit's KLayout deck or in
-Magic's rules, and its LVS matches 188 devices and 17 ports (``signoff run
+The block is 399.0 x 310.5 µm. It has no DRC error in the kit's KLayout deck or
+in Magic's rules, and its LVS matches 196 devices and 17 ports (``signoff run
 signoff/rx_osc.toml --only drc,lvs``). Every port is labelled on its metal3
 track or metal4 spine.
 
@@ -563,12 +722,12 @@ Extraction
 
 ``make layout-pex`` runs ``signoff extract`` and merges the fingers of Magic's
 netlist with ``layout/pex.py``, which keeps every capacitor. Magic writes
-every finger as a transistor of its own (1525 on the present drawing), and
+every finger as a transistor of its own (1559 on the present drawing), and
 ngspice took 397 s for one frequency run of such a netlist against 20 s for
-the schematic (tt, code 73, first drawing). The merged netlist (188 devices)
+the schematic (tt, code 73, first drawing). The merged netlist (196 devices)
 takes 17 s without the loads. Both configurations simulate it through their
 ``extracted`` key, and signoff checks that it matches the schematic and
-keeps Magic's capacitance (6570 fF of wiring).
+keeps Magic's capacitance (7771 fF of wiring).
 
 The wiring that matters is on the ring's nodes. Neighbours on one net are
 joined in metal1 or in poly and rise to the tracks once, and the groups of a
@@ -616,8 +775,8 @@ NAND, is the one long net.
      - 10.1
      - 5.8
    * - ck (ckt)
-     - 13.0
-     - 18.8
+     - 15.5
+     - 21.1
      -
    * - dly
      -
@@ -627,7 +786,8 @@ NAND, is the one long net.
 The two rings' nodes agree within 0.26 fF (w2), and their enable nets, which
 do not move while the rings run, within 2.1 fF. ck carries the tracking
 ring's route to its load, and the tracking ring's ck the copies' wiring as
-well.
+well. Both ck routes pass the output diode's group, whose switch, hold and
+inverter added 2.5 fF to ck and 2.3 fF to ckt.
 
 The first placement, with one riser for every terminal and tracks across the
 band, put 12 to 19 fF on these nodes and ran the ring at 60% of its schematic
@@ -888,6 +1048,70 @@ a trained code is 0.878% at ff_cold, from code 17 to 18, just above the
 carry into the second group of 16 codes. The span's rows
 (``dac_span_low``, ``dac_span_high``) are not met (doc/failures.rst, Span
 of 457.8 to 845.6 MHz at tt, and the three attempts after it).
+
+Headroom at the top code under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ss_hot trains near the top of the DAC, so a slow part there can run out of
+codes. ``make osc-headroom`` runs the gated ring at code 127 at ss_hot with
+each of the seeds 1 to 10 (``benches/osc_headroom.py``), with the frequency
+bench's deck and loads, and prints the headroom of each run above 625 MHz and
+the least of them. Every run takes rx_osc from its extraction, rx_bias and
+the ring's loads from their schematics, and the seed's header puts the kit's
+mismatch on every device, the DAC's included. The merged devices of the
+extraction are the kit's subcircuits with ``mult`` equal to their finger
+count (Extraction, above), so each takes one draw scaled by the root of
+``l·w·mult`` as a schematic device does. The ten runs spread from 619.5 to
+656.1 MHz about the nominal 642.9 MHz. The target runs two ngspice at a time, and the
+table comes from ``benches/osc_headroom.py --workers 1`` on 834ee82
+(extracted), in 59 CPU seconds.
+
+.. list-table:: Gated ring at code 127 at ss_hot (``make osc-headroom``, rx_osc extracted)
+   :header-rows: 1
+
+   * - Seed
+     - f(127), MHz
+     - Headroom above 625 MHz, %
+   * - nominal
+     - 642.93
+     - 2.87
+   * - 1
+     - 656.07
+     - 4.97
+   * - 2
+     - 632.23
+     - 1.16
+   * - 3
+     - 655.89
+     - 4.94
+   * - 4
+     - 644.50
+     - 3.12
+   * - 5
+     - 649.74
+     - 3.96
+   * - 6
+     - 619.47
+     - -0.88
+   * - 7
+     - 649.02
+     - 3.84
+   * - 8
+     - 643.41
+     - 2.95
+   * - 9
+     - 650.44
+     - 4.07
+   * - 10
+     - 634.59
+     - 1.53
+
+The least headroom is -0.88% (seed 6), so one of the ten samples cannot reach
+625 MHz at ss_hot and would end its training in a time-out. Two more keep
+less than 1.6%. The nominal ring gives 642.9 MHz, against 641.4 MHz
+in the same run on 3745d3c, before the output diodes had their switches,
+whose drop raises both starving lines a little at the slow corners (Outputs
+in IDLE, above).
 
 Results
 -------

@@ -532,9 +532,9 @@ def dac(names):
 
 ROWS = [
     # tracking ring, a copy of the gated ring's band with its loads and divider in place of the replica
-    (under("xtrack/xring", RING_N) + " | xdac/xtd | " +
+    (under("xtrack/xring", RING_N) + " | xdac/xtdw xdac/xtd xdac/xofftd xdac/xetn | " +
      under("xtrack", "xlt xk1n xk2n xon xq2 xq1 xc4n xc3n xb4n xb3n xa3n xc2n xc1n xb2n xb1n xa1n"),
-     under("xtrack/xring", RING_P) + " | | " +
+     under("xtrack/xring", RING_P) + " | xdac/xetp | " +
      under("xtrack", "xlr xk1p xk2p xop xc3p xb3p xa4p xa3p xc1p xb1p xa2p xa1p")),
 
     # DAC: mirrors of nb and pc, interleaved
@@ -566,8 +566,8 @@ ROWS = [
      under("xtrack", "xgp xep")),
 
     # gated ring and its replica side by side, same order, the DAC's output diode between them
-    (under("xring", RING_N) + " | xdac/xnd | " + under("xreplica", REPLICA_N),
-     under("xring", RING_P) + " | | " + under("xreplica", REPLICA_P)),
+    (under("xring", RING_N) + " | xdac/xndw xdac/xnd xdac/xoffd xdac/xevn | " + under("xreplica", REPLICA_N),
+     under("xring", RING_P) + " | xdac/xevp | " + under("xreplica", REPLICA_P)),
 ]
 
 # The tracking ring's band copies the gated ring's, track for track (band indices and device prefixes).

@@ -12,12 +12,14 @@ xr1p vdd midp vss sky130_fd_pr__res_high_po w=2.85 l=5.3 $ gain against the comm
 xr1n vdd midn vss sky130_fd_pr__res_high_po w=2.85 l=5.3 $ gain against the common-mode window
 xm1p midn inp t1 vss sky130_fd_pr__nfet_01v8 w=32 l=0.18 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ gm for gain, L = 0.18 for output resistance
 xm1n midp inn t1 vss sky130_fd_pr__nfet_01v8 w=32 l=0.18 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ gm for gain, L = 0.18 for output resistance
-xt1 t1 ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=17 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit tail, the stage keeps 20 with the offset pair
+xt1 t1 ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=17 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit tail, the loads carry 22 with the offset pair
 
 * OFFSET INJECTION
-xa1p midp fp ta vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sets the loop gain
-xa1n midn fn ta vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sets the loop gain
-xta ta ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit tail, the rest of stage 1
+* The pair's 5 tail units come on top of the 17 of stage 1, so the loads carry 22 units and the
+* mid tap's common mode sits near VDD - 0.40 V. Its swing is set by stage 1 alone.
+xa1p midp fp ta vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ sets the loop gain
+xa1n midn fn ta vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ sets the loop gain
+xta ta ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit tail, sets the loop's range
 
 * DELAY STAGE
 * The loads are pfets held on, so the stage's RC follows the pull-up of a logic gate over the
@@ -55,8 +57,8 @@ xrf1p fp0 fp1 vss sky130_fd_pr__res_high_po w=0.35 l=410 $ loop time constant, s
 xrf1n fn0 fn1 vss sky130_fd_pr__res_high_po w=0.35 l=410 $ loop time constant, shorted while offset_fast is high
 xrf2p fp1 fp vss sky130_fd_pr__res_high_po w=0.35 l=20 $ with the head and the switch, about a tenth of the strip, so the fast loop is about ten times faster
 xrf2n fn1 fn vss sky130_fd_pr__res_high_po w=0.35 l=20 $ with the head and the switch, about a tenth of the strip, so the fast loop is about ten times faster
-xcfp vss fp vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ loop time constant, inverted at the output common mode
-xcfn vss fn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ loop time constant, inverted at the output common mode
+xcfp vss fp vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=7 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ loop time constant against the loop gain, inverted at the output common mode
+xcfn vss fn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=7 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ loop time constant against the loop gain, inverted at the output common mode
 
 * FAST OFFSET LOOP
 * The strip sits at the output common mode, near 1.4 V, so the switch is a pfet. Off, its gate is

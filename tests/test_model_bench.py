@@ -36,8 +36,17 @@ def test_wake_figures_in_the_units_printed():
     found = bench.wake_figures(blocks.BlockFigures(corner="tt", bias_settle_s=95e-9, offset_unnulled_v=45.9e-3,
                                                    offset_nulled_v=22.7e-3, offset_tau_wake_s=41e-9,
                                                    offset_tau_s=0.385e-6))
-    assert found == pytest.approx({"offset_unnulled_mv": 45.9, "offset_nulled_mv": 22.7, "bias_settle_ns": 95.0,
-                                   "offset_tau_wake_us": 0.041, "offset_tau_us": 0.385})
+    assert found == pytest.approx({"offset_unnulled_mv": 45.9, "offset_nulled_mv": 22.7, "offset_left_mv": 22.7,
+                                   "bias_settle_ns": 95.0, "offset_tau_wake_us": 0.041, "offset_tau_us": 0.385})
+
+
+def test_offset_left_is_the_magnitude_of_what_the_loop_leaves():
+    from lumir.model import blocks
+
+    found = [bench.wake_figures(blocks.BlockFigures(corner="tt", offset_unnulled_v=24.5e-3, offset_nulled_v=left))
+             for left in (-3.2e-3, 2.1e-3)]
+    assert [f["offset_left_mv"] for f in found] == pytest.approx([3.2, 2.1])
+    assert found[0]["offset_nulled_mv"] == pytest.approx(-3.2)
 
 
 def test_link_figures_report_the_worst_case():

@@ -236,6 +236,22 @@ def test_wake_figures_fail_on_missing_or_garbled_input():
         blocks.wake_figures(time, flat, 0.046, 4.5)
 
 
+def test_wake_run_starts_from_four_sigma_of_the_raw_offset(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(blocks, "offset_scale", lambda frontend: (frontend["residual"], 4.5))
+    monkeypatch.setattr(blocks, "_run", lambda corner, folder, name, title, body: decks.append(body))
+    monkeypatch.setattr(blocks.spice, "read_wrdata",
+                        lambda path, names: wake_waves(start=blocks.WAKE_START, nulled=4e-3))
+    corner = blocks.Corner("tt", tmp_path / "header", tmp_path / "cells", 1.8, 27.0)
+    found = [blocks.wake_run(corner, tmp_path, {"residual": residual}) for residual in (0.13, 0.22)]
+    assert blocks.WAKE_START == pytest.approx(4 * blocks.RAW_OFFSET_SIGMA)
+    assert [f["offset_unnulled_v"] for f in found] == [blocks.WAKE_START] * 2
+    assert found[0]["offset_nulled_v"] == pytest.approx(4e-3, rel=0.01)
+    offset = decks[0].split("voffp ctle_inp padp pwl(")[1].split(")")[0].split()
+    assert float(offset[1]) == pytest.approx(blocks.WAKE_START / 2)
+    assert decks[0] == decks[1]
+
+
 def test_dac_current_carries():
     assert blocks.dac_current(16) / blocks.dac_current(15) == pytest.approx(104 / 103)
     assert blocks.dac_current(127) / blocks.dac_current(0) == pytest.approx(103 / 88 * (13 / 11) ** 7)

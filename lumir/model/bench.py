@@ -87,6 +87,7 @@ def wake_figures(figures):
     return {
         "offset_unnulled_mv": 1e3 * figures.offset_unnulled_v,
         "offset_nulled_mv": 1e3 * figures.offset_nulled_v,
+        "offset_left_mv": 1e3 * abs(figures.offset_nulled_v),
         "bias_settle_ns": 1e9 * figures.bias_settle_s,
         "offset_tau_wake_us": 1e6 * figures.offset_tau_wake_s,
         "offset_tau_us": 1e6 * figures.offset_tau_s,

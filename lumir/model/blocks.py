@@ -767,7 +767,11 @@ wrdata wake.dat {supplies} v(midp,midn)
 .end
 """
 
-OFFSET_LIMIT = 10e-3              # V at the CTLE input, the specification's chain offset once nulled
+# Standard deviation of the chain offset at the CTLE input with the loop opened, over seeds 1 to 10
+# of frontend_offset_open at tt. The wake starts from four of them, the largest raw offset that
+# the loop must null to within the specification's 10 mV.
+RAW_OFFSET_SIGMA = 6.12e-3
+WAKE_START = 4 * RAW_OFFSET_SIGMA
 LOOP_REFERENCE_HZ = 30e6          # mid band, above the offset loop and below the LA's poles
 WAKE_SUPPLIES = {"ctle": "vctle", "la": "vla", "edge": "vedge"}
 WAKE_RELEASE = 20e-9              # pd falls and offset_fast rises together, as the logic enters WAKE
@@ -821,16 +825,15 @@ def offset_scale(frontend):
 def wake_run(corner, folder, frontend):
     """Slice released from pd with rx_bias on, as after IDLE, from the un-nulled offset.
 
-    The offset at the CTLE input is the specification's limit over the loop's residual ratio,
-    which a linear loop would null to the limit. offset_fast is high from the release to
-    WAKE_SLOW. The bias settles and the loop nulls what it can by WAKE_CLEAR. The time constants
-    are read on steps of the same offset from zero correction, the fast one while offset_fast is
-    still high and the normal one after it falls, because the bias ramp at the slow corners
-    hides the fast decay after the release.
+    The offset at the CTLE input is WAKE_START, four standard deviations of the raw chain offset.
+    offset_fast is high from the release to WAKE_SLOW. The bias settles and the loop nulls what
+    it can by WAKE_CLEAR. The time constants are read on steps of the same offset from zero
+    correction, the fast one while offset_fast is still high and the normal one after it falls,
+    because the bias ramp at the slow corners hides the fast decay after the release.
     """
     folder = Path(folder)
-    residual, gain = offset_scale(frontend)
-    start = OFFSET_LIMIT / residual
+    _, gain = offset_scale(frontend)
+    start = WAKE_START
     offset = " ".join(f"{time:.6g} {level / 2:.6g}" for time, level in wake_offset_steps(start))
     body = WAKE_DECK.format(release=WAKE_RELEASE, edge=WAKE_RELEASE + WAKE_EDGE, slow=WAKE_SLOW,
                             slow_edge=WAKE_SLOW + WAKE_EDGE, offset=offset, stop=WAKE_STOP,

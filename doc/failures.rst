@@ -439,6 +439,29 @@ The offset loop leaves half of a large offset
   the run's own nulled offset (``offset_loop_range`` in
   ``signoff/pending``).
 
+The raw offset came from the CTLE
+  With the loop opened (frontend_offset_open at tt, seeds 1 to 10, on
+  3745d3c) the chain's offset at the CTLE input had a standard deviation
+  of 21.5 mV, of which CTLE stage 1 gave 14.0 mV and stage 2 15.8 mV, and
+  rx_la 2.7 mV. The CTLE's split tails were unit devices with m=12, which
+  the kit's mismatch treats as one device, and its loads were 1.41 µm wide
+  strips whose heads mismatch by about 5% each. The tails are now single
+  devices of 12 fingers and the loads 5.64 µm wide, and the spread is
+  6.12 mV. The loop's offset pair has 5 tail units of its own and twice the
+  width, so what the wake run leaves of 4σ is 3.2 to 3.7 mV over the
+  corners (doc/frontend.rst, section Offset loop).
+
+Tail units taken from stage 1 slowed the slicer
+  The first wider offset pair took its 5 tail units from stage 1's 20, so
+  stage 1 kept 15. la_ac at tt gave 0.65 dB less gain to the mid tap, and
+  la_delay at ss_cold (scratch copies of rx_la under build/) gave 12.4 ps
+  more from the mid tap to ``d`` with 2.7 ps more t_data, which moves the
+  first-bit phase about 0.006 UI later where ss_cold already stood at
+  0.544 UI against 0.55 UI. With 16 and 4 units the shift was 4.8 ps.
+  Stage 1 keeps its 17 units and the pair's 5 come on top, so the mid tap
+  sits 37 mV lower and keeps its swing, and at ss_cold the mid tap to
+  ``d`` is 6.0 ps shorter with t_data 0.1 ps shorter.
+
 Link model (model)
 ------------------
 

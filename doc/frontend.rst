@@ -33,10 +33,13 @@ CTLE
 ----
 
 rx_ctle is two identical source-degenerated CML stages. Each side of a stage
-has its own tail of 12 unit devices (W = 4 µm, L = 0.5 µm) on nbias, so no DC
-current flows in the 800 Ω degeneration resistor between the sources. The
-input pairs are 90/0.15 µm low-Vt devices, which keeps the stage 1 tail in
-saturation with vcm at 0.62·VDD on a slow cold part.
+has its own tail on nbias, one device of 12 unit fingers (W = 4 µm,
+L = 0.5 µm each), so no DC current flows in the 800 Ω degeneration resistor
+between the sources. The input pairs are 90/0.15 µm low-Vt devices, which
+keeps the stage 1 tail in saturation with vcm at 0.62·VDD on a slow cold
+part. The loads are res_high_po strips 5.64 µm wide (11.7 µm long in
+stage 1, 8.26 µm in stage 2), because the loads and the tails set most of
+the chain's offset (section Offset loop).
 
 The code switches a binary bank of MIM capacitors (1, 2 and 4 units of
 12 x 12 µm, about 0.3 pF a unit) across the degeneration resistor of both
@@ -324,8 +327,8 @@ the loop's correction held where a zero-mean line leaves it:
 
 - The operating point is solved at zero input, which is that state.
 - A 1 ns step takes the input to one end of a ramp that crosses the
-  threshold after about 20 ns. The closed loop's time constant is 0.26 to
-  0.40 µs (la_ac, doc/la_edge.rst), so its correction hardly moves in that
+  threshold after about 20 ns. The closed loop's time constant is 0.27 to
+  0.41 µs (la_ac, doc/la_edge.rst), so its correction hardly moves in that
   time. A ramp slow against the loop would see the offset before
   correction, because the loop would follow the ramp.
 - Each threshold is the mean of a rising and a falling ramp. The loop's
@@ -360,9 +363,9 @@ the loop's correction held where a zero-mean line leaves it:
      - ramps that needed another integration setting (doc/failures.rst)
 
 The ten samples below come from ``signoff sim signoff/lumir.toml offset
---samples 10 -j 2`` at tt (schematic, signoff's seeds 1 to 10), run on the
-amplifier with its delay stage and on the resistor-loaded slicer. Outside
-signoff, ``make offset SEED=3`` builds the same header for one sample.
+--samples 10 -j 2`` at tt on 5b51575 (schematic, signoff's seeds 1 to 10).
+Outside signoff, ``make offset SEED=3`` builds the same header for one
+sample, and ``make offset`` over seeds 1 to 10 gave the same figures.
 
 .. list-table:: Signed input-referred offsets at tt with mismatch, in mV (schematic)
    :header-rows: 1
@@ -373,75 +376,247 @@ signoff, ``make offset SEED=3`` builds the same header for one sample.
      - Slicer
      - Mid tap
    * - 1
-     - -3.34
-     - -3.19
-     - -7.06
-     - -6.05
+     - -1.11
+     - -1.60
+     - -3.87
+     - -3.95
    * - 2
      - -0.16
-     - -0.00
-     - 4.34
-     - 1.92
+     - 0.00
+     - -0.08
+     - 1.49
    * - 3
-     - 4.13
-     - 4.79
-     - 3.67
-     - 3.73
+     - 0.79
+     - 1.60
+     - 0.77
+     - 0.53
    * - 4
-     - 2.71
-     - 3.20
-     - 5.90
-     - 3.35
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.45
    * - 5
-     - 4.27
-     - 4.78
-     - 1.97
-     - 3.87
+     - 1.10
+     - 1.59
+     - -0.61
+     - 0.84
    * - 6
-     - 1.76
-     - 1.60
-     - 2.46
-     - 4.14
+     - -0.16
+     - 0.00
+     - -1.69
+     - 2.10
    * - 7
-     - -3.99
-     - -3.20
-     - -2.54
-     - -7.55
+     - -0.32
+     - 0.00
+     - -5.28
+     - -4.62
    * - 8
-     - 1.91
-     - 1.60
-     - 2.08
-     - 3.62
+     - -0.16
+     - 0.00
+     - -0.95
+     - 1.71
    * - 9
-     - 3.81
-     - 3.19
-     - -1.25
-     - 1.35
+     - 0.16
+     - 0.00
+     - -4.56
+     - -1.80
    * - 10
-     - -6.51
-     - -6.38
-     - -10.18
-     - -7.45
+     - -0.64
+     - 0.00
+     - -3.62
+     - -2.19
 
-The largest sampler offset is 6.51 mV (seed 10) against the
-specification's 10 mV, and every sample meets it. The signed values have a
-standard deviation of 3.82 mV, so the limit is only about 2.6 σ and a larger
-population will have parts above it. The budget allows 5 mV, which seed 10
-exceeds.
+The largest sampler offset is 1.11 mV (seed 1). The signed values have a
+mean of -0.05 mV and a standard deviation of 0.64 mV, so the mean plus and
+minus three standard deviations spans -1.96 to 1.87 mV (row
+``chain_offset_3sigma``, at most 10 mV either way). Several samples sit at
+0 or ±0.16 mV, the bench's resolution. The coarse thresholds take 0 or
+±1.6 mV, half the coarse step.
 
-The slicer thresholds spread further, with a standard deviation of 5.19 mV
-and a largest magnitude of 10.18 mV (seed 10), and the mid-tap thresholds
-have 5.00 mV and 7.55 mV (seed 7). The slicer threshold is the mean of a
-rising and a falling ramp, so the slicer's hysteresis (about 44 mV at the
-mid tap at tt, doc/la_edge.rst) drops out of it. The sampler and mid-tap
-thresholds have the same sign in nine samples, and in seed 2 the sampler
-offset is only 0.16 mV.
+The slicer thresholds have a standard deviation of 2.16 mV and a largest
+magnitude of 5.28 mV (seed 7), and the mid-tap thresholds 2.42 mV and
+4.62 mV (seed 7). The slicer threshold is the mean of a rising and a
+falling ramp, so the slicer's hysteresis (about 44 mV at the mid tap at tt,
+doc/la_edge.rst) drops out of it. The hysteresis of the fine ramps is below
+0.02 mV in seven samples and 0.30 mV in seeds 4, 7 and 10. Seeds 2 and 10
+needed four integration retries each (doc/failures.rst, "Time step collapse
+under mismatch").
 
-The fine and coarse sampler thresholds differ by up to 0.79 mV (seed 7),
-which is within the coarse step of 3.2 mV. The hysteresis of the fine ramps
-is below 0.02 mV in seven samples and 0.30 mV in seeds 3, 8 and 9. Seeds 3,
-6 and 9 needed four integration retries each (doc/failures.rst, "Time step
-collapse under mismatch").
+Offset loop
+-----------
+
+The LA's offset loop nulls what the chain gives it, so its yield is set by
+the raw offset of the CTLE and the LA and by the loop's gain and range. We
+measured the raw offset with the loop opened and rebuilt the CTLE's loads
+and tails and the loop's offset pair against it.
+
+Raw offset
+^^^^^^^^^^
+
+``benches/design/frontend_offset_open.sp`` holds rx_bias, rx_ctle at code
+000 and rx_la with rx_edge and rx_sampler as loads. A 0 V source between
+the loop's two filter nodes (``xla.fp`` and ``xla.fn``) keeps the offset
+pair balanced, so the loop is open and rx_la is unchanged. A DC sweep of the
+CTLE input gives the input at which each node is zero, and the last of them
+(``open_raw_mv``, at the LA output) is the raw chain offset at the CTLE
+input. The deck ran at tt over seeds 1 to 10, each with the header of
+``lumir.spice.bench_files(corner, folder, seed=N)`` and every cell included,
+in ``build/design/frontend_offset_open_tt_seedN``. The circuits before the
+change ran from a scratch copy of the project under build/ with rx_ctle.sp
+and rx_la.sp of 3745d3c, and the circuits after it on 001e1e5.
+
+.. list-table:: Raw offset at the CTLE input, standard deviation over seeds 1 to 10 at tt, in mV (schematic)
+   :header-rows: 1
+
+   * - Part of the chain
+     - Before (3745d3c)
+     - After (001e1e5)
+   * - CTLE stage 1
+     - 13.99
+     - 4.32
+   * - CTLE stage 2
+     - 15.79
+     - 3.51
+   * - rx_la
+     - 2.72
+     - 2.72
+   * - Chain
+     - 21.50
+     - 6.12
+   * - Mean of the chain
+     - 6.18
+     - 1.09
+
+The CTLE gave almost all of it, from two causes:
+
+- Each tail was a unit device with m=12. The kit draws one mismatch sample
+  for an instance and m repeats it in every unit, so each tail matched like
+  a single 4/0.5 µm device. One device of 12 fingers is drawn over its whole
+  area. With this alone the chain's spread fell to 13.9 mV (the same sweep
+  on a scratch copy of rx_ctle).
+- The loads were 1.41 µm wide. The res_high_po head's mismatch goes as one
+  over the root of the width and the body's as one over the root of the
+  area, so a 750 Ω strip of 1.41 x 2.04 µm mismatched by about 1.8%. At
+  5.64 µm wide it is about 0.3%, for 3 to 4 fF more on each output node.
+
+The raw spread is now 6.12 mV, so 4σ is 24.5 mV at the CTLE input. The
+wake run starts from that figure (``blocks.WAKE_START``). Before the change
+the raw spread was 21.5 mV and 4σ was 86.0 mV. The estimate from the
+sampler offsets over the residual ratio (3.82 mV over 0.218, 17.5 mV)
+undercounts it, because the loop limits on the larger samples.
+
+Loop gain and range
+^^^^^^^^^^^^^^^^^^^
+
+The offset pair went from 4/0.5 µm on 3 tail units taken from stage 1 to
+8/0.5 µm on 5 units of its own, and the filter capacitors from four to seven
+of 10 x 10 µm on each side, which holds the closed-loop time constant at
+0.27 µs or more (la_ac in doc/la_edge.rst).
+
+- The residual ratio r is the mid tap's gain at DC over its gain at 30 MHz
+  in the model's front-end run, and the loop gain is 1/r - 1.
+- The range is the correction that the loop reaches once the output limits
+  and the offset pair is steered fully, V_u - V_n of a wake run from a start
+  beyond it (before from the runs in doc/model.rst, section Wake, which
+  started at 41 to 49 mV, and after from 100 mV).
+- The wake run from 4σ (24.5 mV) is ``blocks.wake_run``, by hand at every
+  corner (``blocks.frontend_run`` and the wake deck, schematic blocks) and
+  in bench model at tt and ss_cold (``signoff sim signoff/lumir.toml model
+  --corner CORNER`` on 5b51575, rx_osc extracted). Both gave the same
+  figures at tt and ss_cold.
+
+.. list-table:: Offset loop before (3745d3c) and after (001e1e5), schematic blocks
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Residual ratio r, before
+     - 0.218
+     - 0.234
+     - 0.219
+     - 0.205
+     - 0.244
+   * - Residual ratio r, after
+     - 0.132
+     - 0.143
+     - 0.134
+     - 0.124
+     - 0.149
+   * - Loop gain, before
+     - 3.6
+     - 3.3
+     - 3.6
+     - 3.9
+     - 3.1
+   * - Loop gain, after
+     - 6.6
+     - 6.0
+     - 6.5
+     - 7.1
+     - 5.7
+   * - Range at the CTLE input (mV), before
+     - 23.2
+     - 25.1
+     - 18.9
+     - 22.3
+     - 29.2
+   * - Range at the CTLE input (mV), after
+     - 48.0
+     - 49.4
+     - 46.5
+     - 47.2
+     - 59.6
+   * - Left of 24.5 mV after the wake (mV), at most 10
+     - 3.39
+     - 3.64
+     - 3.66
+     - 3.19
+     - 3.71
+   * - Bias settling (ns)
+     - 125
+     - 163
+     - 458
+     - 78
+     - 122
+   * - Time constant, ``offset_fast`` high (ns)
+     - 42.5
+     - 51.2
+     - 53.0
+     - 34.4
+     - 38.5
+   * - Time constant, ``offset_fast`` low (µs)
+     - 0.403
+     - 0.475
+     - 0.493
+     - 0.331
+     - 0.369
+   * - Wake (word clocks), at most 64
+     - 10.1
+     - not run
+     - 31.1
+     - not run
+     - not run
+
+The loop now nulls the 4σ start to 3.2 to 3.7 mV at every corner (row
+``offset_left_mv``). From 100 mV, about 16σ, it still corrects 46.5 to
+59.6 mV. The wake took 10.1 word clocks at
+tt and 31.1 at ss_cold, against 8.1 and 29.1 from the earlier start of
+45.9 and 45.7 mV on the earlier circuits. The fast time constant grew by
+4 to 11 ns with the larger capacitors, and at ss_cold the wake is still set
+by the bias settling. The pair's two extra tail units add about 0.1 mA to
+rx_la at tt and lower the mid tap's common mode by 37 mV (la_ac).
+
+Both rows fail on the circuits of 3745d3c. On the scratch copy with those
+two circuits, ``signoff sim signoff/lumir.toml offset --samples 10`` gave
+a mean of 0.55 mV and a standard deviation of 3.59 mV, so
+``chain_offset_3sigma`` read -10.21 and 11.32 mV. With the wake started
+from that chain's own 4σ (``RAW_OFFSET_SIGMA`` set to 21.50 mV in the
+copy), bench model at tt left 57.0 mV of 86.0 mV and ``offset_left_mv``
+failed.
 
 Short channel
 -------------

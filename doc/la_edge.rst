@@ -12,12 +12,15 @@ rx_la
 
 The amplifier is three resistively loaded CML gain stages with a delay stage
 between stages 1 and 2. Every gain-stage load is a 2.85 x 5.3 µm res_high_po
-strip of about 750 Ω, and every gain-stage tail is 20 unit devices on nbias.
+strip of about 750 Ω, and every gain-stage tail is 20 unit devices on nbias,
+except that of stage 1, which has 17.
 The pairs are nfet_01v8 at L = 0.18 µm, because at L = 0.15 µm the output
 resistance cost 5 dB of chain gain at ff_hot.
 
 - Stage 1 (32 µm pairs) drives the mid tap, that is the delay stage and the
-  slicer. It lends 3 of its 20 tail units to the offset pair.
+  slicer. Its loads also carry the offset pair's 5 tail units, 22 units in
+  all, so the mid tap sits at VDD - 0.40 V at tt, while its swing is set by
+  the 17 units of the stage.
 - The delay stage has an 8 µm pair on 10 tail units, and each load is a
   pfet_01v8 (8/0.15 µm) with its gate at vss, in parallel with three
   4 x 4 µm MOS capacitors. The load conducts like the pull-up of a logic gate,
@@ -29,13 +32,14 @@ resistance cost 5 dB of chain gain at ff_hot.
   32 µm pairs. A 4 x 4 µm MOS capacitor on each stage 2 and stage 3 output
   adds about 90 ps between the mid tap and the output.
 - The offset loop senses outp/outn through 0.35 µm res_high_po strips of
-  about 420 kΩ into 3.3 pF MOS capacitors on each side, and feeds a 4/0.5 µm
-  pair whose drains are the mid tap. A short 20 µm head strip sits next to
-  the output, so the body's parasitic capacitance is not on the output node.
-  The DC loop gain is about 4, so the loop leaves about a fifth of a held
-  input offset that keeps the output linear. A larger offset limits the
-  output and steers the offset pair fully, and the correction stops at
-  about 23 mV at the CTLE input at tt (Link model, section Wake).
+  about 420 kΩ into 5.8 pF MOS capacitors (seven of 10 x 10 µm) on each
+  side, and feeds an 8/0.5 µm pair whose drains are the mid tap. A short
+  20 µm head strip sits next to the output, so the body's parasitic
+  capacitance is not on the output node. The DC loop gain is 5.7 to 7.1
+  over the corners, so the loop leaves 12 to 15% of a held input offset
+  that keeps the output linear. A larger offset limits the output and
+  steers the offset pair fully, and the correction stops at 46 to 60 mV at
+  the CTLE input (Front end, section Offset loop).
 - While ``offset_fast`` is high (WAKE), a pfet (1/0.15 µm) shorts 410 µm of
   each strip, and the 20 µm head and the 20 µm left set a time constant
   about nine times shorter. The strip sits at the output common mode, near
@@ -267,64 +271,64 @@ only in part.
      - ff_hot
    * - Gain (dB), at least 24
      - 31.8
-     - 31.3
-     - 30.6
-     - 32.1
-     - 31.5
+     - 31.2
+     - 30.5
+     - 32.0
+     - 31.4
    * - Stage 1 gain to the mid tap (dB)
      - 11.2
      - 11.0
      - 10.5
-     - 11.2
-     - 11.4
+     - 11.1
+     - 11.3
    * - -3 dB bandwidth (MHz), at least 600
      - 512
      - 438
      - 457
      - 614
-     - 571
+     - 572
    * - Loop time constant (µs), at least 0.22
-     - 0.323
-     - 0.399
-     - 0.349
-     - 0.262
-     - 0.339
+     - 0.332
+     - 0.410
+     - 0.361
+     - 0.268
+     - 0.348
    * - Droop over 11.2 ns (%)
-     - 3.4
-     - 2.8
-     - 3.2
-     - 4.2
+     - 3.3
+     - 2.7
+     - 3.1
+     - 4.1
      - 3.2
    * - Loop time constant with ``offset_fast`` high (ns)
-     - 34.2
-     - 42.8
-     - 37.5
-     - 27.3
-     - 35.6
+     - 35.0
+     - 43.9
+     - 38.7
+     - 28.0
+     - 36.5
    * - Normal over fast time constant
-     - 9.46
-     - 9.32
-     - 9.32
-     - 9.57
-     - 9.53
+     - 9.47
+     - 9.33
+     - 9.33
+     - 9.58
+     - 9.55
    * - Droop over 11.2 ns with ``offset_fast`` high (%)
-     - 27.9
-     - 23.0
-     - 25.8
-     - 33.6
-     - 27.0
+     - 27.4
+     - 22.5
+     - 25.1
+     - 33.0
+     - 26.4
    * - Input-referred noise (mVrms)
-     - 0.136
-     - 0.151
+     - 0.138
+     - 0.155
+     - 0.132
      - 0.129
-     - 0.127
-     - 0.146
+     - 0.150
    * - VDD minus mid-tap common mode (V)
-     - 0.364
-     - 0.408
-     - 0.260
-     - 0.319
-     - 0.504
+     - 0.401
+     - 0.448
+     - 0.286
+     - 0.351
+     - 0.553
    * - VDD minus output common mode (V)
      - 0.364
      - 0.405
@@ -332,41 +336,42 @@ only in part.
      - 0.320
      - 0.495
    * - Held 10 mV input offset left at the output (%)
-     - 22.0
-     - 23.5
-     - 22.2
-     - 20.7
-     - 24.7
+     - 13.2
+     - 14.3
+     - 13.5
+     - 12.4
+     - 15.1
    * - Power (mW), budget 5.4 at tt
-     - 6.17
-     - 5.56
-     - 3.80
-     - 6.78
-     - 9.95
+     - 6.34
+     - 5.71
+     - 3.91
+     - 6.97
+     - 10.21
    * - Power-down current (µA)
      - 0.0005
      - 0.0050
      - 0.0001
      - 0.0002
-     - 0.0940
+     - 0.0942
 
-The gain is 30.6 to 32.1 dB, and the bandwidth misses the 600 MHz budget at
+The gain is 30.5 to 32.0 dB, and the bandwidth misses the 600 MHz budget at
 four corners (438 MHz at ss_hot, 457 MHz at ss_cold, 512 MHz at tt and
-571 MHz at ff_hot). Only ff_cold meets it, with 614 MHz. The delay stage
+572 MHz at ff_hot). Only ff_cold meets it, with 614 MHz. The delay stage
 adds its delay through a pole at its output, so the bandwidth fell with the
 t_data that the sampling phase needs, from 618 to 856 MHz before the stage
 was added. Restoring it would shorten t_data and move φ, so it is kept as a
 listed miss (doc/failures.rst). The lane on the long channel has no error at
 any corner with this amplifier (doc/recovery.rst).
 
-The power at tt is 6.17 mW against the 5.4 mW budget, because the delay
-stage draws 0.5 mA. The closed offset loop's time constant is 0.26 to
-0.40 µs and it leaves 21 to 25% of a held input offset.
+The power at tt is 6.34 mW against the 5.4 mW budget, because the delay
+stage draws 0.5 mA and the offset pair 0.24 mA beside stage 1. The closed offset loop's
+time constant is 0.27 to 0.41 µs and it leaves 12 to 15% of a held input
+offset.
 
 The time constant is that of the closed loop, 1/(2π f) at the lower -3 dB
 corner, and the droop is 1 - exp(-11.2 ns/τ).
 
-With ``offset_fast`` high the time constant is 27 to 43 ns, 9.3 to 9.6 times
+With ``offset_fast`` high the time constant is 28 to 44 ns, 9.3 to 9.6 times
 shorter than in operation at every corner, and the held offset is the same
 to four digits, since the switch is outside the DC path. Against the same
 deck on rx_la without the switch, the figures with ``offset_fast`` low moved
@@ -757,12 +762,12 @@ Offset and mismatch
 The offset bench gives the slicer's threshold under mismatch, input-referred
 at the pads, as the mean of a rising and a falling ramp, so the hysteresis
 drops out of it. Over its ten samples at tt (doc/frontend.rst) the slicer
-threshold has a standard deviation of 5.19 mV and reaches 10.18 mV (seed 10),
-and the mid tap 5.00 mV and 7.55 mV (seed 7).
+threshold has a standard deviation of 2.16 mV and reaches 5.28 mV (seed 7),
+and the mid tap 2.42 mV and 4.62 mV (seed 7).
 
 The offset loop nulls the output, not the mid tap. The mid tap keeps the
-offsets of the delay stage and stage 2, referred back to it, plus the fifth
-of the CTLE and stage 1 offset that the loop leaves.
+offsets of the delay stage and stage 2, referred back to it, plus the 12 to
+15% of the CTLE and stage 1 offset that the loop leaves.
 
 Timing against the gating latency
 ---------------------------------

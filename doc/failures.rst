@@ -425,6 +425,11 @@ la_ac printed no noise
   deck went on without ``noise_in_mv``, and ``lumir.spice`` reported the
   run as failed. The deck now sets ``.options sparse``.
 
+frontend_ctle_noise printed no noise
+  The same stop met frontend_ctle_noise at every corner once the CTLE was
+  rerun, and ``lumir.spice`` reported each run as failed. The deck now sets
+  ``.options sparse`` too.
+
 The offset loop leaves half of a large offset
   The model's wake run (by hand at every corner, and in bench model at tt
   and ss_cold, schematic) left 22.7 mV of a 45.9 mV offset at the CTLE

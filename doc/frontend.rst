@@ -70,50 +70,50 @@ leaves only the switch junctions on the source nodes.
      - 110
      - 111
    * - tt
-     - -0.18
-     - 2.46
-     - 5.86
-     - 8.94
-     - 11.47
-     - 13.50
-     - 15.12
-     - 16.43
+     - -0.26
+     - 2.35
+     - 5.73
+     - 8.81
+     - 11.34
+     - 13.37
+     - 15.00
+     - 16.31
    * - ss_hot
-     - -0.25
-     - 3.76
-     - 7.85
-     - 11.07
-     - 13.49
-     - 15.32
-     - 16.71
-     - 17.80
+     - -0.37
+     - 3.57
+     - 7.66
+     - 10.89
+     - 13.31
+     - 15.14
+     - 16.55
+     - 17.64
    * - ss_cold
-     - -0.22
-     - 3.43
-     - 7.59
-     - 10.98
-     - 13.57
-     - 15.52
-     - 17.02
-     - 18.19
+     - -0.31
+     - 3.29
+     - 7.45
+     - 10.86
+     - 13.46
+     - 15.43
+     - 16.94
+     - 18.12
    * - ff_cold
-     - -0.13
-     - 1.40
-     - 3.80
-     - 6.32
-     - 8.62
-     - 10.61
-     - 12.30
-     - 13.71
+     - -0.17
+     - 1.34
+     - 3.73
+     - 6.25
+     - 8.55
+     - 10.53
+     - 12.22
+     - 13.64
    * - ff_hot
-     - -0.14
-     - 1.62
-     - 4.13
-     - 6.66
-     - 8.90
-     - 10.81
-     - 12.41
-     - 13.74
+     - -0.20
+     - 1.53
+     - 4.03
+     - 6.55
+     - 8.79
+     - 10.70
+     - 12.29
+     - 13.63
 
 The steps are between 1.3 and 4 dB. The short channel (4 dB) lands near code
 010 and the long channel (14 dB) between 101 and 111, depending on the corner.
@@ -144,6 +144,10 @@ Every run was made from the project root as::
 
 with all cells included, and RUN is ``final_`` followed by the deck name
 without its prefix and the corner (for example ``final_ctle_ss_cold``).
+The CTLE rows were run again on 5b51575 with the present loads and tails
+(``ctle`` and ``rl`` through ``signoff sim signoff/lumir.toml BENCH --corner
+CORNER``, noise and power in ``build/design/DECK_CORNER``). The pad deck
+holds no CTLE, and its figures stand from the earlier runs.
 
 .. list-table:: Figures (schematic)
    :header-rows: 1
@@ -157,56 +161,56 @@ without its prefix and the corner (for example ``final_ctle_ss_cold``).
      - ff_hot
    * - peaking_top_db
      - ctle
-     - 16.43
-     - 17.80
-     - 18.19
-     - 13.71
-     - 13.74
+     - 16.31
+     - 17.64
+     - 18.12
+     - 13.64
+     - 13.63
    * - peaking_low_db
      - ctle
-     - -0.18
-     - -0.25
-     - -0.22
-     - -0.13
-     - -0.14
+     - -0.26
+     - -0.37
+     - -0.31
+     - -0.17
+     - -0.20
    * - return_loss_db
      - rl
-     - 33.09
-     - 21.87
-     - 25.15
-     - 21.08
-     - 23.93
+     - 33.49
+     - 21.89
+     - 25.12
+     - 21.11
+     - 24.01
    * - DC gain (dB)
      - frontend_ctle_codes
-     - 1.78
-     - 1.98
-     - 1.83
-     - 1.13
-     - 1.01
+     - 1.77
+     - 2.34
+     - 1.88
+     - 0.79
+     - 0.97
    * - VDD - output common mode (V)
      - frontend_ctle_codes
      - 0.327
-     - 0.358
-     - 0.235
-     - 0.294
-     - 0.450
+     - 0.369
+     - 0.238
+     - 0.284
+     - 0.446
    * - Stage 1 tail Vds - Vdsat (V)
      - frontend_ctle_codes
      - 0.269
-     - 0.151
-     - 0.218
-     - 0.408
-     - 0.296
+     - 0.149
+     - 0.216
+     - 0.411
+     - 0.297
    * - Unit tail current (µA)
      - frontend_ctle_codes
      - 48.2
-     - 45.7
-     - 30.8
-     - 50.5
-     - 75.4
+     - 46.1
+     - 31.3
+     - 49.8
+     - 74.8
    * - Input noise, 1 MHz to 1 GHz, 000 (mVrms)
      - frontend_ctle_noise
-     - 0.42
+     - 0.43
      - 0.50
      - 0.39
      - 0.37
@@ -216,21 +220,21 @@ without its prefix and the corner (for example ``final_ctle_ss_cold``).
      - 0.18
      - 0.19
      - 0.16
-     - 0.17
+     - 0.18
      - 0.21
    * - CTLE supply (mA)
      - frontend_ctle_power
      - 2.35
-     - 2.22
-     - 1.51
-     - 2.46
-     - 3.64
+     - 2.24
+     - 1.54
+     - 2.43
+     - 3.62
    * - CTLE supply, pd high (µA)
      - frontend_ctle_power
-     - 0.0005
-     - 0.0067
+     - 0.0004
+     - 0.0063
      - 0.0001
-     - 0.0002
+     - 0.0001
      - 0.095
    * - Pad capacitance (fF)
      - frontend_pad_term
@@ -273,38 +277,38 @@ divider for vcm (runs ``final_ctle_range_CORNER``).
    * - VDD - output common mode (V)
      - 40 µA
      - 0.263
-     - 0.299
-     - 0.284
-     - 0.228
-     - 0.240
+     - 0.309
+     - 0.288
+     - 0.220
+     - 0.237
    * - VDD - output common mode (V)
      - 65 µA
      - 0.415
-     - 0.464
-     - 0.444
-     - 0.362
-     - 0.380
+     - 0.476
+     - 0.448
+     - 0.350
+     - 0.377
    * - Least tail Vds - Vdsat (V)
      - 65 µA
      - 0.232
-     - 0.101
-     - 0.142
-     - 0.381
-     - 0.335
+     - 0.098
+     - 0.141
+     - 0.383
+     - 0.337
    * - peaking_top_db
      - 40 µA
-     - 15.7
-     - 17.1
-     - 18.9
+     - 15.6
+     - 16.9
+     - 18.8
      - 13.2
-     - 12.3
+     - 12.2
    * - peaking_low_db
      - 65 µA
-     - -0.19
      - -0.26
-     - -0.24
-     - -0.13
-     - -0.14
+     - -0.39
+     - -0.34
+     - -0.17
+     - -0.19
 
 Offset at the decision
 ----------------------

@@ -219,43 +219,43 @@ resistor-loaded slicer, made with the command under Benches at each corner.
      - ff_cold
      - ff_hot
    * - Mid tap to the delay-stage output (ps)
-     - 132
+     - 131
      - 156
-     - 148
+     - 147
      - 110
-     - 128
+     - 127
    * - Mid tap to the output, t_data (ps)
      - 349
      - 408
      - 390
      - 292
-     - 318
+     - 317
    * - Mid tap to ``d`` (ps)
-     - 165
-     - 202
-     - 237
-     - 130
-     - 132
+     - 163
+     - 199
+     - 230
+     - 129
+     - 131
    * - Delay-stage swing, differential (mVpp)
-     - 461
-     - 529
-     - 356
-     - 398
-     - 657
+     - 459
+     - 525
+     - 354
+     - 397
+     - 651
    * - VDD minus delay-stage common mode (V)
      - 0.120
-     - 0.137
+     - 0.136
      - 0.092
      - 0.104
-     - 0.172
+     - 0.170
    * - Output swing, differential (mVpp)
      - 1493
      - 1681
-     - 1105
+     - 1103
      - 1307
      - 2037
 
-Against tt the delay stage moves by +18% (ss_hot), +12% (ss_cold), -17%
+Against tt the delay stage moves by +19% (ss_hot), +12% (ss_cold), -16%
 (ff_cold) and -3% (ff_hot), and t_data by +17%, +12%, -16% and -9%. The
 gating latency moves more (doc/recovery.rst), so the stage follows MOS speed
 only in part.
@@ -406,16 +406,16 @@ loop and does not carry it.
      - 318
    * - Output swing at 100 mVppd (mVppd), at least 400
      - 1517
-     - 1700
-     - 1110
+     - 1699
+     - 1108
      - 1328
-     - 2063
+     - 2062
    * - Eye at the bit centres, 100 mVppd (mVpp)
-     - 1497
-     - 1658
+     - 1496
+     - 1657
      - 1067
      - 1316
-     - 2041
+     - 2040
 
 
 The delay from the mid tap to the output now includes the delay stage. It is

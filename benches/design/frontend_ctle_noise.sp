@@ -1,4 +1,6 @@
 CTLE input-referred noise at the lowest and top codes
+* KLU has no noise analysis.
+.options sparse
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}

@@ -144,7 +144,7 @@ Every run was made from the project root as::
 
 with all cells included, and RUN is ``final_`` followed by the deck name
 without its prefix and the corner (for example ``final_ctle_ss_cold``).
-The CTLE rows were run again on 5b51575 with the present loads and tails
+The CTLE rows were run again with the loads and tails of 001e1e5
 (``ctle`` and ``rl`` through ``signoff sim signoff/lumir.toml BENCH --corner
 CORNER``, noise and power in ``build/design/DECK_CORNER``). The pad deck
 holds no CTLE, and its figures stand from the earlier runs.
@@ -621,6 +621,69 @@ a mean of 0.55 mV and a standard deviation of 3.59 mV, so
 from that chain's own 4σ (``RAW_OFFSET_SIGMA`` set to 21.50 mV in the
 copy), bench model at tt left 57.0 mV of 86.0 mV and ``offset_left_mv``
 failed.
+
+Timing with the new loop
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+The mid tap's lower common mode makes the slicer faster by about 1 to 6 ps,
+which moves the first-bit phase a little earlier. We ran the pulse bench
+and the lane at ss_cold with ``signoff sim signoff/lumir.toml BENCH
+--corner CORNER`` (schematic blocks, rx_osc extracted), after the change on
+5b51575 and before it on the scratch copy with the circuits of 3745d3c.
+
+.. list-table:: Pulse bench and lane before and after (schematic, rx_osc extracted)
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - pulse tt, gate pulse (UI)
+     - 0.4396 to 0.4545
+     - 0.4398 to 0.4547
+   * - pulse tt, latency (ps)
+     - 267.7 to 337.4
+     - 265.7 to 335.6
+   * - pulse tt, slicer delay (ps)
+     - 189.0
+     - 187.3
+   * - pulse ss_cold, gate pulse (UI)
+     - 0.4772 to 0.4944
+     - 0.4778 to 0.4932
+   * - pulse ss_cold, latency (ps)
+     - 427.3 to 457.8
+     - 420.3 to 449.5
+   * - pulse ss_cold, slicer delay (ps)
+     - 263.9
+     - 258.0
+   * - pulse ff_cold, gate pulse (UI)
+     - 0.3930 to 0.4132
+     - 0.3935 to 0.4136
+   * - pulse ff_hot, gate pulse (UI)
+     - 0.3969 to 0.4161
+     - 0.3956 to 0.4162
+   * - pulse, isolated-bit errors at all four corners
+     - 0
+     - 0
+   * - lane ss_cold, first-bit phase (UI), 0.35 to 0.55
+     - 0.5235 to 0.5444
+     - 0.5199 to 0.5408
+   * - lane ss_cold, model against lane (UI), at most 0.025
+     - 0.0064
+     - 0.0047
+   * - lane ss_cold, gate pulse (UI)
+     - 0.4772 to 0.4819
+     - 0.4778 to 0.4817
+   * - lane ss_cold, eye height (mV) and width (UI)
+     - 1068.5, 0.914
+     - 1065.5, 0.915
+   * - lane ss_cold, bit errors
+     - 0 in 256
+     - 0 in 260
+
+The phase at ss_cold, the corner nearest the 0.55 UI limit, moved 0.004 UI
+earlier. The lane was not run at the other corners. At ff_cold and ff_hot
+the pulse bench's shortest gate pulse moved by at most 0.0013 UI, and its
+0.3935 UI at ff_cold is that of the pending ``gate_pulse_target`` item.
 
 Short channel
 -------------

@@ -625,7 +625,7 @@ failed.
 Timing with the new loop
 ^^^^^^^^^^^^^^^^^^^^^^^^
 
-The mid tap's lower common mode makes the slicer faster by about 1 to 6 ps,
+The mid tap's lower common mode makes the slicer faster by about 1 to 7 ps,
 which moves the first-bit phase a little earlier. We ran the pulse bench
 and the lane at ss_cold with ``signoff sim signoff/lumir.toml BENCH
 --corner CORNER`` (schematic blocks, rx_osc extracted), after the change on
@@ -682,8 +682,8 @@ and the lane at ss_cold with ``signoff sim signoff/lumir.toml BENCH
 
 The phase at ss_cold, the corner nearest the 0.55 UI limit, moved 0.004 UI
 earlier. The lane was not run at the other corners. At ff_cold and ff_hot
-the pulse bench's shortest gate pulse moved by at most 0.0013 UI, and its
-0.3935 UI at ff_cold is that of the pending ``gate_pulse_target`` item.
+the pulse bench's shortest gate pulse moved by at most 0.0013 UI and stays
+within the lane's 0.39 to 0.50 UI.
 
 Short channel
 -------------

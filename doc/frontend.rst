@@ -506,8 +506,10 @@ The CTLE gave almost all of it, from two causes:
 The raw spread is now 6.12 mV, so 4σ is 24.5 mV at the CTLE input. The
 wake run starts from that figure (``blocks.WAKE_START``). Before the change
 the raw spread was 21.5 mV and 4σ was 86.0 mV. The estimate from the
-sampler offsets over the residual ratio (3.82 mV over 0.218, 17.5 mV)
-undercounts it, because the loop limits on the larger samples.
+sampler offsets over the residual ratio (3.82 mV over 0.218) gave 17.5 mV.
+The offset bench holds more devices than this deck, so a seed does not give
+the same part in both, and ten samples fix a standard deviation only to
+about a quarter.
 
 Loop gain and range
 ^^^^^^^^^^^^^^^^^^^
@@ -521,8 +523,10 @@ of 10 x 10 µm on each side, which holds the closed-loop time constant at
   in the model's front-end run, and the loop gain is 1/r - 1.
 - The range is the correction that the loop reaches once the output limits
   and the offset pair is steered fully, V_u - V_n of a wake run from a start
-  beyond it (before from the runs in doc/model.rst, section Wake, which
-  started at 41 to 49 mV, and after from 100 mV).
+  beyond it. The figures before come from the wake runs recorded in Link
+  model, section Wake, which started at 41 to 49 mV and which bench model
+  on the scratch copy repeated at tt and ss_cold to 0.1 mV. The figures
+  after come from a start of 100 mV.
 - The wake run from 4σ (24.5 mV) is ``blocks.wake_run``, by hand at every
   corner (``blocks.frontend_run`` and the wake deck, schematic blocks) and
   in bench model at tt and ss_cold (``signoff sim signoff/lumir.toml model
@@ -607,9 +611,9 @@ of 10 x 10 µm on each side, which holds the closed-loop time constant at
 
 The loop now nulls the 4σ start to 3.2 to 3.7 mV at every corner (row
 ``offset_left_mv``). From 100 mV, about 16σ, it still corrects 46.5 to
-59.6 mV. The wake took 10.1 word clocks at
-tt and 31.1 at ss_cold, against 8.1 and 29.1 from the earlier start of
-45.9 and 45.7 mV on the earlier circuits. The fast time constant grew by
+59.6 mV. The wake took 10.1 word clocks at tt and 31.1 at ss_cold, against
+8.1 and 29.1 from the earlier start of 45.9 and 45.7 mV on the earlier
+circuits. The fast time constant grew by
 4 to 11 ns with the larger capacitors, and at ss_cold the wake is still set
 by the bias settling. The pair's two extra tail units add about 0.1 mA to
 rx_la at tt and lower the mid tap's common mode by 37 mV (la_ac).

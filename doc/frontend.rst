@@ -610,7 +610,8 @@ of 10 x 10 µm on each side, which holds the closed-loop time constant at
      - not run
 
 The loop now nulls the 4σ start to 3.2 to 3.7 mV at every corner (row
-``offset_left_mv``). From 100 mV, about 16σ, it still corrects 46.5 to
+``offset_left_mv``), and a start of -24.5 mV left the same figures within
+0.01 mV. From 100 mV, about 16σ, it still corrects 46.5 to
 59.6 mV. The wake took 10.1 word clocks at tt and 31.1 at ss_cold, against
 8.1 and 29.1 from the earlier start of 45.9 and 45.7 mV on the earlier
 circuits. The fast time constant grew by

@@ -9,7 +9,7 @@ xoff tail pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * STAGE 1
 * Each tail is one device of 12 fingers, not a unit with m=12, because the kit draws one
 * mismatch sample for an instance and m repeats it in every unit. The loads and the tails set
-* most of the chain's offset, so the loads are four times the width of the first design.
+* most of the chain's offset, so the loads are wide strips, whose heads mismatch less.
 * The load is larger than in stage 2 to raise the first gain against the
 * noise of stage 2. It also lowers the stage 2 common mode, which stage 2
 * tolerates because its tail has more headroom than the input stage.

@@ -20,6 +20,7 @@ PROBES = {
     "ck": "v(ck)",
     "q": "v(qs)",
 }
+DEMUX_PROBES = {**{f"q{i}": f"v(q{i})" for i in range(4)}, "clk4": "v(clk4)", "clk10": "v(clk10)"}
 
 
 def edges(levels, t0=4e-9, times=None):

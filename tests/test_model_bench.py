@@ -59,13 +59,15 @@ def test_link_figures_fail_on_a_lost_clock():
     assert figures["gap_margin_ui"] == -math.inf
 
 
-GATING = {"least_gap": 149.1e-12, "kept_gap": 242.9e-12, "failed_gap": 148.7e-12, "clock_to_q": 265.9e-12}
+GATING = {"least_gap": 83.9e-12, "least_gap_low": 75.9e-12, "slip_gap": 75.9e-12, "slip_gap_low": 67.7e-12,
+          "clock_to_q": 207.4e-12, "stale_bits": 1, "slip_bits": 14}
 
 
 def test_gap_figures_of_the_gating_run():
     found = bench.gap_figures(GATING)
-    assert found == {"least_gap_ps": pytest.approx(149.1), "kept_gap_ps": pytest.approx(242.9),
-                     "failed_gap_ps": pytest.approx(148.7), "clock_to_q_ps": pytest.approx(265.9)}
+    assert found == {"least_gap_ps": pytest.approx(83.9), "least_gap_low_ps": pytest.approx(75.9),
+                     "slip_gap_ps": pytest.approx(75.9), "slip_gap_low_ps": pytest.approx(67.7),
+                     "clock_to_q_ps": pytest.approx(207.4), "stale_bits": 1, "slip_bits": 14}
     for name in GATING:
         with pytest.raises(bench.BenchError):
             bench.gap_figures({key: value for key, value in GATING.items() if key != name})
@@ -162,7 +164,8 @@ def test_bench_prints_the_gap_figures_when_training_times_out(monkeypatch, tmp_p
     assert bench.main(["--corner", "tt", "--dir", str(tmp_path)]) == 1
     out, err = capsys.readouterr()
     printed = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
-    assert float(printed["least_gap_ps"]) == pytest.approx(149.1)
-    assert float(printed["clock_to_q_ps"]) == pytest.approx(265.9)
+    assert float(printed["least_gap_ps"]) == pytest.approx(83.9)
+    assert float(printed["slip_gap_low_ps"]) == pytest.approx(67.7)
+    assert int(printed["slip_bits"]) == 14
     assert "log10_ber_long" not in printed
     assert "timed out in state FAIL" in err

@@ -27,9 +27,13 @@ def square(time, rises, falls, high=VDD, start_high=False):
     return wave
 
 
-def synthetic_run(period=UI, clock_to_q=CLOCK_TO_Q, low=LOW):
-    """Waveforms of the gating run from known delays, releases by the NAND's rules."""
-    levels, times, isolated, stop = blocks.gating_pattern()
+def synthetic_run(period=UI, clock_to_q=CLOCK_TO_Q, low=LOW, stale=(), uncounted=()):
+    """Waveforms of the gating run from known delays, releases by the NAND's rules.
+
+    The graded ones of the widths in stale deliver the bit before them, and the divider does
+    not count the ck pulses of those in uncounted.
+    """
+    levels, times, isolated, graded_start, stop = blocks.gating_pattern()
     time = np.arange(0, stop + 2 * UI, 1e-12)
     changes = [(t, level) for t, level, before in zip(times, levels, [0] + levels[:-1]) if level != before]
     mid = np.zeros(time.size)
@@ -62,7 +66,34 @@ def synthetic_run(period=UI, clock_to_q=CLOCK_TO_Q, low=LOW):
             state = value
     q = square(time, q_rise, q_fall)
     waves = {"mid": mid, "smp": smp, "d": d, "gate_n": gate, "ck": ck, "q": q, "x1": x1, "x3": x3}
+    waves.update(demux(time, smp, ck_rise, isolated, graded_start, stale, uncounted))
     return time, waves, times[len(blocks.PREAMBLE) // 2], isolated, gate_fall, releases
+
+
+def demux(time, smp, ck_rise, isolated, graded_start, stale, uncounted):
+    """q0..q3, clk4 and clk10 of a demux that shifts in the sampler's decision at every counted pulse."""
+    ck_rise = np.asarray(ck_rise)
+    decisions = (np.interp(ck_rise, time, smp) > 0).astype(int)
+    counted = np.ones(ck_rise.size, dtype=bool)
+    for begin, _, width in isolated:
+        if begin < graded_start:
+            continue
+        inside = np.flatnonzero((ck_rise > begin) & (ck_rise < begin + 1.5 * UI))
+        if width in stale:
+            decisions[inside[0]] = decisions[inside[0] - 1]
+        if width in uncounted:
+            counted[inside[0]] = False
+    pulses, bits = ck_rise[counted], decisions[counted]
+    clk4_rise = pulses[::4] + 100e-12
+    clk10_rise = pulses[::10] + 100e-12
+    waves = {"clk4": square(time, clk4_rise, clk4_rise + 2 * UI),
+             "clk10": square(time, clk10_rise, clk10_rise + 5 * UI)}
+    # the word read at clk4's n-th rise holds the four decisions before the (n - 1)-th
+    word = np.clip(np.searchsorted(clk4_rise - 1.5 * UI, time) - 2, 0, None)
+    for i in range(4):
+        index = np.minimum(4 * word + i, bits.size - 1)
+        waves[f"q{i}"] = VDD * bits[index].astype(float)
+    return waves
 
 
 def ring(gate_fall, gate_rise, period, stop, low=LOW):
@@ -102,10 +133,14 @@ def ring(gate_fall, gate_rise, period, stop, low=LOW):
     return x1_rise, x1_fall, x3_rise, releases
 
 
+def graded_start():
+    return blocks.gating_pattern()[3]
+
+
 @pytest.fixture(scope="module")
 def found():
     time, waves, start, isolated, _, _ = synthetic_run()
-    return blocks.gating_figures(time, waves, VDD, start, isolated, UI)
+    return blocks.gating_figures(time, waves, VDD, start, isolated, UI, graded_start())
 
 
 def test_delays_of_the_data_path(found):
@@ -132,83 +167,175 @@ def test_release_of_the_ring(found):
     assert found["free_period"] == pytest.approx(UI, abs=1e-12)
 
 
-def isolated_gap(isolated, releases, width):
+def recorded_gap(isolated, releases, width, graded=True):
     """Release gap of the isolated bit of this width, from the synthetic ring's own record."""
-    begin = isolated[blocks.ISOLATED_WIDTHS.index(width)][0]
-    return [entry for entry in releases if begin + 0.4 * UI < entry[0] < begin + 1.5 * UI][0][1]
+    begin = [bit[0] for bit in isolated if bit[2] == width and (bit[0] >= graded_start()) == graded][0]
+    entry = [entry for entry in releases if begin + 0.2 * UI < entry[0] < begin + 1.5 * UI]
+    if len(entry) < 2:
+        return None
+    return entry[1][0] - entry[0][2]
 
 
-def test_least_release_gap_is_resolved(found):
-    # The ck pulse of an isolated bit lasts its gap plus T_SET, so the threshold is 180 ps. The
-    # 0.635 UI bit keeps its clock with a gap of 202 ps, the 0.60 UI bit loses it with 178 ps, and
-    # the 0.50 UI bit releases after its second pulse.
+def outcomes(judged):
+    return {(bit["width"], bit["gap"] is None): bit["outcome"] for bit in judged}
+
+
+def graded(judged):
+    return [bit for bit in judged if bit is not None][-len(blocks.COARSE_WIDTHS):]
+
+
+def test_every_isolated_bit_is_judged_by_its_delivered_bit():
     time, waves, start, isolated, _, releases = synthetic_run()
-    gap = lambda width: isolated_gap(isolated, releases, width)
-
-    assert found["clock_to_q"] == pytest.approx(CLOCK_TO_Q, abs=2e-12)
-    assert CLOCK_TO_Q <= gap(0.635) + T_SET < gap(0.64) + T_SET
-    assert found["kept_gap"] == pytest.approx(gap(0.635), abs=3e-12)
-    assert gap(0.50) is None
-    assert found["failed_gap"] == pytest.approx(gap(0.60), abs=3e-12)
-    assert gap(0.55) < gap(0.60) < found["least_gap"] < gap(0.635)
-    assert found["ck_high_less_gap"] == pytest.approx(T_SET, abs=2e-12)
-    assert found["least_gap"] == pytest.approx(CLOCK_TO_Q - T_SET, abs=2e-12)
-
-
-def test_least_release_gap_follows_the_clock_to_q_time():
-    # 256 ps puts the threshold at 236 ps, between the lost 0.635 UI bit (202 ps) and the kept
-    # 0.64 UI bit (242 ps).
-    time, waves, start, isolated, _, releases = synthetic_run(clock_to_q=256e-12)
-    found = blocks.gating_figures(time, waves, VDD, start, isolated, UI)
-    assert found["clock_to_q"] == pytest.approx(256e-12, abs=2e-12)
-    assert found["least_gap"] == pytest.approx(256e-12 - T_SET, abs=2e-12)
-    assert found["kept_gap"] == pytest.approx(isolated_gap(isolated, releases, 0.64), abs=3e-12)
-    assert found["failed_gap"] == pytest.approx(isolated_gap(isolated, releases, 0.635), abs=3e-12)
+    judged = blocks.judge_bits(time, waves, VDD, start, isolated)
+    assert [bit["width"] for bit in judged] == [bit[2] for bit in isolated]
+    for bit, (begin, sign, width) in zip(judged, isolated):
+        expected = recorded_gap(isolated, releases, width, begin >= graded_start())
+        if bit["gap"] is None:
+            assert bit["outcome"] == blocks.SLIP
+        elif expected > 0:
+            assert bit["gap"] == pytest.approx(expected, abs=2e-12)
+    # The synthetic sampler never misses a pulse, but it samples 0.7 UI into a bit, so the bits
+    # of 0.65 UI and less are sampled outside themselves.
+    found = {(bit["width"], bit["sign"]): bit["outcome"] for bit in judged}
+    assert found[(0.8, 1)] == found[(0.875, -1)] == found[(0.71, 1)] == found[(0.68, 1)] == blocks.DECIDED
+    assert found[(0.65, -1)] == found[(0.65, 1)] == found[(0.53, 1)] == blocks.MISSED
 
 
-def test_a_pulse_that_races_the_ring_is_left_out():
-    # With a low half of 0.40 UI, x1 rises by itself 90 ps before the 0.95 UI bit's second pulse,
-    # so that bit's ck pulse is shorter than its gap. Taken in, it would put the threshold at
-    # 290 ps, above the least kept gap (the 0.60 UI bit's 190 ps).
-    time, waves, start, isolated, _, releases = synthetic_run(low=0.40 * UI)
-    assert isolated_gap(isolated, releases, 0.95) is None
-    found = blocks.gating_figures(time, waves, VDD, start, isolated, UI)
-    assert found["kept_gap"] == pytest.approx(isolated_gap(isolated, releases, 0.60), abs=3e-12)
-    assert found["kept_gap"] == pytest.approx(190e-12, abs=3e-12)
-    assert found["failed_gap"] == pytest.approx(isolated_gap(isolated, releases, 0.55), abs=3e-12)
-    assert found["least_gap"] == pytest.approx(CLOCK_TO_Q - T_SET, abs=2e-12)
+def test_a_stale_bit_and_a_slip_are_told_apart():
+    for stale, slip in ((0.68, 0.71), (0.71, 0.68)):
+        time, waves, start, isolated, _, _ = synthetic_run(stale=(stale,), uncounted=(slip,))
+        found = {bit["width"]: bit["outcome"] for bit in graded(blocks.judge_bits(time, waves, VDD, start,
+                                                                                  isolated))}
+        # the words after the slip are read one bit later
+        assert (found[stale], found[slip]) == (blocks.STALE, blocks.SLIP)
+        assert found[0.65] == blocks.MISSED
 
 
-def test_gap_threshold_takes_the_least_ck_time_beyond_the_gap():
-    for beyond in ([120e-12, 117e-12], [117e-12, 120e-12]):
-        threshold = blocks.gap_threshold(265.9e-12, beyond, 242.9e-12, 148.7e-12)
-        assert threshold == pytest.approx(148.9e-12, abs=0.1e-12)
-    assert blocks.gap_threshold(200e-12, [90e-12], 150e-12) == pytest.approx(110e-12, abs=0.1e-12)
-
-
-@pytest.mark.parametrize("beyond, kept, failed", [
-    ([117e-12], 140e-12, 100e-12),          # above the least kept gap
-    ([117e-12], 242.9e-12, 150e-12),        # below the largest failed gap
-    ([], 242.9e-12, 148.7e-12),             # no pulse ended by a gate pulse
-    ([117e-12, float("nan")], 242.9e-12, 148.7e-12),
-    ([300e-12], 242.9e-12, None),           # no gap at all
-])
-def test_gap_threshold_outside_its_bracket_raises(beyond, kept, failed):
+def test_a_bit_delivered_twice_raises():
+    time, waves, start, isolated, _, _ = synthetic_run()
+    begin = [bit[0] for bit in isolated if bit[0] >= graded_start()][0]
+    for i in range(4):
+        waves[f"q{i}"] = np.where((time > begin) & (time < begin + 12 * UI), VDD, waves[f"q{i}"])
     with pytest.raises(blocks.BlockError):
-        blocks.gap_threshold(265.9e-12, beyond, kept, failed)
+        blocks.judge_bits(time, waves, VDD, start, isolated)
+
+
+def test_words_without_clk4_raise():
+    time, waves, start, isolated, _, _ = synthetic_run()
+    with pytest.raises(KeyError):
+        blocks.judge_bits(time, {k: v for k, v in waves.items() if k != "q3"}, VDD, start, isolated)
+    waves["clk4"] = np.zeros(time.size)
+    with pytest.raises(blocks.BlockError):
+        blocks.judge_bits(time, waves, VDD, start, isolated)
+
+
+def test_count_errors_of_a_divided_clock():
+    ck = np.arange(20) * UI
+    assert blocks.count_errors(ck, ck[[0, 4, 8, 12]] + 0.1 * UI, 4).tolist() == [0, 0, 0]
+    assert blocks.count_errors(ck, ck[[0, 5, 9, 12]] + 0.1 * UI, 4).tolist() == [1, 0, -1]
+
+
+def test_word_offset_finds_the_one_alignment():
+    intended = np.array([1, 0, 1, 0, 0, 0, 1, 1, 0, 1])
+    delivered = np.concatenate(([1, 1, 1, 1, 0, 0, 0], intended, [0, 0]))
+    assert blocks.word_offset(intended, delivered, np.arange(10)) == 7
+    with pytest.raises(blocks.BlockError):
+        blocks.word_offset(np.zeros(10, dtype=int), np.zeros(20, dtype=int), np.arange(10))
+    with pytest.raises(blocks.BlockError):
+        blocks.word_offset(intended, 1 - delivered, np.arange(10))
+
+
+def test_release_offset_of_a_ramp():
+    time = np.arange(0, 20 * UI, 1e-12)
+    falls = np.arange(1, 19) * UI
+    x1 = square(time, falls + 0.5 * UI, falls, start_high=True)
+    assert blocks.release_offset(time, x1, VDD) == pytest.approx(0.3 * EDGE, abs=0.5e-12)
+    with pytest.raises(blocks.BlockError):
+        blocks.release_offset(time, np.full(time.size, VDD), VDD)
+
+
+def test_loss_threshold_takes_the_least_kept_gap_above_every_loss():
+    gaps = [40e-12, 52e-12, 61e-12, 70e-12, 95e-12]
+    kept = [False, False, True, True, True]
+    for order in (slice(None), slice(None, None, -1)):
+        threshold, low = blocks.loss_threshold(np.array(gaps)[order], np.array(kept)[order], "a bit")
+        assert threshold == pytest.approx(61e-12) and low == pytest.approx(52e-12)
+    # a bit kept below a loss is left out, so the threshold stays above the loss
+    threshold, low = blocks.loss_threshold([30e-12, 52e-12, 61e-12], [True, False, True], "a bit")
+    assert (threshold, low) == (pytest.approx(61e-12), pytest.approx(52e-12))
+
+
+@pytest.mark.parametrize("gaps, kept", [
+    ([50e-12, 70e-12], [False, True]),                 # a bracket of 20 ps
+    ([50e-12, 60e-12], [True, True]),                  # nothing lost
+    ([50e-12, 60e-12], [False, False]),                # nothing kept
+    ([60e-12, 50e-12], [False, True]),                 # kept only below the loss
+    ([50e-12, float("nan")], [False, True]),
+    ([], []),
+])
+def test_loss_threshold_outside_a_bracket_of_15_ps_raises(gaps, kept):
+    with pytest.raises(blocks.BlockError):
+        blocks.loss_threshold(gaps, kept, "a bit")
+
+
+def bits(*pairs):
+    return [{"width": width, "outcome": outcome, "gap": None} for width, outcome in pairs]
+
+
+def test_fine_widths_span_the_coarse_bracket():
+    D, S, T = blocks.DECIDED, blocks.SLIP, blocks.STALE
+    for coarse in (bits((0.71, D), (0.68, D), (0.65, D), (0.62, S), (0.59, S)),
+                   bits((0.59, S), (0.62, S), (0.71, D), (0.65, D), (0.68, D))):
+        assert blocks.fine_widths(coarse) == pytest.approx(
+            [0.654, 0.65, 0.646, 0.642, 0.638, 0.634, 0.63, 0.626, 0.622])
+    assert blocks.fine_widths(bits((0.68, D), (0.65, T), (0.62, S)))[0] == pytest.approx(0.684)
+    assert blocks.fine_widths(bits((0.68, D), (0.65, T), (0.62, S)))[-1] == pytest.approx(0.62)
+
+
+@pytest.mark.parametrize("coarse", [
+    bits((0.71, blocks.SLIP), (0.68, blocks.DECIDED)),
+    bits((0.71, blocks.DECIDED), (0.68, blocks.STALE)),
+    [],
+])
+def test_fine_widths_without_a_coarse_bracket_raise(coarse):
+    with pytest.raises(blocks.BlockError):
+        blocks.fine_widths(coarse)
+
+
+def test_loss_figures_split_stale_bits_from_slips():
+    judged = [{"width": 0.0, "gap": None if gap is None else gap * 1e-12, "outcome": outcome} for gap, outcome in
+              ((100, "decided"), (90, "decided"), (82, "stale"), (75, "stale"), (68, "slip"), (None, "slip"))]
+    found = blocks.loss_figures(judged)
+    assert found["least_gap"] == pytest.approx(90e-12) and found["least_gap_low"] == pytest.approx(82e-12)
+    assert found["slip_gap"] == pytest.approx(75e-12) and found["slip_gap_low"] == pytest.approx(68e-12)
+    assert (found["stale_bits"], found["slip_bits"]) == (2, 2)
+    with pytest.raises(blocks.BlockError):
+        blocks.loss_figures(judged[:-1] + [{"width": 0.0, "gap": 60e-12, "outcome": "lost"}])
 
 
 def test_isolated_bits_follow_runs_of_four():
-    levels, times, isolated, stop = blocks.gating_pattern()
-    assert len(isolated) == len(blocks.ISOLATED_WIDTHS)
-    assert {0.64, 0.635} <= set(blocks.ISOLATED_WIDTHS)
-    for (begin, sign), width in zip(isolated, blocks.ISOLATED_WIDTHS):
+    levels, times, isolated, graded_start, stop = blocks.gating_pattern()
+    assert len(isolated) == len(blocks.ISOLATED_WIDTHS) + len(blocks.COARSE_WIDTHS)
+    for (begin, sign, width), expected in zip(isolated, blocks.ISOLATED_WIDTHS):
+        assert width == expected
         at = times.index(begin)
         assert levels[at] == sign and levels[at + 1] == -sign
         assert times[at + 1] - begin == pytest.approx(width * UI)
         assert levels[at - blocks.RUN:at] == [-sign] * blocks.RUN
         assert begin - times[at - blocks.RUN] == pytest.approx(blocks.RUN * UI)
-    assert stop == pytest.approx(isolated[-1][0] + blocks.RUN * UI)
+
+
+def test_graded_ones_end_on_the_grid_widest_first():
+    levels, times, isolated, graded_start, stop = blocks.gating_pattern()
+    ones = [bit for bit in isolated if bit[0] >= graded_start]
+    assert [bit[2] for bit in ones] == sorted(blocks.COARSE_WIDTHS, reverse=True)
+    for k, (begin, sign, width) in enumerate(ones):
+        end = graded_start + (k + 1) * blocks.SPACING * UI
+        assert sign == 1 and begin == pytest.approx(end - width * UI)
+        assert levels[times.index(begin)] == 1 and levels[times.index(begin) + 1] == -1
+    assert stop == pytest.approx(graded_start + (len(ones) * blocks.SPACING + blocks.TAIL) * UI)
+    _, _, isolated, graded_start, _ = blocks.gating_pattern(widths=[], graded=[0.6])
+    assert [bit[2] for bit in isolated] == [0.6]
 
 
 def test_swing_of_the_runs(found):
@@ -219,16 +346,17 @@ def test_swing_of_the_runs(found):
 def test_a_run_without_isolated_bits_raises():
     time, waves, start, isolated, _, _ = synthetic_run()
     with pytest.raises(blocks.BlockError):
-        blocks.gating_figures(time, waves, VDD, time[-1] - 3 * UI, isolated, UI)
+        blocks.gating_figures(time, waves, VDD, graded_start() - 3 * UI, isolated, UI, graded_start())
 
 
 def test_a_run_without_x3_raises():
     time, waves, start, isolated, _, _ = synthetic_run()
     with pytest.raises(KeyError):
-        blocks.gating_figures(time, {k: v for k, v in waves.items() if k != "x3"}, VDD, start, isolated, UI)
+        blocks.gating_figures(time, {k: v for k, v in waves.items() if k != "x3"}, VDD, start, isolated, UI,
+                              graded_start())
     waves["x3"] = np.zeros(time.size)
     with pytest.raises(blocks.BlockError):
-        blocks.gating_figures(time, waves, VDD, start, isolated, UI)
+        blocks.gating_figures(time, waves, VDD, start, isolated, UI, graded_start())
 
 
 def test_a_run_with_no_held_release_takes_the_nand_delay():
@@ -236,14 +364,14 @@ def test_a_run_with_no_held_release_takes_the_nand_delay():
     # x3 rises just ahead of every x1 fall, so no release waits for gate_n
     falls = measure.crossings(time, waves["x1"], VDD / 2, -1)
     waves["x3"] = square(time, falls - 5e-12, falls + 0.2 * UI)
-    found = blocks.gating_figures(time, waves, VDD, start, isolated, UI)
+    found = blocks.gating_figures(time, waves, VDD, start, isolated, UI, graded_start())
     assert found["held_count"] == 0
     assert found["t_hold"] == pytest.approx(5e-12, abs=2e-12)
 
 
 def test_free_period_of_a_slow_ring():
     time, waves, start, isolated, _, _ = synthetic_run(period=1.004 * UI)
-    found = blocks.gating_figures(time, waves, VDD, start, isolated, 1.004 * UI)
+    found = blocks.gating_figures(time, waves, VDD, start, isolated, 1.004 * UI, graded_start())
     assert found["free_period"] == pytest.approx(1.004 * UI, abs=1e-12)
 
 

@@ -417,3 +417,77 @@ def test_jitter_tolerance_falls_with_frequency():
     assert tolerated[0] > tolerated[1] > tolerated[2] > 0
     # the right margin of a run of three is spent on SJ at about its sine at fB/200
     assert tolerated[1] * math.sin(math.pi * 3 / 200) < 0.5
+
+
+# STALE BITS AND SLIPS
+
+@pytest.mark.parametrize("k, j", [(3.0, 5.0), (4.0, 2.0)])
+def test_stale_and_slip_tails_of_a_known_case(k, j):
+    # the run's gap lies k sigma beyond least_gap and j sigma beyond slip_gap
+    jitter = ber.SPECIFICATION
+    time, smp, runs = edges(parameters(), UI)
+    bits = runs[0].bits
+    sigma = gap_sigma(bits)
+    gap = 100e-12 + (jitter.dj_ui + ber.sinusoidal_ui(jitter, bits) + k * sigma) * UI
+    p = parameters(least_gap=100e-12, slip_gap=gap - (jitter.dj_ui + ber.sinusoidal_ui(jitter, bits) + j * sigma) * UI)
+    if p.slip_gap > p.least_gap:
+        with pytest.raises(link.LinkError):
+            ber.margins(p, time, smp, with_gap(runs, 0, gap))
+        return
+    found = ber.margins(p, time, smp, with_gap(runs, 0, gap))
+    last = bits - 1
+    assert 10 ** found.log10_lost[last] == pytest.approx(norm.sf(k) + 3 * norm.sf(j), rel=1e-6)
+    assert 10 ** found.log10_slip[last] == pytest.approx(norm.sf(j), rel=1e-6)
+
+
+def test_slip_rate_of_a_known_case():
+    p = parameters(slip_gap=40e-12)
+    time, smp, runs = edges(p, UI)
+    found = ber.margins(p, time, smp, with_gap(runs, 0, p.least_gap - 0.5 * UI))
+    # that run surely slips, and each of the other runs adds its own tail
+    others = 10 ** found.log10_slip[found.position == found.run - 1][1:]
+    assert 10 ** ber.log10_slip_rate(found) * found.run.size == pytest.approx(1.0 + others.sum(), rel=1e-9)
+    assert ber.log10_slip_rate(found) == pytest.approx(math.log10((1.0 + others.sum()) / found.run.size))
+    # a gap short of least_gap but clear of slip_gap is a stale bit and seldom a slip
+    p = parameters(least_gap=0.4 * UI, slip_gap=0.1 * UI)
+    between = ber.margins(p, time, smp, with_gap(runs, 0, 0.35 * UI))
+    last = runs[0].bits - 1
+    assert 10 ** between.log10_lost[last] == pytest.approx(1.0, rel=0.01)
+    assert between.log10_slip[last] < -9
+
+
+def test_slip_rate_fails_on_a_slip_gap_moved_up():
+    # The input made to fail: slip_gap raised to least_gap, so every lost clock is a slip of
+    # the demux, against the same run with slip_gap 0.15 UI lower.
+    bits = [1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 0, 1, 0, 1, 0, 0, 1, 1, 1, 1, 0]
+    p = parameters()
+    time, mid, smp = link.waveforms(p, bits, 7)
+    gaps = [run.gap for run in link.sampling_edges(p, time, mid, smp, UI)]
+    least = min(gaps) - 0.12 * UI
+    low = ber.estimate(parameters(least_gap=least, slip_gap=least - 0.15 * UI), bits, 7)[1]
+    high = ber.estimate(parameters(least_gap=least, slip_gap=least), bits, 7)[1]
+    assert ber.log10_slip_rate(low) < -12 < ber.log10_slip_rate(high)
+    assert ber.log10_rate(low) < ber.log10_rate(high)
+
+
+def test_slip_rate_without_tails_raises():
+    found = margins_of([0.5], [0.5], [1])
+    with pytest.raises(ValueError):
+        ber.log10_slip_rate(found)
+    with pytest.raises(ValueError):
+        ber.log10_slip_rate(margins_of([], [], []))
+    for slip in (math.nan, 200e-12):
+        with pytest.raises(link.LinkError):
+            time, smp, runs = edges(parameters(), UI)
+            ber.margins(parameters(slip_gap=slip), time, smp, runs)
+
+
+def test_link_parameters_without_a_slip_gap_slip_at_least_gap(tmp_path):
+    p = parameters()
+    assert p.slip_gap is None
+    time, smp, runs = edges(p, UI)
+    same = ber.margins(parameters(slip_gap=p.least_gap), time, smp, runs)
+    found = ber.margins(p, time, smp, runs)
+    assert np.array_equal(found.log10_slip, same.log10_slip)
+    p.save(tmp_path / "link.json")
+    assert link.LinkParameters.load(tmp_path / "link.json").slip_gap is None

@@ -93,15 +93,19 @@ def wake_figures(figures):
     }
 
 
-GAP_FIGURES = ("least_gap", "kept_gap", "failed_gap", "clock_to_q")
+GAP_FIGURES = ("least_gap", "least_gap_low", "slip_gap", "slip_gap_low", "clock_to_q")
+COUNT_FIGURES = ("stale_bits", "slip_bits")
 
 
 def gap_figures(gating):
-    """The gating run's release gap threshold, the bracket of isolated bits around it and the clock-to-q time, in ps."""
-    missing = [name for name in GAP_FIGURES if name not in gating]
+    """The gating run's two release gap thresholds with their brackets and the clock-to-q time in ps,
+    and its counts of stale and slipped isolated bits."""
+    missing = [name for name in (*GAP_FIGURES, *COUNT_FIGURES) if name not in gating]
     if missing:
         raise BenchError(f"the gating run gave no {', '.join(missing)}")
-    return {f"{name}_ps": 1e12 * gating[name] for name in GAP_FIGURES}
+    figures = {f"{name}_ps": 1e12 * gating[name] for name in GAP_FIGURES}
+    figures.update({name: int(gating[name]) for name in COUNT_FIGURES})
+    return figures
 
 
 def link_figures(p, ctle_code, ring_error_pct, bits=None):
@@ -119,10 +123,13 @@ def link_figures(p, ctle_code, ring_error_pct, bits=None):
     errors = sorted({round(ring_error_pct, 4), -TRACKING_BAND_PCT, TRACKING_BAND_PCT})
     cases = {"nominal": 0.0, "plus10mv": OFFSET_CASES_MV[0], "minus10mv": OFFSET_CASES_MV[1]}
     worst_overall = None
+    slips = []
     for name, offset in cases.items():
         worst = None
         for error in errors:
-            rate, found = ber.estimate(p, bits, ctle_code, error, offset * 1e-3)
+            cases_ppm = ber.offsets(p, bits, ctle_code, error, offset * 1e-3)
+            slips += [ber.log10_slip_rate(found) for _, found in cases_ppm]
+            rate, found = max(cases_ppm, key=lambda case: case[0])
             if worst is None or rate > worst[0]:
                 worst = (rate, found, error)
         figures[f"log10_ber_{name}"] = worst[0]
@@ -138,6 +145,7 @@ def link_figures(p, ctle_code, ring_error_pct, bits=None):
         if worst_overall is None or worst[0] > worst_overall:
             worst_overall = worst[0]
     figures["log10_ber_long"] = worst_overall
+    figures["log10_slip_rate"] = max(slips)
     return figures
 
 

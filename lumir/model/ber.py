@@ -11,9 +11,12 @@ from lumir.model import link
 UI = link.UI
 Q_TARGET = 7.03                   # 1e-12
 LOG10_FLOOR = -40.0
-# A lost clock slips the 1:4 demux, so the rest of its word is read from the wrong bits. It is
-# counted as four bit errors, the whole word, which holds wherever the lost bit falls in it.
-LOST_CLOCK_BITS = 4
+# A ck pulse too short to decide leaves the previous bit in its place, one error. A slip of the
+# 1:4 demux reads the rest of its word from the wrong bits, counted as the whole word wherever the
+# lost bit falls in it, and moves every later word until the logic above the slice realigns them.
+STALE_BITS = 1
+SLIP_BITS = 4
+LOST_CLOCK_BITS = SLIP_BITS
 
 
 @dataclass(frozen=True)
@@ -50,6 +53,7 @@ class Margins:
     gap_ui: np.ndarray            # the run's release gap beyond least_gap, after deterministic terms
     gap_sigma_ui: np.ndarray
     log10_lost: np.ndarray        # log10 of the bit errors of the run's lost clock, on its last bit
+    log10_slip: np.ndarray = None  # log10 of the probability that the run's last clock slips the demux
 
     @property
     def timing_ui(self):
@@ -80,8 +84,11 @@ def margins(p, time, smp, runs, jitter=SPECIFICATION):
 
     if not (math.isfinite(p.least_gap) and p.least_gap > 0):
         raise link.LinkError(f"a least release gap of {p.least_gap} s is not a gap")
+    slip_gap = p.least_gap if p.slip_gap is None else p.slip_gap
+    if not (math.isfinite(slip_gap) and slip_gap <= p.least_gap):
+        raise link.LinkError(f"a slip gap of {slip_gap} s must be a number no larger than the least gap")
 
-    run, position, start, stop, sign, sample, broken, gap = [], [], [], [], [], [], [], []
+    run, position, start, stop, sign, sample, broken, gap, moved = [], [], [], [], [], [], [], [], []
     for item in runs:
         if not math.isfinite(item.gap):
             raise link.LinkError(f"the run at {item.start * 1e9:.3f} ns has no release gap")
@@ -95,9 +102,10 @@ def margins(p, time, smp, runs, jitter=SPECIFICATION):
             sample.append(np.nan if failed else item.samples[k])
             broken.append(failed)
             gap.append(item.gap)
+            moved.append(len(item.samples) != item.bits or item.gap < slip_gap)
     run, position, sign = np.array(run), np.array(position), np.array(sign)
     start, stop, sample, broken = np.array(start), np.array(stop), np.array(sample), np.array(broken)
-    gap = np.array(gap)
+    gap, moved = np.array(gap), np.array(moved)
 
     ring = cycle * np.sqrt(position + 1)
     left = (sample - start) / UI
@@ -113,18 +121,44 @@ def margins(p, time, smp, runs, jitter=SPECIFICATION):
 
     # The release that clocks a run's last bit is timed from the run's left crossing and the
     # next gate pulse from its right one, so the gap takes the right margin's jitter over the
-    # whole run. A run already broken counts every bit at one half and adds no tail.
-    gap_ui = (gap - p.least_gap) / UI - jitter.dj_ui - sinusoidal_ui(jitter, run)
+    # whole run. A run already broken counts every bit at one half and adds no tail. A gap short
+    # of least_gap costs a stale bit, and short of slip_gap the demux's word as well.
+    terms = jitter.dj_ui + sinusoidal_ui(jitter, run)
+    gap_ui = (gap - p.least_gap) / UI - terms
+    slip_ui = (gap - slip_gap) / UI - terms
     gap_sigma = np.sqrt(2 * jitter.rj_ui ** 2 + (cycle * np.sqrt(run)) ** 2)
-    last = (position == run - 1) & ~broken
-    lost = np.where(last, np.log10(LOST_CLOCK_BITS) + _log10_tail(gap_ui / gap_sigma), -np.inf)
+    end = position == run - 1
+    last = end & ~broken
+    stale = np.where(last, _log10_tail(gap_ui / gap_sigma), -np.inf)
+    slip = np.where(last, _log10_tail(slip_ui / gap_sigma), -np.inf)
+    # every slip is also short of least_gap, so its stale bit is already counted once
+    lost = np.full(run.size, -np.inf)
+    lost[last] = _log10_sum(np.stack((np.log10(STALE_BITS) + stale[last],
+                                      np.log10(SLIP_BITS - STALE_BITS) + slip[last])), axis=0)
+    # a run that slips without jitter slips for sure, and its bits already count at one half
+    slip = np.where(end & broken & moved, 0.0, slip)
     gap_ui = np.where(broken, -np.inf, gap_ui)
-    return Margins(run, position, left, right, ring, right_sigma, volts, noise, error, gap_ui, gap_sigma, lost)
+    return Margins(run, position, left, right, ring, right_sigma, volts, noise, error, gap_ui, gap_sigma, lost,
+                   slip)
 
 
 def _ring_period(ring_error_pct, data_ppm):
     """Ring period in seconds against a data stream whose rate is off by data_ppm."""
     return UI * (1 + data_ppm * 1e-6) / (1 + ring_error_pct / 100)
+
+
+def offsets(p, bits, ctle_code, ring_error_pct=0.0, offset_v=0.0, jitter=SPECIFICATION, phase_shift=0.0,
+            waves=None, crossings=None):
+    """(log10 BER, margins) of the pattern at each data offset, -data_ppm first."""
+    time, mid, smp = waves or link.waveforms(p, bits, ctle_code, offset_v)
+    crossings = crossings or link.edge_crossings(time, mid, smp)
+    found = []
+    for ppm in (-jitter.data_ppm, jitter.data_ppm):
+        runs = link.sampling_edges(p, time, mid, smp, _ring_period(ring_error_pct, ppm), phase_shift,
+                                   crossings)
+        each = margins(p, time, smp, runs, jitter)
+        found.append((log10_rate(each), each))
+    return found
 
 
 def estimate(p, bits, ctle_code, ring_error_pct=0.0, offset_v=0.0, jitter=SPECIFICATION, phase_shift=0.0,
@@ -134,14 +168,8 @@ def estimate(p, bits, ctle_code, ring_error_pct=0.0, offset_v=0.0, jitter=SPECIF
     waves can carry the link's waveforms for this pattern, code and offset, and crossings their
     link.edge_crossings, to save computing them again.
     """
-    time, mid, smp = waves or link.waveforms(p, bits, ctle_code, offset_v)
-    crossings = crossings or link.edge_crossings(time, mid, smp)
     worst = None
-    for ppm in (-jitter.data_ppm, jitter.data_ppm):
-        runs = link.sampling_edges(p, time, mid, smp, _ring_period(ring_error_pct, ppm), phase_shift,
-                                   crossings)
-        found = margins(p, time, smp, runs, jitter)
-        rate = log10_rate(found)
+    for rate, found in offsets(p, bits, ctle_code, ring_error_pct, offset_v, jitter, phase_shift, waves, crossings):
         if worst is None or rate > worst[0]:
             worst = (rate, found)
     return worst
@@ -162,6 +190,18 @@ def log10_lost_rate(found):
     if not np.isfinite(found.log10_lost).any():
         return -math.inf
     return float(_log10_sum(found.log10_lost) - np.log10(found.run.size))
+
+
+def log10_slip_rate(found):
+    """Slips of the demux over the bits of the pattern, within the floor and one half."""
+    if found.run.size == 0:
+        raise ValueError("no bits to take a rate from")
+    if found.log10_slip is None:
+        raise ValueError("the margins carry no slip tails")
+    if not np.isfinite(found.log10_slip).any():
+        return LOG10_FLOOR
+    slips = _log10_sum(found.log10_slip) - np.log10(found.run.size)
+    return float(min(max(slips, LOG10_FLOOR), np.log10(0.5)))
 
 
 def worst_margin(found):

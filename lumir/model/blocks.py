@@ -401,51 +401,72 @@ def sampler_offset(time, q, ramp, ck, vdd):
 # GATING AND DATA DELAY
 
 PREAMBLE = [1, 0] * 4
-# 0.875 and 0.95 put the next pulse late in x1's low half. 0.60 and 0.55 bracket the least gap
-# from below at tt. 0.64 and 0.635 put the release gap near the least gap at the slow corners,
-# where 0.60 already released after the next pulse, and 0.50 does the same at ff_cold.
-ISOLATED_WIDTHS = [0.80, 0.65, 0.50, 0.875, 0.95, 0.60, 0.55, 0.64, 0.635]
+# 0.875 and 0.95 put the next pulse late in x1's low half, where the lane's first bits fall.
+ISOLATED_WIDTHS = [0.80, 0.65, 0.50, 0.875, 0.95]
 # The lane's ceiling (lane.MAX_STEP_PS), because the model takes the ring period and the release
 # delays from this run and is held to the lane's first-bit phase.
 GATING_STEP = "tran 5p {stop:.4g} 0 25p"
 RUN = 4
 
+# GRADED ONES
+# Each graded one ends on the bit grid, so the zeros ahead of it last SPACING less its width
+# whatever came before. They run widest first, so a bit that loses its clock, which upsets the
+# ring for the next one, comes after every wider bit. Ones are graded because q rises through
+# the sampler's longer set path.
+COARSE_WIDTHS = [0.71, 0.68, 0.65, 0.62, 0.59, 0.56, 0.53, 0.50, 0.47, 0.44]
+FINE_STEP = 0.004                 # UI, about 8 to 13 ps of release gap near the thresholds
+SPACING = 4                       # UI, so every period of clk4 holds one graded one
+TAIL = 8                          # UI of zeros after the last graded one, which the words deliver later
+BRACKET = 15e-12                  # widest bracket that a threshold may sit in
+# x1's fall is read at 80% of VDD and moved to its VDD/2 crossing, because the next gate pulse
+# cuts a short release off before it reaches VDD/2.
+RELEASE_LEVEL = 0.8
+GEARBOX_SETUP = 100e-12           # words are read this long before clk4's rising crossing
+DECIDED, STALE, SLIP, MISSED = "decided", "stale", "slip", "missed"
 
-def gating_pattern(t0=4e-9):
-    """Levels and start times, with the start and sign of every isolated bit."""
+
+def gating_pattern(t0=4e-9, widths=ISOLATED_WIDTHS, graded=COARSE_WIDTHS):
+    """Levels and start times, the (start, sign, width) of every isolated bit, the start of the graded ones and the end."""
     levels, times, isolated = [], [], []
     t = t0
     for bit in PREAMBLE:
         levels.append(1 if bit else -1)
         times.append(t)
         t += UI
-    for index, width in enumerate(ISOLATED_WIDTHS):
+    for index, width in enumerate(widths):
         sign = 1 if index % 2 == 0 else -1
         for _ in range(RUN):
             levels.append(-sign)
             times.append(t)
             t += UI
-        isolated.append((t, sign))
+        isolated.append((t, sign, width))
         levels.append(sign)
         times.append(t)
         levels.append(-sign)
         times.append(t + width * UI)
         t += RUN * UI
-    return levels, times, isolated, t
+
+    graded_start = t
+    if levels[-1] != -1:
+        levels.append(-1)
+        times.append(t)
+    for width in graded:
+        t += SPACING * UI
+        isolated.append((t - width * UI, 1, width))
+        levels += [1, -1]
+        times += [t - width * UI, t]
+    if graded:
+        t += TAIL * UI
+    return levels, times, isolated, graded_start, t
 
 
-def gating_run(corner, code, ring_hz, folder):
-    """rx_la, rx_edge, rx_osc, rx_sampler and rx_demux from rx_bias, as in the lane, at one code."""
-    folder = Path(folder)
-    inside = osc_probes(corner.netlist)
-    probes = dict(recovery.PROBES, x1=inside["x1"], x3=inside["x3"])
-    levels, times, isolated, stop = gating_pattern()
+def _gating_deck(corner, code, folder, name, title, levels, times, stop, probes):
     points = recovery.edges(levels, times=times)
     body = recovery.deck(points, corner.vdd, code, stop + 2 * UI)
     old = "wrdata recovery.dat " + " ".join(recovery.PROBES.values())
     if old not in body:
         raise BlockError("the recovery deck has no wrdata line to replace")
-    body = body.replace(old, "wrdata gating.dat " + " ".join(probes.values()))
+    body = body.replace(old, f"wrdata {name}.dat " + " ".join(probes.values()))
 
     # Edges are found by crossings between adaptive steps, so the 5 ps ceiling of the
     # recovery bench is not needed here, and it costs five times the CPU.
@@ -458,15 +479,41 @@ def gating_run(corner, code, ring_hz, folder):
     # operating point had not finished after 5 CPU minutes. The lane's shunt and gmin
     # clear it, as they clear the lane's time step at the cold corners.
     body = body.replace(".control", ".option rshunt=1e12 gmin=1e-10\n.control", 1)
+    _run(corner, folder, name, title, body)
+    return spice.read_wrdata(Path(folder) / f"{name}.dat", list(probes))
+
+
+def gating_run(corner, code, ring_hz, folder):
+    """rx_la, rx_edge, rx_osc, rx_sampler and rx_demux from rx_bias, as in the lane, at one code.
+
+    The first run gives the delays and the coarse graded ones. A second run grades ones
+    FINE_STEP apart through the widths where the coarse ones stopped deciding or slipped.
+    """
+    folder = Path(folder)
+    inside = osc_probes(corner.netlist)
+    probes = dict(recovery.PROBES, x1=inside["x1"], x3=inside["x3"], **recovery.DEMUX_PROBES)
     # with one worker no other run overlaps this one, so the process's CPU time is the run's
     before = spice.cpu_seconds()
-    _run(corner, folder, "gating", f"gating and data delay at code {code}", body)
-    cpu = spice.cpu_seconds() - before
-    time, waves = spice.read_wrdata(folder / "gating.dat", list(probes))
+
+    levels, times, isolated, graded_start, stop = gating_pattern()
+    time, waves = _gating_deck(corner, code, folder, "gating", f"gating and data delay at code {code}",
+                               levels, times, stop, probes)
     start = times[len(PREAMBLE) // 2]
-    figures = gating_figures(time, waves, corner.vdd, start, isolated, 1 / ring_hz)
+    figures = gating_figures(time, waves, corner.vdd, start, isolated, 1 / ring_hz, graded_start)
+    judged = judge_bits(time, waves, corner.vdd, start, isolated)
+    coarse = [bit for bit, (begin, _, _) in zip(judged, isolated) if begin >= graded_start]
+
+    widths = fine_widths(coarse)
+    levels, times, isolated, _, stop = gating_pattern(widths=[], graded=widths)
+    time, waves = _gating_deck(corner, code, folder, "graded", f"graded isolated ones at code {code}",
+                               levels, times, stop, probes)
+    judged += judge_bits(time, waves, corner.vdd, times[len(PREAMBLE) // 2], isolated)
+
+    figures.update(loss_figures(judged))
+    figures["graded_widths"] = widths
+    figures["judged"] = judged
     figures["input_amplitude"] = recovery.AMPLITUDE
-    figures["cpu_seconds"] = cpu
+    figures["cpu_seconds"] = spice.cpu_seconds() - before
     return figures
 
 
@@ -477,10 +524,11 @@ def _pairs(earlier, later):
     return earlier[keep], later[index[keep]]
 
 
-def gating_figures(time, waves, vdd, start, isolated, period):
-    """Delays of the gating path and the data path from one run, every edge after start."""
+def gating_figures(time, waves, vdd, start, isolated, period, stop=None):
+    """Delays of the gating path and the data path from one run, every edge from start to stop."""
+    stop = time[-1] if stop is None else stop
     mid = measure.crossings(time, waves["mid"])
-    mid = mid[mid > start]
+    mid = mid[(mid > start) & (mid < stop)]
     smp = measure.crossings(time, waves["smp"])
     d = measure.crossings(time, waves["d"], vdd / 2)
     gate_fall = measure.crossings(time, waves["gate_n"], vdd / 2, -1)
@@ -490,7 +538,7 @@ def gating_figures(time, waves, vdd, start, isolated, period):
     ck_fall = measure.crossings(time, waves["ck"], vdd / 2, -1)
     if mid.size < 8:
         raise BlockError(f"only {mid.size} mid-tap crossings after the preamble's first half")
-    isolated_starts = np.array([begin for begin, _ in isolated])
+    isolated_starts = np.array([bit[0] for bit in isolated])
     full = mid[mid < isolated_starts[0]]
 
     # data path and slicer
@@ -504,11 +552,11 @@ def gating_figures(time, waves, vdd, start, isolated, period):
     # gate pulse, release and clock after full bits
     fall, rise = _pairs(falls, gate_rise)
     pulse = rise - fall
-    x1_ck, ck = _pairs(x1_fall[x1_fall > start], ck_rise)
+    x1_ck, ck = _pairs(x1_fall[(x1_fall > start) & (x1_fall < stop)], ck_rise)
     t_ck = ck - x1_ck
     ck_up, ck_down = _pairs(ck, ck_fall)
     ck_high = ck_down - ck_up
-    release = release_figures(time, waves, vdd, start, gate_fall, gate_rise)
+    release = release_figures(time, waves, vdd, start, gate_fall, gate_rise, stop)
 
     # clock to q on full bits, where q changes
     q_edges = measure.crossings(time, waves["q"], vdd / 2)
@@ -517,49 +565,6 @@ def gating_figures(time, waves, vdd, start, isolated, period):
     changed = q_after - ck_q < 0.75 * UI
     if not changed.any():
         raise BlockError("q never changes within a bit of a ck edge on the full bits")
-    clock_to_q = float(np.max(q_after[changed] - ck_q[changed]))
-
-    # An isolated bit is clocked when a ck pulse inside it stays high for the clock-to-q time
-    # of the full bits. Whether the sampler then reads it right depends on the phase, which
-    # the model takes from the delays above, so that is only counted.
-    gaps, clocked, right, beyond = [], [], 0, []
-    for begin, sign in isolated:
-        bit_mid = mid[(mid > begin - 0.5 * UI) & (mid < begin + 2.5 * UI)]
-        if bit_mid.size < 2:
-            raise BlockError("an isolated bit is missing at the mid tap")
-        first = gate_fall[(gate_fall > bit_mid[0]) & (gate_fall < bit_mid[1] + UI)]
-        if first.size == 0:
-            raise BlockError("an isolated bit has no gate pulse")
-        if first.size == 1:
-            # the two pulses of the bit merged into one, so the ring got no release between them
-            gaps.append(0.0)
-            clocked.append(False)
-            continue
-        releases = x1_fall[x1_fall > first[0]]
-        gaps.append(first[1] - releases[0])
-        in_bit = ck_rise[(ck_rise > bit_mid[0]) & (ck_rise < bit_mid[1] + 0.5 * UI)]
-        high = 0.0
-        if in_bit.size:
-            down = ck_fall[ck_fall > in_bit[0]]
-            high = (down[0] if down.size else time[-1]) - in_bit[0]
-            later = ck_rise[ck_rise > in_bit[0] + 0.25 * UI]
-            probe = (later[0] if later.size else in_bit[0] + UI) - 0.05e-9
-            right += int((np.interp(probe, time, waves["q"]) > vdd / 2) == (sign > 0))
-            # A pulse that follows the release and is ended by the next gate pulse lasts the
-            # gap plus the set and ck delays.
-            if in_bit[0] > releases[0] and down.size and down[0] > first[1]:
-                beyond.append((gaps[-1], high - gaps[-1]))
-        clocked.append(high >= clock_to_q and releases[0] < first[1])
-    gaps, clocked = np.array(gaps), np.array(clocked)
-    if not clocked.any():
-        raise BlockError("no isolated bit got a ck pulse as long as the clock-to-q time")
-    kept_gap = float(np.min(gaps[clocked]))
-    failed_gap = float(np.max(gaps[~clocked])) if (~clocked).any() else None
-
-    # Longer gaps say nothing of the threshold, and a gate pulse late in x1's low half races the
-    # ring's own rise, which shortens the set delay and so the pulse.
-    beyond = [extra for gap, extra in beyond if gap <= kept_gap]
-    least_gap = gap_threshold(clock_to_q, beyond, kept_gap, failed_gap)
 
     # Each edge direction on its own. The slicer's offset moves d, and gate_n falls through
     # the dt or the dc branch of the XNOR, so the two directions differ by some 50 ps at tt.
@@ -588,57 +593,226 @@ def gating_figures(time, waves, vdd, start, isolated, period):
         "pulse_max": float(np.max(pulse)),
         "t_ck": float(np.median(t_ck)),
         "ck_high_min": float(np.min(ck_high)),
-        "least_gap": least_gap,
-        "kept_gap": kept_gap,
-        "failed_gap": 0.0 if failed_gap is None else failed_gap,
-        "ck_high_less_gap": float(min(beyond)),
-        "clock_to_q": clock_to_q,
-        "isolated_right": right,
+        "clock_to_q": float(np.max(q_after[changed] - ck_q[changed])),
         "mid_swing": float(_plateau(time, waves["mid"], mid)),
-        "out_swing": float(_plateau(time, waves["smp"], smp[smp > start])),
+        "out_swing": float(_plateau(time, waves["smp"], smp[(smp > start) & (smp < stop)])),
     }
     figures.update(release)
     return figures
 
 
-def gap_threshold(clock_to_q, beyond, kept_gap, failed_gap=None):
-    """Least release gap that keeps a clock: the clock-to-q time less the least ck high time beyond the gap.
+# DELIVERED BITS
 
-    beyond holds that time for the pulses of the isolated bits up to the least kept gap, and the
-    least of them gives the largest threshold. Where no bit with a release lost its clock, the
-    threshold lies below every measured gap and rests on that time holding down to it. The
-    threshold must lie within the bits' own bracket, from the largest failed gap (None when every
-    bit kept its clock) to the least kept one.
+def delivered_bits(time, waves, vdd):
+    """Word bits as the gearbox captures them, q0 first, with clk4's rising crossings."""
+    clk4 = measure.crossings(time, waves["clk4"], vdd / 2, +1)
+    clk4 = clk4[clk4 - GEARBOX_SETUP > time[0]]
+    if clk4.size < 2:
+        raise BlockError("clk4 rose fewer than twice")
+    at = clk4 - GEARBOX_SETUP
+    words = np.column_stack([np.interp(at, time, waves[f"q{i}"]) > vdd / 2 for i in range(4)])
+    return words.ravel().astype(int), clk4
+
+
+def count_errors(ck_rise, divided, per):
+    """ck rises in each period of a divided clock, less the count the divider should hold."""
+    held = np.searchsorted(ck_rise, divided, side="right")
+    return np.diff(held) - per
+
+
+def word_offset(intended, delivered, pulses):
+    """The one offset that maps each of the given ck pulses onto its delivered bit.
+
+    The first word is skipped, as it holds the demux's reset.
     """
-    beyond = np.asarray(beyond, dtype=float)
-    if beyond.size == 0:
-        raise BlockError("no isolated bit had a ck pulse ended by the next gate pulse")
-    if not (np.all(np.isfinite(beyond)) and math.isfinite(clock_to_q) and math.isfinite(kept_gap)):
-        raise BlockError("the release gap threshold has a figure that is not a number")
-    threshold = float(clock_to_q - np.min(beyond))
-    if threshold <= 0:
-        raise BlockError(f"a release gap threshold of {threshold * 1e12:.1f} ps is not a gap")
-    if threshold > kept_gap:
-        raise BlockError(f"the release gap threshold of {threshold * 1e12:.1f} ps lies above the least "
-                         f"gap that kept its clock, {kept_gap * 1e12:.1f} ps")
-    if failed_gap is not None and not threshold >= failed_gap:
-        raise BlockError(f"the release gap threshold of {threshold * 1e12:.1f} ps lies below the largest "
-                         f"gap that lost its clock, {failed_gap * 1e12:.1f} ps")
-    return threshold
+    pulses = np.asarray(pulses, dtype=int)
+    if pulses.size < 6:
+        raise BlockError(f"only {pulses.size} ck pulses to align the words on")
+    found = []
+    for offset in range(4 - int(pulses.min()), delivered.size - int(pulses.max())):
+        if np.array_equal(delivered[pulses + offset], intended[pulses]):
+            found.append(offset)
+    if len(found) != 1:
+        raise BlockError(f"{len(found)} word alignments fit the bits ahead of the isolated ones")
+    return found[0]
 
 
-def release_figures(time, waves, vdd, start, gate_fall, gate_rise):
+def release_offset(time, x1, vdd):
+    """Median time from x1's fall through RELEASE_LEVEL to its fall through VDD/2, over full falls."""
+    half = measure.crossings(time, x1, vdd / 2, -1)
+    high = measure.crossings(time, x1, RELEASE_LEVEL * vdd, -1)
+    index = np.searchsorted(high, half) - 1
+    lag = half[index >= 0] - high[index[index >= 0]]
+    lag = lag[lag < 0.25 * UI]
+    if lag.size < 4:
+        raise BlockError("x1 has fewer than four full falls")
+    return float(np.median(lag))
+
+
+def judge_bits(time, waves, vdd, start, isolated):
+    """The release gap of every isolated bit and what became of it at the demux outputs.
+
+    A bit is a slip when no ck pulse crossed VDD/2 for it or a period of clk4 or clk10 around it
+    did not hold its count of ck pulses. Otherwise it is decided when the delivered bits about
+    it hold its own level once, and stale when they hold it nowhere. A pulse that sampled the
+    sampler input outside the bit is missed, and says nothing of the clock. The gap runs from
+    the release after the bit's first gate pulse to the next one, None where the gate pulses
+    merged or the ring did not release between them.
+    """
+    mid = measure.crossings(time, waves["mid"])
+    gate_fall = measure.crossings(time, waves["gate_n"], vdd / 2, -1)
+    x1_high = measure.crossings(time, waves["x1"], RELEASE_LEVEL * vdd, -1)
+    ck_rise = measure.crossings(time, waves["ck"], vdd / 2, +1)
+    ck_rise = ck_rise[ck_rise > start]
+    shift = release_offset(time, waves["x1"], vdd)
+    delivered, clk4 = delivered_bits(time, waves, vdd)
+    # only periods that the counted ck pulses cover in full
+    counted4 = clk4[clk4 > ck_rise[0]]
+    counted10 = measure.crossings(time, waves["clk10"], vdd / 2, +1)
+    counted10 = counted10[counted10 > ck_rise[0]]
+    errors4 = count_errors(ck_rise, counted4, 4)
+    errors10 = count_errors(ck_rise, counted10, 10)
+    intended = (np.interp(ck_rise, time, waves["smp"]) > 0).astype(int)
+    offset = word_offset(intended, delivered, np.flatnonzero(ck_rise < isolated[0][0]))
+
+    judged = []
+    for begin, sign, width in isolated:
+        bit_mid = mid[(mid > begin - 0.5 * UI) & (mid < begin + 2.5 * UI)]
+        if bit_mid.size < 2:
+            raise BlockError(f"the isolated bit of {width:g} UI is missing at the mid tap")
+        first = gate_fall[(gate_fall > bit_mid[0]) & (gate_fall < bit_mid[1] + UI)]
+        if first.size == 0:
+            raise BlockError(f"the isolated bit of {width:g} UI has no gate pulse")
+        # the bit's pulse is the first ck rise after its release, as the ring's own pulse ahead of
+        # it can rise after the gate pulse at the fast corners
+        gap = None
+        releases = x1_high[x1_high > first[0]]
+        release = releases[0] if releases.size else first[-1] + UI
+        window = (release, first[-1] + 0.25 * UI)
+        if first.size > 1 and releases.size:
+            gap = float(first[1] - release - shift)
+
+        pulse = np.flatnonzero((ck_rise > window[0]) & (ck_rise < window[1]))
+        periods = np.flatnonzero((counted4[1:] > window[0]) & (counted4[:-1] < window[1] + UI))
+        if pulse.size == 0 or np.any(errors4[periods]):
+            judged.append({"width": width, "sign": sign, "gap": gap, "outcome": SLIP, "window": window})
+            continue
+
+        k = int(pulse[0])
+        own = int(sign > 0)
+        # every earlier slip of the divider drops a bit from the delivered stream
+        moved = offset - int(np.sum(errors4[:max(np.searchsorted(counted4, ck_rise[k]) - 1, 0)]))
+        if k < 2 or k + 2 >= intended.size or k + moved + 2 > delivered.size or k + moved < 1:
+            raise BlockError(f"the isolated bit of {width:g} UI lies outside the delivered words")
+        if np.any(intended[[k - 2, k - 1, k + 1, k + 2]] == own):
+            raise BlockError(f"the isolated bit of {width:g} UI is not set between runs of the other level")
+        if intended[k] != own:
+            # the pulse came but sampled outside the bit, which the model's phase margins price
+            judged.append({"width": width, "sign": sign, "gap": gap, "outcome": MISSED, "window": window})
+            continue
+        # one position either side covers a slip of the shift register that the divider did not make
+        near = delivered[k + moved - 1:k + moved + 2]
+        count = int(np.sum(near == own))
+        if count > 1:
+            raise BlockError(f"the words hold the isolated bit of {width:g} UI {count} times")
+        judged.append({"width": width, "sign": sign, "gap": gap, "outcome": DECIDED if count else STALE,
+                       "window": window})
+
+    # A period of clk10 spans ten pulses. One that lost count with no slip of clk4 or of a pulse
+    # inside it counts as a slip of every isolated bit in it.
+    for index in np.flatnonzero(errors10):
+        inside = [bit for bit in judged
+                  if bit["window"][1] > counted10[index] and bit["window"][0] < counted10[index + 1]]
+        if not any(bit["outcome"] == SLIP for bit in inside):
+            for bit in inside:
+                bit["outcome"] = SLIP
+    for bit in judged:
+        del bit["window"]
+    return judged
+
+
+def fine_widths(coarse):
+    """Widths of the second run, FINE_STEP apart, from the coarse ones that bracket both losses.
+
+    They run from a step above the narrowest coarse width that decided, with every wider one
+    decided, down to the widest one below it that slipped.
+    """
+    ordered = sorted(coarse, key=lambda bit: -bit["width"])
+    if not ordered or ordered[0]["outcome"] != DECIDED:
+        raise BlockError("the widest graded one did not decide")
+    top = ordered[0]["width"]
+    for bit in ordered:
+        if bit["outcome"] != DECIDED:
+            break
+        top = bit["width"]
+    slipped = [bit["width"] for bit in ordered if bit["outcome"] == SLIP and bit["width"] < top]
+    if not slipped:
+        raise BlockError(f"no graded one narrower than {top:g} UI slipped")
+    count = int(np.floor((top - max(slipped)) / FINE_STEP + 1e-6)) + 2
+    return [round(top + FINE_STEP - k * FINE_STEP, 4) for k in range(count)]
+
+
+def loss_threshold(gaps, kept, what):
+    """Least gap that kept, above every gap that lost, and the largest gap that lost, in s.
+
+    A bit that kept below a loss is left out, so the threshold lies above every loss.
+    """
+    gaps = np.asarray(gaps, dtype=float)
+    kept = np.asarray(kept, dtype=bool)
+    if gaps.size == 0 or gaps.size != kept.size:
+        raise BlockError(f"no gaps to find the least gap that keeps {what}")
+    if not np.all(np.isfinite(gaps)):
+        raise BlockError(f"a gap judged for {what} is not a number")
+    if kept.all():
+        raise BlockError(f"no isolated bit lost {what}, so the threshold lies below every gap")
+    low = float(np.max(gaps[~kept]))
+    above = gaps[kept & (gaps > low)]
+    if above.size == 0:
+        raise BlockError(f"no isolated bit kept {what} above the largest gap that lost it, {low * 1e12:.1f} ps")
+    threshold = float(np.min(above))
+    if threshold - low > BRACKET:
+        raise BlockError(f"the least gap that keeps {what} lies between {low * 1e12:.1f} and "
+                         f"{threshold * 1e12:.1f} ps, a bracket wider than {BRACKET * 1e12:.0f} ps")
+    return threshold, low
+
+
+def loss_figures(judged):
+    """Both thresholds with their brackets, and the counts of stale and slipped bits."""
+    known = {DECIDED, STALE, SLIP, MISSED}
+    outcomes = {bit["outcome"] for bit in judged}
+    if not outcomes <= known:
+        raise BlockError(f"unknown outcomes {sorted(outcomes - known)}")
+    timed = [bit for bit in judged if bit["gap"] is not None]
+    sampled = [bit for bit in timed if bit["outcome"] != MISSED]
+    least, least_low = loss_threshold([bit["gap"] for bit in sampled],
+                                      [bit["outcome"] == DECIDED for bit in sampled], "a decided bit")
+    slip, slip_low = loss_threshold([bit["gap"] for bit in timed],
+                                    [bit["outcome"] != SLIP for bit in timed], "the count")
+    return {
+        "least_gap": least,
+        "least_gap_low": least_low,
+        "slip_gap": slip,
+        "slip_gap_low": slip_low,
+        "stale_bits": sum(bit["outcome"] == STALE for bit in judged),
+        "slip_bits": sum(bit["outcome"] == SLIP for bit in judged),
+        "isolated_right": sum(bit["outcome"] == DECIDED for bit in judged),
+    }
+
+
+def release_figures(time, waves, vdd, start, gate_fall, gate_rise, stop=None):
     """How x1 falls after each gate pulse, read on x1 and x3 inside the ring.
 
     A pulse that finds x1 low forces it high, and x1 falls again when the ring's second stage
     has ramped, later the shorter x1 had been low. That delay from gate_n falling is kept
     against the time x1 had been low. A release whose x3 is already high when gate_n rises is
-    held, and falls t_hold after gate_n rises.
+    held, and falls t_hold after gate_n rises. Only pulses and cycles between start and stop count.
     """
+    stop = time[-1] if stop is None else stop
     x1_rise = measure.crossings(time, waves["x1"], vdd / 2, +1)
     x1_fall = measure.crossings(time, waves["x1"], vdd / 2, -1)
     x3_rise = measure.crossings(time, waves["x3"], vdd / 2, +1)
-    gate_fall = gate_fall[gate_fall > start]
+    every_fall = gate_fall
+    gate_fall = gate_fall[(gate_fall > start) & (gate_fall < stop)]
     if gate_fall.size < 4 or x1_fall.size < 4 or x3_rise.size < 2:
         raise BlockError("too few gate pulses or ring edges to read the release from")
 
@@ -674,8 +848,8 @@ def release_figures(time, waves, vdd, start, gate_fall, gate_rise):
     fractions, highs, periods = [], [], []
     for first, second in zip(x1_fall[:-1], x1_fall[1:]):
         up = x1_rise[(x1_rise > first) & (x1_rise < second)]
-        quiet = not np.any((gate_fall > first - 0.2 * UI) & (gate_fall < second))
-        if first > start and quiet and up.size == 1:
+        quiet = not np.any((every_fall > first - 0.2 * UI) & (every_fall < second))
+        if first > start and second < stop and quiet and up.size == 1:
             fractions.append((up[0] - first) / (second - first))
             highs.append(second - up[0])
             periods.append(second - first)

@@ -109,7 +109,7 @@ def report(p, dac_code, plots, out=print):
         for name in ("model_eye_width_ui", "model_eye_height_mv", "model_phase_min_ui", "model_phase_max_ui",
                      "log10_ber_nominal", "log10_ber_plus10mv", "log10_ber_minus10mv", "log10_ber_long",
                      "worst_margin_ui", "worst_margin_run_bits", "gap_margin_ui", "gap_margin_run_bits",
-                     "log10_ber_lost_clock"):
+                     "log10_ber_lost_clock", "log10_slip_rate"):
             shown = "log10_ber_worst" if name == "log10_ber_long" else name
             out(f"{shown} = {values[name]:.4g}")
     out("bathtub: phase_ui log10_ber")
@@ -144,7 +144,7 @@ def main(argv=None):
     corner = parameters.corner_files(args.corner, folder)
     try:
         figures = blocks.characterise(corner, folder, log=lambda text: print(text, file=sys.stderr), drift=False)
-        p = fit.link_parameters(figures, args.channel)
+        p = parameters.link_parameters(figures, args.channel)
         p.save(folder / "link.json")
         report(p, figures.gating["code"], args.plots)
     except (spice.SimulationError, blocks.BlockError, fit.FitError, link.LinkError) as failure:

@@ -49,13 +49,14 @@ class LinkParameters:
     t_hold: float                 # s, gate_n rising to x1 falling when gate_n holds the release
     low_fraction: float           # x1 low time over the ring period, free running
     t_ck: float                   # s, x1 falling to ck rising
-    least_gap: float              # s, least release to next gate_n falling that still clocks a bit
+    least_gap: float              # s, least release to next gate_n falling that still decides a bit
     ring_hz: float                # ring at the code of the gating run
     free_period: float            # s, the same ring free-running in the gating run, loaded as in the lane
     sampler_noise_v: float
     sampler_offset_v: float
     frontend_noise_v: float       # at the LA output, small signal
     notes: dict = field(default_factory=dict)
+    slip_gap: float = None        # s, least release gap that keeps the demux's count, least_gap where None
 
     def save(self, path):
         Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")

@@ -500,14 +500,14 @@ def gating_run(corner, code, ring_hz, folder):
                                levels, times, stop, probes)
     start = times[len(PREAMBLE) // 2]
     figures = gating_figures(time, waves, corner.vdd, start, isolated, 1 / ring_hz, graded_start)
-    judged = judge_bits(time, waves, corner.vdd, start, isolated)
+    judged = judge_bits(time, waves, corner.vdd, start, isolated, graded_start)
     coarse = [bit for bit, (begin, _, _) in zip(judged, isolated) if begin >= graded_start]
 
     widths = fine_widths(coarse)
     levels, times, isolated, _, stop = gating_pattern(widths=[], graded=widths)
     time, waves = _gating_deck(corner, code, folder, "graded", f"graded isolated ones at code {code}",
                                levels, times, stop, probes)
-    judged += judge_bits(time, waves, corner.vdd, times[len(PREAMBLE) // 2], isolated)
+    judged += judge_bits(time, waves, corner.vdd, times[len(PREAMBLE) // 2], isolated, 0.0)
 
     figures.update(loss_figures(judged))
     figures["graded_widths"] = widths
@@ -649,7 +649,7 @@ def release_offset(time, x1, vdd):
     return float(np.median(lag))
 
 
-def judge_bits(time, waves, vdd, start, isolated):
+def judge_bits(time, waves, vdd, start, isolated, graded_start=None):
     """The release gap of every isolated bit and what became of it at the demux outputs.
 
     A bit is a slip when no ck pulse crossed VDD/2 for it or a period of clk4 or clk10 around it
@@ -657,7 +657,9 @@ def judge_bits(time, waves, vdd, start, isolated):
     it hold its own level once, and stale when they hold it nowhere. A pulse that sampled the
     sampler input outside the bit is missed, and says nothing of the clock. The gap runs from
     the release after the bit's first gate pulse to the next one, None where the gate pulses
-    merged or the ring did not release between them.
+    merged. Where the ring did not release between them, a graded one (from graded_start on)
+    takes the release delay of the graded one before it, if that one released in time, and the
+    others get None.
     """
     mid = measure.crossings(time, waves["mid"])
     gate_fall = measure.crossings(time, waves["gate_n"], vdd / 2, -1)
@@ -676,8 +678,15 @@ def judge_bits(time, waves, vdd, start, isolated):
     offset = word_offset(intended, delivered, np.flatnonzero(ck_rise < isolated[0][0]))
 
     judged = []
+    graded_start = time[-1] if graded_start is None else graded_start
+    delay = None
     for begin, sign, width in isolated:
         bit_mid = mid[(mid > begin - 0.5 * UI) & (mid < begin + 2.5 * UI)]
+        if bit_mid.size < 2 and begin >= graded_start:
+            # the LA did not pass a graded one this narrow, so the clock never saw it
+            judged.append({"width": width, "sign": sign, "gap": None, "outcome": MISSED, "window": (begin, begin)})
+            delay = None
+            continue
         if bit_mid.size < 2:
             raise BlockError(f"the isolated bit of {width:g} UI is missing at the mid tap")
         first = gate_fall[(gate_fall > bit_mid[0]) & (gate_fall < bit_mid[1] + UI)]
@@ -689,8 +698,17 @@ def judge_bits(time, waves, vdd, start, isolated):
         releases = x1_high[x1_high > first[0]]
         release = releases[0] if releases.size else first[-1] + UI
         window = (release, first[-1] + 0.25 * UI)
-        if first.size > 1 and releases.size:
+        in_time = first.size > 1 and release < first[1]
+        if in_time:
             gap = float(first[1] - release - shift)
+        elif first.size > 1 and begin >= graded_start and delay is not None:
+            # The next gate pulse came before the ring let go, so the gap is the one that the
+            # release of the graded one before would have left. At ff_cold no release comes
+            # closer than about 55 ps to the next gate pulse.
+            gap = float(first[1] - first[0] - delay)
+        elif first.size > 1 and releases.size:
+            gap = float(first[1] - release - shift)
+        delay = float(release + shift - first[0]) if in_time and begin >= graded_start else None
 
         pulse = np.flatnonzero((ck_rise > window[0]) & (ck_rise < window[1]))
         periods = np.flatnonzero((counted4[1:] > window[0]) & (counted4[:-1] < window[1] + UI))

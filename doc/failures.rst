@@ -778,6 +778,39 @@ DAC step over 0.9% at a crossed corner
   Not fixed: ``osc_step_crossed`` stands in
   signoff/pending, and the locked corners stay below 0.9%.
 
+Lost clocks judged at the demux
+  With each isolated bit judged by the words that the demux delivers
+  (Link model, Lost clock), bench model gave a least gap of 93.1 ps at
+  ss_hot and 118.1 ps at ss_cold, above the 68.5 and 74.0 ps of the ck-high
+  criterion, and ``ber_long`` fell to 10^-9.22 and 10^-10.39, with
+  ``slip_rate`` at 10^-9.82 and 10^-10.99. A short release leaves ck a
+  runt. At ss_cold the divider missed a pulse that peaked at 1.45 V and
+  stayed 182 ps above VDD/2, which the sampler still decided, and at
+  1.09 V the sampler did not decide either. The rows need about 60 ps at
+  ss_hot, where ck no longer reaches VDD/2, so neither rx_sampler nor
+  rx_demux can meet them. Not fixed: the height of ck after a short
+  release is rx_osc's, and ``lumir:spec:ber_long`` and
+  ``lumir:spec:slip_rate`` are missed at ss_hot and ss_cold.
+
+Ring's own pulse taken for an isolated bit's at ff_cold
+  The first judging run at ff_cold stopped because the pulse found for the
+  graded one of 0.504 UI had a one beside it. The first ck rise after the
+  bit's first gate pulse was the ring's own pulse of the zeros ahead, whose
+  ck rose after the fast gate pulse. The bit's pulse is now the first ck
+  rise after its release.
+
+No release within 55 ps of the next gate pulse at ff_cold
+  At ff_cold the graded ones went from a gap of 54 to 61 ps straight to no
+  release before the next gate pulse, so the largest gap that lost was
+  -701 ps and the bracket could not close. A graded one whose ring did not
+  let go in time now takes the release delay of the wider one before it,
+  which gives 48.1 ps for the one of 0.50 UI and a bracket of 6 ps.
+
+Last graded one past the last word
+  The graded one at the end of the run was delivered after the run had
+  stopped, and the judge found no word for it. The graded runs now end
+  with 8 UI of zeros.
+
 Simulator settings (schematic, rx_osc extracted)
 ------------------------------------------------
 

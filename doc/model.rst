@@ -124,38 +124,65 @@ from the run's own crossings at the sampler input, c_L and c_R:
 
 Each run also has a gap margin, taken once for its last bit. With g the time
 from the release that clocks that bit to the next g_f, and g_min the least
-release gap of the gating run, it is
+release gap of the gating run that keeps a decided bit, it is
 
   (g − g_min)/UI − DJ − SJ_pp·|sin(π·n·f_SJ/f_B)|, with σ = √(2·0.015² + σ_ring²) UI
 
 and σ_ring = 0.003/√7 · √n. The release is timed from the run's left
 crossing and the pulse from its right one, so the gap carries the same terms
-as the right margin, with the ring's RJ over the whole run.
+as the right margin, with the ring's RJ over the whole run. The slip margin
+is the same with g_slip, the least gap that keeps the demux's count, in
+place of g_min.
 
 The ring's own RJ is the budget's allocation of 0.003 UIrms over a run of
 seven bits, since ngspice's devices are silent in transient and no run
 measures it.
 
-A bit's error probability is the sum of the three Gaussian tails. The gap's
-tail is the probability that the run's last bit gets no ck edge. A lost clock
-slips the 1:4 demux, and the rest of the word is read from the wrong bits, so
-we count it as four bit errors, the whole word, which bounds the loss wherever
-the bit falls in its word. A run that already loses its clock without jitter
-keeps its count of one half for each bit and adds no tail. The estimate is the
-sum of the bits' errors and the lost clocks' errors over the bits of the
-period, the worse of +200 and −200 ppm, and never above one half. DJ and
-SJ are taken at their worst, not convolved. The rate is always an estimate
-and is printed with what it assumes. The bench reports the worst of the
-cases at 0, +10 mV and −10 mV input-referred offset (the specification's
-limit), each at the trained code's ring error and at ±0.5% (the tracking band).
+A bit's error probability is the sum of the three Gaussian tails. A release
+closer to the next gate pulse than g_min gives a ck pulse too short to
+decide, and the demux delivers the bit before in its place. Closer than
+g_slip, the pulse is lost to the demux's divider or never reaches VDD/2,
+and the demux slips. The slip reads the rest of its word from the wrong bits
+and moves every later word until the logic above the slice realigns them.
+We count a stale bit as one error and a slip as four, the whole word, which
+bounds the word's loss wherever the bit falls in it. Since g_slip ≤ g_min,
+the lost clock of a run costs P(gap margin) + 3·P(slip margin). A run that
+already loses its clock without jitter keeps its count of one half for each
+bit and adds no tail, and counts as a sure slip when its gap is short of
+g_slip or its bits and ck edges differ in number. The estimate is the sum of
+the bits' errors and the lost clocks' errors over the bits of the period, the
+worse of +200 and −200 ppm, and never above one half. DJ and SJ are taken at
+their worst, not convolved. The rate is always an estimate and is printed
+with what it assumes. The bench reports the worst of the cases at 0, +10 mV
+and −10 mV input-referred offset (the specification's limit), each at the
+trained code's ring error and at ±0.5% (the tracking band).
+
+The slip rate (``log10_slip_rate``, row ``slip_rate``) is the sum of the
+slip tails over the bits of one PRBS7 period, with the same jitter, the same
+cases and the same floor of −40, and the worst of all those cases.
 
 Beside the worst per-bit margin, the bench and ``make model`` print for the
 case without offset the least gap margin and its run (``gap_margin_ui``,
 ``gap_margin_run_bits``) and the lost clocks' part of the estimate
-(``log10_ber_lost_clock``). Bench model also prints the gating run's least,
-kept and failed gaps and its clock-to-q time (``least_gap_ps``,
-``kept_gap_ps``, ``failed_gap_ps``, ``clock_to_q_ps``), on a training time-out
-too.
+(``log10_ber_lost_clock``). Bench model also prints the gating run's figures
+below, on a training time-out too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``least_gap_ps``, ``least_gap_low_ps``
+     - g_min, and the largest gap of an isolated bit that did not decide below it
+   * - ``slip_gap_ps``, ``slip_gap_low_ps``
+     - g_slip, and the largest gap of an isolated bit that slipped below it
+   * - ``stale_bits``, ``slip_bits``
+     - isolated bits of both gating runs that were stale, and that slipped
+   * - ``clock_to_q_ps``
+     - the sampler's clock-to-q time on the full bits of the gating run
+
+``kept_gap_ps`` and ``failed_gap_ps`` are no longer printed, as the
+brackets take their place.
 
 Tracking over temperature
 -------------------------
@@ -394,32 +421,27 @@ Parameters and runs
        integrated to 3.1 GHz
    * - sampler offset
      - ``sampler_offset``: rx_sampler on a ±10 mV ramp over 80 clock cycles
-   * - t_data, t_slicer, t_gate, P, D(s), t_hold, λ, t_ck, least gap, L1, L3
+   * - t_data, t_slicer, t_gate, P, D(s), t_hold, λ, t_ck, L1, L3
      - ``gating``: rx_bias, rx_la, rx_edge, rx_osc, rx_sampler and rx_demux
        driven at the LA input through 500 Ω with real edges, at the DAC code
        nearest 625 MHz, a 1010 preamble and isolated bits of 0.80, 0.65,
-       0.50, 0.875, 0.95, 0.60, 0.55, 0.64 and 0.635 UI after runs of
-       four. 0.875 and 0.95 bring the next pulse late in x1's low half,
-       where the lane's first bits fall. 0.60 and 0.55 bracket the least
-       gap from below at tt, 0.64 and 0.635 put the release gap near it at
-       the slow corners, and 0.50 at ff_cold. D(s)
-       is the delay from g_f to x1 falling over every pulse that finds x1 low
-       and is not held, as a table against s (releases within 10 ps of s are
-       merged into their median). t_hold is the median of x1 falling less g_r over the
-       releases whose x3 rose before g_r (in a run with none, the NAND's
-       least delay from x3 rising to x1 falling), and λ is the median low fraction
-       of x1 over ring cycles with no pulse near them. x1 and x3 are read
-       inside rx_osc (``xosc.xring.x1``, ``xosc.xring.x3``), so a drawn
-       rx_osc must keep those nets. When gate_n holds every forced release
-       (P longer than the high half), the table holds one entry, the delay
-       from g_f to x1 rising plus the free high half. An isolated bit counts as clocked
-       when its ck pulse lasts the clock-to-q time of the full bits. The
-       kept gap is the shortest release-to-pulse time of a clocked one, and
-       the failed gap the longest of one that was not. A ck pulse that the
-       next gate pulse ends lasts its gap plus the set and ck delays, so the
-       least gap, the threshold that the model takes, is the clock-to-q time
-       less the least such excess over the bits up to the kept gap. A least
-       gap outside the failed and kept gaps fails the run.
+       0.50, 0.875 and 0.95 UI after runs of four. 0.875 and 0.95 bring the
+       next pulse late in x1's low half, where the lane's first bits fall.
+       Every delay is read ahead of the graded ones (section Lost clock).
+       D(s) is the delay from g_f to x1 falling over every pulse that finds
+       x1 low and is not held, as a table against s (releases within 10 ps
+       of s are merged into their median). t_hold is the median of x1
+       falling less g_r over the releases whose x3 rose before g_r (in a run
+       with none, the NAND's least delay from x3 rising to x1 falling), and
+       λ is the median low fraction of x1 over ring cycles with no pulse
+       near them. x1 and x3 are read inside rx_osc (``xosc.xring.x1``,
+       ``xosc.xring.x3``), so a drawn rx_osc must keep those nets. When
+       gate_n holds every forced release (P longer than the high half), the
+       table holds one entry, the delay from g_f to x1 rising plus the free
+       high half.
+   * - g_min, g_slip
+     - ``gating`` goes on with graded isolated ones, and a second run
+       (``graded``) of the same deck grades them finely (section Lost clock)
    * - f(code), tracking ring f(code)
      - ``ring``: rx_osc and rx_bias at codes 0, 64 and 127, then the code
        search of the oscillator notes (Gated oscillator and bias, Code
@@ -694,6 +716,194 @@ section Wake.
 Lost clock
 ----------
 
+A release too close to the next gate pulse leaves ck a short pulse, and the
+pulse shrinks in height as well as in width as the gap closes, because the
+gate pulse forces x1 high again before its fall is complete. Two losses
+follow, and the gating run tells them apart by what the demux delivers.
+
+- A stale bit. ck crossed VDD/2 and the divided clocks kept count, but the
+  sampler did not decide, so the demux delivers the bit before in its
+  place. That is one bit error.
+- A slip. ck never reached VDD/2, or a period of clk4 or clk10 around the
+  bit held other than 4 or 10 ck pulses, so the demux did not count the
+  pulse that the sampler saw. Every later word moves.
+
+The run reads q0 to q3 100 ps ahead of each rising crossing of clk4, where
+the gearbox captures them, aligns the word bits to the ck pulses on the
+preamble, and follows that alignment through every miscount of clk4. A
+bit is decided when the three delivered bits about its own pulse hold its
+level once, and stale when they hold it nowhere. A pulse that sampled the
+sampler input outside the bit (the synthetic tests make one) is left out of
+g_min, as the phase margins price it.
+
+Graded ones
+~~~~~~~~~~~
+
+The width of an isolated bit does not grade its gap at all corners,
+because the release after its first gate pulse depends on what the ring
+did before. Between the isolated bits of 0.635 and 0.64 UI, which follow
+different runs and are of different signs, the gap jumped from 51.8 to
+126.8 ps at ss_hot. The gating run therefore goes on, after its five
+isolated bits, with isolated ones of 0.71 down to 0.44 UI in steps of
+0.03 UI. Each ends on the bit grid 4 UI after the one before, so the zeros
+ahead of it last 4 UI less its own width whatever came before, and every
+period of clk4 holds one of them. They run widest first, because a bit
+that loses its clock upsets the ring for the next one. Ones are graded as
+q rises through the sampler's longer set path.
+
+A second run of the same deck (``graded``) repeats them 0.004 UI apart,
+from one step above the narrowest coarse one that decided, with every
+wider one decided, down to the widest coarse one below it that slipped.
+Near the thresholds a step of 0.004 UI moves the gap by 6 to 13 ps. Each
+threshold is the least gap of a bit that kept (decided, or kept the count)
+above every gap of a bit that lost, and the run fails when the largest gap
+that lost lies more than 15 ps below it. A bit kept below a loss is left
+out, so the threshold lies above every loss.
+
+The gap is read where x1 falls through 80% of VDD and moved to its VDD/2
+crossing by the median lag of the full falls, because the next gate pulse
+cuts a short release off before VDD/2. Where the ring did not let go before
+the next gate pulse, a graded one takes the release delay of the wider one
+before it. At ff_cold no release comes within about 55 ps of the next gate
+pulse, and the narrower ones keep no release at all.
+
+Results
+~~~~~~~
+
+The table comes from ``signoff sim signoff/lumir.toml model --corner
+CORNER`` (with ``--out build/signoff/model_CORNER`` at ss_hot, ff_cold and
+ff_hot) on commit 4708c2e, the model on
+schematic blocks with rx_osc extracted, long channel. The CPU time of the
+gating runs is that of both runs together, and the bench's is the whole
+bench, both as the bench logs them.
+
+.. list-table:: Stale bits and slips (bench model, model on schematic blocks with rx_osc extracted, long channel)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Codes (DAC, CTLE)
+     - 50, 4
+     - 115, 4
+     - 112, 4
+     - 25, 4
+     - 37, 4
+   * - g_min, bracket below (ps)
+     - 72.3, 63.7
+     - 93.1, 85.2
+     - 118.1, 108.6
+     - 54.1, 48.1
+     - 67.6, 53.5
+   * - g_slip, bracket below (ps)
+     - 72.3, 63.7
+     - 93.1, 85.2
+     - 118.1, 108.6
+     - 54.1, 48.1
+     - 67.6, 53.5
+   * - Stale bits, slips (of 24 to 25 isolated bits)
+     - 0, 9
+     - 0, 14
+     - 0, 15
+     - 0, 10
+     - 0, 9
+   * - log10 BER estimate at 0, +10 and −10 mV
+     - −31.65, −34.93, −28.54
+     - −10.62, −12.26, −9.22
+     - −11.85, −13.42, −10.39
+     - −40, −40, −40
+     - −39.94, −40, −38.03
+   * - log10 slip rate, worst case
+     - −29.15
+     - −9.82
+     - −10.99
+     - −40
+     - −38.63
+   * - Worst per-bit margin (UI), run
+     - 0.352, 7
+     - 0.250, 7
+     - 0.242, 7
+     - 0.387, 4
+     - 0.371, 2
+   * - Least gap margin at 0 mV (UI), run
+     - 0.246, 7
+     - 0.129, 7
+     - 0.139, 7
+     - 0.318, 1
+     - 0.277, 2
+   * - Sampler clock-to-q on full bits (ps)
+     - 160.3
+     - 207.4
+     - 207.3
+     - 120.3
+     - 126.1
+   * - Gating runs, bench model (CPU seconds)
+     - 92, 151
+     - 101, 158
+     - 75, 139
+     - 115, 178
+     - 99, 157
+
+No corner showed a stale bit. At every corner the bit just above g_slip
+decided and kept the count, and the one below it slipped, so both
+thresholds are the same. Rows ``ber_long`` and ``slip_rate`` are met at tt,
+ff_cold and ff_hot and missed at ss_hot and ss_cold. The thresholds are
+higher than those of the ck-high criterion below (68.5 ps at ss_hot), not
+lower, because the short pulse is a runt.
+
+The slow corners' losses, read on the graded run of the same benches:
+
+- ss_hot: the one of 0.646 UI (gap 93.1 ps) gave ck 170 ps above VDD/2
+  with a peak of 1.46 V and kept its clock. At 0.642 UI (85.2 ps) ck peaked
+  at 1.24 V and stayed 131 ps above VDD/2, the sampler decided the one, and
+  clk4's period around it held five ck pulses. At 0.638 UI ck peaked at
+  0.99 V for 78 ps and the sampler did not decide, and from 0.634 UI on ck
+  stayed below VDD/2.
+- ss_cold: at 0.646 UI (108.6 ps) ck peaked at 1.45 V for 182 ps, the
+  sampler decided and the divider missed the pulse. At 0.642 UI (1.09 V,
+  116 ps) ``q`` rose to 0.38 V only.
+
+So the divider is the first to lose a runt, and the sampler follows one
+step later. We set the thresholds by hand in the ss_hot run's link
+parameters (``bench.link_figures`` at CTLE code 4 and the trained ring
+error):
+
+.. list-table:: ss_hot with the thresholds set by hand (model)
+   :header-rows: 1
+
+   * - g_min, g_slip (ps)
+     - log10 BER estimate
+     - log10 slip rate
+   * - 93.1, 93.1 (as run)
+     - −9.22
+     - −9.82
+   * - 85.2, 77.0
+     - −10.17
+     - −11.03
+   * - 70, 70
+     - −10.98
+     - −11.58
+   * - 60, 60
+     - −11.79
+     - −12.40
+   * - 55, 55
+     - −12.22
+     - −12.82
+
+The second row is the best that a demux counting every pulse the sampler
+decides could give. ``ber_long`` needs g_min near 57 ps, where ck peaks
+below 0.74 V (the graded one of 0.634 UI, 67.8 ps) and never reaches
+VDD/2. The sampler and the demux cannot decide or count on such a pulse,
+so the repair lies in the height of ck after a short release, in rx_osc.
+
+Record of the ck-high criterion
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Until the graded ones, the gating run counted an isolated bit as clocked
+when its ck pulse stayed high for the clock-to-q time of the full bits.
 With the gap's tail in the estimate, bench model first missed the BER row at
 tt (10^-10.74), and at ss_cold the logic's training timed out in FAIL. The
 least gap was the least kept gap of the gating run,

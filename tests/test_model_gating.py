@@ -287,8 +287,8 @@ def test_fine_widths_span_the_coarse_bracket():
     for coarse in (bits((0.71, D), (0.68, D), (0.65, D), (0.62, S), (0.59, S)),
                    bits((0.59, S), (0.62, S), (0.71, D), (0.65, D), (0.68, D))):
         assert blocks.fine_widths(coarse) == pytest.approx(
-            [0.654, 0.65, 0.646, 0.642, 0.638, 0.634, 0.63, 0.626, 0.622])
-    assert blocks.fine_widths(bits((0.68, D), (0.65, T), (0.62, S)))[0] == pytest.approx(0.684)
+            [0.653, 0.65, 0.647, 0.644, 0.641, 0.638, 0.635, 0.632, 0.629, 0.626, 0.623, 0.62])
+    assert blocks.fine_widths(bits((0.68, D), (0.65, T), (0.62, S)))[0] == pytest.approx(0.683)
     assert blocks.fine_widths(bits((0.68, D), (0.65, T), (0.62, S)))[-1] == pytest.approx(0.62)
 
 

@@ -414,7 +414,7 @@ RUN = 4
 # ring for the next one, comes after every wider bit. Ones are graded because q rises through
 # the sampler's longer set path.
 COARSE_WIDTHS = [0.71, 0.68, 0.65, 0.62, 0.59, 0.56, 0.53, 0.50, 0.47, 0.44]
-FINE_STEP = 0.004                 # UI, about 8 to 13 ps of release gap near the thresholds
+FINE_STEP = 0.003                 # UI, about 6 to 11 ps of release gap near the thresholds
 SPACING = 4                       # UI, so every period of clk4 holds one graded one
 TAIL = 8                          # UI of zeros after the last graded one, which the words deliver later
 BRACKET = 15e-12                  # widest bracket that a threshold may sit in

@@ -751,10 +751,10 @@ period of clk4 holds one of them. They run widest first, because a bit
 that loses its clock upsets the ring for the next one. Ones are graded as
 q rises through the sampler's longer set path.
 
-A second run of the same deck (``graded``) repeats them 0.004 UI apart,
+A second run of the same deck (``graded``) repeats them 0.003 UI apart,
 from one step above the narrowest coarse one that decided, with every
 wider one decided, down to the widest coarse one below it that slipped.
-Near the thresholds a step of 0.004 UI moves the gap by 6 to 13 ps. Each
+Near the thresholds a step of 0.003 UI moves the gap by STEPS ps. Each
 threshold is the least gap of a bit that kept (decided, or kept the count)
 above every gap of a bit that lost, and the run fails when the largest gap
 that lost lies more than 15 ps below it. A bit kept below a loss is left
@@ -1167,3 +1167,33 @@ The two tracking sweeps add less than 0.1 s.
 The gating run at tt (DAC code 50, rx_osc extracted) took 78 CPU s with five
 isolated bits and 104 s with seven. It runs in benches model, lane and short
 at every corner. Bench model took 309 CPU s at tt.
+
+With the graded ones the gating run is two runs. We ran the run before them
+(commit 3745d3c) and the present one by hand at each corner's trained code,
+one after the other on the shared machine (``blocks.gating_run`` on the
+files of ``parameters.corner_files``):
+
+.. list-table:: Gating run by hand (CPU seconds, rx_osc extracted)
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Nine isolated bits, one run
+     - 64.4
+     - 37.9
+     - 44.0
+     - 45.2
+     - 39.8
+   * - Five isolated bits and the graded ones, two runs
+     - 77.9
+     - 71.0
+     - 92.5
+     - 99.7
+     - 72.6
+
+Under bench model the two runs took 78 to 115 CPU s, and the whole bench
+129 to 178 CPU s (Lost clock, Results).

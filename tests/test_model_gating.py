@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -380,3 +382,12 @@ def test_gating_run_steps_like_the_lane():
     words = blocks.GATING_STEP.format(stop=84e-9).split()
     assert words[0] == "tran" and len(words) == 5
     assert words[4] == f"{lane.MAX_STEP_PS}p"
+
+
+def test_release_time_takes_the_last_fall_before_the_next_gate_pulse():
+    gates = np.array([1.0e-9, 1.9e-9])
+    assert blocks.release_time(np.array([1.05e-9, 1.80e-9, 2.5e-9]), gates) == (pytest.approx(1.80e-9), True)
+    assert blocks.release_time(np.array([1.80e-9, 1.05e-9][::-1]), gates) == (pytest.approx(1.80e-9), True)
+    assert blocks.release_time(np.array([0.5e-9, 2.5e-9]), gates) == (pytest.approx(2.5e-9), False)
+    assert blocks.release_time(np.array([1.5e-9]), gates[:1]) == (pytest.approx(1.5e-9), False)
+    assert blocks.release_time(np.array([0.5e-9]), gates) == (math.inf, False)

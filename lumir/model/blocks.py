@@ -649,6 +649,21 @@ def release_offset(time, x1, vdd):
     return float(np.median(lag))
 
 
+def release_time(falls, gate_falls):
+    """The release after an isolated bit's first gate pulse, and whether it came before the next one.
+
+    It is the last fall of x1 through RELEASE_LEVEL between the two gate pulses, as the ring's own
+    fall can start just after the first one and be held, or else the first fall after the first
+    pulse, or infinity.
+    """
+    if gate_falls.size > 1:
+        between = falls[(falls > gate_falls[0]) & (falls < gate_falls[1])]
+        if between.size:
+            return float(between[-1]), True
+    after = falls[falls > gate_falls[0]]
+    return (float(after[0]) if after.size else math.inf), False
+
+
 def judge_bits(time, waves, vdd, start, isolated, graded_start=None):
     """The release gap of every isolated bit and what became of it at the demux outputs.
 
@@ -695,10 +710,8 @@ def judge_bits(time, waves, vdd, start, isolated, graded_start=None):
         # the bit's pulse is the first ck rise after its release, as the ring's own pulse ahead of
         # it can rise after the gate pulse at the fast corners
         gap = None
-        releases = x1_high[x1_high > first[0]]
-        release = releases[0] if releases.size else first[-1] + UI
+        release, in_time = release_time(x1_high, first)
         window = (release, first[-1] + 0.25 * UI)
-        in_time = first.size > 1 and release < first[1]
         if in_time:
             gap = float(first[1] - release - shift)
         elif first.size > 1 and begin >= graded_start and delay is not None:
@@ -706,7 +719,7 @@ def judge_bits(time, waves, vdd, start, isolated, graded_start=None):
             # release of the graded one before would have left. At ff_cold no release comes
             # closer than about 55 ps to the next gate pulse.
             gap = float(first[1] - first[0] - delay)
-        elif first.size > 1 and releases.size:
+        elif first.size > 1 and release < time[-1]:
             gap = float(first[1] - release - shift)
         delay = float(release + shift - first[0]) if in_time and begin >= graded_start else None
 

@@ -780,16 +780,16 @@ DAC step over 0.9% at a crossed corner
 
 Lost clocks judged at the demux
   With each isolated bit judged by the words that the demux delivers
-  (Link model, Lost clock), bench model gave a least gap of 93.1 ps at
-  ss_hot and 118.1 ps at ss_cold, above the 68.5 and 74.0 ps of the ck-high
-  criterion, and ``ber_long`` fell to 10^-9.22 and 10^-10.39, with
-  ``slip_rate`` at 10^-9.82 and 10^-10.99. A short release leaves ck a
-  runt. At ss_cold the divider missed a pulse that peaked at 1.45 V and
-  stayed 182 ps above VDD/2, which the sampler still decided, and at
-  1.09 V the sampler did not decide either. The rows need about 60 ps at
-  ss_hot, where ck no longer reaches VDD/2, so neither rx_sampler nor
-  rx_demux can meet them. Not fixed: the height of ck after a short
-  release is rx_osc's, and ``lumir:spec:ber_long`` and
+  (Link model, Lost clock), bench model gave a least gap of 95.2 ps at
+  ss_hot and 111.3 ps at ss_cold, above the 68.5 and 74.0 ps of the
+  ck-high criterion, and ``ber_long`` fell to 10^-9.07 and 10^-10.93, with
+  ``slip_rate`` at 10^-9.67 and 10^-11.53 (commit 3eb7a17). A short
+  release leaves ck a runt. At ss_cold the divider missed a pulse that
+  peaked at 1.29 V and stayed 154 ps above VDD/2, which the sampler still
+  decided, and at 1.01 V the sampler did not decide either. The rows need
+  about 57 ps at ss_hot, where ck no longer reaches VDD/2, so neither
+  rx_sampler nor rx_demux can meet them. Not fixed: the height of ck after
+  a short release is rx_osc's, and ``lumir:spec:ber_long`` and
   ``lumir:spec:slip_rate`` are missed at ss_hot and ss_cold.
 
 Ring's own pulse taken for an isolated bit's at ff_cold
@@ -804,7 +804,14 @@ No release within 55 ps of the next gate pulse at ff_cold
   release before the next gate pulse, so the largest gap that lost was
   -701 ps and the bracket could not close. A graded one whose ring did not
   let go in time now takes the release delay of the wider one before it,
-  which gives 48.1 ps for the one of 0.50 UI and a bracket of 6 ps.
+  which gives 49.5 ps for the one of 0.50 UI and a bracket of 4.6 ps.
+
+A held fall of the ring taken for a release at ff_hot
+  The graded one of 0.524 UI at ff_hot came out with a gap of 770 ps
+  between two of 78 and 65 ps. The ring's own fall had started just after
+  the bit's first gate pulse and was held, and its crossing of 80% of VDD
+  was taken for the release. The release is now the last such crossing
+  before the next gate pulse, which gives 72.3 ps.
 
 Last graded one past the last word
   The graded one at the end of the run was delivered after the run had

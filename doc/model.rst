@@ -754,7 +754,7 @@ q rises through the sampler's longer set path.
 A second run of the same deck (``graded``) repeats them 0.003 UI apart,
 from one step above the narrowest coarse one that decided, with every
 wider one decided, down to the widest coarse one below it that slipped.
-Near the thresholds a step of 0.003 UI moves the gap by STEPS ps. Each
+Near the thresholds a step of 0.003 UI moves the gap by 5 to 11 ps. Each
 threshold is the least gap of a bit that kept (decided, or kept the count)
 above every gap of a bit that lost, and the run fails when the largest gap
 that lost lies more than 15 ps below it. A bit kept below a loss is left
@@ -762,17 +762,18 @@ out, so the threshold lies above every loss.
 
 The gap is read where x1 falls through 80% of VDD and moved to its VDD/2
 crossing by the median lag of the full falls, because the next gate pulse
-cuts a short release off before VDD/2. Where the ring did not let go before
-the next gate pulse, a graded one takes the release delay of the wider one
-before it. At ff_cold no release comes within about 55 ps of the next gate
-pulse, and the narrower ones keep no release at all.
+cuts a short release off before VDD/2. The release is the last such fall
+between the two gate pulses, as the ring's own fall can start just after
+the first one and be held. Where the ring did not let go before the next
+gate pulse, a graded one takes the release delay of the wider one before
+it. At ff_cold the graded ones go from gaps of about 50 to 60 ps straight
+to no release before the next gate pulse.
 
 Results
 ~~~~~~~
 
-The table comes from ``signoff sim signoff/lumir.toml model --corner
-CORNER`` (with ``--out build/signoff/model_CORNER`` at ss_hot, ff_cold and
-ff_hot) on commit 4708c2e, the model on
+The table comes from ``signoff sim --out build/signoff/model_CORNER
+signoff/lumir.toml model --corner CORNER`` on commit 3eb7a17, the model on
 schematic blocks with rx_osc extracted, long channel. The CPU time of the
 gating runs is that of both runs together, and the bench's is the whole
 bench, both as the bench logs them.
@@ -793,47 +794,47 @@ bench, both as the bench logs them.
      - 25, 4
      - 37, 4
    * - g_min, bracket below (ps)
-     - 72.3, 63.7
-     - 93.1, 85.2
-     - 118.1, 108.6
-     - 54.1, 48.1
-     - 67.6, 53.5
+     - 69.0, 62.5
+     - 95.2, 89.3
+     - 111.3, 104.4
+     - 54.1, 49.5
+     - 65.1, 59.5
    * - g_slip, bracket below (ps)
-     - 72.3, 63.7
-     - 93.1, 85.2
-     - 118.1, 108.6
-     - 54.1, 48.1
-     - 67.6, 53.5
-   * - Stale bits, slips (of 24 to 25 isolated bits)
-     - 0, 9
-     - 0, 14
-     - 0, 15
+     - 69.0, 62.5
+     - 95.2, 89.3
+     - 111.3, 104.4
+     - 54.1, 49.5
+     - 65.1, 59.5
+   * - Stale bits, slips (of 27 isolated bits)
      - 0, 10
-     - 0, 9
+     - 0, 17
+     - 0, 17
+     - 0, 13
+     - 0, 10
    * - log10 BER estimate at 0, +10 and −10 mV
-     - −31.65, −34.93, −28.54
-     - −10.62, −12.26, −9.22
-     - −11.85, −13.42, −10.39
+     - −32.14, −35.45, −29.00
+     - −10.45, −11.94, −9.07
+     - −12.43, −14.04, −10.93
      - −40, −40, −40
-     - −39.94, −40, −38.03
+     - −40, −40, −38.44
    * - log10 slip rate, worst case
-     - −29.15
-     - −9.82
-     - −10.99
+     - −29.61
+     - −9.67
+     - −11.53
      - −40
-     - −38.63
+     - −39.04
    * - Worst per-bit margin (UI), run
      - 0.352, 7
      - 0.250, 7
      - 0.242, 7
      - 0.387, 4
-     - 0.371, 2
+     - 0.374, 2
    * - Least gap margin at 0 mV (UI), run
-     - 0.246, 7
-     - 0.129, 7
-     - 0.139, 7
+     - 0.248, 7
+     - 0.128, 7
+     - 0.143, 7
      - 0.318, 1
-     - 0.277, 2
+     - 0.282, 2
    * - Sampler clock-to-q on full bits (ps)
      - 160.3
      - 207.4
@@ -841,33 +842,35 @@ bench, both as the bench logs them.
      - 120.3
      - 126.1
    * - Gating runs, bench model (CPU seconds)
-     - 92, 151
-     - 101, 158
-     - 75, 139
-     - 115, 178
-     - 99, 157
+     - 85, 136
+     - 84, 135
+     - 88, 152
+     - 101, 155
+     - 90, 146
 
 No corner showed a stale bit. At every corner the bit just above g_slip
 decided and kept the count, and the one below it slipped, so both
 thresholds are the same. Rows ``ber_long`` and ``slip_rate`` are met at tt,
 ff_cold and ff_hot and missed at ss_hot and ss_cold. The thresholds are
 higher than those of the ck-high criterion below (68.5 ps at ss_hot), not
-lower, because the short pulse is a runt.
+lower, because the short pulse is a runt. At ff_hot a graded one of
+58.7 ps decided below one of 59.5 ps that slipped, and the threshold stays
+above the loss.
 
 The slow corners' losses, read on the graded run of the same benches:
 
-- ss_hot: the one of 0.646 UI (gap 93.1 ps) gave ck 170 ps above VDD/2
-  with a peak of 1.46 V and kept its clock. At 0.642 UI (85.2 ps) ck peaked
-  at 1.24 V and stayed 131 ps above VDD/2, the sampler decided the one, and
-  clk4's period around it held five ck pulses. At 0.638 UI ck peaked at
-  0.99 V for 78 ps and the sampler did not decide, and from 0.634 UI on ck
-  stayed below VDD/2.
-- ss_cold: at 0.646 UI (108.6 ps) ck peaked at 1.45 V for 182 ps, the
-  sampler decided and the divider missed the pulse. At 0.642 UI (1.09 V,
-  116 ps) ``q`` rose to 0.38 V only.
+- ss_hot: the one of 0.647 UI (gap 95.2 ps) gave ck a peak of 1.50 V and
+  179 ps above VDD/2, and kept its clock. At 0.644 and 0.641 UI (89.3 and
+  83.5 ps) ck peaked at 1.36 and 1.20 V for 153 and 121 ps, the sampler
+  decided the one, and the period of clk4 around it held five ck pulses.
+  At 0.638 UI (77.4 ps, 1.01 V for 81 ps) the sampler did not decide, and
+  from 0.635 UI (70.7 ps, 0.82 V) on ck stayed below VDD/2.
+- ss_cold: at 0.644 UI (104.4 ps) ck peaked at 1.29 V for 154 ps, the
+  sampler decided and the divider missed the pulse. At 0.641 UI (97.5 ps,
+  1.01 V for 96 ps) the sampler did not decide.
 
-So the divider is the first to lose a runt, and the sampler follows one
-step later. We set the thresholds by hand in the ss_hot run's link
+So the divider is the first to lose a runt, and the sampler follows one or
+two steps later. We set the thresholds by hand in the ss_hot run's link
 parameters (``bench.link_figures`` at CTLE code 4 and the trained ring
 error):
 
@@ -877,27 +880,28 @@ error):
    * - g_min, g_slip (ps)
      - log10 BER estimate
      - log10 slip rate
-   * - 93.1, 93.1 (as run)
-     - −9.22
-     - −9.82
-   * - 85.2, 77.0
-     - −10.17
-     - −11.03
+   * - 95.2, 95.2 (as run)
+     - −9.07
+     - −9.67
+   * - 83.5, 77.4
+     - −10.22
+     - −10.99
    * - 70, 70
      - −10.98
      - −11.58
    * - 60, 60
      - −11.79
      - −12.40
-   * - 55, 55
-     - −12.22
-     - −12.82
+   * - 57, 57
+     - −12.05
+     - −12.65
 
-The second row is the best that a demux counting every pulse the sampler
-decides could give. ``ber_long`` needs g_min near 57 ps, where ck peaks
-below 0.74 V (the graded one of 0.634 UI, 67.8 ps) and never reaches
-VDD/2. The sampler and the demux cannot decide or count on such a pulse,
-so the repair lies in the height of ck after a short release, in rx_osc.
+The second row is the best that a demux counting every pulse that crosses
+VDD/2 could give, with the sampler's own limit for g_min. ``ber_long``
+needs both thresholds near 57 ps, where ck peaks below 0.64 V (the graded
+one of 0.632 UI, 63.9 ps) and never reaches VDD/2. The sampler and the
+demux cannot decide or count on such a pulse, so the repair lies in the
+height of ck after a short release, in rx_osc.
 
 Record of the ck-high criterion
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1195,5 +1199,5 @@ files of ``parameters.corner_files``):
      - 99.7
      - 72.6
 
-Under bench model the two runs took 78 to 115 CPU s, and the whole bench
-129 to 178 CPU s (Lost clock, Results).
+Under bench model the two runs took 84 to 101 CPU s, and the whole bench
+135 to 155 CPU s (Lost clock, Results).

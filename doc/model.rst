@@ -1199,5 +1199,30 @@ files of ``parameters.corner_files``):
      - 99.7
      - 72.6
 
-Under bench model the two runs took 84 to 101 CPU s, and the whole bench
-135 to 155 CPU s (Lost clock, Results).
+Bench model itself, run with ``signoff sim --out`` at every corner on
+commit 3745d3c and on 3eb7a17, one corner after the other, logged these:
+
+.. list-table:: Bench model (CPU seconds, gating runs and whole bench)
+   :header-rows: 1
+
+   * - Commit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - 3745d3c, nine isolated bits
+     - 50, 105
+     - 51, 103
+     - 60, 118
+     - 62, 121
+     - 45, 103
+   * - 3eb7a17, with the graded ones
+     - 85, 136
+     - 84, 135
+     - 88, 152
+     - 101, 155
+     - 90, 146
+
+The graded ones add 28 to 45 CPU s to every bench that makes the gating
+run (model, lane and short) at every corner.

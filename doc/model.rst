@@ -124,38 +124,65 @@ from the run's own crossings at the sampler input, c_L and c_R:
 
 Each run also has a gap margin, taken once for its last bit. With g the time
 from the release that clocks that bit to the next g_f, and g_min the least
-release gap of the gating run, it is
+release gap of the gating run that keeps a decided bit, it is
 
   (g − g_min)/UI − DJ − SJ_pp·|sin(π·n·f_SJ/f_B)|, with σ = √(2·0.015² + σ_ring²) UI
 
 and σ_ring = 0.003/√7 · √n. The release is timed from the run's left
 crossing and the pulse from its right one, so the gap carries the same terms
-as the right margin, with the ring's RJ over the whole run.
+as the right margin, with the ring's RJ over the whole run. The slip margin
+is the same with g_slip, the least gap that keeps the demux's count, in
+place of g_min.
 
 The ring's own RJ is the budget's allocation of 0.003 UIrms over a run of
 seven bits, since ngspice's devices are silent in transient and no run
 measures it.
 
-A bit's error probability is the sum of the three Gaussian tails. The gap's
-tail is the probability that the run's last bit gets no ck edge. A lost clock
-slips the 1:4 demux, and the rest of the word is read from the wrong bits, so
-we count it as four bit errors, the whole word, which bounds the loss wherever
-the bit falls in its word. A run that already loses its clock without jitter
-keeps its count of one half for each bit and adds no tail. The estimate is the
-sum of the bits' errors and the lost clocks' errors over the bits of the
-period, the worse of +200 and −200 ppm, and never above one half. DJ and
-SJ are taken at their worst, not convolved. The rate is always an estimate
-and is printed with what it assumes. The bench reports the worst of the
-cases at 0, +10 mV and −10 mV input-referred offset (the specification's
-limit), each at the trained code's ring error and at ±0.5% (the tracking band).
+A bit's error probability is the sum of the three Gaussian tails. A release
+closer to the next gate pulse than g_min gives a ck pulse too short to
+decide, and the demux delivers the bit before in its place. Closer than
+g_slip, the pulse is lost to the demux's divider or never reaches VDD/2,
+and the demux slips. The slip reads the rest of its word from the wrong bits
+and moves every later word until the logic above the slice realigns them.
+We count a stale bit as one error and a slip as four, the whole word, which
+bounds the word's loss wherever the bit falls in it. Since g_slip ≤ g_min,
+the lost clock of a run costs P(gap margin) + 3·P(slip margin). A run that
+already loses its clock without jitter keeps its count of one half for each
+bit and adds no tail, and counts as a sure slip when its gap is short of
+g_slip or its bits and ck edges differ in number. The estimate is the sum of
+the bits' errors and the lost clocks' errors over the bits of the period, the
+worse of +200 and −200 ppm, and never above one half. DJ and SJ are taken at
+their worst, not convolved. The rate is always an estimate and is printed
+with what it assumes. The bench reports the worst of the cases at 0, +10 mV
+and −10 mV input-referred offset (the specification's limit), each at the
+trained code's ring error and at ±0.5% (the tracking band).
+
+The slip rate (``log10_slip_rate``, row ``slip_rate``) is the sum of the
+slip tails over the bits of one PRBS7 period, with the same jitter, the same
+cases and the same floor of −40, and the worst of all those cases.
 
 Beside the worst per-bit margin, the bench and ``make model`` print for the
 case without offset the least gap margin and its run (``gap_margin_ui``,
 ``gap_margin_run_bits``) and the lost clocks' part of the estimate
-(``log10_ber_lost_clock``). Bench model also prints the gating run's least,
-kept and failed gaps and its clock-to-q time (``least_gap_ps``,
-``kept_gap_ps``, ``failed_gap_ps``, ``clock_to_q_ps``), on a training time-out
-too.
+(``log10_ber_lost_clock``). Bench model also prints the gating run's figures
+below, on a training time-out too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``least_gap_ps``, ``least_gap_low_ps``
+     - g_min, and the largest gap of an isolated bit that did not decide below it
+   * - ``slip_gap_ps``, ``slip_gap_low_ps``
+     - g_slip, and the largest gap of an isolated bit that slipped below it
+   * - ``stale_bits``, ``slip_bits``
+     - isolated bits of both gating runs that were stale, and that slipped
+   * - ``clock_to_q_ps``
+     - the sampler's clock-to-q time on the full bits of the gating run
+
+``kept_gap_ps`` and ``failed_gap_ps`` are no longer printed, as the
+brackets take their place.
 
 Tracking over temperature
 -------------------------
@@ -394,32 +421,27 @@ Parameters and runs
        integrated to 3.1 GHz
    * - sampler offset
      - ``sampler_offset``: rx_sampler on a ±10 mV ramp over 80 clock cycles
-   * - t_data, t_slicer, t_gate, P, D(s), t_hold, λ, t_ck, least gap, L1, L3
+   * - t_data, t_slicer, t_gate, P, D(s), t_hold, λ, t_ck, L1, L3
      - ``gating``: rx_bias, rx_la, rx_edge, rx_osc, rx_sampler and rx_demux
        driven at the LA input through 500 Ω with real edges, at the DAC code
        nearest 625 MHz, a 1010 preamble and isolated bits of 0.80, 0.65,
-       0.50, 0.875, 0.95, 0.60, 0.55, 0.64 and 0.635 UI after runs of
-       four. 0.875 and 0.95 bring the next pulse late in x1's low half,
-       where the lane's first bits fall. 0.60 and 0.55 bracket the least
-       gap from below at tt, 0.64 and 0.635 put the release gap near it at
-       the slow corners, and 0.50 at ff_cold. D(s)
-       is the delay from g_f to x1 falling over every pulse that finds x1 low
-       and is not held, as a table against s (releases within 10 ps of s are
-       merged into their median). t_hold is the median of x1 falling less g_r over the
-       releases whose x3 rose before g_r (in a run with none, the NAND's
-       least delay from x3 rising to x1 falling), and λ is the median low fraction
-       of x1 over ring cycles with no pulse near them. x1 and x3 are read
-       inside rx_osc (``xosc.xring.x1``, ``xosc.xring.x3``), so a drawn
-       rx_osc must keep those nets. When gate_n holds every forced release
-       (P longer than the high half), the table holds one entry, the delay
-       from g_f to x1 rising plus the free high half. An isolated bit counts as clocked
-       when its ck pulse lasts the clock-to-q time of the full bits. The
-       kept gap is the shortest release-to-pulse time of a clocked one, and
-       the failed gap the longest of one that was not. A ck pulse that the
-       next gate pulse ends lasts its gap plus the set and ck delays, so the
-       least gap, the threshold that the model takes, is the clock-to-q time
-       less the least such excess over the bits up to the kept gap. A least
-       gap outside the failed and kept gaps fails the run.
+       0.50, 0.875 and 0.95 UI after runs of four. 0.875 and 0.95 bring the
+       next pulse late in x1's low half, where the lane's first bits fall.
+       Every delay is read ahead of the graded ones (section Lost clock).
+       D(s) is the delay from g_f to x1 falling over every pulse that finds
+       x1 low and is not held, as a table against s (releases within 10 ps
+       of s are merged into their median). t_hold is the median of x1
+       falling less g_r over the releases whose x3 rose before g_r (in a run
+       with none, the NAND's least delay from x3 rising to x1 falling), and
+       λ is the median low fraction of x1 over ring cycles with no pulse
+       near them. x1 and x3 are read inside rx_osc (``xosc.xring.x1``,
+       ``xosc.xring.x3``), so a drawn rx_osc must keep those nets. When
+       gate_n holds every forced release (P longer than the high half), the
+       table holds one entry, the delay from g_f to x1 rising plus the free
+       high half.
+   * - g_min, g_slip
+     - ``gating`` goes on with graded isolated ones, and a second run
+       (``graded``) of the same deck grades them finely (section Lost clock)
    * - f(code), tracking ring f(code)
      - ``ring``: rx_osc and rx_bias at codes 0, 64 and 127, then the code
        search of the oscillator notes (Gated oscillator and bias, Code
@@ -694,6 +716,198 @@ section Wake.
 Lost clock
 ----------
 
+A release too close to the next gate pulse leaves ck a short pulse, and the
+pulse shrinks in height as well as in width as the gap closes, because the
+gate pulse forces x1 high again before its fall is complete. Two losses
+follow, and the gating run tells them apart by what the demux delivers.
+
+- A stale bit. ck crossed VDD/2 and the divided clocks kept count, but the
+  sampler did not decide, so the demux delivers the bit before in its
+  place. That is one bit error.
+- A slip. ck never reached VDD/2, or a period of clk4 or clk10 around the
+  bit held other than 4 or 10 ck pulses, so the demux did not count the
+  pulse that the sampler saw. Every later word moves.
+
+The run reads q0 to q3 100 ps ahead of each rising crossing of clk4, where
+the gearbox captures them, aligns the word bits to the ck pulses on the
+preamble, and follows that alignment through every miscount of clk4. A
+bit is decided when the three delivered bits about its own pulse hold its
+level once, and stale when they hold it nowhere. A pulse that sampled the
+sampler input outside the bit (the synthetic tests make one) is left out of
+g_min, as the phase margins price it.
+
+Graded ones
+~~~~~~~~~~~
+
+The width of an isolated bit does not grade its gap at all corners,
+because the release after its first gate pulse depends on what the ring
+did before. Between the isolated bits of 0.635 and 0.64 UI, which follow
+different runs and are of different signs, the gap jumped from 51.8 to
+126.8 ps at ss_hot. The gating run therefore goes on, after its five
+isolated bits, with isolated ones of 0.71 down to 0.44 UI in steps of
+0.03 UI. Each ends on the bit grid 4 UI after the one before, so the zeros
+ahead of it last 4 UI less its own width whatever came before, and every
+period of clk4 holds one of them. They run widest first, because a bit
+that loses its clock upsets the ring for the next one. Ones are graded as
+q rises through the sampler's longer set path.
+
+A second run of the same deck (``graded``) repeats them 0.003 UI apart,
+from one step above the narrowest coarse one that decided, with every
+wider one decided, down to the widest coarse one below it that slipped.
+Near the thresholds a step of 0.003 UI moves the gap by 5 to 11 ps. Each
+threshold is the least gap of a bit that kept (decided, or kept the count)
+above every gap of a bit that lost, and the run fails when the largest gap
+that lost lies more than 15 ps below it. A bit kept below a loss is left
+out, so the threshold lies above every loss.
+
+The gap is read where x1 falls through 80% of VDD and moved to its VDD/2
+crossing by the median lag of the full falls, because the next gate pulse
+cuts a short release off before VDD/2. The release is the last such fall
+between the two gate pulses, as the ring's own fall can start just after
+the first one and be held. Where the ring did not let go before the next
+gate pulse, a graded one takes the release delay of the wider one before
+it. At ff_cold the graded ones go from gaps of about 50 to 60 ps straight
+to no release before the next gate pulse.
+
+Results
+~~~~~~~
+
+The table comes from ``signoff sim --out build/signoff/model_CORNER
+signoff/lumir.toml model --corner CORNER`` on commit 3eb7a17, the model on
+schematic blocks with rx_osc extracted, long channel. The CPU time of the
+gating runs is that of both runs together, and the bench's is the whole
+bench, both as the bench logs them.
+
+.. list-table:: Stale bits and slips (bench model, model on schematic blocks with rx_osc extracted, long channel)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Codes (DAC, CTLE)
+     - 50, 4
+     - 115, 4
+     - 112, 4
+     - 25, 4
+     - 37, 4
+   * - g_min, bracket below (ps)
+     - 69.0, 62.5
+     - 95.2, 89.3
+     - 111.3, 104.4
+     - 54.1, 49.5
+     - 65.1, 59.5
+   * - g_slip, bracket below (ps)
+     - 69.0, 62.5
+     - 95.2, 89.3
+     - 111.3, 104.4
+     - 54.1, 49.5
+     - 65.1, 59.5
+   * - Stale bits, slips (of 27 isolated bits)
+     - 0, 10
+     - 0, 17
+     - 0, 17
+     - 0, 13
+     - 0, 10
+   * - log10 BER estimate at 0, +10 and −10 mV
+     - −32.14, −35.45, −29.00
+     - −10.45, −11.94, −9.07
+     - −12.43, −14.04, −10.93
+     - −40, −40, −40
+     - −40, −40, −38.44
+   * - log10 slip rate, worst case
+     - −29.61
+     - −9.67
+     - −11.53
+     - −40
+     - −39.04
+   * - Worst per-bit margin (UI), run
+     - 0.352, 7
+     - 0.250, 7
+     - 0.242, 7
+     - 0.387, 4
+     - 0.374, 2
+   * - Least gap margin at 0 mV (UI), run
+     - 0.248, 7
+     - 0.128, 7
+     - 0.143, 7
+     - 0.318, 1
+     - 0.282, 2
+   * - Sampler clock-to-q on full bits (ps)
+     - 160.3
+     - 207.4
+     - 207.3
+     - 120.3
+     - 126.1
+   * - Gating runs, bench model (CPU seconds)
+     - 85, 136
+     - 84, 135
+     - 88, 152
+     - 101, 155
+     - 90, 146
+
+No corner showed a stale bit. At every corner the bit just above g_slip
+decided and kept the count, and the one below it slipped, so both
+thresholds are the same. Rows ``ber_long`` and ``slip_rate`` are met at tt,
+ff_cold and ff_hot and missed at ss_hot and ss_cold. The thresholds are
+higher than those of the ck-high criterion below (68.5 ps at ss_hot), not
+lower, because the short pulse is a runt. At ff_hot a graded one of
+58.7 ps decided below one of 59.5 ps that slipped, and the threshold stays
+above the loss.
+
+The slow corners' losses, read on the graded run of the same benches:
+
+- ss_hot: the one of 0.647 UI (gap 95.2 ps) gave ck a peak of 1.50 V and
+  179 ps above VDD/2, and kept its clock. At 0.644 and 0.641 UI (89.3 and
+  83.5 ps) ck peaked at 1.36 and 1.20 V for 153 and 121 ps, the sampler
+  decided the one, and the period of clk4 around it held five ck pulses.
+  At 0.638 UI (77.4 ps, 1.01 V for 81 ps) the sampler did not decide, and
+  from 0.635 UI (70.7 ps, 0.82 V) on ck stayed below VDD/2.
+- ss_cold: at 0.644 UI (104.4 ps) ck peaked at 1.29 V for 154 ps, the
+  sampler decided and the divider missed the pulse. At 0.641 UI (97.5 ps,
+  1.01 V for 96 ps) the sampler did not decide.
+
+So the divider is the first to lose a runt, and the sampler follows one or
+two steps later. We set the thresholds by hand in the ss_hot run's link
+parameters (``bench.link_figures`` at CTLE code 4 and the trained ring
+error):
+
+.. list-table:: ss_hot with the thresholds set by hand (model)
+   :header-rows: 1
+
+   * - g_min, g_slip (ps)
+     - log10 BER estimate
+     - log10 slip rate
+   * - 95.2, 95.2 (as run)
+     - −9.07
+     - −9.67
+   * - 83.5, 77.4
+     - −10.22
+     - −10.99
+   * - 70, 70
+     - −10.98
+     - −11.58
+   * - 60, 60
+     - −11.79
+     - −12.40
+   * - 57, 57
+     - −12.05
+     - −12.65
+
+The second row is the best that a demux counting every pulse that crosses
+VDD/2 could give, with the sampler's own limit for g_min. ``ber_long``
+needs both thresholds near 57 ps, where ck peaks below 0.64 V (the graded
+one of 0.632 UI, 63.9 ps) and never reaches VDD/2. The sampler and the
+demux cannot decide or count on such a pulse, so the repair lies in the
+height of ck after a short release, in rx_osc.
+
+Record of the ck-high criterion
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Until the graded ones, the gating run counted an isolated bit as clocked
+when its ck pulse stayed high for the clock-to-q time of the full bits.
 With the gap's tail in the estimate, bench model first missed the BER row at
 tt (10^-10.74), and at ss_cold the logic's training timed out in FAIL. The
 least gap was the least kept gap of the gating run,
@@ -957,3 +1171,58 @@ The two tracking sweeps add less than 0.1 s.
 The gating run at tt (DAC code 50, rx_osc extracted) took 78 CPU s with five
 isolated bits and 104 s with seven. It runs in benches model, lane and short
 at every corner. Bench model took 309 CPU s at tt.
+
+With the graded ones the gating run is two runs. We ran the run before them
+(commit 3745d3c) and the present one by hand at each corner's trained code,
+one after the other on the shared machine (``blocks.gating_run`` on the
+files of ``parameters.corner_files``):
+
+.. list-table:: Gating run by hand (CPU seconds, rx_osc extracted)
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Nine isolated bits, one run
+     - 64.4
+     - 37.9
+     - 44.0
+     - 45.2
+     - 39.8
+   * - Five isolated bits and the graded ones, two runs
+     - 77.9
+     - 71.0
+     - 92.5
+     - 99.7
+     - 72.6
+
+Bench model itself, run with ``signoff sim --out`` at every corner on
+commit 3745d3c and on 3eb7a17, one corner after the other, logged these:
+
+.. list-table:: Bench model (CPU seconds, gating runs and whole bench)
+   :header-rows: 1
+
+   * - Commit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - 3745d3c, nine isolated bits
+     - 50, 105
+     - 51, 103
+     - 60, 118
+     - 62, 121
+     - 45, 103
+   * - 3eb7a17, with the graded ones
+     - 85, 136
+     - 84, 135
+     - 88, 152
+     - 101, 155
+     - 90, 146
+
+The graded ones add 28 to 45 CPU s to every bench that makes the gating
+run (model, lane and short) at every corner.

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -24,10 +25,21 @@ CTLE_CODE = 0  # flat, so the ramp's slope adds no peaking term to the threshold
 STEP_AT = 2e-9
 STEP_EDGE = 1e-9
 SETTLE = 3e-9                     # after the step, before a decision counts
-COARSE_MV = 40.0                  # half span at the pads
+COARSE_MV = 40.0                  # half span of the slow part at the pads
 COARSE_MV_PER_NS = 2.0
+OUTER_MV = 80.0                   # half span of the whole coarse ramp
+OUTER_MV_PER_NS = 8.0
 FINE_MV = 4.0
 FINE_MV_PER_NS = 0.2
+
+# MISMATCH
+# signoff draws its own samples at tt only, and hands every other point a nominal header. Those
+# points take this bench's own sample instead, one outside signoff's seeds 1 to 10.
+OWN_SEED = 11
+
+# MID-TAP SWING
+LEAST_INPUT_MVPPD = 62.0          # least input of the sensitivity budget at the 5 mV design offset
+GAIN_WINDOW_MV = 15.0             # pad span on each side of the mid tap's zero for its gain
 
 SOLVERS = [("trap", 10e-12), ("gear", 10e-12), ("trap", 2e-12)]
 
@@ -46,15 +58,30 @@ class OffsetError(RuntimeError):
 
 # MEASUREMENT
 
-def continuous_threshold(t, v_in, v_out, level, start):
-    """Input at the first crossing of level by the output after start."""
-    t, v_in = measure._trace(t, v_in)
-    _, v_out = measure._trace(t, v_out)
-    found = measure.crossings(t, v_out, level, 0)
+def switching_time(t, v_out, level, start, direction=0):
+    """Time of the first crossing of level by the output after start, in the given direction.
+
+    With a direction the output must stand on the far side of level at start, because a ramp
+    whose step has not set it there never finds that threshold.
+    """
+    t, v_out = measure._trace(t, v_out)
+    if direction not in (-1, 0, 1):
+        raise ValueError("direction must be -1, 0 or +1")
+    if direction and direction * (np.interp(start, t, v_out) - level) >= 0:
+        raise ValueError(f"the output already stands {'above' if direction > 0 else 'below'} {level:g} V "
+                         f"at {start:g} s, so the step before the ramp did not reach its threshold")
+    found = measure.crossings(t, v_out, level, direction)
     found = found[found > start]
     if not found.size:
-        raise ValueError(f"the output never crosses {level:g} V after {start:g} s")
-    return float(np.interp(found[0], t, v_in))
+        raise ValueError(f"the output never {'rises through' if direction > 0 else 'falls through' if direction else 'crosses'} "
+                         f"{level:g} V after {start:g} s, so its threshold lies beyond the ramp")
+    return float(found[0])
+
+
+def continuous_threshold(t, v_in, v_out, level, start, direction=0):
+    """Input at the first crossing of level by the output after start."""
+    t, v_in = measure._trace(t, v_in)
+    return float(np.interp(switching_time(t, v_out, level, start, direction), t, v_in))
 
 
 def clocked_threshold(t, v_in, ck, q, ck_level, q_level, start):
@@ -86,6 +113,60 @@ def mean_threshold(rising, falling):
     return 0.5 * (rising + falling)
 
 
+def larger_threshold(rising, falling):
+    """Larger magnitude of a rising and a falling threshold."""
+    rising = measure._number(rising, "rising threshold")
+    falling = measure._number(falling, "falling threshold")
+    return max(abs(rising), abs(falling))
+
+
+def half_gain(t, v_in, v_out, centre, width, direction):
+    """Slope of the output against the input over width on the side of centre that a ramp comes from.
+
+    A rising ramp gives the slope below centre and a falling one the slope above it, so the mean
+    of the two spans centre +- width, and a constant delay between input and output drops out.
+    """
+    t, v_in = measure._trace(t, v_in)
+    _, v_out = measure._trace(t, v_out)
+    centre = measure._number(centre, "centre")
+    width = measure._number(width, "width", positive=True)
+    if direction not in (-1, 1):
+        raise ValueError("direction must be +1 or -1")
+    low, high = sorted((centre, centre - direction * width))
+    inside = (v_in >= low) & (v_in <= high)
+    if np.count_nonzero(inside) < 10 or np.ptp(v_in[inside]) < 0.8 * width:
+        raise ValueError(f"the ramp does not cover {1e3 * low:.1f} to {1e3 * high:.1f} mV at the input")
+    return float(np.polyfit(v_in[inside], v_out[inside], 1)[0])
+
+
+def mismatch_header(text, seed):
+    """A nominal corner header turned into one mismatch sample of the given seed.
+
+    The kit's _mm sections differ from the plain ones only in MC_MM_SWITCH, so the switch and the
+    seed are all that change. A header that already has mismatch on is an error, because a second
+    seed would replace signoff's own sample.
+    """
+    seed = int(seed)
+    if seed < 1:
+        raise ValueError("a mismatch seed is 1 or more")
+    switches = re.findall(r"(?im)^\.param\s+mc_mm_switch\s*=\s*(\S+)\s*$", text)
+    seeds = re.findall(r"(?im)^\.option\s+seed\s*=\s*\d+", text)
+    if len(switches) != 1 or len(seeds) != 1:
+        raise ValueError(f"the header has {len(switches)} MC_MM_SWITCH lines and {len(seeds)} seed options, not one each")
+    if switches[0] != "0":
+        raise ValueError(f"the header already sets MC_MM_SWITCH={switches[0]}")
+    text = re.sub(r"(?im)^\.param\s+mc_mm_switch\s*=\s*0\s*$", ".param MC_MM_SWITCH=1", text)
+    return re.sub(r"(?im)^\.option\s+seed\s*=\s*\d+", f".option seed={seed}", text)
+
+
+def has_mismatch(text):
+    """Whether a corner header draws a mismatch sample."""
+    switches = re.findall(r"(?im)^\.param\s+mc_mm_switch\s*=\s*(\S+)\s*$", text)
+    if len(switches) != 1 or switches[0] not in ("0", "1"):
+        raise ValueError(f"the header has no single MC_MM_SWITCH of 0 or 1 ({switches})")
+    return switches[0] == "1"
+
+
 # DECK
 
 def ramp_points(centre_mv, half_mv, mv_per_ns, direction):
@@ -96,6 +177,21 @@ def ramp_points(centre_mv, half_mv, mv_per_ns, direction):
     stop = (centre_mv + direction * half_mv) * 1e-3
     ramp_end = STEP_AT + STEP_EDGE + 2 * half_mv / mv_per_ns * 1e-9
     return [(0.0, 0.0), (STEP_AT, 0.0), (STEP_AT + STEP_EDGE, start), (ramp_end, stop)], ramp_end
+
+
+def wide_ramp_points(half_mv, mv_per_ns, outer_mv, outer_mv_per_ns, direction):
+    """Source corners of a ramp about zero that is slow over +-half_mv and fast out to +-outer_mv."""
+    if direction not in (-1, 1):
+        raise ValueError("direction must be +1 or -1")
+    if not 0 < half_mv < outer_mv or mv_per_ns <= 0 or outer_mv_per_ns <= 0:
+        raise ValueError("the ramp needs 0 < half_mv < outer_mv and positive rates")
+    levels = [-outer_mv, -half_mv, half_mv, outer_mv]
+    times = [STEP_AT + STEP_EDGE]
+    times.append(times[-1] + (outer_mv - half_mv) / outer_mv_per_ns * 1e-9)
+    times.append(times[-1] + 2 * half_mv / mv_per_ns * 1e-9)
+    times.append(times[-1] + (outer_mv - half_mv) / outer_mv_per_ns * 1e-9)
+    points = [(0.0, 0.0), (STEP_AT, 0.0)] + [(time, direction * level * 1e-3) for time, level in zip(times, levels)]
+    return points, times[-1]
 
 
 def stop_lines(start, vdd, sampler_only):
@@ -110,6 +206,20 @@ def stop_lines(start, vdd, sampler_only):
         lines += [f".meas tran cross_d when v(d)={vdd / 2:g} cross=1 td={start:.6g}",
                   f".meas tran cross_mid when v(midp)=v(midn) cross=1 td={start:.6g}"]
     return lines + [".option autostop"]
+
+
+def finished(log_text):
+    """Whether ngspice ran a ramp to its end, where the only errors are measures that found nothing.
+
+    A crossing that never comes fails its measure, and ngspice prints that as an error. Such a
+    run is complete, and the reading then fails with the threshold that lies beyond the ramp.
+    """
+    if re.search(r"Timestep too small|simulation\(s\) aborted|fatal error", log_text, re.I):
+        return False
+    if "No. of Data Rows" not in log_text:
+        return False
+    errors = [line for line in log_text.splitlines() if re.match(r"\s*error\b", line, re.I)]
+    return all(re.match(r"\s*Error: measure\s+\w+\s+when", line) for line in errors)
 
 
 def deck(header, netlist, points, tstop, vdd, method="trap", max_step=10e-12, stop=None):
@@ -190,7 +300,10 @@ def deck(header, netlist, points, tstop, vdd, method="trap", max_step=10e-12, st
 # RUNS
 
 def ramp(folder, header, netlist, vdd, centre_mv, half_mv, mv_per_ns, direction, sampler_only=False):
-    points, ramp_end = ramp_points(centre_mv, half_mv, mv_per_ns, direction)
+    if sampler_only:
+        points, ramp_end = ramp_points(centre_mv, half_mv, mv_per_ns, direction)
+    else:
+        points, ramp_end = wide_ramp_points(half_mv, mv_per_ns, OUTER_MV, OUTER_MV_PER_NS, direction)
     tstop = ramp_end + UI
     start = STEP_AT + STEP_EDGE + SETTLE
     stop = stop_lines(start, vdd, sampler_only)
@@ -204,6 +317,9 @@ def ramp(folder, header, netlist, vdd, centre_mv, half_mv, mv_per_ns, direction,
             spice.run(deck(header, netlist, points, tstop, vdd, method, max_step, stop), run_folder, "ramp")
             break
         except spice.SimulationError:
+            log = run_folder / "ramp.log"
+            if log.exists() and finished(log.read_text()):
+                break
             if attempt == len(SOLVERS) - 1:
                 raise
     time, waves = spice.read_wrdata(run_folder / "ramp.dat", list(PROBES))
@@ -211,12 +327,16 @@ def ramp(folder, header, netlist, vdd, centre_mv, half_mv, mv_per_ns, direction,
                                             start)
     if sampler_only:
         return {"sampler": sampler, "resolution": resolution, "retries": attempt}
+    switched = switching_time(time, waves["d"], vdd / 2, start, direction)
+    mid = continuous_threshold(time, waves["pad"], waves["mid"], 0.0, start, direction)
     return {
         "sampler": sampler,
         "resolution": resolution,
         "retries": attempt,
-        "slicer": continuous_threshold(time, waves["pad"], waves["d"], vdd / 2, start),
-        "mid": continuous_threshold(time, waves["pad"], waves["mid"], 0.0, start),
+        "slicer": float(np.interp(switched, time, waves["pad"])),
+        "slicer_mid": float(np.interp(switched, time, waves["mid"])),
+        "mid": mid,
+        "gain": half_gain(time, waves["pad"], waves["mid"], mid, GAIN_WINDOW_MV * 1e-3, direction),
     }
 
 
@@ -233,6 +353,7 @@ def run(folder, header, netlist, vdd):
     sampler = mean_threshold(fine[1]["sampler"], fine[-1]["sampler"])
     slicer = mean_threshold(coarse[1]["slicer"], coarse[-1]["slicer"])
     mid = mean_threshold(coarse[1]["mid"], coarse[-1]["mid"])
+    gain = mean_threshold(coarse[1]["gain"], coarse[-1]["gain"])
     return {
         "offset_mv": 1e3 * abs(sampler),
         "offset_signed_mv": 1e3 * sampler,
@@ -243,26 +364,54 @@ def run(folder, header, netlist, vdd):
         "slicer_offset_signed_mv": 1e3 * slicer,
         "mid_offset_mv": 1e3 * abs(mid),
         "mid_offset_signed_mv": 1e3 * mid,
+        "slicer_threshold_mv": 1e3 * larger_threshold(coarse[1]["slicer_mid"], coarse[-1]["slicer_mid"]),
+        "slicer_rise_mid_mv": 1e3 * coarse[1]["slicer_mid"],
+        "slicer_fall_mid_mv": 1e3 * coarse[-1]["slicer_mid"],
+        "slicer_rise_pad_mv": 1e3 * coarse[1]["slicer"],
+        "slicer_fall_pad_mv": 1e3 * coarse[-1]["slicer"],
+        "mid_gain": gain,
+        "mid_swing_mvppd": gain * LEAST_INPUT_MVPPD,
         "solver_retries": sum(r["retries"] for r in (*coarse.values(), *fine.values())),
     }
+
+
+def signoff_sample(header, folder, signoff_seed):
+    """The header and seed of a run under signoff, which is one of its samples or a nominal point."""
+    text = Path(header).read_text()
+    if signoff_seed.strip():
+        if not has_mismatch(text):
+            raise ValueError(f"signoff gave seed {signoff_seed} with a header that has no mismatch")
+        return Path(header), int(signoff_seed)
+    if has_mismatch(text):
+        raise ValueError("signoff gave no seed with a header that has mismatch on")
+    own = Path(folder) / "mismatch_header.spice"
+    own.write_text(mismatch_header(text, OWN_SEED))
+    return own, OWN_SEED
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="input-referred offset of the front end")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--seed", type=int, help="mismatch sample outside signoff")
+    parser.add_argument("--seed", type=int, help=f"mismatch sample outside signoff, {OWN_SEED} by default")
+    parser.add_argument("--nominal", action="store_true", help="no mismatch, outside signoff")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)
-
-    folder = Path(args.dir or ROOT / "build" / "offset" / f"{args.corner}_seed{args.seed}").resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header, netlist, vdd = spice.bench_files(args.corner, folder, seed=args.seed)
+    if args.nominal and args.seed is not None:
+        parser.error("--nominal and --seed exclude each other")
 
     try:
+        seed = None if args.nominal else OWN_SEED if args.seed is None else args.seed
+        name = "nominal" if seed is None else f"seed{seed}"
+        folder = Path(args.dir or ROOT / "build" / "offset" / f"{args.corner}_{name}").resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        header, netlist, vdd = spice.bench_files(args.corner, folder, seed=seed)
+        if os.environ.get("SIGNOFF_HEADER"):
+            header, seed = signoff_sample(header, folder, os.environ.get("SIGNOFF_SEED", ""))
         figures = run(folder, header, netlist, vdd)
-    except (spice.SimulationError, ValueError) as error:
+    except (spice.SimulationError, ValueError, OSError) as error:
         print(f"offset failed: {error}", file=sys.stderr)
         return 1
+    figures["mismatch_seed"] = seed
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -156,3 +156,195 @@ def test_the_stop_lines_come_before_the_control_block():
     text = offset.deck("h", "n", points, end, 1.8, stop=offset.stop_lines(6e-9, 1.8, True))
     assert text.index(".option autostop") < text.index(".control")
     assert "autostop" not in offset.deck("h", "n", points, end, 1.8)
+
+
+# DIRECTION OF A SWITCHING EDGE
+
+def test_a_rising_threshold_is_the_rise_and_the_swapped_edge_raises():
+    t, v_in = ramp(-20, 20)
+    v_out = np.where((v_in > 6e-3) & (v_in < 12e-3), VDD, 0.0)
+    assert offset.continuous_threshold(t, v_in, v_out, VDD / 2, 1e-9, direction=1) == pytest.approx(6e-3, abs=20e-6)
+    with pytest.raises(ValueError):
+        offset.continuous_threshold(t, v_in, v_out, VDD / 2, 1e-9, direction=-1)
+
+
+@pytest.mark.parametrize("direction, threshold_mv", [(1, 9.0), (-1, -13.0)])
+def test_switching_time_in_either_direction(direction, threshold_mv):
+    t, v_in = ramp(-30 * direction, 30 * direction)
+    v_out = np.where(v_in > 1e-3 * threshold_mv, VDD, 0.0)
+    found = offset.switching_time(t, v_out, VDD / 2, 1e-9, direction)
+    assert np.interp(found, t, v_in) == pytest.approx(1e-3 * threshold_mv, abs=20e-6)
+
+
+def test_an_output_already_switched_at_the_start_raises():
+    # a step that did not set the output leaves the threshold beyond the ramp
+    t, v_in = ramp(-20, 20)
+    with pytest.raises(ValueError, match="did not reach"):
+        offset.switching_time(t, np.full_like(t, VDD), VDD / 2, 1e-9, +1)
+
+
+def test_a_threshold_beyond_the_ramp_raises():
+    t, v_in = ramp(20, -20)
+    v_out = np.where(v_in > -30e-3, VDD, 0.0)
+    with pytest.raises(ValueError, match="beyond the ramp"):
+        offset.switching_time(t, v_out, VDD / 2, 1e-9, -1)
+
+
+def test_switching_time_rejects_a_bad_direction():
+    t, v_in = ramp(-20, 20)
+    with pytest.raises(ValueError):
+        offset.switching_time(t, 50 * v_in, 0.0, 1e-9, 2)
+
+
+# LARGER THRESHOLD
+
+def test_larger_threshold_in_both_orders():
+    assert offset.larger_threshold(0.03, -0.08) == pytest.approx(0.08)
+    assert offset.larger_threshold(-0.08, 0.03) == pytest.approx(0.08)
+    assert offset.larger_threshold(0.09, -0.02) == pytest.approx(0.09)
+    assert offset.larger_threshold(-0.02, 0.09) == pytest.approx(0.09)
+
+
+def test_larger_threshold_rejects_a_missing_value():
+    with pytest.raises(ValueError):
+        offset.larger_threshold(None, 0.01)
+    with pytest.raises(ValueError):
+        offset.larger_threshold(0.01, float("inf"))
+
+
+# MID-TAP GAIN
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_half_gain_finds_the_slope_on_the_side_the_ramp_comes_from(direction):
+    t, v_in = ramp(-40 * direction, 40 * direction)
+    centre = -6e-3
+    # gain 4 below the centre and 3 above it, so each side is read on its own
+    v_out = np.where(v_in < centre, 4.0, 3.0) * (v_in - centre)
+    gain = offset.half_gain(t, v_in, v_out, centre, 15e-3, direction)
+    assert gain == pytest.approx(4.0 if direction > 0 else 3.0, rel=1e-3)
+
+
+def test_half_gain_is_blind_to_a_delay():
+    t, v_in = ramp(-40, 40)
+    delayed = np.interp(t - 0.5e-9, t, v_in)
+    assert offset.half_gain(t, v_in, 3.8 * delayed, 0.0, 15e-3, 1) == pytest.approx(3.8, rel=1e-3)
+
+
+def test_half_gain_outside_the_ramp_raises():
+    t, v_in = ramp(-10, 40)
+    with pytest.raises(ValueError, match="does not cover"):
+        offset.half_gain(t, v_in, 4 * v_in, 0.0, 15e-3, 1)
+
+
+def test_half_gain_rejects_garbled_input():
+    t, v_in = ramp(-40, 40)
+    v_out = 4 * v_in
+    v_out[50] = np.nan
+    with pytest.raises(ValueError):
+        offset.half_gain(t, v_in, v_out, 0.0, 15e-3, 1)
+    with pytest.raises(ValueError):
+        offset.half_gain(t, v_in, 4 * v_in, 0.0, 15e-3, 0)
+
+
+# WIDE RAMP
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_wide_ramp_steps_out_and_crosses_slowly(direction):
+    points, end = offset.wide_ramp_points(40.0, 2.0, 80.0, 8.0, direction)
+    levels = [level for _, level in points]
+    assert levels == pytest.approx([0.0, 0.0, -0.08 * direction, -0.04 * direction, 0.04 * direction,
+                                    0.08 * direction])
+    times = [time for time, _ in points]
+    assert times[4] - times[3] == pytest.approx(40e-9)
+    assert times[3] - times[2] == pytest.approx(5e-9)
+    assert end == times[-1]
+
+
+def test_wide_ramp_rejects_a_slow_part_wider_than_the_whole():
+    with pytest.raises(ValueError):
+        offset.wide_ramp_points(80.0, 2.0, 40.0, 8.0, 1)
+
+
+# RUN STATUS
+
+COMPLETE = """Initial Transient Solution
+No. of Data Rows : 4930
+Error: measure  cross_d  when(WHEN) : out of interval
+ .meas tran cross_d when v(d)=0.855 cross=1 td=6e-09 failed!
+cross_q             =   2.32028e-08
+"""
+
+
+def test_a_ramp_whose_only_error_is_a_failed_measure_has_finished():
+    assert offset.finished(COMPLETE)
+
+
+def test_a_collapsed_time_step_has_not_finished():
+    text = COMPLETE.replace("Initial", 'doAnalyses: TRAN:  Timestep too small; time = 1.35e-09: trouble with node "linen"\n'
+                            "tran simulation(s) aborted\nInitial")
+    assert not offset.finished(text)
+
+
+def test_another_error_has_not_finished():
+    assert not offset.finished(COMPLETE + "Error: unknown subckt: xedge\n")
+    assert not offset.finished("Circuit: lumir front-end offset ramp\n")
+
+
+# MISMATCH HEADER
+
+NOMINAL = """.lib ss
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.include continuous/parameters_fet_ss.spice
+.option seed=1 reltol=1e-4
+.temp -40
+.param vdd=1.71
+"""
+
+
+def test_mismatch_header_turns_the_switch_on_with_the_seed():
+    text = offset.mismatch_header(NOMINAL, 11)
+    assert ".param MC_MM_SWITCH=1\n" in text
+    assert ".param MC_PR_SWITCH=0\n" in text
+    assert ".option seed=11 reltol=1e-4\n" in text
+    assert offset.has_mismatch(text) and not offset.has_mismatch(NOMINAL)
+
+
+def test_mismatch_header_is_never_applied_twice():
+    with pytest.raises(ValueError, match="already"):
+        offset.mismatch_header(offset.mismatch_header(NOMINAL, 11), 12)
+
+
+def test_mismatch_header_rejects_a_garbled_header():
+    with pytest.raises(ValueError):
+        offset.mismatch_header(NOMINAL.replace(".param MC_MM_SWITCH=0\n", ""), 11)
+    with pytest.raises(ValueError):
+        offset.mismatch_header(NOMINAL.replace(".option seed=1", ".option"), 11)
+    with pytest.raises(ValueError):
+        offset.mismatch_header(NOMINAL, 0)
+    with pytest.raises(ValueError):
+        offset.has_mismatch("* no models\n")
+
+
+def test_a_signoff_sample_keeps_its_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(NOMINAL.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1").replace("seed=1", "seed=4"))
+    assert offset.signoff_sample(header, tmp_path, "4") == (header, 4)
+
+
+def test_a_signoff_nominal_point_takes_the_bench_seed(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(NOMINAL)
+    own, seed = offset.signoff_sample(header, tmp_path, "")
+    assert seed == offset.OWN_SEED and own != header
+    assert f".option seed={offset.OWN_SEED} " in own.read_text()
+    assert offset.has_mismatch(own.read_text())
+
+
+def test_a_signoff_seed_without_mismatch_raises(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(NOMINAL)
+    with pytest.raises(ValueError):
+        offset.signoff_sample(header, tmp_path, "3")
+    with pytest.raises(OSError):
+        offset.signoff_sample(tmp_path / "missing.spice", tmp_path, "")

@@ -7,9 +7,10 @@ VENV ?= build/venv
 PYTHON := $(VENV)/bin/python
 PACKAGES := numpy scipy scikit-rf matplotlib pytest cocotb klayout
 SHORT_CODES := $(addprefix short-code-,0 1 2 3 4 5 6 7)
+OFFSET_SEEDS := $(addprefix offset-seed-,1 2 3 4 5 6 7 8 9 10)
 
 .PHONY: all venv test lane pulse check channels osc-sweep pulse-sweep pulse-sweep-ss_hot pulse-sweep-ss_cold stretch \
-	preamble preamble-48 preamble-400 crossed offset short-codes $(SHORT_CODES) synth logic reset train model slice-tt flow \
+	preamble preamble-48 preamble-400 crossed offset offset-seeds $(OFFSET_SEEDS) short-codes $(SHORT_CODES) synth logic reset train model slice-tt flow \
 	layout layout-gds layout-pex layout-png datasheet clean
 
 all: check
@@ -94,6 +95,20 @@ crossed: $(PYTHON) layout-pex
 # One mismatch sample of the offset bench outside signoff.
 offset: $(PYTHON)
 	$(PYTHON) -m lumir.offset --corner $(CORNER) --seed $(SEED) --dir build/offset/$(CORNER)_seed$(SEED)
+
+# The offset bench over mismatch seeds 1 to 10, two at a time, and a table of their thresholds.
+# Every seed runs although one fails, and the table then fails for the seed without figures.
+offset-seeds: $(PYTHON)
+	@mkdir -p build/offset_seeds
+	status=0; $(MAKE) --no-print-directory -k -j2 $(OFFSET_SEEDS) || status=1; \
+	$(PYTHON) -m lumir.offset --table $(foreach n,$(subst offset-seed-,,$(OFFSET_SEEDS)),build/offset_seeds/$(CORNER)_seed$(n).txt) \
+		> build/offset_seeds/$(CORNER)_table.txt || status=1; \
+	cat build/offset_seeds/$(CORNER)_table.txt; exit $$status
+
+$(OFFSET_SEEDS): $(PYTHON)
+	@mkdir -p build/offset_seeds
+	$(PYTHON) -m lumir.offset --corner $(CORNER) --seed $(subst offset-seed-,,$@) \
+		--dir build/offset_seeds/$(CORNER)_seed$(subst offset-seed-,,$@) > build/offset_seeds/$(CORNER)_seed$(subst offset-seed-,,$@).txt
 
 # The short-channel front end at every CTLE code set by hand; make -j2 short-codes CORNER=ss_cold.
 short-codes: $(SHORT_CODES)

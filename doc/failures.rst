@@ -361,6 +361,41 @@ Slicer current in power-down
   bench's off_current_ua, which gave 357 µA at tt with the old cell, holds
   every block that IDLE powers down to 50 µA.
 
+Slicer thresholds beyond the least input at ss_cold
+  The offset bench at ss_cold with mismatch (CTLE code 000) put the slicer's
+  rising and falling thresholds at +83.7 and -76.5 mV at the mid tap for
+  seed 1 and at +108.3 and -141.8 mV for seed 11, where the mid tap swings
+  222.7 mVppd at the 62 mVppd least input of the sensitivity budget, and
+  seeds 7 and 10 had a threshold beyond the ±40 mV ramp. At 1.71 V and
+  -40 °C the restoring inverters conduct little at their trip point, while
+  the keepers are driven from rail to rail, so the inverters overcome them
+  only far from the trip point, and mismatch moves that point a long way.
+  Three repairs were tried on copies of the cell, and none is kept:
+
+  - Keepers of 0.5 µm channel length. At each corner's own mid-tap common
+    mode (edge_dc) the ss_cold thresholds fell to ±35 mV, but both
+    thresholds moved to -73 mV at ff_cold and -68 mV at ff_hot, because the
+    load nodes sit above the trip point there and the crossing of one node
+    decides once the keeper is weak.
+  - The same keepers, loads 15% longer to bring the nodes down, and pull-ups
+    of 6.4 µm to raise the trip point. The largest threshold was 37 mV at
+    ss_cold (edge_dc) and 26.5 to 76.9 mV over seeds 1, 7, 10 and 11 at
+    ss_cold (offset bench). In edge_tran at ss_cold the rising ``d`` came
+    127 ps after gate_n fell and the gate pulse reached 0.585 UI, and at tt
+    ``d`` made one edge too many at 100 mVppd.
+  - The same keepers and loads, and both inverter devices doubled (6.4 and
+    2 µm). The largest threshold was 23 mV at ss_cold and 49 mV at ff_cold
+    (edge_dc), and 74.8 mV for seed 7 at ss_cold. The mid tap to gate_n at
+    ss_cold fell from 387 to 295 ps (100 mVppd), but the rising ``d`` still
+    came 50 ps after gate_n fell and the gate pulse reached 0.534 UI
+    against 0.487 UI, and at tt gate_n fell 64 times for 63 edges of ``d``
+    at 300 mVppd.
+
+  Lower load nodes centre the fast corners but leave the ss_cold nodes below
+  the trip point, so a rising node reaches it late and the rising ``d`` lags
+  the gate. A load level that follows the inverters' trip point over the
+  corners is needed, and the cell is kept as it was.
+
 Logic (RTL against the model)
 -----------------------------
 
@@ -393,6 +428,18 @@ Time step collapse under mismatch
   sample 2 that finished before the nodeset was added gave 0.63 mV, against
   0.47 mV with gear, which is one step of the fine ramp. The root cause was
   not found.
+
+A missing slicer threshold reported as a time-step collapse
+  Seed 7 at ss_cold stopped with "Timestep too small" on node linen under
+  gear and on a pad diode under trapezoidal integration at 2 ps. The first
+  run, trapezoidal at 10 ps, had finished, but ``d`` never rose on its ramp,
+  so the measure that stops the ramp after ``d`` crosses failed. ngspice
+  prints a failed measure as an error, and the bench took it for a failed
+  run and retried under the other two settings, whose own collapses in the
+  first nanosecond were then reported. A run whose only errors are failed
+  measures is now read as finished, and a threshold that ``d`` never reaches
+  fails the bench with that reason. The coarse ramp also reaches ±80 mV at
+  the pads, where it reached ±40 mV.
 
 Crossed corners (schematic)
 ---------------------------

@@ -764,6 +764,169 @@ The offset loop nulls the output, not the mid tap. The mid tap keeps the
 offsets of the delay stage and stage 2, referred back to it, plus the fifth
 of the CTLE and stage 1 offset that the loop leaves.
 
+Slicer thresholds at the mid tap
+--------------------------------
+
+A missed edge of ``d`` loses a clock, so the slicer sets the clock path's
+sensitivity. The offset bench also reads the mid tap where ``d`` switches on
+each coarse ramp, which gives the rising and the falling threshold at the
+mid tap, hysteresis included. ``slicer_threshold_mv`` is the larger
+magnitude of the two. The coarse ramps step to ±80 mV at the pads, cross
+±40 mV at 2 mV/ns and run out to the other end at 8 mV/ns. Each threshold is
+taken on the edge of its own direction, and a threshold that ``d`` never
+reaches fails the bench.
+
+The bench also prints the pads-to-mid-tap gain (``mid_gain``), the mean of
+the slopes over 15 mV on either side of the mid tap's zero, and
+``mid_swing_mvppd``, that gain times the sensitivity budget's least input of
+62 mVppd at the 5 mV design offset.
+
+signoff runs the bench's ten mismatch samples at tt only. At its nominal
+points, one for each corner, the bench turns the kit's mismatch switch on in
+signoff's header and runs seed 11, outside signoff's seeds 1 to 10, so every
+corner is judged under mismatch. A header that already has mismatch on is
+used as it is. By hand, ``--seed N`` runs sample N, no seed runs seed 11 and
+``--nominal`` runs without mismatch::
+
+  build/venv/bin/python -m lumir.offset --corner <corner> --seed 11 --dir build/offset/<corner>
+
+The project row ``slicer_threshold_mv`` holds the figure to 111 mV at every
+corner, half of the least mid-tap swing at 62 mVppd over the five corners in
+the table below (222.7 mVppd at ss_cold). The table is from the command
+above on 3745d3c's rx_edge with this bench (schematic, seed 11). ff_cold
+gave the same figures under ``signoff sim signoff/lumir.toml offset --corner
+ff_cold --samples 0``.
+
+.. list-table:: Offset bench, seed 11, CTLE code 000 (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Slicer rising, falling threshold at the mid tap (mV)
+     - +24.2, -51.9
+     - +34.1, -60.5
+     - +108.3, -141.8
+     - +3.0, -31.8
+     - +5.5, -37.0
+   * - ``slicer_threshold_mv``, at most 111
+     - 51.9
+     - 60.5
+     - 141.8
+     - 31.8
+     - 37.0
+   * - Sampler offset at the pads (mV)
+     - -0.80
+     - -1.03
+     - -0.17
+     - -0.60
+     - -1.86
+   * - Pads-to-mid-tap gain
+     - 3.92
+     - 3.93
+     - 3.59
+     - 3.62
+     - 3.84
+   * - Mid-tap swing at 62 mVppd (mVppd)
+     - 242.9
+     - 243.6
+     - 222.7
+     - 224.4
+     - 238.1
+
+The row fails at ss_cold, where the sampler decides within 0.2 mV of zero
+and the slicer needs 141.8 mV at the mid tap. The three repairs tried on
+rx_edge and why none is kept are in doc/failures.rst (Slicer thresholds
+beyond the least input at ss_cold).
+
+``make offset-seeds CORNER=ss_cold`` runs seeds 1 to 10 two at a time and
+prints the table below. It ran on this rx_edge (schematic). Seed 4 gives no
+figure, because its first time step collapses at ``linep`` under
+trapezoidal and gear integration and at the ESD diode of rx_pad with a
+2 ps step, at 12.5 fs, before the ramp starts. The target therefore exits
+non-zero.
+
+.. list-table:: make offset-seeds CORNER=ss_cold (schematic, thresholds in mV)
+   :header-rows: 1
+
+   * - Seed
+     - Sampler at the pads
+     - Slicer rising, falling at the mid tap
+     - Slicer rising, falling at the pads
+     - Mid-tap zero at the pads
+     - Mid-tap swing at 62 mVppd (mVppd)
+   * - 1
+     - -3.52
+     - +83.8, -76.5
+     - +15.6, -26.5
+     - -6.54
+     - 235
+   * - 2
+     - -0.67
+     - +76.5, -89.5
+     - +21.5, -22.9
+     - +1.01
+     - 225
+   * - 3
+     - +3.51
+     - +139.1, -114.6
+     - +32.7, -21.4
+     - +3.39
+     - 288
+   * - 4
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+   * - 5
+     - +3.84
+     - +75.8, -83.6
+     - +22.5, -17.3
+     - +3.77
+     - 247
+   * - 6
+     - +1.77
+     - +54.6, -74.0
+     - +17.3, -13.6
+     - +4.28
+     - 252
+   * - 7
+     - -3.70
+     - +156.5, -174.2
+     - +62.7, -84.1
+     - -8.81
+     - 156
+   * - 8
+     - +1.60
+     - +73.2, -94.4
+     - +18.1, -16.1
+     - +3.24
+     - 296
+   * - 9
+     - +2.17
+     - +56.9, -65.9
+     - +13.5, -15.7
+     - +0.06
+     - 254
+   * - 10
+     - -5.68
+     - +128.0, -149.4
+     - +33.4, -54.4
+     - -7.28
+     - 204
+
+Seeds 7 and 10, whose thresholds lay beyond the earlier ±40 mV ramp, now
+give figures. The rising and falling thresholds at the mid tap lie 129 to
+331 mV apart, against 127 mV (VDD - 0.35 V) and 162 mV (VDD - 0.2 V) in
+edge_dc without mismatch, so mismatch widens the hysteresis at ss_cold. Note
+that the mid-tap swing also
+moves with mismatch, from 156 to 296 mVppd, so the gain from the pads to the
+mid tap varies by almost a factor of 2 between samples at ss_cold.
+
 Timing against the gating latency
 ---------------------------------
 

@@ -375,6 +375,48 @@ def run(folder, header, netlist, vdd):
     }
 
 
+# SEED TABLE
+TABLE = [
+    ("seed", "mismatch_seed", "{:.0f}"),
+    ("sampler at pads (mV)", "offset_signed_mv", "{:+.2f}"),
+    ("slicer rising at mid tap (mV)", "slicer_rise_mid_mv", "{:+.1f}"),
+    ("slicer falling at mid tap (mV)", "slicer_fall_mid_mv", "{:+.1f}"),
+    ("slicer_threshold_mv", "slicer_threshold_mv", "{:.1f}"),
+    ("slicer rising at pads (mV)", "slicer_rise_pad_mv", "{:+.1f}"),
+    ("slicer falling at pads (mV)", "slicer_fall_pad_mv", "{:+.1f}"),
+    ("mid tap zero at pads (mV)", "mid_offset_signed_mv", "{:+.2f}"),
+    ("mid-tap swing at 62 mVppd (mVppd)", "mid_swing_mvppd", "{:.0f}"),
+]
+
+
+def seed_table(logs):
+    """Rows of the seed table from the printed figures of one run each, and the runs that lack one."""
+    rows, missing = [], []
+    for path in logs:
+        path = Path(path)
+        found = spice.figures(path.read_text()) if path.exists() else {}
+        lacking = [name for _, name, _ in TABLE if name not in found]
+        if lacking:
+            missing.append(f"{path}: no {', '.join(lacking)}")
+            continue
+        rows.append([form.format(found[name]) for _, name, form in TABLE])
+    return rows, missing
+
+
+def print_table(logs):
+    rows, missing = seed_table(logs)
+    print("| " + " | ".join(title for title, _, _ in TABLE) + " |")
+    print("|" + "---|" * len(TABLE))
+    for row in rows:
+        print("| " + " | ".join(row) + " |")
+    if rows:
+        worst = max(rows, key=lambda row: float(row[4]))
+        print(f"largest slicer_threshold_mv {worst[4]} at seed {worst[0]}")
+    for line in missing:
+        print(f"missing: {line}", file=sys.stderr)
+    return 1 if missing or not rows else 0
+
+
 def signoff_sample(header, folder, signoff_seed):
     """The header and seed of a run under signoff, which is one of its samples or a nominal point."""
     text = Path(header).read_text()
@@ -395,7 +437,10 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, help=f"mismatch sample outside signoff, {OWN_SEED} by default")
     parser.add_argument("--nominal", action="store_true", help="no mismatch, outside signoff")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--table", nargs="+", metavar="LOG", help="print the seed table of these runs' output")
     args = parser.parse_args(argv)
+    if args.table:
+        return print_table(args.table)
     if args.nominal and args.seed is not None:
         parser.error("--nominal and --seed exclude each other")
 

@@ -348,3 +348,42 @@ def test_a_signoff_seed_without_mismatch_raises(tmp_path):
         offset.signoff_sample(header, tmp_path, "3")
     with pytest.raises(OSError):
         offset.signoff_sample(tmp_path / "missing.spice", tmp_path, "")
+
+
+# SEED TABLE
+
+FIGURES = {"offset_signed_mv": -3.52, "slicer_rise_mid_mv": 56.05, "slicer_fall_mid_mv": -46.1,
+           "slicer_threshold_mv": 56.05, "slicer_rise_pad_mv": 9.8, "slicer_fall_pad_mv": -18.9,
+           "mid_offset_signed_mv": -6.54, "mid_swing_mvppd": 235.1}
+
+
+def write_run(path, seed, **changed):
+    figures = {**FIGURES, "mismatch_seed": seed, **changed}
+    path.write_text("".join(f"{name} = {value}\n" for name, value in figures.items()) + "# offset took 27 CPU seconds\n")
+    return path
+
+
+def test_seed_table_keeps_each_seed_and_picks_the_largest_threshold(tmp_path, capsys):
+    first = write_run(tmp_path / "a.txt", 1)
+    second = write_run(tmp_path / "b.txt", 7, slicer_threshold_mv=76.88, slicer_rise_mid_mv=76.88)
+    rows, missing = offset.seed_table([first, second])
+    assert not missing
+    assert [row[0] for row in rows] == ["1", "7"]
+    assert rows[1][2] == "+76.9" and rows[0][3] == "-46.1"
+    assert offset.print_table([second, first]) == 0
+    assert "largest slicer_threshold_mv 76.9 at seed 7" in capsys.readouterr().out
+
+
+def test_seed_table_fails_for_a_seed_without_figures(tmp_path):
+    good = write_run(tmp_path / "a.txt", 1)
+    failed = tmp_path / "b.txt"
+    failed.write_text("# offset took 12 CPU seconds\n")
+    rows, missing = offset.seed_table([good, failed, tmp_path / "absent.txt"])
+    assert len(rows) == 1 and len(missing) == 2
+    assert offset.print_table([good, failed]) == 1
+
+
+def test_seed_table_fails_for_a_garbled_figure(tmp_path):
+    garbled = write_run(tmp_path / "a.txt", 1)
+    garbled.write_text(garbled.read_text().replace("slicer_threshold_mv = 56.05", "slicer_threshold_mv = nan"))
+    assert offset.print_table([garbled]) == 1

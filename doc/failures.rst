@@ -370,13 +370,14 @@ Slicer thresholds beyond the least input at ss_cold
   -40 °C the restoring inverters conduct little at their trip point, while
   the keepers are driven from rail to rail, so the inverters overcome them
   only far from the trip point, and mismatch moves that point a long way.
-  Three repairs were tried on copies of the cell, and none is kept:
+  Three repairs were tried on copies of the cell, and none is kept. edge_dc
+  ran at each corner's own mid-tap common mode from la_ac, and edge_tran at
+  DAC code 45 (tt) and 107 (ss_cold) with rx_osc extracted:
 
-  - Keepers of 0.5 µm channel length. At each corner's own mid-tap common
-    mode (edge_dc) the ss_cold thresholds fell to ±35 mV, but both
-    thresholds moved to -73 mV at ff_cold and -68 mV at ff_hot, because the
-    load nodes sit above the trip point there and the crossing of one node
-    decides once the keeper is weak.
+  - Keepers of 0.5 µm channel length. The ss_cold thresholds fell to
+    ±35 mV (edge_dc), but both thresholds moved to -73 mV at ff_cold and
+    -68 mV at ff_hot, because the load nodes sit above the trip point there
+    and the crossing of one node decides once the keeper is weak.
   - The same keepers, loads 15% longer to bring the nodes down, and pull-ups
     of 6.4 µm to raise the trip point. The largest threshold was 37 mV at
     ss_cold (edge_dc) and 26.5 to 76.9 mV over seeds 1, 7, 10 and 11 at

@@ -365,7 +365,7 @@ Slicer thresholds beyond the least input at ss_cold
   The offset bench at ss_cold with mismatch (CTLE code 000) put the slicer's
   rising and falling thresholds at +83.7 and -76.5 mV at the mid tap for
   seed 1 and at +108.3 and -141.8 mV for seed 11, where the mid tap swings
-  222.7 mVppd at the 62 mVppd least input of the sensitivity budget, and
+  220.6 mVppd at the 62 mVppd least input of the sensitivity budget, and
   seeds 7 and 10 had a threshold beyond the ±40 mV ramp. At 1.71 V and
   -40 °C the restoring inverters conduct little at their trip point, while
   the keepers are driven from rail to rail, so the inverters overcome them
@@ -391,6 +391,12 @@ Slicer thresholds beyond the least input at ss_cold
     came 50 ps after gate_n fell and the gate pulse reached 0.534 UI
     against 0.487 UI, and at tt gate_n fell 64 times for 63 edges of ``d``
     at 300 mVppd.
+
+  With the doubled inverters, loads of 3.3 and 3.55 µm put the ff_cold
+  thresholds at -92 and -70 mV (edge_dc). Taking the gate's rising branch
+  from ``d`` in place of ``dt`` made the pulse follow ``d``, but gate_n then
+  fell 117 ps after a rising ``d`` at tt and the pulse spread from 0.41 to
+  0.47 UI (edge_tran).
 
   Lower load nodes centre the fast corners but leave the ss_cold nodes below
   the trip point, so a rising node reaches it late and the rising ``d`` lags

@@ -790,12 +790,12 @@ used as it is. By hand, ``--seed N`` runs sample N, no seed runs seed 11 and
 
   build/venv/bin/python -m lumir.offset --corner <corner> --seed 11 --dir build/offset/<corner>
 
-The project row ``slicer_threshold_mv`` holds the figure to 111 mV at every
+The project row ``slicer_threshold_mv`` holds the figure to 110 mV at every
 corner, half of the least mid-tap swing at 62 mVppd over the five corners in
-the table below (222.7 mVppd at ss_cold). The table is from the command
-above on 3745d3c's rx_edge with this bench (schematic, seed 11). ff_cold
-gave the same figures under ``signoff sim signoff/lumir.toml offset --corner
-ff_cold --samples 0``.
+the table below (220.6 mVppd at ss_cold). The table is from the command
+above on 3745d3c's rx_edge with this bench (schematic, seed 11).
+``signoff sim signoff/lumir.toml offset --corner <corner> --samples 0``
+gives the same figures.
 
 .. list-table:: Offset bench, seed 11, CTLE code 000 (schematic)
    :header-rows: 1
@@ -812,7 +812,7 @@ ff_cold --samples 0``.
      - +108.3, -141.8
      - +3.0, -31.8
      - +5.5, -37.0
-   * - ``slicer_threshold_mv``, at most 111
+   * - ``slicer_threshold_mv``, at most 110
      - 51.9
      - 60.5
      - 141.8
@@ -821,23 +821,23 @@ ff_cold --samples 0``.
    * - Sampler offset at the pads (mV)
      - -0.80
      - -1.03
-     - -0.17
+     - -0.34
      - -0.60
      - -1.86
    * - Pads-to-mid-tap gain
+     - 3.90
      - 3.92
-     - 3.93
-     - 3.59
+     - 3.56
      - 3.62
-     - 3.84
+     - 3.82
    * - Mid-tap swing at 62 mVppd (mVppd)
+     - 242.1
      - 242.9
-     - 243.6
-     - 222.7
+     - 220.6
      - 224.4
-     - 238.1
+     - 237.1
 
-The row fails at ss_cold, where the sampler decides within 0.2 mV of zero
+The row fails at ss_cold, where the sampler decides within 0.4 mV of zero
 and the slicer needs 141.8 mV at the mid tap. The three repairs tried on
 rx_edge and why none is kept are in doc/failures.rst (Slicer thresholds
 beyond the least input at ss_cold).

@@ -41,7 +41,12 @@ OWN_SEED = 11
 LEAST_INPUT_MVPPD = 62.0          # least input of the sensitivity budget at the 5 mV design offset
 GAIN_WINDOW_MV = 15.0             # pad span on each side of the mid tap's zero for its gain
 
-SOLVERS = [("trap", 10e-12), ("gear", 10e-12), ("trap", 2e-12)]
+# A 20 ps largest step agrees with 10 ps within one step of the fine ramp and takes about half the
+# CPU time, so it is tried first. It collapses at the first ck edge at ff_cold, where 10 ps runs.
+# Seed 4 at ss_cold collapses in the first step at linep with gmin=1e-10 under every method and
+# step, and runs with the default gmin, so that comes last.
+SOLVERS = [("trap", 20e-12, 1e-10), ("trap", 10e-12, 1e-10), ("gear", 10e-12, 1e-10), ("trap", 2e-12, 1e-10),
+           ("trap", 20e-12, 1e-12)]
 
 PROBES = {
     "pad": "v(padp,padn)",
@@ -222,7 +227,7 @@ def finished(log_text):
     return all(re.match(r"\s*Error: measure\s+\w+\s+when", line) for line in errors)
 
 
-def deck(header, netlist, points, tstop, vdd, method="trap", max_step=10e-12, stop=None):
+def deck(header, netlist, points, tstop, vdd, method="trap", max_step=10e-12, stop=None, gmin=1e-10):
     # Each 50 ohm side swings the level into a 50 ohm leg, so the pads see it differentially.
     positive = " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
     negative = " ".join(f"{time:.6g} {-level:.6g}" for time, level in points)
@@ -283,7 +288,7 @@ def deck(header, netlist, points, tstop, vdd, method="trap", max_step=10e-12, st
         "",
         "* The operating point can leave the output latch half way, so it is set to a state",
         f".nodeset v(q)=0 v(xsmp.qk)={vdd}",
-        f".option rshunt=1e12 gmin=1e-10 method={method}",
+        f".option rshunt=1e12 gmin={gmin:g} method={method}",
     ]
     lines += stop or []
     lines += [
@@ -311,10 +316,10 @@ def ramp(folder, header, netlist, vdd, centre_mv, half_mv, mv_per_ns, direction,
     # Some mismatch samples collapse the time step at a clock edge, or in the first step, with one
     # integration setting and run with another. Each setting gets its own folder, and a ramp fails
     # only when all of them fail.
-    for attempt, (method, max_step) in enumerate(SOLVERS):
-        run_folder = Path(folder) / f"{method}_{max_step * 1e12:.0f}ps"
+    for attempt, (method, max_step, gmin) in enumerate(SOLVERS):
+        run_folder = Path(folder) / f"{method}_{max_step * 1e12:.0f}ps_gmin{gmin:g}"
         try:
-            spice.run(deck(header, netlist, points, tstop, vdd, method, max_step, stop), run_folder, "ramp")
+            spice.run(deck(header, netlist, points, tstop, vdd, method, max_step, stop, gmin), run_folder, "ramp")
             break
         except spice.SimulationError:
             log = run_folder / "ramp.log"

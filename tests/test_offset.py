@@ -387,3 +387,11 @@ def test_seed_table_fails_for_a_garbled_figure(tmp_path):
     garbled = write_run(tmp_path / "a.txt", 1)
     garbled.write_text(garbled.read_text().replace("slicer_threshold_mv = 56.05", "slicer_threshold_mv = nan"))
     assert offset.print_table([garbled]) == 1
+
+
+def test_the_deck_takes_the_solver_setting():
+    points, end = offset.ramp_points(0.0, 4.0, 0.2, 1)
+    assert ".option rshunt=1e12 gmin=1e-10 method=trap" in offset.deck("h", "n", points, end, 1.8)
+    text = offset.deck("h", "n", points, end, 1.8, "gear", 20e-12, gmin=1e-12)
+    assert ".option rshunt=1e12 gmin=1e-12 method=gear" in text
+    assert "tran 10p" in text and " 2e-11\n" in text

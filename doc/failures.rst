@@ -446,7 +446,10 @@ A missing slicer threshold reported as a time-step collapse
   first nanosecond were then reported. A run whose only errors are failed
   measures is now read as finished, and a threshold that ``d`` never reaches
   fails the bench with that reason. The coarse ramp also reaches ±80 mV at
-  the pads, where it reached ±40 mV.
+  the pads, where it reached ±40 mV. Seed 4 at ss_cold then collapsed in
+  its first step at linep under every method and step, with the
+  rshunt=1e12 and gmin=1e-10 that the bench had taken from the lane. It runs
+  with the default gmin, which is now the bench's last setting.
 
 Crossed corners (schematic)
 ---------------------------

@@ -774,7 +774,9 @@ mid tap, hysteresis included. ``slicer_threshold_mv`` is the larger
 magnitude of the two. The coarse ramps step to ±80 mV at the pads, cross
 ±40 mV at 2 mV/ns and run out to the other end at 8 mV/ns. Each threshold is
 taken on the edge of its own direction, and a threshold that ``d`` never
-reaches fails the bench.
+reaches fails the bench. Each ramp runs first with a 20 ps largest step,
+which agrees with 10 ps within one step of the fine ramp, and then with the
+earlier settings if the time step collapses.
 
 The bench also prints the pads-to-mid-tap gain (``mid_gain``), the mean of
 the slopes over 15 mV on either side of the mid tap's zero, and
@@ -795,7 +797,7 @@ corner, half of the least mid-tap swing at 62 mVppd over the five corners in
 the table below (220.6 mVppd at ss_cold). The table is from the command
 above on 3745d3c's rx_edge with this bench (schematic, seed 11).
 ``signoff sim signoff/lumir.toml offset --corner <corner> --samples 0``
-gives the same figures.
+gave the same figures at ss_hot, ss_cold and ff_cold.
 
 .. list-table:: Offset bench, seed 11, CTLE code 000 (schematic)
    :header-rows: 1
@@ -843,11 +845,10 @@ rx_edge and why none is kept are in doc/failures.rst (Slicer thresholds
 beyond the least input at ss_cold).
 
 ``make offset-seeds CORNER=ss_cold`` runs seeds 1 to 10 two at a time and
-prints the table below. It ran on this rx_edge (schematic). Seed 4 gives no
-figure, because its first time step collapses at ``linep`` under
-trapezoidal and gear integration and at the ESD diode of rx_pad with a
-2 ps step, at 12.5 fs, before the ramp starts. The target therefore exits
-non-zero.
+prints the table below, and it exits non-zero when a seed gives no figure.
+It ran on 3745d3c's rx_edge with this bench (schematic), and every seed gave
+all its thresholds. Seed 4 ran only on the last solver setting, with the
+default gmin (doc/failures.rst).
 
 .. list-table:: make offset-seeds CORNER=ss_cold (schematic, thresholds in mV)
    :header-rows: 1
@@ -863,7 +864,7 @@ non-zero.
      - +83.8, -76.5
      - +15.6, -26.5
      - -6.54
-     - 235
+     - 237
    * - 2
      - -0.67
      - +76.5, -89.5
@@ -877,11 +878,11 @@ non-zero.
      - +3.39
      - 288
    * - 4
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - +2.69
+     - +119.1, -120.4
+     - +33.4, -28.2
+     - +3.05
+     - 239
    * - 5
      - +3.84
      - +75.8, -83.6
@@ -889,13 +890,13 @@ non-zero.
      - +3.77
      - 247
    * - 6
-     - +1.77
+     - +1.93
      - +54.6, -74.0
      - +17.3, -13.6
      - +4.28
      - 252
    * - 7
-     - -3.70
+     - -3.36
      - +156.5, -174.2
      - +62.7, -84.1
      - -8.81

@@ -1,8 +1,6 @@
 .subckt rx_edge midp midn dly en d gate_n pd vdd vss
 
 * POWER DOWN AND ENABLE
-xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic unit
-xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic unit
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic unit
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic unit
 xgp1 gs enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series, so twice the unit
@@ -27,7 +25,7 @@ xrlp top xp vss sky130_fd_pr__res_high_po w=0.69 l=3.3 $ about 1.7 kohm, the swi
 xrln top xn vss sky130_fd_pr__res_high_po w=0.69 l=3.3 $ about 1.7 kohm, the swing over the inverters' trip point
 * Both load nodes are held low in power-down. The pair and the loads join them, so holds at
 * opposite rails would fight. The restoring inverters then rest high, and the keepers' pull-downs
-* have a foot that pd opens.
+* have a foot that opens with vt.
 xhxp xp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ xp low in power-down
 xhxn xn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ xn low in power-down, so d is low
 
@@ -40,12 +38,24 @@ xdp d dc vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.
 xdn d dc vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ drives the replica input and route
 xmp dm dt vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ dummy, same load on dt as d on dc
 xmn dm dt vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ dummy, same load on dt as d on dc
-xkp1 dt dc vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ weak, makes d rise and fall on the same edge pair
+xkp1 dt dc kh1 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ weak, makes d rise and fall on the same edge pair
 xkn1 dt dc kf1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, makes d rise and fall on the same edge pair
-xkf1 kf1 pdb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ opens the keeper in power-down, four times its width so it keeps its strength
-xkp2 dc dt vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ weak, makes d rise and fall on the same edge pair
+xkf1 kf1 vt vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ foot at the trip level, so the pull-down keeps its share of the inverter at every corner
+xkp2 dc dt kh2 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ weak, makes d rise and fall on the same edge pair
 xkn2 dc dt kf2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, makes d rise and fall on the same edge pair
-xkf2 kf2 pdb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ opens the keeper in power-down, four times its width so it keeps its strength
+xkf2 kf2 vt vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ foot at the trip level, so the pull-down keeps its share of the inverter at every corner
+
+* The keeper's head and foot are biased at the restoring inverters' trip point from a replica.
+* A keeper driven rail to rail outgrows the inverters near their trip point at ss_cold, which
+* widened the hysteresis there to about 140 mV at the mid tap.
+xkh1 kh1 vt vdd vdd sky130_fd_pr__pfet_01v8 w=38 l=0.15 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ head at the trip level, wide because it sets the keeper's strength at tt and ff
+xkh2 kh2 vt vdd vdd sky130_fd_pr__pfet_01v8 w=38 l=0.15 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ head at the trip level, wide because it sets the keeper's strength at tt and ff
+
+* TRIP REPLICA
+xvs vs pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the replica in power-down
+xvp vt vt vs vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ same ratio as the restoring inverters, so vt sits at their trip point
+xvn vt vt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same ratio as the restoring inverters, so vt sits at their trip point
+xvd vt pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds vt low in power-down, which opens the feet
 
 * DLY PHASE SPLITTER
 xsp dlb dly vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ inverting half

@@ -43,10 +43,17 @@ foreach drop 0.2 0.35 0.55
   let dig = v(d) gt half
   let np = length(dig)
   let flips = mean(abs(dig[1,np-1] - dig[0,np-2]))*(np-1)
+  let ramping = time gt 20n
+  let ramp_flips = mean(abs(dig[1,np-1] - dig[0,np-2])*ramping[1,np-1])*(np-1)
+  let gdig = v(gate_n) gt half
+  let gate_steps = mean(abs(gdig[1,np-1] - gdig[0,np-2])*ramping[1,np-1])*(np-1)
   echo "switch_up_mv_$tag = $&s1"
   echo "switch_down_mv_$tag = $&s2"
   echo "switch_mean_mv_$tag = $&s3"
   echo "d_edges_$tag = $&flips"
+  * One rise and one fall of d on the slow ramps, and gate_n follows dc with dly low
+  echo "d_edges_ramp_$tag = $&ramp_flips"
+  echo "gate_edges_ramp_$tag = $&gate_steps"
 end
 
 * OPERATING POINT AT ZERO INPUT FOR THE MISMATCH ESTIMATE

@@ -345,26 +345,17 @@ def ramp(folder, header, netlist, vdd, centre_mv, half_mv, mv_per_ns, direction,
     }
 
 
-def run(folder, header, netlist, vdd):
+def run(folder, header, netlist, vdd, fine_ramps=True):
     folder = Path(folder)
     coarse = {direction: ramp(folder / f"coarse_{name}", header, netlist, vdd, 0.0, COARSE_MV,
                               COARSE_MV_PER_NS, direction)
               for direction, name in ((1, "rise"), (-1, "fall"))}
     centre = mean_threshold(coarse[1]["sampler"], coarse[-1]["sampler"])
-    fine = {direction: ramp(folder / f"fine_{name}", header, netlist, vdd, 1e3 * centre, FINE_MV,
-                            FINE_MV_PER_NS, direction, sampler_only=True)
-            for direction, name in ((1, "rise"), (-1, "fall"))}
-
-    sampler = mean_threshold(fine[1]["sampler"], fine[-1]["sampler"])
     slicer = mean_threshold(coarse[1]["slicer"], coarse[-1]["slicer"])
     mid = mean_threshold(coarse[1]["mid"], coarse[-1]["mid"])
     gain = mean_threshold(coarse[1]["gain"], coarse[-1]["gain"])
-    return {
-        "offset_mv": 1e3 * abs(sampler),
-        "offset_signed_mv": 1e3 * sampler,
+    figures = {
         "offset_coarse_mv": 1e3 * centre,
-        "offset_resolution_mv": 1e3 * max(fine[1]["resolution"], fine[-1]["resolution"]),
-        "offset_hysteresis_mv": 1e3 * (fine[1]["sampler"] - fine[-1]["sampler"]),
         "slicer_offset_mv": 1e3 * abs(slicer),
         "slicer_offset_signed_mv": 1e3 * slicer,
         "mid_offset_mv": 1e3 * abs(mid),
@@ -376,7 +367,22 @@ def run(folder, header, netlist, vdd):
         "slicer_fall_pad_mv": 1e3 * coarse[-1]["slicer"],
         "mid_gain": gain,
         "mid_swing_mvppd": gain * LEAST_INPUT_MVPPD,
-        "solver_retries": sum(r["retries"] for r in (*coarse.values(), *fine.values())),
+    }
+    retries = sum(r["retries"] for r in coarse.values())
+    if not fine_ramps:
+        return {**figures, "solver_retries": retries}
+
+    fine = {direction: ramp(folder / f"fine_{name}", header, netlist, vdd, 1e3 * centre, FINE_MV,
+                            FINE_MV_PER_NS, direction, sampler_only=True)
+            for direction, name in ((1, "rise"), (-1, "fall"))}
+    sampler = mean_threshold(fine[1]["sampler"], fine[-1]["sampler"])
+    return {
+        "offset_mv": 1e3 * abs(sampler),
+        "offset_signed_mv": 1e3 * sampler,
+        **figures,
+        "offset_resolution_mv": 1e3 * max(fine[1]["resolution"], fine[-1]["resolution"]),
+        "offset_hysteresis_mv": 1e3 * (fine[1]["sampler"] - fine[-1]["sampler"]),
+        "solver_retries": retries + sum(r["retries"] for r in fine.values()),
     }
 
 
@@ -442,6 +448,7 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, help=f"mismatch sample outside signoff, {OWN_SEED} by default")
     parser.add_argument("--nominal", action="store_true", help="no mismatch, outside signoff")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--slicer-only", action="store_true", help="coarse ramps alone, as at signoff's nominal points")
     parser.add_argument("--table", nargs="+", metavar="LOG", help="print the seed table of these runs' output")
     args = parser.parse_args(argv)
     if args.table:
@@ -455,9 +462,14 @@ def main(argv=None):
         folder = Path(args.dir or ROOT / "build" / "offset" / f"{args.corner}_{name}").resolve()
         folder.mkdir(parents=True, exist_ok=True)
         header, netlist, vdd = spice.bench_files(args.corner, folder, seed=seed)
+        fine_ramps = not args.slicer_only
         if os.environ.get("SIGNOFF_HEADER"):
-            header, seed = signoff_sample(header, folder, os.environ.get("SIGNOFF_SEED", ""))
-        figures = run(folder, header, netlist, vdd)
+            signoff_seed = os.environ.get("SIGNOFF_SEED", "")
+            header, seed = signoff_sample(header, folder, signoff_seed)
+            # Only the slicer row reads signoff's nominal points, so the sampler's fine ramps, half
+            # the CPU time of a run, are left to its samples.
+            fine_ramps = fine_ramps and bool(signoff_seed.strip())
+        figures = run(folder, header, netlist, vdd, fine_ramps)
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"offset failed: {error}", file=sys.stderr)
         return 1

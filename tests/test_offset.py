@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -395,3 +397,28 @@ def test_the_deck_takes_the_solver_setting():
     text = offset.deck("h", "n", points, end, 1.8, "gear", 20e-12, gmin=1e-12)
     assert ".option rshunt=1e12 gmin=1e-12 method=gear" in text
     assert "tran 10p" in text and " 2e-11\n" in text
+
+
+# UNDER SIGNOFF
+
+@pytest.mark.parametrize("signoff_seed, fine_ramps", [("", False), ("3", True)])
+def test_main_under_signoff_takes_its_header_once(tmp_path, monkeypatch, capsys, signoff_seed, fine_ramps):
+    header = tmp_path / "header.spice"
+    text = NOMINAL if not signoff_seed else NOMINAL.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1").replace("seed=1", "seed=3")
+    header.write_text(text)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_SEED", signoff_seed)
+    monkeypatch.setattr(offset.spice, "bench_files", lambda corner, folder, seed=None: (header, tmp_path / "cells", 1.71))
+    seen = {}
+
+    def fake_run(folder, used, netlist, vdd, fine):
+        seen.update(header=Path(used).read_text(), fine=fine)
+        return {"slicer_threshold_mv": 52.5}
+
+    monkeypatch.setattr(offset, "run", fake_run)
+    assert offset.main(["--corner", "ss_cold", "--dir", str(tmp_path)]) == 0
+    assert seen["fine"] is fine_ramps
+    assert offset.has_mismatch(seen["header"])
+    expected = 3 if signoff_seed else offset.OWN_SEED
+    assert f".option seed={expected} " in seen["header"]
+    assert f"mismatch_seed = {expected}" in capsys.readouterr().out

@@ -365,14 +365,14 @@ Slicer thresholds beyond the least input at ss_cold
   The offset bench at ss_cold with mismatch (CTLE code 000) put the slicer's
   rising and falling thresholds at +83.7 and -76.5 mV at the mid tap for
   seed 1 and at +108.3 and -141.8 mV for seed 11, where the mid tap swings
-  220.6 mVppd at the 62 mVppd least input of the sensitivity budget, and
+  221 mVppd at the 62 mVppd least input of the sensitivity budget, and
   seeds 7 and 10 had a threshold beyond the ±40 mV ramp. At 1.71 V and
   -40 °C the restoring inverters conduct little at their trip point, while
-  the keepers are driven from rail to rail, so the inverters overcome them
-  only far from the trip point, and mismatch moves that point a long way.
-  Three repairs were tried on copies of the cell, and none is kept. edge_dc
-  ran at each corner's own mid-tap common mode from la_ac, and edge_tran at
-  DAC code 45 (tt) and 107 (ss_cold) with rx_osc extracted:
+  the keepers were driven from rail to rail, so the inverters overcame them
+  only far from the trip point, and mismatch moved that point a long way.
+  Three repairs on copies of the cell failed. edge_dc ran at each corner's
+  own mid-tap common mode from la_ac, and edge_tran at DAC code 45 (tt) and
+  107 (ss_cold) with rx_osc extracted:
 
   - Keepers of 0.5 µm channel length. The ss_cold thresholds fell to
     ±35 mV (edge_dc), but both thresholds moved to -73 mV at ff_cold and
@@ -386,22 +386,22 @@ Slicer thresholds beyond the least input at ss_cold
     ``d`` made one edge too many at 100 mVppd.
   - The same keepers and loads, and both inverter devices doubled (6.4 and
     2 µm). The largest threshold was 23 mV at ss_cold and 49 mV at ff_cold
-    (edge_dc), and 74.8 mV for seed 7 at ss_cold. The mid tap to gate_n at
-    ss_cold fell from 387 to 295 ps (100 mVppd), but the rising ``d`` still
-    came 50 ps after gate_n fell and the gate pulse reached 0.534 UI
-    against 0.487 UI, and at tt gate_n fell 64 times for 63 edges of ``d``
-    at 300 mVppd.
-
-  With the doubled inverters, loads of 3.3 and 3.55 µm put the ff_cold
-  thresholds at -92 and -70 mV (edge_dc). Taking the gate's rising branch
-  from ``d`` in place of ``dt`` made the pulse follow ``d``, but gate_n then
-  fell 117 ps after a rising ``d`` at tt and the pulse spread from 0.41 to
-  0.47 UI (edge_tran).
+    (edge_dc), and 74.8 mV for seed 7 at ss_cold. The rising ``d`` still
+    came 50 ps after gate_n fell at ss_cold, and the gate pulse reached
+    0.534 UI against 0.487 UI.
 
   Lower load nodes centre the fast corners but leave the ss_cold nodes below
   the trip point, so a rising node reaches it late and the rising ``d`` lags
-  the gate. A load level that follows the inverters' trip point over the
-  corners is needed, and the cell is kept as it was.
+  the gate. Taking the gate's rising branch from ``d`` in place of ``dt``
+  made the pulse follow ``d``, but gate_n then fell 117 ps after a rising
+  ``d`` at tt. The fix leaves the inverters and loads as they were and
+  biases a pfet head and an nfet foot of each keeper at the output of a
+  self-biased inverter in the inverters' ratio, so the keeper's current
+  follows the inverters' near their trip point. A 1.6 µm head gave ±8 mV
+  at ss_cold but -85 mV at ff_cold, and a 38 µm head gives 21 mV of
+  hysteresis at ss_cold and -28 mV at ff_cold (edge_dc, VDD - 0.35 V). The
+  ten seeds at ss_cold now reach at most 68.3 mV at the mid tap, and
+  edge_tran moves by at most 13 ps (doc/la_edge.rst).
 
 Logic (RTL against the model)
 -----------------------------

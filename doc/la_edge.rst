@@ -61,6 +61,16 @@ between them makes both edges of ``d`` come from the same pair of node
 transitions. ``d`` is ``dc`` inverted, and a dummy inverter on ``dt`` matches
 its load. A pfet in series with the loads opens them in power-down.
 
+Each keeper stands on a pfet head (38 µm) and an nfet foot (3 µm) whose gates
+sit at ``vt``, the output of a self-biased inverter in the restoring
+inverters' ratio (1.28 and 0.42 µm). ``vt`` is the inverters' trip point, so
+the keeper's current follows theirs near the trip point over the corners. A
+keeper driven from rail to rail outgrew the inverters at ss_cold, where they
+conduct little at their trip point, and the hysteresis there reached 143 mV
+at the mid tap without mismatch (doc/failures.rst). The head sets the
+keeper's strength at tt and the fast corners, where the load nodes sit above
+the trip point and the keeper holds the two thresholds together.
+
 The gate is a single complex gate, gate_n = NOT(en·(dt·dlt + dc·dlb)).
 ``dly`` is split into ``dlb`` (an inverter) and ``dlt`` (a transmission gate).
 A falling gate_n is pulled down by the data branch that has just become true,
@@ -69,12 +79,12 @@ and the release is pulled up when ``dly`` arrives. The release after a rising
 polarities give the same pulse within 0.01 UI at tt. en and pd are combined
 into one enable.
 
-pd also opens the reference and the loads and holds both ``xp`` and ``xn``
-low, so ``dt`` and ``dc`` rest high, ``d`` is low and gate_n is high. The
-pair and the loads join the two nodes, so they must be held at the same
-rail. With both inverter outputs high, each keeper's pull-down would fight
-its inverter, so it stands on a foot (1.68/0.15 µm, four times the keeper)
-that pd opens.
+pd also opens the reference, the loads and the replica and holds both
+``xp`` and ``xn`` low, so ``dt`` and ``dc`` rest high, ``d`` is low and
+gate_n is high. The pair and the loads join the two nodes, so they must be
+held at the same rail. With both inverter outputs high, each keeper's
+pull-down would fight its inverter, so its foot opens when pd pulls ``vt``
+low.
 
 The slicer's current went from about 0.1 mA to 0.7 mA. The earlier slicer,
 a current comparator with PMOS mirrors, took 355 ps from the mid tap to ``d``
@@ -544,29 +554,35 @@ by up to 0.039 UI (ff_hot). rx_edge draws 1.04 to 1.56 mW against the
      - ff_cold
      - ff_hot
    * - Rising and falling threshold at VDD - 0.20 V (mV)
-     - +27.8, -27.9
-     - +47.6, -47.4
-     - +83.4, -83.3
-     - -12.4, -13.6
-     - +12.8, -14.5
+     - +21.3, -21.6
+     - +37.1, -36.8
+     - +20.6, -20.4
+     - -22.3, -23.5
+     - +9.1, -11.4
    * - Rising and falling threshold at VDD - 0.35 V (mV)
-     - +22.9, -23.2
-     - +37.2, -37.1
-     - +64.8, -64.7
-     - -18.5, -19.6
-     - +7.0, -10.6
+     - +17.2, -17.7
+     - +30.0, -29.9
+     - +10.0, -10.7
+     - -28.2, -29.4
+     - +3.3, -8.3
    * - Rising and falling threshold at VDD - 0.55 V (mV)
-     - +9.1, -13.8
-     - +21.3, -23.1
-     - +40.2, -40.6
-     - -31.9, -33.0
-     - -8.8, -9.9
+     - +1.2, -9.6
+     - +14.7, -18.1
+     - -34.7, -45.3
+     - -41.9, -43.1
+     - -12.7, -13.7
    * - Mean threshold at VDD - 0.35 V (mV)
-     - -0.2
+     - -0.3
      - +0.0
-     - +0.0
-     - -19.0
-     - -1.8
+     - -0.4
+     - -28.8
+     - -2.5
+   * - Edges of ``d`` and of gate_n on the ramps, every common mode
+     - 2, 2
+     - 2, 2
+     - 2, 2
+     - 2, 2
+     - 2, 2
    * - Tail current (mA)
      - 0.69
      - 0.59
@@ -586,24 +602,81 @@ by up to 0.039 UI (ff_hot). rx_edge draws 1.04 to 1.56 mW against the
      - 1.105
      - 1.135
 
-
-The slicer has hysteresis at the mid tap. The restoring inverters read the
-load nodes near their trip point and the keeper holds the last decision, so
-the rising and falling thresholds lie 46 mV apart at tt at the nominal
-common mode (VDD - 0.35 V), 74 mV apart at ss_hot and 130 mV apart at
-ss_cold, and 167 mV apart at ss_cold at VDD - 0.2 V. At the fast corners the
-load nodes sit higher (1.105 V at ff_cold against 0.825 V at ss_cold) and
-the slicer switches where one node crosses the inverters' trip point rather
-than where the pair balances. At ff_cold both thresholds lie at -12 to
--33 mV with about 1 mV between them, and the threshold follows the common
-mode. The mean of the two thresholds is within 2.4 mV of zero at tt, ss_hot
-and ss_cold at every common mode, and -0.8 to -9.3 mV at ff_hot.
+The table is from the present cell with the command under Benches and
+``--cells rx_edge``. The slicer keeps some hysteresis at the mid tap,
+because the keeper holds the last decision. At the nominal common mode
+(VDD - 0.35 V) the thresholds lie 35 mV apart at tt, 60 mV at ss_hot and
+21 mV at ss_cold, where the keeper driven from rail to rail gave 45 mV,
+74 mV and 127 mV. At the fast corners the load nodes sit higher (1.105 V at
+ff_cold against 0.825 V at ss_cold) and the slicer switches where one node
+crosses the inverters' trip point rather than where the pair balances, so
+at ff_cold both thresholds lie at -22 to -43 mV with about 1 mV between
+them and follow the common mode. The ramps at 1 mV/ns give one rise and one
+fall of ``d`` and one gate pulse (``d_edges_ramp`` and ``gate_edges_ramp``)
+at every corner and common mode, so the slow edges make no double pulse.
 
 With 100 mVppd at the LA input the mid tap swings about ±170 mV, so every
 edge still switches the slicer, but each edge is taken where the mid tap
 passes the threshold, not at its crossing. The threshold therefore adds a
 delay that depends on the slope at the mid tap, and at ff_cold it makes the
 rising and falling edges of ``d`` unequal.
+
+We ran edge_tran at tt and ss_cold with the keeper driven from rail to rail
+(as of 3745d3c, on a copy of that cell) and with the trip-level keeper, with
+rx_osc extracted and the lane's DAC codes (45 at tt, 107 at ss_cold) put in
+by sed as under Benches. The gate pulse is the gate_n low time over UI.
+
+.. list-table:: edge_tran before and after the trip-level keeper (schematic blocks, rx_osc extracted)
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss_cold before
+     - ss_cold after
+   * - Mid tap to rising and falling ``d``, 100 mVppd (ps)
+     - 217.6, 260.7
+     - 215.6, 259.8
+     - 357.1, 386.9
+     - 349.1, 375.3
+   * - Mid tap to rising and falling ``d``, 300 mVppd (ps)
+     - 172.8, 201.3
+     - 172.3, 200.7
+     - 248.5, 275.7
+     - 246.7, 272.0
+   * - Mid tap to gate_n falling after a rising and a falling ``d``, 100 mVppd (ps)
+     - 272.1, 251.1
+     - 271.2, 250.0
+     - 387.2, 370.6
+     - 375.8, 358.0
+   * - Gate pulse, 100 mVppd (UI)
+     - 0.445 to 0.458
+     - 0.445 to 0.458
+     - 0.482 to 0.487
+     - 0.484 to 0.489
+   * - Gate pulse, 300 mVppd (UI)
+     - 0.456 to 0.457
+     - 0.456 to 0.457
+     - 0.482 to 0.484
+     - 0.484 to 0.485
+   * - ``d`` edges and gate pulses, 100 and 300 mVppd
+     - 63, 63 and 63, 63
+     - 63, 63 and 63, 63
+     - 63, 63 and 63, 63
+     - 63, 63 and 63, 63
+   * - rx_edge power, 100 mVppd (mW)
+     - 1.305
+     - 1.324
+     - 1.236
+     - 1.236
+
+At tt the slicer and the gate move by at most 2 ps, and the replica adds
+about 20 µW. At ss_cold the smaller hysteresis brings gate_n 11 to 13 ps
+earlier, which moves φ about 0.008 UI earlier, and the gate pulse grows by
+at most 3.6 ps. edge_modes with the trip-level keeper gives the figures of
+the repaired cell in the table below to the digits shown at every corner,
+so pd still leaves no static path. The pulse bench and the lane were not
+rerun on this cell.
 
 We ran edge_modes, edge_dc, edge_tran and the pulse bench with the rx_edge
 before the power-down repair (as of 5c8129f) and again with the repaired
@@ -794,10 +867,13 @@ used as it is. By hand, ``--seed N`` runs sample N, no seed runs seed 11 and
 
 The project row ``slicer_threshold_mv`` holds the figure to 110 mV at every
 corner, half of the least mid-tap swing at 62 mVppd over the five corners in
-the table below (220.6 mVppd at ss_cold). The table is from the command
-above on 3745d3c's rx_edge with this bench (schematic, seed 11).
-``signoff sim signoff/lumir.toml offset --corner <corner> --samples 0``
-gave the same figures at ss_hot, ss_cold and ff_cold.
+the table below (221.1 mVppd at ss_cold). The table comes from the command
+above with seed 11 (schematic). The rows before the repair are 3745d3c's
+rx_edge with this bench, and the rows after it the present cell. At its
+nominal points signoff runs the coarse ramps alone, because only this row
+reads them, and ``signoff sim signoff/lumir.toml offset --corner <corner>
+--samples 0`` gave the same slicer figures at every corner (``--slicer-only``
+by hand).
 
 .. list-table:: Offset bench, seed 11, CTLE code 000 (schematic)
    :header-rows: 1
@@ -808,47 +884,52 @@ gave the same figures at ss_hot, ss_cold and ff_cold.
      - ss_cold
      - ff_cold
      - ff_hot
-   * - Slicer rising, falling threshold at the mid tap (mV)
+   * - Slicer rising, falling threshold at the mid tap, before (mV)
      - +24.2, -51.9
      - +34.1, -60.5
      - +108.3, -141.8
      - +3.0, -31.8
      - +5.5, -37.0
-   * - ``slicer_threshold_mv``, at most 110
-     - 51.9
-     - 60.5
-     - 141.8
-     - 31.8
-     - 37.0
-   * - Sampler offset at the pads (mV)
-     - -0.80
-     - -1.03
-     - -0.34
-     - -0.60
-     - -1.86
-   * - Pads-to-mid-tap gain
-     - 3.90
-     - 3.92
-     - 3.56
-     - 3.62
-     - 3.82
-   * - Mid-tap swing at 62 mVppd (mVppd)
-     - 242.1
-     - 242.9
-     - 220.6
-     - 224.4
-     - 237.1
+   * - Slicer rising, falling threshold at the mid tap, after (mV)
+     - +30.1, -28.3
+     - +41.5, -38.8
+     - +52.5, -48.1
+     - +0.1, -11.5
+     - +12.6, -15.7
+   * - ``slicer_threshold_mv`` before, after (at most 110)
+     - 51.9, 30.1
+     - 60.5, 41.5
+     - 141.8, 52.5
+     - 31.8, 11.5
+     - 37.0, 15.7
+   * - Sampler offset at the pads, before, after (mV)
+     - -0.80, -1.43
+     - -1.03, -1.85
+     - -0.34, -1.18
+     - -0.60, -1.48
+     - -1.86, -2.61
+   * - Mid-tap swing at 62 mVppd, after (mVppd)
+     - 241.9
+     - 242.6
+     - 221.1
+     - 223.7
+     - 237.3
 
-The row fails at ss_cold, where the sampler decides within 0.4 mV of zero
-and the slicer needs 141.8 mV at the mid tap. The three repairs tried on
-rx_edge and why none is kept are in doc/failures.rst (Slicer thresholds
-beyond the least input at ss_cold).
+Before the repair the row failed at ss_cold, where the sampler decided
+within 0.4 mV of zero and the slicer needed 141.8 mV at the mid tap
+(``signoff sim`` printed "missed on the schematic: 141.841 mV (at most 110)
+at ss_cold"). The sampler offset moves by 0.6 to 0.8 mV with the cell,
+because the coarse ramp's sampler decision moved by one 1.6 mV step and the
+fine ramps' result follows their window by about 0.4 mV for each mV. rx_edge
+has no DC path into the chain, and in the tt run the fine ramps never
+switch ``d``.
 
 ``make offset-seeds CORNER=ss_cold`` runs seeds 1 to 10 two at a time and
 prints the table below, and it exits non-zero when a seed gives no figure.
-It ran on 3745d3c's rx_edge with this bench (schematic), and every seed gave
-all its thresholds. Seed 4 ran only on the last solver setting, with the
-default gmin (doc/failures.rst).
+It ran on the present cell (schematic), and every seed gave all its
+thresholds. Seed 4 ran only on the last solver setting, with the default
+gmin (doc/failures.rst). The column before the repair is the same target on
+3745d3c's rx_edge with this bench.
 
 .. list-table:: make offset-seeds CORNER=ss_cold (schematic, thresholds in mV)
    :header-rows: 1
@@ -856,77 +937,92 @@ default gmin (doc/failures.rst).
    * - Seed
      - Sampler at the pads
      - Slicer rising, falling at the mid tap
+     - Slicer rising, falling at the mid tap, before
      - Slicer rising, falling at the pads
      - Mid-tap zero at the pads
      - Mid-tap swing at 62 mVppd (mVppd)
    * - 1
-     - -3.52
+     - -2.35
+     - +36.0, -45.1
      - +83.8, -76.5
-     - +15.6, -26.5
+     - +2.8, -18.3
      - -6.54
      - 237
    * - 2
-     - -0.67
+     - -0.50
+     - +45.3, -7.3
      - +76.5, -89.5
-     - +21.5, -22.9
+     - +13.0, -0.7
      - +1.01
      - 225
    * - 3
-     - +3.51
+     - +3.35
+     - -14.7, -68.3
      - +139.1, -114.6
-     - +32.7, -21.4
+     - +0.3, -11.3
      - +3.39
      - 288
    * - 4
      - +2.69
+     - +12.7, -25.5
      - +119.1, -120.4
-     - +33.4, -28.2
+     - +6.2, -3.3
      - +3.05
      - 239
    * - 5
-     - +3.84
+     - +2.66
+     - +42.9, -28.1
      - +75.8, -83.6
-     - +22.5, -17.3
+     - +14.4, -3.2
      - +3.77
-     - 247
+     - 244
    * - 6
-     - +1.93
+     - +1.77
+     - +18.8, -26.5
      - +54.6, -74.0
-     - +17.3, -13.6
+     - +8.6, -1.9
      - +4.28
      - 252
    * - 7
-     - -3.36
+     - -2.10
+     - +46.7, -22.1
      - +156.5, -174.2
-     - +62.7, -84.1
+     - +10.0, -17.6
      - -8.81
-     - 156
+     - 157
    * - 8
-     - +1.60
+     - +1.01
+     - +49.1, -32.1
      - +73.2, -94.4
-     - +18.1, -16.1
+     - +13.1, -3.1
      - +3.24
      - 296
    * - 9
-     - +2.17
+     - +1.83
+     - +46.4, -31.5
      - +56.9, -65.9
-     - +13.5, -15.7
+     - +11.0, -7.3
      - +0.06
      - 254
    * - 10
-     - -5.68
+     - -4.35
+     - +31.6, -34.0
      - +128.0, -149.4
-     - +33.4, -54.4
+     - +2.3, -17.6
      - -7.28
      - 204
 
-Seeds 7 and 10, whose thresholds lay beyond the earlier ±40 mV ramp, now
-give figures. The rising and falling thresholds at the mid tap lie 129 to
-331 mV apart, against 127 mV (VDD - 0.35 V) and 162 mV (VDD - 0.2 V) in
-edge_dc without mismatch, so mismatch widens the hysteresis at ss_cold. Note
-that the mid-tap swing also
-moves with mismatch, from 156 to 296 mVppd, so the gain from the pads to the
-mid tap varies by almost a factor of 2 between samples at ss_cold.
+The largest threshold at the mid tap over the ten seeds falls from
+174.2 mV (seed 7) to 68.3 mV (seed 3). Seed 3's thresholds both lie below
+zero (-14.7 and -68.3 mV), so mismatch now moves the slicer more than it
+widens its hysteresis. ``make offset-seeds CORNER=tt`` gives at most
+38.9 mV (seed 2) at the mid tap and at most 5.24 mV at the sampler
+(seed 10), against 6.03 mV before the repair.
+
+Note that the mid-tap swing moves with mismatch, from 157 to 296 mVppd at
+ss_cold, so the gain from the pads to the mid tap varies by almost a factor
+of 2 between samples. With seed 7's 157 mVppd half the swing is 78 mV,
+above its 46.7 mV.
 
 Timing against the gating latency
 ---------------------------------

@@ -397,9 +397,10 @@ Slicer thresholds beyond the least input at ss_cold
   ``d`` at tt. The fix leaves the inverters and loads as they were and
   biases a pfet head and an nfet foot of each keeper at the output of a
   self-biased inverter in the inverters' ratio, so the keeper's current
-  follows the inverters' near their trip point. A 1.6 µm head gave ±8 mV
-  at ss_cold but -85 mV at ff_cold, and a 38 µm head gives 21 mV of
-  hysteresis at ss_cold and -28 mV at ff_cold (edge_dc, VDD - 0.35 V). The
+  follows the inverters' near their trip point. A 1.6 µm head gave +1.9
+  and -8.3 mV at ss_cold but -85 mV at ff_cold (edge_dc at each corner's
+  own common mode), and the 38 µm head gives 21 mV of hysteresis at
+  ss_cold and -28 mV at ff_cold (edge_dc at VDD - 0.35 V). The
   ten seeds at ss_cold now reach at most 68.3 mV at the mid tap, and
   edge_tran moves by at most 13 ps (doc/la_edge.rst).
 

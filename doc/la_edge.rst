@@ -66,8 +66,8 @@ sit at ``vt``, the output of a self-biased inverter in the restoring
 inverters' ratio (1.28 and 0.42 µm). ``vt`` is the inverters' trip point, so
 the keeper's current follows theirs near the trip point over the corners. A
 keeper driven from rail to rail outgrew the inverters at ss_cold, where they
-conduct little at their trip point, and the hysteresis there reached 143 mV
-at the mid tap without mismatch (doc/failures.rst). The head sets the
+conduct little at their trip point, and the thresholds there lay 127 mV
+apart at the mid tap at VDD - 0.35 V without mismatch (doc/failures.rst). The head sets the
 keeper's strength at tt and the fast corners, where the load nodes sit above
 the trip point and the keeper holds the two thresholds together.
 

@@ -17,7 +17,7 @@ CTLE_CODE = 0  # flat, so the ramp's slope adds no peaking term to the threshold
 # RAMP TIMING
 # The operating point solves the offset loop at zero input, which is the state that a zero-mean
 # line leaves it in. Each ramp then starts from there with a 1 ns step and crosses the decision
-# within 20 ns, against a closed-loop time constant of 0.25 to 0.38 us, so the loop holds its
+# within 25 ns, against a closed-loop time constant of 0.25 to 0.38 us, so the loop holds its
 # correction while the threshold is found. A ramp slow against the loop would instead measure the
 # offset before the loop's correction, because the loop would follow the ramp. The drift that is
 # left has the opposite sign in the rising and falling ramps, and so do the chain delay and the
@@ -473,7 +473,8 @@ def main(argv=None):
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"offset failed: {error}", file=sys.stderr)
         return 1
-    figures["mismatch_seed"] = seed
+    if seed is not None:
+        figures["mismatch_seed"] = seed
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -422,3 +422,31 @@ def test_main_under_signoff_takes_its_header_once(tmp_path, monkeypatch, capsys,
     expected = 3 if signoff_seed else offset.OWN_SEED
     assert f".option seed={expected} " in seen["header"]
     assert f"mismatch_seed = {expected}" in capsys.readouterr().out
+
+
+def test_main_by_hand_without_mismatch_prints_no_seed(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    asked = {}
+
+    def fake_files(corner, folder, seed=None):
+        asked["seed"] = seed
+        return tmp_path / "header.spice", tmp_path / "cells", 1.8
+
+    monkeypatch.setattr(offset.spice, "bench_files", fake_files)
+    monkeypatch.setattr(offset, "run", lambda folder, header, netlist, vdd, fine: {"slicer_threshold_mv": 20.0})
+    assert offset.main(["--corner", "tt", "--nominal", "--dir", str(tmp_path)]) == 0
+    assert asked["seed"] is None
+    assert "mismatch_seed" not in capsys.readouterr().out
+    assert offset.main(["--corner", "tt", "--dir", str(tmp_path)]) == 0
+    assert asked["seed"] == offset.OWN_SEED
+
+
+def test_main_fails_when_a_ramp_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(offset.spice, "bench_files", lambda corner, folder, seed=None: ("h", "n", 1.8))
+
+    def failing(*args):
+        raise ValueError("the output never rises through 0.9 V after 6e-09 s, so its threshold lies beyond the ramp")
+
+    monkeypatch.setattr(offset, "run", failing)
+    assert offset.main(["--corner", "ss_cold", "--seed", "7", "--dir", str(tmp_path)]) == 1

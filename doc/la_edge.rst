@@ -675,8 +675,47 @@ about 20 µW. At ss_cold the smaller hysteresis brings gate_n 11 to 13 ps
 earlier, which moves φ about 0.008 UI earlier, and the gate pulse grows by
 at most 3.6 ps. edge_modes with the trip-level keeper gives the figures of
 the repaired cell in the table below to the digits shown at every corner,
-so pd still leaves no static path. The pulse bench and the lane were not
-rerun on this cell.
+so pd still leaves no static path.
+
+The pulse bench ran by hand at tt, ss_hot and ss_cold on both cells with
+``build/venv/bin/python -m lumir.pulse --corner <corner> --dir
+build/pulse/<corner>``, rx_osc extracted and the other cells schematic. It
+found the same DAC code on both (50, 115 and 112). The lane was not rerun
+on this cell.
+
+.. list-table:: Pulse bench before and after the trip-level keeper (schematic blocks, rx_osc extracted)
+   :header-rows: 1
+
+   * - Figure
+     - tt before, after
+     - ss_hot before, after
+     - ss_cold before, after
+   * - Isolated errors
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Gate pulse (UI)
+     - 0.4396 to 0.4545, 0.4397 to 0.4545
+     - 0.4745 to 0.4902, 0.4748 to 0.4906
+     - 0.4772 to 0.4944, 0.4784 to 0.4976
+   * - Latency (ps)
+     - 267.7 to 337.4, 267.2 to 337.0
+     - 392.2 to 431.2, 391.2 to 430.9
+     - 427.2 to 457.8, 422.1 to 462.1
+   * - Slicer delay (ps)
+     - 189.0, 188.5
+     - 231.6, 231.1
+     - 263.9, 261.2
+   * - Least ck high time (ps)
+     - 318.9, 318.7
+     - 212.1, 209.0
+     - 237.3, 213.2
+
+At tt and ss_hot the bench moves by at most 3 ps. At ss_cold the least ck
+high time falls by 24 ps to 213.2 ps and the longest gate pulse grows to
+0.4976 UI, 3.8 ps short of the lane's 0.50 UI row. The least ck high time
+stays above that of ss_hot, the corner that sets the BER row's miss
+(signoff/pending).
 
 We ran edge_modes, edge_dc, edge_tran and the pulse bench with the rx_edge
 before the power-down repair (as of 5c8129f) and again with the repaired

@@ -46,8 +46,8 @@ xkn2 dc dt kf2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xkf2 kf2 vt vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ foot at the trip level, so the pull-down keeps its share of the inverter at every corner
 
 * The keeper's head and foot are biased at the restoring inverters' trip point from a replica.
-* A keeper driven rail to rail outgrows the inverters near their trip point at ss_cold, which
-* widened the hysteresis there to about 140 mV at the mid tap.
+* A keeper driven from rail to rail outgrows the inverters near their trip point at ss_cold and
+* puts the slicer's thresholds more than 120 mV apart at the mid tap there.
 xkh1 kh1 vt vdd vdd sky130_fd_pr__pfet_01v8 w=38 l=0.15 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ head at the trip level, wide because it sets the keeper's strength at tt and ff
 xkh2 kh2 vt vdd vdd sky130_fd_pr__pfet_01v8 w=38 l=0.15 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ head at the trip level, wide because it sets the keeper's strength at tt and ff
 

@@ -606,8 +606,9 @@ The table is from the present cell with the command under Benches and
 ``--cells rx_edge``. The slicer keeps some hysteresis at the mid tap,
 because the keeper holds the last decision. At the nominal common mode
 (VDD - 0.35 V) the thresholds lie 35 mV apart at tt, 60 mV at ss_hot and
-21 mV at ss_cold, where the keeper driven from rail to rail gave 45 mV,
-74 mV and 127 mV. At the fast corners the load nodes sit higher (1.105 V at
+21 mV at ss_cold, where the keeper driven from rail to rail gave 45 mV and
+127 mV at tt and ss_cold (runs on a copy of 3745d3c's cell) and 74 mV at
+ss_hot (before the power-down repair). At the fast corners the load nodes sit higher (1.105 V at
 ff_cold against 0.825 V at ss_cold) and the slicer switches where one node
 crosses the inverters' trip point rather than where the pair balances, so
 at ff_cold both thresholds lie at -22 to -43 mV with about 1 mV between

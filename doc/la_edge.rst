@@ -910,9 +910,11 @@ used as it is. By hand, ``--seed N`` runs sample N, no seed runs seed 11 and
 
   build/venv/bin/python -m lumir.offset --corner <corner> --seed 11 --dir build/offset/<corner>
 
-The project row ``slicer_threshold_mv`` holds the figure to 110 mV at every
-corner, half of the least mid-tap swing at 62 mVppd over the five corners in
-the table below (221.1 mVppd at ss_cold). The table comes from the command
+The project row ``slicer_threshold_mv`` holds the figure to 109 mV at every
+corner, half of the least mid-tap swing at 62 mVppd over the five corners on
+the repaired offset loop (218.5 mVppd at ff_cold, second table below). The
+first table was made on 3745d3c's rx_ctle and rx_la, where the least swing
+was 221.1 mVppd at ss_cold. The table comes from the command
 above with seed 11 (schematic). The rows before the repair are 3745d3c's
 rx_edge with this bench, and the rows after it the present cell. At its
 nominal points signoff runs the coarse ramps alone, because only this row
@@ -941,7 +943,7 @@ by hand).
      - +52.5, -48.1
      - +0.1, -11.5
      - +12.6, -15.7
-   * - ``slicer_threshold_mv`` before, after (at most 110)
+   * - ``slicer_threshold_mv`` before, after
      - 51.9, 30.1
      - 60.5, 41.5
      - 141.8, 52.5
@@ -959,6 +961,28 @@ by hand).
      - 221.1
      - 223.7
      - 237.3
+
+.. list-table:: ``signoff sim signoff/lumir.toml offset --corner <corner> --samples 0`` on 454ca46, the repaired rx_edge with the repaired rx_ctle and rx_la (schematic, seed 11)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - ``slicer_threshold_mv`` (at most 109)
+     - 29.2
+     - 40.0
+     - 50.9
+     - 11.7
+     - 14.5
+   * - Mid-tap swing at 62 mVppd (mVppd)
+     - 245.7
+     - 255.5
+     - 226.1
+     - 218.5
+     - 231.8
 
 Before the repair the row failed at ss_cold, where the sampler decided
 within 0.4 mV of zero and the slicer needed 141.8 mV at the mid tap

@@ -1,13 +1,15 @@
 """Transistor lane: PRBS7 from the bench transmitter through a channel to the demux."""
 
 import argparse
+import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from lumir import measure, prbs, spice, transmitter
+from lumir import flow, measure, prbs, spice, transmitter
 from lumir.model import bench as model_bench
 from lumir.model import link
 
@@ -17,6 +19,7 @@ BIT_RATE = 1 / UI
 PRBS_SEED = 0x5A
 LEAD_IN = 4e-9  # differential zero before the first bit
 DEMUX_LATENCY_BITS = 12  # sampler, shift register and word load, counted generously
+TAIL_BITS = 20  # after the compared words: the long channel's 15.2 UI and a word of clk4 phase
 BLOCKS = ["bias", "ctle", "la", "edge", "osc", "smp", "dmx"]
 PREAMBLE_MEAN_LIMIT = 2e-3
 # The ring's period and forced release lengthen with the largest step. Against 20 ps, 25 ps moves
@@ -34,6 +37,15 @@ SOLVER_LINES = {
     "sparse": [".options sparse"],
 }
 NO_DRIFT = "no drift run: the trained slice parameters carry no drift figure (drift_per_kelvin null)"
+
+# GEARBOX CAPTURE
+# Synthesis maps every bit of gearbox.buffer, which has an asynchronous clear, to dfrtp_1. Its setup
+# is read at the table's least transitions, where the clock's edge gives the largest figure. A data
+# edge of 0.1 ns would add about 40 ps at the slow corner.
+GEARBOX_FLOP = "sky130_fd_sc_hd__dfrtp_1"
+GEARBOX_PIN = "D"
+GEARBOX_CLOCK = "CLK"
+TIME_UNITS = {"1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1ns": 1e-9}
 
 PROBES = {
     "tx": "v(txp,txn)",
@@ -54,6 +66,90 @@ PROBES.update({f"i_{block}": f"i(v{block})" for block in BLOCKS})
 
 class LaneError(RuntimeError):
     pass
+
+
+def _group(text, kind, name=None, start=0, stop=None):
+    """Body of the first Liberty group kind(name) { ... } in text[start:stop], with its end. No name takes any."""
+    stop = len(text) if stop is None else stop
+    label = r"[^)]*" if name is None else rf'\s*"?{re.escape(name)}"?\s*'
+    match = re.compile(rf"\b{kind}\s*\({label}\)\s*\{{").search(text, start, stop)
+    if match is None:
+        return None, stop
+    depth = 1
+    for brace in re.compile(r"[{}]").finditer(text, match.end(), stop):
+        depth += 1 if brace.group() == "{" else -1
+        if depth == 0:
+            return text[match.end():brace.start()], brace.end()
+    raise LaneError(f"the Liberty group {kind}({name}) is not closed")
+
+
+def _attribute(body, name):
+    match = re.search(rf'\b{name}\s*:\s*"?([^";\s]+)"?\s*;', body)
+    return None if match is None else match.group(1)
+
+
+def _numbers(body, name):
+    match = re.search(rf"\b{name}\s*\(((?:\s*\"[^\"]*\"\s*,?\s*\\?\s*)+)\)\s*;", body)
+    if match is None:
+        raise LaneError(f"the setup table has no {name}")
+    rows = []
+    for row in re.findall(r'"([^"]*)"', match.group(1)):
+        try:
+            rows.append([float(value) for value in row.split(",")])
+        except ValueError:
+            raise LaneError(f"the setup table's {name} is not numeric: {row!r}") from None
+    if not rows or not all(math.isfinite(value) for row in rows for value in row):
+        raise LaneError(f"the setup table's {name} is empty or not finite")
+    return rows
+
+
+def liberty_setup(path, cell, pin, clock):
+    """Setup time of pin to the rising edge of clock in seconds, the larger of rise and fall at the least transitions."""
+    path = Path(path)
+    if not path.is_file():
+        raise LaneError(f"no Liberty at {path}")
+    text = path.read_text(errors="replace")
+    unit = _attribute(text[:20000], "time_unit")
+    if unit not in TIME_UNITS:
+        raise LaneError(f"{path.name} has no time unit that the lane reads ({unit})")
+
+    body, _ = _group(text, "cell", cell)
+    if body is None:
+        raise LaneError(f"{path.name} has no cell {cell}")
+    pin_body, _ = _group(body, "pin", pin)
+    if pin_body is None:
+        raise LaneError(f"{cell} in {path.name} has no pin {pin}")
+
+    setups = []
+    position = 0
+    while True:
+        timing, position = _group(pin_body, "timing", start=position)
+        if timing is None:
+            break
+        if _attribute(timing, "timing_type") != "setup_rising" or _attribute(timing, "related_pin") != clock:
+            continue
+        for kind in ("rise_constraint", "fall_constraint"):
+            table, _ = _group(timing, kind)
+            if table is None:
+                raise LaneError(f"the setup of {cell}/{pin} has no {kind}")
+            first = _numbers(table, "index_1")[0]
+            second = _numbers(table, "index_2")[0]
+            values = _numbers(table, "values")
+            if len(values) != len(first) or any(len(row) != len(second) for row in values):
+                raise LaneError(f"the {kind} of {cell}/{pin} is not {len(first)} by {len(second)}")
+            setups.append(values[first.index(min(first))][second.index(min(second))])
+    if len(setups) != 2:
+        raise LaneError(f"{cell}/{pin} in {path.name} has {len(setups) // 2} setup_rising arcs to {clock}, not one")
+    return max(setups) * TIME_UNITS[unit]
+
+
+def gearbox_setup(environ=None):
+    """Setup of the gearbox's input flop from the flow's slow Liberty."""
+    environ = os.environ if environ is None else environ
+    pdk = environ.get("PDK_ROOT")
+    if not pdk:
+        raise LaneError("PDK_ROOT is not set")
+    return liberty_setup(Path(pdk) / flow.LIBRARY / flow.LIBERTY[0], GEARBOX_FLOP, GEARBOX_PIN, GEARBOX_CLOCK)
 
 
 def preamble_bits(count):
@@ -116,12 +212,23 @@ def deck(channel, header, netlist, vdd, dac_code, ctle_code, bits, tstop, solver
     lines += [
         "",
         ".control",
+        "save " + " ".join(saved_vectors()),
         f"tran 50p {tstop:.4g} 0 {MAX_STEP_PS}p",
         "wrdata lane.dat " + " ".join(PROBES.values()),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def saved_vectors():
+    """Nodes and source currents behind PROBES. ngspice would otherwise keep every vector, about 1 GB at tt."""
+    vectors = []
+    for expression in PROBES.values():
+        kind, names = re.fullmatch(r"([vi])\(([^)]*)\)", expression).groups()
+        for name in names.split(","):
+            vectors.append(f"{name.strip()}#branch" if kind == "i" else name.strip())
+    return list(dict.fromkeys(vectors))
 
 
 def preamble_start(time, wave):
@@ -140,8 +247,8 @@ def pad_delay(time, waves):
     return preamble_start(time, waves["pad"]) - preamble_start(time, waves["tx"])
 
 
-def measure_lane(time, waves, vdd, preamble, compared_from, tstop, reference):
-    """Every figure of the lane from its waveforms."""
+def measure_lane(time, waves, vdd, preamble, stop):
+    """Every figure of the lane from its waveforms but the words."""
     figures = {}
 
     # the pad and the launch point see the preamble one channel delay apart
@@ -156,37 +263,60 @@ def measure_lane(time, waves, vdd, preamble, compared_from, tstop, reference):
     figures["nyquist_pad_mvpp"] = 1e3 * measure.peak_to_peak(time, waves["pad"], pad_stop - 8 * UI, pad_stop)
 
     data_start = pad_stop + DEMUX_LATENCY_BITS * UI / 2
-    eye = measure.eye(time, waves["smp"], UI, data_start, tstop)
+    eye = measure.eye(time, waves["smp"], UI, data_start, stop)
     figures["eye_height_mv"] = 1e3 * eye.height
     figures["eye_width_ui"] = eye.width_ui
 
-    phases = measure.sampling_phase(time, waves["smp"], time, waves["ck"], UI, data_start, tstop, vdd / 2)
+    phases = measure.sampling_phase(time, waves["smp"], time, waves["ck"], UI, data_start, stop, vdd / 2)
     figures["sampling_phase_min_ui"] = float(np.min(phases))
     figures["sampling_phase_mean_ui"] = float(np.mean(phases))
     figures["sampling_phase_max_ui"] = float(np.max(phases))
-    figures["ring_period_ui"] = measure.ring_period(time, waves["smp"], time, waves["ck"], UI, data_start, tstop,
+    figures["ring_period_ui"] = measure.ring_period(time, waves["smp"], time, waves["ck"], UI, data_start, stop,
                                                     vdd / 2)
-    gate = measure.pulse_widths(time, waves["gate_n"], vdd / 2, -1, data_start, tstop) / UI
+    gate = measure.pulse_widths(time, waves["gate_n"], vdd / 2, -1, data_start, stop) / UI
     figures["gate_pulse_min_ui"] = float(np.min(gate))
     figures["gate_pulse_max_ui"] = float(np.max(gate))
     data, latency = measure.first_bit_timing(time, waves["mid"], waves["smp"], waves["ck"], vdd / 2, UI,
-                                             data_start, tstop - UI)
+                                             data_start, stop - UI)
     figures["data_delay_ps"] = 1e12 * float(np.mean(data))
     figures["latency_ps"] = 1e12 * float(np.mean(latency))
-    figures["slicer_pulse_min_ui"] = measure.narrowest_pulse(time, waves["d"], vdd / 2, UI, data_start, tstop)[0]
+    figures["slicer_pulse_min_ui"] = measure.narrowest_pulse(time, waves["d"], vdd / 2, UI, data_start, stop)[0]
 
     currents = {block: -waves[f"i_{block}"] for block in BLOCKS}
-    energy = measure.energy_per_bit(time, currents, vdd, BIT_RATE, data_start, tstop)
+    energy = measure.energy_per_bit(time, currents, vdd, BIT_RATE, data_start, stop)
     for block in BLOCKS:
         figures[f"energy_{block}_pj_per_bit"] = energy[block]
     figures["energy_pj_per_bit"] = energy["total"]
 
-    times = measure.word_sample_times(time, waves["clk4"], vdd / 2, compared_from, tstop)
-    received = measure.sample_bits(time, [waves[f"q{i}"] for i in range(4)], times, vdd / 2)
+    return figures
+
+
+def measure_words(time, waves, vdd, compared_from, words, setup, reference):
+    """Words read where the gearbox captures them, and q's change against the clk4 fall that launches it.
+
+    Returns the figures and the last capture edge.
+    """
+    figures = {}
+    q_list = [waves[f"q{i}"] for i in range(4)]
+    captures = measure.word_capture_times(time, waves["clk4"], vdd / 2, compared_from, time[-1], setup)[:words]
+    received = measure.sample_bits(time, q_list, captures, vdd / 2)
     errors, compared, _ = measure.compare_bits(received, reference)
     figures["bit_errors"] = errors
     figures["bits_compared"] = compared
-    return figures
+
+    # q leads or trails its clk4 fall, so the changes are timed from half a word ahead of the
+    # first compared word's fall up to its last capture edge
+    last_edge = captures[-1] + setup
+    falling = measure.crossings(time, waves["clk4"], vdd / 2, -1)
+    ahead = falling[falling < captures[0]]
+    if not ahead.size:
+        raise LaneError("the first compared word has no clk4 fall before its capture")
+    changes = measure.word_changes(time, q_list, waves["clk4"], vdd / 2, ahead[-1] - 2 * UI, last_edge)
+    figures["word_skew_ns"] = 1e9 * float(np.max(np.abs(changes)))
+    figures["word_change_min_ns"] = 1e9 * float(np.min(changes))
+    figures["word_change_max_ns"] = 1e9 * float(np.max(changes))
+    figures["gearbox_setup_ns"] = 1e9 * setup
+    return figures, last_edge
 
 
 def run(channel, corner, folder, header, netlist, vdd, preamble=48, bits=254, ctle_code=None,
@@ -213,9 +343,10 @@ def run(channel, corner, folder, header, netlist, vdd, preamble=48, bits=254, ct
     figures["ctle_code"] = ctle_code
 
     # PATTERN
+    setup = gearbox_setup()
+    words = math.ceil(bits / 4)
     reference = prbs.prbs7(PRBS_SEED)
-    tail = 2 * DEMUX_LATENCY_BITS + 16
-    payload = [reference[i % 127] for i in range(bits + tail)]
+    payload = [reference[i % 127] for i in range(DEMUX_LATENCY_BITS + 4 * words + TAIL_BITS)]
     pattern = preamble_bits(preamble) + payload
     tstop = LEAD_IN + len(pattern) * UI
 
@@ -234,8 +365,9 @@ def run(channel, corner, folder, header, netlist, vdd, preamble=48, bits=254, ct
 
     # the first compared word starts well after the preamble has passed the demux
     compared_from = LEAD_IN + pad_delay(time, waves) + (preamble + DEMUX_LATENCY_BITS) * UI
-    compared_to = compared_from + (bits + 8) * UI
-    figures.update(measure_lane(time, waves, vdd, preamble, compared_from, min(compared_to, tstop), reference))
+    word_figures, compared_to = measure_words(time, waves, vdd, compared_from, words, setup, reference)
+    figures.update(measure_lane(time, waves, vdd, preamble, compared_to))
+    figures.update(word_figures)
     if link_parameters is not None:
         figures.update(model_agreement(link_parameters, ctle_code, figures))
     return figures

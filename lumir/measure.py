@@ -216,10 +216,38 @@ def narrowest_pulse(t, v, level, ui, start, stop):
 
 # WORDS AND BITS
 
-def word_sample_times(t, clk, level, start, stop):
-    """Midpoints between successive rising clk crossings in the window."""
-    rising = _crossings_in(t, clk, level, +1, start, stop, need=2)
-    return 0.5 * (rising[:-1] + rising[1:])
+def word_capture_times(t, clk, level, start, stop, setup):
+    """Each rising clk crossing in the window less the setup time of the flop that captures the word."""
+    setup = _number(setup, "setup time")
+    if setup < 0:
+        raise ValueError(f"setup time must not be negative, not {setup:g} s")
+    rising = _crossings_in(t, clk, level, +1, start, stop, need=1)
+    return rising - setup
+
+
+def word_changes(t, q_list, clk, level, start, stop):
+    """Every change of every q in the window less the nearest clk fall, signed, in time order."""
+    if q_list is None or len(q_list) == 0:
+        raise ValueError("no outputs to time")
+    falling = crossings(t, clk, level, -1)
+    if falling.size == 0:
+        raise ValueError("the clock never falls")
+
+    offsets = []
+    for q in q_list:
+        changes = _crossings_in(t, q, level, 0, start, stop, need=1)
+        index = np.searchsorted(falling, changes)
+        before = falling[np.clip(index - 1, 0, falling.size - 1)]
+        after = falling[np.clip(index, 0, falling.size - 1)]
+        nearest = np.where(np.abs(changes - before) <= np.abs(after - changes), before, after)
+        offsets.append(np.column_stack((changes, changes - nearest)))
+    ordered = np.concatenate(offsets)
+    return ordered[np.argsort(ordered[:, 0]), 1]
+
+
+def word_skew(t, q_list, clk, level, start, stop):
+    """Largest magnitude of a change of any q in the window against the nearest clk fall."""
+    return float(np.max(np.abs(word_changes(t, q_list, clk, level, start, stop))))
 
 
 def sample_bits(t, q_list, times, level):

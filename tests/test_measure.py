@@ -309,18 +309,61 @@ def test_first_bit_timing(late_first):
 
 # WORDS AND BITS
 
-def test_word_sample_times():
-    rising = (np.arange(6) * 4 + 1) * UI
+def word_clock(rising, high, end):
+    """Square wave with a 0.1 UI ramp centred on each edge, high for high after each rising edge."""
     times, values = [0.0], [0.0]
     for edge in rising:
-        times += [edge - 0.05 * UI, edge + 0.05 * UI, edge + 0.95 * UI, edge + 1.05 * UI]
+        times += [edge - 0.05 * UI, edge + 0.05 * UI, edge + high - 0.05 * UI, edge + high + 0.05 * UI]
         values += [0.0, 1.8, 1.8, 0.0]
-    times.append(24 * UI)
+    times.append(end)
     values.append(0.0)
-    t, clk = sampled((np.array(times), np.array(values)), seed=7)
+    return np.array(times), np.array(values)
 
-    found = measure.word_sample_times(t, clk, 0.9, 0.5 * UI, 18 * UI)
-    assert np.allclose(found, rising[:4] + 2 * UI, rtol=0, atol=1e-15)
+
+def test_word_capture_times_lead_the_rising_edges_by_the_setup():
+    rising = (np.arange(6) * 4 + 1) * UI
+    t, clk = sampled(word_clock(rising, 2 * UI, 24 * UI), seed=7)
+    found = measure.word_capture_times(t, clk, 0.9, 0.5 * UI, 18 * UI, 0.3e-9)
+    assert np.allclose(found, rising[:5] - 0.3e-9, rtol=0, atol=1e-15)
+
+
+def step_outputs(t, changes):
+    """One output for each list of change times, starting low and toggling at each."""
+    outputs = []
+    for times in changes:
+        level = np.zeros(t.size)
+        for change in times:
+            level = np.where(t >= change, 1.8 - level, level)
+        outputs.append(np.convolve(level, np.ones(5) / 5, mode="same"))
+    return outputs
+
+
+def test_word_changes_are_signed_against_the_nearest_fall():
+    rising = (np.arange(8) * 4 + 1) * UI
+    falls = rising + 2 * UI
+    t = np.linspace(0, 34 * UI, 68001)
+    clk = np.interp(t, *word_clock(rising, 2 * UI, 34 * UI))
+    early = falls[1:6] - 0.25e-9
+    late = falls[2:4] + 0.4e-9
+    q_list = step_outputs(t, [early, late])
+
+    changes = measure.word_changes(t, q_list, clk, 0.9, falls[1] - UI, falls[6] - UI)
+    assert changes.size == 7
+    assert np.sort(changes) == pytest.approx([-0.25e-9] * 5 + [0.4e-9] * 2, abs=2e-12)
+    assert measure.word_skew(t, q_list, clk, 0.9, falls[1] - UI, falls[6] - UI) == pytest.approx(0.4e-9, abs=2e-12)
+    assert measure.word_skew(t, q_list[::-1], clk, 0.9, falls[1] - UI, falls[6] - UI) == pytest.approx(0.4e-9,
+                                                                                                       abs=2e-12)
+
+
+def test_word_skew_takes_a_leading_change_in_magnitude():
+    rising = (np.arange(8) * 4 + 1) * UI
+    falls = rising + 2 * UI
+    t = np.linspace(0, 34 * UI, 68001)
+    clk = np.interp(t, *word_clock(rising, 2 * UI, 34 * UI))
+    q_list = step_outputs(t, [falls[1:6] - 0.6e-9, falls[1:6] + 0.2e-9])
+    for order in (q_list, q_list[::-1]):
+        assert measure.word_skew(t, order, clk, 0.9, falls[1] - UI, falls[6] - UI) == pytest.approx(0.6e-9,
+                                                                                                    abs=2e-12)
 
 
 def test_sample_bits_in_output_order():
@@ -430,8 +473,18 @@ GARBLED = {
     "timing no ck after": lambda: measure.first_bit_timing(T, V, V, FLAT, 0.9, UI, 0, 10 * UI),
     "timing zero UI": lambda: measure.first_bit_timing(T, V, V, V, 0, 0, 0, 10 * UI),
     "timing lengths": lambda: measure.first_bit_timing(T, V, V[:-1], V, 0, UI, 0, 10 * UI),
-    "words one edge": lambda: measure.word_sample_times(T, V, 0, 0, 2.5 * UI),
-    "words NaN": lambda: measure.word_sample_times(T, NAN, 0, 0, 10 * UI),
+    "words no edge": lambda: measure.word_capture_times(T, V, 0, 0, 0.4 * UI, 0.3e-9),
+    "words NaN": lambda: measure.word_capture_times(T, NAN, 0, 0, 10 * UI, 0.3e-9),
+    "words negative setup": lambda: measure.word_capture_times(T, V, 0, 0, 10 * UI, -0.3e-9),
+    "words NaN setup": lambda: measure.word_capture_times(T, V, 0, 0, 10 * UI, np.nan),
+    "changes no outputs": lambda: measure.word_changes(T, [], V, 0, 0, 10 * UI),
+    "changes missing outputs": lambda: measure.word_changes(T, None, V, 0, 0, 10 * UI),
+    "changes flat output": lambda: measure.word_changes(T, [V, FLAT], V, 0, 0, 10 * UI),
+    "changes clock never falls": lambda: measure.word_changes(T, [V], FLAT, 0, 0, 10 * UI),
+    "changes NaN clock": lambda: measure.word_changes(T, [V], NAN, 0, 0, 10 * UI),
+    "changes lengths": lambda: measure.word_changes(T, [V[:-1]], V, 0, 0, 10 * UI),
+    "changes window outside": lambda: measure.word_changes(T, [V], V, 0, 0, 20 * UI),
+    "skew NaN output": lambda: measure.word_skew(T, [NAN], V, 0, 0, 10 * UI),
     "bits no outputs": lambda: measure.sample_bits(T, [], [UI], 0),
     "bits missing outputs": lambda: measure.sample_bits(T, None, [UI], 0),
     "bits no times": lambda: measure.sample_bits(T, [V], [], 0),

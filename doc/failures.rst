@@ -906,3 +906,15 @@ Idle window before the tracking ring settled
   where tt and ss_hot were steady within 0.2% from the first. The bench now
   reads the first three cycles after 10 ns whose periods agree within 1%,
   with one cycle to spare, in the same run time.
+
+Words read on clk4's fall
+  The lane read each word at the midpoint between clk4's rising edges,
+  which is clk4's fall, while the gearbox captures it on clk4's rise. q
+  changes 0.25 to 0.36 ns ahead of that fall at tt and ss_hot, so a ck
+  cycle shortened by a forced release could move the midpoint across the
+  change. A lane at ss_hot with the edge that ends each run of 7 moved
+  0.31 UI early shortened a ck period to 0.635 UI, and the midpoints read
+  one error in 256 bits where the gearbox's capture edges read none. The
+  lane now reads each word at clk4's rise less the setup of dfrtp_1 from the
+  flow's slow Liberty, and prints the skew of q against clk4's fall, which
+  the row word_skew_ns holds to the flow's 0.5 ns.

@@ -143,6 +143,164 @@ left, and the fast corners have both the shortest P and the largest
 rounding (+0.23 and +0.28%). We have not split the rest of the spread into
 its causes.
 
+Words at the gearbox
+--------------------
+
+The demux loads q on the ck edge that takes clk4 low, and the gearbox takes
+each word into gearbox.buffer on clk4's next rise, half a word later.
+Synthesis maps every bit of gearbox.buffer, which has an asynchronous clear,
+to sky130_fd_sc_hd__dfrtp_1. The lane reads each word at clk4's rising edge
+less that flop's setup time to CLK, which it reads at run time from the
+flow's slow Liberty (ss, 100 °C, 1.60 V). It takes the larger of the rise
+and fall constraints at the table's least transitions (10 ps on CLK and on
+D), which is 0.268 ns. The least clock transition gives the largest setup,
+and a data edge of 0.1 ns would add about 40 ps. The lane fails when the
+kit, the file, the cell or its setup arc is missing.
+
+Earlier the lane read q at the midpoint between clk4's rising edges. That
+point is clk4's fall, and q changes within a few hundred picoseconds of it,
+so a ck cycle shortened by a forced release could move the midpoint across
+the change and count an error that the gearbox would not see. The
+comparison now takes the first 64 words after the preamble and the demux
+latency, which is the least whole number of words for the 254 bits that the
+rows ask, so bits_compared is 256 at every corner.
+
+The lane also prints word_skew_ns, the largest magnitude of any change of q0
+to q3 less the nearest clk4 fall, taken over the compared words from half a
+word ahead of the first one's fall to the last capture edge. The flow's
+constraints give q an input delay of 0.5 ns either way about clk4's fall
+(Training and tracking logic, Constraints), and the row word_skew_ns holds the lane to that budget at
+every corner. q changes ahead of clk4's fall at both corners run so far,
+which is why the figure is taken against the nearest fall and not the one
+before the change. Measured against the fall before it, every change would
+read about 6.1 ns.
+
+.. list-table:: Words at the gearbox, long channel, trained codes, bench lane on 3f25f2c (schematic blocks, rx_osc extracted)
+   :header-rows: 1
+
+   * - Corner
+     - DAC, CTLE code
+     - Bit errors
+     - q's change less the nearest clk4 fall (ns)
+     - word_skew_ns
+   * - tt
+     - 50, 4
+     - 0 in 256
+     - -0.276 to -0.245
+     - 0.276
+   * - ss_hot
+     - 115, 4
+     - 0 in 256
+     - -0.356 to -0.324
+     - 0.356
+
+The runs were made with ``signoff sim signoff/lumir.toml lane --corner tt``
+and ``--corner ss_hot``. φ was 0.4515 to 0.4724 UI at tt and 0.4962 to
+0.5226 UI at ss_hot in the same runs.
+
+We ran the lane at ss_hot with codes 115 and 4 set by hand and the bench
+transmitter's edge that ends each run of 7 moved 0.31 UI early, from a
+scratch script around ``lumir.lane`` on 3f25f2c. The shortest ck period in
+the compared words fell to 0.635 UI, and the midpoint came up to 0.375 ns
+ahead of clk4's fall, where q changes 0.324 to 0.363 ns ahead of it. Read from the same ``lane.dat``, the midpoints give one error
+in 256 bits, and the capture edges less the setup give none.
+
+The row was checked once against a q that is late but still read right. A
+scratch copy of 3f25f2c with 1 pF in place of each 4 fF route on q0 to q3
+in rx_demux gives, under ``signoff sim`` at tt, q's change 1.33 to 2.43 ns
+after clk4's fall, so word_skew_ns reads 2.43 ns and misses its row while
+the lane still counts no error in 256 bits.
+
+Lane length and saved vectors
+-----------------------------
+
+The lane's transient runs at its 25 ps ceiling for nearly every step, so its
+cost follows the simulated time. The pattern used to carry 40 bits after
+the 254 and compared every word in a window of 262 UI (65 words). It now
+ends 20 bits after the 64 compared words, which covers the long channel's
+delay of 15.2 UI and up to a word of clk4 phase ahead of the first capture
+edge, and the pattern shrinks from 342 to 336 bits. The eye, φ, P, L,
+t_data and energy are read up to the last capture edge. The deck also saves
+only the 23 vectors behind the probes, where ngspice kept every vector of
+the slice before.
+
+.. list-table:: Lane before (3745d3c) and after (3f25f2c), ``signoff sim signoff/lumir.toml lane`` (schematic blocks, rx_osc extracted)
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss_hot before
+     - ss_hot after
+   * - Simulated time (ns)
+     - 551.2
+     - 541.6
+     - 551.2
+     - 541.6
+   * - Time points
+     - 23504
+     - 23079
+     - 23413
+     - 22993
+   * - Largest resident memory (MB)
+     - 955
+     - 582
+     - 953
+     - 581
+   * - CPU printed by the lane (s)
+     - 282
+     - 294
+     - 357
+     - 276
+   * - Bits compared, errors
+     - 260, 0
+     - 256, 0
+     - 260, 0
+     - 256, 0
+   * - Eye height (mV)
+     - 1418.84
+     - 1418.78
+     - 1622.34
+     - 1622.04
+   * - φ, mean (UI)
+     - 0.461589
+     - 0.461574
+     - 0.508882
+     - 0.508815
+   * - Ring period (UI)
+     - 1.00194
+     - 1.00195
+     - 1.00416
+     - 1.00413
+   * - L, mean (ps)
+     - 291.28
+     - 291.36
+     - 423.89
+     - 423.78
+   * - Energy (pJ/bit)
+     - 22.454
+     - 22.452
+     - 19.991
+     - 19.991
+
+Every other figure that the lane prints, the least and greatest φ and the
+model's agreement among them, came out the same to six digits. The time
+points fall by 1.8% at both corners. The CPU times moved by -23% to +4%
+with the load that other runs put on the shared machine, so they do not
+resolve a change of that size.
+
+We also looked for work that the lane does not use and found little:
+
+- Every block run and fit before the training feeds it (the ring table,
+  the BER table with the noise, offset and gating runs) or the model's
+  agreement rows, and the drift run is already left out.
+- Every probe is read.
+- reltol of 2e-3 took 4% off the Newton iterations over the first 120 ns
+  at tt (24823 against 23751 for a scratch copy of the deck), too little to
+  trade for the ring's accuracy.
+- The 48-bit preamble stays, because the runs that show it leaves no
+  start-up transient (Stretch, preamble and a fast ring) were made with it.
+
 Time step
 ---------
 

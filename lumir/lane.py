@@ -311,8 +311,9 @@ def measure_words(time, waves, vdd, compared_from, words, setup, reference):
     ahead = falling[falling < captures[0]]
     if not ahead.size:
         raise LaneError("the first compared word has no clk4 fall before its capture")
-    changes = measure.word_changes(time, q_list, waves["clk4"], vdd / 2, ahead[-1] - 2 * UI, last_edge)
-    figures["word_skew_ns"] = 1e9 * float(np.max(np.abs(changes)))
+    window = (time, q_list, waves["clk4"], vdd / 2, ahead[-1] - 2 * UI, last_edge)
+    changes = measure.word_changes(*window)
+    figures["word_skew_ns"] = 1e9 * measure.word_skew(*window)
     figures["word_change_min_ns"] = 1e9 * float(np.min(changes))
     figures["word_change_max_ns"] = 1e9 * float(np.max(changes))
     figures["gearbox_setup_ns"] = 1e9 * setup

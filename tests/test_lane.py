@@ -237,3 +237,16 @@ def test_a_word_that_changes_in_the_setup_window_or_after_the_edge_reads_wrong(l
     figures, _ = read_words(t, waves, rising)
     word, previous = REFERENCE[80:84], REFERENCE[76:80]
     assert figures["bit_errors"] == sum(a != b for a, b in zip(word, previous)) > 0
+
+
+@pytest.mark.parametrize("spoil", ["flat q2", "flat clk4", "NaN in q0"])
+def test_words_from_a_garbled_run_fail(spoil):
+    t, waves, rising, _ = gearbox_waves()
+    if spoil == "flat q2":
+        waves["q2"] = np.full(t.size, 1.8)
+    elif spoil == "flat clk4":
+        waves["clk4"] = np.zeros(t.size)
+    else:
+        waves["q0"][1000] = np.nan
+    with pytest.raises((ValueError, lane.LaneError)):
+        read_words(t, waves, rising)

@@ -28,6 +28,9 @@ PREAMBLE_MEAN_LIMIT = 2e-3
 # first step, and it failed at 1.8 ps at ff_cold.
 MAX_STEP_PS = 25
 MEAN_SKIP_BITS = 8
+# Against 48 bits, 24 gave every figure within 0.0002 UI and 0.3 mV at tt and ss_hot with 7% fewer
+# time points. The source holds differential zero before it, so the preamble stores no swing.
+PREAMBLE_BITS = 24
 # KLU takes half the CPU time of Sparse here. With the deck's rshunt and gmin alone it stopped on
 # a pad's ESD diode at 2 to 19 ns at tt, as it did with gear, pivrel 1e-2, reltol 5e-4 or trtol 3
 # added. An abstol of 100 pA, against currents of tens of uA in the slice, lets it through. A
@@ -320,7 +323,7 @@ def measure_words(time, waves, vdd, compared_from, words, setup, reference):
     return figures, last_edge
 
 
-def run(channel, corner, folder, header, netlist, vdd, preamble=48, bits=254, ctle_code=None,
+def run(channel, corner, folder, header, netlist, vdd, preamble=PREAMBLE_BITS, bits=254, ctle_code=None,
         dac_code=None, dac_step=0):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -396,7 +399,7 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--channel", default="long", choices=["long", "short"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--preamble", type=int, default=48)
+    parser.add_argument("--preamble", type=int, default=PREAMBLE_BITS)
     parser.add_argument("--bits", type=int, default=254)
     parser.add_argument("--ctle-code", type=int, help="CTLE code by hand, with --dac-code")
     parser.add_argument("--dac-code", type=int, help="DAC code by hand, with --ctle-code")

@@ -175,7 +175,7 @@ which is why the figure is taken against the nearest fall and not the one
 before the change. Measured against the fall before it, every change would
 read about 6.1 ns.
 
-.. list-table:: Words at the gearbox, long channel, trained codes, bench lane on 3f25f2c (schematic blocks, rx_osc extracted)
+.. list-table:: Words at the gearbox, long channel, trained codes, bench lane on 4557b85 (schematic blocks, rx_osc extracted)
    :header-rows: 1
 
    * - Corner
@@ -191,12 +191,13 @@ read about 6.1 ns.
    * - ss_hot
      - 115, 4
      - 0 in 256
-     - -0.356 to -0.324
+     - -0.356 to -0.323
      - 0.356
 
 The runs were made with ``signoff sim signoff/lumir.toml lane --corner tt``
 and ``--corner ss_hot``. φ was 0.4515 to 0.4724 UI at tt and 0.4962 to
-0.5226 UI at ss_hot in the same runs.
+0.5226 UI at ss_hot in the same runs, and 3f25f2c with its 48-bit preamble
+gave the same skew within 0.001 ns.
 
 We ran the lane at ss_hot with codes 115 and 4 set by hand and the bench
 transmitter's edge that ends each run of 7 moved 0.31 UI early, from a
@@ -211,83 +212,133 @@ in rx_demux gives, under ``signoff sim`` at tt, q's change 1.33 to 2.43 ns
 after clk4's fall, so word_skew_ns reads 2.43 ns and misses its row while
 the lane still counts no error in 256 bits.
 
-Lane length and saved vectors
------------------------------
+Lane length, preamble and saved vectors
+---------------------------------------
 
 The lane's transient runs at its 25 ps ceiling for nearly every step, so its
-cost follows the simulated time. The pattern used to carry 40 bits after
-the 254 and compared every word in a window of 262 UI (65 words). It now
-ends 20 bits after the 64 compared words, which covers the long channel's
-delay of 15.2 UI and up to a word of clk4 phase ahead of the first capture
-edge, and the pattern shrinks from 342 to 336 bits. The eye, φ, P, L,
-t_data and energy are read up to the last capture edge. The deck also saves
-only the 23 vectors behind the probes, where ngspice kept every vector of
-the slice before.
+cost follows the simulated time. Three changes shorten it or lighten it
+without a figure that a row reads moving by more than its noise:
 
-.. list-table:: Lane before (3745d3c) and after (3f25f2c), ``signoff sim signoff/lumir.toml lane`` (schematic blocks, rx_osc extracted)
+- The pattern used to carry 40 bits after the 254 and compared every word
+  in a window of 262 UI (65 words). It now ends 20 bits after the 64
+  compared words, which covers the long channel's delay of 15.2 UI and up
+  to a word of clk4 phase ahead of the first capture edge. The eye, φ, P,
+  L, t_data and energy are read up to the last capture edge.
+- The preamble is 24 bits in place of 48. The source holds differential
+  zero before the first bit, so the preamble stores no swing, and the lane
+  still fails when its mean at the pad leaves 2 mV.
+- The deck saves only the 23 vectors behind the probes, where ngspice kept
+  every vector of the slice before. The output of a scratch copy of the
+  deck over 120 ns at tt was the same to the last digit either way.
+
+.. list-table:: Lane before (3745d3c), with the shorter tail (3f25f2c) and with the 24-bit preamble (4557b85), ``signoff sim signoff/lumir.toml lane`` (schematic blocks, rx_osc extracted)
    :header-rows: 1
 
    * - Figure
-     - tt before
-     - tt after
-     - ss_hot before
-     - ss_hot after
+     - tt, 3745d3c
+     - tt, 3f25f2c
+     - tt, 4557b85
+     - ss_hot, 3745d3c
+     - ss_hot, 3f25f2c
+     - ss_hot, 4557b85
    * - Simulated time (ns)
      - 551.2
      - 541.6
+     - 503.2
      - 551.2
      - 541.6
+     - 503.2
    * - Time points
      - 23504
      - 23079
+     - 21374
      - 23413
      - 22993
+     - 21286
    * - Largest resident memory (MB)
      - 955
      - 582
+     - 582
      - 953
+     - 581
      - 581
    * - CPU printed by the lane (s)
      - 282
      - 294
+     - 245
      - 357
      - 276
+     - 240
    * - Bits compared, errors
      - 260, 0
      - 256, 0
+     - 256, 0
      - 260, 0
      - 256, 0
-   * - Eye height (mV)
-     - 1418.84
-     - 1418.78
-     - 1622.34
-     - 1622.04
-   * - φ, mean (UI)
-     - 0.461589
-     - 0.461574
-     - 0.508882
-     - 0.508815
+     - 256, 0
+   * - Eye height (mV), width (UI)
+     - 1418.84, 0.94352
+     - 1418.78, 0.94352
+     - 1418.53, 0.94351
+     - 1622.34, 0.91513
+     - 1622.04, 0.91513
+     - 1622.13, 0.91513
+   * - φ, least, mean, greatest (UI)
+     - 0.45153, 0.46159, 0.47241
+     - 0.45153, 0.46157, 0.47241
+     - 0.45153, 0.46156, 0.47241
+     - 0.49618, 0.50888, 0.52262
+     - 0.49618, 0.50882, 0.52262
+     - 0.49617, 0.50881, 0.52261
+   * - P (UI)
+     - 0.44453 to 0.45120
+     - 0.44453 to 0.45120
+     - 0.44452 to 0.45120
+     - 0.47399 to 0.47854
+     - 0.47399 to 0.47854
+     - 0.47398 to 0.47855
    * - Ring period (UI)
      - 1.00194
      - 1.00195
+     - 1.00208
      - 1.00416
      - 1.00413
-   * - L, mean (ps)
-     - 291.28
-     - 291.36
-     - 423.89
-     - 423.78
+     - 1.00414
+   * - L, t_data, mean (ps)
+     - 291.28, 352.74
+     - 291.36, 352.74
+     - 291.34, 352.74
+     - 423.89, 409.68
+     - 423.78, 409.68
+     - 423.77, 409.67
    * - Energy (pJ/bit)
      - 22.454
      - 22.452
+     - 22.453
      - 19.991
      - 19.991
+     - 19.991
+   * - Model against lane: phase (UI), eye width (UI)
+     - 0.00298, 0.00898
+     - 0.00298, 0.00898
+     - 0.00298, 0.00897
+     - 0.00401, 0.01329
+     - 0.00401, 0.01329
+     - 0.00402, 0.01330
+   * - Mean at the pad over the preamble (mV)
+     - 0.35
+     - 0.35
+     - 0.73
+     - 0.45
+     - 0.45
+     - 0.88
 
-Every other figure that the lane prints, the least and greatest φ and the
-model's agreement among them, came out the same to six digits. The time
-points fall by 1.8% at both corners. The CPU times moved by -23% to +4%
-with the load that other runs put on the shared machine, so they do not
-resolve a change of that size.
+The time points fall by 9.1% at both corners, 1.8% of it from the tail and
+the rest from the preamble. The CPU times moved by -33% to +4% with the load
+that other runs put on the shared machine, so the time points are the
+firmer figure. The mean over the preamble is taken over 16 bits now, after
+the 8 that carry the long channel's own start, and rises to 0.73 and
+0.88 mV against the lane's 2 mV.
 
 We also looked for work that the lane does not use and found little:
 
@@ -296,10 +347,8 @@ We also looked for work that the lane does not use and found little:
   agreement rows, and the drift run is already left out.
 - Every probe is read.
 - reltol of 2e-3 took 4% off the Newton iterations over the first 120 ns
-  at tt (24823 against 23751 for a scratch copy of the deck), too little to
+  at tt (23751 against 24823 for a scratch copy of the deck), too little to
   trade for the ring's accuracy.
-- The 48-bit preamble stays, because the runs that show it leaves no
-  start-up transient (Stretch, preamble and a fast ring) were made with it.
 
 Time step
 ---------
@@ -857,7 +906,8 @@ Stretch, preamble and a fast ring
   0.4445 to 0.4512 UI both and 22.45 pJ/bit both. The mean input over the
   preamble is 0.35 and 0.03 mV. So a 48-bit preamble leaves no start-up
   transient in what the lane measures. The two runs took 16 and 25 CPU
-  minutes.
+  minutes. The lane now runs 24 bits, which agree with 48 at tt and ss_hot
+  (Lane length, preamble and saved vectors).
 - ``make lane DAC_STEP=3`` at tt was run before the slicer, the LA delay
   stage, the replica trim and the ck inverter changed, and has not been
   repeated: the ring three codes fast (code 73, 638.7 MHz) sampled every

@@ -28,8 +28,9 @@ PREAMBLE_MEAN_LIMIT = 2e-3
 # first step, and it failed at 1.8 ps at ff_cold.
 MAX_STEP_PS = 25
 MEAN_SKIP_BITS = 8
-# Against 48 bits, 24 gave every figure within 0.0002 UI and 0.3 mV at tt and ss_hot with 7% fewer
-# time points. The source holds differential zero before it, so the preamble stores no swing.
+# Against 48 bits, 24 gave every figure that a row reads within 0.0002 UI and 0.3 mV at tt and
+# ss_hot with 7% fewer time points. The source holds differential zero before it, so the preamble
+# stores no swing.
 PREAMBLE_BITS = 24
 # KLU takes half the CPU time of Sparse here. With the deck's rshunt and gmin alone it stopped on
 # a pad's ESD diode at 2 to 19 ns at tt, as it did with gear, pivrel 1e-2, reltol 5e-4 or trtol 3
@@ -346,8 +347,10 @@ def run(channel, corner, folder, header, netlist, vdd, preamble=PREAMBLE_BITS, b
     figures["dac_code"] = dac_code
     figures["ctle_code"] = ctle_code
 
-    # PATTERN
+    # GEARBOX SETUP
     setup = gearbox_setup()
+
+    # PATTERN
     words = math.ceil(bits / 4)
     reference = prbs.prbs7(PRBS_SEED)
     payload = [reference[i % 127] for i in range(DEMUX_LATENCY_BITS + 4 * words + TAIL_BITS)]

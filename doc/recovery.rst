@@ -163,7 +163,7 @@ so a ck cycle shortened by a forced release could move the midpoint across
 the change and count an error that the gearbox would not see. The
 comparison now takes the first 64 words after the preamble and the demux
 latency, which is the least whole number of words for the 254 bits that the
-rows ask, so bits_compared is 256 at every corner.
+rows ask, so bits_compared is 256 wherever the run holds 64 capture edges.
 
 The lane also prints word_skew_ns, the largest magnitude of any change of q0
 to q3 less the nearest clk4 fall, taken over the compared words from half a

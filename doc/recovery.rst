@@ -175,29 +175,56 @@ which is why the figure is taken against the nearest fall and not the one
 before the change. Measured against the fall before it, every change would
 read about 6.1 ns.
 
-.. list-table:: Words at the gearbox, long channel, trained codes, bench lane on 4557b85 (schematic blocks, rx_osc extracted)
+.. list-table:: Words at the gearbox, long channel, trained codes, bench lane (schematic blocks, rx_osc extracted)
    :header-rows: 1
 
    * - Corner
+     - Commit
      - DAC, CTLE code
      - Bit errors
      - q's change less the nearest clk4 fall (ns)
      - word_skew_ns
+     - φ (UI)
    * - tt
+     - 4557b85
      - 50, 4
      - 0 in 256
      - -0.276 to -0.245
      - 0.276
+     - 0.4515 to 0.4724
    * - ss_hot
+     - 4557b85
      - 115, 4
      - 0 in 256
      - -0.356 to -0.323
      - 0.356
+     - 0.4962 to 0.5226
+   * - ss_cold
+     - c35b2ef
+     - 112, 4
+     - 0 in 256
+     - -0.362 to -0.323
+     - 0.362
+     - 0.5227 to 0.5444
+   * - ff_cold
+     - f9b2f00
+     - 25, 4
+     - 0 in 256
+     - -0.220 to -0.193
+     - 0.220
+     - 0.4049 to 0.4307
+   * - ff_hot
+     - 388cebb
+     - 37, 4
+     - 0 in 256
+     - -0.228 to -0.200
+     - 0.228
+     - 0.4062 to 0.4515
 
-The runs were made with ``signoff sim signoff/lumir.toml lane --corner tt``
-and ``--corner ss_hot``. φ was 0.4515 to 0.4724 UI at tt and 0.4962 to
-0.5226 UI at ss_hot in the same runs, and 3f25f2c with its 48-bit preamble
-gave the same skew within 0.001 ns.
+The runs were made one corner at a time with ``signoff sim
+signoff/lumir.toml lane --corner CORNER``, and the lane is the same in the
+four commits. Every lane row was met at every corner. At tt and ss_hot,
+3f25f2c with its 48-bit preamble gave the same skew within 0.001 ns.
 
 We ran the lane at ss_hot with codes 115 and 4 set by hand and the bench
 transmitter's edge that ends each run of 7 moved 0.31 UI early, from a

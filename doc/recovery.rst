@@ -169,11 +169,11 @@ The lane also prints word_skew_ns, the largest magnitude of any change of q0
 to q3 less the nearest clk4 fall, taken over the compared words from half a
 word ahead of the first one's fall to the last capture edge. The flow's
 constraints give q an input delay of 0.5 ns either way about clk4's fall
-(Training and tracking logic, Constraints), and the row word_skew_ns holds the lane to that budget at
-every corner. q changes ahead of clk4's fall at both corners run so far,
-which is why the figure is taken against the nearest fall and not the one
-before the change. Measured against the fall before it, every change would
-read about 6.1 ns.
+(Training and tracking logic, Constraints), and the row word_skew_ns holds
+the lane to that budget at every corner. q changes ahead of clk4's fall at
+every corner, which is why the figure is taken against the nearest fall and
+not the one before the change. Measured against the fall before it, every
+change would read about 6.1 ns.
 
 .. list-table:: Words at the gearbox, long channel, trained codes, bench lane (schematic blocks, rx_osc extracted)
    :header-rows: 1
@@ -222,16 +222,17 @@ read about 6.1 ns.
      - 0.4062 to 0.4515
 
 The runs were made one corner at a time with ``signoff sim
-signoff/lumir.toml lane --corner CORNER``, and the lane is the same in the
-four commits. Every lane row was met at every corner. At tt and ss_hot,
+signoff/lumir.toml lane --corner CORNER``, and the lane's code differs only
+in its comments between the four commits. Every lane row was met at every corner. At tt and ss_hot,
 3f25f2c with its 48-bit preamble gave the same skew within 0.001 ns.
 
 We ran the lane at ss_hot with codes 115 and 4 set by hand and the bench
 transmitter's edge that ends each run of 7 moved 0.31 UI early, from a
 scratch script around ``lumir.lane`` on 3f25f2c. The shortest ck period in
 the compared words fell to 0.635 UI, and the midpoint came up to 0.375 ns
-ahead of clk4's fall, where q changes 0.324 to 0.363 ns ahead of it. Read from the same ``lane.dat``, the midpoints give one error
-in 256 bits, and the capture edges less the setup give none.
+ahead of clk4's fall, where q changes 0.324 to 0.363 ns ahead of it. Read
+from the same ``lane.dat``, the midpoints give one error in 256 bits, and
+the capture edges less the setup give none.
 
 The row was checked once against a q that is late but still read right. A
 scratch copy of 3f25f2c with 1 pF in place of each 4 fF route on q0 to q3

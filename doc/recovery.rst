@@ -244,8 +244,7 @@ Lane length, preamble and saved vectors
 ---------------------------------------
 
 The lane's transient runs at its 25 ps ceiling for nearly every step, so its
-cost follows the simulated time. Three changes shorten it or lighten it
-without a figure that a row reads moving by more than its noise:
+cost follows the simulated time. Three changes shorten it or lighten it:
 
 - The pattern used to carry 40 bits after the 254 and compared every word
   in a window of 262 UI (65 words). It now ends 20 bits after the 64
@@ -361,8 +360,78 @@ without a figure that a row reads moving by more than its noise:
      - 0.45
      - 0.88
 
-The time points fall by 9.1% at both corners, 1.8% of it from the tail and
-the rest from the preamble. The CPU times moved by -33% to +4% with the load
+.. list-table:: Lane before (3745d3c) and after (c35b2ef at ss_cold, f9b2f00 at ff_cold), and ff_cold with the shorter tail and a 48-bit preamble (scratch copy of f9b2f00)
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold, before
+     - ss_cold, after
+     - ff_cold, before
+     - ff_cold, 48 bits
+     - ff_cold, after
+   * - Time points
+     - 23468
+     - 21351
+     - 24323
+     - 23883
+     - 22085
+   * - CPU printed by the lane (s)
+     - 394
+     - 293
+     - 450
+     - 436
+     - 349
+   * - Eye height (mV), width (UI)
+     - 1068.48, 0.91387
+     - 1068.88, 0.91375
+     - 1273.74, 0.90548
+     - 1273.82, 0.90548
+     - 1273.68, 0.90555
+   * - φ, least, mean, greatest (UI)
+     - 0.52353, 0.53383, 0.54444
+     - 0.52267, 0.53354, 0.54442
+     - 0.40441, 0.40975, 0.42902
+     - 0.40441, 0.40977, 0.42902
+     - 0.40489, 0.40992, 0.43070
+   * - P (UI)
+     - 0.47717 to 0.48186
+     - 0.47720 to 0.48189
+     - 0.39532 to 0.41455
+     - 0.39532 to 0.41455
+     - 0.39518 to 0.41457
+   * - Ring period (UI)
+     - 1.00318
+     - 1.00323
+     - 0.99711
+     - 0.99720
+     - 0.99773
+   * - L, t_data, mean (ps)
+     - 447.79, 393.67
+     - 447.26, 393.60
+     - 155.97, 300.39
+     - 156.07, 300.40
+     - 156.30, 300.39
+   * - Model against lane: phase (UI), eye width (UI)
+     - 0.00636, 0.02411
+     - 0.00722, 0.02423
+     - 0.01928, 0.00389
+     - 0.01928, 0.00389
+     - 0.01976, 0.00396
+   * - Bit errors in 256, word_skew_ns
+     - 0, (not printed)
+     - 0, 0.362
+     - 0, (not printed)
+     - 0, 0.219
+     - 0, 0.220
+
+The time points fall by 9.0 to 9.2% at the four corners, 1.8% of it from
+the tail and the rest from the preamble. The tail changes no figure at
+ff_cold beyond the fourth digit. The shorter preamble moves the first-bit
+phase by up to 0.0002 UI at tt and ss_hot, 0.0009 UI at ss_cold and
+0.0017 UI at ff_cold, and the ring period by 0.0005 UI at ff_cold. That is
+within the 0.003 UI that we hold the phase to for a change of the step
+ceiling, and the rows that read φ keep 0.005 UI or more of margin at both
+of those corners. The CPU times moved by -33% to +4% with the load
 that other runs put on the shared machine, so the time points are the
 firmer figure. The mean over the preamble is taken over 16 bits now, after
 the 8 that carry the long channel's own start, and rises to 0.73 and
@@ -934,8 +1003,8 @@ Stretch, preamble and a fast ring
   0.4445 to 0.4512 UI both and 22.45 pJ/bit both. The mean input over the
   preamble is 0.35 and 0.03 mV. So a 48-bit preamble leaves no start-up
   transient in what the lane measures. The two runs took 16 and 25 CPU
-  minutes. The lane now runs 24 bits, which agree with 48 at tt and ss_hot
-  (Lane length, preamble and saved vectors).
+  minutes. The lane now runs 24 bits, which agree with 48 within 0.0017 UI at four
+  corners (Lane length, preamble and saved vectors).
 - ``make lane DAC_STEP=3`` at tt was run before the slicer, the LA delay
   stage, the replica trim and the ck inverter changed, and has not been
   repeated: the ring three codes fast (code 73, 638.7 MHz) sampled every

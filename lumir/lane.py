@@ -28,9 +28,9 @@ PREAMBLE_MEAN_LIMIT = 2e-3
 # first step, and it failed at 1.8 ps at ff_cold.
 MAX_STEP_PS = 25
 MEAN_SKIP_BITS = 8
-# Against 48 bits, 24 gave every figure that a row reads within 0.0002 UI and 0.3 mV at tt and
-# ss_hot with 7% fewer time points. The source holds differential zero before it, so the preamble
-# stores no swing.
+# Against 48 bits, 24 moved the first-bit phase by at most 0.0017 UI (ff_cold, 0.0002 UI at tt and
+# ss_hot) and the eye by at most 0.4 mV, with 7% fewer time points. The source holds differential
+# zero before it, so the preamble stores no swing.
 PREAMBLE_BITS = 24
 # KLU takes half the CPU time of Sparse here. With the deck's rshunt and gmin alone it stopped on
 # a pad's ESD diode at 2 to 19 ns at tt, as it did with gear, pivrel 1e-2, reltol 5e-4 or trtol 3

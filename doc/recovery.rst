@@ -143,6 +143,310 @@ left, and the fast corners have both the shortest P and the largest
 rounding (+0.23 and +0.28%). We have not split the rest of the spread into
 its causes.
 
+Words at the gearbox
+--------------------
+
+The demux loads q on the ck edge that takes clk4 low, and the gearbox takes
+each word into gearbox.buffer on clk4's next rise, half a word later.
+Synthesis maps every bit of gearbox.buffer, which has an asynchronous clear,
+to sky130_fd_sc_hd__dfrtp_1. The lane reads each word at clk4's rising edge
+less that flop's setup time to CLK, which it reads at run time from the
+flow's slow Liberty (ss, 100 °C, 1.60 V). It takes the larger of the rise
+and fall constraints at the table's least transitions (10 ps on CLK and on
+D), which is 0.268 ns. The least clock transition gives the largest setup,
+and a data edge of 0.1 ns would add about 40 ps. The lane fails when the
+kit, the file, the cell or its setup arc is missing.
+
+Earlier the lane read q at the midpoint between clk4's rising edges. That
+point is clk4's fall, and q changes within a few hundred picoseconds of it,
+so a ck cycle shortened by a forced release could move the midpoint across
+the change and count an error that the gearbox would not see. The
+comparison now takes the first 64 words after the preamble and the demux
+latency, which is the least whole number of words for the 254 bits that the
+rows ask, so bits_compared is 256 wherever the run holds 64 capture edges.
+
+The lane also prints word_skew_ns, the largest magnitude of any change of q0
+to q3 less the nearest clk4 fall, taken over the compared words from half a
+word ahead of the first one's fall to the last capture edge. The flow's
+constraints give q an input delay of 0.5 ns either way about clk4's fall
+(Training and tracking logic, Constraints), and the row word_skew_ns holds
+the lane to that budget at every corner. q changes ahead of clk4's fall at
+every corner, which is why the figure is taken against the nearest fall and
+not the one before the change. Measured against the fall before it, every
+change would read about 6.1 ns.
+
+.. list-table:: Words at the gearbox, long channel, trained codes, bench lane (schematic blocks, rx_osc extracted)
+   :header-rows: 1
+
+   * - Corner
+     - Commit
+     - DAC, CTLE code
+     - Bit errors
+     - q's change less the nearest clk4 fall (ns)
+     - word_skew_ns
+     - φ (UI)
+   * - tt
+     - 4557b85
+     - 50, 4
+     - 0 in 256
+     - -0.276 to -0.245
+     - 0.276
+     - 0.4515 to 0.4724
+   * - ss_hot
+     - 4557b85
+     - 115, 4
+     - 0 in 256
+     - -0.356 to -0.323
+     - 0.356
+     - 0.4962 to 0.5226
+   * - ss_cold
+     - c35b2ef
+     - 112, 4
+     - 0 in 256
+     - -0.362 to -0.323
+     - 0.362
+     - 0.5227 to 0.5444
+   * - ff_cold
+     - f9b2f00
+     - 25, 4
+     - 0 in 256
+     - -0.220 to -0.193
+     - 0.220
+     - 0.4049 to 0.4307
+   * - ff_hot
+     - 388cebb
+     - 37, 4
+     - 0 in 256
+     - -0.228 to -0.200
+     - 0.228
+     - 0.4062 to 0.4515
+
+The runs were made one corner at a time with ``signoff sim
+signoff/lumir.toml lane --corner CORNER``, and the lane's code differs only
+in its comments between the four commits. Every lane row was met at every corner. At tt and ss_hot,
+3f25f2c with its 48-bit preamble gave the same skew within 0.001 ns.
+
+We ran the lane at ss_hot with codes 115 and 4 set by hand and the bench
+transmitter's edge that ends each run of 7 moved 0.31 UI early, from a
+scratch script around ``lumir.lane`` on 3f25f2c. The shortest ck period in
+the compared words fell to 0.635 UI, and the midpoint came up to 0.375 ns
+ahead of clk4's fall, where q changes 0.324 to 0.363 ns ahead of it. Read
+from the same ``lane.dat``, the midpoints give one error in 256 bits, and
+the capture edges less the setup give none.
+
+The row was checked once against a q that is late but still read right. A
+scratch copy of 3f25f2c with 1 pF in place of each 4 fF route on q0 to q3
+in rx_demux gives, under ``signoff sim`` at tt, q's change 1.33 to 2.43 ns
+after clk4's fall, so word_skew_ns reads 2.43 ns and misses its row while
+the lane still counts no error in 256 bits.
+
+Lane length, preamble and saved vectors
+---------------------------------------
+
+The lane's transient runs at its 25 ps ceiling for nearly every step, so its
+cost follows the simulated time. Three changes shorten it or lighten it:
+
+- The pattern used to carry 40 bits after the 254 and compared every word
+  in a window of 262 UI (65 words). It now ends 20 bits after the 64
+  compared words, which covers the long channel's delay of 15.2 UI and up
+  to a word of clk4 phase ahead of the first capture edge. The eye, φ, P,
+  L, t_data and energy are read up to the last capture edge.
+- The preamble is 24 bits in place of 48. The source holds differential
+  zero before the first bit, so the preamble stores no swing, and the lane
+  still fails when its mean at the pad leaves 2 mV.
+- The deck saves only the 23 vectors behind the probes, where ngspice kept
+  every vector of the slice before. The output of a scratch copy of the
+  deck over 120 ns at tt was the same to the last digit either way.
+
+.. list-table:: Lane before (3745d3c), with the shorter tail (3f25f2c) and with the 24-bit preamble (4557b85), ``signoff sim signoff/lumir.toml lane`` (schematic blocks, rx_osc extracted)
+   :header-rows: 1
+
+   * - Figure
+     - tt, 3745d3c
+     - tt, 3f25f2c
+     - tt, 4557b85
+     - ss_hot, 3745d3c
+     - ss_hot, 3f25f2c
+     - ss_hot, 4557b85
+   * - Simulated time (ns)
+     - 551.2
+     - 541.6
+     - 503.2
+     - 551.2
+     - 541.6
+     - 503.2
+   * - Time points
+     - 23504
+     - 23079
+     - 21374
+     - 23413
+     - 22993
+     - 21286
+   * - Largest resident memory (MB)
+     - 955
+     - 582
+     - 582
+     - 953
+     - 581
+     - 581
+   * - CPU printed by the lane (s)
+     - 282
+     - 294
+     - 245
+     - 357
+     - 276
+     - 240
+   * - Bits compared, errors
+     - 260, 0
+     - 256, 0
+     - 256, 0
+     - 260, 0
+     - 256, 0
+     - 256, 0
+   * - Eye height (mV), width (UI)
+     - 1418.84, 0.94352
+     - 1418.78, 0.94352
+     - 1418.53, 0.94351
+     - 1622.34, 0.91513
+     - 1622.04, 0.91513
+     - 1622.13, 0.91513
+   * - φ, least, mean, greatest (UI)
+     - 0.45153, 0.46159, 0.47241
+     - 0.45153, 0.46157, 0.47241
+     - 0.45153, 0.46156, 0.47241
+     - 0.49618, 0.50888, 0.52262
+     - 0.49618, 0.50882, 0.52262
+     - 0.49617, 0.50881, 0.52261
+   * - P (UI)
+     - 0.44453 to 0.45120
+     - 0.44453 to 0.45120
+     - 0.44452 to 0.45120
+     - 0.47399 to 0.47854
+     - 0.47399 to 0.47854
+     - 0.47398 to 0.47855
+   * - Ring period (UI)
+     - 1.00194
+     - 1.00195
+     - 1.00208
+     - 1.00416
+     - 1.00413
+     - 1.00414
+   * - L, t_data, mean (ps)
+     - 291.28, 352.74
+     - 291.36, 352.74
+     - 291.34, 352.74
+     - 423.89, 409.68
+     - 423.78, 409.68
+     - 423.77, 409.67
+   * - Energy (pJ/bit)
+     - 22.454
+     - 22.452
+     - 22.453
+     - 19.991
+     - 19.991
+     - 19.991
+   * - Model against lane: phase (UI), eye width (UI)
+     - 0.00298, 0.00898
+     - 0.00298, 0.00898
+     - 0.00298, 0.00897
+     - 0.00401, 0.01329
+     - 0.00401, 0.01329
+     - 0.00402, 0.01330
+   * - Mean at the pad over the preamble (mV)
+     - 0.35
+     - 0.35
+     - 0.73
+     - 0.45
+     - 0.45
+     - 0.88
+
+.. list-table:: Lane before (3745d3c) and after (c35b2ef at ss_cold, f9b2f00 at ff_cold), and ff_cold with the shorter tail and a 48-bit preamble (scratch copy of f9b2f00)
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold, before
+     - ss_cold, after
+     - ff_cold, before
+     - ff_cold, 48 bits
+     - ff_cold, after
+   * - Time points
+     - 23468
+     - 21351
+     - 24323
+     - 23883
+     - 22085
+   * - CPU printed by the lane (s)
+     - 394
+     - 293
+     - 450
+     - 436
+     - 349
+   * - Eye height (mV), width (UI)
+     - 1068.48, 0.91387
+     - 1068.88, 0.91375
+     - 1273.74, 0.90548
+     - 1273.82, 0.90548
+     - 1273.68, 0.90555
+   * - φ, least, mean, greatest (UI)
+     - 0.52353, 0.53383, 0.54444
+     - 0.52267, 0.53354, 0.54442
+     - 0.40441, 0.40975, 0.42902
+     - 0.40441, 0.40977, 0.42902
+     - 0.40489, 0.40992, 0.43070
+   * - P (UI)
+     - 0.47717 to 0.48186
+     - 0.47720 to 0.48189
+     - 0.39532 to 0.41455
+     - 0.39532 to 0.41455
+     - 0.39518 to 0.41457
+   * - Ring period (UI)
+     - 1.00318
+     - 1.00323
+     - 0.99711
+     - 0.99720
+     - 0.99773
+   * - L, t_data, mean (ps)
+     - 447.79, 393.67
+     - 447.26, 393.60
+     - 155.97, 300.39
+     - 156.07, 300.40
+     - 156.30, 300.39
+   * - Model against lane: phase (UI), eye width (UI)
+     - 0.00636, 0.02411
+     - 0.00722, 0.02423
+     - 0.01928, 0.00389
+     - 0.01928, 0.00389
+     - 0.01976, 0.00396
+   * - Bit errors in 256, word_skew_ns
+     - 0, (not printed)
+     - 0, 0.362
+     - 0, (not printed)
+     - 0, 0.219
+     - 0, 0.220
+
+The time points fall by 9.0 to 9.2% at the four corners, 1.8% of it from
+the tail and the rest from the preamble. The tail changes no figure at
+ff_cold beyond the fourth digit. The shorter preamble moves the first-bit
+phase by up to 0.0002 UI at tt and ss_hot, 0.0009 UI at ss_cold and
+0.0017 UI at ff_cold, and the ring period by 0.0005 UI at ff_cold. That is
+within the 0.003 UI that we hold the phase to for a change of the step
+ceiling, and the rows that read φ keep 0.005 UI or more of margin at both
+of those corners. The CPU times moved by -33% to +4% with the load
+that other runs put on the shared machine, so the time points are the
+firmer figure. The mean over the preamble is taken over 16 bits now, after
+the 8 that carry the long channel's own start, and rises to 0.73 and
+0.88 mV against the lane's 2 mV.
+
+We also looked for work that the lane does not use and found little:
+
+- Every block run and fit before the training feeds it (the ring table,
+  the BER table with the noise, offset and gating runs) or the model's
+  agreement rows, and the drift run is already left out.
+- Every probe is read.
+- reltol of 2e-3 took 4% off the Newton iterations over the first 120 ns
+  at tt (23751 against 24823 for a scratch copy of the deck), too little to
+  trade for the ring's accuracy.
+
 Time step
 ---------
 
@@ -699,7 +1003,8 @@ Stretch, preamble and a fast ring
   0.4445 to 0.4512 UI both and 22.45 pJ/bit both. The mean input over the
   preamble is 0.35 and 0.03 mV. So a 48-bit preamble leaves no start-up
   transient in what the lane measures. The two runs took 16 and 25 CPU
-  minutes.
+  minutes. The lane now runs 24 bits, which agree with 48 within 0.0017 UI at four
+  corners (Lane length, preamble and saved vectors).
 - ``make lane DAC_STEP=3`` at tt was run before the slicer, the LA delay
   stage, the replica trim and the ck inverter changed, and has not been
   repeated: the ring three codes fast (code 73, 638.7 MHz) sampled every

@@ -113,9 +113,12 @@ First review
        loop's time constant is at least 0.22 µs, and the model has both
        high-pass corners.
      - The lane fails when the mean differential input over the preamble is
-       more than 2 mV from zero (0.4 mV or less at every corner), and
-       ``make -j2 preamble`` at tt agrees within 0.1% between 48 and 400-bit
-       preambles (doc/recovery.rst).
+       more than 2 mV from zero (0.9 mV or less at every corner with the
+       lane's 24-bit preamble), ``make -j2 preamble`` at tt agrees within
+       0.1% between 48 and 400-bit preambles, and the lane with 24 bits
+       agrees with 48 bits within 0.0017 UI and 0.4 mV at tt, ss_hot,
+       ss_cold and ff_cold
+       (doc/recovery.rst).
    * - 10
      - The offset moves the threshold, so the least input is
        2(Qσ + \|Vos\|)/((1 - A)(1 - B)), 98 mV at the 10 mV limit, and an
@@ -508,3 +511,93 @@ here. M1 is open, with its row in ``signoff/pending``.
        0.04 UI.
      - Row ``eye_width_difference`` (lumir, lane bench, every corner, at
        most 0.04 UI).
+
+Review of the landed repairs
+----------------------------
+
+The repairs above were read again with the figures of a clean-clone CI run
+of 3745d3c, lane runs with edges moved early and offset bench runs at
+ss_cold with mismatch. The one binding row then missed (``ber_long`` at
+ss_hot) rested on the model's rule for a lost clock, the lane read its words
+where they change, and four circuit faults had no row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The gating run counted an isolated bit as clocked only when its ck
+       pulse lasted the full bits' clock-to-q time, and counted a stale bit
+       and a slipped demux alike. The threshold sat in a 75 ps bracket
+       between the isolated bits of 0.635 and 0.64 UI at ss_hot.
+     - The estimate rests on an unmeasured threshold.
+     - Each isolated bit is judged by the words that the demux delivers for
+       it, at the gearbox's capture edge, and by whether clk4 and clk10 kept
+       count. A stale bit costs one error and a slip its word. A second run
+       grades isolated bits 0.003 UI apart through both thresholds, and the
+       run fails when a bracket is wider than 15 ps (doc/model.rst, Lost
+       clock).
+     - Rows ``ber_long`` and ``slip_rate`` at every corner, and bench
+       ``model``'s thresholds, brackets, stale and slip counts.
+   * - F2
+     - The offset loop's range stopped at 18.8 to 29.2 mV against a raw
+       chain offset of σ ≈ 17.5 mV, so 2.5 to 9.9% of parts kept more than
+       10 mV, and the ten tt samples gave \|mean\| + 3σ of 11.3 mV.
+     - Breaks the specification's offset budget on a share of parts.
+     - The raw offset is cut at its source (rx_ctle's tails as one device
+       of 12 fingers each, loads four times as wide at the same
+       resistance), and the loop gets twice the gain and range (the offset
+       pair twice as wide on five tail units of its own). The raw σ falls
+       to 6.1 mV, and 4σ is nulled to 3.2 to 3.7 mV (doc/frontend.rst,
+       Offset loop).
+     - Rows ``chain_offset_3sigma`` (ten samples at tt) and
+       ``offset_left_mv`` (the wake run from 4σ, every corner).
+   * - F3
+     - rx_dac ran on pdr, so in IDLE its nstv output fed 29 to 50 µA into
+       the diode of the gated ring that IDLE had stopped, and the idle bench
+       left it out.
+     - Breaks the IDLE current budget unseen.
+     - A switch at the nstv diode's drain, driven from the slice's pd,
+       leaves the output no sink in IDLE, and the nstt diode carries the
+       same switch on the tracking ring's own enable, so the two outputs
+       stay matched. nstv settles within 1 mV in 192 ns at tt and 271 ns at
+       ss_cold after the wake (doc/osc.rst, doc/idle.rst).
+     - Row ``off_current_ua`` counts the current into nstv at every corner
+       (bench ``idle``), and row ``ratio_spread`` (rx_osc).
+   * - F4
+     - The extracted ring reached 641.4 MHz at code 127 at ss_hot, 2.6%
+       above 625 MHz, and no run had put mismatch on it.
+     - A slow part may not train.
+     - None yet. ``make osc-headroom`` runs the ring at code 127 at ss_hot
+       over ten fixed seeds: seed 6 gives 619.5 MHz, 0.88% short of
+       625 MHz (doc/osc.rst). The span's fourth attempt is the repair.
+     - ``make osc-headroom``, and ``osc_headroom`` in ``signoff/pending``.
+   * - F5
+     - rx_edge's slicer thresholds lay about 160 mV apart at the mid tap at
+       ss_cold under mismatch, and with seed 10 d never fell on the ramp. A
+       missed edge loses a clock.
+     - The clock path sets the slice's sensitivity at ss_cold.
+     - The keepers draw their strength from a replica of the restoring
+       inverters' trip point, so they follow the inverters over the
+       corners, and the offset bench runs a mismatch sample of its own at
+       every corner (doc/la_edge.rst).
+     - Row ``slicer_threshold_mv`` at every corner, at most half the least
+       mid-tap swing at the sensitivity budget's least input, and
+       ``make offset-seeds CORNER=ss_cold``.
+   * - B1
+     - The lane read each word midway between clk4's rising edges, which
+       is clk4's fall, where q changes. With the edge that ends each run of
+       7 moved 0.31 UI early at ss_hot it counted one error that the
+       gearbox would not see.
+     - A false error, and the gearbox's timing was never measured.
+     - Words are read at clk4's rise less the gearbox flop's setup from the
+       flow's slow Liberty (0.2675 ns), and the lane prints the skew of q's
+       changes about clk4's nearest fall (doc/recovery.rst, Words at the
+       gearbox).
+     - Row ``word_skew_ns`` at every corner, at most the 0.5 ns that the
+       flow's input delay on q assumes.

@@ -279,12 +279,11 @@ progress kept as an equivalent time (Training and tracking logic, section
 Testbench). An offset beyond the BER table's last column (120 mV) reads as an
 error rate of 0.5.
 
-The un-nulled offset V_u is the specification's 10 mV over the loop's
-residual ratio r at the corner, the offset that a linear loop would null to
-the limit. r is the mid tap's gain at 1 kHz over its gain at 30 MHz in the
-front-end run (0.218 at tt, so V_u is 45.9 mV). The wake run applies V_u at
-the CTLE input and reads the offset as the mid tap over the CTLE's DC gain
-and the mid tap's gain at 30 MHz:
+The un-nulled offset V_u is four standard deviations of the raw chain
+offset at the CTLE input, 4 × 6.12 mV = 24.5 mV, from ten mismatch samples
+with the loop opened (Front end: pads, termination and CTLE, section Offset loop). The wake run applies
+V_u at the CTLE input and reads the offset as the mid tap over the CTLE's DC
+gain and the mid tap's gain at 30 MHz:
 
 - t_b is the latest time after the release from which each of the supply
   currents of rx_ctle, rx_la and rx_edge stays within 1%. rx_edge's current
@@ -297,18 +296,18 @@ and the mid tap's gain at 30 MHz:
   bias ramp at the slow corners is slower than the fast loop and hides its
   decay.
 
-The gated ring and its replica are static CMOS starved from rx_dac, which
-stays on through IDLE, and the demux is static CMOS held in reset, so none of
-them has a bias to settle and they are left out. The sampler is in the run
+The gated ring and its replica are static CMOS starved from nstv, and the
+demux is static CMOS held in reset, so none of them has a bias to settle and
+they are left out. rx_dac cuts nstv in IDLE, and nstv settles within 1 mV
+192 ns after the wake at tt and 271 ns at ss_cold (Gated oscillator and
+bias, section Outputs in IDLE), inside the bias window. The sampler is in the run
 as the LA's load. Its tail is ck, held low, so it draws leakage only and is
 not settled.
 
-The loop does not null V_u to 10 mV. The output limits once the offset at
-the CTLE input passes about 12 mV, and the offset pair, on 3 of stage 1's
-20 tail units, is then steered fully (148 µA against 1 nA at tt with
-46 mV, an operating point of la_ac's circuit). The correction stops there,
-so the run leaves 11.8 to 26.8 mV of V_u over the corners. The slice
-parameters take V_n from the run, not the limit.
+The loop nulls V_u to 3.2 to 3.7 mV at every corner, and bench model
+prints what it leaves as ``offset_left_mv`` (row ``offset_left_mv``, at most
+10 mV). Front end: pads, termination and CTLE, section Offset loop, gives the loop's gain and range and
+the wake at every corner on the present circuits.
 
 Bench model prints the wake run's figures beside ``wake_word_clocks``.
 
@@ -333,7 +332,9 @@ We ran the wake at every corner by hand (``blocks.frontend_run`` and then
 writes, schematic blocks), and bench model at tt and ss_cold with ``signoff
 sim signoff/lumir.toml model --corner CORNER``. The bench's wake figures at
 tt and ss_cold are the same as those by hand. The other corners were not run
-on the bench.
+on the bench. The table below is of the earlier circuits (3745d3c), whose
+loop stopped its correction at 18.8 to 29.2 mV, with V_u at the
+specification's 10 mV over the residual ratio r.
 
 .. list-table:: Wake run (schematic) and row ``wake`` (model)
    :header-rows: 1

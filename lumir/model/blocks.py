@@ -928,8 +928,8 @@ def _plateau(time, wave, crossings):
 
 # Every block that IDLE powers down and that holds a bias is in the deck, each on its own supply.
 # The gated ring and its replica are static CMOS whose ramps are starved from nstv, which rx_dac
-# holds through IDLE on pdr, and the demux is static CMOS held in reset by demux_rst, so neither
-# has a current to settle and both are left out. The sampler is a StrongARM whose tail is ck,
+# cuts in IDLE and restores within the bias window (benches/design/osc_wake.sp), and the demux is
+# static CMOS held in reset by demux_rst, so neither has a current to settle and both are left out. The sampler is a StrongARM whose tail is ck,
 # held low here, so it draws leakage only and is not settled either.
 WAKE_DECK = """vdd vdd 0 {{vdd}}
 vctle vdd_ctle 0 {{vdd}}

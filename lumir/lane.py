@@ -333,8 +333,10 @@ def run(channel, corner, folder, header, netlist, vdd, preamble=PREAMBLE_BITS, b
     # CODES FROM THE LOGIC ON THE MODEL
     link_parameters = None
     if dac_code is None and ctle_code is None:
+        # Only bench model judges the lost-clock thresholds, so the training here takes the
+        # coarse run's, each the top of its bracket, and saves the graded run.
         trained, link_parameters, _ = model_bench.trained_link(channel, corner, header, netlist, vdd,
-                                                               folder / "model")
+                                                               folder / "model", graded=False)
         if trained["timeout"]:
             raise LaneError(f"training on the model timed out in state {trained['state']}")
         dac_code = int(trained["dac_code"]) + dac_step

@@ -136,7 +136,8 @@ def trained_code(corner, header, netlist, vdd, folder):
         trained_link = bench.trained_link
     except (ImportError, AttributeError) as error:
         raise ShortError(f"the link model cannot train a code: {error}") from error
-    codes, _, _ = trained_link("short", corner, header, netlist, vdd, folder, search=False, drift=False)
+    codes, _, _ = trained_link("short", corner, header, netlist, vdd, folder, search=False, drift=False,
+                               graded=False)
     if not isinstance(codes, dict) or codes.get("timeout"):
         raise ShortError(f"the training on the model did not end with codes: {codes!r}")
     code = codes.get("ctle_code")

@@ -5,7 +5,7 @@ from lumir import lane, prbs, spice
 from lumir.model import bench as model_bench
 
 
-def test_lane_trains_without_a_drift_run(monkeypatch, tmp_path):
+def test_lane_trains_without_a_drift_run_or_graded_ones(monkeypatch, tmp_path):
     asked = []
 
     def trained_link(channel, corner, header, netlist, vdd, folder, **options):
@@ -19,7 +19,7 @@ def test_lane_trains_without_a_drift_run(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", stop)
     with pytest.raises(spice.SimulationError, match="stopped"):
         lane.run("long", "tt", tmp_path, "header.spice", "cells.spice", 1.8)
-    assert asked == [("long", {})]
+    assert asked == [("long", {"graded": False})]
 
 
 def test_lane_says_it_carries_no_drift_figure(monkeypatch, tmp_path, capsys):

@@ -280,6 +280,17 @@ def test_loss_threshold_outside_a_bracket_of_15_ps_raises(gaps, kept):
         blocks.loss_threshold(gaps, kept, "a bit")
 
 
+def test_coarse_run_alone_takes_the_top_of_a_wide_bracket():
+    gaps, kept = [50e-12, 95e-12, 140e-12], [False, True, True]
+    for order in (slice(None), slice(None, None, -1)):
+        threshold, low = blocks.loss_threshold(np.array(gaps)[order], np.array(kept)[order], "a bit", None)
+        assert (threshold, low) == (pytest.approx(95e-12), pytest.approx(50e-12))
+    with pytest.raises(blocks.BlockError):
+        blocks.loss_threshold(gaps, kept, "a bit")
+    with pytest.raises(blocks.BlockError):
+        blocks.loss_threshold(gaps, [True, True, True], "a bit", None)
+
+
 def bits(*pairs):
     return [{"width": width, "outcome": outcome, "gap": None} for width, outcome in pairs]
 

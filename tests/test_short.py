@@ -32,11 +32,11 @@ def test_trained_code_comes_from_the_model(fake_model, tmp_path):
     assert short.trained_code("tt", "h", "n", 1.8, tmp_path) == 3
 
 
-def test_trained_code_asks_for_no_search_and_no_drift(fake_model, tmp_path):
+def test_trained_code_asks_for_no_search_no_drift_and_no_graded_ones(fake_model, tmp_path):
     asked = {}
     fake_model({"ctle_code": 3, "dac_code": 70}, asked)
     short.trained_code("tt", "h", "n", 1.8, tmp_path)
-    assert asked == {"search": False, "drift": False}
+    assert asked == {"search": False, "drift": False, "graded": False}
 
 
 @pytest.mark.parametrize("result", [{"dac_code": 70}, {"ctle_code": 9, "dac_code": 1},

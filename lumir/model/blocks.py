@@ -483,11 +483,13 @@ def _gating_deck(corner, code, folder, name, title, levels, times, stop, probes)
     return spice.read_wrdata(Path(folder) / f"{name}.dat", list(probes))
 
 
-def gating_run(corner, code, ring_hz, folder):
+def gating_run(corner, code, ring_hz, folder, graded=True):
     """rx_la, rx_edge, rx_osc, rx_sampler and rx_demux from rx_bias, as in the lane, at one code.
 
     The first run gives the delays and the coarse graded ones. A second run grades ones
     FINE_STEP apart through the widths where the coarse ones stopped deciding or slipped.
+    Without graded the second run is left out, and each threshold is the least coarse gap
+    that kept, the top of a bracket that is not held to BRACKET.
     """
     folder = Path(folder)
     inside = osc_probes(corner.netlist)
@@ -504,12 +506,15 @@ def gating_run(corner, code, ring_hz, folder):
     coarse = [bit for bit, (begin, _, _) in zip(judged, isolated) if begin >= graded_start]
 
     widths = fine_widths(coarse)
-    levels, times, isolated, _, stop = gating_pattern(widths=[], graded=widths)
-    time, waves = _gating_deck(corner, code, folder, "graded", f"graded isolated ones at code {code}",
-                               levels, times, stop, probes)
-    judged += judge_bits(time, waves, corner.vdd, times[len(PREAMBLE) // 2], isolated, 0.0)
+    if graded:
+        levels, times, isolated, _, stop = gating_pattern(widths=[], graded=widths)
+        time, waves = _gating_deck(corner, code, folder, "graded", f"graded isolated ones at code {code}",
+                                   levels, times, stop, probes)
+        judged += judge_bits(time, waves, corner.vdd, times[len(PREAMBLE) // 2], isolated, 0.0)
+    else:
+        widths = []
 
-    figures.update(loss_figures(judged))
+    figures.update(loss_figures(judged, BRACKET if graded else None))
     figures["graded_widths"] = widths
     figures["judged"] = judged
     figures["input_amplitude"] = recovery.AMPLITUDE
@@ -783,10 +788,11 @@ def fine_widths(coarse):
     return [round(top + FINE_STEP - k * FINE_STEP, 4) for k in range(count)]
 
 
-def loss_threshold(gaps, kept, what):
+def loss_threshold(gaps, kept, what, bracket=BRACKET):
     """Least gap that kept, above every gap that lost, and the largest gap that lost, in s.
 
-    A bit that kept below a loss is left out, so the threshold lies above every loss.
+    A bit that kept below a loss is left out, so the threshold lies above every loss. A bracket
+    wider than bracket fails, and None allows any.
     """
     gaps = np.asarray(gaps, dtype=float)
     kept = np.asarray(kept, dtype=bool)
@@ -801,14 +807,17 @@ def loss_threshold(gaps, kept, what):
     if above.size == 0:
         raise BlockError(f"no isolated bit kept {what} above the largest gap that lost it, {low * 1e12:.1f} ps")
     threshold = float(np.min(above))
-    if threshold - low > BRACKET:
+    if bracket is not None and threshold - low > bracket:
         raise BlockError(f"the least gap that keeps {what} lies between {low * 1e12:.1f} and "
-                         f"{threshold * 1e12:.1f} ps, a bracket wider than {BRACKET * 1e12:.0f} ps")
+                         f"{threshold * 1e12:.1f} ps, a bracket wider than {bracket * 1e12:.0f} ps")
     return threshold, low
 
 
-def loss_figures(judged):
-    """Both thresholds with their brackets, and the counts of stale and slipped bits."""
+def loss_figures(judged, bracket=BRACKET):
+    """Both thresholds with their brackets, and the counts of stale and slipped bits.
+
+    bracket is the widest bracket allowed, None for the coarse run alone.
+    """
     known = {DECIDED, STALE, SLIP, MISSED}
     outcomes = {bit["outcome"] for bit in judged}
     if not outcomes <= known:
@@ -816,9 +825,9 @@ def loss_figures(judged):
     timed = [bit for bit in judged if bit["gap"] is not None]
     sampled = [bit for bit in timed if bit["outcome"] != MISSED]
     least, least_low = loss_threshold([bit["gap"] for bit in sampled],
-                                      [bit["outcome"] == DECIDED for bit in sampled], "a decided bit")
+                                      [bit["outcome"] == DECIDED for bit in sampled], "a decided bit", bracket)
     slip, slip_low = loss_threshold([bit["gap"] for bit in timed],
-                                    [bit["outcome"] != SLIP for bit in timed], "the count")
+                                    [bit["outcome"] != SLIP for bit in timed], "the count", bracket)
     return {
         "least_gap": least,
         "least_gap_low": least_low,
@@ -1142,12 +1151,13 @@ def wake_figures(time, waves, start, gain):
 
 # ALL RUNS AT ONE CORNER
 
-def characterise(corner, folder, log=print, search=True, drift=True):
+def characterise(corner, folder, log=print, search=True, drift=True, graded=True):
     """Every block run at the corner, WORKERS at a time.
 
     Without search the ring runs at osc.START_CODES alone, and the gating run takes the
     predicted code nearest 625 MHz with the ring table's frequency there. Without drift the
-    figures carry no drift_per_kelvin (None).
+    figures carry no drift_per_kelvin (None). Without graded the gating run makes no second
+    run of graded ones (gating_run).
     """
     if drift and not search:
         raise BlockError("the drift run is made at the searched code, so it needs the search")
@@ -1198,7 +1208,7 @@ def characterise(corner, folder, log=print, search=True, drift=True):
 
     with ThreadPoolExecutor(WORKERS) as pool:
         drifted = pool.submit(ring, nearest, DRIFT_KELVIN) if drift else None
-        gating = pool.submit(gating_run, corner, nearest, ring_hz, folder / "gating")
+        gating = pool.submit(gating_run, corner, nearest, ring_hz, folder / "gating", graded)
         if drifted is not None:
             figures.drift_per_kelvin = (drifted.result()[0] / found[nearest][0] - 1) / DRIFT_KELVIN
         figures.gating = gating.result()

@@ -8,7 +8,7 @@ from lumir.model import blocks
 
 UI = blocks.UI
 VDD = 1.8
-T_DATA, T_RISE, T_FALL = 180e-12, 340e-12, 360e-12
+T_DATA, T_RISE, T_FALL = 215e-12, 340e-12, 360e-12
 T_GATE_RISE, T_GATE_FALL = 30e-12, -10e-12
 PULSE, T_CK, CLOCK_TO_Q = 0.45 * UI, 100e-12, 200e-12
 LOW, T_SET, T_X3, T_HOLD = 0.52 * UI, 20e-12, 30e-12, 70e-12
@@ -196,11 +196,13 @@ def test_every_isolated_bit_is_judged_by_its_delivered_bit():
             assert bit["outcome"] == blocks.SLIP
         elif expected > 0:
             assert bit["gap"] == pytest.approx(expected, abs=2e-12)
-    # The synthetic sampler never misses a pulse, but it samples 0.7 UI into a bit, so the bits
-    # of 0.65 UI and less are sampled outside themselves.
+    # The synthetic sampler never misses a pulse, but it samples about 0.66 UI into a one, so the
+    # ones of 0.65 UI and less are sampled outside themselves. A zero's gate pulse comes 20 ps
+    # sooner, which moves its sample earlier.
     found = {(bit["width"], bit["sign"]): bit["outcome"] for bit in judged}
     assert found[(0.8, 1)] == found[(0.875, -1)] == found[(0.71, 1)] == found[(0.68, 1)] == blocks.DECIDED
-    assert found[(0.65, -1)] == found[(0.65, 1)] == found[(0.53, 1)] == blocks.MISSED
+    assert found[(0.65, -1)] == blocks.DECIDED
+    assert found[(0.65, 1)] == found[(0.53, 1)] == blocks.MISSED
 
 
 def test_a_stale_bit_and_a_slip_are_told_apart():
@@ -338,15 +340,19 @@ def test_isolated_bits_follow_runs_of_four():
         assert begin - times[at - blocks.RUN] == pytest.approx(blocks.RUN * UI)
 
 
-def test_graded_ones_end_on_the_grid_widest_first():
+def test_graded_ones_start_a_whole_spacing_after_the_last_edge_widest_first():
     levels, times, isolated, graded_start, stop = blocks.gating_pattern()
     ones = [bit for bit in isolated if bit[0] >= graded_start]
     assert [bit[2] for bit in ones] == sorted(blocks.COARSE_WIDTHS, reverse=True)
-    for k, (begin, sign, width) in enumerate(ones):
-        end = graded_start + (k + 1) * blocks.SPACING * UI
-        assert sign == 1 and begin == pytest.approx(end - width * UI)
-        assert levels[times.index(begin)] == 1 and levels[times.index(begin) + 1] == -1
-    assert stop == pytest.approx(graded_start + (len(ones) * blocks.SPACING + blocks.TAIL) * UI)
+    edge = graded_start
+    for begin, sign, width in ones:
+        assert sign == 1 and begin == pytest.approx(edge + blocks.SPACING * UI)
+        index = times.index(begin)
+        assert levels[index] == 1 and levels[index + 1] == -1
+        assert times[index + 1] == pytest.approx(begin + width * UI)
+        edge = times[index + 1]
+    total = len(ones) * blocks.SPACING + sum(blocks.COARSE_WIDTHS) + blocks.TAIL
+    assert stop == pytest.approx(graded_start + total * UI)
     _, _, isolated, graded_start, _ = blocks.gating_pattern(widths=[], graded=[0.6])
     assert [bit[2] for bit in isolated] == [0.6]
 

@@ -409,13 +409,15 @@ GATING_STEP = "tran 5p {stop:.4g} 0 25p"
 RUN = 4
 
 # GRADED ONES
-# Each graded one ends on the bit grid, so the zeros ahead of it last SPACING less its width
-# whatever came before. They run widest first, so a bit that loses its clock, which upsets the
-# ring for the next one, comes after every wider bit. Ones are graded because q rises through
-# the sampler's longer set path.
+# Each graded one starts SPACING UI after the edge that ended the one before, so the ring meets
+# its first edge in the phase that a run of zeros leaves, as in data. Ones that ended on the bit
+# grid met it up to half a period off, and at ff_cold the release then jumped from a forced one
+# to a held one between neighbouring widths. They run widest first, so a bit that loses its
+# clock, which upsets the ring for the next one, comes after every wider bit. Ones are graded
+# because q rises through the sampler's longer set path.
 COARSE_WIDTHS = [0.71, 0.68, 0.65, 0.62, 0.59, 0.56, 0.53, 0.50, 0.47, 0.44]
 FINE_STEP = 0.003                 # UI, about 6 to 11 ps of release gap near the thresholds
-SPACING = 4                       # UI, so every period of clk4 holds one graded one
+SPACING = 5                       # UI of zeros ahead of each graded one, so a period of clk4 that slipped holds one at most
 TAIL = 8                          # UI of zeros after the last graded one, which the words deliver later
 BRACKET = 15e-12                  # widest bracket that a threshold may sit in
 # x1's fall is read at 80% of VDD and moved to its VDD/2 crossing, because the next gate pulse
@@ -452,9 +454,10 @@ def gating_pattern(t0=4e-9, widths=ISOLATED_WIDTHS, graded=COARSE_WIDTHS):
         times.append(t)
     for width in graded:
         t += SPACING * UI
-        isolated.append((t - width * UI, 1, width))
+        isolated.append((t, 1, width))
         levels += [1, -1]
-        times += [t - width * UI, t]
+        times += [t, t + width * UI]
+        t += width * UI
     if graded:
         t += TAIL * UI
     return levels, times, isolated, graded_start, t

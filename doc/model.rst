@@ -746,11 +746,21 @@ did before. Between the isolated bits of 0.635 and 0.64 UI, which follow
 different runs and are of different signs, the gap jumped from 51.8 to
 126.8 ps at ss_hot. The gating run therefore goes on, after its five
 isolated bits, with isolated ones of 0.71 down to 0.44 UI in steps of
-0.03 UI. Each ends on the bit grid 4 UI after the one before, so the zeros
-ahead of it last 4 UI less its own width whatever came before, and every
-period of clk4 holds one of them. They run widest first, because a bit
-that loses its clock upsets the ring for the next one. Ones are graded as
-q rises through the sampler's longer set path.
+0.03 UI. Each starts 5 UI after the edge that ended the one before, so the
+ring meets its first edge in the phase that a run of zeros leaves in data,
+and a period of clk4 that slipped holds one of them at most. They run
+widest first, because a bit that loses its clock upsets the ring for the
+next one. Ones are graded as q rises through the sampler's longer set
+path.
+
+The first version ended each graded one on the bit grid 4 UI after the one
+before, so its first edge met the ring up to half a period away from the
+phase that data leave. At ff_cold on the repaired rx_edge, rx_la and rx_ctle
+(454ca46) the release then jumped between neighbouring widths from a forced
+one to one held until gate_n rose, the second run placed no gap between
+-22.8 and 53.7 ps, and bench model failed on its bracket. With the ones set
+a whole spacing after the last edge, bench model on c1cd864 closes the
+bracket at ff_cold (96.6 to 103.1 ps) and ss_hot (77.3 to 83.2 ps).
 
 A second run of the same deck (``graded``) repeats them 0.003 UI apart,
 from one step above the narrowest coarse one that decided, with every
@@ -767,14 +777,16 @@ cuts a short release off before VDD/2. The release is the last such fall
 between the two gate pulses, as the ring's own fall can start just after
 the first one and be held. Where the ring did not let go before the next
 gate pulse, a graded one takes the release delay of the wider one before
-it. At ff_cold the graded ones go from gaps of about 50 to 60 ps straight
-to no release before the next gate pulse.
+it. In the first version's pattern, the graded ones at ff_cold went from
+gaps of about 50 to 60 ps straight to no release before the next gate
+pulse.
 
 Results
 ~~~~~~~
 
 The table comes from ``signoff sim --out build/signoff/model_CORNER
-signoff/lumir.toml model --corner CORNER`` on commit 3eb7a17, the model on
+signoff/lumir.toml model --corner CORNER`` on commit 3eb7a17, with the first
+version's graded ones and the circuits of 3745d3c, the model on
 schematic blocks with rx_osc extracted, long channel. The CPU time of the
 gating runs is that of both runs together, and the bench's is the whole
 bench, both as the bench logs them.

@@ -296,12 +296,14 @@ cw_clk10 clk10 vss 4f
 .ends rx_demux
 
 .subckt rx_demux_clock ck ckp ckn vdd vss
+* The second and third stages are skewed to stretch a short high time, because a runt ck after a
+* short release must still clock every flop. Their falling edges come later, within the low time.
 Xxc1p cka ck vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ only load on the ck pin, within 20 fF
 Xxc1n cka ck vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ only load on the ck pin, within 20 fF
-Xxc2p ckp cka vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives eight flops and the ckn stage
-Xxc2n ckp cka vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives eight flops and the ckn stage
-Xxc3p ckn ckp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives eight flops
-Xxc3n ckn ckp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives eight flops
+Xxc2p ckp cka vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide, so ckp rises on the shallow dip of cka that a runt ck gives
+Xxc2n ckp cka vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow, so ckp falls late and a short high time is stretched
+Xxc3p ckn ckp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ narrow, so ckn rises late and stays low while ckp is high
+Xxc3n ckn ckp vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ wide, so ckn follows a short ckp pulse
 cw_ckp ckp vss 5f
 cw_ckn ckn vss 5f
 .ends rx_demux_clock

@@ -19,9 +19,9 @@ Xf2mfp f2mk f2mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 Xf2mfn f2mk f2mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
 Xf2t2n f2mk ckp f2m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, closes the master loop while the clock is high
 Xf2t2p f2mk ckn f2m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, closes the master loop while the clock is high
-Xf2t3n f2mb ckp f2s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave pass gate, wide so a short high time still flips the slave
+Xf2t3n f2mb ckp f2s vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ slave pass gate, twice the other flops' so a low, short ckp pulse still pulls the slave down
 Xf2t3p f2mb ckn f2s vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ slave pass gate, wide so a short high time still flips the slave
-Xf2sip c2 f2s vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ slave gate, sized so a short high time still flips it
+Xf2sip c2 f2s vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ slave gate, wide pull-up for a high trip point, so a slave pulled halfway still flips
 Xf2sin c2 f2s vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ slave gate, sized so a short high time still flips it
 Xf2sr f2s rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls s high in reset, stronger than the keeper
 Xf2sfp f2sk c2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum

@@ -86,6 +86,15 @@ stage, the three-bit shift register and the four-bit word register. A
 three-inverter buffer is the only load on the ``ck`` pin. It gives ``ckp``
 and ``ckn``, with ``ckn`` one stage later.
 
+The buffer's first stage is the only load on ``ck``, and the tracking ring
+in rx_osc carries a copy of it, so its sizes are fixed. The second and
+third stages are skewed. ``ckp`` rises on a wide PMOS (10 µm against 2 µm
+of NMOS) and ``ckn`` falls on a wide NMOS (7 µm against 3 µm of PMOS), so a
+``ck`` pulse that is short and low still gives both flop clocks a full
+swing, and every flop moves on it. The falling edges come later, which
+shortens the low time that the masters see. The least low time of a gated
+``ck`` is 0.3 UI, and ``demux_words`` covers it.
+
 - ``c2`` is ``ck`` divided by 2. ``c4`` (``clk4``) divides ``c2`` by 2 and a
   three-flop counter with NOR feedback divides ``c2`` by 5 into ``clk10``,
   which is high for 4 UI of 10. All five divider flops are cleared by
@@ -101,6 +110,11 @@ and ``ckn``, with ``ckn`` one stage later.
 - In the slave of the reset flops a pull-up on the storage node stands in
   for a NOR, so the slave that sets the least ck high time is a plain
   inverter.
+- The divide-by-2 flop's slave has an NMOS pass gate twice as wide as in
+  the other flops (1.68 µm) and a 2.4 µm pull-up in its inverter, which
+  raises the trip point. After a short release ``ckp`` can be a low, short
+  pulse, and the PMOS of the pass gate alone cannot pull the slave node
+  below about 0.75 V. A miss there moves every later word.
 
 .. list-table:: Word loaded on edge *k* (the ck edge that takes clk4 low)
    :header-rows: 1
@@ -319,6 +333,32 @@ ff_hot, 145 ps at tt, 186 ps at ss_cold and 199 ps at ss_hot. That leaves
 other corners. The second version's ``q`` came 143 ps after ``ck`` at the
 earliest at ff_cold, a margin of 69 ps.
 
+The table above is for the buffer before its skew. With the skewed buffer
+(commit e9077e4) we reran ``demux_words`` at ss_hot and ff_cold, into
+``build/work/clock/v2/demux_words_CORNER`` with the same command. The
+flop clocks now rise sooner after ``ck``, so the hold need fell by 16 to
+25 ps, and the hold margin at ff_cold is now 41 ps against the sampler's
+earliest ``q`` at 100 ps.
+
+.. list-table:: Demux with the skewed clock buffer (``demux_words``, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ff_cold
+   * - Wrong word bits, clk4 states, clk10 states
+     - 0, 0, 0
+     - 0, 0, 0
+   * - Least passing delay from ck to d (ps), before and after
+     - 96, 71
+     - 75, 58.8
+   * - ck input (fF), after
+     - 9.39
+     - 9.43
+   * - Power at 625 MHz (µW), before and after
+     - 317, 322
+     - 373, 379
+
 .. list-table:: Sampler and demux together (``demux_chain``)
    :header-rows: 1
 
@@ -375,6 +415,12 @@ Open points
 - ``lpb`` and ``lnb`` carry different loads. A matching load on ``lnb``
   would remove the systematic offset of up to 38 µV at the cost of
   clock-to-q time.
+- After a short release ``ck`` is a runt. At ss_hot the skewed buffer
+  clocks the divider on a pulse that peaks at 1.2 V, but at 1.03 V
+  (75 ps above VDD/2) the first stage's output dips only to 0.97 V and
+  neither the demux nor the sampler moves. The sampler's ``lp`` falls to
+  0.62 V on that pulse, and ``lpb`` reaches 0.5 V. The height of ``ck`` is
+  set by rx_osc.
 - In the chain the least ck high time is set by the demux flops at every
   corner, 7 to 19 ps above the sampler's own. The clock buffer of the demux
   shortens a narrow pulse further.

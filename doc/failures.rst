@@ -905,6 +905,63 @@ Lost clocks judged at the demux
   a short release is rx_osc's, and ``lumir:spec:ber_long`` and
   ``lumir:spec:slip_rate`` are missed at ss_hot and ss_cold.
 
+Runt ck lost by the demux's clock buffer
+  In the gating runs of bench model on 18f3d0b the divider missed a ck
+  pulse that peaked at 1.21 V and stayed 100 ps above VDD/2 at ss_hot,
+  which the sampler decided. The buffer's first stage took ``cka`` down to
+  0.25 V, but ``ckp`` reached only 1.35 V and ``ckn`` fell only to 0.55 V,
+  as every stage shortened the pulse, and the divider's slave was pulled
+  halfway and restored by its keeper. At 1.03 V (75 ps above VDD/2)
+  ``cka`` dipped only to 0.97 V, and the sampler's ``lp`` fell to 0.62 V
+  without a decision. Each attempt below was read on the gating run of
+  the model (graded ones), as the least gap that keeps a decided bit and
+  the least gap that keeps the count, which came out equal every time.
+
+  - Attempt 1. The buffer's second stage was skewed to rise on a wide PMOS
+    (10 µm against 2 µm of NMOS, the same gate width as before) and the
+    third to fall on a wide NMOS (7 µm against 3 µm), leaving the first
+    stage on ``ck`` as it was. Bench model on e9077e4 gave 84.6 ps at
+    ss_hot (95.7 on 18f3d0b), ``ber_long`` 10^-9.82 and ``slip_rate``
+    10^-10.42 (10^-9.12 and 10^-9.72), and 110.4 ps at ss_cold (110.7),
+    10^-11.51 and 10^-12.11 (10^-11.40 and 10^-12.00). The ring at code
+    114 moved from 625.382 to 625.384 MHz at ss_hot. Wider skews (12 µm
+    over 2 µm, 12 µm over 1.5 µm with the third stage at 2 µm over 9 µm,
+    and 11 µm over 1 µm) gave 90.2 ps at ss_hot in the gating run alone,
+    for a cause not traced. With rx_edge from the merge of the slicer
+    (fe37a9f) the same runt peaked at 1.17 V, and ss_hot went back to
+    94.6 ps (10^-9.12 and 10^-9.72), against 94.7 ps for the demux of
+    18f3d0b in the gating run alone. ``ckn`` now fell to 0 V on it, but
+    ``ckp`` reached 1.28 V, and the slave node of the divider, pulled down
+    through the PMOS of its pass gate, stopped at 0.75 V and was restored.
+    The skew was kept.
+  - Attempt 2. The sampler's set path was made stronger (``sb`` pull-down
+    2 µm, ``q`` pull-up 4 µm), and in two other trials its isolation
+    inverters were taken to minimum size or given 1.2 µm pull-ups, all on
+    top of the first attempt. The gating run alone at ss_hot (before the
+    merge) gave 84.6, 84.6 and 90.3 ps, so the estimate could not move,
+    and bench model was not rerun. None was kept.
+  - Attempt 3. The divider's slave pass gate got twice the NMOS of the
+    other flops (1.68 µm), and its slave inverter a 2.4 µm pull-up for a
+    higher trip point, so that a slave pulled halfway by a short, low
+    ``ckp`` still flips. Bench model on 24c82b8 gave 89.2 ps at ss_hot,
+    ``ber_long`` 10^-9.48 and ``slip_rate`` 10^-10.08, and 109.7 ps at
+    ss_cold, 10^-11.73 and 10^-12.33, against 94.6 ps, 10^-9.12 and
+    10^-9.72, and 109.6 ps, 10^-11.43 and 10^-12.03 with the first attempt
+    alone after the merge. The divider now counts the runt of 1.17 V at
+    ss_hot, and loses the next one, which peaks at 0.99 V and stays 50 ps
+    above VDD/2. At ss_cold it counts a runt of 1.37 V and loses the next
+    one at 1.12 V, but the bit of 1.37 V is judged a slip as well, because
+    the period of clk4 that holds the loss starts within 1 UI after it.
+    This was kept.
+
+  Not fixed: at ss_hot the next graded one is lost on a ck pulse of 0.99 V.
+  On the pulse of 1.03 V before the merge neither the buffer's first stage
+  nor the sampler moved far enough, and both sit on ck, whose height after
+  a short release is set by rx_osc. ``lumir:spec:ber_long`` is still
+  missed at ss_hot and ss_cold, and ``lumir:spec:slip_rate`` at ss_hot. A
+  balance of the rise and fall delays of the slicer and gate path in
+  rx_edge was not tried.
+
 Ring's own pulse taken for an isolated bit's at ff_cold
   The first judging run at ff_cold stopped because the pulse found for the
   graded one of 0.504 UI had a one beside it. The first ck rise after the

@@ -333,14 +333,15 @@ ff_hot, 145 ps at tt, 186 ps at ss_cold and 199 ps at ss_hot. That leaves
 other corners. The second version's ``q`` came 143 ps after ``ck`` at the
 earliest at ff_cold, a margin of 69 ps.
 
-The table above is for the buffer before its skew. With the skewed buffer
-(commit e9077e4) we reran ``demux_words`` at ss_hot and ff_cold, into
-``build/work/clock/v2/demux_words_CORNER`` with the same command. The
-flop clocks now rise sooner after ``ck``, so the hold need fell by 16 to
-25 ps, and the hold margin at ff_cold is now 41 ps against the sampler's
-earliest ``q`` at 100 ps.
+The table above is for the demux before its clock buffer was skewed and
+its divider's slave widened. With both (commit 24c82b8) we reran
+``demux_words`` at ss_hot and ff_cold, into
+``build/work/clock/a2/demux_words_CORNER`` with the same command. The flop
+clocks now rise sooner after ``ck``, so the hold need fell by 16 to 25 ps,
+and the hold margin at ff_cold is now 41 ps against the sampler's earliest
+``q`` at 100 ps. The other corners were not rerun.
 
-.. list-table:: Demux with the skewed clock buffer (``demux_words``, schematic)
+.. list-table:: Demux with the skewed clock buffer and the wider divider slave (``demux_words``, schematic)
    :header-rows: 1
 
    * - Figure
@@ -350,14 +351,17 @@ earliest ``q`` at 100 ps.
      - 0, 0, 0
      - 0, 0, 0
    * - Least passing delay from ck to d (ps), before and after
-     - 96, 71
+     - 96, 71.0
      - 75, 58.8
    * - ck input (fF), after
      - 9.39
      - 9.43
    * - Power at 625 MHz (µW), before and after
-     - 317, 322
-     - 373, 379
+     - 317, 327
+     - 373, 384
+   * - CPU seconds of the run, after
+     - 241
+     - 349
 
 .. list-table:: Sampler and demux together (``demux_chain``)
    :header-rows: 1
@@ -415,11 +419,12 @@ Open points
 - ``lpb`` and ``lnb`` carry different loads. A matching load on ``lnb``
   would remove the systematic offset of up to 38 µV at the cost of
   clock-to-q time.
-- After a short release ``ck`` is a runt. At ss_hot the skewed buffer
-  clocks the divider on a pulse that peaks at 1.2 V, but at 1.03 V
-  (75 ps above VDD/2) the first stage's output dips only to 0.97 V and
-  neither the demux nor the sampler moves. The sampler's ``lp`` falls to
-  0.62 V on that pulse, and ``lpb`` reaches 0.5 V. The height of ``ck`` is
+- After a short release ``ck`` is a runt. In the gating run of bench
+  model at ss_hot the divider counts a pulse that peaks at 1.17 V and
+  stays 100 ps above VDD/2, and loses one of 0.99 V (50 ps). On a pulse of
+  1.03 V, in the run before the merge of the slicer, the first stage's
+  output dipped only to 0.97 V, the sampler's ``lp`` fell to 0.62 V and
+  ``lpb`` reached 0.5 V, so neither cell moved. The height of ``ck`` is
   set by rx_osc.
 - In the chain the least ck high time is set by the demux flops at every
   corner, 7 to 19 ps above the sampler's own. The clock buffer of the demux

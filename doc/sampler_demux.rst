@@ -336,10 +336,9 @@ earliest at ff_cold, a margin of 69 ps.
 The table above is for the demux before its clock buffer was skewed and
 its divider's slave widened. With both (commit 24c82b8) we reran
 ``demux_words`` at ss_hot and ff_cold, into
-``build/work/clock/a2/demux_words_CORNER`` with the same command. The flop
-clocks now rise sooner after ``ck``, so the hold need fell by 16 to 25 ps,
-and the hold margin at ff_cold is now 41 ps against the sampler's earliest
-``q`` at 100 ps. The other corners were not rerun.
+``build/work/clock/a2/demux_words_CORNER`` with the same command. The hold
+need fell by 16 to 25 ps, and the hold margin at ff_cold is now 41 ps
+against the sampler's earliest ``q`` at 100 ps. The other corners were not rerun.
 
 .. list-table:: Demux with the skewed clock buffer and the wider divider slave (``demux_words``, schematic)
    :header-rows: 1

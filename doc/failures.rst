@@ -962,6 +962,18 @@ Runt ck lost by the demux's clock buffer
   balance of the rise and fall delays of the slicer and gate path in
   rx_edge was not tried.
 
+Bench model stops at ff_cold after the merge of the slicer
+  On 24c82b8, with rx_edge from the merge of the slicer, bench model
+  stopped at ff_cold (DAC code 25) because the least gap that keeps a
+  decided bit lay between -23.4 and 54.0 ps, a bracket wider than 15 ps.
+  The gating run alone with the sampler and demux of 18f3d0b stops the
+  same way (-22.8 and 53.7 ps), so the demux changes are not its cause.
+  The coarse graded one of 0.50 UI decided at a gap of 53.7 ps and the one
+  of 0.47 UI slipped at -22.8 ps. Every fine one from 0.503 UI down
+  slipped with a gap near -700 ps, as its ring did not release before the
+  next gate pulse and no wider fine one had released in time to lend its
+  delay. Not fixed.
+
 Ring's own pulse taken for an isolated bit's at ff_cold
   The first judging run at ff_cold stopped because the pulse found for the
   graded one of 0.504 UI had a one beside it. The first ck rise after the

@@ -87,8 +87,12 @@ three-inverter buffer is the only load on the ``ck`` pin. It gives ``ckp``
 and ``ckn``, with ``ckn`` one stage later.
 
 The buffer's first stage is the only load on ``ck``, and the tracking ring
-in rx_osc carries a copy of it, so its sizes are fixed. The second and
-third stages are skewed. ``ckp`` rises on a wide PMOS (10 µm against 2 µm
+in rx_osc carries a copy of it, so its sizes are fixed. The copy also holds
+the second stage at 8 µm over 4 µm. The skewed second stage keeps the same
+12 µm of gate on ``cka``, and in the ring runs of bench model at ss_hot
+(rx_osc extracted, e9077e4 against 18f3d0b) the ring moved by 2 kHz at
+code 114, 0 at code 64 and 1 kHz at code 127, while the tracking ring did
+not move at codes 64 and 127. The second and third stages are skewed. ``ckp`` rises on a wide PMOS (10 µm against 2 µm
 of NMOS) and ``ckn`` falls on a wide NMOS (7 µm against 3 µm of PMOS), so a
 ``ck`` pulse that is short and low still gives both flop clocks a full
 swing, and every flop moves on it. The falling edges come later, which

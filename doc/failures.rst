@@ -972,7 +972,12 @@ Bench model stops at ff_cold after the merge of the slicer
   of 0.47 UI slipped at -22.8 ps. Every fine one from 0.503 UI down
   slipped with a gap near -700 ps, as its ring did not release before the
   next gate pulse and no wider fine one had released in time to lend its
-  delay. Not fixed.
+  delay. The cause was the pattern: each graded one ended on the bit grid,
+  so its first edge met the ring up to half a period from the phase that
+  data leave, and whether the release was forced or held until gate_n rose
+  depended on the graded one before. The graded ones now start 5 UI after
+  the edge that ended the one before (c1cd864), and bench model at ff_cold
+  brackets the threshold between 96.6 and 103.1 ps.
 
 Ring's own pulse taken for an isolated bit's at ff_cold
   The first judging run at ff_cold stopped because the pulse found for the

@@ -541,9 +541,15 @@ where they change, and four circuit faults had no row.
        count. A stale bit costs one error and a slip its word. A second run
        grades isolated bits 0.003 UI apart through both thresholds, and the
        run fails when a bracket is wider than 15 ps (doc/model.rst, Lost
-       clock).
-     - Rows ``ber_long`` and ``slip_rate`` at every corner, and bench
-       ``model``'s thresholds, brackets, stale and slip counts.
+       clock). Judged so, the threshold rose (95.2 ps at ss_hot), because
+       the demux lost runts that the sampler decided. The demux's clock
+       buffer and divider now count them, and rx_edge's gate path falls as
+       soon after a rising edge as after a falling one, which gave runs of
+       ones back 30 ps of gap (doc/failures.rst, Runt ck lost by the demux's
+       clock buffer). Open: ``ber_long`` misses at ss_hot by 0.05 decade.
+     - Rows ``ber_long`` (in ``signoff/pending`` at ss_hot) and
+       ``slip_rate`` at every corner, and bench ``model``'s thresholds,
+       brackets, stale and slip counts.
    * - F2
      - The offset loop's range stopped at 18.8 to 29.2 mV against a raw
        chain offset of σ ≈ 17.5 mV, so 2.5 to 9.9% of parts kept more than

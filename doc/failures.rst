@@ -954,13 +954,28 @@ Runt ck lost by the demux's clock buffer
     the period of clk4 that holds the loss starts within 1 UI after it.
     This was kept.
 
-  Not fixed: at ss_hot the next graded one is lost on a ck pulse of 0.99 V.
-  On the pulse of 1.03 V before the merge neither the buffer's first stage
-  nor the sampler moved far enough, and both sit on ck, whose height after
-  a short release is set by rx_osc. ``lumir:spec:ber_long`` is still
-  missed at ss_hot and ss_cold, and ``lumir:spec:slip_rate`` at ss_hot. A
-  balance of the rise and fall delays of the slicer and gate path in
-  rx_edge was not tried.
+  - Attempt 4. The worst runs are runs of 7, whose last release is the
+    ring's own, so their gap is the closing edge's path from the mid tap to
+    gate_n falling less the opening edge's. That path was 267.3 ps after a
+    rising edge and 236.7 ps after a falling one at ss_hot, so runs of ones
+    lost 30 ps of gap. In rx_edge's XNOR the pull-up pair of the true side
+    sat next to vdd, and after a rising edge gate_n also had to empty the
+    middle node, which the complement side's edge never did. The pull-up is
+    now two stacks of half width with their pairs in opposite order, and
+    the paths are 252.9 and 251.8 ps at ss_hot and 267.5 and 265.4 ps at
+    ss_cold. On the graded ones of c1cd864 with the demux of attempt 3,
+    bench model gave at ss_hot 88.9 ps, ``ber_long`` 10^-11.95 and
+    ``slip_rate`` 10^-12.55, against 83.1 ps, 10^-9.92 and 10^-10.52
+    before it, and at ss_cold 99.0 ps, 10^-13.24 and 10^-13.85 against
+    104.7 ps, 10^-12.15 and 10^-12.76 (``signoff sim signoff/lumir.toml
+    model --corner CORNER`` on the two trees). The lane at ss_cold kept its
+    latest first bit at 0.543 UI, and the pulse bench at ss_cold decided
+    every isolated bit. This was kept.
+
+  Not fixed: ``ber_long`` at ss_hot misses by 0.05 decade, 10^-11.95. The
+  next graded one is lost on a ck pulse that peaks near 1 V. Neither the
+  buffer's first stage nor the sampler moves far enough on such a pulse,
+  and both sit on ck, whose height after a short release is set by rx_osc.
 
 Bench model stops at ff_cold after the merge of the slicer
   On 24c82b8, with rx_edge from the merge of the slicer, bench model

@@ -317,14 +317,15 @@ def ring_law(code, kelvin=0.0):
 @pytest.fixture
 def planned(monkeypatch, tmp_path):
     """characterise with every simulation replaced, returning the ring runs and the gating run made."""
-    made = {"ring": [], "gating": []}
+    made = {"ring": [], "gating": [], "graded": []}
 
     def ring_run(corner, code, folder, kelvin=0.0):
         made["ring"].append((code, kelvin))
         return ring_law(code, kelvin)
 
-    def gating_run(corner, code, ring_hz, folder):
+    def gating_run(corner, code, ring_hz, folder, graded=True):
         made["gating"].append((code, ring_hz))
+        made["graded"].append(graded)
         return {"pulse": 0.7e-9, "cpu_seconds": 90.0}
 
     monkeypatch.setattr(blocks, "ring_run", ring_run)
@@ -342,6 +343,7 @@ def planned(monkeypatch, tmp_path):
     def run(**options):
         made["ring"].clear()
         made["gating"].clear()
+        made["graded"].clear()
         return blocks.characterise(corner, tmp_path, log=lambda text: None, **options), made
     return run
 
@@ -373,6 +375,13 @@ def test_characterise_without_search_runs_the_start_codes_only(planned):
     assert code == min(range(128), key=lambda c: abs(ring_law(c)[0] - 625e6))
     assert ring_hz == pytest.approx(table[code])
     assert figures.drift_per_kelvin is None
+
+
+def test_characterise_grades_the_ones_unless_told_not_to(planned):
+    _, made = planned()
+    assert made["graded"] == [True]
+    _, made = planned(search=False, drift=False, graded=False)
+    assert made["graded"] == [False]
 
 
 def test_characterise_refuses_drift_without_search(planned):

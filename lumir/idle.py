@@ -28,15 +28,15 @@ NSTV_DRIVERS = {
 # The tracking ring starts from the operating point. Its period was steady within 0.2% from the
 # first cycle after 10 ns at tt and ss_hot, but moved by 1.8% over the first cycles at ff_hot,
 # so the window is the first run of whole trk cycles after 10 ns whose periods agree within 1%,
-# with one cycle to spare. The stop time covers them at the osc bench's floor for the code (trk is
-# the ring divided by 4), and the run stops once the last edge is found. Against a 20 ps ceiling,
-# 50 ps left the off currents within 0.001 uA and the rx_osc supply within 0.4% at tt, and cut
-# the run from 39 to 28 CPU seconds.
+# with two cycles to spare. The stop time covers them at the osc bench's floor for the code (trk is
+# the ring divided by 4), and the run stops once the last edge is found. With a 50 ps ceiling the
+# CI run of 73b2808 gave trk periods of 5.497 to 5.556 ns at ff_hot in no order, so no three agreed
+# within 1%. 25 ps is used.
 SETTLE = 10e-9
 CYCLES = 3
-SPARE = 1                         # cycles after the window, so it can start a cycle later
+SPARE = 2                         # cycles after the window, so it can start two cycles later
 STEADY = 0.01                     # largest spread of the trk periods read, of their mean
-MAX_STEP_PS = 50
+MAX_STEP_PS = 25
 RING_STOP = 10e-9
 RING_FROM = 5e-9
 

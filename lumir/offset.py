@@ -44,9 +44,11 @@ GAIN_WINDOW_MV = 15.0             # pad span on each side of the mid tap's zero 
 # A 20 ps largest step agrees with 10 ps within one step of the fine ramp and takes about half the
 # CPU time, so it is tried first. It collapses at the first ck edge at ff_cold, where 10 ps runs.
 # Seed 4 at ss_cold collapses in the first step at linep with gmin=1e-10 under every method and
-# step, and runs with the default gmin, so that comes last.
-SOLVERS = [("trap", 20e-12, 1e-10), ("trap", 10e-12, 1e-10), ("gear", 10e-12, 1e-10), ("trap", 2e-12, 1e-10),
-           ("trap", 20e-12, 1e-12)]
+# step, and runs with the default gmin. Seed 9 at tt collapsed on a pad's ESD diode under every
+# one of those on KLU, and ran on KLU with an abstol of 100 pA, as the lane does, and on Sparse.
+SOLVERS = [("trap", 20e-12, 1e-10, ""), ("trap", 10e-12, 1e-10, ""), ("gear", 10e-12, 1e-10, ""),
+           ("trap", 2e-12, 1e-10, ""), ("trap", 20e-12, 1e-12, ""),
+           ("trap", 20e-12, 1e-10, ".option abstol=1e-10"), ("trap", 20e-12, 1e-10, ".options sparse")]
 
 PROBES = {
     "pad": "v(padp,padn)",
@@ -227,7 +229,7 @@ def finished(log_text):
     return all(re.match(r"\s*Error: measure\s+\w+\s+when", line) for line in errors)
 
 
-def deck(header, netlist, points, tstop, vdd, method="trap", max_step=10e-12, stop=None, gmin=1e-10):
+def deck(header, netlist, points, tstop, vdd, method="trap", max_step=10e-12, stop=None, gmin=1e-10, solver=""):
     # Each 50 ohm side swings the level into a 50 ohm leg, so the pads see it differentially.
     positive = " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
     negative = " ".join(f"{time:.6g} {-level:.6g}" for time, level in points)
@@ -290,6 +292,7 @@ def deck(header, netlist, points, tstop, vdd, method="trap", max_step=10e-12, st
         f".nodeset v(q)=0 v(xsmp.qk)={vdd}",
         f".option rshunt=1e12 gmin={gmin:g} method={method}",
     ]
+    lines += [solver] if solver else []
     lines += stop or []
     lines += [
         "",
@@ -316,10 +319,12 @@ def ramp(folder, header, netlist, vdd, centre_mv, half_mv, mv_per_ns, direction,
     # Some mismatch samples collapse the time step at a clock edge, or in the first step, with one
     # integration setting and run with another. Each setting gets its own folder, and a ramp fails
     # only when all of them fail.
-    for attempt, (method, max_step, gmin) in enumerate(SOLVERS):
-        run_folder = Path(folder) / f"{method}_{max_step * 1e12:.0f}ps_gmin{gmin:g}"
+    for attempt, (method, max_step, gmin, solver) in enumerate(SOLVERS):
+        suffix = {"": "", ".option abstol=1e-10": "_abstol", ".options sparse": "_sparse"}[solver]
+        run_folder = Path(folder) / f"{method}_{max_step * 1e12:.0f}ps_gmin{gmin:g}{suffix}"
         try:
-            spice.run(deck(header, netlist, points, tstop, vdd, method, max_step, stop, gmin), run_folder, "ramp")
+            spice.run(deck(header, netlist, points, tstop, vdd, method, max_step, stop, gmin, solver), run_folder,
+                      "ramp")
             break
         except spice.SimulationError:
             log = run_folder / "ramp.log"

@@ -28,7 +28,7 @@ class ShortError(RuntimeError):
     pass
 
 
-def deck(header, netlist, vdd, ctle_code, bits, tstop):
+def deck(header, netlist, vdd, ctle_code, bits, tstop, solver="klu"):
     code = [(ctle_code >> i) & 1 for i in range(3)]
     positive, negative = transmitter.pwl(bits, t0=lane.LEAD_IN)
     lines = [
@@ -90,6 +90,7 @@ def deck(header, netlist, vdd, ctle_code, bits, tstop):
         "",
         "* the lane's time-step remedy at the cold corners, for the same channel output",
         ".option rshunt=1e12 gmin=1e-10",
+        *lane.SOLVER_LINES[solver],
         "",
         ".control",
         f"tran 50p {tstop:.4g}",
@@ -110,7 +111,17 @@ def run(ctle_code, folder, header, netlist, vdd, preamble=PREAMBLE, bits=BITS):
     reference = prbs.prbs7(PRBS_SEED)
     pattern = lane.preamble_bits(preamble) + [reference[i % 127] for i in range(bits)]
     tstop = lane.LEAD_IN + len(pattern) * UI
-    spice.run(deck(header, netlist, vdd, ctle_code, pattern, tstop), folder, "short")
+    # As in the lane, KLU stopped on a pad's ESD diode in the first bit at tt, ss_hot and ss_cold
+    # with the default abstol, so the deck runs on KLU with the lane's abstol, then on Sparse.
+    solvers = list(lane.SOLVER_LINES)
+    for retries, solver in enumerate(solvers):
+        try:
+            spice.run(deck(header, netlist, vdd, ctle_code, pattern, tstop, solver), folder, "short")
+            break
+        except spice.SimulationError:
+            if retries == len(solvers) - 1:
+                raise
+            print(f"# short: ngspice failed with {solver}, running again with the next solver", file=sys.stderr)
     time, waves = spice.read_wrdata(folder / "short.dat", list(PROBES))
 
     start = lane.LEAD_IN + lane.pad_delay(time, waves) + (preamble + SETTLE_BITS) * UI

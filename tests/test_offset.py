@@ -397,6 +397,13 @@ def test_the_deck_takes_the_solver_setting():
     text = offset.deck("h", "n", points, end, 1.8, "gear", 20e-12, gmin=1e-12)
     assert ".option rshunt=1e12 gmin=1e-12 method=gear" in text
     assert "tran 10p" in text and " 2e-11\n" in text
+    assert "abstol" not in text and "sparse" not in text
+    assert ".options sparse\n" in offset.deck("h", "n", points, end, 1.8, solver=".options sparse")
+
+
+def test_the_last_settings_leave_klu_defaults_for_the_lanes_abstol_then_sparse():
+    assert [solver for *_, solver in offset.SOLVERS[-2:]] == [".option abstol=1e-10", ".options sparse"]
+    assert all(solver == "" for *_, solver in offset.SOLVERS[:-2])
 
 
 # UNDER SIGNOFF

@@ -3,7 +3,7 @@ import types
 
 import pytest
 
-from lumir import short
+from lumir import lane, short
 
 
 def model_with(result, asked=None):
@@ -69,3 +69,12 @@ def test_trained_run_says_it_carries_no_drift_figure(monkeypatch, tmp_path, caps
     assert short.main(["--corner", "tt", "--dir", str(tmp_path)]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert printed == [f"# {lane.NO_DRIFT}", "ctle_code = 3", "eye_height_mv = 1478.3"]
+
+
+def test_the_deck_runs_on_klu_with_the_lanes_abstol_then_on_sparse():
+    bits = [1, 0, 1, 1]
+    first = short.deck("h", "n", 1.8, 3, bits, 10e-9)
+    second = short.deck("h", "n", 1.8, 3, bits, 10e-9, "sparse")
+    assert ".option abstol=1e-10" in first and ".options sparse" not in first
+    assert ".options sparse" in second and "abstol" not in second
+    assert list(lane.SOLVER_LINES) == ["klu", "sparse"]

@@ -31,8 +31,9 @@ takes part. Model figures come from the link model, fed by block runs made in
 the same bench at the same corner, and the logic figures from the RTL in
 Icarus around the model's tt table and from the logic's OpenROAD flow. The
 lane trains its codes first (block runs, link model, the logic's training in
-cocotb), then runs PRBS7 over the long channel after a 48-bit preamble with
-the trained DAC and CTLE codes and compares the bits at the demux output.
+cocotb), then runs PRBS7 over the long channel after a 24-bit preamble with
+the trained DAC and CTLE codes and reads each word where the gearbox captures
+it, at clk4's rise less the gearbox flop's setup.
 ngspice's devices are silent in transient, so a bit count proves no low error
 rate, and the BER is the model's estimate.
 
@@ -180,12 +181,17 @@ the slice is being built.
 
 ## Recorded runs
 
-These runs were repeated on 3765cdb with rx_osc extracted and the other
-blocks schematic, after the power-down repair of rx_edge and the faster
-sampler output (doc/recovery.rst, doc/corners.rst). `make osc-sweep` was
+`make stretch`, `make -j2 pulse-sweep`, `make -j2 preamble` and `make
+crossed` were last run on 3765cdb with rx_osc extracted and the other blocks
+schematic (doc/recovery.rst, doc/corners.rst), before the repairs of the
+offset loop, the slicer's keepers, rx_dac's nstv cut, the demux's clock and
+rx_edge's gate path, and have not been repeated on them. `make osc-sweep` was
 last run on the extraction of f001263 (doc/osc.rst). `make -j2 short-codes`
 and `make lane DAC_STEP=3` were run on the schematic before the oscillator
 was drawn, and have not been repeated (doc/frontend.rst, doc/recovery.rst).
+`make offset-seeds CORNER=ss_cold` ran on the repaired slicer with the
+earlier offset loop (doc/la_edge.rst), and `make osc-headroom` on the
+present rx_osc (doc/osc.rst).
 
 | Target | What it runs | Recorded in |
 |---|---|---|
@@ -196,6 +202,8 @@ was drawn, and have not been repeated (doc/frontend.rst, doc/recovery.rst).
 | `make lane DAC_STEP=3` | the lane at tt with the DAC three codes above the trained one | doc/recovery.rst |
 | `make crossed` | each block's shortest bench at six crossed corners of process, supply, temperature and R and C | doc/corners.rst |
 | `make offset SEED=N`, `make -j2 short-codes` | one mismatch sample of the offset bench, and the short-channel front end at every CTLE code | doc/frontend.rst |
+| `make offset-seeds CORNER=ss_cold` | the offset bench over seeds 1 to 10, every seed's sampler, slicer and mid-tap thresholds | doc/la_edge.rst |
+| `make osc-headroom` | the ring at code 127 at ss_hot over ten mismatch seeds, the least headroom above 625 MHz | doc/osc.rst |
 
 ## Documents
 

@@ -910,9 +910,10 @@ used as it is. By hand, ``--seed N`` runs sample N, no seed runs seed 11 and
 
   build/venv/bin/python -m lumir.offset --corner <corner> --seed 11 --dir build/offset/<corner>
 
-The project row ``slicer_threshold_mv`` holds the figure to 109 mV at every
+The project row ``slicer_threshold_mv`` holds the figure to 108 mV at every
 corner, half of the least mid-tap swing at 62 mVppd over the five corners on
-the repaired offset loop (218.5 mVppd at ff_cold, second table below). The
+the repaired offset loop and gate path (216.8 mVppd at ff_cold in the CI
+run of 58dc97e, 218.5 mVppd in the second table below). The
 first table was made on 3745d3c's rx_ctle and rx_la, where the least swing
 was 221.1 mVppd at ss_cold. The table comes from the command
 above with seed 11 (schematic). The rows before the repair are 3745d3c's
@@ -971,7 +972,7 @@ by hand).
      - ss_cold
      - ff_cold
      - ff_hot
-   * - ``slicer_threshold_mv`` (at most 109)
+   * - ``slicer_threshold_mv`` (at most 108)
      - 29.2
      - 40.0
      - 50.9

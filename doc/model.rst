@@ -762,6 +762,13 @@ one to one held until gate_n rose, the second run placed no gap between
 a whole spacing after the last edge, bench model on c1cd864 closes the
 bracket at ff_cold (96.6 to 103.1 ps) and ss_hot (77.3 to 83.2 ps).
 
+Only bench model judges the thresholds (rows ``ber_long`` and
+``slip_rate``). Bench lane and bench short train their codes on the first
+run alone, each threshold then the least coarse gap that kept, the top of a
+bracket of about 50 ps, and make no second run. Their training
+sees the same or a higher threshold than bench model's, and the figures
+they hold (eye, phase, pulse, words) do not depend on it.
+
 A second run of the same deck (``graded``) repeats them 0.003 UI apart,
 from one step above the narrowest coarse one that decided, with every
 wider one decided, down to the widest coarse one below it that slipped.

@@ -1160,3 +1160,26 @@ Words read on clk4's fall
   lane now reads each word at clk4's rise less the setup of dfrtp_1 from the
   flow's slow Liberty, and prints the skew of q against clk4's fall, which
   the row word_skew_ns holds to the flow's 0.5 ns.
+
+Short and offset benches stopped on a pad's ESD diode
+  The clean-clone CI run of 73b2808 failed. Bench short stopped at tt,
+  ss_hot and ss_cold with "Timestep too small" on ``xpadp.xesdn`` in the
+  first bit (4.28 ns at tt), and the offset bench's mismatch sample 9 at tt
+  stopped the same way at 1.77 ns under every one of its five solver
+  settings. Both decks ran on KLU with the default abstol, which the lane
+  had already left for the same diode (KLU stopped the lane on a pad's ESD
+  diode). Run by
+  hand on copies of the failed decks, each finished on KLU with an abstol of
+  100 pA and on Sparse. Bench short now runs on the lane's solvers in turn
+  (``lane.run_on_solvers``), and the offset bench adds KLU with that abstol
+  and then Sparse after its own settings. Sample 9 then gave 0.48 mV, on
+  the abstol setting, in 101 CPU seconds against about 22 for a sample that
+  runs first time.
+
+Idle bench found no steady tracking ring at ff_hot
+  In the same CI run the idle bench at ff_hot read trk periods of 5.512,
+  5.497, 5.556 and 5.549 ns after its 10 ns settle, so neither window of
+  three agreed within its 1% (1.07%). The order shows no settling, and at a
+  50 ps step ceiling the ring's edges move by about a step from cycle to
+  cycle. The bench now steps at 25 ps and keeps two spare cycles, and gave
+  13.1 µA at ff_hot and 0.049 µA at tt by hand and in the next CI run.

@@ -156,6 +156,19 @@ def gearbox_setup(environ=None):
     return liberty_setup(Path(pdk) / flow.LIBRARY / flow.LIBERTY[0], GEARBOX_FLOP, GEARBOX_PIN, GEARBOX_CLOCK)
 
 
+def run_on_solvers(make_deck, folder, name):
+    """Run make_deck(solver) on each solver of SOLVER_LINES in turn until one finishes; the retries it took."""
+    solvers = list(SOLVER_LINES)
+    for retries, solver in enumerate(solvers):
+        try:
+            spice.run(make_deck(solver), folder, name)
+            return retries
+        except spice.SimulationError:
+            if retries == len(solvers) - 1:
+                raise
+            print(f"# {name}: ngspice failed with {solver}, running again with the next solver", file=sys.stderr)
+
+
 def preamble_bits(count):
     """Alternating bits: zero mean, and the pad shows the Nyquist amplitude."""
     return [1 - (i % 2) for i in range(count)]
@@ -359,17 +372,8 @@ def run(channel, corner, folder, header, netlist, vdd, preamble=PREAMBLE_BITS, b
     pattern = preamble_bits(preamble) + payload
     tstop = LEAD_IN + len(pattern) * UI
 
-    solvers = list(SOLVER_LINES)
-    for retries, solver in enumerate(solvers):
-        try:
-            spice.run(deck(channel, header, netlist, vdd, dac_code, ctle_code, pattern, tstop, solver), folder,
-                      "lane")
-            break
-        except spice.SimulationError:
-            if retries == len(solvers) - 1:
-                raise
-            print(f"# lane: ngspice failed with {solver}, running again with the next solver", file=sys.stderr)
-    figures["solver_retries"] = retries
+    figures["solver_retries"] = run_on_solvers(
+        lambda solver: deck(channel, header, netlist, vdd, dac_code, ctle_code, pattern, tstop, solver), folder, "lane")
     time, waves = spice.read_wrdata(folder / "lane.dat", list(PROBES))
 
     # the first compared word starts well after the preamble has passed the demux

@@ -113,15 +113,7 @@ def run(ctle_code, folder, header, netlist, vdd, preamble=PREAMBLE, bits=BITS):
     tstop = lane.LEAD_IN + len(pattern) * UI
     # As in the lane, KLU stopped on a pad's ESD diode in the first bit at tt, ss_hot and ss_cold
     # with the default abstol, so the deck runs on KLU with the lane's abstol, then on Sparse.
-    solvers = list(lane.SOLVER_LINES)
-    for retries, solver in enumerate(solvers):
-        try:
-            spice.run(deck(header, netlist, vdd, ctle_code, pattern, tstop, solver), folder, "short")
-            break
-        except spice.SimulationError:
-            if retries == len(solvers) - 1:
-                raise
-            print(f"# short: ngspice failed with {solver}, running again with the next solver", file=sys.stderr)
+    lane.run_on_solvers(lambda solver: deck(header, netlist, vdd, ctle_code, pattern, tstop, solver), folder, "short")
     time, waves = spice.read_wrdata(folder / "short.dat", list(PROBES))
 
     start = lane.LEAD_IN + lane.pad_delay(time, waves) + (preamble + SETTLE_BITS) * UI

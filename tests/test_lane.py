@@ -250,3 +250,23 @@ def test_words_from_a_garbled_run_fail(spoil):
         waves["q0"][1000] = np.nan
     with pytest.raises((ValueError, lane.LaneError)):
         read_words(t, waves, rising)
+
+
+def test_run_on_solvers_falls_back_once_and_fails_when_all_do(monkeypatch, tmp_path):
+    decks = []
+
+    def run(text, folder, name="run"):
+        decks.append(text)
+        if text == "klu":
+            raise spice.SimulationError("time step too small")
+
+    monkeypatch.setattr(spice, "run", run)
+    assert lane.run_on_solvers(lambda solver: solver, tmp_path, "x") == 1
+    assert decks == ["klu", "sparse"]
+
+    def fail(text, folder, name="run"):
+        raise spice.SimulationError("time step too small")
+
+    monkeypatch.setattr(spice, "run", fail)
+    with pytest.raises(spice.SimulationError):
+        lane.run_on_solvers(lambda solver: solver, tmp_path, "x")

@@ -289,7 +289,7 @@ def test_a_lost_clock_counts_as_a_word():
     time, smp, runs = edges(p, UI)
     found = ber.margins(p, time, smp, with_gap(runs, 0, p.least_gap - 0.5 * UI))
     # the gap is short of least_gap by far more than the jitter, so the clock is surely lost
-    assert ber.LOST_CLOCK_BITS == 4
+    assert (ber.STALE_BITS, ber.SLIP_BITS) == (1, 4)
     assert 10 ** found.log10_lost.max() == pytest.approx(4.0, rel=1e-9)
     assert np.isfinite(found.log10_lost).sum() == len(runs)
     assert np.all(np.isneginf(found.log10_lost[found.position != found.run - 1]))

@@ -16,7 +16,6 @@ LOG10_FLOOR = -40.0
 # lost bit falls in it, and moves every later word until the logic above the slice realigns them.
 STALE_BITS = 1
 SLIP_BITS = 4
-LOST_CLOCK_BITS = SLIP_BITS
 
 
 @dataclass(frozen=True)
